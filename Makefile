@@ -1,0 +1,42 @@
+# Deskew DLL
+
+PYTHON := .venv/bin/python
+CONFIG := signoff/deskew.toml
+CORNER ?= tt
+LOOP_RUN := build/signoff/deskew/spec/loop/$(CORNER)
+
+.PHONY: all venv lock test pytest signoff plots bench-% clean
+
+all: test
+
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --no-cache-dir --upgrade pip
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $(PYTHON)
+
+# closed loop at one corner
+lock: venv
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# unit tests, then every check of the sign-off configuration
+test: pytest signoff
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	signoff run $(CONFIG)
+
+# lock transient from the last loop run
+plots: venv
+	$(PYTHON) bench/plot_lock.py $(LOOP_RUN)/loop_errors.csv doc/plots/lock_$(CORNER).png
+
+# one block deck by hand, e.g. make bench-line
+bench-%: venv
+	$(PYTHON) bench/run_deck.py bench/tb_$*.sp --corner $(CORNER)
+
+clean:
+	rm -rf build

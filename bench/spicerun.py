@@ -1,0 +1,108 @@
+"""ngspice runs for the benches"""
+
+import os
+import re
+import resource
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "deskew.limits.toml"
+
+# Parents are included by the decks, since signoff lists only the leaf cells.
+PARENTS = ["vcdl", "det_pd", "deskew_analog"]
+
+FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                     r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
+                     r"could not find", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_table(name):
+    corners = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name not in corners:
+        raise SimulationError(f"no corner {name}; the corners are {', '.join(corners)}")
+    return corners[name]
+
+
+def hand_header(name):
+    """The model and parameter lines of a corner, for runs outside signoff."""
+    corner = corner_table(name)
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set")
+    lines = [f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def leaf_files():
+    return sorted(path for path in (ROOT / "spice").glob("*.sp") if path.stem not in PARENTS)
+
+
+def parent_lines():
+    paths = [ROOT / "spice" / f"{name}.sp" for name in PARENTS]
+    return [f'.include "{path}"' for path in paths if path.exists()]
+
+
+class Setup:
+    """Where a bench's decks find their header and cells: signoff's files, or the hand-made ones."""
+
+    def __init__(self, folder=None, corner="tt"):
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.env = dict(os.environ)
+        else:
+            self.folder = Path(folder or ROOT / "build" / "hand" / corner)
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = hand_header(corner)
+            self.cells = "\n".join(path.read_text() for path in leaf_files())
+            self.corner = corner
+            table = corner_table(corner)
+            self.vdd, self.temp = float(table["vdd"]), float(table["temp"])
+            pdk = os.environ.get("PDK_ROOT", "")
+            (self.folder / ".spiceinit").write_text(
+                f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+            self.env = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
+        self.env["OMP_NUM_THREADS"] = "1"
+        (self.folder / "cells.spice").write_text(self.cells)
+
+    def deck(self, title, body, parents=True):
+        lines = [f"* {title}", self.header, f'.include "{self.folder / "cells.spice"}"']
+        lines += parent_lines() if parents else []
+        return "\n".join(lines + [body, ".end", ""])
+
+    def run(self, name, title, body, parents=True):
+        """Run one deck in the bench's folder; return the log. Any ngspice failure raises."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(self.deck(title, body, parents))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, env=self.env,
+                              capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        text = done.stdout + done.stderr
+        log.write_text(text)
+        self.cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        check_log(text, done.returncode, log)
+        return text
+
+
+def check_log(text, returncode, where="ngspice"):
+    """ngspice can abort with exit code 0, so the log is read as well."""
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with {returncode}; see {where}")
+    if match := FAILURE.search(text):
+        raise SimulationError(f"ngspice failed: {match.group(0).strip()}; see {where}")
+    if "Transient solution failed" in text or "run simulation(s) aborted" in text:
+        raise SimulationError(f"ngspice transient failed; see {where}")

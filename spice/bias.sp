@@ -1,0 +1,74 @@
+* Pump bias and window levels
+.subckt bias nbias pbias vpre_s vpre_l vth_hi vth_lo vdd vss
+
+* beta multiplier
+Nbp1 pg pg vdd vdd pmos_rvt l=100n nfin=2 $ long for mirror accuracy
+Nbp2 na pg vdd vdd pmos_rvt l=100n nfin=2 $ same as the diode
+Nbn1 na na vss vss nmos_rvt l=20n nfin=1 $ unit side of the 1:8 pair
+Nbn2 pg na rs vss nmos_rvt l=20n nfin=8 $ eight times the unit side
+* Rbm trims the pump current, about 4% per kohm at 25.5 kohm.
+Rbm rs vss {rscale*25.5k}
+
+* start-up, pulls pg low until na rises
+Rst vdd st {rscale*1meg}
+Nss st na vss vss nmos_lvt l=20n nfin=2 $ outweighs the pull-up once na is up
+Nsu pg st vss vss nmos_rvt l=20n nfin=1 $ kick only, off in operation
+
+* nbias diode at the down units' current density
+Nbp3 nbias pg vdd vdd pmos_rvt l=100n nfin=8 $ four times the core current, one pump unit
+Nns sn vdd vss vss nmos_rvt l=20n nfin=8 $ copy of a pump leg select
+Ndn1 nbias nbias sn vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Ndn2 nbias nbias sn vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Ndn3 nbias nbias sn vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Ndn4 nbias nbias sn vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Ndn5 nbias nbias sn vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Ndn6 nbias nbias sn vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Ndn7 nbias nbias sn vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Ndn8 nbias nbias sn vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+
+* pbias diode, twelve devices fed by eight down devices
+Nms sm vdd vss vss nmos_rvt l=20n nfin=8 $ copy of a pump leg select
+Nmn1 pbias nbias sm vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Nmn2 pbias nbias sm vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Nmn3 pbias nbias sm vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Nmn4 pbias nbias sm vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Nmn5 pbias nbias sm vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Nmn6 pbias nbias sm vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Nmn7 pbias nbias sm vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Nmn8 pbias nbias sm vss nmos_rvt l=100n nfin=1 $ one fin of a down unit, l matched
+Nps sp vss vdd vdd pmos_rvt l=20n nfin=6 $ below the leg ratio, sets up equal to down at mid window
+Ndp1 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l matched
+Ndp2 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l matched
+Ndp3 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l matched
+Ndp4 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l matched
+Ndp5 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l matched
+Ndp6 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l matched
+Ndp7 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l matched
+Ndp8 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l matched
+Ndp9 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l matched
+Ndp10 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l matched
+Ndp11 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l matched
+Ndp12 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l matched
+
+* window and preset levels from one divider of vdd
+Rd1 vdd vth_hi {rscale*126k}
+Rd2 vth_hi vpre_s {rscale*17.5k}
+Rd3 vpre_s vpre_l {rscale*49k}
+Rd4 vpre_l vth_lo {rscale*17.5k}
+Rd5 vth_lo vss {rscale*140k}
+
+* Filter the taps against comparator and preset-driver kickback.
+Ct_vth_hi vth_hi vss {cscale*50f}
+Ct_vth_lo vth_lo vss {cscale*50f}
+Ct_vpre_s vpre_s vss {cscale*1p}
+Ct_vpre_l vpre_l vss {cscale*1p}
+
+* wire load
+Cw_pg pg vss {cwire}
+Cw_na na vss {cwire}
+Cw_rs rs vss {cwire}
+Cw_st st vss {cwire}
+Cw_sn sn vss {cwire}
+Cw_sm sm vss {cwire}
+Cw_sp sp vss {cwire}
+.ends bias

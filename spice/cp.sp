@@ -1,0 +1,156 @@
+* Band-weighted charge pump
+.subckt cp up dn en b0 b1 b2 vctrl nbias pbias vdd vss
+
+* gate the pump pulses with enable
+Nnup1 nup up nx1 vss nmos_rvt l=20n nfin=4 $ eight fins of load on the merge buffer
+Nnup2 nx1 en vss vss nmos_rvt l=20n nfin=4 $ series pair of the nand
+Npup1 nup up vdd vdd pmos_rvt l=20n nfin=4 $ eight fins of load on the merge buffer
+Npup2 nup en vdd vdd pmos_rvt l=20n nfin=4 $ parallel pull-up of the nand
+Nndn1 ndn dn nx2 vss nmos_rvt l=20n nfin=4 $ copy of the up nand
+Nndn2 nx2 en vss vss nmos_rvt l=20n nfin=4 $ copy of the up nand
+Npdn1 ndn dn vdd vdd pmos_rvt l=20n nfin=4 $ copy of the up nand
+Npdn2 ndn en vdd vdd pmos_rvt l=20n nfin=4 $ copy of the up nand
+
+* The up side needs one inversion less than the down side, so an always-on pass gate
+* takes the place of the middle down inverter and keeps the two paths equal in delay.
+Nup0p mup nup vdd vdd pmos_rvt l=20n nfin=8 $ taper of two
+Nup0n mup nup vss vss nmos_rvt l=20n nfin=8 $ taper of two
+Nuptn kup vdd mup vss nmos_rvt l=20n nfin=8 $ delay of the middle down inverter
+Nuptp kup vss mup vdd pmos_rvt l=20n nfin=8 $ delay of the middle down inverter
+Nup2p gup kup vdd vdd pmos_rvt l=20n nfin=16 $ drives the up switch gate
+Nup2n gup kup vss vss nmos_rvt l=20n nfin=16 $ drives the up switch gate
+Ndn0p mdn ndn vdd vdd pmos_rvt l=20n nfin=8 $ taper of two
+Ndn0n mdn ndn vss vss nmos_rvt l=20n nfin=8 $ taper of two
+Ndn1p kdn mdn vdd vdd pmos_rvt l=20n nfin=10 $ extra inversion of the down side
+Ndn1n kdn mdn vss vss nmos_rvt l=20n nfin=10 $ extra inversion of the down side
+Ndn2p gdn kdn vdd vdd pmos_rvt l=20n nfin=12 $ weaker pull-up evens the up and down charge
+Ndn2n gdn kdn vss vss nmos_rvt l=20n nfin=16 $ drives the down switch gate
+
+* Switch the summed currents onto vctrl. Super-low vt is needed because the switch source
+* sits near vctrl and has under 0.3 V of gate drive at the far window end.
+Nswu vctrl gup dup vdd pmos_slvt l=20n nfin=64 $ small drop at 280 uA, even at vth_lo
+Nswd vctrl gdn ddn vss nmos_slvt l=20n nfin=48 $ small drop at 280 uA, even at vth_hi
+
+* Park the switch sources beyond vctrl while disabled, which reverse-biases both switches
+* and keeps their super-low-vt leakage out of vctrl.
+Npku dup enn vss vss nmos_rvt l=20n nfin=1 $ slow park, off in operation
+Npkd ddn en vdd vdd pmos_rvt l=20n nfin=1 $ slow park, off in operation
+
+* select the legs from the inverted band bits and enable
+Nienp enn en vdd vdd pmos_rvt l=20n nfin=1 $ static select
+Nienn enn en vss vss nmos_rvt l=20n nfin=1 $ static select
+Nsel1p1 sx1 b0 vdd vdd pmos_rvt l=20n nfin=1 $ static select
+Nsel1p2 sn1 enn sx1 vdd pmos_rvt l=20n nfin=1 $ static select
+Nsel1n1 sn1 b0 vss vss nmos_rvt l=20n nfin=1 $ static select
+Nsel1n2 sn1 enn vss vss nmos_rvt l=20n nfin=1 $ static select
+Nsel1ip sp1 sn1 vdd vdd pmos_rvt l=20n nfin=1 $ static select
+Nsel1in sp1 sn1 vss vss nmos_rvt l=20n nfin=1 $ static select
+Nsel2p1 sx2 b1 vdd vdd pmos_rvt l=20n nfin=1 $ static select
+Nsel2p2 sn2 enn sx2 vdd pmos_rvt l=20n nfin=1 $ static select
+Nsel2n1 sn2 b1 vss vss nmos_rvt l=20n nfin=1 $ static select
+Nsel2n2 sn2 enn vss vss nmos_rvt l=20n nfin=1 $ static select
+Nsel2ip sp2 sn2 vdd vdd pmos_rvt l=20n nfin=1 $ static select
+Nsel2in sp2 sn2 vss vss nmos_rvt l=20n nfin=1 $ static select
+Nsel3p1 sx3 b2 vdd vdd pmos_rvt l=20n nfin=1 $ static select
+Nsel3p2 sn3 enn sx3 vdd pmos_rvt l=20n nfin=1 $ static select
+Nsel3n1 sn3 b2 vss vss nmos_rvt l=20n nfin=1 $ static select
+Nsel3n2 sn3 enn vss vss nmos_rvt l=20n nfin=1 $ static select
+Nsel3ip sp3 sn3 vdd vdd pmos_rvt l=20n nfin=1 $ static select
+Nsel3in sp3 sn3 vss vss nmos_rvt l=20n nfin=1 $ static select
+
+* up legs of 10, 2, 4 and 8 units, each unit a separate device
+Nlu0 su0 enn vdd vdd pmos_rvt l=20n nfin=80 $ leg select, 8 fins a unit, about 20 mV
+Nu0_1 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu0_2 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu0_3 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu0_4 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu0_5 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu0_6 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu0_7 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu0_8 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu0_9 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu0_10 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nlu1 su1 sp1 vdd vdd pmos_rvt l=20n nfin=16 $ leg select, 8 fins a unit, about 20 mV
+Nu1_1 dup pbias su1 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu1_2 dup pbias su1 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nlu2 su2 sp2 vdd vdd pmos_rvt l=20n nfin=32 $ leg select, 8 fins a unit, about 20 mV
+Nu2_1 dup pbias su2 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu2_2 dup pbias su2 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu2_3 dup pbias su2 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu2_4 dup pbias su2 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nlu3 su3 sp3 vdd vdd pmos_rvt l=20n nfin=64 $ leg select, 8 fins a unit, about 20 mV
+Nu3_1 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu3_2 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu3_3 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu3_4 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu3_5 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu3_6 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu3_7 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nu3_8 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+
+* down legs, the mirror image of the up legs
+Nld0 sd0 en vss vss nmos_rvt l=20n nfin=80 $ leg select, 8 fins a unit, about 20 mV
+Nd0_1 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd0_2 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd0_3 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd0_4 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd0_5 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd0_6 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd0_7 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd0_8 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd0_9 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd0_10 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nld1 sd1 sn1 vss vss nmos_rvt l=20n nfin=16 $ leg select, 8 fins a unit, about 20 mV
+Nd1_1 ddn nbias sd1 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd1_2 ddn nbias sd1 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nld2 sd2 sn2 vss vss nmos_rvt l=20n nfin=32 $ leg select, 8 fins a unit, about 20 mV
+Nd2_1 ddn nbias sd2 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd2_2 ddn nbias sd2 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd2_3 ddn nbias sd2 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd2_4 ddn nbias sd2 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nld3 sd3 sn3 vss vss nmos_rvt l=20n nfin=64 $ leg select, 8 fins a unit, about 20 mV
+Nd3_1 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd3_2 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd3_3 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd3_4 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd3_5 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd3_6 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd3_7 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nd3_8 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+
+* Hold the source gates against the switch edges coupled through their drains.
+Cdp pbias vdd {cscale*100f}
+Cdn nbias vss {cscale*100f}
+
+* wire load
+Cw_nup nup vss {cwire}
+Cw_ndn ndn vss {cwire}
+Cw_nx1 nx1 vss {cwire}
+Cw_nx2 nx2 vss {cwire}
+Cw_mup mup vss {cwire}
+Cw_kup kup vss {cwire}
+Cw_gup gup vss {cwire}
+Cw_mdn mdn vss {cwire}
+Cw_kdn kdn vss {cwire}
+Cw_gdn gdn vss {cwire}
+Cw_dup dup vss {cwire}
+Cw_ddn ddn vss {cwire}
+Cw_enn enn vss {cwire}
+Cw_sx1 sx1 vss {cwire}
+Cw_sx2 sx2 vss {cwire}
+Cw_sx3 sx3 vss {cwire}
+Cw_sn1 sn1 vss {cwire}
+Cw_sn2 sn2 vss {cwire}
+Cw_sn3 sn3 vss {cwire}
+Cw_sp1 sp1 vss {cwire}
+Cw_sp2 sp2 vss {cwire}
+Cw_sp3 sp3 vss {cwire}
+Cw_su0 su0 vss {cwire}
+Cw_su1 su1 vss {cwire}
+Cw_su2 su2 vss {cwire}
+Cw_su3 su3 vss {cwire}
+Cw_sd0 sd0 vss {cwire}
+Cw_sd1 sd1 vss {cwire}
+Cw_sd2 sd2 vss {cwire}
+Cw_sd3 sd3 vss {cwire}
+.ends cp

@@ -1,0 +1,40 @@
+* Deskew DLL analog top
+.subckt deskew_analog ref_in spine band0 band1 band2 pre_s pre_l pump_en arm spine_en clk_div
++ win_hi win_lo in_fine in_coarse ref_ok vdd vss
+
+* receivers
+Xrx_ref ref_in ref vdd vss rx
+Xrx_fb spine fb vdd vss rx
+
+* delay line and spine driver
+Xline ref line vctrl band0 band1 band2 vdd vss vcdl
+Xbuf line spine_en spine vdd vss obuf
+
+* detector, pump and loop filter
+Xdet ref fb arm up dn vdd vss det_pd
+Xpump up dn pump_en band0 band1 band2 vctrl nbias pbias vdd vss cp
+Xfilter vctrl pre_s pre_l vpre_s vpre_l vdd vss lf
+
+* bias and levels
+Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vdd vss bias
+
+* monitors for the logic
+Xwindow vctrl vth_hi vth_lo clk_div win_hi win_lo vdd vss wcomp
+Xlock ref fb in_fine in_coarse vdd vss lockdet
+Xrefmon ref ref_ok vdd vss refmon
+Xdiv ref clk_div vdd vss div8
+
+* wire loads
+Cw_ref ref vss {cwire}
+Cw_fb fb vss {cwire}
+Cw_line line vss {cwire}
+Cw_vctrl vctrl vss {cwire}
+Cw_up up vss {cwire}
+Cw_dn dn vss {cwire}
+Cw_nbias nbias vss {cwire}
+Cw_pbias pbias vss {cwire}
+Cw_vpre_s vpre_s vss {cwire}
+Cw_vpre_l vpre_l vss {cwire}
+Cw_vth_hi vth_hi vss {cwire}
+Cw_vth_lo vth_lo vss {cwire}
+.ends deskew_analog
