@@ -15,6 +15,9 @@ Vclock0 ref_src0 ref_w0 pulse(0 {vdd} 856.25p 15p 15p 160p 350p)
 Vwarm1 ref_w1 0 pulse(0 {vdd} 100p 15p 15p 585p 100n)
 Vclock1 ref_src1 ref_w1 pulse(0 {vdd} 856.25p 15p 15p 141.25p 312.5p)
 
+* Each path steps its enable up and down five line cycles apart at four phases, then
+* leaves it up, so that every crossing counted below exists and no measurement fails.
+
 * 2.86 GHz, enable phases 0, 4, 8 and 12 of 16
 Ven00 en_src00 0 pwl(0 0 1690p 0 1710p {vdd} 3440p {vdd} 3460p 0 5277.5p 0 5297.5p {vdd} 7027.5p {vdd} 7047.5p 0 8865p 0 8885p {vdd} 10615p {vdd} 10635p 0 12452.5p 0 12472.5p {vdd} 14202.5p {vdd} 14222.5p 0 15952.5p 0 15972.5p {vdd})
 Ren00 en_src00 en00 1k
@@ -122,7 +125,7 @@ let min_high = 1
 let min_low = 1
 let min_peak = 1
 
-* line delay with the gate open, 3.2 GHz
+* measure the line delay with the gate open, 3.2 GHz
 meas tran tref when v(ref10)=$&half rise=8
 meas tran tline when v(line10)=$&half rise=8
 meas tran tref_f when v(ref10)=$&half fall=8
@@ -140,12 +143,13 @@ foreach f 0 1
   let f_low = 1
   let f_peak = 1
   foreach p 0 1 2 3
-    * cycle boundaries, a quarter period ahead of each line rise
+    * place cycle boundaries a quarter period ahead of each line rise
     meas tran tl when v(line$f$p)=$&half rise=5
     let base = tl - period/4
     let j = 0
     repeat 8
-      * enable edge and the five cycles from the boundary before it
+      * take the five cycles from the boundary before the enable edge
+      * A cycle whose peak stays below floor_v holds no pulse.
       let phase = $p + 4*floor(j/2)
       let te = start + 5*period*j + phase*period/16
       let rs = base + floor((te - base)/period)*period
@@ -162,7 +166,7 @@ foreach f 0 1
         end
         let m = m + 1
       end
-      * pulses from crossings, the tail keeps every count defined
+      * pair crossings into pulses
       let last_fall = 0
       foreach n 1 2 3 4 5
         meas tran tr when v(spine$f$p)=$&half rise=$n td=$&rs
@@ -198,7 +202,6 @@ foreach f 0 1
 end
 let min_high_ps = 1e12*min_high
 let min_low_ps = 1e12*min_low
-let min_peak_mv = 1000*min_peak
 echo min_high_ps = $&min_high_ps
 echo min_low_ps = $&min_low_ps
 echo min_peak_v = $&min_peak

@@ -40,6 +40,7 @@ Rdn dnin dn 1k
 .ends pulsecase
 Vt20 t20 0 pulse(0 {vdd} 1n 15p 15p {width20-15p} {period})
 Vt50 t50 0 pulse(0 {vdd} 1n 15p 15p {width50-15p} {period})
+* two 15 ps pulses a cycle on both inputs, as in lock
 Vt15 t15 0 pulse(0 {vdd} 1n 15p 15p 0 {period/2})
 Vd1 s1 0 {vdd}
 Vd2 s2 0 {vdd}
