@@ -3,7 +3,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/deskew.toml
 CORNER ?= tt
-LOOP_RUN := build/signoff/deskew/spec/loop/$(CORNER)
+LOOP_RUN := build/signoff/deskew.sim.loop/spec/loop/$(CORNER)
 
 .PHONY: all venv lock test pytest signoff plots bench-% clean
 

@@ -84,12 +84,14 @@ def read_delays(text):
 
 
 def choose_band(delays):
-    """The first band, from the fastest, that starts below T at the preset and reaches past T at the long-delay edge."""
+    """The first band, from the fastest, that starts below T at the preset and reaches past T at the long-delay edge.
+
+    A delay missing at the long-delay edge lies beyond the measured window, so past T. A band with no
+    delay at the preset can't be started.
+    """
     for band in range(BANDS):
-        short, long = delays.get(f"vpre_s_{band}"), delays.get(f"vth_lo_{band}")
-        if short is None or long is None:
-            raise MeasureError(f"band {band} has no delay at both levels")
-        if short < PERIOD < long:
+        short, long = delays.get(f"vpre_s_{band}"), delays.get(f"vth_lo_{band}", float("inf"))
+        if short is not None and short < PERIOD < long:
             return band
     return None
 
@@ -165,8 +167,9 @@ def main():
     cpu = setup.cpu_seconds
     delays = read_delays(text)
     for band in range(BANDS):
-        print(f"  band {band}: {delays[f'vpre_s_{band}'] * 1e12:.1f} ps at the preset, "
-              f"{delays[f'vth_lo_{band}'] * 1e12:.1f} ps at the long-delay edge")
+        short, long = (delays.get(f"{level}_{band}") for level in ("vpre_s", "vth_lo"))
+        words = [f"{value * 1e12:.1f} ps" if value is not None else "no edge" for value in (short, long)]
+        print(f"  band {band}: {words[0]} at the preset, {words[1]} at the long-delay edge")
     band = choose_band(delays)
     if band is None:
         print("no band brackets T, so the loop can't start")

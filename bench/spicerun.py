@@ -13,7 +13,8 @@ LIMITS = ROOT / "signoff" / "deskew.limits.toml"
 # Parents are included by the decks, since signoff lists only the leaf cells.
 PARENTS = ["vcdl", "det_pd", "deskew_analog"]
 
-FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+# A failed measure is not a failed run: the bench that reads it finds its value missing.
+FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)(?!:\s+measure\b)|simulation\(s\) aborted|timestep too small|"
                      r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
                      r"could not find", re.I | re.M)
 

@@ -1,4 +1,5 @@
 * Spine gate against enable phase
+.include ../spice/vcdl.sp
 
 * control, band 2 at the short-delay preset
 Vctrl vctrl 0 {0.59*vdd}
@@ -143,9 +144,10 @@ foreach f 0 1
   let f_low = 1
   let f_peak = 1
   foreach p 0 1 2 3
-    * place cycle boundaries a quarter period ahead of each line rise
-    meas tran tl when v(line$f$p)=$&half rise=5
-    let base = tl - period/4
+    * place cycle boundaries in the middle of the spine's low half, from the tail
+    let late = start + 45*period
+    meas tran ts when v(spine$f$p)=$&half rise=1 td=$&late
+    let base = ts - period/4
     let j = 0
     repeat 8
       * take the five cycles from the boundary before the enable edge

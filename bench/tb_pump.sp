@@ -24,35 +24,54 @@ Cw_pbias pbias 0 {cwire}
 
 * pulse runs in band 1, one pump and bias per case, 1 pF on vctrl
 .param period=312.5p
-.param width20=20p
-.param width50=50p
+.subckt driver in out supply
+Np1 mid in supply supply pmos_rvt l=20n nfin=2
+Nn1 mid in 0 0 nmos_rvt l=20n nfin=2
+Np2 out mid supply supply pmos_rvt l=20n nfin=4
+Nn2 out mid 0 0 nmos_rvt l=20n nfin=4
+.ends driver
 .subckt pulsecase upin dnin supply release
 Xbias nbias pbias vps vpl vhi vlo supply 0 bias
 Cw_nbias nbias 0 {cwire}
 Cw_pbias pbias 0 {cwire}
+Xdrive_up upin up supply driver
+Xdrive_dn dnin dn supply driver
 Xpump up dn supply supply 0 0 vpump nbias pbias supply 0 cp
 Vq vpump vout 0
 Cload vout 0 {cscale*1p}
 Vstart held 0 {0.52*vdd}
 Shold vout held release 0 holdswitch
-Rup upin up 1k
-Rdn dnin dn 1k
 .ends pulsecase
-Vt20 t20 0 pulse(0 {vdd} 1n 15p 15p {width20-15p} {period})
-Vt50 t50 0 pulse(0 {vdd} 1n 15p 15p {width50-15p} {period})
-* two 15 ps pulses a cycle on both inputs, as in lock
-Vt15 t15 0 pulse(0 {vdd} 1n 15p 15p 0 {period/2})
+
+* Source widths are at half swing, so the 15 ps pulse has a flat top of almost nothing.
+* A zero flat top would make the source hold high to the end of the run.
+Vt15 t15 0 pulse(0 {vdd} 1n 15p 15p 0.01p {period/2})
+Vt20 t20 0 pulse(0 {vdd} 1n 15p 15p 5p {period/2})
+Vt50 t50 0 pulse(0 {vdd} 1n 15p 15p 35p {period})
+Vlow low 0 0
 Vd1 s1 0 {vdd}
 Vd2 s2 0 {vdd}
 Vd3 s3 0 {vdd}
-Xboth t20 t20 s3 release pulsecase
-Xup20 t20 0 s2 release pulsecase
-Xdn20 0 t20 s2 release pulsecase
-Xup50 t50 0 s2 release pulsecase
-Xdn50 0 t50 s2 release pulsecase
+
+* two pulses a cycle, as from the two detectors
 Xlock t15 t15 s1 release pulsecase
+Xboth t20 t20 s3 release pulsecase
+Xup20 t20 low s2 release pulsecase
+Xdn20 low t20 s2 release pulsecase
+
+* one long pulse a cycle
+Xup50 t50 low s2 release pulsecase
+Xdn50 low t50 s2 release pulsecase
 .model holdswitch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 Vrelease release 0 pwl(0 1 0.5n 1 0.51n 0)
+
+* bias start-up from all nodes at zero, pump disabled as before the detector is armed
+Vramp ramp 0 pwl(0 0 50p {vdd})
+Xbias_start nbias_start pbias_start vps_start vpl_start vhi_start vlo_start ramp 0 bias
+Xpump_start low low low ramp low low vctrl_start nbias_start pbias_start ramp 0 cp
+Cstart vctrl_start 0 {cscale*1p}
+Cw_nbias_start nbias_start 0 {cwire}
+Cw_pbias_start pbias_start 0 {cwire}
 
 .control
 set num_threads=1
@@ -62,11 +81,17 @@ op
 let lo = v(vth_lo)
 let hi = v(vth_hi)
 let s = v(vdd)
+let nfinal = v(nbias)
+let pfinal = v(pbias)
 set lo = "$&lo"
 set hi = "$&hi"
 set supply = "$&s"
+set nfinal = "$&nfinal"
+set pfinal = "$&pfinal"
 echo "vth_lo_v = $lo"
 echo "vth_hi_v = $hi"
+echo "nbias_v = $nfinal"
+echo "pbias_v = $pfinal"
 
 let ib = -i(Vref) * 1e6
 echo "bias_supply_current_ua = $&ib"
@@ -131,24 +156,65 @@ let power = -i(Vdd) * $supply * 1e3
 set power = "$&power"
 echo "static_power_mw = $power"
 
-* pulse runs, 8 cycles after a settling cycle
-tran 1p 4.0n
+* pulse runs, 8 cycles after a settling cycle, and the start-up
+tran 1p 8.0n
 let t1 = 1.3125n
 let t2 = 1.3125n + 8 * 312.5p
-foreach case both up20 dn20 up50 dn50 lock
-  meas tran v1 find v(x{$case}.vout) at=$&t1
-  meas tran v2 find v(x{$case}.vout) at=$&t2
+foreach case lock both up20 dn20 up50 dn50
   meas tran q integ i(v.x{$case}.vq) from=$&t1 to=$&t2
-  let dv = (v2 - v1) / 8 * 1e6
   let qc = q / 8 * 1e18
-  echo "dv_per_cycle_{$case}_uv = $&dv"
   echo "charge_per_cycle_{$case}_ac = $&qc"
 end
-meas tran q_one integ i(v.xup20.vq) from=$&t1 to=$&t2
-meas tran q_net integ i(v.xboth.vq) from=$&t1 to=$&t2
-let ratio = 100 * q_net / q_one
+meas tran q_up integ i(v.xup20.vq) from=$&t1 to=$&t2
+meas tran q_dn integ i(v.xdn20.vq) from=$&t1 to=$&t2
+meas tran q_both integ i(v.xboth.vq) from=$&t1 to=$&t2
+meas tran q_lock integ i(v.xlock.vq) from=$&t1 to=$&t2
+let q_one = (q_up - q_dn) / 4
+let one = q_one / 8 * 1e18
+echo "charge_one_20ps_pulse_ac = $&one"
+let ratio = 100 * q_both / q_one
 echo "net_charge_equal_20ps_pct_of_one_pulse = $&ratio"
+let ratio = 100 * q_lock / q_one
+echo "net_charge_equal_15ps_pct_of_one_pulse = $&ratio"
+
+* widths at the pump inputs, at half swing
+let half = $supply / 2
+meas tran w15 trig v(xlock.up) val=$&half rise=3 targ v(xlock.up) val=$&half fall=3
+meas tran w20 trig v(xboth.up) val=$&half rise=3 targ v(xboth.up) val=$&half fall=3
+let w15 = w15 * 1e12
+let w20 = w20 * 1e12
+echo "input_width_15_ps = $&w15"
+echo "input_width_20_ps = $&w20"
+
+* bias lines' swing from the switch edges
+meas tran pmax max v(xup20.pbias) from=$&t1 to=$&t2
+meas tran pmin min v(xup20.pbias) from=$&t1 to=$&t2
+meas tran nmax max v(xdn20.nbias) from=$&t1 to=$&t2
+meas tran nmin min v(xdn20.nbias) from=$&t1 to=$&t2
+let kick = (pmax - pmin) * 1e3
+echo "pbias_kick_up20_mv = $&kick"
+let kick = (nmax - nmin) * 1e3
+echo "nbias_kick_dn20_mv = $&kick"
+
 meas tran ilock avg i(Vd1) from=$&t1 to=$&t2
 let power = -ilock * $supply * 1e3
 echo "locked_power_bias_and_pump_mw = $&power"
+
+* Settling is the last time outside 3 mV of the operating point. A line still outside at
+* the end of the run reports the run's length.
+let nerr = abs(v(nbias_start) - $nfinal)
+let perr = abs(v(pbias_start) - $pfinal)
+let last = length(nerr) - 1
+meas tran tn when nerr=3m cross=last
+meas tran tp when perr=3m cross=last
+if nerr[last] > 3m
+  let tn = 8n
+end
+if perr[last] > 3m
+  let tp = 8n
+end
+let tn = tn * 1e9
+let tp = tp * 1e9
+echo "startup_nbias_ns = $&tn"
+echo "startup_pbias_ns = $&tp"
 .endc

@@ -14,6 +14,10 @@ Rst vdd st {rscale*1meg}
 Nss st na vss vss nmos_lvt l=20n nfin=2 $ outweighs the pull-up once na is up
 Nsu pg st vss vss nmos_rvt l=20n nfin=1 $ kick only, off in operation
 
+* Lift nbias from pbias at power-up, because the diode alone slews the pump gates for
+* several nanoseconds. The follower is cut off once pbias falls below nbias.
+Nkn vdd pbias nbias vss nmos_lvt l=20n nfin=2 $ kick only, off once pbias is below nbias
+
 * nbias diode at the down units' current density
 Nbp3 nbias pg vdd vdd pmos_rvt l=100n nfin=8 $ four times the core current, one pump unit
 Nns sn vdd vss vss nmos_rvt l=20n nfin=8 $ copy of a pump leg select

@@ -1,30 +1,45 @@
 * Band-weighted charge pump
 .subckt cp up dn en b0 b1 b2 vctrl nbias pbias vdd vss
 
-* gate the pump pulses with enable
-Nnup1 nup up nx1 vss nmos_rvt l=20n nfin=4 $ eight fins of load on the merge buffer
-Nnup2 nx1 en vss vss nmos_rvt l=20n nfin=4 $ series pair of the nand
-Npup1 nup up vdd vdd pmos_rvt l=20n nfin=4 $ eight fins of load on the merge buffer
-Npup2 nup en vdd vdd pmos_rvt l=20n nfin=4 $ parallel pull-up of the nand
-Nndn1 ndn dn nx2 vss nmos_rvt l=20n nfin=4 $ copy of the up nand
-Nndn2 nx2 en vss vss nmos_rvt l=20n nfin=4 $ copy of the up nand
-Npdn1 ndn dn vdd vdd pmos_rvt l=20n nfin=4 $ copy of the up nand
-Npdn2 ndn en vdd vdd pmos_rvt l=20n nfin=4 $ copy of the up nand
+* Gate the pump pulses with enable. The whole input path is low vt, because at ss a
+* 20 ps pulse died in a regular-vt chain before it reached the switches.
+Nnup1 nup up nx1 vss nmos_lvt l=20n nfin=4 $ eight fins of load on the merge buffer
+Nnup2 nx1 en vss vss nmos_lvt l=20n nfin=4 $ series pair of the nand
+Npup1 nup up vdd vdd pmos_lvt l=20n nfin=4 $ eight fins of load on the merge buffer
+Npup2 nup en vdd vdd pmos_lvt l=20n nfin=4 $ parallel pull-up of the nand
+Nndn1 ndn dn nx2 vss nmos_lvt l=20n nfin=4 $ copy of the up nand
+Nndn2 nx2 en vss vss nmos_lvt l=20n nfin=4 $ copy of the up nand
+Npdn1 ndn dn vdd vdd pmos_lvt l=20n nfin=4 $ copy of the up nand
+Npdn2 ndn en vdd vdd pmos_lvt l=20n nfin=4 $ copy of the up nand
 
-* The up side needs one inversion less than the down side, so an always-on pass gate
-* takes the place of the middle down inverter and keeps the two paths equal in delay.
-Nup0p mup nup vdd vdd pmos_rvt l=20n nfin=8 $ taper of two
-Nup0n mup nup vss vss nmos_rvt l=20n nfin=8 $ taper of two
-Nuptn kup vdd mup vss nmos_rvt l=20n nfin=8 $ delay of the middle down inverter
-Nuptp kup vss mup vdd pmos_rvt l=20n nfin=8 $ delay of the middle down inverter
-Nup2p gup kup vdd vdd pmos_rvt l=20n nfin=16 $ drives the up switch gate
-Nup2n gup kup vss vss nmos_rvt l=20n nfin=16 $ drives the up switch gate
-Ndn0p mdn ndn vdd vdd pmos_rvt l=20n nfin=8 $ taper of two
-Ndn0n mdn ndn vss vss nmos_rvt l=20n nfin=8 $ taper of two
-Ndn1p kdn mdn vdd vdd pmos_rvt l=20n nfin=10 $ extra inversion of the down side
-Ndn1n kdn mdn vss vss nmos_rvt l=20n nfin=10 $ extra inversion of the down side
-Ndn2p gdn kdn vdd vdd pmos_rvt l=20n nfin=12 $ weaker pull-up evens the up and down charge
-Ndn2n gdn kdn vss vss nmos_rvt l=20n nfin=16 $ drives the down switch gate
+* Split each pulse into a true and a complement drive through the same stages, so that
+* up and down see the same delay and narrowing. The up side uses its complement and the
+* down side its true output. Each unused output drives a dummy of the other switch's gate.
+Nup0p mup nup vdd vdd pmos_lvt l=20n nfin=8 $ taper of two
+Nup0n mup nup vss vss nmos_lvt l=20n nfin=8 $ taper of two
+Nup1p kup mup vdd vdd pmos_lvt l=20n nfin=8 $ same taper in both branches
+Nup1n kup mup vss vss nmos_lvt l=20n nfin=8 $ same taper in both branches
+Nuptn lup vdd mup vss nmos_lvt l=20n nfin=8 $ complement branch, delay of the true inverter
+Nuptp lup vss mup vdd pmos_lvt l=20n nfin=8 $ complement branch, delay of the true inverter
+Nup2p tup kup vdd vdd pmos_lvt l=20n nfin=18 $ same as the switch drivers
+Nup2n tup kup vss vss nmos_lvt l=20n nfin=14 $ same as the switch drivers
+Nup3p gup lup vdd vdd pmos_lvt l=20n nfin=18 $ 18 to 14 evens up and down charge of 15 to 20 ps pulses
+Nup3n gup lup vss vss nmos_lvt l=20n nfin=14 $ 18 to 14 evens up and down charge of 15 to 20 ps pulses
+Ndn0p mdn ndn vdd vdd pmos_lvt l=20n nfin=8 $ copy of the up splitter
+Ndn0n mdn ndn vss vss nmos_lvt l=20n nfin=8 $ copy of the up splitter
+Ndn1p kdn mdn vdd vdd pmos_lvt l=20n nfin=8 $ copy of the up splitter
+Ndn1n kdn mdn vss vss nmos_lvt l=20n nfin=8 $ copy of the up splitter
+Ndntn ldn vdd mdn vss nmos_lvt l=20n nfin=8 $ copy of the up splitter
+Ndntp ldn vss mdn vdd pmos_lvt l=20n nfin=8 $ copy of the up splitter
+Ndn2p gdn kdn vdd vdd pmos_lvt l=20n nfin=18 $ copy of the up splitter
+Ndn2n gdn kdn vss vss nmos_lvt l=20n nfin=14 $ copy of the up splitter
+Ndn3p cdn ldn vdd vdd pmos_lvt l=20n nfin=18 $ copy of the up splitter
+Ndn3n cdn ldn vss vss nmos_lvt l=20n nfin=14 $ copy of the up splitter
+
+* Load the unused outputs with the other switch's gate. Tying its channel to vctrl
+* also cancels part of each switch's gate-edge feedthrough.
+Nswdu vctrl tup vctrl vss nmos_slvt l=20n nfin=48 $ gate of the down switch
+Nswud vctrl cdn vctrl vdd pmos_slvt l=20n nfin=64 $ gate of the up switch
 
 * Switch the summed currents onto vctrl. Super-low vt is needed because the switch source
 * sits near vctrl and has under 0.3 V of gate drive at the far window end.
@@ -132,6 +147,10 @@ Cw_kup kup vss {cwire}
 Cw_gup gup vss {cwire}
 Cw_mdn mdn vss {cwire}
 Cw_kdn kdn vss {cwire}
+Cw_lup lup vss {cwire}
+Cw_ldn ldn vss {cwire}
+Cw_tup tup vss {cwire}
+Cw_cdn cdn vss {cwire}
 Cw_gdn gdn vss {cwire}
 Cw_dup dup vss {cwire}
 Cw_ddn ddn vss {cwire}
