@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import read_wrdata  # noqa: E402
 from spicerun import Setup  # noqa: E402
 
 FREQUENCIES = (2.0e9, 2.6e9, 3.2e9)
@@ -19,29 +20,6 @@ MIN_WIDTH = 5e-12
 
 class WaveformError(RuntimeError):
     pass
-
-
-def read_wrdata(path, names):
-    """Time and named columns of an ngspice wrdata file written with one time column and a header."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"no waveform file {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise WaveformError(f"{path} is empty")
-    header = lines[0].split()
-    expected = ["time"] + [name.lower() for name in names]
-    if [word.lower() for word in header] != expected:
-        raise WaveformError(f"{path} has columns {header[:4]}..., not {expected[:4]}...")
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise WaveformError(f"{path} holds a value that is not a number: {error}") from error
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(expected):
-        raise WaveformError(f"{path} has {data.shape} values, not rows of {len(expected)}")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path} has non-finite values or time that does not increase")
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
 
 
 def pulses(time, wave, level):
@@ -142,7 +120,8 @@ def run_phase(setup, frequency, table):
         wavefile.unlink()
     setup.run(name, f"Detector release at {frequency / 1e9:.1f} GHz", deck_body(frequency, table, wavefile))
     names = [f"v({kind}{index})" for index in range(len(table)) for kind in ("u", "d")]
-    time, waves = read_wrdata(wavefile, names)
+    waves = read_wrdata(wavefile, names)
+    time = waves["time"]
     level = setup.vdd / 2
     return [first_correction(time, waves[f"v(u{index})"], waves[f"v(d{index})"], level, arm_time(frequency, phase))
             for index in range(len(table))]

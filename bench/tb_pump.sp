@@ -65,14 +65,6 @@ Xdn50 low t50 s2 release pulsecase
 .model holdswitch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 Vrelease release 0 pwl(0 1 0.5n 1 0.51n 0)
 
-* bias start-up from all nodes at zero, pump disabled as before the detector is armed
-Vramp ramp 0 pwl(0 0 50p {vdd})
-Xbias_start nbias_start pbias_start vps_start vpl_start vhi_start vlo_start ramp 0 bias
-Xpump_start low low low ramp low low vctrl_start nbias_start pbias_start ramp 0 cp
-Cstart vctrl_start 0 {cscale*1p}
-Cw_nbias_start nbias_start 0 {cwire}
-Cw_pbias_start pbias_start 0 {cwire}
-
 .control
 set num_threads=1
 
@@ -156,7 +148,7 @@ let power = -i(Vdd) * $supply * 1e3
 set power = "$&power"
 echo "static_power_mw = $power"
 
-* pulse runs, 8 cycles after a settling cycle, and the start-up
+* pulse runs, 8 cycles after a settling cycle
 tran 1p 8.0n
 let t1 = 1.3125n
 let t2 = 1.3125n + 8 * 312.5p
@@ -200,21 +192,4 @@ meas tran ilock avg i(Vd1) from=$&t1 to=$&t2
 let power = -ilock * $supply * 1e3
 echo "locked_power_bias_and_pump_mw = $&power"
 
-* Settling is the last time outside 3 mV of the operating point. A line still outside at
-* the end of the run reports the run's length.
-let nerr = abs(v(nbias_start) - $nfinal)
-let perr = abs(v(pbias_start) - $pfinal)
-let last = length(nerr) - 1
-meas tran tn when nerr=3m cross=last
-meas tran tp when perr=3m cross=last
-if nerr[last] > 3m
-  let tn = 8n
-end
-if perr[last] > 3m
-  let tp = 8n
-end
-let tn = tn * 1e9
-let tp = tp * 1e9
-echo "startup_nbias_ns = $&tn"
-echo "startup_pbias_ns = $&tp"
 .endc

@@ -92,7 +92,7 @@ Cases of the second reading
      - At ff and 2.0 GHz band 0's short end lies below T/2. A PET released on the falling ``ref`` edge then sees ``ref`` before ``fb``, gives UP, and the search sets ``cal_fail`` on a good part.
      - serious
      - During search trials, where the delay is below T by construction, release the PET just after a rising ``ref`` edge and the NET just after a falling one, so that feedback comes first for every delay below T.
-     - Logic bench with edge order modelled. Not built yet (listed as ``search_release_below_half_period``).
+     - A hand run of ``det_pd`` at 2.0 GHz, tt, with a delay of 190 ps gave UP first at all four release phases tried, so the case holds. Logic bench with edge order modelled, and a search-trial release. Not built yet (listed as ``search_release_below_half_period``).
    * - S2
      - ``gate_req`` during a search trial stops the pump, so a band that is too fast looks as if it brackets T.
      - serious
@@ -107,7 +107,7 @@ Cases of the second reading
      - ``spine_en`` reaches the gate's latch at a fixed time after a ``ref`` edge, which at some frequencies is the line's rising edge, so the latch can put a runt pulse on the spine.
      - serious
      - Retime ``spine_en`` on the line's falling edge before the gate, and release the detectors from the retimed enable.
-     - Transistor bench sweeping the enable's arrival over one period. See the README's status.
+     - Fixed: ``obuf`` retimes ``spine_en`` with two flops on the line's falling edge. ``bench/tb_gate.sp`` sweeps a rising and a falling enable over one line period in 16 steps at 2.86 and 3.2 GHz (rows ``gate_no_runt_high``, ``gate_no_runt_low`` and ``gate_no_runt_peak``, met at tt). A 1 ps sweep by hand on the gate without retiming gave a 73.5 mV runt at tt and 3.2 GHz. The 16 steps of the bench do not land on that phase, so the rows guard the retimed gate but would not have found the runt alone. The detectors are still released from ``arm``, not from the retimed enable, which waits for the logic.
    * - S5
      - In a band step the live delay jumps by most of a band span while the preset settles, which can exceed 0.25 UI. The ramp model has no preset settling.
      - serious

@@ -103,13 +103,22 @@ def test_read_wrdata(tmp_path):
     assert columns["i(vdd)"][2] == 3e-3
 
 
-@pytest.mark.parametrize("text", ["", " time v(ref)\n 0 0\n 1e-12 x\n", " time v(ref)\n 0 0 5\n 1 1 5\n",
-                                  " time v(ref)\n 2e-12 0\n 1e-12 1\n"])
+@pytest.mark.parametrize("text", ["", " time v(ref)\n", " time v(ref)\n 0 0\n 1e-12 x\n", " time v(ref)\n 0 0 5\n 1 1 5\n",
+                                  " time v(ref)\n 2e-12 0\n 1e-12 1\n", " time v(ref)\n 0 0\n 1e-12 nan\n",
+                                  " time v(ref) v(fb)\n 0 0 0.7\n 1e-12 0.1\n"])
 def test_read_wrdata_fails_on_garbled_input(tmp_path, text):
     path = tmp_path / "run.data"
     path.write_text(text)
     with pytest.raises(MeasureError):
         read_wrdata(path, ["v(ref)"])
+
+
+def test_read_wrdata_finds_columns_by_name(tmp_path):
+    path = tmp_path / "run.data"
+    path.write_text(" time v(d0) v(u0)\n 0 0.7 0\n 1e-12 0.6 0.1\n")
+    columns = read_wrdata(path, ["v(u0)", "v(d0)"])
+    assert np.allclose(columns["v(u0)"], [0, 0.1])
+    assert np.allclose(columns["v(d0)"], [0.7, 0.6])
 
 
 def test_read_wrdata_fails_on_a_missing_file_or_column(tmp_path):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-from release import WaveformError, cases, first_correction, pulses, read_wrdata  # noqa: E402
+from release import WaveformError, cases, first_correction, pulses  # noqa: E402
 
 VDD = 0.7
 STEP = 0.5e-12
@@ -76,37 +76,6 @@ def test_cases_straddle_one_period_and_skip_it():
     assert all(abs(delay - period) > 0.05 * period for delay in delays)
     assert sum(delay < period for delay in delays) == sum(delay > period for delay in delays)
     assert phases[0] == 0 and phases[-1] < period <= phases[-1] + phases[1]
-
-
-def write(path, text):
-    path.write_text(text)
-    return path
-
-
-def test_read_wrdata_returns_named_columns(tmp_path):
-    path = write(tmp_path / "good.txt", " time v(u0) v(d0)\n 0 0 0.7\n 1e-12 0.1 0.6\n 2e-12 0.2 0.5\n")
-    time, waves = read_wrdata(path, ["v(u0)", "v(d0)"])
-    assert np.allclose(time, [0, 1e-12, 2e-12])
-    assert np.allclose(waves["v(d0)"], [0.7, 0.6, 0.5])
-
-
-def test_read_wrdata_refuses_a_missing_file(tmp_path):
-    with pytest.raises(WaveformError):
-        read_wrdata(tmp_path / "absent.txt", ["v(u0)"])
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    " time v(u0) v(d0)\n",
-    " time v(d0) v(u0)\n 0 0 0\n 1e-12 0 0\n",
-    " time v(u0) v(d0)\n 0 0 0.7\n 1e-12 nan 0.6\n",
-    " time v(u0) v(d0)\n 0 0 0.7\n 1e-12 0.1\n",
-    " time v(u0) v(d0)\n 0 0 0.7\n 1e-12 0.1 x\n",
-    " time v(u0) v(d0)\n 1e-12 0 0.7\n 0 0.1 0.6\n",
-])
-def test_read_wrdata_refuses_a_garbled_file(tmp_path, text):
-    with pytest.raises(WaveformError):
-        read_wrdata(write(tmp_path / "bad.txt", text), ["v(u0)", "v(d0)"])
 
 
 def test_first_correction_refuses_mismatched_vectors():
