@@ -61,12 +61,98 @@ The analog top ``deskew_analog`` has these pins.
 Results
 -------
 
-RESULTS
+Every figure is from the schematic, in one ``signoff run signoff/deskew.toml`` of this release, unless a line says otherwise. Loop figures are at 3.2 GHz from the preset, with the logic's outputs driven from bench sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Bench
+   * - Lock from the preset (reference cycles)
+     - 5
+     - 4
+     - 5
+     - at most 40
+     - loop
+   * - Largest \|delay − T\| once locked
+     - 10.8 ps
+     - 13.8 ps
+     - 8.3 ps
+     - at most 15 ps
+     - loop
+   * - Peak error after a 0.1 UI reference step
+     - 24.4 ps
+     - 25.4 ps
+     - 27.0 ps
+     -
+     - loop
+   * - Power of the analog blocks in lock
+     - 0.384 mW
+     - 0.339 mW
+     - 0.459 mW
+     - at most 2 mW at tt
+     - loop
+   * - Wrong first corrections after release (144 cases)
+     - 0
+     -
+     -
+     - 0
+     - release
+   * - Narrowest spine pulse while ``spine_en`` changes
+     - 156.1 ps
+     -
+     -
+     - at least 125 ps
+     - gate
+
+Block figures from the hand-run block decks at tt (``make bench-NAME``), schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figure
+   * - ``vcdl`` with ``rx``, ``obuf`` and the spine
+     - loop delay 238 ps at the short-delay preset and 330 ps at the long-delay edge in band 1 (loop bench's line measurement); gain 0.61 ps/mV mid-window in band 1
+   * - ``cp``
+     - 257.9 µA up and 255.4 µA down in band 1 at mid-window; 281 µA in band 0 and 118 µA in band 7
+   * - ``det_pd``
+     - reset overlap 15.5 ps at tt, 20.9 ps at ss and 12.6 ps at ff; gain doubled between -π and π
+   * - ``lockdet``
+     - fine window ±17.5 ps, coarse window ±47 ps
+   * - ``div8``, ``refmon``, ``wcomp``
+     - divides by 8 from 2.0 to 3.2 GHz at every corner; ``ref_ok`` falls 2.8 to 3.2 ns after the reference stops; comparator trip within 0.3 mV of its threshold
 
 Wire loads
 ----------
 
-WIRE
+The loop bench was run once more at tt with the wire load on every local net doubled to 0.3 fF (``signoff sim signoff/deskew.toml loop --corner tt --at cwire=0.3e-15``), schematic. The line slows, so the bench chose band 0 in place of band 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 0.15 fF
+     - 0.3 fF
+     - Margin moves
+   * - Lock from the preset
+     - 5 cycles
+     - 4 cycles
+     - from 35 to 36 cycles
+   * - Largest \|delay − T\| once locked
+     - 10.8 ps
+     - 14.5 ps
+     - from 4.2 ps to 0.5 ps
+   * - Power in lock
+     - 0.384 mW
+     - 0.432 mW
+     - from 1.62 mW to 1.57 mW
+
+The settled error is the figure that the wire load moves most, and it has little margin left. The other rows are not measured yet, so their margins are not reported.
 
 Rules for the logic
 -------------------

@@ -39,6 +39,24 @@ Charge pump, loop filter and bias
 Pump current off by a factor of 500
    The first pump was sized for 0.5 µA from an arithmetic slip in the loop gain. With the line's measured gain of 0.61 ps/mV in band 1 and 1 pF, a loop gain of π/20 needs about 257 µA. The pump and its bias were rescaled.
 
+Pump headroom at the top of the window
+   The up sources have no cascode, so their output resistance and loss of saturation lower the up current as ``vctrl`` nears the top of the window. At ss, 105 °C it is 8.7% below the down current at 0.64·vdd, against a 5% budget. Longer sources made it worse, and larger low-threshold switches with 12-fin up units brought it from 18% to 8.7%. It stays open: a replica-biased or switched-cascode source is the fix.
+
+Unequal input paths in the pump
+   The up input passed a pass gate where the down input passed an inverter, so short pulses were narrowed by different amounts. Both inputs now pass identical NAND, inverter and true/complement branches, each unused output loading a dummy switch gate. With regular-threshold gating at ss, 15 to 20 ps pulses hardly reached the switches at all, so the input path is low-threshold. Equal 20 ps pulses still leave 9% of one pulse's charge at tt. Cross-coupling the two branches latched and stopped 20 ps pulses, so it was dropped.
+
+Leakage of the low-threshold switches
+   With the super-low-threshold switches the leakage into ``vctrl`` with ``en`` low was 38 nA at ss, 105 °C. Each switch's source is now pulled past ``vctrl`` while disabled, which reverse-biases it, and the leakage is about 1 nA.
+
+Switch edges kick the bias lines
+   The switch edges coupled into ``pbias`` and ``nbias`` and added about 3 fC a pulse. The 100 fF of decoupling in ``cp`` cures it but slows the bias start-up to 6.7 ns for ``pbias`` at tt. A start-up device on ``nbias`` brought ``nbias`` to 2.4 ns. ``pbias`` stays slow.
+
+Zero flat top on a pulse source
+   A pulse source with a zero flat top holds its high level to the end of the run in ngspice, so an early pump bench had both switches on and reported a DC current difference as a pulse charge. The bench now gives the 15 ps pulse a flat top of 0.01 ps.
+
+Pump bench operating point
+   In ``bench/tb_pump.sp`` one of the operating points of the band sweep at 0.64·vdd fails to converge at tt (gmin and source stepping fail at the switch nodes), and that row is missing from the bench's output. The other rows, the leakage and the pulse charge are printed. It stays open as a listed miss.
+
 Floating loop-filter nodes
    Unpowered preset amplifiers left floating nodes that stalled the operating point. Their tails are now parked in a defined state.
 

@@ -18,7 +18,27 @@ spurlessdeskew is an analog delay-locked loop that aligns a core's gated clock s
  bias (beta multiplier, vdd divider) ──► pump currents, preset levels, window thresholds
 ```
 
-RESULTS
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the ASAP7 models by the benches of `signoff/deskew.toml` in one `signoff run` of this release. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to cycle 80.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Band chosen by the bench's line measurement | 1 | 0 | 3 | | loop |
+| Lock from the preset, reference cycles to \|delay − T\| < 15 ps | 5 | 4 | 5 | at most 40 | loop |
+| Largest \|delay − T\| once locked, before the step | 10.8 ps | 13.8 ps | 8.3 ps | at most 15 ps | loop |
+| Peak error after the 0.1 UI step (31.25 ps) | 24.4 ps | 25.4 ps | 27.0 ps | | loop |
+| Power of the analog blocks in lock | 0.384 mW | 0.339 mW | 0.459 mW | at most 2 mW at tt | loop |
+| CPU time of the loop bench (one thread) | 686 s | 697 s | 701 s | plan: 20 min a corner | loop |
+| First corrections of the wrong sign after release, of 144 cases | 0 | | | 0 | release |
+| Narrowest spine pulse, high and low, while `spine_en` changes | 156.1 ps, 156.2 ps | | | at least 125 ps | gate |
+| Lowest spine pulse peak while `spine_en` changes | 0.708 V | | | at least 0.63 V | gate |
+
+The lock transient at tt is in `doc/plots/lock_tt.png`, made by `bench/plot_lock.py` from the loop bench's `loop_errors.csv`. The loop settles to a small positive error with a three-cycle ripple of about 7 ps, which comes from the pump's residual imbalance on short pulses. The full run of `make test` took about 30 minutes of wall time on 8 cores, the three loop runs and the planted fault's rerun of the release bench being the longest parts.
+
+![Lock at 3.2 GHz, tt](doc/plots/lock_tt.png)
+
+What is not met or not built yet is listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design failures met so far `doc/failures.rst`.
 
 ## Set-up
 
