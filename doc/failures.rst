@@ -40,7 +40,7 @@ Pump current off by a factor of 500
    The first pump was sized for 0.5 µA from an arithmetic slip in the loop gain. With the line's measured gain of 0.61 ps/mV in band 1 and 1 pF, a loop gain of π/20 needs about 257 µA. The pump and its bias were rescaled.
 
 Pump headroom at the top of the window
-   The up sources have no cascode, so their output resistance and loss of saturation lower the up current as ``vctrl`` nears the top of the window. At ss, 105 °C it is 8.7% below the down current at 0.64·vdd, against a 5% budget. Longer sources made it worse, and larger low-threshold switches with 12-fin up units brought it from 18% to 8.7%. It stays open: a replica-biased or switched-cascode source is the fix.
+   The up sources have no cascode, so their output resistance and loss of saturation lower the up current as ``vctrl`` nears the top of the window. At ss, 105 °C it was 8.7% below the down current at 0.64·vdd, against a 5% budget, measured before the input paths were balanced. Longer sources made it worse, and larger low-threshold switches with 12-fin up units brought it from 18% to 8.7%. It stays open: a replica-biased or switched-cascode source is the fix.
 
 Unequal input paths in the pump
    The up input passed a pass gate where the down input passed an inverter, so short pulses were narrowed by different amounts. Both inputs now pass identical NAND, inverter and true/complement branches, each unused output loading a dummy switch gate. With regular-threshold gating at ss, 15 to 20 ps pulses hardly reached the switches at all, so the input path is low-threshold. Equal 20 ps pulses still leave 9% of one pulse's charge at tt. Cross-coupling the two branches latched and stopped 20 ps pulses, so it was dropped.
