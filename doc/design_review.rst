@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who were given only the requirements and the plan. Each finding below has the case that fails, its severity, the fix now in the design, and the test or run that covers it. A second reading of the plan added the cases S1 to S5. A status of pending names the part of the work that will build the test, and the row stands in ``signoff/pending`` until then.
+The plan was reviewed before any circuit was designed. Each finding below has the case that fails, its severity, the fix now in the design, and the test or run that covers it. A second reading of the plan added the cases S1 to S5. A status of pending names the part of the work that will build the test, and the row stands in ``signoff/pending`` until then.
 
 Findings of the first review
 ----------------------------
