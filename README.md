@@ -34,7 +34,7 @@ Every figure below is from the schematic (no block is drawn yet), simulated in n
 | Narrowest spine pulse, high and low, while `spine_en` changes | 156.1 ps, 156.2 ps | | | at least 125 ps | gate |
 | Lowest spine pulse peak while `spine_en` changes | 0.708 V | | | at least 0.63 V | gate |
 
-The lock transient at tt is in `doc/plots/lock_tt.png`, made by `bench/plot_lock.py` from the loop bench's `loop_errors.csv`. The loop settles to a small positive error with a three-cycle ripple of about 7 ps, which comes from the pump's residual imbalance on short pulses. A whole `bash .ci/run` on a clean clone took about 17 minutes of wall time on 8 cores, with the same loop figures and loop CPU times of 614 s (tt), 599 s (ss) and 636 s (ff). The three loop runs and the planted fault's rerun of the release bench are its longest parts.
+The lock transient at tt is in `doc/plots/lock_tt.png`, made by `bench/plot_lock.py` from the loop bench's `loop_errors.csv`. The loop settles to a small positive error with a three-cycle ripple of about 7 ps, which is most likely the pump's residual imbalance on short pulses (equal 20 ps pulses leave 9% of one pulse's charge at tt). A whole `bash .ci/run` on a clean clone took about 17 minutes of wall time on 8 cores, with the same loop figures and loop CPU times of 614 s (tt), 599 s (ss) and 636 s (ff). The three loop runs and the planted fault's rerun of the release bench are its longest parts.
 
 ![Lock at 3.2 GHz, tt](doc/plots/lock_tt.png)
 
