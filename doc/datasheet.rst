@@ -109,7 +109,7 @@ Every figure is from the schematic, in one ``signoff run signoff/deskew.toml`` o
      - at least 125 ps
      - gate
 
-Block figures from the hand-run block decks at tt (``make bench-NAME``), schematic:
+Block figures from the hand-run block decks (``make bench-NAME CORNER=tt``, and ss or ff where a corner is named), schematic:
 
 .. list-table::
    :header-rows: 1
