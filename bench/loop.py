@@ -46,7 +46,7 @@ def bits(band):
 
 def line_deck(setup):
     """Sixteen open paths, rx to rx through the line and the spine driver, at the start level and the long-delay edge."""
-    lines = [f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})", "Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vdd 0 bias",
+    lines = [f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})", "Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd 0 bias",
              "Cn nbias 0 1f", "Cp pbias 0 1f"]
     lines.append(".ic " + " ".join(f"v({tap})={share * setup.vdd:.4f}" for tap, share in TAPS.items()))
     for level in ("vpre_s", "vth_lo"):
@@ -58,7 +58,7 @@ def line_deck(setup):
                 f"Rin_{name} src_{name} in_{name} 50",
                 f"Xrx_{name} in_{name} ref_{name} vdd 0 rx",
                 f"Xline_{name} ref_{name} line_{name} {level} {code} vdd 0 vcdl",
-                f"Xbuf_{name} line_{name} vdd spine_{name} vdd 0 obuf",
+                f"Xbuf_{name} line_{name} vdd spine_{name} gate_on_{name} vdd 0 obuf",
                 f"Cspine_{name} spine_{name} 0 {SPINE_LOAD}",
                 f"Xfb_{name} spine_{name} fb_{name} vdd 0 rx",
             ]
@@ -129,7 +129,7 @@ def loop_deck(setup, band, edges, stop, data):
         f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
         f"Vref src 0 pwl({reference_pwl(edges, vdd)})",
         "Rref src ref_in 50",
-        "Xdut ref_in spine b0 b1 b2 pre_s pre_l pump_en arm spine_en clk_div win_hi win_lo in_fine in_coarse ref_ok vdd 0 deskew_analog",
+        "Xdut ref_in spine b0 b1 b2 pre_s pre_l pump_en arm trial spine_en clk_div win_hi win_lo in_fine in_coarse ref_ok vdd 0 deskew_analog",
         f"Cspine spine 0 {SPINE_LOAD}",
         ".ic " + " ".join(f"v(xdut.{tap})={share * vdd:.4f}" for tap, share in TAPS.items()),
     ]
@@ -138,6 +138,7 @@ def loop_deck(setup, band, edges, stop, data):
     drives = {f"b{position}": f"dc {vdd * bit}" for position, bit in enumerate(code)}
     drives |= {"pre_s": f"pwl({logic_pwl(PRESET_ON, PRESET_OFF, vdd)})", "pre_l": "dc 0",
                "pump_en": f"pwl({logic_pwl(ARM_AT, None, vdd)})", "arm": f"pwl({logic_pwl(ARM_AT, None, vdd)})",
+               "trial": f"dc {vdd}",
                "spine_en": f"dc {vdd}"}
     for node, value in drives.items():
         lines += [f"V{node} drive_{node} 0 {value}", f"R{node} drive_{node} {node} 1k"]

@@ -96,7 +96,7 @@ def deck_body(frequency, table, wavefile):
             f"Vf{index} sf{index} vss pulse(0 {{vdd}} {start + delay:.6g} {EDGE:g} {EDGE:g} {width:.6g} {period:.6g})",
             f"Rf{index} sf{index} f{index} {SOURCE_OHMS}",
             f"Va{index} a{index} vss pwl(0 0 {arm:.6g} 0 {arm + EDGE:.6g} {{vdd}})",
-            f"X{index} r{index} f{index} a{index} u{index} d{index} vdd vss det_pd",
+            f"X{index} r{index} f{index} a{index} vss vdd u{index} d{index} vdd vss det_pd",
         ]
     probes = " ".join(f"v(u{index}) v(d{index})" for index in range(len(table)))
     lines += [

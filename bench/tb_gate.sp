@@ -25,7 +25,7 @@ Ren00 en_src00 en00 1k
 Rsrc00 ref_src0 ref_in00 50
 Xrxref00 ref_in00 ref00 vsup 0 rx
 Xline00 ref00 line00 vctrl b0 b1 b2 vsup 0 vcdl
-Xbuf00 line00 en00 spine00 vsup 0 obuf
+Xbuf00 line00 en00 spine00 gate_on00 vsup 0 obuf
 Cspine00 spine00 0 100f
 Xrxfb00 spine00 fb00 vsup 0 rx
 Cdeta00 ref00 0 1f
@@ -37,7 +37,7 @@ Ren01 en_src01 en01 1k
 Rsrc01 ref_src0 ref_in01 50
 Xrxref01 ref_in01 ref01 vsup 0 rx
 Xline01 ref01 line01 vctrl b0 b1 b2 vsup 0 vcdl
-Xbuf01 line01 en01 spine01 vsup 0 obuf
+Xbuf01 line01 en01 spine01 gate_on01 vsup 0 obuf
 Cspine01 spine01 0 100f
 Xrxfb01 spine01 fb01 vsup 0 rx
 Cdeta01 ref01 0 1f
@@ -49,7 +49,7 @@ Ren02 en_src02 en02 1k
 Rsrc02 ref_src0 ref_in02 50
 Xrxref02 ref_in02 ref02 vsup 0 rx
 Xline02 ref02 line02 vctrl b0 b1 b2 vsup 0 vcdl
-Xbuf02 line02 en02 spine02 vsup 0 obuf
+Xbuf02 line02 en02 spine02 gate_on02 vsup 0 obuf
 Cspine02 spine02 0 100f
 Xrxfb02 spine02 fb02 vsup 0 rx
 Cdeta02 ref02 0 1f
@@ -61,7 +61,7 @@ Ren03 en_src03 en03 1k
 Rsrc03 ref_src0 ref_in03 50
 Xrxref03 ref_in03 ref03 vsup 0 rx
 Xline03 ref03 line03 vctrl b0 b1 b2 vsup 0 vcdl
-Xbuf03 line03 en03 spine03 vsup 0 obuf
+Xbuf03 line03 en03 spine03 gate_on03 vsup 0 obuf
 Cspine03 spine03 0 100f
 Xrxfb03 spine03 fb03 vsup 0 rx
 Cdeta03 ref03 0 1f
@@ -73,7 +73,7 @@ Ren10 en_src10 en10 1k
 Rsrc10 ref_src1 ref_in10 50
 Xrxref10 ref_in10 ref10 vsup 0 rx
 Xline10 ref10 line10 vctrl b0 b1 b2 vsup 0 vcdl
-Xbuf10 line10 en10 spine10 vsup 0 obuf
+Xbuf10 line10 en10 spine10 gate_on10 vsup 0 obuf
 Cspine10 spine10 0 100f
 Xrxfb10 spine10 fb10 vsup 0 rx
 Cdeta10 ref10 0 1f
@@ -85,7 +85,7 @@ Ren11 en_src11 en11 1k
 Rsrc11 ref_src1 ref_in11 50
 Xrxref11 ref_in11 ref11 vsup 0 rx
 Xline11 ref11 line11 vctrl b0 b1 b2 vsup 0 vcdl
-Xbuf11 line11 en11 spine11 vsup 0 obuf
+Xbuf11 line11 en11 spine11 gate_on11 vsup 0 obuf
 Cspine11 spine11 0 100f
 Xrxfb11 spine11 fb11 vsup 0 rx
 Cdeta11 ref11 0 1f
@@ -97,7 +97,7 @@ Ren12 en_src12 en12 1k
 Rsrc12 ref_src1 ref_in12 50
 Xrxref12 ref_in12 ref12 vsup 0 rx
 Xline12 ref12 line12 vctrl b0 b1 b2 vsup 0 vcdl
-Xbuf12 line12 en12 spine12 vsup 0 obuf
+Xbuf12 line12 en12 spine12 gate_on12 vsup 0 obuf
 Cspine12 spine12 0 100f
 Xrxfb12 spine12 fb12 vsup 0 rx
 Cdeta12 ref12 0 1f
@@ -109,7 +109,7 @@ Ren13 en_src13 en13 1k
 Rsrc13 ref_src1 ref_in13 50
 Xrxref13 ref_in13 ref13 vsup 0 rx
 Xline13 ref13 line13 vctrl b0 b1 b2 vsup 0 vcdl
-Xbuf13 line13 en13 spine13 vsup 0 obuf
+Xbuf13 line13 en13 spine13 gate_on13 vsup 0 obuf
 Cspine13 spine13 0 100f
 Xrxfb13 spine13 fb13 vsup 0 rx
 Cdeta13 ref13 0 1f

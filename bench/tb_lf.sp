@@ -6,7 +6,7 @@
 
 * presets from both sides to both levels, one filter per case
 Vdd vdd 0 {vdd}
-Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vdd 0 bias
+Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd 0 bias
 Xpump 0 0 0 0 0 0 vctrl_pump nbias pbias vdd 0 cp
 Vhold vctrl_pump 0 {0.5*vdd}
 Cw_nbias nbias 0 {cwire}
@@ -23,7 +23,7 @@ Xl_high vl_high idle go vpre_s vpre_l vdd 0 lf
 
 * bias start-up from zero, loaded by a pump
 Vramp ramp 0 pwl(0 0 1n 0 1.05n {vdd})
-Xstart nbias_s pbias_s vpre_s_s vpre_l_s vth_hi_s vth_lo_s ramp 0 bias
+Xstart nbias_s pbias_s vpre_s_s vpre_l_s vth_hi_s vth_lo_s vth_lm_s ramp 0 bias
 Xpump_s 0 0 0 0 0 0 vctrl_s nbias_s pbias_s ramp 0 cp
 Vhold_s vctrl_s 0 {0.5*vdd}
 

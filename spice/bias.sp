@@ -1,5 +1,5 @@
 * Pump bias and window levels
-.subckt bias nbias pbias vpre_s vpre_l vth_hi vth_lo vdd vss
+.subckt bias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd vss
 
 * beta multiplier
 Nbp1 pg pg vdd vdd pmos_rvt l=100n nfin=2 $ long for mirror accuracy
@@ -58,12 +58,14 @@ Ndp12 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l match
 Rd1 vdd vth_hi {rscale*126k}
 Rd2 vth_hi vpre_s {rscale*17.5k}
 Rd3 vpre_s vpre_l {rscale*49k}
-Rd4 vpre_l vth_lo {rscale*17.5k}
+Rd4 vpre_l vth_lm {rscale*10.5k}
+Rd6 vth_lm vth_lo {rscale*7k}
 Rd5 vth_lo vss {rscale*140k}
 
 * Filter the taps against comparator and preset-driver kickback.
 Ct_vth_hi vth_hi vss {cscale*50f}
 Ct_vth_lo vth_lo vss {cscale*50f}
+Ct_vth_lm vth_lm vss {cscale*50f}
 Ct_vpre_s vpre_s vss {cscale*1p}
 Ct_vpre_l vpre_l vss {cscale*1p}
 

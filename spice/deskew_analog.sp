@@ -1,5 +1,5 @@
 * Deskew DLL analog top
-.subckt deskew_analog ref_in spine band0 band1 band2 pre_s pre_l pump_en arm spine_en clk_div
+.subckt deskew_analog ref_in spine band0 band1 band2 pre_s pre_l pump_en arm trial spine_en clk_div
 + win_hi win_lo in_fine in_coarse ref_ok vdd vss
 
 * receivers
@@ -8,18 +8,18 @@ Xrx_fb spine fb vdd vss rx
 
 * delay line and spine driver
 Xline ref line vctrl band0 band1 band2 vdd vss vcdl
-Xbuf line spine_en spine vdd vss obuf
+Xbuf line spine_en spine gate_on vdd vss obuf
 
 * detector, pump and loop filter
-Xdet ref fb arm up dn vdd vss det_pd
+Xdet ref fb arm trial gate_on up dn vdd vss det_pd
 Xpump up dn pump_en band0 band1 band2 vctrl nbias pbias vdd vss cp
 Xfilter vctrl pre_s pre_l vpre_s vpre_l vdd vss lf
 
 * bias and levels
-Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vdd vss bias
+Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd vss bias
 
 * monitors for the logic
-Xwindow vctrl vth_hi vth_lo clk_div win_hi win_lo vdd vss wcomp
+Xwindow vctrl vth_hi vth_lo vth_lm trial clk_div win_hi win_lo vdd vss wcomp
 Xlock ref fb in_fine in_coarse vdd vss lockdet
 Xrefmon ref ref_ok vdd vss refmon
 Xdiv ref clk_div vdd vss div8
@@ -37,4 +37,6 @@ Cw_vpre_s vpre_s vss {cwire}
 Cw_vpre_l vpre_l vss {cwire}
 Cw_vth_hi vth_hi vss {cwire}
 Cw_vth_lo vth_lo vss {cwire}
+Cw_vth_lm vth_lm vss {cwire}
+Cw_gate_on gate_on vss {cwire}
 .ends deskew_analog

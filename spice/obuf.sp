@@ -1,5 +1,5 @@
 * Gated spine driver
-.subckt obuf in en out vdd vss
+.subckt obuf in en out gate_on vdd vss
 
 * line inverse for the latch and the flops
 Nckp clk_n in vdd vdd pmos_rvt l=20n nfin=1 $ minimum, loads the line lightly
@@ -51,6 +51,12 @@ Ns2sbn en_sync s2s_n vss vss nmos_rvt l=20n nfin=1 $ minimum, settles in the lin
 Ns2shn en_sync clk s2s vss nmos_rvt l=20n nfin=1 $ keeper, closed while the line is high
 Ns2shp en_sync clk_n s2s vdd pmos_rvt l=20n nfin=1 $ keeper, closed while the line is high
 
+* retimed enable for the detector's release
+Ngo1p gate_on_n en_sync vdd vdd pmos_rvt l=20n nfin=1 $ minimum, light load on the retimed enable
+Ngo1n gate_on_n en_sync vss vss nmos_rvt l=20n nfin=1 $ minimum, light load on the retimed enable
+Ngo2p gate_on gate_on_n vdd vdd pmos_rvt l=20n nfin=2 $ drives the release gate and its wire
+Ngo2n gate_on gate_on_n vss vss nmos_rvt l=20n nfin=2 $ drives the release gate and its wire
+
 * enable latch, open while the line is low
 * Transmission gates rather than clocked stacks, so that no internal node sits between two
 * off devices, where the operating point of a large deck failed to converge.
@@ -91,6 +97,7 @@ Cw_s2m_b s2m_b vss {cwire}
 Cw_s2s s2s vss {cwire}
 Cw_s2s_n s2s_n vss {cwire}
 Cw_en_sync en_sync vss {cwire}
+Cw_gate_on_n gate_on_n vss {cwire}
 Cw_latch latch vss {cwire}
 Cw_latch_n latch_n vss {cwire}
 Cw_gate gate vss {cwire}

@@ -1,5 +1,5 @@
 * Detector release in the reference domain
-.subckt pd_release ref arm rst_pet rst_net vdd vss
+.subckt pd_release ref arm trial gate_on rst_pet rst_net vdd vss
 
 * invert the reference
 Npi refb ref vdd vdd pmos_lvt l=20n nfin=3 $ fast edge for the release gate, lvt for a short release delay

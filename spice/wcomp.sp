@@ -1,5 +1,5 @@
 * Window comparators for vctrl
-.subckt wcomp vctrl vth_hi vth_lo clk win_hi win_lo vdd vss
+.subckt wcomp vctrl vth_hi vth_lo vth_lm trial clk win_hi win_lo vdd vss
 
 * upper comparator, NMOS input for the 0.45 V common mode
 Nht tail_h clk vss vss nmos_rvt l=20n nfin=2 $ evaluation current, output 65 ps after clk at tt and 0.2 mV overdrive
