@@ -64,7 +64,7 @@ class Setup:
             self.temp = float(os.environ["SIGNOFF_TEMP"])
             self.env = dict(os.environ)
         else:
-            self.folder = Path(folder or ROOT / "build" / "hand" / corner)
+            self.folder = Path(folder or ROOT / "build" / "hand" / corner).resolve()
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = hand_header(corner)
             self.cells = "\n".join(path.read_text() for path in leaf_files())

@@ -39,7 +39,7 @@ foreach case s_low s_high
   meas tran vfin find v(v$case) at=$&t_final
   meas tran v0 find v(v$case) at=0.9n
   meas tran lvl find v(vdd) at=$&t_final
-  let lvl = 0.59 * lvl
+  let lvl = 0.60 * lvl
   let error_check = (vchk - lvl) * 1e3
   let error_final = (vfin - lvl) * 1e3
   let settle_error = (vchk - vfin) * 1e3
@@ -53,7 +53,7 @@ foreach case l_low l_high
   meas tran vfin find v(v$case) at=$&t_final
   meas tran v0 find v(v$case) at=0.9n
   meas tran lvl find v(vdd) at=$&t_final
-  let lvl = 0.45 * lvl
+  let lvl = 0.40 * lvl
   let error_check = (vchk - lvl) * 1e3
   let error_final = (vfin - lvl) * 1e3
   let settle_error = (vchk - vfin) * 1e3

@@ -2,7 +2,7 @@
 
 * enable and control
 Ven en 0 {vdd}
-Vctrl vctrl 0 {0.40*vdd}
+Vctrl vctrl 0 {0.32*vdd}
 
 * reference, one wide pulse that sets the floating band plates, then the clock
 Vwarm ref_w 0 pulse(0 {vdd} 100p 15p 15p 585p 100n)
@@ -171,11 +171,11 @@ Cspineg spineg 0 100f
 .control
 set num_threads=1
 let levels = vector(7)
-let levels[0] = 0.40
-let levels[1] = 0.45
-let levels[2] = 0.59
+let levels[0] = 0.32
+let levels[1] = 0.40
+let levels[2] = 0.60
 let levels[3] = 0.64
-let levels[4] = 0.40
+let levels[4] = 0.32
 let levels[5] = 0.64
 let levels[6] = 0
 let half = vdd/2

@@ -55,12 +55,13 @@ Ndp11 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l match
 Ndp12 pbias pbias sp vdd pmos_rvt l=100n nfin=1 $ one fin of an up unit, l matched
 
 * window and preset levels from one divider of vdd
+* shares of vdd: vth_hi 0.64, vpre_s 0.60, vpre_l 0.40, vth_lm 0.36, vth_lo 0.32
 Rd1 vdd vth_hi {rscale*126k}
-Rd2 vth_hi vpre_s {rscale*17.5k}
-Rd3 vpre_s vpre_l {rscale*49k}
-Rd4 vpre_l vth_lm {rscale*10.5k}
-Rd6 vth_lm vth_lo {rscale*7k}
-Rd5 vth_lo vss {rscale*140k}
+Rd2 vth_hi vpre_s {rscale*14k}
+Rd3 vpre_s vpre_l {rscale*70k}
+Rd4 vpre_l vth_lm {rscale*14k}
+Rd6 vth_lm vth_lo {rscale*14k}
+Rd5 vth_lo vss {rscale*112k}
 
 * Filter the taps against comparator and preset-driver kickback.
 Ct_vth_hi vth_hi vss {cscale*50f}

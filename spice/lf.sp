@@ -31,8 +31,8 @@ Nsts ts pre_s vdd vdd pmos_rvt l=20n nfin=1 $ parks the tail so that no node flo
 Nlt tl pln vdd vdd pmos_lvt l=20n nfin=160 $ tail switch, sets the slew current
 Nla al vpre_l tl vdd pmos_slvt l=20n nfin=80 $ gm for a 0.3 ns time constant on 1 pF
 Nlb opl vctrl tl vdd pmos_slvt l=20n nfin=80 $ matched to the level side
-Nld al al vss vss nmos_slvt l=20n nfin=31 $ sized so that the diode sits near the preset level, for a small offset
-Nlo onl al vss vss nmos_slvt l=20n nfin=31 $ mirror output
+Nld al al vss vss nmos_slvt l=20n nfin=40 $ sized so that the diode sits near the preset level, for a small offset
+Nlo onl al vss vss nmos_slvt l=20n nfin=40 $ mirror output
 Nlu vctrl pln opl vdd pmos_lvt l=20n nfin=48 $ pull-up switch
 Nll vctrl pre_l onl vss nmos_lvt l=20n nfin=48 $ pull-down switch
 Nlup opl pln vss vss nmos_rvt l=20n nfin=1 $ parks the pull-up node at vss

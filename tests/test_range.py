@@ -1,0 +1,193 @@
+"""Band overlap, worst trip points and ramp delays of the range bench"""
+
+import importlib
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+bench = importlib.import_module("range")
+from measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+
+
+def band(short, long, margin=None, preset=None):
+    return {"short": short * PS, "long": long * PS, "margin": (margin or long - 5) * PS,
+            "preset": (preset or short + 5) * PS}
+
+
+def test_overlap_from_band_ends():
+    ends = [band(300, 360, 352), band(330, 400, 390, 338), band(380, 450, 440, 390)]
+    figures = bench.band_figures(ends)
+    # 360 - 330 = 30 ps of a 70 ps span, 400 - 380 = 20 ps of a 70 ps span
+    assert figures["min_overlap_ps"] == pytest.approx(20)
+    assert figures["overlap_pct"] == pytest.approx(100 * 20 / 70)
+    assert figures["preset_overlap_ps"] == pytest.approx(min(352 - 338, 390 - 390))
+    assert figures["shortest_ps"] == pytest.approx(300)
+    assert figures["longest_ps"] == pytest.approx(450)
+
+
+def test_overlap_takes_the_wider_span_and_keeps_a_gap_negative():
+    ends = [band(300, 340), band(350, 450)]
+    figures = bench.band_figures(ends)
+    assert figures["min_overlap_ps"] == pytest.approx(-10)
+    assert figures["overlap_pct"] == pytest.approx(-10)
+
+
+def test_overlap_of_swapped_or_missing_ends_fails():
+    with pytest.raises(bench.RangeError):
+        bench.band_figures([band(360, 300), band(330, 400)])
+    broken = band(330, 400)
+    broken["short"] = None
+    with pytest.raises(bench.RangeError):
+        bench.band_figures([band(300, 360), broken])
+    with pytest.raises(bench.RangeError):
+        bench.band_figures([])
+
+
+def test_worst_trips_in_both_orders():
+    offsets = {"hi": [0.002, -0.004, 0.001], "lo": [-0.003, 0.005, 0.0], "lm": [0.001, 0.002, -0.001]}
+    backwards = {name: values[::-1] for name, values in offsets.items()}
+    for table in (offsets, backwards):
+        worst = bench.worst_trips(table)
+        assert worst["hi"] == pytest.approx((-0.004, 0.002))
+        assert worst["lo"] == pytest.approx((-0.003, 0.005))
+        assert worst["lm"] == pytest.approx((-0.001, 0.002))
+
+
+def test_worst_levels_shrink_the_band():
+    taps = {"vth_hi": 0.448, "vth_lo": 0.224, "vth_lm": 0.245, "vpre_s": 0.413}
+    worst = {"hi": (-0.004, 0.002), "lo": (-0.003, 0.005), "lm": (-0.001, 0.002)}
+    levels = bench.worst_levels(taps, worst)
+    assert levels["short"] == pytest.approx(0.444)
+    assert levels["long"] == pytest.approx(0.229)
+    assert levels["margin"] == pytest.approx(0.247)
+    assert levels["preset"] == pytest.approx(0.413)
+
+
+def test_missing_trip_points_fail():
+    with pytest.raises(bench.RangeError):
+        bench.worst_trips({"hi": [0.001], "lo": [0.0]})
+    with pytest.raises(bench.RangeError):
+        bench.worst_trips({"hi": [0.001], "lo": [0.0], "lm": [float("nan")]})
+    with pytest.raises(bench.RangeError):
+        bench.worst_levels({"vth_hi": 0.4}, {"hi": (0, 0), "lo": (0, 0), "lm": (0, 0)})
+
+
+def clock(edges, stop, step=1e-12, ramp=15e-12, width=None):
+    """A wave with linear edges at the given rise times and pulses of the given width."""
+    time = np.arange(0, stop, step)
+    wave = np.zeros_like(time)
+    for rise in edges:
+        wave += np.clip((time - rise) / ramp + 0.5, 0, 1) - np.clip((time - rise - width) / ramp + 0.5, 0, 1)
+    return time, 0.7 * wave
+
+
+def test_paired_delays_know_the_answer():
+    period = 400e-12
+    starts = 0.2e-9 + period * np.arange(10)
+    delays = 450e-12 + 5e-12 * np.arange(10)
+    # the first two feedback edges are swallowed by the gate
+    paired, found = bench.paired_delays(starts, (starts + delays)[2:], period)
+    assert paired.size == 8
+    assert found == pytest.approx(delays[2:])
+
+
+def test_paired_delays_stop_at_a_lost_edge():
+    period = 400e-12
+    starts = 0.2e-9 + period * np.arange(10)
+    ends = np.delete(starts + 450e-12, 5)
+    paired, found = bench.paired_delays(starts, ends, period)
+    assert paired.size == 4
+    assert found == pytest.approx(np.full(4, 450e-12))
+
+
+def test_paired_delays_need_edges():
+    with pytest.raises(MeasureError):
+        bench.paired_delays([1e-9, 2e-9], [], 1e-9)
+
+
+def test_delay_at_interpolates_and_refuses_outside():
+    samples = (np.array([0.3, 0.2, 0.4]), np.array([300e-12, 400e-12, 250e-12]))
+    assert bench.delay_at(samples, 0.25) == pytest.approx(350e-12)
+    assert bench.delay_at(samples, 0.45) is None
+    assert bench.delay_at(None, 0.3) is None
+
+
+def test_slope_sign_and_size():
+    levels = np.linspace(0.2, 0.5, 31)
+    samples = (levels, 500e-12 - 0.6e-9 * levels)
+    assert bench.slope_at(samples, 0.35, 0.03) == pytest.approx(-0.6e-9)
+    with pytest.raises(MeasureError):
+        bench.slope_at(samples, 0.9, 0.03)
+
+
+def test_next_period_follows_the_last_band_within_the_clock_range():
+    assert bench.next_period([]) == pytest.approx(1 / bench.FAST)
+    assert bench.next_period([{"short": 300e-12, "long": 380e-12}]) == pytest.approx(460e-12)
+    assert bench.next_period([{"short": 450e-12, "long": 560e-12}]) == pytest.approx(1 / bench.SLOW)
+
+
+def test_latency_from_clock_to_output():
+    period = 1 / bench.CLOCK
+    rises = 0.5e-9 + period * np.arange(3)
+    time, clock_wave = clock(rises, 8e-9, step=2e-12, width=period / 2)
+    time, output = clock(rises[1:2] + 80e-12, 8e-9, step=2e-12, width=period)
+    latency = bench.decision_latency(time, clock_wave, [output], 0.35, 2)
+    assert latency == pytest.approx(80e-12, abs=2e-12)
+
+
+def test_latency_fails_on_a_missed_decision():
+    period = 1 / bench.CLOCK
+    rises = 0.5e-9 + period * np.arange(3)
+    time, clock_wave = clock(rises, 8e-9, step=2e-12, width=period / 2)
+    with pytest.raises(MeasureError):
+        bench.decision_latency(time, clock_wave, [np.zeros_like(time)], 0.35, 2)
+
+
+def test_read_values_fails_on_a_missing_or_garbled_value():
+    text = "out_a = 6.9e-01\nout_b = nan_value\n"
+    assert bench.read_values(text, ["out_a"]) == {"out_a": pytest.approx(0.69)}
+    with pytest.raises(MeasureError):
+        bench.read_values(text, ["out_a", "out_b"])
+
+
+def test_divider_keeps_the_resistors_and_their_capacitors():
+    cells = """.subckt bias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd vss
+Nbp1 pg pg vdd vdd pmos_rvt l=100n nfin=2
+Rd1 vdd vth_hi 126k
+Rd5 vth_hi vss 140k
+Ct_vth_hi vth_hi vss 50f
+Cw_pg pg vss 0.15f
+.ends bias"""
+    text = bench.divider(cells)
+    assert text.split("\n")[0].startswith(".subckt bias_taps nbias pbias")
+    assert "Rd1" in text and "Ct_vth_hi" in text
+    assert "Cw_pg" not in text and "Nbp1" not in text
+    with pytest.raises(MeasureError):
+        bench.divider(cells.replace("Rd1 vdd vth_hi 126k\nRd5 vth_hi vss 140k\n", ""))
+
+
+def test_vctrl_at_inverts_a_falling_curve():
+    samples = (np.array([0.2, 0.3, 0.4]), np.array([400e-12, 300e-12, 250e-12]))
+    assert bench.vctrl_at(samples, 350e-12) == pytest.approx(0.25)
+    assert bench.vctrl_at(samples, 450e-12) is None
+
+
+def test_overlap_in_vctrl_on_both_sides():
+    levels = np.linspace(0.2, 0.5, 31)
+    # band 0 runs from 490 ps at the long end to 360 ps at the short end, band 1 from 570 to 440 ps
+    curves = [(levels, 600e-12 - 0.5e-9 * levels), (levels, 680e-12 - 0.5e-9 * levels)]
+    at = {"long": 0.22, "short": 0.48}
+    ends = [{"short": 600e-12 - 0.5e-9 * 0.48, "long": 600e-12 - 0.5e-9 * 0.22},
+            {"short": 680e-12 - 0.5e-9 * 0.48, "long": 680e-12 - 0.5e-9 * 0.22}]
+    lower, upper = bench.overlap_volts(ends, curves, at)
+    # band 0 meets 440 ps at 0.32 V, 100 mV above the long end; band 1 meets 490 ps at 0.38 V
+    assert lower[0] == pytest.approx(0.10)
+    assert upper[0] == pytest.approx(0.10)
+    ends[1]["short"] = 700e-12
+    lower, _ = bench.overlap_volts(ends, curves, at)
+    assert lower[0] == -np.inf
