@@ -2,24 +2,70 @@
 
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import read_wrdata  # noqa: E402
-from spicerun import Setup  # noqa: E402
+from measure import MeasureError, read_wrdata  # noqa: E402
+from spicerun import Setup, SimulationError  # noqa: E402
 
 FREQUENCIES = (2.0e9, 2.6e9, 3.2e9)
-PHASE_STEPS = 8
-DELAY_STEPS = 6
+MODES = ("low", "high")
+CASES_PER_MODE = 14
+LATE_PER_MODE = 4
+PHASE_STEPS = 14
+PHASE_STRIDE = 3
+LATE_CYCLES = (2, 3)
+LATE_LEADS = (0.5, 0.625, 0.75)
 EDGE = 15e-12
 SOURCE_OHMS = 50
+LOGIC_OHMS = 1000
+MAX_STEP = 1e-12
 MIN_WIDTH = 5e-12
+SIGN_NAMES = {1: "UP", -1: "DN", 0: "nothing"}
 
 
 class WaveformError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Case:
+    """One release: ref starts low and rises first at `start`, and fb follows ref by `delay`.
+
+    With `gate` set, gate_on rises at that time and fb stays low until its first rising edge
+    at `fb_start`. Otherwise gate_on is high throughout and fb first rises at start + delay.
+    """
+
+    frequency: float
+    mode: str
+    phase: float
+    delay: float
+    gate: float | None = None
+    fb_start: float | None = None
+
+    @property
+    def period(self):
+        return 1 / self.frequency
+
+    @property
+    def start(self):
+        return self.period / 8
+
+    @property
+    def arm(self):
+        return self.start + self.phase
+
+    @property
+    def fb_first(self):
+        return self.start + self.delay if self.fb_start is None else self.fb_start
+
+    @property
+    def enabled(self):
+        """Time from which arm and gate_on are both high."""
+        return self.arm if self.gate is None else max(self.arm, self.gate)
 
 
 def pulses(time, wave, level):
@@ -58,45 +104,108 @@ def first_correction(time, up, dn, level, after, min_width=MIN_WIDTH):
     return min(firsts, key=firsts.get)
 
 
-def cases(frequency):
-    """Release phase and start delay of every case at one frequency, in seconds.
+def expected_sign(mode, delay, period):
+    """Sign of a right first correction: UP (+1) when fb is late, DN (-1) when it is early.
 
-    The phase is the time from a rising ref edge to the rise of arm.
+    Each mode is specified over its own range of start delays, and a delay outside it has no right answer.
+    """
+    if period <= 0:
+        raise ValueError("the period must be positive")
+    if mode == "low" and period / 2 < delay < 1.5 * period and delay != period:
+        return 1 if delay > period else -1
+    if mode == "high" and 0 < delay < period:
+        return -1
+    raise ValueError(f"a delay of {delay / period:.3f} T is outside the range of trial {mode!r}")
+
+
+def delays(mode, period, count=CASES_PER_MODE):
+    """Start delays of one mode, evenly spread.
+
+    Trial low covers T/2 to 3T/2, half the delays on each side of T, kept T/12 clear of T and of
+    both ends. Trial high covers 0.2 T to T/12 short of T.
+    """
+    gap = period / 12
+    if mode == "low" and count >= 2 and count % 2 == 0:
+        below = np.linspace(period / 2 + gap, period - gap, count // 2)
+        return [float(delay) for delay in np.concatenate([below, below + period / 2])]
+    if mode == "high" and count >= 2:
+        return [float(delay) for delay in np.linspace(0.2 * period, period - gap, count)]
+    raise ValueError(f"no set of {count} delays for trial {mode!r}")
+
+
+def cases(frequency, mode):
+    """One release for each start delay of a mode, with gate_on high throughout.
+
+    The phase, the time from a rising ref edge to the rise of arm, steps through a period in
+    fourteenths with a stride prime to fourteen, so that every phase meets a different delay.
     """
     period = 1 / frequency
-    phases = [step * period / PHASE_STEPS for step in range(PHASE_STEPS)]
-    delays = [period * (0.5 + (step + 0.5) / DELAY_STEPS) for step in range(DELAY_STEPS)]
-    return [(phase, delay) for phase in phases for delay in delays]
+    return [Case(frequency, mode, (number * PHASE_STRIDE % PHASE_STEPS) * period / PHASE_STEPS, delay)
+            for number, delay in enumerate(delays(mode, period))]
 
 
-def arm_time(frequency, phase):
-    """Time at which arm rises in a case.
+def late_cases(frequency, mode):
+    """Releases with gate_on rising two or three line cycles after arm.
 
-    Every reference starts low and rises first at an eighth of a period, which lets the synchroniser
-    settle into reset before arm rises.
+    The gate opens on a falling line edge, so the first spine edge follows gate_on by half a
+    period plus the buffer's delay. The lead of gate_on over the first fb edge is stepped from
+    half a period to three quarters, which places gate_on at varied phases of ref.
     """
-    return 1 / frequency / 8 + phase
-
-
-def deck_body(frequency, table, wavefile):
     period = 1 / frequency
-    start = period / 8
-    # An arm that just misses a ref edge is sampled a period later, and the PET then sees its
-    # first edge up to a period after that, so the first correction starts within 2 periods of arm.
-    stop = arm_time(frequency, max(phase for phase, _ in table)) + 2.5 * period
-    step = 1e-12 * (3.2e9 / frequency)
+    found = []
+    for number, delay in enumerate(delays(mode, period, LATE_PER_MODE)):
+        phase = (number * PHASE_STRIDE % PHASE_STEPS) * period / PHASE_STEPS
+        cycles = LATE_CYCLES[number % len(LATE_CYCLES)]
+        lead = LATE_LEADS[number % len(LATE_LEADS)] * period
+        base = Case(frequency, mode, phase, delay)
+        edge = base.start + delay
+        edge += np.ceil((base.arm + cycles * period + lead - edge) / period) * period
+        found.append(Case(frequency, mode, phase, delay, gate=float(edge - lead), fb_start=float(edge)))
+    return found
+
+
+def stop_time(case):
+    """End of the run for one case, a bound on the first correction that the check enforces.
+
+    The enable is caught on a falling ref edge within a period. Trial low releases the PET one
+    period later and the NET half a period after that, so one of them sees its first edge
+    within that half period. Trial high releases the PET a period and a half after the catch
+    and sees fb within the period after that. A correction that starts later counts as wrong.
+    """
+    period = case.period
+    first = 2.5 * period if case.mode == "low" else 2.5 * period + case.delay
+    return case.enabled + first + 0.3 * period
+
+
+def deck_body(table, wavefile):
+    frequency = table[0].frequency
+    period = 1 / frequency
+    stop = max(stop_time(case) for case in table)
     width = period / 2 - EDGE
     lines = [".option method=trap", "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
-    for index, (phase, delay) in enumerate(table):
-        arm = arm_time(frequency, phase)
+    for index, case in enumerate(table):
+        trial = "{vdd}" if case.mode == "high" else "0"
+        if case.gate is None:
+            gate = "dc {vdd}"
+        else:
+            gate = f"pwl(0 0 {case.gate:.6g} 0 {case.gate + EDGE:.6g} {{vdd}})"
         lines += [
             f"* case {index}",
-            f"Vr{index} sr{index} vss pulse(0 {{vdd}} {start:.6g} {EDGE:g} {EDGE:g} {width:.6g} {period:.6g})",
+            f"Vr{index} sr{index} vss pulse(0 {{vdd}} {case.start:.6g} {EDGE:g} {EDGE:g} {width:.6g} {period:.6g})",
             f"Rr{index} sr{index} r{index} {SOURCE_OHMS}",
-            f"Vf{index} sf{index} vss pulse(0 {{vdd}} {start + delay:.6g} {EDGE:g} {EDGE:g} {width:.6g} {period:.6g})",
+            f"Vf{index} sf{index} vss pulse(0 {{vdd}} {case.fb_first:.6g} {EDGE:g} {EDGE:g} {width:.6g} {period:.6g})",
             f"Rf{index} sf{index} f{index} {SOURCE_OHMS}",
-            f"Va{index} a{index} vss pwl(0 0 {arm:.6g} 0 {arm + EDGE:.6g} {{vdd}})",
-            f"X{index} r{index} f{index} a{index} vss vdd u{index} d{index} vdd vss det_pd",
+            f"Va{index} sa{index} vss pwl(0 0 {case.arm:.6g} 0 {case.arm + EDGE:.6g} {{vdd}})",
+            f"Ra{index} sa{index} a{index} {LOGIC_OHMS}",
+            f"Vg{index} sg{index} vss {gate}",
+            f"Rg{index} sg{index} g{index} {LOGIC_OHMS}",
+            f"Vt{index} st{index} vss dc {trial}",
+            f"Rt{index} st{index} t{index} {LOGIC_OHMS}",
+            f"X{index} r{index} f{index} a{index} t{index} g{index} u{index} d{index} vdd vss det_pd",
+            f"Nlup{index} lu{index} u{index} vdd vdd pmos_lvt l=20n nfin=4",
+            f"Nlun{index} lu{index} u{index} vss vss nmos_lvt l=20n nfin=4",
+            f"Nldp{index} ld{index} d{index} vdd vdd pmos_lvt l=20n nfin=4",
+            f"Nldn{index} ld{index} d{index} vss vss nmos_lvt l=20n nfin=4",
         ]
     probes = " ".join(f"v(u{index}) v(d{index})" for index in range(len(table)))
     lines += [
@@ -104,43 +213,39 @@ def deck_body(frequency, table, wavefile):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
+        f"tran {MAX_STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g} uic",
         f"wrdata {wavefile} {probes}",
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def run_phase(setup, frequency, table):
-    """Run the cases of one release phase in one deck; return the sign of each first correction."""
-    phase = table[0][0]
-    name = f"release_{round(frequency / 1e8)}_{round(phase * frequency * PHASE_STEPS)}"
+def run_group(setup, name, table):
+    """Run a group of cases in one deck; return the sign of each first correction and the CPU time."""
     wavefile = setup.folder / f"{name}.txt"
     if wavefile.exists():
         wavefile.unlink()
-    setup.run(name, f"Detector release at {frequency / 1e9:.1f} GHz", deck_body(frequency, table, wavefile))
+    frequency = table[0].frequency
+    setup.run(name, f"Detector release at {frequency / 1e9:.1f} GHz", deck_body(table, wavefile))
     names = [f"v({kind}{index})" for index in range(len(table)) for kind in ("u", "d")]
     waves = read_wrdata(wavefile, names)
     time = waves["time"]
     level = setup.vdd / 2
-    return [first_correction(time, waves[f"v(u{index})"], waves[f"v(d{index})"], level, arm_time(frequency, phase))
-            for index in range(len(table))]
+    signs = [first_correction(time, waves[f"v(u{index})"], waves[f"v(d{index})"], level, case.arm)
+             for index, case in enumerate(table)]
+    return signs, setup.cpu_seconds
 
 
-def run_frequency(setup, frequency):
-    """Run one frequency, one deck for each release phase; return (phase, delay, sign) for each case and the CPU time.
+def groups(frequency, mode):
+    """Decks of one frequency and mode, one case each.
 
-    Small decks with their own stop time cost less CPU per case than one large deck.
+    A case's edges force short steps on every case of its deck, so CPU grows faster than the
+    number of cases in a deck, and one case a deck costs least.
     """
-    results = []
-    cpu = 0.0
-    table = cases(frequency)
-    for phase in sorted({phase for phase, _ in table}):
-        group = [case for case in table if case[0] == phase]
-        signs = run_phase(setup, frequency, group)
-        cpu += setup.cpu_seconds
-        results += [(phase, delay, sign) for (_, delay), sign in zip(group, signs)]
-    return results, cpu
+    tag = f"{round(frequency / 1e8)}_{mode}"
+    found = [(f"release_{tag}_{number}", [case], "early") for number, case in enumerate(cases(frequency, mode))]
+    found += [(f"release_{tag}_late{number}", [case], "late") for number, case in enumerate(late_cases(frequency, mode))]
+    return found
 
 
 def main():
@@ -148,31 +253,41 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
     args = parser.parse_args()
-    setup = Setup(args.folder, args.corner)
+    setup = Setup(Path(args.folder).resolve() if args.folder else None, args.corner)
     print(f"release bench at {setup.corner} in {setup.folder}", flush=True)
 
     # count first corrections of the wrong sign
-    wrong = 0
-    count = 0
+    counts = {(mode, kind): [0, 0] for mode in MODES for kind in ("early", "late")}
     cpu = 0.0
-    for frequency in FREQUENCIES:
-        period = 1 / frequency
-        results, seconds = run_frequency(setup, frequency)
-        cpu += seconds
-        for phase, delay, sign in results:
-            expected = 1 if delay > period else -1
-            count += 1
-            if sign != expected:
-                wrong += 1
-                found = {1: "UP", -1: "DN", 0: "nothing"}[sign]
-                print(f"  {frequency / 1e9:.1f} GHz, arm {phase / period:.3f} T after a ref edge, delay {delay / period:.3f} T "
-                      f"gave {found} first", flush=True)
-        print(f"{frequency / 1e9:.1f} GHz done, {len(results)} cases in {seconds:.0f} s of CPU", flush=True)
+    try:
+        for frequency in FREQUENCIES:
+            for mode in MODES:
+                seconds = 0.0
+                for name, table, kind in groups(frequency, mode):
+                    signs, used = run_group(setup, name, table)
+                    seconds += used
+                    for case, sign in zip(table, signs):
+                        counts[mode, kind][0] += 1
+                        if sign != expected_sign(mode, case.delay, case.period):
+                            counts[mode, kind][1] += 1
+                            gate = "" if case.gate is None else f", gate_on {(case.gate - case.arm) / case.period:.2f} T after arm"
+                            print(f"  {frequency / 1e9:.1f} GHz, trial {mode}, arm {case.phase / case.period:.3f} T after a ref edge"
+                                  f"{gate}, delay {case.delay / case.period:.3f} T gave {SIGN_NAMES[sign]} first", flush=True)
+                cpu += seconds
+                print(f"{frequency / 1e9:.1f} GHz, trial {mode} done in {seconds:.0f} s of CPU", flush=True)
+    except (SimulationError, MeasureError, WaveformError) as error:
+        print(f"failed: {error}")
+        return 1
 
     # report
-    print(f"cases = {count}")
-    print(f"wrong_sign = {wrong}")
-    print(f"ngspice CPU time {cpu:.0f} s")
+    for mode in MODES:
+        print(f"cases_{mode} = {counts[mode, 'early'][0] + counts[mode, 'late'][0]}")
+        print(f"wrong_sign_{mode} = {counts[mode, 'early'][1] + counts[mode, 'late'][1]}")
+    print(f"cases_late = {sum(counts[mode, 'late'][0] for mode in MODES)}")
+    print(f"wrong_sign_late = {sum(counts[mode, 'late'][1] for mode in MODES)}")
+    print(f"cases = {sum(count for count, _ in counts.values())}")
+    print(f"wrong_sign = {sum(wrong for _, wrong in counts.values())}")
+    print(f"cpu_s = {cpu:.0f}")
     return 0
 
 

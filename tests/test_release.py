@@ -7,10 +7,12 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-from release import WaveformError, cases, first_correction, pulses  # noqa: E402
+from release import (Case, WaveformError, cases, deck_body, delays, expected_sign, first_correction,  # noqa: E402
+                     late_cases, pulses, stop_time)
 
 VDD = 0.7
 STEP = 0.5e-12
+PERIOD = 1 / 3.2e9
 
 
 def wave(time, edges, ramp=10e-12):
@@ -66,19 +68,100 @@ def test_no_pulse_and_a_tie_give_no_sign():
     assert first_correction(time, both, both, VDD / 2, after=0) == 0
 
 
-def test_cases_straddle_one_period_and_skip_it():
-    period = 1 / 3.2e9
-    table = cases(3.2e9)
-    delays = sorted({delay for _, delay in table})
-    phases = sorted({phase for phase, _ in table})
-    assert len(table) >= 48 and len(phases) >= 8 and len(delays) >= 6
-    assert period / 2 < delays[0] and delays[-1] < 1.5 * period
-    assert all(abs(delay - period) > 0.05 * period for delay in delays)
-    assert sum(delay < period for delay in delays) == sum(delay > period for delay in delays)
-    assert phases[0] == 0 and phases[-1] < period <= phases[-1] + phases[1]
-
-
 def test_first_correction_refuses_mismatched_vectors():
     time = np.arange(0, 1e-9, STEP)
     with pytest.raises(WaveformError):
         first_correction(time, np.zeros(10), np.zeros_like(time), VDD / 2, after=0)
+
+
+def test_first_correction_refuses_a_broken_wave():
+    time = np.arange(0, 1e-9, STEP)
+    up = wave(time, [(500e-12, 540e-12)])
+    up[100] = np.nan
+    with pytest.raises(WaveformError):
+        first_correction(time, up, np.zeros_like(time), VDD / 2, after=0)
+
+
+def test_expected_sign_follows_the_error():
+    assert expected_sign("low", 0.75 * PERIOD, PERIOD) == -1
+    assert expected_sign("low", 1.25 * PERIOD, PERIOD) == 1
+    assert expected_sign("high", 0.25 * PERIOD, PERIOD) == -1
+    assert expected_sign("high", 0.95 * PERIOD, PERIOD) == -1
+
+
+@pytest.mark.parametrize("mode, share", [("low", 0.4), ("low", 1.0), ("low", 1.6), ("high", 1.2), ("high", 0.0),
+                                         ("trial", 0.75)])
+def test_expected_sign_refuses_a_delay_outside_the_mode(mode, share):
+    with pytest.raises(ValueError):
+        expected_sign(mode, share * PERIOD, PERIOD)
+
+
+def test_expected_sign_refuses_a_bad_period():
+    with pytest.raises(ValueError):
+        expected_sign("low", 0.75e-9, 0)
+
+
+def test_trial_low_delays_straddle_one_period_and_skip_it():
+    found = delays("low", PERIOD)
+    assert len(found) == 14
+    assert PERIOD / 2 < min(found) and max(found) < 1.5 * PERIOD
+    assert all(abs(delay - PERIOD) >= PERIOD / 12 * 0.999 for delay in found)
+    assert sum(delay < PERIOD for delay in found) == sum(delay > PERIOD for delay in found)
+    assert min(found) == pytest.approx(PERIOD * (0.5 + 1 / 12))
+
+
+def test_trial_high_delays_run_from_a_fifth_to_below_one_period():
+    found = delays("high", PERIOD)
+    assert len(found) == 14
+    assert min(found) == pytest.approx(0.2 * PERIOD)
+    assert max(found) < PERIOD and max(found) == pytest.approx(PERIOD * 11 / 12)
+
+
+def test_delays_refuse_an_unknown_mode_or_count():
+    with pytest.raises(ValueError):
+        delays("middle", PERIOD)
+    with pytest.raises(ValueError):
+        delays("low", PERIOD, count=3)
+
+
+@pytest.mark.parametrize("mode", ["low", "high"])
+def test_cases_sweep_every_phase_once_with_gate_on_high(mode):
+    table = cases(3.2e9, mode)
+    phases = sorted(case.phase / case.period for case in table)
+    assert np.allclose(phases, np.arange(14) / 14)
+    assert all(case.gate is None and case.mode == mode for case in table)
+    assert all(case.fb_first == pytest.approx(case.start + case.delay) for case in table)
+
+
+@pytest.mark.parametrize("mode", ["low", "high"])
+def test_late_gate_on_follows_arm_and_leads_the_first_fb_edge(mode):
+    table = late_cases(2.6e9, mode)
+    assert len(table) == 4
+    for case in table:
+        period = case.period
+        assert case.gate >= case.arm + 2 * period * 0.999
+        assert period / 2 * 0.999 <= case.fb_start - case.gate <= 0.75 * period * 1.001
+        cycles = (case.fb_start - case.start - case.delay) / period
+        assert cycles == pytest.approx(round(cycles)) and cycles >= 2
+        assert case.enabled == case.gate
+    ref_phases = {round(((case.gate - case.start) / case.period) % 1, 3) for case in table}
+    assert len(ref_phases) >= 3
+
+
+def test_stop_time_covers_the_latest_first_correction():
+    low = Case(2.0e9, "low", 0.25 / 2.0e9, 0.7 / 2.0e9)
+    high = Case(2.0e9, "high", 0.25 / 2.0e9, 0.9 / 2.0e9)
+    assert stop_time(low) == pytest.approx(low.arm + 2.8 * low.period)
+    assert stop_time(high) == pytest.approx(high.arm + 2.8 * high.period + high.delay)
+    late = late_cases(2.0e9, "low")[0]
+    assert stop_time(late) == pytest.approx(late.gate + 2.8 * late.period)
+
+
+def test_deck_sets_trial_and_gate_on_for_each_case():
+    high = late_cases(3.2e9, "high")[0]
+    low = cases(3.2e9, "low")[0]
+    text = deck_body([high, low], "waves.txt")
+    assert "Vt0 st0 vss dc {vdd}" in text and "Vt1 st1 vss dc 0" in text
+    assert f"Vg0 sg0 vss pwl(0 0 {high.gate:.6g} 0" in text and "Vg1 sg1 vss dc {vdd}" in text
+    assert "X0 r0 f0 a0 t0 g0 u0 d0 vdd vss det_pd" in text
+    assert "uic\nwrdata waves.txt v(u0) v(d0) v(u1) v(d1)" in text
