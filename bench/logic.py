@@ -1,0 +1,123 @@
+"""Logic bench: deskew_ctrl around the loop model"""
+
+import json
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "bench" / "logic"))
+import ctrl_sim  # noqa: E402
+import params  # noqa: E402
+from model.typed import corner_from_table  # noqa: E402
+
+# Case name, test, parameter set, environment
+CASES = [
+    ("cold_start_2.0GHz", "test_cold_start", "tt", {"DESKEW_FREQUENCY": 2.0e9}),
+    ("cold_start_2.6GHz", "test_cold_start", "tt", {"DESKEW_FREQUENCY": 2.6e9}),
+    ("cold_start_3.2GHz", "test_cold_start", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
+    ("cal_fail_1.6GHz", "test_cal_fail", "tt", {"DESKEW_FREQUENCY": 1.6e9}),
+    ("cal_fail_5.0GHz", "test_cal_fail", "tt", {"DESKEW_FREQUENCY": 5.0e9}),
+    ("search_below_half_period", "test_search_below_half_period", "ff", {"DESKEW_FREQUENCY": 2.0e9, "DESKEW_TEMP": 0}),
+    ("search_band_boundary_inside", "test_search_band_boundary", "ss",
+     {"DESKEW_BAND": 0, "DESKEW_OFFSET_PS": -3, "DESKEW_TEMP": 105}),
+    ("search_band_boundary_beyond", "test_search_band_boundary", "ss",
+     {"DESKEW_BAND": 0, "DESKEW_OFFSET_PS": 3, "DESKEW_TEMP": 105}),
+    ("reference_absent_at_start", "test_reference_absent_at_start", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
+    ("reference_lost_while_locked", "test_reference_lost", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
+    ("gate_in_every_state", "test_gate_every_state", "tt", {"DESKEW_FREQUENCY": 2.6e9, "DESKEW_FAIL_FREQUENCY": 1.6e9}),
+    ("hold_10us", "test_hold_short", "ss", {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 105, "DESKEW_HOLD_US": 10}),
+    ("hold_1ms", "test_hold_long", "ss", {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 105, "DESKEW_HOLD_US": 1000}),
+    ("hold_1ms_leaking_up", "test_hold_long", "ss_rising",
+     {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 105, "DESKEW_HOLD_US": 1000}),
+    ("gate_release", "test_gate_release", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
+    ("one_step_per_crossing", "test_one_step_per_crossing", "tt", None),
+    ("step_sequence_short_edge", "test_step_sequence", "tt", {"DESKEW_FREQUENCY": 2.6e9}),
+    ("lock_point_margin_ff", "test_lock_margin", "ff", {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 0}),
+    ("register_access", "test_registers", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
+    ("lock_counts", "test_lock_counts", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
+]
+
+CROSSING_BAND = 1
+CROSSING_RAMP_US = 20
+
+
+def crossing_frequency(model, band=CROSSING_BAND):
+    """A frequency whose period lies inside the band at 105 C and past its long-delay edge at 0 C.
+
+    The period is midway between the band's long end at 0 C and its margin level at 105 C, so a ramp from 105 C
+    to 0 C crosses the long-delay edge once.
+    """
+    cold, hot = model.at(0.0), model.at(105.0)
+    long_cold = interpolate(cold.vctrl, cold.delay[band], cold.levels["vth_lo"])
+    margin_hot = interpolate(hot.vctrl, hot.delay[band], hot.levels["vth_lm"])
+    if not long_cold < margin_hot:
+        raise ValueError(f"band {band} moves too little with temperature for a crossing")
+    return 2 / (long_cold + margin_hot)
+
+
+def interpolate(grid, values, x):
+    for index in range(len(grid) - 1):
+        if grid[index] <= x <= grid[index + 1]:
+            share = (x - grid[index]) / (grid[index + 1] - grid[index])
+            return values[index] + share * (values[index + 1] - values[index])
+    raise ValueError(f"{x} lies outside the grid")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    # Write the typed parameter sets
+    print("logic bench: deskew_ctrl in Icarus with cocotb, closed around the sampled loop model")
+    print("parameter sets tt, ss and ff are typed in from the datasheet and the design review, not measured here;")
+    print("ss_rising is the ss set with the leakage's sign reversed")
+    models = {}
+    for corner, table in params.TABLES.items():
+        model = corner_from_table(table())
+        path = folder / f"params_{corner}.json"
+        model.to_json(path)
+        models[corner] = path
+    crossing = crossing_frequency(corner_from_table(params.tt()))
+
+    failures = 0
+    ran = 0
+    for name, test, corner, env in CASES:
+        if env is None:
+            env = {"DESKEW_FREQUENCY": crossing, "DESKEW_TEMP_START": 105, "DESKEW_TEMP_END": 0,
+                   "DESKEW_RAMP_US": CROSSING_RAMP_US}
+        result_path = folder / f"{name}.json"
+        status = ctrl_sim.run(test, models[corner], result_path, folder / "sim", extra_env=env)
+        if not result_path.exists():
+            print(f"error: case {name} did not run (status {status}), see {folder / 'sim' / test / 'sim.log'}")
+            return 1
+        result = json.loads(result_path.read_text())
+        ran += 1
+        figures = ", ".join(f"{key} {value}" for key, value in result["figures"].items())
+        if result["passed"] and status == 0:
+            print(f"case {name} ({corner}): pass{'  ' + figures if figures else ''}")
+        else:
+            failures += 1
+            missed = "; ".join(f"{check['name']} ({check['detail']})" if check["detail"] else check["name"]
+                               for check in result["checks"] if not check["passed"])
+            print(f"case {name} ({corner}): FAIL {missed}{'  ' + figures if figures else ''}")
+
+    print(f"cpu time {cpu_seconds():.1f} s, wall time {time.time() - started:.1f} s")
+    print(f"cases = {ran}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

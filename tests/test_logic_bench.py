@@ -1,0 +1,168 @@
+"""Logic bench: measurements and harness"""
+
+import json
+import math
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+for folder in (ROOT, ROOT / "bench", ROOT / "bench" / "logic"):
+    sys.path.insert(0, str(folder))
+import ctrl_sim  # noqa: E402
+import logic  # noqa: E402
+import params  # noqa: E402
+import test_ctrl  # noqa: E402
+from model.typed import corner_from_table  # noqa: E402
+
+PS = 1e-12
+
+
+def record(state, **values):
+    entry = {"state": test_ctrl.STATES.index(state), "band": 1, "pre_s": 0, "pre_l": 0, "pump_en": 1, "arm": 1,
+             "trial": 0, "spine_en": 1, "lock": 1, "cal_fail": 0, "cycle": 0}
+    entry.update(values)
+    return entry
+
+
+def harness_for(model, frequency, temp=25.0):
+    """The parts of the cocotb harness that the measurements use, without a simulator."""
+    stub = SimpleNamespace(model=model, period=1 / frequency, temp=temp)
+    stub.level = lambda name, at=None: test_ctrl.Harness.level(stub, name, at)
+    stub.band_range = lambda band, at=None: test_ctrl.Harness.band_range(stub, band, at)
+    return stub
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return corner_from_table(params.tt())
+
+
+def test_settle_index_finds_the_last_entry_into_the_band():
+    errors = [-40 * PS, -20 * PS, 16 * PS, -10 * PS, 5 * PS, 2 * PS]
+    assert test_ctrl.settle_index(errors) == 3
+    assert test_ctrl.settle_index(list(reversed(errors))) is None
+
+
+def test_settle_index_counts_nan_as_outside():
+    assert test_ctrl.settle_index([-30 * PS, math.nan, 1 * PS, 1 * PS]) == 2
+    assert test_ctrl.settle_index([1 * PS, 1 * PS, math.nan]) is None
+
+
+def test_settle_index_of_a_settled_run_is_zero():
+    assert test_ctrl.settle_index([14.9 * PS, -14.9 * PS]) == 0
+
+
+def test_interpolation_known_answer_and_outside():
+    assert test_ctrl.interpolate([0.0, 1.0, 2.0], [10.0, 20.0, 40.0], 1.5) == pytest.approx(30.0)
+    assert test_ctrl.interpolate([0.0, 1.0], [20.0, 10.0], 0.25) == pytest.approx(17.5)
+    with pytest.raises(ValueError):
+        test_ctrl.interpolate([0.0, 1.0], [1.0, 2.0], 1.5)
+
+
+def test_band_range_of_the_typed_tt_band_one(typical):
+    shortest, longest = harness_for(typical, 3.2e9).band_range(1)
+    print("band 1 inside the window:", shortest / PS, longest / PS)
+    # the long end is typed at vth_lo; the short end lies above vpre_s at vth_hi on the same slope
+    assert longest == pytest.approx(330 * PS, rel=1e-6)
+    assert 200 * PS < shortest < 238 * PS
+
+
+def test_one_crossing_cooling_and_none_warming(typical):
+    frequency = logic.crossing_frequency(typical)
+    stub = harness_for(typical, frequency)
+    print("crossing frequency:", frequency / 1e9)
+    assert test_ctrl.expected_crossings(stub, 1, 105.0, 0.0) == 1
+    assert test_ctrl.expected_crossings(stub, 2, 0.0, 105.0) == 0
+
+
+def test_crossing_frequency_needs_a_band_that_moves():
+    table = params.tt()
+    table["short_ps"] = {temp: table["short_ps"][25.0] for temp in table["short_ps"]}
+    table["long_ps"] = {temp: table["long_ps"][25.0] for temp in table["long_ps"]}
+    with pytest.raises(ValueError):
+        logic.crossing_frequency(corner_from_table(table))
+
+
+def test_hold_order_passes_a_clean_hold_and_release():
+    result = test_ctrl.Result("hold")
+    records = [record("TRACK"), record("HOLD_STOP", pump_en=0, arm=0), record("HOLD", pump_en=0, arm=0, spine_en=0),
+               record("HOLD", pump_en=0, arm=0, spine_en=0), record("TRACK")]
+    assert test_ctrl.check_hold_order(result, records) == (1, 1)
+    assert result.passed
+
+
+def test_hold_order_fails_a_gate_closed_with_the_pump_running():
+    result = test_ctrl.Result("hold")
+    records = [record("TRACK"), record("HOLD", pump_en=0, arm=0, spine_en=0), record("TRACK")]
+    assert test_ctrl.check_hold_order(result, records) == (1, 1)
+    assert not result.passed
+
+
+def test_hold_order_fails_a_release_in_trial_mode_or_without_arm():
+    for late in ({"trial": 1}, {"arm": 0}):
+        result = test_ctrl.Result("hold")
+        records = [record("HOLD_STOP", pump_en=0, arm=0), record("HOLD", pump_en=0, arm=0, spine_en=0),
+                   record("TRACK", **late)]
+        test_ctrl.check_hold_order(result, records)
+        assert not result.passed, late
+
+
+def test_acquisition_cycles_from_the_preset(typical):
+    stub = harness_for(typical, 3.2e9)
+    stub.read = lambda: {"lock": 0}
+    stub.records = [record("TRIAL", lock=0, cycle=0), record("ACQ_PRESET", lock=0, cycle=1),
+                    record("ACQUIRE", lock=0, cycle=2), record("ACQUIRE", lock=0, cycle=3),
+                    record("ACQUIRE", lock=0, cycle=4), record("ACQUIRE", lock=0, cycle=5),
+                    record("ACQUIRE", lock=0, cycle=6), record("TRACK", lock=1, cycle=7)]
+    stub.errors = [0.0] * 8 + [-80 * PS] * 8 + [-40 * PS] * 5 + [-10 * PS] * 3 + [4 * PS] * 40
+    assert test_ctrl.acquisition_cycles(stub) == 13
+    stub.errors[8 + 30] = 20 * PS
+    assert test_ctrl.acquisition_cycles(stub) == 31
+
+
+def test_result_without_checks_does_not_pass(tmp_path):
+    result = test_ctrl.Result("empty")
+    assert not result.passed
+    with pytest.raises(AssertionError):
+        result.save(path=tmp_path / "empty.json")
+    assert json.loads((tmp_path / "empty.json").read_text())["passed"] is False
+
+
+def test_result_with_one_failed_check_fails_in_either_order(tmp_path):
+    for order in ((True, False), (False, True)):
+        result = test_ctrl.Result("mixed")
+        for index, passed in enumerate(order):
+            result.check(f"check_{index}", passed)
+        assert not result.passed
+
+
+def test_typed_tables_build_and_slow_down_when_hot():
+    for corner, table in params.TABLES.items():
+        model = corner_from_table(table())
+        assert model.at(105.0).delay[0][1] > model.at(0.0).delay[0][1], corner
+
+
+def test_harness_run_fails_without_parameters(tmp_path):
+    status = ctrl_sim.run("test_cold_start", None, tmp_path / "result.json", tmp_path / "sim",
+                          extra_env={"DESKEW_FREQUENCY": 3.2e9})
+    assert status != 0
+    assert not (tmp_path / "result.json").exists()
+
+
+def test_harness_run_fails_for_an_unknown_test(tmp_path):
+    path = tmp_path / "tt.json"
+    corner_from_table(params.tt()).to_json(path)
+    assert ctrl_sim.run("test_nothing", path, tmp_path / "result.json", tmp_path / "sim") != 0
+
+
+def test_harness_locks_at_typical_and_fails_with_a_garbled_frequency(tmp_path):
+    path = tmp_path / "tt.json"
+    corner_from_table(params.tt()).to_json(path)
+    assert ctrl_sim.run("test_cold_start", path, tmp_path / "good.json", tmp_path / "sim",
+                        extra_env={"DESKEW_FREQUENCY": 3.2e9}) == 0
+    assert json.loads((tmp_path / "good.json").read_text())["passed"]
+    assert ctrl_sim.run("test_cold_start", path, tmp_path / "bad.json", tmp_path / "sim",
+                        extra_env={"DESKEW_FREQUENCY": "fast"}) != 0
