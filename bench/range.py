@@ -38,8 +38,8 @@ SLOPE_SPAN = 0.03
 
 # comparator trip points
 CLOCK = 400e6
-TRIP_SPAN = 0.025
-TRIP_STEPS = 6
+TRIP_SPAN = 0.02
+TRIP_STEPS = 5
 MARGIN_SPAN = 0.006
 MARGIN_STEPS = 4
 COMPARATORS = ("hi", "lo", "lm")
@@ -47,7 +47,7 @@ CLOCK_START = 0.3e-9
 DECISION_READ = 0.6e-9
 DECISION_STOP = 0.62e-9
 # A decision can fail with a timestep too small at one corner and pass with a shorter largest step.
-DECISION_STEPS = (5e-12, 2e-12, 1e-12)
+DECISION_STEPS = (5e-12, 3e-12, 2e-12, 1e-12)
 LATENCY_OVERDRIVE = 3e-3
 
 

@@ -3,38 +3,54 @@
 
 * upper comparator, NMOS input for the 0.45 V common mode
 Nht tail_h clk vss vss nmos_rvt l=20n nfin=2 $ evaluation current, output about 100 ps after clk at tt and 3 mV overdrive
-Nhi1p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi2p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi3p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi4p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi5p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi6p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi7p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi8p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi9p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi10p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi11p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi12p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi13p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi14p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi15p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi16p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi1n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi2n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi3n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi4n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi5n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi6n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi7n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi8n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi9n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi10n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi11n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi12n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi13n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi14n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi15n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
-Nhi16n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 16 repeats, offset averaging
+Nhi1p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi2p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi3p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi4p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi5p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi6p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi7p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi8p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi9p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi10p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi11p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi12p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi13p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi14p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi15p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi16p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi17p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi18p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi19p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi20p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi21p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi22p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi23p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi24p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi1n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi2n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi3n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi4n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi5n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi6n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi7n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi8n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi9n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi10n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi11n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi12n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi13n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi14n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi15n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi16n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi17n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi18n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi19n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi20n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi21n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi22n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi23n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
+Nhi24n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
 Nhl1n oh_n oh_p xh_p vss nmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
 Nhl2n oh_n oh_p xh_p vss nmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
 Nhl3n oh_n oh_p xh_p vss nmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
