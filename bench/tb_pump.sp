@@ -68,6 +68,12 @@ Vrelease release 0 pwl(0 1 0.5n 1 0.51n 0)
 .control
 set num_threads=1
 
+* Power down the pulse cases during the static sweep, because with them powered one of
+* the band sweep's operating points failed to converge.
+alter Vd1 dc = 0
+alter Vd2 dc = 0
+alter Vd3 dc = 0
+
 * find the window levels
 op
 let lo = v(vth_lo)
@@ -88,10 +94,13 @@ echo "pbias_v = $pfinal"
 let ib = -i(Vref) * 1e6
 echo "bias_supply_current_ua = $&ib"
 
-* sweep every band at the window's middle and both ends, in percent of vdd
-foreach level 52 40 64
-  let held = $level / 100 * $supply
-  alter Vc dc = $&held
+* sweep every band at the window's middle and both ends
+let mid = 0.52 * $supply
+set mid = "$&mid"
+foreach held $mid $lo $hi
+  alter Vc dc = $held
+  let mv = floor(1000 * $held + 0.5)
+  set level = "$&mv"
   foreach b2 0 1
     alter Vb2 dc = $b2 * $supply
     foreach b1 0 1
@@ -112,14 +121,27 @@ foreach level 52 40 64
         let diff = 100 * ($iup - idn) / idn
         set idn = "$&idn"
         set diff = "$&diff"
-        echo "i_up_at_{$level}pct_band{$band}_ua = $iup"
-        echo "i_dn_at_{$level}pct_band{$band}_ua = $idn"
-        echo "up_minus_dn_at_{$level}pct_band{$band}_pct = $diff"
+        echo "i_up_at_{$level}mv_band{$band}_ua = $iup"
+        echo "i_dn_at_{$level}mv_band{$band}_ua = $idn"
+        echo "up_minus_dn_at_{$level}mv_band{$band}_pct = $diff"
       end
     end
   end
 end
 alter Vdn dc = 0
+
+* dump node against vctrl between pulses, band 1
+alter Vb0 dc = $supply
+alter Vb1 dc = 0
+alter Vb2 dc = 0
+foreach held $lo $mid $hi
+  alter Vc dc = $held
+  let mv = floor(1000 * $held + 0.5)
+  set level = "$&mv"
+  op
+  let offset = (v(xpump.vdump) - v(vctrl)) * 1e3
+  echo "dump_offset_at_{$level}mv_mv = $&offset"
+end
 
 * leakage with the pump disabled and both presets low
 alter Ven dc = 0
@@ -149,6 +171,9 @@ set power = "$&power"
 echo "static_power_mw = $power"
 
 * pulse runs, 8 cycles after a settling cycle
+alter Vd1 dc = $supply
+alter Vd2 dc = $supply
+alter Vd3 dc = $supply
 tran 1p 8.0n
 let t1 = 1.3125n
 let t2 = 1.3125n + 8 * 312.5p

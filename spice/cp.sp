@@ -1,43 +1,49 @@
 * Band-weighted charge pump
 .subckt cp up dn en b0 b1 b2 vctrl nbias pbias vdd vss
 
-* Gate the pump pulses with enable. The whole input path is low vt, because at ss a
-* 20 ps pulse died in a regular-vt chain before it reached the switches.
-Nnup1 nup up nx1 vss nmos_lvt l=20n nfin=4 $ eight fins of load on the merge buffer
-Nnup2 nx1 en vss vss nmos_lvt l=20n nfin=4 $ series pair of the nand
-Npup1 nup up vdd vdd pmos_lvt l=20n nfin=4 $ eight fins of load on the merge buffer
-Npup2 nup en vdd vdd pmos_lvt l=20n nfin=4 $ parallel pull-up of the nand
-Nndn1 ndn dn nx2 vss nmos_lvt l=20n nfin=4 $ copy of the up nand
-Nndn2 nx2 en vss vss nmos_lvt l=20n nfin=4 $ copy of the up nand
-Npdn1 ndn dn vdd vdd pmos_lvt l=20n nfin=4 $ copy of the up nand
-Npdn2 ndn en vdd vdd pmos_lvt l=20n nfin=4 $ copy of the up nand
+* Gate the pump pulses with enable and widen them. The pulse's leading edge is driven
+* hard and its trailing edge weakly in this stage and the next, so that both up and down
+* pulses grow by the same amount (about 16 ps at tt) and reach the switches fully formed,
+* even the shortest reset-overlap pulses. The whole input path is low vt.
+Nnup1 nup up nx1 vss nmos_lvt l=20n nfin=8 $ strong leading edge
+Nnup2 nx1 en vss vss nmos_lvt l=20n nfin=8 $ series pair of the nand, strong leading edge
+Npup1 nup up vdd vdd pmos_lvt l=20n nfin=2 $ weak trailing edge widens the pulse
+Npup2 nup en vdd vdd pmos_lvt l=20n nfin=2 $ parallel pull-up of the nand
+Nndn1 ndn dn nx2 vss nmos_lvt l=20n nfin=8 $ copy of the up nand
+Nndn2 nx2 en vss vss nmos_lvt l=20n nfin=8 $ copy of the up nand
+Npdn1 ndn dn vdd vdd pmos_lvt l=20n nfin=2 $ copy of the up nand
+Npdn2 ndn en vdd vdd pmos_lvt l=20n nfin=2 $ copy of the up nand
 
 * Split each pulse into a true and a complement drive through the same stages, so that
-* up and down see the same delay and narrowing. The up side uses its complement and the
-* down side its true output. Each unused output drives a dummy of the other switch's gate.
-Nup0p mup nup vdd vdd pmos_lvt l=20n nfin=8 $ taper of two
-Nup0n mup nup vss vss nmos_lvt l=20n nfin=8 $ taper of two
+* up and down see the same delay. The up switch takes the complement and the down switch
+* the true output, and the other output of each side drives its steering switch.
+Nup0p mup nup vdd vdd pmos_lvt l=20n nfin=12 $ strong leading edge
+Nup0n mup nup vss vss nmos_lvt l=20n nfin=3 $ weak trailing edge widens the pulse
 Nup1p kup mup vdd vdd pmos_lvt l=20n nfin=8 $ same taper in both branches
 Nup1n kup mup vss vss nmos_lvt l=20n nfin=8 $ same taper in both branches
 Nuptn lup vdd mup vss nmos_lvt l=20n nfin=8 $ complement branch, delay of the true inverter
 Nuptp lup vss mup vdd pmos_lvt l=20n nfin=8 $ complement branch, delay of the true inverter
 Nup2p tup kup vdd vdd pmos_lvt l=20n nfin=18 $ same as the switch drivers
 Nup2n tup kup vss vss nmos_lvt l=20n nfin=14 $ same as the switch drivers
-Nup3p gup lup vdd vdd pmos_lvt l=20n nfin=18 $ 18 to 14 evens up and down charge of 15 to 20 ps pulses
-Nup3n gup lup vss vss nmos_lvt l=20n nfin=14 $ 18 to 14 evens up and down charge of 15 to 20 ps pulses
-Ndn0p mdn ndn vdd vdd pmos_lvt l=20n nfin=8 $ copy of the up splitter
-Ndn0n mdn ndn vss vss nmos_lvt l=20n nfin=8 $ copy of the up splitter
+Nup3p gup lup vdd vdd pmos_lvt l=20n nfin=18 $ 18 to 14 for equal rise and fall
+Nup3n gup lup vss vss nmos_lvt l=20n nfin=14 $ 18 to 14 for equal rise and fall
+Ndn0p mdn ndn vdd vdd pmos_lvt l=20n nfin=12 $ copy of the up splitter
+Ndn0n mdn ndn vss vss nmos_lvt l=20n nfin=3 $ copy of the up splitter
 Ndn1p kdn mdn vdd vdd pmos_lvt l=20n nfin=8 $ copy of the up splitter
 Ndn1n kdn mdn vss vss nmos_lvt l=20n nfin=8 $ copy of the up splitter
 Ndntn ldn vdd mdn vss nmos_lvt l=20n nfin=8 $ copy of the up splitter
 Ndntp ldn vss mdn vdd pmos_lvt l=20n nfin=8 $ copy of the up splitter
-Ndn2p gdn kdn vdd vdd pmos_lvt l=20n nfin=18 $ copy of the up splitter
-Ndn2n gdn kdn vss vss nmos_lvt l=20n nfin=14 $ copy of the up splitter
+Ndn2p gdn kdn vdd vdd pmos_lvt l=20n nfin=12 $ slower leading edge evens the up and down switch pulses
+Ndn2n gdn kdn vss vss nmos_lvt l=20n nfin=20 $ faster trailing edge, same reason
 Ndn3p cdn ldn vdd vdd pmos_lvt l=20n nfin=18 $ copy of the up splitter
 Ndn3n cdn ldn vss vss nmos_lvt l=20n nfin=14 $ copy of the up splitter
 
-* Load the unused outputs with the other switch's gate. Tying its channel to vctrl
-* also cancels part of each switch's gate-edge feedthrough.
+* Steer each source's current into the dump node between pulses, so that the source's
+* drain stays near vctrl and almost no stored charge reaches vctrl at a pulse's start. The complement drives feed the steering switches.
+Nstu vdump tup dup vdd pmos_slvt l=20n nfin=64 $ same as the up switch, equal drop either way
+Nstd vdump cdn ddn vss nmos_slvt l=20n nfin=48 $ same as the down switch, equal drop either way
+
+* Keep the dummy gates on vctrl, which cancel part of each switch's gate-edge feedthrough.
 Nswdu vctrl tup vctrl vss nmos_slvt l=20n nfin=48 $ gate of the down switch
 Nswud vctrl cdn vctrl vdd pmos_slvt l=20n nfin=64 $ gate of the up switch
 
@@ -46,10 +52,39 @@ Nswud vctrl cdn vctrl vdd pmos_slvt l=20n nfin=64 $ gate of the up switch
 Nswu vctrl gup dup vdd pmos_slvt l=20n nfin=64 $ small drop at 280 uA, even at vth_lo
 Nswd vctrl gdn ddn vss nmos_slvt l=20n nfin=48 $ small drop at 280 uA, even at vth_hi
 
-* Park the switch sources beyond vctrl while disabled, which reverse-biases both switches
-* and keeps their super-low-vt leakage out of vctrl.
-Npku dup enn vss vss nmos_rvt l=20n nfin=1 $ slow park, off in operation
-Npkd ddn en vdd vdd pmos_rvt l=20n nfin=1 $ slow park, off in operation
+* Hold the dump node at vctrl with a follower. While disabled both switches are steered
+* here, so the switches see a reverse gate drive and almost no drain voltage.
+Nfi1_1 fd vctrl ft vss nmos_slvt l=40n nfin=4 $ input, vctrl, repeated for matching
+Nfi1_2 fd vctrl ft vss nmos_slvt l=40n nfin=4 $ input, vctrl, repeated for matching
+Nfi1_3 fd vctrl ft vss nmos_slvt l=40n nfin=4 $ input, vctrl, repeated for matching
+Nfi1_4 fd vctrl ft vss nmos_slvt l=40n nfin=4 $ input, vctrl, repeated for matching
+Nfi2_1 vdump vdump ft vss nmos_slvt l=40n nfin=4 $ input, fed back, repeated for matching
+Nfi2_2 vdump vdump ft vss nmos_slvt l=40n nfin=4 $ input, fed back, repeated for matching
+Nfi2_3 vdump vdump ft vss nmos_slvt l=40n nfin=4 $ input, fed back, repeated for matching
+Nfi2_4 vdump vdump ft vss nmos_slvt l=40n nfin=4 $ input, fed back, repeated for matching
+Nfl1_1 fd fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
+Nfl1_2 fd fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
+Nfl1_3 fd fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
+Nfl1_4 fd fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
+Nfl2_1 vdump fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
+Nfl2_2 vdump fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
+Nfl2_3 vdump fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
+Nfl2_4 vdump fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
+Nft1 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
+Nft2 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
+Nft3 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
+Nft4 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
+Nft5 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
+Nft6 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
+Nft7 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
+Nft8 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
+Nft9 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
+Nft10 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
+Cdump vdump vss {cscale*1p}
+
+* Give the dump node a DC path to vctrl, because with a switch held on the operating point
+* failed to converge at ff without it. It adds under 0.5 nA for the follower's worst offset.
+Rdump vdump vctrl {rscale*100meg}
 
 * select the legs from the inverted band bits and enable
 Nienp enn en vdd vdd pmos_rvt l=20n nfin=1 $ static select
@@ -154,6 +189,9 @@ Cw_cdn cdn vss {cwire}
 Cw_gdn gdn vss {cwire}
 Cw_dup dup vss {cwire}
 Cw_ddn ddn vss {cwire}
+Cw_fd fd vss {cwire}
+Cw_vdump vdump vss {cwire}
+Cw_ft ft vss {cwire}
 Cw_enn enn vss {cwire}
 Cw_sx1 sx1 vss {cwire}
 Cw_sx2 sx2 vss {cwire}

@@ -12,10 +12,11 @@ Nnu3 xu rst_n nu2 vss nmos_lvt l=20n nfin=2 $ next to xu so that a release disch
 Npu1 xu ru_n vdd vdd pmos_lvt l=20n nfin=2 $ sets xu inside the reset pulse
 Npu2 xu rst_n vdd vdd pmos_lvt l=20n nfin=2 $ holds xu high in reset, not timed
 
-* raise up on the falling ref edge
-Nnu4 up xu vss vss nmos_lvt l=20n nfin=3 $ ends the pulse, 3 fins for an overlap under 20 ps
-Npu3 up ref ou vdd pmos_lvt l=20n nfin=2 $ late input next to the output
-Npu4 ou xu vdd vdd pmos_lvt l=20n nfin=2 $ same as the ref device
+* Raise up on the falling ref edge. The series pull-up is wide for the same reason as the
+* positive-edge detector's pull-down, and wider still because it is PMOS.
+Nnu4 up xu vss vss nmos_lvt l=20n nfin=3 $ ends the pulse
+Npu3 up ref ou vdd pmos_lvt l=20n nfin=10 $ late input next to the output, full swing within the overlap
+Npu4 ou xu vdd vdd pmos_lvt l=20n nfin=10 $ same as the ref device
 
 * arm the down side while fb is high
 Nnd1 nd1 fb vss vss nmos_lvt l=20n nfin=2 $ mirror of the up side
@@ -26,8 +27,8 @@ Npd2 xd rst_n vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the up side
 
 * raise dn on the falling fb edge
 Nnd4 dn xd vss vss nmos_lvt l=20n nfin=3 $ mirror of the up side
-Npd3 dn fb od vdd pmos_lvt l=20n nfin=2 $ mirror of the up side
-Npd4 od xd vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the up side
+Npd3 dn fb od vdd pmos_lvt l=20n nfin=10 $ mirror of the up side
+Npd4 od xd vdd vdd pmos_lvt l=20n nfin=10 $ mirror of the up side
 
 * reset each side from its own gate
 Nnr1 r1 up vss vss nmos_lvt l=20n nfin=3 $ series pull-down, sets the overlap
@@ -40,10 +41,10 @@ Npr3 rd_n dn vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the up reset
 Npr4 rd_n up vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the up reset
 
 * invert to active-low outputs
-Npo1 up_n up vdd vdd pmos_lvt l=20n nfin=2 $ drives one merge input
-Nno1 up_n up vss vss nmos_lvt l=20n nfin=2 $ drives one merge input
-Npo2 dn_n dn vdd vdd pmos_lvt l=20n nfin=2 $ matches the up output
-Nno2 dn_n dn vss vss nmos_lvt l=20n nfin=2 $ matches the up output
+Npo1 up_n up vdd vdd pmos_lvt l=20n nfin=6 $ keeps the merge input's swing full
+Nno1 up_n up vss vss nmos_lvt l=20n nfin=6 $ keeps the merge input's swing full
+Npo2 dn_n dn vdd vdd pmos_lvt l=20n nfin=6 $ matches the up output
+Nno2 dn_n dn vss vss nmos_lvt l=20n nfin=6 $ matches the up output
 
 * wire load
 Cw_rst_n rst_n vss {cwire}

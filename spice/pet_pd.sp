@@ -8,10 +8,12 @@ Npu3 xu rst pu2 vdd pmos_lvt l=20n nfin=2 $ next to xu so that a release charges
 Nnu1 xu ru vss vss nmos_lvt l=20n nfin=2 $ clears xu inside the reset pulse
 Nnu2 xu rst vss vss nmos_lvt l=20n nfin=2 $ holds xu low in reset, not timed
 
-* fire up_n on the rising ref edge
-Npu4 up_n xu vdd vdd pmos_lvt l=20n nfin=3 $ ends the pulse, 3 fins for an overlap under 20 ps
-Nnu3 up_n ref ou vss nmos_lvt l=20n nfin=2 $ late input next to the output
-Nnu4 ou xu vss vss nmos_lvt l=20n nfin=2 $ same as the ref device
+* Fire up_n on the rising ref edge. The pull-down is strong so that the later side's
+* output reaches vss before its reset, because a partly swung output ends its pulse
+* early and steepens the transfer near zero error.
+Npu4 up_n xu vdd vdd pmos_lvt l=20n nfin=3 $ ends the pulse
+Nnu3 up_n ref ou vss nmos_lvt l=20n nfin=6 $ late input next to the output, full swing within the overlap
+Nnu4 ou xu vss vss nmos_lvt l=20n nfin=6 $ same as the ref device
 
 * arm the down side while fb is low
 Npd1 pd1 fb vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the up side
@@ -22,8 +24,8 @@ Nnd2 xd rst vss vss nmos_lvt l=20n nfin=2 $ mirror of the up side
 
 * fire dn_n on the rising fb edge
 Npd4 dn_n xd vdd vdd pmos_lvt l=20n nfin=3 $ mirror of the up side
-Nnd3 dn_n fb od vss nmos_lvt l=20n nfin=2 $ mirror of the up side
-Nnd4 od xd vss vss nmos_lvt l=20n nfin=2 $ mirror of the up side
+Nnd3 dn_n fb od vss nmos_lvt l=20n nfin=6 $ mirror of the up side
+Nnd4 od xd vss vss nmos_lvt l=20n nfin=6 $ mirror of the up side
 
 * reset each side from its own gate
 Npr1 r1 up_n vdd vdd pmos_lvt l=20n nfin=3 $ series pull-up, sets the overlap
