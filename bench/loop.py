@@ -1,100 +1,365 @@
-"""Closed loop on transistors at 3.2 GHz"""
+"""Loop model and closed loop at one corner"""
 
 import argparse
 import csv
+import json
+import math
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCH = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCH))
+sys.path.insert(1, str(BENCH.parent))
+import blocks  # noqa: E402
+import ctrl_sim  # noqa: E402
+import range as delay_range  # noqa: E402
+import transfer  # noqa: E402
 from measure import (MeasureError, average_power, crossings, lock_cycle, phase_errors,  # noqa: E402
                      read_wrdata, worst_error)
+from model import BlockParams, CornerModel, Loop, ModelError, band_for, dual_edge_gain_max, gain  # noqa: E402
+from model import lock_cycles, relock_cycles  # noqa: E402
+from model.deskew_model import closed_form_points  # noqa: E402
 from spicerun import Setup, SimulationError  # noqa: E402
 
 FREQUENCY = 3.2e9
 PERIOD = 1 / FREQUENCY
+LOCK_FREQUENCIES = (2.0e9, 2.6e9, 3.2e9)
+MARGIN_FREQUENCIES = tuple(2.0e9 + 0.1e9 * step for step in range(13))
+TEMPS = (0.0, 105.0)
+LOCK_LIMIT = 15e-12
+HOLD = 10e-6
+RAMP_US = 200
+BANDS = 8
+
+# The transfer costs about 20 s of CPU an error point, so the corner's own temperature gets nine
+# points, dense where the lock ripple lives, and the other temperatures five.
+MAIN_ERRORS = tuple(value * 1e-12 for value in (-40, -20, -10, -4, 0, 4, 10, 20, 40))
+SIDE_ERRORS = tuple(value * 1e-12 for value in (-30, -10, 0, 10, 30))
+
+# Each band is clocked near the frequencies that use it, since a slow band loses edges at 3.2 GHz.
+TUNING_CLOCKS = (((0, 1, 2), 3.2e9), ((3,), 2.6e9), ((4, 5, 6, 7), 2.0e9))
+GRID_SHARES = (0.0, 0.15, 0.25, 0.32, 0.36, 0.40, 0.44, 0.48, 0.52, 0.56, 0.60, 0.64, 0.68)
+
+# closed loop on transistors
 EDGE = 15e-12
 LOGIC_EDGE = 20e-12
 SPINE_LOAD = 100e-15
-BANDS = 8
-LOCK_LIMIT = 15e-12
 STEP_CYCLE = 50
 END_CYCLE = 80
 STEP_UI = 0.1
-
-# logic stand-in timing
-PRESET_ON = 0.2e-9
-PRESET_OFF = 2.7e-9
-ARM_AT = 2.9e-9
+COMPARED = 20
 FIRST_EDGE = 0.1e-9
 SUPPLY_RAMP = 50e-12
+PRESET_ON = 0.2e-9
 
-# The divider taps carry 1 pF and take about 0.4 us to settle from power-up, which the
-# sequencer waits out. The runs start them at their divider levels instead.
-# The line is measured on a slow clock, late enough that the floating band plates have settled.
-SLOW = 1.0e-9
-SLOW_START = 0.2e-9
-SLOW_EDGE = 3
+# The detector is armed 40 reference cycles (five clk_div cycles, 12.5 ns) after power-up, which
+# covers pbias settling at the worst corner (about 9 ns at ss). The arm follows a reference edge
+# by the divider's delay, as the logic's output does.
+ARM_CYCLES = 40
+CLOCK_DELAY = 0.15e-9
+ARM_AT = FIRST_EDGE + ARM_CYCLES * PERIOD + CLOCK_DELAY
+PRESET_OFF = ARM_AT - 0.2e-9
 
-TAPS = {"vth_hi": 0.64, "vpre_s": 0.59, "vpre_l": 0.45, "vth_lo": 0.40}
+# Comparators and lock windows play no part in the error comparison, so the loop stage does not
+# measure them and fills the model with the specification's lock limit and zero offset.
+UNMEASURED_MONITORS = {"comparator_offset": {"hi": 0.0, "lo": 0.0, "lm": 0.0}, "comparator_latency": 0.0,
+                       "fine_window": LOCK_LIMIT, "coarse_window": 2 * LOCK_LIMIT}
 
 
 def bits(band):
     return [(band >> position) & 1 for position in range(3)]
 
 
-def line_deck(setup):
-    """Sixteen open paths, rx to rx through the line and the spine driver, at the start level and the long-delay edge."""
-    lines = [f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})", "Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd 0 bias",
-             "Cn nbias 0 1f", "Cp pbias 0 1f"]
-    lines.append(".ic " + " ".join(f"v({tap})={share * setup.vdd:.4f}" for tap, share in TAPS.items()))
-    for level in ("vpre_s", "vth_lo"):
-        for band in range(BANDS):
-            name = f"{level}_{band}"
-            code = " ".join("vdd" if bit else "0" for bit in bits(band))
-            lines += [
-                f"Vin_{name} src_{name} 0 pulse(0 {{vdd}} {SLOW_START} {EDGE} {EDGE} {SLOW / 2 - EDGE} {SLOW})",
-                f"Rin_{name} src_{name} in_{name} 50",
-                f"Xrx_{name} in_{name} ref_{name} vdd 0 rx",
-                f"Xline_{name} ref_{name} line_{name} {level} {code} vdd 0 vcdl",
-                f"Xbuf_{name} line_{name} vdd spine_{name} gate_on_{name} vdd 0 obuf",
-                f"Cspine_{name} spine_{name} 0 {SPINE_LOAD}",
-                f"Xfb_{name} spine_{name} fb_{name} vdd 0 rx",
-            ]
-    # Count edges from just before the measured one, since start-up can add a stray edge.
-    window = SLOW_START + SLOW * (SLOW_EDGE - 1) - 0.05 * SLOW
-    lines += [".control", "set num_threads=1", f"tran 2p {window + SLOW:.4g} 0 2p uic"]
-    for level in ("vpre_s", "vth_lo"):
-        for band in range(BANDS):
-            name = f"{level}_{band}"
-            lines.append(f"meas tran d_{name} trig v(ref_{name}) val={setup.vdd / 2} td={window:.4g} rise=1 "
-                         f"targ v(fb_{name}) val={setup.vdd / 2} td={window:.4g} rise=1")
-    lines.append(".endc")
-    return "\n".join(lines)
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def read_delays(text):
-    delays = {}
-    for line in text.split("\n"):
-        words = line.split()
-        if len(words) >= 3 and words[0].startswith("d_") and words[1] == "=":
-            delays[words[0][2:]] = float(words[2])
-    return delays
+# block figures
+
+def vctrl_grid(vdd):
+    return [round(share * vdd, 5) for share in GRID_SHARES]
 
 
-def choose_band(delays):
-    """The first band, from the fastest, that starts below T at the preset and reaches past T at the long-delay edge.
+def tuning_rows(result, bands, count):
+    """Delays per band as lists of floats, nan where the line lost an edge."""
+    try:
+        table = dict(zip(result["bands"], result["delay"], strict=True))
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("the tuning sweep gives no delay row for each band") from None
+    rows = {}
+    for band in bands:
+        row = table.get(band)
+        if row is None:
+            raise MeasureError(f"the tuning sweep has no band {band}")
+        if len(row) != count:
+            raise MeasureError(f"band {band} has {len(row)} delays for {count} vctrl points")
+        values = [math.nan if value is None else float(value) for value in row]
+        if any(value <= 0 or value == math.inf for value in values if not math.isnan(value)):
+            raise MeasureError(f"band {band} has a delay that is not a positive number")
+        rows[band] = values
+    return rows
 
-    A delay missing at the long-delay edge lies beyond the measured window, so past T. A band with no
-    delay at the preset can't be started.
-    """
-    for band in range(BANDS):
-        short, long = delays.get(f"vpre_s_{band}"), delays.get(f"vth_lo_{band}", float("inf"))
-        if short is not None and short < PERIOD < long:
-            return band
+
+def measure_tuning(setup, grid):
+    rows = {}
+    for bands, frequency in TUNING_CLOCKS:
+        result = delay_range.tuning(setup, list(bands), grid, frequency)
+        rows |= tuning_rows(result, bands, len(grid))
+    return [rows[band] for band in range(BANDS)]
+
+
+def crossing_vctrl(grid, delays, period, low, high):
+    """The vctrl between low and high at which the delay equals period, or None."""
+    points = [low] + [value for value in grid if low < value < high] + [high]
+    values = np.interp(points, grid, delays)
+    for index in range(len(points) - 1):
+        left, right = values[index] - period, values[index + 1] - period
+        if left == 0:
+            return points[index]
+        if left * right < 0:
+            return points[index] + left / (left - right) * (points[index + 1] - points[index])
+    if values[-1] == period:
+        return points[-1]
     return None
 
+
+def lock_band(grid, delays, levels, period):
+    """The first band that starts below T at vpre_s and reaches T before vth_lm, with its lock point."""
+    for band, row in enumerate(delays):
+        start = np.interp(levels["vpre_s"], grid, row)
+        margin = np.interp(levels["vth_lm"], grid, row)
+        if start <= period <= margin:
+            return band, crossing_vctrl(grid, row, period, levels["vth_lm"], levels["vpre_s"])
+    return None, None
+
+
+def transfer_vctrl(grid, row, levels, period):
+    """The band's lock point, or the nearer window end where T lies outside the band."""
+    point = crossing_vctrl(grid, row, period, levels["vth_lo"], levels["vth_hi"])
+    if point is not None:
+        return point
+    return levels["vth_hi"] if np.interp(levels["vth_hi"], grid, row) > period else levels["vth_lo"]
+
+
+def preset_overlap(grid, delays, start, margin, longest_period=1 / 2.0e9):
+    """Least of band k at the margin level less band k+1 at the start level, over the bands that a search
+    tries. The search stops at the first band whose delay at the margin reaches the longest period."""
+    gaps = []
+    for band in range(len(delays) - 1):
+        longest = np.interp(margin, grid, delays[band])
+        if math.isnan(longest):
+            raise MeasureError(f"band {band} has no delay at the margin")
+        if longest >= longest_period:
+            break
+        first = np.interp(start, grid, delays[band + 1])
+        if math.isnan(first):
+            raise MeasureError(f"band {band + 1} has no delay at the preset")
+        gaps.append(longest - first)
+    if not gaps:
+        raise MeasureError("no pair of bands that a search tries")
+    return float(min(gaps))
+
+
+def worst_offsets(trips):
+    """The trip point offset of largest size for each comparator."""
+    result = {}
+    for name in ("hi", "lo", "lm"):
+        values = [float(value) for value in trips[name]]
+        if not values or not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"the {name} comparator has no trip point offsets")
+        result[name] = max(values, key=abs)
+    return result
+
+
+def measure_temperature(setup, temp, band, monitors):
+    """Block parameters at one temperature. band is the transfer's band, or None to take 3.2 GHz's."""
+    here = blocks.at_temperature(setup, temp)
+    vdd = here.vdd
+    print(f"blocks at {temp:g} C in {here.folder}")
+
+    print("  pump currents, leakage and levels")
+    pump = blocks.measure_pump(here)
+    levels = pump["levels"]
+    print("  " + ", ".join(f"{name} {value * 1e3:.1f} mV" for name, value in levels.items()))
+    print(f"  pump {pump['i_up'][0] * 1e6:.1f} uA up and {pump['i_dn'][0] * 1e6:.1f} uA down in band 0, leakage "
+          f"{pump['leakage'] * 1e9:.3f} nA")
+
+    print("  preset settling and filter capacitance")
+    preset = blocks.measure_preset(here, levels)
+    print(f"  preset tau {preset['tau'] * 1e12:.0f} ps, C_LF {preset['c_lf'] * 1e12:.3f} pF")
+
+    print("  tuning curves")
+    grid = vctrl_grid(vdd)
+    delays = measure_tuning(here, grid)
+    for number, row in enumerate(delays):
+        print(f"  band {number}: " + " ".join("--" if math.isnan(value) else f"{value * 1e12:.0f}" for value in row))
+
+    if band is None:
+        band, lock_point = lock_band(grid, delays, levels, PERIOD)
+        if band is None:
+            raise MeasureError(f"no band brackets {FREQUENCY / 1e9:g} GHz at {temp:g} C")
+    else:
+        lock_point = transfer_vctrl(grid, delays[band], levels, PERIOD)
+    print(f"  detector-and-pump transfer in band {band} at {lock_point * 1e3:.1f} mV")
+    errors = MAIN_ERRORS if temp == setup.temp else SIDE_ERRORS
+    result = transfer.measure_transfer(here, band, FREQUENCY, errors=list(errors), vctrl=lock_point)
+    print(f"  largest slope {result['slope_max'] * 1e6:.1f} uC/s, zero at {result['zero_error'] * 1e12:.2f} ps")
+
+    params = BlockParams(
+        corner=setup.corner, temp=float(temp), vdd=vdd, vctrl=list(grid), delay=delays,
+        transfer_error=[float(value) for value in result["error"]],
+        transfer_charge=[float(value) for value in result["charge"]],
+        transfer_band=band, transfer_frequency=FREQUENCY, transfer_vctrl=float(lock_point),
+        i_up=pump["i_up"], i_dn=pump["i_dn"], leakage=pump["leakage"], c_lf=float(preset["c_lf"]),
+        levels=dict(levels),
+        preset_tau=float(preset["tau"]), static_error=float(result["zero_error"]), **monitors)
+    return params, band
+
+
+def measure_monitors(setup):
+    """Comparator trip points and lock windows, at the corner's temperature."""
+    print("comparator trip points and lock windows, at the corner's temperature only")
+    print("comparator trip points")
+    trips = delay_range.comparator_trips(setup)
+    offsets = worst_offsets(trips["offsets"])
+    print("  worst offsets " + ", ".join(f"{name} {value * 1e3:+.1f} mV" for name, value in offsets.items())
+          + f", latency {trips['latency'] * 1e12:.0f} ps")
+    print("lock windows")
+    windows = blocks.measure_lockdet(setup)
+    print(f"  fine {windows['fine_edges'][0] * 1e12:.1f} to {windows['fine_edges'][1] * 1e12:.1f} ps, coarse "
+          f"{windows['coarse_edges'][0] * 1e12:.1f} to {windows['coarse_edges'][1] * 1e12:.1f} ps")
+    return {"comparator_offset": offsets, "comparator_latency": float(trips["latency"]),
+            "fine_window": windows["fine_window"], "coarse_window": windows["coarse_window"]}
+
+
+def write_tuning(path, params):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["vctrl_v"] + [f"band{band}_s" for band in range(params.bands)])
+        for index, level in enumerate(params.vctrl):
+            writer.writerow([f"{level:.5f}"] + ["" if math.isnan(row[index]) else f"{row[index]:.6e}"
+                                                for row in params.delay])
+
+
+def fit_model(setup, temps, monitors):
+    """Measure every temperature, the corner's own first, and fit the corner model."""
+    params, band = measure_temperature(setup, setup.temp, None, monitors)
+    by_temp = {setup.temp: params}
+    for temp in temps:
+        if temp not in by_temp:
+            by_temp[temp], _ = measure_temperature(setup, temp, band, monitors)
+    for temp, params in by_temp.items():
+        write_tuning(setup.folder / f"tuning_{temp:g}C.csv", params)
+    model = CornerModel(by_temp, corner_temp=setup.temp)
+    path = setup.folder / f"model_{setup.corner}.json"
+    model.to_json(path)
+    print(f"corner model in {path}")
+    return model, path
+
+
+# model figures
+
+def window_distance(vctrl, levels):
+    """Distance of vctrl from the nearer window threshold, negative outside the window."""
+    return min(levels["vth_hi"] - vctrl, vctrl - levels["vth_lo"])
+
+
+def settle(model, frequency, temp):
+    """Band, lock count from the preset and settled vctrl at one frequency."""
+    band = band_for(model, frequency, temp)
+    if band is None:
+        raise ModelError(f"no band brackets {frequency / 1e9:g} GHz at {temp:g} C")
+    loop = Loop(model, frequency, temp, band)
+    cycles = lock_cycles(loop)
+    if cycles is None:
+        raise ModelError(f"the model does not lock at {frequency / 1e9:g} GHz")
+    return band, cycles, loop.vctrl
+
+
+def ramp(model_path, folder):
+    """Temperature ramp of the logic around the model; returns the result table."""
+    result = folder / "ramp.json"
+    status = ctrl_sim.run("test_ramp", model_path, result, folder / "ramp",
+                          {"DESKEW_FREQUENCIES": ",".join(f"{value:g}" for value in LOCK_FREQUENCIES),
+                           "DESKEW_RAMP_US": str(RAMP_US)})
+    if not result.exists():
+        raise MeasureError(f"the ramp wrote no result (status {status})")
+    data = json.loads(result.read_text())
+    if status != 0:
+        print(f"the ramp test failed its own checks (status {status}); its figures follow")
+    return data
+
+
+def model_stage(setup):
+    monitors = measure_monitors(setup)
+    model, path = fit_model(setup, TEMPS, monitors)
+    figures = model_figures(model, path, setup.folder)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+def model_figures(model, path, folder):
+    """The model bench's figures from a fitted corner model, at the corner's temperature."""
+    temp = model.corner_temp
+    params = model.at(temp)
+    figures = {}
+
+    print("lock from the preset")
+    counts = {}
+    for frequency in LOCK_FREQUENCIES:
+        band, counts[frequency], _ = settle(model, frequency, temp)
+        print(f"  {frequency / 1e9:g} GHz: band {band}, {counts[frequency]} cycles")
+    figures["lock_cycles"] = max(counts.values())
+
+    band, _, lock_point = settle(model, FREQUENCY, temp)
+    figures["gain_3g2"] = gain(model, band, FREQUENCY, lock_point, temp)
+    figures["dual_edge_gain_max"] = dual_edge_gain_max(model)
+    print(f"  gain at 3.2 GHz in band {band} at {lock_point * 1e3:.1f} mV")
+
+    print("closed form, ideal line from 0.3 T")
+    figures["closed_form_pi20_pts"] = closed_form_points(math.pi / 20)
+    figures["closed_form_pi10_pts"] = closed_form_points(math.pi / 10)
+    print(f"  {figures['closed_form_pi20_pts']:.2f} points at pi/20, {figures['closed_form_pi10_pts']:.2f} at pi/10")
+
+    print("relock after a 10 us hold")
+    relocks = {}
+    for frequency in LOCK_FREQUENCIES:
+        relocks[frequency] = relock_cycles(model, frequency, HOLD, temp)
+        if relocks[frequency] is None:
+            raise ModelError(f"no relock at {frequency / 1e9:g} GHz")
+        print(f"  {frequency / 1e9:g} GHz: {relocks[frequency]} cycles")
+    figures["relock_cycles"] = max(relocks.values())
+
+    print("lock point against the window")
+    distances = []
+    for frequency in MARGIN_FREQUENCIES:
+        band, _, settled = settle(model, frequency, temp)
+        distances.append(window_distance(settled, params.levels))
+        print(f"  {frequency / 1e9:.1f} GHz: band {band}, vctrl {settled * 1e3:.1f} mV, {distances[-1] * 1e3:.1f} mV "
+              "from the nearer threshold")
+    figures["lock_margin_mv"] = min(distances) * 1e3
+
+    overlaps = []
+    for each in model.params:
+        margin = each.levels["vth_lm"] + abs(each.comparator_offset["lm"])
+        overlaps.append(preset_overlap(each.vctrl, each.delay, each.levels["vpre_s"], margin))
+    figures["preset_overlap_ps"] = min(overlaps) * 1e12
+
+    print(f"temperature ramp 0 to 105 C over {RAMP_US} us at 2.0, 2.6 and 3.2 GHz")
+    result = ramp(path, folder)
+    figures["ramp_peak_ui"] = float(result["peak_ui"])
+    figures["ramp_lock_drops"] = int(result["lock_drops"])
+    figures["ramp_band_steps"] = int(result["band_steps"])
+    return figures
+
+
+# closed loop on transistors
 
 def reference_edges():
     """Rising edge times at the source, with the phase step from cycle STEP_CYCLE after the arm."""
@@ -120,26 +385,26 @@ def logic_pwl(start, stop, vdd):
     return " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
 
 
-def loop_deck(setup, band, edges, stop, data):
+def loop_deck(setup, band, edges, stop, levels, data):
     vdd = setup.vdd
     code = bits(band)
     # The run starts from zero with the supply ramped, because the operating point of the whole
-    # deck, dynamic latches and all, does not converge.
+    # deck, dynamic latches and all, does not converge. The divider taps carry 1 pF and take about
+    # 0.4 us to settle from power-up, which the sequencer waits out, so they start at their levels.
     lines = [
         f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
         f"Vref src 0 pwl({reference_pwl(edges, vdd)})",
         "Rref src ref_in 50",
         "Xdut ref_in spine b0 b1 b2 pre_s pre_l pump_en arm trial spine_en clk_div win_hi win_lo in_fine in_coarse ref_ok vdd 0 deskew_analog",
         f"Cspine spine 0 {SPINE_LOAD}",
-        ".ic " + " ".join(f"v(xdut.{tap})={share * vdd:.4f}" for tap, share in TAPS.items()),
+        ".ic " + " ".join(f"v(xdut.{tap})={level:.4f}" for tap, level in levels.items()),
     ]
 
     # logic outputs, from sources with real edges through a gate's output resistance
     drives = {f"b{position}": f"dc {vdd * bit}" for position, bit in enumerate(code)}
     drives |= {"pre_s": f"pwl({logic_pwl(PRESET_ON, PRESET_OFF, vdd)})", "pre_l": "dc 0",
                "pump_en": f"pwl({logic_pwl(ARM_AT, None, vdd)})", "arm": f"pwl({logic_pwl(ARM_AT, None, vdd)})",
-               "trial": f"dc {vdd}",
-               "spine_en": f"dc {vdd}"}
+               "trial": f"dc {vdd}", "spine_en": f"dc {vdd}"}
     for node, value in drives.items():
         lines += [f"V{node} drive_{node} 0 {value}", f"R{node} drive_{node} {node} 1k"]
 
@@ -147,46 +412,65 @@ def loop_deck(setup, band, edges, stop, data):
     for node in ("clk_div", "win_hi", "win_lo", "in_fine", "in_coarse", "ref_ok"):
         lines.append(f"Cload_{node} {node} 0 0.5f")
 
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(spine) i(vdd)",
-              f"tran 1p {stop:.6e} 0 1p uic",
-              f"wrdata {data} v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(spine) i(vdd)", ".endc"]
+    saved = "v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.pbias) v(spine) i(vdd)"
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
+              f"tran 1p {stop:.6e} 0 1p uic", f"wrdata {data} {saved}", ".endc"]
     return "\n".join(lines)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Lock the whole transistor deck at 3.2 GHz from the preset.")
-    parser.add_argument("--corner", default="tt", help="corner for a hand run (signoff sets its own)")
-    parser.add_argument("--folder", help="run folder for a hand run")
-    args = parser.parse_args()
-    setup = Setup(args.folder, args.corner)
-    print(f"loop bench at {setup.corner}, {setup.vdd} V, {setup.temp} C, in {setup.folder}")
+def settling_time(time, wave, until, within):
+    """The last time before until at which the wave lies further than within from its value at until."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if not time[0] < until <= time[-1]:
+        raise MeasureError(f"{until:g} s lies outside the run")
+    final = np.interp(until, time, wave)
+    away = np.nonzero((time < until) & (np.abs(wave - final) > within))[0]
+    return float(time[away[-1]]) if away.size else float(time[0])
 
-    # measure the line
-    print("measuring the line in every band")
-    text = setup.run("line", "line delay per band", line_deck(setup))
-    cpu = setup.cpu_seconds
-    delays = read_delays(text)
-    for band in range(BANDS):
-        short, long = (delays.get(f"{level}_{band}") for level in ("vpre_s", "vth_lo"))
-        words = [f"{value * 1e12:.1f} ps" if value is not None else "no edge" for value in (short, long)]
-        print(f"  band {band}: {words[0]} at the preset, {words[1]} at the long-delay edge")
-    band = choose_band(delays)
+
+def follow_model(model, band, vctrl, cycles, step_cycle, kick, frequency=FREQUENCY):
+    """The model from the transistor run's band and preset, armed with trial high, with the step of the bench."""
+    loop = Loop(model, frequency, model.corner_temp, band, vctrl=vctrl)
+    errors, levels = [], []
+    for cycle in range(cycles):
+        shift = kick if cycle == step_cycle else 0.0
+        out = loop.step(band, 0, 0, 1, 1, 1, 1, phase_step=shift)
+
+        # The bench measures t_fb - t_ref, which the late reference edge shortens in this one cycle.
+        errors.append(out.error - shift)
+        levels.append(out.vctrl)
+    return np.array(errors), np.array(levels)
+
+
+def largest_difference_pct(model_errors, errors, step):
+    """Largest |model error - transistor error| in percent of the step; a missing cycle fails."""
+    model_errors, errors = np.asarray(model_errors, float), np.asarray(errors, float)
+    if model_errors.shape != errors.shape or errors.size == 0:
+        raise MeasureError("the model and the transistors must give the same cycles")
+    if np.any(np.isnan(model_errors)) or np.any(np.isnan(errors)):
+        raise MeasureError("a cycle has no error to compare")
+    return float(np.max(np.abs(model_errors - errors)) / step * 100)
+
+
+def loop_stage(setup):
+    model, _ = fit_model(setup, (), UNMEASURED_MONITORS)
+    print("comparators and lock windows are not measured in this stage, since they do not enter the comparison")
+    band = band_for(model, FREQUENCY)
     if band is None:
-        print("no band brackets T, so the loop can't start")
+        print(f"no band brackets {FREQUENCY / 1e9:g} GHz, so the loop can't start")
         return 1
-    print(f"band {band} brackets T")
+    levels = model.at(setup.temp).levels
+    print(f"band {band} brackets T; arm after {ARM_CYCLES} reference cycles, at {ARM_AT * 1e9:.2f} ns")
 
     # close the loop
     edges, first = reference_edges()
     stop = edges[first + END_CYCLE] + PERIOD / 2
     data = setup.folder / "loop.data"
     print(f"running the closed loop to {stop * 1e9:.2f} ns")
-    setup.run("loop", "closed loop at 3.2 GHz", loop_deck(setup, band, edges, stop, data))
-    cpu += setup.cpu_seconds
+    setup.run("loop", "closed loop at 3.2 GHz", loop_deck(setup, band, edges, stop, levels, data))
 
     # measure the loop
-    columns = read_wrdata(data, ["v(xdut.ref)", "v(xdut.fb)", "v(xdut.vctrl)", "i(vdd)"])
+    columns = read_wrdata(data, ["v(xdut.ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.pbias)", "i(vdd)"])
     time = columns["time"]
     half = setup.vdd / 2
     ref_edges = crossings(time, columns["v(xdut.ref)"], half, "rise")
@@ -197,34 +481,61 @@ def main():
         raise MeasureError(f"only {ref_edges.size} reference edges after the arm")
     errors = phase_errors(ref_edges, fb_edges, PERIOD)
     vctrl = np.interp(ref_edges, time, columns["v(xdut.vctrl)"])
+    settled_bias = settling_time(time, columns["v(xdut.pbias)"], ARM_AT, 3e-3)
+    print(f"pbias is within 3 mV of its level at the arm from {settled_bias * 1e9:.2f} ns")
+
+    # follow the model
+    preset = float(np.interp(ARM_AT, time, columns["v(xdut.vctrl)"]))
+    model_errors, model_vctrl = follow_model(model, band, preset, END_CYCLE, STEP_CYCLE, STEP_UI * PERIOD)
     with open(setup.folder / "loop_errors.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cycle", "time_s", "error_s", "vctrl_v"])
-        writer.writerows([number, f"{edge:.6e}", f"{error:.6e}", f"{level:.5f}"]
-                         for number, (edge, error, level) in enumerate(zip(ref_edges, errors, vctrl)))
+        writer.writerow(["cycle", "time_s", "error_s", "vctrl_v", "model_error_s", "model_vctrl_v"])
+        writer.writerows([number, f"{edge:.6e}", f"{error:.6e}", f"{level:.5f}", f"{guess:.6e}", f"{guess_level:.5f}"]
+                         for number, (edge, error, level, guess, guess_level)
+                         in enumerate(zip(ref_edges, errors, vctrl, model_errors, model_vctrl)))
 
     locked = lock_cycle(errors[:STEP_CYCLE], LOCK_LIMIT)
     if locked is None:
         print(f"no lock before the step; last error {errors[STEP_CYCLE - 1] * 1e12:.1f} ps")
         return 1
     settled = worst_error(errors[locked:STEP_CYCLE])
+    before = errors[STEP_CYCLE - COMPARED:STEP_CYCLE]
+    if np.any(np.isnan(before)):
+        raise MeasureError("a cycle before the step has no feedback edge")
     power = average_power(time, -columns["i(vdd)"], setup.vdd, ref_edges[STEP_CYCLE - 10], ref_edges[STEP_CYCLE])
-    after = lock_cycle(errors[STEP_CYCLE:], LOCK_LIMIT)
+    step = STEP_UI * PERIOD
+    after = slice(STEP_CYCLE, STEP_CYCLE + COMPARED)
+    step_error = largest_difference_pct(model_errors[after], errors[after], step)
+    lock_error = largest_difference_pct(model_errors[:STEP_CYCLE], errors[:STEP_CYCLE], step)
 
-    print(f"band = {band}")
+    print(f"band_used = {band}")
     print(f"lock_cycles = {locked}")
     print(f"settled_error_ps = {settled * 1e12:.3f}")
-    print(f"step_peak_ps = {np.nanmax(np.abs(errors[STEP_CYCLE:])) * 1e12:.3f}")
-    if after is not None:
-        print(f"relock_after_step_cycles = {after}")
+    print(f"settled_mean_ps = {np.mean(before) * 1e12:.3f}")
+    print(f"ripple_pp_ps = {np.ptp(before) * 1e12:.3f}")
+    print(f"step_peak_ps = {np.nanmax(np.abs(errors[after])) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"step_error_pct = {step_error:.2f}")
+    print(f"lock_error_pct = {lock_error:.2f}")
     return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the loop model from block benches, or lock the transistor deck.")
+    parser.add_argument("--stage", choices=("model", "loop"), required=True)
+    parser.add_argument("--corner", default="tt", help="corner for a hand run (signoff sets its own)")
+    parser.add_argument("--folder", help="run folder for a hand run")
+    args = parser.parse_args()
+    setup = Setup(Path(args.folder).resolve() if args.folder else None, args.corner)
+    print(f"{args.stage} bench at {setup.corner}, {setup.vdd} V, {setup.temp:g} C, in {setup.folder}")
+    status = (model_stage if args.stage == "model" else loop_stage)(setup)
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return status
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, MeasureError) as error:
-        print(f"loop bench stopped: {error}")
+    except (SimulationError, MeasureError, ModelError, ValueError) as failure:
+        print(f"loop bench stopped: {failure}")
         sys.exit(1)

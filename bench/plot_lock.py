@@ -14,7 +14,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot delay error against cycle from a loop run.")
     parser.add_argument("errors", help="loop_errors.csv written by bench/loop.py")
     parser.add_argument("output")
-    parser.add_argument("--label", default="schematic, loop bench at tt")
+    parser.add_argument("--label", default="schematic and model, loop bench at tt")
     args = parser.parse_args()
 
     # read the cycles
@@ -23,19 +23,28 @@ def main():
     if not rows:
         print(f"{args.errors} holds no cycles")
         return 1
-    cycles = [int(row["cycle"]) for row in rows]
-    errors = [float(row["error_s"]) * 1e12 for row in rows]
-    vctrl = [float(row["vctrl_v"]) * 1e3 for row in rows]
+    try:
+        cycles = [int(row["cycle"]) for row in rows]
+        errors = [float(row["error_s"]) * 1e12 for row in rows]
+        vctrl = [float(row["vctrl_v"]) * 1e3 for row in rows]
+        model_errors = [float(row["model_error_s"]) * 1e12 for row in rows]
+        model_vctrl = [float(row["model_vctrl_v"]) * 1e3 for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        print(f"{args.errors} is not a loop table with the model beside it: {error}")
+        return 1
 
     # draw error and control voltage
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=90, sharex=True)
-    top.plot(cycles, errors, "o-", markersize=2.5, linewidth=1)
+    top.plot(cycles, errors, "o-", markersize=2.5, linewidth=1, label="transistors")
+    top.plot(cycles, model_errors, "s--", markersize=2, linewidth=0.8, color="tab:red", label="model")
     top.axhspan(-15, 15, color="tab:green", alpha=0.12, label="|delay - T| < 15 ps")
     top.axvline(50, color="gray", linestyle=":", linewidth=1)
     top.set_ylabel("delay - T (ps)")
-    top.legend(loc="upper right", fontsize=8)
+    top.legend(loc="upper right", fontsize=7)
     top.set_title(f"Lock at 3.2 GHz from the preset ({args.label})", fontsize=9)
-    bottom.plot(cycles, vctrl, "-", color="tab:orange", linewidth=1)
+    bottom.plot(cycles, vctrl, "-", color="tab:orange", linewidth=1, label="transistors")
+    bottom.plot(cycles, model_vctrl, "--", color="tab:red", linewidth=0.8, label="model")
+    bottom.legend(loc="lower right", fontsize=7)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("reference cycle after arm (phase step of 0.1 UI at cycle 50)")
     figure.tight_layout()

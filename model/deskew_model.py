@@ -123,7 +123,9 @@ class BlockParams:
             for index, value in enumerate(row):
                 if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0 or value == math.inf:
                     raise ModelError(f"delay[{band}][{index}] must be a positive number or nan, not {value!r}")
-            if sum(1 for value in row if math.isfinite(value)) < 2:
+            # A band with no point at all was not measured, because no search at this corner reaches it.
+            finite = sum(1 for value in row if math.isfinite(value))
+            if finite < 2 and (finite or band == 0):
                 raise ModelError(f"delay[{band}] has fewer than two points with edges")
             rows.append([float(value) for value in row])
         self.delay = rows
@@ -694,7 +696,7 @@ def gain(model, band, frequency, vctrl, temp=None):
 
 
 def dual_edge_gain_max(model, frequencies=None):
-    """Largest 2g over every band, 2.0 to 3.2 GHz, the measured temperatures and 0 V up to vth_hi."""
+    """Largest 2g over every measured band, 2.0 to 3.2 GHz, the measured temperatures and 0 V up to vth_hi."""
     frequencies = GAIN_FREQUENCIES if frequencies is None else frequencies
     temps = list(model.temps)
     temps += [(low + high) / 2 for low, high in zip(model.temps, model.temps[1:])]
@@ -703,6 +705,8 @@ def dual_edge_gain_max(model, frequencies=None):
         params = model.at(temp)
         top = params.levels["vth_hi"] + abs(params.comparator_offset["hi"])
         for band in range(params.bands):
+            if not any(math.isfinite(value) for value in params.delay[band]):
+                continue
             slopes = _segment_slopes(params.vctrl, params.delay[band], 0.0, top)
             if not slopes:
                 raise ModelError(f"band {band} has no delay slope below vth_hi at {temp:g} C")

@@ -1,5 +1,6 @@
-"""Band choice and stimulus of the loop bench"""
+"""Model fitting, model figures and stimulus of the loop bench"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -8,51 +9,138 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import loop  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 PS = 1e-12
+PERIOD = 312.5 * PS
+GRID = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5]
+LEVELS = {"vth_hi": 0.45, "vpre_s": 0.41, "vpre_l": 0.32, "vth_lm": 0.30, "vth_lo": 0.28}
 
 
-def delays(short, long):
-    table = {f"vpre_s_{band}": value * PS for band, value in enumerate(short) if value is not None}
-    table |= {f"vth_lo_{band}": value * PS for band, value in enumerate(long) if value is not None}
-    return table
+def line(short, slope):
+    """A delay falling linearly with vctrl, short at 0.41 V, in ps per volt."""
+    return [(short + slope * (0.41 - level)) * PS for level in GRID]
 
 
-def test_choose_band_takes_the_first_that_brackets():
-    short = [180, 240, 300, 360, 420, 480, 540, 600]
-    long = [245, 330, 420, 510, 600, 700, 790, 880]
-    assert loop.choose_band(delays(short, long)) == 1
+def test_tuning_rows_read_a_sweep_and_mark_lost_edges():
+    rows = loop.tuning_rows({"bands": [0, 1], "delay": [[3e-10, None], [4e-10, 3.5e-10]]}, [0, 1], 2)
+    assert rows[1] == [4e-10, 3.5e-10]
+    assert rows[0][0] == 3e-10 and math.isnan(rows[0][1])
 
 
-def test_choose_band_skips_a_band_that_starts_above_t():
-    short = [180, 320, 300, 360, 420, 480, 540, 600]
-    long = [245, 330, 420, 510, 600, 700, 790, 880]
-    assert loop.choose_band(delays(short, long)) == 2
+@pytest.mark.parametrize("bands, rows", [([0], [[3e-10]]), ([1], [[3e-10, 2e-10]]), ([0], [[3e-10, -1e-12]]),
+                                         ([0], [[3e-10, math.inf]]), ([0], [[3e-10, "x"]]), ([0, 1], [[3e-10, 2e-10]])])
+def test_tuning_rows_refuse_a_short_missing_or_garbled_band(bands, rows):
+    with pytest.raises((MeasureError, ValueError)):
+        loop.tuning_rows({"bands": bands, "delay": rows}, [0], 2)
 
 
-def test_choose_band_reads_a_missing_long_end_as_past_t():
-    short = [280, 340, None, None, None, None, None, None]
-    long = [None] * 8
-    assert loop.choose_band(delays(short, long)) == 0
+def test_crossing_vctrl_finds_the_lock_point():
+    row = line(280, 500)
+    # 312.5 ps lies 32.5 ps above the preset delay, 65 mV below 0.41 V
+    assert loop.crossing_vctrl(GRID, row, PERIOD, 0.30, 0.41) == pytest.approx(0.345, abs=1e-6)
+    assert loop.crossing_vctrl(GRID, row, 500 * PS, 0.30, 0.41) is None
 
 
-def test_choose_band_finds_none_when_no_band_reaches_t():
-    short = [100, 110, 120, 130, 140, 150, 160, 170]
-    long = [200, 210, 220, 230, 240, 250, 260, 270]
-    assert loop.choose_band(delays(short, long)) is None
-    assert loop.choose_band({}) is None
+def test_lock_band_takes_the_first_band_that_reaches_t_before_the_margin():
+    delays = [line(230, 500), line(280, 500), line(330, 500), line(380, 500)]
+    band, point = loop.lock_band(GRID, delays, LEVELS, PERIOD)
+    assert band == 1
+    assert point == pytest.approx(0.345, abs=1e-6)
 
 
-def test_read_delays_takes_only_printed_measures():
-    text = ("d_vpre_s_0          =  2.5e-10 targ=  1e-09 trig=  7.5e-10\n"
-            "Error: measure  d_vth_lo_0  trig(TARG) : out of interval\n"
-            "d_vth_lo_1 = 3.1e-10\n")
-    assert loop.read_delays(text) == {"vpre_s_0": 2.5e-10, "vth_lo_1": 3.1e-10}
+def test_lock_band_skips_a_band_whose_lock_point_lies_within_the_margin():
+    # band 0 reaches T only between vth_lm and vth_lo
+    delays = [line(268, 400), line(300, 500)]
+    assert np.interp(0.30, GRID, delays[0]) < PERIOD < np.interp(0.28, GRID, delays[0])
+    assert loop.lock_band(GRID, delays, LEVELS, PERIOD)[0] == 1
 
 
-def test_read_delays_fails_on_a_garbled_value():
-    with pytest.raises(ValueError):
-        loop.read_delays("d_vpre_s_0 = 2.5e-1x\n")
+def test_lock_band_skips_lost_edges_and_finds_none_out_of_range():
+    lost = line(280, 500)
+    lost[4] = math.nan
+    assert loop.lock_band(GRID, [lost, line(300, 500)], LEVELS, PERIOD)[0] == 1
+    # a lost edge away from the preset and the margin does not matter
+    far = line(280, 500)
+    far[0] = far[1] = math.nan
+    assert loop.lock_band(GRID, [far, line(300, 500)], LEVELS, PERIOD)[0] == 0
+    assert loop.lock_band(GRID, [line(100, 100), line(120, 100)], LEVELS, PERIOD) == (None, None)
+
+
+def test_transfer_vctrl_clamps_to_the_nearer_window_end():
+    assert loop.transfer_vctrl(GRID, line(280, 500), LEVELS, PERIOD) == pytest.approx(0.345, abs=1e-6)
+    assert loop.transfer_vctrl(GRID, line(400, 500), LEVELS, PERIOD) == LEVELS["vth_hi"]
+    assert loop.transfer_vctrl(GRID, line(150, 500), LEVELS, PERIOD) == LEVELS["vth_lo"]
+
+
+def test_preset_overlap_takes_the_least_in_either_order():
+    delays = [line(230, 500), line(280, 500), line(330, 500)]
+    # band k at 0.30 V is 55 ps above its preset, the next band starts 50 ps later: 5 ps
+    assert loop.preset_overlap(GRID, delays, 0.41, 0.30) == pytest.approx(5 * PS)
+    first = [line(230, 500), line(290, 500), line(340, 500)]
+    last = [line(230, 500), line(280, 500), line(340, 500)]
+    assert loop.preset_overlap(GRID, first, 0.41, 0.30) == pytest.approx(-5 * PS)
+    assert loop.preset_overlap(GRID, last, 0.41, 0.30) == pytest.approx(-5 * PS)
+
+
+def test_preset_overlap_fails_on_a_missing_delay():
+    delays = [line(230, 500), [math.nan] * len(GRID)]
+    with pytest.raises(MeasureError):
+        loop.preset_overlap(GRID, delays, 0.41, 0.30)
+    with pytest.raises(MeasureError):
+        loop.preset_overlap(GRID, delays[::-1], 0.41, 0.30)
+
+
+def test_preset_overlap_stops_at_the_band_that_reaches_the_longest_period():
+    # band 1 reaches 390 ps at the margin, past a longest period of 380 ps, so band 2 is never tried
+    delays = [line(230, 500), line(335, 500), [math.nan] * len(GRID)]
+    assert loop.preset_overlap(GRID, delays, 0.41, 0.30, longest_period=380 * PS) == pytest.approx(-50 * PS)
+    with pytest.raises(MeasureError):
+        loop.preset_overlap(GRID, delays, 0.41, 0.30, longest_period=400 * PS)
+
+
+def test_worst_offsets_keep_the_largest_in_either_order():
+    trips = {"hi": [1e-3, -4e-3, 2e-3], "lo": [3e-3, -1e-3], "lm": [-2e-3, 2.5e-3]}
+    assert loop.worst_offsets(trips) == {"hi": -4e-3, "lo": 3e-3, "lm": 2.5e-3}
+    reverse = {name: values[::-1] for name, values in trips.items()}
+    assert loop.worst_offsets(reverse) == {"hi": -4e-3, "lo": 3e-3, "lm": 2.5e-3}
+
+
+@pytest.mark.parametrize("trips", [{"hi": [1e-3], "lo": [1e-3]}, {"hi": [], "lo": [1e-3], "lm": [1e-3]},
+                                   {"hi": [math.nan], "lo": [1e-3], "lm": [1e-3]}])
+def test_worst_offsets_fail_on_missing_values(trips):
+    with pytest.raises((MeasureError, KeyError)):
+        loop.worst_offsets(trips)
+
+
+def test_window_distance_is_negative_outside():
+    levels = {"vth_hi": 0.448, "vth_lo": 0.28}
+    assert loop.window_distance(0.30, levels) == pytest.approx(0.02)
+    assert loop.window_distance(0.44, levels) == pytest.approx(0.008)
+    assert loop.window_distance(0.27, levels) == pytest.approx(-0.01)
+
+
+def test_settling_time_finds_the_last_excursion():
+    time = np.linspace(0, 10e-9, 1001)
+    wave = 0.3 + 0.1 * np.exp(-time / 1e-9)
+    # 0.1 exp(-t/1 ns) falls below 3 mV at 3.51 ns
+    assert loop.settling_time(time, wave, 9e-9, 3e-3) == pytest.approx(3.5e-9, abs=0.02e-9)
+    with pytest.raises(MeasureError):
+        loop.settling_time(time, wave, 11e-9, 3e-3)
+
+
+def test_largest_difference_in_percent_of_the_step_either_way():
+    errors = np.array([10, -5, 3]) * PS
+    model = np.array([12, -5, -3.25]) * PS
+    assert loop.largest_difference_pct(model, errors, 31.25 * PS) == pytest.approx(20.0)
+    assert loop.largest_difference_pct(errors, model, 31.25 * PS) == pytest.approx(20.0)
+
+
+def test_largest_difference_fails_on_missing_or_unequal_cycles():
+    with pytest.raises(MeasureError):
+        loop.largest_difference_pct([1e-12, np.nan], [1e-12, 2e-12], 31.25 * PS)
+    with pytest.raises(MeasureError):
+        loop.largest_difference_pct([1e-12], [1e-12, 2e-12], 31.25 * PS)
 
 
 def test_reference_steps_by_a_tenth_of_a_period_at_cycle_fifty():
@@ -64,6 +152,54 @@ def test_reference_steps_by_a_tenth_of_a_period_at_cycle_fifty():
     assert np.delete(spacing, step - 1) == pytest.approx(np.full(spacing.size - 1, loop.PERIOD))
 
 
+def test_arm_follows_the_bias_wait_and_the_preset():
+    assert loop.ARM_AT > 9e-9 + loop.FIRST_EDGE
+    assert loop.ARM_CYCLES % 8 == 0
+    assert loop.PRESET_ON < loop.PRESET_OFF < loop.ARM_AT
+
+
 def test_bits_are_least_significant_first():
     assert loop.bits(1) == [1, 0, 0]
     assert loop.bits(6) == [0, 1, 1]
+
+
+def test_plot_tuning_reads_a_table_and_marks_lost_edges(tmp_path):
+    import plot_tuning
+    path = tmp_path / "tuning.csv"
+    path.write_text("vctrl_v,band0_s,band1_s\n0.28,3.1e-10,\n0.45,2.4e-10,3.3e-10\n")
+    vctrl, delays = plot_tuning.read_curves(path)
+    assert vctrl == [0.28, 0.45]
+    assert delays[0] == [3.1e-10, 2.4e-10]
+    assert math.isnan(delays[1][0]) and delays[1][1] == 3.3e-10
+
+
+@pytest.mark.parametrize("text", ["", "vctrl_v,band0_s\n0.28,3e-10\n", "volts,band0_s\n0.28,3e-10\n0.3,2e-10\n",
+                                  "vctrl_v,band0_s\n0.28,3e-10\n0.3\n", "vctrl_v,band0_s\n0.28,3e-10\n0.3,x\n"])
+def test_plot_tuning_refuses_a_garbled_table(tmp_path, text):
+    import plot_tuning
+    path = tmp_path / "tuning.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        plot_tuning.read_curves(path)
+
+
+def test_plot_lock_refuses_a_table_without_the_model(tmp_path, monkeypatch):
+    import plot_lock
+    path = tmp_path / "loop_errors.csv"
+    path.write_text("cycle,time_s,error_s,vctrl_v\n0,1e-9,2e-12,0.4\n")
+    monkeypatch.setattr(sys, "argv", ["plot_lock.py", str(path), str(tmp_path / "lock.png")])
+    assert plot_lock.main() == 1
+    assert not (tmp_path / "lock.png").exists()
+
+
+def test_follow_model_sees_the_step_for_one_cycle_and_corrects_upward():
+    from model.deskew_model import ideal_model
+    model = ideal_model(PERIOD)
+    kick = 31.25 * PS
+    plain, _ = loop.follow_model(model, 0, 0.55, 12, 100, kick)
+    kicked, _ = loop.follow_model(model, 0, 0.55, 12, 6, kick)
+    assert np.allclose(kicked[:6], plain[:6])
+    # the falling edge's correction already reaches the rising edge of the same cycle
+    assert -kick <= kicked[6] - plain[6] < -0.8 * kick
+    # an early reference edge reads as a late one, so the pump lowers vctrl and the next delays grow
+    assert kicked[7] > plain[7]
