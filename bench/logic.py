@@ -1,5 +1,6 @@
 """Logic bench: deskew_ctrl around the loop model"""
 
+import argparse
 import json
 import os
 import resource
@@ -20,8 +21,8 @@ CASES = [
     ("cold_start_2.0GHz", "test_cold_start", "tt", {"DESKEW_FREQUENCY": 2.0e9}),
     ("cold_start_2.6GHz", "test_cold_start", "tt", {"DESKEW_FREQUENCY": 2.6e9}),
     ("cold_start_3.2GHz", "test_cold_start", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
-    ("cal_fail_1.6GHz", "test_cal_fail", "tt", {"DESKEW_FREQUENCY": 1.6e9}),
-    ("cal_fail_5.0GHz", "test_cal_fail", "tt", {"DESKEW_FREQUENCY": 5.0e9}),
+    ("cal_fail_1.0GHz", "test_cal_fail", "tt", {"DESKEW_FREQUENCY": 1.0e9}),
+    ("cal_fail_6.0GHz", "test_cal_fail", "tt", {"DESKEW_FREQUENCY": 6.0e9}),
     ("search_below_half_period", "test_search_below_half_period", "ff", {"DESKEW_FREQUENCY": 2.0e9, "DESKEW_TEMP": 0}),
     ("search_band_boundary_inside", "test_search_band_boundary", "ss",
      {"DESKEW_BAND": 0, "DESKEW_OFFSET_PS": -3, "DESKEW_TEMP": 105}),
@@ -29,13 +30,13 @@ CASES = [
      {"DESKEW_BAND": 0, "DESKEW_OFFSET_PS": 3, "DESKEW_TEMP": 105}),
     ("reference_absent_at_start", "test_reference_absent_at_start", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
     ("reference_lost_while_locked", "test_reference_lost", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
-    ("gate_in_every_state", "test_gate_every_state", "tt", {"DESKEW_FREQUENCY": 2.6e9, "DESKEW_FAIL_FREQUENCY": 1.6e9}),
+    ("gate_in_every_state", "test_gate_every_state", "tt", {"DESKEW_FREQUENCY": 2.6e9, "DESKEW_FAIL_FREQUENCY": 1.0e9}),
     ("hold_10us", "test_hold_short", "ss", {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 105, "DESKEW_HOLD_US": 10}),
     ("hold_1ms", "test_hold_long", "ss", {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 105, "DESKEW_HOLD_US": 1000}),
     ("hold_1ms_leaking_up", "test_hold_long", "ss_rising",
      {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 105, "DESKEW_HOLD_US": 1000}),
     ("gate_release", "test_gate_release", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
-    ("one_step_per_crossing", "test_one_step_per_crossing", "tt", None),
+    ("one_step_per_crossing", "test_one_step_per_crossing", "tt_drift", None),
     ("step_sequence_short_edge", "test_step_sequence", "tt", {"DESKEW_FREQUENCY": 2.6e9}),
     ("lock_point_margin_ff", "test_lock_margin", "ff", {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 0}),
     ("register_access", "test_registers", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
@@ -49,14 +50,16 @@ CROSSING_RAMP_US = 20
 def crossing_frequency(model, band=CROSSING_BAND):
     """A frequency whose period lies inside the band at 105 C and past its long-delay edge at 0 C.
 
-    The period is midway between the band's long end at 0 C and its margin level at 105 C, so a ramp from 105 C
-    to 0 C crosses the long-delay edge once.
+    The period is midway between the band's long end at 0 C and its margin at 105 C, both taken at the lower
+    comparator's worst trip points, so a ramp from 105 C to 0 C crosses the long-delay edge once.
     """
     cold, hot = model.at(0.0), model.at(105.0)
-    long_cold = interpolate(cold.vctrl, cold.delay[band], cold.levels["vth_lo"])
-    margin_hot = interpolate(hot.vctrl, hot.delay[band], hot.levels["vth_lm"])
+    long_cold = interpolate(cold.vctrl, cold.delay[band],
+                            cold.levels["vth_lo"] + abs(cold.comparator_offset["lo"]))
+    margin_hot = interpolate(hot.vctrl, hot.delay[band], hot.levels["vth_lm"] + abs(hot.comparator_offset["lm"]))
     if not long_cold < margin_hot:
-        raise ValueError(f"band {band} moves too little with temperature for a crossing")
+        raise ValueError(f"band {band} moves too little with temperature for a crossing: long end "
+                         f"{long_cold * 1e12:.1f} ps at 0 C, margin {margin_hot * 1e12:.1f} ps at 105 C")
     return 2 / (long_cold + margin_hot)
 
 
@@ -74,36 +77,77 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench")).resolve()
+def select_cases(names=None, cases=CASES):
+    """The cases named, in the bench's order, or every case when no name is given."""
+    if not names:
+        return list(cases)
+    known = {case[0] for case in cases}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise ValueError(f"unknown case {', '.join(unknown)}; the cases are {', '.join(case[0] for case in cases)}")
+    return [case for case in cases if case[0] in names]
+
+
+def exit_status(failures, strict):
+    """Exit status of a bench that ran every selected case."""
+    return 1 if strict and failures else 0
+
+
+def parse_args(argv=None):
+    parser = argparse.ArgumentParser(description="Run deskew_ctrl in Icarus around the loop model.")
+    parser.add_argument("--case", action="append", metavar="NAME", help="run only this case (repeatable)")
+    parser.add_argument("--strict", action="store_true", help="exit 1 when any selected case fails")
+    parser.add_argument("--folder", help="run folder for a hand run (signoff sets its own)")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    try:
+        cases = select_cases(args.case)
+    except ValueError as error:
+        print(f"error: {error}")
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "logic" / "bench").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
 
-    # Write the typed parameter sets
+    # Write the parameter sets
     print("logic bench: deskew_ctrl in Icarus with cocotb, closed around the sampled loop model")
-    print("parameter sets tt, ss and ff are typed in from the datasheet and the design review, not measured here;")
-    print("ss_rising is the ss set with the leakage's sign reversed")
+    print("parameter sets tt, ss and ff are typed in from schematic block runs (model stage at tt, range bench at")
+    print("each corner), not measured here; ss_rising is the ss set with the leakage's sign reversed, and tt_drift")
+    print("is the tt set with an assumed temperature slope of the line, for drift tracking")
     models = {}
     for corner, table in params.TABLES.items():
         model = corner_from_table(table())
         path = folder / f"params_{corner}.json"
         model.to_json(path)
-        models[corner] = path
-    crossing = crossing_frequency(corner_from_table(params.tt()))
+        models[corner] = (model, path)
 
     failures = 0
     ran = 0
-    for name, test, corner, env in CASES:
+    for name, test, corner, env in cases:
+        model, path = models[corner]
+        ran += 1
+
+        # Place the crossing from the set's own band edges
         if env is None:
+            try:
+                crossing = crossing_frequency(model)
+            except ValueError as error:
+                failures += 1
+                print(f"case {name} ({corner}): FAIL no_crossing ({error})")
+                continue
             env = {"DESKEW_FREQUENCY": crossing, "DESKEW_TEMP_START": 105, "DESKEW_TEMP_END": 0,
                    "DESKEW_RAMP_US": CROSSING_RAMP_US}
+
+        print(f"running case {name} ({corner})", flush=True)
         result_path = folder / f"{name}.json"
-        status = ctrl_sim.run(test, models[corner], result_path, folder / "sim", extra_env=env)
+        status = ctrl_sim.run(test, path, result_path, folder / "sim", extra_env=env)
         if not result_path.exists():
             print(f"error: case {name} did not run (status {status}), see {folder / 'sim' / test / 'sim.log'}")
             return 1
         result = json.loads(result_path.read_text())
-        ran += 1
         figures = ", ".join(f"{key} {value}" for key, value in result["figures"].items())
         if result["passed"] and status == 0:
             print(f"case {name} ({corner}): pass{'  ' + figures if figures else ''}")
@@ -116,7 +160,7 @@ def main():
     print(f"cpu time {cpu_seconds():.1f} s, wall time {time.time() - started:.1f} s")
     print(f"cases = {ran}")
     print(f"failures = {failures}")
-    return 0
+    return exit_status(failures, args.strict)
 
 
 if __name__ == "__main__":

@@ -66,16 +66,23 @@ def test_band_range_of_the_typed_tt_band_one(typical):
     shortest, longest = harness_for(typical, 3.2e9).band_range(1)
     print("band 1 inside the window:", shortest / PS, longest / PS)
     # the long end is typed at vth_lo; the short end lies above vpre_s at vth_hi on the same slope
-    assert longest == pytest.approx(330 * PS, rel=1e-6)
-    assert 200 * PS < shortest < 238 * PS
+    assert longest == pytest.approx(376.8 * PS, rel=1e-6)
+    assert 225 * PS < shortest < 248.7 * PS
 
 
-def test_one_crossing_cooling_and_none_warming(typical):
-    frequency = logic.crossing_frequency(typical)
-    stub = harness_for(typical, frequency)
+def test_one_crossing_cooling_and_none_warming():
+    drift = corner_from_table(params.tt_drift())
+    frequency = logic.crossing_frequency(drift)
+    stub = harness_for(drift, frequency)
     print("crossing frequency:", frequency / 1e9)
     assert test_ctrl.expected_crossings(stub, 1, 105.0, 0.0) == 1
     assert test_ctrl.expected_crossings(stub, 2, 0.0, 105.0) == 0
+
+
+def test_measured_tt_line_has_no_crossing(typical):
+    # band 1's long end moves by under 4 ps over 0 to 105 C, less than the margin below the window
+    with pytest.raises(ValueError):
+        logic.crossing_frequency(typical)
 
 
 def test_crossing_frequency_needs_a_band_that_moves():
@@ -166,3 +173,120 @@ def test_harness_locks_at_typical_and_fails_with_a_garbled_frequency(tmp_path):
     assert json.loads((tmp_path / "good.json").read_text())["passed"]
     assert ctrl_sim.run("test_cold_start", path, tmp_path / "bad.json", tmp_path / "sim",
                         extra_env={"DESKEW_FREQUENCY": "fast"}) != 0
+
+
+def test_select_cases_keeps_the_bench_order_in_either_order_given():
+    names = ["lock_counts", "cold_start_2.0GHz"]
+    for given in (names, list(reversed(names))):
+        assert [case[0] for case in logic.select_cases(given)] == ["cold_start_2.0GHz", "lock_counts"]
+
+
+def test_select_cases_without_names_runs_every_case():
+    assert logic.select_cases(None) == logic.CASES
+    assert logic.select_cases([]) == logic.CASES
+
+
+def test_select_cases_rejects_an_unknown_or_garbled_name():
+    for names in (["one_step"], ["lock_counts", "LOCK_COUNTS"], [""]):
+        with pytest.raises(ValueError):
+            logic.select_cases(names)
+
+
+def test_exit_status_only_strict_fails():
+    assert logic.exit_status(0, True) == 0
+    assert logic.exit_status(2, True) == 1
+    assert logic.exit_status(2, False) == 0
+    assert logic.exit_status(0, False) == 0
+
+
+def test_case_option_repeats():
+    args = logic.parse_args(["--case", "lock_counts", "--strict", "--case", "register_access"])
+    assert args.case == ["lock_counts", "register_access"] and args.strict
+    assert logic.parse_args([]).case is None and not logic.parse_args([]).strict
+
+
+def fake_run(passed):
+    def run(test, params_json, result_json, build_dir, extra_env=None):
+        checks = [{"name": "planted", "passed": passed, "detail": "" if passed else "planted miss"}]
+        Path(result_json).write_text(json.dumps({"case": test, "passed": passed, "checks": checks, "figures": {}}))
+        return 0 if passed else 1
+    return run
+
+
+def test_strict_run_fails_on_a_failed_case_and_prints_it(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(logic.ctrl_sim, "run", fake_run(False))
+    argv = ["--case", "register_access", "--folder", str(tmp_path)]
+    assert logic.main(argv + ["--strict"]) == 1
+    out = capsys.readouterr().out
+    assert "case register_access (tt): FAIL planted (planted miss)" in out
+    assert "failures = 1" in out
+    assert logic.main(argv) == 0
+
+
+def test_strict_run_passes_when_every_selected_case_passes(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(logic.ctrl_sim, "run", fake_run(True))
+    argv = ["--strict", "--case", "lock_counts", "--case", "register_access", "--folder", str(tmp_path)]
+    assert logic.main(argv) == 0
+    out = capsys.readouterr().out
+    assert "cases = 2" in out and "failures = 0" in out
+
+
+def test_case_that_writes_no_result_fails_the_run(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(logic.ctrl_sim, "run", lambda *args, **kwargs: 2)
+    assert logic.main(["--case", "lock_counts", "--folder", str(tmp_path)]) != 0
+
+
+def test_unknown_case_fails_the_run(tmp_path):
+    assert logic.main(["--case", "no_such_case", "--folder", str(tmp_path)]) != 0
+
+
+def test_missing_crossing_is_a_failed_case(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(logic.ctrl_sim, "run", fake_run(True))
+    monkeypatch.setitem(params.TABLES, "tt_drift", params.tt)
+    assert logic.main(["--strict", "--case", "one_step_per_crossing", "--folder", str(tmp_path)]) == 1
+    assert "case one_step_per_crossing (tt_drift): FAIL no_crossing" in capsys.readouterr().out
+
+
+def test_fill_lost_known_answer_and_garbled_rows():
+    short = [100.0, 150.0, 200.0, 260.0]
+    # band 3 steps by band 2's 60, scaled by 60 / 50 at the short end
+    assert params.fill_lost([200.0, 300.0, 360.0, None], short) == [200.0, 300.0, 360.0, 432.0]
+    assert params.fill_lost([200.0, 300.0, None, None], short)[2:] == [400.0, 520.0]
+    for rows in ([None, 300.0, 360.0, 420.0], [200.0, None, 360.0, 420.0]):
+        with pytest.raises(ValueError):
+            params.fill_lost(rows, short)
+
+
+def test_extend_bands_scales_the_shape_steps():
+    # the shape steps by 10 then 20; the measured first step is 30, so the next is 60
+    assert params.extend_bands([100.0, 130.0], [50.0, 60.0, 80.0]) == [100.0, 130.0, 190.0]
+    with pytest.raises(ValueError):
+        params.extend_bands([100.0], [50.0, 60.0, 80.0])
+
+
+def test_move_temperature_uses_the_tt_ratio_in_the_right_direction():
+    shorts, longs = params.tt_delays()
+    cold = params.move_temperature({"short": [shorts[105.0][0]], "long": [longs[105.0][0]]}, 105.0, 0.0)
+    assert cold == {"short": [shorts[0.0][0]], "long": [longs[0.0][0]]}
+    hot = params.move_temperature({"short": [100.0], "long": [100.0]}, 0.0, 105.0)
+    assert hot["short"][0] == pytest.approx(100.0 * 210.9 / 198.1, abs=0.05)
+    assert hot["long"][0] == pytest.approx(100.0 * 295.5 / 290.8, abs=0.05)
+
+
+def test_typed_sets_keep_the_measured_figures():
+    tt, ss, ff = params.tt(), params.ss(), params.ff()
+    assert tt["short_ps"][25.0][0] == 202.3 and tt["long_ps"][105.0][4] == 631.7
+    assert ss["short_ps"][105.0][:2] == [294.5, 375.5] and ss["long_ps"][105.0][:2] == [414.5, 554.5]
+    assert ff["short_ps"][0.0] == params.FF_SHORT and ff["long_ps"][0.0] == params.FF_LONG
+    assert ss["c_lf_pf"] == 1.158 and ff["c_lf_pf"] == pytest.approx(0.858, abs=0.001)
+    assert ss["comparator_offset_mv"]["hi"] == 8.1 and ss["leakage_na"] == -0.576 and ss["pump_ua"][7] == 115.3
+    assert tt["transfer_slope"] == 0.997 and ff["comparator_latency_ns"] == 0.0746 and ff["preset_tau_ns"] == 0.317
+    for table in (tt, ss, ff):
+        for temp, shorts in table["short_ps"].items():
+            longs = table["long_ps"][temp]
+            assert all(short < long for short, long in zip(shorts, longs)), (table["corner"], temp)
+            assert shorts == sorted(shorts) and longs == sorted(longs), (table["corner"], temp)

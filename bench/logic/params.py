@@ -1,100 +1,174 @@
-"""Typed-in parameter sets of the logic bench"""
+"""Parameter sets of the logic bench"""
 
-# Every figure here is typed in from the datasheet, the README or the design review of the first closed loop,
-# or derived from one of them by the rule written beside it. Figures marked "assumed" have no measurement yet and
-# stand until the model bench measures them at each corner.
+# Figures come from schematic runs, named beside each group:
+#   model stage, tt: `.venv/bin/python bench/loop.py --stage model --corner tt`, run in build/loopbench/model_tt_final,
+#   every block at 0, 25 and 105 C
+#   range bench: `.venv/bin/python bench/range.py --corner CORNER --folder build/range/cli_CORNER`, band curves at
+#   the corner's temperature and comparator trip points of 20 seeds at sigma_vt 15 mV
+# A figure that no run gives is derived from them by the rule written beside it, or marked as assumed.
 
-# Shares of vdd from the bias block's divider (126k, 17.5k, 49k, 10.5k, 7k, 140k from vdd to vss)
-LEVELS = {"vth_hi": 224 / 350, "vpre_s": 206.5 / 350, "vpre_l": 157.5 / 350, "vth_lm": 147 / 350, "vth_lo": 140 / 350}
+# Shares of vdd from the bias divider (126k, 14k, 70k, 14k, 14k, 112k from vdd to vss); the model stage at tt
+# read 448.0, 420.0, 280.0, 252.0 and 224.0 mV at 0.7 V
+LEVELS = {"vth_hi": 0.64, "vpre_s": 0.60, "vpre_l": 0.40, "vth_lm": 0.36, "vth_lo": 0.32}
 
-# Band k loads every stage with k unit capacitors, so delays grow by a fixed share of band 1's per band.
-# The share of 12% per band at tt and ss is derived: it is the least that lets band 7 reach 10% past 500 ps at tt.
-BAND_STEP = 0.12
+# Loop delay in ps at vpre_s (short end) and at vth_lo (long end), bands 0 to 7, model stage, tt.
+# None marks a point where the run lost edges (bands clocked at 2.0 GHz with a delay well past 600 ps).
+TT_SHORT = {
+    0.0: [198.1, 243.9, 293.4, 343.9, 394.9, 445.9, 496.9, 547.6],
+    25.0: [202.3, 248.7, 298.8, 350.2, 402.0, 453.8, 505.6, 556.9],
+    105.0: [210.9, 258.1, 309.1, 361.7, 415.1, 468.2, 521.0, 572.9],
+}
+TT_LONG = {
+    0.0: [290.8, 373.0, 455.0, 542.6, 632.9, 718.5, None, None],
+    25.0: [294.4, 376.8, 459.2, 547.3, 638.1, 725.3, None, None],
+    105.0: [295.5, 375.8, 456.7, 542.9, 631.7, None, None, None],
+}
 
-# Assumed line delay change with temperature, +0.1% per degree, until the line is measured at 0 and 105 C
-TEMP_COEFFICIENT = 1e-3
+# Range bench at ss, 105 C, bands 0 and 1 (the search stops at band 1, whose long end passes 500 ps)
+SS_SHORT = [294.5, 375.5]
+SS_LONG = [414.5, 554.5]
 
-# tt, band 1: 238 ps at the short-delay preset and 330 ps at the long-delay edge (datasheet, block figures)
-TT_BAND1 = (238.0, 330.0)
+# Range bench at ff, 0 C, every band
+FF_SHORT = [144.0, 169.7, 197.5, 226.2, 255.2, 284.6, 313.9, 343.2]
+FF_LONG = [211.5, 259.6, 309.5, 360.2, 411.2, 462.2, 513.3, 564.0]
 
-# Pump current per band: 281 uA in band 0, 257.9 uA in band 1, 118 uA in band 7 (datasheet, block figures);
-# bands 2 to 6 are interpolated linearly between bands 1 and 7.
-PUMP_UA = [281.0, 257.9] + [257.9 + (118.0 - 257.9) * (band - 1) / 6 for band in range(2, 7)] + [118.0]
+# Worst trip point minus threshold over 20 seeds (mV) and latency at 3 mV of overdrive (ns), from the model
+# stage at tt and ss and from the range bench at ff
+OFFSETS_MV = {
+    "tt": {"hi": 8.12, "lo": -8.12, "lm": 8.50},
+    "ss": {"hi": 8.1, "lo": -6.9, "lm": -7.3},
+    "ff": {"hi": -9.77, "lo": -7.42, "lm": -7.80},
+}
+LATENCY_NS = {"tt": 0.0979, "ss": 0.1333, "ff": 0.0746}
 
-TEMPS = (0.0, 105.0)
+# Model stage, tt, per temperature: pump current per band (mean of up and down, uA), leakage with the pump
+# disabled (nA), preset settling tau (ns), settled static error (ps), and the detector-and-pump slope within
+# +-10 ps of zero error over twice the band's pump current (transfer in band 1 at 3.2 GHz)
+TT_PUMP_UA = {
+    0.0: [258.7, 237.3, 216.0, 194.6, 173.1, 151.6, 130.1, 108.5],
+    25.0: [279.6, 256.6, 233.5, 210.4, 187.3, 164.0, 140.8, 117.4],
+    105.0: [341.0, 313.3, 285.4, 257.4, 229.3, 201.0, 172.7, 144.2],
+}
+TT_LEAKAGE_NA = {0.0: -0.238, 25.0: -0.247, 105.0: -0.540}
+TT_PRESET_TAU_NS = {0.0: 0.317, 25.0: 0.342, 105.0: 0.410}
+TT_STATIC_ERROR_PS = {0.0: 0.30, 25.0: 0.22, 105.0: -0.05}
+TT_TRANSFER_SLOPE = {0.0: 0.975, 25.0: 0.997, 105.0: 0.990}
+
+# Model stage, tt: C_LF from the preset run (pF) and the lock detector's windows (half widths, ps)
+TT_C_LF_PF = 1.009
+FINE_WINDOW_PS = 16.0
+COARSE_WINDOW_PS = 46.0
+
+# Model stage at ss, 105 C: `.venv/bin/python bench/loop.py --stage model --corner ss --folder
+# build/params/model_ss`. It stopped at the line, where band 7 lost every edge at 2.0 GHz, so it gives no 0 C
+# figures and no transfer table. The windows are the narrower side of -22.0 to +24.0 ps and -60.0 to +64.0 ps.
+SS_FIGURES = {
+    "pump_ua": [272.0, 250.0, 227.8, 205.6, 183.2, 160.7, 138.0, 115.3],
+    "leakage_na": -0.576, "preset_tau_ns": 0.629, "static_error_ps": 3.10, "c_lf_pf": 1.158,
+    "fine_window_ps": 22.0, "coarse_window_ps": 60.0,
+}
+
+# Capacitor scale of the ff corner, applied to tt's C_LF
+CSCALE = {"ff": 0.85}
+
+# Assumed line delay change with temperature of the drift set, per degree
+DRIFT_COEFFICIENT = 1e-3
 
 
-def _band_scale(band, step=BAND_STEP):
-    return 1 + step * (band - 1)
+def fill_lost(rows, short):
+    """Fill the points where edges were lost.
+
+    Band k's delay steps from band k - 1 by the last measured step at that level, scaled by the ratio of
+    the two steps at the short end, where every band was measured.
+    """
+    filled = list(rows)
+    for band, delay in enumerate(filled):
+        if delay is not None:
+            continue
+        if band < 2 or filled[band - 1] is None or filled[band - 2] is None:
+            raise ValueError(f"band {band} can't be filled from the bands below it")
+        last = filled[band - 1] - filled[band - 2]
+        scale = (short[band] - short[band - 1]) / (short[band - 1] - short[band - 2])
+        filled[band] = round(filled[band - 1] + last * scale, 1)
+    return filled
 
 
-def _by_temp(delays, corner_temp):
-    """Delays per band at 0 C, the corner's temperature and 105 C, scaled by the assumed coefficient."""
-    rows = {}
-    for temp in sorted({*TEMPS, corner_temp}):
-        scale = 1 + TEMP_COEFFICIENT * (temp - corner_temp)
-        rows[temp] = [round(delay * scale, 3) for delay in delays]
-    return rows
+def extend_bands(measured, shape):
+    """Bands past the measured ones, with the band steps of shape scaled to the first measured step."""
+    if len(measured) < 2:
+        raise ValueError("two measured bands are needed to extend")
+    step = measured[1] - measured[0]
+    base = shape[1] - shape[0]
+    return list(measured) + [round(measured[1] + step * (shape[band] - shape[1]) / base, 1)
+                             for band in range(len(measured), len(shape))]
 
 
-def _table(corner, vdd, temp, shorts, longs, c_lf_pf, static_error_ps):
-    return {
-        "corner": corner, "vdd": vdd, "temp": temp,
-        "short_ps": _by_temp(shorts, temp), "long_ps": _by_temp(longs, temp),
-        "pump_ua": list(PUMP_UA),
+def tt_delays():
+    """Short and long ends of every band at 0, 25 and 105 C, the lost points filled."""
+    shorts = {temp: list(row) for temp, row in TT_SHORT.items()}
+    longs = {temp: fill_lost(TT_LONG[temp], TT_SHORT[temp]) for temp in TT_LONG}
+    return shorts, longs
 
-        # about 1 nA into vctrl with the pump disabled at ss, 105 C (design failures); a droop, so negative
-        "leakage_na": -1.0,
-        "c_lf_pf": c_lf_pf,
-        "levels": dict(LEVELS),
 
-        # trip within 0.3 mV of the threshold at tt, no mismatch (datasheet)
-        "comparator_offset_mv": 0.3,
+def move_temperature(delays, source, target):
+    """Delays at the target temperature, with tt's measured ratio per band between the two temperatures."""
+    shorts, longs = tt_delays()
+    ratios = {"short": (shorts[target], shorts[source]), "long": (longs[target], longs[source])}
+    return {end: [round(delay * after / before, 1) for delay, after, before in zip(delays[end], *ratios[end])]
+            for end in delays}
 
-        # assumed: the clocked comparators decide well inside one clk_div period
-        "comparator_latency_ns": 1.0,
 
-        # lock windows at tt: fine +-17.5 ps, coarse +-47 ps (datasheet)
-        "fine_window_ps": 17.5,
-        "coarse_window_ps": 47.0,
+def tt_figures(temp):
+    """The tt block figures at one measured temperature."""
+    return {"pump_ua": list(TT_PUMP_UA[temp]), "leakage_na": TT_LEAKAGE_NA[temp],
+            "preset_tau_ns": TT_PRESET_TAU_NS[temp], "static_error_ps": TT_STATIC_ERROR_PS[temp],
+            "transfer_slope": TT_TRANSFER_SLOPE[temp], "c_lf_pf": TT_C_LF_PF, "fine_window_ps": FINE_WINDOW_PS,
+            "coarse_window_ps": COARSE_WINDOW_PS}
 
-        # assumed from the rule that a preset settles within one clk_div cycle (2.5 ns) at the fastest clock
-        "preset_tau_ns": 0.5,
 
-        # settled mean of delay - T with no mismatch (design review, L6)
-        "static_error_ps": static_error_ps,
-
-        # during acquisition the first loop matched the designed charge per picosecond (design review, L1)
-        "transfer_slope": 1.0,
-    }
+def _table(corner, vdd, temp, shorts, longs, figures):
+    table = {"corner": corner, "vdd": vdd, "temp": temp, "short_ps": shorts, "long_ps": longs,
+             "levels": dict(LEVELS), "comparator_offset_mv": dict(OFFSETS_MV[corner]),
+             "comparator_latency_ns": LATENCY_NS[corner]}
+    table.update(figures)
+    return table
 
 
 def tt():
-    shorts = [TT_BAND1[0] * _band_scale(band) for band in range(8)]
-    longs = [TT_BAND1[1] * _band_scale(band) for band in range(8)]
-    return _table("tt", 0.7, 25.0, shorts, longs, 1.0, 4.3)
+    shorts, longs = tt_delays()
+    return _table("tt", 0.7, 25.0, shorts, longs, tt_figures(25.0))
 
 
 def ss():
-    # ss, 105 C: band 0 ends at 339 ps and band 1 starts at 359 ps at the short-delay preset (design review, V4).
-    # Band 0's short end and band 1's long end keep tt's ratio of long to short end; bands 2 to 7 grow from band 1
-    # by the band step.
-    ratio = TT_BAND1[1] / TT_BAND1[0]
-    shorts = [339.0 / ratio] + [359.0 * _band_scale(band) for band in range(1, 8)]
-    longs = [339.0] + [359.0 * ratio * _band_scale(band) for band in range(1, 8)]
-    return _table("ss", 0.665, 105.0, shorts, longs, 1.15, 6.4)
+    # Bands 2 to 7 take tt's band steps at 105 C scaled to ss's step from band 0 to 1, and 0 C takes tt's
+    # ratio of 0 C to 105 C. The transfer slope is tt's at 105 C, assumed.
+    shorts, longs = tt_delays()
+    hot = {"short": extend_bands(SS_SHORT, shorts[105.0]), "long": extend_bands(SS_LONG, longs[105.0])}
+    cold = move_temperature(hot, 105.0, 0.0)
+    figures = dict(SS_FIGURES, transfer_slope=TT_TRANSFER_SLOPE[105.0])
+    return _table("ss", 0.665, 105.0, {0.0: cold["short"], 105.0: hot["short"]},
+                  {0.0: cold["long"], 105.0: hot["long"]}, figures)
 
 
 def ff():
-    # ff, 0 C: band 3 locks at 3.2 GHz 10 mV above vth_lo (design review, L4), so band 3's long end lies about
-    # 323 ps (312.5 ps plus 10 mV at tt's 0.61 ps/mV), and band 7 reaches 540 ps at its long end (design review,
-    # L5). The band step is fitted to both, and the short ends keep tt's ratio of long to short end.
-    step = (540.0 - 323.0) / (323.0 * 6 - 540.0 * 2)
-    long_band1 = 323.0 / _band_scale(3, step)
-    ratio = TT_BAND1[1] / TT_BAND1[0]
-    longs = [long_band1 * _band_scale(band, step) for band in range(8)]
-    shorts = [delay / ratio for delay in longs]
-    return _table("ff", 0.735, 0.0, shorts, longs, 0.85, 3.5)
+    # 105 C takes tt's ratio of 105 C to 0 C. The pump, leakage, tau, static error, slope and windows are
+    # tt's at 0 C, assumed for ff until the model stage runs there.
+    cold = {"short": list(FF_SHORT), "long": list(FF_LONG)}
+    hot = move_temperature(cold, 0.0, 105.0)
+    figures = dict(tt_figures(0.0), c_lf_pf=round(TT_C_LF_PF * CSCALE["ff"], 3))
+    return _table("ff", 0.735, 0.0, {0.0: cold["short"], 105.0: hot["short"]},
+                  {0.0: cold["long"], 105.0: hot["long"]}, figures)
+
+
+def tt_drift():
+    # A stress set for drift tracking, not a corner. The measured long ends move by less than 5 ps over 0 to
+    # 105 C, so no ramp takes a locked loop across a band edge. This set scales every delay of the tt set by
+    # an assumed 0.1% per degree about 25 C, which puts one band edge across a cooling ramp.
+    table = tt()
+    for key in ("short_ps", "long_ps"):
+        table[key] = {temp: [round(delay * (1 + DRIFT_COEFFICIENT * (temp - 25.0)), 1) for delay in row]
+                      for temp, row in table[key].items()}
+    return table
 
 
 def ss_rising():
@@ -104,4 +178,4 @@ def ss_rising():
     return table
 
 
-TABLES = {"tt": tt, "ss": ss, "ff": ff, "ss_rising": ss_rising}
+TABLES = {"tt": tt, "ss": ss, "ff": ff, "ss_rising": ss_rising, "tt_drift": tt_drift}

@@ -385,9 +385,11 @@ async def test_search_band_boundary(dut):
     temp = env_float("DESKEW_TEMP", 25.0)
     band = int(env_float("DESKEW_BAND", 0.0))
     offset = env_float("DESKEW_OFFSET_PS") * 1e-12
-    # The loop settles the static error late, so the band's lock point reaches vth_lm that much earlier
+    # The edge is the lower comparator's worst trip point in trial mode, which the model places inward of vth_lm.
+    # The loop settles the static error late, so the band's lock point reaches it that much earlier.
     params = model.at(temp)
-    edge = interpolate(params.vctrl, params.delay[band], params.levels["vth_lm"]) - params.static_error
+    trip = params.levels["vth_lm"] + abs(params.comparator_offset["lm"])
+    edge = interpolate(params.vctrl, params.delay[band], trip) - params.static_error
     frequency = 1 / (edge + offset)
     result = Result(f"search_band_boundary_{offset * 1e12:+.0f}ps")
     result.figure("frequency_ghz", round(frequency / 1e9, 4))
