@@ -18,8 +18,17 @@ Clocked-stack latch in the spine gate
 First edges run slow
    The first edge through the line is slower while the floating plates charge, and once paired the wrong edges (364 ps rising against 669 ps falling at ss). The line bench conditions the plates with one wide pulse and measures on the fifth edge.
 
-Pulses swallowed in the slow bands
-   Only falling transitions are starved, so with the heavy band loads a falling transition can exceed half a period. Bands 4 to 7 drop pulses at 3.2 GHz at tt, and at ss also at 2.0 GHz with ``vctrl`` at 0. This stays open with the range rows: the fix needs more stages, starving of both edges or less load per stage.
+Band step outgrows the span at ss
+   With the window at 0.40 to 0.64 of vdd, bands 0 and 1 did not overlap at ss (band 0 reached 355 ps at ``vth_lo`` and band 1 started at 362 ps), while they overlapped by 15 ps at tt. The band step grows faster than a band's span at the slow corner. The window now reaches down to 0.32 of vdd, which widens every span by about 40%, the unit capacitor is 0.82 fF in place of 0.95 fF, and a fixed 0.15 fF on each stage shrinks the step against the span. The least overlap at ss is now 43 ps (24%) at the comparators' worst trip points.
+
+Slow bands at a frequency that does not use them
+   Only the falls are starved, so a band whose delay is well above a period loses edges (at ss band 1 below 0.39 of vdd at 2.95 GHz). Such a band never brackets T at that frequency. The range bench clocks each band near its own long-end delay, within 2.0 to 3.2 GHz, and stops at the first band whose long end at ``vth_lm`` reaches 500 ps, because a search never tries a band after it.
+
+Both edges starved
+   A PMOS header driven from a replica in each stage was tried to stop the edge loss. Band 0 at ss rose to 362 ps at ``vth_hi`` and band 1 still lost edges at 2.95 GHz, so the line keeps its footer starving.
+
+Other range attempts
+   A weaker pull-up (one fin) moved band 0 at ss to 344 ps and lost every edge of band 7 at tt. A fixed load of 0.3 fF with 0.76 fF units left band 0 at ss at 307 ps. The adopted line has 0.15 fF fixed, 0.82 fF units and ``vth_lo`` at 0.32 of vdd.
 
 Phase detector
 --------------
@@ -32,6 +41,19 @@ Reset overlap too wide with regular-threshold devices
 
 Release latency shifts the R1 window
    The correct pairing window is shifted by the release latency of 16 to 24 ps, to about T/2 + 25 ps at 3.2 GHz. A preset start within 0.4 T of T stays inside it.
+
+Release synchroniser started armed
+   The first latch of the two-mode release stored the enable low-true. A bench run starts with every node at zero, so the latch read as enabled, the detectors were released before ``arm`` and an UP pulse followed. The latch now stores the enable high-true, so a latch that powers up low is disarmed.
+
+Trial-low release too slow at ss
+   At ss and 3.2 GHz an ``fb`` edge 26 ps after the falling ``ref`` edge (a start delay of T/2 + T/12) was missed, because ``rst_pet`` fell 21.6 ps after the edge and the detector's down side still had to precharge. The falling-edge release cells now have their own 4-fin low-threshold inverter of ``ref``, 5-fin release pull-downs and select gates, and minimum keepers, which brought the latency to 15.6 ps at ss.
+
+Grouped release cases cost more CPU
+   Six release cases in one deck took 3.5 s of CPU a case at tt and 3.2 GHz, and one case alone 2.1 s, because every case's edges shorten the time step of the whole deck. The release bench now runs one case a deck.
+
+Relative bench folder
+   A bench run with a relative ``--folder`` failed, because ngspice runs inside the folder and was given a relative deck path. ``Setup`` now resolves the folder.
+
 
 Charge pump, loop filter and bias
 ---------------------------------
@@ -63,6 +85,13 @@ Floating loop-filter nodes
 Preset taps kicked by the amplifiers
    With 50 fF on the divider taps the preset amplifiers' input pairs moved the preset levels by several millivolts. The preset taps now carry 1 pF.
 
+Long preset offset after the level moved
+   With ``vpre_l`` moved from 0.45 to 0.40 of vdd the long-end preset settled 10.7 mV high at tt, since its mirror diode had been sized for the old level. ``Nld`` and ``Nlo`` went from 31 to 40 fins, and the error is −0.8 mV at tt and −6.0 mV at ss.
+
+Loop filter deck at ff
+   ``bench/tb_lf.sp`` stops at ff, because the transient's initial solution is NaN in the bias and the pump. It fails the same way with the earlier ``lf``, ``bias`` and ``cp``. It stays open as a listed miss, and the model bench measures the preset settling with its own deck.
+
+
 Monitors
 --------
 
@@ -78,6 +107,22 @@ Fine lock window too wide
 Sampler output glitches
    The TSPC sampler outputs dip just after every clock edge. Output latches that are closed while ``ref`` is high remove the dips.
 
+Reference mux kick in the lower comparator
+   Pass gates between the taps and the lower comparator's reference gates left those gates on a small node, which the evaluation kick pushed up, and the comparator read "below" even 20 mV above ``vth_lo``. An always-on copy of the pass gate now sits on the ``vctrl`` side and both gate nodes carry 20 fF, so both inputs take the same kick. The ``vth_lo`` and ``vth_lm`` trip points of one die agree within 0.5 mV.
+
+Comparator offset against the band overlap
+   With 8 input repeats the trip points spread with a sigma of about 10 mV, so 3 sigma exceeded a quarter of the band overlap in ``vctrl``. Both comparators now have 24 input repeats (the upper 4 latch repeats, the lower 8), and the lower comparator uses regular-threshold inputs, which pass less latch offset at its 0.22 V common mode. Sigma over 20 seeds is now 3.8 mV and 3.9 mV at ss.
+
+Latches start at their metastable point
+   The operating point of the comparator copies leaves each set-reset latch balanced, and a deck of many copies failed its first time step. Trip-point runs start with ``uic`` from the levels, and each decision is checked against the sense nodes so that a latch that did not flip can't pass as a decision.
+
+Decision runs at ff
+   At ff the single-decision runs stop with "timestep too small" just after the clock edge at a 5 ps largest step. The range bench repeats a failed run at 3, 2 and then 1 ps and keeps the step that passed.
+
+Range bench run time
+   One open path costs about 1.7 s of CPU per simulated nanosecond at 1 ps steps, and a first range deck of 19 static paths took 387 s. The bench now ramps ``vctrl`` through each band under a running clock and takes every edge as a sample.
+
+
 Closed loop
 -----------
 
@@ -89,3 +134,30 @@ Stray start-up edge in the line measurement
 
 Preset levels at power-up
    The preset taps of the bias divider carry 1 pF and take about 0.4 µs to settle from power-up, which the sequencer waits out. The loop bench starts them at their divider levels.
+
+Loop controller
+---------------
+
+Drift tracking stuck outside the window
+   The rule that a new step needs both comparators inside first never released after a step into a band that does not bracket T, and the loop sat locked with ``vctrl`` below ``vth_lo``. A step back against the last step now needs only the blanking, and 8 fresh samples in a row outside the window allow another step the same way.
+
+Search retried forever on a fast reference
+   With a reference faster than the line the first controller retried the search without end. An acquisition that leaves the window or does not lock within 200 ``clk_div`` cycles now sets ``cal_fail``.
+
+Register writes lost after reset
+   Reset is released through two flops, so writes in the first two cycles after reset are ignored. The testbench waits for them, and the datasheet says so.
+
+Loop model
+----------
+
+Search start judged against the lock point
+   The model's band search first accepted a band whose short end lay between T and T plus the static error. That trial paired the wrong edges and ran to the harmonic. The search now needs the start below T, and T plus the static error reached before the ``vth_lm`` trip point.
+
+Pairing on the window's edge
+   A loop armed with the delay exactly at T and ``trial`` high paired the neighbouring edge. The pairing windows are now (−T, 0] in error for trials and (−T/2, T/2] for relock.
+
+Lock windows blind to the harmonic
+   The model's lock windows first compared each edge with the reference edge one period after it entered the line, so a loop at 2T never read as locked. They now use the nearest reference edge, as the samplers do, and the logic bench's fast-reference case shows the harmonic acquisition that this hides.
+
+Fixed transfer and the lock ripple
+   A fixed charge-per-cycle transfer three times steeper near zero still settles to a fixed point in the model. A ripple appears only at about eight times the slope, so the period-3 cycle of the first loop needs a state between cycles, such as the bias kick of each pump pulse.
