@@ -6,13 +6,13 @@ The loop model in ``model/`` is a sampled loop that advances once per reference 
 Loop equations
 --------------
 
-The model follows vctrl, the control voltage. In cycle n the line gives the loop delay of the present band at vctrl and temperature θ, and the spine edge of that cycle has the error
+The model follows vctrl, the control voltage. The spine edge that meets the rising ``ref`` edge of cycle n was launched one period earlier, so with the line's delay at vctrl and temperature θ it has the error
 
 .. math::
 
    e[n] = \mathrm{delay}_{band}(v_{ctrl}[n], \theta) - T
 
-which is positive when the feedback is late. The detector and pump turn that error into a charge Q(e) per reference cycle, and the charge reaches the next edge:
+which is positive when the feedback is late. The detector compares that edge with the reference edge, and the pump turns the error into a charge Q(e) per reference cycle. The charge is in place before the next edge is launched, so it reaches the next edge and never the one that caused it:
 
 .. math::
 
@@ -20,7 +20,7 @@ which is positive when the feedback is late. The detector and pump turn that err
 
 With the pump disabled, the pump's leakage moves vctrl by leakage·T/C_LF each cycle in place of Q. For a transfer that is linear through zero, Q = 2·I·e, and a line of gain K_vcdl (seconds per volt, taken positive), the error shrinks by exactly (1 − 2g) each cycle, with g = I·K_vcdl/C_LF. This is equation (11) of "A Dual-Edge Triggered Phase Detector for Fast-Lock DLL" (Ryu, Park and Jung, Section 2.2).
 
-By default the rising and falling edges of a cycle are kept apart. Each edge spends half of its transit in the first four stages and half in the last four, so its delay is the mean of the line's delay at the vctrl of two successive half cycles. Each edge's half of Q reaches vctrl when the edge arrives at the detector. A correction therefore reaches the edge that is halfway through the line by half, and the next edge in full, which is what the first closed loop on transistors showed. ``Loop(..., split_edges=False)`` gives the plain equations above, and the closed-form checks use it.
+By default the rising and falling edges of a cycle are kept apart. An edge takes one period to cross the line, so its delay is the mean of the line's delay at the vctrl of the two half cycles that it spends in the line. Each edge pair's half of Q reaches vctrl when the pair is compared. The rising pair of cycle n therefore moves the rising edge launched at that same ``ref`` edge for its whole transit, and the falling pair half a period later moves it for its second half only. After a phase step in cycle n, the edge of cycle n is unchanged, the edge of cycle n + 1 carries three quarters of the step's correction and the edge of cycle n + 2 all of it, which is what the closed loop on transistors shows (+8.4 ps and +11.2 ps above the settled error at tt after a 0.1 UI step). ``Loop(..., split_edges=False)`` gives the plain equations above, and the closed-form checks use it.
 
 Tuning curve
    The delay per band is linear in vctrl between the points of the measured grid and held at the grid's ends. Between the measured temperatures every parameter is linear in temperature. Below the lowest and above the highest measured temperature the nearest set is used. A point where the line lost its edges is ``nan``, and the feedback is then missing.
@@ -29,7 +29,25 @@ Detector and pump
    Q(e) is the measured transfer of the band that 3.2 GHz uses, interpolated in e, with its positive part scaled by the band's up current and its negative part by its down current. The transfer is shifted so that its zero lies at the measured static error, so the loop settles where the loop bench settled. Outside the measured range Q ramps to the detector's constant part, i_up·T or −i_dn·T, reached at ±T/2 (the dual-edge detector holds a constant output from ±π to ±2π). No cycle carries more than a full period of pump current. A missing feedback edge gives the constant UP.
 
 Release and pairing
-   The detector pairs edges only when ``arm`` is high and the spine has edges. Spine edges follow ``spine_en`` after two reference cycles, and the first spine edge after a release is paired. At release the detector fixes which feedback edge it pairs with each reference edge and keeps it until it is disarmed. With ``trial`` high the pairing is right for a delay between 0 and T, and with ``trial`` low for a delay between T/2 and 3T/2. Outside these ranges the model pairs the neighbouring edge, so its corrections have the wrong sign, as on the detector.
+   The detector compares edges only after ``pd_release`` has released it. Its enable is ``arm`` and ``gate_on``, and ``gate_on``, like the spine's edges, follows ``spine_en`` after two reference cycles. The logic changes ``arm`` just after a rising ``ref`` edge, that of cycle n₀. The first latch of ``pd_release`` is open while ``ref`` is high, so it takes the enable on the falling edge of cycle n₀, and the detector is armed just after the rising edge of cycle n₀ + 1. The release cells then act on the following edges, as the architecture's block description (section Blocks of "Deskew DLL architecture") gives them and the release testbench measures them (1.90 T and 2.38 T after an enable raised 0.64 T after a rising edge with ``trial`` low, 2.38 T and 2.90 T with ``trial`` high):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ``trial``
+        - PET released
+        - First rising pair compared
+        - Release latency in the model
+      * - low
+        - falling edge of cycle n₀ + 1
+        - cycle n₀ + 2
+        - 2 cycles
+      * - high
+        - just after the rising edge of cycle n₀ + 2, once its feedback edge has passed
+        - cycle n₀ + 3
+        - 3 cycles
+
+   In both modes the NET is released half a period after the PET, so the falling pair of the same cycle is the first one it compares. A later ``gate_on`` moves the whole sequence, and a release with the spine starting together with ``arm`` compares two or three cycles after the first spine edge. A falling enable takes the same latches to reach the release cells, so the pairs of the cycle in which it falls are still compared and none after it. At release the detector fixes which feedback edge it pairs with each reference edge and keeps it until it is disarmed. With ``trial`` high the pairing is right for a delay between 0 and T, and with ``trial`` low for a delay between T/2 and 3T/2. Outside these ranges the model pairs the neighbouring edge, so its corrections have the wrong sign, as on the detector.
 
 Presets
    While ``pre_s`` or ``pre_l`` is high, vctrl settles toward ``vpre_s`` or ``vpre_l`` with the preset's time constant, exp(−T/τ) per cycle.
@@ -40,7 +58,7 @@ Outputs
 Using the model
 ---------------
 
-You drive ``Loop.step`` once per reference cycle with the logic's outputs, as held over that cycle, and it returns the analog blocks' outputs at the end of the cycle. A reference phase step is given as ``step(..., phase_step=dt)`` in the cycle where the reference becomes late by dt. The line's input moves with the reference, so the detector sees the step for that one cycle only. The comparators' latency is not applied by the model: the harness holds each decision for ``Loop.comparator_latency`` after the ``clk_div`` edge that samples it. For a long hold, ``Loop.advance_hold(cycles)`` applies the leakage in one step and returns the outputs of the last cycle.
+You drive ``Loop.step`` once per reference cycle with the logic's outputs, as held over that cycle, and it returns the analog blocks' outputs at the end of the cycle. Its ``error`` is that of the spine edge that meets the cycle's rising ``ref`` edge, the edge that the detector compares in that cycle. A reference phase step is given as ``step(..., phase_step=dt)`` in the cycle where the reference becomes late by dt. The line's input moves with the reference, so the detector sees the step for that one cycle only. The returned ``error`` is the line's own and does not contain dt, so a testbench that measures t_fb − t_ref subtracts dt in that cycle. ``Loop(..., instant_release=True)`` compares from the first cycle, for the ideal detector of the closed-form checks. The comparators' latency is not applied by the model: the harness holds each decision for ``Loop.comparator_latency`` after the ``clk_div`` edge that samples it. For a long hold, ``Loop.advance_hold(cycles)`` applies the leakage in one step and returns the outputs of the last cycle.
 
 .. code-block:: python
 
@@ -65,7 +83,7 @@ The functions of the model bench are these.
    * - ``lock_point(model, frequency)``
      - That band and the vctrl at which the loop settles
    * - ``lock_cycles(loop)``
-     - Reference cycles from the sequencer's preset (eight cycles at ``vpre_s``, then armed with ``trial`` high) until \|delay − T\| stays below 15 ps
+     - Reference cycles from the sequencer's preset (eight cycles at ``vpre_s``, then armed with ``trial`` high) until \|delay − T\| stays below 15 ps, release latency included
    * - ``relock_cycles(model, frequency, hold_s)``
      - Reference cycles after a hold with the measured leakage, at the corner's temperature, counted from the first spine edge after a release with ``trial`` low. A vctrl that has left the window during the hold is preset at the nearer preset level first, as the logic does
    * - ``gain(model, band, frequency, vctrl)``
@@ -125,5 +143,7 @@ What the model leaves out
 - The bias settling after power-up is not carried. The sequencer's bias wait must cover it.
 - The transfer is measured at one band and one vctrl. Other bands differ from it only by their pump currents.
 - The pairing is fixed at release and never slips. A loop driven past ±T by its own wrong pairing settles on the neighbouring edge, as a harmonic lock would.
-- Jitter, mismatch between rising and falling edges, and the duty error of the line are not modelled. Their share of the static error enters through the measured static error alone.
+- Jitter, mismatch between rising and falling edges, and the duty error of the line are not modelled. Their share of the static error enters through the measured static error alone. The line's stages are starved on their falling output only, so the rising and falling edges cross different stages' slow transitions and settle at different errors (+2.5 ps and +0.9 ps at tt, +1.6 ps and −0.6 ps at ff, on transistors). The model gives both edges the same delay.
+- Where the static error is taken from the transfer's own zero, the model settles 2.3 ps below the transistor loop's rising-edge error at tt, which is 7% of a 0.1 UI step.
 - The line's delay is held at the ends of the measured vctrl grid.
+- The whole loop delay is taken to depend on vctrl over the edge's whole transit. On transistors only the line does, and an edge crosses it first, before the buffer, the spine and the receiver. After a 0.1 UI step at tt the transistor loop's second edge is therefore the larger one (+11.2 ps against +8.4 ps), while the model's first is (+9.8 ps against +9.3 ps).

@@ -13,9 +13,15 @@ LEVEL_KEYS = ("vth_hi", "vth_lo", "vth_lm", "vpre_s", "vpre_l")
 OFFSET_KEYS = ("hi", "lo", "lm")
 LOCK_LIMIT = 15e-12
 
-# Spine edges follow spine_en after two retiming flops. pd_release waits for the retimed enable,
-# so the first edge pair after release is the first spine edge.
+# Spine edges follow spine_en after two retiming flops, and gate_on is the same retimed enable.
 SPINE_LATENCY = 2
+
+# pd_release catches an enable raised after a rising ref edge on the next falling edge and is armed
+# after the rising edge that follows. With trial low the PET is released on the next falling edge,
+# so the first pair is at the rising edge one cycle later. With trial high it is released just after
+# that rising edge, once that cycle's feedback edge has passed, so the first pair comes a cycle later
+# still. The NET pair follows its PET pair by half a period in both modes.
+RELEASE_CYCLES = {0: 2, 1: 3}
 
 # sweeps of the bench helpers
 GAIN_FREQUENCIES = [2.0e9 + 0.1e9 * step for step in range(13)]
@@ -388,7 +394,7 @@ def ideal_single_edge(current):
 
 class Loop:
     def __init__(self, model, frequency, temp, band=0, vctrl=None, split_edges=True, offset_sign=1,
-                 characteristic=None, spine=True, fixed_pairing=False):
+                 characteristic=None, spine=True, fixed_pairing=False, instant_release=False):
         if not isinstance(model, CornerModel):
             raise ModelError("Loop needs a CornerModel")
         self.model = model
@@ -400,6 +406,7 @@ class Loop:
         self.offset_sign = offset_sign
         self.characteristic = characteristic
         self.fixed_pairing = bool(fixed_pairing)
+        self.instant_release = bool(instant_release)
         self._tables = [_Table(params) for params in model.params]
         self.temp = None
         self._set_temp(temp)
@@ -408,14 +415,21 @@ class Loop:
 
         # spine and detector state
         self._spine_history = [1 if spine else 0] * SPINE_LATENCY
-        self._released = False
+        self._enabled = 0
+        self._compare = False
+        self._stopping = True
         self._pairing = None
         self._trial = 1
-        self._launched = None
-        self._arriving = None
+        self._fill_line(1 if spine else 0)
         self._last = None
         self._trial_input = 0
         self.cycle = 0
+
+    def _fill_line(self, spine):
+        """Edges already in the line at a steady vctrl, as (error, present)."""
+        delay = self.line_delay(self.band, self.vctrl)
+        self._launched = (delay, bool(spine))
+        self._arriving = (delay - self.period, bool(spine))
 
     # temperature blend
 
@@ -486,7 +500,7 @@ class Loop:
         # correction of the edge that reaches the detector now
         edge = self._arriving
         self._arriving = None
-        if edge is not None and edge[1] and self._released and pump_en:
+        if edge is not None and edge[1] and self._compare and pump_en:
             vctrl += share * self.pump_charge(self.band, self._pair(edge[0] - kick)) / scalars["c_lf"]
         if not pump_en:
             vctrl += scalars["leakage"] * length / scalars["c_lf"]
@@ -498,18 +512,15 @@ class Loop:
         vctrl = min(vdd, max(0.0, vctrl))
         self.vctrl = vctrl
 
-        # edges in the line, as (error, paired)
+        # edges in the line, as (error, present)
         delay_now = self.line_delay(self.band, vctrl)
-        paired = bool(spine_now and self._released)
+        present = bool(spine_now)
         if self.split_edges:
             launched = self._launched
-            self._launched = (delay_now, paired)
-            if launched is None:
-                return None
+            self._launched = (delay_now, present)
             self._arriving = (0.5 * (launched[0] + delay_now) - self.period, launched[1])
         else:
-            self._arriving = (delay_now - self.period, paired)
-        return self._arriving
+            self._arriving = (delay_now - self.period, present)
 
     def step(self, band, pre_s, pre_l, pump_en, arm, trial, spine_en, temp=None, ref_present=True, phase_step=0.0):
         """One reference cycle. A phase_step (s) makes the reference late from this cycle on, so the detector
@@ -526,25 +537,38 @@ class Loop:
         # spine gate and detector release
         spine_now = self._spine_history.pop(0)
         self._spine_history.append(1 if spine_en else 0)
-        if arm and spine_now:
-            if not self._released:
-                self._released = True
-                self._pairing = None
-                self._trial = 1 if trial else 0
-        else:
-            self._released = False
+        self._release(arm and spine_now, trial)
 
-        # two half-cycle slots, or one whole cycle
+        # The rising pair at this cycle's ref edge is compared first, so its edge is the one reported.
+        arriving = self._arriving
         if self.split_edges:
             self._slot(self.period / 2, 0.5, pre_s, pre_l, pump_en, spine_now, kick)
-            rising = self._slot(self.period / 2, 0.5, pre_s, pre_l, pump_en, spine_now, kick)
+            self._slot(self.period / 2, 0.5, pre_s, pre_l, pump_en, spine_now, kick)
         else:
-            rising = self._slot(self.period, 1.0, pre_s, pre_l, pump_en, spine_now, kick)
+            self._slot(self.period, 1.0, pre_s, pre_l, pump_en, spine_now, kick)
         self.cycle += 1
-        self._last = self._outputs(rising[0], spine_now)
+        self._last = self._outputs(arriving[0], spine_now, arriving[1])
         return self._last
 
-    def _outputs(self, error, spine_now):
+    def _release(self, enable, trial):
+        """Decide from pd_release's latches whether the detector compares the pairs of this cycle."""
+        was_comparing = self._compare
+        if enable:
+            if not self._enabled:
+                self._trial = 1 if trial else 0
+            self._enabled += 1
+            latency = 0 if self.instant_release else RELEASE_CYCLES[self._trial]
+            self._compare = self._enabled > latency
+        else:
+            # A falling enable passes the same latches before the release cells reset, so the pairs of
+            # this cycle still count.
+            self._enabled = 0
+            self._compare = was_comparing and not self._stopping
+        self._stopping = not enable
+        if self._compare and not was_comparing:
+            self._pairing = None
+
+    def _outputs(self, error, spine_now, present=None):
         scalars = self._scalars
         inward = self.offset_sign
         trip_hi = scalars["vth_hi"] - inward * abs(scalars["offset_hi"])
@@ -553,7 +577,7 @@ class Loop:
         else:
             trip_lo = scalars["vth_lo"] + inward * abs(scalars["offset_lo"])
         # The lock detector samples fb at every ref edge, so it can't tell a harmonic from lock.
-        seen = spine_now and not math.isnan(error)
+        seen = (spine_now if present is None else present) and not math.isnan(error)
         nearest = error - self.period * round(error / self.period) if seen else error
         return Outputs(
             win_hi=int(self.vctrl > trip_hi), win_lo=int(self.vctrl < trip_lo),
@@ -575,14 +599,14 @@ class Loop:
         scalars = self._scalars
         self.vctrl = min(scalars["vdd"], max(0.0, self.vctrl + scalars["leakage"] * cycles * self.period
                                               / scalars["c_lf"]))
-        self._released = False
+        self._enabled = 0
+        self._compare = False
+        self._stopping = True
         self._pairing = None
-        self._launched = None
-        self._arriving = None
         self._spine_history = [1 if spine_en else 0] * SPINE_LATENCY
+        self._fill_line(spine_en)
         self.cycle += cycles
-        error = self.line_delay(self.band, self.vctrl) - self.period
-        self._last = self._outputs(error, 1 if spine_en else 0)
+        self._last = self._outputs(self._arriving[0], 1 if spine_en else 0)
         return self._last
 
 
@@ -772,7 +796,7 @@ def ideal_lock_cycles(g, delay0_fraction, period, eps, dual_edge=True, limit_cyc
     current = g * params.c_lf / line_gain
     characteristic = ideal_dual_edge(current) if dual_edge else ideal_single_edge(current)
     loop = Loop(model, 1 / period, 25.0, 0, vctrl=1 - delay0_fraction / 2, split_edges=False,
-                characteristic=characteristic, fixed_pairing=True)
+                characteristic=characteristic, fixed_pairing=True, instant_release=True)
     for cycle in range(limit_cycles):
         if abs(loop.step(0, 0, 0, 1, 1, 1, 1).error) < eps:
             return cycle

@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.deskew_model import (BlockParams, CornerModel, Loop, ModelError, Outputs, band_for,  # noqa: E402
-                                dual_edge_gain_max, gain, lock_cycles, lock_point, relock_cycles)
+from model.deskew_model import (RELEASE_CYCLES, BlockParams, CornerModel, Loop, ModelError, Outputs,  # noqa: E402
+                                band_for, dual_edge_gain_max, gain, lock_cycles, lock_point, relock_cycles)
 from model.typed import corner_from_table  # noqa: E402
 
 FREQUENCY = 3.2e9
@@ -83,25 +83,27 @@ def test_linear_transfer_shrinks_the_error_by_one_minus_2g():
     loop = Loop(model(), FREQUENCY, 25, 0, vctrl=vctrl_for(300e-12), split_edges=False)
     errors = [hold(loop, pump_en=1, arm=1, trial=1).error for _ in range(12)]
     print("errors, ps:", ", ".join(f"{error * 1e12:.3f}" for error in errors))
-    assert errors[0] == pytest.approx(-12.5e-12, rel=1e-9)
-    for before, after in zip(errors, errors[1:]):
+    assert errors[:4] == pytest.approx([-12.5e-12] * 4, rel=1e-9)
+    for before, after in zip(errors[3:], errors[4:]):
         assert after == pytest.approx((1 - 2 * G) * before, rel=1e-9)
 
 
 def test_split_edges_follow_the_half_cycle_recurrence():
-    # Each edge spends half its transit at each of two slots' vctrl, and its half of the cycle's
-    # charge reaches vctrl two slots after it was launched.
+    # An edge that reaches the detector in half cycle j was launched in j - 2 and spent half its transit
+    # at the delay of j - 2 and half at that of j - 1. Its half of the charge moves the delay from half
+    # cycle j on, once the detector compares, and the rising edge of cycle n is half cycle 2n.
     start = vctrl_for(250e-12)
     loop = Loop(model(), FREQUENCY, 25, 0, vctrl=start, split_edges=True)
-    errors = [hold(loop, pump_en=1, arm=1, trial=1).error for _ in range(10)]
-    expected = [0.0] * 20
-    slot = [250e-12 - PERIOD, 250e-12 - PERIOD]
-    expected[0] = 0.5 * (slot[0] + slot[1])
-    for index in range(1, 20):
-        slot.append(slot[-1] - G * expected[index - 1])
-        expected[index] = 0.5 * (slot[index] + slot[index + 1])
-    assert errors == pytest.approx(expected[0:20:2], rel=1e-9)
-    assert abs(errors[-1]) < abs(errors[0]) * (1 - 1.5 * G) ** 9
+    errors = [hold(loop, pump_en=1, arm=1, trial=1).error for _ in range(12)]
+    first = 2 * RELEASE_CYCLES[1]
+    delay = [250e-12 - PERIOD] * 2
+    arriving = []
+    for slot in range(24):
+        arriving.append(0.5 * (delay[-2] + delay[-1]))
+        delay.append(delay[-1] - G * arriving[-1] if slot >= first else delay[-1])
+    assert errors == pytest.approx(arriving[0:24:2], rel=1e-9)
+    assert errors[:4] == pytest.approx([-62.5e-12] * 4, rel=1e-9)
+    assert errors[4] == pytest.approx(-62.5e-12 * (1 - 1.5 * G), rel=1e-9)
 
 
 def test_line_interpolates_in_vctrl_and_temperature_in_both_orders():
@@ -159,21 +161,58 @@ def test_first_pairing_after_release(delay, trial, rises):
     # edge (350 ps) is UP, right for an early one (140 and 250 ps) is DN.
     start = vctrl_for(delay)
     loop = Loop(model(), FREQUENCY, 25, 0, vctrl=start, split_edges=False)
-    hold(loop, 2, pump_en=1, arm=1, trial=trial)
+    hold(loop, RELEASE_CYCLES[trial], pump_en=1, arm=1, trial=trial)
+    assert loop.vctrl == start
+    hold(loop, pump_en=1, arm=1, trial=trial)
     assert (loop.vctrl > start) == rises
     assert loop.vctrl != start
 
 
 def test_phase_step_kicks_the_detector_for_one_cycle():
-    # Locked at zero error, a 31.25 ps late reference makes the detector see -31.25 ps once, so the next
-    # edge is 2g * 31.25 ps = 5 ps long, and the loop then settles back.
+    # Locked at zero error, a 31.25 ps late reference makes the detector see -31.25 ps once. The edge
+    # of that cycle is already in the line, so the next one is the first that is 2g * 31.25 ps = 5 ps long.
     loop = Loop(model(), FREQUENCY, 25, 0, vctrl=vctrl_for(PERIOD), split_edges=False)
-    before = hold(loop, 3, pump_en=1, arm=1, trial=1)
+    before = hold(loop, 4, pump_en=1, arm=1, trial=1)
     kicked = loop.step(0, 0, 0, 1, 1, 1, 1, phase_step=31.25e-12)
-    after = hold(loop, pump_en=1, arm=1, trial=1)
+    after = [hold(loop, pump_en=1, arm=1, trial=1).error for _ in range(2)]
     assert before.error == pytest.approx(0.0, abs=1e-18)
-    assert kicked.error == pytest.approx(2 * G * 31.25e-12)
-    assert after.error == pytest.approx((1 - 2 * G) * 2 * G * 31.25e-12)
+    assert kicked.error == pytest.approx(0.0, abs=1e-18)
+    assert after == pytest.approx([2 * G * 31.25e-12, (1 - 2 * G) * 2 * G * 31.25e-12])
+
+
+@pytest.mark.parametrize("trial, first", [(0, 2), (1, 3)])
+@pytest.mark.parametrize("gate_on", [0, 2])
+def test_release_latency_from_the_later_enable(trial, first, gate_on):
+    # The enable is arm and gate_on, which follows spine_en two cycles late. pd_release compares the
+    # first pair two cycles after the enable with trial low and three with trial high.
+    start = vctrl_for(250e-12)
+    loop = Loop(model(), FREQUENCY, 25, 0, vctrl=start, split_edges=False, spine=gate_on == 0)
+    moved = [hold(loop, pump_en=1, arm=1, trial=trial).vctrl != start for _ in range(8)]
+    print(f"trial {trial}, gate_on from cycle {gate_on}: first correction in cycle {moved.index(True)}")
+    assert moved.index(True) == gate_on + first
+
+
+def test_disarm_reaches_the_detector_a_cycle_later():
+    start = vctrl_for(250e-12)
+    loop = Loop(model(), FREQUENCY, 25, 0, vctrl=start, split_edges=False)
+    hold(loop, RELEASE_CYCLES[1] + 1, pump_en=1, arm=1, trial=1)
+    armed = loop.vctrl
+    last = hold(loop, pump_en=1, arm=0, trial=1)
+    assert loop.vctrl == pytest.approx(armed + 2 * PUMP * last.error / 1e-12)
+    settled = loop.vctrl
+    hold(loop, 3, pump_en=1, arm=0, trial=1)
+    assert loop.vctrl == settled
+
+
+def test_split_edges_answer_a_phase_step_a_cycle_later():
+    # The kicked cycle's own edge is already in the line. The rising pair's half of the charge moves the
+    # next rising edge over its whole transit, the falling pair's half over its second half only.
+    loop = Loop(model(), FREQUENCY, 25, 0, vctrl=vctrl_for(PERIOD), split_edges=True)
+    hold(loop, 6, pump_en=1, arm=1, trial=1)
+    kicked = loop.step(0, 0, 0, 1, 1, 1, 1, phase_step=31.25e-12)
+    following = hold(loop, pump_en=1, arm=1, trial=1)
+    assert kicked.error == pytest.approx(0.0, abs=1e-18)
+    assert following.error == pytest.approx(G * 31.25e-12 * (1.5 - 0.25 * G), rel=1e-9)
 
 
 def test_no_correction_while_disarmed_or_gated():
@@ -190,9 +229,9 @@ def test_no_correction_while_disarmed_or_gated():
 def test_release_pairs_the_first_spine_edge():
     start = vctrl_for(250e-12)
     loop = Loop(model(), FREQUENCY, 25, 0, vctrl=start, spine=False, split_edges=False)
-    seen = [hold(loop, pump_en=1, arm=1, spine_en=1) for _ in range(5)]
-    assert [outputs.spine for outputs in seen] == [0, 0, 1, 1, 1]
-    assert [outputs.vctrl == start for outputs in seen] == [True, True, True, False, False]
+    seen = [hold(loop, pump_en=1, arm=1, spine_en=1) for _ in range(6)]
+    assert [outputs.spine for outputs in seen] == [0, 0, 1, 1, 1, 1]
+    assert [outputs.vctrl == start for outputs in seen] == [True, True, True, True, False, False]
 
 
 def test_leakage_moves_vctrl_only_with_the_pump_off():
@@ -275,15 +314,17 @@ def test_loop_settles_at_the_static_error():
 # bench helpers
 
 def test_lock_cycles_from_the_preset():
-    # Preset 8 cycles at vpre_s (234.8 ps, error -77.7 ps), then 77.7 * (1 - 2g)^n < 15 needs n = 10.
+    # Preset 8 cycles at vpre_s (234.8 ps, error -77.7 ps), 3 cycles of release latency with trial high,
+    # then 77.7 * (1 - 2g)^n < 15 needs n = 10.
     loop = Loop(model(), FREQUENCY, 25, 0, split_edges=False)
-    assert lock_cycles(loop) == 18
+    assert lock_cycles(loop) == 21
 
 
 def test_relock_after_a_hold_with_leakage():
     # Band 0 locks at 0.325 V for T = 270 ps. 10 nA for 10 us on 1 pF raises vctrl by 0.1 V, still inside
-    # vth_hi, and gives 40 ps of error. 40 * 0.84^n < 15 needs n = 6.
-    assert relock_cycles(model(leakage=10e-9), 1 / 270e-12, 10e-6, band=0, split_edges=False) == 6
+    # vth_hi, and gives 40 ps of error. Trial low compares from the third spine edge, and 40 * 0.84^n < 15
+    # needs n = 6 more.
+    assert relock_cycles(model(leakage=10e-9), 1 / 270e-12, 10e-6, band=0, split_edges=False) == 8
     assert relock_cycles(model(), 1 / 270e-12, 10e-6, band=0, split_edges=False) == 0
 
 
@@ -336,8 +377,8 @@ def test_lost_edges_give_no_error_and_pump_up():
     data = fields(delay=[[400e-12, math.nan, math.nan, 120e-12], [450e-12, 400e-12, 275e-12, 100e-12]],
                   vctrl=[0.0, 0.05, 0.35, 0.7])
     loop = Loop(CornerModel({25.0: BlockParams(**data)}), FREQUENCY, 25, 0, vctrl=0.2, split_edges=False)
-    first = hold(loop, pump_en=1, arm=1, trial=1)
-    assert math.isnan(first.error) and first.in_coarse == 0
+    first = hold(loop, RELEASE_CYCLES[1], pump_en=1, arm=1, trial=1)
+    assert math.isnan(first.error) and first.in_coarse == 0 and loop.vctrl == 0.2
     hold(loop, pump_en=1, arm=1, trial=1)
     assert loop.vctrl == pytest.approx(0.2 + PUMP * PERIOD / 1e-12)
 
@@ -462,5 +503,6 @@ def test_lock_point_solves_the_line_for_t_plus_static_error():
 
 def test_relock_refreshes_a_vctrl_that_left_the_window():
     # Band 0 locks at 0.4 V for T = 240 ps. 40 nA for 10 us on 1 pF lowers vctrl below vth_lo, so it is
-    # preset at vpre_l (0.315 V, 274 ps) before release, 34 ps late. 34 * 0.84^n < 15 needs n = 5.
-    assert relock_cycles(model(leakage=-40e-9), 1 / 240e-12, 10e-6, band=0, split_edges=False) == 5
+    # preset at vpre_l (0.315 V, 274 ps) before release, 34 ps late. Two spine edges pass before trial low
+    # compares, and 34 * 0.84^n < 15 needs n = 5 more.
+    assert relock_cycles(model(leakage=-40e-9), 1 / 240e-12, 10e-6, band=0, split_edges=False) == 7
