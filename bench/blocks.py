@@ -105,9 +105,11 @@ def pump_deck(vdd):
                   "alter Vup dc = 0", f"alter Vdn dc = {vdd}", "op", "let idn = -i(Vc)", f'echo "i_dn_{band} = $&idn"',
                   "alter Vdn dc = 0"]
 
-    # leakage with the pump disabled, at both window ends and the middle
+    # leakage with the pump disabled, across the window
+    # The follower in cp runs out of headroom at vth_lo, where the operating point fails to
+    # converge at 0 C, so the lowest point is vth_lm, below which no lock point lies after a search.
     lines += ["alter Ven dc = 0", "alter Vb0 dc = 0", f"alter Vb1 dc = {vdd}", "alter Vb2 dc = 0"]
-    for level in ("vth_lo", "mid", "vth_hi"):
+    for level in ("vth_lm", "mid", "vth_hi"):
         if level == "mid":
             lines.append("alter Vc dc = $mid")
         else:
@@ -120,7 +122,7 @@ def pump_deck(vdd):
 def pump_names():
     names = [f"level_{level}" for level in LEVELS] + ["level_mid"]
     names += [f"i_{side}_{band}" for band in range(BANDS) for side in ("up", "dn")]
-    return names + ["leak_vth_lo", "leak_mid", "leak_vth_hi"]
+    return names + ["leak_vth_lm", "leak_mid", "leak_vth_hi"]
 
 
 def pump_figures(figures):
@@ -133,7 +135,7 @@ def pump_figures(figures):
     i_dn = [figures[f"i_dn_{band}"] for band in range(BANDS)]
     if min(i_up + i_dn) <= 0:
         raise MeasureError("a pump current has the wrong sign")
-    leaks = [figures[f"leak_{level}"] for level in ("vth_lo", "mid", "vth_hi")]
+    leaks = [figures[f"leak_{level}"] for level in ("vth_lm", "mid", "vth_hi")]
     leakage = max(leaks, key=abs)
     return {"levels": levels, "mid": figures["level_mid"], "i_up": i_up, "i_dn": i_dn, "leakage": leakage,
             "leakage_by_level": dict(zip(("vth_lo", "mid", "vth_hi"), leaks))}

@@ -39,8 +39,9 @@ BANDS = 8
 MAIN_ERRORS = tuple(value * 1e-12 for value in (-40, -20, -10, -4, 0, 4, 10, 20, 40))
 SIDE_ERRORS = tuple(value * 1e-12 for value in (-30, -10, 0, 10, 30))
 
-# Each band is clocked near the frequencies that use it, since a slow band loses edges at 3.2 GHz.
-TUNING_CLOCKS = (((0, 1, 2), 3.2e9), ((3,), 2.6e9), ((4, 5, 6, 7), 2.0e9))
+# Each band is clocked near the period that it serves, since a slow band loses edges at a fast clock.
+FASTEST = 3.2e9
+SLOWEST = 2.0e9
 GRID_SHARES = (0.0, 0.15, 0.25, 0.32, 0.36, 0.40, 0.44, 0.48, 0.52, 0.56, 0.60, 0.64, 0.68)
 
 # closed loop on transistors
@@ -105,12 +106,44 @@ def tuning_rows(result, bands, count):
     return rows
 
 
-def measure_tuning(setup, grid):
-    rows = {}
-    for bands, frequency in TUNING_CLOCKS:
-        result = delay_range.tuning(setup, list(bands), grid, frequency)
-        rows |= tuning_rows(result, bands, len(grid))
-    return [rows[band] for band in range(BANDS)]
+def finite_delay(grid, row, level):
+    """Delay of a band at one vctrl level from the points with edges, or nan."""
+    points = [(volts, value) for volts, value in zip(grid, row) if not math.isnan(value)]
+    if len(points) < 2:
+        return math.nan
+    return float(np.interp(level, [volts for volts, _ in points], [value for _, value in points]))
+
+
+def band_clock(rows, grid, levels):
+    """Clock for the next band: its long end estimated one span past the last band's, held to 2.0 to 3.2 GHz."""
+    if not rows:
+        return FASTEST
+    short = finite_delay(grid, rows[-1], levels["vth_hi"])
+    long = finite_delay(grid, rows[-1], levels["vth_lo"])
+    if math.isnan(short) or math.isnan(long):
+        return SLOWEST
+    return 1 / float(np.clip(2 * long - short, 1 / FASTEST, 1 / SLOWEST))
+
+
+def measure_tuning(setup, grid, levels, count=None):
+    """Tuning curves band by band, each clocked near the period that it serves.
+
+    Without a count the sweep stops one band past the first whose delay at vth_lm reaches 500 ps,
+    because a search at 2.0 GHz never tries a band after it. Bands past the sweep stay unmeasured (nan).
+    """
+    rows = []
+    stop = None
+    for band in range(BANDS):
+        if count is not None and band >= count:
+            break
+        if count is None and stop is not None and band > stop + 1:
+            break
+        frequency = band_clock(rows, grid, levels)
+        result = delay_range.tuning(setup, [band], grid, frequency)
+        rows.append(tuning_rows(result, [band], len(grid))[band])
+        if stop is None and finite_delay(grid, rows[-1], levels["vth_lm"]) >= 1 / SLOWEST:
+            stop = band
+    return rows + [[math.nan] * len(grid) for _ in range(BANDS - len(rows))]
 
 
 def crossing_vctrl(grid, delays, period, low, high):
@@ -176,8 +209,11 @@ def worst_offsets(trips):
     return result
 
 
-def measure_temperature(setup, temp, band, monitors):
-    """Block parameters at one temperature. band is the transfer's band, or None to take 3.2 GHz's."""
+def measure_temperature(setup, temp, band, monitors, count=None):
+    """Block parameters at one temperature. band is the transfer's band, or None to take 3.2 GHz's.
+
+    count is the number of bands to tune, or None to stop past the slowest band that 2.0 GHz uses.
+    """
     here = blocks.at_temperature(setup, temp)
     vdd = here.vdd
     print(f"blocks at {temp:g} C in {here.folder}")
@@ -195,8 +231,11 @@ def measure_temperature(setup, temp, band, monitors):
 
     print("  tuning curves")
     grid = vctrl_grid(vdd)
-    delays = measure_tuning(here, grid)
+    delays = measure_tuning(here, grid, levels, count)
     for number, row in enumerate(delays):
+        if all(math.isnan(value) for value in row):
+            print(f"  band {number}: not tuned, no search at this corner reaches it")
+            continue
         print(f"  band {number}: " + " ".join("--" if math.isnan(value) else f"{value * 1e12:.0f}" for value in row))
 
     if band is None:
@@ -249,10 +288,11 @@ def write_tuning(path, params):
 def fit_model(setup, temps, monitors):
     """Measure every temperature, the corner's own first, and fit the corner model."""
     params, band = measure_temperature(setup, setup.temp, None, monitors)
+    count = sum(1 for row in params.delay if not all(math.isnan(value) for value in row))
     by_temp = {setup.temp: params}
     for temp in temps:
         if temp not in by_temp:
-            by_temp[temp], _ = measure_temperature(setup, temp, band, monitors)
+            by_temp[temp], _ = measure_temperature(setup, temp, band, monitors, count)
     for temp, params in by_temp.items():
         write_tuning(setup.folder / f"tuning_{temp:g}C.csv", params)
     model = CornerModel(by_temp, corner_temp=setup.temp)

@@ -21,7 +21,7 @@ def pump_table(leaks=(-2e-11, -1e-10, -2.5e-10)):
     for band in range(blocks.BANDS):
         figures[f"i_up_{band}"] = 280e-6 - 23e-6 * band
         figures[f"i_dn_{band}"] = 278e-6 - 23e-6 * band
-    figures |= dict(zip(("leak_vth_lo", "leak_mid", "leak_vth_hi"), leaks))
+    figures |= dict(zip(("leak_vth_lm", "leak_mid", "leak_vth_hi"), leaks))
     return figures
 
 

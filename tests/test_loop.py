@@ -203,3 +203,55 @@ def test_follow_model_sees_the_step_for_one_cycle_and_corrects_upward():
     assert -kick <= kicked[6] - plain[6] < -0.8 * kick
     # an early reference edge reads as a late one, so the pump lowers vctrl and the next delays grow
     assert kicked[7] > plain[7]
+
+
+# band clocks and the tuning sweep's stop
+
+GRID = [0.0, 0.2, 0.3, 0.4, 0.5]
+TAPS = {"vth_hi": 0.45, "vth_lo": 0.25, "vth_lm": 0.3}
+
+
+def line_row(base):
+    """A band whose delay falls by 100 ps from vctrl 0 to 0.5 V, with base ps at 0.5 V."""
+    return [(base + 100 * (0.5 - volts) / 0.5) * PS for volts in GRID]
+
+
+def test_band_clock_starts_fast_and_follows_the_last_band():
+    assert loop.band_clock([], GRID, TAPS) == loop.FASTEST
+    # long end 350 ps, short end 310 ps: the next band's long end is guessed at 390 ps
+    assert loop.band_clock([line_row(300)], GRID, TAPS) == pytest.approx(1 / 390e-12)
+    assert loop.band_clock([line_row(700)], GRID, TAPS) == pytest.approx(loop.SLOWEST)
+    assert loop.band_clock([line_row(100)], GRID, TAPS) == pytest.approx(loop.FASTEST)
+
+
+def test_band_clock_of_a_band_without_edges_is_the_slowest():
+    assert loop.band_clock([[math.nan] * len(GRID)], GRID, TAPS) == loop.SLOWEST
+
+
+def test_finite_delay_skips_lost_edges():
+    row = line_row(300)
+    row[1] = math.nan
+    assert loop.finite_delay(GRID, row, 0.3) == pytest.approx(340 * PS)
+    assert math.isnan(loop.finite_delay(GRID, [math.nan, 1e-10, math.nan, math.nan, math.nan], 0.3))
+
+
+def test_tuning_stops_one_band_past_the_slowest_that_2ghz_uses(monkeypatch):
+    bases = [200, 280, 360, 440, 520, 600, 680, 760]
+    asked = []
+
+    def tuning(setup, bands, grid, frequency):
+        asked.append((bands[0], frequency))
+        return {"bands": bands, "delay": [line_row(bases[bands[0]])], "vctrl": grid}
+
+    monkeypatch.setattr(loop.delay_range, "tuning", tuning)
+    rows = loop.measure_tuning(None, GRID, TAPS)
+    # band 3 reaches 440 + 40 = 480 ps at vth_lm, band 4 560 ps: the sweep ends at band 5
+    assert [band for band, _ in asked] == [0, 1, 2, 3, 4, 5]
+    assert asked[0][1] == loop.FASTEST
+    assert all(math.isnan(value) for row in rows[6:] for value in row)
+    assert len(rows) == loop.BANDS
+
+    asked.clear()
+    rows = loop.measure_tuning(None, GRID, TAPS, count=2)
+    assert [band for band, _ in asked] == [0, 1]
+    assert all(math.isnan(value) for row in rows[2:] for value in row)
