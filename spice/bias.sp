@@ -6,9 +6,8 @@ Nbp1 pg pg vdd vdd pmos_rvt l=100n nfin=2 $ long for mirror accuracy
 Nbp2 na pg vdd vdd pmos_rvt l=100n nfin=2 $ same as the diode
 Nbn1 na na vss vss nmos_rvt l=20n nfin=1 $ unit side of the 1:8 pair
 Nbn2 pg na rs vss nmos_rvt l=20n nfin=8 $ eight times the unit side
-* Rbm sets the pump current, 159 uA up in band 1 at tt, for a loop gain near pi/20 with the
-* line's measured gain of 0.82 ps/mV. About 2% per kohm here.
-Rbm rs vss {rscale*39k}
+* Rbm trims the pump current, about 4% per kohm at 25.5 kohm.
+Rbm rs vss {rscale*25.5k}
 
 * start-up, pulls pg low until na rises
 Rst vdd st {rscale*1meg}
