@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each finding below has the case that fails, its severity, the fix now in the design, and the test or run that covers it. A second reading of the plan added the cases S1 to S5. A status of pending names the part of the work that will build the test, and the row stands in ``signoff/pending`` until then.
+The plan was reviewed before any circuit was designed. Each finding below has the case that fails, its severity, the fix now in the design, and the test or run that covers it. A second reading of the plan added the cases S1 to S5, the first closed loop on transistors the findings L1 to L7, and a review of the revised plan V1 to V6. A row that is not met stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -19,62 +19,62 @@ Findings of the first review
      - ``arm`` comes from the logic clock, so a detector released between an ``fb`` edge and the next ``ref`` edge pairs the wrong edges. At ss, 2.0 GHz, band 0 and a start delay of 290 ps the NET gives UP every cycle, ``vctrl`` leaves through the short-delay edge and ``cal_fail`` is set on a good part.
      - serious
      - ``pd_release`` retimes ``arm`` in the reference domain: the PET is released on a falling ``ref`` edge and the NET on the rising edge after it.
-     - Release bench (``release_first_sign``): det_pd at 2.0, 2.6 and 3.2 GHz over the release phase and start delays of T/2 to 3T/2. Met at tt. The relock run after a hold comes with the logic (pending).
+     - Release bench (``release_first_sign``): det_pd at 2.0, 2.6 and 3.2 GHz, both release modes and late ``gate_on``, 108 cases at every corner. Met. The relock row runs in the model at ss.
    * - R2
      - Drift tracking acts on comparator samples taken before its own band step, steps two or three bands and hunts.
      - serious
      - After a step or preset both comparators are ignored until fresh samples arrive and the loop has settled. A new step needs both to read inside first.
-     - Logic-bench case and the ramp rows. Pending, with the logic and the model.
+     - Logic-bench cases ``one_step_per_crossing`` and ``step_sequence_short_edge`` pass, and the planted fault ``drift_no_blanking`` is caught by them. The ramp takes no band step (``ramp_band_steps`` listed).
    * - R3
      - A comparator of single devices has an offset near the band overlap, so good dice fail the search or start a trial above T.
      - serious
      - Repeated input devices in ``wcomp``, and the overlap row measured at the comparators' worst trip points.
-     - Range bench and a comparator offset run. Pending, with the corner benches.
+     - Range bench with the trip points of 20 seeds at every corner. Met, with the lower comparator's 3σ at 11.6 mV against 15.1 mV at ss.
    * - R4
      - The 2.0 GHz band has about twice the line gain of the 3.2 GHz band, so 2g exceeds 1 at ff.
      - serious
      - ``cp`` takes the band code and switches binary-weighted legs, so the pump current falls as the band's delay grows.
-     - Model row ``gain_bound``. Pending, with the model.
+     - Model row ``gain_bound`` over every measured band, 2.0 to 3.2 GHz and ``vctrl`` from 0 V to ``vth_hi``.
    * - R5
      - Levels made as a current times a resistor drift by up to a third over process and temperature, and a preset from a resistor tap is too slow.
      - serious
      - Levels come from a resistor divider of ``vdd``. The presets are buffered and lie inside the thresholds.
-     - Pump bench at both window ends at ss, 105 °C, and the model's preset settling. Pending, with the corner benches and the model.
+     - Pump bench at ss, 105 °C: up against down is −8.9% at ``vth_hi`` and +9.6% at ``vth_lo``, listed as ``pump_headroom_ss``. The model carries the measured preset settling.
    * - R6
      - Pump mismatch times the reset overlap exceeds the static-error budget.
      - serious
      - At least eight repeated instances of each matched pump device, and a reset overlap of at most 20 ps.
-     - Offset bench, 20 seeds at ss. Pending, with the corner benches.
+     - Offset bench, 20 seeds at ss. Not built yet. The reset overlap is 28 ps at ss, over its 20 ps budget (listed as ``detector_reset_overlap_ss``).
    * - R7
      - Footer mismatch moves rising and falling edges apart, which breaks the duty row and adds half the duty error to the static error.
      - serious
      - The line is starved lightly and its range set by bands.
-     - Duty and offset benches, 20 seeds. Pending, with the corner benches.
+     - Duty and offset benches, 20 seeds. Not built yet.
    * - R8
      - One lock window can't both assert at the allowed static error and hold through jitter.
      - serious
      - Two windows in ``lockdet``: a fine window to assert and a coarse window at least twice as wide to drop.
-     - Lockdet bench with seeds, and ``ramp_lock_held``. Pending, with the corner benches and the logic.
+     - ``ramp_lock_held`` at every corner. The lockdet bench with seeds is not built yet.
    * - R9
      - With no reference the logic stays in reset, and a lost reference leaves ``lock`` set.
      - moderate
      - ``refmon`` gives ``ref_ok`` without a clock, and its fall clears ``lock``.
-     - Logic-bench cases with the reference absent and lost. Pending, with the logic.
+     - Logic-bench cases ``reference_absent_at_start`` and ``reference_lost_while_locked``. Pass.
    * - R10
      - The ramp model took one temperature per corner, so it showed no drift.
      - moderate
      - The model bench measures the blocks at 0 °C, at the corner's temperature and at 105 °C.
-     - Ramp rows. Pending, with the model.
+     - The model bench measures the blocks at 0 °C, at the corner's temperature and at 105 °C, and the ramp rows run at every corner.
    * - R11
      - A trial on a band that is too fast drives ``vctrl`` below the window, where the gain is ten times higher and the line can stall.
      - serious
      - A trial ends at the first sample outside the window, and an always-on footer keeps every stage switching.
-     - Range bench (longest delay at ``vctrl`` = 0) and ``gain_bound``. Pending, with the corner benches and the model.
+     - Range bench prints ``stall_ps`` (583 ps at ss against 1000 ps), and ``gain_bound`` covers ``vctrl`` down to 0 V. Met.
    * - R12
      - The planted faults pushed CI past its time.
      - moderate
      - Faults are aimed at short benches, and the model fault at the relock row at ss alone.
-     - The loop bench prints its own CPU time (see the README's results). The fault of this release is aimed at the release bench.
+     - The loop bench prints its own CPU time. The model fault is aimed at ``gain_typical``, which runs at tt alone, because a leakage fault could not move the relock row past 8 cycles (the hold refresh bounds it).
 
 Cases of the second reading
 ---------------------------
@@ -92,24 +92,115 @@ Cases of the second reading
      - At ff and 2.0 GHz band 0's short end lies below T/2. A PET released on the falling ``ref`` edge then sees ``ref`` before ``fb``, gives UP, and the search sets ``cal_fail`` on a good part.
      - serious
      - During search trials, where the delay is below T by construction, release the PET just after a rising ``ref`` edge and the NET just after a falling one, so that feedback comes first for every delay below T.
-     - A hand run of ``det_pd`` at 2.0 GHz, tt, with a delay of 190 ps gave UP first at all four release phases tried, so the case holds. Logic bench with edge order modelled, and a search-trial release. Not built yet (listed as ``search_release_below_half_period``).
+     - Fixed in ``pd_release``. Release bench with ``trial`` high, delays from 0.2 T to 11T/12: 0 wrong at every corner. Logic-bench case ``search_below_half_period`` (ff, 2.0 GHz) passes.
    * - S2
      - ``gate_req`` during a search trial stops the pump, so a band that is too fast looks as if it brackets T.
      - serious
      - ``gate_req`` is deferred until the search and acquisition have ended.
-     - Logic bench, ``gate_req`` in every sequencer state. Not built yet (listed as ``gate_during_search``).
+     - Logic-bench case ``gate_in_every_state``. Passes.
    * - S3
      - A long hold lets ``vctrl`` leak towards a rail. With the delay near 1.7T the detector pulls it to 2T, and the lock flag can't tell 2T from T.
      - serious
      - During hold the window comparators are watched, and a ``vctrl`` outside the window is preset inside the band before arming.
-     - Logic bench with a hold of at least 1 ms. Not built yet (listed as ``hold_refresh``).
+     - Logic-bench cases ``hold_1ms`` and ``hold_1ms_leaking_up``. Pass.
    * - S4
      - ``spine_en`` reaches the gate's latch at a fixed time after a ``ref`` edge, which at some frequencies is the line's rising edge, so the latch can put a runt pulse on the spine.
      - serious
      - Retime ``spine_en`` on the line's falling edge before the gate, and release the detectors from the retimed enable.
-     - Fixed: ``obuf`` retimes ``spine_en`` with two flops on the line's falling edge. ``bench/tb_gate.sp`` sweeps a rising and a falling enable over one line period in 16 steps at 2.86 and 3.2 GHz (rows ``gate_no_runt_high``, ``gate_no_runt_low`` and ``gate_no_runt_peak``, met at tt). A 1 ps sweep by hand on the gate without retiming gave a 73.5 mV runt at tt and 3.2 GHz. The 16 steps of the bench do not land on that phase, so the rows guard the retimed gate but would not have found the runt alone. The detectors are still released from ``arm``, not from the retimed enable, which waits for the logic.
+     - Fixed: ``obuf`` retimes ``spine_en`` with two flops on the line's falling edge. ``bench/tb_gate.sp`` sweeps a rising and a falling enable over one line period in 16 steps at 2.86 and 3.2 GHz (rows ``gate_no_runt_high``, ``gate_no_runt_low`` and ``gate_no_runt_peak``, met at tt). A 1 ps sweep by hand on the gate without retiming gave a 73.5 mV runt at tt and 3.2 GHz. The 16 steps of the bench do not land on that phase, so the rows guard the retimed gate but would not have found the runt alone. The detectors are now released after ``gate_on`` as well (V1).
    * - S5
      - In a band step the live delay jumps by most of a band span while the preset settles, which can exceed 0.25 UI. The ramp model has no preset settling.
      - serious
      - The model carries the measured preset settling, cycle by cycle, and the band span is limited so that this transient stays below 0.25 UI.
-     - Ramp rows. Not built yet (listed as ``ramp_preset_settling``).
+     - The model carries the measured preset settling. The ramp takes no band step from a search (``ramp_band_steps`` listed), and the logic-bench crossing case on a stress set with an assumed temperature slope gives a peak of 0.196 UI through one band step.
+
+Findings on the first closed loop
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - L1
+     - Once locked at 3.2 GHz, delay − T repeats with a period of three cycles (7.3 ps peak to peak at tt, 11 ps at ff). Near zero error the detector-and-pump slope was about three times the designed one, because pulses of 12 to 23 ps kicked the pump's source gates, so 2g exceeded 1 there.
+     - serious
+     - A current-steering pump: the sources run all the time and are switched between ``vctrl`` and a dump node that a follower holds at ``vctrl``. The pump's input gates widen both pulses so that they reach the switches fully formed, and the detectors' output stacks were widened so that the later side swings fully within the reset overlap.
+     - Loop bench prints ``ripple_pp_ps`` and ``settled_mean_ps`` at every corner, with the project row ``lock_ripple`` (at most 2 ps). Met: 0.62 ps at tt in ``signoff sim signoff/deskew.toml loop --corner tt`` before the filter was resized, see the README for this release's figures. The transfer bench (``bench/transfer.py``) gives a largest slope of 1.30 times the outer slope at tt and 1.29 at ss against a 1.25 target, listed as ``transfer_linearity``.
+   * - L2
+     - The loop bench armed at 2.9 ns while ``pbias`` settles at 6.7 ns at tt, so the first corrections ran with a moving pump current.
+     - moderate
+     - The divider taps start at their levels and the loop bench arms after 40 reference cycles (12.75 ns), which covers ``pbias`` settling at ss (about 9 ns).
+     - Loop bench at every corner. Done.
+   * - L3
+     - A reference phase step reaches the detector for one cycle only, so the step response is mostly the loop's recovery from its own correction.
+     - moderate
+     - The model starts from the transistor run's band and preset and is compared cycle by cycle over the 20 cycles after the step, and over the lock transient from the arm.
+     - Row ``model_agreement`` and the printed ``lock_error_pct``. The model carries the detector's release latency and the edge that a correction first reaches; see the README for this release's figures.
+   * - L4
+     - The first band that brackets T can put the lock point within the comparators' offset of ``vth_lo`` (ff, 3.2 GHz, band 3, 10 mV inside), so drift tracking steps at once or chatters.
+     - serious
+     - The lock-point margin is part of the search (V2, V3).
+     - Model bench prints ``lock_margin_mv`` at every corner with the project row ``lock_margin`` (at least 18 mV: the comparators' worst offset of about 10 mV, 2 ps of ripple and one ramp step's drift). Logic-bench case ``lock_point_margin_ff`` passes.
+   * - L5
+     - The line was measured at 1 GHz, where slow bands lose edges that they keep at the frequencies that use them, and at ff band 7 reached 540 ps with 500 ps pulses.
+     - moderate
+     - The range bench runs each band at the frequency that uses it: the short end at 3.2 GHz and the long end at 2.0 GHz.
+     - Range bench (rows ``range_short``, ``range_long``, ``band_overlap`` and the project row ``preset_overlap``) at every corner. Met.
+   * - L6
+     - With no mismatch the loop settled 4.3 ps late at tt, 6.4 ps at ss and 3.5 ps at ff.
+     - serious
+     - The current-steering pump and matched up and down switch drivers brought the transfer's zero to 0.75 ps at tt and 2.57 ps at ss. The loop still settles about 2.5 ps late at tt and 4.6 ps at ss, of which about 0.8 ps is the line's duty error.
+     - Loop bench prints ``settled_mean_ps``. The offset bench with 20 seeds at ss is not built yet (``static_phase_error`` in ``signoff/pending``).
+   * - L7
+     - The detector was released from ``arm`` while the spine gate opens two or three line cycles later, so its first pairing could see a missing feedback edge.
+     - moderate
+     - ``pd_release`` releases only when ``arm`` and ``gate_on`` are both high (V1).
+     - Release bench, late ``gate_on`` cases at 2.0, 2.6 and 3.2 GHz, every corner: 0 wrong of 24. Logic-bench case ``gate_release`` passes.
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - V1
+     - Arming one ``clk_div`` cycle after the retimed enable made relock at ss, 105 °C take 9 cycles.
+     - serious
+     - ``obuf`` gives its retimed enable as ``gate_on``, ``pd_release`` waits for it, and the logic raises ``arm`` with ``spine_en``.
+     - Release bench late cases, row ``release_first_sign`` at every corner, and the relock row at ss. Done.
+   * - V2
+     - Two comparators can't see the lock-point margin, so a band whose lock point lies 10 mV above ``vth_lo`` is kept.
+     - serious
+     - A divider tap ``vth_lm`` at the margin above ``vth_lo``, which the low comparator reads while ``trial`` is high.
+     - ``wcomp`` has the ``trial`` mux, and ``bias`` the ``vth_lm`` tap at 0.36·vdd (a margin of 0.04·vdd). The trip points against ``vth_lo`` and ``vth_lm`` of one die agree within 0.5 mV over 20 seeds. Done.
+   * - V3
+     - Moving to the next band after the acquisition takes until about cycle 45, against 32 in the model and 40 on transistors.
+     - serious
+     - The search rejects a band whose lock point lies within the margin, so the acquisition runs on the final band.
+     - Row ``model_lock`` at every corner, counted from the sequencer's preset, and the logic-bench cold starts. Done.
+   * - V4
+     - At ss band 1 at ``vpre_s`` was 20 ps longer than band 0's long end, so a trial could start above T and lock at 2T.
+     - serious
+     - The window was widened down to 0.32·vdd and the band step shrunk against the span, so the preset overlap is positive at every corner.
+     - Range bench's ``preset_overlap_ps`` (project row ``preset_overlap``, at least 0) at every corner, and the logic-bench search cases at the band boundary with the ss set. Met.
+   * - V5
+     - Arming after the divider taps' wait would make the loop bench about 100 minutes a corner.
+     - serious
+     - The taps start at their levels and the bench arms after a count that covers ``pbias`` settling at the worst corner.
+     - Loop bench prints its CPU time at every corner. Done.
+   * - V6
+     - The lock-point margin of about 7.5 ps a side did not fit a 10% overlap of about 9 ps at ss.
+     - moderate
+     - Band overlap budgeted as O ≥ 2m with the comparators' 3σ at most O/4.
+     - Range bench: least overlap 43 ps at ss against 2m of about 20 ps, and each comparator's 3σ below a quarter of the overlap on its own side. Met.

@@ -54,6 +54,15 @@ Grouped release cases cost more CPU
 Relative bench folder
    A bench run with a relative ``--folder`` failed, because ngspice runs inside the folder and was given a relative deck path. ``Setup`` now resolves the folder.
 
+Detector outputs did not swing fully within the overlap
+   The later side's output had not reached its rail when its reset came, so its pulse ended early and the transfer steepened within ±4 ps of zero (at 4 ps of error the positive-edge detector's pulses differed by 0.95 of the error and the negative-edge detector's by 1.2). Wider output stacks (6 fins in the positive-edge detector, a 10-fin PMOS in the negative-edge detector) brought the transfer's largest slope to 1.30 times its outer slope, at the cost of a 28 ps reset overlap at ss against the 20 ps budget.
+
+Reset stacks in both orders
+   A reset gate with both series orders in parallel, meant to fire at the same time whichever edge came first, made the transfer worse, because the later pulse then shrank 3.5 ps for 4 ps of error. It was dropped.
+
+Faster reset with strong outputs
+   Faster reset gates and pulse-ending devices brought the overlap back to 15 ps at tt but raised the slope at zero to 1.76 times the outer slope. It was dropped. Every variant that shortened the overlap made the transfer less linear (1.9 at 14.9 ps of overlap, 1.30 at 22 ps).
+
 
 Charge pump, loop filter and bias
 ---------------------------------
@@ -90,6 +99,30 @@ Long preset offset after the level moved
 
 Loop filter deck at ff
    ``bench/tb_lf.sp`` stops at ff, because the transient's initial solution is NaN in the bias and the pump. It fails the same way with the earlier ``lf``, ``bias`` and ``cp``. It stays open as a listed miss, and the model bench measures the preset settling with its own deck.
+
+Limit cycle in lock
+   The first loop settled into a period-3 cycle of 7.3 ps at tt and 11 ps at ff. With 15 ps reset-overlap pulses the first inverter after the pump's enable gate reached only 0.53 V and the switch gates 0.2 V (up) and 0.55 V (down), so the charge grew much faster than the width near zero error: a slope at zero of 3.0 mA against 0.52 mA designed (transfer bench, tt, band 1). The pump's gate and first inverter now drive the pulse's leading edge hard and its trailing edge weakly, which widens both pulses by about 16 ps so that they reach the switches fully formed. The ripple is now 0.6 ps at tt and ff.
+
+Drain switches dumped the sources' stored charge
+   Between pulses the up source's drain rose to vdd and the down source's drain fell to vss, and each pulse first discharged that node into ``vctrl``, which kicked ``pbias`` by 27 mV and ``nbias`` by 17 mV. The sources now run all the time and are steered either onto ``vctrl`` or into a dump node that a follower holds at ``vctrl``. The kicks fell to 13 and 4 mV at ss, and the pump draws about 0.26 mW more.
+
+Follower too weak for unbalanced pulses
+   With a five-unit tail and 200 fF on the dump node, the dump sagged 22 to 46 mV at ±20 ps of error and the outer slope fell to 466 µA. Ten units of tail and 1 pF brought it to 492 µA at tt.
+
+Up and down switch pulses of unequal width
+   The down switch's gate pulse was 2 ps wider than the up switch's at zero error, and the transfer's zero lay at 4.42 ps at ss. A down driver of 12 PMOS and 20 NMOS fins (from 18 and 14) brought it to 2.57 ps at ss and 0.75 ps at tt.
+
+Operating point with a switch held on
+   With the follower in the pump, the pump deck failed to converge at ff, at a different band each run. A 100 MΩ resistor from the dump node to ``vctrl`` gives the node a DC path. ``bench/tb_pump.sp`` also powers its pulse cases down during its static sweep, which cleared its old listed miss at tt.
+
+Pump current cut left the cold bias without an operating point
+   The line's gain rose from 0.61 to 0.82 ps/mV with the new bands, which put the loop gain at 0.258 at tt against 0.118 to 0.196. A larger ``Rbm`` (39 kΩ) cut the pump current to 159 µA, but the pump deck then found no operating point at 0 °C at tt and ss. ``Rbm`` went back to 25.5 kΩ and the filter capacitor went from 1 pF to 1.6 pF in its place.
+
+Follower out of headroom at the bottom of the window
+   With the window reaching down to 0.32 of vdd, the follower's tail sits at 22 mV and the operating point of the disabled pump at ``vth_lo`` fails to converge at 0 °C. The model bench takes the leakage at ``vth_lm``, mid window and ``vth_hi``, because a search leaves no lock point below ``vth_lm``. A follower with a PMOS or rail-to-rail input would remove this.
+
+Bias operating point at 0 °C
+   The beta multiplier's operating point did not converge from zero at 0 °C. The block decks give ``nbias`` and ``pbias`` a starting point near their levels.
 
 
 Monitors
@@ -135,6 +168,16 @@ Stray start-up edge in the line measurement
 Preset levels at power-up
    The preset taps of the bias divider carry 1 pF and take about 0.4 µs to settle from power-up, which the sequencer waits out. The loop bench starts them at their divider levels.
 
+Slow bands lose edges at the model bench's clocks
+   With bands 4 to 7 clocked at 2.0 GHz at every corner, band 7 lost every edge at ss and the model stage stopped. Each band is now clocked near the period that it serves, estimated from the band before it, and the sweep stops one band past the slowest that 2.0 GHz uses. Bands past it stay unmeasured, and the model skips them.
+
+A leakage fault could not move the relock row
+   A fault that raised the pump's leakage to 55 nA at ss (the dump resistor written as 100k) gave a relock of 8 cycles, still inside the row, because the hold refresh presets a ``vctrl`` that has left the window and the loop relocks from the preset. The model fault is now a filter capacitor left at its first sizing, aimed at the loop gain at typical.
+
+Loop settles later than the transfer's zero
+   The loop settles 2.5 ps late at tt, while the transfer's zero lies at 0.22 ps at the loop's own ``vctrl``. About 0.8 ps of it is the line's duty error, since only falling outputs are starved and the testbench compares rising edges. The rest is not explained yet.
+
+
 Loop controller
 ---------------
 
@@ -146,6 +189,16 @@ Search retried forever on a fast reference
 
 Register writes lost after reset
    Reset is released through two flops, so writes in the first two cycles after reset are ignored. The testbench waits for them, and the datasheet says so.
+
+Calibration-failure frequencies inside the new line's reach
+   The new line reaches 1.6 GHz with band 5 and 5.0 GHz inside band 0, so the logic bench's calibration-failure cases moved to 1.0 GHz and 6.0 GHz, where calibration truly can't succeed.
+
+Harmonic acquisition of a fast reference
+   A reference faster than band 0's trial start makes every trial start above T. Band 0 then leaves through ``win_lo`` as for a slow reference, and the search acquires the first band that holds 2T, which the lock detector reads as lock. The controller can't tell this from a slow reference. It stays a listed failure of the logic bench; a check of the reference against band 0's trial start, or a lock test that tells T from 2T, is needed.
+
+Search boundary case ignored the comparator offset
+   The logic bench placed the band edge at ``vth_lm``, but with a 7.8 mV worst offset the model trips about 5 ps inward, and the case meant to lock inside band 0 locked on band 1. The edge is now the worst trip point.
+
 
 Loop model
 ----------
@@ -161,3 +214,12 @@ Lock windows blind to the harmonic
 
 Fixed transfer and the lock ripple
    A fixed charge-per-cycle transfer three times steeper near zero still settles to a fixed point in the model. A ripple appears only at about eight times the slope, so the period-3 cycle of the first loop needs a state between cycles, such as the bias kick of each pump pulse.
+
+Model answered a phase step a cycle early
+   The model reported, for each cycle, the edge launched in it, and that edge already carried the cycle's correction, while the testbench measures the edge that meets the cycle's reference edge. After a 0.1 UI step the model's first edge was −21.2 ps against −29.0 ps on transistors, and the step comparison gave 27.2% against 20%. The model now reports the edge that the detector compares in the cycle, and a correction first shows on the next edge at three quarters of its size, as on transistors.
+
+Model corrected before the detector was released
+   The model compared edges from the first armed cycle, while ``pd_release`` takes the enable on a falling ``ref`` edge and releases the detectors one to two cycles later. On transistors ``vctrl`` stayed flat for three cycles with ``trial`` high, and the lock transients differed by 119% of the step. The model now waits 2 cycles with ``trial`` low and 3 with ``trial`` high from the later of ``arm`` and ``gate_on``, which brought the difference to about 10%.
+
+No band step over the temperature range
+   The line's long ends move by under 5 ps from 0 to 105 °C near the lock points, and the search leaves every lock point at least the margin (about 14 ps of delay) inside the window, so no 0 to 105 °C ramp after a search crosses a band edge, at any frequency, at tt, ss or ff (scan of the typed sets, and the model bench's ramp). The ramp's band-step row stays unmet. The logic bench's crossing case runs on a stress set with an assumed slope of 0.1% per °C, labelled as such.

@@ -50,21 +50,25 @@ TT_PUMP_UA = {
     105.0: [341.0, 313.3, 285.4, 257.4, 229.3, 201.0, 172.7, 144.2],
 }
 TT_LEAKAGE_NA = {0.0: -0.238, 25.0: -0.247, 105.0: -0.540}
-TT_PRESET_TAU_NS = {0.0: 0.317, 25.0: 0.342, 105.0: 0.410}
+# The preset tau and C_LF below are from the model stage after the filter went to 1.6 pF
+# (build/lead/v_model_tt, v_model_ss, v_model_ff, corner temperature only); the other temperatures scale
+# the first 1 pF run by the same ratio.
+TT_PRESET_TAU_NS = {0.0: 0.482, 25.0: 0.520, 105.0: 0.623}
 TT_STATIC_ERROR_PS = {0.0: 0.30, 25.0: 0.22, 105.0: -0.05}
 TT_TRANSFER_SLOPE = {0.0: 0.975, 25.0: 0.997, 105.0: 0.990}
 
 # Model stage, tt: C_LF from the preset run (pF) and the lock detector's windows (half widths, ps)
-TT_C_LF_PF = 1.009
+TT_C_LF_PF = 1.609
 FINE_WINDOW_PS = 16.0
 COARSE_WINDOW_PS = 46.0
 
 # Model stage at ss, 105 C: `.venv/bin/python bench/loop.py --stage model --corner ss --folder
 # build/params/model_ss`. It stopped at the line, where band 7 lost every edge at 2.0 GHz, so it gives no 0 C
 # figures and no transfer table. The windows are the narrower side of -22.0 to +24.0 ps and -60.0 to +64.0 ps.
+# Its preset tau and C_LF are from build/lead/v_model_ss, after the filter went to 1.6 pF.
 SS_FIGURES = {
     "pump_ua": [272.0, 250.0, 227.8, 205.6, 183.2, 160.7, 138.0, 115.3],
-    "leakage_na": -0.576, "preset_tau_ns": 0.629, "static_error_ps": 3.10, "c_lf_pf": 1.158,
+    "leakage_na": -0.576, "preset_tau_ns": 0.891, "static_error_ps": 3.10, "c_lf_pf": 1.848,
     "fine_window_ps": 22.0, "coarse_window_ps": 60.0,
 }
 
