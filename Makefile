@@ -5,7 +5,7 @@ CONFIG := signoff/deskew.toml
 CORNER ?= tt
 LOOP_RUN := build/signoff/deskew.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all venv lock test pytest signoff plots bench-% clean
+.PHONY: all venv lock model logic test pytest signoff plots bench-% clean
 
 all: test
 
@@ -21,6 +21,14 @@ $(PYTHON): requirements.txt
 lock: venv
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# loop model from the block benches at one corner
+model: venv
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# controller around the model
+logic: venv
+	$(PYTHON) bench/logic.py
+
 # unit tests, then every check of the sign-off configuration
 test: pytest signoff
 
@@ -30,9 +38,10 @@ pytest: venv
 signoff: venv
 	signoff run $(CONFIG)
 
-# lock transient from the last loop run
+# lock transient from the last loop run, tuning curves from the last model runs at tt, ss and ff
 plots: venv
 	$(PYTHON) bench/plot_lock.py $(LOOP_RUN)/loop_errors.csv doc/plots/lock_$(CORNER).png
+	$(PYTHON) bench/plot_tuning.py
 
 # one block deck by hand, e.g. make bench-line
 bench-%: venv
