@@ -1,14 +1,40 @@
 spurlessdeskew datasheet
 ========================
 
-spurlessdeskew is an analog DLL that delays a 2.0 to 3.2 GHz global clock by exactly one period and drives a core's 100 fF clock spine with it, so that the far end of the spine switches with the global clock. It is designed on the ASAP7 predictive FinFET models at 0.7 V ± 5%, 0 to 105 °C. This release is the first closed loop: every analog block is a first-cut transistor schematic, the logic is not written yet, and the loop is driven from the logic's outputs by bench sources.
+spurlessdeskew is an analog DLL that delays a 2.0 to 3.2 GHz global clock by exactly one period and drives a core's 100 fF clock spine with it, so that the far end of the spine switches with the global clock. It is designed on the ASAP7 predictive FinFET models at 0.7 V ± 5%, 0 to 105 °C. Every analog block is a transistor schematic, and the controller ``deskew_ctrl`` is synthesisable SystemVerilog. No block is drawn yet.
 
 Operation
 ---------
 
-The reference passes an input receiver (``rx``) and an eight-stage current-starved delay line (``vcdl``). The line's output is gated and buffered (``obuf``) onto the spine, and the far end of the spine returns through a second receiver as ``fb``, so both receivers' delays cancel. The dual-edge TSPC detector (``det_pd``) compares ``ref`` with ``fb`` on both edges, and a single-ended charge pump (``cp``) moves the control voltage ``vctrl`` on a 1 pF capacitor (``lf``). Raising ``vctrl`` shortens the delay. A three-bit band code loads every stage with 0 to 7 unit capacitors and sets the pump's current, so that the loop gain stays near π/20 in every band.
+The reference passes an input receiver (``rx``) and an eight-stage current-starved delay line (``vcdl``). The line's output is gated and buffered (``obuf``) onto the spine, and the far end of the spine returns through a second receiver as ``fb``, so both receivers' delays cancel. The dual-edge TSPC detector (``det_pd``) compares ``ref`` with ``fb`` on both edges, and a single-ended charge pump (``cp``) moves the control voltage ``vctrl`` on a 1.6 pF capacitor (``lf``). Raising ``vctrl`` shortens the delay. A three-bit band code loads every stage with 0 to 7 unit capacitors and sets the pump's current, so that the loop gain stays near π/20 in every band.
 
-At start-up the logic chooses the band that brackets the period, presets ``vctrl`` at that band's short-delay end through the filter's buffered preset switch, and then arms the detector. ``pd_release`` releases the positive-edge detector on a falling ``ref`` edge and the negative-edge detector on the rising edge after it, so that each detector pairs the right edges whenever the delay lies between T/2 and 3T/2.
+The pump steers each source's current either onto ``vctrl`` or into a dump node that a follower holds at ``vctrl``. The sources therefore run all the time, and the short pulses of lock reach ``vctrl`` with the same current as long ones, so the detector-and-pump transfer is close to linear through zero and the loop settles to a fixed point.
+
+At start-up the controller searches the bands from the fastest, presets ``vctrl`` at the chosen band's short-delay end and acquires. ``pd_release`` releases the detectors only once both ``arm`` and the spine gate's retimed enable ``gate_on`` are high, in one of two modes. With ``trial`` high (search and acquisition) the positive-edge detector is released just after a rising ``ref`` edge and the negative-edge detector just after a falling one, which pairs the right edges for any delay between 0 and T. With ``trial`` low (relock and band steps) they are released on a falling and the next rising edge, which pairs the right edges for a delay between T/2 and 3T/2. While ``trial`` is high the window comparator's low side reads ``vth_lm`` in place of ``vth_lo``, so a band whose lock point would lie within the lock-point margin of its long-delay edge is rejected during the search.
+
+Window and preset levels come from one resistor divider of vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Share of vdd
+     - Use
+   * - ``vth_hi``
+     - 0.64
+     - short-delay edge of the window
+   * - ``vpre_s``
+     - 0.60
+     - preset at a band's short-delay end
+   * - ``vpre_l``
+     - 0.40
+     - preset at a band's long-delay end
+   * - ``vth_lm``
+     - 0.36
+     - lock-point margin, read by the low comparator during the search
+   * - ``vth_lo``
+     - 0.32
+     - long-delay edge of the window
 
 Pins
 ----
@@ -38,19 +64,22 @@ The analog top ``deskew_analog`` has these pins.
      - Enables the charge pump; low holds ``vctrl``
    * - ``arm``
      - in
-     - Releases the detector through ``pd_release``
+     - Releases the detector through ``pd_release`` once ``gate_on`` is also high
+   * - ``trial``
+     - in
+     - Release mode and low comparator reference, high during the search and the acquisition
    * - ``spine_en``
      - in
-     - Spine gate enable, retimed inside ``obuf`` on the line's falling edge (gating follows in 2 to 3 line cycles)
+     - Spine gate enable, retimed inside ``obuf`` by two flops on the line's falling edge
    * - ``clk_div``
      - out
      - Reference divided by 8, the logic clock
    * - ``win_hi``, ``win_lo``
      - out
-     - ``vctrl`` above 0.64·vdd or below 0.40·vdd, sampled on ``clk_div``
+     - ``vctrl`` above ``vth_hi``, or below ``vth_lo`` (``vth_lm`` while ``trial`` is high), sampled on ``clk_div``
    * - ``in_fine``, ``in_coarse``
      - out
-     - Feedback edge within the fine (about ±17.5 ps) or coarse (about ±47 ps) window of the reference edge, at tt
+     - Feedback edge within the fine (about ±16 ps) or coarse (about ±46 ps) window of the reference edge, at tt
    * - ``ref_ok``
      - out
      - Low within a few nanoseconds after the reference stops
@@ -58,10 +87,117 @@ The analog top ``deskew_analog`` has these pins.
      - supply
      - 0.7 V ± 5%
 
+The controller's pins are those of ``rtl/deskew_ctrl.sv``: ``clk`` (``clk_div``), ``rst_n``, ``gate_req`` from the core, the monitor outputs above as inputs, the analog top's control inputs above as outputs, ``lock`` and ``cal_fail``, and the register port ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_we`` and ``reg_rdata[7:0]``.
+
+Loop controller
+---------------
+
+``deskew_ctrl`` (``rtl/deskew_ctrl.sv``) runs on ``clk_div``, the reference divided by 8. Its reset ``rst_n`` is asserted asynchronously and released on the second ``clk_div`` edge after it rises. ``gate_req`` and every input from the analog blocks pass a two-flop synchroniser, so the controller acts on a comparator decision three ``clk_div`` edges after the edge that sampled it. Every output comes straight from a flop.
+
+Start-up and band search
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+After reset the controller waits 4·``WAIT`` + 1 ``clk_div`` cycles (257 with the default of 64, which is 0.64 µs at 400 MHz) for ``pbias`` and the divider taps to settle. It then enables the spine and searches the bands from band 0, the fastest, one band slower for each trial. A trial holds ``trial`` high throughout, so the low comparator reads ``vth_lm``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Length
+     - Outputs
+   * - Preset at the short-delay end
+     - 1 cycle
+     - ``pre_s`` high, pump off, detector disarmed
+   * - Blanking
+     - 3 cycles
+     - pump on, detector armed, comparators ignored
+   * - Watch
+     - up to 16 cycles
+     - the trial ends at the first sample outside the window
+
+A trial that leaves through the long-delay edge (``win_lo``) moves to the next slower band. A trial that stays inside for its 16 cycles brackets T, and the controller presets that band's short-delay end again and acquires with ``trial`` high. You will see ``cal_fail`` set, with the pump off and the detector disarmed, in these cases:
+
+- any trial leaves through the short-delay edge (``win_hi``);
+- band 7 leaves through the long-delay edge, so the reference is too slow;
+- the acquisition leaves the window or does not lock within 200 cycles.
+
+Note that a reference faster than band 0's trial start is not caught. Every trial then starts above T, band 0 leaves through ``win_lo`` as for a slow reference, and the search acquires the first band that holds 2T, which the lock detector reads as lock. Keep the reference within 2.0 to 3.2 GHz.
+
+Lock flag
+~~~~~~~~~
+
+``lock`` is set after N consecutive ``in_fine`` samples and cleared after M consecutive samples outside ``in_coarse``, one sample per ``clk_div`` cycle. Both counts are registers and default to 4. Counting pauses during presets, during blanking and in hold, so the flag keeps its value through a band step and through clock gating. When ``ref_ok`` falls, ``lock`` is cleared at once without a clock, and the controller restarts from the bias wait once the reference returns.
+
+Drift tracking
+~~~~~~~~~~~~~~
+
+Once locked, ``trial`` is low and the comparators read ``vth_hi`` and ``vth_lo``. When ``win_hi`` is seen the controller steps to the next faster band and presets the long-delay level (``pre_l``). When ``win_lo`` is seen it steps to the next slower band and presets the short-delay level (``pre_s``). The band and the preset change on the same ``clk_div`` edge, the pump is held and the detector disarmed for the one preset cycle, and the loop then re-arms with ``trial`` low. After a step both comparators are ignored for 4 cycles, and a further step in the same direction needs one sample with both comparators inside first, or 8 fresh samples in a row outside. A step back the other way needs only the 4 cycles, so a band that turns out not to bracket T is left again at once. Band 0 never steps faster and band 7 never steps slower.
+
+Clock gating
+~~~~~~~~~~~~
+
+Raise ``gate_req`` to stop the spine. The request is taken only in tracking, outside the blanking after a step, so a request made during the bias wait, the search, the acquisition or a band step waits until these have ended. The pump stops and the detector is disarmed on one edge, and ``spine_en`` falls on the next. During the hold the comparators are still read. A ``vctrl`` that has leaked past ``vth_lo`` is preset to ``vpre_l``, and one past ``vth_hi`` to ``vpre_s``, for one cycle each time. When you drop ``gate_req``, ``spine_en``, ``arm`` and ``pump_en`` rise on the same edge with ``trial`` low, and ``pd_release`` releases the detector once ``gate_on`` follows. A calibration failure also honours ``gate_req`` by closing the spine gate.
+
+Registers
+~~~~~~~~~
+
+Registers are written on the rising ``clk_div`` edge while ``reg_we`` is high, and ``reg_rdata`` follows ``reg_addr`` without a clock. Writes in the two cycles after reset are ignored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0
+     - STATUS
+     - read
+     - 0x00
+     - bit 0 ``lock``, bit 1 ``cal_fail``, bit 2 reference present (synchronised ``ref_ok``), bits 7:4 sequencer state
+   * - 1
+     - BAND
+     - read
+     - 0x00
+     - bits 2:0 the band in use
+   * - 2
+     - OVERRIDE
+     - read and write
+     - 0x00
+     - bit 3 enables the override, bits 2:0 the band. With the override enabled the next start skips the search, acquires on that band and never steps
+   * - 3
+     - LOCK_N
+     - read and write
+     - 0x04
+     - fine samples in a row that set ``lock`` (0 acts as 1)
+   * - 4
+     - LOCK_M
+     - read and write
+     - 0x04
+     - coarse misses in a row that clear ``lock`` (0 acts as 1)
+   * - 5
+     - WAIT
+     - read and write
+     - 0x40
+     - bias wait in units of 4 ``clk_div`` cycles
+   * - 6
+     - COMMAND
+     - write
+     - 
+     - writing 1 to bit 0 restarts the sequencer from the bias wait and clears ``cal_fail``; reads as 0
+   * - 7 to 15
+     -
+     - read
+     - 0x00
+     - reserved
+
+The sequencer states in STATUS are 0 bias wait, 1 trial preset, 2 trial, 3 acquisition preset, 4 acquisition, 5 tracking, 6 band-step preset, 7 hold entry, 8 hold, 9 hold preset and 10 calibration failed.
+
 Results
 -------
 
-Every figure is from the schematic, in one ``signoff run signoff/deskew.toml`` of this release, unless a line says otherwise. Loop figures are at 3.2 GHz from the preset, with the logic's outputs driven from bench sources.
+Every figure in this table comes from one ``signoff run signoff/deskew.toml``, run by ``bash .ci/run`` on a clean clone of this release. The Bench column names the bench of ``signoff/deskew.toml`` that printed it. Range, loop, release and gate figures are from the transistor schematics, model figures from the loop model fitted to the block benches of the same corner, and the ramp from the RTL in Icarus around that model. The loop bench drives the logic's outputs from bench sources, arms 40 reference cycles after power-up and steps the reference by 0.1 UI at cycle 50.
 
 .. list-table::
    :header-rows: 1
@@ -72,106 +208,296 @@ Every figure is from the schematic, in one ``signoff run signoff/deskew.toml`` o
      - ff
      - Limit
      - Bench
-   * - Lock from the preset (reference cycles)
-     - 5
-     - 4
-     - 5
+   * - Shortest loop delay, band 0 at its short end, 3.2 GHz
+     - 197.8 ps
+     - 289.2 ps
+     - 141.6 ps
+     - at most 312.5 ps
+     - range
+   * - Longest loop delay, slowest band used at 2.0 GHz
+     - 547.6 ps
+     - 549.6 ps
+     - 559.0 ps
+     - at least 500 ps
+     - range
+   * - Least overlap of adjacent bands
+     - 37.4%
+     - 23.9%
+     - 47.4%
+     - at least 10%
+     - range
+   * - Least preset overlap (band k+1 at vpre_s against band k at vth_lm)
+     - 32.6 ps
+     - 19.3 ps
+     - 30.4 ps
+     - above 0 (project)
+     - range
+   * - Band that 3.2 GHz uses
+     - 1
+     - 0
+     - 3
+     - 
+     - loop
+   * - Lock from the preset at 3.2 GHz, reference cycles
+     - 10
+     - 0
+     - 11
      - at most 40
      - loop
-   * - Largest \|delay − T\| once locked
-     - 10.8 ps
-     - 13.8 ps
-     - 8.3 ps
+   * - Largest \|delay − T\| once locked, before the step
+     - 13.5 ps
+     - 14.6 ps
+     - 12.9 ps
      - at most 15 ps
      - loop
-   * - Peak error after a 0.1 UI reference step
-     - 24.4 ps
-     - 25.4 ps
-     - 27.0 ps
-     -
+   * - Settled mean of delay − T
+     - 2.5 ps
+     - 6.3 ps
+     - 1.3 ps
+     - 
+     - loop
+   * - Lock ripple, peak to peak over 20 cycles
+     - 0.52 ps
+     - 0.59 ps
+     - 0.48 ps
+     - at most 2 ps (project)
      - loop
    * - Power of the analog blocks in lock
-     - 0.384 mW
-     - 0.339 mW
-     - 0.459 mW
+     - 0.643 mW
+     - 0.592 mW
+     - 0.737 mW
      - at most 2 mW at tt
      - loop
-   * - Wrong first corrections after release (144 cases)
+   * - Model against transistors, 20 cycles after a 0.1 UI step
+     - 10.7%
+     - 12.6%
+     - 9.3%
+     - at most 20%
+     - loop
+   * - Model against transistors, lock transient from the arm
+     - 11.1%
+     - 17.7%
+     - 10.4%
+     - 
+     - loop
+   * - Lock from the sequencer's preset, worst of 2.0, 2.6 and 3.2 GHz
+     - 19
+     - 19
+     - 21
+     - at most 32 (16 at tt, stretch)
+     - model
+   * - Loop gain g at 3.2 GHz, largest slope of the transfer
+     - 0.160
+     - 0.087
+     - 0.176
+     - 0.118 to 0.196 at tt
+     - model
+   * - Largest 2g over bands, 2.0 to 3.2 GHz and vctrl
+     - 0.444
+     - 0.465
+     - 0.414
+     - below 1
+     - model
+   * - Closed form against model at π/20, points
+     - 0.0
+     - 0.0
+     - 0.0
+     - at most 1
+     - model
+   * - Closed form against model at π/10, points
+     - 0.0
+     - 0.0
+     - 0.0
+     - at most 1
+     - model
+   * - Relock after a 10 µs hold, reference cycles
      - 0
-     -
-     -
+     - 0
+     - 0
+     - at most 8 at ss
+     - model
+   * - Peak error through the 0 to 105 °C ramp
+     - 0.0009 UI
+     - 0.0099 UI
+     - 0.0054 UI
+     - at most 0.25 UI
+     - model
+   * - Lock drops during the ramp
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+   * - Band steps during the ramp
+     - 0
+     - 0
+     - 0
+     - at least 1
+     - model
+   * - Least distance of the lock point from a threshold
+     - 38.6 mV
+     - 44.4 mV
+     - 39.4 mV
+     - at least 18 mV (project)
+     - model
+   * - Wrong first corrections after release, of 108 cases
+     - 0
+     - 0
+     - 0
      - 0
      - release
-   * - Narrowest spine pulse while ``spine_en`` changes
-     - 156.1 ps
-     -
-     -
+   * - Narrowest high spine pulse while spine_en changes
+     - 156.2 ps
+     - 155.2 ps
+     - 156.9 ps
      - at least 125 ps
      - gate
+   * - Narrowest low spine pulse while spine_en changes
+     - 156.1 ps
+     - 156.0 ps
+     - 155.5 ps
+     - at least 125 ps
+     - gate
+   * - Lowest spine pulse peak while spine_en changes
+     - 0.708 V
+     - 0.671 V
+     - 0.744 V
+     - at least 0.63 V
+     - gate
+   * - CPU time of the model bench, one thread
+     - 1149 s
+     - 842 s
+     - 1195 s
+     - 
+     - model
+   * - CPU time of the loop bench, one thread
+     - 990 s
+     - 913 s
+     - 1110 s
+     - 
+     - loop
 
-Block figures from the hand-run block decks (``make bench-NAME CORNER=tt``, and ss or ff where a corner is named), schematic:
+The logic bench (RTL in Icarus around the model, no corners) gives 1 failure in 20 cases (the fast reference, see Limitations), and the reset test finds 0 unknown outputs after reset. Three planted faults are caught: swapped pump inputs (release bench), the filter capacitor left at 1 pF (loop gain at tt, model bench) and drift tracking without blanking (logic bench).
+
+The lock transient at tt, with the model beside the transistors, is in ``doc/plots/lock_tt.png``, drawn by ``bench/plot_lock.py`` from the hand run ``bench/loop.py --stage loop --corner tt`` (schematic and model).
+
+.. image:: plots/lock_tt.png
+
+Tuning curves
+-------------
+
+The loop delay of each band against ``vctrl`` at each corner's own temperature is drawn in ``doc/plots/tuning_curves.png`` by ``bench/plot_tuning.py`` from the tuning sweeps of the hand runs ``bench/loop.py --stage model --corner C`` (schematic). A band that no search at a corner reaches is not swept there, so tt shows bands 0 to 4 and ss bands 0 to 2. The shaded band is the 312.5 to 500 ps that the loop delay must cover.
+
+.. image:: plots/tuning_curves.png
+
+Block figures
+-------------
+
+These come from hand runs of the block benches at the corner named (schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Figure
-   * - ``vcdl`` with ``rx``, ``obuf`` and the spine
-     - loop delay 238 ps at the short-delay preset and 330 ps at the long-delay edge in band 1 (loop bench's line measurement); gain 0.61 ps/mV mid-window in band 1
+     - Run
    * - ``cp``
-     - 257.9 µA up and 255.4 µA down in band 1 at mid-window; 281 µA in band 0 and 118 µA in band 7
+     - 282.8 µA up and 276.4 µA down in band 0, 118.8 µA and 116.1 µA in band 7, at tt and mid window; up against down −8.9% at ``vth_hi`` and +9.6% at ``vth_lo`` at ss, 105 °C, band 1; leakage with ``en`` low below 0.6 nA at ss, 105 °C
+     - ``bench/blocks.py`` pump deck, ``bench/tb_pump.sp``
+   * - ``det_pd`` with ``cp``
+     - transfer at 3.2 GHz: outer slope 493 µA (tt, band 1), 525 µA (ss, band 0), 452 µA (ff, band 3); largest slope 1.30, 1.29 and 1.25 times the outer slope; zero at 0.75, 2.57 and −0.28 ps
+     - ``bench/transfer.py``
    * - ``det_pd``
-     - reset overlap 15.5 ps at tt, 20.9 ps at ss and 12.6 ps at ff; gain doubled between -π and π
+     - reset overlap 28.0 ps at ss; release latency from the ``ref`` edge to the detector's reset, worst edge, 12.6 ps (tt), 15.6 ps (ss), 10.7 ps (ff)
+     - ``bench/tb_det.sp``, release bench probes
+   * - ``wcomp``
+     - worst trip point of 20 seeds within ±9.4 mV of its threshold at every corner, 3σ of 11.0 to 12.3 mV; latency at 3 mV of overdrive 97.9 ps (tt), 133.3 ps (ss), 74.6 ps (ff)
+     - ``bench/range.py``
+   * - ``lf``
+     - C_LF 1.609 pF (tt), 1.848 pF (ss), 1.370 pF (ff); preset settling time constant 520 ps (tt), 891 ps (ss), 332 ps (ff)
+     - ``bench/blocks.py`` preset deck
    * - ``lockdet``
-     - fine window ±17.5 ps, coarse window ±47 ps
-   * - ``div8``, ``refmon``, ``wcomp``
-     - divides by 8 from 2.0 to 3.2 GHz at every corner; ``ref_ok`` falls 2.8 to 3.2 ns after the reference stops; comparator trip within 0.3 mV of its threshold
+     - fine window ±16 ps and coarse window ±46 ps at tt
+     - ``bench/blocks.py`` lock-window deck
+   * - ``vcdl`` with ``rx``, ``obuf`` and the spine
+     - K_vcdl at mid window 0.58 ps/mV (band 0) to 1.28 ps/mV (band 3) at tt; delay at ``vctrl`` = 0 and 2.0 GHz at most 583 ps (ss), below 2T
+     - ``bench/range.py``
 
-Wire loads
-----------
+Logic bench results
+-------------------
 
-The loop bench was run once more at tt with the wire load on every local net doubled to 0.3 fF (``signoff sim signoff/deskew.toml loop --corner tt --at cwire=0.3e-15``), schematic. The line slows, so the bench chose band 0 in place of band 1.
+``bench/logic.py`` runs the RTL in Icarus with cocotb, closed around the sampled loop model (model, not transistors). One clock of ``clk_div`` steps the model by eight reference cycles with the controller's outputs. The comparator decisions are latched at the ``clk_div`` edge and reach the controller after the comparator latency.
+
+The parameter sets are typed in from schematic block runs. The tt set comes from the model stage of the loop bench at 0, 25 and 105 °C, with C_LF and the preset settling retyped after the filter went to 1.6 pF (line, pump, leakage, C_LF, preset settling, static error, transfer slope and lock windows). The band ends at ss and ff come from the range bench at the corner's temperature, with the temperature slope of the tt run. The ss pump, leakage, C_LF, settling, static error and windows come from the model stage at 105 °C, and its transfer slope is the tt figure at 105 °C. The ff set takes these figures from tt at 0 °C, with C_LF scaled by the corner's capacitor spread, until the model stage runs at ff. Every set carries the comparators' worst trip points over 20 seeds and their latency, from the model stage at tt and ss and from the range bench at ff. Two further sets are stresses, not corners: ``ss_rising`` reverses the leakage, and ``tt_drift`` gives the tt line an assumed slope of 0.1 % per °C, because the measured long ends move by less than 5 ps from 0 to 105 °C, so that no temperature ramp takes a locked loop across a band edge.
+
+Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``--strict`` to exit with status 1 when any of them fails.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - 0.15 fF
-     - 0.3 fF
-     - Margin moves
-   * - Lock from the preset
-     - 5 cycles
-     - 4 cycles
-     - from 35 to 36 cycles
-   * - Largest \|delay − T\| once locked
-     - 10.8 ps
-     - 14.5 ps
-     - from 4.2 ps to 0.5 ps
-   * - Power in lock
-     - 0.384 mW
-     - 0.432 mW
-     - from 1.62 mW to 1.57 mW
+   * - Case
+     - Set
+     - Result
+   * - Cold start at 2.0, 2.6 and 3.2 GHz
+     - tt
+     - locked on bands 3, 2 and 1, 295 to 304 ``clk_div`` cycles after reset, 18 to 19 reference cycles from the acquisition preset, settled error 0.2 ps
+   * - Reference at 1.0 GHz
+     - tt
+     - ``cal_fail`` set after eight trials, loop held
+   * - Reference at 6.0 GHz
+     - tt
+     - fails: every trial starts above T, and the search acquires band 1 at 2T (333 ps), where the lock detector reads lock
+   * - Search trial starting below T/2 (2.0 GHz)
+     - ff
+     - band 0 starts at 144 ps, locks on band 7
+   * - Search 3 ps inside band 0's margin at the worst trip point (2.587 GHz)
+     - ss
+     - locks on band 0
+   * - Search 3 ps past band 0's margin at the worst trip point (2.547 GHz)
+     - ss
+     - band 1 starts at 375.5 ps, below T, and locks on band 1
+   * - Reference absent at start, and lost while locked
+     - tt
+     - held without a clock, ``lock`` cleared without a clock, restart and relock after 292 ``clk_div`` cycles
+   * - ``gate_req`` in each of the 11 sequencer states
+     - tt
+     - deferred until tracking, pump and detector stopped a cycle before the gate
+   * - Hold of 10 µs and of 1 ms with −0.58 nA of leakage (3.2 GHz, 105 °C)
+     - ss
+     - no preset and 4 presets in hold, every edge within 15 ps after 0 and 14 reference cycles
+   * - Hold of 1 ms with +0.58 nA of leakage
+     - ``ss_rising``
+     - 15 presets at the short-delay edge, every edge within 15 ps after 7 reference cycles
+   * - Three releases of the gate
+     - tt
+     - ``spine_en``, ``arm`` and ``pump_en`` rise together with ``trial`` low
+   * - Cooling from 105 to 0 °C over 20 µs across band 1's long edge (2.700 GHz)
+     - ``tt_drift``
+     - one band step, peak error 0.194 UI, lock held
+   * - ``win_hi`` held high for 10 cycles in lock (2.6 GHz)
+     - tt
+     - one step from band 2 to 1 with ``pre_l`` on the same edge, then back to band 2 and locked; held high for 40 cycles it steps every 14 cycles and walks back afterwards
+   * - Lock point after the search (3.2 GHz)
+     - ff
+     - band 3, 73 mV above ``vth_lo`` against a margin of 29.4 mV, and 162 mV below ``vth_hi``
+   * - Register access and lock counts
+     - tt
+     - lock after 6 fine samples and drop after 3 misses with N = 6 and M = 3
 
-The settled error is the figure that the wire load moves most, and it has little margin left. The other rows are not measured yet, so their margins are not reported.
+The run ``bench/logic.py --folder build/lead/logic`` gives ``cases = 20`` and ``failures = 1`` in 40 s of CPU. The failure is the reference at 6.0 GHz. A reference faster than band 0's trial start (202 ps at vpre_s, tt) makes every trial start above T, the detector then pumps toward the long-delay edge, and the search walks on to the first band that holds 2T. The lock detector compares edges one period apart, so it reads 2T as lock. The same happens at 5.0 GHz, where T = 200 ps lies inside band 0's tuning range (197.6 ps at ``vth_hi``) but below its trial start, and the search takes band 2 at 400 ps. The controller can't tell this from a slow reference, because both leave band 0 through ``win_lo``.
 
-Rules for the logic
--------------------
+Wire loads
+----------
 
-The logic and the loop model are not written yet. These rules come from the design review and hold for them.
+The wire loads were last doubled on the first closed loop, before the line, the pump and the release were redesigned. That run (``signoff sim signoff/deskew.toml loop --corner tt --at cwire=0.3e-15``, schematic) moved the settled error from 10.8 ps to 14.5 ps and the power from 0.384 to 0.432 mW, and left lock at 4 to 5 cycles. The rows of this release have not been run with doubled loads yet.
 
-- The sequencer waits for the bias (``pbias`` settles in about 7 ns at tt and 9 ns at ss) and for the divider taps (about 0.4 µs) before the first preset.
-- Search trials start below T by construction. During a trial the positive-edge detector is released just after a rising ``ref`` edge and the negative-edge detector just after a falling one, so that feedback comes first for any delay below T, also below T/2.
-- ``gate_req`` is deferred until the search and acquisition have ended.
-- In hold the window comparators are still read. A ``vctrl`` that has left the window is preset inside the band before the detector is armed again.
-- A band step holds the pump and disarms the detector while the preset settles, and the model carries that settling cycle by cycle.
+Limitations
+-----------
 
-Limitations of this release
----------------------------
+Every row that is not met, and every part that is not built, stands in ``signoff/pending`` with its reason, and CI prints that list. The main limitations of this release are these.
 
-Every row that is not met yet stands in ``signoff/pending`` with its reason, and CI prints that list. The main open points of the circuits are these.
-
-- The slow bands (4 to 7) drop pulses at 3.2 GHz, because only falling transitions are starved and the heavy band loads stretch them past half a period. The delay range rows are not measured yet.
-- The pump's up current falls 8.7% below its down current at the top of the window at ss, 105 °C, against a 5% budget. A replica-biased or cascoded source is needed.
-- Equal 20 ps up and down pulses leave 9% of one pulse's charge at tt, which shows as a positive static error of a few picoseconds in lock.
-- ``pbias`` settles 6.7 ns after power-up at tt (``bench/tb_bias_start.sp``). The loop bench arms the detector at 2.9 ns, so its first cycles run with the pump current still moving. The sequencer's bias wait will cover this.
-- At ff and 2.0 GHz band 0's short end can lie below T/2, where the detector's release gives the wrong first correction (case S1 of the design review). Search trials need their own release.
+- A reference faster than band 0's trial start is acquired at 2T and reads as locked, so ``cal_fail`` is not set. Keep the reference within 2.0 to 3.2 GHz.
+- The 0 to 105 °C ramp takes no band step, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. Drift tracking is exercised in the logic bench on a stress set with an assumed temperature slope.
+- The detectors' reset overlap is 28 ps at ss against a 20 ps budget, and the pump's up and down currents differ by up to 9.6% at the window ends at ss, 105 °C. The static-error, duty and jitter benches are not built yet.
+- The pump's follower runs out of headroom at ``vth_lo``, where the disabled pump has no operating point at 0 °C, so the leakage is taken from ``vth_lm`` up.
+- The controller has not been through the OpenROAD flow, and on transistors the loop still runs from bench sources in place of the RTL.
