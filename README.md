@@ -20,33 +20,56 @@ spurlessdeskew is an analog delay-locked loop that aligns a core's gated clock s
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the ASAP7 models by the benches of `signoff/deskew.toml` in one `signoff run` of this release. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to cycle 80.
+Every figure below comes from one `signoff run signoff/deskew.toml`, run by `bash .ci/run` on a clean clone of this release with an empty HOME. Range, loop, release and gate figures are from the transistor schematics in ngspice 45 with the ASAP7 models (no block is drawn, so none is from an extracted layout). Model figures are from the sampled loop model fitted to the block benches of the same corner at 0 °C, at the corner's temperature and at 105 °C, and the ramp runs the RTL in Icarus around that model. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to cycle 80, and compares the model with it cycle by cycle.
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| Band chosen by the bench's line measurement | 1 | 0 | 3 | | loop |
-| Lock from the preset, reference cycles to \|delay − T\| < 15 ps | 5 | 4 | 5 | at most 40 | loop |
-| Largest \|delay − T\| once locked, before the step | 10.8 ps | 13.8 ps | 8.3 ps | at most 15 ps | loop |
-| Peak error after the 0.1 UI step (31.25 ps) | 24.4 ps | 25.4 ps | 27.0 ps | | loop |
-| Power of the analog blocks in lock | 0.384 mW | 0.339 mW | 0.459 mW | at most 2 mW at tt | loop |
-| CPU time of the loop bench (one thread) | 686 s | 697 s | 701 s | plan: 20 min a corner | loop |
-| First corrections of the wrong sign after release, of 144 cases | 0 | | | 0 | release |
-| Narrowest spine pulse, high and low, while `spine_en` changes | 156.1 ps, 156.2 ps | | | at least 125 ps | gate |
-| Lowest spine pulse peak while `spine_en` changes | 0.708 V | | | at least 0.63 V | gate |
+| Figure | tt | ss | ff | Limit | Bench | Kind |
+|---|---|---|---|---|---|---|
+| Shortest loop delay, band 0 at its short end, 3.2 GHz | 197.8 ps | 289.2 ps | 141.6 ps | at most 312.5 ps | range | schematic |
+| Longest loop delay, slowest band used at 2.0 GHz | 547.6 ps | 549.6 ps | 559.0 ps | at least 500 ps | range | schematic |
+| Least overlap of adjacent bands | 37.4% | 23.9% | 47.4% | at least 10% | range | schematic |
+| Least preset overlap (band k+1 at vpre_s against band k at vth_lm) | 32.6 ps | 19.3 ps | 30.4 ps | above 0 (project) | range | schematic |
+| Band that 3.2 GHz uses | 1 | 0 | 3 |  | loop | schematic |
+| Lock from the preset at 3.2 GHz, reference cycles | 10 | 0 | 11 | at most 40 | loop | schematic |
+| Largest \|delay − T\| once locked, before the step | 13.5 ps | 14.6 ps | 12.9 ps | at most 15 ps | loop | schematic |
+| Settled mean of delay − T | 2.5 ps | 6.3 ps | 1.3 ps |  | loop | schematic |
+| Lock ripple, peak to peak over 20 cycles | 0.52 ps | 0.59 ps | 0.48 ps | at most 2 ps (project) | loop | schematic |
+| Power of the analog blocks in lock | 0.643 mW | 0.592 mW | 0.737 mW | at most 2 mW at tt | loop | schematic |
+| Model against transistors, 20 cycles after a 0.1 UI step | 10.7% | 12.6% | 9.3% | at most 20% | loop | model and schematic |
+| Model against transistors, lock transient from the arm | 11.1% | 17.7% | 10.4% |  | loop | model and schematic |
+| Lock from the sequencer's preset, worst of 2.0, 2.6 and 3.2 GHz | 19 | 19 | 21 | at most 32 (16 at tt, stretch) | model | model |
+| Loop gain g at 3.2 GHz, largest slope of the transfer | 0.160 | 0.087 | 0.176 | 0.118 to 0.196 at tt | model | model |
+| Largest 2g over bands, 2.0 to 3.2 GHz and vctrl | 0.444 | 0.465 | 0.414 | below 1 | model | model |
+| Closed form against model at π/20, points | 0.0 | 0.0 | 0.0 | at most 1 | model | model |
+| Closed form against model at π/10, points | 0.0 | 0.0 | 0.0 | at most 1 | model | model |
+| Relock after a 10 µs hold, reference cycles | 0 | 0 | 0 | at most 8 at ss | model | model |
+| Peak error through the 0 to 105 °C ramp | 0.0009 UI | 0.0099 UI | 0.0054 UI | at most 0.25 UI | model | model and RTL |
+| Lock drops during the ramp | 0 | 0 | 0 | 0 | model | model and RTL |
+| Band steps during the ramp | 0 | 0 | 0 | at least 1 | model | model and RTL |
+| Least distance of the lock point from a threshold | 38.6 mV | 44.4 mV | 39.4 mV | at least 18 mV (project) | model | model |
+| Wrong first corrections after release, of 108 cases | 0 | 0 | 0 | 0 | release | schematic |
+| Narrowest high spine pulse while spine_en changes | 156.2 ps | 155.2 ps | 156.9 ps | at least 125 ps | gate | schematic |
+| Narrowest low spine pulse while spine_en changes | 156.1 ps | 156.0 ps | 155.5 ps | at least 125 ps | gate | schematic |
+| Lowest spine pulse peak while spine_en changes | 0.708 V | 0.671 V | 0.744 V | at least 0.63 V | gate | schematic |
+| CPU time of the model bench, one thread | 1149 s | 842 s | 1195 s |  | model |  |
+| CPU time of the loop bench, one thread | 990 s | 913 s | 1110 s |  | loop |  |
 
-The lock transient at tt is in `doc/plots/lock_tt.png`, made by `bench/plot_lock.py` from the loop bench's `loop_errors.csv`. The loop settles to a small positive error with a three-cycle ripple of about 7 ps, which is most likely the pump's residual imbalance on short pulses (equal 20 ps pulses leave 9% of one pulse's charge at tt). A whole `bash .ci/run` on a clean clone took about 17 minutes of wall time on 8 cores, with the same loop figures and loop CPU times of 614 s (tt), 599 s (ss) and 636 s (ff). The three loop runs and the planted fault's rerun of the release bench are its longest parts.
+The logic bench (RTL around the model, parameter sets for tt, ss and ff typed in from schematic block runs) gives 1 failure in 20 cases: a reference faster than band 0's trial start (6.0 GHz at tt) is acquired at 2T and reads as locked, so `cal_fail` is not set. The reset test finds 0 unknown outputs. The three planted faults (swapped pump inputs, the filter capacitor left at 1 pF, drift tracking without blanking) are caught. The ramp takes no band step at any corner, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. The stretch row of lock within 16 cycles at typical is missed (19 cycles, model).
+
+The lock transient at tt is in `doc/plots/lock_tt.png` and the tuning curves in `doc/plots/tuning_curves.png`, both from hand runs of the same benches (`bench/loop.py --stage loop` and `--stage model`) that gave the same figures. The whole `bash .ci/run` on a clean clone took 2624 s (44 minutes) of wall time on 8 cores and ended with exit status 0 and `SIGNOFF OPEN`. Its longest parts are the model bench (14 to 20 CPU minutes a corner), the loop bench (15 to 19 minutes a corner) and the planted filter fault, which reruns the model bench at tt. Only README.md, doc/, doc/plots/ and the Makefile's hand-run targets changed after that run.
 
 ![Lock at 3.2 GHz, tt](doc/plots/lock_tt.png)
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design failures met so far `doc/failures.rst`.
+What is not met or not built yet is listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, the loop model's guide `doc/model.rst`, the design review `doc/design_review.rst`, and the design failures met so far `doc/failures.rst`.
 
 ## Set-up
 
-The project needs the `signoff` command (the project's sign-off tool), ngspice 45 with OSDI, and the ASAP7 kit under `PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means that the design is signed off.
+The project needs the `signoff` command (the project's sign-off tool), ngspice 45 with OSDI, the ASAP7 kit under `PDK_ROOT`, and Icarus Verilog 13 for the controller's benches (cocotb comes from PyPI). Only `SIGNOFF PASS`, the last line of `signoff run`, means that the design is signed off.
 
 ```
-make lock     # closed loop at typical on transistors; prints lock_cycles, settled_error_ps, power_mw
+make lock     # closed loop at typical on transistors, compared with the model
+make model    # loop model from the block benches at typical
+make logic    # controller in Icarus around the model
 make test     # unit tests, then signoff run signoff/deskew.toml
 ```
 
-`make` makes a Python virtual environment in `.venv` from `requirements.txt` on first use. `make bench-NAME CORNER=ss` runs the block deck `bench/tb_NAME.sp` by hand, and `make plots` redraws the lock transient from the last loop run.
+`make` makes a Python virtual environment in `.venv` from `requirements.txt` on first use. `make bench-NAME CORNER=ss` runs the block deck `bench/tb_NAME.sp` by hand, and `make plots` redraws the lock transient and the tuning curves from the last `make lock` and `make model` runs (`CORNER=ss` and so on for the other corners).
