@@ -11,6 +11,11 @@ from measure import MeasureError, crossings, read_wrdata
 
 BANDS = 8
 LEVELS = ("vth_hi", "vpre_s", "vpre_l", "vth_lm", "vth_lo")
+
+# The follower in cp runs out of headroom at vth_lo, where the operating point of the disabled pump
+# fails to converge at 0 C, so the lowest leakage point is vth_lm, below which no lock point lies
+# after a search.
+LEAK_LEVELS = ("vth_lm", "mid", "vth_hi")
 EDGE = 15e-12
 
 # preset run
@@ -106,10 +111,8 @@ def pump_deck(vdd):
                   "alter Vdn dc = 0"]
 
     # leakage with the pump disabled, across the window
-    # The follower in cp runs out of headroom at vth_lo, where the operating point fails to
-    # converge at 0 C, so the lowest point is vth_lm, below which no lock point lies after a search.
     lines += ["alter Ven dc = 0", "alter Vb0 dc = 0", f"alter Vb1 dc = {vdd}", "alter Vb2 dc = 0"]
-    for level in ("vth_lm", "mid", "vth_hi"):
+    for level in LEAK_LEVELS:
         if level == "mid":
             lines.append("alter Vc dc = $mid")
         else:
@@ -122,7 +125,7 @@ def pump_deck(vdd):
 def pump_names():
     names = [f"level_{level}" for level in LEVELS] + ["level_mid"]
     names += [f"i_{side}_{band}" for band in range(BANDS) for side in ("up", "dn")]
-    return names + ["leak_vth_lm", "leak_mid", "leak_vth_hi"]
+    return names + [f"leak_{level}" for level in LEAK_LEVELS]
 
 
 def pump_figures(figures):
@@ -135,10 +138,10 @@ def pump_figures(figures):
     i_dn = [figures[f"i_dn_{band}"] for band in range(BANDS)]
     if min(i_up + i_dn) <= 0:
         raise MeasureError("a pump current has the wrong sign")
-    leaks = [figures[f"leak_{level}"] for level in ("vth_lm", "mid", "vth_hi")]
+    leaks = [figures[f"leak_{level}"] for level in LEAK_LEVELS]
     leakage = max(leaks, key=abs)
     return {"levels": levels, "mid": figures["level_mid"], "i_up": i_up, "i_dn": i_dn, "leakage": leakage,
-            "leakage_by_level": dict(zip(("vth_lo", "mid", "vth_hi"), leaks))}
+            "leakage_by_level": dict(zip(LEAK_LEVELS, leaks))}
 
 
 def measure_pump(setup):
