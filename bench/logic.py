@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "bench" / "logic"))
 import ctrl_sim  # noqa: E402
 import params  # noqa: E402
+from test_ctrl import interpolate  # noqa: E402
 from model.typed import corner_from_table  # noqa: E402
 
 # Case name, test, parameter set, environment
@@ -61,14 +62,6 @@ def crossing_frequency(model, band=CROSSING_BAND):
         raise ValueError(f"band {band} moves too little with temperature for a crossing: long end "
                          f"{long_cold * 1e12:.1f} ps at 0 C, margin {margin_hot * 1e12:.1f} ps at 105 C")
     return 2 / (long_cold + margin_hot)
-
-
-def interpolate(grid, values, x):
-    for index in range(len(grid) - 1):
-        if grid[index] <= x <= grid[index + 1]:
-            share = (x - grid[index]) / (grid[index + 1] - grid[index])
-            return values[index] + share * (values[index + 1] - values[index])
-    raise ValueError(f"{x} lies outside the grid")
 
 
 def cpu_seconds():
