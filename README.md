@@ -55,7 +55,7 @@ Every figure below comes from one `signoff run signoff/deskew.toml`, run by `bas
 
 The logic bench (RTL around the model, parameter sets for tt, ss and ff typed in from schematic block runs) gives 1 failure in 20 cases: a reference faster than band 0's trial start (6.0 GHz at tt) is acquired at 2T and reads as locked, so `cal_fail` is not set. The reset test finds 0 unknown outputs. The three planted faults (swapped pump inputs, the filter capacitor left at 1 pF, drift tracking without blanking) are caught. The ramp takes no band step at any corner, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. The stretch row of lock within 16 cycles at typical is missed (19 cycles, model).
 
-The lock transient at tt is in `doc/plots/lock_tt.png` and the tuning curves in `doc/plots/tuning_curves.png`, both from hand runs of the same benches (`bench/loop.py --stage loop` and `--stage model`) that gave the same figures. The whole `bash .ci/run` on a clean clone took 2624 s (44 minutes) of wall time on 8 cores and ended with exit status 0 and `SIGNOFF OPEN`. Its longest parts are the model bench (14 to 20 CPU minutes a corner), the loop bench (15 to 19 minutes a corner) and the planted filter fault, which reruns the model bench at tt. Only README.md, doc/, doc/plots/ and the Makefile's hand-run targets changed after that run.
+The lock transient at tt is in `doc/plots/lock_tt.png` and the tuning curves in `doc/plots/tuning_curves.png`, both from hand runs of the same benches (`bench/loop.py --stage loop` and `--stage model`) that gave the same figures. The whole `bash .ci/run` on a clean clone took 2624 s (44 minutes) of wall time on 8 cores and ended with exit status 0 and `SIGNOFF OPEN`. Its longest parts are the model bench (14 to 20 CPU minutes a corner), the loop bench (15 to 19 minutes a corner) and the planted filter fault, which reruns the model bench at tt. After that run, README.md, doc/, doc/plots/ and the Makefile's hand-run targets changed, and two refactors with the same behaviour landed (the pump deck's leakage levels named once, and the logic bench's interpolation shared with its cocotb tests); the unit tests, the logic bench (1 failure in 20, as before) and the pump deck at tt were rerun on them, not the whole sign-off.
 
 ![Lock at 3.2 GHz, tt](doc/plots/lock_tt.png)
 
