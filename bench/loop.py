@@ -1,11 +1,14 @@
 """Loop model and closed loop at one corner"""
 
 import argparse
+import contextlib
 import csv
+import io
 import json
 import math
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +36,10 @@ LOCK_LIMIT = 15e-12
 HOLD = 10e-6
 RAMP_US = 200
 BANDS = 8
+
+# The block measurements of a corner are independent ngspice runs, so they run in worker
+# processes, one thread each. Four workers keep a corner's model under about ten minutes.
+WORKERS = 4
 
 # The transfer costs about 20 s of CPU an error point, so the corner's own temperature gets nine
 # points, dense where the lock ripple lives, and the other temperatures five.
@@ -125,15 +132,16 @@ def band_clock(rows, grid, levels):
     return 1 / float(np.clip(2 * long - short, 1 / FASTEST, 1 / SLOWEST))
 
 
-def measure_tuning(setup, grid, levels, count=None):
+def measure_tuning(setup, grid, levels, count=None, rows=None):
     """Tuning curves band by band, each clocked near the period that it serves.
 
     Without a count the sweep stops one band past the first whose delay at vth_lm reaches 500 ps,
     because a search at 2.0 GHz never tries a band after it. Bands past the sweep stay unmeasured (nan).
     """
-    rows = []
-    stop = None
-    for band in range(BANDS):
+    rows = list(rows or [])
+    stop = next((band for band, row in enumerate(rows) if finite_delay(grid, row, levels["vth_lm"]) >= 1 / SLOWEST),
+                None)
+    for band in range(len(rows), BANDS):
         if count is not None and band >= count:
             break
         if count is None and stop is not None and band > stop + 1:
@@ -198,6 +206,31 @@ def preset_overlap(grid, delays, start, margin, longest_period=1 / 2.0e9):
     return float(min(gaps))
 
 
+def captured(function, *args):
+    """Call function in a worker, keeping its progress lines to print in order."""
+    buffer = io.StringIO()
+    with contextlib.redirect_stdout(buffer):
+        try:
+            return function(*args), buffer.getvalue(), None
+        except (SimulationError, MeasureError, ModelError, ValueError) as failure:
+            return None, buffer.getvalue(), f"{type(failure).__name__}: {failure}"
+
+
+def in_parallel(calls, workers=WORKERS):
+    """Run (function, args) pairs in worker processes; print their lines in call order and return the results."""
+    with ProcessPoolExecutor(max_workers=max(1, min(workers, len(calls)))) as pool:
+        futures = [pool.submit(captured, function, *args) for function, args in calls]
+        outcomes = [future.result() for future in futures]
+    failures = []
+    for _, text, failure in outcomes:
+        print(text, end="")
+        if failure:
+            failures.append(failure)
+    if failures:
+        raise SimulationError("; ".join(failures))
+    return [result for result, _, _ in outcomes]
+
+
 def worst_offsets(trips):
     """The trip point offset of largest size for each comparator."""
     result = {}
@@ -209,13 +242,9 @@ def worst_offsets(trips):
     return result
 
 
-def measure_temperature(setup, temp, band, monitors, count=None):
-    """Block parameters at one temperature. band is the transfer's band, or None to take 3.2 GHz's.
-
-    count is the number of bands to tune, or None to stop past the slowest band that 2.0 GHz uses.
-    """
+def measure_blocks(setup, temp):
+    """Pump, levels, preset and tuning curves at one temperature."""
     here = blocks.at_temperature(setup, temp)
-    vdd = here.vdd
     print(f"blocks at {temp:g} C in {here.folder}")
 
     print("  pump currents, leakage and levels")
@@ -230,50 +259,78 @@ def measure_temperature(setup, temp, band, monitors, count=None):
     print(f"  preset tau {preset['tau'] * 1e12:.0f} ps, C_LF {preset['c_lf'] * 1e12:.3f} pF")
 
     print("  tuning curves")
-    grid = vctrl_grid(vdd)
-    delays = measure_tuning(here, grid, levels, count)
-    for number, row in enumerate(delays):
+    grid = vctrl_grid(here.vdd)
+    rows = measure_tuning(here, grid, levels)
+    print_tuning(rows)
+    return {"temp": float(temp), "pump": pump, "preset": preset, "grid": grid, "rows": rows}
+
+
+def print_tuning(rows):
+    for number, row in enumerate(rows):
         if all(math.isnan(value) for value in row):
             print(f"  band {number}: not tuned, no search at this corner reaches it")
             continue
         print(f"  band {number}: " + " ".join("--" if math.isnan(value) else f"{value * 1e12:.0f}" for value in row))
 
-    if band is None:
-        band, lock_point = lock_band(grid, delays, levels, PERIOD)
-        if band is None:
-            raise MeasureError(f"no band brackets {FREQUENCY / 1e9:g} GHz at {temp:g} C")
-    else:
-        lock_point = transfer_vctrl(grid, delays[band], levels, PERIOD)
-    print(f"  detector-and-pump transfer in band {band} at {lock_point * 1e3:.1f} mV")
-    errors = MAIN_ERRORS if temp == setup.temp else SIDE_ERRORS
-    result = transfer.measure_transfer(here, band, FREQUENCY, errors=list(errors), vctrl=lock_point)
-    print(f"  largest slope {result['slope_max'] * 1e6:.1f} uC/s, zero at {result['zero_error'] * 1e12:.2f} ps")
 
-    params = BlockParams(
-        corner=setup.corner, temp=float(temp), vdd=vdd, vctrl=list(grid), delay=delays,
-        transfer_error=[float(value) for value in result["error"]],
-        transfer_charge=[float(value) for value in result["charge"]],
+def tuned_count(rows):
+    return sum(1 for row in rows if not all(math.isnan(value) for value in row))
+
+
+def same_bands(setup, measured, count):
+    """The tuning rows cut or extended to the corner temperature's count of bands."""
+    here = blocks.at_temperature(setup, measured["temp"])
+    rows = [list(row) for row in measured["rows"]]
+    tuned = tuned_count(rows)
+    if tuned > count:
+        rows = rows[:count] + [[math.nan] * len(measured["grid"]) for _ in range(BANDS - count)]
+    elif tuned < count:
+        print(f"  tuning bands {tuned} to {count - 1} at {measured['temp']:g} C as well")
+        rows = measure_tuning(here, measured["grid"], measured["pump"]["levels"], count, rows[:tuned])
+        print_tuning(rows)
+    return rows
+
+
+def transfer_part(setup, temp, band, errors, vctrl, part):
+    """Net charge per cycle at some of the transfer's errors, in a deck of its own."""
+    here = blocks.at_temperature(setup, temp)
+    return transfer.transfer_charges(here, band, FREQUENCY, list(errors), vctrl, f"transfer_b{band}_{part}")
+
+
+def split(values, parts):
+    return [values[index::parts] for index in range(parts) if values[index::parts]]
+
+
+def block_params(setup, measured, rows, band, lock_point, error, charge, monitors):
+    """BlockParams at one temperature from its measurements."""
+    result = transfer.summarize(error, charge)
+    print(f"  {measured['temp']:g} C: transfer in band {band} at {lock_point * 1e3:.1f} mV, largest slope "
+          f"{result['slope_max'] * 1e6:.1f} uC/s, zero at {result['zero_error'] * 1e12:.2f} ps")
+    pump, preset = measured["pump"], measured["preset"]
+    return BlockParams(
+        corner=setup.corner, temp=measured["temp"], vdd=setup.vdd, vctrl=list(measured["grid"]), delay=rows,
+        transfer_error=[float(value) for value in error], transfer_charge=[float(value) for value in charge],
         transfer_band=band, transfer_frequency=FREQUENCY, transfer_vctrl=float(lock_point),
         i_up=pump["i_up"], i_dn=pump["i_dn"], leakage=pump["leakage"], c_lf=float(preset["c_lf"]),
-        levels=dict(levels),
-        preset_tau=float(preset["tau"]), static_error=float(result["zero_error"]), **monitors)
-    return params, band
+        levels=dict(pump["levels"]), preset_tau=float(preset["tau"]), static_error=float(result["zero_error"]),
+        **monitors)
 
 
-def measure_monitors(setup):
-    """Comparator trip points and lock windows, at the corner's temperature."""
-    print("comparator trip points and lock windows, at the corner's temperature only")
-    print("comparator trip points")
+def measure_trips(setup):
+    print("comparator trip points, at the corner's temperature only")
     trips = delay_range.comparator_trips(setup)
     offsets = worst_offsets(trips["offsets"])
     print("  worst offsets " + ", ".join(f"{name} {value * 1e3:+.1f} mV" for name, value in offsets.items())
           + f", latency {trips['latency'] * 1e12:.0f} ps")
-    print("lock windows")
+    return {"comparator_offset": offsets, "comparator_latency": float(trips["latency"])}
+
+
+def measure_windows(setup):
+    print("lock windows, at the corner's temperature only")
     windows = blocks.measure_lockdet(setup)
     print(f"  fine {windows['fine_edges'][0] * 1e12:.1f} to {windows['fine_edges'][1] * 1e12:.1f} ps, coarse "
           f"{windows['coarse_edges'][0] * 1e12:.1f} to {windows['coarse_edges'][1] * 1e12:.1f} ps")
-    return {"comparator_offset": offsets, "comparator_latency": float(trips["latency"]),
-            "fine_window": windows["fine_window"], "coarse_window": windows["coarse_window"]}
+    return {"fine_window": windows["fine_window"], "coarse_window": windows["coarse_window"]}
 
 
 def write_tuning(path, params):
@@ -285,14 +342,49 @@ def write_tuning(path, params):
                                                 for row in params.delay])
 
 
-def fit_model(setup, temps, monitors):
-    """Measure every temperature, the corner's own first, and fit the corner model."""
-    params, band = measure_temperature(setup, setup.temp, None, monitors)
-    count = sum(1 for row in params.delay if not all(math.isnan(value) for value in row))
-    by_temp = {setup.temp: params}
-    for temp in temps:
-        if temp not in by_temp:
-            by_temp[temp], _ = measure_temperature(setup, temp, band, monitors, count)
+def fit_model(setup, temps, monitors=None):
+    """Measure the blocks at the corner's temperature and at temps, and fit the corner model.
+
+    Without monitors the comparators and lock windows are measured as well.
+    """
+    order = [setup.temp] + [temp for temp in temps if temp != setup.temp]
+    calls = [(measure_blocks, (setup, temp)) for temp in order]
+    if monitors is None:
+        calls += [(measure_trips, (setup,)), (measure_windows, (setup,))]
+    results = in_parallel(calls)
+    measured = dict(zip(order, results))
+    if monitors is None:
+        monitors = results[len(order)] | results[len(order) + 1]
+
+    # The corner's temperature picks the transfer's band, and the others keep its bands.
+    own = measured[setup.temp]
+    band, lock_point = lock_band(own["grid"], own["rows"], own["pump"]["levels"], PERIOD)
+    if band is None:
+        raise MeasureError(f"no band brackets {FREQUENCY / 1e9:g} GHz at {setup.temp:g} C")
+    count = tuned_count(own["rows"])
+    rows = {setup.temp: own["rows"]}
+    for temp in order[1:]:
+        rows[temp] = same_bands(setup, measured[temp], count)
+
+    # transfers, the corner's nine points in two decks
+    print("detector-and-pump transfers")
+    points = {temp: transfer_vctrl(measured[temp]["grid"], rows[temp][band], measured[temp]["pump"]["levels"], PERIOD)
+              for temp in order[1:]}
+    points[setup.temp] = lock_point
+    calls, owners = [], []
+    for temp in order:
+        errors = MAIN_ERRORS if temp == setup.temp else SIDE_ERRORS
+        for part, chunk in enumerate(split(list(errors), 2 if temp == setup.temp else 1)):
+            calls.append((transfer_part, (setup, temp, band, chunk, points[temp], part)))
+            owners.append((temp, chunk))
+    charges = in_parallel(calls)
+    by_temp = {}
+    for temp in order:
+        pairs = sorted((error, charge) for (owner, chunk), values in zip(owners, charges) if owner == temp
+                       for error, charge in zip(chunk, values))
+        error, charge = np.array(pairs).T
+        by_temp[temp] = block_params(setup, measured[temp], rows[temp], band, points[temp], error, charge, monitors)
+
     for temp, params in by_temp.items():
         write_tuning(setup.folder / f"tuning_{temp:g}C.csv", params)
     model = CornerModel(by_temp, corner_temp=setup.temp)
@@ -336,8 +428,7 @@ def ramp(model_path, folder):
 
 
 def model_stage(setup):
-    monitors = measure_monitors(setup)
-    model, path = fit_model(setup, TEMPS, monitors)
+    model, path = fit_model(setup, TEMPS)
     figures = model_figures(model, path, setup.folder)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

@@ -149,16 +149,15 @@ def transfer_deck(setup, band, frequency, errors, vctrl, data):
     return "\n".join(lines)
 
 
-def measure_transfer(setup, band, frequency=3.2e9, errors=None, vctrl=None):
-    """Charge per reference cycle into a held vctrl against e = t_fb - t_ref, both detector edges."""
-    errors = ERRORS if errors is None else np.asarray(errors, float)
-    if errors.ndim != 1 or errors.size < 2 or np.any(np.diff(errors) <= 0):
-        raise MeasureError("the errors must be a strictly ascending list of two or more")
+def transfer_charges(setup, band, frequency, errors, vctrl, name=None):
+    """Net charge per reference cycle into a held vctrl at each error, from one deck."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < 1 or np.any(np.diff(errors) <= 0):
+        raise MeasureError("the errors must be a strictly ascending list")
     period = 1 / frequency
     if np.max(np.abs(errors)) >= period / 2 - 2 * EDGE:
         raise MeasureError("every error must lie well inside half a period")
-    vctrl = 0.52 * setup.vdd if vctrl is None else float(vctrl)
-    name = f"transfer_b{band}"
+    name = name or f"transfer_b{band}"
     data = setup.folder / f"{name}.data"
     setup.run(name, f"detector and pump transfer, band {band}, {frequency / 1e9:g} GHz",
               transfer_deck(setup, band, frequency, errors, vctrl, data))
@@ -166,8 +165,17 @@ def measure_transfer(setup, band, frequency=3.2e9, errors=None, vctrl=None):
     # measure after the pulses have settled, over whole cycles
     columns = read_wrdata(data, [f"i(Vq_c{index})" for index in range(len(errors))])
     begin = START + period * (1.5 + SETTLE_CYCLES)
-    charge = np.array([charge_per_cycle(columns["time"], columns[f"i(Vq_c{index})"], begin, period,
-                                        MEASURE_CYCLES) for index in range(len(errors))])
+    return [charge_per_cycle(columns["time"], columns[f"i(Vq_c{index})"], begin, period, MEASURE_CYCLES)
+            for index in range(len(errors))]
+
+
+def measure_transfer(setup, band, frequency=3.2e9, errors=None, vctrl=None):
+    """Charge per reference cycle into a held vctrl against e = t_fb - t_ref, both detector edges."""
+    errors = ERRORS if errors is None else np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < 2 or np.any(np.diff(errors) <= 0):
+        raise MeasureError("the errors must be a strictly ascending list of two or more")
+    vctrl = 0.52 * setup.vdd if vctrl is None else float(vctrl)
+    charge = np.array(transfer_charges(setup, band, frequency, errors, vctrl))
     result = {"error": errors, "charge": charge, "band": band, "frequency": frequency, "vctrl": vctrl,
               "cpu_seconds": setup.cpu_seconds}
     result.update(summarize(errors, charge))

@@ -255,3 +255,34 @@ def test_tuning_stops_one_band_past_the_slowest_that_2ghz_uses(monkeypatch):
     rows = loop.measure_tuning(None, GRID, TAPS, count=2)
     assert [band for band, _ in asked] == [0, 1]
     assert all(math.isnan(value) for row in rows[2:] for value in row)
+
+    asked.clear()
+    first = loop.measure_tuning(None, GRID, TAPS, count=2)
+    rows = loop.measure_tuning(None, GRID, TAPS, count=4, rows=first[:2])
+    assert [band for band, _ in asked] == [0, 1, 2, 3]
+    assert rows[:2] == first[:2]
+    assert all(math.isnan(value) for row in rows[4:] for value in row)
+
+
+def test_split_deals_the_points_in_turn_and_drops_empty_parts():
+    assert loop.split([1, 2, 3, 4, 5], 2) == [[1, 3, 5], [2, 4]]
+    assert loop.split([1], 2) == [[1]]
+
+
+def half(value):
+    return value / 2
+
+
+def refuse(value):
+    print(f"measuring {value}")
+    raise loop.MeasureError(f"no edge at {value}")
+
+
+def test_in_parallel_keeps_the_order_of_the_calls(capsys):
+    assert loop.in_parallel([(half, (4,)), (half, (2,)), (half, (6,))], workers=2) == [2, 1, 3]
+
+
+def test_in_parallel_fails_when_one_call_fails(capsys):
+    with pytest.raises(loop.SimulationError, match="no edge at 3"):
+        loop.in_parallel([(half, (4,)), (refuse, (3,))], workers=2)
+    assert "measuring 3" in capsys.readouterr().out
