@@ -84,8 +84,10 @@ def bias_nodeset(vdd):
 
 def pump_deck(vdd):
     """Operating points of bias, pump and filter with vctrl held by a source."""
+    # Shunt every node with 100 Gohm, because with the larger pump the disabled operating
+    # point at mid window did not converge at 0 C with 1 Tohm. It moves the leakage by about 10 pA.
     lines = [
-        ".option rshunt=1e12",
+        ".option rshunt=1e11",
         "Vdd vdd 0 {vdd}",
         "Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd 0 bias",
         bias_nodeset(vdd),

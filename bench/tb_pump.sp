@@ -1,8 +1,8 @@
 * Charge pump currents, leakage and pulse charge
 
-* Shunt every node with 1 Tohm, so that the idle drivers' floating nodes do not stall
-* gmin stepping. It moves the leakage figures by under 1 pA.
-.option rshunt=1e12
+* Shunt every node with 100 Gohm, so that the idle drivers' floating nodes do not stall
+* gmin stepping. It moves the leakage figures by about 10 pA.
+.option rshunt=1e11
 
 * static currents, held vctrl
 Vdd vdd 0 {vdd}

@@ -71,7 +71,10 @@ Pump current off by a factor of 500
    The first pump was sized for 0.5 µA from an arithmetic slip in the loop gain. With the line's measured gain of 0.61 ps/mV in band 1 and 1 pF, a loop gain of π/20 needs about 257 µA. The pump and its bias were rescaled.
 
 Pump headroom at the top of the window
-   The up sources have no cascode, so their output resistance and loss of saturation lower the up current as ``vctrl`` nears the top of the window. At ss, 105 °C it was 8.7% below the down current at 0.64·vdd, against a 5% budget, measured before the input paths were balanced. Longer sources made it worse, and larger low-threshold switches with 12-fin up units brought it from 18% to 8.7%. It stays open: a replica-biased or switched-cascode source is the fix.
+   The up sources have no cascode, so their output resistance and loss of saturation lower the up current as ``vctrl`` nears the top of the window. At ss, 105 °C it was 8.7% below the down current at 0.64·vdd, against a 5% budget, measured before the input paths were balanced. Longer sources made it worse, and larger low-threshold switches with 12-fin up units brought it from 18% to 8.7%.
+
+Pump headroom at both window ends, three more attempts
+   The static sweep at ss, 105 °C (band 0) found the up current 9.3% below the down current at ``vth_hi`` and 9.8% above it at ``vth_lo``. Probing the sources showed that the switches, not the sources, took most of the headroom: the up switch dropped 125 mV at ``vth_lo`` and 56 mV at ``vth_hi``, leaving the up source 0.17 V. Attempt 1 doubled the source fins, their bias diodes and the leg selects: 8% across the window for each source, no better, because the sources sat past their knee. Attempt 2 also doubled the switches, their steering and dummy copies and the last drivers: +10.4% and −2.9%, 13.3% across the window. Attempt 3 quadrupled the source fins and diodes (0.85 µA a fin, near the thermal limit of the saturation voltage) and trimmed the pbias diode's select to 48 fins: +5.4% and −5.7% (``vth_lo``, ``vth_hi``). Wider switches (three and four times) moved it by under 0.3%, and sources of 150 to 300 nm length lost more current at 0.2 V, since their overdrive rises. The spread left is the output conductance of sources at 0.18 to 0.20 V of drain voltage at the window ends. It stays open with 5.7% as the best figure. A slow servo that trims the up current until the dump node draws no current would remove it.
 
 Unequal input paths in the pump
    The up input passed a pass gate where the down input passed an inverter, so short pulses were narrowed by different amounts. Both inputs now pass identical NAND, inverter and true/complement branches, each unused output loading a dummy switch gate. With regular-threshold gating at ss, 15 to 20 ps pulses hardly reached the switches at all, so the input path is low-threshold. Equal 20 ps pulses still leave 9% of one pulse's charge at tt. Cross-coupling the two branches latched and stopped 20 ps pulses, so it was dropped.
@@ -111,6 +114,9 @@ Follower too weak for unbalanced pulses
 
 Up and down switch pulses of unequal width
    The down switch's gate pulse was 2 ps wider than the up switch's at zero error, and the transfer's zero lay at 4.42 ps at ss. A down driver of 12 PMOS and 20 NMOS fins (from 18 and 14) brought it to 2.57 ps at ss and 0.75 ps at tt.
+
+Static error with no mismatch (L6)
+   In the loop bench at ss the rising edges settled 6.3 ps late and the falling edges 2.4 ps late. Their mean is the detector-and-pump zero (3.10 ps in the transfer bench, band 0 at 358 mV) and 1.2 ps more, and their difference is the line's duty split. The pump's static currents differed by under 2% there, while equal 20 ps pulses left 13% of one pulse's charge to the down side (``bench/tb_pump.sp``), so the zero came from the switch drivers' edges. With the larger switches of the headroom attempts the zero first moved to 4.60 ps. A weaker leading edge on the down driver (12 PMOS fins) and a weaker trailing edge on the up driver (24 PMOS fins) brought it to 0.73 ps at ss, −0.78 ps at tt (band 1, 315 mV) and −3.17 ps at ff (band 3, 303 mV). The pump current rose by 9%, so the filter capacitor went from 1.6 pF to 1.75 pF to hold the loop gain.
 
 Operating point with a switch held on
    With the follower in the pump, the pump deck failed to converge at ff, at a different band each run. A 100 MΩ resistor from the dump node to ``vctrl`` gives the node a DC path. ``bench/tb_pump.sp`` also powers its pulse cases down during its static sweep, which cleared its old listed miss at tt.

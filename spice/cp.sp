@@ -19,38 +19,38 @@ Npdn2 ndn en vdd vdd pmos_lvt l=20n nfin=2 $ copy of the up nand
 * the true output, and the other output of each side drives its steering switch.
 Nup0p mup nup vdd vdd pmos_lvt l=20n nfin=12 $ strong leading edge
 Nup0n mup nup vss vss nmos_lvt l=20n nfin=3 $ weak trailing edge widens the pulse
-Nup1p kup mup vdd vdd pmos_lvt l=20n nfin=8 $ same taper in both branches
-Nup1n kup mup vss vss nmos_lvt l=20n nfin=8 $ same taper in both branches
-Nuptn lup vdd mup vss nmos_lvt l=20n nfin=8 $ complement branch, delay of the true inverter
-Nuptp lup vss mup vdd pmos_lvt l=20n nfin=8 $ complement branch, delay of the true inverter
-Nup2p tup kup vdd vdd pmos_lvt l=20n nfin=18 $ same as the switch drivers
-Nup2n tup kup vss vss nmos_lvt l=20n nfin=14 $ same as the switch drivers
-Nup3p gup lup vdd vdd pmos_lvt l=20n nfin=18 $ 18 to 14 for equal rise and fall
-Nup3n gup lup vss vss nmos_lvt l=20n nfin=14 $ 18 to 14 for equal rise and fall
+Nup1p kup mup vdd vdd pmos_lvt l=20n nfin=12 $ taper to the doubled switch drivers
+Nup1n kup mup vss vss nmos_lvt l=20n nfin=12 $ taper to the doubled switch drivers
+Nuptn lup vdd mup vss nmos_lvt l=20n nfin=12 $ complement branch, delay of the true inverter
+Nuptp lup vss mup vdd pmos_lvt l=20n nfin=12 $ complement branch, delay of the true inverter
+Nup2p tup kup vdd vdd pmos_lvt l=20n nfin=36 $ same as the switch drivers
+Nup2n tup kup vss vss nmos_lvt l=20n nfin=28 $ same as the switch drivers
+Nup3p gup lup vdd vdd pmos_lvt l=20n nfin=24 $ slow trailing edge lengthens the up pulse, zero error at ss
+Nup3n gup lup vss vss nmos_lvt l=20n nfin=28 $ strong leading edge into the doubled switch
 Ndn0p mdn ndn vdd vdd pmos_lvt l=20n nfin=12 $ copy of the up splitter
 Ndn0n mdn ndn vss vss nmos_lvt l=20n nfin=3 $ copy of the up splitter
-Ndn1p kdn mdn vdd vdd pmos_lvt l=20n nfin=8 $ copy of the up splitter
-Ndn1n kdn mdn vss vss nmos_lvt l=20n nfin=8 $ copy of the up splitter
-Ndntn ldn vdd mdn vss nmos_lvt l=20n nfin=8 $ copy of the up splitter
-Ndntp ldn vss mdn vdd pmos_lvt l=20n nfin=8 $ copy of the up splitter
-Ndn2p gdn kdn vdd vdd pmos_lvt l=20n nfin=12 $ slower leading edge evens the up and down switch pulses
-Ndn2n gdn kdn vss vss nmos_lvt l=20n nfin=20 $ faster trailing edge, same reason
-Ndn3p cdn ldn vdd vdd pmos_lvt l=20n nfin=18 $ copy of the up splitter
-Ndn3n cdn ldn vss vss nmos_lvt l=20n nfin=14 $ copy of the up splitter
+Ndn1p kdn mdn vdd vdd pmos_lvt l=20n nfin=12 $ copy of the up splitter
+Ndn1n kdn mdn vss vss nmos_lvt l=20n nfin=12 $ copy of the up splitter
+Ndntn ldn vdd mdn vss nmos_lvt l=20n nfin=12 $ copy of the up splitter
+Ndntp ldn vss mdn vdd pmos_lvt l=20n nfin=12 $ copy of the up splitter
+Ndn2p gdn kdn vdd vdd pmos_lvt l=20n nfin=12 $ slow leading edge shortens the down pulse, zero error at ss
+Ndn2n gdn kdn vss vss nmos_lvt l=20n nfin=40 $ faster trailing edge, same reason
+Ndn3p cdn ldn vdd vdd pmos_lvt l=20n nfin=36 $ copy of the up splitter
+Ndn3n cdn ldn vss vss nmos_lvt l=20n nfin=28 $ copy of the up splitter
 
 * Steer each source's current into the dump node between pulses, so that the source's
 * drain stays near vctrl and almost no stored charge reaches vctrl at a pulse's start. The complement drives feed the steering switches.
-Nstu vdump tup dup vdd pmos_slvt l=20n nfin=64 $ same as the up switch, equal drop either way
-Nstd vdump cdn ddn vss nmos_slvt l=20n nfin=48 $ same as the down switch, equal drop either way
+Nstu vdump tup dup vdd pmos_slvt l=20n nfin=128 $ same as its switch, equal drop either way
+Nstd vdump cdn ddn vss nmos_slvt l=20n nfin=96 $ same as the down switch, equal drop either way
 
 * Keep the dummy gates on vctrl, which cancel part of each switch's gate-edge feedthrough.
-Nswdu vctrl tup vctrl vss nmos_slvt l=20n nfin=48 $ gate of the down switch
-Nswud vctrl cdn vctrl vdd pmos_slvt l=20n nfin=64 $ gate of the up switch
+Nswdu vctrl tup vctrl vss nmos_slvt l=20n nfin=96 $ gate of the down switch
+Nswud vctrl cdn vctrl vdd pmos_slvt l=20n nfin=128 $ gate of the up switch
 
 * Switch the summed currents onto vctrl. Super-low vt is needed because the switch source
 * sits near vctrl and has under 0.3 V of gate drive at the far window end.
-Nswu vctrl gup dup vdd pmos_slvt l=20n nfin=64 $ small drop at 280 uA, even at vth_lo
-Nswd vctrl gdn ddn vss nmos_slvt l=20n nfin=48 $ small drop at 280 uA, even at vth_hi
+Nswu vctrl gup dup vdd pmos_slvt l=20n nfin=128 $ 30 mV at 300 uA at the window end, where the source has least headroom
+Nswd vctrl gdn ddn vss nmos_slvt l=20n nfin=96 $ 30 mV at 300 uA at the window end, where the source has least headroom
 
 * Hold the dump node at vctrl with a follower. While disabled both switches are steered
 * here, so the switches see a reverse gate drive and almost no drain voltage.
@@ -70,16 +70,16 @@ Nfl2_1 vdump fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matchi
 Nfl2_2 vdump fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
 Nfl2_3 vdump fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
 Nfl2_4 vdump fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nft1 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
-Nft2 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
-Nft3 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
-Nft4 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
-Nft5 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
-Nft6 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
-Nft7 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
-Nft8 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
-Nft9 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
-Nft10 ft nbias vss vss nmos_rvt l=100n nfin=8 $ ten down units, enough for an unbalanced pulse
+Nft1 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
+Nft2 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
+Nft3 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
+Nft4 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
+Nft5 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
+Nft6 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
+Nft7 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
+Nft8 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
+Nft9 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
+Nft10 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
 Cdump vdump vss {cscale*1p}
 
 * Give the dump node a DC path to vctrl, because with a switch held on the operating point
@@ -109,64 +109,64 @@ Nsel3ip sp3 sn3 vdd vdd pmos_rvt l=20n nfin=1 $ static select
 Nsel3in sp3 sn3 vss vss nmos_rvt l=20n nfin=1 $ static select
 
 * up legs of 10, 2, 4 and 8 units, each unit a separate device
-Nlu0 su0 enn vdd vdd pmos_rvt l=20n nfin=80 $ leg select, 8 fins a unit, about 20 mV
-Nu0_1 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu0_2 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu0_3 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu0_4 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu0_5 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu0_6 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu0_7 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu0_8 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu0_9 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu0_10 dup pbias su0 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nlu1 su1 sp1 vdd vdd pmos_rvt l=20n nfin=16 $ leg select, 8 fins a unit, about 20 mV
-Nu1_1 dup pbias su1 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu1_2 dup pbias su1 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nlu2 su2 sp2 vdd vdd pmos_rvt l=20n nfin=32 $ leg select, 8 fins a unit, about 20 mV
-Nu2_1 dup pbias su2 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu2_2 dup pbias su2 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu2_3 dup pbias su2 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu2_4 dup pbias su2 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nlu3 su3 sp3 vdd vdd pmos_rvt l=20n nfin=64 $ leg select, 8 fins a unit, about 20 mV
-Nu3_1 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu3_2 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu3_3 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu3_4 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu3_5 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu3_6 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu3_7 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
-Nu3_8 dup pbias su3 vdd pmos_rvt l=100n nfin=12 $ 12 fins of the pbias diode, long for output resistance
+Nlu0 su0 enn vdd vdd pmos_rvt l=20n nfin=320 $ leg select, 32 fins a unit, under 10 mV
+Nu0_1 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu0_2 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu0_3 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu0_4 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu0_5 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu0_6 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu0_7 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu0_8 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu0_9 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu0_10 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nlu1 su1 sp1 vdd vdd pmos_rvt l=20n nfin=64 $ leg select, 32 fins a unit, under 10 mV
+Nu1_1 dup pbias su1 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu1_2 dup pbias su1 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nlu2 su2 sp2 vdd vdd pmos_rvt l=20n nfin=128 $ leg select, 32 fins a unit, under 10 mV
+Nu2_1 dup pbias su2 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu2_2 dup pbias su2 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu2_3 dup pbias su2 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu2_4 dup pbias su2 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nlu3 su3 sp3 vdd vdd pmos_rvt l=20n nfin=256 $ leg select, 32 fins a unit, under 10 mV
+Nu3_1 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu3_2 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu3_3 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu3_4 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu3_5 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu3_6 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu3_7 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu3_8 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
 
 * down legs, the mirror image of the up legs
-Nld0 sd0 en vss vss nmos_rvt l=20n nfin=80 $ leg select, 8 fins a unit, about 20 mV
-Nd0_1 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd0_2 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd0_3 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd0_4 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd0_5 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd0_6 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd0_7 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd0_8 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd0_9 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd0_10 ddn nbias sd0 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nld1 sd1 sn1 vss vss nmos_rvt l=20n nfin=16 $ leg select, 8 fins a unit, about 20 mV
-Nd1_1 ddn nbias sd1 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd1_2 ddn nbias sd1 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nld2 sd2 sn2 vss vss nmos_rvt l=20n nfin=32 $ leg select, 8 fins a unit, about 20 mV
-Nd2_1 ddn nbias sd2 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd2_2 ddn nbias sd2 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd2_3 ddn nbias sd2 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd2_4 ddn nbias sd2 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nld3 sd3 sn3 vss vss nmos_rvt l=20n nfin=64 $ leg select, 8 fins a unit, about 20 mV
-Nd3_1 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd3_2 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd3_3 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd3_4 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd3_5 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd3_6 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd3_7 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
-Nd3_8 ddn nbias sd3 vss nmos_rvt l=100n nfin=8 $ 8 fins of the nbias diode, long for output resistance
+Nld0 sd0 en vss vss nmos_rvt l=20n nfin=320 $ leg select, 32 fins a unit, under 10 mV
+Nd0_1 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd0_2 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd0_3 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd0_4 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd0_5 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd0_6 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd0_7 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd0_8 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd0_9 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd0_10 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nld1 sd1 sn1 vss vss nmos_rvt l=20n nfin=64 $ leg select, 32 fins a unit, under 10 mV
+Nd1_1 ddn nbias sd1 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd1_2 ddn nbias sd1 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nld2 sd2 sn2 vss vss nmos_rvt l=20n nfin=128 $ leg select, 32 fins a unit, under 10 mV
+Nd2_1 ddn nbias sd2 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd2_2 ddn nbias sd2 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd2_3 ddn nbias sd2 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd2_4 ddn nbias sd2 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nld3 sd3 sn3 vss vss nmos_rvt l=20n nfin=256 $ leg select, 32 fins a unit, under 10 mV
+Nd3_1 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd3_2 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd3_3 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd3_4 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd3_5 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd3_6 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd3_7 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd3_8 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
 
 * Hold the source gates against the switch edges coupled through their drains.
 Cdp pbias vdd {cscale*100f}
