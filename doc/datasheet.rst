@@ -6,7 +6,7 @@ spurlessdeskew is an analog DLL that delays a 2.0 to 3.2 GHz global clock by exa
 Operation
 ---------
 
-The reference passes an input receiver (``rx``) and an eight-stage current-starved delay line (``vcdl``). The line's output is gated and buffered (``obuf``) onto the spine, and the far end of the spine returns through a second receiver as ``fb``, so both receivers' delays cancel. The dual-edge TSPC detector (``det_pd``) compares ``ref`` with ``fb`` on both edges, and a single-ended charge pump (``cp``) moves the control voltage ``vctrl`` on a 1.6 pF capacitor (``lf``). Raising ``vctrl`` shortens the delay. A three-bit band code loads every stage with 0 to 7 unit capacitors and sets the pump's current, so that the loop gain stays near π/20 in every band.
+The reference passes an input receiver (``rx``) and an eight-stage current-starved delay line (``vcdl``). The line's output is gated and buffered (``obuf``) onto the spine, and the far end of the spine returns through a second receiver as ``fb``, so both receivers' delays cancel. The dual-edge TSPC detector (``det_pd``) compares ``ref`` with ``fb`` on both edges, and a single-ended charge pump (``cp``) moves the control voltage ``vctrl`` on a 1.75 pF capacitor (``lf``). Raising ``vctrl`` shortens the delay. A three-bit band code loads every stage with 0 to 7 unit capacitors and sets the pump's current, so that the loop gain stays near π/20 in every band.
 
 The pump steers each source's current either onto ``vctrl`` or into a dump node that a follower holds at ``vctrl``. The sources therefore run all the time, and the short pulses of lock reach ``vctrl`` with the same current as long ones, so the detector-and-pump transfer is close to linear through zero and the loop settles to a fixed point.
 
@@ -428,7 +428,7 @@ Logic bench results
 
 ``bench/logic.py`` runs the RTL in Icarus with cocotb, closed around the sampled loop model (model, not transistors). One clock of ``clk_div`` steps the model by eight reference cycles with the controller's outputs. The comparator decisions are latched at the ``clk_div`` edge and reach the controller after the comparator latency.
 
-The parameter sets are typed in from schematic block runs. The tt set comes from the model stage of the loop bench at 0, 25 and 105 °C, with C_LF and the preset settling retyped after the filter went to 1.6 pF (line, pump, leakage, C_LF, preset settling, static error, transfer slope and lock windows). The band ends at ss and ff come from the range bench at the corner's temperature, with the temperature slope of the tt run. The ss pump, leakage, C_LF, settling, static error and windows come from the model stage at 105 °C, and its transfer slope is the tt figure at 105 °C. The ff set takes these figures from tt at 0 °C, with C_LF scaled by the corner's capacitor spread, until the model stage runs at ff. Every set carries the comparators' worst trip points over 20 seeds and their latency, from the model stage at tt and ss and from the range bench at ff. Two further sets are stresses, not corners: ``ss_rising`` reverses the leakage, and ``tt_drift`` gives the tt line an assumed slope of 0.1 % per °C, because the measured long ends move by less than 5 ps from 0 to 105 °C, so that no temperature ramp takes a locked loop across a band edge.
+The parameter sets are typed in from schematic block runs. The tt line comes from an earlier hand run of the model stage at 0, 25 and 105 °C, whose line is unchanged since. The pump, leakage, C_LF, preset settling, static error, transfer slope and lock windows of tt (at 0, 25 and 105 °C) and ss (at 105 °C) come from the model stage of the ``signoff run`` made after the pump's sources were widened and the filter went to 1.75 pF. The band ends at ss and ff come from the range bench at the corner's temperature, with the temperature slope of the tt run. The ff set takes these figures from tt at 0 °C, with C_LF scaled by the corner's capacitor spread, until the model stage runs at ff. Every set carries the comparators' worst trip points over 20 seeds and their latency, from the model stage at tt and ss and from the range bench at ff. Two further sets are stresses, not corners: ``ss_rising`` reverses the leakage, and ``tt_drift`` gives the tt line an assumed slope of 0.1 % per °C, because the measured long ends move by less than 5 ps from 0 to 105 °C, so that no temperature ramp takes a locked loop across a band edge.
 
 Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``--strict`` to exit with status 1 when any of them fails.
 

@@ -282,9 +282,9 @@ def test_typed_sets_keep_the_measured_figures():
     assert tt["short_ps"][25.0][0] == 202.3 and tt["long_ps"][105.0][4] == 631.7
     assert ss["short_ps"][105.0][:2] == [294.5, 375.5] and ss["long_ps"][105.0][:2] == [414.5, 554.5]
     assert ff["short_ps"][0.0] == params.FF_SHORT and ff["long_ps"][0.0] == params.FF_LONG
-    assert ss["c_lf_pf"] == 1.848 and ff["c_lf_pf"] == pytest.approx(1.368, abs=0.001)
-    assert ss["comparator_offset_mv"]["hi"] == 8.1 and ss["leakage_na"] == -0.576 and ss["pump_ua"][7] == 115.3
-    assert tt["transfer_slope"] == 0.997 and ff["comparator_latency_ns"] == 0.0746 and ff["preset_tau_ns"] == 0.482
+    assert ss["c_lf_pf"] == 2.025 and ff["c_lf_pf"] == pytest.approx(1.499, abs=0.001)
+    assert ss["comparator_offset_mv"]["hi"] == 8.1 and ss["leakage_na"] == -0.897 and ss["pump_ua"][7] == 124.9
+    assert tt["transfer_slope"] == 0.947 and ff["comparator_latency_ns"] == 0.0746 and ff["preset_tau_ns"] == 0.544
     for table in (tt, ss, ff):
         for temp, shorts in table["short_ps"].items():
             longs = table["long_ps"][temp]

@@ -45,31 +45,29 @@ LATENCY_NS = {"tt": 0.0979, "ss": 0.1333, "ff": 0.0746}
 # disabled (nA), preset settling tau (ns), settled static error (ps), and the detector-and-pump slope within
 # +-10 ps of zero error over twice the band's pump current (transfer in band 1 at 3.2 GHz)
 TT_PUMP_UA = {
-    0.0: [258.7, 237.3, 216.0, 194.6, 173.1, 151.6, 130.1, 108.5],
-    25.0: [279.6, 256.6, 233.5, 210.4, 187.3, 164.0, 140.8, 117.4],
-    105.0: [341.0, 313.3, 285.4, 257.4, 229.3, 201.0, 172.7, 144.2],
+    0.0: [264.9, 242.9, 220.9, 198.9, 176.9, 154.9, 132.8, 110.7],
+    25.0: [288.6, 264.7, 240.7, 216.8, 192.8, 168.8, 144.7, 120.7],
+    105.0: [363.9, 333.9, 303.8, 273.7, 243.5, 213.3, 183.1, 152.8],
 }
-TT_LEAKAGE_NA = {0.0: -0.238, 25.0: -0.247, 105.0: -0.540}
-# The preset tau and C_LF below are from the model stage after the filter went to 1.6 pF
-# (build/lead/v_model_tt, v_model_ss, v_model_ff, corner temperature only); the other temperatures scale
-# the first 1 pF run by the same ratio.
-TT_PRESET_TAU_NS = {0.0: 0.482, 25.0: 0.520, 105.0: 0.623}
-TT_STATIC_ERROR_PS = {0.0: 0.30, 25.0: 0.22, 105.0: -0.05}
-TT_TRANSFER_SLOPE = {0.0: 0.975, 25.0: 0.997, 105.0: 0.990}
+# The pump, leakage, preset tau, static error, slope and C_LF figures of tt and ss are from the model stage
+# of `signoff run signoff/deskew.toml` (build/signoff/deskew/spec/model/tt and ss), after the pump's sources
+# were widened and the filter went to 1.75 pF.
+TT_LEAKAGE_NA = {0.0: -0.472, 25.0: -0.492, 105.0: -0.952}
+TT_PRESET_TAU_NS = {0.0: 0.544, 25.0: 0.566, 105.0: 0.655}
+TT_STATIC_ERROR_PS = {0.0: -0.60, 25.0: -0.67, 105.0: -2.13}
+TT_TRANSFER_SLOPE = {0.0: 0.944, 25.0: 0.947, 105.0: 0.965}
 
 # Model stage, tt: C_LF from the preset run (pF) and the lock detector's windows (half widths, ps)
-TT_C_LF_PF = 1.609
+TT_C_LF_PF = 1.763
 FINE_WINDOW_PS = 16.0
 COARSE_WINDOW_PS = 46.0
 
-# Model stage at ss, 105 C: `.venv/bin/python bench/loop.py --stage model --corner ss --folder
-# build/params/model_ss`. It stopped at the line, where band 7 lost every edge at 2.0 GHz, so it gives no 0 C
-# figures and no transfer table. The windows are the narrower side of -22.0 to +24.0 ps and -60.0 to +64.0 ps.
-# Its preset tau and C_LF are from build/lead/v_model_ss, after the filter went to 1.6 pF.
+# Model stage at ss, 105 C, from the same signoff run. The windows are the narrower side of -22.0 to +24.0 ps
+# and -60.0 to +64.0 ps.
 SS_FIGURES = {
-    "pump_ua": [272.0, 250.0, 227.8, 205.6, 183.2, 160.7, 138.0, 115.3],
-    "leakage_na": -0.576, "preset_tau_ns": 0.891, "static_error_ps": 3.10, "c_lf_pf": 1.848,
-    "fine_window_ps": 22.0, "coarse_window_ps": 60.0,
+    "pump_ua": [297.3, 272.8, 248.2, 223.6, 199.0, 174.3, 149.6, 124.9],
+    "leakage_na": -0.897, "preset_tau_ns": 0.939, "static_error_ps": 0.72, "c_lf_pf": 2.025,
+    "transfer_slope": 1.011, "fine_window_ps": 22.0, "coarse_window_ps": 60.0,
 }
 
 # Capacitor scale of the ff corner, applied to tt's C_LF
@@ -145,11 +143,11 @@ def tt():
 
 def ss():
     # Bands 2 to 7 take tt's band steps at 105 C scaled to ss's step from band 0 to 1, and 0 C takes tt's
-    # ratio of 0 C to 105 C. The transfer slope is tt's at 105 C, assumed.
+    # ratio of 0 C to 105 C.
     shorts, longs = tt_delays()
     hot = {"short": extend_bands(SS_SHORT, shorts[105.0]), "long": extend_bands(SS_LONG, longs[105.0])}
     cold = move_temperature(hot, 105.0, 0.0)
-    figures = dict(SS_FIGURES, transfer_slope=TT_TRANSFER_SLOPE[105.0])
+    figures = dict(SS_FIGURES)
     return _table("ss", 0.665, 105.0, {0.0: cold["short"], 105.0: hot["short"]},
                   {0.0: cold["long"], 105.0: hot["long"]}, figures)
 

@@ -1,0 +1,179 @@
+"""Duty bench measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+from duty import (DutyError, crossing, duty_pct, edge_split, high_times, instance_child, label,  # noqa: E402
+                  locked_figures, seeded_tree, worst_duty)
+from measure import MeasureError  # noqa: E402
+from mismatch import MismatchError  # noqa: E402
+
+PERIOD = 312.5e-12
+EDGE = 15e-12
+VDD = 0.7
+STEP = 0.5e-12
+
+CELLS = """* Test cells
+.subckt leaf a b vdd vss
+Nn b a vss vss nmos_rvt l=20n nfin=2 $ pull down
+Np b a vdd vdd pmos_rvt l=20n nfin=2
+.ends
+.subckt top a c vdd vss
+Xone a b vdd vss leaf
+Xtwo b c vdd vss leaf
+Nk c vdd vss vss nmos_rvt l=40n nfin=1
+Cw_b b vss {cwire}
+.ends
+"""
+
+
+def square(time, first_rise, high, count, period=PERIOD):
+    """A trapezoid clock of count pulses, each high for `high` between the 50% points."""
+    points = [(0.0, 0.0)]
+    for number in range(count):
+        rise = first_rise + number * period
+        fall = rise + high
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD), (fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0)]
+    moments, levels = zip(*points)
+    return np.interp(time, moments, levels)
+
+
+def timebase(cycles=8):
+    return np.arange(0, cycles * PERIOD, STEP)
+
+
+def draws(text):
+    return [float(word.split("=")[1]) for line in text.split("\n") for word in line.split()
+            if word.startswith("delvtrand=")]
+
+
+def test_label_names_the_frequency():
+    assert label(2.0e9) == "2g0"
+    assert label(3.2e9) == "3g2"
+    assert label(2.6e9) == "2g6"
+
+
+def test_instance_child_reads_the_subcircuit():
+    assert instance_child("Xs1 in n1 vctrl b0 b1 b2 vdd vss vcdl_stage") == "vcdl_stage"
+    assert instance_child("Xa a b sub w=2 $ note") == "sub"
+    assert instance_child("Nn b a vss vss nmos_rvt l=20n nfin=2") is None
+    with pytest.raises(MismatchError):
+        instance_child("Xbad sub")
+
+
+def test_seeded_tree_gives_every_instance_its_own_draws():
+    blocks = seeded_tree(CELLS, "top", 4, 0.015, "top_s4")
+    names = [block.split("\n")[0].split()[1] for block in blocks]
+    assert names == ["top_s4_xone", "top_s4_xtwo", "top_s4"]
+    top = blocks[-1]
+    assert "Xone a b vdd vss top_s4_xone" in top and "Xtwo b c vdd vss top_s4_xtwo" in top
+    assert top.endswith(".ends top_s4")
+    one, two = draws(blocks[0]), draws(blocks[1])
+    assert len(one) == len(two) == 2 and len(draws(top)) == 1
+    assert one != two
+    assert all(abs(value) < 0.1 for value in one + two)
+    assert "$ pull down" in blocks[0]
+
+
+def test_seeded_tree_repeats_for_a_seed_and_differs_between_seeds():
+    first = seeded_tree(CELLS, "top", 4, 0.015, "copy")
+    assert first == seeded_tree(CELLS, "top", 4, 0.015, "copy")
+    assert draws("\n".join(first)) != draws("\n".join(seeded_tree(CELLS, "top", 5, 0.015, "copy")))
+
+
+def test_seeded_tree_fails_on_a_missing_child():
+    with pytest.raises(MismatchError):
+        seeded_tree(CELLS.replace(".subckt leaf", ".subckt other"), "top", 1, 0.015, "copy")
+
+
+def test_duty_of_a_known_wave():
+    time = timebase()
+    wave = square(time, 50e-12, 0.4 * PERIOD, 6)
+    assert duty_pct(time, wave, VDD / 2, PERIOD, 3) == pytest.approx(40.0, abs=0.1)
+    assert high_times(time, wave, VDD / 2, PERIOD, 2) == pytest.approx([0.4 * PERIOD] * 2, rel=1e-3)
+
+
+def test_duty_of_the_inverse_wave_is_the_rest():
+    time = timebase()
+    wave = VDD - square(time, 50e-12, 0.4 * PERIOD, 7)
+    wave[time > 50e-12 + 7 * PERIOD] = 0.0
+    assert duty_pct(time, wave, VDD / 2, PERIOD, 3) == pytest.approx(60.0, abs=0.1)
+
+
+def test_duty_fails_on_a_lost_pulse_or_an_unfinished_wave():
+    time = timebase()
+    wave = square(time, 50e-12, 0.5 * PERIOD, 6)
+    lost = np.where((time > 50e-12 + 3.8 * PERIOD) & (time < 50e-12 + 4.7 * PERIOD), 0.0, wave)
+    with pytest.raises(DutyError):
+        duty_pct(time, lost, VDD / 2, PERIOD, 3)
+    with pytest.raises(DutyError):
+        duty_pct(time, np.where(time > 5.8 * PERIOD, VDD, wave), VDD / 2, PERIOD, 2)
+    with pytest.raises(DutyError):
+        duty_pct(time, wave, VDD / 2, PERIOD, 9)
+    with pytest.raises(MeasureError):
+        duty_pct(time, wave[:-5], VDD / 2, PERIOD, 2)
+
+
+def test_edge_split_is_fall_delay_less_rise_delay():
+    time = timebase(10)
+    ref = square(time, 50e-12, PERIOD / 2, 5)
+    late_fall = square(time, 50e-12 + 300e-12, PERIOD / 2 + 10e-12, 5)
+    split, rise = edge_split(time, ref, late_fall, VDD / 2, PERIOD, 3)
+    assert split == pytest.approx(10e-12, abs=0.05e-12)
+    assert rise == pytest.approx(300e-12, abs=0.05e-12)
+    early_fall = square(time, 50e-12 + 300e-12, PERIOD / 2 - 10e-12, 5)
+    assert edge_split(time, ref, early_fall, VDD / 2, PERIOD, 3)[0] == pytest.approx(-10e-12, abs=0.05e-12)
+
+
+def test_edge_split_fails_without_feedback_edges():
+    time = timebase(10)
+    ref = square(time, 50e-12, PERIOD / 2, 5)
+    with pytest.raises(MeasureError):
+        edge_split(time, ref, np.zeros_like(time), VDD / 2, PERIOD, 2)
+    with pytest.raises(DutyError):
+        edge_split(time, ref, square(time, 350e-12, PERIOD / 2, 5), VDD / 2, PERIOD, 6)
+
+
+def test_locked_figures_refuse_a_delay_far_from_the_period():
+    time = timebase(10)
+    ref = square(time, 50e-12, PERIOD / 2, 5)
+    columns = {"time": time, "v(ref_a)": ref, "v(spine_a)": square(time, 340e-12, PERIOD / 2, 5),
+               "v(fb_a)": square(time, 50e-12 + 310e-12, PERIOD / 2, 5)}
+    assert locked_figures(columns, "a", VDD, PERIOD)["delay"] == pytest.approx(310e-12, abs=0.1e-12)
+    columns["v(fb_a)"] = square(time, 50e-12 + 20e-12, PERIOD / 2, 5)
+    with pytest.raises(DutyError):
+        locked_figures(columns, "a", VDD, PERIOD)
+
+
+def test_worst_duty_in_both_orders():
+    assert worst_duty({2.0e9: [49.0, 52.5], 3.2e9: [47.5, 50.0]}) == (47.5, 52.5)
+    assert worst_duty({3.2e9: [50.0, 47.5], 2.0e9: [52.5, 49.0]}) == (47.5, 52.5)
+
+
+def test_worst_duty_fails_on_missing_values():
+    with pytest.raises(DutyError):
+        worst_duty({})
+    with pytest.raises(DutyError):
+        worst_duty({3.2e9: [50.0, float("nan")]})
+
+
+def test_crossing_of_a_falling_delay():
+    volts = [0.25, 0.30, 0.35, 0.40]
+    delays = [360e-12, 330e-12, 300e-12, 280e-12]
+    assert crossing(volts, delays, 312.5e-12) == pytest.approx(0.32917, abs=1e-4)
+    assert crossing(volts[::-1], delays[::-1], 312.5e-12) == pytest.approx(0.32917, abs=1e-4)
+
+
+def test_crossing_fails_out_of_reach_or_rising():
+    with pytest.raises(DutyError):
+        crossing([0.25, 0.40], [300e-12, 280e-12], 312.5e-12)
+    with pytest.raises(DutyError):
+        crossing([0.25, 0.40], [280e-12, 330e-12], 312.5e-12)
+    with pytest.raises(DutyError):
+        crossing([0.25], [300e-12], 312.5e-12)
+    with pytest.raises(DutyError):
+        crossing([0.25, 0.40], [float("nan"), 300e-12], 312.5e-12)
