@@ -3,9 +3,10 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/deskew.toml
 CORNER ?= tt
+JOBS ?= 1
 LOOP_RUN := build/signoff/deskew.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all venv lock model logic test pytest signoff plots bench-% clean
+.PHONY: all venv lock model logic test pytest signoff plots wireloads crossings bench-% clean
 
 all: test
 
@@ -42,6 +43,15 @@ signoff: venv
 plots: venv
 	$(PYTHON) bench/plot_lock.py $(LOOP_RUN)/loop_errors.csv doc/plots/lock_$(CORNER).png
 	$(PYTHON) bench/plot_tuning.py
+
+# every bench at every corner with doubled wire loads, against the last signoff run; doc/wireloads.csv (outside CI)
+wireloads: venv
+	$(PYTHON) bench/wireloads.py --run -j $(JOBS)
+
+# each block's shortest bench at the crossings of corner, temperature, supply and passives; doc/crossings.csv
+# (outside CI)
+crossings: venv
+	$(PYTHON) bench/crossings.py -j $(JOBS)
 
 # one block deck by hand, e.g. make bench-line
 bench-%: venv

@@ -486,6 +486,33 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
 
 The run ``bench/logic.py --folder build/lead/logic`` gives ``cases = 20`` and ``failures = 1`` in 40 s of CPU. The failure is the reference at 6.0 GHz. A reference faster than band 0's trial start (202 ps at vpre_s, tt) makes every trial start above T, the detector then pumps toward the long-delay edge, and the search walks on to the first band that holds 2T. The lock detector compares edges one period apart, so it reads 2T as lock. The same happens at 5.0 GHz, where T = 200 ps lies inside band 0's tuning range (197.6 ps at ``vth_hi``) but below its trial start, and the search takes band 2 at 400 ps. The controller can't tell this from a slow reference, because both leave band 0 through ``win_lo``.
 
+Device capacitances
+-------------------
+
+Every figure in this datasheet comes from the transistor schematics. The ASAP7 cards are BSIM-CMG models that size each device from its ``nfin`` and gate length, and the subcircuits pass no drain or source areas or perimeters. The cards set a gate overlap of 0.16 fF/µm on each side and no junction capacitance parameters, so a drain's capacitance is its gate overlap and, while the device is on, its share of the channel charge. Both grow with ``nfin``. The one-device bench ``bench/tb_junction.sp`` (``make bench-junction``, tt, small-signal at 1 GHz with the drain at vdd/2) gives these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - nfin 1
+     - nfin 2
+     - nfin 4
+   * - ``nmos_rvt`` or ``pmos_rvt`` off, drain
+     - 11.3 aF
+     - 22.6 aF
+     - 45.1 aF
+   * - ``nmos_rvt`` on, drain
+     - 13.5 aF
+     - 27.0 aF
+     - 54.1 aF
+   * - ``pmos_rvt`` on, drain
+     - 13.9 aF
+     - 27.9 aF
+     - 55.8 aF
+
+The drain capacitance less the gate-to-drain part is under 3 aF in every case, so the junction term is close to zero. The 0.15 fF of ``{cwire}`` on every local net is therefore the larger load on a small node, and it also stands for the diffusion and contact capacitance that a drawn layout would add.
+
 Wire loads
 ----------
 

@@ -30,6 +30,9 @@ Both edges starved
 Other range attempts
    A weaker pull-up (one fin) moved band 0 at ss to 344 ps and lost every edge of band 7 at tt. A fixed load of 0.3 fF with 0.76 fF units left band 0 at ss at 307 ps. The adopted line has 0.15 fF fixed, 0.82 fF units and ``vth_lo`` at 0.32 of vdd.
 
+Footer mismatch splits the spine's edges (R7)
+   A footer's threshold error moves one edge of the line alone. With one six-fin footer a stage the duty bench gave 41.2% to 58.7% over 20 seeds at tt, with a σ of 4.1% at 2.0 GHz. Each footer is now six one-fin devices, the pull-down four and the pull-up two, with the same fins in all, so the nominal line is unchanged. The duty bench then gave 45.2% to 53.5% at tt, 45.3% to 53.5% at ss and 45.8% to 53.4% at ff (σ 1.8% to 2.0%, hand runs ``signoff sim signoff/deskew.toml duty --corner C``). The low side keeps under 1% of margin, because the path's nominal split is −9.5 ps at 2.0 GHz, 48.4% duty.
+
 Phase detector
 --------------
 
@@ -63,6 +66,9 @@ Reset stacks in both orders
 Faster reset with strong outputs
    Faster reset gates and pulse-ending devices brought the overlap back to 15 ps at tt but raised the slope at zero to 1.76 times the outer slope. It was dropped. Every variant that shortened the overlap made the transfer less linear (1.9 at 14.9 ps of overlap, 1.30 at 22 ps).
 
+
+Release gates load ref alone (L6)
+   The release hangs 23 fins of gate on ``ref`` and none on ``fb``, so the ``ref`` receiver was slower and the detector-and-pump zero, read from the pins with a receiver on each input, sat at +7.07 ps at ss and +4.68 ps at tt (nominal sweep of the offset bench's deck at 3.2 GHz, band 0 at 353 mV and band 1 at 312 mV). The transfer bench drives the detectors' resets from sources and showed 0.72 ps. ``det_pd`` now hangs the same devices on ``fb`` as gates alone, and the zero moved to −0.03 ps at ss and −1.17 ps at tt. The analog top gives the line, the divider and the reference monitor their own receiver, so that the detector's ``ref`` input carries no more than its ``fb`` input.
 
 Charge pump, loop filter and bias
 ---------------------------------
@@ -117,6 +123,9 @@ Up and down switch pulses of unequal width
 
 Static error with no mismatch (L6)
    In the loop bench at ss the rising edges settled 6.3 ps late and the falling edges 2.4 ps late. Their mean is the detector-and-pump zero (3.10 ps in the transfer bench, band 0 at 358 mV) and 1.2 ps more, and their difference is the line's duty split. The pump's static currents differed by under 2% there, while equal 20 ps pulses left 13% of one pulse's charge to the down side (``bench/tb_pump.sp``), so the zero came from the switch drivers' edges. With the larger switches of the headroom attempts the zero first moved to 4.60 ps. A weaker leading edge on the down driver (12 PMOS fins) and a weaker trailing edge on the up driver (24 PMOS fins) brought it to 0.73 ps at ss, −0.78 ps at tt (band 1, 315 mV) and −3.17 ps at ff (band 3, 303 mV). The pump current rose by 9%, so the filter capacitor went from 1.6 pF to 1.75 pF to hold the loop gain.
+
+Static error with mismatch
+   The offset bench (20 seeds at ss, 3.2 GHz, band 0 at 353 mV) first gave a worst static error of 78.9 ps, of which 72.6 ps was the detector-and-pump zero and 9.0 ps half the line's duty error, with a nominal zero of 7.25 ps. Three repairs followed: the pump's switch drivers were re-ratioed (see the entry on static error with no mismatch), the detector's inputs were given equal loads (nominal zero 0.04 ps), and the line's footers were repeated (half duty error 6.3 ps). The bench then gave 66.3 ps (``signoff sim signoff/deskew.toml offset --corner ss``). Seeding one block at a time (seeds 0, 4, 7 and 10, hand run) moved the charge per cycle at 3.2 ps of error by −9.3 to +9.1 fC with the bias alone, by −6.8 to +1.6 fC with the pump alone and by under 1.7 fC with the detectors alone, against a slope of about 0.75 fC/ps. The up and down currents come from the two bias diodes through separate mirrors, and both switches carry the widened pulses every cycle, so a few percent between them moves the zero by several picoseconds. It stays open with 66.3 ps. A current-matched pump, with a slow servo that holds the dump node's current at zero, is the repair.
 
 Operating point with a switch held on
    With the follower in the pump, the pump deck failed to converge at ff, at a different band each run. A 100 MΩ resistor from the dump node to ``vctrl`` gives the node a DC path. ``bench/tb_pump.sp`` also powers its pulse cases down during its static sweep, which cleared its old listed miss at tt.

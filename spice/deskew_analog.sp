@@ -3,11 +3,14 @@
 + win_hi win_lo in_fine in_coarse ref_ok vdd vss
 
 * receivers
+* The detector's two inputs must carry equal loads, or the receivers' delays no longer cancel and
+* the spine settles late. The line and the reference-domain blocks take their own receiver.
 Xrx_ref ref_in ref vdd vss rx
 Xrx_fb spine fb vdd vss rx
+Xrx_line ref_in ref_line vdd vss rx
 
 * delay line and spine driver
-Xline ref line vctrl band0 band1 band2 vdd vss vcdl
+Xline ref_line line vctrl band0 band1 band2 vdd vss vcdl
 Xbuf line spine_en spine gate_on vdd vss obuf
 
 * detector, pump and loop filter
@@ -21,12 +24,13 @@ Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd vss bias
 * monitors for the logic
 Xwindow vctrl vth_hi vth_lo vth_lm trial clk_div win_hi win_lo vdd vss wcomp
 Xlock ref fb in_fine in_coarse vdd vss lockdet
-Xrefmon ref ref_ok vdd vss refmon
-Xdiv ref clk_div vdd vss div8
+Xrefmon ref_line ref_ok vdd vss refmon
+Xdiv ref_line clk_div vdd vss div8
 
 * wire loads
 Cw_ref ref vss {cwire}
 Cw_fb fb vss {cwire}
+Cw_ref_line ref_line vss {cwire}
 Cw_line line vss {cwire}
 Cw_vctrl vctrl vss {cwire}
 Cw_up up vss {cwire}

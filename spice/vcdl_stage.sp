@@ -1,10 +1,22 @@
 * Starved delay stage with load bands
 .subckt vcdl_stage in out vctrl b0 b1 b2 vdd vss
-Nup out in vdd vdd pmos_rvt l=20n nfin=2 $ unstarved rise, faster than the fall so the window moves a large share of the delay
-Ndn out in foot vss nmos_rvt l=20n nfin=4 $ in series with the footers, which set the fall
+* Every device of 15 mV sigma_vt whatever its size, so the devices that set an edge's time are
+* repeated, never widened: n repeats average their threshold errors by sqrt(n). One footer's error
+* moves one edge of the line alone and splits the spine's rising and falling edges (duty).
+Nup1 out in vdd vdd pmos_rvt l=20n nfin=1 $ unstarved rise, faster than the fall so the window moves a large share of the delay; two repeats
+Nup2 out in vdd vdd pmos_rvt l=20n nfin=1 $ second repeat of the rise
+Ndn1 out in foot vss nmos_rvt l=20n nfin=1 $ in series with the footers, which set the fall; four repeats
+Ndn2 out in foot vss nmos_rvt l=20n nfin=1 $ second repeat
+Ndn3 out in foot vss nmos_rvt l=20n nfin=1 $ third repeat
+Ndn4 out in foot vss nmos_rvt l=20n nfin=1 $ fourth repeat
 
 * footers
-Nstarve foot vctrl vss vss nmos_lvt l=40n nfin=6 $ near threshold at vth_lo, so vctrl = 0 adds little delay. Long for flicker
+Nstarve1 foot vctrl vss vss nmos_lvt l=40n nfin=1 $ near threshold at vth_lo, so vctrl = 0 adds little delay. Long for flicker. Six repeats of one fin: in weak inversion one device's current moves by 45% per sigma
+Nstarve2 foot vctrl vss vss nmos_lvt l=40n nfin=1 $ repeat 2 of six
+Nstarve3 foot vctrl vss vss nmos_lvt l=40n nfin=1 $ repeat 3 of six
+Nstarve4 foot vctrl vss vss nmos_lvt l=40n nfin=1 $ repeat 4 of six
+Nstarve5 foot vctrl vss vss nmos_lvt l=40n nfin=1 $ repeat 5 of six
+Nstarve6 foot vctrl vss vss nmos_lvt l=40n nfin=1 $ repeat 6 of six
 Nkeep foot vdd vss vss nmos_rvt l=40n nfin=1 $ always on, carries the fall at vctrl = 0
 
 * base load

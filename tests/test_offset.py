@@ -96,7 +96,7 @@ def test_seeded_detector_seeds_every_device_of_every_instance():
         assert f"det_pd_s3_{part}" in blocks
     devices = [line for line in cells.split("\n") if line[:1].upper() == "N"]
     assert devices and all("delvtrand=" in line for line in devices)
-    expected = sum(1 for name in ("cp", "bias", "pd_release", "pet_pd", "net_pd", "pd_merge")
+    expected = sum(1 for name in ("cp", "bias", "pd_release", "pet_pd", "net_pd", "pd_merge", "det_pd")
                    for line in (ROOT / "spice" / f"{name}.sp").read_text().split("\n") if line[:1].upper() == "N")
     assert len(devices) == expected
     assert cells != seeded_detector(text, 4, 0.015)[0].replace("_s4", "_s3")
