@@ -50,8 +50,10 @@ Vrm rm 0 pwl(0 {0.345*vdd} 10n {0.345*vdd} 260n {0.375*vdd})
 Rrm rm vc_lm 10k
 Cvm vc_lm 0 1p
 
-* trial low for the upper and lower comparators, high for the margin
-Vtrial trial 0 {vdd}
+* trial low for the upper and lower comparators, high for the margin, from a logic output
+* A stiff source on trial stopped the transient at 16 ns with a timestep too small in its branch.
+Vtrial trialsrc 0 {vdd}
+Rtrial trialsrc trial 1k
 
 * vctrl held on 1 pF alone, for kickback and power
 Vhold hold 0 {0.48*vdd}

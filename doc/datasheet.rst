@@ -486,6 +486,76 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
 
 The run ``bench/logic.py --folder build/lead/logic`` gives ``cases = 20`` and ``failures = 1`` in 40 s of CPU. The failure is the reference at 6.0 GHz. A reference faster than band 0's trial start (202 ps at vpre_s, tt) makes every trial start above T, the detector then pumps toward the long-delay edge, and the search walks on to the first band that holds 2T. The lock detector compares edges one period apart, so it reads 2T as lock. The same happens at 5.0 GHz, where T = 200 ps lies inside band 0's tuning range (197.6 ps at ``vth_hi``) but below its trial start, and the search takes band 2 at 400 ps. The controller can't tell this from a slow reference, because both leave band 0 through ``win_lo``.
 
+Matching, duty cycle and jitter
+-------------------------------
+
+Mismatch is a threshold error of σ = 15 mV on every device whatever its size, drawn from 20 fixed seeds. The ``duty`` and ``offset`` benches copy each block once a seed with its own draws and run the seeds side by side, one ngspice thread a run.
+
+The ``duty`` bench runs the path from the reference's 50 Ω source through ``rx``, the line, ``obuf``, the 100 fF spine and the feedback receiver, in the band and at the ``vctrl`` where the loop locks at 2.0 and 3.2 GHz. Every stage repeats the devices that set its edges, so one threshold error moves an edge by a sixth as much.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Lowest spine duty over 20 seeds
+     - 45.19%
+     - 45.33%
+     - 45.77%
+     - at least 45%
+   * - Highest spine duty over 20 seeds
+     - 53.48%
+     - 53.52%
+     - 53.41%
+     - at most 55%
+   * - Nominal duty at 2.0 GHz and 3.2 GHz
+     - 48.4%, 49.2%
+     - 48.7%, 49.5%
+     - 48.3%, 49.0%
+     -
+   * - σ of the duty at 2.0 GHz
+     - 1.97%
+     - 2.01%
+     - 1.87%
+     -
+
+These are hand runs of ``signoff sim signoff/deskew.toml duty --corner C`` (schematic). The low side is closest to its limit at 2.0 GHz, because the nominal path puts its falling edge 9.5 ps early there.
+
+The ``offset`` bench finds, for each seed, the phase error at the pins at which the detector and pump put no net charge on a held ``vctrl`` (3.2 GHz, ss, band 0 at 353 mV, a receiver on each input and the detector released through ``pd_release``), and adds half the line's duty error of the same seed. With no mismatch the zero lies at 0.04 ps. Over 20 seeds the worst static error is 66.3 ps against the 12 ps limit (64.4 ps from the detector and pump, 6.3 ps from half the duty error), so the static phase error is not met. Mismatch in the bias mirrors and the pump's sources unbalances the up and down currents, which both flow for the widened pulses of every cycle. A current-matched pump is the planned repair.
+
+The ``noise`` bench estimates the spine's added jitter at 3.2 GHz from 1 MHz to 1.6 GHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate: ``.noise`` gives each group's device noise at bias points through the cycle, small charge kicks in one transient give each node's impulse sensitivity, and the loop's shaping is applied, high-pass for the line's common-mode noise and low-pass for the pump and bias noise on ``vctrl``. No jitter is read from a noiseless transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Added rms jitter, worse spine edge
+     - 0.74 ps
+     - 0.73 ps
+     - 0.66 ps
+     - at most 2.5 ps
+   * - Share of the line, buffer, receivers and ``vctrl``
+     - 72, 3, 4, 20%
+     - 75, 5, 11, 8%
+     - 70, 3, 3, 25%
+     -
+   * - Loop gain and closed-loop bandwidth at the lock point
+     - 0.138, 167 MHz
+     - 0.077, 85 MHz
+     - 0.146, 177 MHz
+     -
+
+These are hand runs of ``signoff sim signoff/deskew.toml noise --corner C`` (schematic devices, estimate). The phase noise by source at tt is in ``doc/plots/phase_noise.png``, drawn by ``bench/plot_noise.py`` from that run's ``phase_noise.csv``. The line's own noise dominates. Below the loop bandwidth half of it remains, because the loop corrects the mean of the rising and falling edges and not their difference.
+
+.. image:: plots/phase_noise.png
+
 Device capacitances
 -------------------
 

@@ -44,12 +44,12 @@ Findings of the first review
      - Pump mismatch times the reset overlap exceeds the static-error budget.
      - serious
      - At least eight repeated instances of each matched pump device, and a reset overlap of at most 20 ps.
-     - Offset bench, 20 seeds at ss. Not built yet. The reset overlap is 28 ps at ss, over its 20 ps budget (listed as ``detector_reset_overlap_ss``).
+     - Offset bench (``static_phase_error``), 20 seeds at ss: 66.3 ps worst against 12 ps, not met and listed, with the bias and pump mismatch as the main share (see the design failures). The reset overlap is 28 ps at ss, over its 20 ps budget (listed as ``detector_reset_overlap_ss``).
    * - R7
      - Footer mismatch moves rising and falling edges apart, which breaks the duty row and adds half the duty error to the static error.
      - serious
-     - The line is starved lightly and its range set by bands.
-     - Duty and offset benches, 20 seeds. Not built yet.
+     - The line is starved lightly and its range set by bands. Each footer is six one-fin devices and each pull-down four, so a threshold error moves an edge a sixth as much.
+     - Duty bench (``duty_low``, ``duty_high``), 20 seeds at every corner: 45.2% to 53.5% at tt, met at every corner in hand runs. The offset bench adds half the duty error, 6.3 ps at ss.
    * - R8
      - One lock window can't both assert at the allowed static error and hold through jitter.
      - serious
@@ -154,8 +154,8 @@ Findings on the first closed loop
    * - L6
      - With no mismatch the loop settled 4.3 ps late at tt, 6.4 ps at ss and 3.5 ps at ff.
      - serious
-     - The current-steering pump and matched up and down switch drivers brought the transfer's zero to 0.75 ps at tt and 2.57 ps at ss. The loop still settles about 2.5 ps late at tt and 4.6 ps at ss, of which about 0.8 ps is the line's duty error.
-     - Loop bench prints ``settled_mean_ps``. The offset bench with 20 seeds at ss is not built yet (``static_phase_error`` in ``signoff/pending``).
+     - The current-steering pump and re-ratioed switch drivers brought the transfer's zero to −0.78 ps at tt and 0.73 ps at ss. The release's gates loaded ``ref`` alone, which put the zero seen from the pins 7 ps late at ss. ``det_pd`` now hangs the same gates on ``fb``, and the line, divider and reference monitor have their own receiver.
+     - Offset bench's nominal zero 0.04 ps at ss. The loop bench at ss settles 2.4 ps late on its rising edges (``signoff sim signoff/deskew.toml loop --corner ss``, hand run).
    * - L7
      - The detector was released from ``arm`` while the spine gate opens two or three line cycles later, so its first pairing could see a missing feedback edge.
      - moderate
