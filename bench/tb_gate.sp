@@ -6,7 +6,9 @@ Vctrl vctrl 0 {0.59*vdd}
 Vb0 b0 0 0
 Vb1 b1 0 {vdd}
 Vb2 b2 0 0
-Vsup vsup 0 {vdd}
+* The supply ramps from zero and the run starts from there, because with the line's repeated
+* devices the operating point of eight paths and their flops no longer converged at tt.
+Vsup vsup 0 pwl(0 0 50p {vdd})
 
 * reference at 2.86 GHz, one wide pulse that sets the floating band plates, then the clock
 Vwarm0 ref_w0 0 pulse(0 {vdd} 100p 15p 15p 585p 100n)
@@ -120,7 +122,7 @@ Cdetb13 fb13 0 1f
 set num_threads=1
 let half = vdd/2
 let floor_v = 0.1*vdd
-tran 1p 19.3n 0 1p
+tran 1p 19.3n 0 1p uic
 let start = 1.7e-09
 let min_high = 1
 let min_low = 1

@@ -393,7 +393,7 @@ The loop delay of each band against ``vctrl`` at each corner's own temperature i
 Block figures
 -------------
 
-These come from hand runs of the block benches at the corner named (schematic).
+These come from hand runs of the block benches at the corner named, or from the model stage of a ``signoff run`` where the row says so (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -402,11 +402,11 @@ These come from hand runs of the block benches at the corner named (schematic).
      - Figure
      - Run
    * - ``cp``
-     - 282.8 µA up and 276.4 µA down in band 0, 118.8 µA and 116.1 µA in band 7, at tt and mid window; up against down −8.9% at ``vth_hi`` and +9.6% at ``vth_lo`` at ss, 105 °C, band 1; leakage with ``en`` low below 0.6 nA at ss, 105 °C
-     - ``bench/blocks.py`` pump deck, ``bench/tb_pump.sp``
+     - 287.5 µA up and 289.6 µA down in band 0, 120.2 µA and 121.1 µA in band 7, at tt, 25 °C; up against down −5.7% at ``vth_hi`` and +5.4% at ``vth_lo`` at ss, 105 °C, band 0; leakage with ``en`` low −0.49 nA at tt, −0.90 nA at ss, 105 °C
+     - model stage (``bench/blocks.py`` pump deck), ``bench/tb_pump.sp``
    * - ``det_pd`` with ``cp``
-     - transfer at 3.2 GHz: outer slope 493 µA (tt, band 1), 525 µA (ss, band 0), 452 µA (ff, band 3); largest slope 1.30, 1.29 and 1.25 times the outer slope; zero at 0.75, 2.57 and −0.28 ps
-     - ``bench/transfer.py``
+     - transfer at 3.2 GHz: zero at −0.67 ps (tt, band 1), 0.72 ps (ss, band 0) and −2.58 ps (ff, band 3), from the model stage; largest slope 1.30, 1.29 and 1.25 times the outer slope, measured before the pump's sources were widened
+     - model stage, ``bench/transfer.py``
    * - ``det_pd``
      - reset overlap 28.0 ps at ss; release latency from the ``ref`` edge to the detector's reset, worst edge, 12.6 ps (tt), 15.6 ps (ss), 10.7 ps (ff)
      - ``bench/tb_det.sp``, release bench probes
@@ -414,8 +414,8 @@ These come from hand runs of the block benches at the corner named (schematic).
      - worst trip point of 20 seeds within ±9.4 mV of its threshold at every corner, 3σ of 11.0 to 12.3 mV; latency at 3 mV of overdrive 97.9 ps (tt), 133.3 ps (ss), 74.6 ps (ff)
      - ``bench/range.py``
    * - ``lf``
-     - C_LF 1.609 pF (tt), 1.848 pF (ss), 1.370 pF (ff); preset settling time constant 520 ps (tt), 891 ps (ss), 332 ps (ff)
-     - ``bench/blocks.py`` preset deck
+     - C_LF 1.763 pF (tt), 2.025 pF (ss), 1.501 pF (ff); preset settling time constant 566 ps (tt, 25 °C), 939 ps (ss, 105 °C), 362 ps (ff, 0 °C)
+     - model stage (``bench/blocks.py`` preset deck)
    * - ``lockdet``
      - fine window ±16 ps and coarse window ±46 ps at tt
      - ``bench/blocks.py`` lock-window deck
@@ -583,10 +583,70 @@ Every figure in this datasheet comes from the transistor schematics. The ASAP7 c
 
 The drain capacitance less the gate-to-drain part is under 3 aF in every case, so the junction term is close to zero. The 0.15 fF of ``{cwire}`` on every local net is therefore the larger load on a small node, and it also stands for the diffusion and contact capacitance that a drawn layout would add.
 
+Crossings
+---------
+
+The sign-off corners pair the slow process with 105 °C and the fast process with 0 °C. ``make crossings`` runs each block's shortest bench once at the crossings that the specification's ranges also allow, outside CI, and writes every figure and failure to ``doc/crossings.csv`` (runs in ``build/cross/``, schematic). The crossings are slow and cold (ss, 0 °C, 0.665 V), fast and hot at low supply (ff, 105 °C, 0.665 V), and the passives against the transistors (ff with ``rscale`` and ``cscale`` at 1.15, ss with both at 0.85).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, bench
+     - Slow and cold
+     - Fast, hot, low supply
+     - ff, passives +15%
+     - ss, passives −15%
+   * - ``bias``, ``tb_bias_start.sp``: ``pbias`` start-up
+     - 7.5 ns
+     - 3.2 ns
+     - 4.9 ns
+     - 4.2 ns
+   * - ``lf``, ``tb_lf.sp``: largest preset error 2.5 ns after the pulse
+     - deck fails
+     - 2.5 mV
+     - 5.1 mV
+     - 10.0 mV
+   * - ``div8``, ``tb_div8.sp``: ratio at 2.0 and 3.2 GHz
+     - 8
+     - 8
+     - 8
+     - 8
+   * - ``refmon``, ``tb_refmon.sp``: ``ref_ok`` fall after the reference stops
+     - 5.3 ns
+     - 2.5 ns
+     - 2.2 ns
+     - 4.7 ns
+   * - ``wcomp``, ``tb_wcomp.sp``
+     - deck stopped
+     - deck stopped
+     - deck stopped
+     - deck stopped
+   * - ``pd_release`` and detectors, release bench: wrong first corrections of 108
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``rx``, ``vcdl``, ``obuf``, gate bench: narrowest spine pulse, lowest peak
+     - no operating point
+     - 155.8 ps, 0.673 V
+     - 155.5 ps, 0.744 V
+     - 155.0 ps, 0.671 V
+   * - ``cp``, ``tb_pump.sp``
+     - not finished
+     - not finished
+     - not finished
+     - not run
+
+The lock detector's own deck was not run at the crossings, and the pump deck was stopped after 90 minutes a run without a result. Every failure above is a deck that did not run, not a block that was shown to fail, and each is listed in ``signoff/pending``: ``tb_lf.sp`` stops at ss, 0 °C with a transient solution failure, as it does at ff, the gate deck's operating point did not converge at ss, 0 °C before the deck was changed to start from a supply ramp, and ``tb_wcomp.sp`` stopped at 16 ns at every crossing before its ``trial`` source was given 1 kΩ. None of these three decks has been rerun at the crossings since.
+
 Wire loads
 ----------
 
-The wire loads were last doubled on the first closed loop, before the line, the pump and the release were redesigned. That run (``signoff sim signoff/deskew.toml loop --corner tt --at cwire=0.3e-15``, schematic) moved the settled error from 10.8 ps to 14.5 ps and the power from 0.384 to 0.432 mW, and left lock at 4 to 5 cycles. The rows of this release have not been run with doubled loads yet.
+No block is drawn, so every local net carries an estimated 0.15 fF of wire (``{cwire}``). To show how much the design leans on that estimate, ``make wireloads`` runs every bench at every corner of its rows again with 0.3 fF on every local net (``signoff sim signoff/deskew.toml BENCH --at cwire=0.3e-15``, runs in ``build/wire/``) and writes the table below, failures too, against the sign-off run at 0.15 fF. The logic and reset benches run RTL, which no wire load reaches. A row is marked where its margin with doubled loads is below a fifth of its limit, or a tenth of the band for a row with two limits.
+
+.. include:: wireloads.rst
+
+The line is the block that the wire loads move most. A stage node carries well under 1 fF, so 0.15 fF more on every net slows the line by about a third, and at ss band 0's short end moves from 289 ps to 394 ps, past the 312.5 ps period of 3.2 GHz. At ss with doubled loads the range, duty and offset benches therefore find no lock point at 3.2 GHz. The release bench gives 20 wrong first corrections of 108 at tt and 26 at ss with doubled loads (none at ff), and the gate deck's operating point did not converge at tt (the deck has since been changed to start from a supply ramp, and not rerun with doubled loads). These cases are listed in ``signoff/pending``. A line with larger loads of its own and stronger stages, so that wiring is a smaller share of each node, is the repair.
 
 Limitations
 -----------
@@ -595,6 +655,8 @@ Every row that is not met, and every part that is not built, stands in ``signoff
 
 - A reference faster than band 0's trial start is acquired at 2T and reads as locked, so ``cal_fail`` is not set. Keep the reference within 2.0 to 3.2 GHz.
 - The 0 to 105 °C ramp takes no band step, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. Drift tracking is exercised in the logic bench on a stress set with an assumed temperature slope.
-- The detectors' reset overlap is 28 ps at ss against a 20 ps budget, and the pump's up and down currents differ by up to 9.6% at the window ends at ss, 105 °C. The static-error, duty and jitter benches are not built yet.
+- The static phase error with mismatch is 66.3 ps at ss over 20 seeds, against 12 ps. The nominal design settles within 2.5 ps, but the bias mirrors and the pump's sources unbalance the up and down currents of a mismatched die.
+- With the estimated wire loads doubled, the line at ss no longer reaches the 312.5 ps period of 3.2 GHz, and the release pairs some edges wrongly at tt and ss. Treat the wire loads of a layout as part of the line's design.
+- The detectors' reset overlap is 28 ps at ss against a 20 ps budget, and the pump's up and down currents differ by up to 5.7% at the window ends at ss, 105 °C.
 - The pump's follower runs out of headroom at ``vth_lo``, where the disabled pump has no operating point at 0 °C, so the leakage is taken from ``vth_lm`` up.
 - The controller has not been through the OpenROAD flow, and on transistors the loop still runs from bench sources in place of the RTL.

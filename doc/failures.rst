@@ -190,7 +190,7 @@ A leakage fault could not move the relock row
    A fault that raised the pump's leakage to 55 nA at ss (the dump resistor written as 100k) gave a relock of 8 cycles, still inside the row, because the hold refresh presets a ``vctrl`` that has left the window and the loop relocks from the preset. The model fault is now a filter capacitor left at its first sizing, aimed at the loop gain at typical.
 
 Loop settles later than the transfer's zero
-   The loop settles 2.5 ps late at tt, while the transfer's zero lies at 0.22 ps at the loop's own ``vctrl``. About 0.8 ps of it is the line's duty error, since only falling outputs are starved and the testbench compares rising edges. The rest is not explained yet.
+   The loop settles 2.5 ps late at tt, while the transfer's zero lies at 0.22 ps at the loop's own ``vctrl``. About 0.8 ps of it is the line's duty error, since only falling outputs are starved and the testbench compares rising edges. The rest is not explained yet. The release's gates on ``ref`` were most of the rest (see the detector entry on them). With equal loads the loop settles 0.8 ps late at tt, 2.4 ps at ss and 0.8 ps early at ff (``signoff sim signoff/deskew.toml loop --corner C``, hand runs).
 
 
 Loop controller
@@ -238,3 +238,19 @@ Model corrected before the detector was released
 
 No band step over the temperature range
    The line's long ends move by under 5 ps from 0 to 105 °C near the lock points, and the search leaves every lock point at least the margin (about 14 ps of delay) inside the window, so no 0 to 105 °C ramp after a search crosses a band edge, at any frequency, at tt, ss or ff (scan of the typed sets, and the model bench's ramp). The ramp's band-step row stays unmet. The logic bench's crossing case runs on a stress set with an assumed slope of 0.1% per °C, labelled as such.
+
+
+Margins
+-------
+
+The line with doubled wire loads
+   With 0.3 fF on every local net (``make wireloads``) band 0's short end at ss moved from 289 ps to 394 ps, past the 312.5 ps period of 3.2 GHz, so the range, duty and offset benches found no lock point there. A stage node carries well under 1 fF, the fixed load and the next stage's gates included, so the estimated wiring is a large share of it. A line with larger loads of its own and stronger stages would make the wiring a smaller share. It is listed as ``wire_range_ss``.
+
+The release with doubled wire loads
+   The release bench gave 20 wrong first corrections of 108 at tt and 26 at ss with doubled loads, most of them with ``trial`` high, and none at ff. The cause is not analysed yet, and it is listed as ``wire_release``.
+
+Operating points of the gate deck
+   The gate deck runs eight paths with their synchroniser flops side by side. Its operating point did not converge at tt with doubled loads, nor at ss, 0 °C and 0.665 V (crossings), and once the line's devices were repeated it failed at tt in the sign-off too. The deck now ramps its supply from zero and starts the transient there, and the gate rows hold at tt, ss and ff again (156.4 ps, 155.7 ps and 0.671 V at worst, ``signoff sim signoff/deskew.toml gate --corner C``). The doubled-load and crossing cases have not been rerun with the new start and stay listed.
+
+Comparator deck stopped at 16 ns
+   ``bench/tb_wcomp.sp`` stopped at 16 ns with a timestep too small in the branch of its ideal ``trial`` source, at tt and at every crossing. The deck now drives ``trial`` through 1 kΩ, as a logic output would. The range bench, which measures the comparators' trip points over 20 seeds, runs at tt, ss and ff in the sign-off.

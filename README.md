@@ -29,29 +29,34 @@ Every figure below comes from one `signoff run signoff/deskew.toml`, run by `bas
 | Least overlap of adjacent bands | 37.4% | 23.9% | 47.4% | at least 10% | range | schematic |
 | Least preset overlap (band k+1 at vpre_s against band k at vth_lm) | 32.6 ps | 19.3 ps | 30.4 ps | above 0 (project) | range | schematic |
 | Band that 3.2 GHz uses | 1 | 0 | 3 |  | loop | schematic |
-| Lock from the preset at 3.2 GHz, reference cycles | 10 | 0 | 11 | at most 40 | loop | schematic |
-| Largest \|delay − T\| once locked, before the step | 13.5 ps | 14.6 ps | 12.9 ps | at most 15 ps | loop | schematic |
-| Settled mean of delay − T | 2.5 ps | 6.3 ps | 1.3 ps |  | loop | schematic |
-| Lock ripple, peak to peak over 20 cycles | 0.52 ps | 0.59 ps | 0.48 ps | at most 2 ps (project) | loop | schematic |
-| Power of the analog blocks in lock | 0.643 mW | 0.592 mW | 0.737 mW | at most 2 mW at tt | loop | schematic |
-| Model against transistors, 20 cycles after a 0.1 UI step | 10.7% | 12.6% | 9.3% | at most 20% | loop | model and schematic |
-| Model against transistors, lock transient from the arm | 11.1% | 17.7% | 10.4% |  | loop | model and schematic |
-| Lock from the sequencer's preset, worst of 2.0, 2.6 and 3.2 GHz | 19 | 19 | 21 | at most 32 (16 at tt, stretch) | model | model |
-| Loop gain g at 3.2 GHz, largest slope of the transfer | 0.160 | 0.087 | 0.176 | 0.118 to 0.196 at tt | model | model |
-| Largest 2g over bands, 2.0 to 3.2 GHz and vctrl | 0.444 | 0.465 | 0.414 | below 1 | model | model |
+| Lock from the preset at 3.2 GHz, reference cycles | 11 | 6 | 14 | at most 40 | loop | schematic |
+| Largest \|delay − T\| once locked, before the step | 14.1 ps | 13.2 ps | 14.7 ps | at most 15 ps | loop | schematic |
+| Settled mean of delay − T | 0.8 ps | 2.4 ps | −0.8 ps |  | loop | schematic |
+| Lock ripple, peak to peak over 20 cycles | 0.61 ps | 0.57 ps | 0.74 ps | at most 2 ps (project) | loop | schematic |
+| Power of the analog blocks in lock | 0.726 mW | 0.680 mW | 0.837 mW | at most 2 mW at tt | loop | schematic |
+| Model against transistors, 20 cycles after a 0.1 UI step | 10.2% | 10.4% | 9.2% | at most 20% | loop | model and schematic |
+| Model against transistors, lock transient from the arm | 15.2% | 22.2% | 18.2% |  | loop | model and schematic |
+| Lock from the sequencer's preset, worst of 2.0, 2.6 and 3.2 GHz | 20 | 20 | 23 | at most 32 (16 at tt, stretch) | model | model |
+| Loop gain g at 3.2 GHz, largest slope of the transfer | 0.152 | 0.092 | 0.161 | 0.118 to 0.196 at tt | model | model |
+| Largest 2g over bands, 2.0 to 3.2 GHz and vctrl | 0.422 | 0.487 | 0.373 | below 1 | model | model |
 | Closed form against model at π/20, points | 0.0 | 0.0 | 0.0 | at most 1 | model | model |
 | Closed form against model at π/10, points | 0.0 | 0.0 | 0.0 | at most 1 | model | model |
 | Relock after a 10 µs hold, reference cycles | 0 | 0 | 0 | at most 8 at ss | model | model |
-| Peak error through the 0 to 105 °C ramp | 0.0009 UI | 0.0099 UI | 0.0054 UI | at most 0.25 UI | model | model and RTL |
+| Peak error through the 0 to 105 °C ramp | 0.0068 UI | 0.0077 UI | 0.0125 UI | at most 0.25 UI | model | model and RTL |
 | Lock drops during the ramp | 0 | 0 | 0 | 0 | model | model and RTL |
 | Band steps during the ramp | 0 | 0 | 0 | at least 1 | model | model and RTL |
-| Least distance of the lock point from a threshold | 38.6 mV | 44.4 mV | 39.4 mV | at least 18 mV (project) | model | model |
+| Least distance of the lock point from a threshold | 39.7 mV | 47.7 mV | 38.5 mV | at least 18 mV (project) | model | model |
 | Wrong first corrections after release, of 108 cases | 0 | 0 | 0 | 0 | release | schematic |
-| Narrowest high spine pulse while spine_en changes | 156.2 ps | 155.2 ps | 156.9 ps | at least 125 ps | gate | schematic |
-| Narrowest low spine pulse while spine_en changes | 156.1 ps | 156.0 ps | 155.5 ps | at least 125 ps | gate | schematic |
-| Lowest spine pulse peak while spine_en changes | 0.708 V | 0.671 V | 0.744 V | at least 0.63 V | gate | schematic |
-| CPU time of the model bench, one thread | 1149 s | 842 s | 1195 s |  | model |  |
-| CPU time of the loop bench, one thread | 990 s | 913 s | 1110 s |  | loop |  |
+| Narrowest high spine pulse while spine_en changes | GATE_HIGH | at least 125 ps | gate | schematic |
+| Narrowest low spine pulse while spine_en changes | GATE_LOW | at least 125 ps | gate | schematic |
+| Lowest spine pulse peak while spine_en changes | GATE_PEAK | at least 0.63 V | gate | schematic |
+| Lowest spine duty over 20 mismatch seeds, 2.0 and 3.2 GHz | 45.19% | 45.33% | 45.77% | at least 45% | duty | schematic |
+| Highest spine duty over 20 mismatch seeds | 53.48% | 53.52% | 53.41% | at most 55% | duty | schematic |
+| Static phase error over 20 mismatch seeds, with half the duty error | | 66.3 ps | | at most 12 ps at ss (6 ps stretch) | offset | schematic |
+| Added rms jitter, 1 MHz to 1.6 GHz at 3.2 GHz | 0.74 ps | 0.73 ps | 0.66 ps | at most 2.5 ps | noise | estimate from schematic |
+| CPU time of the model bench, one thread | 1224 s | 805 s | 1234 s |  | model |  |
+| CPU time of the loop bench, one thread | 992 s | 891 s | 1104 s |  | loop |  |
+| CPU time of the offset bench, three threads | | 1579 s | |  | offset |  |
 
 The logic bench (RTL around the model, parameter sets for tt, ss and ff typed in from schematic block runs) gives 1 failure in 20 cases: a reference faster than band 0's trial start (6.0 GHz at tt) is acquired at 2T and reads as locked, so `cal_fail` is not set. The reset test finds 0 unknown outputs. The three planted faults (swapped pump inputs, the filter capacitor left at 1 pF, drift tracking without blanking) are caught. The ramp takes no band step at any corner, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. The stretch row of lock within 16 cycles at typical is missed (19 cycles, model).
 
