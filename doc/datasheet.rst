@@ -208,95 +208,111 @@ Every figure in this table comes from one ``signoff run signoff/deskew.toml``, r
      - ff
      - Limit
      - Bench
+     - Kind
    * - Shortest loop delay, band 0 at its short end, 3.2 GHz
      - 197.8 ps
      - 289.2 ps
      - 141.6 ps
      - at most 312.5 ps
      - range
+     - schematic
    * - Longest loop delay, slowest band used at 2.0 GHz
      - 547.6 ps
      - 549.6 ps
      - 559.0 ps
      - at least 500 ps
      - range
+     - schematic
    * - Least overlap of adjacent bands
      - 37.4%
      - 23.9%
      - 47.4%
      - at least 10%
      - range
+     - schematic
    * - Least preset overlap (band k+1 at vpre_s against band k at vth_lm)
      - 32.6 ps
      - 19.3 ps
      - 30.4 ps
      - above 0 (project)
      - range
+     - schematic
    * - Band that 3.2 GHz uses
      - 1
      - 0
      - 3
-     - 
+     -
      - loop
+     - schematic
    * - Lock from the preset at 3.2 GHz, reference cycles
-     - 10
-     - 0
      - 11
+     - 6
+     - 14
      - at most 40
      - loop
+     - schematic
    * - Largest \|delay − T\| once locked, before the step
-     - 13.5 ps
-     - 14.6 ps
-     - 12.9 ps
+     - 14.1 ps
+     - 13.2 ps
+     - 14.7 ps
      - at most 15 ps
      - loop
+     - schematic
    * - Settled mean of delay − T
-     - 2.5 ps
-     - 6.3 ps
-     - 1.3 ps
-     - 
+     - 0.8 ps
+     - 2.4 ps
+     - −0.8 ps
+     -
      - loop
+     - schematic
    * - Lock ripple, peak to peak over 20 cycles
-     - 0.52 ps
-     - 0.59 ps
-     - 0.48 ps
+     - 0.61 ps
+     - 0.57 ps
+     - 0.74 ps
      - at most 2 ps (project)
      - loop
+     - schematic
    * - Power of the analog blocks in lock
-     - 0.643 mW
-     - 0.592 mW
-     - 0.737 mW
+     - 0.726 mW
+     - 0.680 mW
+     - 0.837 mW
      - at most 2 mW at tt
      - loop
+     - schematic
    * - Model against transistors, 20 cycles after a 0.1 UI step
-     - 10.7%
-     - 12.6%
-     - 9.3%
+     - 10.2%
+     - 10.4%
+     - 9.2%
      - at most 20%
      - loop
+     - model and schematic
    * - Model against transistors, lock transient from the arm
-     - 11.1%
-     - 17.7%
-     - 10.4%
-     - 
+     - 15.2%
+     - 22.2%
+     - 18.2%
+     -
      - loop
+     - model and schematic
    * - Lock from the sequencer's preset, worst of 2.0, 2.6 and 3.2 GHz
-     - 19
-     - 19
-     - 21
+     - 20
+     - 20
+     - 23
      - at most 32 (16 at tt, stretch)
      - model
+     - model
    * - Loop gain g at 3.2 GHz, largest slope of the transfer
-     - 0.160
-     - 0.087
-     - 0.176
+     - 0.152
+     - 0.092
+     - 0.161
      - 0.118 to 0.196 at tt
      - model
+     - model
    * - Largest 2g over bands, 2.0 to 3.2 GHz and vctrl
-     - 0.444
-     - 0.465
-     - 0.414
+     - 0.422
+     - 0.487
+     - 0.373
      - below 1
+     - model
      - model
    * - Closed form against model at π/20, points
      - 0.0
@@ -304,11 +320,13 @@ Every figure in this table comes from one ``signoff run signoff/deskew.toml``, r
      - 0.0
      - at most 1
      - model
+     - model
    * - Closed form against model at π/10, points
      - 0.0
      - 0.0
      - 0.0
      - at most 1
+     - model
      - model
    * - Relock after a 10 µs hold, reference cycles
      - 0
@@ -316,29 +334,34 @@ Every figure in this table comes from one ``signoff run signoff/deskew.toml``, r
      - 0
      - at most 8 at ss
      - model
+     - model
    * - Peak error through the 0 to 105 °C ramp
-     - 0.0009 UI
-     - 0.0099 UI
-     - 0.0054 UI
+     - 0.0068 UI
+     - 0.0077 UI
+     - 0.0125 UI
      - at most 0.25 UI
      - model
+     - model and RTL
    * - Lock drops during the ramp
      - 0
      - 0
      - 0
      - 0
      - model
+     - model and RTL
    * - Band steps during the ramp
      - 0
      - 0
      - 0
      - at least 1
      - model
+     - model and RTL
    * - Least distance of the lock point from a threshold
-     - 38.6 mV
-     - 44.4 mV
-     - 39.4 mV
+     - 39.7 mV
+     - 47.7 mV
+     - 38.5 mV
      - at least 18 mV (project)
+     - model
      - model
    * - Wrong first corrections after release, of 108 cases
      - 0
@@ -346,36 +369,63 @@ Every figure in this table comes from one ``signoff run signoff/deskew.toml``, r
      - 0
      - 0
      - release
+     - schematic
    * - Narrowest high spine pulse while spine_en changes
-     - 156.2 ps
-     - 155.2 ps
-     - 156.9 ps
+     - 156.4 ps
+     - 156.4 ps
+     - 157.0 ps
      - at least 125 ps
      - gate
+     - schematic
    * - Narrowest low spine pulse while spine_en changes
      - 156.1 ps
-     - 156.0 ps
+     - 155.7 ps
      - 155.5 ps
      - at least 125 ps
      - gate
+     - schematic
    * - Lowest spine pulse peak while spine_en changes
      - 0.708 V
      - 0.671 V
      - 0.744 V
      - at least 0.63 V
      - gate
+     - schematic
+   * - Lowest spine duty over 20 mismatch seeds, 2.0 and 3.2 GHz
+     - 45.19%
+     - 45.33%
+     - 45.77%
+     - at least 45%
+     - duty
+     - schematic
+   * - Highest spine duty over 20 mismatch seeds
+     - 53.48%
+     - 53.52%
+     - 53.41%
+     - at most 55%
+     - duty
+     - schematic
+   * - Added rms jitter, 1 MHz to 1.6 GHz at 3.2 GHz
+     - 0.74 ps
+     - 0.73 ps
+     - 0.66 ps
+     - at most 2.5 ps
+     - noise
+     - estimate from schematic
    * - CPU time of the model bench, one thread
-     - 1149 s
-     - 842 s
-     - 1195 s
-     - 
+     - 1224 s
+     - 805 s
+     - 1234 s
+     -
      - model
+     -
    * - CPU time of the loop bench, one thread
-     - 990 s
-     - 913 s
-     - 1110 s
-     - 
+     - 992 s
+     - 891 s
+     - 1104 s
+     -
      - loop
+     -
 
 The logic bench (RTL in Icarus around the model, no corners) gives 1 failure in 20 cases (the fast reference, see Limitations), and the reset test finds 0 unknown outputs after reset. Three planted faults are caught: swapped pump inputs (release bench), the filter capacitor left at 1 pF (loop gain at tt, model bench) and drift tracking without blanking (logic bench).
 
@@ -440,7 +490,7 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
      - Result
    * - Cold start at 2.0, 2.6 and 3.2 GHz
      - tt
-     - locked on bands 3, 2 and 1, 295 to 304 ``clk_div`` cycles after reset, 18 to 19 reference cycles from the acquisition preset, settled error 0.2 ps
+     - locked on bands 3, 2 and 1, 295 to 304 ``clk_div`` cycles after reset, 19 to 21 reference cycles from the acquisition preset, settled error 0.67 ps
    * - Reference at 1.0 GHz
      - tt
      - ``cal_fail`` set after eight trials, loop held
@@ -450,10 +500,10 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
    * - Search trial starting below T/2 (2.0 GHz)
      - ff
      - band 0 starts at 144 ps, locks on band 7
-   * - Search 3 ps inside band 0's margin at the worst trip point (2.587 GHz)
+   * - Search 3 ps inside band 0's margin at the worst trip point (2.571 GHz)
      - ss
      - locks on band 0
-   * - Search 3 ps past band 0's margin at the worst trip point (2.547 GHz)
+   * - Search 3 ps past band 0's margin at the worst trip point (2.532 GHz)
      - ss
      - band 1 starts at 375.5 ps, below T, and locks on band 1
    * - Reference absent at start, and lost while locked
@@ -462,24 +512,24 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
    * - ``gate_req`` in each of the 11 sequencer states
      - tt
      - deferred until tracking, pump and detector stopped a cycle before the gate
-   * - Hold of 10 µs and of 1 ms with −0.58 nA of leakage (3.2 GHz, 105 °C)
+   * - Hold of 10 µs and of 1 ms with −0.90 nA of leakage (3.2 GHz, 105 °C)
      - ss
-     - no preset and 4 presets in hold, every edge within 15 ps after 0 and 14 reference cycles
-   * - Hold of 1 ms with +0.58 nA of leakage
+     - no preset and 7 presets in hold, every edge within 15 ps after 0 and 13 reference cycles
+   * - Hold of 1 ms with +0.90 nA of leakage
      - ``ss_rising``
-     - 15 presets at the short-delay edge, every edge within 15 ps after 7 reference cycles
+     - 23 presets at the short-delay edge, every edge within 15 ps after 8 reference cycles
    * - Three releases of the gate
      - tt
      - ``spine_en``, ``arm`` and ``pump_en`` rise together with ``trial`` low
    * - Cooling from 105 to 0 °C over 20 µs across band 1's long edge (2.700 GHz)
      - ``tt_drift``
-     - one band step, peak error 0.194 UI, lock held
+     - one band step, peak error 0.196 UI, lock held
    * - ``win_hi`` held high for 10 cycles in lock (2.6 GHz)
      - tt
      - one step from band 2 to 1 with ``pre_l`` on the same edge, then back to band 2 and locked; held high for 40 cycles it steps every 14 cycles and walks back afterwards
    * - Lock point after the search (3.2 GHz)
      - ff
-     - band 3, 73 mV above ``vth_lo`` against a margin of 29.4 mV, and 162 mV below ``vth_hi``
+     - band 3, 74 mV above ``vth_lo`` against a margin of 29.4 mV, and 161 mV below ``vth_hi``
    * - Register access and lock counts
      - tt
      - lock after 6 fine samples and drop after 3 misses with N = 6 and M = 3
@@ -637,7 +687,7 @@ The sign-off corners pair the slow process with 105 °C and the fast process wit
      - not finished
      - not run
 
-The lock detector's own deck was not run at the crossings, and the pump deck was stopped after 90 minutes a run without a result. Every failure above is a deck that did not run, not a block that was shown to fail, and each is listed in ``signoff/pending``: ``tb_lf.sp`` stops at ss, 0 °C with a transient solution failure, as it does at ff, the gate deck's operating point did not converge at ss, 0 °C before the deck was changed to start from a supply ramp, and ``tb_wcomp.sp`` stopped at 16 ns at every crossing before its ``trial`` source was given 1 kΩ. None of these three decks has been rerun at the crossings since.
+The release runs at the crossings were made before the detector's inputs were given equal loads, and the other runs on the blocks of this release. The lock detector's own deck was not run at the crossings, and the pump deck was stopped after 90 minutes a run without a result. Every failure above is a deck that did not run, not a block that was shown to fail, and each is listed in ``signoff/pending``: ``tb_lf.sp`` stops at ss, 0 °C with a transient solution failure, as it does at ff, the gate deck's operating point did not converge at ss, 0 °C before the deck was changed to start from a supply ramp, and ``tb_wcomp.sp`` stopped at 16 ns at every crossing before its ``trial`` source was given 1 kΩ. None of these three decks has been rerun at the crossings since.
 
 Wire loads
 ----------
@@ -645,6 +695,8 @@ Wire loads
 No block is drawn, so every local net carries an estimated 0.15 fF of wire (``{cwire}``). To show how much the design leans on that estimate, ``make wireloads`` runs every bench at every corner of its rows again with 0.3 fF on every local net (``signoff sim signoff/deskew.toml BENCH --at cwire=0.3e-15``, runs in ``build/wire/``) and writes the table below, failures too, against the sign-off run at 0.15 fF. The logic and reset benches run RTL, which no wire load reaches. A row is marked where its margin with doubled loads is below a fifth of its limit, or a tenth of the band for a row with two limits.
 
 .. include:: wireloads.rst
+
+The model and loop benches were not rerun with doubled loads in this release, and the lock detector has no bench with seeds yet, so their rows read ``not run`` in the 0.3 fF column.
 
 The line is the block that the wire loads move most. A stage node carries well under 1 fF, so 0.15 fF more on every net slows the line by about a third, and at ss band 0's short end moves from 289 ps to 394 ps, past the 312.5 ps period of 3.2 GHz. At ss with doubled loads the range, duty and offset benches therefore find no lock point at 3.2 GHz. The release bench gives 20 wrong first corrections of 108 at tt and 26 at ss with doubled loads (none at ff), and the gate deck's operating point did not converge at tt (the deck has since been changed to start from a supply ramp, and not rerun with doubled loads). These cases are listed in ``signoff/pending``. A line with larger loads of its own and stronger stages, so that wiring is a smaller share of each node, is the repair.
 

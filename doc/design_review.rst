@@ -54,7 +54,7 @@ Findings of the first review
      - One lock window can't both assert at the allowed static error and hold through jitter.
      - serious
      - Two windows in ``lockdet``: a fine window to assert and a coarse window at least twice as wide to drop.
-     - ``ramp_lock_held`` at every corner. The lockdet bench with seeds is not built yet.
+     - ``ramp_lock_held`` at every corner. ``bench/lockdet.py`` (20 seeds, hand runs) gives a narrowest fine half window of 14.5 ps at tt and 11.8 ps at ff, under the 15 ps needed, so the row is listed as ``lockdet_mismatch``; it is not in the sign-off yet.
    * - R9
      - With no reference the logic stays in reset, and a lost reference leaves ``lock`` set.
      - moderate

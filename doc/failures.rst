@@ -143,6 +143,9 @@ Bias operating point at 0 °C
 Monitors
 --------
 
+Lock windows with mismatch (R8)
+   ``bench/lockdet.py`` runs the fine and coarse windows of 20 seeds at 3.2 GHz, two seeds a deck. On the lock detector of this release the narrowest fine half window is 14.5 ps at tt, 18.8 ps at ss and 11.8 ps at ff, below the 15 ps that a 12 ps static error needs with 3 ps of margin, while the coarse window stays at least 2.23 times the fine one (hand runs). The original samplers also held their outputs mid-supply for several cycles near a window edge, so a decision moved by up to 0.75 ps with the errors before it. Two redesigns set the delays with resistor stages, so that the windows follow the resistors' ±15% rather than the transistor corner, and use clocked comparators that decide every cycle. The first gave fine windows of at least 20.3 ps but a coarse window of ±79.5 ps at ss, at the end of the model's window sweep. The second gave at least 19.2 ps fine, at most 26.2 ps, and coarse windows 2.32 to 2.54 times the fine at tt, ss and ff. It widens the windows that the model and the logic take (±22 ps and ±58 ps at tt), so it waits for the model, loop and logic benches to be rerun with it.
+
 Comparator hysteresis
    With the set-reset latch wired straight to the sense nodes of the window comparator, the comparator showed about 3 mV of hysteresis either way, because the latch's input load depends on its state. An inverter on each sense node removed it, and the trip point now lies within 0.3 mV of the threshold at tt.
 

@@ -1,0 +1,411 @@
+"""Lock detector window bench"""
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+from lockdet import (CELL, EDGE, EDGES, RESOLUTION, SAMPLE_AT, START, Bracket, SearchError,  # noqa: E402
+                     WindowSearch, coarse_ratios, cycle_results, deck_groups, decide, fb_source, half_windows,
+                     seeded_cells, summary, window_deck)
+from measure import MeasureError  # noqa: E402
+from mismatch import MismatchError  # noqa: E402
+
+PS = 1e-12
+PERIOD = 312.5e-12
+VDD = 0.7
+
+
+def closed(inside, outside):
+    return Bracket(inside=inside * PS, outside=outside * PS)
+
+
+def part(fine_early, fine_late, coarse_early, coarse_late):
+    """Edges of one part, each given as (last inside, first outside) in ps."""
+    pairs = {("fine", "early"): fine_early, ("fine", "late"): fine_late,
+             ("coarse", "early"): coarse_early, ("coarse", "late"): coarse_late}
+    return {edge: closed(*pairs[edge]) for edge in EDGES}
+
+
+def pwl_points(text):
+    assert text.startswith("pwl(") and text.endswith(")")
+    numbers = [float(word) for word in text[4:-1].split()]
+    return np.array(numbers[2:]).reshape(-1, 2)
+
+
+def search(edge, centre, span, guesses=(), far=None):
+    """Bracket one edge at `edge` ps from a start, as the bench does; returns the bracket and the test count."""
+    bracket = Bracket(centre=centre * PS, span=span * PS, guesses=[guess * PS for guess in guesses])
+    if far is not None:
+        bracket.add(far * PS, far < edge)
+    tests = 0
+    while not bracket.done():
+        for point in bracket.next_points():
+            bracket.add(point, point < edge * PS)
+            tests += 1
+        assert tests < 30
+    return bracket, tests
+
+
+def ramp_wave(time, rises, falls):
+    wave = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        wave += np.clip((time - rise) / EDGE + 0.5, 0, 1) - np.clip((time - fall) / EDGE + 0.5, 0, 1)
+    return VDD * wave
+
+
+def held_output(time, ref_edges, levels):
+    """An output set to each cycle's level from a quarter period after its ref edge."""
+    wave = np.zeros_like(time)
+    for edge, level in zip(ref_edges, levels):
+        wave[time >= edge + PERIOD / 4] = level
+    return wave
+
+
+def waves(errors, fine_levels, coarse_levels, step=0.25 * PS):
+    cycles = len(errors)
+    time = np.arange(0, START + cycles * PERIOD, step)
+    ref_edges = START + PERIOD * np.arange(cycles)
+    fb_edges = ref_edges + np.array(errors) * PS
+    ref = ramp_wave(time, ref_edges, ref_edges + PERIOD / 2)
+    fb = ramp_wave(time, fb_edges, fb_edges + PERIOD / 2)
+    return (time, ref, fb, held_output(time, ref_edges, fine_levels), held_output(time, ref_edges, coarse_levels))
+
+
+# window edge brackets
+
+def test_bracket_keeps_the_largest_inside_and_the_smallest_outside():
+    bracket = Bracket()
+    bracket.add(-12 * PS, True)
+    bracket.add(15 * PS, True)
+    bracket.add(-30 * PS, False)
+    bracket.add(20 * PS, False)
+    assert bracket.inside == pytest.approx(15 * PS)
+    assert bracket.outside == pytest.approx(20 * PS)
+    assert not bracket.done()
+    bracket.add(19.5 * PS, True)
+    assert bracket.done()
+
+
+def test_bracket_refuses_an_outside_below_an_inside_in_either_order():
+    first = Bracket()
+    first.add(18 * PS, True)
+    with pytest.raises(SearchError):
+        first.add(17 * PS, False)
+    second = Bracket()
+    second.add(17 * PS, False)
+    with pytest.raises(SearchError):
+        second.add(-18 * PS, True)
+
+
+def test_bracket_is_open_until_an_outside_is_seen():
+    bracket = Bracket()
+    bracket.add(40 * PS, True)
+    assert not bracket.done()
+    assert Bracket(inside=17.0 * PS, outside=17.5 * PS).done()
+    assert not Bracket(inside=17.0 * PS, outside=17.6 * PS).done()
+
+
+def test_next_points_gives_the_guesses_first_then_halves():
+    bracket = Bracket(centre=18 * PS, span=8 * PS, guesses=[12 * PS, 24 * PS])
+    assert bracket.next_points() == pytest.approx([12 * PS, 24 * PS])
+    bracket.add(12 * PS, True)
+    bracket.add(24 * PS, False)
+    assert bracket.next_points() == pytest.approx([18 * PS])
+
+
+def test_next_points_steps_out_from_an_inside_near_the_centre():
+    bracket = Bracket(centre=17 * PS, span=1 * PS)
+    bracket.add(17 * PS, True)
+    bracket.add(46 * PS, False)
+    assert bracket.next_points() == pytest.approx([18 * PS])
+    bracket.add(18 * PS, True)
+    assert bracket.next_points() == pytest.approx([20 * PS])
+
+
+def test_next_points_steps_back_from_an_outside_near_the_centre():
+    bracket = Bracket(centre=46 * PS, span=1 * PS)
+    bracket.add(17 * PS, True)
+    bracket.add(46 * PS, False)
+    assert bracket.next_points() == pytest.approx([45 * PS])
+    bracket.add(45 * PS, False)
+    assert bracket.next_points() == pytest.approx([43 * PS])
+
+
+@pytest.mark.parametrize("edge,most", [(16.9, 3), (17.3, 3), (19.75, 5), (14.2, 7), (23.4, 7)])
+def test_search_from_the_nominal_edge_closes_on_the_edge(edge, most):
+    bracket, tests = search(edge, centre=17.2, span=1, guesses=[17.2], far=46)
+    assert bracket.inside < edge * PS <= bracket.outside
+    assert bracket.outside - bracket.inside <= RESOLUTION * 1.000001
+    assert tests <= most
+
+
+@pytest.mark.parametrize("edge,most", [(45.7, 3), (46.1, 3), (42.3, 7), (49.8, 7)])
+def test_search_of_a_coarse_edge_with_a_fine_test_inside(edge, most):
+    bracket, tests = search(edge, centre=46.0, span=1, guesses=[46.0], far=17)
+    assert bracket.inside < edge * PS <= bracket.outside
+    assert bracket.outside - bracket.inside <= RESOLUTION * 1.000001
+    assert tests <= most
+
+
+@pytest.mark.parametrize("edge,guesses", [(17.5, (12, 24)), (9.0, (12, 24)), (46.2, (40, 70)), (33.0, (40, 70))])
+def test_nominal_search_from_two_guesses(edge, guesses):
+    bracket, _ = search(edge, centre=sum(guesses) / 2, span=8, guesses=guesses)
+    assert bracket.inside < edge * PS <= bracket.outside
+    assert bracket.done()
+
+
+# fb source
+
+def test_fb_source_shifts_each_rising_edge_by_its_error():
+    points = pwl_points(fb_source([-20 * PS, 0.0, 15 * PS], PERIOD, VDD))
+    rises = points[0::4, 0]
+    assert rises == pytest.approx(START + PERIOD * np.arange(3) + np.array([-20, 0, 15]) * PS, abs=0.01 * PS)
+    assert points[1::4, 0] - rises == pytest.approx([EDGE] * 3, abs=0.01 * PS)
+    assert points[:, 1].tolist() == [0, VDD, VDD, 0] * 3
+
+
+def test_fb_source_falls_half_a_period_before_the_next_rise_unless_early():
+    points = pwl_points(fb_source([-20 * PS, 0.0, 15 * PS], PERIOD, VDD))
+    rises, falls = points[0::4, 0], points[2::4, 0]
+    assert falls[0] == pytest.approx(rises[0] + PERIOD / 2, abs=0.01 * PS)
+    assert falls[1] == pytest.approx(rises[2] - PERIOD / 2, abs=0.01 * PS)
+    assert falls[2] == pytest.approx(rises[2] + PERIOD / 2, abs=0.01 * PS)
+
+
+def test_fb_source_refuses_a_late_cycle_before_an_early_one():
+    with pytest.raises(SearchError):
+        fb_source([15 * PS, -15 * PS], PERIOD, VDD)
+    fb_source([-15 * PS, 15 * PS], PERIOD, VDD)
+
+
+def test_fb_source_refuses_an_error_near_half_the_period():
+    with pytest.raises(SearchError):
+        fb_source([0.0, 130 * PS], PERIOD, VDD)
+    with pytest.raises(SearchError):
+        fb_source([-130 * PS, 0.0], PERIOD, VDD)
+
+
+def test_window_deck_holds_every_instance_and_refuses_unequal_runs():
+    deck = window_deck([(CELL, [0.0, 10 * PS]), ("other", [-5 * PS, 0.0])], VDD, PERIOD, "out.data")
+    assert "X0 ref0 fb0 fine0 coarse0 vdd 0 lockdet" in deck
+    assert "X1 ref1 fb1 fine1 coarse1 vdd 0 other" in deck
+    assert "set num_threads=1" in deck
+    assert "v(coarse1)" in deck.split("wrdata")[1]
+    with pytest.raises(SearchError):
+        window_deck([(CELL, [0.0, 10 * PS]), (CELL, [0.0])], VDD, PERIOD, "out.data")
+
+
+# decisions
+
+def test_decide_is_inside_only_near_the_supply():
+    assert decide([0.7, 0.6, 0.5, 0.0, -0.1, 0.8], VDD).tolist() == [True, True, False, False, False, True]
+
+
+@pytest.mark.parametrize("level", [float("nan"), -0.2, 0.9, float("inf")])
+def test_decide_refuses_a_level_off_the_supply(level):
+    with pytest.raises(MeasureError):
+        decide([0.7, level], VDD)
+
+
+def test_cycle_results_give_the_error_sign_and_the_latched_decisions():
+    errors = [-30, -12, 0, 12, 30]
+    fine = [0, VDD, VDD, VDD, 0]
+    coarse = [VDD, VDD, VDD, VDD, 0]
+    measured, inside = cycle_results(*waves(errors, fine, coarse), VDD, PERIOD, 5)
+    assert measured == pytest.approx(np.array(errors) * PS, abs=0.05 * PS)
+    assert inside["fine"].tolist() == [False, True, True, True, False]
+    assert inside["coarse"].tolist() == [True, True, True, True, False]
+
+
+def test_cycle_results_read_each_decision_at_its_own_cycle():
+    time, ref, fb, fine, coarse = waves([0, 0, 0], [VDD, 0, VDD], [0, VDD, 0])
+    _, inside = cycle_results(time, ref, fb, fine, coarse, VDD, PERIOD, 3)
+    assert inside["fine"].tolist() == [True, False, True]
+    assert inside["coarse"].tolist() == [False, True, False]
+    assert SAMPLE_AT * PERIOD > PERIOD / 4
+
+
+def test_cycle_results_refuse_missing_or_garbled_waves():
+    time, ref, fb, fine, coarse = waves([0, 5, 10], [VDD] * 3, [VDD] * 3)
+    with pytest.raises(MeasureError):
+        cycle_results(time, ref, fb, fine, coarse, VDD, PERIOD, 4)
+    flat = np.zeros_like(fb)
+    with pytest.raises(MeasureError):
+        cycle_results(time, ref, flat, fine, coarse, VDD, PERIOD, 3)
+    with pytest.raises(MeasureError):
+        cycle_results(time, ref, fb, fine[:-5], coarse, VDD, PERIOD, 3)
+    short = time < START + 2 * PERIOD + 0.9 * PERIOD
+    with pytest.raises(MeasureError):
+        cycle_results(time[short], ref[short], fb[short], fine[short], coarse[short], VDD, PERIOD, 3)
+    with pytest.raises(MeasureError):
+        cycle_results(time, ref, fb, np.where(fine > 0, 1.2, 0), coarse, VDD, PERIOD, 3)
+
+
+# figures
+
+def test_half_windows_take_the_narrowest_inside_and_the_widest_outside_in_either_order():
+    brackets = [closed(16.8, 17.2), closed(14.1, 14.5), closed(19.6, 20.0)]
+    for order in (brackets, brackets[::-1]):
+        assert half_windows(order, "min") == pytest.approx(14.1 * PS)
+        assert half_windows(order, "max") == pytest.approx(20.0 * PS)
+
+
+def test_half_windows_refuse_open_missing_or_unnamed_rows():
+    with pytest.raises(SearchError):
+        half_windows([closed(16.8, 17.2), Bracket(inside=15 * PS)], "min")
+    with pytest.raises(SearchError):
+        half_windows([closed(16.8, 17.2), closed(15.0, 18.0)], "max")
+    with pytest.raises(SearchError):
+        half_windows([], "min")
+    with pytest.raises(SearchError):
+        half_windows([closed(16.8, 17.2)], "least")
+
+
+def test_coarse_ratios_divide_the_narrow_coarse_by_the_wide_fine_per_side():
+    ratios = coarse_ratios([part((17.0, 17.5), (19.5, 20.0), (45.0, 45.5), (36.0, 36.5))])
+    assert ratios == pytest.approx([45.0 / 17.5, 36.0 / 20.0])
+
+
+def test_coarse_ratios_refuse_an_open_edge_or_no_parts():
+    edges = part((17.0, 17.5), (19.5, 20.0), (45.0, 45.5), (36.0, 36.5))
+    edges["coarse", "late"] = Bracket(inside=36 * PS)
+    with pytest.raises(SearchError):
+        coarse_ratios([edges])
+    with pytest.raises(SearchError):
+        coarse_ratios([])
+
+
+def test_summary_of_two_parts_in_either_order():
+    first = part((17.0, 17.5), (16.0, 16.5), (45.0, 45.5), (46.0, 46.5))
+    second = part((15.0, 15.5), (21.0, 21.5), (48.0, 48.5), (43.0, 43.5))
+    for edges in ([first, second], [second, first]):
+        figures = summary(edges)
+        assert figures["fine_min_ps"] == pytest.approx(15.0)
+        assert figures["fine_max_ps"] == pytest.approx(21.5)
+        assert figures["coarse_min_ps"] == pytest.approx(43.0)
+        assert figures["coarse_max_ps"] == pytest.approx(48.5)
+        assert figures["coarse_ratio_min"] == pytest.approx(43.0 / 21.5)
+        assert figures["coarse_ratio_across"] == pytest.approx(43.0 / 21.5)
+
+
+def test_summary_keeps_each_part_ratio_apart_from_the_spread():
+    first = part((17.0, 17.5), (17.0, 17.5), (36.0, 36.5), (36.0, 36.5))
+    second = part((22.0, 22.5), (22.0, 22.5), (60.0, 60.5), (60.0, 60.5))
+    figures = summary([first, second])
+    assert figures["coarse_ratio_min"] == pytest.approx(36.0 / 17.5)
+    assert figures["coarse_ratio_across"] == pytest.approx(36.0 / 22.5)
+
+
+def test_summary_refuses_no_parts():
+    with pytest.raises(SearchError):
+        summary([])
+
+
+# search plans and decks
+
+def idle_search(parts):
+    setup = SimpleNamespace(vdd=VDD, folder=Path("."), cpu_seconds=0.0)
+    return WindowSearch(setup, [CELL] * parts, PERIOD, "test")
+
+
+def test_plans_run_early_tests_first_with_zero_error_only_in_the_first_run():
+    runner = idle_search(1)
+    runner.rounds = 1
+    plan = runner.plan(0)
+    assert plan == pytest.approx(np.array([-70, -40, -24, -12, 0, 12, 24, 40, 70]) * PS)
+    runner.rounds = 2
+    for bracket in runner.edges[0].values():
+        bracket.add(12 * PS, True)
+        bracket.add(24 * PS, False)
+    assert runner.plan(0) == pytest.approx(np.array([-18, -18, 18, 18]) * PS)
+
+
+def test_start_near_tests_each_seed_at_the_nominal_edge():
+    runner = idle_search(2)
+    nominal = part((17.0, 17.5), (18.0, 18.5), (45.0, 45.5), (46.0, 46.5))
+    runner.start_near(nominal)
+    runner.rounds = 1
+    assert runner.plan(1) == pytest.approx(np.array([-45.25, -17.25, 0, 18.25, 46.25]) * PS)
+
+
+def test_read_narrows_every_edge_and_takes_the_skew_from_the_zero_cycle(tmp_path):
+    runner = idle_search(1)
+    runner.rounds = 1
+    plan = [-46.5 * PS, -16.5 * PS, 0.0, 17.5 * PS, 45.5 * PS]
+    time, ref, fb, fine, coarse = waves(np.array(plan) / PS + 0.4, [0, VDD, VDD, 0, 0], [0, VDD, VDD, VDD, VDD])
+    data = tmp_path / "test_1.data"
+    np.savetxt(data, np.column_stack([time, ref, fb, fine, coarse]),
+               header="time v(ref0) v(fb0) v(fine0) v(coarse0)", comments="")
+    runner.read(data, [0], [plan], [plan])
+    edges = runner.edges[0]
+    assert runner.skew[0] == pytest.approx(0.4 * PS, abs=0.05 * PS)
+    assert edges["fine", "early"].inside == pytest.approx(16.1 * PS, abs=0.05 * PS)
+    assert edges["fine", "early"].outside == pytest.approx(46.1 * PS, abs=0.05 * PS)
+    assert edges["fine", "late"].outside == pytest.approx(17.9 * PS, abs=0.05 * PS)
+    assert edges["coarse", "early"].outside == pytest.approx(46.1 * PS, abs=0.05 * PS)
+    assert edges["coarse", "late"].inside == pytest.approx(45.9 * PS, abs=0.05 * PS)
+    assert edges["coarse", "late"].outside is None
+
+
+def test_read_refuses_a_part_outside_at_zero_error(tmp_path):
+    runner = idle_search(1)
+    runner.rounds = 1
+    plan = [-16.5 * PS, 0.0, 17.5 * PS]
+    time, ref, fb, fine, coarse = waves(np.array(plan) / PS, [VDD, 0, 0], [VDD, VDD, VDD])
+    data = tmp_path / "test_1.data"
+    np.savetxt(data, np.column_stack([time, ref, fb, fine, coarse]),
+               header="time v(ref0) v(fb0) v(fine0) v(coarse0)", comments="")
+    with pytest.raises(SearchError):
+        runner.read(data, [0], [plan], [plan])
+
+
+def test_read_refuses_a_missing_column(tmp_path):
+    runner = idle_search(1)
+    runner.rounds = 1
+    plan = [0.0]
+    time, ref, fb, fine, _ = waves([0], [VDD], [VDD])
+    data = tmp_path / "test_1.data"
+    np.savetxt(data, np.column_stack([time, ref, fb, fine]), header="time v(ref0) v(fb0) v(fine0)", comments="")
+    with pytest.raises(MeasureError):
+        runner.read(data, [0], [plan], [plan])
+
+
+def test_deck_groups_split_evenly_with_like_plans_together():
+    lengths = {number: 4 + number % 3 for number in range(11)}
+    groups = deck_groups(lengths, 5)
+    assert [len(group) for group in groups] == [4, 4, 3]
+    assert sorted(number for group in groups for number in group) == list(range(11))
+    assert [lengths[number] for number in groups[0]] == [4, 4, 4, 4]
+    assert deck_groups({7: 3}, 5) == [[7]]
+    assert [len(group) for group in deck_groups(dict.fromkeys(range(20), 5), 5)] == [5, 5, 5, 5]
+
+
+def test_deck_groups_refuse_no_parts_or_no_room():
+    with pytest.raises(SearchError):
+        deck_groups({}, 5)
+    with pytest.raises(SearchError):
+        deck_groups({0: 3}, 0)
+
+
+# seeded copies
+
+def test_seeded_cells_draw_every_device_of_the_detector():
+    cells = (ROOT / "spice" / "lockdet.sp").read_text()
+    devices = sum(1 for line in cells.split("\n") if line.startswith("N"))
+    names, texts = seeded_cells(cells, [1, 2], 0.015)
+    assert names == ["lockdet_seed1", "lockdet_seed2"]
+    for name, text in zip(names, texts):
+        assert text.split("\n")[0].startswith(f".subckt {name} ref fb in_fine in_coarse vdd vss")
+        assert text.count("delvtrand=") == devices
+    assert texts[0] != texts[1]
+
+
+def test_seeded_cells_refuse_a_cell_with_subcircuit_instances():
+    cells = ".subckt lockdet ref fb in_fine in_coarse vdd vss\nXinv a b vdd vss inv\n.ends\n"
+    with pytest.raises(MismatchError):
+        seeded_cells(cells, [1], 0.015)

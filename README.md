@@ -20,7 +20,7 @@ spurlessdeskew is an analog delay-locked loop that aligns a core's gated clock s
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/deskew.toml`, run by `bash .ci/run` on a clean clone of this release with an empty HOME. Range, loop, release and gate figures are from the transistor schematics in ngspice 45 with the ASAP7 models (no block is drawn, so none is from an extracted layout). Model figures are from the sampled loop model fitted to the block benches of the same corner at 0 °C, at the corner's temperature and at 105 °C, and the ramp runs the RTL in Icarus around that model. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to cycle 80, and compares the model with it cycle by cycle.
+Every figure below comes from one `signoff run signoff/deskew.toml`, run by `bash .ci/run` on a clean clone of this release with an empty HOME, except the gate rows, which come from `signoff sim signoff/deskew.toml gate --corner C` on the same deck after that run had stopped at tt. Range, loop, release and gate figures are from the transistor schematics in ngspice 45 with the ASAP7 models (no block is drawn, so none is from an extracted layout). Model figures are from the sampled loop model fitted to the block benches of the same corner at 0 °C, at the corner's temperature and at 105 °C, and the ramp runs the RTL in Icarus around that model. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to cycle 80, and compares the model with it cycle by cycle.
 
 | Figure | tt | ss | ff | Limit | Bench | Kind |
 |---|---|---|---|---|---|---|
@@ -47,9 +47,9 @@ Every figure below comes from one `signoff run signoff/deskew.toml`, run by `bas
 | Band steps during the ramp | 0 | 0 | 0 | at least 1 | model | model and RTL |
 | Least distance of the lock point from a threshold | 39.7 mV | 47.7 mV | 38.5 mV | at least 18 mV (project) | model | model |
 | Wrong first corrections after release, of 108 cases | 0 | 0 | 0 | 0 | release | schematic |
-| Narrowest high spine pulse while spine_en changes | GATE_HIGH | at least 125 ps | gate | schematic |
-| Narrowest low spine pulse while spine_en changes | GATE_LOW | at least 125 ps | gate | schematic |
-| Lowest spine pulse peak while spine_en changes | GATE_PEAK | at least 0.63 V | gate | schematic |
+| Narrowest high spine pulse while spine_en changes | 156.4 ps | 156.4 ps | 157.0 ps | at least 125 ps | gate | schematic |
+| Narrowest low spine pulse while spine_en changes | 156.1 ps | 155.7 ps | 155.5 ps | at least 125 ps | gate | schematic |
+| Lowest spine pulse peak while spine_en changes | 0.708 V | 0.671 V | 0.744 V | at least 0.63 V | gate | schematic |
 | Lowest spine duty over 20 mismatch seeds, 2.0 and 3.2 GHz | 45.19% | 45.33% | 45.77% | at least 45% | duty | schematic |
 | Highest spine duty over 20 mismatch seeds | 53.48% | 53.52% | 53.41% | at most 55% | duty | schematic |
 | Static phase error over 20 mismatch seeds, with half the duty error | | 66.3 ps | | at most 12 ps at ss (6 ps stretch) | offset | schematic |
@@ -58,9 +58,13 @@ Every figure below comes from one `signoff run signoff/deskew.toml`, run by `bas
 | CPU time of the loop bench, one thread | 992 s | 891 s | 1104 s |  | loop |  |
 | CPU time of the offset bench, three threads | | 1579 s | |  | offset |  |
 
-The logic bench (RTL around the model, parameter sets for tt, ss and ff typed in from schematic block runs) gives 1 failure in 20 cases: a reference faster than band 0's trial start (6.0 GHz at tt) is acquired at 2T and reads as locked, so `cal_fail` is not set. The reset test finds 0 unknown outputs. The three planted faults (swapped pump inputs, the filter capacitor left at 1 pF, drift tracking without blanking) are caught. The ramp takes no band step at any corner, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. The stretch row of lock within 16 cycles at typical is missed (19 cycles, model).
+The logic bench (RTL around the model, parameter sets for tt, ss and ff typed in from schematic block runs) gives 1 failure in 20 cases: a reference faster than band 0's trial start (6.0 GHz at tt) is acquired at 2T and reads as locked, so `cal_fail` is not set. The reset test finds 0 unknown outputs. The three planted faults (swapped pump inputs, the filter capacitor left at 1 pF, drift tracking without blanking) are caught. The ramp takes no band step at any corner, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. The stretch rows are missed: lock within 16 cycles at typical (20 cycles, model) and static phase error within 6 ps (66.3 ps, schematic).
 
-The lock transient at tt is in `doc/plots/lock_tt.png` and the tuning curves in `doc/plots/tuning_curves.png`, both from hand runs of the same benches (`bench/loop.py --stage loop` and `--stage model`) that gave the same figures. The whole `bash .ci/run` on a clean clone took 2624 s (44 minutes) of wall time on 8 cores and ended with exit status 0 and `SIGNOFF OPEN`. Its longest parts are the model bench (14 to 20 CPU minutes a corner), the loop bench (15 to 19 minutes a corner) and the planted filter fault, which reruns the model bench at tt. After that run, README.md, doc/, doc/plots/ and the Makefile's hand-run targets changed, and two refactors with the same behaviour landed (the pump deck's leakage levels named once, and the logic bench's interpolation shared with its cocotb tests); the unit tests, the logic bench (1 failure in 20, as before) and the pump deck at tt were rerun on them, not the whole sign-off.
+The duty, offset and noise benches run their 20 mismatch seeds (σVt = 15 mV on every device) in one process each, one ngspice thread a run. Duty and jitter are met at every corner. The static phase error with mismatch is 66.3 ps at ss against 12 ps, although the nominal detector-and-pump zero is 0.04 ps: mismatch in the bias mirrors and the pump's sources unbalances the up and down currents. It stays in `signoff/pending` with its three recorded repairs (`doc/failures.rst`). The jitter is an estimate from `.noise` at the cycle's bias points and simulated impulse sensitivities, never from a noiseless transient.
+
+With every local net's wire load doubled to 0.3 fF (`make wireloads`, runs in `build/wire/`, schematic), the line at ss no longer reaches the 312.5 ps period of 3.2 GHz (band 0's short end moves from 289 ps to 394 ps), and the release bench gives 20 and 26 wrong first corrections of 108 at tt and ss. The datasheet's table (`doc/wireloads.rst`, generated with `doc/wireloads.csv` by `bench/wireloads.py`) gives every row's figure and margin at 0.15 fF and 0.3 fF; the model and loop benches were not rerun with doubled loads. The crossings of corner, temperature, supply and passives (`make crossings`, `doc/crossings.csv`) are in the datasheet, failures too.
+
+The whole `bash .ci/run` on a clean clone of this release, with an empty HOME, took CI_TIME on 8 cores and ended with exit status CI_RC and `SIGNOFF CI_VERDICT`; other simulations shared the machine during it. Its longest parts are the model bench (13 to 21 CPU minutes a corner, in four worker processes), the loop bench (15 to 18 minutes a corner), the offset bench (26 CPU minutes in three threads) and the planted filter fault, which reruns the model bench at tt, so CI is well over the 30 minutes that the plan aims at. The lock transient at tt in `doc/plots/lock_tt.png` and the tuning curves in `doc/plots/tuning_curves.png` are from hand runs of the loop and model benches of an earlier release, before the pump, the detector's loads and the line's devices changed; the phase noise by source in `doc/plots/phase_noise.png` is from the hand run `signoff sim signoff/deskew.toml noise --corner tt` of this release.
 
 ![Lock at 3.2 GHz, tt](doc/plots/lock_tt.png)
 
