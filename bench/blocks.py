@@ -3,11 +3,11 @@
 import copy
 import math
 import re
-import shutil
 
 import numpy as np
 
 from measure import MeasureError, crossings, read_wrdata
+from spicerun import write_whole
 
 BANDS = 8
 LEVELS = ("vth_hi", "vpre_s", "vpre_l", "vth_lm", "vth_lo")
@@ -68,9 +68,11 @@ def at_temperature(setup, temp):
     other.temp = float(temp)
     other.folder = setup.folder / f"temp_{temp:g}C"
     other.folder.mkdir(parents=True, exist_ok=True)
-    (other.folder / "cells.spice").write_text(setup.cells)
+
+    # Workers measure one temperature side by side in this folder, so its files are replaced whole.
+    write_whole(other.folder / "cells.spice", setup.cells)
     if (setup.folder / ".spiceinit").exists():
-        shutil.copy(setup.folder / ".spiceinit", other.folder / ".spiceinit")
+        write_whole(other.folder / ".spiceinit", (setup.folder / ".spiceinit").read_text())
     return other
 
 

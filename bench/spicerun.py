@@ -51,6 +51,14 @@ def parent_lines():
     return [f'.include "{path}"' for path in paths if path.exists()]
 
 
+def write_whole(path, text):
+    """Write a file that ngspice runs of other workers may be reading, so they see the old or the new text whole."""
+    path = Path(path)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
 class Setup:
     """Where a bench's decks find their header and cells: signoff's files, or the hand-made ones."""
 
@@ -72,11 +80,11 @@ class Setup:
             table = corner_table(corner)
             self.vdd, self.temp = float(table["vdd"]), float(table["temp"])
             pdk = os.environ.get("PDK_ROOT", "")
-            (self.folder / ".spiceinit").write_text(
+            write_whole(self.folder / ".spiceinit",
                 f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
             self.env = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
         self.env["OMP_NUM_THREADS"] = "1"
-        (self.folder / "cells.spice").write_text(self.cells)
+        write_whole(self.folder / "cells.spice", self.cells)
 
     def deck(self, title, body, parents=True):
         lines = [f"* {title}", self.header, f'.include "{self.folder / "cells.spice"}"']

@@ -127,7 +127,7 @@ def write_sheet(lines, path, runs):
 
 
 def figure(value):
-    return "not run" if value is None else ("failed" if math.isnan(value) else f"{value:.4g}")
+    return "no value" if value is None else ("failed" if math.isnan(value) else f"{value:.4g}")
 
 
 def run_bench(bench, jobs):

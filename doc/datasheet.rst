@@ -696,7 +696,7 @@ No block is drawn, so every local net carries an estimated 0.15 fF of wire (``{c
 
 .. include:: wireloads.rst
 
-The model and loop benches were not rerun with doubled loads in this release, and the lock detector has no bench with seeds yet, so their rows read ``not run`` in the 0.3 fF column.
+``no value`` in the 0.3 fF column means that the sign-off tool recorded no figure for the row: the model and loop benches were not rerun with doubled loads in this release, and where one corner of a bench failed (ss for the range, duty, offset and noise benches, tt for the gate deck) the tool records no figure for that row at any corner. The corners that did run gave these figures with doubled loads: spine duty 45.27% to 53.35% at tt and 45.38% to 53.25% at ff, added jitter 0.69 ps at tt and 0.67 ps at ff, narrowest spine pulses 147.5 ps at ss and 155.2 ps at ff with peaks of 0.671 V and 0.744 V. The 0.15 fF column is the ``signoff run`` of this release, whose model bench at ss stopped on a file that two of its workers wrote at once (since repaired), so the model rows at ss have no value there.
 
 The line is the block that the wire loads move most. A stage node carries well under 1 fF, so 0.15 fF more on every net slows the line by about a third, and at ss band 0's short end moves from 289 ps to 394 ps, past the 312.5 ps period of 3.2 GHz. At ss with doubled loads the range, duty and offset benches therefore find no lock point at 3.2 GHz. The release bench gives 20 wrong first corrections of 108 at tt and 26 at ss with doubled loads (none at ff), and the gate deck's operating point did not converge at tt (the deck has since been changed to start from a supply ramp, and not rerun with doubled loads). These cases are listed in ``signoff/pending``. A line with larger loads of its own and stronger stages, so that wiring is a smaller share of each node, is the repair.
 

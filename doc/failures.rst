@@ -196,6 +196,9 @@ Loop settles later than the transfer's zero
    The loop settles 2.5 ps late at tt, while the transfer's zero lies at 0.22 ps at the loop's own ``vctrl``. About 0.8 ps of it is the line's duty error, since only falling outputs are starved and the testbench compares rising edges. The rest is not explained yet. The release's gates on ``ref`` were most of the rest (see the detector entry on them). With equal loads the loop settles 0.8 ps late at tt, 2.4 ps at ss and 0.8 ps early at ff (``signoff sim signoff/deskew.toml loop --corner C``, hand runs).
 
 
+Workers rewrote a shared cell file
+   The model stage measures each temperature in worker processes that share the temperature's folder, and each worker rewrote the folder's cell file as it started. In one sign-off run a transfer deck at ss, 105 °C read the file while another worker was rewriting it, found no ``rx`` and stopped the model bench. The bench scripts now write such files to a temporary name and rename it, so a reader sees the old or the new file whole. The model bench at ss was rerun on the repair (``signoff sim signoff/deskew.toml model --corner ss``) with the same figures as before.
+
 Loop controller
 ---------------
 

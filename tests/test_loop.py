@@ -286,3 +286,14 @@ def test_in_parallel_fails_when_one_call_fails(capsys):
     with pytest.raises(loop.SimulationError, match="no edge at 3"):
         loop.in_parallel([(half, (4,)), (refuse, (3,))], workers=2)
     assert "measuring 3" in capsys.readouterr().out
+
+
+def test_files_of_a_shared_folder_are_replaced_whole(tmp_path):
+    from spicerun import write_whole
+    target = tmp_path / "cells.spice"
+    target.write_text("old")
+    reader = open(target)
+    write_whole(target, "new text")
+    assert reader.read() == "old" and target.read_text() == "new text"
+    reader.close()
+    assert [path.name for path in tmp_path.iterdir()] == ["cells.spice"]

@@ -20,7 +20,7 @@ spurlessdeskew is an analog delay-locked loop that aligns a core's gated clock s
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/deskew.toml`, run by `bash .ci/run` on a clean clone of this release with an empty HOME, except the gate rows, which come from `signoff sim signoff/deskew.toml gate --corner C` on the same deck after that run had stopped at tt. Range, loop, release and gate figures are from the transistor schematics in ngspice 45 with the ASAP7 models (no block is drawn, so none is from an extracted layout). Model figures are from the sampled loop model fitted to the block benches of the same corner at 0 °C, at the corner's temperature and at 105 °C, and the ramp runs the RTL in Icarus around that model. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to cycle 80, and compares the model with it cycle by cycle.
+The figures below come from two runs of `bash .ci/run` (`signoff run signoff/deskew.toml`) on clean clones with an empty HOME. The second, on this release's circuits and benches, gave every figure except the model bench's at ss: that bench stopped there because two of its worker processes rewrote the same cell file while a third was reading it, a race in the bench script that was repaired after the run. The model figures at ss come from the first run, whose circuits were the same and whose gate deck had not yet been changed to start from a supply ramp (its gate rows stopped at tt for that reason). Range, loop, release and gate figures are from the transistor schematics in ngspice 45 with the ASAP7 models (no block is drawn, so none is from an extracted layout). Model figures are from the sampled loop model fitted to the block benches of the same corner at 0 °C, at the corner's temperature and at 105 °C, and the ramp runs the RTL in Icarus around that model. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to cycle 80, and compares the model with it cycle by cycle.
 
 | Figure | tt | ss | ff | Limit | Bench | Kind |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The duty, offset and noise benches run their 20 mismatch seeds (σVt = 15 mV on 
 
 With every local net's wire load doubled to 0.3 fF (`make wireloads`, runs in `build/wire/`, schematic), the line at ss no longer reaches the 312.5 ps period of 3.2 GHz (band 0's short end moves from 289 ps to 394 ps), and the release bench gives 20 and 26 wrong first corrections of 108 at tt and ss. The datasheet's table (`doc/wireloads.rst`, generated with `doc/wireloads.csv` by `bench/wireloads.py`) gives every row's figure and margin at 0.15 fF and 0.3 fF; the model and loop benches were not rerun with doubled loads. The crossings of corner, temperature, supply and passives (`make crossings`, `doc/crossings.csv`) are in the datasheet, failures too.
 
-The whole `bash .ci/run` on a clean clone of this release, with an empty HOME, took CI_TIME on 8 cores and ended with exit status CI_RC and `SIGNOFF CI_VERDICT`; other simulations shared the machine during it. Its longest parts are the model bench (13 to 21 CPU minutes a corner, in four worker processes), the loop bench (15 to 18 minutes a corner), the offset bench (26 CPU minutes in three threads) and the planted filter fault, which reruns the model bench at tt, so CI is well over the 30 minutes that the plan aims at. The lock transient at tt in `doc/plots/lock_tt.png` and the tuning curves in `doc/plots/tuning_curves.png` are from hand runs of the loop and model benches of an earlier release, before the pump, the detector's loads and the line's devices changed; the phase noise by source in `doc/plots/phase_noise.png` is from the hand run `signoff sim signoff/deskew.toml noise --corner tt` of this release.
+The second `bash .ci/run` took 3109 s (52 minutes) on 8 cores and ended with exit status 2 and `SIGNOFF FAIL`, only because of the model bench at ss above: every other failed row is in `signoff/pending`, and the three planted faults were caught. Other simulations shared the machine during both runs. After the repair the unit tests and the model bench at ss (`signoff sim signoff/deskew.toml model --corner ss`) were rerun, not the whole sign-off. Its longest parts are the model bench (13 to 21 CPU minutes a corner, in four worker processes), the loop bench (15 to 18 minutes a corner), the offset bench (26 CPU minutes in three threads) and the planted filter fault, which reruns the model bench at tt, so CI is well over the 30 minutes that the plan aims at. The lock transient at tt in `doc/plots/lock_tt.png` and the tuning curves in `doc/plots/tuning_curves.png` are from hand runs of the loop and model benches of an earlier release, before the pump, the detector's loads and the line's devices changed; the phase noise by source in `doc/plots/phase_noise.png` is from the hand run `signoff sim signoff/deskew.toml noise --corner tt` of this release.
 
 ![Lock at 3.2 GHz, tt](doc/plots/lock_tt.png)
 
