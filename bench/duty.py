@@ -11,6 +11,7 @@ import numpy as np
 BENCH = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH))
 import range as delay_range  # noqa: E402
+from blocks import bits  # noqa: E402
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from mismatch import MismatchError, device_line, mismatch_settings, seeded, subckt  # noqa: E402
 from spicerun import ROOT, Setup, SimulationError  # noqa: E402
@@ -43,10 +44,6 @@ def label(frequency):
     """Figure suffix of a frequency, e.g. 2g0 for 2.0 GHz."""
     whole, tenth = divmod(round(frequency / 1e8), 10)
     return f"{whole}g{tenth}"
-
-
-def bits(band):
-    return [(band >> position) & 1 for position in range(3)]
 
 
 # seeded copies

@@ -82,10 +82,6 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def bits(band):
-    return [(band >> position) & 1 for position in range(3)]
-
-
 # flattened cells
 
 def flatten(cells, name, prefix, nets):
@@ -166,7 +162,7 @@ def cell_lines(cells, band):
     stage_nets = ["ref", *[f"n{number}" for number in range(1, 8)], "line"]
     for number in range(8):
         nets = {"in": stage_nets[number], "out": stage_nets[number + 1], "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}
-        nets |= {f"b{position}": ("vdd" if bit else "0") for position, bit in enumerate(bits(band))}
+        nets |= {f"b{position}": ("vdd" if bit else "0") for position, bit in enumerate(blocks.bits(band))}
         lines += flatten(cells, "vcdl_stage", f"s{number + 1}", nets)
     lines += [f"Cw_n{number} n{number} 0 {{cwire}}" for number in range(1, 8)]
     buffer_nets = {"in": "line", "en": "vdd", "out": "spine", "gate_on": "gate_on", "vdd": "vdd", "vss": "0",
@@ -472,7 +468,7 @@ def control_deck(vdd, band, vctrl):
         "Vup up 0 dc 0",
         "Vdn dn 0 dc 0",
         f"Ven en 0 dc {vdd}",
-        *[f"Vb{position} b{position} 0 dc {vdd * bit}" for position, bit in enumerate(bits(band))],
+        *[f"Vb{position} b{position} 0 dc {vdd * bit}" for position, bit in enumerate(blocks.bits(band))],
         ".option rshunt=1e12",
         ".control", "set num_threads=1", "set sqrnoise",
         f"ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}",

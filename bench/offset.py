@@ -12,6 +12,7 @@ import numpy as np
 BENCH = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH))
 import duty  # noqa: E402
+from blocks import bits  # noqa: E402
 import range as delay_range  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
 from mismatch import MismatchError, mismatch_settings  # noqa: E402
@@ -79,7 +80,7 @@ def detector_deck(setup, cells, cases, frequency, band, vctrl, data):
              f"Vref sr 0 pulse(0 {{vdd}} {START:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})",
              f"Varm sa 0 pwl(0 0 {arm_at:.6e} 0 {arm_at + EDGE:.6e} {{vdd}})",
              "Vtrial st 0 0", "Vgate sg 0 {vdd}"]
-    lines += [f"Vb{position} b{position} 0 {{vdd*{bit}}}" for position, bit in enumerate(duty.bits(band))]
+    lines += [f"Vb{position} b{position} 0 {{vdd*{bit}}}" for position, bit in enumerate(bits(band))]
 
     # one feedback source for each error, shared by the cases at that error
     errors = sorted({error for _, error in cases})
