@@ -3,6 +3,7 @@
 import argparse
 import csv
 import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -17,6 +18,7 @@ RUNS = ROOT / "build" / "wire"
 TABLE = ROOT / "doc" / "wireloads.csv"
 SHEET = ROOT / "doc" / "wireloads.rst"
 DOUBLED = "cwire=0.3e-15"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # The logic and reset benches run RTL, which no wire load reaches.
 BENCHES = ("range", "model", "loop", "release", "gate", "duty", "offset", "lockdet", "noise")
@@ -141,12 +143,41 @@ def run_bench(bench, jobs):
     return status
 
 
-def doubled_values(benches):
+def read_figures(log):
+    """The NAME = VALUE lines that a bench prints last, as {NAME: value}; empty when it printed none."""
+    figures = {}
+    for line in Path(log).read_text().splitlines():
+        match = re.fullmatch(rf"(\w+) = ({NUMBER}|nan)", line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+def corner_values(folder, bench, rows):
+    """Every row's figure from each corner's command log of one bench run, nan where the corner printed none.
+
+    signoff leaves a row out of its values table when any of its corners failed, so the corners
+    that worked are read from their own logs."""
+    values = {}
+    runs = sorted(Path(folder).glob(f"spec/{bench}/*/command.log"))
+    for log in runs:
+        corner = log.parent.name.split("_")[0]
+        figures = read_figures(log)
+        for name, row in rows.items():
+            owner, _, figure_name = row["figure"].partition(".")
+            if owner != bench or (row.get("corners") and corner not in row["corners"]):
+                continue
+            values[(name, corner)] = figures.get(figure_name, math.nan)
+    return values
+
+
+def doubled_values(benches, rows):
     values = {}
     for bench in benches:
         path = RUNS / bench / "spec" / "values.csv"
         if path.exists():
             values.update(read_values(path))
+            values.update(corner_values(RUNS / bench, bench, rows))
         else:
             print(f"{bench}: no values table, so its rows stand as not run")
     return values
@@ -176,7 +207,7 @@ def main():
         nominal = {}
         for path in args.nominal:
             nominal.update(read_values(path))
-        lines = table(rows, nominal, doubled_values(benches))
+        lines = table(rows, nominal, doubled_values(benches, rows))
     except TableError as error:
         print(f"no table: {error}")
         return 1

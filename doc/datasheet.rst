@@ -197,7 +197,7 @@ The sequencer states in STATUS are 0 bias wait, 1 trial preset, 2 trial, 3 acqui
 Results
 -------
 
-Every figure in this table comes from one ``signoff run signoff/deskew.toml``, run by ``bash .ci/run`` on a clean clone of this release. The Bench column names the bench of ``signoff/deskew.toml`` that printed it. Range, loop, release and gate figures are from the transistor schematics, model figures from the loop model fitted to the block benches of the same corner, and the ramp from the RTL in Icarus around that model. The loop bench drives the logic's outputs from bench sources, arms 40 reference cycles after power-up and steps the reference by 0.1 UI at cycle 50.
+The range, release, gate, duty, offset and noise figures in this table come from the second whole run of ``bash .ci/run`` (``signoff run signoff/deskew.toml``) on a clean clone of the previous release, called CI-2 here. None of those benches holds the lock detector, the only block that has changed since. The model, loop and lockdet figures come from ``signoff sim signoff/deskew.toml BENCH --corner C`` runs of this release, after the lock detector changed. The Bench column names the bench of ``signoff/deskew.toml`` that printed each figure. Range, loop, release and gate figures are from the transistor schematics, model figures from the loop model fitted to the block benches of the same corner, and the ramp from the RTL in Icarus around that model. The loop bench drives the logic's outputs from bench sources, arms 40 reference cycles after power-up and steps the reference by 0.1 UI at cycle 50.
 
 .. list-table::
    :header-rows: 1
@@ -412,6 +412,20 @@ Every figure in this table comes from one ``signoff run signoff/deskew.toml``, r
      - at most 2.5 ps
      - noise
      - estimate from schematic
+   * - Narrowest fine lock half window over 20 mismatch seeds, 3.2 GHz
+     - 18.96 ps
+     - 22.02 ps
+     - 17.97 ps
+     - at least 15 ps (project)
+     - lockdet
+     - schematic
+   * - Narrowest coarse half window against the widest fine one
+     - 2.107
+     - 2.044
+     - 2.150
+     - at least 2 (project)
+     - lockdet
+     - schematic
    * - CPU time of the model bench, one thread
      - 1224 s
      - 805 s
@@ -436,7 +450,7 @@ The lock transient at tt, with the model beside the transistors, is in ``doc/plo
 Tuning curves
 -------------
 
-The loop delay of each band against ``vctrl`` at each corner's own temperature is drawn in ``doc/plots/tuning_curves.png`` by ``bench/plot_tuning.py`` from the tuning sweeps of the hand runs ``bench/loop.py --stage model --corner C`` (schematic). A band that no search at a corner reaches is not swept there, so tt shows bands 0 to 4 and ss bands 0 to 2. The shaded band is the 312.5 to 500 ps that the loop delay must cover.
+The loop delay of each band against ``vctrl`` at each corner's own temperature is drawn in ``doc/plots/tuning_curves.png`` by ``bench/plot_tuning.py`` from the tuning sweeps of the runs ``signoff sim signoff/deskew.toml model --corner C`` on this release's circuits (schematic). A band that no search at a corner reaches is not swept there, so tt shows bands 0 to 4, ss bands 0 to 2 and ff every band. The shaded band is the 312.5 to 500 ps that the loop delay must cover.
 
 .. image:: plots/tuning_curves.png
 
@@ -467,8 +481,8 @@ These come from hand runs of the block benches at the corner named, or from the 
      - C_LF 1.763 pF (tt), 2.025 pF (ss), 1.501 pF (ff); preset settling time constant 566 ps (tt, 25 °C), 939 ps (ss, 105 °C), 362 ps (ff, 0 °C)
      - model stage (``bench/blocks.py`` preset deck)
    * - ``lockdet``
-     - fine window ±16 ps and coarse window ±46 ps at tt
-     - ``bench/blocks.py`` lock-window deck
+     - fine window ±22 ps and coarse window ±58 ps at tt, ±22 and ±64 ps at ss, ±20 and ±52 ps at ff (nominal, 2 ps steps); over 20 mismatch seeds the fine half window is 19.8 to 25.0 ps at tt, 19.7 to 26.2 ps at ss and 19.2 to 23.7 ps at ff
+     - model stage (``bench/blocks.py`` lock-window deck), lockdet bench
    * - ``vcdl`` with ``rx``, ``obuf`` and the spine
      - K_vcdl at mid window 0.58 ps/mV (band 0) to 1.28 ps/mV (band 3) at tt; delay at ``vctrl`` = 0 and 2.0 GHz at most 583 ps (ss), below 2T
      - ``bench/range.py``

@@ -54,7 +54,7 @@ Findings of the first review
      - One lock window can't both assert at the allowed static error and hold through jitter.
      - serious
      - Two windows in ``lockdet``: a fine window to assert and a coarse window at least twice as wide to drop.
-     - ``ramp_lock_held`` at every corner. ``bench/lockdet.py`` (20 seeds, hand runs) gives a narrowest fine half window of 14.5 ps at tt and 11.8 ps at ff, under the 15 ps needed, so the row is listed as ``lockdet_mismatch``; it is not in the sign-off yet.
+     - ``ramp_lock_held`` at every corner, and the lockdet bench's rows ``lockdet_fine_holds_error`` and ``lockdet_coarse_ratio`` (20 seeds at every corner). With resistor-set delays into MOS-loaded nodes and clocked comparators the narrowest fine half window is 18.0 ps (ff) against 15 ps, and the narrowest coarse window at least 2.04 times the widest fine one (ss). Met in ``signoff sim`` runs at tt, ss and ff.
    * - R9
      - With no reference the logic stays in reset, and a lost reference leaves ``lock`` set.
      - moderate

@@ -144,7 +144,10 @@ Monitors
 --------
 
 Lock windows with mismatch (R8)
-   ``bench/lockdet.py`` runs the fine and coarse windows of 20 seeds at 3.2 GHz, two seeds a deck. On the lock detector of this release the narrowest fine half window is 14.5 ps at tt, 18.8 ps at ss and 11.8 ps at ff, below the 15 ps that a 12 ps static error needs with 3 ps of margin, while the coarse window stays at least 2.23 times the fine one (hand runs). The original samplers also held their outputs mid-supply for several cycles near a window edge, so a decision moved by up to 0.75 ps with the errors before it. Two redesigns set the delays with resistor stages, so that the windows follow the resistors' ±15% rather than the transistor corner, and use clocked comparators that decide every cycle. The first gave fine windows of at least 20.3 ps but a coarse window of ±79.5 ps at ss, at the end of the model's window sweep. The second gave at least 19.2 ps fine, at most 26.2 ps, and coarse windows 2.32 to 2.54 times the fine at tt, ss and ff. It widens the windows that the model and the logic take (±22 ps and ±58 ps at tt), so it waits for the model, loop and logic benches to be rerun with it.
+   ``bench/lockdet.py`` runs the fine and coarse windows of 20 seeds at 3.2 GHz, two seeds a deck. On the first lock detector, with inverter chains and TSPC samplers, the narrowest fine half window was 14.5 ps at tt, 18.8 ps at ss and 11.8 ps at ff, below the 15 ps that a 12 ps static error needs with 3 ps of margin (hand runs). Its samplers also held their outputs mid-supply for several cycles near a window edge, so a decision moved by up to 0.75 ps with the errors before it. Attempt 1 set the delays with resistor stages, so that the windows follow the resistors' ±15% rather than the transistor corner, and used clocked comparators that decide every cycle. Its fine windows were at least 20.3 ps, but the coarse window reached ±79.5 ps at ss, at the end of the model's window sweep. Attempt 2 replaced the coarse delay's four 18 kΩ stages with two 42 kΩ stages whose inverters are doubled, to average the threshold mismatch on the slow ramps. Its narrowest fine half window over 20 seeds was 19.8 ps at tt, 19.7 ps at ss and 19.2 ps at ff, and its narrowest coarse window at least 2.17 times the widest fine one (``signoff sim signoff/deskew.toml lockdet --corner C``, schematic), but its windows followed the wire load (below). The lock detector of this release is attempt 2 with MOS-loaded resistor stages. Over 20 seeds its fine half window is 19.0 to 24.9 ps at tt, 22.0 to 29.7 ps at ss and 18.0 to 22.4 ps at ff, and its narrowest coarse window is 2.11, 2.04 and 2.15 times the widest fine one (``signoff sim signoff/deskew.toml lockdet --corner C``, schematic). The nominal windows widen from ±16 to ±22 ps (fine) and from ±46 to ±57 ps (coarse) at tt against the first design, so the model stage was rerun at tt, ss and ff and the logic's typed windows retyped.
+
+Lock windows that followed the wire load
+   With every local net at 0.3 fF instead of 0.15 fF, the fine window of the resistor-set lock detector widened from ±22 to ±33 ps at tt and its coarse window from ±58 to ±82 ps, and at ss the 20-seed search stopped on a window that read inside again at 78 ps (``make wireloads``, build/wire/lockdet, and nominal searches in build/lockdet/mend). The resistors were 52 kΩ and 42 kΩ into nodes that held only two inverters' gates, so the wire load was a third of the node's capacitance. Each resistor's far node now carries an NMOS and a PMOS capacitor of 8 fins, and the resistors are 10 kΩ (fine) and 9 kΩ (coarse). In the nominal searches the fine window moves from ±21.8 to ±22.9 ps at tt and from ±20.3 to ±21.0 ps at ff when the wire loads double, and the coarse window from ±57 to ±65 ps at tt. The windows now follow the resistors' corner more closely, ±20.3 ps at ff to ±25.5 ps at ss.
 
 Comparator hysteresis
    With the set-reset latch wired straight to the sense nodes of the window comparator, the comparator showed about 3 mV of hysteresis either way, because the latch's input load depends on its state. An inverter on each sense node removed it, and the trip point now lies within 0.3 mV of the threshold at tt.

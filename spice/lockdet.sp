@@ -1,158 +1,239 @@
 * Lock window detector
 .subckt lockdet ref fb in_fine in_coarse vdd vss
 
-* ref delay chain
-Nrd1p r1 ref vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd1n r1 ref vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd2p r2 r1 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd2n r2 r1 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd3p r3 r2 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd3n r3 r2 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd4p r4 r3 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd4n r4 r3 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd5p r5 r4 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd5n r5 r4 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd6p r6 r5 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd6n r6 r5 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd7p r7 r6 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd7n r7 r6 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd8p r8 r7 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd8n r8 r7 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd9p r9 r8 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd9n r9 r8 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd10p r10 r9 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd10n r10 r9 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd11p r11 r10 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd11n r11 r10 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd12p r12 r11 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd12n r12 r11 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd13p r13 r12 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nrd13n r13 r12 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
+* Each side has a clock branch and a delay chain of the same inverter count.
+* The early samplers take fb's chain on ref's clock and the late samplers take
+* ref's chain on fb's clock, so a sampler's own offset widens both sides alike
+* and the windows stay centred on zero error.
 
-* ref taps, branched off so that the sampler loads stay off the chain
-Nrt4p rt4 r3 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains
-Nrt4n rt4 r3 vss vss nmos_lvt l=20n nfin=1 $ same in both chains
-Nrt8p rt8 r7 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains
-Nrt8n rt8 r7 vss vss nmos_lvt l=20n nfin=1 $ same in both chains
-Nrt14p rt14 r13 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains
-Nrt14n rt14 r13 vss vss nmos_lvt l=20n nfin=1 $ same in both chains
+* ref clock branch
+Nrb1p rb1 ref vdd vdd pmos_lvt l=20n nfin=1 $ same in both branches
+Nrb1n rb1 ref vss vss nmos_lvt l=20n nfin=1 $ same in both branches
+Nrb2p rb2 rb1 vdd vdd pmos_lvt l=20n nfin=1 $ same in both branches
+Nrb2n rb2 rb1 vss vss nmos_lvt l=20n nfin=1 $ same in both branches
+Nrb3p rb3 rb2 vdd vdd pmos_lvt l=20n nfin=1 $ same in both branches
+Nrb3n rb3 rb2 vss vss nmos_lvt l=20n nfin=1 $ same in both branches
+Nrclkp_1 rclk rb3 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
+Nrclkn_1 rclk rb3 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
+Nrclkp_2 rclk rb3 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
+Nrclkn_2 rclk rb3 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
 
-* fb delay chain
-Nfd1p f1 fb vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd1n f1 fb vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd2p f2 f1 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd2n f2 f1 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd3p f3 f2 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd3n f3 f2 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd4p f4 f3 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd4n f4 f3 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd5p f5 f4 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd5n f5 f4 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd6p f6 f5 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd6n f6 f5 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd7p f7 f6 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd7n f7 f6 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd8p f8 f7 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd8n f8 f7 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd9p f9 f8 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd9n f9 f8 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd10p f10 f9 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd10n f10 f9 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd11p f11 f10 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd11n f11 f10 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd12p f12 f11 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd12n f12 f11 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd13p f13 f12 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
-Nfd13n f13 f12 vss vss nmos_lvt l=20n nfin=1 $ same in both chains, sets the tap step
+* ref fine delay
+* The fine delay is held mostly by two RC stages. Each far node carries 16 fins
+* of MOS gate, well above a local net's wire load, so the fine window moves by
+* about a picosecond when the wire loads double. They follow the resistors' corner,
+* from 20 ps at ff to 26 ps at ss.
+Nrd1p_1 rd1 ref vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
+Nrd1n_1 rd1 ref vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
+Nrd1p_2 rd1 ref vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
+Nrd1n_2 rd1 ref vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
+Rr1 rd1 rs1 {rscale*10k} $ sets the fine window
+Ncrs1n vss rs1 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Ncrs1p vdd rs1 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Nrd2p_1 rd2 rs1 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd2n_1 rd2 rs1 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd2p_2 rd2 rs1 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd2n_2 rd2 rs1 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Rr2 rd2 rs2 {rscale*10k} $ sets the fine window
+Ncrs2n vss rs2 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Ncrs2p vdd rs2 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Nrd3p_1 rd3 rs2 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd3n_1 rd3 rs2 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd3p_2 rd3 rs2 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd3n_2 rd3 rs2 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd4p rfine rd3 vdd vdd pmos_lvt l=20n nfin=1 $ drives a sampler and the coarse delay
+Nrd4n rfine rd3 vss vss nmos_lvt l=20n nfin=1 $ drives a sampler and the coarse delay
 
-* fb taps, branched off so that the sampler loads stay off the chain
-Nft4p ft4 f3 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains
-Nft4n ft4 f3 vss vss nmos_lvt l=20n nfin=1 $ same in both chains
-Nft8p ft8 f7 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains
-Nft8n ft8 f7 vss vss nmos_lvt l=20n nfin=1 $ same in both chains
-Nft14p ft14 f13 vdd vdd pmos_lvt l=20n nfin=1 $ same in both chains
-Nft14n ft14 f13 vss vss nmos_lvt l=20n nfin=1 $ same in both chains
+* ref coarse delay
+Rr4 rfine rs4 {rscale*9k} $ sets the coarse window
+Ncrs4n vss rs4 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Ncrs4p vdd rs4 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Nrd5p_1 rd5 rs4 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd5n_1 rd5 rs4 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd5p_2 rd5 rs4 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd5n_2 rd5 rs4 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Rr5 rd5 rs5 {rscale*9k} $ sets the coarse window
+Ncrs5n vss rs5 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Ncrs5p vdd rs5 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Nrd6p_1 rcoarse rs5 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd6n_1 rcoarse rs5 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd6p_2 rcoarse rs5 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd6n_2 rcoarse rs5 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
 
-* dummy gates, matching the fb taps to the sampler clock loads on the ref taps
-Nfg4p1 vdd ft4 vdd vdd pmos_rvt l=20n nfin=1 $ a clock pin has one gate pair more than a data pin
-Nfg4n1 vss ft4 vss vss nmos_rvt l=20n nfin=1 $ a clock pin has one gate pair more than a data pin
-Nfg4p2 vdd ft4 vdd vdd pmos_rvt l=20n nfin=1 $ a clock pin has one gate pair more than a data pin
-Nfg4n2 vss ft4 vss vss nmos_rvt l=20n nfin=1 $ a clock pin has one gate pair more than a data pin
-Nfg8p1 vdd ft8 vdd vdd pmos_rvt l=20n nfin=1 $ a clock pin has one gate pair more than a data pin
-Nfg8n1 vss ft8 vss vss nmos_rvt l=20n nfin=1 $ a clock pin has one gate pair more than a data pin
-Nfg14p1 vdd ft14 vdd vdd pmos_rvt l=20n nfin=1 $ a clock pin has one gate pair more than a data pin
-Nfg14n1 vss ft14 vss vss nmos_rvt l=20n nfin=1 $ a clock pin has one gate pair more than a data pin
+* fb clock branch
+Nfb1p fb1 fb vdd vdd pmos_lvt l=20n nfin=1 $ same in both branches
+Nfb1n fb1 fb vss vss nmos_lvt l=20n nfin=1 $ same in both branches
+Nfb2p fb2 fb1 vdd vdd pmos_lvt l=20n nfin=1 $ same in both branches
+Nfb2n fb2 fb1 vss vss nmos_lvt l=20n nfin=1 $ same in both branches
+Nfb3p fb3 fb2 vdd vdd pmos_lvt l=20n nfin=1 $ same in both branches
+Nfb3n fb3 fb2 vss vss nmos_lvt l=20n nfin=1 $ same in both branches
+Nfclkp_1 fclk fb3 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
+Nfclkn_1 fclk fb3 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
+Nfclkp_2 fclk fb3 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
+Nfclkn_2 fclk fb3 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
 
-* skew of the fb chain
-* The samplers still take a rising data edge that arrives a few ps after their
-* clock edge, so the fb chain is loaded to centre both windows on zero offset.
-Nsk0p vdd f1 vdd vdd pmos_rvt l=20n nfin=1 $ one of five pairs, about 1.3 ps each
-Nsk0n vss f1 vss vss nmos_rvt l=20n nfin=1 $ one of five pairs, about 1.3 ps each
-Nsk1p vdd f2 vdd vdd pmos_rvt l=20n nfin=1 $ one of five pairs, about 1.3 ps each
-Nsk1n vss f2 vss vss nmos_rvt l=20n nfin=1 $ one of five pairs, about 1.3 ps each
-Nsk2p vdd f3 vdd vdd pmos_rvt l=20n nfin=1 $ one of five pairs, about 1.3 ps each
-Nsk2n vss f3 vss vss nmos_rvt l=20n nfin=1 $ one of five pairs, about 1.3 ps each
-Nsk3p vdd f1 vdd vdd pmos_rvt l=20n nfin=1 $ one of five pairs, about 1.3 ps each
-Nsk3n vss f1 vss vss nmos_rvt l=20n nfin=1 $ one of five pairs, about 1.3 ps each
-Nsk4p vdd f2 vdd vdd pmos_rvt l=20n nfin=1 $ one of five pairs, about 1.3 ps each
-Nsk4n vss f2 vss vss nmos_rvt l=20n nfin=1 $ one of five pairs, about 1.3 ps each
+* fb fine delay
+Nfd1p_1 fd1 fb vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
+Nfd1n_1 fd1 fb vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
+Nfd1p_2 fd1 fb vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
+Nfd1n_2 fd1 fb vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
+Rf1 fd1 fs1 {rscale*10k} $ sets the fine window
+Ncfs1n vss fs1 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Ncfs1p vdd fs1 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Nfd2p_1 fd2 fs1 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd2n_1 fd2 fs1 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd2p_2 fd2 fs1 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd2n_2 fd2 fs1 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Rf2 fd2 fs2 {rscale*10k} $ sets the fine window
+Ncfs2n vss fs2 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Ncfs2p vdd fs2 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Nfd3p_1 fd3 fs2 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd3n_1 fd3 fs2 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd3p_2 fd3 fs2 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd3n_2 fd3 fs2 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd4p ffine fd3 vdd vdd pmos_lvt l=20n nfin=1 $ drives a sampler and the coarse delay
+Nfd4n ffine fd3 vss vss nmos_lvt l=20n nfin=1 $ drives a sampler and the coarse delay
 
-* early edges, delayed fb sampled on ref
-Nsfe1 sfe_a ft8 vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Nsfe2 sfe_x rt4 sfe_a vdd pmos_rvt l=20n nfin=1 $ minimum
-Nsfe3 sfe_x ft8 vss vss nmos_rvt l=20n nfin=1 $ minimum
-Nsfe4 sfe_y rt4 vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Nsfe5 sfe_y sfe_x sfe_b vss nmos_rvt l=20n nfin=1 $ minimum
-Nsfe6 sfe_b rt4 vss vss nmos_rvt l=20n nfin=1 $ minimum
-Nsfe7 fine_early_n sfe_y vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Nsfe8 fine_early_n rt4 sfe_c vss nmos_rvt l=20n nfin=1 $ minimum
-Nsfe9 sfe_c sfe_y vss vss nmos_rvt l=20n nfin=1 $ minimum
-Nsce1 sce_a ft14 vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Nsce2 sce_x rt4 sce_a vdd pmos_rvt l=20n nfin=1 $ minimum
-Nsce3 sce_x ft14 vss vss nmos_rvt l=20n nfin=1 $ minimum
-Nsce4 sce_y rt4 vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Nsce5 sce_y sce_x sce_b vss nmos_rvt l=20n nfin=1 $ minimum
-Nsce6 sce_b rt4 vss vss nmos_rvt l=20n nfin=1 $ minimum
-Nsce7 coarse_early_n sce_y vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Nsce8 coarse_early_n rt4 sce_c vss nmos_rvt l=20n nfin=1 $ minimum
-Nsce9 sce_c sce_y vss vss nmos_rvt l=20n nfin=1 $ minimum
+* fb coarse delay
+Rf4 ffine fs4 {rscale*9k} $ sets the coarse window
+Ncfs4n vss fs4 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Ncfs4p vdd fs4 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Nfd5p_1 fd5 fs4 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd5n_1 fd5 fs4 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd5p_2 fd5 fs4 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd5n_2 fd5 fs4 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Rf5 fd5 fs5 {rscale*9k} $ sets the coarse window
+Ncfs5n vss fs5 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Ncfs5p vdd fs5 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
+Nfd6p_1 fcoarse fs5 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd6n_1 fcoarse fs5 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd6p_2 fcoarse fs5 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd6n_2 fcoarse fs5 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
 
-* late edges, fb sampled on delayed ref
-Nsfl1 sfl_a ft4 vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Nsfl2 sfl_x rt8 sfl_a vdd pmos_rvt l=20n nfin=1 $ minimum
-Nsfl3 sfl_x ft4 vss vss nmos_rvt l=20n nfin=1 $ minimum
-Nsfl4 sfl_y rt8 vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Nsfl5 sfl_y sfl_x sfl_b vss nmos_rvt l=20n nfin=1 $ minimum
-Nsfl6 sfl_b rt8 vss vss nmos_rvt l=20n nfin=1 $ minimum
-Nsfl7 fine_late_n sfl_y vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Nsfl8 fine_late_n rt8 sfl_c vss nmos_rvt l=20n nfin=1 $ minimum
-Nsfl9 sfl_c sfl_y vss vss nmos_rvt l=20n nfin=1 $ minimum
-Nscl1 scl_a ft4 vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Nscl2 scl_x rt14 scl_a vdd pmos_rvt l=20n nfin=1 $ minimum
-Nscl3 scl_x ft4 vss vss nmos_rvt l=20n nfin=1 $ minimum
-Nscl4 scl_y rt14 vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Nscl5 scl_y scl_x scl_b vss nmos_rvt l=20n nfin=1 $ minimum
-Nscl6 scl_b rt14 vss vss nmos_rvt l=20n nfin=1 $ minimum
-Nscl7 coarse_late_n scl_y vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Nscl8 coarse_late_n rt14 scl_c vss nmos_rvt l=20n nfin=1 $ minimum
-Nscl9 scl_c scl_y vss vss nmos_rvt l=20n nfin=1 $ minimum
+* fine early sampler, delayed fb on ref
+Nsfedbp sfe_db ffine vdd vdd pmos_lvt l=20n nfin=1 $ complement of the data for the differential input
+Nsfedbn sfe_db ffine vss vss nmos_lvt l=20n nfin=1 $ complement of the data for the differential input
+Nsfet sfe_x rclk vss vss nmos_lvt l=20n nfin=1 $ tail, minimum
+Nsfeip sfe_a ffine sfe_x vss nmos_lvt l=20n nfin=1 $ input pair, minimum
+Nsfein sfe_b sfe_db sfe_x vss nmos_lvt l=20n nfin=1 $ input pair, minimum
+Nsfexn1 sfe_on sfe_op sfe_a vss nmos_lvt l=20n nfin=1 $ latch, minimum
+Nsfexn2 sfe_op sfe_on sfe_b vss nmos_lvt l=20n nfin=1 $ latch, minimum
+Nsfexp1 sfe_on sfe_op vdd vdd pmos_lvt l=20n nfin=1 $ latch, minimum
+Nsfexp2 sfe_op sfe_on vdd vdd pmos_lvt l=20n nfin=1 $ latch, minimum
+Nsfebr sfe_a rclk sfe_b vss nmos_lvt l=20n nfin=1 $ bridge, lets the latch finish once the data has switched
+Nsferon sfe_on rclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nsferop sfe_op rclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nsfera sfe_a rclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nsferb sfe_b rclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nsfesbp sfe_s sfe_on vdd vdd pmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nsfesbn sfe_s sfe_on vss vss nmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nsferbp sfe_r sfe_op vdd vdd pmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nsferbn sfe_r sfe_op vss vss nmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nsfeq1p sfe_qa sfe_r vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsfeq2p sfe_q sfe_qb sfe_qa vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsfeq1n sfe_q sfe_r vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nsfeq2n sfe_q sfe_qb vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nsfeb1p sfe_qc sfe_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsfeb2p sfe_qb sfe_q sfe_qc vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsfeb1n sfe_qb sfe_s vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nsfeb2n sfe_qb sfe_q vss vss nmos_rvt l=20n nfin=1 $ minimum
+
+* coarse early sampler, delayed fb on ref
+Nscedbp sce_db fcoarse vdd vdd pmos_lvt l=20n nfin=1 $ complement of the data for the differential input
+Nscedbn sce_db fcoarse vss vss nmos_lvt l=20n nfin=1 $ complement of the data for the differential input
+Nscet sce_x rclk vss vss nmos_lvt l=20n nfin=1 $ tail, minimum
+Nsceip sce_a fcoarse sce_x vss nmos_lvt l=20n nfin=1 $ input pair, minimum
+Nscein sce_b sce_db sce_x vss nmos_lvt l=20n nfin=1 $ input pair, minimum
+Nscexn1 sce_on sce_op sce_a vss nmos_lvt l=20n nfin=1 $ latch, minimum
+Nscexn2 sce_op sce_on sce_b vss nmos_lvt l=20n nfin=1 $ latch, minimum
+Nscexp1 sce_on sce_op vdd vdd pmos_lvt l=20n nfin=1 $ latch, minimum
+Nscexp2 sce_op sce_on vdd vdd pmos_lvt l=20n nfin=1 $ latch, minimum
+Nscebr sce_a rclk sce_b vss nmos_lvt l=20n nfin=1 $ bridge, lets the latch finish once the data has switched
+Nsceron sce_on rclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nscerop sce_op rclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nscera sce_a rclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nscerb sce_b rclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nscesbp sce_s sce_on vdd vdd pmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nscesbn sce_s sce_on vss vss nmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nscerbp sce_r sce_op vdd vdd pmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nscerbn sce_r sce_op vss vss nmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nsceq1p sce_qa sce_r vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsceq2p sce_q sce_qb sce_qa vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsceq1n sce_q sce_r vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nsceq2n sce_q sce_qb vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nsceb1p sce_qc sce_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsceb2p sce_qb sce_q sce_qc vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsceb1n sce_qb sce_s vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nsceb2n sce_qb sce_q vss vss nmos_rvt l=20n nfin=1 $ minimum
+
+* fine late sampler, delayed ref on fb
+Nsfldbp sfl_db rfine vdd vdd pmos_lvt l=20n nfin=1 $ complement of the data for the differential input
+Nsfldbn sfl_db rfine vss vss nmos_lvt l=20n nfin=1 $ complement of the data for the differential input
+Nsflt sfl_x fclk vss vss nmos_lvt l=20n nfin=1 $ tail, minimum
+Nsflip sfl_a rfine sfl_x vss nmos_lvt l=20n nfin=1 $ input pair, minimum
+Nsflin sfl_b sfl_db sfl_x vss nmos_lvt l=20n nfin=1 $ input pair, minimum
+Nsflxn1 sfl_on sfl_op sfl_a vss nmos_lvt l=20n nfin=1 $ latch, minimum
+Nsflxn2 sfl_op sfl_on sfl_b vss nmos_lvt l=20n nfin=1 $ latch, minimum
+Nsflxp1 sfl_on sfl_op vdd vdd pmos_lvt l=20n nfin=1 $ latch, minimum
+Nsflxp2 sfl_op sfl_on vdd vdd pmos_lvt l=20n nfin=1 $ latch, minimum
+Nsflbr sfl_a fclk sfl_b vss nmos_lvt l=20n nfin=1 $ bridge, lets the latch finish once the data has switched
+Nsflron sfl_on fclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nsflrop sfl_op fclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nsflra sfl_a fclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nsflrb sfl_b fclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nsflsbp sfl_s sfl_on vdd vdd pmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nsflsbn sfl_s sfl_on vss vss nmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nsflrbp sfl_r sfl_op vdd vdd pmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nsflrbn sfl_r sfl_op vss vss nmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nsflq1p sfl_qa sfl_r vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsflq2p sfl_q sfl_qb sfl_qa vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsflq1n sfl_q sfl_r vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nsflq2n sfl_q sfl_qb vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nsflb1p sfl_qc sfl_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsflb2p sfl_qb sfl_q sfl_qc vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsflb1n sfl_qb sfl_s vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nsflb2n sfl_qb sfl_q vss vss nmos_rvt l=20n nfin=1 $ minimum
+
+* coarse late sampler, delayed ref on fb
+Nscldbp scl_db rcoarse vdd vdd pmos_lvt l=20n nfin=1 $ complement of the data for the differential input
+Nscldbn scl_db rcoarse vss vss nmos_lvt l=20n nfin=1 $ complement of the data for the differential input
+Nsclt scl_x fclk vss vss nmos_lvt l=20n nfin=1 $ tail, minimum
+Nsclip scl_a rcoarse scl_x vss nmos_lvt l=20n nfin=1 $ input pair, minimum
+Nsclin scl_b scl_db scl_x vss nmos_lvt l=20n nfin=1 $ input pair, minimum
+Nsclxn1 scl_on scl_op scl_a vss nmos_lvt l=20n nfin=1 $ latch, minimum
+Nsclxn2 scl_op scl_on scl_b vss nmos_lvt l=20n nfin=1 $ latch, minimum
+Nsclxp1 scl_on scl_op vdd vdd pmos_lvt l=20n nfin=1 $ latch, minimum
+Nsclxp2 scl_op scl_on vdd vdd pmos_lvt l=20n nfin=1 $ latch, minimum
+Nsclbr scl_a fclk scl_b vss nmos_lvt l=20n nfin=1 $ bridge, lets the latch finish once the data has switched
+Nsclron scl_on fclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nsclrop scl_op fclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nsclra scl_a fclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nsclrb scl_b fclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nsclsbp scl_s scl_on vdd vdd pmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nsclsbn scl_s scl_on vss vss nmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nsclrbp scl_r scl_op vdd vdd pmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nsclrbn scl_r scl_op vss vss nmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nsclq1p scl_qa scl_r vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsclq2p scl_q scl_qb scl_qa vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsclq1n scl_q scl_r vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nsclq2n scl_q scl_qb vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nsclb1p scl_qc scl_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsclb2p scl_qb scl_q scl_qc vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsclb1n scl_qb scl_s vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nsclb2n scl_qb scl_q vss vss nmos_rvt l=20n nfin=1 $ minimum
 
 * window logic, inside when neither early nor late
-Nfineep fine_early fine_early_n vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Nfineen fine_early fine_early_n vss vss nmos_rvt l=20n nfin=1 $ minimum
-Nfineo1p fine_or fine_early vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Nfineo2p fine_raw fine_late_n fine_or vdd pmos_rvt l=20n nfin=1 $ minimum
-Nfineo1n fine_raw fine_early vss vss nmos_rvt l=20n nfin=1 $ minimum
-Nfineo2n fine_raw fine_late_n vss vss nmos_rvt l=20n nfin=1 $ minimum
-Ncoarseep coarse_early coarse_early_n vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Ncoarseen coarse_early coarse_early_n vss vss nmos_rvt l=20n nfin=1 $ minimum
-Ncoarseo1p coarse_or coarse_early vdd vdd pmos_rvt l=20n nfin=1 $ minimum
-Ncoarseo2p coarse_raw coarse_late_n coarse_or vdd pmos_rvt l=20n nfin=1 $ minimum
-Ncoarseo1n coarse_raw coarse_early vss vss nmos_rvt l=20n nfin=1 $ minimum
-Ncoarseo2n coarse_raw coarse_late_n vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nfineo1p fine_or sfe_q vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nfineo2p fine_raw sfl_q fine_or vdd pmos_rvt l=20n nfin=1 $ minimum
+Nfineo1n fine_raw sfe_q vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nfineo2n fine_raw sfl_q vss vss nmos_rvt l=20n nfin=1 $ minimum
+Ncoarseo1p coarse_or sce_q vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Ncoarseo2p coarse_raw scl_q coarse_or vdd pmos_rvt l=20n nfin=1 $ minimum
+Ncoarseo1n coarse_raw sce_q vss vss nmos_rvt l=20n nfin=1 $ minimum
+Ncoarseo2n coarse_raw scl_q vss vss nmos_rvt l=20n nfin=1 $ minimum
 
 * hold clock
-* The samplers' dynamic outputs dip just after their clock edges, so the window
+* The samplers' outputs change just after their clock edges, so the window
 * logic is latched while ref is high and passed on only after it has settled.
 Nhkp hold_n ref vdd vdd pmos_rvt l=20n nfin=1 $ minimum
 Nhkn hold_n ref vss vss nmos_rvt l=20n nfin=1 $ minimum
@@ -182,77 +263,95 @@ Ncoarsek2n coarse_m ref coarse_kb vss nmos_rvt l=20n nfin=1 $ keeper, minimum
 Ncoarsek1n coarse_kb in_coarse vss vss nmos_rvt l=20n nfin=1 $ keeper, minimum
 
 * wire load
-Cw_r1 r1 vss {cwire}
-Cw_r2 r2 vss {cwire}
-Cw_r3 r3 vss {cwire}
-Cw_r4 r4 vss {cwire}
-Cw_r5 r5 vss {cwire}
-Cw_r6 r6 vss {cwire}
-Cw_r7 r7 vss {cwire}
-Cw_r8 r8 vss {cwire}
-Cw_r9 r9 vss {cwire}
-Cw_r10 r10 vss {cwire}
-Cw_r11 r11 vss {cwire}
-Cw_r12 r12 vss {cwire}
-Cw_r13 r13 vss {cwire}
-Cw_rt4 rt4 vss {cwire}
-Cw_rt8 rt8 vss {cwire}
-Cw_rt14 rt14 vss {cwire}
-Cw_f1 f1 vss {cwire}
-Cw_f2 f2 vss {cwire}
-Cw_f3 f3 vss {cwire}
-Cw_f4 f4 vss {cwire}
-Cw_f5 f5 vss {cwire}
-Cw_f6 f6 vss {cwire}
-Cw_f7 f7 vss {cwire}
-Cw_f8 f8 vss {cwire}
-Cw_f9 f9 vss {cwire}
-Cw_f10 f10 vss {cwire}
-Cw_f11 f11 vss {cwire}
-Cw_f12 f12 vss {cwire}
-Cw_f13 f13 vss {cwire}
-Cw_ft4 ft4 vss {cwire}
-Cw_ft8 ft8 vss {cwire}
-Cw_ft14 ft14 vss {cwire}
-Cw_sfe_a sfe_a vss {cwire}
+Cw_rb1 rb1 vss {cwire}
+Cw_rb2 rb2 vss {cwire}
+Cw_rb3 rb3 vss {cwire}
+Cw_rclk rclk vss {cwire}
+Cw_rd1 rd1 vss {cwire}
+Cw_rs1 rs1 vss {cwire}
+Cw_rd2 rd2 vss {cwire}
+Cw_rs2 rs2 vss {cwire}
+Cw_rd3 rd3 vss {cwire}
+Cw_rfine rfine vss {cwire}
+Cw_rs4 rs4 vss {cwire}
+Cw_rd5 rd5 vss {cwire}
+Cw_rs5 rs5 vss {cwire}
+Cw_rcoarse rcoarse vss {cwire}
+Cw_fb1 fb1 vss {cwire}
+Cw_fb2 fb2 vss {cwire}
+Cw_fb3 fb3 vss {cwire}
+Cw_fclk fclk vss {cwire}
+Cw_fd1 fd1 vss {cwire}
+Cw_fs1 fs1 vss {cwire}
+Cw_fd2 fd2 vss {cwire}
+Cw_fs2 fs2 vss {cwire}
+Cw_fd3 fd3 vss {cwire}
+Cw_ffine ffine vss {cwire}
+Cw_fs4 fs4 vss {cwire}
+Cw_fd5 fd5 vss {cwire}
+Cw_fs5 fs5 vss {cwire}
+Cw_fcoarse fcoarse vss {cwire}
+Cw_sfe_db sfe_db vss {cwire}
 Cw_sfe_x sfe_x vss {cwire}
-Cw_sfe_y sfe_y vss {cwire}
+Cw_sfe_a sfe_a vss {cwire}
 Cw_sfe_b sfe_b vss {cwire}
-Cw_sfe_c sfe_c vss {cwire}
-Cw_fine_early_n fine_early_n vss {cwire}
-Cw_sce_a sce_a vss {cwire}
+Cw_sfe_on sfe_on vss {cwire}
+Cw_sfe_op sfe_op vss {cwire}
+Cw_sfe_s sfe_s vss {cwire}
+Cw_sfe_r sfe_r vss {cwire}
+Cw_sfe_qa sfe_qa vss {cwire}
+Cw_sfe_q sfe_q vss {cwire}
+Cw_sfe_qb sfe_qb vss {cwire}
+Cw_sfe_qc sfe_qc vss {cwire}
+Cw_sce_db sce_db vss {cwire}
 Cw_sce_x sce_x vss {cwire}
-Cw_sce_y sce_y vss {cwire}
+Cw_sce_a sce_a vss {cwire}
 Cw_sce_b sce_b vss {cwire}
-Cw_sce_c sce_c vss {cwire}
-Cw_coarse_early_n coarse_early_n vss {cwire}
-Cw_sfl_a sfl_a vss {cwire}
+Cw_sce_on sce_on vss {cwire}
+Cw_sce_op sce_op vss {cwire}
+Cw_sce_s sce_s vss {cwire}
+Cw_sce_r sce_r vss {cwire}
+Cw_sce_qa sce_qa vss {cwire}
+Cw_sce_q sce_q vss {cwire}
+Cw_sce_qb sce_qb vss {cwire}
+Cw_sce_qc sce_qc vss {cwire}
+Cw_sfl_db sfl_db vss {cwire}
 Cw_sfl_x sfl_x vss {cwire}
-Cw_sfl_y sfl_y vss {cwire}
+Cw_sfl_a sfl_a vss {cwire}
 Cw_sfl_b sfl_b vss {cwire}
-Cw_sfl_c sfl_c vss {cwire}
-Cw_fine_late_n fine_late_n vss {cwire}
-Cw_scl_a scl_a vss {cwire}
+Cw_sfl_on sfl_on vss {cwire}
+Cw_sfl_op sfl_op vss {cwire}
+Cw_sfl_s sfl_s vss {cwire}
+Cw_sfl_r sfl_r vss {cwire}
+Cw_sfl_qa sfl_qa vss {cwire}
+Cw_sfl_q sfl_q vss {cwire}
+Cw_sfl_qb sfl_qb vss {cwire}
+Cw_sfl_qc sfl_qc vss {cwire}
+Cw_scl_db scl_db vss {cwire}
 Cw_scl_x scl_x vss {cwire}
-Cw_scl_y scl_y vss {cwire}
+Cw_scl_a scl_a vss {cwire}
 Cw_scl_b scl_b vss {cwire}
-Cw_scl_c scl_c vss {cwire}
-Cw_coarse_late_n coarse_late_n vss {cwire}
-Cw_fine_early fine_early vss {cwire}
+Cw_scl_on scl_on vss {cwire}
+Cw_scl_op scl_op vss {cwire}
+Cw_scl_s scl_s vss {cwire}
+Cw_scl_r scl_r vss {cwire}
+Cw_scl_qa scl_qa vss {cwire}
+Cw_scl_q scl_q vss {cwire}
+Cw_scl_qb scl_qb vss {cwire}
+Cw_scl_qc scl_qc vss {cwire}
 Cw_fine_or fine_or vss {cwire}
 Cw_fine_raw fine_raw vss {cwire}
-Cw_coarse_early coarse_early vss {cwire}
 Cw_coarse_or coarse_or vss {cwire}
 Cw_coarse_raw coarse_raw vss {cwire}
 Cw_hold_n hold_n vss {cwire}
 Cw_fine_la fine_la vss {cwire}
-Cw_fine_lb fine_lb vss {cwire}
 Cw_fine_m fine_m vss {cwire}
+Cw_fine_lb fine_lb vss {cwire}
 Cw_fine_ka fine_ka vss {cwire}
 Cw_fine_kb fine_kb vss {cwire}
 Cw_coarse_la coarse_la vss {cwire}
-Cw_coarse_lb coarse_lb vss {cwire}
 Cw_coarse_m coarse_m vss {cwire}
+Cw_coarse_lb coarse_lb vss {cwire}
 Cw_coarse_ka coarse_ka vss {cwire}
 Cw_coarse_kb coarse_kb vss {cwire}
 .ends

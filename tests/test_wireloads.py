@@ -92,3 +92,35 @@ def test_sheet_lists_every_line_with_its_note(tmp_path):
     assert text.count("   * - range_") == 2
     assert "     - 300" in text and "     - 12.5" in text and "no value" in text
     assert text.count("below a fifth of the limit") == 2
+
+
+def bench_log(folder, bench, corner, text):
+    log = folder / "spec" / bench / f"{corner}_cwire_3e-16" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+
+
+def test_figures_are_the_name_value_lines_of_a_log(tmp_path):
+    log = write(tmp_path / "command.log", "lock from the preset\n  2 GHz: band 3, 19 cycles\nlock_cycles = 19\n"
+                "gain_3g2 = 0.1386\nratio = nan\nnote = fine\n")
+    assert wireloads.read_figures(log) == {"lock_cycles": 19.0, "gain_3g2": 0.1386, "ratio": pytest.approx(math.nan, nan_ok=True)}
+
+
+def test_corner_logs_fill_the_rows_of_the_corners_that_worked(tmp_path):
+    rows = {"model_lock": {"figure": "model.lock_cycles", "max": 32},
+            "gain_typical": dict(BAND_ROW, corners=["tt"]),
+            "range_short": MAX_ROW}
+    bench_log(tmp_path, "model", "tt", "lock_cycles = 19\ngain_3g2 = 0.1386\n")
+    bench_log(tmp_path, "model", "ff", "lock_cycles = 22\ngain_3g2 = 0.1736\n")
+    bench_log(tmp_path, "model", "ss", "loop bench stopped: no band brackets 3.2 GHz at 105 C\n")
+    values = wireloads.corner_values(tmp_path, "model", rows)
+    assert values[("model_lock", "tt")] == 19.0
+    assert values[("model_lock", "ff")] == 22.0
+    assert math.isnan(values[("model_lock", "ss")])
+    assert values[("gain_typical", "tt")] == 0.1386
+    assert ("gain_typical", "ff") not in values
+    assert not any(name == "range_short" for name, _ in values)
+
+
+def test_corner_logs_of_a_missing_run_give_nothing(tmp_path):
+    assert wireloads.corner_values(tmp_path, "model", {"model_lock": {"figure": "model.lock_cycles", "max": 32}}) == {}

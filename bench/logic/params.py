@@ -57,17 +57,18 @@ TT_PRESET_TAU_NS = {0.0: 0.544, 25.0: 0.566, 105.0: 0.655}
 TT_STATIC_ERROR_PS = {0.0: -0.60, 25.0: -0.67, 105.0: -2.13}
 TT_TRANSFER_SLOPE = {0.0: 0.944, 25.0: 0.947, 105.0: 0.965}
 
-# Model stage, tt: C_LF from the preset run (pF) and the lock detector's windows (half widths, ps)
+# Model stage, tt: C_LF from the preset run (pF) and the lock detector's windows (half widths, ps), the
+# windows from a later model-stage run on the lock detector with MOS-loaded resistor stages
 TT_C_LF_PF = 1.763
-FINE_WINDOW_PS = 16.0
-COARSE_WINDOW_PS = 46.0
+FINE_WINDOW_PS = 22.0
+COARSE_WINDOW_PS = 56.0
 
-# Model stage at ss, 105 C, from the same signoff run. The windows are the narrower side of -22.0 to +24.0 ps
-# and -60.0 to +64.0 ps.
+# Model stage at ss, 105 C, from the same signoff run, with the windows from a later model-stage run on the
+# lock detector with MOS-loaded resistor stages.
 SS_FIGURES = {
     "pump_ua": [297.3, 272.8, 248.2, 223.6, 199.0, 174.3, 149.6, 124.9],
     "leakage_na": -0.897, "preset_tau_ns": 0.939, "static_error_ps": 0.72, "c_lf_pf": 2.025,
-    "transfer_slope": 1.011, "fine_window_ps": 22.0, "coarse_window_ps": 60.0,
+    "transfer_slope": 1.011, "fine_window_ps": 24.0, "coarse_window_ps": 66.0,
 }
 
 # Capacitor scale of the ff corner, applied to tt's C_LF
