@@ -680,6 +680,11 @@ The sign-off corners pair the slow process with 105 °C and the fast process wit
      - 2.5 ns
      - 2.2 ns
      - 4.7 ns
+   * - ``lockdet``, ``tb_lockdet.sp``: fine and coarse half windows, sliding ``fb``
+     - ±24.5 ps, ±63.5 ps
+     - −21.5 to +22.5 ps, ±56.5 ps
+     - ±25.5 ps, ±63.5 ps
+     - ±22.5 ps, ±58.5 ps
    * - ``wcomp``, ``tb_wcomp.sp``
      - deck stopped
      - deck stopped

@@ -256,7 +256,7 @@ The line with doubled wire loads
    With 0.3 fF on every local net (``make wireloads``) band 0's short end at ss moved from 289 ps to 394 ps, past the 312.5 ps period of 3.2 GHz, so the range, duty and offset benches found no lock point there. A stage node carries well under 1 fF, the fixed load and the next stage's gates included, so the estimated wiring is a large share of it. A line with larger loads of its own and stronger stages would make the wiring a smaller share. It is listed as ``wire_range_ss``.
 
 The release with doubled wire loads
-   The release bench gave 20 wrong first corrections of 108 at tt and 26 at ss with doubled loads, most of them with ``trial`` high, and none at ff. The cause is not analysed yet, and it is listed as ``wire_release``.
+   The release bench gave 20 wrong first corrections of 108 at tt and 26 at ss with doubled loads, most of them with ``trial`` high, and none at ff. Two faults were found in probed cases. In the positive-edge detector, the nodes between the precharged stack devices charge to vdd while the input is low, and when the detector is released with its input already high that charge is shared onto ``xu`` (``xd`` on the fb side). At 0.15 fF ``xu`` reaches 0.27 V and ``up_n`` falls only to 0.66 V, but at 0.3 fF ``xu`` reaches 0.32 V and ``up_n`` sags through 0.35 V within 110 ps, so the merge passes a false UP before the right DN (``release_20_high_4`` at tt, and the fb side in ``release_20_low_13``). At 3.2 GHz the right edge comes first, which is why the failures are at 2.0 and 2.6 GHz. The pulse-ending PMOS ``Npu4`` and ``Npd4`` went from 3 to 4 fins, which holds ``up_n`` above 0.5 V in those cases. Five or six fins, a swapped stack order and an input device in the middle of the stack each broke ``release_32_low_0`` at ss, whose right DN needs ``xd`` to be armed within the 26 ps gap of T/12, so four fins is a narrow choice. At ss with doubled loads the first latch of ``pd_release`` also missed a late ``gate_on`` by 1 ps (``release_32_low_late2``), because its enable pull-up was one fin in series with another. Those two devices went to 2 fins. With both changes the release bench gives 0 wrong of 108 at tt, ss and ff, with 0.15 fF and 0.3 fF.
 
 Operating points of the gate deck
    The gate deck runs eight paths with their synchroniser flops side by side. Its operating point did not converge at tt with doubled loads, nor at ss, 0 °C and 0.665 V (crossings), and once the line's devices were repeated it failed at tt in the sign-off too. The deck now ramps its supply from zero and starts the transient there, and the gate rows hold at tt, ss and ff again (156.4 ps, 155.7 ps and 0.671 V at worst, ``signoff sim signoff/deskew.toml gate --corner C``). The doubled-load and crossing cases have not been rerun with the new start and stay listed.

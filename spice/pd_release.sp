@@ -20,8 +20,8 @@ Nge4 ge gate_on vss vss nmos_rvt l=20n nfin=2 $ series pair, twice the PMOS
 * half a period to settle before the next latch samples it, so a metastable sample is resolved
 * before it reaches a release cell. It stores the enable high, so a latch that powers up low
 * is disarmed.
-Nl1p1 c1 en_n vdd vdd pmos_rvt l=20n nfin=1 $ minimum, the enable is slow
-Nl1p2 x1 refb c1 vdd pmos_rvt l=20n nfin=1 $ open while ref is high
+Nl1p1 c1 en_n vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins so that a late enable still sets x1 before ref falls
+Nl1p2 x1 refb c1 vdd pmos_rvt l=20n nfin=2 $ open while ref is high, with Nl1p1
 Nl1n2 x1 ref c2 vss nmos_rvt l=20n nfin=1 $ open while ref is high
 Nl1n1 c2 en_n vss vss nmos_rvt l=20n nfin=1 $ minimum, the enable is slow
 Nl1ip x1_n x1 vdd vdd pmos_rvt l=20n nfin=1 $ minimum

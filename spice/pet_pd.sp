@@ -11,7 +11,7 @@ Nnu2 xu rst vss vss nmos_lvt l=20n nfin=2 $ holds xu low in reset, not timed
 * Fire up_n on the rising ref edge. The pull-down is strong so that the later side's
 * output reaches vss before its reset, because a partly swung output ends its pulse
 * early and steepens the transfer near zero error.
-Npu4 up_n xu vdd vdd pmos_lvt l=20n nfin=3 $ ends the pulse
+Npu4 up_n xu vdd vdd pmos_lvt l=20n nfin=4 $ ends the pulse, and holds up_n against the stack charge shared onto xu at a release
 Nnu3 up_n ref ou vss nmos_lvt l=20n nfin=6 $ late input next to the output, full swing within the overlap
 Nnu4 ou xu vss vss nmos_lvt l=20n nfin=6 $ same as the ref device
 
@@ -23,7 +23,7 @@ Nnd1 xd rd vss vss nmos_lvt l=20n nfin=2 $ mirror of the up side
 Nnd2 xd rst vss vss nmos_lvt l=20n nfin=2 $ mirror of the up side
 
 * fire dn_n on the rising fb edge
-Npd4 dn_n xd vdd vdd pmos_lvt l=20n nfin=3 $ mirror of the up side
+Npd4 dn_n xd vdd vdd pmos_lvt l=20n nfin=4 $ mirror of the up side
 Nnd3 dn_n fb od vss nmos_lvt l=20n nfin=6 $ mirror of the up side
 Nnd4 od xd vss vss nmos_lvt l=20n nfin=6 $ mirror of the up side
 
