@@ -49,13 +49,15 @@ TT_PUMP_UA = {
     25.0: [288.6, 264.7, 240.7, 216.8, 192.8, 168.8, 144.7, 120.7],
     105.0: [363.9, 333.9, 303.8, 273.7, 243.5, 213.3, 183.1, 152.8],
 }
-# The pump, leakage, preset tau, static error, slope and C_LF figures of tt and ss are from the model stage
-# of `signoff run signoff/deskew.toml` (build/signoff/deskew/spec/model/tt and ss), after the pump's sources
-# were widened and the filter went to 1.75 pF.
+# The pump, leakage, preset tau and C_LF figures of tt and ss are from the model stage of `signoff run
+# signoff/deskew.toml` (build/signoff/deskew/spec/model/tt and ss), after the pump's sources were widened and
+# the filter went to 1.75 pF. The static errors and slopes are from later model-stage runs, after the
+# detector's pulse-ending devices were widened, with each slope taken as the chord from -10 to +10 ps about
+# the transfer's zero.
 TT_LEAKAGE_NA = {0.0: -0.472, 25.0: -0.492, 105.0: -0.952}
 TT_PRESET_TAU_NS = {0.0: 0.544, 25.0: 0.566, 105.0: 0.655}
-TT_STATIC_ERROR_PS = {0.0: -0.60, 25.0: -0.67, 105.0: -2.13}
-TT_TRANSFER_SLOPE = {0.0: 0.944, 25.0: 0.947, 105.0: 0.965}
+TT_STATIC_ERROR_PS = {0.0: -0.67, 25.0: -0.72, 105.0: -2.14}
+TT_TRANSFER_SLOPE = {0.0: 0.968, 25.0: 0.976, 105.0: 0.979}
 
 # Model stage, tt: C_LF from the preset run (pF) and the lock detector's windows (half widths, ps), the
 # windows from a later model-stage run on the lock detector with MOS-loaded resistor stages
@@ -67,8 +69,8 @@ COARSE_WINDOW_PS = 56.0
 # lock detector with MOS-loaded resistor stages.
 SS_FIGURES = {
     "pump_ua": [297.3, 272.8, 248.2, 223.6, 199.0, 174.3, 149.6, 124.9],
-    "leakage_na": -0.897, "preset_tau_ns": 0.939, "static_error_ps": 0.72, "c_lf_pf": 2.025,
-    "transfer_slope": 1.011, "fine_window_ps": 24.0, "coarse_window_ps": 66.0,
+    "leakage_na": -0.897, "preset_tau_ns": 0.939, "static_error_ps": 0.55, "c_lf_pf": 2.025,
+    "transfer_slope": 1.041, "fine_window_ps": 24.0, "coarse_window_ps": 66.0,
 }
 
 # Capacitor scale of the ff corner, applied to tt's C_LF
