@@ -85,6 +85,7 @@ def table(rows, nominal, doubled):
     lines = []
     for name, row in rows.items():
         corners = sorted({corner for (each, corner) in list(nominal) + list(doubled) if each == name})
+        corners = [corner for corner in corners if not row.get("corners") or corner in row["corners"]]
         for corner in corners:
             before, after = nominal.get((name, corner)), doubled.get((name, corner))
             kept = margin(row, after)

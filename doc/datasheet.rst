@@ -209,6 +209,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - Limit
      - Bench
      - Kind
+     - Run
    * - Shortest loop delay, band 0 at its short end, 3.2 GHz
      - 197.8 ps
      - 289.2 ps
@@ -216,6 +217,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at most 312.5 ps
      - range
      - schematic
+     - CI-2
    * - Longest loop delay, slowest band used at 2.0 GHz
      - 547.6 ps
      - 549.6 ps
@@ -223,6 +225,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at least 500 ps
      - range
      - schematic
+     - CI-2
    * - Least overlap of adjacent bands
      - 37.4%
      - 23.9%
@@ -230,6 +233,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at least 10%
      - range
      - schematic
+     - CI-2
    * - Least preset overlap (band k+1 at vpre_s against band k at vth_lm)
      - 32.6 ps
      - 19.3 ps
@@ -237,6 +241,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - above 0 (project)
      - range
      - schematic
+     - CI-2
    * - Band that 3.2 GHz uses
      - 1
      - 0
@@ -244,55 +249,63 @@ The range, release, gate, duty, offset and noise figures in this table come from
      -
      - loop
      - schematic
+     - this release
    * - Lock from the preset at 3.2 GHz, reference cycles
-     - 11
-     - 6
-     - 14
+     - 10
+     - 5
+     - 13
      - at most 40
      - loop
      - schematic
+     - this release
    * - Largest \|delay − T\| once locked, before the step
-     - 14.1 ps
-     - 13.2 ps
-     - 14.7 ps
+     - 13.3 ps
+     - 13.0 ps
+     - 14.0 ps
      - at most 15 ps
      - loop
      - schematic
+     - this release
    * - Settled mean of delay − T
-     - 0.8 ps
-     - 2.4 ps
+     - 0.7 ps
+     - 2.2 ps
      - −0.8 ps
      -
      - loop
      - schematic
+     - this release
    * - Lock ripple, peak to peak over 20 cycles
+     - 0.50 ps
      - 0.61 ps
-     - 0.57 ps
-     - 0.74 ps
+     - 0.56 ps
      - at most 2 ps (project)
      - loop
      - schematic
+     - this release
    * - Power of the analog blocks in lock
-     - 0.726 mW
-     - 0.680 mW
-     - 0.837 mW
+     - 0.740 mW
+     - 0.692 mW
+     - 0.857 mW
      - at most 2 mW at tt
      - loop
      - schematic
+     - this release
    * - Model against transistors, 20 cycles after a 0.1 UI step
-     - 10.2%
-     - 10.4%
-     - 9.2%
+     - 10.1%
+     - 10.3%
+     - 9.0%
      - at most 20%
      - loop
      - model and schematic
+     - this release
    * - Model against transistors, lock transient from the arm
-     - 15.2%
-     - 22.2%
-     - 18.2%
+     - 27.5%
+     - 26.6%
+     - 23.1%
      -
      - loop
      - model and schematic
+     - this release
    * - Lock from the sequencer's preset, worst of 2.0, 2.6 and 3.2 GHz
      - 20
      - 20
@@ -300,20 +313,23 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at most 32 (16 at tt, stretch)
      - model
      - model
+     - this release
    * - Loop gain g at 3.2 GHz, largest slope of the transfer
-     - 0.152
-     - 0.092
-     - 0.161
+     - 0.158
+     - 0.096
+     - 0.170
      - 0.118 to 0.196 at tt
      - model
      - model
+     - this release
    * - Largest 2g over bands, 2.0 to 3.2 GHz and vctrl
-     - 0.422
-     - 0.487
-     - 0.373
+     - 0.439
+     - 0.508
+     - 0.383
      - below 1
      - model
      - model
+     - this release
    * - Closed form against model at π/20, points
      - 0.0
      - 0.0
@@ -321,6 +337,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at most 1
      - model
      - model
+     - this release
    * - Closed form against model at π/10, points
      - 0.0
      - 0.0
@@ -328,6 +345,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at most 1
      - model
      - model
+     - this release
    * - Relock after a 10 µs hold, reference cycles
      - 0
      - 0
@@ -335,13 +353,15 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at most 8 at ss
      - model
      - model
+     - this release
    * - Peak error through the 0 to 105 °C ramp
-     - 0.0068 UI
-     - 0.0077 UI
-     - 0.0125 UI
+     - 0.0069 UI
+     - 0.0069 UI
+     - 0.0123 UI
      - at most 0.25 UI
      - model
      - model and RTL
+     - this release
    * - Lock drops during the ramp
      - 0
      - 0
@@ -349,6 +369,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - 0
      - model
      - model and RTL
+     - this release
    * - Band steps during the ramp
      - 0
      - 0
@@ -356,13 +377,15 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at least 1
      - model
      - model and RTL
+     - this release
    * - Least distance of the lock point from a threshold
-     - 39.7 mV
-     - 47.7 mV
-     - 38.5 mV
+     - 39.8 mV
+     - 47.9 mV
+     - 38.4 mV
      - at least 18 mV (project)
      - model
      - model
+     - this release
    * - Wrong first corrections after release, of 108 cases
      - 0
      - 0
@@ -370,6 +393,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - 0
      - release
      - schematic
+     - this release
    * - Narrowest high spine pulse while spine_en changes
      - 156.4 ps
      - 156.4 ps
@@ -377,6 +401,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at least 125 ps
      - gate
      - schematic
+     - CI-2
    * - Narrowest low spine pulse while spine_en changes
      - 156.1 ps
      - 155.7 ps
@@ -384,6 +409,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at least 125 ps
      - gate
      - schematic
+     - CI-2
    * - Lowest spine pulse peak while spine_en changes
      - 0.708 V
      - 0.671 V
@@ -391,6 +417,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at least 0.63 V
      - gate
      - schematic
+     - CI-2
    * - Lowest spine duty over 20 mismatch seeds, 2.0 and 3.2 GHz
      - 45.19%
      - 45.33%
@@ -398,6 +425,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at least 45%
      - duty
      - schematic
+     - CI-2
    * - Highest spine duty over 20 mismatch seeds
      - 53.48%
      - 53.52%
@@ -405,6 +433,15 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at most 55%
      - duty
      - schematic
+     - CI-2
+   * - Static phase error over 20 mismatch seeds, with half the duty error
+     -
+     - 63.3 ps
+     -
+     - at most 12 ps at ss (6 ps stretch)
+     - offset
+     - schematic
+     - this release
    * - Added rms jitter, 1 MHz to 1.6 GHz at 3.2 GHz
      - 0.74 ps
      - 0.73 ps
@@ -412,6 +449,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at most 2.5 ps
      - noise
      - estimate from schematic
+     - this release
    * - Narrowest fine lock half window over 20 mismatch seeds, 3.2 GHz
      - 18.96 ps
      - 22.02 ps
@@ -419,6 +457,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at least 15 ps (project)
      - lockdet
      - schematic
+     - this release
    * - Narrowest coarse half window against the widest fine one
      - 2.107
      - 2.044
@@ -426,24 +465,11 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - at least 2 (project)
      - lockdet
      - schematic
-   * - CPU time of the model bench, one thread
-     - 1224 s
-     - 805 s
-     - 1234 s
-     -
-     - model
-     -
-   * - CPU time of the loop bench, one thread
-     - 992 s
-     - 891 s
-     - 1104 s
-     -
-     - loop
-     -
+     - this release
 
 The logic bench (RTL in Icarus around the model, no corners) gives 1 failure in 20 cases (the fast reference, see Limitations), and the reset test finds 0 unknown outputs after reset. Three planted faults are caught: swapped pump inputs (release bench), the filter capacitor left at 1 pF (loop gain at tt, model bench) and drift tracking without blanking (logic bench).
 
-The lock transient at tt, with the model beside the transistors, is in ``doc/plots/lock_tt.png``, drawn by ``bench/plot_lock.py`` from the hand run ``bench/loop.py --stage loop --corner tt`` (schematic and model).
+The lock transient at tt, with the model beside the transistors, is in ``doc/plots/lock_tt.png``, drawn by ``bench/plot_lock.py`` from the run ``signoff sim signoff/deskew.toml loop --corner tt`` of this release (schematic and model).
 
 .. image:: plots/lock_tt.png
 
@@ -469,7 +495,7 @@ These come from hand runs of the block benches at the corner named, or from the 
      - 287.5 µA up and 289.6 µA down in band 0, 120.2 µA and 121.1 µA in band 7, at tt, 25 °C; up against down −5.7% at ``vth_hi`` and +5.4% at ``vth_lo`` at ss, 105 °C, band 0; leakage with ``en`` low −0.49 nA at tt, −0.90 nA at ss, 105 °C
      - model stage (``bench/blocks.py`` pump deck), ``bench/tb_pump.sp``
    * - ``det_pd`` with ``cp``
-     - transfer at 3.2 GHz: zero at −0.67 ps (tt, band 1), 0.72 ps (ss, band 0) and −2.58 ps (ff, band 3), from the model stage; largest slope 1.30, 1.29 and 1.25 times the outer slope, measured before the pump's sources were widened
+     - transfer at 3.2 GHz: zero at −0.72 ps (tt, band 1), 0.55 ps (ss, band 0) and −2.51 ps (ff, band 3), from the model stage of this release; largest slope 1.30, 1.29 and 1.25 times the outer slope, measured before the pump's sources were widened
      - model stage, ``bench/transfer.py``
    * - ``det_pd``
      - reset overlap 28.0 ps at ss; release latency from the ``ref`` edge to the detector's reset, worst edge, 12.6 ps (tt), 15.6 ps (ss), 10.7 ps (ff)
@@ -481,7 +507,7 @@ These come from hand runs of the block benches at the corner named, or from the 
      - C_LF 1.763 pF (tt), 2.025 pF (ss), 1.501 pF (ff); preset settling time constant 566 ps (tt, 25 °C), 939 ps (ss, 105 °C), 362 ps (ff, 0 °C)
      - model stage (``bench/blocks.py`` preset deck)
    * - ``lockdet``
-     - fine window ±22 ps and coarse window ±58 ps at tt, ±22 and ±64 ps at ss, ±20 and ±52 ps at ff (nominal, 2 ps steps); over 20 mismatch seeds the fine half window is 19.8 to 25.0 ps at tt, 19.7 to 26.2 ps at ss and 19.2 to 23.7 ps at ff
+     - fine window ±22 ps and coarse window ±56 ps at tt, ±24 and ±66 ps at ss, ±20 and ±52 ps at ff (nominal, 2 ps steps); over 20 mismatch seeds the fine half window is 19.0 to 24.9 ps at tt, 22.0 to 29.7 ps at ss and 18.0 to 22.4 ps at ff; 29 to 47 µW at the crossings
      - model stage (``bench/blocks.py`` lock-window deck), lockdet bench
    * - ``vcdl`` with ``rx``, ``obuf`` and the spine
      - K_vcdl at mid window 0.58 ps/mV (band 0) to 1.28 ps/mV (band 3) at tt; delay at ``vctrl`` = 0 and 2.0 GHz at most 583 ps (ss), below 2T
@@ -588,7 +614,7 @@ The ``duty`` bench runs the path from the reference's 50 Ω source through ``rx`
 
 These are hand runs of ``signoff sim signoff/deskew.toml duty --corner C`` (schematic). The low side is closest to its limit at 2.0 GHz, because the nominal path puts its falling edge 9.5 ps early there.
 
-The ``offset`` bench finds, for each seed, the phase error at the pins at which the detector and pump put no net charge on a held ``vctrl`` (3.2 GHz, ss, band 0 at 353 mV, a receiver on each input and the detector released through ``pd_release``), and adds half the line's duty error of the same seed. With no mismatch the zero lies at 0.04 ps. Over 20 seeds the worst static error is 66.3 ps against the 12 ps limit (64.4 ps from the detector and pump, 6.3 ps from half the duty error), so the static phase error is not met. Mismatch in the bias mirrors and the pump's sources unbalances the up and down currents, which both flow for the widened pulses of every cycle. A current-matched pump is the planned repair.
+The ``offset`` bench finds, for each seed, the phase error at the pins at which the detector and pump put no net charge on a held ``vctrl`` (3.2 GHz, ss, band 0 at 353 mV, a receiver on each input and the detector released through ``pd_release``), and adds half the line's duty error of the same seed. With no mismatch the zero lies at −0.12 ps. Over 20 seeds the worst static error is 63.3 ps against the 12 ps limit (61.4 ps from the detector and pump, 6.3 ps from half the duty error, ``signoff sim signoff/deskew.toml offset --corner ss`` of this release), so the static phase error is not met. Mismatch in the bias mirrors and the pump's sources unbalances the up and down currents, which both flow for the widened pulses of every cycle. A current-matched pump is the planned repair.
 
 The ``noise`` bench estimates the spine's added jitter at 3.2 GHz from 1 MHz to 1.6 GHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate: ``.noise`` gives each group's device noise at bias points through the cycle, small charge kicks in one transient give each node's impulse sensitivity, and the loop's shaping is applied, high-pass for the line's common-mode noise and low-pass for the pump and bias noise on ``vctrl``. No jitter is read from a noiseless transient.
 
@@ -616,7 +642,7 @@ The ``noise`` bench estimates the spine's added jitter at 3.2 GHz from 1 MHz to 
      - 0.146, 177 MHz
      -
 
-These are hand runs of ``signoff sim signoff/deskew.toml noise --corner C`` (schematic devices, estimate). The phase noise by source at tt is in ``doc/plots/phase_noise.png``, drawn by ``bench/plot_noise.py`` from that run's ``phase_noise.csv``. The line's own noise dominates. Below the loop bandwidth half of it remains, because the loop corrects the mean of the rising and falling edges and not their difference.
+These are runs of ``signoff sim signoff/deskew.toml noise --corner C`` on this release's circuits (schematic devices, estimate). The phase noise by source at tt is in ``doc/plots/phase_noise.png``, drawn by ``bench/plot_noise.py`` from that run's ``phase_noise.csv``. The line's own noise dominates. Below the loop bandwidth half of it remains, because the loop corrects the mean of the rising and falling edges and not their difference.
 
 .. image:: plots/phase_noise.png
 
@@ -685,39 +711,42 @@ The sign-off corners pair the slow process with 105 °C and the fast process wit
      - −21.5 to +22.5 ps, ±56.5 ps
      - ±25.5 ps, ±63.5 ps
      - ±22.5 ps, ±58.5 ps
-   * - ``wcomp``, ``tb_wcomp.sp``
-     - deck stopped
-     - deck stopped
-     - deck stopped
-     - deck stopped
+   * - ``wcomp``, ``tb_wcomp.sp``: trip points against their thresholds, three comparators
+     - −1.3 to +0.5 mV
+     - −2.2 to +0.7 mV
+     - −2.0 to +1.4 mV
+     - −1.8 to +0.3 mV
    * - ``pd_release`` and detectors, release bench: wrong first corrections of 108
      - 0
      - 0
      - 0
      - 0
    * - ``rx``, ``vcdl``, ``obuf``, gate bench: narrowest spine pulse, lowest peak
-     - no operating point
+     - 154.3 ps, 0.672 V
      - 155.8 ps, 0.673 V
-     - 155.5 ps, 0.744 V
-     - 155.0 ps, 0.671 V
-   * - ``cp``, ``tb_pump.sp``
+     - 155.4 ps, 0.744 V
+     - 155.5 ps, 0.671 V
+   * - ``cp``, ``tb_pump.sp``: up against down, band 0, at ``vth_hi`` and ``vth_lo``
      - not finished
-     - not finished
+     - −5.0%, +5.9%
      - not finished
      - not run
 
-The release runs at the crossings were made before the detector's inputs were given equal loads, and the other runs on the blocks of this release. The lock detector's own deck was not run at the crossings, and the pump deck was stopped after 90 minutes a run without a result. Every failure above is a deck that did not run, not a block that was shown to fail, and each is listed in ``signoff/pending``: ``tb_lf.sp`` stops at ss, 0 °C with a transient solution failure, as it does at ff, the gate deck's operating point did not converge at ss, 0 °C before the deck was changed to start from a supply ramp, and ``tb_wcomp.sp`` stopped at 16 ns at every crossing before its ``trial`` source was given 1 kΩ. None of these three decks has been rerun at the crossings since.
+The release runs at the crossings were made before the detector's inputs were given equal loads and before its pulse-ending devices were widened. The lock detector, comparator and gate runs are of this release's circuits, the others of blocks unchanged since their runs. The gate bench was run again at every crossing from the supply-ramp start. Two decks still do not give every figure, and both are listed in ``signoff/pending``: ``tb_lf.sp`` stops at ss, 0 °C with a transient solution failure, as it does at ff, and the pump deck finished only at fast, hot and low supply, where its currents differ by more than the 5% budget, as they do at ss, 105 °C. The pump runs at two other crossings were stopped after 90 minutes each without a result, and the last was not started. Neither deck failure shows a block failing.
+
 
 Wire loads
 ----------
 
-No block is drawn, so every local net carries an estimated 0.15 fF of wire (``{cwire}``). To show how much the design leans on that estimate, ``make wireloads`` runs every bench at every corner of its rows again with 0.3 fF on every local net (``signoff sim signoff/deskew.toml BENCH --at cwire=0.3e-15``, runs in ``build/wire/``) and writes the table below, failures too, against the sign-off run at 0.15 fF. The logic and reset benches run RTL, which no wire load reaches. A row is marked where its margin with doubled loads is below a fifth of its limit, or a tenth of the band for a row with two limits.
+No block is drawn, so every local net carries an estimated 0.15 fF of wire (``{cwire}``). To show how much the design leans on that estimate, ``make wireloads`` runs every bench at every corner of its rows again with 0.3 fF on every local net (``signoff sim signoff/deskew.toml BENCH --at cwire=0.3e-15``, runs in ``build/wire/``) and writes the table below, failures too, against the runs at 0.15 fF named below it. The logic and reset benches run RTL, which no wire load reaches. A row is marked where its margin with doubled loads is below a fifth of its limit, or a tenth of the band for a row with two limits.
 
 .. include:: wireloads.rst
 
-``no value`` in the 0.3 fF column means that the sign-off tool recorded no figure for the row: the model and loop benches were not rerun with doubled loads in this release, and where one corner of a bench failed (ss for the range, duty, offset and noise benches, tt for the gate deck) the tool records no figure for that row at any corner. The corners that did run gave these figures with doubled loads: spine duty 45.27% to 53.35% at tt and 45.38% to 53.25% at ff, added jitter 0.69 ps at tt and 0.67 ps at ff, narrowest spine pulses 147.5 ps at ss and 155.2 ps at ff with peaks of 0.671 V and 0.744 V. The 0.15 fF column is the ``signoff run`` of this release, whose model bench at ss stopped on a file that two of its workers wrote at once (since repaired), so the model rows at ss have no value there.
+The 0.15 fF column takes the range, gate and duty figures from CI-2, and the model, loop, release, offset, noise and lockdet figures from the ``signoff sim`` runs of this release named under Results. ``failed`` in the 0.3 fF column means that the bench stopped at that corner, and ``no value`` that it was not run there. Every doubled-load run was made on this release's circuits.
 
-The line is the block that the wire loads move most. A stage node carries well under 1 fF, so 0.15 fF more on every net slows the line by about a third, and at ss band 0's short end moves from 289 ps to 394 ps, past the 312.5 ps period of 3.2 GHz. At ss with doubled loads the range, duty and offset benches therefore find no lock point at 3.2 GHz. The release bench gives 20 wrong first corrections of 108 at tt and 26 at ss with doubled loads (none at ff), and the gate deck's operating point did not converge at tt (the deck has since been changed to start from a supply ramp, and not rerun with doubled loads). These cases are listed in ``signoff/pending``. A line with larger loads of its own and stronger stages, so that wiring is a smaller share of each node, is the repair.
+The line is the block that the wire loads move most. A stage node carries well under 1 fF, so 0.15 fF more on every net slows the line by about a third, and at ss band 0's short end moves from 289 ps to 394 ps, past the 312.5 ps period of 3.2 GHz. At ss with doubled loads the range, duty, offset, noise, model and loop benches therefore find no lock point at 3.2 GHz, and this stays listed as ``wire_range_ss``. A line with larger loads of its own and stronger stages, so that wiring is a smaller share of each node, is the repair.
+
+At tt and ff the doubled loads cost little. The model locks in 19 and 22 cycles with a gain of 0.144 at tt, the release holds its first sign in all 108 cases at every corner, and the narrowest spine pulse falls to 146.9 ps at ss. Two blocks were mended for this table. The release gave 20 and 26 wrong first corrections at tt and ss until the PET's pulse-ending devices and the release latch's enable pull-up were widened, and the lock detector's windows widened by half until its resistor stages were loaded with MOS capacitors (see the design failures). At ss with doubled loads the lock detector's window search still reads inside again at 86 ps and stops, which is listed as ``wire_lockdet_ss``.
 
 Limitations
 -----------
@@ -726,8 +755,8 @@ Every row that is not met, and every part that is not built, stands in ``signoff
 
 - A reference faster than band 0's trial start is acquired at 2T and reads as locked, so ``cal_fail`` is not set. Keep the reference within 2.0 to 3.2 GHz.
 - The 0 to 105 °C ramp takes no band step, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. Drift tracking is exercised in the logic bench on a stress set with an assumed temperature slope.
-- The static phase error with mismatch is 66.3 ps at ss over 20 seeds, against 12 ps. The nominal design settles within 2.5 ps, but the bias mirrors and the pump's sources unbalance the up and down currents of a mismatched die.
-- With the estimated wire loads doubled, the line at ss no longer reaches the 312.5 ps period of 3.2 GHz, and the release pairs some edges wrongly at tt and ss. Treat the wire loads of a layout as part of the line's design.
+- The static phase error with mismatch is 63.3 ps at ss over 20 seeds, against 12 ps. The nominal design settles within 2.5 ps, but the bias mirrors and the pump's sources unbalance the up and down currents of a mismatched die.
+- With the estimated wire loads doubled, the line at ss no longer reaches the 312.5 ps period of 3.2 GHz, and the lock detector's window search at ss reads inside again at 86 ps. Treat the wire loads of a layout as part of the line's design.
 - The detectors' reset overlap is 28 ps at ss against a 20 ps budget, and the pump's up and down currents differ by up to 5.7% at the window ends at ss, 105 °C.
 - The pump's follower runs out of headroom at ``vth_lo``, where the disabled pump has no operating point at 0 °C, so the leakage is taken from ``vth_lm`` up.
 - The controller has not been through the OpenROAD flow, and on transistors the loop still runs from bench sources in place of the RTL.

@@ -19,7 +19,7 @@ Findings of the first review
      - ``arm`` comes from the logic clock, so a detector released between an ``fb`` edge and the next ``ref`` edge pairs the wrong edges. At ss, 2.0 GHz, band 0 and a start delay of 290 ps the NET gives UP every cycle, ``vctrl`` leaves through the short-delay edge and ``cal_fail`` is set on a good part.
      - serious
      - ``pd_release`` retimes ``arm`` in the reference domain: the PET is released on a falling ``ref`` edge and the NET on the rising edge after it.
-     - Release bench (``release_first_sign``): det_pd at 2.0, 2.6 and 3.2 GHz, both release modes and late ``gate_on``, 108 cases at every corner. Met. The relock row runs in the model at ss.
+     - Release bench (``release_first_sign``): det_pd at 2.0, 2.6 and 3.2 GHz, both release modes and late ``gate_on``, 108 cases at every corner. Met, and met with the wire loads doubled to 0.3 fF once the PET's pulse-ending devices and the release latch's enable pull-up were widened. The relock row runs in the model at ss.
    * - R2
      - Drift tracking acts on comparator samples taken before its own band step, steps two or three bands and hunts.
      - serious
@@ -44,7 +44,7 @@ Findings of the first review
      - Pump mismatch times the reset overlap exceeds the static-error budget.
      - serious
      - At least eight repeated instances of each matched pump device, and a reset overlap of at most 20 ps.
-     - Offset bench (``static_phase_error``), 20 seeds at ss: 66.3 ps worst against 12 ps, not met and listed, with the bias and pump mismatch as the main share (see the design failures). The reset overlap is 28 ps at ss, over its 20 ps budget (listed as ``detector_reset_overlap_ss``).
+     - Offset bench (``static_phase_error``), 20 seeds at ss: 63.3 ps worst against 12 ps, not met and listed, with the bias and pump mismatch as the main share (see the design failures). The reset overlap is 28 ps at ss, over its 20 ps budget (listed as ``detector_reset_overlap_ss``).
    * - R7
      - Footer mismatch moves rising and falling edges apart, which breaks the duty row and adds half the duty error to the static error.
      - serious

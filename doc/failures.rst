@@ -125,7 +125,7 @@ Static error with no mismatch (L6)
    In the loop bench at ss the rising edges settled 6.3 ps late and the falling edges 2.4 ps late. Their mean is the detector-and-pump zero (3.10 ps in the transfer bench, band 0 at 358 mV) and 1.2 ps more, and their difference is the line's duty split. The pump's static currents differed by under 2% there, while equal 20 ps pulses left 13% of one pulse's charge to the down side (``bench/tb_pump.sp``), so the zero came from the switch drivers' edges. With the larger switches of the headroom attempts the zero first moved to 4.60 ps. A weaker leading edge on the down driver (12 PMOS fins) and a weaker trailing edge on the up driver (24 PMOS fins) brought it to 0.73 ps at ss, −0.78 ps at tt (band 1, 315 mV) and −3.17 ps at ff (band 3, 303 mV). The pump current rose by 9%, so the filter capacitor went from 1.6 pF to 1.75 pF to hold the loop gain.
 
 Static error with mismatch
-   The offset bench (20 seeds at ss, 3.2 GHz, band 0 at 353 mV) first gave a worst static error of 78.9 ps, of which 72.6 ps was the detector-and-pump zero and 9.0 ps half the line's duty error, with a nominal zero of 7.25 ps. Three repairs followed: the pump's switch drivers were re-ratioed (see the entry on static error with no mismatch), the detector's inputs were given equal loads (nominal zero 0.04 ps), and the line's footers were repeated (half duty error 6.3 ps). The bench then gave 66.3 ps (``signoff sim signoff/deskew.toml offset --corner ss``). Seeding one block at a time (seeds 0, 4, 7 and 10, hand run) moved the charge per cycle at 3.2 ps of error by −9.3 to +9.1 fC with the bias alone, by −6.8 to +1.6 fC with the pump alone and by under 1.7 fC with the detectors alone, against a slope of about 0.75 fC/ps. The up and down currents come from the two bias diodes through separate mirrors, and both switches carry the widened pulses every cycle, so a few percent between them moves the zero by several picoseconds. It stays open with 66.3 ps. A current-matched pump, with a slow servo that holds the dump node's current at zero, is the repair.
+   The offset bench (20 seeds at ss, 3.2 GHz, band 0 at 353 mV) first gave a worst static error of 78.9 ps, of which 72.6 ps was the detector-and-pump zero and 9.0 ps half the line's duty error, with a nominal zero of 7.25 ps. Three repairs followed: the pump's switch drivers were re-ratioed (see the entry on static error with no mismatch), the detector's inputs were given equal loads (nominal zero 0.04 ps), and the line's footers were repeated (half duty error 6.3 ps). The bench then gave 66.3 ps (``signoff sim signoff/deskew.toml offset --corner ss``). Seeding one block at a time (seeds 0, 4, 7 and 10, hand run) moved the charge per cycle at 3.2 ps of error by −9.3 to +9.1 fC with the bias alone, by −6.8 to +1.6 fC with the pump alone and by under 1.7 fC with the detectors alone, against a slope of about 0.75 fC/ps. The up and down currents come from the two bias diodes through separate mirrors, and both switches carry the widened pulses every cycle, so a few percent between them moves the zero by several picoseconds. It stays open. After the detector's pulse-ending devices were widened for the release with doubled wire loads, the bench gave 63.3 ps (61.4 ps from the detector and pump, nominal zero −0.12 ps). A current-matched pump, with a slow servo that holds the dump node's current at zero, is the repair.
 
 Operating point with a switch held on
    With the follower in the pump, the pump deck failed to converge at ff, at a different band each run. A 100 MΩ resistor from the dump node to ``vctrl`` gives the node a DC path. ``bench/tb_pump.sp`` also powers its pulse cases down during its static sweep, which cleared its old listed miss at tt.

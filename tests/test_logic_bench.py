@@ -284,7 +284,7 @@ def test_typed_sets_keep_the_measured_figures():
     assert ff["short_ps"][0.0] == params.FF_SHORT and ff["long_ps"][0.0] == params.FF_LONG
     assert ss["c_lf_pf"] == 2.025 and ff["c_lf_pf"] == pytest.approx(1.499, abs=0.001)
     assert ss["comparator_offset_mv"]["hi"] == 8.1 and ss["leakage_na"] == -0.897 and ss["pump_ua"][7] == 124.9
-    assert tt["transfer_slope"] == 0.947 and ff["comparator_latency_ns"] == 0.0746 and ff["preset_tau_ns"] == 0.544
+    assert tt["transfer_slope"] == 0.976 and ff["comparator_latency_ns"] == 0.0746 and ff["preset_tau_ns"] == 0.544
     for table in (tt, ss, ff):
         for temp, shorts in table["short_ps"].items():
             longs = table["long_ps"][temp]

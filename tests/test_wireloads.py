@@ -124,3 +124,10 @@ def test_corner_logs_fill_the_rows_of_the_corners_that_worked(tmp_path):
 
 def test_corner_logs_of_a_missing_run_give_nothing(tmp_path):
     assert wireloads.corner_values(tmp_path, "model", {"model_lock": {"figure": "model.lock_cycles", "max": 32}}) == {}
+
+
+def test_table_keeps_a_row_to_its_own_corners():
+    row = dict(BAND_ROW, corners=["tt"])
+    lines = wireloads.table({"gain_typical": row}, {("gain_typical", "tt"): 0.158, ("gain_typical", "ff"): 0.170},
+                            {("gain_typical", "ff"): 0.179, ("gain_typical", "tt"): 0.144})
+    assert [(line["corner"], line["nominal"], line["doubled"]) for line in lines] == [("tt", 0.158, 0.144)]
