@@ -518,7 +518,7 @@ Logic bench results
 
 ``bench/logic.py`` runs the RTL in Icarus with cocotb, closed around the sampled loop model (model, not transistors). One clock of ``clk_div`` steps the model by eight reference cycles with the controller's outputs. The comparator decisions are latched at the ``clk_div`` edge and reach the controller after the comparator latency.
 
-The parameter sets are typed in from schematic block runs. The tt line comes from an earlier hand run of the model stage at 0, 25 and 105 °C, whose line is unchanged since. The pump, leakage, C_LF, preset settling, static error, transfer slope and lock windows of tt (at 0, 25 and 105 °C) and ss (at 105 °C) come from the model stage of the ``signoff run`` made after the pump's sources were widened and the filter went to 1.75 pF. The band ends at ss and ff come from the range bench at the corner's temperature, with the temperature slope of the tt run. The ff set takes these figures from tt at 0 °C, with C_LF scaled by the corner's capacitor spread, until the model stage runs at ff. Every set carries the comparators' worst trip points over 20 seeds and their latency, from the model stage at tt and ss and from the range bench at ff. Two further sets are stresses, not corners: ``ss_rising`` reverses the leakage, and ``tt_drift`` gives the tt line an assumed slope of 0.1 % per °C, because the measured long ends move by less than 5 ps from 0 to 105 °C, so that no temperature ramp takes a locked loop across a band edge.
+The parameter sets are typed in from schematic block runs. The tt line comes from an earlier hand run of the model stage at 0, 25 and 105 °C, whose line is unchanged since. The pump, leakage, C_LF and preset settling of tt (at 0, 25 and 105 °C) and ss (at 105 °C) come from the model stage of the ``signoff run`` made after the pump's sources were widened and the filter went to 1.75 pF. Their static error, transfer slope and lock windows come from the model-stage runs of this release, after the lock detector and the detector's pulse-ending devices changed. The band ends at ss and ff come from the range bench at the corner's temperature, with the temperature slope of the tt run. The ff set takes these figures from tt at 0 °C, with C_LF scaled by the corner's capacitor spread, until the model stage runs at ff. Every set carries the comparators' worst trip points over 20 seeds and their latency, from the model stage at tt and ss and from the range bench at ff. Two further sets are stresses, not corners: ``ss_rising`` reverses the leakage, and ``tt_drift`` gives the tt line an assumed slope of 0.1 % per °C, because the measured long ends move by less than 5 ps from 0 to 105 °C, so that no temperature ramp takes a locked loop across a band edge.
 
 Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``--strict`` to exit with status 1 when any of them fails.
 
@@ -530,7 +530,7 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
      - Result
    * - Cold start at 2.0, 2.6 and 3.2 GHz
      - tt
-     - locked on bands 3, 2 and 1, 295 to 304 ``clk_div`` cycles after reset, 19 to 21 reference cycles from the acquisition preset, settled error 0.67 ps
+     - locked on bands 3, 2 and 1, 295 to 304 ``clk_div`` cycles after reset, 19 to 20 reference cycles from the acquisition preset, settled error 0.72 ps
    * - Reference at 1.0 GHz
      - tt
      - ``cal_fail`` set after eight trials, loop held
@@ -574,7 +574,7 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
      - tt
      - lock after 6 fine samples and drop after 3 misses with N = 6 and M = 3
 
-The run ``bench/logic.py --folder build/lead/logic`` gives ``cases = 20`` and ``failures = 1`` in 40 s of CPU. The failure is the reference at 6.0 GHz. A reference faster than band 0's trial start (202 ps at vpre_s, tt) makes every trial start above T, the detector then pumps toward the long-delay edge, and the search walks on to the first band that holds 2T. The lock detector compares edges one period apart, so it reads 2T as lock. The same happens at 5.0 GHz, where T = 200 ps lies inside band 0's tuning range (197.6 ps at ``vth_hi``) but below its trial start, and the search takes band 2 at 400 ps. The controller can't tell this from a slow reference, because both leave band 0 through ``win_lo``.
+The run ``signoff sim signoff/deskew.toml logic`` of this release gives ``cases = 20`` and ``failures = 1``. The failure is the reference at 6.0 GHz. A reference faster than band 0's trial start (202 ps at vpre_s, tt) makes every trial start above T, the detector then pumps toward the long-delay edge, and the search walks on to the first band that holds 2T. The lock detector compares edges one period apart, so it reads 2T as lock. The same happens at 5.0 GHz, where T = 200 ps lies inside band 0's tuning range (197.6 ps at ``vth_hi``) but below its trial start, and the search takes band 2 at 400 ps. The controller can't tell this from a slow reference, because both leave band 0 through ``win_lo``.
 
 Matching, duty cycle and jitter
 -------------------------------

@@ -57,7 +57,7 @@ The range, release, gate, duty, offset and noise figures below come from CI-2, t
 | Narrowest fine lock half window over 20 mismatch seeds, 3.2 GHz | 18.96 ps | 22.02 ps | 17.97 ps | at least 15 ps (project) | lockdet | schematic | this release |
 | Narrowest coarse half window against the widest fine one | 2.107 | 2.044 | 2.150 | at least 2 (project) | lockdet | schematic | this release |
 
-The logic bench (RTL around the model, parameter sets for tt, ss and ff typed in from schematic block runs) gives 1 failure in 20 cases: a reference faster than band 0's trial start (6.0 GHz at tt) is acquired at 2T and reads as locked, so `cal_fail` is not set. The reset test finds 0 unknown outputs (both `signoff sim` runs of this release). The three planted faults (swapped pump inputs, the filter capacitor left at 1 pF, drift tracking without blanking) were caught in CI-2. The ramp takes no band step at any corner, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. The stretch rows are missed: lock within 16 cycles at typical (20 cycles, model) and static phase error within 6 ps (63.3 ps, schematic).
+The logic bench (RTL around the model, parameter sets for tt, ss and ff typed in from schematic block runs) gives 1 failure in 20 cases (`signoff sim signoff/deskew.toml logic` of this release): a reference faster than band 0's trial start (6.0 GHz at tt) is acquired at 2T and reads as locked, so `cal_fail` is not set. The reset test found 0 unknown outputs in CI-2. The three planted faults (swapped pump inputs, the filter capacitor left at 1 pF, drift tracking without blanking) were caught in CI-2. The ramp takes no band step at any corner, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. The stretch rows are missed: lock within 16 cycles at typical (20 cycles, model) and static phase error within 6 ps (63.3 ps, schematic).
 
 The duty, offset, noise and lockdet benches run their 20 mismatch seeds (σVt = 15 mV on every device) in one process each, one ngspice thread a run. Duty, jitter and both lock-window rows are met at every corner. The static phase error with mismatch is 63.3 ps at ss against 12 ps, although the nominal detector-and-pump zero is −0.12 ps: mismatch in the bias mirrors and the pump's sources unbalances the up and down currents. It stays in `signoff/pending` with its three recorded repairs (`doc/failures.rst`). The jitter is an estimate from `.noise` at the cycle's bias points and simulated impulse sensitivities, never from a noiseless transient.
 
