@@ -197,7 +197,7 @@ The sequencer states in STATUS are 0 bias wait, 1 trial preset, 2 trial, 3 acqui
 Results
 -------
 
-The range, release, gate, duty, offset and noise figures in this table come from the second whole run of ``bash .ci/run`` (``signoff run signoff/deskew.toml``) on a clean clone of the previous release, called CI-2 here. None of those benches holds the lock detector, the only block that has changed since. The model, loop and lockdet figures come from ``signoff sim signoff/deskew.toml BENCH --corner C`` runs of this release, after the lock detector changed. The Bench column names the bench of ``signoff/deskew.toml`` that printed each figure. Range, loop, release and gate figures are from the transistor schematics, model figures from the loop model fitted to the block benches of the same corner, and the ramp from the RTL in Icarus around that model. The loop bench drives the logic's outputs from bench sources, arms 40 reference cycles after power-up and steps the reference by 0.1 UI at cycle 50.
+The range, release, gate, duty, offset and noise figures in this table come from the second whole run of ``bash .ci/run`` (``signoff run signoff/deskew.toml``) on a clean clone of the previous release, called CI-2 here. None of those benches holds the lock detector, the only block that has changed since. The model, loop and lockdet figures come from ``signoff sim signoff/deskew.toml BENCH --corner C`` runs of this release, after the lock detector changed. The Bench column names the bench of ``signoff/deskew.toml`` that printed each figure. CI-3, the whole ``bash .ci/run`` of this release on a clean clone, ended with ``SIGNOFF OPEN`` and gave the same figures as those ``signoff sim`` runs. Range, loop, release and gate figures are from the transistor schematics, model figures from the loop model fitted to the block benches of the same corner, and the ramp from the RTL in Icarus around that model. The loop bench drives the logic's outputs from bench sources, arms 40 reference cycles after power-up and steps the reference by 0.1 UI at cycle 50.
 
 .. list-table::
    :header-rows: 1

@@ -63,7 +63,7 @@ The duty, offset, noise and lockdet benches run their 20 mismatch seeds (σVt = 
 
 With every local net's wire load doubled to 0.3 fF (`make wireloads`, runs in `build/wire/`, schematic), the line at ss no longer reaches the 312.5 ps period of 3.2 GHz (band 0's short end moves from 289 ps to 394 ps), so no bench that needs a 3.2 GHz lock point has a figure at ss. The release held its first sign in every case at every corner with doubled loads once the detector's pulse-ending devices and the release latch were widened, and the lock detector's windows move by about 1 ps since its resistor stages were given MOS capacitors. The datasheet's table (`doc/wireloads.rst`, generated with `doc/wireloads.csv` by `bench/wireloads.py`) gives every row's figure and margin at 0.15 fF and 0.3 fF. The crossings of corner, temperature, supply and passives (`make crossings`, `doc/crossings.csv`) are in the datasheet, failures too.
 
-CI-2 took 3109 s (52 minutes) on 8 cores and ended with `SIGNOFF FAIL`, only because the model bench at ss stopped on a file race in the bench script that was repaired after it. The landing run of `bash .ci/run` on that repair passed in 3053 s. The lockdet bench adds about 9 CPU minutes a corner. The longest parts are the model bench (13 to 21 CPU minutes a corner, in four worker processes), the loop bench (15 to 18 minutes a corner), the offset bench (26 CPU minutes in three threads) and the planted filter fault, which reruns the model bench at tt, so CI is well over the 30 minutes that the plan aims at. The lock transient at tt in `doc/plots/lock_tt.png`, the tuning curves in `doc/plots/tuning_curves.png` and the phase noise by source in `doc/plots/phase_noise.png` are drawn from the `signoff sim` runs of the loop, model and noise benches of this release.
+CI-2 took 3109 s (52 minutes) on 8 cores and ended with `SIGNOFF FAIL`, only because the model bench at ss stopped on a file race in the bench script that was repaired after it. CI-3, the whole `bash .ci/run` of this release's circuits and benches on a clean clone with an empty HOME, ended with exit status 0 and `SIGNOFF OPEN` in 2956 s (49 minutes): the spec stage took 2257 s, every failed row is in `signoff/pending`, and the three planted faults were caught in 674 s. Its figures equal those of the `signoff sim` runs in the table. The lockdet bench adds about 9 CPU minutes a corner. The longest parts are the model bench (13 to 21 CPU minutes a corner, in four worker processes), the loop bench (15 to 18 minutes a corner), the offset bench (26 CPU minutes in three threads) and the planted filter fault, which reruns the model bench at tt, so CI is well over the 30 minutes that the plan aims at. The lock transient at tt in `doc/plots/lock_tt.png`, the tuning curves in `doc/plots/tuning_curves.png` and the phase noise by source in `doc/plots/phase_noise.png` are drawn from the `signoff sim` runs of the loop, model and noise benches of this release.
 
 ![Lock at 3.2 GHz, tt](doc/plots/lock_tt.png)
 
