@@ -10,6 +10,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from crossings import NUMBER  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "deskew.toml"
 LIMITS = ROOT / "signoff" / "deskew.limits.toml"
@@ -18,7 +21,6 @@ RUNS = ROOT / "build" / "wire"
 TABLE = ROOT / "doc" / "wireloads.csv"
 SHEET = ROOT / "doc" / "wireloads.rst"
 DOUBLED = "cwire=0.3e-15"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # The logic and reset benches run RTL, which no wire load reaches.
 BENCHES = ("range", "model", "loop", "release", "gate", "duty", "offset", "lockdet", "noise")
