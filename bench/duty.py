@@ -121,7 +121,7 @@ def path_lines(case, names, code, drive):
         f"Xrx_{case} in_{case} ref_{case} vdd 0 {names['rx_in']}",
         f"Vc_{case} drive_{case} 0 {drive}",
         f"Rc_{case} drive_{case} ctl_{case} 1k",
-        f"Xline_{case} ref_{case} line_{case} ctl_{case} {code} vdd 0 {names['vcdl']}",
+        f"Xline_{case} ref_{case} line_{case} tap2_{case} tap4_{case} ctl_{case} {code} vdd 0 {names['vcdl']}",
         f"Xbuf_{case} line_{case} vdd spine_{case} gate_on_{case} vdd 0 {names['obuf']}",
         f"Cspine_{case} spine_{case} 0 {SPINE_LOAD}",
         f"Xfb_{case} spine_{case} fb_{case} vdd 0 {names['rx_fb']}",

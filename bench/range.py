@@ -111,7 +111,7 @@ def line_deck(setup, ramps, data):
             f"Xrx_{name} in_{name} ref_{name} vdd 0 rx",
             f"Vc_{name} drive_{name} 0 pwl(0 {ramp.low:.5f} {start:.6e} {ramp.low:.5f} {stop:.6e} {ramp.high:.5f})",
             f"Rc_{name} drive_{name} ctl_{name} 1k",
-            f"Xline_{name} ref_{name} line_{name} ctl_{name} {code} vdd 0 vcdl",
+            f"Xline_{name} ref_{name} line_{name} tap2_{name} tap4_{name} ctl_{name} {code} vdd 0 vcdl",
             f"Xbuf_{name} line_{name} vdd spine_{name} gate_on_{name} vdd 0 obuf",
             f"Cspine_{name} spine_{name} 0 {SPINE_LOAD}",
             f"Xfb_{name} spine_{name} fb_{name} vdd 0 rx",

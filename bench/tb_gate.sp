@@ -26,7 +26,7 @@ Ven00 en_src00 0 pwl(0 0 1690p 0 1710p {vdd} 3440p {vdd} 3460p 0 5277.5p 0 5297.
 Ren00 en_src00 en00 1k
 Rsrc00 ref_src0 ref_in00 50
 Xrxref00 ref_in00 ref00 vsup 0 rx
-Xline00 ref00 line00 vctrl b0 b1 b2 vsup 0 vcdl
+Xline00 ref00 line00 tap2_00 tap4_00 vctrl b0 b1 b2 vsup 0 vcdl
 Xbuf00 line00 en00 spine00 gate_on00 vsup 0 obuf
 Cspine00 spine00 0 100f
 Xrxfb00 spine00 fb00 vsup 0 rx
@@ -38,7 +38,7 @@ Ven01 en_src01 0 pwl(0 0 1711.88p 0 1731.88p {vdd} 3461.88p {vdd} 3481.88p 0 529
 Ren01 en_src01 en01 1k
 Rsrc01 ref_src0 ref_in01 50
 Xrxref01 ref_in01 ref01 vsup 0 rx
-Xline01 ref01 line01 vctrl b0 b1 b2 vsup 0 vcdl
+Xline01 ref01 line01 tap2_01 tap4_01 vctrl b0 b1 b2 vsup 0 vcdl
 Xbuf01 line01 en01 spine01 gate_on01 vsup 0 obuf
 Cspine01 spine01 0 100f
 Xrxfb01 spine01 fb01 vsup 0 rx
@@ -50,7 +50,7 @@ Ven02 en_src02 0 pwl(0 0 1733.75p 0 1753.75p {vdd} 3483.75p {vdd} 3503.75p 0 532
 Ren02 en_src02 en02 1k
 Rsrc02 ref_src0 ref_in02 50
 Xrxref02 ref_in02 ref02 vsup 0 rx
-Xline02 ref02 line02 vctrl b0 b1 b2 vsup 0 vcdl
+Xline02 ref02 line02 tap2_02 tap4_02 vctrl b0 b1 b2 vsup 0 vcdl
 Xbuf02 line02 en02 spine02 gate_on02 vsup 0 obuf
 Cspine02 spine02 0 100f
 Xrxfb02 spine02 fb02 vsup 0 rx
@@ -62,7 +62,7 @@ Ven03 en_src03 0 pwl(0 0 1755.62p 0 1775.62p {vdd} 3505.62p {vdd} 3525.62p 0 534
 Ren03 en_src03 en03 1k
 Rsrc03 ref_src0 ref_in03 50
 Xrxref03 ref_in03 ref03 vsup 0 rx
-Xline03 ref03 line03 vctrl b0 b1 b2 vsup 0 vcdl
+Xline03 ref03 line03 tap2_03 tap4_03 vctrl b0 b1 b2 vsup 0 vcdl
 Xbuf03 line03 en03 spine03 gate_on03 vsup 0 obuf
 Cspine03 spine03 0 100f
 Xrxfb03 spine03 fb03 vsup 0 rx
@@ -74,7 +74,7 @@ Ven10 en_src10 0 pwl(0 0 1690p 0 1710p {vdd} 3252.5p {vdd} 3272.5p 0 4893.12p 0 
 Ren10 en_src10 en10 1k
 Rsrc10 ref_src1 ref_in10 50
 Xrxref10 ref_in10 ref10 vsup 0 rx
-Xline10 ref10 line10 vctrl b0 b1 b2 vsup 0 vcdl
+Xline10 ref10 line10 tap2_10 tap4_10 vctrl b0 b1 b2 vsup 0 vcdl
 Xbuf10 line10 en10 spine10 gate_on10 vsup 0 obuf
 Cspine10 spine10 0 100f
 Xrxfb10 spine10 fb10 vsup 0 rx
@@ -86,7 +86,7 @@ Ven11 en_src11 0 pwl(0 0 1709.53p 0 1729.53p {vdd} 3272.03p {vdd} 3292.03p 0 491
 Ren11 en_src11 en11 1k
 Rsrc11 ref_src1 ref_in11 50
 Xrxref11 ref_in11 ref11 vsup 0 rx
-Xline11 ref11 line11 vctrl b0 b1 b2 vsup 0 vcdl
+Xline11 ref11 line11 tap2_11 tap4_11 vctrl b0 b1 b2 vsup 0 vcdl
 Xbuf11 line11 en11 spine11 gate_on11 vsup 0 obuf
 Cspine11 spine11 0 100f
 Xrxfb11 spine11 fb11 vsup 0 rx
@@ -98,7 +98,7 @@ Ven12 en_src12 0 pwl(0 0 1729.06p 0 1749.06p {vdd} 3291.56p {vdd} 3311.56p 0 493
 Ren12 en_src12 en12 1k
 Rsrc12 ref_src1 ref_in12 50
 Xrxref12 ref_in12 ref12 vsup 0 rx
-Xline12 ref12 line12 vctrl b0 b1 b2 vsup 0 vcdl
+Xline12 ref12 line12 tap2_12 tap4_12 vctrl b0 b1 b2 vsup 0 vcdl
 Xbuf12 line12 en12 spine12 gate_on12 vsup 0 obuf
 Cspine12 spine12 0 100f
 Xrxfb12 spine12 fb12 vsup 0 rx
@@ -110,7 +110,7 @@ Ven13 en_src13 0 pwl(0 0 1748.59p 0 1768.59p {vdd} 3311.09p {vdd} 3331.09p 0 495
 Ren13 en_src13 en13 1k
 Rsrc13 ref_src1 ref_in13 50
 Xrxref13 ref_in13 ref13 vsup 0 rx
-Xline13 ref13 line13 vctrl b0 b1 b2 vsup 0 vcdl
+Xline13 ref13 line13 tap2_13 tap4_13 vctrl b0 b1 b2 vsup 0 vcdl
 Xbuf13 line13 en13 spine13 gate_on13 vsup 0 obuf
 Cspine13 spine13 0 100f
 Xrxfb13 spine13 fb13 vsup 0 rx

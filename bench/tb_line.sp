@@ -18,7 +18,7 @@ Vline0 vdd_line0 0 {vdd}
 Vbuf0 vdd_buf0 0 {vdd}
 Rsrc0 ref_src ref_in0 50
 Xrxref0 ref_in0 ref0 vdd_rx0 0 rx
-Xline0 ref0 line0 vctrl b0_0 b0_1 b0_2 vdd_line0 0 vcdl
+Xline0 ref0 line0 tap2_0 tap4_0 vctrl b0_0 b0_1 b0_2 vdd_line0 0 vcdl
 Xbuf0 line0 en spine0 gate_on0 vdd_buf0 0 obuf
 Cspine0 spine0 0 100f
 Xrxfb0 spine0 fb0 vdd_rx0 0 rx
@@ -36,7 +36,7 @@ Vline1 vdd_line1 0 {vdd}
 Vbuf1 vdd_buf1 0 {vdd}
 Rsrc1 ref_src ref_in1 50
 Xrxref1 ref_in1 ref1 vdd_rx1 0 rx
-Xline1 ref1 line1 vctrl b1_0 b1_1 b1_2 vdd_line1 0 vcdl
+Xline1 ref1 line1 tap2_1 tap4_1 vctrl b1_0 b1_1 b1_2 vdd_line1 0 vcdl
 Xbuf1 line1 en spine1 gate_on1 vdd_buf1 0 obuf
 Cspine1 spine1 0 100f
 Xrxfb1 spine1 fb1 vdd_rx1 0 rx
@@ -54,7 +54,7 @@ Vline2 vdd_line2 0 {vdd}
 Vbuf2 vdd_buf2 0 {vdd}
 Rsrc2 ref_src ref_in2 50
 Xrxref2 ref_in2 ref2 vdd_rx2 0 rx
-Xline2 ref2 line2 vctrl b2_0 b2_1 b2_2 vdd_line2 0 vcdl
+Xline2 ref2 line2 tap2_2 tap4_2 vctrl b2_0 b2_1 b2_2 vdd_line2 0 vcdl
 Xbuf2 line2 en spine2 gate_on2 vdd_buf2 0 obuf
 Cspine2 spine2 0 100f
 Xrxfb2 spine2 fb2 vdd_rx2 0 rx
@@ -72,7 +72,7 @@ Vline3 vdd_line3 0 {vdd}
 Vbuf3 vdd_buf3 0 {vdd}
 Rsrc3 ref_src ref_in3 50
 Xrxref3 ref_in3 ref3 vdd_rx3 0 rx
-Xline3 ref3 line3 vctrl b3_0 b3_1 b3_2 vdd_line3 0 vcdl
+Xline3 ref3 line3 tap2_3 tap4_3 vctrl b3_0 b3_1 b3_2 vdd_line3 0 vcdl
 Xbuf3 line3 en spine3 gate_on3 vdd_buf3 0 obuf
 Cspine3 spine3 0 100f
 Xrxfb3 spine3 fb3 vdd_rx3 0 rx
@@ -90,7 +90,7 @@ Vline4 vdd_line4 0 {vdd}
 Vbuf4 vdd_buf4 0 {vdd}
 Rsrc4 ref_src ref_in4 50
 Xrxref4 ref_in4 ref4 vdd_rx4 0 rx
-Xline4 ref4 line4 vctrl b4_0 b4_1 b4_2 vdd_line4 0 vcdl
+Xline4 ref4 line4 tap2_4 tap4_4 vctrl b4_0 b4_1 b4_2 vdd_line4 0 vcdl
 Xbuf4 line4 en spine4 gate_on4 vdd_buf4 0 obuf
 Cspine4 spine4 0 100f
 Xrxfb4 spine4 fb4 vdd_rx4 0 rx
@@ -108,7 +108,7 @@ Vline5 vdd_line5 0 {vdd}
 Vbuf5 vdd_buf5 0 {vdd}
 Rsrc5 ref_src ref_in5 50
 Xrxref5 ref_in5 ref5 vdd_rx5 0 rx
-Xline5 ref5 line5 vctrl b5_0 b5_1 b5_2 vdd_line5 0 vcdl
+Xline5 ref5 line5 tap2_5 tap4_5 vctrl b5_0 b5_1 b5_2 vdd_line5 0 vcdl
 Xbuf5 line5 en spine5 gate_on5 vdd_buf5 0 obuf
 Cspine5 spine5 0 100f
 Xrxfb5 spine5 fb5 vdd_rx5 0 rx
@@ -126,7 +126,7 @@ Vline6 vdd_line6 0 {vdd}
 Vbuf6 vdd_buf6 0 {vdd}
 Rsrc6 ref_src ref_in6 50
 Xrxref6 ref_in6 ref6 vdd_rx6 0 rx
-Xline6 ref6 line6 vctrl b6_0 b6_1 b6_2 vdd_line6 0 vcdl
+Xline6 ref6 line6 tap2_6 tap4_6 vctrl b6_0 b6_1 b6_2 vdd_line6 0 vcdl
 Xbuf6 line6 en spine6 gate_on6 vdd_buf6 0 obuf
 Cspine6 spine6 0 100f
 Xrxfb6 spine6 fb6 vdd_rx6 0 rx
@@ -144,7 +144,7 @@ Vline7 vdd_line7 0 {vdd}
 Vbuf7 vdd_buf7 0 {vdd}
 Rsrc7 ref_src ref_in7 50
 Xrxref7 ref_in7 ref7 vdd_rx7 0 rx
-Xline7 ref7 line7 vctrl b7_0 b7_1 b7_2 vdd_line7 0 vcdl
+Xline7 ref7 line7 tap2_7 tap4_7 vctrl b7_0 b7_1 b7_2 vdd_line7 0 vcdl
 Xbuf7 line7 en spine7 gate_on7 vdd_buf7 0 obuf
 Cspine7 spine7 0 100f
 Xrxfb7 spine7 fb7 vdd_rx7 0 rx
@@ -163,7 +163,7 @@ Veng en_src 0 pwl(0 0 1200p 0 1215p {vdd} 1903p {vdd} 1918p 0 2294p 0 2309p {vdd
 Reng en_src eng 1k
 Rsrcg ref_src ref_ing 50
 Xrxrefg ref_ing refg vdd_rxg 0 rx
-Xlineg refg lineg vctrl bg_0 bg_1 bg_2 vdd_lineg 0 vcdl
+Xlineg refg lineg tap2_g tap4_g vctrl bg_0 bg_1 bg_2 vdd_lineg 0 vcdl
 Xbufg lineg eng spineg gate_ong vdd_bufg 0 obuf
 Cspineg spineg 0 100f
 

@@ -10,7 +10,7 @@ Xrx_fb spine fb vdd vss rx
 Xrx_line ref_in ref_line vdd vss rx
 
 * delay line and spine driver
-Xline ref_line line vctrl band0 band1 band2 vdd vss vcdl
+Xline ref_line line tap2 tap4 vctrl band0 band1 band2 vdd vss vcdl
 Xbuf line spine_en spine gate_on vdd vss obuf
 
 * detector, pump and loop filter
