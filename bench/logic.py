@@ -17,13 +17,17 @@ import params  # noqa: E402
 from test_ctrl import interpolate  # noqa: E402
 from model.typed import corner_from_table  # noqa: E402
 
-# Case name, test, parameter set, environment
+CROSSING_BAND = 1
+CROSSING_RAMP_US = 20
+
+# Case name, test, parameter set, environment; DESKEW_CROSSING places the frequency at a band edge's crossing
 CASES = [
     ("cold_start_2.0GHz", "test_cold_start", "tt", {"DESKEW_FREQUENCY": 2.0e9}),
     ("cold_start_2.6GHz", "test_cold_start", "tt", {"DESKEW_FREQUENCY": 2.6e9}),
     ("cold_start_3.2GHz", "test_cold_start", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
     ("cal_fail_1.0GHz", "test_cal_fail", "tt", {"DESKEW_FREQUENCY": 1.0e9}),
     ("cal_fail_6.0GHz", "test_cal_fail", "tt", {"DESKEW_FREQUENCY": 6.0e9}),
+    ("cal_fail_3T_band_7", "test_cal_fail", "tt", {"DESKEW_OVERRIDE_BAND": 7, "DESKEW_HARMONIC": 3}),
     ("search_below_half_period", "test_search_below_half_period", "ff", {"DESKEW_FREQUENCY": 2.0e9, "DESKEW_TEMP": 0}),
     ("search_band_boundary_inside", "test_search_band_boundary", "ss",
      {"DESKEW_BAND": 0, "DESKEW_OFFSET_PS": -3, "DESKEW_TEMP": 105}),
@@ -31,21 +35,26 @@ CASES = [
      {"DESKEW_BAND": 0, "DESKEW_OFFSET_PS": 3, "DESKEW_TEMP": 105}),
     ("reference_absent_at_start", "test_reference_absent_at_start", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
     ("reference_lost_while_locked", "test_reference_lost", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
+    ("reference_return_phases", "test_reference_return", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
     ("gate_in_every_state", "test_gate_every_state", "tt", {"DESKEW_FREQUENCY": 2.6e9, "DESKEW_FAIL_FREQUENCY": 1.0e9}),
     ("hold_10us", "test_hold_short", "ss", {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 105, "DESKEW_HOLD_US": 10}),
     ("hold_1ms", "test_hold_long", "ss", {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 105, "DESKEW_HOLD_US": 1000}),
     ("hold_1ms_leaking_up", "test_hold_long", "ss_rising",
      {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 105, "DESKEW_HOLD_US": 1000}),
     ("gate_release", "test_gate_release", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
-    ("one_step_per_crossing", "test_one_step_per_crossing", "tt_drift", None),
+    ("restart_in_hold", "test_restart_in_hold", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
+    ("late_error_relock", "test_late_error", "ff",
+     {"DESKEW_LATE": "relock", "DESKEW_OVERRIDE_BAND": 4, "DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 0}),
+    ("one_step_per_crossing", "test_one_step_per_crossing", "tt_drift", {"DESKEW_CROSSING": 1}),
+    ("drift_with_override", "test_one_step_per_crossing", "tt_drift",
+     {"DESKEW_CROSSING": 1, "DESKEW_OVERRIDE_BAND": CROSSING_BAND}),
     ("step_sequence_short_edge", "test_step_sequence", "tt", {"DESKEW_FREQUENCY": 2.6e9}),
+    ("late_error_band_step", "test_late_error", "ff", {"DESKEW_LATE": "step", "DESKEW_OVERRIDE_BAND": 6, "DESKEW_TEMP": 0}),
     ("lock_point_margin_ff", "test_lock_margin", "ff", {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 0}),
     ("register_access", "test_registers", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
     ("lock_counts", "test_lock_counts", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
+    ("lock_count_limits", "test_lock_count_limits", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
 ]
-
-CROSSING_BAND = 1
-CROSSING_RAMP_US = 20
 
 
 def crossing_frequency(model, band=CROSSING_BAND):
@@ -124,15 +133,15 @@ def main(argv=None):
         ran += 1
 
         # Place the crossing from the set's own band edges
-        if env is None:
+        if env.get("DESKEW_CROSSING"):
             try:
                 crossing = crossing_frequency(model)
             except ValueError as error:
                 failures += 1
                 print(f"case {name} ({corner}): FAIL no_crossing ({error})")
                 continue
-            env = {"DESKEW_FREQUENCY": crossing, "DESKEW_TEMP_START": 105, "DESKEW_TEMP_END": 0,
-                   "DESKEW_RAMP_US": CROSSING_RAMP_US}
+            env = dict(env, DESKEW_FREQUENCY=crossing, DESKEW_TEMP_START=105, DESKEW_TEMP_END=0,
+                       DESKEW_RAMP_US=CROSSING_RAMP_US)
 
         print(f"running case {name} ({corner})", flush=True)
         result_path = folder / f"{name}.json"

@@ -48,6 +48,7 @@ def unknown_bits(lines):
 
 def simulate(rtl, build):
     """Build the testbench with the design in Icarus, run it, and return its output lines."""
+    build = Path(build).resolve()
     build.mkdir(parents=True, exist_ok=True)
     image = build / "reset_tb.vvp"
     for tool in ("iverilog", "vvp"):

@@ -5,7 +5,7 @@ module reset_tb;
 
     logic       clk = 1'b0;
     logic       rst_n;
-    logic       gate_req, win_hi, win_lo, in_fine, in_coarse, ref_ok;
+    logic       gate_req, win_hi, win_lo, in_fine, in_coarse, harm, ref_ok;
     logic [3:0] reg_addr;
     logic [7:0] reg_wdata;
     logic       reg_we;
@@ -35,13 +35,13 @@ module reset_tb;
     initial begin
         // Hold reset with every input unknown
         rst_n = 1'b0;
-        {gate_req, win_hi, win_lo, in_fine, in_coarse, ref_ok} = 'x;
+        {gate_req, win_hi, win_lo, in_fine, in_coarse, harm, ref_ok} = 'x;
         {reg_addr, reg_wdata, reg_we} = 'x;
         repeat (4) @(negedge clk);
         report("reset_inputs_unknown", 1'b0);
 
         // Drive the inputs, still in reset
-        {gate_req, win_hi, win_lo, in_fine, in_coarse} = '0;
+        {gate_req, win_hi, win_lo, in_fine, in_coarse, harm} = '0;
         ref_ok = 1'b1;
         {reg_addr, reg_wdata, reg_we} = '0;
         repeat (2) @(negedge clk);

@@ -4,14 +4,23 @@ import bisect
 import json
 import math
 import operator
-from dataclasses import dataclass, fields, replace
+from dataclasses import MISSING, dataclass, field, fields, replace
 from pathlib import Path
 
 from .closed_form import lock_cycles_det, lock_cycles_set, reduction_pct
 
 LEVEL_KEYS = ("vth_hi", "vth_lo", "vth_lm", "vpre_s", "vpre_l")
 OFFSET_KEYS = ("hi", "lo", "lm")
+TAP_KEYS = ("tap2", "tap4")
 LOCK_LIMIT = 15e-12
+
+# The line's eight stages are alike, so tap2 and tap4 lie at 2/8 and 4/8 of the line's own delay.
+LINE_STAGES = 8
+TAP_SHARES = {"tap2": 2 / LINE_STAGES, "tap4": 4 / LINE_STAGES}
+
+# Delay of obuf, the spine and the feedback receiver in the landed schematic. Block runs that don't
+# measure the output path fall back on these, so their harm output is only as good as this figure.
+OUTPUT_DELAY_FALLBACK = {"ff": 52e-12, "tt": 69e-12, "ss": 96e-12}
 
 # Spine edges follow spine_en after two retiming flops, and gate_on is the same retimed enable.
 SPINE_LATENCY = 2
@@ -107,6 +116,8 @@ class BlockParams:
     coarse_window: float
     preset_tau: float
     static_error: float
+    output_delay: float = None
+    tap_shares: dict = field(default=None)
 
     def __post_init__(self):
         self.check()
@@ -177,6 +188,22 @@ class BlockParams:
         self.preset_tau = _positive("preset_tau", self.preset_tau)
         self.static_error = _finite("static_error", self.static_error)
 
+        # output path and line taps
+        if self.output_delay is None:
+            if self.corner not in OUTPUT_DELAY_FALLBACK:
+                raise ModelError(f"output_delay is not given and corner {self.corner} has no fallback")
+            self.output_delay = OUTPUT_DELAY_FALLBACK[self.corner]
+        self.output_delay = _finite("output_delay", self.output_delay)
+        if self.output_delay < 0:
+            raise ModelError("output_delay must not be negative")
+        if self.tap_shares is None:
+            self.tap_shares = dict(TAP_SHARES)
+        if not isinstance(self.tap_shares, dict) or set(self.tap_shares) != set(TAP_KEYS):
+            raise ModelError(f"tap_shares must have exactly the keys {', '.join(TAP_KEYS)}")
+        self.tap_shares = {key: _finite(f"tap_shares[{key}]", self.tap_shares[key]) for key in TAP_KEYS}
+        if not all(0 < share < 1 for share in self.tap_shares.values()):
+            raise ModelError("tap_shares must lie between 0 and 1 of the line's delay")
+
     @property
     def bands(self):
         return len(self.delay)
@@ -199,13 +226,14 @@ class BlockParams:
         if not isinstance(data, dict):
             raise ModelError("block parameters must be a table")
         names = [item.name for item in fields(cls)]
-        missing = [name for name in names if name not in data]
+        missing = [item.name for item in fields(cls)
+                   if item.name not in data and item.default is MISSING and item.default_factory is MISSING]
         if missing:
             raise ModelError(f"block parameters lack {', '.join(missing)}")
         unknown = [name for name in data if name not in names]
         if unknown:
             raise ModelError(f"unknown block parameters {', '.join(unknown)}")
-        return cls(**{name: data[name] for name in names})
+        return cls(**{name: data[name] for name in names if name in data})
 
 
 def _resample(grid, values, new_grid):
@@ -243,7 +271,9 @@ def _blend(low, high, weight):
         fine_window=mix(low.fine_window, high.fine_window),
         coarse_window=mix(low.coarse_window, high.coarse_window),
         preset_tau=mix(low.preset_tau, high.preset_tau),
-        static_error=mix(low.static_error, high.static_error))
+        static_error=mix(low.static_error, high.static_error),
+        output_delay=mix(low.output_delay, high.output_delay),
+        tap_shares={key: mix(low.tap_shares[key], high.tap_shares[key]) for key in TAP_KEYS})
 
 
 class CornerModel:
@@ -320,6 +350,7 @@ class Outputs:
     vctrl: float
     delay: float
     spine: int = 1
+    harm: int = 0
 
 
 class _Table:
@@ -341,8 +372,9 @@ class _Table:
         # scalars that the loop blends between temperatures
         self.scalars = {name: getattr(params, name) for name in (
             "vdd", "leakage", "c_lf", "fine_window", "coarse_window", "preset_tau", "comparator_latency",
-            "static_error")}
+            "static_error", "output_delay")}
         self.scalars.update(params.levels)
+        self.scalars.update({"share_" + key: value for key, value in params.tap_shares.items()})
         self.scalars.update({"offset_" + key: value for key, value in params.comparator_offset.items()})
 
     def line(self, band, vctrl):
@@ -372,6 +404,18 @@ class _Table:
             charge = _interpolate(errors, charges, x)
             charge *= self.up_scale[band] if charge > 0 else self.dn_scale[band]
         return min(full_up, max(-full_dn, charge))
+
+
+def tap_reads_high(delay, output_delay, share, period):
+    """Whether a line tap reads high at a rising ref edge.
+
+    The tap's edge left the line's input share * (delay - output_delay) before the sample, so the sampler
+    sees ref as it was that long ago: high in the first half period after a rising edge.
+    """
+    if math.isnan(delay):
+        return False
+    back = share * (delay - output_delay)
+    return (-back) % period < period / 2
 
 
 def ideal_dual_edge(current):
@@ -531,7 +575,7 @@ class Loop:
         self._trial_input = 1 if trial else 0
         if not ref_present:
             last = self._last or self._outputs(math.nan, 0)
-            return replace(last, ref_ok=0, in_fine=0, in_coarse=0)
+            return replace(last, ref_ok=0, in_fine=0, in_coarse=0, harm=0)
         self.band = self._check_band(band)
 
         # spine gate and detector release
@@ -579,11 +623,17 @@ class Loop:
         # The lock detector samples fb at every ref edge, so it can't tell a harmonic from lock.
         seen = (spine_now if present is None else present) and not math.isnan(error)
         nearest = error - self.period * round(error / self.period) if seen else error
+
+        # Its tap samplers read the line ahead of the spine gate, so harm needs no spine edge
+        line = self.line_delay(self.band, self.vctrl)
+        harm = any(tap_reads_high(line, scalars["output_delay"], scalars["share_" + key], self.period)
+                   for key in TAP_KEYS)
         return Outputs(
             win_hi=int(self.vctrl > trip_hi), win_lo=int(self.vctrl < trip_lo),
             in_fine=int(seen and abs(nearest) < scalars["fine_window"]),
             in_coarse=int(seen and abs(nearest) < scalars["coarse_window"]),
-            ref_ok=1, error=error, vctrl=self.vctrl, delay=error + self.period, spine=int(spine_now))
+            ref_ok=1, error=error, vctrl=self.vctrl, delay=error + self.period, spine=int(spine_now),
+            harm=int(harm))
 
     def advance_hold(self, cycles, temp=None, spine_en=0):
         """Many reference cycles with the pump off and the detector disarmed: leakage only."""
@@ -779,7 +829,7 @@ def ideal_model(period, current=1e-4, c_lf=1e-12):
         transfer_band=0, transfer_frequency=1 / period, transfer_vctrl=0.5, i_up=[current], i_dn=[current],
         leakage=0.0, c_lf=c_lf, levels={"vth_hi": 0.9, "vth_lo": 0.1, "vth_lm": 0.2, "vpre_s": 0.8, "vpre_l": 0.2},
         comparator_offset={"hi": 0.0, "lo": 0.0, "lm": 0.0}, comparator_latency=0.0,
-        fine_window=1e-12, coarse_window=2e-12, preset_tau=1e-9, static_error=0.0)
+        fine_window=1e-12, coarse_window=2e-12, preset_tau=1e-9, static_error=0.0, output_delay=0.0)
     return CornerModel({25.0: params})
 
 

@@ -6,7 +6,7 @@ from .deskew_model import LEVEL_KEYS, OFFSET_KEYS, BlockParams, CornerModel, Mod
 
 KEYS = ("corner", "vdd", "temp", "short_ps", "long_ps", "pump_ua", "leakage_na", "c_lf_pf", "levels",
         "comparator_offset_mv", "comparator_latency_ns", "fine_window_ps", "coarse_window_ps", "preset_tau_ns",
-        "static_error_ps", "transfer_slope")
+        "static_error_ps", "transfer_slope", "output_delay_ps", "tap_shares")
 
 TRANSFER_BAND = 0
 TRANSFER_FREQUENCY = 3.2e9
@@ -118,7 +118,8 @@ def corner_from_table(table):
             fine_window=_number(table, "fine_window_ps") * 1e-12,
             coarse_window=_number(table, "coarse_window_ps") * 1e-12,
             preset_tau=_number(table, "preset_tau_ns") * 1e-9,
-            static_error=_number(table, "static_error_ps") * 1e-12)
+            static_error=_number(table, "static_error_ps") * 1e-12,
+            output_delay=_number(table, "output_delay_ps") * 1e-12, tap_shares=table["tap_shares"])
     if corner_temp not in params:
         raise ModelError(f"the corner's temperature {corner_temp:g} C has no delays")
     return CornerModel(params, corner_temp=corner_temp)

@@ -8,6 +8,7 @@ module deskew_ctrl (
     input  logic       win_lo,
     input  logic       in_fine,
     input  logic       in_coarse,
+    input  logic       harm,
     input  logic       ref_ok,
     output logic [2:0] band,
     output logic       pre_s,
@@ -25,6 +26,7 @@ module deskew_ctrl (
 );
 
     // Timing in clk_div cycles
+    localparam int BIAS_WAIT_CYCLES = 4000;
     localparam int PRESET_CYCLES = 1;
     localparam int TRIAL_BLANK = 3;
     localparam int TRACK_BLANK = 4;
@@ -32,13 +34,15 @@ module deskew_ctrl (
     localparam int ACQUIRE_LIMIT = 200;
     localparam int OUTSIDE_LIMIT = 8;
 
+    // The lock count leaves the acquisition 72 cycles for blanking, synchronisers and settling
+    localparam int LOCK_N_MAX = ACQUIRE_LIMIT - 72;
+
     // Register map
     localparam logic [3:0] ADDR_STATUS = 4'h0;
     localparam logic [3:0] ADDR_BAND = 4'h1;
     localparam logic [3:0] ADDR_OVERRIDE = 4'h2;
     localparam logic [3:0] ADDR_LOCK_N = 4'h3;
     localparam logic [3:0] ADDR_LOCK_M = 4'h4;
-    localparam logic [3:0] ADDR_WAIT = 4'h5;
     localparam logic [3:0] ADDR_COMMAND = 4'h6;
 
     typedef enum logic [3:0] {
@@ -66,33 +70,9 @@ module deskew_ctrl (
 
     assign reset_n = reset_pipe[1];
 
-    // Synchronise the asynchronous inputs
-    logic [1:0] gate_pipe, hi_pipe, lo_pipe, fine_pipe, coarse_pipe;
-
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            gate_pipe   <= 2'b00;
-            hi_pipe     <= 2'b00;
-            lo_pipe     <= 2'b00;
-            fine_pipe   <= 2'b00;
-            coarse_pipe <= 2'b00;
-        end else begin
-            gate_pipe   <= {gate_pipe[0], gate_req};
-            hi_pipe     <= {hi_pipe[0], win_hi};
-            lo_pipe     <= {lo_pipe[0], win_lo};
-            fine_pipe   <= {fine_pipe[0], in_fine};
-            coarse_pipe <= {coarse_pipe[0], in_coarse};
-        end
-    end
-
-    logic gate_s, hi_s, lo_s, fine_s, coarse_s;
-    assign gate_s   = gate_pipe[1];
-    assign hi_s     = hi_pipe[1];
-    assign lo_s     = lo_pipe[1];
-    assign fine_s   = fine_pipe[1];
-    assign coarse_s = coarse_pipe[1];
-
-    // A lost reference clears its synchroniser and the lock flag without a clock, because clk_div stops with it
+    // A lost reference clears its own synchroniser at once, because clk_div stops with it. The lock flag,
+    // its counters and the input synchronisers are cleared from ref_s, so they are released two edges after
+    // the reference returns, once the sequencer has left its old state.
     logic reference_n;
     logic [1:0] ref_pipe;
     logic ref_s;
@@ -106,10 +86,39 @@ module deskew_ctrl (
 
     assign ref_s = ref_pipe[1];
 
+    // Synchronise the asynchronous inputs
+    logic [1:0] gate_pipe, hi_pipe, lo_pipe, fine_pipe, coarse_pipe, harm_pipe;
+
+    always_ff @(posedge clk or negedge ref_s) begin
+        if (!ref_s) begin
+            gate_pipe   <= 2'b00;
+            hi_pipe     <= 2'b00;
+            lo_pipe     <= 2'b00;
+            fine_pipe   <= 2'b00;
+            coarse_pipe <= 2'b00;
+            harm_pipe   <= 2'b00;
+        end else begin
+            gate_pipe   <= {gate_pipe[0], gate_req};
+            hi_pipe     <= {hi_pipe[0], win_hi};
+            lo_pipe     <= {lo_pipe[0], win_lo};
+            fine_pipe   <= {fine_pipe[0], in_fine};
+            coarse_pipe <= {coarse_pipe[0], in_coarse};
+            harm_pipe   <= {harm_pipe[0], harm};
+        end
+    end
+
+    logic gate_s, hi_s, lo_s, fine_s, coarse_s, harm_s;
+    assign gate_s   = gate_pipe[1];
+    assign hi_s     = hi_pipe[1];
+    assign lo_s     = lo_pipe[1];
+    assign fine_s   = fine_pipe[1];
+    assign coarse_s = coarse_pipe[1];
+    assign harm_s   = harm_pipe[1];
+
     // Registers
     logic       override_en;
     logic [2:0] override_band;
-    logic [7:0] lock_n, lock_m, wait_units;
+    logic [7:0] lock_n, lock_m;
     logic       restart;
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -118,16 +127,15 @@ module deskew_ctrl (
             override_band <= 3'd0;
             lock_n        <= 8'd4;
             lock_m        <= 8'd4;
-            wait_units    <= 8'd64;
             restart       <= 1'b0;
         end else begin
             restart <= 1'b0;
             if (reg_we) begin
                 case (reg_addr)
                     ADDR_OVERRIDE: {override_en, override_band} <= reg_wdata[3:0];
-                    ADDR_LOCK_N:   lock_n <= reg_wdata;
-                    ADDR_LOCK_M:   lock_m <= reg_wdata;
-                    ADDR_WAIT:     wait_units <= reg_wdata;
+                    ADDR_LOCK_N:   lock_n <= reg_wdata == 8'd0 ? 8'd1
+                                           : reg_wdata > 8'(LOCK_N_MAX) ? 8'(LOCK_N_MAX) : reg_wdata;
+                    ADDR_LOCK_M:   lock_m <= reg_wdata == 8'd0 ? 8'd1 : reg_wdata;
                     ADDR_COMMAND:  restart <= reg_wdata[0];
                     default: ;
                 endcase
@@ -143,13 +151,30 @@ module deskew_ctrl (
     logic [2:0] blank, blank_d;
     logic       seen_inside, seen_inside_d;
     logic       went_faster, went_faster_d, went_slower, went_slower_d;
+    logic       harm_read, harm_read_d;
     logic       fail_d;
     logic       pre_s_d, pre_l_d;
-    logic       settled, beyond, quiet, counting;
+    logic       settled, beyond, quiet, counting, holding, harmonic;
 
     assign settled = !hi_s && !lo_s;
     assign beyond  = hi_s || lo_s;
     assign quiet   = blank == 3'd0;
+    assign holding = state == HOLD_STOP || state == HOLD || state == HOLD_PRESET;
+
+    // Read harm once, at the acquisition's first fine sample. The taps cross T/2 at a late error of the
+    // output path's delay, which a band step or a relock can reach on a good part.
+    assign harmonic = state == ACQUIRE && quiet && fine_s && !harm_read && harm_s;
+
+    // A restart written in hold waits for gate_req to fall, so a stopped core's spine stays stopped
+    logic restart_held, restart_now;
+
+    assign restart_now = (restart || restart_held) && !(holding && gate_s);
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)                   restart_held <= 1'b0;
+        else if (restart_now || !ref_s) restart_held <= 1'b0;
+        else if (restart)               restart_held <= 1'b1;
+    end
 
     // A new step needs both comparators inside first, so the loop's own transient after a step can't repeat it.
     // A step back against the last one, or a vctrl held outside for a while, is not such a transient, and
@@ -174,6 +199,7 @@ module deskew_ctrl (
         timer_d       = timer;
         blank_d       = quiet ? 3'd0 : blank - 3'd1;
         seen_inside_d = seen_inside || (quiet && settled);
+        harm_read_d   = harm_read || (state == ACQUIRE && quiet && fine_s);
         went_faster_d = went_faster && (state == STEP_PRESET || (state == TRACK && !seen_inside_d));
         went_slower_d = went_slower && (state == STEP_PRESET || (state == TRACK && !seen_inside_d));
         fail_d        = cal_fail;
@@ -183,7 +209,7 @@ module deskew_ctrl (
         case (state)
             WAIT: begin
                 wait_count_d = wait_count + 12'd1;
-                if (wait_count >= {2'b00, wait_units, 2'b00}) begin
+                if (wait_count >= 12'(BIAS_WAIT_CYCLES - 1)) begin
                     timer_d = 8'd0;
                     if (override_en) begin
                         state_d = ACQ_PRESET;
@@ -225,16 +251,21 @@ module deskew_ctrl (
             ACQ_PRESET: begin
                 timer_d = timer + 8'd1;
                 if (timer == 8'(PRESET_CYCLES - 1)) begin
-                    state_d = ACQUIRE;
-                    timer_d = 8'd0;
-                    blank_d = 3'(TRIAL_BLANK);
+                    state_d     = ACQUIRE;
+                    timer_d     = 8'd0;
+                    blank_d     = 3'(TRIAL_BLANK);
+                    harm_read_d = 1'b0;
                 end
             end
 
-            // An acquisition that leaves the window or never locks fails, since a retry would repeat the search
+            // An acquisition that leaves the window, never locks or holds a harmonic fails, since a retry
+            // would repeat the search
             ACQUIRE: begin
                 timer_d = timer + 8'd1;
-                if (lock) begin
+                if (harmonic) begin
+                    state_d = FAIL;
+                    fail_d  = 1'b1;
+                end else if (lock) begin
                     state_d       = TRACK;
                     blank_d       = 3'(TRACK_BLANK);
                     seen_inside_d = 1'b0;
@@ -246,14 +277,14 @@ module deskew_ctrl (
 
             // Step one band at a window edge, on fresh samples only
             TRACK: begin
-                if (may_step_faster && !override_en && hi_s && band != 3'd0) begin
+                if (may_step_faster && hi_s && band != 3'd0) begin
                     state_d       = STEP_PRESET;
                     band_d        = band - 3'd1;
                     pre_l_d       = 1'b1;
                     timer_d       = 8'd0;
                     went_faster_d = 1'b1;
                     went_slower_d = 1'b0;
-                end else if (may_step_slower && !override_en && lo_s && band != 3'd7) begin
+                end else if (may_step_slower && lo_s && band != 3'd7) begin
                     state_d       = STEP_PRESET;
                     band_d        = band + 3'd1;
                     pre_s_d       = 1'b1;
@@ -319,7 +350,7 @@ module deskew_ctrl (
         endcase
 
         // Restart on a returning reference or on command
-        if (!ref_s || restart) begin
+        if (!ref_s || restart_now) begin
             state_d      = WAIT;
             wait_count_d = 12'd0;
             timer_d      = 8'd0;
@@ -340,6 +371,7 @@ module deskew_ctrl (
             timer       <= 8'd0;
             blank       <= 3'd0;
             seen_inside <= 1'b0;
+            harm_read   <= 1'b0;
             went_faster <= 1'b0;
             went_slower <= 1'b0;
             cal_fail    <= 1'b0;
@@ -356,6 +388,7 @@ module deskew_ctrl (
             timer       <= timer_d;
             blank       <= blank_d;
             seen_inside <= seen_inside_d;
+            harm_read   <= harm_read_d;
             went_faster <= went_faster_d;
             went_slower <= went_slower_d;
             cal_fail    <= fail_d;
@@ -374,12 +407,12 @@ module deskew_ctrl (
 
     assign counting = (state == ACQUIRE || state == TRACK) && quiet;
 
-    always_ff @(posedge clk or negedge reference_n) begin
-        if (!reference_n) begin
+    always_ff @(posedge clk or negedge ref_s) begin
+        if (!ref_s) begin
             fine_count <= 8'd0;
             miss_count <= 8'd0;
             lock       <= 1'b0;
-        end else if (state == WAIT || state == FAIL || restart) begin
+        end else if (state == WAIT || state == FAIL || restart_now || harmonic) begin
             fine_count <= 8'd0;
             miss_count <= 8'd0;
             lock       <= 1'b0;
@@ -404,7 +437,6 @@ module deskew_ctrl (
             ADDR_OVERRIDE: reg_rdata = {4'd0, override_en, override_band};
             ADDR_LOCK_N:   reg_rdata = lock_n;
             ADDR_LOCK_M:   reg_rdata = lock_m;
-            ADDR_WAIT:     reg_rdata = wait_units;
             default:       reg_rdata = 8'd0;
         endcase
     end

@@ -41,6 +41,8 @@ TABLE = {
     "preset_tau_ns": 0.5,
     "static_error_ps": 4.3,
     "transfer_slope": 1.0,
+    "output_delay_ps": 70,
+    "tap_shares": {"tap2": 0.25, "tap4": 0.5},
 }
 
 

@@ -73,6 +73,12 @@ SS_FIGURES = {
     "transfer_slope": 1.041, "fine_window_ps": 24.0, "coarse_window_ps": 66.0,
 }
 
+# Delay of the output path (obuf, the 100 fF spine and the feedback receiver) in ps, from the landed
+# schematic at each corner's own temperature, typed in for every temperature of the set. The taps sit at
+# the line's share of the rest of the loop delay, up to the second and fourth of its eight alike stages.
+OUTPUT_DELAY_PS = {"tt": 69.0, "ss": 96.0, "ff": 52.0}
+TAP_SHARES = {"tap2": 2 / 8, "tap4": 4 / 8}
+
 # Capacitor scale of the ff corner, applied to tt's C_LF
 CSCALE = {"ff": 0.85}
 
@@ -134,7 +140,8 @@ def tt_figures(temp):
 def _table(corner, vdd, temp, shorts, longs, figures):
     table = {"corner": corner, "vdd": vdd, "temp": temp, "short_ps": shorts, "long_ps": longs,
              "levels": dict(LEVELS), "comparator_offset_mv": dict(OFFSETS_MV[corner]),
-             "comparator_latency_ns": LATENCY_NS[corner]}
+             "comparator_latency_ns": LATENCY_NS[corner], "output_delay_ps": OUTPUT_DELAY_PS[corner],
+             "tap_shares": dict(TAP_SHARES)}
     table.update(figures)
     return table
 

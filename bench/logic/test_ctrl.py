@@ -22,8 +22,12 @@ OUTPUTS = ["band", "pre_s", "pre_l", "pump_en", "arm", "trial", "spine_en", "loc
 REFERENCE_CYCLES = 8
 HOLD_CHUNK = 256
 LOCK_ERROR = 15e-12
-START_LIMIT = 1500
-ADDR_STATUS, ADDR_BAND, ADDR_OVERRIDE, ADDR_LOCK_N, ADDR_LOCK_M, ADDR_WAIT, ADDR_COMMAND = range(7)
+BIAS_WAIT = 4000
+LOCK_N_MAX = 128
+START_LIMIT = BIAS_WAIT + 1500
+ADDR_STATUS, ADDR_BAND, ADDR_OVERRIDE, ADDR_LOCK_N, ADDR_LOCK_M = range(5)
+ADDR_COMMAND = 6
+OVERRIDE_ENABLE = 0x8
 LOG = logging.getLogger("cocotb.deskew")
 
 
@@ -79,8 +83,8 @@ class Harness:
 
     async def reset(self):
         """Reset with the loop powered and the reference present, then release."""
-        self.drive(gate_req=0, win_hi=0, win_lo=0, in_fine=0, in_coarse=0, ref_ok=1, reg_addr=0, reg_wdata=0,
-                   reg_we=0, rst_n=0)
+        self.drive(gate_req=0, win_hi=0, win_lo=0, in_fine=0, in_coarse=0, harm=0, ref_ok=1, reg_addr=0,
+                   reg_wdata=0, reg_we=0, rst_n=0)
         await Timer(1, unit="ns")
         await self.start_clock()
         await self.run(4)
@@ -105,6 +109,7 @@ class Harness:
         armed_now = out["arm"] and not (self.previous or {}).get("arm", 0)
         peak = 0.0
         first = None
+        harm_seen = 0
         for _ in range(REFERENCE_CYCLES):
             result = self.loop.step(out["band"], out["pre_s"], out["pre_l"], out["pump_en"], out["arm"], out["trial"],
                                     out["spine_en"], temp=temp, ref_present=self.ref_present)
@@ -112,25 +117,26 @@ class Harness:
                 first = result
             if out["spine_en"] and math.isfinite(result.error):
                 peak = max(peak, abs(result.error))
+            harm_seen |= result.harm
             if self.trace_errors:
                 self.errors.append(result.error)
         if armed_now and out["trial"]:
             self.trial_starts.append((out["band"], first.delay))
         self.apply_window((int(result.win_hi), int(result.win_lo)))
-        self.drive(in_fine=result.in_fine, in_coarse=result.in_coarse, ref_ok=result.ref_ok)
+        self.drive(in_fine=result.in_fine, in_coarse=result.in_coarse, harm=result.harm, ref_ok=result.ref_ok)
         self.last = result
         self.last_peak = peak
-        self.record(out, result, peak, temp)
+        self.record(out, result, peak, temp, harm_seen)
         self.previous = out
         self.cycle += 1
         await Timer(self.clock_fs, unit="fs")
 
-    def record(self, out, result, peak, temp):
+    def record(self, out, result, peak, temp, harm_seen=0):
         if self.keep:
             entry = dict(out)
             entry.update(cycle=self.cycle, error=result.error, peak=peak, vctrl=result.vctrl, delay=result.delay,
                          temp=temp, gate=int(self.dut.gate_req.value), win_hi=int(self.dut.win_hi.value),
-                         win_lo=int(self.dut.win_lo.value))
+                         win_lo=int(self.dut.win_lo.value), harm=result.harm, harm_seen=harm_seen)
             self.records.append(entry)
 
     def static_hold(self, out):
@@ -150,9 +156,9 @@ class Harness:
                 decision = (int(result.win_hi), int(result.win_lo))
                 self.decisions = deque([decision] * self.depth)
                 self.drive(win_hi=decision[0], win_lo=decision[1], in_fine=result.in_fine,
-                           in_coarse=result.in_coarse, ref_ok=result.ref_ok)
+                           in_coarse=result.in_coarse, harm=result.harm, ref_ok=result.ref_ok)
                 self.last = result
-                self.record(out, result, 0.0, temp)
+                self.record(out, result, 0.0, temp, result.harm)
                 self.previous = out
                 self.cycle += chunk
                 cycles -= chunk
@@ -258,11 +264,35 @@ def visited_states(records):
     return {STATES[record["state"]] for record in records}
 
 
-async def cold_start(harness, limit=START_LIMIT):
-    """Reset and run the sequencer to lock or to cal_fail; returns the cycle of either, or None."""
+async def cold_start(harness, limit=START_LIMIT, override=None):
+    """Reset and run the sequencer to lock or to cal_fail; returns the cycle of either, or None.
+
+    With an override band the search is skipped and the acquisition runs on that band.
+    """
     harness.trace_errors = True
     await harness.reset()
+    if override is not None:
+        await harness.run(4)
+        await harness.write(ADDR_OVERRIDE, OVERRIDE_ENABLE | override)
     return await harness.run_until(lambda out: out["lock"] or out["cal_fail"], limit)
+
+
+async def hand_samples(harness, fine, coarse, cycles, harm=0):
+    """Drive the lock detector's samples by hand for some clk_div cycles, with the loop model out of the way;
+    returns lock after each cycle."""
+    flags = []
+    for _ in range(cycles):
+        harness.drive(in_fine=fine, in_coarse=coarse, harm=harm, win_hi=0, win_lo=0)
+        await Timer(harness.clock_fs, unit="fs")
+        flags.append(int(harness.dut.lock.value))
+    return flags
+
+
+async def restart_clock(harness):
+    """Start clk_div again on its own, at a falling edge, for hand-driven samples."""
+    harness.clock = Clock(harness.dut.clk, harness.clock_fs, unit="fs")
+    harness.clock.start(start_high=False)
+    await FallingEdge(harness.dut.clk)
 
 
 def settle_index(errors):
@@ -341,21 +371,53 @@ async def test_cold_start(dut):
 # Calibration that can't succeed
 @cocotb.test()
 async def test_cal_fail(dut):
-    frequency = env_float("DESKEW_FREQUENCY")
-    result = Result(f"cal_fail_{frequency / 1e9:.2f}GHz")
-    harness = Harness(dut, load_model(), frequency, env_float("DESKEW_TEMP", 25.0))
-    taken = await cold_start(harness)
+    model = load_model()
+    temp = env_float("DESKEW_TEMP", 25.0)
+    override = os.environ.get("DESKEW_OVERRIDE_BAND")
+    override = None if override is None else int(override)
+    multiple = int(env_float("DESKEW_HARMONIC", 0.0))
+    if multiple:
+        frequency = harmonic_frequency(model, override, multiple, temp)
+        result = Result(f"cal_fail_{multiple}T_band_{override}")
+        result.figure("frequency_ghz", round(frequency / 1e9, 4))
+    else:
+        frequency = env_float("DESKEW_FREQUENCY")
+        result = Result(f"cal_fail_{frequency / 1e9:.2f}GHz")
+    harness = Harness(dut, model, frequency, temp)
+    taken = await cold_start(harness, override=override)
     result.figure("cycles_to_cal_fail", taken)
     await harness.run(200)
     out = harness.read()
     result.figure("trials", [(band, round(delay * 1e12, 1)) for band, delay in harness.trial_starts])
     result.figure("state", STATES[out["state"]].lower())
+    if override is not None:
+        visited = visited_states(harness.records)
+        result.check("override_skips_search", "TRIAL" not in visited and "ACQUIRE" in visited,
+                     f"states {sorted(visited)}")
+    if multiple:
+        failed = next((index for index, record in enumerate(harness.records) if record["cal_fail"]), None)
+        before = harness.records[failed - 1] if failed else None
+        result.check("failed_from_acquire", before is not None and STATES[before["state"]] == "ACQUIRE",
+                     f"state before cal_fail {STATES[before['state']] if before else None}")
+        delay = before["delay"] if before else math.nan
+        result.figure("delay_over_T", round(delay / harness.period, 3))
+        result.check(f"acquired_at_{multiple}T", abs(delay - multiple * harness.period) < LOCK_ERROR * 2,
+                     f"delay {delay * 1e12:.1f} ps, {multiple}T {multiple * harness.period * 1e12:.1f} ps")
     result.check("cal_fail_set", out["cal_fail"] == 1)
     result.check("no_lock", not any(record["lock"] for record in harness.records))
     result.check("loop_held", out["pump_en"] == 0 and out["arm"] == 0 and out["pre_s"] == 0 and out["pre_l"] == 0,
                  f"pump_en {out['pump_en']} arm {out['arm']}")
     result.check("stays_failed", all(record["cal_fail"] for record in harness.records[-200:]))
     result.save()
+
+
+def harmonic_frequency(model, band, multiple, temp):
+    """A frequency whose multiple of T lies midway between the band's preset and its trial margin."""
+    params = model.at(temp)
+    start = interpolate(params.vctrl, params.delay[band], params.levels["vpre_s"])
+    margin = interpolate(params.vctrl, params.delay[band],
+                         params.levels["vth_lm"] + abs(params.comparator_offset["lm"]))
+    return multiple * 2 / (start + margin)
 
 
 # Search with a trial that starts below T/2
@@ -412,8 +474,8 @@ async def test_reference_absent_at_start(dut):
     result = Result("reference_absent_at_start")
     harness = Harness(dut, load_model(), frequency, env_float("DESKEW_TEMP", 25.0))
     harness.ref_present = False
-    harness.drive(gate_req=0, win_hi=0, win_lo=0, in_fine=0, in_coarse=0, ref_ok=0, reg_addr=0, reg_wdata=0,
-                  reg_we=0, rst_n=0)
+    harness.drive(gate_req=0, win_hi=0, win_lo=0, in_fine=0, in_coarse=0, harm=0, ref_ok=0, reg_addr=0,
+                  reg_wdata=0, reg_we=0, rst_n=0)
     dut.clk.value = 0
     await Timer(100, unit="ns")
     harness.drive(rst_n=1)
@@ -663,10 +725,16 @@ async def test_one_step_per_crossing(dut):
     start_temp = env_float("DESKEW_TEMP_START")
     end_temp = env_float("DESKEW_TEMP_END")
     ramp_us = env_float("DESKEW_RAMP_US", 20.0)
-    result = Result("one_step_per_crossing")
+    override = os.environ.get("DESKEW_OVERRIDE_BAND")
+    override = None if override is None else int(override)
+    result = Result("one_step_per_crossing" if override is None else "drift_with_override")
     harness = Harness(dut, load_model(), frequency, start_temp)
-    taken = await cold_start(harness)
+    taken = await cold_start(harness, override=override)
     result.check("locked_before_ramp", taken is not None and harness.read()["lock"] == 1)
+    if override is not None:
+        visited = visited_states(harness.records)
+        result.check("override_skips_search", "TRIAL" not in visited and harness.read()["band"] == override,
+                     f"states {sorted(visited)}, band {harness.read()['band']}")
     harness.trace_errors = False
     band_start = harness.read()["band"]
     cycles = round(ramp_us * 1e-6 * frequency / REFERENCE_CYCLES)
@@ -803,24 +871,23 @@ async def test_registers(dut):
     result = Result("register_access")
     harness = Harness(dut, load_model(), frequency, env_float("DESKEW_TEMP", 25.0))
     await harness.reset_and_settle()
-    defaults = {ADDR_OVERRIDE: 0, ADDR_LOCK_N: 4, ADDR_LOCK_M: 4, ADDR_WAIT: 64}
+    defaults = {ADDR_OVERRIDE: 0, ADDR_LOCK_N: 4, ADDR_LOCK_M: 4}
     for address, value in defaults.items():
         read = await harness.read_register(address)
         result.check(f"default_{address}", read == value, f"read {read:#04x}, expected {value:#04x}")
-    for address, value in ((ADDR_LOCK_N, 0xA5), (ADDR_LOCK_M, 0x5A), (ADDR_WAIT, 0x3C)):
+    for address, value in ((ADDR_LOCK_N, 0x5A), (ADDR_LOCK_M, 0xA5), (ADDR_OVERRIDE, 0x0D)):
         await harness.write(address, value)
         read = await harness.read_register(address)
         result.check(f"write_read_{address}", read == value, f"read {read:#04x}, wrote {value:#04x}")
-    for address in list(range(7, 16)) + [ADDR_COMMAND]:
+    for address in [5] + list(range(7, 16)) + [ADDR_COMMAND]:
         read = await harness.read_register(address)
         result.check(f"reserved_{address}_reads_zero", read == 0, f"read {read:#04x}")
 
     # Override the band, restart and skip the search
     await harness.write(ADDR_LOCK_N, 4)
     await harness.write(ADDR_LOCK_M, 4)
-    await harness.write(ADDR_WAIT, 8)
     harness.trace_errors = True
-    await harness.write(ADDR_OVERRIDE, 0x8 | 2)
+    await harness.write(ADDR_OVERRIDE, OVERRIDE_ENABLE | 2)
     await harness.write(ADDR_COMMAND, 1)
     harness.records.clear()
     taken = await harness.run_until(lambda out: out["lock"] or out["cal_fail"], START_LIMIT)
@@ -834,7 +901,9 @@ async def test_registers(dut):
                  f"status {status:#04x}")
     wait_cycles = sum(1 for record in harness.records if STATES[record["state"]] == "WAIT")
     # The first record still shows the state before the restart took effect
-    result.check("wait_register_sets_bias_wait", 33 <= wait_cycles <= 34, f"{wait_cycles} cycles in WAIT for 8 units")
+    result.figure("bias_wait_cycles", wait_cycles)
+    result.check("bias_wait_length", BIAS_WAIT <= wait_cycles <= BIAS_WAIT + 1,
+                 f"{wait_cycles} cycles in WAIT, {BIAS_WAIT} expected")
     result.save()
 
 
@@ -847,25 +916,17 @@ async def test_lock_counts(dut):
     await harness.reset_and_settle()
     await harness.write(ADDR_LOCK_N, 6)
     await harness.write(ADDR_LOCK_M, 3)
-    await harness.write(ADDR_OVERRIDE, 0x8 | 1)
-    await harness.write(ADDR_WAIT, 2)
+    await harness.write(ADDR_OVERRIDE, OVERRIDE_ENABLE | 1)
     await harness.write(ADDR_COMMAND, 1)
-    found = await harness.run_until(lambda out: out["state"] == state_of("ACQUIRE"), 200)
+    found = await harness.run_until(lambda out: out["state"] == state_of("ACQUIRE"), START_LIMIT)
     result.check("acquire_reached", found is not None)
     harness.stop_clock()
 
-    # Drive the samples by hand, one per clk_div cycle, with the loop model out of the way
-    async def sample(fine, coarse, cycles):
-        flags = []
-        for _ in range(cycles):
-            harness.drive(in_fine=fine, in_coarse=coarse, win_hi=0, win_lo=0)
-            await Timer(harness.clock_fs, unit="fs")
-            flags.append(int(dut.lock.value))
-        return flags
+    # Drive the samples by hand, one per clk_div cycle
+    def sample(fine, coarse, cycles):
+        return hand_samples(harness, fine, coarse, cycles)
 
-    harness.clock = Clock(dut.clk, harness.clock_fs, unit="fs")
-    harness.clock.start(start_high=False)
-    await FallingEdge(dut.clk)
+    await restart_clock(harness)
     await sample(0, 0, 8)
     # Five fine samples and a miss inside the coarse window, then a run of fine samples
     broken = await sample(1, 1, 5) + await sample(0, 1, 1)
@@ -881,6 +942,238 @@ async def test_lock_counts(dut):
     drop = flags.index(0) if 0 in flags else None
     result.check("three_coarse_misses_drop_lock", drop == 4, f"lock {flags}, expected to fall at index 4")
     result.figure("clk_div_cycles_to_drop", drop)
+    result.save()
+
+
+def vctrl_for_delay(loop, band, delay, low, high):
+    """The vctrl between low and high at which the band's loop delay equals delay, by bisection."""
+    if not loop.line_delay(band, high) <= delay <= loop.line_delay(band, low):
+        raise ValueError(f"{delay * 1e12:.1f} ps lies outside band {band} between {low:.3f} and {high:.3f} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if loop.line_delay(band, middle) > delay:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# A late error past the output path's delay in a band step or a relock, which must not read as a harmonic
+@cocotb.test()
+async def test_late_error(dut):
+    kind = os.environ["DESKEW_LATE"]
+    model = load_model()
+    temp = env_float("DESKEW_TEMP", 25.0)
+    band = int(env_float("DESKEW_OVERRIDE_BAND"))
+    params = model.at(temp)
+    late = (params.output_delay + params.coarse_window) / 2
+    result = Result(f"late_error_{kind}")
+
+    # Place T that far below the next faster band's long-delay preset, or take the frequency given
+    if kind == "step":
+        preset = interpolate(params.vctrl, params.delay[band - 1], params.levels["vpre_l"])
+        frequency = 1 / (preset - late)
+    else:
+        frequency = env_float("DESKEW_FREQUENCY")
+    result.figure("frequency_ghz", round(frequency / 1e9, 4))
+    result.figure("output_delay_ps", round(params.output_delay * 1e12, 1))
+    result.figure("coarse_window_ps", round(params.coarse_window * 1e12, 1))
+    harness = Harness(dut, model, frequency, temp)
+    taken = await cold_start(harness, override=band)
+    out = harness.read()
+    result.check("locked_before", taken is not None and out["lock"] == 1 and out["cal_fail"] == 0,
+                 f"lock {out['lock']} cal_fail {out['cal_fail']}")
+    await harness.run(16)
+    start = len(harness.records)
+    harness.errors = []
+    harness.trace_errors = True
+
+    # Step one band faster on a held win_hi, or hold with vctrl moved to the late error and release
+    if kind == "step":
+        harness.force_window = (1, 0)
+        await harness.run_until(lambda out: out["band"] != band, 16)
+        harness.force_window = None
+    else:
+        harness.drive(gate_req=1)
+        await harness.run_until(lambda out: out["state"] == state_of("HOLD"), 32)
+        low, high = harness.level("vth_lo", temp), harness.level("vth_hi", temp)
+        harness.loop.vctrl = vctrl_for_delay(harness.loop, band, harness.period + late, low, high)
+        result.figure("vctrl_in_hold_mv", round(harness.loop.vctrl * 1e3, 1))
+        await harness.run(4)
+        harness.drive(gate_req=0)
+    await harness.run(48)
+
+    records = harness.records[start:]
+    errors = [error for error in harness.errors if math.isfinite(error)]
+    latest = max(errors) if errors else math.nan
+    result.figure("latest_error_ps", round(latest * 1e12, 1))
+    result.check("late_past_output_delay", latest > params.output_delay,
+                 f"{latest * 1e12:.1f} ps against {params.output_delay * 1e12:.1f} ps")
+    result.check("inside_coarse_window", latest < params.coarse_window,
+                 f"{latest * 1e12:.1f} ps against {params.coarse_window * 1e12:.1f} ps")
+    result.check("harm_high_meanwhile", any(record["harm_seen"] for record in records))
+    if kind == "step":
+        bands = [record["band"] for record in records]
+        result.check("one_band_faster", bands[-1] == band - 1 and len(set(bands)) == 2, f"bands {sorted(set(bands))}")
+    else:
+        entries, releases = check_hold_order(result, records)
+        result.check("one_hold_and_one_release", entries == 1 and releases == 1, f"{entries} holds, {releases} releases")
+        refreshes = sum(1 for record in records if STATES[record["state"]] == "HOLD_PRESET")
+        result.check("no_refresh_in_hold", refreshes == 0, f"{refreshes} presets")
+    result.check("cal_fail_stays_low", not any(record["cal_fail"] for record in records)
+                 and all(STATES[record["state"]] != "FAIL" for record in records))
+    result.check("lock_held", all(record["lock"] for record in records))
+    peak = max(record["peak"] for record in records[-8:])
+    result.check("settled_after", peak < LOCK_ERROR, f"{peak * 1e12:.2f} ps")
+    result.save()
+
+
+# ref_ok returning at several phases of clk_div, with lock set by a single fine sample
+RETURN_OFFSETS_PS = (-1100, -600, -100, 100, 600)
+SYNCHRONISERS = ("gate_pipe", "hi_pipe", "lo_pipe", "fine_pipe", "coarse_pipe")
+
+
+@cocotb.test()
+async def test_reference_return(dut):
+    frequency = env_float("DESKEW_FREQUENCY")
+    result = Result("reference_return_phases")
+    harness = Harness(dut, load_model(), frequency, env_float("DESKEW_TEMP", 25.0))
+    await harness.reset_and_settle()
+    await harness.write(ADDR_LOCK_N, 1)
+    period = harness.clock_fs
+    for offset in RETURN_OFFSETS_PS:
+        label = f"{'before' if offset < 0 else 'after'}_{abs(offset)}ps"
+        taken = await harness.run_until(lambda out: out["lock"], START_LIMIT)
+        await harness.run(8)
+        result.check(f"{label}_locked_before_loss", taken is not None and harness.read()["lock"] == 1
+                     and int(dut.in_fine.value) == 1)
+
+        # Stop the reference; clk_div stops with it
+        harness.stop_clock()
+        harness.ref_present = False
+        harness.loop.step(0, 0, 0, 0, 0, 0, 0, ref_present=False)
+        harness.drive(ref_ok=0)
+        await Timer(1, unit="us")
+        stale = {name: str(getattr(dut, name).value) for name in SYNCHRONISERS if int(getattr(dut, name).value)}
+        result.check(f"{label}_lock_cleared", int(dut.lock.value) == 0)
+        result.check(f"{label}_synchronisers_cleared", not stale, f"still set {stale}")
+
+        # Return ref_ok the offset away from the first rising clk_div edge
+        harness.ref_present = True
+        harness.clock = Clock(dut.clk, period, unit="fs")
+        harness.clock.start(start_high=False)
+        returns = period // 2 + offset * 1000
+        await Timer(returns, unit="fs")
+        harness.drive(ref_ok=1)
+        await Timer(period - returns, unit="fs")
+        start = len(harness.records)
+        await harness.run(16)
+        records = harness.records[start:]
+        flags = [record["lock"] for record in records]
+        result.check(f"{label}_no_lock_from_stale_samples", not any(flags), f"lock {flags}")
+        result.check(f"{label}_restarts_from_wait", all(STATES[record["state"]] == "WAIT" for record in records[1:]),
+                     f"states {[STATES[record['state']] for record in records[:4]]}")
+    taken = await harness.run_until(lambda out: out["lock"], START_LIMIT)
+    result.check("relocked_at_the_end", taken is not None)
+    result.save()
+
+
+async def write_by_hand(harness, address, data):
+    """A register write while the loop model is out of the way."""
+    harness.drive(reg_addr=address, reg_wdata=data, reg_we=1)
+    await Timer(harness.clock_fs, unit="fs")
+    harness.drive(reg_we=0, reg_addr=ADDR_STATUS)
+
+
+# The largest and smallest lock counts
+@cocotb.test()
+async def test_lock_count_limits(dut):
+    frequency = env_float("DESKEW_FREQUENCY")
+    result = Result("lock_count_limits")
+    harness = Harness(dut, load_model(), frequency, env_float("DESKEW_TEMP", 25.0))
+    await harness.reset_and_settle()
+
+    # Counts out of range are clamped as they are written
+    for address, written, expected in ((ADDR_LOCK_N, 0, 1), (ADDR_LOCK_M, 0, 1), (ADDR_LOCK_N, 255, LOCK_N_MAX),
+                                       (ADDR_LOCK_N, LOCK_N_MAX + 1, LOCK_N_MAX), (ADDR_LOCK_N, LOCK_N_MAX, LOCK_N_MAX),
+                                       (ADDR_LOCK_M, 255, 255)):
+        await harness.write(address, written)
+        read = await harness.read_register(address)
+        result.check(f"write_{address}_{written}_reads_{expected}", read == expected, f"read {read}")
+
+    # The largest N still locks a good part within the acquisition limit
+    await harness.write(ADDR_LOCK_N, 255)
+    harness.trace_errors = True
+    harness.records.clear()
+    taken = await harness.run_until(lambda out: out["lock"] or out["cal_fail"], START_LIMIT)
+    out = harness.read()
+    acquiring = sum(1 for record in harness.records if STATES[record["state"]] == "ACQUIRE")
+    result.figure("acquire_cycles_at_largest_n", acquiring)
+    result.check("largest_n_locks", taken is not None and out["lock"] == 1 and out["cal_fail"] == 0,
+                 f"lock {out['lock']} cal_fail {out['cal_fail']} after {acquiring} cycles in ACQUIRE")
+    result.check("largest_n_counts_every_sample", acquiring > LOCK_N_MAX, f"{acquiring} cycles in ACQUIRE")
+
+    # N = 0 and M = 255, then M = 0, with the samples driven by hand
+    await harness.write(ADDR_LOCK_N, 0)
+    await harness.write(ADDR_LOCK_M, 255)
+    await harness.write(ADDR_OVERRIDE, OVERRIDE_ENABLE | out["band"])
+    await harness.write(ADDR_COMMAND, 1)
+    found = await harness.run_until(lambda out: out["state"] == state_of("ACQUIRE"), START_LIMIT)
+    result.check("acquire_reached", found is not None)
+    harness.stop_clock()
+    await restart_clock(harness)
+    await hand_samples(harness, 0, 1, 4)
+    flags = await hand_samples(harness, 1, 1, 1) + await hand_samples(harness, 0, 1, 4)
+    result.check("n_0_locks_on_one_sample", flags[2:] == [1, 1, 1] and not any(flags[:2]), f"lock {flags}")
+    await hand_samples(harness, 1, 1, 8)
+    flags = await hand_samples(harness, 0, 0, 260)
+    drop = flags.index(0) if 0 in flags else None
+    result.figure("misses_to_drop_at_m_255", drop)
+    result.check("m_255_drops_on_the_255th_miss", drop == 256, f"lock fell at index {drop}, expected 256")
+    flags = await hand_samples(harness, 1, 1, 4)
+    await write_by_hand(harness, ADDR_LOCK_M, 0)
+    flags += await hand_samples(harness, 0, 0, 4)
+    result.check("m_0_drops_on_one_miss", flags == [0, 0, 1, 1, 1, 1, 0, 0], f"lock {flags}")
+    result.save()
+
+
+# A restart written in each hold state waits for gate_req to fall
+@cocotb.test()
+async def test_restart_in_hold(dut):
+    frequency = env_float("DESKEW_FREQUENCY")
+    result = Result("restart_in_hold")
+    harness = Harness(dut, load_model(), frequency, env_float("DESKEW_TEMP", 25.0))
+    holds = ("HOLD_STOP", "HOLD", "HOLD_PRESET")
+    await cold_start(harness)
+    for target in holds:
+        taken = await harness.run_until(lambda out: out["lock"] and out["state"] == state_of("TRACK"), START_LIMIT)
+        result.check(f"{target}_locked_before", taken is not None)
+        await harness.run(8)
+        harness.drive(gate_req=1)
+        if target == "HOLD_PRESET":
+            await harness.run_until(lambda out: out["state"] == state_of("HOLD"), 32)
+            await harness.run(4)
+            harness.force_window = (0, 1)
+
+        # Write the restart in the cycle that enters the target, so the sequencer sees it there
+        found = await harness.run_until(lambda out: int(dut.state_d.value) == state_of(target), 64)
+        result.check(f"{target}_reached", found is not None)
+        start = len(harness.records)
+        await harness.write(ADDR_COMMAND, 1)
+        harness.force_window = None
+        await harness.run(40)
+        held = harness.records[start + 1:]
+        states = sorted({STATES[record["state"]] for record in held})
+        result.check(f"{target}_restart_waits_in_hold", all(state in holds for state in states), f"states {states}")
+        result.check(f"{target}_spine_stays_stopped", not any(record["spine_en"] for record in held[1:]))
+
+        # Drop the request, and the restart runs
+        harness.drive(gate_req=0)
+        found = await harness.run_until(lambda out: out["state"] == state_of("WAIT"), 16)
+        result.check(f"{target}_restarts_after_release", found is not None)
+        taken = await harness.run_until(lambda out: out["lock"] or out["cal_fail"], START_LIMIT)
+        out = harness.read()
+        result.check(f"{target}_relocks", taken is not None and out["lock"] == 1 and out["cal_fail"] == 0)
     result.save()
 
 

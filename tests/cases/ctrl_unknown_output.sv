@@ -8,6 +8,7 @@ module deskew_ctrl (
     input  logic       win_lo,
     input  logic       in_fine,
     input  logic       in_coarse,
+    input  logic       harm,
     input  logic       ref_ok,
     output logic [2:0] band,
     output logic       pre_s,
