@@ -290,3 +290,53 @@ def test_typed_sets_keep_the_measured_figures():
             longs = table["long_ps"][temp]
             assert all(short < long for short, long in zip(shorts, longs)), (table["corner"], temp)
             assert shorts == sorted(shorts) and longs == sorted(longs), (table["corner"], temp)
+
+
+EARLIER_CASES = [
+    "cold_start_2.0GHz", "cold_start_2.6GHz", "cold_start_3.2GHz", "cal_fail_1.0GHz", "cal_fail_6.0GHz",
+    "search_below_half_period", "search_band_boundary_inside", "search_band_boundary_beyond",
+    "reference_absent_at_start", "reference_lost_while_locked", "gate_in_every_state", "hold_10us", "hold_1ms",
+    "hold_1ms_leaking_up", "gate_release", "one_step_per_crossing", "step_sequence_short_edge",
+    "lock_point_margin_ff", "register_access", "lock_counts"]
+
+
+def test_every_earlier_case_is_still_run():
+    names = [case[0] for case in logic.CASES]
+    assert [name for name in EARLIER_CASES if name not in names] == []
+    assert len(set(names)) == len(names)
+    for name in ("cal_fail_3T_band_7", "late_error_band_step", "late_error_relock", "reference_return_phases",
+                 "drift_with_override", "lock_count_limits", "restart_in_hold"):
+        assert name in names
+
+
+def test_harmonic_frequency_puts_3T_midway_in_band_7(typical):
+    # band 7 at 25 C: 556.9 ps at vpre_s and 835.2 ps at vth_lm plus its 8.5 mV trip offset
+    frequency = test_ctrl.harmonic_frequency(typical, 7, 3, 25.0)
+    print("3T in band 7 at", frequency / 1e9, "GHz")
+    assert 3 / frequency == pytest.approx(696.05 * PS, rel=1e-3)
+    assert test_ctrl.harmonic_frequency(typical, 7, 2, 25.0) == pytest.approx(frequency * 2 / 3)
+
+
+def test_vctrl_for_delay_inverts_the_line_and_refuses_an_unreachable_delay(typical):
+    from model.deskew_model import Loop
+    loop = Loop(typical, 3.2e9, 25.0, 1)
+    low, high = 0.224, 0.448
+    for target in (300 * PS, 360 * PS):
+        volts = test_ctrl.vctrl_for_delay(loop, 1, target, low, high)
+        assert loop.line_delay(1, volts) == pytest.approx(target, abs=0.01 * PS)
+    assert test_ctrl.vctrl_for_delay(loop, 1, 300 * PS, low, high) > test_ctrl.vctrl_for_delay(loop, 1, 360 * PS,
+                                                                                                  low, high)
+    with pytest.raises(ValueError):
+        test_ctrl.vctrl_for_delay(loop, 1, 500 * PS, low, high)
+
+
+def test_typed_sets_carry_the_output_delay_and_taps():
+    for corner, delay in (("tt", 69), ("ss", 96), ("ff", 52)):
+        model = corner_from_table(params.TABLES[corner]())
+        for temp in model.temps:
+            assert model.at(temp).output_delay == pytest.approx(delay * PS)
+            assert model.at(temp).tap_shares == {"tap2": 0.25, "tap4": 0.5}
+    table = params.tt()
+    del table["output_delay_ps"]
+    with pytest.raises(Exception, match="output_delay_ps"):
+        corner_from_table(table)

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.deskew_model import (RELEASE_CYCLES, BlockParams, CornerModel, Loop, ModelError, Outputs,  # noqa: E402
+from model.deskew_model import (OUTPUT_DELAY_FALLBACK, RELEASE_CYCLES, BlockParams, CornerModel, Loop,  # noqa: E402
+                                ModelError, Outputs, tap_reads_high,
                                 band_for, dual_edge_gain_max, gain, lock_cycles, lock_point, relock_cycles)
 from model.typed import corner_from_table  # noqa: E402
 
@@ -305,6 +306,76 @@ def test_lock_windows_see_a_harmonic_as_lock():
     outputs = hold(loop)
     assert outputs.error == pytest.approx(185e-12)
     assert (outputs.in_fine, outputs.in_coarse) == (1, 1)
+
+
+# harmonic samplers
+
+D_OUT = 70e-12
+
+
+def test_taps_read_low_on_T_and_high_on_its_harmonics():
+    # On T tap4 shows ref (T - D_out)/2 = 121 ps back and tap2 60.6 ps back, both in the low half
+    assert not tap_reads_high(PERIOD, D_OUT, 0.5, PERIOD)
+    assert not tap_reads_high(PERIOD, D_OUT, 0.25, PERIOD)
+    # On 2T tap4 shows ref D_out/2 after a rising edge, on 3T tap2 shows it (T + D_out)/4 after one
+    assert tap_reads_high(2 * PERIOD, D_OUT, 0.5, PERIOD)
+    assert not tap_reads_high(2 * PERIOD, D_OUT, 0.25, PERIOD)
+    assert tap_reads_high(3 * PERIOD, D_OUT, 0.25, PERIOD)
+    assert not tap_reads_high(3 * PERIOD, D_OUT, 0.5, PERIOD)
+
+
+def test_tap4_flips_at_a_late_error_of_the_output_delay():
+    assert not tap_reads_high(PERIOD + D_OUT - 1e-12, D_OUT, 0.5, PERIOD)
+    assert tap_reads_high(PERIOD + D_OUT + 1e-12, D_OUT, 0.5, PERIOD)
+    # an early error of the same size stays low, and a doubled output delay moves the flip with it
+    assert not tap_reads_high(PERIOD - D_OUT - 1e-12, D_OUT, 0.5, PERIOD)
+    assert not tap_reads_high(PERIOD + 1.5 * D_OUT, 2 * D_OUT, 0.5, PERIOD)
+    assert tap_reads_high(PERIOD + 1.5 * D_OUT, D_OUT, 0.5, PERIOD)
+    assert not tap_reads_high(math.nan, D_OUT, 0.5, PERIOD)
+
+
+def test_harm_output_on_T_and_on_2T():
+    corner = model(output_delay=D_OUT)
+    assert hold(Loop(corner, FREQUENCY, 25, 0, vctrl=vctrl_for(PERIOD + 10e-12))).harm == 0
+    assert hold(Loop(corner, FREQUENCY, 25, 0, vctrl=vctrl_for(PERIOD + D_OUT + 5e-12))).harm == 1
+    assert hold(Loop(corner, 1 / 180e-12, 25, 0, vctrl=vctrl_for(360e-12))).harm == 1
+    assert hold(Loop(corner, 1 / 180e-12, 25, 0, vctrl=vctrl_for(180e-12))).harm == 0
+
+
+def test_harm_needs_no_spine_and_is_low_without_a_reference():
+    loop = Loop(model(output_delay=D_OUT), 1 / 180e-12, 25, 0, vctrl=vctrl_for(360e-12))
+    assert hold(loop, spine_en=0).harm == 1
+    assert loop.step(0, 0, 0, 0, 0, 0, 1, ref_present=False).harm == 0
+
+
+def test_output_delay_falls_back_on_the_corner_and_taps_on_the_stage_count():
+    data = fields()
+    params = BlockParams.from_dict(data)
+    assert params.output_delay == OUTPUT_DELAY_FALLBACK["tt"] == 69e-12
+    assert params.tap_shares == {"tap2": 0.25, "tap4": 0.5}
+    assert BlockParams(**fields(corner="ss")).output_delay == 96e-12
+    assert BlockParams(**fields(corner="ff")).output_delay == 52e-12
+    assert BlockParams(**fields(output_delay=80e-12)).output_delay == 80e-12
+
+
+@pytest.mark.parametrize("change", [
+    {"corner": "nokit"},
+    {"output_delay": -1e-12},
+    {"output_delay": "70 ps"},
+    {"tap_shares": {"tap2": 0.25}},
+    {"tap_shares": {"tap2": 0.25, "tap4": 1.5}},
+    {"tap_shares": [0.25, 0.5]},
+])
+def test_garbled_output_path_fails(change):
+    with pytest.raises(ModelError):
+        BlockParams(**fields(**change))
+
+
+def test_output_delay_blends_between_temperatures():
+    cold = BlockParams(**fields(temp=0.0, output_delay=60e-12))
+    hot = BlockParams(**fields(temp=100.0, output_delay=80e-12))
+    for order in ({0.0: cold, 100.0: hot}, {100.0: hot, 0.0: cold}):
+        assert CornerModel(order).at(25.0).output_delay == pytest.approx(65e-12)
 
 
 def test_loop_settles_at_the_static_error():

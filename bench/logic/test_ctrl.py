@@ -1011,7 +1011,9 @@ async def test_late_error(dut):
                  f"{latest * 1e12:.1f} ps against {params.output_delay * 1e12:.1f} ps")
     result.check("inside_coarse_window", latest < params.coarse_window,
                  f"{latest * 1e12:.1f} ps against {params.coarse_window * 1e12:.1f} ps")
-    result.check("harm_high_meanwhile", any(record["harm_seen"] for record in records))
+    driven = sum(record["harm"] for record in records)
+    result.figure("cycles_with_harm_high", driven)
+    result.check("harm_driven_high_meanwhile", driven > 0, "clk_div cycles with harm high at the controller's input")
     if kind == "step":
         bands = [record["band"] for record in records]
         result.check("one_band_faster", bands[-1] == band - 1 and len(set(bands)) == 2, f"bands {sorted(set(bands))}")
