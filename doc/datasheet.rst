@@ -87,7 +87,47 @@ The analog top ``deskew_analog`` has these pins.
      - supply
      - 0.7 V ± 5%
 
-The controller's pins are those of ``rtl/deskew_ctrl.sv``: ``clk`` (``clk_div``), ``rst_n``, ``gate_req`` from the core, the monitor outputs above as inputs, the analog top's control inputs above as outputs, ``lock`` and ``cal_fail``, and the register port ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_we`` and ``reg_rdata[7:0]``.
+The controller ``deskew_ctrl`` has these ports. Every input except ``rst_n`` and the register port passes a two-flop synchroniser on ``clk``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - ``clk_div`` from the analog top
+   * - ``rst_n``
+     - in
+     - Reset, asserted low without a clock and released on the second ``clk`` edge after it rises
+   * - ``gate_req``
+     - in
+     - Clock gating request from the core
+   * - ``win_hi``, ``win_lo``, ``in_fine``, ``in_coarse``
+     - in
+     - The analog top's monitor outputs of the same names
+   * - ``ref_ok``
+     - in
+     - Reference present. Its fall clears ``lock``, the lock counters and the input synchronisers without a clock, and they are released two ``clk`` edges after it returns
+   * - ``harm``
+     - in
+     - High when the lock detector's samplers on the line's ``tap2`` or ``tap4`` read high at the rising ``ref`` edge, which marks a lock on 2T or 3T. It is read once in each acquisition
+   * - ``band[2:0]``, ``pre_s``, ``pre_l``, ``pump_en``, ``arm``, ``trial``, ``spine_en``
+     - out
+     - The analog top's control inputs of the same names (``band[0]`` drives ``band0``)
+   * - ``lock``
+     - out
+     - Lock flag
+   * - ``cal_fail``
+     - out
+     - Calibration failed. The loop is held until a restart
+   * - ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_we``
+     - in
+     - Register address, write data and write enable, sampled on ``clk``
+   * - ``reg_rdata[7:0]``
+     - out
+     - Register read data for ``reg_addr``, without a clock
 
 Loop controller
 ---------------
@@ -165,28 +205,23 @@ Registers are written on the rising ``clk_div`` edge while ``reg_we`` is high, a
      - OVERRIDE
      - read and write
      - 0x00
-     - bit 3 enables the override, bits 2:0 the band. With the override enabled the next start skips the search, acquires on that band and never steps
+     - bit 3 enables the override, bits 2:0 the band. The override is read when the bias wait ends, so it takes effect at the next start, where it skips the search and acquires on that band. Drift tracking then steps bands as it does after a search
    * - 3
      - LOCK_N
      - read and write
      - 0x04
-     - fine samples in a row that set ``lock`` (0 acts as 1)
+     - fine samples in a row that set ``lock``, 1 to 128. A write of 0 is stored as 1, and a write above 128 as 128, so that the acquisition's limit of 200 cycles keeps 72 cycles for blanking, synchronisers and settling
    * - 4
      - LOCK_M
      - read and write
      - 0x04
-     - coarse misses in a row that clear ``lock`` (0 acts as 1)
-   * - 5
-     - WAIT
-     - read and write
-     - 0x40
-     - bias wait in units of 4 ``clk_div`` cycles
+     - coarse misses in a row that clear ``lock``, 1 to 255. A write of 0 is stored as 1
    * - 6
      - COMMAND
      - write
      - 
-     - writing 1 to bit 0 restarts the sequencer from the bias wait and clears ``cal_fail``; reads as 0
-   * - 7 to 15
+     - writing 1 to bit 0 restarts the sequencer from the bias wait and clears ``cal_fail``. A restart written in hold waits until ``gate_req`` falls, so the spine stays stopped. Reads as 0
+   * - 5, and 7 to 15
      -
      - read
      - 0x00
