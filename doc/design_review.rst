@@ -204,3 +204,159 @@ Findings on the revised plan
      - moderate
      - Band overlap budgeted as O ≥ 2m with the comparators' 3σ at most O/4.
      - Range bench: least overlap 43 ps at ss against 2m of about 20 ps, and each comparator's 3σ below a quarter of the overlap on its own side. Met.
+
+Findings on the logic, model and margins
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - C1
+     - The pump's up current differs from its down current by about 15% σ, because its sources and bias mirrors run near threshold and the up path has two more mirror steps. The offset bench gives 63.3 ps worst of 20 seeds at ss against 12 ps.
+     - serious
+     - The pump matches itself: its units run all the time, ``en`` only steers them into a dump node, and a slow matching loop sets the up current until the dump node draws no current.
+     - STATUS_C1
+   * - C2
+     - About 64% of a line stage's node capacitance is wire, so with 0.3 fF on every net band 0's short end at ss moves from 289 ps to 394 ps, past the 312.5 ps period.
+     - serious
+     - A stage whose own capacitance dominates its wiring, with binary-weighted band capacitors on as few plates as the bands need.
+     - STATUS_C2
+   * - C3
+     - A reference faster than band 0's short end is acquired at 2T, which the lock windows read as lock, so ``cal_fail`` stays low (logic-bench case ``cal_fail_6.0GHz``).
+     - serious
+     - ``lockdet`` samples the line's taps on the rising ``ref`` edge and gives ``harm``, which the controller reads once, when an acquisition first holds ``in_fine``.
+     - STATUS_C3
+   * - C4
+     - The receivers have one fin in each first-stage device, and their delay difference adds straight to the static error. The offset bench seeded neither.
+     - moderate
+     - Repeat the receivers' devices and seed both in the offset bench.
+     - STATUS_C4
+   * - C5
+     - The beta multiplier's core devices are single instances, so the pump current spreads by about 25% σ and 2g at ss reaches about 0.9 at +3σ.
+     - serious
+     - Repeat the core's devices so that 3σ of the pump current stays within ±25%.
+     - STATUS_C5
+   * - C6
+     - At ss the dump node sits 33 mV above ``vctrl`` at ``vth_lo`` and 30 mV below it at ``vth_hi``, which shifts the zero by about ±4.5 ps, while the offset bench measured at one level.
+     - moderate
+     - Whatever holds the dump node keeps its headroom at ``vth_lo`` at ss, and the offset bench runs at lock points near both ends of the usable window.
+     - STATUS_C6
+   * - M1
+     - ``settled_error_ps`` is counted from the lock cycle, which is defined by the same 15 ps, so it can't exceed 15 ps.
+     - serious
+     - The largest \|delay − T\| over the 20 cycles before the phase step.
+     - Open: the loop bench still counts from the lock cycle.
+   * - M2
+     - The arm rises within about 10 ps of the received ``ref``'s falling edge, so the release cycle is a race and the lock-transient comparison can be one cycle out.
+     - moderate
+     - Arm about T/4 after a received ``ref`` edge, and align both traces on the arm.
+     - Open.
+   * - M3
+     - The step comparison is mostly the static offset between model and transistors (7 of 10.1 points at tt).
+     - moderate
+     - Remove each trace's mean before the step, and print the static offset with its own row.
+     - Open.
+   * - M4
+     - The closed-form rows run the ideal line through a different path of the model, so a doubled transfer still gives 0.0 points.
+     - serious
+     - Run the ideal line through the same code as ``lock_cycles``, compare cycle counts as well, and keep a test in which a doubled transfer fails.
+     - Open.
+   * - M5
+     - Relock sees only the pump's and filter's leakage (0.9 nA at ss), not the line's footer gates or the comparators' inputs (about 4.5 nA more).
+     - serious
+     - The leakage of the whole ``vctrl`` net, and a second relock case at the 5 nA budget.
+     - STATUS_M5
+   * - M6
+     - The ramp from a cold start takes no band step, because the search leaves the lock point at least the margin from the edge.
+     - serious
+     - Also start ramps from a lock point within one ramp's drift of the edge that the drift approaches, through the band override.
+     - Open: ``ramp_band_steps`` is listed in ``signoff/pending``.
+   * - J1
+     - ``ref`` and ``fb`` carry 1 fF in the noise deck and no wire, against about 1.8 fF of detector gates.
+     - minor
+     - Load them as in the loop.
+     - Open.
+   * - J2
+     - The band switches' channel noise is not counted, and the sweep stops at 1 GHz.
+     - minor
+     - Kick the plate nodes.
+     - Open.
+   * - J3
+     - The estimate uses one operating point.
+     - minor
+     - Also run at ``vth_lm`` and report the worse.
+     - Open.
+   * - J4
+     - The time-domain check of the ISF scale is never run in the sign-off.
+     - minor
+     - Run it at tt with a project row on its ratio.
+     - Open.
+   * - J5
+     - The kit's cards carry no flicker parameters, so the estimate is white-dominated.
+     - minor
+     - Say so in the datasheet and give the figure with the simulator's default flicker raised a hundredfold.
+     - Open: the datasheet says that the estimate is white-dominated. The raised-flicker figure is not made yet.
+   * - W1
+     - A servo that runs only while the pump is enabled starts untrimmed in the first trial, and one fast enough to settle in a 32-cycle blanking is mistrimmed by the loop's own charge (10 to 24 ps).
+     - serious
+     - The units run all the time, the same units pump in every band with the band scaling their current through ``bias``, and the matching loop is slow against an acquisition.
+     - STATUS_W1
+   * - W2
+     - Locked on T, ``tap4`` crosses T/2 at a late error of D_out (52 ps at ff), so a lock test that needs ``harm`` low at all times drops lock after a band step. Locked on 3T, ``tap4`` reads as on T.
+     - serious
+     - The logic reads ``harm`` once, at the first ``in_fine`` of an acquisition, and a second sampler on ``tap2`` catches 3T.
+     - STATUS_W2
+   * - W3
+     - The loop bench raises ``pre_s`` at 0.2 ns and arms 40 cycles later, so counted from the preset a good loop reads 45 to 53 cycles.
+     - serious
+     - Hold the preset until the last ``clk_div`` cycle before the arm and count from it.
+     - Open.
+   * - W4
+     - A trim stored as a code would have to be left at its reset value for the static-error row, which the specification sets before trim.
+     - moderate
+     - The current-matched pump stores no code, so the IP has no trim and the row is measured as the pump runs.
+     - STATUS_W4
+   * - W5
+     - The clean run took 287 CPU minutes and 45 minutes on 8 cores, so a 2-core machine would run past CI's two hours.
+     - serious
+     - A budget of 160 CPU minutes and 30 minutes on 8 cores for the whole CI, faults included, and every bench prints its CPU time.
+     - STATUS_W5
+
+Findings on the controller
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - D1
+     - ``lock`` and its counters are released by the raw ``ref_ok``, which returns near a ``clk`` edge, so with N = 1 ``lock`` was set again for a cycle on stale synchroniser contents.
+     - serious
+     - Clear them asynchronously, release them from the synchronised ``ref_s``, and clear the input synchronisers with them.
+     - STATUS_D1
+   * - D2
+     - Writing the band override while locked stopped drift tracking.
+     - serious
+     - The override is read only when the sequencer leaves WAIT, and only skips the search.
+     - STATUS_D2
+   * - D3
+     - An N above about 190 sets ``cal_fail`` on a good part, and N or M written as 0 behaves as 1.
+     - moderate
+     - Clamp N and M to what the acquisition limit allows, and say so in the register table.
+     - STATUS_D3
+   * - D4
+     - A restart written during a hold starts a stopped core's spine.
+     - serious
+     - A restart waits in the hold states until ``gate_req`` falls.
+     - STATUS_D4
