@@ -137,7 +137,7 @@ Loop controller
 Start-up and band search
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-After reset the controller waits 4·``WAIT`` + 1 ``clk_div`` cycles (257 with the default of 64, which is 0.64 µs at 400 MHz) for ``pbias`` and the divider taps to settle. It then enables the spine and searches the bands from band 0, the fastest, one band slower for each trial. A trial holds ``trial`` high throughout, so the low comparator reads ``vth_lm``.
+After reset the controller waits 4000 ``clk_div`` cycles (``BIAS_WAIT_CYCLES``), which is 10 µs with a 3.2 GHz reference and 16 µs at 2.0 GHz. The wait is sized for the pump's matching loop, which must settle before the first trial, and it also covers ``pbias`` and the divider taps (about 0.4 µs). Note that the pump of this release does not contain the matching loop yet. The controller then enables the spine and searches the bands from band 0, the fastest, one band slower for each trial. A trial holds ``trial`` high throughout, so the low comparator reads ``vth_lm``.
 
 .. list-table::
    :header-rows: 1
@@ -157,26 +157,29 @@ After reset the controller waits 4·``WAIT`` + 1 ``clk_div`` cycles (257 with th
 
 A trial that leaves through the long-delay edge (``win_lo``) moves to the next slower band. A trial that stays inside for its 16 cycles brackets T, and the controller presets that band's short-delay end again and acquires with ``trial`` high. You will see ``cal_fail`` set, with the pump off and the detector disarmed, in these cases:
 
-- any trial leaves through the short-delay edge (``win_hi``);
-- band 7 leaves through the long-delay edge, so the reference is too slow;
-- the acquisition leaves the window or does not lock within 200 cycles.
+- any trial leaves through the short-delay edge (``win_hi``)
+- band 7 leaves through the long-delay edge, so the reference is too slow
+- the acquisition leaves the window or does not lock within 200 cycles
+- ``harm`` is high at the acquisition's first ``in_fine`` sample, so the loop holds 2T or 3T
 
-Note that a reference faster than band 0's trial start is not caught. Every trial then starts above T, band 0 leaves through ``win_lo`` as for a slow reference, and the search acquires the first band that holds 2T, which the lock detector reads as lock. Keep the reference within 2.0 to 3.2 GHz.
+The last case is the harmonic check. A reference faster than band 0's trial start (202 ps at ``vpre_s``, tt) makes every trial start above T. Band 0 then leaves through ``win_lo`` as it would for a slow reference, and the search acquires the first band that holds 2T. The lock detector's window samplers compare edges one period apart, so they read 2T as lock. Two more samplers in ``lockdet`` read the line's ``tap4`` and ``tap2`` on the rising ``ref`` edge. With D_out the delay of ``obuf``, the spine and the feedback receiver (52 ps at ff to 96 ps at ss), a loop locked on T has ``tap4`` (T − D_out)/2 before that edge, in the low half of ``ref``, and a loop locked on 2T has it in the high half. ``tap2`` reads high on 3T in the same way, and ``harm`` is high when either sampler reads high.
+
+The controller reads ``harm`` once in each acquisition, at the first ``in_fine`` sample after the blanking, and an acquisition on an overridden band is checked in the same way. It never reads ``harm`` in tracking, band steps or holds, because a late error of D_out moves ``tap4`` across T/2 on a good part, and a band step may reach that error. The ``lockdet`` schematic of this release has no ``harm`` samplers yet, so the check has been run only in the RTL around the loop model.
 
 Lock flag
 ~~~~~~~~~
 
-``lock`` is set after N consecutive ``in_fine`` samples and cleared after M consecutive samples outside ``in_coarse``, one sample per ``clk_div`` cycle. Both counts are registers and default to 4. Counting pauses during presets, during blanking and in hold, so the flag keeps its value through a band step and through clock gating. When ``ref_ok`` falls, ``lock`` is cleared at once without a clock, and the controller restarts from the bias wait once the reference returns.
+``lock`` is set after N consecutive ``in_fine`` samples and cleared after M consecutive samples outside ``in_coarse``, one sample per ``clk_div`` cycle. Both counts are registers and default to 4 (N from 1 to 128, M from 1 to 255). Counting pauses during presets, during blanking and in hold, so the flag keeps its value through a band step and through clock gating. When ``ref_ok`` falls, ``lock``, its counters and the input synchronisers are cleared at once without a clock. They are released from the synchronised reference two ``clk_div`` edges after ``ref_ok`` returns, when the sequencer has already restarted from the bias wait, so samples taken before the loss can't set ``lock`` again.
 
 Drift tracking
 ~~~~~~~~~~~~~~
 
-Once locked, ``trial`` is low and the comparators read ``vth_hi`` and ``vth_lo``. When ``win_hi`` is seen the controller steps to the next faster band and presets the long-delay level (``pre_l``). When ``win_lo`` is seen it steps to the next slower band and presets the short-delay level (``pre_s``). The band and the preset change on the same ``clk_div`` edge, the pump is held and the detector disarmed for the one preset cycle, and the loop then re-arms with ``trial`` low. After a step both comparators are ignored for 4 cycles, and a further step in the same direction needs one sample with both comparators inside first, or 8 fresh samples in a row outside. A step back the other way needs only the 4 cycles, so a band that turns out not to bracket T is left again at once. Band 0 never steps faster and band 7 never steps slower.
+Once locked, ``trial`` is low and the comparators read ``vth_hi`` and ``vth_lo``. When ``win_hi`` is seen the controller steps to the next faster band and presets the long-delay level (``pre_l``). When ``win_lo`` is seen it steps to the next slower band and presets the short-delay level (``pre_s``). The band and the preset change on the same ``clk_div`` edge, the pump is held and the detector disarmed for the one preset cycle, and the loop then re-arms with ``trial`` low. After a step both comparators are ignored for 4 cycles, and a further step in the same direction needs one sample with both comparators inside first, or 8 fresh samples in a row outside. A step back the other way needs only the 4 cycles, so a band that turns out not to bracket T is left again at once. Band 0 never steps faster and band 7 never steps slower. Tracking works in the same way on a band set through the OVERRIDE register.
 
 Clock gating
 ~~~~~~~~~~~~
 
-Raise ``gate_req`` to stop the spine. The request is taken only in tracking, outside the blanking after a step, so a request made during the bias wait, the search, the acquisition or a band step waits until these have ended. The pump stops and the detector is disarmed on one edge, and ``spine_en`` falls on the next. During the hold the comparators are still read. A ``vctrl`` that has leaked past ``vth_lo`` is preset to ``vpre_l``, and one past ``vth_hi`` to ``vpre_s``, for one cycle each time. When you drop ``gate_req``, ``spine_en``, ``arm`` and ``pump_en`` rise on the same edge with ``trial`` low, and ``pd_release`` releases the detector once ``gate_on`` follows. A calibration failure also honours ``gate_req`` by closing the spine gate.
+Raise ``gate_req`` to stop the spine. The request is taken only in tracking, outside the blanking after a step, so a request made during the bias wait, the search, the acquisition or a band step waits until these have ended. The pump stops and the detector is disarmed on one edge, and ``spine_en`` falls on the next. During the hold the comparators are still read. A ``vctrl`` that has leaked past ``vth_lo`` is preset to ``vpre_l``, and one past ``vth_hi`` to ``vpre_s``, for one cycle each time. When you drop ``gate_req``, ``spine_en``, ``arm`` and ``pump_en`` rise on the same edge with ``trial`` low, and ``pd_release`` releases the detector once ``gate_on`` follows. A calibration failure also honours ``gate_req`` by closing the spine gate. A restart written to COMMAND during a hold waits until ``gate_req`` falls, so the spine of a stopped core stays stopped.
 
 Registers
 ~~~~~~~~~
