@@ -53,7 +53,16 @@ Presets
    While ``pre_s`` or ``pre_l`` is high, vctrl settles toward ``vpre_s`` or ``vpre_l`` with the preset's time constant, exp(−T/τ) per cycle.
 
 Outputs
-   ``win_hi`` is high when vctrl lies above ``vth_hi``, and ``win_lo`` when it lies below ``vth_lo``, or below ``vth_lm`` while ``trial`` is high. Each trip point is moved inward by the measured comparator offset, the direction that hurts the band search, and ``Loop(..., offset_sign=-1)`` moves it outward. ``in_fine`` and ``in_coarse`` are high when a spine edge lies within the fine or the coarse window of the nearest reference edge. Like the lock detector's samplers, they can't tell a delay of 2T from lock. With the reference absent, ``ref_ok`` is low and nothing moves.
+   ``win_hi`` is high when vctrl lies above ``vth_hi``, and ``win_lo`` when it lies below ``vth_lo``, or below ``vth_lm`` while ``trial`` is high. Each trip point is moved inward by the measured comparator offset, the direction that hurts the band search, and ``Loop(..., offset_sign=-1)`` moves it outward. ``in_fine`` and ``in_coarse`` are high when a spine edge lies within the fine or the coarse window of the nearest reference edge. Like the lock detector's window samplers, they can't tell a delay of 2T from lock, and ``harm`` is there to do that. With the reference absent, ``ref_ok`` and ``harm`` are low and nothing moves.
+
+Harmonic samplers
+   The line's own delay is the loop delay less D_out (``output_delay``), the delay of ``obuf``, the spine and the feedback receiver. A tap lies at the share s (``tap_shares``) of the line's own delay, so at a rising ``ref`` edge its sampler sees the reference as it was s·(delay − D_out) earlier, and reads high when that falls in the high half of ``ref``:
+
+   .. math::
+
+      h_s[n] = \left[\, \left(-s\,(\mathrm{delay}_{band}(v_{ctrl}[n+1], \theta) - D_{out})\right) \bmod T < T/2 \,\right]
+
+   ``harm`` is high when either ``tap2`` (s = 2/8) or ``tap4`` (s = 4/8) reads high. Locked on T, ``tap4`` sees ``ref`` (T − D_out)/2 back, in its low half with D_out/2 of margin. Locked on 2T it sees ``ref`` D_out/2 after a rising edge, and locked on 3T ``tap2`` sees it (T + D_out)/4 after one, so both harmonics read high. Near T, ``tap4`` flips at a late error of D_out, while an early error of the same size leaves it low. The taps are read from the line at the vctrl that the cycle ends with, ahead of the spine gate, so ``harm`` needs no spine edge. A line that has lost its edges reads low.
 
 Using the model
 ---------------
@@ -69,7 +78,7 @@ You drive ``Loop.step`` once per reference cycle with the logic's outputs, as he
    loop = Loop(corner, 3.2e9, temp=25, band=band)
    print(lock_cycles(loop))
 
-``model/typed.py`` builds a model from a datasheet table (``corner_from_table``). Each band's line is straight through its delay at ``vpre_s`` and at ``vth_lo``, and the transfer is linear through zero at the typed slope, given as a ratio to the ideal 2·I·e.
+``model/typed.py`` builds a model from a datasheet table (``corner_from_table``). Each band's line is straight through its delay at ``vpre_s`` and at ``vth_lo``, and the transfer is linear through zero at the typed slope, given as a ratio to the ideal 2·I·e. A typed table must give ``output_delay_ps`` and ``tap_shares`` itself.
 
 The functions of the model bench are these.
 
@@ -135,6 +144,12 @@ Every parameter is given at each measured temperature, in SI units.
    * - ``static_error``
      - Settled mean of delay − T in lock
      - Loop bench, or the transfer's own zero where no loop run is made
+   * - ``output_delay``
+     - D_out, the delay of ``obuf``, the spine and the feedback receiver. It may be left out, and a set without it takes the typed figure of its corner (52 ps at ff, 69 ps at tt, 96 ps at ss). A set of any other corner without it fails
+     - Typed in from the schematic. The model bench does not measure it yet, so its models use the typed figure
+   * - ``tap_shares``
+     - Shares of the line's own delay at ``tap2`` and ``tap4``, given for these two keys only and each between 0 and 1. They default to 2/8 and 4/8, since the line's eight stages are alike
+     - The line's stage count
 
 What the model leaves out
 -------------------------
@@ -146,4 +161,5 @@ What the model leaves out
 - Jitter, mismatch between rising and falling edges, and the duty error of the line are not modelled. Their share of the static error enters through the measured static error alone. The line's stages are starved on their falling output only, so the rising and falling edges cross different stages' slow transitions and settle at different errors (+2.5 ps and +0.9 ps at tt, +1.6 ps and −0.6 ps at ff, on transistors). The model gives both edges the same delay.
 - Where the static error is taken from the transfer's own zero, the model settles 2.3 ps below the transistor loop's rising-edge error at tt, which is 7% of a 0.1 UI step.
 - The line's delay is held at the ends of the measured vctrl grid.
+- ``harm`` is exact to D_out and the tap shares. The tap samplers' offset and setup time and any spread between the line's stages are not carried, so the margins of the harmonic check must come from the lock detector's bench, which does not measure them yet.
 - The whole loop delay is taken to depend on vctrl over the edge's whole transit. On transistors only the line does, and an edge crosses it first, before the buffer, the spine and the receiver. After a 0.1 UI step at tt the transistor loop's second edge is therefore the larger one (+11.2 ps against +8.4 ps), while the model's first is (+9.8 ps against +9.3 ps).
