@@ -263,3 +263,24 @@ Operating points of the gate deck
 
 Comparator deck stopped at 16 ns
    ``bench/tb_wcomp.sp`` stopped at 16 ns with a timestep too small in the branch of its ideal ``trial`` source, at tt and at every crossing. The deck now drives ``trial`` through 1 kΩ, as a logic output would. The range bench, which measures the comparators' trip points over 20 seeds, runs at tt, ss and ff in the sign-off.
+
+
+Harmonic check and controller repairs
+-------------------------------------
+
+The controller before these repairs was run by hand on the logic bench's new cases, as a copy with a ``harm`` input that nothing reads so that the bench could drive it. The repaired controller's figures come from ``signoff sim signoff/deskew.toml logic``, which gives 0 failures in 27 cases. Both runs are of the RTL around the loop model.
+
+A fast reference acquired at 2T (C3)
+   A reference faster than band 0's trial start was acquired at 2T and read as locked, so ``cal_fail`` stayed low. At 6.0 GHz the search acquired band 1 at 2T (333 ps), and the logic bench gave 1 failure in 20 cases. Two samplers that read the line's ``tap4`` and ``tap2`` on the rising ``ref`` edge now give ``harm``, which is high on 2T and 3T, and an acquisition that finds it high at its first ``in_fine`` sample sets ``cal_fail``. A copy that also read ``harm`` in tracking, band steps and holds dropped lock and set ``cal_fail`` in both late-error cases at ff (54.0 ps late after a relock and 53.5 ps after a band step, against a D_out of 52 ps), so ``harm`` is read once in each acquisition. Before the repair ``cal_fail_6.0GHz`` locked on band 1 and ``cal_fail_3T_band_7`` (4.31 GHz, acquired on band 7 through the override) locked and tracked on band 7. Both now set ``cal_fail`` from the acquisition, and ``late_error_relock`` passes on both controllers, since the earlier one never read ``harm``. The ``lockdet`` schematic has no ``harm`` samplers yet, so the check has run on the model's samplers alone.
+
+Lock set again from stale samples (D1)
+   ``lock`` and its counters were cleared by ``ref_ok`` itself and released with it, and the input synchronisers kept their contents while ``clk_div`` was stopped. In ``reference_return_phases`` (N = 1, ``ref_ok`` returning 1.1, 0.6 and 0.1 ns before and 0.1 and 0.6 ns after the first ``clk_div`` edge) the earlier controller set ``lock`` for one cycle at each of the three returns before the edge, with ``fine_pipe`` and ``coarse_pipe`` still at 11. The flag, its counters and the input synchronisers are now cleared without a clock and released from the synchronised ``ref_s``, and the case passes at all five phases.
+
+Band override stopped drift tracking (D2)
+   With the override set, tracking never stepped a band. Before the repair ``drift_with_override`` (band 1 cooled from 105 to 0 °C across its long edge, ``tt_drift``) took 0 steps for 1 crossing, and ``late_error_band_step`` (band 6 at ff with ``win_hi`` held) stayed on band 6. The override is now read only when the bias wait ends, where it skips the search. The first case now takes one step from band 1 to 2 with a peak error of 0.196 UI, and the second one step from band 6 to 5 with lock held.
+
+Lock count beyond the acquisition limit (D3)
+   N and M were stored as written. In ``lock_count_limits`` the earlier controller read back 0, 0, 255 and 129 for writes of 0 to N and M and of 255 and 129 to N, and with N = 255 it set ``cal_fail`` after the acquisition's 200 cycles. N is now clamped to 1 to 128, which leaves 72 cycles of the acquisition for blanking, synchronisers and settling, and M to 1 to 255. The case passes, and with N = 128 the loop locks after 131 cycles of acquisition.
+
+Restart in hold (D4)
+   A restart written to COMMAND while ``gate_req`` was high went to the bias wait at once, which leads on to a search with the spine running. In ``restart_in_hold`` the earlier controller left HOLD_STOP, HOLD and HOLD_PRESET for the bias wait on the write. A restart written in a hold state now waits there until ``gate_req`` falls, and the case passes in all three states, with the spine stopped until the release and a relock after it.
