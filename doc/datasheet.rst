@@ -556,7 +556,7 @@ Logic bench results
 
 ``bench/logic.py`` runs the RTL in Icarus with cocotb, closed around the sampled loop model (model, not transistors). One clock of ``clk_div`` steps the model by eight reference cycles with the controller's outputs. The comparator decisions are latched at the ``clk_div`` edge and reach the controller after the comparator latency.
 
-The parameter sets are typed in from schematic block runs. The tt line comes from an earlier hand run of the model stage at 0, 25 and 105 °C, whose line is unchanged since. The pump, leakage, C_LF and preset settling of tt (at 0, 25 and 105 °C) and ss (at 105 °C) come from the model stage of the ``signoff run`` made after the pump's sources were widened and the filter went to 1.75 pF. Their static error, transfer slope and lock windows come from the model-stage runs of this release, after the lock detector and the detector's pulse-ending devices changed. The band ends at ss and ff come from the range bench at the corner's temperature, with the temperature slope of the tt run. The ff set takes these figures from tt at 0 °C, with C_LF scaled by the corner's capacitor spread, until the model stage runs at ff. Every set carries the comparators' worst trip points over 20 seeds and their latency, from the model stage at tt and ss and from the range bench at ff. Two further sets are stresses, not corners: ``ss_rising`` reverses the leakage, and ``tt_drift`` gives the tt line an assumed slope of 0.1 % per °C, because the measured long ends move by less than 5 ps from 0 to 105 °C, so that no temperature ramp takes a locked loop across a band edge.
+The parameter sets are typed in from schematic block runs. The tt line comes from an earlier hand run of the model stage at 0, 25 and 105 °C, whose line is unchanged since. The pump, leakage, C_LF and preset settling of tt (at 0, 25 and 105 °C) and ss (at 105 °C) come from the model stage of the ``signoff run`` made after the pump's sources were widened and the filter went to 1.75 pF. Their static error, transfer slope and lock windows come from the model-stage runs of this release, after the lock detector and the detector's pulse-ending devices changed. The band ends at ss and ff come from the range bench at the corner's temperature, with the temperature slope of the tt run. The ff set takes these figures from tt at 0 °C, with C_LF scaled by the corner's capacitor spread, until the model stage runs at ff. Every set carries the comparators' worst trip points over 20 seeds and their latency, from the model stage at tt and ss and from the range bench at ff. Every set also carries the output path's delay D_out (``obuf``, the spine and the feedback receiver), 69 ps at tt, 96 ps at ss and 52 ps at ff, typed in from the schematic at the corner's own temperature and used at every temperature of the set, and the shares of the line's delay at ``tap2`` and ``tap4`` (2/8 and 4/8). No bench of this release measures D_out yet, and the ``harm`` that the controller sees comes from the model's tap samplers. Two further sets are stresses, not corners: ``ss_rising`` reverses the leakage, and ``tt_drift`` gives the tt line an assumed slope of 0.1 % per °C, because the measured long ends move by less than 5 ps from 0 to 105 °C, so that no temperature ramp takes a locked loop across a band edge.
 
 Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``--strict`` to exit with status 1 when any of them fails.
 
@@ -566,53 +566,74 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
    * - Case
      - Set
      - Result
-   * - Cold start at 2.0, 2.6 and 3.2 GHz
+   * - Cold start at 2.0, 2.6 and 3.2 GHz (``cold_start_*``)
      - tt
-     - locked on bands 3, 2 and 1, 295 to 304 ``clk_div`` cycles after reset, 19 to 20 reference cycles from the acquisition preset, settled error 0.72 ps
-   * - Reference at 1.0 GHz
+     - locked on bands 3, 2 and 1, 4038 to 4047 ``clk_div`` cycles after reset, 19 to 20 reference cycles from the acquisition preset, settled error 0.72 ps
+   * - Reference at 1.0 GHz (``cal_fail_1.0GHz``)
      - tt
      - ``cal_fail`` set after eight trials, loop held
-   * - Reference at 6.0 GHz
+   * - Reference at 6.0 GHz (``cal_fail_6.0GHz``)
      - tt
-     - fails: every trial starts above T, and the search acquires band 1 at 2T (333 ps), where the lock detector reads lock
-   * - Search trial starting below T/2 (2.0 GHz)
+     - every trial starts above T, the search acquires band 1, ``harm`` reads high at 2T and ``cal_fail`` is set 4035 ``clk_div`` cycles after reset, loop held
+   * - Acquisition at 3T on band 7 through the override, 4.31 GHz (``cal_fail_3T_band_7``)
+     - tt
+     - ``cal_fail`` set from the acquisition with the delay at 695.2 ps against 3T = 696.1 ps, loop held
+   * - Search trial starting below T/2, 2.0 GHz (``search_below_half_period``)
      - ff
      - band 0 starts at 144 ps, locks on band 7
-   * - Search 3 ps inside band 0's margin at the worst trip point (2.571 GHz)
+   * - Search 3 ps inside band 0's margin at the worst trip point, 2.570 GHz (``search_band_boundary_inside``)
      - ss
      - locks on band 0
-   * - Search 3 ps past band 0's margin at the worst trip point (2.532 GHz)
+   * - Search 3 ps past band 0's margin at the worst trip point, 2.531 GHz (``search_band_boundary_beyond``)
      - ss
-     - band 1 starts at 375.5 ps, below T, and locks on band 1
-   * - Reference absent at start, and lost while locked
+     - band 1 starts at 381.3 ps, below T, and locks on band 1
+   * - Reference absent at start, and lost while locked (``reference_absent_at_start``, ``reference_lost_while_locked``)
      - tt
-     - held without a clock, ``lock`` cleared without a clock, restart and relock after 292 ``clk_div`` cycles
-   * - ``gate_req`` in each of the 11 sequencer states
+     - held without a clock, ``lock`` cleared without a clock, restart and relock after 4036 ``clk_div`` cycles
+   * - ``ref_ok`` returning 1.1, 0.6 and 0.1 ns before and 0.1 and 0.6 ns after a ``clk_div`` edge with N = 1 (``reference_return_phases``)
+     - tt
+     - ``lock`` and the input synchronisers cleared, no ``lock`` from samples taken before the loss, restart from the bias wait at every phase
+   * - ``gate_req`` in each of the 11 sequencer states (``gate_in_every_state``)
      - tt
      - deferred until tracking, pump and detector stopped a cycle before the gate
-   * - Hold of 10 µs and of 1 ms with −0.90 nA of leakage (3.2 GHz, 105 °C)
+   * - Hold of 10 µs and of 1 ms with −0.90 nA of leakage, 3.2 GHz and 105 °C (``hold_10us``, ``hold_1ms``)
      - ss
      - no preset and 7 presets in hold, every edge within 15 ps after 0 and 13 reference cycles
-   * - Hold of 1 ms with +0.90 nA of leakage
+   * - Hold of 1 ms with +0.90 nA of leakage (``hold_1ms_leaking_up``)
      - ``ss_rising``
      - 23 presets at the short-delay edge, every edge within 15 ps after 8 reference cycles
-   * - Three releases of the gate
+   * - Three releases of the gate (``gate_release``)
      - tt
      - ``spine_en``, ``arm`` and ``pump_en`` rise together with ``trial`` low
-   * - Cooling from 105 to 0 °C over 20 µs across band 1's long edge (2.700 GHz)
+   * - Restart written in HOLD_STOP, HOLD and HOLD_PRESET (``restart_in_hold``)
+     - tt
+     - the sequencer stays in hold with the spine stopped until ``gate_req`` falls, then restarts and relocks
+   * - Relock from a hold with a late error past D_out, band 4 through the override, 3.2 GHz and 0 °C (``late_error_relock``)
+     - ff
+     - latest error 54.0 ps against a D_out of 52 ps and a coarse window of 56 ps, ``harm`` high for 7 ``clk_div`` cycles, lock held, no ``cal_fail``, settled to 0.67 ps
+   * - Cooling from 105 to 0 °C over 20 µs across band 1's long edge, 2.700 GHz (``one_step_per_crossing``)
      - ``tt_drift``
      - one band step, peak error 0.196 UI, lock held
-   * - ``win_hi`` held high for 10 cycles in lock (2.6 GHz)
+   * - The same with band 1 set through the override (``drift_with_override``)
+     - ``tt_drift``
+     - one band step from band 1 to 2, peak error 0.196 UI, lock held
+   * - ``win_hi`` held high for 10 cycles in lock, 2.6 GHz (``step_sequence_short_edge``)
      - tt
-     - one step from band 2 to 1 with ``pre_l`` on the same edge, then back to band 2 and locked; held high for 40 cycles it steps every 14 cycles and walks back afterwards
-   * - Lock point after the search (3.2 GHz)
+     - one step from band 2 to 1 with ``pre_l`` on the same edge, then back to band 2 and locked. Held high for 40 cycles it steps every 14 cycles and walks back afterwards
+   * - Band step from band 6 to 5 with a late error past D_out, 2.7975 GHz and 0 °C (``late_error_band_step``)
+     - ff
+     - latest error 53.5 ps, ``harm`` high for 1 ``clk_div`` cycle, one step, lock held, no ``cal_fail``
+   * - Lock point after the search, 3.2 GHz (``lock_point_margin_ff``)
      - ff
      - band 3, 74 mV above ``vth_lo`` against a margin of 29.4 mV, and 161 mV below ``vth_hi``
-   * - Register access and lock counts
+   * - Register access and lock counts (``register_access``, ``lock_counts``)
      - tt
-     - lock after 6 fine samples and drop after 3 misses with N = 6 and M = 3
+     - reserved addresses (5 and 7 to 15) read 0, the bias wait lasts 4000 cycles, and lock comes after 6 fine samples and drops after 3 misses with N = 6 and M = 3
+   * - Largest and smallest lock counts (``lock_count_limits``)
+     - tt
+     - writes of 0, 129 and 255 to N read 1, 128 and 128, and of 0 and 255 to M read 1 and 255. With N = 128 the loop locks after 131 cycles of acquisition, M = 255 drops lock on the 255th miss and M = 0 on the first
 
-The run ``signoff sim signoff/deskew.toml logic`` of this release gives ``cases = 20`` and ``failures = 1``. The failure is the reference at 6.0 GHz. A reference faster than band 0's trial start (202 ps at vpre_s, tt) makes every trial start above T, the detector then pumps toward the long-delay edge, and the search walks on to the first band that holds 2T. The lock detector compares edges one period apart, so it reads 2T as lock. The same happens at 5.0 GHz, where T = 200 ps lies inside band 0's tuning range (197.6 ps at ``vth_hi``) but below its trial start, and the search takes band 2 at 400 ps. The controller can't tell this from a slow reference, because both leave band 0 through ``win_lo``.
+The run ``signoff sim signoff/deskew.toml logic`` of this release gives ``cases = 27`` and ``failures = 0`` (model and RTL). The two late-error cases show why ``harm`` is read only in the acquisition. Their error passes D_out after a band step or a relock, so ``harm`` reads high on a good part while the error stays inside the coarse window, and a controller that read it there would drop lock and set ``cal_fail``.
 
 Matching, duty cycle and jitter
 -------------------------------
