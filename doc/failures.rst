@@ -271,7 +271,7 @@ Harmonic check and controller repairs
 The controller before these repairs was run by hand on the logic bench's new cases, as a copy with a ``harm`` input that nothing reads so that the bench could drive it. The repaired controller's figures come from ``signoff sim signoff/deskew.toml logic``, which gives 0 failures in 27 cases. Both runs are of the RTL around the loop model.
 
 A fast reference acquired at 2T (C3)
-   A reference faster than band 0's trial start was acquired at 2T and read as locked, so ``cal_fail`` stayed low. At 6.0 GHz the search acquired band 1 at 2T (333 ps), and the logic bench gave 1 failure in 20 cases. Two samplers that read the line's ``tap4`` and ``tap2`` on the rising ``ref`` edge now give ``harm``, which is high on 2T and 3T, and an acquisition that finds it high at its first ``in_fine`` sample sets ``cal_fail``. A copy that also read ``harm`` in tracking, band steps and holds dropped lock and set ``cal_fail`` in both late-error cases at ff (54.0 ps late after a relock and 53.5 ps after a band step, against a D_out of 52 ps), so ``harm`` is read once in each acquisition. Before the repair ``cal_fail_6.0GHz`` locked on band 1 and ``cal_fail_3T_band_7`` (4.31 GHz, acquired on band 7 through the override) locked and tracked on band 7. Both now set ``cal_fail`` from the acquisition, and ``late_error_relock`` passes on both controllers, since the earlier one never read ``harm``. The ``lockdet`` schematic has no ``harm`` samplers yet, so the check has run on the model's samplers alone.
+   A reference faster than band 0's trial start was acquired at 2T and read as locked, so ``cal_fail`` stayed low. At 6.0 GHz the search acquired band 1 at 2T (333 ps), and the logic bench gave 1 failure in 20 cases. Two samplers that read the line's ``tap4`` and ``tap2`` on the rising ``ref`` edge now give ``harm``, which is high on 2T and 3T, and an acquisition that finds it high at its first ``in_fine`` sample sets ``cal_fail``. A copy of the repaired controller that also read ``harm`` in tracking, band steps and holds (hand run) dropped lock and set ``cal_fail`` in both late-error cases at ff (54.0 ps late after a relock and 53.5 ps after a band step, against a D_out of 52 ps), so ``harm`` is read once in each acquisition. Before the repair ``cal_fail_6.0GHz`` locked on band 1 and ``cal_fail_3T_band_7`` (4.31 GHz, acquired on band 7 through the override) locked and tracked on band 7. Both now set ``cal_fail`` from the acquisition, and ``late_error_relock`` passes on both controllers, since the earlier one never read ``harm``. The ``lockdet`` schematic has no ``harm`` samplers yet, so the check has run on the model's samplers alone.
 
 Lock set again from stale samples (D1)
    ``lock`` and its counters were cleared by ``ref_ok`` itself and released with it, and the input synchronisers kept their contents while ``clk_div`` was stopped. In ``reference_return_phases`` (N = 1, ``ref_ok`` returning 1.1, 0.6 and 0.1 ns before and 0.1 and 0.6 ns after the first ``clk_div`` edge) the earlier controller set ``lock`` for one cycle at each of the three returns before the edge, with ``fine_pipe`` and ``coarse_pipe`` still at 11. The flag, its counters and the input synchronisers are now cleared without a clock and released from the synchronised ``ref_s``, and the case passes at all five phases.
