@@ -6,8 +6,9 @@ import re
 
 import numpy as np
 
+import range as delay_range
 from measure import MeasureError, crossings, read_wrdata
-from spicerun import write_whole
+from spicerun import set_max_step, write_whole
 
 BANDS = 8
 LEVELS = ("vth_hi", "vpre_s", "vpre_l", "vth_lm", "vth_lo")
@@ -25,12 +26,21 @@ CHARGE_CURRENT = 100e-6
 CHARGE_START = 1e-9
 CHARGE_LENGTH = 1e-9
 
+# The presets settle with a time constant near 0.5 ns, so 2 ps steps read it to under 1 ps.
+PRESET_MAX_STEP = 2e-12
+
 # The lock detector run slides fb 2 ps a cycle against ref, which halves its CPU time against
 # 1 ps and places each window edge within 1 ps.
 SLIDE_PERIOD = 312.5e-12
 SLIDE_FROM = -80e-12
 SLIDE_STEP = 2e-12
 SLIDE_CYCLES = 83
+
+# Steps of up to 2 ps leave every window edge where 1 ps steps put it, at a fifth less CPU time.
+SLIDE_MAX_STEP = 2e-12
+
+# Steps of up to 2 ps move the line's delays by about 0.1 ps against 1 ps steps, at half the CPU time.
+LINE_STEP = 2e-12
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 
@@ -74,6 +84,21 @@ def at_temperature(setup, temp):
     if (setup.folder / ".spiceinit").exists():
         write_whole(other.folder / ".spiceinit", (setup.folder / ".spiceinit").read_text())
     return other
+
+
+# line ramps
+
+def line_samples(setup, ramp, name, title, max_step=LINE_STEP):
+    """Delay samples of one ramp of the range bench's open path, or None where the edges can't be read."""
+    data = setup.folder / f"{name}.data"
+    setup.run(name, title, set_max_step(delay_range.line_deck(setup, [ramp], data), max_step))
+    names = [f"v({kind}_{ramp.name})" for kind in ("ref", "fb", "ctl")]
+    columns = read_wrdata(data, names)
+    try:
+        return delay_range.ramp_samples(columns["time"], *(columns[name] for name in names), ramp, setup.vdd / 2)
+    except MeasureError as error:
+        print(f"  {ramp.name}: {error}")
+        return None
 
 
 # pump currents, leakage and levels
@@ -181,7 +206,8 @@ def preset_deck(vdd, levels, data):
     lines.append(f".ic v(vs_low)={low:.4f} v(vl_low)={low:.4f} v(vs_high)={high:.4f} v(vl_high)={high:.4f} "
                  f"v(vc)={low:.4f}")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.4e}", f"wrdata {data} v(vs_low) v(vs_high) v(vl_low) v(vl_high) v(vc)", ".endc"]
+              f"tran 1p {stop:.4e} 0 {PRESET_MAX_STEP:g}",
+              f"wrdata {data} v(vs_low) v(vs_high) v(vl_low) v(vl_high) v(vc)", ".endc"]
     return "\n".join(lines)
 
 
@@ -243,7 +269,7 @@ def lockdet_deck(vdd, data):
         "Cf fine 0 0.5f",
         "Cc coarse 0 0.5f",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        f"tran 1p {stop:.4e} 0 1p uic",
+        f"tran 1p {stop:.4e} 0 {SLIDE_MAX_STEP:g} uic",
         f"wrdata {data} v(ref) v(fb) v(fine) v(coarse)",
         ".endc",
     ]

@@ -32,6 +32,9 @@ WARM = 3
 MEASURED = 2
 TAIL_PERIODS = 1.7
 
+# Steps of up to 2 ps move the line's edges by about 0.1 ps against 1 ps steps, at half the CPU time.
+MAX_STEP = 2e-12
+
 PATH_CELLS = ("rx", "vcdl", "obuf")
 PARENT_FILES = ("vcdl",)
 
@@ -146,7 +149,7 @@ def held_deck(setup, cells, cases, frequency, data):
     nodes = " ".join(f"v(ref_{case}) v(spine_{case}) v(fb_{case})" for case in cases)
     stop = QUIET + (total + TAIL_PERIODS) * period
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {nodes}",
-              f"tran 1p {stop:.6e} 0 1p uic", f"wrdata {data} {nodes}", ".endc"]
+              f"tran 1p {stop:.6e} 0 {MAX_STEP:g} uic", f"wrdata {data} {nodes}", ".endc"]
     return "\n".join(lines)
 
 
@@ -325,7 +328,6 @@ def main():
     parser.add_argument("--corner", default="tt", help="corner for a hand run (signoff sets its own)")
     parser.add_argument("--folder", help="run folder for a hand run")
     args = parser.parse_args()
-    started = clock.process_time()
     setup = Setup(args.folder, args.corner)
     sigma_vt, count = mismatch_settings(setup.corner)
     print(f"duty bench at {setup.corner}, {setup.vdd} V, {setup.temp} C, {count} seeds, "
@@ -356,8 +358,9 @@ def main():
     print(f"min_pct = {low:.3f}")
     print(f"max_pct = {high:.3f}")
     ngspice = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {ngspice.ru_utime + ngspice.ru_stime:.1f}")
-    print(f"python_cpu_s = {clock.process_time() - started:.1f}")
+    own = clock.process_time()
+    print(f"ngspice_cpu_s = {ngspice.ru_utime + ngspice.ru_stime:.1f}")
+    print(f"cpu_s = {ngspice.ru_utime + ngspice.ru_stime + own:.1f}")
     return 0
 
 

@@ -56,12 +56,15 @@ EDGE = 15e-12
 LOGIC_EDGE = 20e-12
 SPINE_LOAD = 100e-15
 STEP_CYCLE = 50
-END_CYCLE = 80
 STEP_UI = 0.1
 COMPARED = 20
+
+# Stop once the compared cycles after the step have passed, since no figure reads a later cycle.
+END_CYCLE = STEP_CYCLE + COMPARED
 FIRST_EDGE = 0.1e-9
 SUPPLY_RAMP = 50e-12
 PRESET_ON = 0.2e-9
+LOOP_STEP = 2e-12
 
 # The detector is armed 40 reference cycles (five clk_div cycles, 12.5 ns) after power-up, which
 # covers pbias settling at the worst corner (about 9 ns at ss). The arm follows a reference edge
@@ -132,14 +135,30 @@ def band_clock(rows, grid, levels):
     return 1 / float(np.clip(2 * long - short, 1 / FASTEST, 1 / SLOWEST))
 
 
-def measure_tuning(setup, grid, levels, count=None, rows=None):
+def tuning(setup, bands, grid, frequency):
+    """Loop delay per band against vctrl, from one ramp a band as in the range bench, at the line's own step."""
+    grid = np.asarray(grid, dtype=float)
+    if grid.size < 2 or np.any(np.diff(grid) <= 0):
+        raise MeasureError("the vctrl grid must ascend with two points or more")
+    table = []
+    for band in bands:
+        ramp = delay_range.Ramp(f"tune{band}", band, frequency, float(grid[0]), float(grid[-1]),
+                                delay_range.ramp_cycles(float(grid[0]), float(grid[-1]), float(np.min(np.diff(grid)))))
+        samples = blocks.line_samples(setup, ramp, ramp.name, f"tuning of band {band}")
+        rising = samples and samples["rise"]
+        table.append([math.nan if (value := delay_range.delay_at(rising, level)) is None else value for level in grid])
+    return {"vctrl": grid.tolist(), "delay": table, "frequency": frequency, "bands": list(bands)}
+
+
+def measure_tuning(setup, grid, levels, count=None, rows=None, longest=1 / SLOWEST):
     """Tuning curves band by band, each clocked near the period that it serves.
 
-    Without a count the sweep stops one band past the first whose delay at vth_lm reaches 500 ps,
-    because a search at 2.0 GHz never tries a band after it. Bands past the sweep stay unmeasured (nan).
+    Without a count the sweep stops one band past the first whose delay at vth_lm reaches the longest
+    period (500 ps), because a search at 2.0 GHz never tries a band after it. Bands past the sweep stay
+    unmeasured (nan).
     """
     rows = list(rows or [])
-    stop = next((band for band, row in enumerate(rows) if finite_delay(grid, row, levels["vth_lm"]) >= 1 / SLOWEST),
+    stop = next((band for band, row in enumerate(rows) if finite_delay(grid, row, levels["vth_lm"]) >= longest),
                 None)
     for band in range(len(rows), BANDS):
         if count is not None and band >= count:
@@ -147,9 +166,9 @@ def measure_tuning(setup, grid, levels, count=None, rows=None):
         if count is None and stop is not None and band > stop + 1:
             break
         frequency = band_clock(rows, grid, levels)
-        result = delay_range.tuning(setup, [band], grid, frequency)
+        result = tuning(setup, [band], grid, frequency)
         rows.append(tuning_rows(result, [band], len(grid))[band])
-        if stop is None and finite_delay(grid, rows[-1], levels["vth_lm"]) >= 1 / SLOWEST:
+        if stop is None and finite_delay(grid, rows[-1], levels["vth_lm"]) >= longest:
             stop = band
     return rows + [[math.nan] * len(grid) for _ in range(BANDS - len(rows))]
 
@@ -242,8 +261,8 @@ def worst_offsets(trips):
     return result
 
 
-def measure_blocks(setup, temp):
-    """Pump, levels, preset and tuning curves at one temperature."""
+def measure_blocks(setup, temp, longest=1 / SLOWEST):
+    """Pump, levels, preset and tuning curves at one temperature, for searches up to the longest period."""
     here = blocks.at_temperature(setup, temp)
     print(f"blocks at {temp:g} C in {here.folder}")
 
@@ -260,7 +279,7 @@ def measure_blocks(setup, temp):
 
     print("  tuning curves")
     grid = vctrl_grid(here.vdd)
-    rows = measure_tuning(here, grid, levels)
+    rows = measure_tuning(here, grid, levels, longest=longest)
     print_tuning(rows)
     return {"temp": float(temp), "pump": pump, "preset": preset, "grid": grid, "rows": rows}
 
@@ -342,13 +361,14 @@ def write_tuning(path, params):
                                                 for row in params.delay])
 
 
-def fit_model(setup, temps, monitors=None):
+def fit_model(setup, temps, monitors=None, longest=1 / SLOWEST):
     """Measure the blocks at the corner's temperature and at temps, and fit the corner model.
 
-    Without monitors the comparators and lock windows are measured as well.
+    Without monitors the comparators and lock windows are measured as well. The bands are tuned up to
+    the search for the longest period.
     """
     order = [setup.temp] + [temp for temp in temps if temp != setup.temp]
-    calls = [(measure_blocks, (setup, temp)) for temp in order]
+    calls = [(measure_blocks, (setup, temp, longest)) for temp in order]
     if monitors is None:
         calls += [(measure_trips, (setup,)), (measure_windows, (setup,))]
     results = in_parallel(calls)
@@ -545,7 +565,7 @@ def loop_deck(setup, band, edges, stop, levels, data):
 
     saved = "v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.pbias) v(spine) i(vdd)"
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
-              f"tran 1p {stop:.6e} 0 1p uic", f"wrdata {data} {saved}", ".endc"]
+              f"tran 1p {stop:.6e} 0 {LOOP_STEP:g} uic", f"wrdata {data} {saved}", ".endc"]
     return "\n".join(lines)
 
 
@@ -584,7 +604,8 @@ def largest_difference_pct(model_errors, errors, step):
 
 
 def loop_stage(setup):
-    model, _ = fit_model(setup, (), UNMEASURED_MONITORS)
+    # Tune only the bands that a search at 3.2 GHz tries, because the comparison runs in one band.
+    model, _ = fit_model(setup, (), UNMEASURED_MONITORS, longest=PERIOD)
     print("comparators and lock windows are not measured in this stage, since they do not enter the comparison")
     band = band_for(model, FREQUENCY)
     if band is None:

@@ -682,8 +682,8 @@ def find_lock(setup, levels):
     for band in range(BANDS):
         ramp = delay_range.Ramp(f"band{band}", band, FREQUENCY, low, high,
                                 delay_range.ramp_cycles(low, high, RAMP_STEP * vdd))
-        samples, _ = delay_range.run_ramps(setup, [ramp], f"band{band}", f"loop delay of band {band} at 3.2 GHz")
-        rising = samples[ramp.name] and samples[ramp.name]["rise"]
+        samples = blocks.line_samples(setup, ramp, f"band{band}", f"loop delay of band {band} at 3.2 GHz")
+        rising = samples and samples["rise"]
         start = delay_range.delay_at(rising, levels["vpre_s"])
         margin = delay_range.delay_at(rising, levels["vth_lm"])
         if start is None or margin is None:

@@ -1,6 +1,7 @@
 """Detector release bench"""
 
 import argparse
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -287,7 +288,9 @@ def main():
     print(f"wrong_sign_late = {sum(counts[mode, 'late'][1] for mode in MODES)}")
     print(f"cases = {sum(count for count, _ in counts.values())}")
     print(f"wrong_sign = {sum(wrong for _, wrong in counts.values())}")
-    print(f"cpu_s = {cpu:.0f}")
+    own, ngspice = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + ngspice.ru_utime + ngspice.ru_stime:.1f}")
     return 0
 
 

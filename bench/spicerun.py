@@ -19,8 +19,20 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)(?!:\s+measure\b)|simulation\(
                      r"could not find", re.I | re.M)
 
 
+# the last field of a transient line with a maximum step
+TRAN_STEP = re.compile(r"(?im)^(tran\s+\S+\s+\S+\s+\S+\s+)(?!uic\b)\S+(\s+uic)?[ \t]*$")
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def set_max_step(deck, step):
+    """The deck with the maximum step of its one transient line replaced; any other deck fails."""
+    text, count = TRAN_STEP.subn(lambda match: f"{match.group(1)}{step:g}{match.group(2) or ''}", deck)
+    if count != 1:
+        raise SimulationError(f"the deck has {count} transient lines with a maximum step, not one")
+    return text
 
 
 def corner_table(name):
@@ -103,6 +115,7 @@ class Setup:
         text = done.stdout + done.stderr
         log.write_text(text)
         self.cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        print(f"    {name}: {self.cpu_seconds:.1f} s CPU", flush=True)
         check_log(text, done.returncode, log)
         return text
 

@@ -176,3 +176,60 @@ def test_at_temperature_refuses_a_header_without_exactly_one_temp_line(tmp_path,
 def test_bits_are_least_significant_first():
     assert blocks.bits(1) == [1, 0, 0]
     assert blocks.bits(6) == [0, 1, 1]
+
+
+class DeckKeeper:
+    """Runs nothing and keeps each deck, with ramp waves of a 250 ps delay written beside it."""
+
+    def __init__(self, folder):
+        self.folder, self.vdd, self.decks = folder, VDD, []
+
+    def run(self, name, title, body):
+        self.decks.append(body)
+        ramp = blocks.delay_range.Ramp("tune0", 0, 2.0e9, 0.1, 0.3, 2)
+        period = 1 / ramp.frequency
+        time = np.arange(0, blocks.delay_range.stop_time([ramp]), 0.5 * PS)
+        start = blocks.delay_range.QUIET
+        total = blocks.delay_range.WARM + ramp.cycles + blocks.delay_range.HOLD
+        phase = np.clip((time - start) % period, 0, None)
+        running = (time >= start) & (time < start + total * period)
+        ref = np.where(running & (phase < period / 2), VDD, 0.0)
+        late = time - 250 * PS
+        phase_late = np.clip((late - start) % period, 0, None)
+        fb = np.where((late >= start) & (late < start + total * period) & (phase_late < period / 2), VDD, 0.0)
+        ctl = np.interp(time, [0, start + blocks.delay_range.WARM * period, start + (total - 2) * period],
+                        [0.1, 0.1, 0.3])
+        with open(self.folder / f"{name}.data", "w") as handle:
+            handle.write("time v(ref_tune0) v(fb_tune0) v(ctl_tune0)\n")
+            for row in zip(time, ref, fb, ctl):
+                handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def test_line_samples_run_the_range_deck_at_the_line_step(tmp_path):
+    setup = DeckKeeper(tmp_path)
+    ramp = blocks.delay_range.Ramp("tune0", 0, 2.0e9, 0.1, 0.3, 2)
+    samples = blocks.line_samples(setup, ramp, "tune0", "tuning of band 0")
+    assert "0 2e-12 uic" in setup.decks[0]
+    assert " 0 1p uic" not in setup.decks[0]
+    volts, delays = samples["rise"]
+    assert delays == pytest.approx(np.full(delays.size, 250 * PS), abs=1 * PS)
+
+
+def test_line_samples_give_none_for_a_ramp_without_edges(tmp_path):
+    class Silent(DeckKeeper):
+        def run(self, name, title, body):
+            with open(self.folder / f"{name}.data", "w") as handle:
+                handle.write("time v(ref_tune0) v(fb_tune0) v(ctl_tune0)\n0 0 0 0.1\n1e-9 0 0 0.2\n")
+
+    ramp = blocks.delay_range.Ramp("tune0", 0, 2.0e9, 0.1, 0.3, 2)
+    assert blocks.line_samples(Silent(tmp_path), ramp, "tune0", "tuning of band 0") is None
+
+
+def test_line_samples_fail_on_a_missing_wave_file(tmp_path):
+    class Empty(DeckKeeper):
+        def run(self, name, title, body):
+            pass
+
+    ramp = blocks.delay_range.Ramp("tune0", 0, 2.0e9, 0.1, 0.3, 2)
+    with pytest.raises(MeasureError):
+        blocks.line_samples(Empty(tmp_path), ramp, "tune0", "tuning of band 0")

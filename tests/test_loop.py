@@ -243,7 +243,7 @@ def test_tuning_stops_one_band_past_the_slowest_that_2ghz_uses(monkeypatch):
         asked.append((bands[0], frequency))
         return {"bands": bands, "delay": [line_row(bases[bands[0]])], "vctrl": grid}
 
-    monkeypatch.setattr(loop.delay_range, "tuning", tuning)
+    monkeypatch.setattr(loop, "tuning", tuning)
     rows = loop.measure_tuning(None, GRID, TAPS)
     # band 3 reaches 440 + 40 = 480 ps at vth_lm, band 4 560 ps: the sweep ends at band 5
     assert [band for band, _ in asked] == [0, 1, 2, 3, 4, 5]
@@ -262,6 +262,43 @@ def test_tuning_stops_one_band_past_the_slowest_that_2ghz_uses(monkeypatch):
     assert [band for band, _ in asked] == [0, 1, 2, 3]
     assert rows[:2] == first[:2]
     assert all(math.isnan(value) for row in rows[4:] for value in row)
+
+
+def test_tuning_for_3g2_stops_one_band_past_the_first_that_reaches_the_period(monkeypatch):
+    bases = [200, 280, 360, 440, 520, 600, 680, 760]
+    asked = []
+
+    def tuning(setup, bands, grid, frequency):
+        asked.append(bands[0])
+        return {"bands": bands, "delay": [line_row(bases[bands[0]])], "vctrl": grid}
+
+    monkeypatch.setattr(loop, "tuning", tuning)
+    rows = loop.measure_tuning(None, GRID, TAPS, longest=loop.PERIOD)
+    # band 0 gives 240 ps at vth_lm and band 1 320 ps, so band 2 is the last one tuned
+    assert asked == [0, 1, 2]
+    assert all(math.isnan(value) for row in rows[3:] for value in row)
+
+
+def test_tuning_reads_each_band_at_the_grid_and_marks_lost_edges(monkeypatch):
+    ramps = []
+
+    def samples(setup, ramp, name, title):
+        ramps.append(ramp)
+        if ramp.band == 1:
+            return None
+        return {"rise": (np.array([0.0, 0.5]), np.array([400 * PS, 300 * PS]))}
+
+    monkeypatch.setattr(loop.blocks, "line_samples", samples)
+    result = loop.tuning(None, [0, 1], GRID, 2.0e9)
+    assert [ramp.band for ramp in ramps] == [0, 1]
+    assert ramps[0].low == 0.0 and ramps[0].high == 0.5 and ramps[0].frequency == 2.0e9
+    assert result["delay"][0] == pytest.approx([(400 - 200 * level) * PS for level in GRID])
+    assert all(math.isnan(value) for value in result["delay"][1])
+
+
+def test_tuning_refuses_a_grid_that_does_not_ascend():
+    with pytest.raises(MeasureError):
+        loop.tuning(None, [0], [0.0, 0.2, 0.1], 3.2e9)
 
 
 def test_split_deals_the_points_in_turn_and_drops_empty_parts():
