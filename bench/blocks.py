@@ -105,8 +105,9 @@ def line_samples(setup, ramp, name, title, max_step=LINE_STEP):
 
 # Start the bias lines near their levels, because the beta multiplier's operating point does not
 # converge from zero at 0 C.
-def bias_nodeset(vdd):
-    return f".nodeset v(nbias)={0.59 * vdd:.4f} v(pbias)={0.40 * vdd:.4f}"
+def bias_nodeset(vdd, suffixes=("",)):
+    return ".nodeset " + " ".join(f"v(nbias{suffix})={0.59 * vdd:.4f} v(pbias{suffix})={0.40 * vdd:.4f}"
+                                  for suffix in suffixes)
 
 
 def pump_deck(vdd):

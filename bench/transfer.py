@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from blocks import bias_nodeset  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
 from spicerun import Setup, SimulationError  # noqa: E402
 
@@ -141,6 +142,10 @@ def transfer_deck(setup, band, frequency, errors, vctrl, data):
         lines += [f"Cw_{node}_{case} {node}_{case} 0 {{cwire}}"
                   for node in ("ref", "fb", "pu", "pd", "nu", "nd", "up", "dn", "nbias", "pbias")]
     lines += ["Cw_rst_pet rst_pet 0 {cwire}", "Cw_rst_net rst_net 0 {cwire}"]
+
+    # Start every bias near its levels, because the operating point failed at tt for a lock point
+    # 0.16 mV away from one that converged.
+    lines.append(bias_nodeset(setup.vdd, [f"_c{index}" for index in range(len(errors))]))
 
     stop = START + period * (1.5 + SETTLE_CYCLES + MEASURE_CYCLES) + EDGE
     currents = " ".join(f"i(Vq_c{index})" for index in range(len(errors)))
