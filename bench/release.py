@@ -23,9 +23,12 @@ LATE_LEADS = (0.5, 0.625, 0.75)
 EDGE = 15e-12
 SOURCE_OHMS = 50
 LOGIC_OHMS = 1000
-MAX_STEP = 1e-12
 MIN_WIDTH = 5e-12
 SIGN_NAMES = {1: "UP", -1: "DN", 0: "nothing"}
+
+# Steps of up to 2 ps gave every case's first correction the sign that 1 ps steps gave, in 108 cases at ss,
+# at 57% of the CPU time.
+MAX_STEP = 2e-12
 
 
 class WaveformError(RuntimeError):
