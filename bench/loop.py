@@ -287,7 +287,7 @@ def measure_blocks(setup, temp, longest=1 / SLOWEST):
 def print_tuning(rows):
     for number, row in enumerate(rows):
         if all(math.isnan(value) for value in row):
-            print(f"  band {number}: not tuned, no search at this corner reaches it")
+            print(f"  band {number}: not tuned, past the bands that the search tries")
             continue
         print(f"  band {number}: " + " ".join("--" if math.isnan(value) else f"{value * 1e12:.0f}" for value in row))
 
