@@ -48,7 +48,10 @@ LINEARITY_NODES = ("n4", "n5")
 LINEARITY_LIMITS = (1.8, 2.2)
 LINEARITY_STRIDE = 2
 OPTIONS = ".options method=trap"
-MAX_STEP = 1e-12
+
+# Steps of up to 1.5 ps keep every group's jitter within 1% of the 1 ps runs at tt. At 2 ps the
+# buffer's share fell by a sixth and the timing floor doubled, so the step stops here.
+MAX_STEP = 1.5e-12
 
 # .noise at the instants of the kicks
 NOISE_SWEEP = "dec 1 1e6 1e9"

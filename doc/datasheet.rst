@@ -748,6 +748,55 @@ The line is the block that the wire loads move most. A stage node carries well u
 
 At tt and ff the doubled loads cost little. The model locks in 19 and 22 cycles with a gain of 0.144 at tt, the release holds its first sign in all 108 cases at every corner, and the narrowest spine pulse falls to 146.9 ps at ss. Two blocks were mended for this table. The release gave 20 and 26 wrong first corrections at tt and ss until the PET's pulse-ending devices and the release latch's enable pull-up were widened, and the lock detector's windows widened by half until its resistor stages were loaded with MOS capacitors (see the design failures). At ss with doubled loads the lock detector's window search still reads inside again at 86 ps and stops, which is listed as ``wire_lockdet_ss``.
 
+Verification CPU time
+---------------------
+
+The whole CI run, planted faults included, must stay within 160 CPU minutes and 30 minutes on 8 cores, so that a 2-core machine still finishes inside CI's two hours. Every bench prints its whole CPU time, its ngspice runs included, as ``cpu_s``, and each ngspice run's CPU time is printed beside its name.
+
+The decks that time edges through the line run at time steps of up to 2 ps: the line ramps of the model and loop benches and of the noise bench's band search, the closed loop, the duty paths, the release cases, the preset deck and the lock-window slide. Against 1 ps steps at tt, the tuning ramps' delays move by 0.10 to 0.14 ps at every ``vctrl`` point at half the CPU time, the lock windows' edges do not move, and every one of the 108 release cases at ss keeps the sign of its first correction. The noise bench's kick runs take steps of up to 1.5 ps, which keeps every group's jitter at tt within 1% of the 1 ps runs. At 2 ps the buffer's part fell by a sixth and the runs' timing floor doubled. The detector-and-pump transfer stays at 1 ps steps because its pulses are only a few picoseconds wide. At 2 ps its charges moved by up to 3% and the loop gain at tt fell from 0.158 to 0.155.
+
+Two benches do less work. The loop bench stops once the 20 compared cycles after the phase step have passed (cycle 70, not 80), since no figure reads a later cycle. Its model tunes only the bands that a search at 3.2 GHz tries, up to one band past the first that reaches the period at ``vth_lm``, since the comparison runs in one band.
+
+The table compares the ``signoff sim signoff/deskew.toml BENCH --corner C`` runs of this release with the same benches before these changes. Every figure is from the schematic, except those of the model bench, which come from the loop model fitted to its block runs. CPU time on this machine moves by up to half with the load of other jobs. For example, the release decks at ss took 292 s at 1 ps and 167 s at 2 ps when they were run side by side by hand, and 252 s in the ``signoff sim`` run at 2 ps. Compare figures, not single CPU times, between runs that did not share a machine state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - CPU before
+     - CPU now
+     - Figures before
+     - Figures now
+   * - model, tt
+     - 1234 s
+     - 954 s
+     - lock 20 cycles, g 0.1583, 2g 0.4391, lock margin 39.79 mV, preset overlap 19.26 ps, ramp peak 0.0069 UI
+     - lock 20 cycles, g 0.1583, 2g 0.4395, lock margin 39.96 mV, preset overlap 19.27 ps, ramp peak 0.0068 UI
+   * - loop, tt
+     - 968 s (mean of CI-3's three corners)
+     - 673 s
+     - lock 10 cycles, held 13.3 ps, mean 0.7 ps, ripple 0.50 ps, 0.740 mW, step 10.1%, lock transient 27.5%
+     - lock 10 cycles, held 13.6 ps, mean 0.7 ps, ripple 0.47 ps, 0.741 mW, step 9.5%, lock transient 26.8%
+   * - duty, ss
+     - 636 s (mean of CI-3's three corners)
+     - 342 s
+     - 45.33% to 53.52%
+     - 45.33% to 53.52%
+   * - noise, tt
+     - 291 s (mean of CI-3's three corners), 343 s in a run at 1 ps beside the others here
+     - 289 s
+     - 0.74 ps rms (0.7357 ps in that run)
+     - 0.7341 ps rms
+   * - release, ss
+     - 276 s (mean of CI-3's three corners)
+     - 252 s
+     - 0 wrong of 108
+     - 0 wrong of 108
+
+The tolerances held are 0.2 ps on a line delay, 0.5 ps on a loop error, one point on a percentage, 0.5 mV on a level and no change in a count. The largest move is the loop's held error at tt, 0.3 ps closer to its 15 ps limit.
+
+The model bench at tt still takes about 950 s, in these parts: the transfers at three temperatures (about 350 s at 1 ps steps), the tuning ramps (256 s), the comparators' trip points over 20 seeds (about 200 s, from the range bench's code), the lock-window slide (50 s) and the pump and preset decks (53 s). The model bench at ss and ff measures two temperatures, not three. The planted filter fault reruns the model bench at tt, since ``gain_typical`` is a row at tt alone, and the swapped pump inputs rerun the release bench at all three corners.
+
 Limitations
 -----------
 

@@ -54,6 +54,9 @@ Trial-low release too slow at ss
 Grouped release cases cost more CPU
    Six release cases in one deck took 3.5 s of CPU a case at tt and 3.2 GHz, and one case alone 2.1 s, because every case's edges shorten the time step of the whole deck. The release bench now runs one case a deck.
 
+Transfer deck without an operating point
+   The model bench at tt stopped when the detector-and-pump transfer deck found no operating point ("timestep too small" at the first receiver's input), although the same deck had converged with ``vctrl`` held 0.16 mV lower. The charge-pump biases of the cases started from zero. Every case's ``nbias`` and ``pbias`` now get a ``.nodeset`` at 0.59 and 0.40 of vdd, as in the pump deck. The deck that had converged gives the same charges with the nodesets to 0.002 fC, and the model bench at tt then ran through (``signoff sim signoff/deskew.toml model --corner tt``, schematic).
+
 Relative bench folder
    A bench run with a relative ``--folder`` failed, because ngspice runs inside the folder and was given a relative deck path. ``Setup`` now resolves the folder.
 
