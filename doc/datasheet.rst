@@ -753,7 +753,7 @@ Verification CPU time
 
 The whole CI run, planted faults included, must stay within 160 CPU minutes and 30 minutes on 8 cores, so that a 2-core machine still finishes inside CI's two hours. Every bench prints its whole CPU time, its ngspice runs included, as ``cpu_s``, and each ngspice run's CPU time is printed beside its name.
 
-The decks that time edges through the line run at time steps of up to 2 ps: the line ramps of the model and loop benches and of the noise bench's band search, the closed loop, the duty paths, the release cases, the preset deck and the lock-window slide. Against 1 ps steps at tt, the tuning ramps' delays move by 0.10 to 0.14 ps at every ``vctrl`` point at half the CPU time, the lock windows' edges do not move, and every one of the 108 release cases at ss keeps the sign of its first correction. The noise bench's kick runs take steps of up to 1.5 ps, which keeps every group's jitter at tt within 1% of the 1 ps runs. At 2 ps the buffer's part fell by a sixth and the runs' timing floor doubled. The detector-and-pump transfer stays at 1 ps steps because its pulses are only a few picoseconds wide. At 2 ps its charges moved by up to 3% and the loop gain at tt fell from 0.158 to 0.155.
+The decks that time edges through the line run at time steps of up to 2 ps: the line ramps of the model and loop benches and of the noise bench's band search, the closed loop, the duty paths, the release cases, the preset deck and the lock-window slide. Against 1 ps steps at tt, the tuning ramps' delays move by 0.10 to 0.14 ps at every ``vctrl`` point at half the CPU time and the lock windows' edges do not move. At ss, every one of the 108 release cases keeps the sign of its first correction. The noise bench's kick runs take steps of up to 1.5 ps, which keeps every group's jitter at tt within 1% of the 1 ps runs. At 2 ps the buffer's part fell by a sixth and the runs' timing floor doubled. The detector-and-pump transfer stays at 1 ps steps because its pulses are only a few picoseconds wide. At 2 ps its charges moved by up to 3% and the loop gain at tt fell from 0.158 to 0.155.
 
 Two benches do less work. The loop bench stops once the 20 compared cycles after the phase step have passed (cycle 70, not 80), since no figure reads a later cycle. Its model tunes only the bands that a search at 3.2 GHz tries, up to one band past the first that reaches the period at ``vth_lm``, since the comparison runs in one band.
 
@@ -795,7 +795,9 @@ The table compares the ``signoff sim signoff/deskew.toml BENCH --corner C`` runs
 
 The tolerances held are 0.2 ps on a line delay, 0.5 ps on a loop error, one point on a percentage, 0.5 mV on a level and no change in a count. The largest move is the loop's held error at tt, 0.3 ps closer to its 15 ps limit.
 
-The model bench at tt still takes about 950 s, in these parts: the transfers at three temperatures (about 350 s at 1 ps steps), the tuning ramps (256 s), the comparators' trip points over 20 seeds (about 200 s, from the range bench's code), the lock-window slide (50 s) and the pump and preset decks (53 s). The model bench at ss and ff measures two temperatures, not three. The planted filter fault reruns the model bench at tt, since ``gain_typical`` is a row at tt alone, and the swapped pump inputs rerun the release bench at all three corners.
+The model bench at tt still takes about 950 s, in these parts: the transfers at three temperatures (about 350 s at 1 ps steps), the tuning ramps (256 s), the comparators' trip points over 20 seeds (about 200 s, from the range bench's code), the lock-window slide (50 s) and the pump and preset decks (53 s). The model bench at ss and ff measures two temperatures, not three. The planted filter fault reruns the model bench at tt, since ``gain_typical`` is a row at tt alone, and the swapped pump inputs rerun the release bench at all three corners. With the filter capacitor left at 1 pF the preset deck measures 1.013 pF, so the gain at tt rises to about 0.275 against the 0.196 limit.
+
+Only the corners in the table were run after these changes, and CI has not been run whole since. Scaled from these runs, the whole CI would take about 230 CPU minutes against the 160 of the budget. This is an estimate, and the offset, lock detector and range benches, which these changes do not touch, take about 70 CPU minutes of it.
 
 Limitations
 -----------
