@@ -66,8 +66,7 @@ FIRST_EDGE = 0.1e-9
 SUPPLY_RAMP = 50e-12
 PRESET_ON = 0.2e-9
 
-# Steps of up to 2 ps moved the errors of the locked loop at tt by up to 0.3 ps against 1 ps steps,
-# at about half the CPU time of the closed loop.
+# Steps of up to 2 ps moved the errors of the locked loop at tt by up to 0.3 ps against 1 ps steps.
 LOOP_STEP = 2e-12
 
 # The detector is armed 40 reference cycles (five clk_div cycles, 12.5 ns) after power-up, which
