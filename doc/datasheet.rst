@@ -777,6 +777,16 @@ The table compares the ``signoff sim signoff/deskew.toml BENCH --corner C`` runs
      - 673 s
      - lock 10 cycles, held 13.3 ps, mean 0.7 ps, ripple 0.50 ps, 0.740 mW, step 10.1%, lock transient 27.5%
      - lock 10 cycles, held 13.6 ps, mean 0.7 ps, ripple 0.47 ps, 0.741 mW, step 9.5%, lock transient 26.8%
+   * - model, ss
+     - 986 s (mean of CI-3's three corners)
+     - 679 s
+     - lock 20 cycles, g 0.096, 2g 0.508, relock 0 cycles, lock margin 47.9 mV, ramp peak 0.0069 UI
+     - lock 20 cycles, g 0.0958, 2g 0.5081, relock 0 cycles, lock margin 48.03 mV, ramp peak 0.0069 UI
+   * - loop, ss
+     - 968 s (mean of CI-3's three corners)
+     - 606 s
+     - lock 5 cycles, held 13.0 ps, mean 2.2 ps, ripple 0.61 ps, 0.692 mW, step 10.3%, lock transient 26.6%
+     - lock 5 cycles, held 12.96 ps, mean 2.22 ps, ripple 0.62 ps, 0.6925 mW, step 10.27%, lock transient 26.55%
    * - duty, ss
      - 636 s (mean of CI-3's three corners)
      - 342 s
@@ -797,7 +807,7 @@ The tolerances held are 0.2 ps on a line delay, 0.5 ps on a loop error, one poin
 
 The model bench at tt still takes about 950 s, in these parts: the transfers at three temperatures (about 350 s at 1 ps steps), the tuning ramps (256 s), the comparators' trip points over 20 seeds (about 200 s, from the range bench's code), the lock-window slide (50 s) and the pump and preset decks (53 s). The model bench at ss and ff measures two temperatures, not three. The planted filter fault reruns the model bench at tt, since ``gain_typical`` is a row at tt alone, and the swapped pump inputs rerun the release bench at all three corners. With the filter capacitor left at 1 pF the preset deck measures 1.013 pF, so the gain at tt rises to about 0.275 against the 0.196 limit.
 
-Only the corners in the table were run after these changes, and CI has not been run whole since. Scaled from these runs, the whole CI would take about 230 CPU minutes against the 160 of the budget. This is an estimate, and the offset, lock detector and range benches, which these changes do not touch, take about 70 CPU minutes of it.
+The loop bench at ss found ``pbias`` within 3 mV of its final level from 5.37 ns, well inside the 40 reference cycles (12.75 ns) before the arm. Only the corners in the table were run after these changes, and CI has not been run whole since. Scaled from these runs, the whole CI would take about 230 CPU minutes against the 160 of the budget. This is an estimate, and the offset, lock detector and range benches, which these changes do not touch, take about 70 CPU minutes of it.
 
 Limitations
 -----------
