@@ -48,7 +48,10 @@ LINEARITY_NODES = ("n4", "n5")
 LINEARITY_LIMITS = (1.8, 2.2)
 LINEARITY_STRIDE = 2
 OPTIONS = ".options method=trap"
-MAX_STEP = 1e-12
+
+# Steps of up to 1.5 ps keep every group's jitter within 1% of the 1 ps runs at tt. At 2 ps the
+# buffer's share fell by a sixth and the timing floor doubled, so the step stops here.
+MAX_STEP = 1.5e-12
 
 # .noise at the instants of the kicks
 NOISE_SWEEP = "dec 1 1e6 1e9"
@@ -682,8 +685,8 @@ def find_lock(setup, levels):
     for band in range(BANDS):
         ramp = delay_range.Ramp(f"band{band}", band, FREQUENCY, low, high,
                                 delay_range.ramp_cycles(low, high, RAMP_STEP * vdd))
-        samples, _ = delay_range.run_ramps(setup, [ramp], f"band{band}", f"loop delay of band {band} at 3.2 GHz")
-        rising = samples[ramp.name] and samples[ramp.name]["rise"]
+        samples = blocks.line_samples(setup, ramp, f"band{band}", f"loop delay of band {band} at 3.2 GHz")
+        rising = samples and samples["rise"]
         start = delay_range.delay_at(rising, levels["vpre_s"])
         margin = delay_range.delay_at(rising, levels["vth_lm"])
         if start is None or margin is None:
