@@ -1,6 +1,7 @@
 """Delay range of the line, band overlap and window comparator trip points"""
 
 import argparse
+import re
 import resource
 import sys
 import time as clock
@@ -526,6 +527,44 @@ def overlap_volts(ends, curves, at):
     return lower, upper
 
 
+def lock_point(ends, curves, at, span, period=1 / FAST):
+    """Band, vctrl and line gain at the lock point of one period, as the band search finds it.
+
+    The search keeps the first band whose delay at the margin level reaches the period. The gain
+    is the least-squares slope of the rising-edge samples within span (V) of the lock point, in ps
+    per mV, positive when the delay falls as vctrl rises.
+    """
+    for band, (end, curve) in enumerate(zip(ends, curves)):
+        if end["margin"] is None or end["margin"] < period:
+            continue
+        if curve is None:
+            raise RangeError(f"band {band} has no delay curve")
+        volts = vctrl_at(curve["rise"], period)
+        if volts is None:
+            raise RangeError(f"band {band} does not reach {period * 1e12:.1f} ps on its ramp")
+        gain = -slope_at(curve["rise"], volts, span) * 1e9
+        if gain <= 0:
+            raise RangeError(f"band {band} has a delay that rises with vctrl at the lock point")
+        return {"lock_band": band, "lock_vctrl_mv": volts * 1e3, "k_vcdl_lock_ps_per_mv": gain,
+                "band_span_mv": (at["short"] - at["long"]) * 1e3}
+    raise RangeError(f"no band reaches {period * 1e12:.1f} ps at the margin level")
+
+
+def doubled_wire(header, factor=2.0):
+    """The corner's header with its cwire parameter multiplied by factor; a header without one fails."""
+    pattern = re.compile(r"^(\s*\.param\s+cwire\s*=\s*)(\S+)\s*$", re.I | re.M)
+    found = pattern.findall(header)
+    if len(found) != 1:
+        raise RangeError(f"the header sets cwire {len(found)} times, not once")
+    try:
+        value = float(found[0][1])
+    except ValueError:
+        raise RangeError(f"the header's cwire of {found[0][1]} is not a number") from None
+    if not value > 0:
+        raise RangeError(f"the header's cwire of {value} is not positive")
+    return pattern.sub(lambda match: f"{match.group(1)}{value * factor:.6e}", header), value * factor
+
+
 def band_ramp(name, band, period, at, vdd):
     low = at["long"] - RAMP_MARGIN * vdd
     high = at["short"] + RAMP_MARGIN * vdd
@@ -551,6 +590,7 @@ def measure_range(setup, trips=None):
         print(f"  band {band} at {1e-9 / period:.2f} GHz, vctrl {ramp.low:.3f} to {ramp.high:.3f} V", flush=True)
         samples, used = run_ramps(setup, [ramp], f"band{band}", f"loop delay of band {band}")
         cpu += used
+        print(f"  band {band}: {ramp.cycles} ramp cycles, {used:.1f} CPU s", flush=True)
         rising = samples[ramp.name] and samples[ramp.name]["rise"]
         end = {key: delay_at(rising, at[key]) for key in ("short", "long", "margin", "preset")}
         end["frequency"] = 1 / period
@@ -570,6 +610,8 @@ def measure_range(setup, trips=None):
         lower, upper = overlap_volts(ends, [curve["rise"] for curve in curves], at)
         figures["min_overlap_lo_mv"] = 1e3 * min(lower)
         figures["min_overlap_hi_mv"] = 1e3 * min(upper)
+
+    figures |= lock_point(ends, curves, at, SLOPE_SPAN * vdd)
 
     # longest delay with vctrl at zero, in the slowest band that a 2.0 GHz search can try
     stall = Ramp("stall", len(ends) - 1, SLOW, 0.0, 0.0, 2)
@@ -617,10 +659,16 @@ def main():
     parser = argparse.ArgumentParser(description="Delay range, band overlap and comparator trip points at one corner.")
     parser.add_argument("--corner", default="tt", help="corner for a hand run (signoff sets its own)")
     parser.add_argument("--folder", help="run folder for a hand run")
+    parser.add_argument("--double-wire", action="store_true", help="double the header's cwire on every net")
     args = parser.parse_args()
     started = clock.process_time()
     setup = Setup(args.folder, args.corner)
     print(f"range bench at {setup.corner}, {setup.vdd} V, {setup.temp} C, in {setup.folder}")
+
+    # doubled wire loads
+    if args.double_wire:
+        setup.header, wire = doubled_wire(setup.header)
+        print(f"wire load doubled to {wire * 1e15:.3f} fF on every net", flush=True)
 
     # trip points over the seeds
     sigma_vt, count = mismatch_settings(setup.corner)
@@ -646,6 +694,10 @@ def main():
         print(f"offset_{comparator}_min_mv = {low * 1e3:.2f}")
         print(f"offset_{comparator}_max_mv = {high * 1e3:.2f}")
     print(f"comparator_latency_ps = {result['latency'] * 1e12:.1f}")
+    print(f"lock_band = {figures['lock_band']}")
+    print(f"lock_vctrl_mv = {figures['lock_vctrl_mv']:.1f}")
+    print(f"k_vcdl_lock_ps_per_mv = {figures['k_vcdl_lock_ps_per_mv']:.4f}")
+    print(f"band_span_mv = {figures['band_span_mv']:.1f}")
     print(f"stall_band = {result['stall_band']}")
     print(f"stall_ps = {figures['stall_ps']:.2f}")
     for name in ("shortest_ps", "longest_ps", "overlap_pct", "preset_overlap_ps", "min_overlap_ps"):

@@ -191,3 +191,57 @@ def test_overlap_in_vctrl_on_both_sides():
     ends[1]["short"] = 700e-12
     lower, _ = bench.overlap_volts(ends, curves, at)
     assert lower[0] == -np.inf
+
+
+def straight_curve(intercept_ps, slope_ps_per_mv):
+    levels = np.linspace(0.2, 0.45, 26)
+    return {"rise": (levels, (intercept_ps - slope_ps_per_mv * 1e3 * levels) * PS)}
+
+
+def test_lock_point_takes_the_first_band_that_reaches_the_period():
+    at = {"short": 0.44, "long": 0.21}
+    # band 0 at the margin is 300 ps, short of 312.5 ps, so band 1 (1.5 ps/mV) holds the lock point
+    ends = [band(250, 310, 300), band(290, 420, 400, 300), band(380, 520, 500, 390)]
+    curves = [straight_curve(600, 1.0), straight_curve(900, 1.5), straight_curve(1100, 2.0)]
+    point = bench.lock_point(ends, curves, at, 0.02)
+    assert point["lock_band"] == 1
+    assert point["k_vcdl_lock_ps_per_mv"] == pytest.approx(1.5)
+    assert point["lock_vctrl_mv"] == pytest.approx((900 - 312.5) / 1.5)
+    assert point["band_span_mv"] == pytest.approx(230)
+
+
+def test_lock_point_gain_scales_and_a_rising_curve_fails():
+    at = {"short": 0.44, "long": 0.21}
+    ends = [band(250, 420, 400)]
+    assert bench.lock_point(ends, [straight_curve(1000, 2.0)], at, 0.02)["k_vcdl_lock_ps_per_mv"] == pytest.approx(2.0)
+    rising = {"rise": (np.linspace(0.2, 0.45, 26), np.linspace(250, 420, 26) * PS)}
+    with pytest.raises(bench.RangeError):
+        bench.lock_point(ends, [rising], at, 0.02)
+
+
+def test_lock_point_fails_when_no_band_reaches_the_period():
+    at = {"short": 0.44, "long": 0.21}
+    with pytest.raises(bench.RangeError):
+        bench.lock_point([band(200, 300, 290)], [straight_curve(600, 1.0)], at, 0.02)
+    with pytest.raises(bench.RangeError):
+        bench.lock_point([band(250, 420, 400)], [None], at, 0.02)
+
+
+HEADER = "* ss\n.include models.pm\n.temp 105\n.param vdd=0.665\n.param cwire=1.5e-16\n.param sigma_vt=0.015\n"
+
+
+def test_doubled_wire_doubles_cwire_alone():
+    header, wire = bench.doubled_wire(HEADER)
+    assert wire == pytest.approx(3e-16)
+    assert ".param cwire=3.000000e-16" in header
+    assert ".param vdd=0.665" in header and ".param sigma_vt=0.015" in header
+    assert header.count("cwire") == 1
+
+
+def test_doubled_wire_fails_without_one_readable_cwire():
+    with pytest.raises(bench.RangeError):
+        bench.doubled_wire(HEADER.replace(".param cwire=1.5e-16\n", ""))
+    with pytest.raises(bench.RangeError):
+        bench.doubled_wire(HEADER + ".param cwire=1.5e-16\n")
+    with pytest.raises(bench.RangeError):
+        bench.doubled_wire(HEADER.replace("1.5e-16", "wide"))
