@@ -2,8 +2,8 @@
 .subckt vcdl_stage in out vctrl b0 b1 b2 vdd vss
 * The mismatch model gives every device 15 mV of sigma_vt whatever its fin count, so only repeats
 * average it. The repeat counts below set the duty spread and are kept; the fins set the speed.
-Nup1 out in vdd vdd pmos_rvt l=20n nfin=6 $ unstarved rise, faster than the fall so the window moves a large share of the delay; two repeats
-Nup2 out in vdd vdd pmos_rvt l=20n nfin=6 $ second repeat of the rise
+Nup1 out in vdd vdd pmos_rvt l=20n nfin=8 $ unstarved rise, faster than the fall so the window moves a large share of the delay; two repeats
+Nup2 out in vdd vdd pmos_rvt l=20n nfin=8 $ second repeat of the rise
 Ndn1 out in foot vss nmos_rvt l=20n nfin=6 $ in series with the footers, which set the fall; four repeats
 Ndn2 out in foot vss nmos_rvt l=20n nfin=6 $ second repeat
 Ndn3 out in foot vss nmos_rvt l=20n nfin=6 $ third repeat
@@ -16,11 +16,11 @@ Nstarve3 foot vctrl vss vss nmos_lvt l=40n nfin=6 $ repeat 3 of six
 Nstarve4 foot vctrl vss vss nmos_lvt l=40n nfin=6 $ repeat 4 of six
 Nstarve5 foot vctrl vss vss nmos_lvt l=40n nfin=6 $ repeat 5 of six
 Nstarve6 foot vctrl vss vss nmos_lvt l=40n nfin=6 $ repeat 6 of six
-Nkeep foot vdd vss vss nmos_rvt l=40n nfin=6 $ always on, carries the fall at vctrl = 0
+Nkeep foot vdd vss vss nmos_rvt l=40n nfin=5 $ always on, carries the fall at vctrl = 0. One fin under the footers, so the band spans outgrow the band step
 
 * base load
 * The stage's own load must dwarf its wiring, which stays 0.15 fF a net whatever the stage's size.
-* About 5.2 fF here, 1.7 fF of next-stage gates and the drains make doubled wires cost 6.1% of a
+* About 5.2 fF here, 1.9 fF of next-stage gates and the drains make doubled wires cost 5.8% of a
 * stage's delay at ss, band 0.
 Cfix out vss {cscale*5.2f}
 
