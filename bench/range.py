@@ -29,6 +29,7 @@ WARM = 3
 HOLD = 2
 DROPPED = 2
 TAIL_PERIODS = 2.2
+LINE_STEP = 1e-12
 
 LEVELS = ("vth_hi", "vpre_s", "vpre_l", "vth_lm", "vth_lo")
 
@@ -121,7 +122,7 @@ def line_deck(setup, ramps, data):
         ]
     nodes = " ".join(f"v(ref_{ramp.name}) v(fb_{ramp.name}) v(ctl_{ramp.name})" for ramp in ramps)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"save {nodes}", f"tran 1p {stop_time(ramps):.6e} 0 1p uic", f"wrdata {data} {nodes}", ".endc"]
+              f"save {nodes}", f"tran {LINE_STEP:.3g} {stop_time(ramps):.6e} 0 {LINE_STEP:.3g} uic", f"wrdata {data} {nodes}", ".endc"]
     return "\n".join(lines)
 
 

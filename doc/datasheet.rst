@@ -6,7 +6,7 @@ spurlessdeskew is an analog DLL that delays a 2.0 to 3.2 GHz global clock by exa
 Operation
 ---------
 
-The reference passes an input receiver (``rx``) and an eight-stage current-starved delay line (``vcdl``). The line's output is gated and buffered (``obuf``) onto the spine, and the far end of the spine returns through a second receiver as ``fb``, so both receivers' delays cancel. The dual-edge TSPC detector (``det_pd``) compares ``ref`` with ``fb`` on both edges, and a single-ended charge pump (``cp``) moves the control voltage ``vctrl`` on a 1.75 pF capacitor (``lf``). Raising ``vctrl`` shortens the delay. A three-bit band code loads every stage with 0 to 7 unit capacitors and sets the pump's current, so that the loop gain stays near π/20 in every band.
+The reference passes an input receiver (``rx``) and an eight-stage current-starved delay line (``vcdl``). The line's output is gated and buffered (``obuf``) onto the spine, and the far end of the spine returns through a second receiver as ``fb``, so both receivers' delays cancel. The dual-edge TSPC detector (``det_pd``) compares ``ref`` with ``fb`` on both edges, and a single-ended charge pump (``cp``) moves the control voltage ``vctrl`` on a 1.75 pF capacitor (``lf``). Raising ``vctrl`` shortens the delay. The outputs of the line's second and fourth stages leave through small buffers as ``tap2`` and ``tap4``, in phase with ``ref``, for the lock detector's harmonic check. A three-bit band code loads every stage with 0 to 7 unit capacitors and sets the pump's current, so that the loop gain stays near π/20 in every band.
 
 The pump steers each source's current either onto ``vctrl`` or into a dump node that a follower holds at ``vctrl``. The sources therefore run all the time, and the short pulses of lock reach ``vctrl`` with the same current as long ones, so the detector-and-pump transfer is close to linear through zero and the loop settles to a fixed point.
 
@@ -197,7 +197,7 @@ The sequencer states in STATUS are 0 bias wait, 1 trial preset, 2 trial, 3 acqui
 Results
 -------
 
-The range, release, gate, duty, offset and noise figures in this table come from the second whole run of ``bash .ci/run`` (``signoff run signoff/deskew.toml``) on a clean clone of the previous release, called CI-2 here. None of those benches holds the lock detector, the only block that has changed since. The model, loop and lockdet figures come from ``signoff sim signoff/deskew.toml BENCH --corner C`` runs of this release, after the lock detector changed. The Bench column names the bench of ``signoff/deskew.toml`` that printed each figure. CI-3, the whole ``bash .ci/run`` of this release on a clean clone, ended with ``SIGNOFF OPEN`` and gave the same figures as those ``signoff sim`` runs. Range, loop, release and gate figures are from the transistor schematics, model figures from the loop model fitted to the block benches of the same corner, and the ramp from the RTL in Icarus around that model. The loop bench drives the logic's outputs from bench sources, arms 40 reference cycles after power-up and steps the reference by 0.1 UI at cycle 50.
+The release, gate, duty, offset and noise figures in this table come from the second whole run of ``bash .ci/run`` (``signoff run signoff/deskew.toml``) on a clean clone of the previous release, called CI-2 here. The range and range_wire figures come from ``signoff sim signoff/deskew.toml range --corner C`` at tt, ss and ff and ``signoff sim signoff/deskew.toml range_wire --corner C`` at ss and ff on this release's line, called line runs here. The gate and duty benches were not run again at tt and ff on that line. None of those benches holds the lock detector, the only block that has changed since. The model, loop and lockdet figures come from ``signoff sim signoff/deskew.toml BENCH --corner C`` runs of this release, after the lock detector changed. The Bench column names the bench of ``signoff/deskew.toml`` that printed each figure. CI-3, the whole ``bash .ci/run`` of this release on a clean clone, ended with ``SIGNOFF OPEN`` and gave the same figures as those ``signoff sim`` runs. Range, loop, release and gate figures are from the transistor schematics, model figures from the loop model fitted to the block benches of the same corner, and the ramp from the RTL in Icarus around that model. The loop bench drives the logic's outputs from bench sources, arms 40 reference cycles after power-up and steps the reference by 0.1 UI at cycle 50.
 
 .. list-table::
    :header-rows: 1
@@ -211,37 +211,61 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - Kind
      - Run
    * - Shortest loop delay, band 0 at its short end, 3.2 GHz
-     - 197.8 ps
-     - 289.2 ps
-     - 141.6 ps
+     - 171.8 ps
+     - 258.9 ps
+     - 119.8 ps
      - at most 312.5 ps
      - range
      - schematic
-     - CI-2
+     - line runs
    * - Longest loop delay, slowest band used at 2.0 GHz
-     - 547.6 ps
-     - 549.6 ps
-     - 559.0 ps
+     - 531.3 ps
+     - 669.1 ps
+     - 558.9 ps
      - at least 500 ps
      - range
      - schematic
-     - CI-2
+     - line runs
    * - Least overlap of adjacent bands
-     - 37.4%
-     - 23.9%
-     - 47.4%
+     - 43.6%
+     - 36.0%
+     - 49.5%
      - at least 10%
      - range
      - schematic
-     - CI-2
+     - line runs
    * - Least preset overlap (band k+1 at vpre_s against band k at vth_lm)
-     - 32.6 ps
-     - 19.3 ps
-     - 30.4 ps
+     - 44.8 ps
+     - 47.1 ps
+     - 33.7 ps
      - above 0 (project)
      - range
      - schematic
-     - CI-2
+     - line runs
+   * - Shortest loop delay with 0.3 fF on every net
+     -
+     - 275.7 ps
+     - 127.5 ps
+     - at most 297 ps at ss (project)
+     - range_wire
+     - schematic
+     - line runs
+   * - Longest loop delay with 0.3 fF on every net
+     -
+     - 545.3 ps
+     - 563.8 ps
+     - at least 525 ps at ff (project)
+     - range_wire
+     - schematic
+     - line runs
+   * - Line gain K_vcdl at the 3.2 GHz lock point, band used
+     - 1.006 ps/mV, band 1
+     - 0.876 ps/mV, band 0
+     - 1.001 ps/mV, band 3
+     -
+     - range
+     - schematic
+     - line runs
    * - Band that 3.2 GHz uses
      - 1
      - 0
@@ -510,7 +534,7 @@ These come from hand runs of the block benches at the corner named, or from the 
      - fine window ±22 ps and coarse window ±56 ps at tt, ±24 and ±66 ps at ss, ±20 and ±52 ps at ff (nominal, 2 ps steps); over 20 mismatch seeds the fine half window is 19.0 to 24.9 ps at tt, 22.0 to 29.7 ps at ss and 18.0 to 22.4 ps at ff; 29 to 47 µW at the crossings
      - model stage (``bench/blocks.py`` lock-window deck), lockdet bench
    * - ``vcdl`` with ``rx``, ``obuf`` and the spine
-     - K_vcdl at mid window 0.58 ps/mV (band 0) to 1.28 ps/mV (band 3) at tt; delay at ``vctrl`` = 0 and 2.0 GHz at most 583 ps (ss), below 2T
+     - K_vcdl at mid window 0.62 ps/mV (band 0) to 1.42 ps/mV (band 3) at tt; delay at ``vctrl`` = 0 and 2.0 GHz at most 722 ps (ss), below 2T; a stage's delay moves by 5.8% at ss and 6.2% at ff, band 0, ``vth_hi``, when every net's wire load doubles (single-stage deck)
      - ``bench/range.py``
 
 Logic bench results
@@ -744,7 +768,7 @@ No block is drawn, so every local net carries an estimated 0.15 fF of wire (``{c
 
 The 0.15 fF column takes the range, gate and duty figures from CI-2, and the model, loop, release, offset, noise and lockdet figures from the ``signoff sim`` runs of this release named under Results. ``failed`` in the 0.3 fF column means that the bench stopped at that corner, and ``no value`` that it was not run there. Every doubled-load run was made on this release's circuits.
 
-The line is the block that the wire loads move most. A stage node carries well under 1 fF, so 0.15 fF more on every net slows the line by about a third, and at ss band 0's short end moves from 289 ps to 394 ps, past the 312.5 ps period of 3.2 GHz. At ss with doubled loads the range, duty, offset, noise, model and loop benches therefore find no lock point at 3.2 GHz, and this stays listed as ``wire_range_ss``. A line with larger loads of its own and stronger stages, so that wiring is a smaller share of each node, is the repair.
+The line is the block that the wire loads move most. Each stage carries about 5.2 fF of its own fixed load and one binary-weighted plate for each band bit, so that wiring is a small share of every stage node, and a stage's delay moves by under 8% when the wire doubles. The ``range_wire`` bench runs the range bench with the header's ``cwire`` doubled, and holds band 0's short end at ss to 297 ps and the longest delay at ff to at least 525 ps. Its line runs give 275.7 ps at ss (258.9 ps at 0.15 fF) and 563.8 ps at ff. The first line, whose stage nodes carried well under 1 fF, lost band 0's short end at ss past the 312.5 ps period with doubled loads. The other benches of this table were run with that first line and have not been run again with doubled loads.
 
 At tt and ff the doubled loads cost little. The model locks in 19 and 22 cycles with a gain of 0.144 at tt, the release holds its first sign in all 108 cases at every corner, and the narrowest spine pulse falls to 146.9 ps at ss. Two blocks were mended for this table. The release gave 20 and 26 wrong first corrections at tt and ss until the PET's pulse-ending devices and the release latch's enable pull-up were widened, and the lock detector's windows widened by half until its resistor stages were loaded with MOS capacitors (see the design failures). At ss with doubled loads the lock detector's window search still reads inside again at 86 ps and stops, which is listed as ``wire_lockdet_ss``.
 
@@ -756,7 +780,7 @@ Every row that is not met, and every part that is not built, stands in ``signoff
 - A reference faster than band 0's trial start is acquired at 2T and reads as locked, so ``cal_fail`` is not set. Keep the reference within 2.0 to 3.2 GHz.
 - The 0 to 105 °C ramp takes no band step, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. Drift tracking is exercised in the logic bench on a stress set with an assumed temperature slope.
 - The static phase error with mismatch is 63.3 ps at ss over 20 seeds, against 12 ps. The nominal design settles within 2.5 ps, but the bias mirrors and the pump's sources unbalance the up and down currents of a mismatched die.
-- With the estimated wire loads doubled, the line at ss no longer reaches the 312.5 ps period of 3.2 GHz, and the lock detector's window search at ss reads inside again at 86 ps. Treat the wire loads of a layout as part of the line's design.
+- With the estimated wire loads doubled, the lock detector's window search at ss reads inside again at 86 ps. The line keeps its range with doubled loads, but the benches that need a lock point at ss have not been run again with them.
 - The detectors' reset overlap is 28 ps at ss against a 20 ps budget, and the pump's up and down currents differ by up to 5.7% at the window ends at ss, 105 °C.
 - The pump's follower runs out of headroom at ``vth_lo``, where the disabled pump has no operating point at 0 °C, so the leakage is taken from ``vth_lm`` up.
 - The controller has not been through the OpenROAD flow, and on transistors the loop still runs from bench sources in place of the RTL.

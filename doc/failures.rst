@@ -33,6 +33,17 @@ Other range attempts
 Footer mismatch splits the spine's edges (R7)
    A footer's threshold error moves one edge of the line alone. With one six-fin footer a stage the duty bench gave 41.2% to 58.7% over 20 seeds at tt, with a σ of 4.1% at 2.0 GHz. Each footer is now six one-fin devices, the pull-down four and the pull-up two, with the same fins in all, so the nominal line is unchanged. The duty bench then gave 45.2% to 53.5% at tt, 45.3% to 53.5% at ss and 45.8% to 53.4% at ff (σ 1.8% to 2.0%, hand runs ``signoff sim signoff/deskew.toml duty --corner C``). The low side keeps under 1% of margin, because the path's nominal split is −9.5 ps at 2.0 GHz, 48.4% duty.
 
+Wiring dominated the stage (C2)
+   A stage node of the first line carried about 1.65 fF at ss in band 0, and about 64% of it was wire: 0.29 fF of next-stage gates, 0.15 fF fixed, and seven off unit plates that each loaded the output with their own plate wire. With 0.3 fF on every net band 0's short end at ss went from 289.2 ps to past the 312.5 ps period, and the range bench stopped because band 0 no longer reached its long-end level at 3.2 GHz (``signoff sim signoff/deskew.toml range --corner ss --at cwire=0.3e-15``, hand run, schematic). The stage now carries a fixed 5.2 fF and one binary-weighted plate for each band bit (4.3, 8.6 and 17.2 fF), so three plate wires load an output in place of seven. Its devices keep their repeat counts and carry six fins each, eight in the pull-up. The attempts, as the delay change of one stage in a single-stage deck when the wire doubles, ss, band 0, ``vth_hi`` (schematic):
+
+   - first line: 23.7 ps to 35.4 ps (+49.1%), +43.2% at ff;
+   - five fins, 4.2 fF fixed, 3.6 fF unit: +7.3%, and +7.8% at ff;
+   - six fins, 5.2 fF fixed, 4.3 fF unit: +6.1%, +6.5% at ff. The range bench gave 274.7 ps at ss (292.9 ps with doubled wires), but the band overlap fell to 22.9% and the preset overlap to 16.4 ps, below the first line's 23.9% and 19.3 ps;
+   - the same with an eight-fin pull-up and a five-fin always-on footer: +5.8%, +6.2% at ff. A faster rise leaves a larger share of the delay to the starved fall, so a band's span grows against the band step. The range bench gives 258.9 ps at ss (275.7 ps with doubled wires), 36.0% of band overlap and 47.1 ps of preset overlap (hand runs of ``range`` and ``range_wire`` at ss).
+
+Fins in place of repeats
+   A stage with the same drive made of one-fin devices repeated about five times gave the same delays to 0.01 ps in the single-stage deck and took 3.5 to 4 times the CPU, which every bench that holds the line would pay. The mismatch model gives every device 15 mV whatever its fins, so the duty spread is set by the repeat counts alone, and these are those of the first line (two in the pull-up, four in the pull-down, six footers).
+
 Phase detector
 --------------
 
