@@ -29,7 +29,9 @@ WARM = 3
 HOLD = 2
 DROPPED = 2
 TAIL_PERIODS = 2.2
-LINE_STEP = 1e-12
+# A 2 ps largest step moves the band ends by under 0.2 ps against 1 ps and takes about a third
+# less CPU. A run that stops with a timestep too small is repeated at 1 ps.
+LINE_STEPS = (2e-12, 1e-12)
 
 LEVELS = ("vth_hi", "vpre_s", "vpre_l", "vth_lm", "vth_lo")
 
@@ -98,7 +100,7 @@ def stop_time(ramps):
     return max(ramp_times(ramp)[2] + TAIL_PERIODS / ramp.frequency for ramp in ramps)
 
 
-def line_deck(setup, ramps, data):
+def line_deck(setup, ramps, data, largest_step=LINE_STEPS[0]):
     """Open paths of rx, line, spine driver, 100 fF spine and feedback rx, each with its own clock and vctrl."""
     vdd = setup.vdd
     lines = [f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})"]
@@ -122,7 +124,7 @@ def line_deck(setup, ramps, data):
         ]
     nodes = " ".join(f"v(ref_{ramp.name}) v(fb_{ramp.name}) v(ctl_{ramp.name})" for ramp in ramps)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"save {nodes}", f"tran {LINE_STEP:.3g} {stop_time(ramps):.6e} 0 {LINE_STEP:.3g} uic", f"wrdata {data} {nodes}", ".endc"]
+              f"save {nodes}", f"tran {largest_step:.3g} {stop_time(ramps):.6e} 0 {largest_step:.3g} uic", f"wrdata {data} {nodes}", ".endc"]
     return "\n".join(lines)
 
 
@@ -174,7 +176,18 @@ def ramp_samples(time, ref, fb, ctl, ramp, level):
 def run_ramps(setup, ramps, name, title):
     """Delay samples of every ramp; a ramp that can't be read gets None, with the reason printed."""
     data = setup.folder / f"{name}.data"
-    setup.run(name, title, line_deck(setup, ramps, data))
+    cpu = 0.0
+    for largest_step in LINE_STEPS:
+        try:
+            setup.run(name, title, line_deck(setup, ramps, data, largest_step))
+            cpu += setup.cpu_seconds
+            break
+        except SimulationError:
+            cpu += setup.cpu_seconds
+            log = (setup.folder / f"{name}.log").read_text().lower()
+            if "timestep too small" not in log or largest_step == LINE_STEPS[-1]:
+                raise
+            print(f"  {name} failed with a {largest_step * 1e12:.0f} ps step, repeating with a shorter one")
     names = [f"v({kind}_{ramp.name})" for ramp in ramps for kind in ("ref", "fb", "ctl")]
     columns = read_wrdata(data, names)
     results = {}
@@ -186,7 +199,7 @@ def run_ramps(setup, ramps, name, title):
         except MeasureError as error:
             print(f"  {ramp.name}: {error}")
             results[ramp.name] = None
-    return results, setup.cpu_seconds
+    return results, cpu
 
 
 def delay_at(samples, volts):
