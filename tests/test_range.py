@@ -245,3 +245,15 @@ def test_doubled_wire_fails_without_one_readable_cwire():
         bench.doubled_wire(HEADER + ".param cwire=1.5e-16\n")
     with pytest.raises(bench.RangeError):
         bench.doubled_wire(HEADER.replace("1.5e-16", "wide"))
+
+
+def test_line_deck_takes_its_largest_step():
+    class Corner:
+        vdd = 0.7
+
+    ramp = bench.Ramp("band0", 0, 3.2e9, 0.2, 0.45, 12)
+    assert bench.LINE_STEPS[-1] == pytest.approx(1e-12)
+    for step in bench.LINE_STEPS:
+        deck = bench.line_deck(Corner(), [ramp], "band0.data", step)
+        tran = [line for line in deck.split("\n") if line.startswith("tran ")]
+        assert len(tran) == 1 and tran[0].endswith(f" 0 {step:.3g} uic")
