@@ -605,7 +605,7 @@ Matching, duty cycle and jitter
 
 Mismatch is a threshold error of σ = 15 mV on every device whatever its size, drawn from 20 fixed seeds. The ``duty`` and ``offset`` benches copy each block once a seed with its own draws and run the seeds side by side, one ngspice thread a run.
 
-The ``duty`` bench runs the path from the reference's 50 Ω source through ``rx``, the line, ``obuf``, the 100 fF spine and the feedback receiver, in the band and at the ``vctrl`` where the loop locks at 2.0 and 3.2 GHz. Every stage repeats the devices that set its edges, so one threshold error moves an edge by a sixth as much.
+The ``duty`` bench runs the path from the reference's 50 Ω source through ``rx``, the line, ``obuf``, the 100 fF spine and the feedback receiver, in the band and at the ``vctrl`` where the loop locks at 2.0 and 3.2 GHz. Every stage repeats the devices that set its edges (two pull-ups, four pull-downs, twelve footers and five keepers), so one threshold error moves an edge by a fraction of its own share.
 
 .. list-table::
    :header-rows: 1
@@ -636,7 +636,7 @@ The ``duty`` bench runs the path from the reference's 50 Ω source through ``rx`
      - 1.87%
      -
 
-These are hand runs of ``signoff sim signoff/deskew.toml duty --corner C`` (schematic). The low side is closest to its limit at 2.0 GHz, because the nominal path puts its falling edge 9.5 ps early there.
+These are hand runs of ``signoff sim signoff/deskew.toml duty --corner C`` (schematic) with the first line, whose stage nodes were mostly wire. With this release's line the duty bench at ss gives 45.82% to 52.93% over 20 seeds, a nominal 47.9% at 2.0 GHz and 48.9% at 3.2 GHz, and σ of 1.75% at 2.0 GHz (hand run, schematic). It was not run again at tt and ff. The low side is closest to its limit at 2.0 GHz, because the nominal path puts its falling edge early there (13.5 ps at ss, where 2.0 GHz locks near band 1's long-delay end).
 
 The ``offset`` bench finds, for each seed, the phase error at the pins at which the detector and pump put no net charge on a held ``vctrl`` (3.2 GHz, ss, band 0 at 353 mV, a receiver on each input and the detector released through ``pd_release``), and adds half the line's duty error of the same seed. With no mismatch the zero lies at −0.12 ps. Over 20 seeds the worst static error is 63.3 ps against the 12 ps limit (61.4 ps from the detector and pump, 6.3 ps from half the duty error, ``signoff sim signoff/deskew.toml offset --corner ss`` of this release), so the static phase error is not met. Mismatch in the bias mirrors and the pump's sources unbalances the up and down currents, which both flow for the widened pulses of every cycle. A current-matched pump is the planned repair.
 

@@ -42,7 +42,10 @@ Wiring dominated the stage (C2)
    - the same with an eight-fin pull-up and a five-fin always-on footer: +5.8%, +6.2% at ff. A faster rise leaves a larger share of the delay to the starved fall, so a band's span grows against the band step. The range bench gives 258.9 ps at ss (275.7 ps with doubled wires), 36.0% of band overlap and 47.1 ps of preset overlap (hand runs of ``range`` and ``range_wire`` at ss).
 
 Fins in place of repeats
-   A stage with the same drive made of one-fin devices repeated about five times gave the same delays to 0.01 ps in the single-stage deck and took 3.5 to 4 times the CPU, which every bench that holds the line would pay. The mismatch model gives every device 15 mV whatever its fins, so the duty spread is set by the repeat counts alone, and these are those of the first line (two in the pull-up, four in the pull-down, six footers).
+   A stage with the same drive made of one-fin devices repeated about five times gave the same delays to 0.01 ps in the single-stage deck and took 3.5 to 4 times the CPU, which every bench that holds the line would pay. The mismatch model gives every device 15 mV whatever its fins, so the duty spread is set by the repeat counts alone, and the line repeats only where the duty needs it.
+
+Spine duty after the wire-share repair
+   With the first line's repeat counts (two in the pull-up, four in the pull-down, six footers and one keeper, all widened) the duty bench gave 43.9% to 52.8% at ss, below the 45% limit (``signoff sim signoff/deskew.toml duty --corner ss``, hand run, schematic). 2.0 GHz locks on band 1 at 241 mV, just above ``vth_lm``, where the falls are starved hardest and the nominal path splits its edges by −13.5 ps (47.9%), against −9.5 ps for the first line. A 15 mV shift on one device of the first stage moved the split by 2.0 ps for the keeper, 0.9 ps for a footer, 0.5 ps for a pull-down and 0.8 ps for a pull-up, so the keeper and the footers carried most of the spread. The footers are now twelve three-fin devices and the keeper five one-fin devices, with the same fins as before, so the nominal line and its range figures are unchanged. The duty bench then gave 45.8% to 52.9% at ss, σ 1.75% at 2.0 GHz (hand run). The nominal split is untouched, so the low side keeps under 1% of margin.
 
 Phase detector
 --------------
@@ -186,6 +189,8 @@ Decision runs at ff
 
 Range bench run time
    One open path costs about 1.7 s of CPU per simulated nanosecond at 1 ps steps, and a first range deck of 19 static paths took 387 s. The bench now ramps ``vctrl`` through each band under a running clock and takes every edge as a sample.
+
+   The comparator trip points take about two thirds of the bench (about 200 s of 300 s at ss), and the line's ramps most of the rest. At a 2 ps largest step the ramps' band ends moved by at most 0.16 ps against 1 ps at ss, bands 0 and 2 (0.4 ps at 3 ps), so the ramps run at 2 ps and repeat at 1 ps when a run stops. Band 0 at ss then took 14.7 CPU s against 25.0 s.
 
 
 Closed loop
