@@ -245,7 +245,7 @@ The release, gate, duty, offset and noise figures in this table come from the se
    * - Shortest loop delay with 0.3 fF on every net
      -
      - 275.8 ps
-     - 127.5 ps
+     - 127.8 ps
      - at most 297 ps at ss (project)
      - range_wire
      - schematic
@@ -253,7 +253,7 @@ The release, gate, duty, offset and noise figures in this table come from the se
    * - Longest loop delay with 0.3 fF on every net
      -
      - 545.4 ps
-     - 563.8 ps
+     - 563.9 ps
      - at least 525 ps at ff (project)
      - range_wire
      - schematic
@@ -768,7 +768,7 @@ No block is drawn, so every local net carries an estimated 0.15 fF of wire (``{c
 
 The 0.15 fF column takes the range, gate and duty figures from CI-2, and the model, loop, release, offset, noise and lockdet figures from the ``signoff sim`` runs of this release named under Results. ``failed`` in the 0.3 fF column means that the bench stopped at that corner, and ``no value`` that it was not run there. Every doubled-load run was made on this release's circuits.
 
-The line is the block that the wire loads move most. Each stage carries about 5.2 fF of its own fixed load and one binary-weighted plate for each band bit, so that wiring is a small share of every stage node, and a stage's delay moves by under 8% when the wire doubles. The ``range_wire`` bench runs the range bench with the header's ``cwire`` doubled, and holds band 0's short end at ss to 297 ps and the longest delay at ff to at least 525 ps. Its line runs give 275.8 ps at ss (259.0 ps at 0.15 fF) and 563.8 ps at ff. The first line, whose stage nodes carried well under 1 fF, lost band 0's short end at ss past the 312.5 ps period with doubled loads. The other benches of this table were run with that first line and have not been run again with doubled loads.
+The line is the block that the wire loads move most. Each stage carries about 5.2 fF of its own fixed load and one binary-weighted plate for each band bit, so that wiring is a small share of every stage node, and a stage's delay moves by under 8% when the wire doubles. The ``range_wire`` bench runs the range bench with the header's ``cwire`` doubled, and holds band 0's short end at ss to 297 ps and the longest delay at ff to at least 525 ps. Its line runs give 275.8 ps at ss (259.0 ps at 0.15 fF) and 563.9 ps at ff. The first line, whose stage nodes carried well under 1 fF, lost band 0's short end at ss past the 312.5 ps period with doubled loads. The other benches of this table were run with that first line and have not been run again with doubled loads.
 
 At tt and ff the doubled loads cost little. The model locks in 19 and 22 cycles with a gain of 0.144 at tt, the release holds its first sign in all 108 cases at every corner, and the narrowest spine pulse falls to 146.9 ps at ss. Two blocks were mended for this table. The release gave 20 and 26 wrong first corrections at tt and ss until the PET's pulse-ending devices and the release latch's enable pull-up were widened, and the lock detector's windows widened by half until its resistor stages were loaded with MOS capacitors (see the design failures). At ss with doubled loads the lock detector's window search still reads inside again at 86 ps and stops, which is listed as ``wire_lockdet_ss``.
 
