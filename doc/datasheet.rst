@@ -197,7 +197,7 @@ The sequencer states in STATUS are 0 bias wait, 1 trial preset, 2 trial, 3 acqui
 Results
 -------
 
-The release, gate, duty, offset and noise figures in this table come from the second whole run of ``bash .ci/run`` (``signoff run signoff/deskew.toml``) on a clean clone of the previous release, called CI-2 here. The range and range_wire figures come from ``signoff sim signoff/deskew.toml range --corner C`` at tt, ss and ff and ``signoff sim signoff/deskew.toml range_wire --corner C`` at ss and ff on this release's line, called line runs here. The gate and duty benches were not run again at tt and ff on that line. None of those benches holds the lock detector, the only block that has changed since. The model, loop and lockdet figures come from ``signoff sim signoff/deskew.toml BENCH --corner C`` runs of this release, after the lock detector changed. The Bench column names the bench of ``signoff/deskew.toml`` that printed each figure. CI-3, the whole ``bash .ci/run`` of this release on a clean clone, ended with ``SIGNOFF OPEN`` and gave the same figures as those ``signoff sim`` runs. Range, loop, release and gate figures are from the transistor schematics, model figures from the loop model fitted to the block benches of the same corner, and the ramp from the RTL in Icarus around that model. The loop bench drives the logic's outputs from bench sources, arms 40 reference cycles after power-up and steps the reference by 0.1 UI at cycle 50.
+The release, gate, duty, offset and noise figures in this table come from the second whole run of ``bash .ci/run`` (``signoff run signoff/deskew.toml``) on a clean clone of the previous release, called CI-2 here. The range and range_wire figures come from ``signoff sim signoff/deskew.toml range --corner C`` at tt, ss and ff and ``signoff sim signoff/deskew.toml range_wire --corner C`` at ss and ff on this release's line, called line runs here. The gate bench was run again at ss alone and the duty bench at tt and ss alone on that line, as the duty section says. None of those benches holds the lock detector, the only block that has changed since. The model, loop and lockdet figures come from ``signoff sim signoff/deskew.toml BENCH --corner C`` runs of this release, after the lock detector changed. The Bench column names the bench of ``signoff/deskew.toml`` that printed each figure. CI-3, the whole ``bash .ci/run`` of this release on a clean clone, ended with ``SIGNOFF OPEN`` and gave the same figures as those ``signoff sim`` runs. Range, loop, release and gate figures are from the transistor schematics, model figures from the loop model fitted to the block benches of the same corner, and the ramp from the RTL in Icarus around that model. The loop bench drives the logic's outputs from bench sources, arms 40 reference cycles after power-up and steps the reference by 0.1 UI at cycle 50.
 
 .. list-table::
    :header-rows: 1
@@ -636,7 +636,7 @@ The ``duty`` bench runs the path from the reference's 50 Ω source through ``rx`
      - 1.87%
      -
 
-These are hand runs of ``signoff sim signoff/deskew.toml duty --corner C`` (schematic) with the first line, whose stage nodes were mostly wire. With this release's line the duty bench at ss gives 45.82% to 52.93% over 20 seeds, a nominal 47.9% at 2.0 GHz and 48.9% at 3.2 GHz, and σ of 1.75% at 2.0 GHz (hand run, schematic). It was not run again at tt and ff. The low side is closest to its limit at 2.0 GHz, because the nominal path puts its falling edge early there (13.5 ps at ss, where 2.0 GHz locks near band 1's long-delay end).
+These are hand runs of ``signoff sim signoff/deskew.toml duty --corner C`` (schematic) with the first line, whose stage nodes were mostly wire. With this release's line the duty bench gives 45.81% to 52.48% over 20 seeds at tt and 45.82% to 52.93% at ss, a nominal 47.7% and 47.9% at 2.0 GHz, and σ of 1.69% and 1.75% at 2.0 GHz (hand runs, schematic). It was not run again at ff. The low side is closest to its limit at 2.0 GHz, because the nominal path puts its falling edge early there (13.5 ps at ss, where 2.0 GHz locks near band 1's long-delay end).
 
 The ``offset`` bench finds, for each seed, the phase error at the pins at which the detector and pump put no net charge on a held ``vctrl`` (3.2 GHz, ss, band 0 at 353 mV, a receiver on each input and the detector released through ``pd_release``), and adds half the line's duty error of the same seed. With no mismatch the zero lies at −0.12 ps. Over 20 seeds the worst static error is 63.3 ps against the 12 ps limit (61.4 ps from the detector and pump, 6.3 ps from half the duty error, ``signoff sim signoff/deskew.toml offset --corner ss`` of this release), so the static phase error is not met. Mismatch in the bias mirrors and the pump's sources unbalances the up and down currents, which both flow for the widened pulses of every cycle. A current-matched pump is the planned repair.
 
