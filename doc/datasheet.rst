@@ -197,7 +197,7 @@ The sequencer states in STATUS are 0 bias wait, 1 trial preset, 2 trial, 3 acqui
 Results
 -------
 
-The release, gate, duty, offset and noise figures in this table come from the second whole run of ``bash .ci/run`` (``signoff run signoff/deskew.toml``) on a clean clone of the previous release, called CI-2 here. The range and range_wire figures come from ``signoff sim signoff/deskew.toml range --corner C`` at tt, ss and ff and ``signoff sim signoff/deskew.toml range_wire --corner C`` at ss and ff on this release's line, called line runs here. The gate bench was run again at ss alone and the duty bench at tt and ss alone on that line, as the duty section says. None of those benches holds the lock detector, the only block that has changed since. The model, loop and lockdet figures come from ``signoff sim signoff/deskew.toml BENCH --corner C`` runs of this release, after the lock detector changed. The Bench column names the bench of ``signoff/deskew.toml`` that printed each figure. CI-3, the whole ``bash .ci/run`` of this release on a clean clone, ended with ``SIGNOFF OPEN`` and gave the same figures as those ``signoff sim`` runs. Range, loop, release and gate figures are from the transistor schematics, model figures from the loop model fitted to the block benches of the same corner, and the ramp from the RTL in Icarus around that model. The loop bench drives the logic's outputs from bench sources, arms 40 reference cycles after power-up and steps the reference by 0.1 UI at cycle 50.
+The release, gate, duty, offset and noise figures in this table come from the second whole run of ``bash .ci/run`` (``signoff run signoff/deskew.toml``) on a clean clone of the previous release, called CI-2 here. The range and range_wire figures come from ``signoff sim signoff/deskew.toml range --corner C`` at tt, ss and ff and ``signoff sim signoff/deskew.toml range_wire --corner C`` at ss and ff on this release's line, called line runs here. On that line the gate bench at ss gave a narrowest high pulse of 152.3 ps, a narrowest low pulse of 160.2 ps and a lowest peak of 0.671 V (run before the footers were split into repeats of the same fins, which leaves the nominal line unchanged), and the duty bench was run at tt and ss, as the duty section says. Neither was run again at the other corners. None of those benches holds the lock detector, the only block that has changed since. The model, loop and lockdet figures come from ``signoff sim signoff/deskew.toml BENCH --corner C`` runs of this release, after the lock detector changed. The Bench column names the bench of ``signoff/deskew.toml`` that printed each figure. CI-3, the whole ``bash .ci/run`` of this release on a clean clone, ended with ``SIGNOFF OPEN`` and gave the same figures as those ``signoff sim`` runs. Range, loop, release and gate figures are from the transistor schematics, model figures from the loop model fitted to the block benches of the same corner, and the ramp from the RTL in Icarus around that model. The loop bench drives the logic's outputs from bench sources, arms 40 reference cycles after power-up and steps the reference by 0.1 UI at cycle 50.
 
 .. list-table::
    :header-rows: 1
