@@ -10,6 +10,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import duty  # noqa: E402
+import range as delay_range  # noqa: E402
+from blocks import bits  # noqa: E402
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from mismatch import MismatchError, mismatch_settings, seeded_subckt, subckt  # noqa: E402
 from spicerun import Setup, SimulationError  # noqa: E402
@@ -55,7 +58,43 @@ EDGES = tuple((window, side) for window in WINDOWS for side in SIDES)
 SIGN = {"early": -1, "late": 1}
 
 
+# Harmonic cases: name, loop delay in periods and the expected harm. T is the 3.2 GHz lock point
+# of the duty bench's band search. 2T and 3T run band 0 at vth_lm, its longest delay inside the
+# window, at two and three times the reference frequency whose period that delay is. The line
+# swallows the pulses of a clock whose period is half its delay in a slow band (band 3 at 4.0 GHz
+# and band 1 at 6.4 GHz at tt), so no slower band can hold a harmonic lock.
+HARMONIC_CASES = (("t", 1, False), ("2t", 2, True), ("3t", 3, True))
+LOCK_FREQUENCY = 3.2e9
+HARMONIC_LEVEL = "vpre_s"
+
+# Each case runs the path at these vctrl offsets from its lock point, and every tap edge is fitted
+# against the loop delay, so that the lock with the fine window's error either way is read off the fit.
+# Only the middle path carries a lock detector, which reads harm there, since one costs more than
+# ten paths; the others carry its tap load as four fins of gate.
+OFFSETS = (-0.05, 0.0, 0.05)
+HARMONIC_WARM = 4
+HARMONIC_MEASURED = 2
+DETECTOR_LOAD = "1f"
+TAPS = ("tap2", "tap4")
+TAP_KINDS = ("rise", "fall")
+SAMPLER = {"tap2": "h2_q", "tap4": "h4_q"}
+
+# The harmonic samplers' flip times ride in the window runs: every even cycle moves each tap's
+# rising edge near the ref edge and every odd one its falling edge, so a tap runs at half the
+# clock. The test edges are as slow as a line stage's. Flip times are bracketed to 0.5 ps from
+# a nominal guess, and a seed from one step either side of the nominal flip time.
+TAP_EDGE = 30e-12
+FLIP_GUESS = 5e-12
+FLIP_SPAN = 20e-12
+FLIP_SEED_SPAN = 1.5e-12
+LARGEST_SKEW = 0.3
+
+
 class SearchError(RuntimeError):
+    pass
+
+
+class HarmonicError(ValueError):
     pass
 
 
@@ -102,6 +141,61 @@ class Bracket:
         return [point]
 
 
+@dataclass
+class FlipBracket:
+    """One sampler's flip time: the latest tap edge seen to pass the sample and the earliest seen not to."""
+
+    passed: float | None = None
+    held: float | None = None
+    centre: float = FLIP_GUESS
+    span: float = FLIP_SPAN
+
+    def add(self, skew, has_passed):
+        if has_passed:
+            self.passed = skew if self.passed is None else max(self.passed, skew)
+        else:
+            self.held = skew if self.held is None else min(self.held, skew)
+        if self.passed is not None and self.held is not None and self.held <= self.passed:
+            raise SearchError(f"a tap edge passed the sample at {self.passed * 1e12:.2f} ps but not at "
+                              f"{self.held * 1e12:.2f} ps")
+
+    def done(self):
+        return self.passed is not None and self.held is not None and self.held - self.passed <= RESOLUTION * (1 + 1e-9)
+
+    def value(self):
+        if not self.done():
+            raise SearchError("a flip time is still open")
+        return (self.passed + self.held) / 2
+
+    def next_points(self, count):
+        """count skews to try: spread over the bracket, or stepping out from its one known side."""
+        if count < 1:
+            return []
+        if self.passed is not None and self.held is not None:
+            return list(np.linspace(self.passed, self.held, count + 2)[1:-1])
+        steps = self.span * np.arange(1, count + 1)
+        if self.passed is None and self.held is None:
+            points = list(self.centre + self.span * np.linspace(-1, 1, count)) if count > 1 else [self.centre]
+        elif self.passed is not None:
+            points = list(self.passed + steps)
+        else:
+            points = list(self.held - steps)
+        self.span *= count + 1
+        return points
+
+
+def tap_source(skews, period, vdd):
+    """PWL text for a tap: a rising edge near every even ref edge and a falling one near every odd one."""
+    points = [(0.0, 0.0)]
+    for cycle, skew in enumerate(skews):
+        if abs(skew) > LARGEST_SKEW * period:
+            raise SearchError(f"a tap skew of {skew * 1e12:.1f} ps is too near half the period")
+        start = START + cycle * period + EDGE / 2 + skew - TAP_EDGE / 2
+        low, high = (0.0, vdd) if cycle % 2 == 0 else (vdd, 0.0)
+        points += [(start, low), (start + TAP_EDGE, high)]
+    return "pwl(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
+
+
 def fb_source(errors, period, vdd):
     """PWL text for fb, one pulse a cycle with ref's edges, each rising edge shifted by its cycle's error.
 
@@ -129,27 +223,55 @@ def fb_source(errors, period, vdd):
 
 
 def window_deck(instances, vdd, period, data):
-    """One seeded copy of the cell per instance, each driven through its own 50 ohm sources."""
-    cycles = {len(errors) for _, errors in instances}
+    """One seeded copy of the cell per instance (cell, fb errors, tap skews), each with its own 50 ohm sources."""
+    cycles = {len(errors) for _, errors, _ in instances} | {len(skews) for *_, taps in instances
+                                                             for skews in taps.values()}
     if len(cycles) != 1:
         raise SearchError("every instance needs the same number of cycles")
     stop = START + cycles.pop() * period
     lines, probes = [], []
-    for number, (cell, errors) in enumerate(instances):
+    for number, (cell, errors, taps) in enumerate(instances):
         lines += [
             f"Vref{number} refsrc{number} 0 pulse(0 {vdd} {START:.5e} {EDGE:.4e} {EDGE:.4e} "
             f"{period / 2 - EDGE:.5e} {period:.5e})",
             f"Rref{number} refsrc{number} ref{number} {SOURCE_OHMS}",
             f"Vfb{number} fbsrc{number} 0 {fb_source(errors, period, vdd)}",
             f"Rfb{number} fbsrc{number} fb{number} {SOURCE_OHMS}",
-            f"X{number} ref{number} fb{number} fine{number} coarse{number} vdd 0 {cell}",
+        ]
+        for tap in TAPS:
+            lines += [f"V{tap}{number} {tap}src{number} 0 {tap_source(taps[tap], period, vdd)}",
+                      f"R{tap}{number} {tap}src{number} {tap}{number} {SOURCE_OHMS}"]
+        lines += [
+            f"X{number} ref{number} fb{number} tap2{number} tap4{number} fine{number} coarse{number} harm{number} "
+            f"vdd 0 {cell}",
             f"Cf{number} fine{number} 0 {LOAD}",
             f"Cc{number} coarse{number} 0 {LOAD}",
+            f"Ch{number} harm{number} 0 {LOAD}",
         ]
         probes += [f"v(ref{number})", f"v(fb{number})", f"v(fine{number})", f"v(coarse{number})"]
+        probes += [f"v({tap}{number})" for tap in TAPS] + [f"v(x{number}.{SAMPLER[tap]})" for tap in TAPS]
     lines = ["Vdd vdd 0 {vdd}", *lines, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran 1p {stop:.5e} 0 {MAX_STEP:.0e} uic", f"wrdata {data} {' '.join(probes)}", ".endc"]
     return "\n".join(lines)
+
+
+def tap_results(time, ref, tap, sampled, vdd, period, cycles):
+    """Skew of each cycle's test edge from its ref edge at the pins, and whether it passed the sample."""
+    ref_edges = crossings(time, ref, vdd / 2, "rise")
+    if ref_edges.size != cycles:
+        raise MeasureError(f"{ref_edges.size} ref edges for {cycles} cycles")
+    rises, falls = crossings(time, tap, vdd / 2, "rise"), crossings(time, tap, vdd / 2, "fall")
+    if rises.size != (cycles + 1) // 2 or falls.size != cycles // 2:
+        raise MeasureError(f"{rises.size} rising and {falls.size} falling tap edges for {cycles} cycles")
+    skews = np.empty(cycles)
+    skews[0::2] = rises - ref_edges[0::2]
+    skews[1::2] = falls - ref_edges[1::2]
+    if np.any(np.abs(skews) > 0.4 * period):
+        raise MeasureError("a tap edge is far from its ref edge")
+    high = decide(np.interp(ref_edges + SAMPLE_AT * period, time, sampled), vdd)
+    passed = high.copy()
+    passed[1::2] = ~high[1::2]
+    return skews, passed
 
 
 def decide(wave_at, vdd):
@@ -234,22 +356,45 @@ def deck_groups(lengths, size):
 
 
 class WindowSearch:
-    """Brackets the four window edges of several parts at once, one test cycle per open edge a run."""
+    """Brackets the four window edges and the harmonic samplers' flip times of several parts at once."""
 
     def __init__(self, setup, cells, period, name, group=GROUP):
         self.setup, self.cells, self.period, self.name, self.group = setup, cells, period, name, group
         self.edges = [{edge: Bracket(centre=sum(NOMINAL_GUESSES[edge[0]]) / 2,
                                      guesses=list(NOMINAL_GUESSES[edge[0]])) for edge in EDGES} for _ in cells]
+        self.flips = [{(tap, kind): FlipBracket() for tap in TAPS for kind in TAP_KINDS} for _ in cells]
         self.skew = [0.0] * len(cells)
         self.rounds = 0
         self.cpu = 0.0
 
-    def start_near(self, nominal):
-        """Begin each edge with one test at the nominal part's edge."""
+    def start_near(self, nominal, nominal_flips):
+        """Begin each edge with one test at the nominal part's edge, and each flip time around the nominal one."""
         for part in self.edges:
             for edge, bracket in part.items():
                 middle = (nominal[edge].inside + nominal[edge].outside) / 2
                 bracket.centre, bracket.span, bracket.guesses = middle, SEED_SPAN, [middle]
+        for part in self.flips:
+            for key, bracket in part.items():
+                bracket.centre, bracket.span = nominal_flips[key].value(), FLIP_SEED_SPAN
+
+    def open(self, number):
+        return not (all(bracket.done() for bracket in self.edges[number].values())
+                    and all(bracket.done() for bracket in self.flips[number].values()))
+
+    def tap_plan(self, number, cycles):
+        """Skews of each tap's test edges for a run of `cycles` cycles, rising edges in even cycles."""
+        plans = {}
+        for tap in TAPS:
+            skews = np.zeros(cycles)
+            for start, kind in enumerate(TAP_KINDS):
+                count = len(range(start, cycles, 2))
+                bracket = self.flips[number][tap, kind]
+                points = [] if bracket.done() else bracket.next_points(count)
+                limit = LARGEST_SKEW * self.period
+                points = np.clip(points + [bracket.centre] * (count - len(points)), -limit, limit)
+                skews[start::2] = points
+            plans[tap] = list(skews)
+        return plans
 
     def plan(self, number):
         """Errors of one part's next run: the early tests, then the late tests, each in rising order.
@@ -265,12 +410,11 @@ class WindowSearch:
 
     def run(self):
         while True:
-            open_parts = [number for number, part in enumerate(self.edges)
-                          if not all(bracket.done() for bracket in part.values())]
+            open_parts = [number for number in range(len(self.cells)) if self.open(number)]
             if not open_parts:
                 return self.edges
             if self.rounds == MAX_ROUNDS:
-                raise SearchError(f"the window edges are still open after {MAX_ROUNDS} runs")
+                raise SearchError(f"the window edges or flip times are still open after {MAX_ROUNDS} runs")
             self.rounds += 1
             plans = {number: self.plan(number) for number in open_parts}
             groups = deck_groups({number: len(plan) for number, plan in plans.items()}, self.group)
@@ -281,14 +425,15 @@ class WindowSearch:
                 self.run_deck(label, title, numbers, [plans[number] for number in numbers])
 
     def run_deck(self, label, title, numbers, plans):
-        cycles = max(len(plan) for plan in plans)
+        cycles = max(4, *(len(plan) for plan in plans))
 
         # pad short plans with zero error ahead
         plans = [[0.0] * (cycles - len(plan)) + plan for plan in plans]
         sources = [[error - self.skew[number] for error in plan] for number, plan in zip(numbers, plans)]
+        taps = [self.tap_plan(number, cycles) for number in numbers]
         data = self.setup.folder / f"{label}.data"
         cells = [self.cells[number] for number in numbers]
-        deck = window_deck(list(zip(cells, sources)), self.setup.vdd, self.period, data)
+        deck = window_deck(list(zip(cells, sources, taps)), self.setup.vdd, self.period, data)
         self.setup.run(label, title, deck, parents=False)
         self.cpu += self.setup.cpu_seconds
         print(f"  {label}: {len(numbers)} parts, {cycles} cycles, {self.setup.cpu_seconds:.1f} s", flush=True)
@@ -297,9 +442,22 @@ class WindowSearch:
     def read(self, data, numbers, plans, sources):
         cycles = len(sources[0])
         names = [f"v({kind}{slot})" for slot in range(len(numbers)) for kind in ("ref", "fb", "fine", "coarse")]
+        names += [f"v({tap}{slot})" for slot in range(len(numbers)) for tap in TAPS]
+        names += [f"v(x{slot}.{SAMPLER[tap]})" for slot in range(len(numbers)) for tap in TAPS]
         columns = read_wrdata(data, names)
         for slot, number in enumerate(numbers):
             part = self.edges[number]
+
+            # every cycle narrows one flip time of each tap
+            for tap in TAPS:
+                skews, passed = tap_results(columns["time"], columns[f"v(ref{slot})"], columns[f"v({tap}{slot})"],
+                                            columns[f"v(x{slot}.{SAMPLER[tap]})"], self.setup.vdd, self.period,
+                                            cycles)
+                for cycle, (skew, has_passed) in enumerate(zip(skews, passed)):
+                    bracket = self.flips[number][tap, TAP_KINDS[cycle % 2]]
+                    if not bracket.done():
+                        bracket.add(skew, has_passed)
+
             errors, inside = cycle_results(columns["time"], *(columns[f"v({kind}{slot})"]
                                                               for kind in ("ref", "fb", "fine", "coarse")),
                                            self.setup.vdd, self.period, cycles)
@@ -317,6 +475,218 @@ class WindowSearch:
                     continue
                 part["fine", side].add(error, fine_in)
                 part["coarse", side].add(error, coarse_in)
+
+
+# harmonic margin
+
+def harmonic_deck(cases, frequency, vdd, data):
+    """Paths of one frequency, each case (band, vctrl, multiple, detector) with the detector's receiver.
+
+    A case with detector set carries a lock detector; the others load each tap with two inverters.
+    """
+    cycles = max(case[2] for case in cases.values()) + HARMONIC_WARM + HARMONIC_MEASURED
+    period = 1 / frequency
+    lines = [f"Vdd vdd 0 pwl(0 0 {duty.SUPPLY_RAMP} {vdd})",
+             f"Vclk src 0 pwl({delay_range.clock_pwl(frequency, cycles, vdd)})"]
+    probes = []
+    for case, (band, vctrl, _, detector) in cases.items():
+        code = " ".join("vdd" if bit else "0" for bit in bits(band))
+        lines += duty.path_lines(case, duty.NOMINAL, code, f"dc {vctrl:.6f}")
+        lines += [f"Xrxd_{case} in_{case} ref_{case}_d vdd 0 rx", f"Cdet_d_{case} ref_{case}_d 0 {DETECTOR_LOAD}"]
+        probes += [f"v(ref_{case}_d)", f"v(fb_{case})", f"v(tap2_{case})", f"v(tap4_{case})"]
+        if detector:
+            lines += [f"Xlock_{case} ref_{case}_d fb_{case} tap2_{case} tap4_{case} fine_{case} coarse_{case} "
+                      f"harm_{case} vdd 0 {CELL}",
+                      f"Cf_{case} fine_{case} 0 {LOAD}", f"Cc_{case} coarse_{case} 0 {LOAD}",
+                      f"Ch_{case} harm_{case} 0 {LOAD}"]
+            probes.append(f"v(harm_{case})")
+            continue
+        for tap in TAPS:
+            for number in (1, 2):
+                lines += [f"Nl{number}p_{tap}_{case} load{number}_{tap}_{case} {tap}_{case} vdd vdd pmos_lvt "
+                          f"l=20n nfin=1",
+                          f"Nl{number}n_{tap}_{case} load{number}_{tap}_{case} {tap}_{case} 0 0 nmos_lvt "
+                          f"l=20n nfin=1"]
+    stop = delay_range.QUIET + (cycles + 0.8 + max(case[2] for case in cases.values())) * period
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
+              f"tran 1p {stop:.6e} 0 {MAX_STEP:.0e} uic", f"wrdata {data} {' '.join(probes)}", ".endc"]
+    return "\n".join(lines), probes
+
+
+def last_delays(starts, ends, count):
+    """Delays of the last `count` edges, paired from the last edge backwards after the clock stops."""
+    starts, ends = np.asarray(starts, float), np.asarray(ends, float)
+    if starts.size < count or ends.size < count:
+        raise HarmonicError(f"{starts.size} start and {ends.size} end edges, fewer than {count}")
+    delays = ends[-count:] - starts[-count:]
+    if np.any(delays <= 0):
+        raise HarmonicError("an end edge comes before its start edge")
+    return delays
+
+
+def path_edges(time, ref, fb, taps, vdd, period, multiple, count=HARMONIC_MEASURED):
+    """Loop delay, ref's high time and each tap's rise and fall delay from ref, over the last edges."""
+    level = vdd / 2
+    rises = crossings(time, ref, level, "rise")
+    falls = crossings(time, ref, level, "fall")
+    loop = last_delays(rises, crossings(time, fb, level, "rise"), count)
+    if np.ptp(loop) > 0.02 * period or abs(loop.mean() - multiple * period) > 0.4 * period:
+        raise HarmonicError(f"loop delays {np.round(loop * 1e12, 1).tolist()} ps are not {multiple} periods "
+                            f"of {period * 1e12:.1f} ps, so an edge was lost or added")
+    edges = {"loop": float(loop.mean()), "high": float(np.mean(last_delays(rises, falls, count)))}
+    for name, wave in taps.items():
+        for edge, starts in (("rise", rises), ("fall", falls)):
+            delays = last_delays(starts, crossings(time, wave, level, edge), count)
+            if np.ptp(delays) > 0.02 * period:
+                raise HarmonicError(f"{name} {edge} delays {np.round(delays * 1e12, 1).tolist()} ps differ")
+            edges[name, edge] = float(delays.mean())
+    return edges
+
+
+def fit_at(loops, values, target):
+    """A value at the target loop delay, from a straight line through (loop delay, value); no extrapolation."""
+    loops, values = np.asarray(loops, float), np.asarray(values, float)
+    if loops.size < 2 or loops.shape != values.shape or not np.all(np.isfinite(values)):
+        raise HarmonicError("two points or more are needed")
+    if not loops.min() <= target <= loops.max():
+        raise HarmonicError(f"a loop delay of {target * 1e12:.1f} ps lies outside the runs' "
+                            f"{loops.min() * 1e12:.1f} to {loops.max() * 1e12:.1f} ps")
+    slope, offset = np.polyfit(loops, values, 1)
+    return float(slope * target + offset)
+
+
+def tap_state(rise, fall, high, period, flip_rise, flip_fall):
+    """A tap's level at a ref edge and its margin, from its edge delays and the sampler's flip times.
+
+    A tap that rises `rise` after each ref rise and falls `fall` after each ref fall crosses the
+    sampling edge at rise - j*T and high + fall - j*T for every whole j. An edge counts as passed
+    when it comes before its flip time, and the level is that of the last passed edge. The margin
+    is the distance of that edge, or of the next edge to pass, from its flip time.
+    """
+    if not period > 0:
+        raise HarmonicError("the period must be positive")
+    before, after = [], []
+    for level, delay, flip in ((True, rise, flip_rise), (False, high + fall, flip_fall)):
+        slack = (delay - flip) % period
+        before.append((period - slack, level) if slack > 0 else (0.0, level))
+        after.append(slack)
+    last = min(before)
+    return last[1], min(last[0], min(after))
+
+
+def harm_margin(states, expected):
+    """Signed margin of harm, the OR of the taps' levels: positive while it reads as expected.
+
+    Expected high, harm holds while any high tap holds; expected low, every tap must stay low.
+    """
+    if not states:
+        raise HarmonicError("no taps")
+    high = [margin for level, margin in states if level]
+    if expected:
+        return max(high) if high else -min(margin for _, margin in states)
+    return -max(high) if high else min(margin for _, margin in states)
+
+
+def harmonic_points(setup):
+    """Band, vctrl and reference frequency of each harmonic case."""
+    levels = delay_range.levels(setup)
+    cpu = setup.cpu_seconds
+    lock, used = duty.search(setup, levels, (LOCK_FREQUENCY,))
+    cpu += used
+    (longest,), used = duty.nominal_delays(setup, "band0_vth_lm", LOCK_FREQUENCY, [(0, levels[HARMONIC_LEVEL])])
+    cpu += used
+    if longest is None:
+        raise HarmonicError(f"band 0 at {HARMONIC_LEVEL} loses edges")
+    points = {}
+    for name, multiple, _ in HARMONIC_CASES:
+        if multiple == 1:
+            points[name] = (*lock[LOCK_FREQUENCY], LOCK_FREQUENCY)
+        else:
+            points[name] = (0, levels[HARMONIC_LEVEL], multiple / longest)
+    return points, cpu
+
+
+def harmonic_paths(setup):
+    """Tap edges of the nominal path at every case's lock point and offsets, and harm as read there."""
+    points, cpu = harmonic_points(setup)
+    results = {}
+    for name, multiple, expected in HARMONIC_CASES:
+        band, vctrl, frequency = points[name]
+        cases = {f"{name}_{number}": (band, vctrl + offset, multiple, offset == 0)
+                 for number, offset in enumerate(OFFSETS)}
+        data = setup.folder / f"harm_{name}.data"
+        deck, probes = harmonic_deck(cases, frequency, setup.vdd, data)
+        setup.run(f"harm_{name}", f"Harmonic taps, {name} at {frequency / 1e9:.3f} GHz, band {band}", deck)
+        cpu += setup.cpu_seconds
+        columns = read_wrdata(data, probes)
+        period = 1 / frequency
+
+        # a case whose path loses the clock is reported and leaves the overall figure out
+        try:
+            runs = [path_edges(columns["time"], columns[f"v(ref_{case}_d)"], columns[f"v(fb_{case})"],
+                               {tap: columns[f"v({tap}_{case})"] for tap in TAPS}, setup.vdd, period, multiple)
+                    for case in cases]
+        except (HarmonicError, MeasureError) as error:
+            results[name] = {"frequency": frequency, "band": band, "error": str(error)}
+            print(f"  {name}: {frequency / 1e9:.3f} GHz, band {band}, not measured: {error}", flush=True)
+            continue
+        for case, edges in zip(cases, runs):
+            if cases[case][3]:
+                ref_rises = crossings(columns["time"], columns[f"v(ref_{case}_d)"], setup.vdd / 2, "rise")
+                moment = ref_rises[-1] + SAMPLE_AT * period
+                edges["harm"] = bool(decide(np.interp([moment], columns["time"], columns[f"v(harm_{case})"]),
+                                            setup.vdd)[0])
+        results[name] = {"frequency": frequency, "multiple": multiple, "expected": expected, "band": band,
+                         "vctrl": vctrl, "runs": runs}
+        loops = ", ".join(f"{run['loop'] * 1e12:.1f}" for run in runs)
+        read = [run["harm"] for run in runs if "harm" in run]
+        print(f"  {name}: {frequency / 1e9:.3f} GHz, band {band}, vctrl {vctrl * 1e3:.1f} mV, loop delays {loops} ps, "
+              f"harm reads {'high' if read[0] else 'low'} at the lock point, {setup.cpu_seconds:.1f} s", flush=True)
+    return results, cpu
+
+
+def case_targets(result, fine_error):
+    """Loop delays at which a case is read: T with the fine window's error either way, else N periods."""
+    period = 1 / result["frequency"]
+    if result["multiple"] == 1:
+        return [period - fine_error, period + fine_error]
+    return [result["multiple"] * period]
+
+
+def harmonic_margins(result, flips, fine_error):
+    """Signed harm margin of each part (its flip times) at the case's loop delays, the worst target each."""
+    period = 1 / result["frequency"]
+    loops = [run["loop"] for run in result["runs"]]
+    margins = [math.inf] * len(flips)
+    for target in case_targets(result, fine_error):
+        high = fit_at(loops, [run["high"] for run in result["runs"]], target)
+        edges = {key: fit_at(loops, [run[key] for run in result["runs"]], target)
+                 for key in ((tap, kind) for tap in TAPS for kind in TAP_KINDS)}
+        for number, part in enumerate(flips):
+            states = [tap_state(edges[tap, "rise"], edges[tap, "fall"], high, period,
+                                part[tap, "rise"], part[tap, "fall"]) for tap in TAPS]
+            margins[number] = min(margins[number], harm_margin(states, result["expected"]))
+    return margins
+
+
+def check_reading(paths, flips, allowance=2e-12):
+    """The nominal detector's harm on the path must agree with the margin read from its flip times."""
+    for name, result in paths.items():
+        period = 1 / result["frequency"]
+        for run in result.get("runs", []):
+            if "harm" not in run:
+                continue
+            states = [tap_state(run[tap, "rise"], run[tap, "fall"], run["high"], period,
+                                flips[tap, "rise"], flips[tap, "fall"]) for tap in TAPS]
+            margin = harm_margin(states, run["harm"])
+            if margin < -allowance:
+                raise HarmonicError(f"{name}: the detector read harm {'high' if run['harm'] else 'low'} on the "
+                                    f"path, while its flip times give the other level by {-margin * 1e12:.1f} ps")
+
+
+def print_flips(label, flips):
+    print(f"  {label}: flip times " + ", ".join(f"{tap} {kind} {flips[tap, kind] * 1e12:.1f}"
+                                                 for tap in TAPS for kind in TAP_KINDS) + " ps", flush=True)
 
 
 def seeded_cells(cells, seeds, sigma_vt):
@@ -354,6 +724,7 @@ def main():
         period = 1 / args.frequency
         search = WindowSearch(setup, [CELL], period, "nominal")
         nominal = search.run()[0]
+        nominal_flips = search.flips[0]
         cpu = search.cpu
         print_edges(f"nominal, {search.rounds} runs", nominal)
 
@@ -363,7 +734,7 @@ def main():
         setup.cells += "\n" + "\n".join(texts) + "\n"
         (setup.folder / "cells.spice").write_text(setup.cells)
         search = WindowSearch(setup, names, period, "seeds")
-        search.start_near(nominal)
+        search.start_near(nominal, nominal_flips)
         edges = search.run()
         cpu += search.cpu
         print(f"{seeds} seeds bracketed in {search.rounds} runs", flush=True)
@@ -371,7 +742,21 @@ def main():
             print_edges(f"seed {seed}", part)
         figures = summary(edges)
         typical = summary([nominal])
-    except (SimulationError, MeasureError, MismatchError, SearchError) as error:
+        flips = [{key: bracket.value() for key, bracket in part.items()} for part in search.flips]
+        nominal_flip = {key: bracket.value() for key, bracket in nominal_flips.items()}
+        print_flips("nominal", nominal_flip)
+        for seed, part in zip(range(1, seeds + 1), flips):
+            print_flips(f"seed {seed}", part)
+
+        # harmonic margins from the real path
+        print("harmonic cases on the nominal path", flush=True)
+        paths, used = harmonic_paths(setup)
+        cpu += used
+        fine_error = figures["fine_max_ps"] * 1e-12
+        margins = {name: harmonic_margins(result, [nominal_flip, *flips], fine_error)
+                   for name, result in paths.items() if "error" not in result}
+        check_reading(paths, nominal_flip)
+    except (SimulationError, MeasureError, MismatchError, SearchError, HarmonicError) as error:
         print(f"failed: {error}")
         return 1
 
@@ -384,6 +769,23 @@ def main():
             print(f"nominal_{name} = {value:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if "ratio" in name else f"{name} = {value:.2f}")
+    spread = {key: np.std([part[key] for part in flips], ddof=1) for key in nominal_flip}
+    for (tap, kind), value in nominal_flip.items():
+        print(f"nominal_flip_{tap}_{kind}_ps = {value * 1e12:.2f}")
+        print(f"flip_sigma_{tap}_{kind}_ps = {spread[tap, kind] * 1e12:.2f}")
+    print(f"flip_sigma_ps = {max(spread.values()) * 1e12:.2f}")
+    print(f"fine_error_ps = {fine_error * 1e12:.2f}")
+    for name, result in paths.items():
+        print(f"harm_frequency_ghz_{name} = {result['frequency'] / 1e9:.3f}")
+        print(f"harm_band_{name} = {result['band']}")
+        if name in margins:
+            print(f"nominal_harm_margin_{name}_ps = {margins[name][0] * 1e12:.2f}")
+            print(f"harm_margin_{name}_ps = {min(margins[name][1:]) * 1e12:.2f}")
+    missing = [name for name in paths if name not in margins]
+    if missing:
+        print(f"harm_margin_ps is not given, since case {', '.join(missing)} was not measured")
+    else:
+        print(f"harm_margin_ps = {min(min(values[1:]) for values in margins.values()) * 1e12:.2f}")
     print(f"cpu_s = {cpu + clock.process_time() - begun:.0f}")
     return 0
 

@@ -526,7 +526,8 @@ def loop_deck(setup, band, edges, stop, levels, data):
         f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
         f"Vref src 0 pwl({reference_pwl(edges, vdd)})",
         "Rref src ref_in 50",
-        "Xdut ref_in spine b0 b1 b2 pre_s pre_l pump_en arm trial spine_en clk_div win_hi win_lo in_fine in_coarse ref_ok vdd 0 deskew_analog",
+        "Xdut ref_in spine b0 b1 b2 pre_s pre_l pump_en arm trial spine_en clk_div win_hi win_lo in_fine in_coarse ref_ok harm vdd 0 deskew_analog",
+        "Cw_harm harm 0 {cwire}",
         f"Cspine spine 0 {SPINE_LOAD}",
         ".ic " + " ".join(f"v(xdut.{tap})={level:.4f}" for tap, level in levels.items()),
     ]

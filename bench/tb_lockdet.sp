@@ -11,7 +11,8 @@ Vref refsrc 0 pulse(0 {vdd} 100p 15p 15p {period/2-15p} {period})
 Rref refsrc ref 50
 Vfb fbsrc 0 pulse(0 {vdd} 100p 15p 15p {period/2-15p} {period})
 Rfb fbsrc fb 50
-Xsweep ref fb fine coarse vdd 0 lockdet
+Xsweep ref fb 0 0 fine coarse harm vdd 0 lockdet
+Ch harm 0 0.5f
 Cf fine 0 0.5f
 Cc coarse 0 0.5f
 
@@ -20,7 +21,8 @@ Vrefs refssrc 0 pulse(0 {vdd} 100p 15p 15p {period/2-15p} {period})
 Rrefs refssrc refs 50
 Vfbs fbssrc 0 pulse(0 {vdd} 20p 15p 15p {period/2-14.5p} {period+1p})
 Rfbs fbssrc fbs 50
-Xslide refs fbs fines coarses vdds 0 lockdet
+Xslide refs fbs 0 0 fines coarses harms vdds 0 lockdet
+Chs harms 0 0.5f
 Cfs fines 0 0.5f
 Ccs coarses 0 0.5f
 

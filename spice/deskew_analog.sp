@@ -1,6 +1,6 @@
 * Deskew DLL analog top
 .subckt deskew_analog ref_in spine band0 band1 band2 pre_s pre_l pump_en arm trial spine_en clk_div
-+ win_hi win_lo in_fine in_coarse ref_ok vdd vss
++ win_hi win_lo in_fine in_coarse ref_ok harm vdd vss
 
 * receivers
 * The detector's two inputs must carry equal loads, or the receivers' delays no longer cancel and
@@ -23,7 +23,7 @@ Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd vss bias
 
 * monitors for the logic
 Xwindow vctrl vth_hi vth_lo vth_lm trial clk_div win_hi win_lo vdd vss wcomp
-Xlock ref fb in_fine in_coarse vdd vss lockdet
+Xlock ref fb tap2 tap4 in_fine in_coarse harm vdd vss lockdet
 Xrefmon ref_line ref_ok vdd vss refmon
 Xdiv ref_line clk_div vdd vss div8
 

@@ -1,5 +1,5 @@
 * Lock window detector
-.subckt lockdet ref fb in_fine in_coarse vdd vss
+.subckt lockdet ref fb tap2 tap4 in_fine in_coarse harm vdd vss
 
 * Each side has a clock branch and a delay chain of the same inverter count.
 * The early samplers take fb's chain on ref's clock and the late samplers take
@@ -262,6 +262,88 @@ Ncoarsek2p coarse_m hold_n coarse_ka vdd pmos_rvt l=20n nfin=1 $ keeper, minimum
 Ncoarsek2n coarse_m ref coarse_kb vss nmos_rvt l=20n nfin=1 $ keeper, minimum
 Ncoarsek1n coarse_kb in_coarse vss vss nmos_rvt l=20n nfin=1 $ keeper, minimum
 
+* harmonic clock branch
+* The harmonic samplers take their own clock, since more load on rclk would move the
+* early samplers and shift the windows. fb carries a matching dummy gate.
+Nhc1p hc1 ref vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the only harmonic gate on ref
+Nhc1n hc1 ref vss vss nmos_lvt l=20n nfin=1 $ minimum, the only harmonic gate on ref
+Nhclkp_1 hclk hc1 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
+Nhclkn_1 hclk hc1 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
+Nhclkp_2 hclk hc1 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
+Nhclkn_2 hclk hc1 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
+Nhdp hdummy fb vdd vdd pmos_lvt l=20n nfin=1 $ dummy, matches hc1's load on ref
+Nhdn hdummy fb vss vss nmos_lvt l=20n nfin=1 $ dummy, matches hc1's load on ref
+
+* tap2 sampler, high on 3T
+* Each tap sees four fins of gate here, to keep the load on the line small.
+Nh2dbp h2_db tap2 vdd vdd pmos_lvt l=20n nfin=1 $ complement of the tap
+Nh2dbn h2_db tap2 vss vss nmos_lvt l=20n nfin=1 $ complement of the tap
+Nh2t h2_x hclk vss vss nmos_lvt l=20n nfin=1 $ tail, minimum
+Nh2ip_1 h2_a tap2 h2_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
+Nh2ip_2 h2_a tap2 h2_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
+Nh2in_1 h2_b h2_db h2_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
+Nh2in_2 h2_b h2_db h2_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
+Nh2xn1 h2_on h2_op h2_a vss nmos_lvt l=20n nfin=1 $ latch, minimum
+Nh2xn2 h2_op h2_on h2_b vss nmos_lvt l=20n nfin=1 $ latch, minimum
+Nh2xp1 h2_on h2_op vdd vdd pmos_lvt l=20n nfin=1 $ latch, minimum
+Nh2xp2 h2_op h2_on vdd vdd pmos_lvt l=20n nfin=1 $ latch, minimum
+Nh2br h2_a hclk h2_b vss nmos_lvt l=20n nfin=1 $ bridge, lets the latch finish once the tap has switched
+Nh2ron h2_on hclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nh2rop h2_op hclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nh2ra h2_a hclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nh2rb h2_b hclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nh2sbp h2_s h2_on vdd vdd pmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nh2sbn h2_s h2_on vss vss nmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nh2rbp h2_r h2_op vdd vdd pmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nh2rbn h2_r h2_op vss vss nmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nh2q1p h2_qa h2_r vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nh2q2p h2_q h2_qb h2_qa vdd pmos_rvt l=20n nfin=1 $ minimum
+Nh2q1n h2_q h2_r vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nh2q2n h2_q h2_qb vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nh2b1p h2_qc h2_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nh2b2p h2_qb h2_q h2_qc vdd pmos_rvt l=20n nfin=1 $ minimum
+Nh2b1n h2_qb h2_s vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nh2b2n h2_qb h2_q vss vss nmos_rvt l=20n nfin=1 $ minimum
+
+* tap4 sampler, high on 2T
+* Each tap sees four fins of gate here, to keep the load on the line small.
+Nh4dbp h4_db tap4 vdd vdd pmos_lvt l=20n nfin=1 $ complement of the tap
+Nh4dbn h4_db tap4 vss vss nmos_lvt l=20n nfin=1 $ complement of the tap
+Nh4t h4_x hclk vss vss nmos_lvt l=20n nfin=1 $ tail, minimum
+Nh4ip_1 h4_a tap4 h4_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
+Nh4ip_2 h4_a tap4 h4_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
+Nh4in_1 h4_b h4_db h4_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
+Nh4in_2 h4_b h4_db h4_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
+Nh4xn1 h4_on h4_op h4_a vss nmos_lvt l=20n nfin=1 $ latch, minimum
+Nh4xn2 h4_op h4_on h4_b vss nmos_lvt l=20n nfin=1 $ latch, minimum
+Nh4xp1 h4_on h4_op vdd vdd pmos_lvt l=20n nfin=1 $ latch, minimum
+Nh4xp2 h4_op h4_on vdd vdd pmos_lvt l=20n nfin=1 $ latch, minimum
+Nh4br h4_a hclk h4_b vss nmos_lvt l=20n nfin=1 $ bridge, lets the latch finish once the tap has switched
+Nh4ron h4_on hclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nh4rop h4_op hclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nh4ra h4_a hclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nh4rb h4_b hclk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
+Nh4sbp h4_s h4_on vdd vdd pmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nh4sbn h4_s h4_on vss vss nmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nh4rbp h4_r h4_op vdd vdd pmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nh4rbn h4_r h4_op vss vss nmos_rvt l=20n nfin=1 $ buffer, keeps the latch load free of the held state
+Nh4q1p h4_qa h4_r vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nh4q2p h4_q h4_qb h4_qa vdd pmos_rvt l=20n nfin=1 $ minimum
+Nh4q1n h4_q h4_r vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nh4q2n h4_q h4_qb vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nh4b1p h4_qc h4_s vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nh4b2p h4_qb h4_q h4_qc vdd pmos_rvt l=20n nfin=1 $ minimum
+Nh4b1n h4_qb h4_s vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nh4b2n h4_qb h4_q vss vss nmos_rvt l=20n nfin=1 $ minimum
+
+* harmonic flag
+Nhor1p harm_or h2_q vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nhor2p harm_n h4_q harm_or vdd pmos_rvt l=20n nfin=1 $ minimum
+Nhor1n harm_n h2_q vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nhor2n harm_n h4_q vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nharmp harm harm_n vdd vdd pmos_rvt l=20n nfin=1 $ drives a synchroniser input
+Nharmn harm harm_n vss vss nmos_rvt l=20n nfin=1 $ drives a synchroniser input
+
 * wire load
 Cw_rb1 rb1 vss {cwire}
 Cw_rb2 rb2 vss {cwire}
@@ -354,4 +436,33 @@ Cw_coarse_m coarse_m vss {cwire}
 Cw_coarse_lb coarse_lb vss {cwire}
 Cw_coarse_ka coarse_ka vss {cwire}
 Cw_coarse_kb coarse_kb vss {cwire}
+Cw_hc1 hc1 vss {cwire}
+Cw_hclk hclk vss {cwire}
+Cw_hdummy hdummy vss {cwire}
+Cw_h2_db h2_db vss {cwire}
+Cw_h2_x h2_x vss {cwire}
+Cw_h2_a h2_a vss {cwire}
+Cw_h2_b h2_b vss {cwire}
+Cw_h2_on h2_on vss {cwire}
+Cw_h2_op h2_op vss {cwire}
+Cw_h2_s h2_s vss {cwire}
+Cw_h2_r h2_r vss {cwire}
+Cw_h2_qa h2_qa vss {cwire}
+Cw_h2_q h2_q vss {cwire}
+Cw_h2_qb h2_qb vss {cwire}
+Cw_h2_qc h2_qc vss {cwire}
+Cw_h4_db h4_db vss {cwire}
+Cw_h4_x h4_x vss {cwire}
+Cw_h4_a h4_a vss {cwire}
+Cw_h4_b h4_b vss {cwire}
+Cw_h4_on h4_on vss {cwire}
+Cw_h4_op h4_op vss {cwire}
+Cw_h4_s h4_s vss {cwire}
+Cw_h4_r h4_r vss {cwire}
+Cw_h4_qa h4_qa vss {cwire}
+Cw_h4_q h4_q vss {cwire}
+Cw_h4_qb h4_qb vss {cwire}
+Cw_h4_qc h4_qc vss {cwire}
+Cw_harm_or harm_or vss {cwire}
+Cw_harm_n harm_n vss {cwire}
 .ends

@@ -9,9 +9,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-from lockdet import (CELL, EDGE, EDGES, RESOLUTION, SAMPLE_AT, START, Bracket, SearchError,  # noqa: E402
-                     WindowSearch, coarse_ratios, cycle_results, deck_groups, decide, fb_source, half_windows,
-                     seeded_cells, summary, window_deck)
+from lockdet import (CELL, EDGE, EDGES, RESOLUTION, SAMPLE_AT, START, TAPS, Bracket, FlipBracket,  # noqa: E402
+                     HarmonicError, SearchError, WindowSearch, case_targets, coarse_ratios, cycle_results,
+                     deck_groups, decide, fb_source, fit_at, half_windows, harm_margin, last_delays, seeded_cells,
+                     summary, tap_results, tap_source, tap_state, window_deck)
 from measure import MeasureError  # noqa: E402
 from mismatch import MismatchError  # noqa: E402
 
@@ -190,14 +191,22 @@ def test_fb_source_refuses_an_error_near_half_the_period():
         fb_source([-130 * PS, 0.0], PERIOD, VDD)
 
 
+def still_taps(cycles):
+    return {tap: [0.0] * cycles for tap in TAPS}
+
+
 def test_window_deck_holds_every_instance_and_refuses_unequal_runs():
-    deck = window_deck([(CELL, [0.0, 10 * PS]), ("other", [-5 * PS, 0.0])], VDD, PERIOD, "out.data")
-    assert "X0 ref0 fb0 fine0 coarse0 vdd 0 lockdet" in deck
-    assert "X1 ref1 fb1 fine1 coarse1 vdd 0 other" in deck
+    deck = window_deck([(CELL, [0.0, 10 * PS], still_taps(2)), ("other", [-5 * PS, 0.0], still_taps(2))],
+                       VDD, PERIOD, "out.data")
+    assert "X0 ref0 fb0 tap20 tap40 fine0 coarse0 harm0 vdd 0 lockdet" in deck
+    assert "X1 ref1 fb1 tap21 tap41 fine1 coarse1 harm1 vdd 0 other" in deck
     assert "set num_threads=1" in deck
     assert "v(coarse1)" in deck.split("wrdata")[1]
+    assert "v(x1.h4_q)" in deck.split("wrdata")[1]
     with pytest.raises(SearchError):
-        window_deck([(CELL, [0.0, 10 * PS]), (CELL, [0.0])], VDD, PERIOD, "out.data")
+        window_deck([(CELL, [0.0, 10 * PS], still_taps(2)), (CELL, [0.0], still_taps(1))], VDD, PERIOD, "out.data")
+    with pytest.raises(SearchError):
+        window_deck([(CELL, [0.0, 10 * PS], still_taps(3))], VDD, PERIOD, "out.data")
 
 
 # decisions
@@ -328,9 +337,33 @@ def test_plans_run_early_tests_first_with_zero_error_only_in_the_first_run():
 def test_start_near_tests_each_seed_at_the_nominal_edge():
     runner = idle_search(2)
     nominal = part((17.0, 17.5), (18.0, 18.5), (45.0, 45.5), (46.0, 46.5))
-    runner.start_near(nominal)
+    flips = {key: FlipBracket(passed=12 * PS, held=12.5 * PS) for key in runner.flips[0]}
+    runner.start_near(nominal, flips)
     runner.rounds = 1
     assert runner.plan(1) == pytest.approx(np.array([-45.25, -17.25, 0, 18.25, 46.25]) * PS)
+    assert runner.tap_plan(1, 4)["tap4"] == pytest.approx(np.array([12.25 - 1.5, 12.25 - 1.5, 12.25 + 1.5,
+                                                                    12.25 + 1.5]) * PS)
+
+
+def tap_columns(time, skews, flips):
+    """Tap waves with a rise in even and a fall in odd cycles, and sampler outputs for the given flip times."""
+    cycles = len(skews)
+    ref_edges = START + PERIOD * np.arange(cycles)
+    edges = ref_edges + np.array(skews) * PS
+    wave = ramp_wave(time, edges[0::2], list(edges[1::2]) + [time[-1] + PERIOD] * (cycles % 2))
+    levels = []
+    for cycle, skew in enumerate(skews):
+        passed = skew < flips[cycle % 2]
+        levels.append(VDD if passed == (cycle % 2 == 0) else 0.0)
+    return wave, held_output(time, ref_edges, levels)
+
+
+def with_taps(time, columns, names, skews, flips=(10.0, 20.0)):
+    for tap in TAPS:
+        wave, sampled = tap_columns(time, skews, flips)
+        columns += [wave, sampled]
+        names += [f"v({tap}0)", f"v(x0.{'h2_q' if tap == 'tap2' else 'h4_q'})"]
+    return np.column_stack(columns), " ".join(names)
 
 
 def test_read_narrows_every_edge_and_takes_the_skew_from_the_zero_cycle(tmp_path):
@@ -339,8 +372,9 @@ def test_read_narrows_every_edge_and_takes_the_skew_from_the_zero_cycle(tmp_path
     plan = [-46.5 * PS, -16.5 * PS, 0.0, 17.5 * PS, 45.5 * PS]
     time, ref, fb, fine, coarse = waves(np.array(plan) / PS + 0.4, [0, VDD, VDD, 0, 0], [0, VDD, VDD, VDD, VDD])
     data = tmp_path / "test_1.data"
-    np.savetxt(data, np.column_stack([time, ref, fb, fine, coarse]),
-               header="time v(ref0) v(fb0) v(fine0) v(coarse0)", comments="")
+    table, header = with_taps(time, [time, ref, fb, fine, coarse], ["time", "v(ref0)", "v(fb0)", "v(fine0)",
+                                                                    "v(coarse0)"], [5.0, 25.0, 15.0, 15.0, 12.0])
+    np.savetxt(data, table, header=header, comments="")
     runner.read(data, [0], [plan], [plan])
     edges = runner.edges[0]
     assert runner.skew[0] == pytest.approx(0.4 * PS, abs=0.05 * PS)
@@ -350,6 +384,11 @@ def test_read_narrows_every_edge_and_takes_the_skew_from_the_zero_cycle(tmp_path
     assert edges["coarse", "early"].outside == pytest.approx(46.1 * PS, abs=0.05 * PS)
     assert edges["coarse", "late"].inside == pytest.approx(45.9 * PS, abs=0.05 * PS)
     assert edges["coarse", "late"].outside is None
+    rise, fall = runner.flips[0]["tap4", "rise"], runner.flips[0]["tap4", "fall"]
+    assert rise.passed == pytest.approx(5 * PS, abs=0.05 * PS)
+    assert rise.held == pytest.approx(12 * PS, abs=0.05 * PS)
+    assert fall.passed == pytest.approx(15 * PS, abs=0.05 * PS)
+    assert fall.held == pytest.approx(25 * PS, abs=0.05 * PS)
 
 
 def test_read_refuses_a_part_outside_at_zero_error(tmp_path):
@@ -358,8 +397,9 @@ def test_read_refuses_a_part_outside_at_zero_error(tmp_path):
     plan = [-16.5 * PS, 0.0, 17.5 * PS]
     time, ref, fb, fine, coarse = waves(np.array(plan) / PS, [VDD, 0, 0], [VDD, VDD, VDD])
     data = tmp_path / "test_1.data"
-    np.savetxt(data, np.column_stack([time, ref, fb, fine, coarse]),
-               header="time v(ref0) v(fb0) v(fine0) v(coarse0)", comments="")
+    table, header = with_taps(time, [time, ref, fb, fine, coarse], ["time", "v(ref0)", "v(fb0)", "v(fine0)",
+                                                                    "v(coarse0)"], [5.0, 25.0, 15.0])
+    np.savetxt(data, table, header=header, comments="")
     with pytest.raises(SearchError):
         runner.read(data, [0], [plan], [plan])
 
@@ -400,7 +440,7 @@ def test_seeded_cells_draw_every_device_of_the_detector():
     names, texts = seeded_cells(cells, [1, 2], 0.015)
     assert names == ["lockdet_seed1", "lockdet_seed2"]
     for name, text in zip(names, texts):
-        assert text.split("\n")[0].startswith(f".subckt {name} ref fb in_fine in_coarse vdd vss")
+        assert text.split("\n")[0].startswith(f".subckt {name} ref fb tap2 tap4 in_fine in_coarse harm vdd vss")
         assert text.count("delvtrand=") == devices
     assert texts[0] != texts[1]
 
@@ -409,3 +449,107 @@ def test_seeded_cells_refuse_a_cell_with_subcircuit_instances():
     cells = ".subckt lockdet ref fb in_fine in_coarse vdd vss\nXinv a b vdd vss inv\n.ends\n"
     with pytest.raises(MismatchError):
         seeded_cells(cells, [1], 0.015)
+
+
+# harmonic samplers
+
+def test_tap_state_on_t_reads_low_with_the_nearer_edge_as_margin():
+    # tap4 rises 120 ps after ref and falls 120 ps after ref's fall, which is 156.25 ps after its rise
+    level, margin = tap_state(120 * PS, 120 * PS, 156.25 * PS, PERIOD, 10 * PS, 10 * PS)
+    assert not level
+    assert margin == pytest.approx(46.25 * PS)
+    level, margin = tap_state(120 * PS, 120 * PS, 156.25 * PS, PERIOD, 100 * PS, 10 * PS)
+    assert not level
+    assert margin == pytest.approx(20 * PS)
+
+
+def test_tap_state_on_2t_reads_high_and_a_late_flip_reads_low():
+    level, margin = tap_state(280 * PS, 280 * PS, 156.25 * PS, PERIOD, 0.0, 0.0)
+    assert level
+    assert margin == pytest.approx(32.5 * PS)
+    level, margin = tap_state(280 * PS, 280 * PS, 156.25 * PS, PERIOD, 0.0, 130 * PS)
+    assert not level
+    assert margin == pytest.approx(6.25 * PS)
+
+
+def test_tap_state_refuses_no_period():
+    with pytest.raises(HarmonicError):
+        tap_state(0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+
+
+def test_harm_margin_is_an_or_of_the_taps_in_either_order():
+    assert harm_margin([(True, 5 * PS), (False, 9 * PS)], True) == pytest.approx(5 * PS)
+    assert harm_margin([(False, 9 * PS), (True, 5 * PS)], True) == pytest.approx(5 * PS)
+    assert harm_margin([(True, 5 * PS), (True, 9 * PS)], True) == pytest.approx(9 * PS)
+    assert harm_margin([(False, 4 * PS), (False, 9 * PS)], False) == pytest.approx(4 * PS)
+    assert harm_margin([(False, 9 * PS), (False, 4 * PS)], False) == pytest.approx(4 * PS)
+    assert harm_margin([(False, 4 * PS), (False, 9 * PS)], True) == pytest.approx(-4 * PS)
+    assert harm_margin([(True, 3 * PS), (False, 9 * PS)], False) == pytest.approx(-3 * PS)
+    with pytest.raises(HarmonicError):
+        harm_margin([], True)
+
+
+def test_fit_at_reads_a_line_and_refuses_a_target_outside_the_runs():
+    loops = np.array([280, 310, 340]) * PS
+    assert fit_at(loops, loops / 2 + 3 * PS, 300 * PS) == pytest.approx(153 * PS)
+    assert fit_at(loops[::-1], (loops / 2)[::-1], 300 * PS) == pytest.approx(150 * PS)
+    with pytest.raises(HarmonicError):
+        fit_at(loops, loops / 2, 350 * PS)
+    with pytest.raises(HarmonicError):
+        fit_at(loops[:1], loops[:1], 280 * PS)
+    with pytest.raises(HarmonicError):
+        fit_at(loops, [1.0, np.nan, 2.0], 300 * PS)
+
+
+def test_last_delays_pair_from_the_end_and_refuse_missing_edges():
+    starts = np.array([0, 100, 200, 300]) * PS
+    assert last_delays(starts, starts[1:] + 250 * PS, 2) == pytest.approx(np.array([250, 250]) * PS)
+    with pytest.raises(HarmonicError):
+        last_delays(starts, np.array([]), 2)
+    with pytest.raises(HarmonicError):
+        last_delays(starts, starts - 10 * PS, 2)
+
+
+def test_case_targets_take_the_fine_error_either_way_on_t_only():
+    assert case_targets({"frequency": 3.2e9, "multiple": 1}, 20 * PS) == pytest.approx([292.5 * PS, 332.5 * PS])
+    assert case_targets({"frequency": 6.4e9, "multiple": 2}, 20 * PS) == pytest.approx([312.5 * PS])
+
+
+def test_flip_bracket_closes_on_the_flip_from_either_side():
+    for flip in (-7.3, 4.2, 31.0):
+        bracket = FlipBracket()
+        for _ in range(12):
+            if bracket.done():
+                break
+            for point in bracket.next_points(3):
+                bracket.add(point, point < flip * PS)
+        assert bracket.done()
+        assert bracket.value() == pytest.approx(flip * PS, abs=RESOLUTION / 2)
+
+
+def test_flip_bracket_refuses_a_pass_after_a_hold_and_an_open_value():
+    bracket = FlipBracket()
+    bracket.add(10 * PS, False)
+    with pytest.raises(SearchError):
+        bracket.add(12 * PS, True)
+    with pytest.raises(SearchError):
+        FlipBracket().value()
+
+
+def test_tap_source_alternates_edges_and_refuses_a_far_skew():
+    points = pwl_points(tap_source([5 * PS, -5 * PS], PERIOD, VDD).replace("pwl(0 0 ", "pwl(0 0 ", 1))
+    middles = (points[0::2, 0] + points[1::2, 0]) / 2
+    assert middles == pytest.approx(START + EDGE / 2 + np.array([5, PERIOD / PS - 5]) * PS)
+    assert list(points[:, 1]) == [0, VDD, VDD, 0]
+    with pytest.raises(SearchError):
+        tap_source([0.4 * PERIOD], PERIOD, VDD)
+
+
+def test_tap_results_read_rises_and_falls_and_refuse_a_lost_edge():
+    time, ref, *_ = waves([0, 0, 0, 0], [0] * 4, [0] * 4)
+    wave, sampled = tap_columns(time, [5.0, 25.0, 15.0, 15.0], (10.0, 20.0))
+    skews, passed = tap_results(time, ref, wave, sampled, VDD, PERIOD, 4)
+    assert skews == pytest.approx(np.array([5, 25, 15, 15]) * PS, abs=0.05 * PS)
+    assert list(passed) == [True, False, False, True]
+    with pytest.raises(MeasureError):
+        tap_results(time, ref, np.zeros_like(time), sampled, VDD, PERIOD, 4)
