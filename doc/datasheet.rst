@@ -80,6 +80,9 @@ The analog top ``deskew_analog`` has these pins.
    * - ``in_fine``, ``in_coarse``
      - out
      - Feedback edge within the fine (about ±16 ps) or coarse (about ±46 ps) window of the reference edge, at tt
+   * - ``harm``
+     - out
+     - High when ``tap2`` or ``tap4`` of the line is high at the rising reference edge, which marks a lock on 2T or 3T. Meaningful only near lock
    * - ``ref_ok``
      - out
      - Low within a few nanoseconds after the reference stops
@@ -121,7 +124,14 @@ A trial that leaves through the long-delay edge (``win_lo``) moves to the next s
 - band 7 leaves through the long-delay edge, so the reference is too slow;
 - the acquisition leaves the window or does not lock within 200 cycles.
 
-Note that a reference faster than band 0's trial start is not caught. Every trial then starts above T, band 0 leaves through ``win_lo`` as for a slow reference, and the search acquires the first band that holds 2T, which the lock detector reads as lock. Keep the reference within 2.0 to 3.2 GHz.
+Note that a reference faster than band 0's trial start is not caught by the search. Every trial then starts above T, band 0 leaves through ``win_lo`` as for a slow reference, and the search acquires the first band that holds 2T, which the lock windows read as lock. The lock detector's ``harm`` output marks that case (see Harmonic check). Keep the reference within 2.0 to 3.2 GHz.
+
+Harmonic check
+~~~~~~~~~~~~~~
+
+The lock detector holds two more samplers, clocked by the rising ``ref`` edge through two inverters of their own. One reads the line's second stage (``tap2``) and one its fourth (``tap4``), both in phase with the line's input, and ``harm`` is their OR. Locked on T, ``tap4`` lies (T − D_out)/2 before the ``ref`` edge, where D_out is the delay of the output path (``obuf``, the spine and the feedback receiver), so it is sampled low. Locked on 2T it is sampled high. ``tap2`` is sampled low on T and high on 3T. A late error of D_out moves ``tap4`` across the sampling point, so ``harm`` is meaningful only near lock, and the controller reads it once, when an acquisition first holds ``in_fine``.
+
+The lockdet bench prints ``harm_margin_ps``, the least distance of either tap's nearest edge from the time at which its sampler flips, over the 20 seeds. Each sampler's flip time is bracketed to 0.5 ps for the nominal cell and every seed, at 3.2 GHz. The tap edges come from the nominal path (receiver, line, ``obuf``, the 100 fF spine and the feedback receiver) at three ``vctrl`` levels around each lock point, fitted against the loop delay. The cases are T at 3.2 GHz with the widest fine half window as error either way, and 2T and 3T on band 0 at ``vpre_s`` at two and three times the frequency whose period is that band's delay there. The limit is 5 ps, which is 3σ of a sampler's flip time with 1 ps budgeted for σ, plus the 2 ps lock ripple budget. The bench prints the measured σ as ``flip_sigma_ps``, and the limit holds only while that figure stays at or below 1 ps.
 
 Lock flag
 ~~~~~~~~~

@@ -177,6 +177,12 @@ Range bench run time
    One open path costs about 1.7 s of CPU per simulated nanosecond at 1 ps steps, and a first range deck of 19 static paths took 387 s. The bench now ramps ``vctrl`` through each band under a running clock and takes every edge as a sample.
 
 
+The line loses the clock of a harmonic lock
+   The first harmonic cases ran 2T at 6.4 GHz on the 3.2 GHz lock point (band 1) and 2T at 4.0 GHz and 3T at 6.0 GHz on the 2.0 GHz one (band 3), at tt (hand runs of the lockdet bench's path decks, schematic). In every one the line swallowed the pulses: ``tap4`` peaked at 0.26 to 0.31 V in band 3 and the spine did not toggle, except at the fastest ``vctrl`` tried. A period of half the loop delay leaves each pulse about two stage delays wide, which a loaded starved stage does not pass. The bench now runs 2T and 3T on band 0 at ``vpre_s``, the lightest load, at two and three times the frequency whose period is that delay (9.9 GHz for 2T at tt, where the path keeps every edge). At three times that frequency (14.9 GHz) the path still loses every edge, so the 3T case is reported as not measured and ``harm_margin_ps`` is not printed. No slower band can hold a harmonic lock at these frequencies, which suggests that the search's fast-reference case acquires a harmonic only in the loop model. This has not been shown on the whole transistor loop.
+
+Harmonic samplers flip late
+   The harmonic samplers' clock passes two inverters, and the nominal cell flips about 19 ps after the ``ref`` pin's edge for a rising tap and about 25 ps after it for a falling one (tt, 3.2 GHz, lockdet bench hand run with 2 seeds). That widens the margin on T but takes the same amount from 2T, whose ``tap4`` falls only T/2 − D_out/2 after the edge. The line's tap buffers, when added, will delay the taps by about as much and bring the flip time back toward the edge.
+
 Closed loop
 -----------
 
