@@ -527,7 +527,6 @@ def loop_deck(setup, band, edges, stop, levels, data):
         f"Vref src 0 pwl({reference_pwl(edges, vdd)})",
         "Rref src ref_in 50",
         "Xdut ref_in spine b0 b1 b2 pre_s pre_l pump_en arm trial spine_en clk_div win_hi win_lo in_fine in_coarse ref_ok harm vdd 0 deskew_analog",
-        "Cw_harm harm 0 {cwire}",
         f"Cspine spine 0 {SPINE_LOAD}",
         ".ic " + " ".join(f"v(xdut.{tap})={level:.4f}" for tap, level in levels.items()),
     ]
@@ -541,7 +540,7 @@ def loop_deck(setup, band, edges, stop, levels, data):
         lines += [f"V{node} drive_{node} 0 {value}", f"R{node} drive_{node} {node} 1k"]
 
     # logic inputs, one flop each
-    for node in ("clk_div", "win_hi", "win_lo", "in_fine", "in_coarse", "ref_ok"):
+    for node in ("clk_div", "win_hi", "win_lo", "in_fine", "in_coarse", "harm", "ref_ok"):
         lines.append(f"Cload_{node} {node} 0 0.5f")
 
     saved = "v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.pbias) v(spine) i(vdd)"
