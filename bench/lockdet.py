@@ -59,18 +59,23 @@ SIGN = {"early": -1, "late": 1}
 
 
 # Harmonic cases: name, loop delay in periods and the expected harm. T is the 3.2 GHz lock point
-# of the duty bench's band search. 2T and 3T run band 0 at vth_lm, its longest delay inside the
-# window, at two and three times the reference frequency whose period that delay is. The line
-# swallows the pulses of a clock whose period is half its delay in a slow band (band 3 at 4.0 GHz
-# and band 1 at 6.4 GHz at tt), so no slower band can hold a harmonic lock.
+# of the duty bench's band search, read at the fine window's error either way.
 HARMONIC_CASES = (("t", 1, False), ("2t", 2, True), ("3t", 3, True))
 LOCK_FREQUENCY = 3.2e9
-HARMONIC_LEVEL = "vpre_s"
 
-# Each case runs the path at these vctrl offsets from its lock point, and every tap edge is fitted
+# 2T and 3T are tried in the slowest band first and then one band faster at a time, until the path
+# carries the clock over the whole fit. A starved stage swallows the pulses of a clock whose half
+# period is only about twice its delay, so a slow band may carry no harmonic at all, and a case
+# that no band carries can't lock at that corner. The runs sit at the top of the window, where
+# a band's stages are fastest, and the band delays that set the trial frequencies are read at 2 GHz.
+HARMONIC_LEVEL = "vth_hi"
+HARMONIC_OFFSETS = (-0.02, -0.01, 0.0)
+DELAY_FREQUENCY = 2.0e9
+
+# The T case runs the path at these vctrl offsets from its lock point, and every tap edge is fitted
 # against the loop delay, so that the lock with the fine window's error either way is read off the fit.
 # Only the middle path carries a lock detector, which reads harm there, since one costs more than
-# ten paths; the others carry its tap load as four fins of gate.
+# ten paths; the others carry its tap load as one inverter.
 OFFSETS = (-0.05, 0.0, 0.05)
 HARMONIC_WARM = 4
 HARMONIC_MEASURED = 2
@@ -482,7 +487,7 @@ class WindowSearch:
 def harmonic_deck(cases, frequency, vdd, data):
     """Paths of one frequency, each case (band, vctrl, multiple, detector) with the detector's receiver.
 
-    A case with detector set carries a lock detector; the others load each tap with two inverters.
+    A case with detector set carries a lock detector; the others load each tap with one inverter.
     """
     cycles = max(case[2] for case in cases.values()) + HARMONIC_WARM + HARMONIC_MEASURED
     period = 1 / frequency
@@ -502,11 +507,8 @@ def harmonic_deck(cases, frequency, vdd, data):
             probes.append(f"v(harm_{case})")
             continue
         for tap in TAPS:
-            for number in (1, 2):
-                lines += [f"Nl{number}p_{tap}_{case} load{number}_{tap}_{case} {tap}_{case} vdd vdd pmos_lvt "
-                          f"l=20n nfin=1",
-                          f"Nl{number}n_{tap}_{case} load{number}_{tap}_{case} {tap}_{case} 0 0 nmos_lvt "
-                          f"l=20n nfin=1"]
+            lines += [f"Nlp_{tap}_{case} load_{tap}_{case} {tap}_{case} vdd vdd pmos_lvt l=20n nfin=1",
+                      f"Nln_{tap}_{case} load_{tap}_{case} {tap}_{case} 0 0 nmos_lvt l=20n nfin=1"]
     stop = delay_range.QUIET + (cycles + 0.8 + max(case[2] for case in cases.values())) * period
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
               f"tran 1p {stop:.6e} 0 {MAX_STEP:.0e} uic", f"wrdata {data} {' '.join(probes)}", ".endc"]
@@ -587,61 +589,119 @@ def harm_margin(states, expected):
     return -max(high) if high else min(margin for _, margin in states)
 
 
-def harmonic_points(setup):
-    """Band, vctrl and reference frequency of each harmonic case."""
-    levels = delay_range.levels(setup)
-    cpu = setup.cpu_seconds
-    lock, used = duty.search(setup, levels, (LOCK_FREQUENCY,))
-    cpu += used
-    (longest,), used = duty.nominal_delays(setup, "band0_vth_lm", LOCK_FREQUENCY, [(0, levels[HARMONIC_LEVEL])])
-    cpu += used
-    if longest is None:
-        raise HarmonicError(f"band 0 at {HARMONIC_LEVEL} loses edges")
-    points = {}
-    for name, multiple, _ in HARMONIC_CASES:
-        if multiple == 1:
-            points[name] = (*lock[LOCK_FREQUENCY], LOCK_FREQUENCY)
-        else:
-            points[name] = (0, levels[HARMONIC_LEVEL], multiple / longest)
-    return points, cpu
+def run_paths(setup, name, cases, frequency, multiple):
+    """Tap edges of each path of one deck, and harm where a detector reads it; HarmonicError if a path loses the clock."""
+    data = setup.folder / f"{name}.data"
+    deck, probes = harmonic_deck(cases, frequency, setup.vdd, data)
+    band = next(iter(cases.values()))[0]
+    setup.run(name, f"Harmonic taps, {multiple} periods at {frequency / 1e9:.3f} GHz, band {band}", deck)
+    columns = read_wrdata(data, probes)
+    period = 1 / frequency
+    runs = []
+    for case, (_, _, _, detector) in cases.items():
+        edges = path_edges(columns["time"], columns[f"v(ref_{case}_d)"], columns[f"v(fb_{case})"],
+                           {tap: columns[f"v({tap}_{case})"] for tap in TAPS}, setup.vdd, period, multiple)
+        if detector:
+            ref_rises = crossings(columns["time"], columns[f"v(ref_{case}_d)"], setup.vdd / 2, "rise")
+            moment = ref_rises[-1] + SAMPLE_AT * period
+            edges["harm"] = bool(decide(np.interp([moment], columns["time"], columns[f"v(harm_{case})"]),
+                                        setup.vdd)[0])
+        runs.append(edges)
+    return runs, setup.cpu_seconds
+
+
+def lock_case(setup, levels):
+    """The T case: the 3.2 GHz lock point, with paths either side of it."""
+    lock, cpu = duty.search(setup, levels, (LOCK_FREQUENCY,))
+    band, vctrl = lock[LOCK_FREQUENCY]
+    cases = {f"t_{number}": (band, vctrl + offset, 1, offset == 0) for number, offset in enumerate(OFFSETS)}
+    runs, used = run_paths(setup, "harm_t", cases, LOCK_FREQUENCY, 1)
+    return {"frequency": LOCK_FREQUENCY, "band": band, "vctrl": vctrl, "runs": runs}, cpu + used
+
+
+def band_delay(setup, delays, band, level):
+    """A band's nominal loop delay at the level, at DELAY_FREQUENCY, run once and kept in delays."""
+    if band not in delays:
+        (delays[band],), _ = duty.nominal_delays(setup, f"harm_band{band}", DELAY_FREQUENCY, [(band, level)])
+        shown = "lost edges" if delays[band] is None else f"{delays[band] * 1e12:.1f} ps"
+        print(f"  band {band} at {HARMONIC_LEVEL}{HARMONIC_OFFSETS[1] * 1e3:+.0f} mV: {shown}, "
+              f"{setup.cpu_seconds:.1f} s", flush=True)
+        return delays[band], setup.cpu_seconds
+    return delays[band], 0.0
+
+
+def harmonic_case(setup, name, multiple, delays, top, slowest=duty.BANDS - 1):
+    """The slowest band from `slowest` down whose path carries `multiple` periods over the fit, or None.
+
+    A single path at the middle offset checks a band and gives its loop delay at the harmonic clock,
+    which sets the frequency of the full deck.
+    """
+    cpu = 0.0
+    middle = top + HARMONIC_OFFSETS[1]
+    for band in range(slowest, -1, -1):
+        delay, used = band_delay(setup, delays, band, middle)
+        cpu += used
+        if delay is None:
+            continue
+
+        # check the middle path alone
+        try:
+            (check,), used = run_paths(setup, f"harm_{name}_band{band}", {f"{name}_c": (band, middle, multiple, False)},
+                                       multiple / delay, multiple)
+        except (HarmonicError, MeasureError) as error:
+            cpu += setup.cpu_seconds
+            print(f"  {name}: band {band} at {multiple / delay / 1e9:.3f} GHz loses the clock: {error}", flush=True)
+            continue
+        cpu += used
+
+        # full fit at the frequency that the check path locks to
+        frequency = multiple / check["loop"]
+        cases = {f"{name}_{number}": (band, top + offset, multiple, offset == HARMONIC_OFFSETS[1])
+                 for number, offset in enumerate(HARMONIC_OFFSETS)}
+        try:
+            runs, used = run_paths(setup, f"harm_{name}", cases, frequency, multiple)
+        except (HarmonicError, MeasureError) as error:
+            cpu += setup.cpu_seconds
+            print(f"  {name}: band {band} at {frequency / 1e9:.3f} GHz loses the clock over the fit: {error}",
+                  flush=True)
+            continue
+        cpu += used
+        return {"frequency": frequency, "band": band, "vctrl": middle, "runs": runs}, cpu
+    return None, cpu
 
 
 def harmonic_paths(setup):
-    """Tap edges of the nominal path at every case's lock point and offsets, and harm as read there."""
-    points, cpu = harmonic_points(setup)
+    """Tap edges of the nominal path at every case that the path carries, and harm as read there."""
+    levels = delay_range.levels(setup)
+    cpu = setup.cpu_seconds
+    top = levels[HARMONIC_LEVEL]
+    delays = {}
     results = {}
+    slowest = duty.BANDS - 1
     for name, multiple, expected in HARMONIC_CASES:
-        band, vctrl, frequency = points[name]
-        cases = {f"{name}_{number}": (band, vctrl + offset, multiple, offset == 0)
-                 for number, offset in enumerate(OFFSETS)}
-        data = setup.folder / f"harm_{name}.data"
-        deck, probes = harmonic_deck(cases, frequency, setup.vdd, data)
-        setup.run(f"harm_{name}", f"Harmonic taps, {name} at {frequency / 1e9:.3f} GHz, band {band}", deck)
-        cpu += setup.cpu_seconds
-        columns = read_wrdata(data, probes)
-        period = 1 / frequency
+        if multiple == 1:
+            result, used = lock_case(setup, levels)
+        else:
+            result, used = harmonic_case(setup, name, multiple, delays, top, slowest)
 
-        # a case whose path loses the clock is reported and leaves the overall figure out
-        try:
-            runs = [path_edges(columns["time"], columns[f"v(ref_{case}_d)"], columns[f"v(fb_{case})"],
-                               {tap: columns[f"v({tap}_{case})"] for tap in TAPS}, setup.vdd, period, multiple)
-                    for case in cases]
-        except (HarmonicError, MeasureError) as error:
-            results[name] = {"frequency": frequency, "band": band, "error": str(error)}
-            print(f"  {name}: {frequency / 1e9:.3f} GHz, band {band}, not measured: {error}", flush=True)
+            # start 3T where 2T was carried
+            # Each pulse is narrower against a stage's delay at 3T than at 2T in the same band, so a band
+            # that swallows 2T swallows 3T too, and its runs are skipped to save their time.
+            if result is not None:
+                slowest = result["band"]
+        cpu += used
+        if result is None:
+            results[name] = None
+            print(f"  {name}: no band carries the clock at {multiple} periods, so this case can't lock here",
+                  flush=True)
             continue
-        for case, edges in zip(cases, runs):
-            if cases[case][3]:
-                ref_rises = crossings(columns["time"], columns[f"v(ref_{case}_d)"], setup.vdd / 2, "rise")
-                moment = ref_rises[-1] + SAMPLE_AT * period
-                edges["harm"] = bool(decide(np.interp([moment], columns["time"], columns[f"v(harm_{case})"]),
-                                            setup.vdd)[0])
-        results[name] = {"frequency": frequency, "multiple": multiple, "expected": expected, "band": band,
-                         "vctrl": vctrl, "runs": runs}
-        loops = ", ".join(f"{run['loop'] * 1e12:.1f}" for run in runs)
-        read = [run["harm"] for run in runs if "harm" in run]
-        print(f"  {name}: {frequency / 1e9:.3f} GHz, band {band}, vctrl {vctrl * 1e3:.1f} mV, loop delays {loops} ps, "
-              f"harm reads {'high' if read[0] else 'low'} at the lock point, {setup.cpu_seconds:.1f} s", flush=True)
+        result |= {"multiple": multiple, "expected": expected}
+        results[name] = result
+        loops = ", ".join(f"{run['loop'] * 1e12:.1f}" for run in result["runs"])
+        read = [run["harm"] for run in result["runs"] if "harm" in run]
+        print(f"  {name}: {result['frequency'] / 1e9:.3f} GHz, band {result['band']}, vctrl "
+              f"{result['vctrl'] * 1e3:.1f} mV, loop delays {loops} ps, harm reads "
+              f"{'high' if read[0] else 'low'} at the middle path", flush=True)
     return results, cpu
 
 
@@ -672,8 +732,10 @@ def harmonic_margins(result, flips, fine_error):
 def check_reading(paths, flips, allowance=2e-12):
     """The nominal detector's harm on the path must agree with the margin read from its flip times."""
     for name, result in paths.items():
+        if result is None:
+            continue
         period = 1 / result["frequency"]
-        for run in result.get("runs", []):
+        for run in result["runs"]:
             if "harm" not in run:
                 continue
             states = [tap_state(run[tap, "rise"], run[tap, "fall"], run["high"], period,
@@ -754,7 +816,7 @@ def main():
         cpu += used
         fine_error = figures["fine_max_ps"] * 1e-12
         margins = {name: harmonic_margins(result, [nominal_flip, *flips], fine_error)
-                   for name, result in paths.items() if "error" not in result}
+                   for name, result in paths.items() if result is not None}
         check_reading(paths, nominal_flip)
     except (SimulationError, MeasureError, MismatchError, SearchError, HarmonicError) as error:
         print(f"failed: {error}")
@@ -776,16 +838,17 @@ def main():
     print(f"flip_sigma_ps = {max(spread.values()) * 1e12:.2f}")
     print(f"fine_error_ps = {fine_error * 1e12:.2f}")
     for name, result in paths.items():
+        if result is None:
+            print(f"case {name} can't lock at {setup.corner}: the path loses the clock in every band, "
+                  f"so harm_margin_ps leaves it out")
+            continue
         print(f"harm_frequency_ghz_{name} = {result['frequency'] / 1e9:.3f}")
         print(f"harm_band_{name} = {result['band']}")
-        if name in margins:
-            print(f"nominal_harm_margin_{name}_ps = {margins[name][0] * 1e12:.2f}")
-            print(f"harm_margin_{name}_ps = {min(margins[name][1:]) * 1e12:.2f}")
-    missing = [name for name in paths if name not in margins]
-    if missing:
-        print(f"harm_margin_ps is not given, since case {', '.join(missing)} was not measured")
-    else:
-        print(f"harm_margin_ps = {min(min(values[1:]) for values in margins.values()) * 1e12:.2f}")
+        print(f"nominal_harm_margin_{name}_ps = {margins[name][0] * 1e12:.2f}")
+        print(f"harm_margin_{name}_ps = {min(margins[name][1:]) * 1e12:.2f}")
+    print(f"harm_cases_measured = {len(margins)}")
+    print(f"harm_cases_absent = {len(paths) - len(margins)}")
+    print(f"harm_margin_ps = {min(min(values[1:]) for values in margins.values()) * 1e12:.2f}")
     print(f"cpu_s = {cpu + clock.process_time() - begun:.0f}")
     return 0
 

@@ -274,13 +274,20 @@ Nhclkn_2 hclk hc1 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, drives two s
 Nhdp hdummy fb vdd vdd pmos_lvt l=20n nfin=1 $ dummy, matches hc1's load on ref
 Nhdn hdummy fb vss vss nmos_lvt l=20n nfin=1 $ dummy, matches hc1's load on ref
 
+* tap2 delay
+* The tap passes two inverters like those of hclk, so that the sampler decides near the ref
+* edge at its pins and not one clock branch later.
+Nh2d1p h2_d1 tap2 vdd vdd pmos_lvt l=20n nfin=1 $ as hc1, and a light load on the line
+Nh2d1n h2_d1 tap2 vss vss nmos_lvt l=20n nfin=1 $ as hc1, and a light load on the line
+Nh2d2p h2_d h2_d1 vdd vdd pmos_lvt l=20n nfin=1 $ drives the input pair and the complement, four fins
+Nh2d2n h2_d h2_d1 vss vss nmos_lvt l=20n nfin=1 $ drives the input pair and the complement, four fins
+
 * tap2 sampler, high on 3T
-* Each tap sees four fins of gate here, to keep the load on the line small.
-Nh2dbp h2_db tap2 vdd vdd pmos_lvt l=20n nfin=1 $ complement of the tap
-Nh2dbn h2_db tap2 vss vss nmos_lvt l=20n nfin=1 $ complement of the tap
+Nh2dbp h2_db h2_d vdd vdd pmos_lvt l=20n nfin=1 $ complement of the tap
+Nh2dbn h2_db h2_d vss vss nmos_lvt l=20n nfin=1 $ complement of the tap
 Nh2t h2_x hclk vss vss nmos_lvt l=20n nfin=1 $ tail, minimum
-Nh2ip_1 h2_a tap2 h2_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
-Nh2ip_2 h2_a tap2 h2_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
+Nh2ip_1 h2_a h2_d h2_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
+Nh2ip_2 h2_a h2_d h2_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
 Nh2in_1 h2_b h2_db h2_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
 Nh2in_2 h2_b h2_db h2_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
 Nh2xn1 h2_on h2_op h2_a vss nmos_lvt l=20n nfin=1 $ latch, minimum
@@ -305,13 +312,20 @@ Nh2b2p h2_qb h2_q h2_qc vdd pmos_rvt l=20n nfin=1 $ minimum
 Nh2b1n h2_qb h2_s vss vss nmos_rvt l=20n nfin=1 $ minimum
 Nh2b2n h2_qb h2_q vss vss nmos_rvt l=20n nfin=1 $ minimum
 
+* tap4 delay
+* The tap passes two inverters like those of hclk, so that the sampler decides near the ref
+* edge at its pins and not one clock branch later.
+Nh4d1p h4_d1 tap4 vdd vdd pmos_lvt l=20n nfin=1 $ as hc1, and a light load on the line
+Nh4d1n h4_d1 tap4 vss vss nmos_lvt l=20n nfin=1 $ as hc1, and a light load on the line
+Nh4d2p h4_d h4_d1 vdd vdd pmos_lvt l=20n nfin=1 $ drives the input pair and the complement, four fins
+Nh4d2n h4_d h4_d1 vss vss nmos_lvt l=20n nfin=1 $ drives the input pair and the complement, four fins
+
 * tap4 sampler, high on 2T
-* Each tap sees four fins of gate here, to keep the load on the line small.
-Nh4dbp h4_db tap4 vdd vdd pmos_lvt l=20n nfin=1 $ complement of the tap
-Nh4dbn h4_db tap4 vss vss nmos_lvt l=20n nfin=1 $ complement of the tap
+Nh4dbp h4_db h4_d vdd vdd pmos_lvt l=20n nfin=1 $ complement of the tap
+Nh4dbn h4_db h4_d vss vss nmos_lvt l=20n nfin=1 $ complement of the tap
 Nh4t h4_x hclk vss vss nmos_lvt l=20n nfin=1 $ tail, minimum
-Nh4ip_1 h4_a tap4 h4_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
-Nh4ip_2 h4_a tap4 h4_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
+Nh4ip_1 h4_a h4_d h4_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
+Nh4ip_2 h4_a h4_d h4_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
 Nh4in_1 h4_b h4_db h4_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
 Nh4in_2 h4_b h4_db h4_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
 Nh4xn1 h4_on h4_op h4_a vss nmos_lvt l=20n nfin=1 $ latch, minimum
@@ -439,6 +453,8 @@ Cw_coarse_kb coarse_kb vss {cwire}
 Cw_hc1 hc1 vss {cwire}
 Cw_hclk hclk vss {cwire}
 Cw_hdummy hdummy vss {cwire}
+Cw_h2_d1 h2_d1 vss {cwire}
+Cw_h2_d h2_d vss {cwire}
 Cw_h2_db h2_db vss {cwire}
 Cw_h2_x h2_x vss {cwire}
 Cw_h2_a h2_a vss {cwire}
@@ -451,6 +467,8 @@ Cw_h2_qa h2_qa vss {cwire}
 Cw_h2_q h2_q vss {cwire}
 Cw_h2_qb h2_qb vss {cwire}
 Cw_h2_qc h2_qc vss {cwire}
+Cw_h4_d1 h4_d1 vss {cwire}
+Cw_h4_d h4_d vss {cwire}
 Cw_h4_db h4_db vss {cwire}
 Cw_h4_x h4_x vss {cwire}
 Cw_h4_a h4_a vss {cwire}
