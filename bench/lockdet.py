@@ -630,44 +630,55 @@ def band_delay(setup, delays, band, level):
     return delays[band], 0.0
 
 
-def harmonic_case(setup, name, multiple, delays, top, slowest=duty.BANDS - 1):
-    """The slowest band from `slowest` down whose path carries `multiple` periods over the fit, or None.
+def band_case(setup, name, multiple, delays, top, band):
+    """The fit of one band at `multiple` periods, or None where its path loses the clock.
 
-    A single path at the middle offset checks a band and gives its loop delay at the harmonic clock,
+    A single path at the middle offset checks the band and gives its loop delay at the harmonic clock,
     which sets the frequency of the full deck.
     """
-    cpu = 0.0
     middle = top + HARMONIC_OFFSETS[1]
-    for band in range(slowest, -1, -1):
-        delay, used = band_delay(setup, delays, band, middle)
-        cpu += used
-        if delay is None:
-            continue
+    delay, cpu = band_delay(setup, delays, band, middle)
+    if delay is None:
+        return None, cpu
 
-        # check the middle path alone
-        try:
-            (check,), used = run_paths(setup, f"harm_{name}_band{band}", {f"{name}_c": (band, middle, multiple, False)},
-                                       multiple / delay, multiple)
-        except (HarmonicError, MeasureError) as error:
-            cpu += setup.cpu_seconds
-            print(f"  {name}: band {band} at {multiple / delay / 1e9:.3f} GHz loses the clock: {error}", flush=True)
-            continue
-        cpu += used
+    # check the middle path alone
+    try:
+        (check,), used = run_paths(setup, f"harm_{name}_band{band}", {f"{name}_c": (band, middle, multiple, False)},
+                                   multiple / delay, multiple)
+    except (HarmonicError, MeasureError) as error:
+        print(f"  {name}: band {band} at {multiple / delay / 1e9:.3f} GHz loses the clock: {error}", flush=True)
+        return None, cpu + setup.cpu_seconds
+    cpu += used
 
-        # full fit at the frequency that the check path locks to
-        frequency = multiple / check["loop"]
-        cases = {f"{name}_{number}": (band, top + offset, multiple, offset == HARMONIC_OFFSETS[1])
-                 for number, offset in enumerate(HARMONIC_OFFSETS)}
-        try:
-            runs, used = run_paths(setup, f"harm_{name}", cases, frequency, multiple)
-        except (HarmonicError, MeasureError) as error:
-            cpu += setup.cpu_seconds
-            print(f"  {name}: band {band} at {frequency / 1e9:.3f} GHz loses the clock over the fit: {error}",
-                  flush=True)
-            continue
+    # fit at the frequency that the check path locks to
+    frequency = multiple / check["loop"]
+    cases = {f"{name}_{number}": (band, top + offset, multiple, offset == HARMONIC_OFFSETS[1])
+             for number, offset in enumerate(HARMONIC_OFFSETS)}
+    try:
+        runs, used = run_paths(setup, f"harm_{name}_band{band}_fit", cases, frequency, multiple)
+    except (HarmonicError, MeasureError) as error:
+        print(f"  {name}: band {band} at {frequency / 1e9:.3f} GHz loses the clock over the fit: {error}", flush=True)
+        return None, cpu + setup.cpu_seconds
+    return {"frequency": frequency, "band": band, "vctrl": middle, "runs": runs}, cpu + used
+
+
+def harmonic_case(setup, name, multiple, delays, top, slowest=duty.BANDS - 1):
+    """The slowest band up to `slowest` whose path carries `multiple` periods over the fit, or None.
+
+    A faster band carries a harmonic at least as well as a slower one, since the output path takes
+    a larger share of its loop delay, so the bands are halved rather than tried in turn.
+    """
+    cpu, best = 0.0, None
+    low, high = 0, slowest
+    while low <= high:
+        band = (low + high) // 2
+        result, used = band_case(setup, name, multiple, delays, top, band)
         cpu += used
-        return {"frequency": frequency, "band": band, "vctrl": middle, "runs": runs}, cpu
-    return None, cpu
+        if result is None:
+            high = band - 1
+        else:
+            best, low = result, band + 1
+    return best, cpu
 
 
 def harmonic_paths(setup):

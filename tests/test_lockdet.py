@@ -569,18 +569,17 @@ def fake_paths(carried):
     return run, calls
 
 
-def test_harmonic_case_takes_the_slowest_band_that_carries(monkeypatch):
+def test_harmonic_case_halves_to_the_slowest_band_that_carries(monkeypatch):
     import lockdet
-    run, calls = fake_paths({2, 3})
+    run, calls = fake_paths({0, 1, 2, 3})
     monkeypatch.setattr(lockdet, "run_paths", run)
     setup = SimpleNamespace(cpu_seconds=0.5)
     delays = {band: 200e-12 + 40e-12 * band for band in range(8)}
     result, cpu = lockdet.harmonic_case(setup, "2t", 2, delays, 0.45)
     assert result["band"] == 3
     assert result["frequency"] == pytest.approx(3e9)
-    assert [band for band, _ in calls] == [7, 6, 5, 4, 3, 3]
-    assert calls[-1][1] == 3
-    assert cpu == pytest.approx(4 * 0.5 + 2 * 1.0)
+    assert calls == [(3, 1), (3, 3), (5, 1), (4, 1)]
+    assert cpu == pytest.approx(2 * 1.0 + 2 * 0.5)
 
 
 def test_harmonic_case_is_absent_when_no_band_carries(monkeypatch):
@@ -588,34 +587,44 @@ def test_harmonic_case_is_absent_when_no_band_carries(monkeypatch):
     run, calls = fake_paths(set())
     monkeypatch.setattr(lockdet, "run_paths", run)
     delays = {band: 200e-12 + 40e-12 * band for band in range(8)}
-    delays[5] = None
     result, _ = lockdet.harmonic_case(SimpleNamespace(cpu_seconds=0.5), "3t", 3, delays, 0.45)
     assert result is None
-    assert [band for band, _ in calls] == [7, 6, 4, 3, 2, 1, 0]
+    assert [band for band, _ in calls] == [3, 1, 0]
 
 
-def test_harmonic_case_moves_on_when_the_fit_loses_the_clock(monkeypatch):
+def test_harmonic_case_skips_a_band_whose_delay_is_lost(monkeypatch):
+    import lockdet
+    run, calls = fake_paths({0, 1, 2, 3, 4, 5, 6, 7})
+    monkeypatch.setattr(lockdet, "run_paths", run)
+    delays = {band: 200e-12 + 40e-12 * band for band in range(8)}
+    delays[7] = None
+    result, _ = lockdet.harmonic_case(SimpleNamespace(cpu_seconds=0.5), "2t", 2, delays, 0.45)
+    assert result["band"] == 6
+    assert 7 not in [band for band, _ in calls]
+
+
+def test_harmonic_case_counts_a_band_whose_fit_loses_the_clock_as_not_carried(monkeypatch):
     import lockdet
     calls = []
 
     def run(setup, name, cases, frequency, multiple):
         band = next(iter(cases.values()))[0]
-        calls.append(band)
-        if band == 7 and len(cases) > 1:
+        calls.append((band, len(cases)))
+        if band >= 3 and len(cases) > 1:
             raise HarmonicError("lost over the fit")
         return [{"loop": multiple / 3e9} for _ in cases], 1.0
 
     monkeypatch.setattr(lockdet, "run_paths", run)
     result, _ = lockdet.harmonic_case(SimpleNamespace(cpu_seconds=0.5), "2t", 2, dict.fromkeys(range(8), 500e-12), 0.45)
-    assert result["band"] == 6
-    assert calls == [7, 7, 6, 6]
+    assert result["band"] == 2
+    assert calls == [(3, 1), (3, 3), (1, 1), (1, 3), (2, 1), (2, 3)]
 
 
-def test_harmonic_case_starts_at_the_band_given(monkeypatch):
+def test_harmonic_case_searches_only_up_to_the_band_given(monkeypatch):
     import lockdet
-    run, calls = fake_paths({0})
+    run, calls = fake_paths({0, 1, 2, 3, 4, 5, 6, 7})
     monkeypatch.setattr(lockdet, "run_paths", run)
     delays = dict.fromkeys(range(8), 300e-12)
     result, _ = lockdet.harmonic_case(SimpleNamespace(cpu_seconds=0.5), "3t", 3, delays, 0.45, slowest=2)
-    assert result["band"] == 0
-    assert [band for band, _ in calls] == [2, 1, 0, 0]
+    assert result["band"] == 2
+    assert max(band for band, _ in calls) == 2
