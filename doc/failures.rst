@@ -178,10 +178,13 @@ Range bench run time
 
 
 The line loses the clock of a harmonic lock
-   The first harmonic cases ran 2T at 6.4 GHz on the 3.2 GHz lock point (band 1) and 2T at 4.0 GHz and 3T at 6.0 GHz on the 2.0 GHz one (band 3), at tt (hand runs of the lockdet bench's path decks, schematic). In every one the line swallowed the pulses: ``tap4`` peaked at 0.26 to 0.31 V in band 3 and the spine did not toggle, except at the fastest ``vctrl`` tried. A period of half the loop delay leaves each pulse about two stage delays wide, which a loaded starved stage does not pass. The bench now runs 2T and 3T on band 0 at ``vpre_s``, the lightest load, at two and three times the frequency whose period is that delay (9.9 GHz for 2T at tt, where the path keeps every edge). At three times that frequency (14.9 GHz) the path still loses every edge, so the 3T case is reported as not measured and ``harm_margin_ps`` is not printed. No slower band can hold a harmonic lock at these frequencies, which suggests that the search's fast-reference case acquires a harmonic only in the loop model. This has not been shown on the whole transistor loop.
+   The first harmonic cases ran 2T at 6.4 GHz on the 3.2 GHz lock point (band 1) and 2T at 4.0 GHz and 3T at 6.0 GHz on the 2.0 GHz one (band 3), at tt (hand runs of the lockdet bench's path decks, schematic, on the line before its stages got loads of their own). In every one the line swallowed the pulses: ``tap4`` peaked at 0.26 to 0.31 V in band 3 and the spine did not toggle, except at the fastest ``vctrl`` tried. A period of half the loop delay leaves each pulse about two stage delays wide, which a loaded starved stage does not pass. The next attempt ran 2T and 3T on band 0 at ``vpre_s``. 2T carried at 9.9 GHz, but 3T at 14.9 GHz lost every edge, so no margin was printed.
+
+   The line of this release was then tried in every band at the top of the window (``vth_hi`` less 10 mV), on the nominal path at tt (hand run of the bench's harmonic decks, schematic). 2T lost every edge in bands 7 to 4 (4.17 to 5.80 GHz). Band 3 kept the middle path at 6.8 GHz but lost the slower fit path 10 mV lower, and band 2 kept all three at 7.95 GHz. 3T lost every edge in bands 2, 1 and 0 (11.8, 14.4 and 17.4 GHz). A lock on 3T therefore can't occur at tt, and a lock on 2T only in the fast bands near the top of the window. The bench now halves the bands to find the slowest whose path carries each harmonic, and it names a harmonic that no band carries instead of failing or passing it. No harmonic acquisition has been run on the whole transistor loop.
 
 Harmonic samplers flip late
-   The harmonic samplers' clock passes two inverters, and the nominal cell flips about 19 ps after the ``ref`` pin's edge for a rising tap and about 25 ps after it for a falling one (tt, 3.2 GHz, lockdet bench hand run with 2 seeds). That widens the margin on T but takes the same amount from 2T, whose ``tap4`` falls only T/2 − D_out/2 after the edge. The line's tap buffers, when added, will delay the taps by about as much and bring the flip time back toward the edge.
+   The harmonic samplers' clock passes two inverters, and the nominal cell flipped about 19 ps after the ``ref`` pin's edge for a rising tap and about 25 ps after it for a falling one (tt, 3.2 GHz, lockdet bench hand run with 2 seeds). That widened the margin on T but took the same amount from 2T and 3T, whose taps fall only T/2 − D_out/2 and T/4 − D_out/4 after the edge. The line's own tap buffers do not help here, since the path runs read the taps after them. Each tap now passes two inverters like those of the clock branch before its sampler, and the nominal flip times fell to 5.9 ps (rising tap) and 8.9 ps (falling tap) at tt (hand run of the bench's nominal window search, schematic), with the fine window unchanged at −21.8 to 21.7 ps.
+
 
 Closed loop
 -----------
