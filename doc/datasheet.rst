@@ -129,9 +129,47 @@ Note that a reference faster than band 0's trial start is not caught by the sear
 Harmonic check
 ~~~~~~~~~~~~~~
 
-The lock detector holds two more samplers, clocked by the rising ``ref`` edge through two inverters of their own. One reads the line's second stage (``tap2``) and one its fourth (``tap4``), both in phase with the line's input, and ``harm`` is their OR. Locked on T, ``tap4`` lies (T − D_out)/2 before the ``ref`` edge, where D_out is the delay of the output path (``obuf``, the spine and the feedback receiver), so it is sampled low. Locked on 2T it is sampled high. ``tap2`` is sampled low on T and high on 3T. A late error of D_out moves ``tap4`` across the sampling point, so ``harm`` is meaningful only near lock, and the controller reads it once, when an acquisition first holds ``in_fine``.
+The lock detector holds two more samplers, clocked by the rising ``ref`` edge through two inverters of their own. Each tap passes two like inverters before its sampler, so that the sampler decides a few picoseconds after the ``ref`` edge at the pins. One reads the line's second stage (``tap2``) and one its fourth (``tap4``), both in phase with the line's input, and ``harm`` is their OR. Locked on T, ``tap4`` lies (T − D_out)/2 before the ``ref`` edge, where D_out is the delay of the output path (``obuf``, the spine and the feedback receiver), so it is sampled low. Locked on 2T it is sampled high. ``tap2`` is sampled low on T and high on 3T. A late error of D_out moves ``tap4`` across the sampling point, so ``harm`` is meaningful only near lock, and the controller reads it once, when an acquisition first holds ``in_fine``.
 
-The lockdet bench prints ``harm_margin_ps``, the least distance of either tap's nearest edge from the time at which its sampler flips, over the 20 seeds. Each sampler's flip time is bracketed to 0.5 ps for the nominal cell and every seed, at 3.2 GHz. The tap edges come from the nominal path (receiver, line, ``obuf``, the 100 fF spine and the feedback receiver) at three ``vctrl`` levels around each lock point, fitted against the loop delay. The cases are T at 3.2 GHz with the widest fine half window as error either way, and 2T and 3T on band 0 at ``vpre_s`` at two and three times the frequency whose period is that band's delay there. The limit is 5 ps, which is 3σ of a sampler's flip time with 1 ps budgeted for σ, plus the 2 ps lock ripple budget. The bench prints the measured σ as ``flip_sigma_ps``, and the limit holds only while that figure stays at or below 1 ps.
+The lockdet bench prints ``harm_margin_ps``, the least distance of either tap's nearest edge from the time at which its sampler flips, over the 20 seeds. Each sampler's flip time is bracketed to 0.5 ps for the nominal cell and every seed, at 3.2 GHz. The tap edges come from the nominal path (receiver, line, ``obuf``, the 100 fF spine and the feedback receiver) at three ``vctrl`` levels around each lock point, fitted against the loop delay. The T case is the 3.2 GHz lock point, with the widest fine half window as error either way. The limit is 5 ps, which is 3σ of a sampler's flip time with 1 ps budgeted for σ, plus the 2 ps lock ripple budget. The bench prints the measured σ as ``flip_sigma_ps``, and the limit holds only while that figure stays at or below 1 ps.
+
+A lock on 2T or 3T needs a path that carries a clock whose period is a half or a third of the loop delay, and a starved stage swallows pulses only about two stage delays wide. The bench therefore runs 2T and 3T at the top of the window (``vth_hi`` less 10 mV, and 10 mV either side for the fit), where a band's stages are fastest, and halves the bands to find the slowest band whose path keeps every edge. 3T is searched no slower than the band found for 2T. A case that no band carries can't lock at that corner. The bench prints a line that names it, counts it in ``harm_cases_absent`` and leaves it out of ``harm_margin_ps``, so that figure covers only the cases that can occur, and an absent case is not a pass of that case.
+
+The table gives the lockdet bench's figures (``signoff sim signoff/deskew.toml lockdet --corner C`` of this release, schematic, nominal path with the samplers of 20 seeds). Margins are the worst over the seeds, and the T margin takes the widest fine half window of the seeds as error either way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Nominal flip time, rising and falling tap
+     - 5.85 ps, 8.87 ps
+     - not run
+     - 5.13 ps, 6.96 ps
+   * - Largest σ of a flip time (``flip_sigma_ps``)
+     - 1.05 ps
+     - not run
+     - 0.82 ps
+   * - Margin locked on T, 3.2 GHz (``harm_margin_t_ps``)
+     - 11.96 ps (band 1, ±24.92 ps)
+     - not run
+     - 9.77 ps (band 3, ±22.42 ps)
+   * - Margin locked on 2T (``harm_margin_2t_ps``)
+     - 19.98 ps (band 2, 7.953 GHz)
+     - not run
+     - 15.99 ps (band 4, 9.337 GHz)
+   * - Locked on 3T
+     - can't lock, no band carries the clock
+     - not run
+     - can't lock, no band carries the clock
+   * - ``harm_margin_ps``, limit at least 5 ps
+     - 11.96 ps
+     - not run
+     - 9.77 ps
+
+At tt the largest flip-time σ is 1.05 ps, just above the 1 ps that the limit budgets, and the margin of 11.96 ps still exceeds 3σ plus the ripple budget (5.15 ps). The path carries 2T no slower than band 2 at tt (7.95 GHz) and band 4 at ff (9.34 GHz), and 3T in no band, so a harmonic lock can occur only for a reference far above 3.2 GHz. The search takes a band that loses the clock to mean that every slower band loses it too, so not every band is simulated. The lockdet bench has not been run at ss since the taps got their delay inverters, so the ss lock window figures under Results come from the run before that change, and no ss harm margin is given.
 
 Lock flag
 ~~~~~~~~~
@@ -461,18 +499,26 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - estimate from schematic
      - this release
    * - Narrowest fine lock half window over 20 mismatch seeds, 3.2 GHz
-     - 18.96 ps
+     - 19.21 ps
      - 22.02 ps
-     - 17.97 ps
+     - 17.96 ps
      - at least 15 ps (project)
      - lockdet
      - schematic
      - this release
    * - Narrowest coarse half window against the widest fine one
-     - 2.107
+     - 2.106
      - 2.044
-     - 2.150
+     - 2.160
      - at least 2 (project)
+     - lockdet
+     - schematic
+     - this release
+   * - Least ``harm`` margin over 20 mismatch seeds, T and the harmonics that the path carries
+     - 11.96 ps
+     - not run
+     - 9.77 ps
+     - at least 5 ps (project)
      - lockdet
      - schematic
      - this release
