@@ -169,7 +169,7 @@ The table gives the lockdet bench's figures (``signoff sim signoff/deskew.toml l
      - not run
      - 9.77 ps
 
-At tt the largest flip-time σ is 1.05 ps, just above the 1 ps that the limit budgets, and the margin of 11.96 ps still exceeds 3σ plus the ripple budget (5.15 ps). The path carries 2T no slower than band 2 at tt (7.95 GHz) and band 4 at ff (9.34 GHz), and 3T in no band, so a harmonic lock can occur only for a reference far above 3.2 GHz. The search takes a band that loses the clock to mean that every slower band loses it too, so not every band is simulated. The lockdet bench has not been run at ss since the taps got their delay inverters, so the ss lock window figures under Results come from the run before that change, and no ss harm margin is given.
+At tt the largest flip-time σ is 1.05 ps, just above the 1 ps that the limit budgets, and the margin of 11.96 ps still exceeds 3σ plus the ripple budget (5.15 ps). The path carries 2T no slower than band 2 at tt (7.95 GHz) and band 4 at ff (9.34 GHz), and 3T in no band, so a harmonic lock can occur only for a reference far above 3.2 GHz. The search takes a band that loses the clock to mean that every slower band loses it too, so not every band is simulated. The tt and ff runs were made before the line's footers and keepers were repeated as three-fin and one-fin devices, and have not been repeated on that line. The lockdet bench has not been run at ss since the taps got their delay inverters, so the ss lock window figures under Results come from the run before that change, and no ss harm margin is given.
 
 Lock flag
 ~~~~~~~~~
