@@ -1,6 +1,8 @@
 """Static phase error with mismatch"""
 
 import argparse
+import copy
+import re
 import resource
 import sys
 import time as clock
@@ -12,38 +14,49 @@ import numpy as np
 BENCH = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH))
 import duty  # noqa: E402
-from blocks import bits  # noqa: E402
 import range as delay_range  # noqa: E402
-from measure import MeasureError, read_wrdata  # noqa: E402
-from mismatch import MismatchError, mismatch_settings  # noqa: E402
-from spicerun import ROOT, Setup, SimulationError  # noqa: E402
+from blocks import bits  # noqa: E402
+from measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from mismatch import MismatchError, mismatch_settings, subckt  # noqa: E402
+from spicerun import ROOT, Setup, SimulationError, write_whole  # noqa: E402
 from transfer import charge_per_cycle, check_transfer, zero_error  # noqa: E402
 
-FREQUENCIES = (3.2e9,)
+FAST = 3.2e9
+BANDS = 8
 EDGE = 15e-12
 START = 0.2e-9
 LOGIC_OHMS = 1000
 
 # Arm rises in the low half of the first reference cycle. The release follows about 2.6 cycles
-# later through the synchroniser and its release cells, so the charge is read from cycle four on.
+# later through the synchroniser and its release cells, so the charge of cycle three is read. The
+# next cycle's charge lies within 0.15 ps of it at ss.
 ARM_PHASE = 0.6
-BEGIN_CYCLES = 4
-MEASURE_CYCLES = 2
+FIRST = 3
+STEP = 2e-12
 
-# The nominal transfer is swept first. Each seed then starts from a pair of points around the
-# nominal zero and is widened until its charge changes sign.
-NOMINAL_ERRORS = np.array([-12, -6, -2, 2, 6, 12]) * 1e-12
-FIRST_SPAN = 4e-12
-WIDEN = 10e-12
-ROUNDS = 4
-STRETCH_LIMIT_PS = 6
-GROUP = 7
-SEED_PARTS = {"det_pd": 10, "cp": 11, "bias": 12}
+# The lock points lie at the two ends of the window that a search leaves.
+ENDS = ("vth_lm", "vpre_s")
+
+# The nominal transfer gives the zero and the slope. Each seed is then read at the nominal zero
+# and at the zero that the slope predicts, and its own two points place its zero.
+NOMINAL_ERRORS = np.array([-6, -2, 2, 6]) * 1e-12
+NEAR = 1e-12
+SLOPE_RANGE = (0.5, 2.0)
+ROUNDS = 6
+GROUP = 10
+
+# Each part of a die takes its own draws, so that a part run alone has the draws it has in the die.
+# The feedback receiver takes the draws of the duty bench's path of the same seed.
+SEED_PARTS = {"det_pd": 10, "cp": 11, "bias": 12, "rx_ref": 13}
+NOMINAL = {"det_pd": "det_pd", "cp": "cp", "bias": "bias", "rx_ref": "rx", "rx_fb": "rx"}
+PARTS = {"pump": ("cp", "bias"), "detector": ("det_pd",), "receivers": ("rx_ref", "rx_fb")}
+
 # The release latches are bistable with ref low, and the operating point converges only from
 # their disarmed state.
 DISARMED = {"xrelease.x1": 0, "xrelease.x1_n": 1, "xrelease.x1_b": 0, "xrelease.m1": 1, "xrelease.armed": 0,
             "xrelease.rel_f1": 1, "xrelease.kp": 0, "xrelease.rel_r1": 1, "xrelease.kn": 0, "xrelease.rel_f2": 1,
             "xrelease.kf": 0, "rst_pet": 1, "rst_net": 1}
+CASE_NODE = re.compile(r"_c0(?=\.|$)")
 NODES = ("ref", "fb", "up", "dn", "nbias", "pbias", "arm", "trial", "gate_on")
 
 
@@ -51,91 +64,146 @@ class OffsetError(ValueError):
     pass
 
 
+# pump and bias instances
+
+def pump_nets(case):
+    """The nets of one case's pump and bias, by port name."""
+    nets = {"up": f"up_{case}", "dn": f"dn_{case}", "en": "en", "vctrl": f"vctrl_{case}",
+            "nbias": f"nbias_{case}", "pbias": f"pbias_{case}", "vpre_s": f"vps_{case}", "vpre_l": f"vpl_{case}",
+            "vth_hi": f"vhi_{case}", "vth_lo": f"vlo_{case}", "vth_lm": f"vlm_{case}", "vdd": "vdd", "vss": "0"}
+    return nets | {f"b{position}": f"b{position}" for position in range(3)}
+
+
+def instance(text, cell, name, nets, model=None):
+    """An X line for subcircuit `cell` of the text, each port placed on its net by name.
+
+    The pump and bias are connected by port name, so a change of their port order or of the pins
+    that they share moves with the subcircuits.
+    """
+    ports = subckt(text, cell).split("\n")[0].split()[2:]
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise OffsetError(f"no net for port {', '.join(missing)} of {cell}")
+    return " ".join([name, *(nets[port] for port in ports), model or cell])
+
+
 # seeded copies
 
 def cell_text(setup):
-    return "\n".join([setup.cells, (ROOT / "spice" / "det_pd.sp").read_text()])
+    parents = [(ROOT / "spice" / f"{name}.sp").read_text() for name in ("det_pd", *duty.PARENT_FILES)]
+    return "\n".join([setup.cells, *parents])
 
 
-def seeded_detector(text, seed, sigma_vt):
-    """Seeded detector, pump and bias of one seed, and the names of the copies."""
+def seeded_die(text, seed, sigma_vt):
+    """Seeded detector, pump, bias and both receivers of one seed, and the names of the copies."""
     definitions, names = [], {}
-    for cell, part in SEED_PARTS.items():
-        names[cell] = f"{cell}_s{seed}"
-        definitions += duty.seeded_tree(text, cell, [seed, part], sigma_vt, names[cell])
+    for part, number in SEED_PARTS.items():
+        names[part] = f"{part}_s{seed}"
+        cell = "rx" if part.startswith("rx") else part
+        definitions += duty.seeded_tree(text, cell, [seed, number], sigma_vt, names[part])
+    path, path_names = duty.seeded_path(text, seed, sigma_vt)
+    names["rx_fb"] = path_names["rx_fb"]
+    definitions.append(subckt(path, path_names["rx_fb"]))
     return "\n".join(definitions), names
 
 
-NOMINAL = {cell: cell for cell in SEED_PARTS}
+def part_names(names, part):
+    """The names of a die with only one part's copies seeded, the rest nominal."""
+    return {key: names[key] if key in PARTS[part] else NOMINAL[key] for key in NOMINAL}
 
 
 # deck
 
-def detector_deck(setup, cells, cases, frequency, band, vctrl, data):
-    """Detector, pump and bias for every (names, error) case, vctrl held by a source in each."""
+def stop_time(frequency):
+    return START + (FIRST + 1) / frequency + EDGE
+
+
+def detector_deck(text, cells, cases, frequency, band, vctrl, vdd, data, guesses="", operating_point=False):
+    """Both receivers, detector, pump and bias for every (names, error) case, vctrl held by a source in each.
+
+    The run starts from an
+    operating point with the pump enabled, so that its units run and anything that settles with them
+    has settled before the arm. With operating_point set the deck writes every node over the first
+    2 ps alone.
+    """
     period = 1 / frequency
     arm_at = START + ARM_PHASE * period
     width = period / 2 - EDGE
-    lines = [cells, "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+    lines = [cells, guesses, "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
              f"Vref sr 0 pulse(0 {{vdd}} {START:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})",
              f"Varm sa 0 pwl(0 0 {arm_at:.6e} 0 {arm_at + EDGE:.6e} {{vdd}})",
              "Vtrial st 0 0", "Vgate sg 0 {vdd}"]
     lines += [f"Vb{position} b{position} 0 {{vdd*{bit}}}" for position, bit in enumerate(bits(band))]
 
-    # one feedback source for each error, shared by the cases at that error
+    # one feedback source for each error
     errors = sorted({error for _, error in cases})
     for number, error in enumerate(errors):
         lines.append(f"Vfb{number} sf{number} 0 pulse(0 {{vdd}} {START + period + error:.6e} {EDGE} {EDGE} "
                      f"{width:.6e} {period:.6e})")
+
+    # one die for each case
     for index, (names, error) in enumerate(cases):
         case = f"c{index}"
-        source = f"sf{errors.index(error)}"
+        nets = pump_nets(case)
         lines += [
-            f"* case {case}, {names['det_pd']}, e = {error * 1e12:.3f} ps",
+            f"* case {case}, e = {error * 1e12:.3f} ps",
             f"Rr_{case} sr ri_{case} 50",
-            f"Xrr_{case} ri_{case} ref_{case} vdd 0 rx",
-            f"Rf_{case} {source} fi_{case} 50",
-            f"Xrf_{case} fi_{case} fb_{case} vdd 0 rx",
+            f"Xrr_{case} ri_{case} ref_{case} vdd 0 {names['rx_ref']}",
+            f"Rf_{case} sf{errors.index(error)} fi_{case} 50",
+            f"Xrf_{case} fi_{case} fb_{case} vdd 0 {names['rx_fb']}",
             f"Ra_{case} sa arm_{case} {LOGIC_OHMS}",
             f"Rt_{case} st trial_{case} {LOGIC_OHMS}",
             f"Rg_{case} sg gate_on_{case} {LOGIC_OHMS}",
             f"Xdet_{case} ref_{case} fb_{case} arm_{case} trial_{case} gate_on_{case} up_{case} dn_{case} vdd 0 "
             f"{names['det_pd']}",
-            f"Xbias_{case} nbias_{case} pbias_{case} vps_{case} vpl_{case} vhi_{case} vlo_{case} vlm_{case} vdd 0 "
-            f"{names['bias']}",
-            f"Xpump_{case} up_{case} dn_{case} en b0 b1 b2 vctrl_{case} nbias_{case} pbias_{case} vdd 0 {names['cp']}",
+            instance(text, "bias", f"Xbias_{case}", nets, names["bias"]),
+            instance(text, "cp", f"Xpump_{case}", nets, names["cp"]),
             f"Vq_{case} vctrl_{case} 0 {vctrl:.6f}",
         ]
         lines += [f"Cw_{node}_{case} {node}_{case} 0 {{cwire}}" for node in NODES]
-        lines.append(".ic " + " ".join(f"v(xdet_{case}.{node})={share * setup.vdd:.4f}"
-                                            for node, share in DISARMED.items()))
+        lines.append(".ic " + " ".join(f"v(xdet_{case}.{node})={share * vdd:.4f}" for node, share in DISARMED.items()))
 
-    stop = START + period * (BEGIN_CYCLES + MEASURE_CYCLES) + EDGE
+    if operating_point:
+        return "\n".join(lines + [".option method=trap rshunt=1e12", ".control", "set num_threads=1",
+                                  "set wr_singlescale", "set wr_vecnames", "tran 1p 2p 0 1p", f"wrdata {data} all",
+                                  ".endc"])
+    stop = stop_time(frequency)
     currents = " ".join(f"i(Vq_c{index})" for index in range(len(cases)))
     lines += [".option method=trap rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", f"save {currents}", f"tran 1p {stop:.6e} 0 1p", f"wrdata {data} {currents}", ".endc"]
+              "set wr_vecnames", f"save {currents}", f"tran 1p {stop:.6e} 0 {STEP:g}", f"wrdata {data} {currents}",
+              ".endc"]
     return "\n".join(lines)
 
 
-# measurements
+def guess_lines(values, count):
+    """.nodeset lines for cases c0 to c<count-1> from the node voltages of case c0.
 
-def next_errors(error, charge, widen=WIDEN):
-    """The next error to try for one case, or None once the charge changes sign.
-
-    The charge rises with the error, so a case whose charges are all positive is tried below its
-    lowest error and one whose charges are all negative above its highest. The first try lies
-    around +- widen from the points, and beyond the linear estimate of the zero where that is further.
+    The release latches keep their .ic, and the devices' inner nodes are left to the simulator.
     """
-    error, charge = check_transfer(*sort_points(error, charge))
-    if np.any(charge == 0) or np.any(charge[:-1] * charge[1:] < 0):
-        return None
-    slope = (charge[-1] - charge[0]) / (error[-1] - error[0])
-    if charge[0] > 0:
-        estimate = error[0] - charge[0] / slope if slope > 0 else -np.inf
-        return float(min(error[0] - widen, estimate - widen / 4) if np.isfinite(estimate) else error[0] - widen)
-    estimate = error[-1] - charge[-1] / slope if slope > 0 else np.inf
-    return float(max(error[-1] + widen, estimate + widen / 4) if np.isfinite(estimate) else error[-1] + widen)
+    held = {f"xdet_c0.{node}" for node in DISARMED}
+    nodes = {name: value for name, value in values.items()
+             if CASE_NODE.search(name) and "#" not in name and name not in held}
+    if not nodes:
+        raise OffsetError("the operating point holds no node of case c0")
+    return "\n".join(".nodeset " + " ".join(f"v({CASE_NODE.sub(f'_c{index}', name)})={value:.6g}"
+                                            for name, value in nodes.items()) for index in range(count))
 
+
+def node_values(path):
+    """Every node voltage at time zero of a wrdata file of all vectors, by lower-case name."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            first = [float(word) for word in handle.readline().split()]
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if len(header) != len(first) or not header or first[0] != 0:
+        raise MeasureError(f"{path}: {len(header)} names for {len(first)} values, or no row at time zero")
+    return {name.lower().removeprefix("v(").removesuffix(")"): value
+            for name, value in zip(header[1:], first[1:]) if not name.lower().startswith("i(")}
+
+
+# measurements
 
 def sort_points(error, charge):
     error, charge = np.asarray(error, float), np.asarray(charge, float)
@@ -151,6 +219,45 @@ def balanced_error(error, charge):
     if charge[-1] <= charge[0]:
         raise OffsetError("the charge does not rise with the error, so the pump inputs are swapped")
     return zero_error(error, charge)
+
+
+def transfer_slope(error, charge):
+    """Least-squares slope of the charge against the error, which must rise."""
+    error, charge = check_transfer(*sort_points(error, charge))
+    slope = float(np.polyfit(error, charge, 1)[0])
+    if not slope > 0:
+        raise OffsetError("the charge does not rise with the error, so the pump inputs are swapped")
+    return slope
+
+
+def seed_zero(error, charge, slope, near=NEAR, slope_range=SLOPE_RANGE):
+    """The zero of one die from its points so far, as (zero, None), or (None, the next error to read).
+
+    Neighbouring points of opposite sign bracket the zero. Otherwise the line through the two points
+    nearest to it may place the zero up to `near` beyond them. A line whose slope lies outside
+    slope_range times the nominal slope is not trusted, and the nominal slope is used from the
+    nearest point instead.
+    """
+    if not slope > 0:
+        raise OffsetError("the nominal slope must be positive")
+    if len(np.atleast_1d(error)) == 1:
+        error, charge = np.atleast_1d(np.asarray(error, float)), np.atleast_1d(np.asarray(charge, float))
+        if error.shape != charge.shape or not (np.isfinite(error[0]) and np.isfinite(charge[0])):
+            raise MeasureError("one error needs one finite charge")
+        return (float(error[0]), None) if charge[0] == 0 else (None, float(error[0] - charge[0] / slope))
+    error, charge = check_transfer(*sort_points(error, charge))
+    if np.any(charge == 0) or np.any(charge[:-1] * charge[1:] < 0):
+        return balanced_error(error, charge), None
+    nearest = np.argsort(np.abs(charge))[:2]
+    (first, second) = sorted(nearest)
+    line = (charge[second] - charge[first]) / (error[second] - error[first])
+    if not slope_range[0] * slope <= line <= slope_range[1] * slope:
+        best = nearest[0]
+        return None, float(error[best] - charge[best] / slope)
+    zero = float(error[first] - charge[first] / line)
+    if np.min(np.abs(error - zero)) <= near:
+        return zero, None
+    return None, zero
 
 
 def static_errors(zeros, splits):
@@ -174,145 +281,296 @@ def worst_abs(values):
     return float(np.max(np.abs(values)))
 
 
+def lock_band(delays, period):
+    """The first band whose delay at vth_lm reaches the period, from {band: delay or None}, or None."""
+    for band in sorted(delays):
+        if delays[band] is None:
+            raise OffsetError(f"band {band} loses edges at vth_lm")
+        if delays[band] >= period:
+            return band
+    return None
+
+
+def end_frequency(delay, low=2.0e9, high=FAST):
+    """The frequency whose period equals the delay, held inside the specified range."""
+    if delay is None or not delay > 0:
+        raise OffsetError("no delay at a window end")
+    return float(min(max(1 / delay, low), high))
+
+
 # runs
 
-def deck_charges(setup, name, cells, cases, frequency, band, vctrl):
+def in_folder(setup, name):
+    """A copy of the setup that runs in a folder of its own, so that the ends keep their own decks."""
+    other = copy.copy(setup)
+    other.folder = setup.folder / name
+    other.folder.mkdir(parents=True, exist_ok=True)
+    write_whole(other.folder / "cells.spice", setup.cells)
+    if (setup.folder / ".spiceinit").exists():
+        write_whole(other.folder / ".spiceinit", (setup.folder / ".spiceinit").read_text())
+    return other
+
+
+def window_levels(setup, text):
+    """Window and preset levels of the nominal bias at the corner's supply (V)."""
+    nets = pump_nets("") | {name: name for name in delay_range.LEVELS} | {"nbias": "nbias", "pbias": "pbias"}
+    nets |= {f"b{position}": "0" for position in range(3)}
+    body = "\n".join(["Vdd vdd 0 {vdd}", instance(text, "bias", "Xbias", nets), ".control", "set num_threads=1",
+                      "op", *[f"let {name}_v = v({name})" for name in delay_range.LEVELS],
+                      f"print {' '.join(f'{name}_v' for name in delay_range.LEVELS)}", ".endc"])
+    text = setup.run("levels", "bias divider taps", body, parents=False)
+    values = delay_range.read_values(text, [f"{name}_v" for name in delay_range.LEVELS])
+    return {name: value for name, value in zip(delay_range.LEVELS, values.values())}
+
+
+def lock_points(setup, levels):
+    """The band that 3.2 GHz uses, and each window end's level and frequency in it."""
+    period = 1 / FAST
+    for band in range(BANDS):
+        points = [(band, levels[end]) for end in ENDS]
+        delays, _ = duty.nominal_delays(setup, f"band_{band}", FAST, points)
+        shown = ", ".join("lost edges" if delay is None else f"{delay * 1e12:.1f} ps" for delay in delays)
+        print(f"  band {band} at {', '.join(ENDS)}: {shown}", flush=True)
+        if lock_band({band: delays[0]}, period) is not None:
+            return band, {end: (levels[end], end_frequency(delay), delay) for end, delay in zip(ENDS, delays)}
+    raise OffsetError(f"no band reaches {period * 1e12:.1f} ps at vth_lm")
+
+
+def operating_point(setup, text, frequency, band, vctrl):
+    """Node voltages of one nominal die at the start of a run, to guide every deck's operating point."""
+    data = setup.folder / "operating_point.data"
+    setup.run("operating_point", "nominal detector and pump, operating point",
+              detector_deck(text, "", [(NOMINAL, 0.0)], frequency, band, vctrl, setup.vdd, data,
+                            operating_point=True))
+    values = node_values(data)
+    armed = values.get("xdet_c0.xrelease.armed")
+    if armed is None or armed > setup.vdd / 2:
+        raise OffsetError(f"the operating point in {data} has the release armed")
+    return values
+
+
+def deck_charges(setup, name, text, cells, cases, frequency, band, vctrl, values):
+    """Charge per cycle of every case, from one deck."""
     data = setup.folder / f"{name}.data"
-    setup.run(name, f"detector and pump with mismatch, {frequency / 1e9:g} GHz, band {band}",
-              detector_deck(setup, cells, cases, frequency, band, vctrl, data))
+    setup.run(name, f"detector and pump with mismatch, {frequency / 1e9:.3f} GHz, band {band}",
+              detector_deck(text, cells, cases, frequency, band, vctrl, setup.vdd, data,
+                            guess_lines(values, len(cases))))
     columns = read_wrdata(data, [f"i(Vq_c{index})" for index in range(len(cases))])
     period = 1 / frequency
-    begin = START + BEGIN_CYCLES * period
-    return [charge_per_cycle(columns["time"], columns[f"i(Vq_c{index})"], begin, period, MEASURE_CYCLES)
+    return [charge_per_cycle(columns["time"], columns[f"i(Vq_c{index})"], START + FIRST * period, period, 1)
             for index in range(len(cases))]
 
 
-def group_charges(setup, name, cells, cases, frequency, band, vctrl):
+def group_charges(setup, name, text, cells, cases, frequency, band, vctrl, values):
     """Charges of a group of cases; a group whose transient fails is halved and run again.
 
     A large deck of released detectors can fail with a timestep too small where its parts run alone.
     """
     try:
-        return deck_charges(setup, name, cells, cases, frequency, band, vctrl)
+        return deck_charges(setup, name, text, cells, cases, frequency, band, vctrl, values)
     except SimulationError:
         log = (setup.folder / f"{name}.log").read_text().lower()
         if len(cases) == 1 or "timestep too small" not in log:
             raise
         print(f"  {name}: timestep too small with {len(cases)} cases, running them in two halves", flush=True)
     half = len(cases) // 2
-    return (group_charges(setup, f"{name}a", cells, cases[:half], frequency, band, vctrl)
-            + group_charges(setup, f"{name}b", cells, cases[half:], frequency, band, vctrl))
+    return (group_charges(setup, f"{name}a", text, cells, cases[:half], frequency, band, vctrl, values)
+            + group_charges(setup, f"{name}b", text, cells, cases[half:], frequency, band, vctrl, values))
 
 
-def charges(setup, name, cells, cases, frequency, band, vctrl, jobs=1):
-    """Charge per cycle of every case, in decks of GROUP cases, `jobs` decks at a time."""
+def charges(setup, name, text, definitions, cases, frequency, band, vctrl, values, jobs=1):
+    """Charges of every (key, names, error) case, in decks of GROUP, `jobs` decks at a time.
+
+    Each deck holds the seeded copies of its own cases only.
+    """
     groups = [cases[start:start + GROUP] for start in range(0, len(cases), GROUP)]
+
+    def run(item):
+        number, group = item
+        keys = dict.fromkeys(key for key, _, _ in group if key in definitions)
+        cells = "\n".join(definitions[key] for key in keys)
+        return group_charges(setup, f"{name}_{number}", text, cells, [(names, error) for _, names, error in group],
+                             frequency, band, vctrl, values)
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        parts = pool.map(lambda item: group_charges(setup, f"{name}_{item[0]}", cells, item[1], frequency, band,
-                                                    vctrl), enumerate(groups))
-        return [value for part in parts for value in part]
+        return [value for part in pool.map(run, enumerate(groups)) for value in part]
 
 
-def zero_errors(setup, frequency, band, vctrl, seeds, sigma_vt, jobs=1):
-    """Zero-charge error of the nominal detector and pump, then of every seed."""
-    text = cell_text(setup)
-    suffix = duty.label(frequency)
+def solve(setup, name, text, definitions, dice, points, slope, where, jobs=1):
+    """Read each die at the errors that seed_zero asks for until its zero is placed, ROUNDS runs at most.
 
-    # nominal sweep
-    cases = [(NOMINAL, float(error)) for error in NOMINAL_ERRORS]
-    values = charges(setup, f"nominal_{suffix}", "", cases, frequency, band, vctrl, jobs)
-    nominal = balanced_error(NOMINAL_ERRORS, values)
-    print(f"  nominal zero at {nominal * 1e12:+.2f} ps", flush=True)
-
-    # seeds, widened round by round until each brackets its zero
-    definitions, names = {}, {}
-    for seed in seeds:
-        definitions[seed], names[seed] = seeded_detector(text, seed, sigma_vt)
-    points = {seed: ([], []) for seed in seeds}
-    wanted = {seed: [nominal - FIRST_SPAN, nominal + FIRST_SPAN] for seed in seeds}
-    for number in range(ROUNDS):
-        cases = [(names[seed], error) for seed, errors in wanted.items() for error in errors]
-        owners = [seed for seed, errors in wanted.items() for _ in errors]
-        cells = "\n".join(definitions[seed] for seed in wanted)
-        values = charges(setup, f"seeds_{suffix}_{number}", cells, cases, frequency, band, vctrl, jobs)
-        for seed, (_, error), value in zip(owners, cases, values):
-            points[seed][0].append(error)
-            points[seed][1].append(value)
+    `where` is (frequency, band, vctrl, node values) of the end.
+    """
+    zeros = {}
+    for number in range(ROUNDS + 1):
         wanted = {}
-        for seed, (errors, values_seed) in points.items():
-            following = next_errors(errors, values_seed)
-            if following is not None:
-                wanted[seed] = [following]
-        print(f"  round {number + 1}: {len(cases)} cases, {len(wanted)} seeds not bracketed",
-              flush=True)
+        for key in dice:
+            if key in zeros:
+                continue
+            zero, following = seed_zero(*points[key], slope)
+            if zero is None:
+                wanted[key] = following
+            else:
+                zeros[key] = zero
         if not wanted:
+            return zeros
+        if number == ROUNDS:
             break
-    if wanted:
-        raise OffsetError(f"seeds {', '.join(map(str, wanted))} did not bracket their zero in {ROUNDS} rounds")
-    zeros = [balanced_error(*points[seed]) for seed in seeds]
-    return {"nominal": nominal, "zeros": zeros, "points": points}
+        cases = [(key, dice[key], error) for key, error in wanted.items()]
+        values = charges(setup, f"{name}_{number}", text, definitions, cases, *where, jobs)
+        for (key, _, error), value in zip(cases, values):
+            points[key][0].append(error)
+            points[key][1].append(value)
+        print(f"  {name} round {number + 1}: {len(cases)} cases", flush=True)
+    raise OffsetError(f"{', '.join(map(str, wanted))} did not place their zero in {ROUNDS} rounds")
 
 
-def measure_offset(setup, seeds, sigma_vt, frequencies=FREQUENCIES, jobs=1):
-    levels = delay_range.levels(setup)
-    points, cpu = duty.search(setup, levels, frequencies)
-    results = {}
-    for frequency in frequencies:
-        band, vctrl = points[frequency]
-        print(f"{frequency / 1e9:g} GHz: band {band}, vctrl {vctrl * 1e3:.1f} mV", flush=True)
+def zero_errors(setup, text, frequency, band, vctrl, seeds, sigma_vt, jobs=1):
+    """Zero of the nominal die and of every seed, and each part's shift of it."""
+    values = operating_point(setup, text, frequency, band, vctrl)
+    where = (frequency, band, vctrl, values)
 
-        # line's edge split of the same seeds
-        line = duty.duty_path(setup, frequency, band, vctrl, seeds, sigma_vt)
-        cpu += line["cpu_seconds"]
-        splits = [figures["split"] for figures in line["seeds"]]
-        print(f"  edge split {min(splits) * 1e12:+.2f} to {max(splits) * 1e12:+.2f} ps, "
-              f"{line['cpu_seconds']:.0f} s of CPU", flush=True)
+    # nominal transfer
+    cases = [("nominal", NOMINAL, float(error)) for error in NOMINAL_ERRORS]
+    measured = charges(setup, "nominal", text, {}, cases, *where, jobs)
+    slope = transfer_slope(NOMINAL_ERRORS, measured)
+    points = {"nominal": (list(NOMINAL_ERRORS), measured)}
+    nominal = solve(setup, "nominal_more", text, {}, {"nominal": NOMINAL}, points, slope, where, jobs)["nominal"]
+    print(f"  nominal zero at {nominal * 1e12:+.2f} ps, slope {slope * 1e3:.3f} fC/ps", flush=True)
 
-        # detector and pump of the same seeds
-        zeros = zero_errors(setup, frequency, band, vctrl, seeds, sigma_vt, jobs)
-        total = static_errors(zeros["zeros"], splits)
-        results[frequency] = {"band": band, "vctrl": vctrl, "splits": splits, "nominal_split": line["nominal"]["split"],
-                              "total": total, **zeros}
-    return results, cpu
+    # each die, and its pump and detector alone, at the nominal zero
+    definitions, dice = {}, {}
+    for seed in seeds:
+        definitions[seed], dice[seed] = seeded_die(text, seed, sigma_vt)
+    cases = [(seed, dice[seed], nominal) for seed in seeds]
+    cases += [(seed, part_names(dice[seed], part), nominal) for part in ("pump", "detector") for seed in seeds]
+    measured = charges(setup, "seeds", text, definitions, cases, *where, jobs)
+    count = len(seeds)
+    points = {seed: ([nominal], [value]) for seed, value in zip(seeds, measured[:count])}
+    parts = {part: [-value / slope for value in measured[count * (number + 1):count * (number + 2)]]
+             for number, part in enumerate(("pump", "detector"))}
+
+    # each die's own zero
+    zeros = solve(setup, "seeds_more", text, definitions, dice, points, slope, where, jobs)
+    return {"nominal": nominal, "slope": slope, "zeros": [zeros[seed] for seed in seeds], "parts": parts,
+            "points": points, "definitions": definitions, "dice": dice}
+
+
+def receiver_shifts(setup, dice, definitions, frequency):
+    """Delay of the reference receiver less that of the feedback receiver of every die, rising and falling
+    edges averaged, each loaded as in the duty bench. This is the receivers' share of the zero."""
+    period = 1 / frequency
+    width = period / 2 - EDGE
+    lines = ["Vdd vdd 0 {vdd}", f"Vs src 0 pulse(0 {{vdd}} {START:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})"]
+    keys = list(dice)
+    for key in keys:
+        for side in ("rx_ref", "rx_fb"):
+            case = f"{side}_{key}"
+            lines += [f"R_{case} src in_{case} 50", f"X_{case} in_{case} out_{case} vdd 0 {dice[key][side]}",
+                      f"Cin_{case} in_{case} 0 {{cwire}}", f"Cout_{case} out_{case} 0 {duty.DETECTOR_LOAD}",
+                      f"Cw_{case} out_{case} 0 {{cwire}}"]
+    nodes = " ".join(f"v(in_{side}_{key}) v(out_{side}_{key})" for key in keys for side in ("rx_ref", "rx_fb"))
+    data = setup.folder / "receivers.data"
+    stop = START + 3 * period
+    lines += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"save {nodes}", f"tran 0.2p {stop:.6e} 0 0.5p", f"wrdata {data} {nodes}", ".endc"]
+    cells = "\n".join(subckt(definitions[key], dice[key][side]) for key in keys for side in ("rx_ref", "rx_fb"))
+    setup.run("receivers", "receivers with mismatch", "\n".join([cells, *lines]), parents=False)
+    columns = read_wrdata(data, nodes.split())
+    delays = {key: {side: receiver_delay(columns, f"in_{side}_{key}", f"out_{side}_{key}", setup.vdd)
+                    for side in ("rx_ref", "rx_fb")} for key in keys}
+    return [delays[key]["rx_ref"] - delays[key]["rx_fb"] for key in keys]
+
+
+def receiver_delay(columns, start, end, vdd):
+    """Mean of the last rising and falling delays from one node to another, which follows it."""
+    time = columns["time"]
+    delays = []
+    for edge in ("rise", "fall"):
+        starts = crossings(time, columns[f"v({start})"], vdd / 2, edge)
+        ends = crossings(time, columns[f"v({end})"], vdd / 2, edge)
+        if starts.size == 0 or ends.size == 0 or ends[-1] < starts[-1]:
+            raise OffsetError(f"no {edge} edge from {start} to {end}")
+        delays.append(float(np.min(ends[ends >= starts[-1]]) - starts[-1]))
+    return float(np.mean(delays))
+
+
+def measure_end(setup, text, end, band, level, frequency, seeds, sigma_vt, jobs=1):
+    """Line split and zero of every seed at one window end."""
+    where = in_folder(setup, end)
+    print(f"{end}: band {band}, vctrl {level * 1e3:.1f} mV, {frequency / 1e9:.3f} GHz", flush=True)
+
+    # line's edge split of the same seeds
+    line = duty.duty_path(where, frequency, band, level, seeds, sigma_vt, duty.cell_text(where))
+    splits = [figures["split"] for figures in line["seeds"]]
+    print(f"  edge split {min(splits) * 1e12:+.2f} to {max(splits) * 1e12:+.2f} ps", flush=True)
+
+    # detector, pump, bias and receivers of the same seeds
+    result = zero_errors(where, text, frequency, band, level, seeds, sigma_vt, jobs)
+    result["parts"]["receivers"] = receiver_shifts(where, result["dice"], result["definitions"], frequency)
+    result |= {"band": band, "vctrl": level, "frequency": frequency, "splits": splits,
+               "nominal_split": line["nominal"]["split"], "total": static_errors(result["zeros"], splits)}
+    return result
+
+
+def seed_table(seeds, result):
+    """One line a seed: its zero, the parts, half its split and its static error, in ps."""
+    lines = [f"  {'seed':>4} {'zero':>7} {'pump':>7} {'detector':>8} {'receivers':>9} {'half_duty':>9} {'static':>7}"]
+    for index, seed in enumerate(seeds):
+        values = [result["zeros"][index], result["parts"]["pump"][index], result["parts"]["detector"][index],
+                  result["parts"]["receivers"][index], result["splits"][index] / 2, result["total"][index]]
+        lines.append(f"  {seed:>4} " + " ".join(f"{value * 1e12:+{width}.2f}"
+                                                for value, width in zip(values, (7, 7, 8, 9, 9, 7))))
+    return "\n".join(lines)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Static phase error over the mismatch seeds at one corner.")
     parser.add_argument("--corner", default="ss", help="corner for a hand run (signoff sets its own)")
     parser.add_argument("--folder", help="run folder for a hand run")
-    parser.add_argument("--both", action="store_true", help="also run 2.0 GHz")
+    parser.add_argument("--seeds", type=int, help="fewer seeds than the corner's, for a hand run")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time, one thread each")
     args = parser.parse_args()
     started = clock.process_time()
     setup = Setup(args.folder, args.corner)
     sigma_vt, count = mismatch_settings(setup.corner)
-    frequencies = (2.0e9, 3.2e9) if args.both else FREQUENCIES
+    count = min(count, args.seeds) if args.seeds else count
+    seeds = list(range(count))
     print(f"offset bench at {setup.corner}, {setup.vdd} V, {setup.temp} C, {count} seeds, "
           f"sigma_vt = {sigma_vt * 1e3:.1f} mV, in {setup.folder}", flush=True)
-    results, _ = measure_offset(setup, list(range(count)), sigma_vt, frequencies, args.jobs)
 
+    # lock points at both window ends
+    text = cell_text(setup)
+    levels = window_levels(setup, text)
+    band, ends = lock_points(setup, levels)
+
+    # every seed at each end
     worst = {}
-    for frequency, result in results.items():
-        suffix = duty.label(frequency)
-        figures = {"static_error_ps": worst_abs(result["total"]) * 1e12,
-                   "detector_pump_ps": worst_abs(result["zeros"]) * 1e12,
-                   "half_duty_ps": worst_abs(result["splits"]) / 2 * 1e12}
-        print(f"band_{suffix} = {result['band']}")
-        print(f"vctrl_mv_{suffix} = {result['vctrl'] * 1e3:.2f}")
-        print(f"nominal_zero_error_ps_{suffix} = {result['nominal'] * 1e12:.2f}")
-        print(f"nominal_half_duty_ps_{suffix} = {result['nominal_split'] / 2 * 1e12:.2f}")
+    for end, (level, frequency, delay) in ends.items():
+        result = measure_end(setup, text, end, band, level, frequency, seeds, sigma_vt, args.jobs)
+        print(seed_table(seeds, result), flush=True)
+        figures = {"static_error_ps": worst_abs(result["total"]),
+                   "zero_ps": worst_abs(result["zeros"]),
+                   **{f"{part}_ps": worst_abs(values) for part, values in result["parts"].items()},
+                   "half_duty_ps": worst_abs(result["splits"]) / 2}
+        print(f"band_{end} = {band}")
+        print(f"vctrl_mv_{end} = {level * 1e3:.2f}")
+        print(f"frequency_ghz_{end} = {frequency / 1e9:.4f}")
+        print(f"nominal_delay_ps_{end} = {delay * 1e12:.2f}")
+        print(f"nominal_zero_ps_{end} = {result['nominal'] * 1e12:.2f}")
+        print(f"nominal_half_duty_ps_{end} = {result['nominal_split'] / 2 * 1e12:.2f}")
+        print(f"slope_fc_per_ps_{end} = {result['slope'] * 1e3:.4f}")
+        figures["zero_sigma_ps"] = float(np.std(result["zeros"], ddof=1)) if count > 1 else 0.0
         for name, value in figures.items():
-            print(f"{name}_{suffix} = {value:.2f}")
+            print(f"{name}_{end} = {value * 1e12:.2f}")
             worst[name] = max(worst.get(name, 0.0), value)
-        worst.setdefault("nominal_zero_error_ps", result["nominal"] * 1e12)
 
+    # worst of both ends
     print(f"sigma_vt_mv = {sigma_vt * 1e3:g}")
     print(f"seeds = {count}")
-    print(f"nominal_zero_error_ps = {worst['nominal_zero_error_ps']:.2f}")
-    print(f"detector_pump_ps = {worst['detector_pump_ps']:.2f}")
-    print(f"half_duty_ps = {worst['half_duty_ps']:.2f}")
-    print(f"static_error_ps = {worst['static_error_ps']:.2f}")
-    print(f"static_error_stretch_ps = {worst['static_error_ps']:.2f}")
+    for name in ("zero_sigma_ps", "zero_ps", "pump_ps", "detector_ps", "receivers_ps", "half_duty_ps",
+                 "static_error_ps"):
+        print(f"{name} = {worst[name] * 1e12:.2f}")
     ngspice = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {ngspice.ru_utime + ngspice.ru_stime:.1f}")
     print(f"python_cpu_s = {clock.process_time() - started:.1f}")
