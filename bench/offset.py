@@ -37,12 +37,14 @@ STEP = 2e-12
 # The lock points lie at the two ends of the window that a search leaves.
 ENDS = ("vth_lm", "vpre_s")
 
-# The nominal transfer gives the zero and the slope. Each seed is then read at the nominal zero
-# and at the zero that the slope predicts, and its own two points place its zero.
+# The nominal transfer gives the zero and the slope. Each seed is then read at the nominal zero,
+# and at the two points of a grid on either side of the zero that the slope predicts. Cases of one
+# error share their time steps, so the grid keeps the errors of a deck few.
 NOMINAL_ERRORS = np.array([-6, -2, 2, 6]) * 1e-12
+GRID = 4e-12
 NEAR = 1e-12
 SLOPE_RANGE = (0.5, 2.0)
-ROUNDS = 6
+ROUNDS = 5
 GROUP = 10
 
 # Each part of a die takes its own draws, so that a part run alone has the draws it has in the die.
@@ -260,6 +262,14 @@ def seed_zero(error, charge, slope, near=NEAR, slope_range=SLOPE_RANGE):
     return None, zero
 
 
+def grid_pair(estimate, origin, spacing=GRID):
+    """The grid points origin + k * spacing just below and just above an estimate."""
+    if not spacing > 0 or not np.isfinite(estimate):
+        raise OffsetError("the grid needs a positive spacing and a finite estimate")
+    below = origin + np.floor((estimate - origin) / spacing) * spacing
+    return float(below), float(below + spacing)
+
+
 def static_errors(zeros, splits):
     """Worst edge of each seed: |zero| plus half the line's edge split, since the loop balances both edges.
 
@@ -396,10 +406,10 @@ def charges(setup, name, text, definitions, cases, frequency, band, vctrl, value
         return [value for part in pool.map(run, enumerate(groups)) for value in part]
 
 
-def solve(setup, name, text, definitions, dice, points, slope, where, jobs=1):
-    """Read each die at the errors that seed_zero asks for until its zero is placed, ROUNDS runs at most.
+def solve(setup, name, text, definitions, dice, points, slope, origin, where, jobs=1):
+    """Read each die on the grid around the error that seed_zero asks for until its zero is placed.
 
-    `where` is (frequency, band, vctrl, node values) of the end.
+    At most ROUNDS runs are made. `where` is (frequency, band, vctrl, node values) of the end.
     """
     zeros = {}
     for number in range(ROUNDS + 1):
@@ -408,15 +418,19 @@ def solve(setup, name, text, definitions, dice, points, slope, where, jobs=1):
             if key in zeros:
                 continue
             zero, following = seed_zero(*points[key], slope)
-            if zero is None:
-                wanted[key] = following
-            else:
+            if zero is not None:
                 zeros[key] = zero
+                continue
+            wanted[key] = [error for error in grid_pair(following, origin)
+                           if not np.any(np.isclose(points[key][0], error, rtol=0, atol=1e-15))]
+            if not wanted[key]:
+                raise OffsetError(f"{key} asks again for errors already read")
         if not wanted:
             return zeros
         if number == ROUNDS:
             break
-        cases = [(key, dice[key], error) for key, error in wanted.items()]
+        cases = sorted(((key, dice[key], error) for key, errors in wanted.items() for error in errors),
+                       key=lambda case: case[2])
         values = charges(setup, f"{name}_{number}", text, definitions, cases, *where, jobs)
         for (key, _, error), value in zip(cases, values):
             points[key][0].append(error)
@@ -435,7 +449,8 @@ def zero_errors(setup, text, frequency, band, vctrl, seeds, sigma_vt, jobs=1):
     measured = charges(setup, "nominal", text, {}, cases, *where, jobs)
     slope = transfer_slope(NOMINAL_ERRORS, measured)
     points = {"nominal": (list(NOMINAL_ERRORS), measured)}
-    nominal = solve(setup, "nominal_more", text, {}, {"nominal": NOMINAL}, points, slope, where, jobs)["nominal"]
+    nominal = solve(setup, "nominal_more", text, {}, {"nominal": NOMINAL}, points, slope, NOMINAL_ERRORS[0], where,
+                    jobs)["nominal"]
     print(f"  nominal zero at {nominal * 1e12:+.2f} ps, slope {slope * 1e3:.3f} fC/ps", flush=True)
 
     # each die, and its pump and detector alone, at the nominal zero
@@ -451,7 +466,7 @@ def zero_errors(setup, text, frequency, band, vctrl, seeds, sigma_vt, jobs=1):
              for number, part in enumerate(("pump", "detector"))}
 
     # each die's own zero
-    zeros = solve(setup, "seeds_more", text, definitions, dice, points, slope, where, jobs)
+    zeros = solve(setup, "seeds_more", text, definitions, dice, points, slope, nominal, where, jobs)
     return {"nominal": nominal, "slope": slope, "zeros": [zeros[seed] for seed in seeds], "parts": parts,
             "points": points, "definitions": definitions, "dice": dice}
 

@@ -91,24 +91,32 @@ def fake_charges(zeros, slopes):
     return charges, calls
 
 
-def test_solve_reads_a_far_zero_once_more(monkeypatch):
+def test_solve_reads_the_grid_on_either_side_of_the_estimate(monkeypatch):
     zeros = {"a": 7 * PS, "b": -12 * PS, "c": 0.4 * PS}
     slopes = {"a": 1.4 * SLOPE, "b": 0.75 * SLOPE, "c": SLOPE}
     charges, calls = fake_charges(zeros, slopes)
     monkeypatch.setattr(offset, "charges", charges)
     dice = {key: {"det_pd": key} for key in zeros}
     points = {key: ([0.0], [slopes[key] * -zeros[key]]) for key in zeros}
-    found = offset.solve(None, "test", "", {}, dice, points, SLOPE, (3.2e9, 0, 0.3, {}))
+    found = offset.solve(None, "test", "", {}, dice, points, SLOPE, 0.0, (3.2e9, 0, 0.3, {}))
     assert found == {key: pytest.approx(zeros[key], abs=1e-3 * PS) for key in zeros}
-    # b's line zero lies 3 ps past its second point, so b alone is read a third time
-    assert calls == [3, 1]
+    assert calls == [5]
+    assert sorted(points["a"][0]) == pytest.approx([0.0, 8 * PS, 12 * PS])
+    assert sorted(points["c"][0]) == pytest.approx([0.0, 4 * PS])
 
 
 def test_solve_stops_after_its_rounds_on_a_flat_transfer(monkeypatch):
     monkeypatch.setattr(offset, "charges", lambda *args, **kwargs: [SLOPE * PS] * len(args[4]))
     with pytest.raises(OffsetError):
         offset.solve(None, "test", "", {}, {"flat": {"det_pd": "flat"}}, {"flat": ([0.0], [SLOPE * PS])}, SLOPE,
-                     (3.2e9, 0, 0.3, {}))
+                     0.0, (3.2e9, 0, 0.3, {}))
+
+
+def test_grid_pair_lies_on_either_side_in_both_directions():
+    assert offset.grid_pair(9.8 * PS, 0.0) == (pytest.approx(8 * PS), pytest.approx(12 * PS))
+    assert offset.grid_pair(-9 * PS, 1 * PS) == (pytest.approx(-11 * PS), pytest.approx(-7 * PS))
+    with pytest.raises(OffsetError):
+        offset.grid_pair(float("nan"), 0.0)
 
 
 # transfer, static error and worst
