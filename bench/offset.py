@@ -43,8 +43,11 @@ ENDS = ("vth_lm", "vpre_s")
 NOMINAL_ERRORS = np.array([-6, -2, 2, 6]) * 1e-12
 GRID = 4e-12
 NEAR = 1e-12
-SLOPE_RANGE = (0.5, 2.0)
-ROUNDS = 5
+
+# A badly matched pump flattens the transfer far from zero (a tenth of the nominal slope at 45 ps
+# at ss), so a seed's own line is trusted down to a twentieth of the nominal slope.
+SLOPE_RANGE = (0.05, 2.0)
+ROUNDS = 8
 GROUP = 10
 
 # Each part of a die takes its own draws, so that a part run alone has the draws it has in the die.

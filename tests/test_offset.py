@@ -63,9 +63,19 @@ def test_a_bracketed_zero_is_interpolated_in_either_order():
 
 def test_an_untrusted_line_falls_back_on_the_nominal_slope():
     errors = [0.0, 2 * PS]
-    charges = [SLOPE * 1 * PS, SLOPE * 1.1 * PS]
+    charges = [SLOPE * 1 * PS, SLOPE * 1.01 * PS]
     zero, following = seed_zero(errors, charges, SLOPE)
     assert zero is None and following == pytest.approx(-1 * PS, abs=1e-3 * PS)
+    charges = [SLOPE * 1 * PS, SLOPE * 2.2 * PS]
+    zero, following = seed_zero(errors, charges, SLOPE / 4)
+    assert zero is None and following == pytest.approx(-4 * PS, abs=1e-3 * PS)
+
+
+def test_a_flat_far_line_is_followed():
+    charge = line(70 * PS, 0.1 * SLOPE)
+    errors = [41 * PS, 45 * PS]
+    zero, following = seed_zero(errors, charge(errors), SLOPE)
+    assert zero is None and following == pytest.approx(70 * PS, abs=1e-3 * PS)
 
 
 def test_seed_zero_refuses_garbled_points():
