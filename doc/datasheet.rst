@@ -436,7 +436,7 @@ The range, release, gate, duty, offset and noise figures in this table come from
      - CI-2
    * - Static phase error over 20 mismatch seeds, with half the duty error
      -
-     - 63.3 ps
+     - 72.9 ps (``vth_lm`` end only)
      -
      - at most 12 ps at ss (6 ps stretch)
      - offset
@@ -614,7 +614,44 @@ The ``duty`` bench runs the path from the reference's 50 Ω source through ``rx`
 
 These are hand runs of ``signoff sim signoff/deskew.toml duty --corner C`` (schematic). The low side is closest to its limit at 2.0 GHz, because the nominal path puts its falling edge 9.5 ps early there.
 
-The ``offset`` bench finds, for each seed, the phase error at the pins at which the detector and pump put no net charge on a held ``vctrl`` (3.2 GHz, ss, band 0 at 353 mV, a receiver on each input and the detector released through ``pd_release``), and adds half the line's duty error of the same seed. With no mismatch the zero lies at −0.12 ps. Over 20 seeds the worst static error is 63.3 ps against the 12 ps limit (61.4 ps from the detector and pump, 6.3 ps from half the duty error, ``signoff sim signoff/deskew.toml offset --corner ss`` of this release), so the static phase error is not met. Mismatch in the bias mirrors and the pump's sources unbalances the up and down currents, which both flow for the widened pulses of every cycle. A current-matched pump is the planned repair.
+The ``offset`` bench builds one die per seed from both receivers, the detector, the pump and the bias, each part with its own threshold draws, and holds ``vctrl`` at a fixed level with a source. It finds the phase error at the pins at which the die puts no net charge on ``vctrl`` in a reference cycle, and adds half the line's edge split of the same seed at the same point. The receiver that feeds the feedback input carries the draws of that seed's path in the ``duty`` bench, so the line, the spine driver and the feedback receiver are one die too. Two lock points are measured in the band that 3.2 GHz uses, one at each end of the window that a band search leaves: ``vth_lm`` and ``vpre_s``. Each is run at the frequency whose period equals the nominal path delay there, held within 2.0 to 3.2 GHz. Every run starts from an operating point with the pump enabled, so its units run before the detector is released through ``pd_release``.
+
+A seed's zero is placed from the nominal transfer's slope and its own charge at the nominal zero, then read again at the grid points 4 ps apart on either side of the predicted zero. It is interpolated between two points of opposite charge, or taken from the line through its two nearest points where that lies within 1 ps of one of them. The pump with the bias, and the detector, are also run alone at the nominal zero, and the receivers' delay difference is read from a deck of the two receivers, so that every seed's error can be split into its parts. The bench prints a line for each seed with these parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - at ``vth_lm``
+     - at ``vpre_s``
+   * - Band, ``vctrl`` and frequency
+     - 0, 239.4 mV, 2.593 GHz
+     - not measured
+   * - Nominal zero
+     - −2.73 ps
+     - not measured
+   * - Largest zero of a die over 20 seeds (σ)
+     - 71.65 ps (22.95 ps)
+     - not measured
+   * - Largest pump and bias part
+     - 20.50 ps
+     - not measured
+   * - Largest detector part
+     - 3.72 ps
+     - not measured
+   * - Largest receiver part
+     - 0.68 ps
+     - not measured
+   * - Largest half edge split of the line
+     - 11.21 ps
+     - not measured
+   * - Static phase error, worst seed
+     - 72.88 ps
+     - not measured
+
+These figures are from ``signoff sim signoff/deskew.toml offset --corner ss`` of this release with the pump of this release (schematic). That run was stopped during the ``vpre_s`` end, so the ``vpre_s`` column and the worst over both ends were not measured. At ``vth_lm`` the worst static error is 72.9 ps (seed 7) against the 12 ps limit, so the static phase error is not met. A die's zero follows its pump and bias part, which reaches 20.5 ps, while the detector's part stays under 3.8 ps and the receivers' under 0.7 ps. Seed 7's transfer falls to a tenth or a sixth of the nominal slope from 5 ps of error on (an earlier run of the bench that stopped on this seed, and a hand check at 60, 75 and 90 ps), so its zero lies at 71.7 ps while its pump part, read from the nominal slope, is 10.9 ps. The line's half edge split at ``vth_lm`` reaches 11.2 ps, so this end would miss the limit even with an ideal pump. A current-matched pump is the planned repair of the pump's part.
+
+The receiver repeats every device (four one-fin devices in each first-stage position and three in each second-stage position), since the difference between the reference and feedback receivers enters the static error directly. At ss, driving 1 fF from 50 Ω with 15 ps edges, its delay is 15.0 ps rising and 14.6 ps falling, and its input with its wire takes 0.54 fF, which leaves the input edge at 9.0 ps from 20% to 80% (hand deck, schematic).
 
 The ``noise`` bench estimates the spine's added jitter at 3.2 GHz from 1 MHz to 1.6 GHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate: ``.noise`` gives each group's device noise at bias points through the cycle, small charge kicks in one transient give each node's impulse sensitivity, and the loop's shaping is applied, high-pass for the line's common-mode noise and low-pass for the pump and bias noise on ``vctrl``. No jitter is read from a noiseless transient.
 
@@ -755,7 +792,7 @@ Every row that is not met, and every part that is not built, stands in ``signoff
 
 - A reference faster than band 0's trial start is acquired at 2T and reads as locked, so ``cal_fail`` is not set. Keep the reference within 2.0 to 3.2 GHz.
 - The 0 to 105 °C ramp takes no band step, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. Drift tracking is exercised in the logic bench on a stress set with an assumed temperature slope.
-- The static phase error with mismatch is 63.3 ps at ss over 20 seeds, against 12 ps. The nominal design settles within 2.5 ps, but the bias mirrors and the pump's sources unbalance the up and down currents of a mismatched die.
+- The static phase error with mismatch is 72.9 ps at ss at the ``vth_lm`` end of the window over 20 seeds, against 12 ps. The bias mirrors and the pump's sources unbalance the up and down currents of a mismatched die, and the line's half edge split reaches 11.2 ps at that end.
 - With the estimated wire loads doubled, the line at ss no longer reaches the 312.5 ps period of 3.2 GHz, and the lock detector's window search at ss reads inside again at 86 ps. Treat the wire loads of a layout as part of the line's design.
 - The detectors' reset overlap is 28 ps at ss against a 20 ps budget, and the pump's up and down currents differ by up to 5.7% at the window ends at ss, 105 °C.
 - The pump's follower runs out of headroom at ``vth_lo``, where the disabled pump has no operating point at 0 °C, so the leakage is taken from ``vth_lm`` up.

@@ -125,13 +125,13 @@ Static error with no mismatch (L6)
    In the loop bench at ss the rising edges settled 6.3 ps late and the falling edges 2.4 ps late. Their mean is the detector-and-pump zero (3.10 ps in the transfer bench, band 0 at 358 mV) and 1.2 ps more, and their difference is the line's duty split. The pump's static currents differed by under 2% there, while equal 20 ps pulses left 13% of one pulse's charge to the down side (``bench/tb_pump.sp``), so the zero came from the switch drivers' edges. With the larger switches of the headroom attempts the zero first moved to 4.60 ps. A weaker leading edge on the down driver (12 PMOS fins) and a weaker trailing edge on the up driver (24 PMOS fins) brought it to 0.73 ps at ss, −0.78 ps at tt (band 1, 315 mV) and −3.17 ps at ff (band 3, 303 mV). The pump current rose by 9%, so the filter capacitor went from 1.6 pF to 1.75 pF to hold the loop gain.
 
 Static error with mismatch
-   The offset bench (20 seeds at ss, 3.2 GHz, band 0 at 353 mV) first gave a worst static error of 78.9 ps, of which 72.6 ps was the detector-and-pump zero and 9.0 ps half the line's duty error, with a nominal zero of 7.25 ps. Three repairs followed: the pump's switch drivers were re-ratioed (see the entry on static error with no mismatch), the detector's inputs were given equal loads (nominal zero 0.04 ps), and the line's footers were repeated (half duty error 6.3 ps). The bench then gave 66.3 ps (``signoff sim signoff/deskew.toml offset --corner ss``). Seeding one block at a time (seeds 0, 4, 7 and 10, hand run) moved the charge per cycle at 3.2 ps of error by −9.3 to +9.1 fC with the bias alone, by −6.8 to +1.6 fC with the pump alone and by under 1.7 fC with the detectors alone, against a slope of about 0.75 fC/ps. The up and down currents come from the two bias diodes through separate mirrors, and both switches carry the widened pulses every cycle, so a few percent between them moves the zero by several picoseconds. It stays open. After the detector's pulse-ending devices were widened for the release with doubled wire loads, the bench gave 63.3 ps (61.4 ps from the detector and pump, nominal zero −0.12 ps). A current-matched pump, with a slow servo that holds the dump node's current at zero, is the repair.
+   The offset bench (20 seeds at ss, 3.2 GHz, band 0 at 353 mV) first gave a worst static error of 78.9 ps, of which 72.6 ps was the detector-and-pump zero and 9.0 ps half the line's duty error, with a nominal zero of 7.25 ps. Three repairs followed: the pump's switch drivers were re-ratioed (see the entry on static error with no mismatch), the detector's inputs were given equal loads (nominal zero 0.04 ps), and the line's footers were repeated (half duty error 6.3 ps). The bench then gave 66.3 ps (``signoff sim signoff/deskew.toml offset --corner ss``). Seeding one block at a time (seeds 0, 4, 7 and 10, hand run) moved the charge per cycle at 3.2 ps of error by −9.3 to +9.1 fC with the bias alone, by −6.8 to +1.6 fC with the pump alone and by under 1.7 fC with the detectors alone, against a slope of about 0.75 fC/ps. The up and down currents come from the two bias diodes through separate mirrors, and both switches carry the widened pulses every cycle, so a few percent between them moves the zero by several picoseconds. It stays open. After the detector's pulse-ending devices were widened for the release with doubled wire loads, the bench gave 63.3 ps (61.4 ps from the detector and pump, nominal zero −0.12 ps). A current-matched pump, with a slow servo that holds the dump node's current at zero, is the repair. With the receivers repeated and seeded, and the bench measuring at both ends of the window, the ``vth_lm`` end (band 0, 239 mV, 2.59 GHz) gave 72.9 ps over 20 seeds (zero 71.7 ps on seed 7, pump part up to 20.5 ps, detector 3.7 ps, receivers 0.7 ps, half the line's split 11.2 ps, ``signoff sim signoff/deskew.toml offset --corner ss``, stopped before the ``vpre_s`` end). An earlier run of that bench stopped on seed 7, whose transfer is so flat that steps from the nominal slope crept toward its zero by 4 ps a round, so the bench now follows a seed's own line.
 
 Receivers unrepeated (C4)
    The receiver had one fin in each first-stage device, and the delay difference between the reference and feedback receivers goes straight into the static error. A hand deck of 20 seeded receiver pairs at ss, each driving 1 fF from a 50 Ω source with 15 ps edges, gave a σ of 0.73 ps and a worst of 1.61 ps for that difference (mean of rising and falling edges). Four one-fin devices in each first-stage position and three in each second-stage position brought it to 0.28 ps σ and 0.60 ps worst. The receiver's delay fell from 22.2 ps rising and 24.0 ps falling to 15.0 and 14.6 ps, and its input, with its wire, now takes 0.54 fF where it took 0.25 fF, so the input edge on 50 Ω stays at 9.0 ps from 20% to 80%. The hand deck is not kept in the project. The offset bench reads the same difference for every seed in its receivers column.
 
 Offset bench run time
-   The first offset bench took 1681 CPU s at ss at one lock point. Each deck's operating point went through gmin stepping at about 4 s a case, and a deck starting from the node voltages of one nominal case (``.nodeset``, release latches kept at their ``.ic``) converges in about 0.25 s a case. One cycle's charge is read (cycle three) in place of two, which lies within 0.15 ps of the next cycle's, and a largest step of 2 ps in place of 1 ps moved a cycle's charge by under 0.03 fC at ss. A deck that stepped the feedback error every cycle, to read four errors from one run, was dropped, because the charge of the cycle after a step depended on the error before it by up to 1 fC (1.3 ps). Cases whose feedback edges differ each take their own time steps, and a deck of ten seeds at ten errors cost about twice one at a single error. The bench therefore reads every seed at the nominal zero and then at grid points 4 ps apart on either side of its predicted zero, with the cases of a deck sorted by error.
+   The first offset bench took 1681 CPU s at ss at one lock point. Each deck's operating point went through gmin stepping at about 4 s a case, and a deck starting from the node voltages of one nominal case (``.nodeset``, release latches kept at their ``.ic``) converges in about 0.25 s a case. One cycle's charge is read (cycle three) in place of two, which lies within 0.15 ps of the next cycle's, and a largest step of 2 ps in place of 1 ps moved a cycle's charge by under 0.03 fC at ss. A deck that stepped the feedback error every cycle, to read four errors from one run, was dropped, because the charge of the cycle after a step depended on the error before it by up to 1 fC (1.3 ps). Cases whose feedback edges differ each take their own time steps, and a deck of ten seeds at ten errors took about twice as long a case as one at a single error. The bench therefore reads every seed at the nominal zero and then at grid points 4 ps apart on either side of its predicted zero, with the cases of a deck sorted by error.
 
 Operating point with a switch held on
    With the follower in the pump, the pump deck failed to converge at ff, at a different band each run. A 100 MΩ resistor from the dump node to ``vctrl`` gives the node a DC path. ``bench/tb_pump.sp`` also powers its pulse cases down during its static sweep, which cleared its old listed miss at tt.
