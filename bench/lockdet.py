@@ -74,9 +74,11 @@ DELAY_FREQUENCY = 2.0e9
 
 # The T case runs the path at these vctrl offsets from its lock point, and every tap edge is fitted
 # against the loop delay, so that the lock with the fine window's error either way is read off the fit.
+# The upper offset is twice the lower, because the line gains less delay per volt near the top of the
+# window, and at ss +50 mV did not reach T less the fine error.
 # Only the middle path carries a lock detector, which reads harm there, since one costs more than
 # ten paths; the others carry its tap load as one inverter.
-OFFSETS = (-0.05, 0.0, 0.05)
+OFFSETS = (-0.05, 0.0, 0.1)
 HARMONIC_WARM = 4
 HARMONIC_MEASURED = 2
 DETECTOR_LOAD = "1f"

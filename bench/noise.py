@@ -126,15 +126,15 @@ class Node:
 
 
 NODES = (
-    Node("rr_mid", "receiver", -1, "ref", 0.008e-15),
+    Node("rr_mid", "receiver", -1, "ref", 0.03e-15),
     Node("ref", "receiver", 1, "ref", 0.02e-15),
-    Node("n4", "line", 1, "spine", 0.016e-15),
-    Node("n5", "line", -1, "spine", 0.016e-15),
+    Node("n4", "line", 1, "spine", 0.08e-15),
+    Node("n5", "line", -1, "spine", 0.08e-15),
     Node("ob_and_n", "buffer", -1, "spine", 0.016e-15),
     Node("ob_t1", "buffer", 1, "spine", 0.04e-15),
     Node("ob_t2_n", "buffer", -1, "spine", 0.12e-15),
     Node("spine", "buffer", 1, "spine", 1e-15),
-    Node("rf_mid", "feedback", -1, "fb", 0.008e-15),
+    Node("rf_mid", "feedback", -1, "fb", 0.03e-15),
     Node("fb", "feedback", 1, "fb", 0.012e-15),
 )
 NODE_BY_NAME = {node.name: node for node in NODES}

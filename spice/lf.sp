@@ -1,8 +1,8 @@
 * Loop filter with preset drivers
 .subckt lf vctrl pre_s pre_l vpre_s vpre_l vdd vss
 
-* 1.75 pF sets the loop gain near pi/20 with the line's measured 0.82 ps/mV in band 1 at tt
-Clf vctrl vss {cscale*1.75p}
+* 2.2 pF sets the loop gain near pi/20 with the line's measured 1.006 ps/mV in band 1 at tt
+Clf vctrl vss {cscale*2.2p}
 
 * invert the preset pulses
 Nisp psn pre_s vdd vdd pmos_rvt l=20n nfin=2 $ drives the enable gates
