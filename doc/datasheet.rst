@@ -167,9 +167,7 @@ A trial that leaves through the long-delay edge (``win_lo``) moves to the next s
 
 The last case is the harmonic check. A reference faster than band 0's trial start (202 ps at ``vpre_s``, tt) makes every trial start above T. Band 0 then leaves through ``win_lo`` as it would for a slow reference, and the search acquires the first band that holds 2T. The lock detector's window samplers compare edges one period apart, so they read 2T as lock. Two more samplers in ``lockdet`` read the line's ``tap4`` and ``tap2`` on the rising ``ref`` edge. With D_out the delay of ``obuf``, the spine and the feedback receiver (52 ps at ff to 96 ps at ss), a loop locked on T has ``tap4`` (T − D_out)/2 before that edge, in the low half of ``ref``, and a loop locked on 2T has it in the high half. ``tap2`` reads high on 3T in the same way, and ``harm`` is high when either sampler reads high.
 
-The controller reads ``harm`` once in each acquisition, at the first ``in_fine`` sample after the blanking, and an acquisition on an overridden band is checked in the same way. It never reads ``harm`` in tracking, band steps or holds, because a late error of D_out moves ``tap4`` across T/2 on a good part, and a band step may reach that error. The ``lockdet`` schematic of this release has no ``harm`` samplers yet, so the check has been run only in the RTL around the loop model.
-
-Note that a reference faster than band 0's trial start is not caught by the search. Every trial then starts above T, band 0 leaves through ``win_lo`` as for a slow reference, and the search acquires the first band that holds 2T, which the lock windows read as lock. The lock detector's ``harm`` output marks that case (see Harmonic check). Keep the reference within 2.0 to 3.2 GHz.
+The controller reads ``harm`` once in each acquisition, at the first ``in_fine`` sample after the blanking, and an acquisition on an overridden band is checked in the same way. It never reads ``harm`` in tracking, band steps or holds, because a late error of D_out moves ``tap4`` across T/2 on a good part, and a band step may reach that error.
 
 Harmonic check
 ~~~~~~~~~~~~~~

@@ -221,32 +221,32 @@ Findings on the logic, model and margins
      - The pump's up current differs from its down current by about 15% σ, because its sources and bias mirrors run near threshold and the up path has two more mirror steps. The offset bench gives 63.3 ps worst of 20 seeds at ss against 12 ps.
      - serious
      - The pump matches itself: its units run all the time, ``en`` only steers them into a dump node, and a slow matching loop sets the up current until the dump node draws no current.
-     - STATUS_C1
+     - Open. A current-matched pump of this design was built and run in its own bench (its zero with mismatch reached 16.2 ps over 10 seeds at ss against 63.3 ps for the landed pump's whole path, and a full-window acquisition moved its zero 1.56 ps at ss and 2.50 ps at ff against 1 ps), but the model bench's transfer deck found no operating point with it, so it is not in this release (see the design failures). ``static_phase_error`` is listed.
    * - C2
      - About 64% of a line stage's node capacitance is wire, so with 0.3 fF on every net band 0's short end at ss moves from 289 ps to 394 ps, past the 312.5 ps period.
      - serious
      - A stage whose own capacitance dominates its wiring, with binary-weighted band capacitors on as few plates as the bands need.
-     - STATUS_C2
+     - Fixed. Each stage carries 5.2 fF of its own and one binary-weighted plate a band bit, and doubling the wire moves a stage's delay by 5.8% at ss and 6.2% at ff (single-stage deck). The ``range_wire`` bench runs the range script with the wire doubled, with the project rows ``range_wire_short`` (band 0's short end at ss at most 297 ps) and ``range_wire_long`` (longest delay at ff at least 525 ps).
    * - C3
      - A reference faster than band 0's short end is acquired at 2T, which the lock windows read as lock, so ``cal_fail`` stays low (logic-bench case ``cal_fail_6.0GHz``).
      - serious
      - ``lockdet`` samples the line's taps on the rising ``ref`` edge and gives ``harm``, which the controller reads once, when an acquisition first holds ``in_fine``.
-     - STATUS_C3
+     - Fixed. ``lockdet`` has two samplers on ``tap2`` and ``tap4`` and gives ``harm``, the controller reads it once in each acquisition, and the model carries it. Logic-bench cases ``cal_fail_6.0GHz`` and ``cal_fail_3T_band_7`` pass. The lockdet bench prints ``harm_margin_ps`` with the project row ``lockdet_harm_margin`` (at least 5 ps). No band's path carries 3T at any corner, so that case is named as absent.
    * - C4
      - The receivers have one fin in each first-stage device, and their delay difference adds straight to the static error. The offset bench seeded neither.
      - moderate
      - Repeat the receivers' devices and seed both in the offset bench.
-     - STATUS_C4
+     - Fixed. Each receiver device is repeated (four one-fin devices in each first-stage position, three in each second-stage position), which cut σ of the reference-to-feedback delay difference from 0.73 to 0.28 ps at ss (hand deck, 20 seeds). The offset bench seeds both receivers with the detector, pump and bias of the same die and prints their part.
    * - C5
      - The beta multiplier's core devices are single instances, so the pump current spreads by about 25% σ and 2g at ss reaches about 0.9 at +3σ.
      - serious
      - Repeat the core's devices so that 3σ of the pump current stays within ±25%.
-     - STATUS_C5
+     - Open. The bias of the current-matched pump design repeated its core 16, 16, 16 and 32 times at a ratio of 1:16, and still spread the pump current by 52% (3σ over 20 seeds at tt) against 25%, because the bias and the down mirror run near threshold. It is not in this release.
    * - C6
      - At ss the dump node sits 33 mV above ``vctrl`` at ``vth_lo`` and 30 mV below it at ``vth_hi``, which shifts the zero by about ±4.5 ps, while the offset bench measured at one level.
      - moderate
      - Whatever holds the dump node keeps its headroom at ``vth_lo`` at ss, and the offset bench runs at lock points near both ends of the usable window.
-     - STATUS_C6
+     - Open for the landed pump. The current-matched design has a PMOS-input follower with 4.0% up-to-down difference at the window ends at ss. The offset bench measures at lock points near ``vth_lm`` and near ``vpre_s``.
    * - M1
      - ``settled_error_ps`` is counted from the lock cycle, which is defined by the same 15 ps, so it can't exceed 15 ps.
      - serious
@@ -271,7 +271,7 @@ Findings on the logic, model and margins
      - Relock sees only the pump's and filter's leakage (0.9 nA at ss), not the line's footer gates or the comparators' inputs (about 4.5 nA more).
      - serious
      - The leakage of the whole ``vctrl`` net, and a second relock case at the 5 nA budget.
-     - STATUS_M5
+     - Open. The current-matched pump's bench measured the whole ``vctrl`` net in hold at ss, 105 °C (1.51 nA, almost all of it the pump), but the relock row still takes the landed pump's and filter's leakage.
    * - M6
      - The ramp from a cold start takes no band step, because the search leaves the lock point at least the margin from the edge.
      - serious
@@ -306,12 +306,12 @@ Findings on the logic, model and margins
      - A servo that runs only while the pump is enabled starts untrimmed in the first trial, and one fast enough to settle in a 32-cycle blanking is mistrimmed by the loop's own charge (10 to 24 ps).
      - serious
      - The units run all the time, the same units pump in every band with the band scaling their current through ``bias``, and the matching loop is slow against an acquisition.
-     - STATUS_W1
+     - Open, with C1: the design was built and measured in its own bench (matching settled 1 µs after power-up, a band step 0.82 ps and a 10 µs hold 0.01 ps at ss) but not landed.
    * - W2
      - Locked on T, ``tap4`` crosses T/2 at a late error of D_out (52 ps at ff), so a lock test that needs ``harm`` low at all times drops lock after a band step. Locked on 3T, ``tap4`` reads as on T.
      - serious
      - The logic reads ``harm`` once, at the first ``in_fine`` of an acquisition, and a second sampler on ``tap2`` catches 3T.
-     - STATUS_W2
+     - Fixed. The controller reads ``harm`` once, at the first ``in_fine`` of an acquisition (logic-bench cases ``late_error_band_step`` and ``late_error_relock`` pass with errors past D_out), and ``tap2`` catches 3T in the model. The lockdet bench prints the margins on T with the fine window's error either way and on 2T at every corner.
    * - W3
      - The loop bench raises ``pre_s`` at 0.2 ns and arms 40 cycles later, so counted from the preset a good loop reads 45 to 53 cycles.
      - serious
@@ -321,7 +321,7 @@ Findings on the logic, model and margins
      - A trim stored as a code would have to be left at its reset value for the static-error row, which the specification sets before trim.
      - moderate
      - The current-matched pump stores no code, so the IP has no trim and the row is measured as the pump runs.
-     - STATUS_W4
+     - Open, with C1. The landed pump has no trim either, and the datasheet says so.
    * - W5
      - The clean run took 287 CPU minutes and 45 minutes on 8 cores, so a 2-core machine would run past CI's two hours.
      - serious
@@ -344,19 +344,19 @@ Findings on the controller
      - ``lock`` and its counters are released by the raw ``ref_ok``, which returns near a ``clk`` edge, so with N = 1 ``lock`` was set again for a cycle on stale synchroniser contents.
      - serious
      - Clear them asynchronously, release them from the synchronised ``ref_s``, and clear the input synchronisers with them.
-     - STATUS_D1
+     - Fixed. Logic-bench case ``reference_return_phases`` (``ref_ok`` returning at five phases of ``clk``) fails on the earlier controller and passes.
    * - D2
      - Writing the band override while locked stopped drift tracking.
      - serious
      - The override is read only when the sequencer leaves WAIT, and only skips the search.
-     - STATUS_D2
+     - Fixed. Logic-bench case ``drift_with_override`` fails on the earlier controller and passes with one step.
    * - D3
      - An N above about 190 sets ``cal_fail`` on a good part, and N or M written as 0 behaves as 1.
      - moderate
      - Clamp N and M to what the acquisition limit allows, and say so in the register table.
-     - STATUS_D3
+     - Fixed. N is clamped to 1 to 128 and M to 1 to 255, as the register table says. Logic-bench case ``lock_count_limits`` passes.
    * - D4
      - A restart written during a hold starts a stopped core's spine.
      - serious
      - A restart waits in the hold states until ``gate_req`` falls.
-     - STATUS_D4
+     - Fixed. Logic-bench case ``restart_in_hold`` fails on the earlier controller and passes in all three hold states.

@@ -163,6 +163,48 @@ Bias operating point at 0 °C
    The beta multiplier's operating point did not converge from zero at 0 °C. The block decks give ``nbias`` and ``pbias`` a starting point near their levels.
 
 
+Current-matched pump (not landed)
+---------------------------------
+
+A current-matched pump was designed for this release and is not in it yet. Its up and down units run all the time, ``en`` only steers them into a dump node, a follower holds the dump node at ``vctrl`` through a capacitor, and two slow amplifiers that read the voltage on that capacitor trim the up current through a weak-inversion pair, while ``bias`` scales both units by band. Its pump bench (matching after power-up, a band step, an acquisition and a hold, headroom, current spread and net leakage) ran at tt, ss and ff, but the model bench's detector-and-pump transfer deck, which holds five pumps with their own bias, found no operating point with it ("timestep too small" at the first step, tt), and the noise bench's pump deck, which holds ``up`` and ``dn`` high together, stopped too. Neither was mended in time, so the landed pump is still the band-weighted one and the static phase error stays open. The attempts below were runs of that design's pump bench and of small decks of its ``bias`` and ``cp`` at tt unless another corner is named (schematic). Where a note says "now", it describes that design, and a ``pump`` bench named in a note belongs to it, not to this release.
+
+Held pulses starve the dump node
+   With ``up`` held high the dump node receives no up current, falls to ``vss`` and pulls the matching loop to the end of its range, so a static operating point no longer gives the up current. Two held operating points also failed to converge at tt and ff. The pump deck of the model stage and the pump bench now read each current in the second half of a 300 ps pulse from the settled operating point, the down pulse in a second pump on the same bias.
+
+Follower on a capacitor too weak for a wide pulse
+   The first follower had a 16 µA tail and drove the dump node through 2 pF of ``Cc``, with 2 pF on the dump node itself. A 300 ps down pulse moved the dump node by 84 mV and the following up pulse read 7% above the down current. The follower's tail is now 96 µA in band 0 and ``Cc`` 4 pF, with 1 pF on the dump node. The two wide pulses now differ by 0.2% (settled pump, band 1).
+
+Follower output held at pbias
+   The slow amplifier first compared the follower's output with ``pbias``. At ``vth_lo`` the output could not reach ``pbias`` without driving its input pair out of saturation, and the dump node settled 15 to 180 mV below ``vctrl``. The reference then moved to the follower's own diode level, and the dump node sat within 5 mV of ``vctrl`` at every band and corner.
+
+Matching loop read vctrl moves as mismatch
+   Referred to the follower's diode, every move of ``vctrl`` had to pass charge through ``Cc``, about 400 fC for 100 mV, which the loop took as mismatch. Both slow amplifiers now sense the voltage on ``Cc`` itself (``fo`` against the dump node), which only the dump node's net charge changes.
+
+Proportional path kicked by an acquisition
+   The proportional and integral paths first shared one amplifier with a 0.4 µA tail feeding 100 kΩ. An acquisition drove it to its tail current and moved ``trim`` by 44 mV, about 60 µA of up current. The proportional amplifier now has a tail of about 20 nA, and ``trim`` carries 200 fF against the dump node's swing coupled through the amplifier's input.
+
+Output conductance after an acquisition
+   The trim that the loop needs moves with ``vctrl`` (about 90 mV of trim per volt at tt, 140 mV per volt at ss), because the sources' currents follow their drain voltage. After a 100 mV acquisition the loop had to learn the new trim over its 200 ns, and the zero was 3.1 ps off 32 cycles later. Feeding ``vctrl`` onto the trim through ``Cff`` moved this to -2.35 ps with 130 fF on 2 pF, -1.91 ps with 220 fF on 2 pF, and -0.32 ps with 300 fF on 1 pF. At ss the trim moves 1.5 times as much with ``vctrl``, and 300 fF left 2.17 ps there. With 450 fF on 1 pF the shift is 0.70 ps at tt and 1.56 ps at ss (``signoff sim signoff/deskew.toml pump --corner C``, schematic), so the row is still missed at ss. A larger ``Cff`` would overshoot at tt, and it already adds about 0.3 pF to the filter. A feed-forward that follows the corner, or sources with a higher output resistance, would remove the rest.
+
+Band step lags the up diode
+   With the up diode at one unit's current and 1 pF on it, the up current followed a band step about 3 ns behind the down current, and the zero was 2.5 ps off one ``clk_div`` cycle after the step. The up diode now carries four units' current with 400 fF, and the shift is 0.47 ps.
+
+Fast edges need short steps
+   Lock pulses after a long idle stretch stopped with "timestep too small" at a 20 ps largest step and ran at 5 ps. Source times printed with six digits also collapsed at 10 µs. The pump bench runs its slow parts without pulses at steps of up to 10 ns, starts each window of pulses from the slow state (``zi``, ``fo`` and the dump node) through ``.ic``, and runs the windows at 2 ps. The bias core now carries its own starting point, because the operating point with the matching loop's state held did not converge at tt.
+
+Pump current spread with mismatch (C5)
+   The pump current is set by the beta multiplier, the band legs, the ``nbias`` diode and the down units, all near threshold, where 15 mV moves one device's current by 25 to 30%. Attempt 1 repeated the core 8 and 16 times (1:8) and each leg twice: sigma over 20 seeds was 30.2% of nominal at tt (3 sigma 91%). Seeding the bias alone gave 23.8% and the pump alone 8.7% (10 seeds each). Attempt 2 doubled every repeat in the core and the legs: 15.1% from the bias alone. Attempt 3 raised the core's ratio to 1:16: 14.4% from the bias alone. With bias and pump seeded together the kept design gives a sigma of 17.4% of nominal over 20 seeds at tt, 3 sigma 52.2% and the worst seed 33.6% off (``signoff sim signoff/deskew.toml pump --corner tt``, schematic). The row needs about 8%. The down units alone leave 8.7%, so a further repeat of the bias is not enough, and the remaining route is a bias and a down mirror that run well above threshold, which costs the sources' headroom at ``vth_lo``.
+
+Zero with mismatch
+   Over the first 10 seeds at ss the pump's zero reaches 16.2 ps, against -2.6 ps with no mismatch (``signoff sim signoff/deskew.toml pump --corner ss``, schematic), although the matching loop holds the up and down currents equal between pulses. What is left comes from the pulse paths before the switches and from the follower's offset, which sets the dump node's level and with it the charge that each switch's source node shares with ``vctrl`` at a pulse's start. Neither was repeated for this release.
+
+Operating point of a seeded pump
+   One seed's operating point at tt came out as NaN. Each seeded copy now starts with the dump node at ``vctrl`` and the trim nodes near ``pbias``, and a seed that still fails is repeated with 1 GΩ shunts on every node.
+
+Two wide pulses at once
+   With the second pump on a bias of its own, the transient at ``vth_lo`` stopped with "timestep too small" before any pulse, at tt and ss. The second pump now shares the first one's bias.
+
+
 Monitors
 --------
 
