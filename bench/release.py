@@ -27,8 +27,9 @@ MIN_WIDTH = 5e-12
 SIGN_NAMES = {1: "UP", -1: "DN", 0: "nothing"}
 
 # Steps of up to 2 ps gave every case's first correction the sign that 1 ps steps gave, in 108 cases at ss,
-# at 57% of the CPU time.
+# at 57% of the CPU time. A case that stops at 2 ps with a time step too small (one at tt) runs again at 1 ps.
 MAX_STEP = 2e-12
+RETRY_STEP = 1e-12
 
 
 class WaveformError(RuntimeError):
@@ -181,7 +182,7 @@ def stop_time(case):
     return case.enabled + first + 0.3 * period
 
 
-def deck_body(table, wavefile):
+def deck_body(table, wavefile, max_step=MAX_STEP):
     frequency = table[0].frequency
     period = 1 / frequency
     stop = max(stop_time(case) for case in table)
@@ -217,7 +218,7 @@ def deck_body(table, wavefile):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {MAX_STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g} uic",
+        f"tran {max_step:.4g} {stop:.6g} 0 {max_step:.4g} uic",
         f"wrdata {wavefile} {probes}",
         ".endc",
     ]
@@ -230,7 +231,12 @@ def run_group(setup, name, table):
     if wavefile.exists():
         wavefile.unlink()
     frequency = table[0].frequency
-    setup.run(name, f"Detector release at {frequency / 1e9:.1f} GHz", deck_body(table, wavefile))
+    title = f"Detector release at {frequency / 1e9:.1f} GHz"
+    try:
+        setup.run(name, title, deck_body(table, wavefile))
+    except SimulationError as error:
+        print(f"    {name} stopped at {MAX_STEP * 1e12:g} ps steps ({error}); running it at {RETRY_STEP * 1e12:g} ps")
+        setup.run(name, title, deck_body(table, wavefile, RETRY_STEP))
     names = [f"v({kind}{index})" for index in range(len(table)) for kind in ("u", "d")]
     waves = read_wrdata(wavefile, names)
     time = waves["time"]

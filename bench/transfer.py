@@ -147,6 +147,11 @@ def transfer_deck(setup, band, frequency, errors, vctrl, data):
     # 0.16 mV away from one that converged.
     lines.append(bias_nodeset(setup.vdd, [f"_c{index}" for index in range(len(errors))]))
 
+    # Start the receivers low, as their sources are, because with the repeated receivers the
+    # operating point failed at ff, 0 C in band 3 at the first receiver's input.
+    lines.append(".nodeset " + " ".join(f"v({node}_c{index})=0" for index in range(len(errors))
+                                        for node in ("ri", "fi", "ref", "fb")))
+
     stop = START + period * (1.5 + SETTLE_CYCLES + MEASURE_CYCLES) + EDGE
     currents = " ".join(f"i(Vq_c{index})" for index in range(len(errors)))
     lines += [".option method=trap rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

@@ -135,7 +135,8 @@ def test_deck_starts_every_case_bias_near_its_levels():
     from transfer import transfer_deck
     deck = transfer_deck(SimpleNamespace(vdd=0.7), 1, 3.2e9, [-10e-12, 0.0, 10e-12], 0.31, "x.data")
     nodesets = [line for line in deck.split("\n") if line.startswith(".nodeset")]
-    assert len(nodesets) == 1
+    assert len(nodesets) == 2
+    assert "v(ri_c2)=0" in nodesets[1] and "v(fb_c0)=0" in nodesets[1] and "_c3" not in nodesets[1]
     for case in range(3):
         assert f"v(nbias_c{case})=0.4130" in nodesets[0] and f"v(pbias_c{case})=0.2800" in nodesets[0]
     assert "_c3" not in nodesets[0]
