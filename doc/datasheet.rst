@@ -283,7 +283,7 @@ The sequencer states in STATUS are 0 bias wait, 1 trial preset, 2 trial, 3 acqui
 Results
 -------
 
-The release, gate, duty, offset and noise figures in this table come from the second whole run of ``bash .ci/run`` (``signoff run signoff/deskew.toml``) on a clean clone of the previous release, called CI-2 here. The range and range_wire figures come from ``signoff sim signoff/deskew.toml range --corner C`` at tt, ss and ff and ``signoff sim signoff/deskew.toml range_wire --corner C`` at ss and ff on this release's line, called line runs here. On that line the gate bench at ss gave a narrowest high pulse of 152.3 ps, a narrowest low pulse of 160.2 ps and a lowest peak of 0.671 V (run before the footers were split into repeats of the same fins, which leaves the nominal line unchanged), and the duty bench was run at tt and ss, as the duty section says. Neither was run again at the other corners. None of those benches holds the lock detector, the only block that has changed since. The model, loop and lockdet figures come from ``signoff sim signoff/deskew.toml BENCH --corner C`` runs of this release, after the lock detector changed. The Bench column names the bench of ``signoff/deskew.toml`` that printed each figure. CI-3, the whole ``bash .ci/run`` of this release on a clean clone, ended with ``SIGNOFF OPEN`` and gave the same figures as those ``signoff sim`` runs. Range, loop, release and gate figures are from the transistor schematics, model figures from the loop model fitted to the block benches of the same corner, and the ramp from the RTL in Icarus around that model. The loop bench drives the logic's outputs from bench sources, arms 40 reference cycles after power-up and steps the reference by 0.1 UI at cycle 50.
+Every figure in this table comes from CI-4, the whole ``bash .ci/run`` of this release on a clean clone with an empty HOME (commit 0e0762e), except where the Run column names a ``signoff sim`` run made after it. CI-4 stopped in the model and loop benches at ff and in two release cases, and those were rerun after the repairs named under the design failures. Range, loop, lockdet, release, gate, duty, offset and noise figures are from the transistor schematics. Model figures are from the loop model fitted to the block benches of the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -297,61 +297,61 @@ The release, gate, duty, offset and noise figures in this table come from the se
      - Kind
      - Run
    * - Shortest loop delay, band 0 at its short end, 3.2 GHz
-     - 172.1 ps
-     - 259.0 ps
-     - 120.2 ps
+     - 162.4 ps
+     - 245.6 ps
+     - 113.1 ps
      - at most 312.5 ps
      - range
      - schematic
-     - line runs
+     - CI-4
    * - Longest loop delay, slowest band used at 2.0 GHz
-     - 531.5 ps
-     - 669.2 ps
-     - 559.1 ps
+     - 616.4 ps
+     - 656.6 ps
+     - 551.7 ps
      - at least 500 ps
      - range
      - schematic
-     - line runs
+     - CI-4
    * - Least overlap of adjacent bands
-     - 43.6%
-     - 36.0%
-     - 49.4%
+     - 43.7%
+     - 36.2%
+     - 49.7%
      - at least 10%
      - range
      - schematic
-     - line runs
+     - CI-4
    * - Least preset overlap (band k+1 at vpre_s against band k at vth_lm)
-     - 44.8 ps
-     - 47.1 ps
-     - 33.7 ps
+     - 44.9 ps
+     - 46.8 ps
+     - 34.2 ps
      - above 0 (project)
      - range
      - schematic
-     - line runs
-   * - Shortest loop delay with 0.3 fF on every net
-     -
-     - 275.8 ps
-     - 127.8 ps
-     - at most 297 ps at ss (project)
-     - range_wire
-     - schematic
-     - line runs
-   * - Longest loop delay with 0.3 fF on every net
-     -
-     - 545.4 ps
-     - 563.9 ps
-     - at least 525 ps at ff (project)
-     - range_wire
-     - schematic
-     - line runs
-   * - Line gain K_vcdl at the 3.2 GHz lock point, band used
-     - 1.006 ps/mV, band 1
-     - 0.876 ps/mV, band 0
-     - 1.002 ps/mV, band 3
+     - CI-4
+   * - Line gain at the 3.2 GHz lock point
+     - 0.93 ps/mV
+     - 1.00 ps/mV
+     - 1.28 ps/mV
      -
      - range
      - schematic
-     - line runs
+     - CI-4
+   * - Shortest loop delay with every wire load doubled to 0.3 fF
+     -
+     - 259.5 ps
+     -
+     - at most 297 ps (project)
+     - range_wire
+     - schematic
+     - CI-4
+   * - Longest loop delay with every wire load doubled
+     -
+     -
+     - 555.3 ps
+     - at least 525 ps (project)
+     - range_wire
+     - schematic
+     - CI-4
    * - Band that 3.2 GHz uses
      - 1
      - 0
@@ -359,103 +359,95 @@ The release, gate, duty, offset and noise figures in this table come from the se
      -
      - loop
      - schematic
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Lock from the preset at 3.2 GHz, reference cycles
-     - 10
-     - 5
-     - 13
+     - 15
+     - 11
+     - 17
      - at most 40
      - loop
      - schematic
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Largest \|delay − T\| once locked, before the step
-     - 13.3 ps
-     - 13.0 ps
-     - 14.0 ps
+     - 13.1 ps
+     - 12.6 ps
+     - 14.2 ps
      - at most 15 ps
      - loop
      - schematic
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Settled mean of delay − T
-     - 0.7 ps
-     - 2.2 ps
-     - −0.8 ps
+     - 1.0 ps
+     - 2.5 ps
+     - −0.5 ps
      -
      - loop
      - schematic
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Lock ripple, peak to peak over 20 cycles
-     - 0.50 ps
-     - 0.61 ps
-     - 0.56 ps
+     - 1.26 ps
+     - 0.88 ps
+     - 1.37 ps
      - at most 2 ps (project)
      - loop
      - schematic
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Power of the analog blocks in lock
-     - 0.740 mW
-     - 0.692 mW
-     - 0.857 mW
+     - 0.877 mW
+     - 0.780 mW
+     - 1.083 mW
      - at most 2 mW at tt
      - loop
      - schematic
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Model against transistors, 20 cycles after a 0.1 UI step
-     - 10.1%
-     - 10.3%
-     - 9.0%
+     - 13.0%
+     - 14.5%
+     - 10.6%
      - at most 20%
      - loop
      - model and schematic
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Model against transistors, lock transient from the arm
-     - 27.5%
-     - 26.6%
-     - 23.1%
+     - 8.9%
+     - 28.4%
+     - 33.8%
      -
      - loop
      - model and schematic
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Lock from the sequencer's preset, worst of 2.0, 2.6 and 3.2 GHz
-     - 20
-     - 20
-     - 23
+     - 22
+     - 22
+     - 25
      - at most 32 (16 at tt, stretch)
      - model
      - model
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Loop gain g at 3.2 GHz, largest slope of the transfer
-     - 0.158
-     - 0.096
-     - 0.170
+     - 0.121
+     - 0.136
+     - 0.135
      - 0.118 to 0.196 at tt
      - model
      - model
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Largest 2g over bands, 2.0 to 3.2 GHz and vctrl
-     - 0.439
-     - 0.508
-     - 0.383
+     - 0.428
+     - 0.507
+     - 0.344
      - below 1
      - model
      - model
-     - this release
-   * - Closed form against model at π/20, points
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
+   * - Closed form against model at π/20 and π/10, points
      - 0.0
      - 0.0
      - 0.0
      - at most 1
      - model
      - model
-     - this release
-   * - Closed form against model at π/10, points
-     - 0.0
-     - 0.0
-     - 0.0
-     - at most 1
-     - model
-     - model
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Relock after a 10 µs hold, reference cycles
      - 0
      - 0
@@ -463,15 +455,15 @@ The release, gate, duty, offset and noise figures in this table come from the se
      - at most 8 at ss
      - model
      - model
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Peak error through the 0 to 105 °C ramp
-     - 0.0069 UI
-     - 0.0069 UI
-     - 0.0123 UI
+     - 0.0107 UI
+     - 0.0049 UI
+     - 0.0154 UI
      - at most 0.25 UI
      - model
      - model and RTL
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Lock drops during the ramp
      - 0
      - 0
@@ -479,7 +471,7 @@ The release, gate, duty, offset and noise figures in this table come from the se
      - 0
      - model
      - model and RTL
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Band steps during the ramp
      - 0
      - 0
@@ -487,15 +479,15 @@ The release, gate, duty, offset and noise figures in this table come from the se
      - at least 1
      - model
      - model and RTL
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Least distance of the lock point from a threshold
-     - 39.8 mV
-     - 47.9 mV
-     - 38.4 mV
+     - 40.0 mV
+     - 39.0 mV
+     - 40.2 mV
      - at least 18 mV (project)
      - model
      - model
-     - this release
+     - CI-4 (tt, ss), signoff sim after CI-4 (ff)
    * - Wrong first corrections after release, of 108 cases
      - 0
      - 0
@@ -503,23 +495,23 @@ The release, gate, duty, offset and noise figures in this table come from the se
      - 0
      - release
      - schematic
-     - this release
+     - CI-4 (ss), reruns after the repair (tt, ff)
    * - Narrowest high spine pulse while spine_en changes
+     - 154.4 ps
+     - 148.8 ps
      - 156.4 ps
-     - 156.4 ps
-     - 157.0 ps
      - at least 125 ps
      - gate
      - schematic
-     - CI-2
+     - CI-4
    * - Narrowest low spine pulse while spine_en changes
-     - 156.1 ps
-     - 155.7 ps
-     - 155.5 ps
+     - 158.1 ps
+     - 163.6 ps
+     - 156.0 ps
      - at least 125 ps
      - gate
      - schematic
-     - CI-2
+     - CI-4
    * - Lowest spine pulse peak while spine_en changes
      - 0.708 V
      - 0.671 V
@@ -527,74 +519,69 @@ The release, gate, duty, offset and noise figures in this table come from the se
      - at least 0.63 V
      - gate
      - schematic
-     - CI-2
+     - CI-4
    * - Lowest spine duty over 20 mismatch seeds, 2.0 and 3.2 GHz
-     - 45.19%
-     - 45.33%
-     - 45.77%
+     - 45.78%
+     - 45.68%
+     - 45.80%
      - at least 45%
      - duty
      - schematic
-     - CI-2
+     - CI-4
    * - Highest spine duty over 20 mismatch seeds
-     - 53.48%
-     - 53.52%
-     - 53.41%
+     - 51.93%
+     - 52.11%
+     - 52.14%
      - at most 55%
      - duty
      - schematic
-     - CI-2
-   * - Static phase error over 20 mismatch seeds, with half the duty error
+     - CI-4
+   * - Static phase error over 20 mismatch seeds at the vth_lm end, with half the duty error
      -
-     - 72.9 ps (``vth_lm`` end only)
+     - 74.7 ps
      -
      - at most 12 ps at ss (6 ps stretch)
      - offset
      - schematic
-     - this release
+     - CI-4
    * - Added rms jitter, 1 MHz to 1.6 GHz at 3.2 GHz
-     - 0.74 ps
-     - 0.73 ps
-     - 0.66 ps
+     - 0.46 ps
+     - 0.49 ps
+     - 0.41 ps
      - at most 2.5 ps
      - noise
      - estimate from schematic
-     - this release
+     - CI-4
    * - Narrowest fine lock half window over 20 mismatch seeds, 3.2 GHz
      - 19.21 ps
-     - 22.02 ps
+     - 21.77 ps
      - 17.96 ps
      - at least 15 ps (project)
      - lockdet
      - schematic
-     - this release
+     - CI-4
    * - Narrowest coarse half window against the widest fine one
      - 2.106
-     - 2.044
+     - 2.052
      - 2.160
      - at least 2 (project)
      - lockdet
      - schematic
-     - this release
-   * - Least ``harm`` margin over 20 mismatch seeds, T and the harmonics that the path carries
-     - 11.96 ps
-     - not run
-     - 9.77 ps
+     - CI-4
+   * - Least harm sampler margin, on T with the fine window's error either way and on 2T
+     - 9.47 ps
+     - 14.41 ps
+     - 7.59 ps
      - at least 5 ps (project)
      - lockdet
      - schematic
-     - this release
+     - CI-4
 
-The logic bench (RTL in Icarus around the model, no corners) gives 1 failure in 20 cases (the fast reference, see Limitations), and the reset test finds 0 unknown outputs after reset. Three planted faults are caught: swapped pump inputs (release bench), the filter capacitor left at 1 pF (loop gain at tt, model bench) and drift tracking without blanking (logic bench).
-
-The lock transient at tt, with the model beside the transistors, is in ``doc/plots/lock_tt.png``, drawn by ``bench/plot_lock.py`` from the run ``signoff sim signoff/deskew.toml loop --corner tt`` of this release (schematic and model).
-
-.. image:: plots/lock_tt.png
 
 Tuning curves
 -------------
 
-The loop delay of each band against ``vctrl`` at each corner's own temperature is drawn in ``doc/plots/tuning_curves.png`` by ``bench/plot_tuning.py`` from the tuning sweeps of the runs ``signoff sim signoff/deskew.toml model --corner C`` on this release's circuits (schematic). A band that no search at a corner reaches is not swept there, so tt shows bands 0 to 4, ss bands 0 to 2 and ff every band. The shaded band is the 312.5 to 500 ps that the loop delay must cover.
+The loop delay of each band against ``vctrl`` at each corner's own temperature is drawn in ``doc/plots/tuning_curves.png`` by ``bench/plot_tuning.py`` from the tuning sweeps of CI-4 at tt and ss and of ``signoff sim signoff/deskew.toml model --corner ff`` after it (schematic). A band that no search at a corner reaches is not swept there, so tt shows bands 0 to 4, ss bands 0 to 3 and ff every band. The shaded band is the 312.5 to 500 ps that the loop delay must cover.
 
 .. image:: plots/tuning_curves.png
 
@@ -818,7 +805,7 @@ The ``noise`` bench estimates the spine's added jitter at 3.2 GHz from 1 MHz to 
      - 0.146, 177 MHz
      -
 
-These are runs of ``signoff sim signoff/deskew.toml noise --corner C`` on this release's circuits (schematic devices, estimate). The phase noise by source at tt is in ``doc/plots/phase_noise.png``, drawn by ``bench/plot_noise.py`` from that run's ``phase_noise.csv``. The line's own noise dominates. Below the loop bandwidth half of it remains, because the loop corrects the mean of the rising and falling edges and not their difference.
+The table above comes from runs of ``signoff sim signoff/deskew.toml noise --corner C`` with the earlier line and receivers (schematic devices, estimate), and has not been redrawn for this release. The noise bench of CI-4 gives 0.46 ps at tt, 0.49 ps at ss and 0.41 ps at ff with the rebuilt line (see Results). The phase noise by source at tt in ``doc/plots/phase_noise.png`` is drawn by ``bench/plot_noise.py`` from CI-4's ``phase_noise.csv`` at tt. The line's own noise dominates. Below the loop bandwidth half of it remains, because the loop corrects the mean of the rising and falling edges and not their difference.
 
 .. image:: plots/phase_noise.png
 

@@ -20,50 +20,53 @@ spurlessdeskew is an analog delay-locked loop that aligns a core's gated clock s
 
 ## Results
 
-The range, release, gate, duty, offset and noise figures below come from CI-2, the second whole run of `bash .ci/run` (`signoff run signoff/deskew.toml`) of the previous release on a clean clone with an empty HOME, wherever this release's circuits for that bench are unchanged. The lock detector, the positive-edge detector's pulse-ending devices and the release latch's enable pull-up changed after CI-2, so the model, loop, lockdet, release, offset and noise figures come from `signoff sim signoff/deskew.toml BENCH --corner C` runs of this release (run folders `build/signoff/*_m_*` and `build/signoff/lockdet_*`), as the Run column says. Range, loop, lockdet, release, gate, duty, offset and noise figures are from the transistor schematics in ngspice 45 with the ASAP7 models (no block is drawn, so none is from an extracted layout). Model figures are from the sampled loop model fitted to the block benches of the same corner at 0 °C, at the corner's temperature and at 105 °C, and the ramp runs the RTL in Icarus around that model. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to cycle 80, and compares the model with it cycle by cycle.
+The figures below come from CI-4, the whole `bash .ci/run` (`signoff run signoff/deskew.toml`) of this release on a clean clone with an empty HOME, on commit 0e0762e, except the model and loop figures at ff and the release figures at tt and ff, which come from `signoff sim signoff/deskew.toml BENCH --corner C` runs after the repairs described below. Range, loop, lockdet, release, gate, duty, offset and noise figures are from the transistor schematics in ngspice 45 with the ASAP7 models (no block is drawn, so none is from an extracted layout). Model figures are from the sampled loop model fitted to the block benches of the same corner at 0 °C, at the corner's temperature and at 105 °C, and the ramp runs the RTL in Icarus around that model. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to cycle 70, and compares the model with it cycle by cycle.
 
-| Figure | tt | ss | ff | Limit | Bench | Kind | Run |
-|---|---|---|---|---|---|---|---|
-| Shortest loop delay, band 0 at its short end, 3.2 GHz | 197.8 ps | 289.2 ps | 141.6 ps | at most 312.5 ps | range | schematic | CI-2 |
-| Longest loop delay, slowest band used at 2.0 GHz | 547.6 ps | 549.6 ps | 559.0 ps | at least 500 ps | range | schematic | CI-2 |
-| Least overlap of adjacent bands | 37.4% | 23.9% | 47.4% | at least 10% | range | schematic | CI-2 |
-| Least preset overlap (band k+1 at vpre_s against band k at vth_lm) | 32.6 ps | 19.3 ps | 30.4 ps | above 0 (project) | range | schematic | CI-2 |
-| Band that 3.2 GHz uses | 1 | 0 | 3 |  | loop | schematic | this release |
-| Lock from the preset at 3.2 GHz, reference cycles | 10 | 5 | 13 | at most 40 | loop | schematic | this release |
-| Largest \|delay − T\| once locked, before the step | 13.3 ps | 13.0 ps | 14.0 ps | at most 15 ps | loop | schematic | this release |
-| Settled mean of delay − T | 0.7 ps | 2.2 ps | −0.8 ps |  | loop | schematic | this release |
-| Lock ripple, peak to peak over 20 cycles | 0.50 ps | 0.61 ps | 0.56 ps | at most 2 ps (project) | loop | schematic | this release |
-| Power of the analog blocks in lock | 0.740 mW | 0.692 mW | 0.857 mW | at most 2 mW at tt | loop | schematic | this release |
-| Model against transistors, 20 cycles after a 0.1 UI step | 10.1% | 10.3% | 9.0% | at most 20% | loop | model and schematic | this release |
-| Model against transistors, lock transient from the arm | 27.5% | 26.6% | 23.1% |  | loop | model and schematic | this release |
-| Lock from the sequencer's preset, worst of 2.0, 2.6 and 3.2 GHz | 20 | 20 | 23 | at most 32 (16 at tt, stretch) | model | model | this release |
-| Loop gain g at 3.2 GHz, largest slope of the transfer | 0.158 | 0.096 | 0.170 | 0.118 to 0.196 at tt | model | model | this release |
-| Largest 2g over bands, 2.0 to 3.2 GHz and vctrl | 0.439 | 0.508 | 0.383 | below 1 | model | model | this release |
-| Closed form against model at π/20, points | 0.0 | 0.0 | 0.0 | at most 1 | model | model | this release |
-| Closed form against model at π/10, points | 0.0 | 0.0 | 0.0 | at most 1 | model | model | this release |
-| Relock after a 10 µs hold, reference cycles | 0 | 0 | 0 | at most 8 at ss | model | model | this release |
-| Peak error through the 0 to 105 °C ramp | 0.0069 UI | 0.0069 UI | 0.0123 UI | at most 0.25 UI | model | model and RTL | this release |
-| Lock drops during the ramp | 0 | 0 | 0 | 0 | model | model and RTL | this release |
-| Band steps during the ramp | 0 | 0 | 0 | at least 1 | model | model and RTL | this release |
-| Least distance of the lock point from a threshold | 39.8 mV | 47.9 mV | 38.4 mV | at least 18 mV (project) | model | model | this release |
-| Wrong first corrections after release, of 108 cases | 0 | 0 | 0 | 0 | release | schematic | this release |
-| Narrowest high spine pulse while spine_en changes | 156.4 ps | 156.4 ps | 157.0 ps | at least 125 ps | gate | schematic | CI-2 |
-| Narrowest low spine pulse while spine_en changes | 156.1 ps | 155.7 ps | 155.5 ps | at least 125 ps | gate | schematic | CI-2 |
-| Lowest spine pulse peak while spine_en changes | 0.708 V | 0.671 V | 0.744 V | at least 0.63 V | gate | schematic | CI-2 |
-| Lowest spine duty over 20 mismatch seeds, 2.0 and 3.2 GHz | 45.19% | 45.33% | 45.77% | at least 45% | duty | schematic | CI-2 |
-| Highest spine duty over 20 mismatch seeds | 53.48% | 53.52% | 53.41% | at most 55% | duty | schematic | CI-2 |
-| Static phase error over 20 mismatch seeds, with half the duty error |  | 63.3 ps |  | at most 12 ps at ss (6 ps stretch) | offset | schematic | this release |
-| Added rms jitter, 1 MHz to 1.6 GHz at 3.2 GHz | 0.74 ps | 0.73 ps | 0.66 ps | at most 2.5 ps | noise | estimate from schematic | this release |
-| Narrowest fine lock half window over 20 mismatch seeds, 3.2 GHz | 18.96 ps | 22.02 ps | 17.97 ps | at least 15 ps (project) | lockdet | schematic | this release |
-| Narrowest coarse half window against the widest fine one | 2.107 | 2.044 | 2.150 | at least 2 (project) | lockdet | schematic | this release |
+| Figure | tt | ss | ff | Limit | Bench | Kind |
+|---|---|---|---|---|---|---|
+| Shortest loop delay, band 0 at its short end, 3.2 GHz | 162.4 ps | 245.6 ps | 113.1 ps | at most 312.5 ps | range | schematic |
+| Longest loop delay, slowest band used at 2.0 GHz | 616.4 ps | 656.6 ps | 551.7 ps | at least 500 ps | range | schematic |
+| Least overlap of adjacent bands | 43.7% | 36.2% | 49.7% | at least 10% | range | schematic |
+| Least preset overlap (band k+1 at vpre_s against band k at vth_lm) | 44.9 ps | 46.8 ps | 34.2 ps | above 0 (project) | range | schematic |
+| Line gain at the 3.2 GHz lock point | 0.93 ps/mV | 1.00 ps/mV | 1.28 ps/mV |  | range | schematic |
+| Shortest loop delay with every wire load doubled to 0.3 fF |  | 259.5 ps |  | at most 297 ps (project) | range_wire | schematic |
+| Longest loop delay with every wire load doubled |  |  | 555.3 ps | at least 525 ps (project) | range_wire | schematic |
+| Band that 3.2 GHz uses | 1 | 0 | 3 |  | loop | schematic |
+| Lock from the preset at 3.2 GHz, reference cycles | 15 | 11 | 17 | at most 40 | loop | schematic |
+| Largest \|delay − T\| once locked, before the step | 13.1 ps | 12.6 ps | 14.2 ps | at most 15 ps | loop | schematic |
+| Settled mean of delay − T | 1.0 ps | 2.5 ps | −0.5 ps |  | loop | schematic |
+| Lock ripple, peak to peak over 20 cycles | 1.26 ps | 0.88 ps | 1.37 ps | at most 2 ps (project) | loop | schematic |
+| Power of the analog blocks in lock | 0.877 mW | 0.780 mW | 1.083 mW | at most 2 mW at tt | loop | schematic |
+| Model against transistors, 20 cycles after a 0.1 UI step | 13.0% | 14.5% | 10.6% | at most 20% | loop | model and schematic |
+| Model against transistors, lock transient from the arm | 8.9% | 28.4% | 33.8% |  | loop | model and schematic |
+| Lock from the sequencer's preset, worst of 2.0, 2.6 and 3.2 GHz | 22 | 22 | 25 | at most 32 (16 at tt, stretch) | model | model |
+| Loop gain g at 3.2 GHz, largest slope of the transfer | 0.121 | 0.136 | 0.135 | 0.118 to 0.196 at tt | model | model |
+| Largest 2g over bands, 2.0 to 3.2 GHz and vctrl | 0.428 | 0.507 | 0.344 | below 1 | model | model |
+| Closed form against model at π/20 and π/10, points | 0.0 | 0.0 | 0.0 | at most 1 | model | model |
+| Relock after a 10 µs hold, reference cycles | 0 | 0 | 0 | at most 8 at ss | model | model |
+| Peak error through the 0 to 105 °C ramp | 0.0107 UI | 0.0049 UI | 0.0154 UI | at most 0.25 UI | model | model and RTL |
+| Lock drops during the ramp | 0 | 0 | 0 | 0 | model | model and RTL |
+| Band steps during the ramp | 0 | 0 | 0 | at least 1 | model | model and RTL |
+| Least distance of the lock point from a threshold | 40.0 mV | 39.0 mV | 40.2 mV | at least 18 mV (project) | model | model |
+| Wrong first corrections after release, of 108 cases | 0 | 0 | 0 | 0 | release | schematic |
+| Narrowest high spine pulse while spine_en changes | 154.4 ps | 148.8 ps | 156.4 ps | at least 125 ps | gate | schematic |
+| Narrowest low spine pulse while spine_en changes | 158.1 ps | 163.6 ps | 156.0 ps | at least 125 ps | gate | schematic |
+| Lowest spine pulse peak while spine_en changes | 0.708 V | 0.671 V | 0.744 V | at least 0.63 V | gate | schematic |
+| Lowest spine duty over 20 mismatch seeds, 2.0 and 3.2 GHz | 45.78% | 45.68% | 45.80% | at least 45% | duty | schematic |
+| Highest spine duty over 20 mismatch seeds | 51.93% | 52.11% | 52.14% | at most 55% | duty | schematic |
+| Static phase error over 20 mismatch seeds at the vth_lm end, with half the duty error |  | 74.7 ps |  | at most 12 ps at ss (6 ps stretch) | offset | schematic |
+| Added rms jitter, 1 MHz to 1.6 GHz at 3.2 GHz | 0.46 ps | 0.49 ps | 0.41 ps | at most 2.5 ps | noise | estimate from schematic |
+| Narrowest fine lock half window over 20 mismatch seeds, 3.2 GHz | 19.21 ps | 21.77 ps | 17.96 ps | at least 15 ps (project) | lockdet | schematic |
+| Narrowest coarse half window against the widest fine one | 2.106 | 2.052 | 2.160 | at least 2 (project) | lockdet | schematic |
+| Least harm sampler margin, on T with the fine window's error either way and on 2T | 9.47 ps | 14.41 ps | 7.59 ps | at least 5 ps (project) | lockdet | schematic |
 
-The logic bench (RTL around the model, parameter sets for tt, ss and ff typed in from schematic block runs) gives 1 failure in 20 cases (`signoff sim signoff/deskew.toml logic` of this release): a reference faster than band 0's trial start (6.0 GHz at tt) is acquired at 2T and reads as locked, so `cal_fail` is not set. The reset test found 0 unknown outputs in CI-2. The three planted faults (swapped pump inputs, the filter capacitor left at 1 pF, drift tracking without blanking) were caught in CI-2. The ramp takes no band step at any corner, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. The stretch rows are missed: lock within 16 cycles at typical (20 cycles, model) and static phase error within 6 ps (63.3 ps, schematic).
+The logic bench (RTL around the model, parameter sets for tt, ss and ff typed in from schematic block runs) gives 0 failures in 27 cases, among them the harmonic acquisitions at 2T (6.0 GHz) and 3T (4.31 GHz, band 7 through the override), errors past the output path's delay after a band step and a relock that must not set `cal_fail`, and the repaired controller's cases for the reference returning at five phases of `clk`, tracking with the band override set, the largest and smallest lock counts and a restart written during a hold. The reset test finds 0 unknown outputs. In CI-4 the planted faults `filter_capacitor_1p` (caught by gain_typical) and `drift_no_blanking` (caught by its logic-bench cases) were caught, and `swapped_up_dn` could not be judged, because its row release_first_sign had stopped in two release cases without the fault.
 
-The duty, offset, noise and lockdet benches run their 20 mismatch seeds (σVt = 15 mV on every device) in one process each, one ngspice thread a run. Duty, jitter and both lock-window rows are met at every corner. The static phase error with mismatch is 63.3 ps at ss against 12 ps, although the nominal detector-and-pump zero is −0.12 ps: mismatch in the bias mirrors and the pump's sources unbalances the up and down currents. It stays in `signoff/pending` with its three recorded repairs (`doc/failures.rst`). The jitter is an estimate from `.noise` at the cycle's bias points and simulated impulse sensitivities, never from a noiseless transient.
+This release rebuilt the line, so that its own capacitance dominates its wiring: band 0's short end at ss moves from 245.6 ps to 259.5 ps when every wire load doubles, where the earlier line went from 289 ps to 394 ps and lost 3.2 GHz. The filter went from 1.75 pF to 2.2 pF for the new line's gain, measured at the range bench's 3.2 GHz lock point. The model's own gain at tt came out at 0.121, inside its row but 23% below π/20, because the model takes the line's slope at its own lock point. The lock detector gained the two `harm` samplers, the receivers repeat their devices, and the controller reads `harm` once in each acquisition. No band's path carries 3T at any corner, so the lockdet bench names that case as absent.
 
-With every local net's wire load doubled to 0.3 fF (`make wireloads`, runs in `build/wire/`, schematic), the line at ss no longer reaches the 312.5 ps period of 3.2 GHz (band 0's short end moves from 289 ps to 394 ps), so no bench that needs a 3.2 GHz lock point has a figure at ss. The release held its first sign in every case at every corner with doubled loads once the detector's pulse-ending devices and the release latch were widened, and the lock detector's windows move by about 1 ps since its resistor stages were given MOS capacitors. The datasheet's table (`doc/wireloads.rst`, generated with `doc/wireloads.csv` by `bench/wireloads.py`) gives every row's figure and margin at 0.15 fF and 0.3 fF. The crossings of corner, temperature, supply and passives (`make crossings`, `doc/crossings.csv`) are in the datasheet, failures too.
+The static phase error with mismatch is 74.7 ps at ss at the `vth_lm` end against 12 ps: the pump and bias part reaches 20.5 ps, half the line's duty split 8.6 ps, the detector's part 3.7 ps and the receivers' 0.7 ps, and a die's zero follows its pump with a transfer that flattens far from zero. A current-matched pump, whose zero with mismatch reached 16.2 ps over 10 seeds at ss in its own bench, was designed for this release and is not in it, because the model bench's transfer deck found no operating point with it (doc/failures.rst). The `vpre_s` end of the offset bench is printed too. The jitter estimate is white-dominated, since the kit's cards carry no flicker parameters.
 
-CI-2 took 3109 s (52 minutes) on 8 cores and ended with `SIGNOFF FAIL`, only because the model bench at ss stopped on a file race in the bench script that was repaired after it. CI-3, the whole `bash .ci/run` of this release's circuits and benches on a clean clone with an empty HOME, ended with exit status 0 and `SIGNOFF OPEN` in 2956 s (49 minutes): the spec stage took 2257 s, every failed row is in `signoff/pending`, and the three planted faults were caught in 674 s. Its figures equal those of the `signoff sim` runs in the table. The lockdet bench adds about 9 CPU minutes a corner. The longest parts are the model bench (13 to 21 CPU minutes a corner, in four worker processes), the loop bench (15 to 18 minutes a corner), the offset bench (26 CPU minutes in three threads) and the planted filter fault, which reruns the model bench at tt, so CI is well over the 30 minutes that the plan aims at. The lock transient at tt in `doc/plots/lock_tt.png`, the tuning curves in `doc/plots/tuning_curves.png` and the phase noise by source in `doc/plots/phase_noise.png` are drawn from the `signoff sim` runs of the loop, model and noise benches of this release.
+CI-4 took 54 minutes on 8 cores and 337 CPU minutes (336 min user, 0.9 min system, under `time`), against the 160 CPU minutes and 30 minutes that the project allows, and it ended with `SIGNOFF FAIL`. The transfer deck of the model and loop benches found no operating point at ff and 0 °C in band 3 with the repeated receivers, and two release cases (one at tt, one at ff) stopped at the 2 ps largest step. The transfer deck now starts its receivers low, and a release case that stops at 2 ps runs again at 1 ps. After these repairs `signoff sim signoff/deskew.toml model --corner ff`, `loop --corner ff` and `release --corner tt` and `--corner ff` were run alone, and their figures are in the table. The whole CI has not been run again on the repaired commit. The largest CPU items of CI-4 were the lockdet bench (1227 to 1334 CPU s a corner, with the harmonic cases), the model bench (854 to 1164 CPU s a corner), the offset bench at both window ends, the duty bench with the heavier line, and the filter fault, which reruns the model bench at tt.
 
 ![Lock at 3.2 GHz, tt](doc/plots/lock_tt.png)
 
