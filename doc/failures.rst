@@ -360,3 +360,15 @@ Lock count beyond the acquisition limit (D3)
 
 Restart in hold (D4)
    A restart written to COMMAND while ``gate_req`` was high went to the bias wait at once, which leads on to a search with the spine running. In ``restart_in_hold`` the earlier controller left HOLD_STOP, HOLD and HOLD_PRESET for the bias wait on the write. A restart written in a hold state now waits there until ``gate_req`` falls, and the case passes in all three states, with the spine stopped until the release and a relock after it.
+
+Whole-loop integration of this release
+--------------------------------------
+
+Transfer deck at ff and 0 °C
+   In CI-4 the model and loop benches stopped at ff, because the detector-and-pump transfer deck in band 3 at 0 °C found no operating point ("timestep too small" at the first receiver's input) once the receivers repeated their devices. The deck now starts every receiver's input and output low, as their sources are. The same deck then converged by hand, and ``signoff sim signoff/deskew.toml model --corner ff`` and ``loop --corner ff`` met every row (schematic).
+
+Release cases at 2 ps steps
+   Two release cases (one at tt, one at ff) stopped at the 2 ps largest step with the repeated receivers, although all 108 had run at ss. A case that stops now runs again at 1 ps. ``signoff sim signoff/deskew.toml release --corner tt`` and ``--corner ff`` then gave 0 wrong first corrections, with 7 and 37 cases run again at 1 ps (schematic).
+
+Filter sized from the range bench's gain
+   The filter went from 1.75 pF to 2.2 pF for the rebuilt line, from the range bench's line gain at the 3.2 GHz lock point (1.006 ps/mV at tt in a hand run, 0.93 ps/mV in CI-4). The model's gain at tt came out at 0.121, inside the row's 0.118 to 0.196 but 23% below π/20, because the model takes the line's slope where its own lock point lies. A filter of about 1.7 pF would centre it. That was not run, because the whole loop had to be run again at every corner for it.
