@@ -176,18 +176,7 @@ def ramp_samples(time, ref, fb, ctl, ramp, level):
 def run_ramps(setup, ramps, name, title):
     """Delay samples of every ramp; a ramp that can't be read gets None, with the reason printed."""
     data = setup.folder / f"{name}.data"
-    cpu = 0.0
-    for largest_step in LINE_STEPS:
-        try:
-            setup.run(name, title, line_deck(setup, ramps, data, largest_step))
-            cpu += setup.cpu_seconds
-            break
-        except SimulationError:
-            cpu += setup.cpu_seconds
-            log = (setup.folder / f"{name}.log").read_text().lower()
-            if "timestep too small" not in log or largest_step == LINE_STEPS[-1]:
-                raise
-            print(f"  {name} failed with a {largest_step * 1e12:.0f} ps step, repeating with a shorter one")
+    _, cpu, _ = setup.run_stepped(name, title, lambda step: line_deck(setup, ramps, data, step), LINE_STEPS)
     names = [f"v({kind}_{ramp.name})" for ramp in ramps for kind in ("ref", "fb", "ctl")]
     columns = read_wrdata(data, names)
     results = {}
@@ -320,19 +309,11 @@ def bisect(setup, cells, taps, cases, low, high, steps):
     choices = list(DECISION_STEPS)
     for step in range(steps):
         middle = {name: (low[name] + high[name]) / 2 for name in cases}
-        for largest_step in list(choices):
-            try:
-                text = setup.run("trips", "window comparator decisions",
-                                 trip_deck(setup, cells, taps, cases, middle, largest_step), parents=False)
-                cpu += setup.cpu_seconds
-                break
-            except SimulationError:
-                cpu += setup.cpu_seconds
-                log = (setup.folder / "trips.log").read_text().lower()
-                if "timestep too small" not in log or largest_step == DECISION_STEPS[-1]:
-                    raise
-                choices.remove(largest_step)
-                print(f"  decision run failed with a {largest_step * 1e12:.0f} ps step, repeating with a shorter one")
+        text, used, ran = setup.run_stepped("trips", "window comparator decisions",
+                                            lambda largest: trip_deck(setup, cells, taps, cases, middle, largest),
+                                            choices, parents=False)
+        cpu += used
+        choices = choices[choices.index(ran):]
         outputs = read_values(text, [f"{kind}_{name}" for name in cases for kind in ("out", "sense_n", "sense_p")])
         for name, (seed, comparator) in cases.items():
             decided, sense = outputs[f"out_{name}"], outputs[f"sense_n_{name}"] - outputs[f"sense_p_{name}"]

@@ -231,19 +231,15 @@ def run_group(setup, name, table):
     if wavefile.exists():
         wavefile.unlink()
     frequency = table[0].frequency
-    title = f"Detector release at {frequency / 1e9:.1f} GHz"
-    try:
-        setup.run(name, title, deck_body(table, wavefile))
-    except SimulationError as error:
-        print(f"    {name} stopped at {MAX_STEP * 1e12:g} ps steps ({error}); running it at {RETRY_STEP * 1e12:g} ps")
-        setup.run(name, title, deck_body(table, wavefile, RETRY_STEP))
+    _, cpu, _ = setup.run_stepped(name, f"Detector release at {frequency / 1e9:.1f} GHz",
+                                  lambda step: deck_body(table, wavefile, step), (MAX_STEP, RETRY_STEP))
     names = [f"v({kind}{index})" for index in range(len(table)) for kind in ("u", "d")]
     waves = read_wrdata(wavefile, names)
     time = waves["time"]
     level = setup.vdd / 2
     signs = [first_correction(time, waves[f"v(u{index})"], waves[f"v(d{index})"], level, case.arm)
              for index, case in enumerate(table)]
-    return signs, setup.cpu_seconds
+    return signs, cpu
 
 
 def groups(frequency, mode):

@@ -119,6 +119,24 @@ class Setup:
         check_log(text, done.returncode, log)
         return text
 
+    def run_stepped(self, name, title, body_at, steps, parents=True):
+        """Run body_at(step) at each largest step in turn, moving on only from a time step too small.
+
+        Returns the log, the CPU of every try and the step that ran."""
+        cpu = 0.0
+        for step in steps:
+            try:
+                text = self.run(name, title, body_at(step), parents)
+            except SimulationError:
+                cpu += self.cpu_seconds
+                log = (self.folder / f"{name}.log").read_text().lower()
+                if "timestep too small" not in log or step == steps[-1]:
+                    raise
+                print(f"    {name} stopped at a {step * 1e12:g} ps step, repeating with a shorter one", flush=True)
+            else:
+                return text, cpu + self.cpu_seconds, step
+        raise SimulationError(f"{name}: no step to run at")
+
 
 def check_log(text, returncode, where="ngspice"):
     """ngspice can abort with exit code 0, so the log is read as well."""

@@ -23,3 +23,40 @@ def test_set_max_step_keeps_a_line_without_uic():
 def test_set_max_step_refuses_a_deck_without_exactly_one_stepped_transient(deck):
     with pytest.raises(SimulationError):
         set_max_step(deck, 2e-12)
+
+
+class FakeSetup:
+    """Setup's stepped run around a run that stops at the steps given, with a log of the reason."""
+
+    run_stepped = __import__("spicerun").Setup.run_stepped
+
+    def __init__(self, folder, stops, reason="doAnalyses: TRAN:  Timestep too small; time = 1e-9"):
+        self.folder, self.stops, self.reason, self.tried = folder, stops, reason, []
+
+    def run(self, name, title, body, parents=True):
+        self.tried.append(body)
+        self.cpu_seconds = 2.0
+        if body in self.stops:
+            (self.folder / f"{name}.log").write_text(self.reason)
+            raise SimulationError(f"{name} stopped")
+        return f"ran {body}"
+
+
+def test_stepped_run_moves_to_a_shorter_step_after_a_time_step_too_small(tmp_path):
+    setup = FakeSetup(tmp_path, stops={2e-12})
+    text, cpu, step = setup.run_stepped("deck", "title", lambda largest: largest, (2e-12, 1e-12))
+    assert (text, step, setup.tried) == (f"ran {1e-12}", 1e-12, [2e-12, 1e-12])
+    assert cpu == pytest.approx(4.0)
+
+
+def test_stepped_run_keeps_the_first_step_that_runs(tmp_path):
+    setup = FakeSetup(tmp_path, stops=set())
+    assert setup.run_stepped("deck", "title", lambda largest: largest, (2e-12, 1e-12))[1:] == (2.0, 2e-12)
+    assert setup.tried == [2e-12]
+
+
+def test_stepped_run_raises_on_any_other_failure_and_on_the_last_step(tmp_path):
+    with pytest.raises(SimulationError):
+        FakeSetup(tmp_path, {2e-12}, reason="Error: unknown subckt").run_stepped("deck", "t", lambda s: s, (2e-12, 1e-12))
+    with pytest.raises(SimulationError):
+        FakeSetup(tmp_path, {2e-12, 1e-12}).run_stepped("deck", "t", lambda s: s, (2e-12, 1e-12))
