@@ -1,8 +1,8 @@
 * Loop filter with preset drivers
 .subckt lf vctrl pre_s pre_l vpre_s vpre_l vdd vss
 
-* 2.2 pF sets the loop gain near pi/20 with the line's measured 1.006 ps/mV in band 1 at tt
-Clf vctrl vss {cscale*2.2p}
+* 1.7 pF puts the loop gain at tt near pi/20; the model measured 0.121 with 2.2 pF
+Clf vctrl vss {cscale*1.7p}
 
 * invert the preset pulses
 Nisp psn pre_s vdd vdd pmos_rvt l=20n nfin=2 $ drives the enable gates
