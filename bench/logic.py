@@ -26,7 +26,7 @@ CASES = [
     ("cold_start_2.6GHz", "test_cold_start", "tt", {"DESKEW_FREQUENCY": 2.6e9}),
     ("cold_start_3.2GHz", "test_cold_start", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
     ("cal_fail_1.0GHz", "test_cal_fail", "tt", {"DESKEW_FREQUENCY": 1.0e9}),
-    ("cal_fail_6.0GHz", "test_cal_fail", "tt", {"DESKEW_FREQUENCY": 6.0e9}),
+    ("cal_fail_6.0GHz", "test_cal_fail", "ss", {"DESKEW_FREQUENCY": 6.0e9, "DESKEW_TEMP": 105}),
     ("cal_fail_3T_band_7", "test_cal_fail", "tt", {"DESKEW_OVERRIDE_BAND": 7, "DESKEW_HARMONIC": 3}),
     ("search_below_half_period", "test_search_below_half_period", "ff", {"DESKEW_FREQUENCY": 2.0e9, "DESKEW_TEMP": 0}),
     ("search_band_boundary_inside", "test_search_band_boundary", "ss",
@@ -43,13 +43,13 @@ CASES = [
      {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 105, "DESKEW_HOLD_US": 1000}),
     ("gate_release", "test_gate_release", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
     ("restart_in_hold", "test_restart_in_hold", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
-    ("late_error_relock", "test_late_error", "ff",
+    ("late_error_relock", "test_late_error", "ff_late",
      {"DESKEW_LATE": "relock", "DESKEW_OVERRIDE_BAND": 4, "DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 0}),
     ("one_step_per_crossing", "test_one_step_per_crossing", "tt_drift", {"DESKEW_CROSSING": 1}),
     ("drift_with_override", "test_one_step_per_crossing", "tt_drift",
      {"DESKEW_CROSSING": 1, "DESKEW_OVERRIDE_BAND": CROSSING_BAND}),
     ("step_sequence_short_edge", "test_step_sequence", "tt", {"DESKEW_FREQUENCY": 2.6e9}),
-    ("late_error_band_step", "test_late_error", "ff", {"DESKEW_LATE": "step", "DESKEW_OVERRIDE_BAND": 6, "DESKEW_TEMP": 0}),
+    ("late_error_band_step", "test_late_error", "ff_late", {"DESKEW_LATE": "step", "DESKEW_OVERRIDE_BAND": 6, "DESKEW_TEMP": 0}),
     ("lock_point_margin_ff", "test_lock_margin", "ff", {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 0}),
     ("register_access", "test_registers", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
     ("lock_counts", "test_lock_counts", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
@@ -116,9 +116,10 @@ def main(argv=None):
 
     # Write the parameter sets
     print("logic bench: deskew_ctrl in Icarus with cocotb, closed around the sampled loop model")
-    print("parameter sets tt, ss and ff are typed in from schematic block runs (model stage at tt, range bench at")
-    print("each corner), not measured here; ss_rising is the ss set with the leakage's sign reversed, and tt_drift")
-    print("is the tt set with an assumed temperature slope of the line, for drift tracking")
+    print("parameter sets tt, ss and ff are typed in from schematic block runs (the model stage at each corner),")
+    print("not measured here; ss_rising is the ss set with the leakage's sign reversed, tt_drift")
+    print("is the tt set with an assumed temperature slope of the line, for drift tracking, and ff_late is the ff")
+    print("set with an assumed output delay below its coarse window, for late errors")
     models = {}
     for corner, table in params.TABLES.items():
         model = corner_from_table(table())

@@ -66,8 +66,8 @@ def test_band_range_of_the_typed_tt_band_one(typical):
     shortest, longest = harness_for(typical, 3.2e9).band_range(1)
     print("band 1 inside the window:", shortest / PS, longest / PS)
     # the long end is typed at vth_lo; the short end lies above vpre_s at vth_hi on the same slope
-    assert longest == pytest.approx(376.8 * PS, rel=1e-6)
-    assert 225 * PS < shortest < 248.7 * PS
+    assert longest == pytest.approx(346.9 * PS, rel=1e-6)
+    assert 175 * PS < shortest < 204.4 * PS
 
 
 def test_one_crossing_cooling_and_none_warming():
@@ -149,7 +149,8 @@ def test_result_with_one_failed_check_fails_in_either_order(tmp_path):
 def test_typed_tables_build_and_slow_down_when_hot():
     for corner, table in params.TABLES.items():
         model = corner_from_table(table())
-        assert model.at(105.0).delay[0][1] > model.at(0.0).delay[0][1], corner
+        # the short end at vpre_s; band 0's long end at tt barely moves with temperature
+        assert model.at(105.0).delay[0][2] > model.at(0.0).delay[0][2], corner
 
 
 def test_harness_run_fails_without_parameters(tmp_path):
@@ -251,40 +252,32 @@ def test_missing_crossing_is_a_failed_case(tmp_path, monkeypatch, capsys):
     assert "case one_step_per_crossing (tt_drift): FAIL no_crossing" in capsys.readouterr().out
 
 
-def test_fill_lost_known_answer_and_garbled_rows():
-    short = [100.0, 150.0, 200.0, 260.0]
-    # band 3 steps by band 2's 60, scaled by 60 / 50 at the short end
-    assert params.fill_lost([200.0, 300.0, 360.0, None], short) == [200.0, 300.0, 360.0, 432.0]
-    assert params.fill_lost([200.0, 300.0, None, None], short)[2:] == [400.0, 520.0]
-    for rows in ([None, 300.0, 360.0, 420.0], [200.0, None, 360.0, 420.0]):
+def test_steps_beyond_extends_by_the_mean_of_the_last_two_steps():
+    # steps of 40 then 60 give 50 a band past the last measured one
+    assert params.steps_beyond([100.0, 140.0, 200.0], bands=5) == [100.0, 140.0, 200.0, 250.0, 300.0]
+    assert params.steps_beyond([100.0, 140.0, 200.0], bands=3) == [100.0, 140.0, 200.0]
+    for row in ([100.0, 140.0], [300.0, 200.0, 100.0], [1.0] * 9):
         with pytest.raises(ValueError):
-            params.fill_lost(rows, short)
+            params.steps_beyond(row)
 
 
-def test_extend_bands_scales_the_shape_steps():
-    # the shape steps by 10 then 20; the measured first step is 30, so the next is 60
-    assert params.extend_bands([100.0, 130.0], [50.0, 60.0, 80.0]) == [100.0, 130.0, 190.0]
-    with pytest.raises(ValueError):
-        params.extend_bands([100.0], [50.0, 60.0, 80.0])
-
-
-def test_move_temperature_uses_the_tt_ratio_in_the_right_direction():
-    shorts, longs = params.tt_delays()
-    cold = params.move_temperature({"short": [shorts[105.0][0]], "long": [longs[105.0][0]]}, 105.0, 0.0)
-    assert cold == {"short": [shorts[0.0][0]], "long": [longs[0.0][0]]}
-    hot = params.move_temperature({"short": [100.0], "long": [100.0]}, 0.0, 105.0)
-    assert hot["short"][0] == pytest.approx(100.0 * 210.9 / 198.1, abs=0.05)
-    assert hot["long"][0] == pytest.approx(100.0 * 295.5 / 290.8, abs=0.05)
+def test_every_typed_set_has_eight_growing_bands():
+    for corner, table in params.TABLES.items():
+        table = table()
+        for key in ("short_ps", "long_ps"):
+            for temp, row in table[key].items():
+                assert len(row) == 8, (corner, key, temp)
+                assert all(later > earlier for earlier, later in zip(row, row[1:])), (corner, key, temp)
 
 
 def test_typed_sets_keep_the_measured_figures():
     tt, ss, ff = params.tt(), params.ss(), params.ff()
-    assert tt["short_ps"][25.0][0] == 202.3 and tt["long_ps"][105.0][4] == 631.7
-    assert ss["short_ps"][105.0][:2] == [294.5, 375.5] and ss["long_ps"][105.0][:2] == [414.5, 554.5]
-    assert ff["short_ps"][0.0] == params.FF_SHORT and ff["long_ps"][0.0] == params.FF_LONG
-    assert ss["c_lf_pf"] == 2.025 and ff["c_lf_pf"] == pytest.approx(1.499, abs=0.001)
-    assert ss["comparator_offset_mv"]["hi"] == 8.1 and ss["leakage_na"] == -0.897 and ss["pump_ua"][7] == 124.9
-    assert tt["transfer_slope"] == 0.976 and ff["comparator_latency_ns"] == 0.0746 and ff["preset_tau_ns"] == 0.544
+    assert tt["short_ps"][25.0][0] == 166.3 and tt["long_ps"][105.0][4] == 605.5
+    assert ss["short_ps"][105.0][:4] == [251.4, 317.5, 398.8, 475.3] and ss["long_ps"][0.0][:3] == [388.5, 529.2, 679.6]
+    assert ff["short_ps"] == params.FF_SHORT and ff["long_ps"] == params.FF_LONG
+    assert ss["c_lf_pf"] == 1.967 and ff["c_lf_pf"] == 1.459 and tt["c_lf_pf"] == 1.713
+    assert ss["comparator_offset_mv"]["hi"] == 8.13 and ss["leakage_na"] == -0.897 and ss["pump_ua"][7] == 124.9
+    assert tt["transfer_slope"] == 0.964 and ff["comparator_latency_ns"] == 0.0746 and ff["preset_tau_ns"] == 0.351
     for table in (tt, ss, ff):
         for temp, shorts in table["short_ps"].items():
             longs = table["long_ps"][temp]
@@ -310,10 +303,10 @@ def test_every_earlier_case_is_still_run():
 
 
 def test_harmonic_frequency_puts_3T_midway_in_band_7(typical):
-    # band 7 at 25 C: 556.9 ps at vpre_s and 835.2 ps at vth_lm plus its 8.5 mV trip offset
+    # band 7 at 25 C: 488.1 ps at vpre_s and 818.8 ps at vth_lm plus its 8.5 mV trip offset
     frequency = test_ctrl.harmonic_frequency(typical, 7, 3, 25.0)
     print("3T in band 7 at", frequency / 1e9, "GHz")
-    assert 3 / frequency == pytest.approx(696.05 * PS, rel=1e-3)
+    assert 3 / frequency == pytest.approx(653.46 * PS, rel=1e-3)
     assert test_ctrl.harmonic_frequency(typical, 7, 2, 25.0) == pytest.approx(frequency * 2 / 3)
 
 
@@ -321,10 +314,10 @@ def test_vctrl_for_delay_inverts_the_line_and_refuses_an_unreachable_delay(typic
     from model.deskew_model import Loop
     loop = Loop(typical, 3.2e9, 25.0, 1)
     low, high = 0.224, 0.448
-    for target in (300 * PS, 360 * PS):
+    for target in (250 * PS, 320 * PS):
         volts = test_ctrl.vctrl_for_delay(loop, 1, target, low, high)
         assert loop.line_delay(1, volts) == pytest.approx(target, abs=0.01 * PS)
-    assert test_ctrl.vctrl_for_delay(loop, 1, 300 * PS, low, high) > test_ctrl.vctrl_for_delay(loop, 1, 360 * PS,
+    assert test_ctrl.vctrl_for_delay(loop, 1, 250 * PS, low, high) > test_ctrl.vctrl_for_delay(loop, 1, 320 * PS,
                                                                                                   low, high)
     with pytest.raises(ValueError):
         test_ctrl.vctrl_for_delay(loop, 1, 500 * PS, low, high)
