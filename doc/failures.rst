@@ -371,4 +371,7 @@ Release cases at 2 ps steps
    Two release cases (one at tt, one at ff) stopped at the 2 ps largest step with the repeated receivers, although all 108 had run at ss. A case that stops now runs again at 1 ps. ``signoff sim signoff/deskew.toml release --corner tt`` and ``--corner ff`` then gave 0 wrong first corrections, with 7 and 37 cases run again at 1 ps (schematic).
 
 Filter sized from the range bench's gain
-   The filter went from 1.75 pF to 2.2 pF for the rebuilt line, from the range bench's line gain at the 3.2 GHz lock point (1.006 ps/mV at tt in a hand run, 0.93 ps/mV in CI-4). The model's gain at tt came out at 0.121, inside the row's 0.118 to 0.196 but 23% below π/20, because the model takes the line's slope where its own lock point lies. A filter of about 1.7 pF would centre it. That was not run, because the whole loop had to be run again at every corner for it.
+   The filter went from 1.75 pF to 2.2 pF for the rebuilt line, from the range bench's line gain at the 3.2 GHz lock point (1.006 ps/mV at tt in a hand run, 0.93 ps/mV in CI-4). The model's gain at tt came out at 0.121, inside the row's 0.118 to 0.196 but 23% below π/20, because the model takes the line's slope where its own lock point lies. A filter of about 1.7 pF would centre it. That was not run, because the whole loop had to be run again at every corner for it. The filter is now 1.7 pF. The model stage (``signoff sim signoff/deskew.toml model --corner C``, block figures from the schematic) then gave a gain of 0.156 at tt, 0.176 at ss and 0.174 at ff, with 2g at most 0.553, 0.655 and 0.444, and lock in 19, 19 and 21 cycles.
+
+Logic bench sets typed from the earlier line
+   The logic bench still ran on delays, windows and currents typed in before the line was rebuilt. Typed in again from the model stage at each corner with the 1.7 pF filter, three cases no longer met their own premise and two found a real fault. At tt, band 0's short end is now 166.3 ps, so a 6.0 GHz reference locks on T and ``cal_fail_6.0GHz`` no longer tests a reference faster than the line. It now runs on the ss set, where band 0 starts at 251.4 ps, and passes. At ff the measured coarse window (52 ps) equals the typed output delay (52 ps), so no late error lies inside the window and past the output delay, and both late-error cases run on a stress set with an assumed 40 ps output delay. The drift set first took no band step at all, because its crossing frequency lay 0.7 ps inside band 1's long end. Its assumed temperature slope went from 0.1% to 0.2% per degree, and the crossing is then taken. Both drift cases then take exactly one band step but reach 0.259 UI against 0.25 UI, because a step to the slower band presets ``vpre_s``, and the rebuilt line's band 2 starts 95 ps below band 1's long end at tt (0.262 UI at 0.15% per degree and 0.264 UI at 0.12%). The preset rule of a band step is not changed yet, so ``logic_bench`` stays open.
