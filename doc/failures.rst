@@ -374,4 +374,4 @@ Filter sized from the range bench's gain
    The filter went from 1.75 pF to 2.2 pF for the rebuilt line, from the range bench's line gain at the 3.2 GHz lock point (1.006 ps/mV at tt in a hand run, 0.93 ps/mV in CI-4). The model's gain at tt came out at 0.121, inside the row's 0.118 to 0.196 but 23% below π/20, because the model takes the line's slope where its own lock point lies. A filter of about 1.7 pF would centre it. That was not run, because the whole loop had to be run again at every corner for it. The filter is now 1.7 pF. The model stage (``signoff sim signoff/deskew.toml model --corner C``, block figures from the schematic) then gave a gain of 0.156 at tt, 0.176 at ss and 0.174 at ff, with 2g at most 0.553, 0.655 and 0.444, and lock in 19, 19 and 21 cycles.
 
 Logic bench sets typed from the earlier line
-   The logic bench still ran on delays, windows and currents typed in before the line was rebuilt. Typed in again from the model stage at each corner with the 1.7 pF filter, three cases no longer met their own premise and two found a real fault. At tt, band 0's short end is now 166.3 ps, so a 6.0 GHz reference locks on T and ``cal_fail_6.0GHz`` no longer tests a reference faster than the line. It now runs on the ss set, where band 0 starts at 251.4 ps, and passes. At ff the measured coarse window (52 ps) equals the typed output delay (52 ps), so no late error lies inside the window and past the output delay, and both late-error cases run on a stress set with an assumed 40 ps output delay. The drift set first took no band step at all, because its crossing frequency lay 0.7 ps inside band 1's long end. Its assumed temperature slope went from 0.1% to 0.2% per degree, and the crossing is then taken. Both drift cases then take exactly one band step but reach 0.259 UI against 0.25 UI, because a step to the slower band presets ``vpre_s``, and the rebuilt line's band 2 starts 95 ps below band 1's long end at tt (0.262 UI at 0.15% per degree and 0.264 UI at 0.12%). The preset rule of a band step is not changed yet, so ``logic_bench`` stays open.
+   The logic bench still ran on delays, windows and currents typed in before the line was rebuilt. Typed in again from the model stage at each corner with the 1.7 pF filter, three cases no longer met their own premise and two found a real fault. At tt, band 0's short end is now 166.3 ps, so a 6.0 GHz reference locks on T and ``cal_fail_6.0GHz`` no longer tests a reference faster than the line. It now runs on the ss set, where band 0 starts at 251.4 ps, and passes. At ff the measured coarse window (52 ps) equals the typed output delay (52 ps), so no late error lies inside the window and past the output delay, and both late-error cases run on a stress set with an assumed 40 ps output delay. The drift set first took no band step at all, because its crossing frequency lay 0.7 ps inside band 1's long end. Its assumed temperature slope went from 0.1% to 0.2% per degree, and the crossing is then taken. Both drift cases then take exactly one band step but reach 0.259 UI against 0.25 UI, because a step to the slower band presets ``vpre_s``, and the rebuilt line's band 2 starts 95 ps below band 1's long end at tt (0.262 UI at 0.15% per degree and 0.264 UI at 0.12%). A step's preset lies far from T at every corner with the rebuilt line, because adjacent bands now overlap by about half a span: from the typed sets, a step to the faster band at ``vpre_l`` starts 0.21 to 0.62 UI late (the most in the slow bands) and a step to the slower band at ``vpre_s`` 0.18 to 0.41 UI early. The other presets would start within 0.20 UI of T at every band and corner. With the steps' presets swapped in the controller, both drift cases passed at 0.214 UI, but ``step_sequence_short_edge``, which forces ``win_hi`` high while T lies mid-band, then left band 1 at ``vpre_s`` 0.47 UI early and ended locked in band 0 at half the period. Neither rule holds both cases, so the controller keeps the planned rule and ``logic_bench`` stays open. A step preset at the middle of the window, a third level from the bias divider, would start within about 0.2 UI either way and is the repair to try next.
