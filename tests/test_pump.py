@@ -1,0 +1,119 @@
+"""Pump bench measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+from measure import MeasureError  # noqa: E402
+from pump import (header_parameter, headroom_pct, pwl, settle_time, shift_ps, spread_pct,  # noqa: E402
+                  window_charge, window_mean, worst)
+
+
+def test_window_mean_of_a_known_step():
+    time = np.linspace(0, 4e-9, 401)
+    wave = np.where(time < 2e-9, 1e-6, 3e-6)
+    assert window_mean(time, wave, 2.5e-9, 3.5e-9) == pytest.approx(3e-6, rel=1e-6)
+    assert window_mean(time, wave, 1e-9, 3e-9) == pytest.approx(2e-6, rel=1e-2)
+    assert window_charge(time, wave, 2.5e-9, 3.5e-9) == pytest.approx(3e-15, rel=1e-6)
+
+
+def test_window_outside_the_run_or_garbled_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        window_mean(time, np.ones(11), 0.5e-9, 1.5e-9)
+    with pytest.raises(MeasureError):
+        window_mean(time, np.ones(10), 0.1e-9, 0.5e-9)
+    wave = np.ones(11)
+    wave[4] = np.nan
+    with pytest.raises(MeasureError):
+        window_mean(time, wave, 0.1e-9, 0.9e-9)
+
+
+def test_shift_known_answer_and_sign():
+    # 1% of 200 uA over a 50 ps pulse is half a picosecond
+    assert shift_ps(2e-6, 200e-6, 50e-12) == pytest.approx(0.5)
+    assert shift_ps(-2e-6, 200e-6, 50e-12) == pytest.approx(-0.5)
+    assert shift_ps(2e-6, 100e-6, 50e-12) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("arguments", [(np.nan, 1e-4, 5e-11), (1e-6, 0.0, 5e-11), (1e-6, 1e-4, -5e-11),
+                                       (1e-6, np.inf, 5e-11)])
+def test_shift_rejects_missing_or_bad_inputs(arguments):
+    with pytest.raises(MeasureError):
+        shift_ps(*arguments)
+
+
+def test_settle_time_of_a_known_decay():
+    time = np.linspace(0, 1e-6, 1001)
+    shift = 10 * np.exp(-time / 100e-9)
+    # 10 exp(-t/100 ns) falls through 0.1 ps at 460.5 ns
+    assert settle_time(time, shift, 0.1) == pytest.approx(461e-9, abs=1e-9)
+    assert settle_time(time, -shift, 0.1) == pytest.approx(461e-9, abs=1e-9)
+
+
+def test_settle_time_fails_when_never_settled_or_garbled():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        settle_time(time, np.full(101, 0.5), 0.1)
+    shift = np.zeros(101)
+    shift[3] = np.nan
+    with pytest.raises(MeasureError):
+        settle_time(time, shift, 0.1)
+    with pytest.raises(MeasureError):
+        settle_time(time, np.zeros(100), 0.1)
+
+
+def test_headroom_known_answer_and_sign():
+    assert headroom_pct(105e-6, 100e-6) == pytest.approx(5.0)
+    assert headroom_pct(95e-6, 100e-6) == pytest.approx(-5.0)
+    with pytest.raises(MeasureError):
+        headroom_pct(1e-4, 0.0)
+    with pytest.raises(MeasureError):
+        headroom_pct(np.nan, 1e-4)
+
+
+def test_worst_keeps_sign_in_either_order():
+    assert worst([-3.0, 2.0]) == -3.0
+    assert worst([2.0, -3.0]) == -3.0
+    assert worst([3.0, -2.0]) == 3.0
+    assert worst([-2.0, 3.0]) == 3.0
+    with pytest.raises(MeasureError):
+        worst([])
+    with pytest.raises(MeasureError):
+        worst([1.0, np.nan])
+
+
+def test_spread_known_answer():
+    currents = [90.0, 100.0, 110.0]
+    # sample sigma 10, three sigma 30% of 100
+    assert spread_pct(currents, 100.0) == pytest.approx(30.0)
+    assert spread_pct(currents, 50.0) == pytest.approx(60.0)
+    with pytest.raises(MeasureError):
+        spread_pct([100.0, 101.0], 100.0)
+    with pytest.raises(MeasureError):
+        spread_pct([100.0, np.nan, 101.0], 100.0)
+    with pytest.raises(MeasureError):
+        spread_pct(currents, 0.0)
+
+
+def test_header_parameter_found_or_missing():
+    header = ".include models.pm\n.temp 105\n.param vdd=0.665\n.param rscale=1.15\n.param cscale=1.15\n"
+    assert header_parameter(header, "cscale") == pytest.approx(1.15)
+    assert header_parameter(".param rscale=1 cscale=0.85 cwire=1e-16\n", "cscale") == pytest.approx(0.85)
+    with pytest.raises(MeasureError):
+        header_parameter(".param vdd=0.7\n", "cscale")
+
+
+def test_pwl_pulse_widths_at_half_swing():
+    text = pwl([(1e-9, 30e-12)], 0.7)
+    values = [float(word) for word in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels == [0, 0, 0.7, 0.7, 0]
+    assert np.all(np.diff(times) >= 0)
+    half_rise = (times[1] + times[2]) / 2
+    half_fall = (times[3] + times[4]) / 2
+    assert half_fall - half_rise == pytest.approx(30e-12)
+    assert half_rise == pytest.approx(1e-9)
