@@ -164,6 +164,22 @@ def control(outfile, stop, step, vectors, extra=()):
             f"wrdata {outfile} {' '.join(vectors)}", ".endc"]
 
 
+def run_fast(setup, name, title, body):
+    """Run a deck of pulses, repeating it at shorter steps with node shunts after a time step too small.
+
+    The pulses at the window's top end at ss stopped on their first step without the shunts."""
+    tran = re.compile(r"(?m)^(\.tran\s+)(\S+)(\s+\S+\s+0\s+)(\S+)$")
+    if len(tran.findall(body)) != 1:
+        raise PumpError(f"{name}: the deck needs one transient line with a maximum step")
+
+    def body_at(step):
+        text = tran.sub(lambda match: f"{match.group(1)}{step:g}{match.group(3)}{step:g}", body)
+        return text if step >= FAST_STEP else text + "\n.option rshunt=1e9"
+
+    steps = [FAST_STEP, FAST_STEP / 2, FAST_STEP / 4]
+    setup.run_stepped(name, title, body_at, steps, parents=False)
+
+
 def slow_run(setup, name, level, state, stop, band=0, floating=False, extra_lines=()):
     """The pump without pulses at long steps, vctrl held at level or floating on the filter."""
     vdd = setup.vdd
@@ -195,7 +211,7 @@ def pulse_window(setup, name, level, state, band=0):
     body.append(initial(state, level))
     outfile = setup.folder / f"{name}.data"
     body += control(outfile, start + 2.4e-9, FAST_STEP, ["i(Vc)"])
-    setup.run(name, f"Pump currents and pulse width, {name}", "\n".join(body), parents=False)
+    run_fast(setup, name, f"Pump currents and pulse width, {name}", "\n".join(body))
     data = read_wrdata(outfile, ["i(Vc)"])
     time, current = data["time"], data["i(Vc)"]
     quiet = 0.3e-9
@@ -242,7 +258,7 @@ def acquisition(setup, state, low, high, currents):
     body.append(initial(state, low))
     outfile = setup.folder / "acquisition.data"
     body += control(outfile, read + 0.6e-9, FAST_STEP, ["mismatch", "v(vctrl)"])
-    setup.run("acquisition", "Pump full-window acquisition", "\n".join(body), parents=False)
+    run_fast(setup, "acquisition", "Pump full-window acquisition", "\n".join(body))
     data = read_wrdata(outfile, ["mismatch", "v(vctrl)"])
     reached = float(data["v(vctrl)"][-1])
     if reached < high:
@@ -334,21 +350,12 @@ def main():
                                         nominal["down"], nominal["width"])
     figures["hold_droop_mv"] = (hold["v(vctrl)"][-1] - hold["v(vctrl)"][0]) * 1e3
 
-    # window ends: settle, currents and headroom
+    # settle at both window ends
     ends = {}
     for name, level in levels.items():
         print(f"{name} at {level * 1e3:.1f} mV", flush=True)
         settled = slow_run(setup, f"settle_{name}", level, dict(state, fo=level, vdump=level), 4e-6)
         ends[name] = final_state(settled)
-        currents = pulse_window(setup, f"pulses_{name}", level, ends[name])
-        figures[f"headroom_pct_{name}"] = headroom_pct(currents["up"], currents["down"])
-    figures["headroom_pct"] = worst(figures[f"headroom_pct_{name}"] for name in levels)
-
-    # full-window acquisition from the low end
-    print("acquisition", flush=True)
-    mismatch, count, reached = acquisition(setup, ends["vth_lo"], levels["vth_lo"], levels["vth_hi"], nominal)
-    print(f"  {count} up pulses, vctrl {reached * 1e3:.1f} mV", flush=True)
-    figures["acquisition_shift_ps"] = shift_ps(mismatch, nominal["down"], nominal["width"])
 
     # net leakage in hold at both window ends
     if setup.corner == "ss":
@@ -357,6 +364,18 @@ def main():
         for name, value in currents.items():
             figures[f"leakage_na_{name}"] = value * 1e9
         figures["leakage_na"] = abs(worst(currents.values())) * 1e9
+
+    # full-window acquisition from the low end
+    print("acquisition", flush=True)
+    mismatch, count, reached = acquisition(setup, ends["vth_lo"], levels["vth_lo"], levels["vth_hi"], nominal)
+    print(f"  {count} up pulses, vctrl {reached * 1e3:.1f} mV", flush=True)
+    figures["acquisition_shift_ps"] = shift_ps(mismatch, nominal["down"], nominal["width"])
+
+    # currents and headroom at both window ends
+    for name, level in levels.items():
+        currents = pulse_window(setup, f"pulses_{name}", level, ends[name])
+        figures[f"headroom_pct_{name}"] = headroom_pct(currents["up"], currents["down"])
+    figures["headroom_pct"] = worst(figures[f"headroom_pct_{name}"] for name in levels)
 
     # current spread with mismatch
     if setup.corner == "tt":
