@@ -83,13 +83,13 @@ def shift_ps(mismatch, current, width):
 
 
 def settle_time(time, shift, limit):
-    """First time after which |shift| stays under limit to the end of the run."""
+    """First time after which |shift| stays under limit to the end of the run, or None if it never does."""
     time, shift = np.asarray(time, float), np.asarray(shift, float)
     if time.shape != shift.shape or time.size < 2 or not np.all(np.isfinite(shift)):
         raise MeasureError("the shift trace is empty, uneven or not a number")
     outside = np.nonzero(np.abs(shift) >= limit)[0]
     if outside.size and outside[-1] == time.size - 1:
-        raise MeasureError(f"the shift is still {shift[-1]:+.3g} ps at the end of the run")
+        return None
     return float(time[0] if not outside.size else time[outside[-1] + 1])
 
 
@@ -334,8 +334,12 @@ def main():
     shifts = [shift_ps(value, nominal["down"], nominal["width"]) for value in start["mismatch"]]
     figures["current_ua"] = nominal["down"] * 1e6
     figures["pulse_width_ps"] = nominal["width"] * 1e12
-    figures["settle_ns"] = settle_time(start["time"], shifts, SETTLE_LIMIT) * 1e9
     figures["power_up_shift_ps"] = window_mean(start["time"], shifts, BIAS_WAIT - 200e-9, BIAS_WAIT)
+    settled = settle_time(start["time"], shifts, SETTLE_LIMIT)
+    if settled is None:
+        print(f"  the shift is not under {SETTLE_LIMIT} ps by the end of the bias wait", flush=True)
+    else:
+        figures["settle_ns"] = settled * 1e9
 
     # band step, band 0 to the slowest band
     print("band step", flush=True)

@@ -54,10 +54,12 @@ def test_settle_time_of_a_known_decay():
     assert settle_time(time, -shift, 0.1) == pytest.approx(461e-9, abs=1e-9)
 
 
-def test_settle_time_fails_when_never_settled_or_garbled():
+def test_settle_time_none_when_never_settled_and_fails_when_garbled():
     time = np.linspace(0, 1e-6, 101)
-    with pytest.raises(MeasureError):
-        settle_time(time, np.full(101, 0.5), 0.1)
+    assert settle_time(time, np.full(101, 0.5), 0.1) is None
+    shift = np.zeros(101)
+    shift[-1] = -0.5
+    assert settle_time(time, shift, 0.1) is None
     shift = np.zeros(101)
     shift[3] = np.nan
     with pytest.raises(MeasureError):
