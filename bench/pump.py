@@ -164,7 +164,7 @@ def control(outfile, stop, step, vectors, extra=()):
             f"wrdata {outfile} {' '.join(vectors)}", ".endc"]
 
 
-def run_fast(setup, name, title, body):
+def run_fast(setup, name, title, body, steps=None):
     """Run a deck of pulses, repeating it at shorter steps with node shunts after a time step too small.
 
     The pulses at the window's top end at ss stopped on their first step without the shunts."""
@@ -172,11 +172,12 @@ def run_fast(setup, name, title, body):
     if len(tran.findall(body)) != 1:
         raise PumpError(f"{name}: the deck needs one transient line with a maximum step")
 
+    steps = steps or [FAST_STEP, FAST_STEP / 2, FAST_STEP / 4]
+
     def body_at(step):
         text = tran.sub(lambda match: f"{match.group(1)}{step:g}{match.group(3)}{step:g}", body)
-        return text if step >= FAST_STEP else text + "\n.option rshunt=1e9"
+        return text if step >= steps[0] else text + "\n.option rshunt=1e9"
 
-    steps = [FAST_STEP, FAST_STEP / 2, FAST_STEP / 4]
     setup.run_stepped(name, title, body_at, steps, parents=False)
 
 
@@ -225,6 +226,11 @@ def pulse_window(setup, name, level, state, band=0):
     down_charge = base(short_down) * 0.4e-9 - window_charge(time, current, short_down, short_down + 0.4e-9)
     width = (up_charge / up + down_charge / down) / 2
     return {"up": up, "down": down, "width": width}
+
+
+def pulse_shift(currents):
+    """Zero shift from the up and down currents that long pulses deliver to vctrl."""
+    return shift_ps(currents["up"] - currents["down"], currents["down"], currents["width"])
 
 
 def band_step(setup, state, level, first, second):
@@ -278,7 +284,7 @@ def leakage(setup, state, level):
     body.append(initial(state, level))
     outfile = setup.folder / f"leak_{level * 1e3:.0f}.data"
     body += control(outfile, 20e-9, 0.1e-9, ["i(Vc)"])
-    setup.run(outfile.stem, "Hold leakage of the vctrl net", "\n".join(body), parents=False)
+    run_fast(setup, outfile.stem, "Hold leakage of the vctrl net", "\n".join(body), [0.1e-9, 20e-12, 5e-12])
     data = read_wrdata(outfile, ["i(Vc)"])
     return window_mean(data["time"], data["i(Vc)"], 10e-9, 20e-9)
 
@@ -334,7 +340,8 @@ def main():
     shifts = [shift_ps(value, nominal["down"], nominal["width"]) for value in start["mismatch"]]
     figures["current_ua"] = nominal["down"] * 1e6
     figures["pulse_width_ps"] = nominal["width"] * 1e12
-    figures["power_up_shift_ps"] = window_mean(start["time"], shifts, BIAS_WAIT - 200e-9, BIAS_WAIT)
+    figures["power_up_dump_shift_ps"] = window_mean(start["time"], shifts, BIAS_WAIT - 200e-9, BIAS_WAIT)
+    figures["power_up_shift_ps"] = pulse_shift(nominal)
     settled = settle_time(start["time"], shifts, SETTLE_LIMIT)
     if settled is None:
         print(f"  the shift is not under {SETTLE_LIMIT} ps by the end of the bias wait", flush=True)
@@ -345,13 +352,16 @@ def main():
     print("band step", flush=True)
     slowest = pulse_window(setup, "pulses_band7", middle, state, band=7)
     mismatch = band_step(setup, state, middle, 0, 7)
-    figures["band_step_shift_ps"] = shift_ps(mismatch, slowest["down"], slowest["width"])
+    figures["band_step_dump_shift_ps"] = shift_ps(mismatch, slowest["down"], slowest["width"])
+    figures["band_step_shift_ps"] = worst([figures["band_step_dump_shift_ps"], pulse_shift(slowest)])
 
     # hold, vctrl floating on the filter
     print("hold", flush=True)
     hold = slow_run(setup, "hold", middle, state, HOLD, floating=True)
-    figures["hold_shift_ps"] = shift_ps(window_mean(hold["time"], hold["mismatch"], HOLD - 200e-9, HOLD),
-                                        nominal["down"], nominal["width"])
+    figures["hold_dump_shift_ps"] = shift_ps(window_mean(hold["time"], hold["mismatch"], HOLD - 200e-9, HOLD),
+                                             nominal["down"], nominal["width"])
+    after_hold = pulse_window(setup, "pulses_hold", float(hold["v(vctrl)"][-1]), final_state(hold))
+    figures["hold_shift_ps"] = worst([figures["hold_dump_shift_ps"], pulse_shift(after_hold)])
     figures["hold_droop_mv"] = (hold["v(vctrl)"][-1] - hold["v(vctrl)"][0]) * 1e3
 
     # settle at both window ends
