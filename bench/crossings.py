@@ -59,7 +59,8 @@ BENCHES = [
     Bench("wcomp", ["wcomp"], deck="bench/tb_wcomp.sp"),
     Bench("release", ["pet_pd", "net_pd", "pd_merge", "pd_release"], signoff=True),
     Bench("gate", ["rx", "vcdl_stage", "obuf"], deck="bench/tb_gate.sp", signoff=True),
-    Bench("pump", ["cp"], deck="bench/tb_pump.sp"),
+    Bench("pump_deck", ["cp"], deck="bench/tb_pump.sp"),
+    Bench("pump", ["cp_matched", "bias_banded"], signoff=True),
 ]
 
 FIELDS = ["block", "bench", "crossing", "item", "value", "held", "worked", "note"]
