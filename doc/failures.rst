@@ -375,3 +375,33 @@ Filter sized from the range bench's gain
 
 Logic bench sets typed from the earlier line
    The logic bench still ran on delays, windows and currents typed in before the line was rebuilt. Typed in again from the model stage at each corner with the 1.7 pF filter, three cases no longer met their own premise and two found a real fault. At tt, band 0's short end is now 166.3 ps, so a 6.0 GHz reference locks on T and ``cal_fail_6.0GHz`` no longer tests a reference faster than the line. It now runs on the ss set, where band 0 starts at 251.4 ps, and passes. At ff the measured coarse window (52 ps) equals the typed output delay (52 ps), so no late error lies inside the window and past the output delay, and both late-error cases run on a stress set with an assumed 40 ps output delay. The drift set first took no band step at all, because its crossing frequency lay 0.7 ps inside band 1's long end. Its assumed temperature slope went from 0.1% to 0.2% per degree, and the crossing is then taken. Both drift cases then take exactly one band step but reach 0.259 UI against 0.25 UI, because a step to the slower band presets ``vpre_s``, and the rebuilt line's band 2 starts 95 ps below band 1's long end at tt (0.262 UI at 0.15% per degree and 0.264 UI at 0.12%). A step's preset lies far from T at every corner with the rebuilt line, because adjacent bands now overlap by about half a span: from the typed sets, a step to the faster band at ``vpre_l`` starts 0.21 to 0.62 UI late (the most in the slow bands) and a step to the slower band at ``vpre_s`` 0.18 to 0.41 UI early. The other presets would start within 0.20 UI of T at every band and corner. With the steps' presets swapped in the controller, both drift cases passed at 0.214 UI, but ``step_sequence_short_edge``, which forces ``win_hi`` high while T lies mid-band, then left band 1 at ``vpre_s`` 0.47 UI early and ended locked in band 0 at half the period. Neither rule holds both cases, so the controller keeps the planned rule and ``logic_bench`` stays open. A step preset at the middle of the window, a third level from the bias divider, would start within about 0.2 UI either way and is the repair to try next.
+
+Second current-matched pump
+---------------------------
+
+The first matched pump was lost before it landed, so a second one was built from its notes as ``cp_matched`` with ``bias_banded``, beside the landed pump and bias. Its dump node carries 1 pF and is held by a follower through 10 pF, a slow amplifier reads the follower's capacitor and trims two of the up diode's units through a weak-inversion pair, and the bias scales 24 up and 24 down units by band. Every figure below is from ``signoff sim signoff/deskew.toml pump --corner C`` (schematic).
+
+Power-up from a supply ramp
+   A transient from a supply ramp stopped with "timestep too small" at the bias core's start-up node 19 to 39 ns in, at tt. The bench starts from the bias's operating point with the matching loop at its power-up preset, and the loop then settles in 63 ns at tt, 2.76 µs at ss and 42 ns at ff. The supply ramp is not mended.
+
+Dump node of 100 fF
+   A 300 ps pulse swung a 100 fF dump node by about 0.3 V, and the loop's fast path followed it, so the up current read 14.9% and 10.5% off the down current at the window ends at tt. With 1 pF on the dump node and 200 fF on ``trim`` the two readings are 2.5% and 2.8%.
+
+Dump current blind to a dump node that has left vctrl
+   With the matching loop's inputs swapped, the dump node's net current still read 0.002 ps of shift, while pulses into ``vctrl`` read 16.9 ps. The rows now take the worse of both readings. That exposed a steady shift of -1.48 ps at tt and -1.74 ps at ff in the pulse reading of the unpatched pump, which is not explained yet, so the power-up, hold and band-step rows are missed.
+
+Band step
+   The up diode lagged ``nbias`` after a step from band 0 to band 7: -1.79 ps with 12-fin devices and 400 fF, -2.09 ps with 4-fin devices and no capacitor. A static part of -3.6 ps at tt stays after the step until the loop learns the new trim, because the sources' output conductance moves the up mirror's gate by 45 mV between bands.
+
+Acquisition
+   After up pulses carry ``vctrl`` across the window, the loop reads the filter's charge and the follower capacitor's charge as mismatch, and the zero is -1.26 ps off at tt and -1.18 ps at ff. The first matched pump's feed-forward from ``vctrl`` was not rebuilt.
+
+Pulses at vth_hi at ss
+   The pulse deck at ``vth_hi`` stops with "timestep too small" in its first femtoseconds at ss. Steps of 0.5 ps, 1 GΩ shunts, gear integration, node sets and 1 kΩ in series with the pulse sources did not help. The same deck runs with ``en`` held low. The bench therefore prints no ss figure.
+
+Current spread with mismatch (C5)
+   With the core repeated four times (1:8) and the band legs repeated, the pump current's 3σ spread over 20 seeds at tt is 95.5% against 25%, and 57% without one seed whose held-down reading (474 µA with a low ``nbias``) is suspect. The first matched pump's bias, repeated 16, 16, 16 and 32 times at 1:16, gave 52%.
+
+Net leakage in hold
+   The whole ``vctrl`` net in hold, with this pump, the filter, eight line footers and the comparators' inputs, draws 6.31 nA at ss at ``vth_hi`` against 5 nA. It is not yet split by contributor.
+
