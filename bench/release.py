@@ -31,6 +31,11 @@ SIGN_NAMES = {1: "UP", -1: "DN", 0: "nothing"}
 MAX_STEP = 2e-12
 RETRY_STEP = 1e-12
 
+# A case stops 10 ps after its first up or dn edge past arm, which shows whether that pulse is wide
+# enough to count. A case that shows no counted pulse by then runs again to its full length, so
+# the sign is the one that the whole run gives.
+SEEN = 2 * MIN_WIDTH
+
 
 class WaveformError(RuntimeError):
     pass
@@ -182,7 +187,26 @@ def stop_time(case):
     return case.enabled + first + 0.3 * period
 
 
-def deck_body(table, wavefile, max_step=MAX_STEP):
+def early_stop(case, level, stop):
+    """Control lines that pause a one-case run at arm, at the first up or dn edge after it and SEEN later."""
+    return [
+        f"stop when time > {case.arm:.6g}",
+        "delete all",
+        f"stop when v(u0) > {level:.4f}",
+        f"stop when v(d0) > {level:.4f}",
+        "resume",
+        "let last = time[length(time) - 1]",
+        f"if last < {stop * (1 - 1e-6):.6g}",
+        f"let seen = last + {SEEN:g}",
+        "delete all",
+        "stop when time > $&seen",
+        "resume",
+        "end",
+    ]
+
+
+def deck_body(table, wavefile, max_step=MAX_STEP, level=None):
+    """The release deck of a table of cases; with a level, its one case stops early (see early_stop)."""
     frequency = table[0].frequency
     period = 1 / frequency
     stop = max(stop_time(case) for case in table)
@@ -213,33 +237,52 @@ def deck_body(table, wavefile, max_step=MAX_STEP):
             f"Nldn{index} ld{index} d{index} vss vss nmos_lvt l=20n nfin=4",
         ]
     probes = " ".join(f"v(u{index}) v(d{index})" for index in range(len(table)))
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {max_step:.4g} {stop:.6g} 0 {max_step:.4g} uic",
-        f"wrdata {wavefile} {probes}",
-        ".endc",
-    ]
+    tran = f"tran {max_step:.4g} {stop:.6g} 0 {max_step:.4g} uic"
+    if level is None:
+        run = [tran]
+    elif len(table) == 1:
+        pause = early_stop(table[0], level, stop)
+        run = [pause[0], tran, *pause[1:]]
+    else:
+        raise ValueError("only a deck of one case can stop early")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *run,
+              f"wrdata {wavefile} {probes}", ".endc"]
     return "\n".join(lines)
 
 
-def run_group(setup, name, table):
+def group_signs(setup, name, table, level, early):
     """Run a group of cases in one deck; return the sign of each first correction and the CPU time."""
     wavefile = setup.folder / f"{name}.txt"
     if wavefile.exists():
         wavefile.unlink()
     frequency = table[0].frequency
     _, cpu, _ = setup.run_stepped(name, f"Detector release at {frequency / 1e9:.1f} GHz",
-                                  lambda step: deck_body(table, wavefile, step), (MAX_STEP, RETRY_STEP))
+                                  lambda step: deck_body(table, wavefile, step, level if early else None),
+                                  (MAX_STEP, RETRY_STEP))
     names = [f"v({kind}{index})" for index in range(len(table)) for kind in ("u", "d")]
     waves = read_wrdata(wavefile, names)
     time = waves["time"]
-    level = setup.vdd / 2
     signs = [first_correction(time, waves[f"v(u{index})"], waves[f"v(d{index})"], level, case.arm)
              for index, case in enumerate(table)]
     return signs, cpu
+
+
+def run_group(setup, name, table):
+    """Signs of the first corrections of a group and the CPU time.
+
+    A one-case deck stops early. A counted pulse seen by then is the first of the whole run too, since
+    the run is the same up to its stop and the pulse lasted MIN_WIDTH before it. Without one, the
+    case runs again to its full length.
+    """
+    level = setup.vdd / 2
+    if len(table) != 1:
+        return group_signs(setup, name, table, level, False)
+    signs, cpu = group_signs(setup, name, table, level, True)
+    if signs[0] != 0:
+        return signs, cpu
+    print(f"    {name}: no counted pulse before the early stop, running the whole case", flush=True)
+    signs, more = group_signs(setup, name, table, level, False)
+    return signs, cpu + more
 
 
 def groups(frequency, mode):

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import release  # noqa: E402
 from release import (Case, WaveformError, cases, deck_body, delays, expected_sign, first_correction,  # noqa: E402
                      late_cases, pulses, stop_time)
 
@@ -165,3 +166,40 @@ def test_deck_sets_trial_and_gate_on_for_each_case():
     assert f"Vg0 sg0 vss pwl(0 0 {high.gate:.6g} 0" in text and "Vg1 sg1 vss dc {vdd}" in text
     assert "X0 r0 f0 a0 t0 g0 u0 d0 vdd vss det_pd" in text
     assert "uic\nwrdata waves.txt v(u0) v(d0) v(u1) v(d1)" in text
+
+
+def test_early_deck_pauses_at_arm_then_at_the_first_edge_then_ten_ps_later():
+    case = cases(3.2e9, "low")[3]
+    text = deck_body([case], "waves.txt", level=0.35)
+    lines = text.split("\n")
+    start = lines.index(f"stop when time > {case.arm:.6g}")
+    print("control lines:", lines[start:])
+    assert lines[start + 1].startswith("tran ") and lines[start + 1].endswith(" uic")
+    assert lines[start + 2:start + 6] == ["delete all", "stop when v(u0) > 0.3500", "stop when v(d0) > 0.3500", "resume"]
+    assert "let seen = last + 1e-11" in lines and lines[-2].startswith("wrdata waves.txt")
+    assert lines.index("let seen = last + 1e-11") > lines.index("resume")
+
+
+def test_whole_deck_has_no_pause_and_a_group_can_not_stop_early():
+    table = cases(3.2e9, "high")[:2]
+    assert "stop when" not in deck_body(table, "waves.txt")
+    with pytest.raises(ValueError):
+        deck_body(table, "waves.txt", level=0.35)
+
+
+@pytest.mark.parametrize("early, runs", [([1], [True]), ([-1], [True]), ([0], [True, False])])
+def test_a_case_without_a_counted_pulse_runs_again_whole(monkeypatch, early, runs):
+    calls = []
+
+    def fake(setup, name, table, level, stop_early):
+        calls.append(stop_early)
+        return (early if stop_early else [-1]), 1.0
+
+    class Setup:
+        vdd = 0.7
+
+    monkeypatch.setattr(release, "group_signs", fake)
+    signs, cpu = release.run_group(Setup(), "case", cases(3.2e9, "low")[:1])
+    print("runs:", calls, "signs:", signs, "cpu:", cpu)
+    assert calls == runs
+    assert signs == (early if early != [0] else [-1]) and cpu == len(runs)
