@@ -264,8 +264,9 @@ def worst_offsets(trips):
     return result
 
 
-def measure_blocks(setup, temp, longest=1 / SLOWEST):
-    """Pump, levels, preset and tuning curves at one temperature, for searches up to the longest period."""
+def measure_blocks(setup, temp, longest=1 / SLOWEST, count=None):
+    """Pump, levels, preset and tuning curves at one temperature, for searches up to the longest period,
+    or of the first count bands."""
     here = blocks.at_temperature(setup, temp)
     print(f"blocks at {temp:g} C in {here.folder}")
 
@@ -282,7 +283,7 @@ def measure_blocks(setup, temp, longest=1 / SLOWEST):
 
     print("  tuning curves")
     grid = vctrl_grid(here.vdd)
-    rows = measure_tuning(here, grid, levels, longest=longest)
+    rows = measure_tuning(here, grid, levels, count, longest=longest)
     print_tuning(rows)
     return {"temp": float(temp), "pump": pump, "preset": preset, "grid": grid, "rows": rows}
 
@@ -297,20 +298,6 @@ def print_tuning(rows):
 
 def tuned_count(rows):
     return sum(1 for row in rows if not all(math.isnan(value) for value in row))
-
-
-def same_bands(setup, measured, count):
-    """The tuning rows cut or extended to the corner temperature's count of bands."""
-    here = blocks.at_temperature(setup, measured["temp"])
-    rows = [list(row) for row in measured["rows"]]
-    tuned = tuned_count(rows)
-    if tuned > count:
-        rows = rows[:count] + [[math.nan] * len(measured["grid"]) for _ in range(BANDS - count)]
-    elif tuned < count:
-        print(f"  tuning bands {tuned} to {count - 1} at {measured['temp']:g} C as well")
-        rows = measure_tuning(here, measured["grid"], measured["pump"]["levels"], count, rows[:tuned])
-        print_tuning(rows)
-    return rows
 
 
 def transfer_part(setup, temp, band, errors, vctrl, part):
@@ -364,6 +351,14 @@ def write_tuning(path, params):
                                                 for row in params.delay])
 
 
+def side_blocks(setup, temp, count, band):
+    """Blocks at another temperature in the corner temperature's bands, and its transfer in the given band."""
+    measured = measure_blocks(setup, temp, count=count)
+    point = transfer_vctrl(measured["grid"], measured["rows"][band], measured["pump"]["levels"], PERIOD)
+    charges = transfer_part(setup, temp, band, SIDE_ERRORS, point, 0)
+    return measured, point, charges
+
+
 def fit_model(setup, temps, monitors=None, longest=1 / SLOWEST):
     """Measure the blocks at the corner's temperature and at temps, and fit the corner model.
 
@@ -371,42 +366,38 @@ def fit_model(setup, temps, monitors=None, longest=1 / SLOWEST):
     the search for the longest period.
     """
     order = [setup.temp] + [temp for temp in temps if temp != setup.temp]
-    calls = [(measure_blocks, (setup, temp, longest)) for temp in order]
+    calls = [(measure_blocks, (setup, setup.temp, longest))]
     if monitors is None:
         calls += [(measure_trips, (setup,)), (measure_windows, (setup,))]
     results = in_parallel(calls)
-    measured = dict(zip(order, results))
+    own = results[0]
     if monitors is None:
-        monitors = results[len(order)] | results[len(order) + 1]
+        monitors = results[1] | results[2]
 
-    # The corner's temperature picks the transfer's band, and the others keep its bands.
-    own = measured[setup.temp]
+    # The corner's temperature picks the transfer's band and the count of bands.
     band, lock_point = lock_band(own["grid"], own["rows"], own["pump"]["levels"], PERIOD)
     if band is None:
         raise MeasureError(f"no band brackets {FREQUENCY / 1e9:g} GHz at {setup.temp:g} C")
     count = tuned_count(own["rows"])
-    rows = {setup.temp: own["rows"]}
-    for temp in order[1:]:
-        rows[temp] = same_bands(setup, measured[temp], count)
 
-    # transfers, the corner's nine points in two decks
-    print("detector-and-pump transfers")
-    points = {temp: transfer_vctrl(measured[temp]["grid"], rows[temp][band], measured[temp]["pump"]["levels"], PERIOD)
-              for temp in order[1:]}
-    points[setup.temp] = lock_point
-    calls, owners = [], []
-    for temp in order:
-        errors = MAIN_ERRORS if temp == setup.temp else SIDE_ERRORS
-        for part, chunk in enumerate(split(list(errors), 2 if temp == setup.temp else 1)):
-            calls.append((transfer_part, (setup, temp, band, chunk, points[temp], part)))
-            owners.append((temp, chunk))
-    charges = in_parallel(calls)
+    # Tune the other temperatures only in those bands, since the model keeps no more. Their runs
+    # go beside the corner's transfer, nine points in two decks.
+    print(f"other temperatures in bands 0 to {count - 1}, and detector-and-pump transfers")
+    chunks = split(list(MAIN_ERRORS), 2)
+    calls = [(side_blocks, (setup, temp, count, band)) for temp in order[1:]]
+    calls += [(transfer_part, (setup, setup.temp, band, chunk, lock_point, part)) for part, chunk in enumerate(chunks)]
+    results = in_parallel(calls)
+    measured, points = {setup.temp: own}, {setup.temp: lock_point}
+    transfers = {setup.temp: ([error for chunk in chunks for error in chunk],
+                              [charge for values in results[len(order) - 1:] for charge in values])}
+    for temp, (blocks_at, point, charges) in zip(order[1:], results):
+        measured[temp], points[temp], transfers[temp] = blocks_at, point, (list(SIDE_ERRORS), charges)
+
     by_temp = {}
     for temp in order:
-        pairs = sorted((error, charge) for (owner, chunk), values in zip(owners, charges) if owner == temp
-                       for error, charge in zip(chunk, values))
-        error, charge = np.array(pairs).T
-        by_temp[temp] = block_params(setup, measured[temp], rows[temp], band, points[temp], error, charge, monitors)
+        error, charge = np.array(sorted(zip(*transfers[temp]))).T
+        by_temp[temp] = block_params(setup, measured[temp], measured[temp]["rows"], band, points[temp], error, charge,
+                                     monitors)
 
     for temp, params in by_temp.items():
         write_tuning(setup.folder / f"tuning_{temp:g}C.csv", params)
