@@ -334,3 +334,25 @@ def test_files_of_a_shared_folder_are_replaced_whole(tmp_path):
     assert reader.read() == "old" and target.read_text() == "new text"
     reader.close()
     assert [path.name for path in tmp_path.iterdir()] == ["cells.spice"]
+
+
+def test_other_temperature_tunes_the_given_bands_and_reads_its_transfer_in_the_band(monkeypatch):
+    seen = {}
+    rows = [line(300, 800), line(400, 800), line(500, 800)]
+
+    def blocks(setup, temp, longest=None, count=None):
+        seen["blocks"] = (temp, count)
+        return {"grid": GRID, "rows": rows, "pump": {"levels": LEVELS}}
+
+    def transfer(setup, temp, band, errors, vctrl, part):
+        seen["transfer"] = (temp, band, list(errors), vctrl, part)
+        return [error * 1e3 for error in errors]
+
+    monkeypatch.setattr(loop, "measure_blocks", blocks)
+    monkeypatch.setattr(loop, "transfer_part", transfer)
+    measured, point, charges = loop.side_blocks(None, 105.0, 3, 1)
+    print("calls:", seen, "lock point:", point)
+    assert seen["blocks"] == (105.0, 3)
+    assert seen["transfer"][:3] == (105.0, 1, list(loop.SIDE_ERRORS)) and seen["transfer"][4] == 0
+    assert point == pytest.approx(loop.transfer_vctrl(GRID, rows[1], LEVELS, loop.PERIOD))
+    assert seen["transfer"][3] == point and charges == [error * 1e3 for error in loop.SIDE_ERRORS]
