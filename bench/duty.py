@@ -235,20 +235,34 @@ def crossing(levels, delays, period):
 
 # runs
 
+def held_runs(setup, name, title, definitions, cases, frequency):
+    """Run every case of held_deck in a deck of its own; returns the columns of each case.
+
+    Paths whose edges do not coincide share no time steps, so a deck of several paths takes
+    every path's steps, and one path a deck costs the least.
+    """
+    columns, cpu = {}, 0.0
+    for case, spec in cases.items():
+        label = name if len(cases) == 1 else f"{name}_{case}"
+        data = setup.folder / f"{label}.data"
+        setup.run(label, title, held_deck(setup, definitions.get(case, ""), {case: spec}, frequency, data))
+        cpu += setup.cpu_seconds
+        columns[case] = read_wrdata(data, [f"v({kind}_{case})" for kind in ("ref", "spine", "fb")])
+    return columns, cpu
+
+
 def nominal_delays(setup, name, frequency, points):
     """Delay of the nominal path at each (band, vctrl) point; None where edges are lost or misplaced."""
     cases = {f"p{number}": (NOMINAL, band, vctrl) for number, (band, vctrl) in enumerate(points)}
-    data = setup.folder / f"{name}.data"
-    setup.run(name, f"nominal path delay, {frequency / 1e9:g} GHz", held_deck(setup, "", cases, frequency, data))
-    columns = read_wrdata(data, [f"v({kind}_{case})" for case in cases for kind in ("ref", "spine", "fb")])
+    columns, cpu = held_runs(setup, name, f"nominal path delay, {frequency / 1e9:g} GHz", {}, cases, frequency)
     delays = []
     for case in cases:
         try:
-            delays.append(path_figures(columns, case, setup.vdd, 1 / frequency)["delay"])
+            delays.append(path_figures(columns[case], case, setup.vdd, 1 / frequency)["delay"])
         except (DutyError, MeasureError) as error:
             print(f"  {name}, {case}: {error}")
             delays.append(None)
-    return delays, setup.cpu_seconds
+    return delays, cpu
 
 
 def search(setup, levels, frequencies=FREQUENCIES):
@@ -291,22 +305,20 @@ def search(setup, levels, frequencies=FREQUENCIES):
 
 
 def duty_path(setup, frequency, band, vctrl, seeds, sigma_vt, text=None):
-    """Figures of the nominal path and of every seed at one frequency, band and vctrl, in one deck."""
+    """Figures of the nominal path and of every seed at one frequency, band and vctrl, one path a deck."""
     text = cell_text(setup) if text is None else text
-    cases, definitions = {"nominal": (NOMINAL, band, vctrl)}, []
+    cases, definitions = {"nominal": (NOMINAL, band, vctrl)}, {}
     for seed in seeds:
         cells, names = seeded_path(text, seed, sigma_vt)
-        definitions.append(cells)
+        definitions[f"s{seed}"] = cells
         cases[f"s{seed}"] = (names, band, vctrl)
-    name = f"duty_{label(frequency)}"
-    data = setup.folder / f"{name}.data"
-    setup.run(name, f"spine duty with mismatch, {frequency / 1e9:g} GHz, band {band}",
-              held_deck(setup, "\n".join(definitions), cases, frequency, data))
-    columns = read_wrdata(data, [f"v({kind}_{case})" for case in cases for kind in ("ref", "spine", "fb")])
+    columns, cpu = held_runs(setup, f"duty_{label(frequency)}",
+                             f"spine duty with mismatch, {frequency / 1e9:g} GHz, band {band}",
+                             definitions, cases, frequency)
     period = 1 / frequency
-    figures = {case: locked_figures(columns, case, setup.vdd, period) for case in cases}
+    figures = {case: locked_figures(columns[case], case, setup.vdd, period) for case in cases}
     return {"nominal": figures["nominal"], "seeds": [figures[f"s{seed}"] for seed in seeds],
-            "cpu_seconds": setup.cpu_seconds}
+            "cpu_seconds": cpu}
 
 
 def measure_duty(setup, seeds, sigma_vt):

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import resource
 import sys
 import time as clock
 from dataclasses import dataclass, field
@@ -23,8 +24,11 @@ SOURCE_OHMS = 50
 LOAD = "0.5f"
 FREQUENCY = 3.2e9
 
-# The time step is held to 1 ps, since 2 ps moved window edges by up to half a ps.
-MAX_STEP = 1e-12
+# The window runs take steps of up to 2 ps. Against 1 ps at tt, the nominal windows and every flip
+# time stayed and four seeds' edges moved by at most 0.3 ps, one bracket step, at 0.6 of the CPU.
+# The path runs of the harmonic cases stay at 1 ps.
+MAX_STEP = 2e-12
+PATH_STEP = 1e-12
 
 # Every node starts at zero, and an fb edge 26 ps in was seen to find the delay chains still
 # settling. The first ref edge comes 300 ps in, so fb's first edge comes 175 ps in or later.
@@ -513,7 +517,7 @@ def harmonic_deck(cases, frequency, vdd, data):
                       f"Nln_{tap}_{case} load_{tap}_{case} {tap}_{case} 0 0 nmos_lvt l=20n nfin=1"]
     stop = delay_range.QUIET + (cycles + 0.8 + max(case[2] for case in cases.values())) * period
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
-              f"tran 1p {stop:.6e} 0 {MAX_STEP:.0e} uic", f"wrdata {data} {' '.join(probes)}", ".endc"]
+              f"tran 1p {stop:.6e} 0 {PATH_STEP:.0e} uic", f"wrdata {data} {' '.join(probes)}", ".endc"]
     return "\n".join(lines), probes
 
 
@@ -592,24 +596,28 @@ def harm_margin(states, expected):
 
 
 def run_paths(setup, name, cases, frequency, multiple):
-    """Tap edges of each path of one deck, and harm where a detector reads it; HarmonicError if a path loses the clock."""
-    data = setup.folder / f"{name}.data"
-    deck, probes = harmonic_deck(cases, frequency, setup.vdd, data)
-    band = next(iter(cases.values()))[0]
-    setup.run(name, f"Harmonic taps, {multiple} periods at {frequency / 1e9:.3f} GHz, band {band}", deck)
-    columns = read_wrdata(data, probes)
+    """Tap edges of each path, one path a deck, and harm where a detector reads it; HarmonicError if a path loses the clock.
+
+    Paths at different vctrl share no edges, so each runs alone and takes only its own time steps.
+    """
     period = 1 / frequency
-    runs = []
-    for case, (_, _, _, detector) in cases.items():
+    runs, cpu = [], 0.0
+    for case, spec in cases.items():
+        label = name if len(cases) == 1 else f"{name}_{case}"
+        data = setup.folder / f"{label}.data"
+        deck, probes = harmonic_deck({case: spec}, frequency, setup.vdd, data)
+        setup.run(label, f"Harmonic taps, {multiple} periods at {frequency / 1e9:.3f} GHz, band {spec[0]}", deck)
+        cpu += setup.cpu_seconds
+        columns = read_wrdata(data, probes)
         edges = path_edges(columns["time"], columns[f"v(ref_{case}_d)"], columns[f"v(fb_{case})"],
                            {tap: columns[f"v({tap}_{case})"] for tap in TAPS}, setup.vdd, period, multiple)
-        if detector:
+        if spec[3]:
             ref_rises = crossings(columns["time"], columns[f"v(ref_{case}_d)"], setup.vdd / 2, "rise")
             moment = ref_rises[-1] + SAMPLE_AT * period
             edges["harm"] = bool(decide(np.interp([moment], columns["time"], columns[f"v(harm_{case})"]),
                                         setup.vdd)[0])
         runs.append(edges)
-    return runs, setup.cpu_seconds
+    return runs, cpu
 
 
 def lock_case(setup, levels):
@@ -800,8 +808,7 @@ def main():
         search = WindowSearch(setup, [CELL], period, "nominal")
         nominal = search.run()[0]
         nominal_flips = search.flips[0]
-        cpu = search.cpu
-        print_edges(f"nominal, {search.rounds} runs", nominal)
+        print_edges(f"nominal, {search.rounds} runs, {search.cpu:.0f} s", nominal)
 
         # seeded windows
         names, texts = seeded_cells(setup.cells, range(1, seeds + 1), sigma_vt)
@@ -811,8 +818,7 @@ def main():
         search = WindowSearch(setup, names, period, "seeds")
         search.start_near(nominal, nominal_flips)
         edges = search.run()
-        cpu += search.cpu
-        print(f"{seeds} seeds bracketed in {search.rounds} runs", flush=True)
+        print(f"{seeds} seeds bracketed in {search.rounds} runs, {search.cpu:.0f} s", flush=True)
         for seed, part in zip(range(1, seeds + 1), edges):
             print_edges(f"seed {seed}", part)
         figures = summary(edges)
@@ -826,7 +832,7 @@ def main():
         # harmonic margins from the real path
         print("harmonic cases on the nominal path", flush=True)
         paths, used = harmonic_paths(setup)
-        cpu += used
+        print(f"harmonic cases ran in {used:.0f} s", flush=True)
         fine_error = figures["fine_max_ps"] * 1e-12
         margins = {name: harmonic_margins(result, [nominal_flip, *flips], fine_error)
                    for name, result in paths.items() if result is not None}
@@ -862,7 +868,10 @@ def main():
     print(f"harm_cases_measured = {len(margins)}")
     print(f"harm_cases_absent = {len(paths) - len(margins)}")
     print(f"harm_margin_ps = {min(min(values[1:]) for values in margins.values()) * 1e12:.2f}")
-    print(f"cpu_s = {cpu + clock.process_time() - begun:.0f}")
+    # every ngspice run, failed tries included
+    ngspice = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {ngspice.ru_utime + ngspice.ru_stime:.0f}")
+    print(f"cpu_s = {ngspice.ru_utime + ngspice.ru_stime + clock.process_time() - begun:.0f}")
     return 0
 
 

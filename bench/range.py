@@ -332,6 +332,28 @@ def bisect(setup, cells, taps, cases, low, high, steps):
     return {name: (low[name] + high[name]) / 2 for name in cases}, cpu
 
 
+def widening_bisect(setup, cells, taps, cases, centres, span, steps, bisector=bisect):
+    """Trip points on the grid of a bisection over centre +- span in `steps` steps, begun over half the span.
+
+    Half the span in one step fewer ends on the same grid, since the whole span's second step only
+    confirms that the trip lies inside the half. A case that ends in the outermost step of the half
+    is bisected again over the whole span.
+    """
+    narrow = span / 2
+    trips, cpu = bisector(setup, cells, taps, cases, {name: centres[name] - narrow for name in cases},
+                          {name: centres[name] + narrow for name in cases}, steps - 1)
+    reach = narrow * (1 - 0.5 ** (steps - 1)) - 1e-7
+    outer = {name: case for name, case in cases.items() if abs(trips[name] - centres[name]) > reach}
+    if outer:
+        print(f"  {', '.join(outer)} at the edge of {narrow * 1e3:g} mV, bisected again over {span * 1e3:g} mV",
+              flush=True)
+        again, used = bisector(setup, cells, taps, outer, {name: centres[name] - span for name in outer},
+                               {name: centres[name] + span for name in outer}, steps)
+        trips |= again
+        cpu += used
+    return trips, cpu
+
+
 def comparator_trips(setup, seeds=None, sigma_vt=None):
     """Trip point of vctrl minus the threshold tap, per comparator and seed, by bisection of single decisions.
 
@@ -350,17 +372,15 @@ def comparator_trips(setup, seeds=None, sigma_vt=None):
 
     # upper comparator and lower comparator against vth_lo
     cases = {f"{comparator}{seed}": (seed, comparator) for seed in seeds for comparator in ("hi", "lo")}
-    trips, cpu = bisect(setup, cells, taps, cases,
-                        {name: threshold[comparator] - TRIP_SPAN for name, (seed, comparator) in cases.items()},
-                        {name: threshold[comparator] + TRIP_SPAN for name, (seed, comparator) in cases.items()},
-                        TRIP_STEPS)
+    trips, cpu = widening_bisect(setup, cells, taps, cases,
+                                 {name: threshold[comparator] for name, (seed, comparator) in cases.items()},
+                                 TRIP_SPAN, TRIP_STEPS)
 
     # lower comparator against vth_lm
     shift = threshold["lm"] - threshold["lo"]
     cases = {f"lm{seed}": (seed, "lm") for seed in seeds}
-    margin, used = bisect(setup, cells, taps, cases,
-                          {f"lm{seed}": trips[f"lo{seed}"] + shift - MARGIN_SPAN for seed in seeds},
-                          {f"lm{seed}": trips[f"lo{seed}"] + shift + MARGIN_SPAN for seed in seeds}, MARGIN_STEPS)
+    margin, used = widening_bisect(setup, cells, taps, cases, {f"lm{seed}": trips[f"lo{seed}"] + shift for seed in seeds},
+                                   MARGIN_SPAN, MARGIN_STEPS)
     trips |= margin
     cpu += used
 

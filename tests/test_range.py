@@ -257,3 +257,44 @@ def test_line_deck_takes_its_largest_step():
         deck = bench.line_deck(Corner(), [ramp], "band0.data", step)
         tran = [line for line in deck.split("\n") if line.startswith("tran ")]
         assert len(tran) == 1 and tran[0].endswith(f" 0 {step:.3g} uic")
+
+
+def ideal_bisector(true_trips, log):
+    """A stand-in for bisect: comparators that trip exactly at true_trips, raised above it."""
+    def run(setup, cells, taps, cases, low, high, steps):
+        log.append((sorted(cases), steps))
+        low, high = dict(low), dict(high)
+        for _ in range(steps):
+            for name in cases:
+                middle = (low[name] + high[name]) / 2
+                if middle > true_trips[name]:
+                    high[name] = middle
+                else:
+                    low[name] = middle
+        return {name: (low[name] + high[name]) / 2 for name in cases}, float(len(cases))
+    return run
+
+
+@pytest.mark.parametrize("trip_mv", [-8.1, -3.3, 0.2, 4.9, 8.6])
+def test_widening_bisect_ends_on_the_whole_span_grid(trip_mv):
+    centres = {"hi0": 0.45}
+    trips = {"hi0": 0.45 + trip_mv * 1e-3}
+    narrow, wide = [], []
+    result, _ = bench.widening_bisect(None, "", {}, {"hi0": (0, "hi")}, centres, 0.02, 5, ideal_bisector(trips, narrow))
+    whole, _ = ideal_bisector(trips, wide)(None, "", {}, {"hi0": (0, "hi")}, {"hi0": 0.43}, {"hi0": 0.47}, 5)
+    assert result["hi0"] == pytest.approx(whole["hi0"], abs=1e-9)
+    assert abs(result["hi0"] - trips["hi0"]) <= 0.625e-3 + 1e-9
+    assert narrow == [(["hi0"], 4)]
+
+
+@pytest.mark.parametrize("trip_mv", [-17.0, 12.4])
+def test_widening_bisect_runs_the_whole_span_for_a_trip_outside_the_half(trip_mv):
+    centres = {"lo0": 0.22, "lo1": 0.22}
+    trips = {"lo0": 0.22 + trip_mv * 1e-3, "lo1": 0.2213}
+    log = []
+    result, cpu = bench.widening_bisect(None, "", {}, {"lo0": (0, "lo"), "lo1": (1, "lo")}, centres, 0.02, 5,
+                                        ideal_bisector(trips, log))
+    assert log == [(["lo0", "lo1"], 4), (["lo0"], 5)]
+    assert abs(result["lo0"] - trips["lo0"]) <= 0.625e-3 + 1e-9
+    assert abs(result["lo1"] - trips["lo1"]) <= 0.625e-3 + 1e-9
+    assert cpu == 3
