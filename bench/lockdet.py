@@ -26,9 +26,10 @@ FREQUENCY = 3.2e9
 
 # The window runs take steps of up to 2 ps. Against 1 ps at tt, the nominal windows and every flip
 # time stayed and four seeds' edges moved by at most 0.3 ps, one bracket step, at 0.6 of the CPU.
-# The path runs of the harmonic cases stay at 1 ps.
+# The path runs of the harmonic cases take 2 ps as the duty bench's paths do, and repeat at 1 ps
+# if a run stops with a timestep too small.
 MAX_STEP = 2e-12
-PATH_STEP = 1e-12
+PATH_STEPS = (2e-12, 1e-12)
 
 # Every node starts at zero, and an fb edge 26 ps in was seen to find the delay chains still
 # settling. The first ref edge comes 300 ps in, so fb's first edge comes 175 ps in or later.
@@ -49,6 +50,10 @@ NOMINAL_SPAN = 8e-12
 NOMINAL_GUESSES = {"fine": (12e-12, 24e-12), "coarse": (40e-12, 70e-12)}
 SEED_SPAN = 1e-12
 MAX_ROUNDS = 12
+
+# A run has four cycles or more, since every cycle also moves the flip time tests. Where a part has
+# fewer open edges than that, the spare cycles split the brackets of those edges into more parts.
+MIN_CYCLES = 4
 LARGEST_ERROR = 0.4
 
 # Every device of a deck shares its time steps and costs more to load in a larger matrix, while
@@ -132,8 +137,14 @@ class Bracket:
     def done(self):
         return self.outside is not None and self.outside - self.inside <= RESOLUTION * (1 + 1e-9)
 
-    def next_points(self):
-        """The |e| to try next: the first guesses, then a step from the bound nearer the centre, then the midpoint.
+    def halving(self):
+        """True once the bracket is narrowed by splitting it rather than by steps."""
+        return (not self.guesses and self.outside is not None
+                and self.outside - self.inside <= 2 * self.span)
+
+    def next_points(self, count=1):
+        """The |e| to try next: the first guesses, then a step from the bound nearer the centre, then count
+        points that split the bracket evenly.
 
         The other window's tests bound this edge as well, far from it, so a wide bracket is narrowed
         by steps that double from the bound nearer the expected edge.
@@ -142,8 +153,8 @@ class Bracket:
             points, self.guesses = self.guesses, []
             return points
         outside = math.inf if self.outside is None else self.outside
-        if outside - self.inside <= 2 * self.span:
-            return [(self.inside + outside) / 2]
+        if self.halving():
+            return list(np.linspace(self.inside, outside, count + 2)[1:-1])
         if self.centre - self.inside <= outside - self.centre:
             point = self.inside + self.span
         else:
@@ -412,11 +423,18 @@ class WindowSearch:
 
         The first run puts a zero error cycle between them, which gives the skew of the part's pins.
         """
-        tests = []
-        for (window, side), bracket in self.edges[number].items():
-            if not bracket.done():
-                tests += [SIGN[side] * point for point in bracket.next_points()]
         zero = [0.0] if self.rounds == 1 else []
+        open_edges = [(edge, bracket) for edge, bracket in self.edges[number].items() if not bracket.done()]
+        counts = {edge: 1 for edge, _ in open_edges}
+
+        # share the cycles of a short run among the brackets being split
+        halving = [edge for edge, bracket in open_edges if bracket.halving()]
+        for turn in range(MIN_CYCLES - len(open_edges) - len(zero)):
+            if halving:
+                counts[halving[turn % len(halving)]] += 1
+        tests = []
+        for (window, side), bracket in open_edges:
+            tests += [SIGN[side] * point for point in bracket.next_points(counts[window, side])]
         return sorted(error for error in tests if error < 0) + zero + sorted(error for error in tests if error > 0)
 
     def run(self):
@@ -436,7 +454,7 @@ class WindowSearch:
                 self.run_deck(label, title, numbers, [plans[number] for number in numbers])
 
     def run_deck(self, label, title, numbers, plans):
-        cycles = max(4, *(len(plan) for plan in plans))
+        cycles = max(MIN_CYCLES, *(len(plan) for plan in plans))
 
         # pad short plans with zero error ahead
         plans = [[0.0] * (cycles - len(plan)) + plan for plan in plans]
@@ -490,7 +508,7 @@ class WindowSearch:
 
 # harmonic margin
 
-def harmonic_deck(cases, frequency, vdd, data):
+def harmonic_deck(cases, frequency, vdd, data, largest_step=PATH_STEPS[0]):
     """Paths of one frequency, each case (band, vctrl, multiple, detector) with the detector's receiver.
 
     A case with detector set carries a lock detector; the others load each tap with one inverter.
@@ -517,7 +535,7 @@ def harmonic_deck(cases, frequency, vdd, data):
                       f"Nln_{tap}_{case} load_{tap}_{case} {tap}_{case} 0 0 nmos_lvt l=20n nfin=1"]
     stop = delay_range.QUIET + (cycles + 0.8 + max(case[2] for case in cases.values())) * period
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
-              f"tran 1p {stop:.6e} 0 {PATH_STEP:.0e} uic", f"wrdata {data} {' '.join(probes)}", ".endc"]
+              f"tran 1p {stop:.6e} 0 {largest_step:.0e} uic", f"wrdata {data} {' '.join(probes)}", ".endc"]
     return "\n".join(lines), probes
 
 
@@ -605,9 +623,12 @@ def run_paths(setup, name, cases, frequency, multiple):
     for case, spec in cases.items():
         label = name if len(cases) == 1 else f"{name}_{case}"
         data = setup.folder / f"{label}.data"
-        deck, probes = harmonic_deck({case: spec}, frequency, setup.vdd, data)
-        setup.run(label, f"Harmonic taps, {multiple} periods at {frequency / 1e9:.3f} GHz, band {spec[0]}", deck)
-        cpu += setup.cpu_seconds
+        probes = harmonic_deck({case: spec}, frequency, setup.vdd, data)[1]
+        _, used, _ = setup.run_stepped(label, f"Harmonic taps, {multiple} periods at {frequency / 1e9:.3f} GHz, "
+                                       f"band {spec[0]}",
+                                       lambda step: harmonic_deck({case: spec}, frequency, setup.vdd, data, step)[0],
+                                       PATH_STEPS)
+        cpu += used
         columns = read_wrdata(data, probes)
         edges = path_edges(columns["time"], columns[f"v(ref_{case}_d)"], columns[f"v(fb_{case})"],
                            {tap: columns[f"v({tap}_{case})"] for tap in TAPS}, setup.vdd, period, multiple)

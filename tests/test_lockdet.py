@@ -628,3 +628,42 @@ def test_harmonic_case_searches_only_up_to_the_band_given(monkeypatch):
     result, _ = lockdet.harmonic_case(SimpleNamespace(cpu_seconds=0.5), "3t", 3, delays, 0.45, slowest=2)
     assert result["band"] == 2
     assert max(band for band, _ in calls) == 2
+
+
+def test_next_points_split_a_closed_bracket_evenly():
+    bracket = Bracket(centre=20 * PS, span=1 * PS)
+    bracket.add(20 * PS, True)
+    bracket.add(21.5 * PS, False)
+    assert bracket.halving()
+    assert bracket.next_points(2) == pytest.approx([20.5 * PS, 21 * PS])
+    assert bracket.next_points() == pytest.approx([20.75 * PS])
+
+
+def test_next_points_step_once_while_the_bracket_is_open():
+    bracket = Bracket(centre=17 * PS, span=1 * PS)
+    bracket.add(17 * PS, True)
+    assert not bracket.halving()
+    assert bracket.next_points(3) == pytest.approx([18 * PS])
+
+
+def test_plan_gives_spare_cycles_to_a_bracket_being_split():
+    search = WindowSearch(None, [CELL], PERIOD, "test")
+    search.rounds = 2
+    part = search.edges[0]
+    for edge in EDGES:
+        part[edge] = closed(20, 20.4) if edge[0] == "fine" else closed(57, 57.5)
+    part["fine", "late"] = Bracket(inside=20 * PS, outside=22 * PS, span=1 * PS)
+    plan = search.plan(0)
+    assert plan == pytest.approx([20.4 * PS, 20.8 * PS, 21.2 * PS, 21.6 * PS])
+
+
+def test_plan_puts_early_tests_first_and_shares_the_spare_cycles():
+    search = WindowSearch(None, [CELL], PERIOD, "test")
+    search.rounds = 3
+    part = search.edges[0]
+    for edge in EDGES:
+        part[edge] = closed(57, 57.5)
+    part["fine", "early"] = Bracket(inside=21 * PS, outside=22 * PS, span=1 * PS)
+    part["fine", "late"] = Bracket(inside=20 * PS, outside=21 * PS, span=1 * PS)
+    plan = search.plan(0)
+    assert plan == pytest.approx([-21.6667 * PS, -21.3333 * PS, 20.3333 * PS, 20.6667 * PS], abs=1e-3 * PS)
