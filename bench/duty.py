@@ -32,6 +32,11 @@ WARM = 3
 MEASURED = 2
 TAIL_PERIODS = 1.7
 
+# A path held at its lock point has a delay within a quarter period of T, so its last feedback
+# edge comes by 1.25 periods after the clock's last edge, and its run stops 1.2 periods after the
+# last clock period. A run that stops too early loses that edge, which the delay pairing refuses.
+LOCKED_TAIL = 1.2
+
 # Steps of up to 2 ps move the line's edges by about 0.1 ps against 1 ps steps, at half the CPU time.
 MAX_STEP = 2e-12
 
@@ -134,7 +139,7 @@ def path_lines(case, names, code, drive):
     ]
 
 
-def held_deck(setup, cells, cases, frequency, data):
+def held_deck(setup, cells, cases, frequency, data, tail=TAIL_PERIODS):
     """Paths side by side from one clock source, each case (names, band, vctrl) with its own band and vctrl."""
     vdd = setup.vdd
     period = 1 / frequency
@@ -147,7 +152,7 @@ def held_deck(setup, cells, cases, frequency, data):
         code = " ".join("vdd" if bit else "0" for bit in bits(band))
         lines += path_lines(case, names, code, f"dc {vctrl:.6f}")
     nodes = " ".join(f"v(ref_{case}) v(spine_{case}) v(fb_{case})" for case in cases)
-    stop = QUIET + (total + TAIL_PERIODS) * period
+    stop = QUIET + (total + tail) * period
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {nodes}",
               f"tran 1p {stop:.6e} 0 {MAX_STEP:g} uic", f"wrdata {data} {nodes}", ".endc"]
     return "\n".join(lines)
@@ -235,7 +240,7 @@ def crossing(levels, delays, period):
 
 # runs
 
-def held_runs(setup, name, title, definitions, cases, frequency):
+def held_runs(setup, name, title, definitions, cases, frequency, tail=TAIL_PERIODS):
     """Run every case of held_deck in a deck of its own; returns the columns of each case.
 
     Paths whose edges do not coincide share no time steps, so a deck of several paths takes
@@ -245,7 +250,7 @@ def held_runs(setup, name, title, definitions, cases, frequency):
     for case, spec in cases.items():
         label = name if len(cases) == 1 else f"{name}_{case}"
         data = setup.folder / f"{label}.data"
-        setup.run(label, title, held_deck(setup, definitions.get(case, ""), {case: spec}, frequency, data))
+        setup.run(label, title, held_deck(setup, definitions.get(case, ""), {case: spec}, frequency, data, tail))
         cpu += setup.cpu_seconds
         columns[case] = read_wrdata(data, [f"v({kind}_{case})" for kind in ("ref", "spine", "fb")])
     return columns, cpu
@@ -314,7 +319,7 @@ def duty_path(setup, frequency, band, vctrl, seeds, sigma_vt, text=None):
         cases[f"s{seed}"] = (names, band, vctrl)
     columns, cpu = held_runs(setup, f"duty_{label(frequency)}",
                              f"spine duty with mismatch, {frequency / 1e9:g} GHz, band {band}",
-                             definitions, cases, frequency)
+                             definitions, cases, frequency, LOCKED_TAIL)
     period = 1 / frequency
     figures = {case: locked_figures(columns[case], case, setup.vdd, period) for case in cases}
     return {"nominal": figures["nominal"], "seeds": [figures[f"s{seed}"] for seed in seeds],

@@ -2,13 +2,14 @@
 
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-from duty import (DutyError, crossing, duty_pct, edge_split, high_times, instance_child, label,  # noqa: E402
-                  locked_figures, seeded_tree, worst_duty)
+from duty import (LOCKED_TAIL, QUIET, TAIL_PERIODS, DutyError, crossing, duty_pct, edge_split, held_deck,  # noqa: E402
+                  high_times, instance_child, label, locked_figures, seeded_tree, worst_duty)
 from measure import MeasureError  # noqa: E402
 from mismatch import MismatchError  # noqa: E402
 
@@ -177,3 +178,27 @@ def test_crossing_fails_out_of_reach_or_rising():
         crossing([0.25], [300e-12], 312.5e-12)
     with pytest.raises(DutyError):
         crossing([0.25, 0.40], [float("nan"), 300e-12], 312.5e-12)
+
+
+def stop_of(deck):
+    words = next(line for line in deck.split("\n") if line.startswith("tran ")).split()
+    return float(words[2])
+
+
+def test_held_deck_stops_its_tail_after_the_last_period():
+    setup = SimpleNamespace(vdd=VDD)
+    cases = {"nominal": ({"rx_in": "rx", "vcdl": "vcdl", "obuf": "obuf", "rx_fb": "rx"}, 1, 0.27)}
+    assert stop_of(held_deck(setup, "", cases, 2e9, "x.data")) == pytest.approx(QUIET + (5 + TAIL_PERIODS) * 500e-12)
+    assert stop_of(held_deck(setup, "", cases, 2e9, "x.data", LOCKED_TAIL)) == pytest.approx(
+        QUIET + (5 + LOCKED_TAIL) * 500e-12)
+    assert LOCKED_TAIL < TAIL_PERIODS
+
+
+def test_edge_split_refuses_a_run_that_ends_before_the_last_feedback_fall():
+    time = timebase(10)
+    ref = square(time, 50e-12, PERIOD / 2, 5)
+    fb = square(time, 50e-12 + 300e-12, PERIOD / 2 + 10e-12, 5)
+    end = 50e-12 + 4 * PERIOD + PERIOD / 2 + 300e-12
+    cut = time < end
+    with pytest.raises((DutyError, MeasureError)):
+        edge_split(time[cut], ref[cut], fb[cut], VDD / 2, PERIOD, 2)
