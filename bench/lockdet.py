@@ -50,11 +50,11 @@ NOMINAL_SPAN = 8e-12
 NOMINAL_GUESSES = {"fine": (12e-12, 24e-12), "coarse": (40e-12, 70e-12)}
 SEED_SPAN = 1e-12
 MAX_ROUNDS = 12
+LARGEST_ERROR = 0.4
 
 # A run has four cycles or more, since every cycle also moves the flip time tests. Where a part has
 # fewer open edges than that, the spare cycles split the brackets of those edges into more parts.
 MIN_CYCLES = 4
-LARGEST_ERROR = 0.4
 
 # Every device of a deck shares its time steps and costs more to load in a larger matrix, while
 # every run has a fixed start, so the seeds run two to a deck. That measured cheapest per seed,
@@ -614,7 +614,9 @@ def harm_margin(states, expected):
 
 
 def run_paths(setup, name, cases, frequency, multiple):
-    """Tap edges of each path, one path a deck, and harm where a detector reads it; HarmonicError if a path loses the clock.
+    """Tap edges of each path, one path a deck, and harm where a detector reads it.
+
+    A path that loses the clock raises HarmonicError.
 
     Paths at different vctrl share no edges, so each runs alone and takes only its own time steps.
     """

@@ -379,8 +379,8 @@ def comparator_trips(setup, seeds=None, sigma_vt=None):
     # lower comparator against vth_lm
     shift = threshold["lm"] - threshold["lo"]
     cases = {f"lm{seed}": (seed, "lm") for seed in seeds}
-    margin, used = widening_bisect(setup, cells, taps, cases, {f"lm{seed}": trips[f"lo{seed}"] + shift for seed in seeds},
-                                   MARGIN_SPAN, MARGIN_STEPS)
+    centres = {f"lm{seed}": trips[f"lo{seed}"] + shift for seed in seeds}
+    margin, used = widening_bisect(setup, cells, taps, cases, centres, MARGIN_SPAN, MARGIN_STEPS)
     trips |= margin
     cpu += used
 
