@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import resource
 import sys
 import time as clock
 from dataclasses import dataclass, field
@@ -23,8 +24,12 @@ SOURCE_OHMS = 50
 LOAD = "0.5f"
 FREQUENCY = 3.2e9
 
-# The time step is held to 1 ps, since 2 ps moved window edges by up to half a ps.
-MAX_STEP = 1e-12
+# The window runs take steps of up to 2 ps. Against 1 ps at tt, the nominal windows and every flip
+# time stayed and four seeds' edges moved by at most 0.3 ps, one bracket step, at 0.6 of the CPU.
+# The path runs of the harmonic cases take 2 ps as the duty bench's paths do, and repeat at 1 ps
+# if a run stops with a timestep too small.
+MAX_STEP = 2e-12
+PATH_STEPS = (2e-12, 1e-12)
 
 # Every node starts at zero, and an fb edge 26 ps in was seen to find the delay chains still
 # settling. The first ref edge comes 300 ps in, so fb's first edge comes 175 ps in or later.
@@ -46,6 +51,10 @@ NOMINAL_GUESSES = {"fine": (12e-12, 24e-12), "coarse": (40e-12, 70e-12)}
 SEED_SPAN = 1e-12
 MAX_ROUNDS = 12
 LARGEST_ERROR = 0.4
+
+# A run has four cycles or more, since every cycle also moves the flip time tests. Where a part has
+# fewer open edges than that, the spare cycles split the brackets of those edges into more parts.
+MIN_CYCLES = 4
 
 # Every device of a deck shares its time steps and costs more to load in a larger matrix, while
 # every run has a fixed start, so the seeds run two to a deck. That measured cheapest per seed,
@@ -128,8 +137,14 @@ class Bracket:
     def done(self):
         return self.outside is not None and self.outside - self.inside <= RESOLUTION * (1 + 1e-9)
 
-    def next_points(self):
-        """The |e| to try next: the first guesses, then a step from the bound nearer the centre, then the midpoint.
+    def halving(self):
+        """True once the bracket is narrowed by splitting it rather than by steps."""
+        return (not self.guesses and self.outside is not None
+                and self.outside - self.inside <= 2 * self.span)
+
+    def next_points(self, count=1):
+        """The |e| to try next: the first guesses, then a step from the bound nearer the centre, then count
+        points that split the bracket evenly.
 
         The other window's tests bound this edge as well, far from it, so a wide bracket is narrowed
         by steps that double from the bound nearer the expected edge.
@@ -138,8 +153,8 @@ class Bracket:
             points, self.guesses = self.guesses, []
             return points
         outside = math.inf if self.outside is None else self.outside
-        if outside - self.inside <= 2 * self.span:
-            return [(self.inside + outside) / 2]
+        if self.halving():
+            return list(np.linspace(self.inside, outside, count + 2)[1:-1])
         if self.centre - self.inside <= outside - self.centre:
             point = self.inside + self.span
         else:
@@ -408,11 +423,18 @@ class WindowSearch:
 
         The first run puts a zero error cycle between them, which gives the skew of the part's pins.
         """
-        tests = []
-        for (window, side), bracket in self.edges[number].items():
-            if not bracket.done():
-                tests += [SIGN[side] * point for point in bracket.next_points()]
         zero = [0.0] if self.rounds == 1 else []
+        open_edges = [(edge, bracket) for edge, bracket in self.edges[number].items() if not bracket.done()]
+        counts = {edge: 1 for edge, _ in open_edges}
+
+        # share the cycles of a short run among the brackets being split
+        halving = [edge for edge, bracket in open_edges if bracket.halving()]
+        for turn in range(MIN_CYCLES - len(open_edges) - len(zero)):
+            if halving:
+                counts[halving[turn % len(halving)]] += 1
+        tests = []
+        for (window, side), bracket in open_edges:
+            tests += [SIGN[side] * point for point in bracket.next_points(counts[window, side])]
         return sorted(error for error in tests if error < 0) + zero + sorted(error for error in tests if error > 0)
 
     def run(self):
@@ -432,7 +454,7 @@ class WindowSearch:
                 self.run_deck(label, title, numbers, [plans[number] for number in numbers])
 
     def run_deck(self, label, title, numbers, plans):
-        cycles = max(4, *(len(plan) for plan in plans))
+        cycles = max(MIN_CYCLES, *(len(plan) for plan in plans))
 
         # pad short plans with zero error ahead
         plans = [[0.0] * (cycles - len(plan)) + plan for plan in plans]
@@ -486,7 +508,7 @@ class WindowSearch:
 
 # harmonic margin
 
-def harmonic_deck(cases, frequency, vdd, data):
+def harmonic_deck(cases, frequency, vdd, data, largest_step=PATH_STEPS[0]):
     """Paths of one frequency, each case (band, vctrl, multiple, detector) with the detector's receiver.
 
     A case with detector set carries a lock detector; the others load each tap with one inverter.
@@ -513,7 +535,7 @@ def harmonic_deck(cases, frequency, vdd, data):
                       f"Nln_{tap}_{case} load_{tap}_{case} {tap}_{case} 0 0 nmos_lvt l=20n nfin=1"]
     stop = delay_range.QUIET + (cycles + 0.8 + max(case[2] for case in cases.values())) * period
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
-              f"tran 1p {stop:.6e} 0 {MAX_STEP:.0e} uic", f"wrdata {data} {' '.join(probes)}", ".endc"]
+              f"tran 1p {stop:.6e} 0 {largest_step:.0e} uic", f"wrdata {data} {' '.join(probes)}", ".endc"]
     return "\n".join(lines), probes
 
 
@@ -592,24 +614,33 @@ def harm_margin(states, expected):
 
 
 def run_paths(setup, name, cases, frequency, multiple):
-    """Tap edges of each path of one deck, and harm where a detector reads it; HarmonicError if a path loses the clock."""
-    data = setup.folder / f"{name}.data"
-    deck, probes = harmonic_deck(cases, frequency, setup.vdd, data)
-    band = next(iter(cases.values()))[0]
-    setup.run(name, f"Harmonic taps, {multiple} periods at {frequency / 1e9:.3f} GHz, band {band}", deck)
-    columns = read_wrdata(data, probes)
+    """Tap edges of each path, one path a deck, and harm where a detector reads it.
+
+    A path that loses the clock raises HarmonicError.
+
+    Paths at different vctrl share no edges, so each runs alone and takes only its own time steps.
+    """
     period = 1 / frequency
-    runs = []
-    for case, (_, _, _, detector) in cases.items():
+    runs, cpu = [], 0.0
+    for case, spec in cases.items():
+        label = name if len(cases) == 1 else f"{name}_{case}"
+        data = setup.folder / f"{label}.data"
+        probes = harmonic_deck({case: spec}, frequency, setup.vdd, data)[1]
+        _, used, _ = setup.run_stepped(label, f"Harmonic taps, {multiple} periods at {frequency / 1e9:.3f} GHz, "
+                                       f"band {spec[0]}",
+                                       lambda step: harmonic_deck({case: spec}, frequency, setup.vdd, data, step)[0],
+                                       PATH_STEPS)
+        cpu += used
+        columns = read_wrdata(data, probes)
         edges = path_edges(columns["time"], columns[f"v(ref_{case}_d)"], columns[f"v(fb_{case})"],
                            {tap: columns[f"v({tap}_{case})"] for tap in TAPS}, setup.vdd, period, multiple)
-        if detector:
+        if spec[3]:
             ref_rises = crossings(columns["time"], columns[f"v(ref_{case}_d)"], setup.vdd / 2, "rise")
             moment = ref_rises[-1] + SAMPLE_AT * period
             edges["harm"] = bool(decide(np.interp([moment], columns["time"], columns[f"v(harm_{case})"]),
                                         setup.vdd)[0])
         runs.append(edges)
-    return runs, setup.cpu_seconds
+    return runs, cpu
 
 
 def lock_case(setup, levels):
@@ -800,8 +831,7 @@ def main():
         search = WindowSearch(setup, [CELL], period, "nominal")
         nominal = search.run()[0]
         nominal_flips = search.flips[0]
-        cpu = search.cpu
-        print_edges(f"nominal, {search.rounds} runs", nominal)
+        print_edges(f"nominal, {search.rounds} runs, {search.cpu:.0f} s", nominal)
 
         # seeded windows
         names, texts = seeded_cells(setup.cells, range(1, seeds + 1), sigma_vt)
@@ -811,8 +841,7 @@ def main():
         search = WindowSearch(setup, names, period, "seeds")
         search.start_near(nominal, nominal_flips)
         edges = search.run()
-        cpu += search.cpu
-        print(f"{seeds} seeds bracketed in {search.rounds} runs", flush=True)
+        print(f"{seeds} seeds bracketed in {search.rounds} runs, {search.cpu:.0f} s", flush=True)
         for seed, part in zip(range(1, seeds + 1), edges):
             print_edges(f"seed {seed}", part)
         figures = summary(edges)
@@ -826,7 +855,7 @@ def main():
         # harmonic margins from the real path
         print("harmonic cases on the nominal path", flush=True)
         paths, used = harmonic_paths(setup)
-        cpu += used
+        print(f"harmonic cases ran in {used:.0f} s", flush=True)
         fine_error = figures["fine_max_ps"] * 1e-12
         margins = {name: harmonic_margins(result, [nominal_flip, *flips], fine_error)
                    for name, result in paths.items() if result is not None}
@@ -862,7 +891,10 @@ def main():
     print(f"harm_cases_measured = {len(margins)}")
     print(f"harm_cases_absent = {len(paths) - len(margins)}")
     print(f"harm_margin_ps = {min(min(values[1:]) for values in margins.values()) * 1e12:.2f}")
-    print(f"cpu_s = {cpu + clock.process_time() - begun:.0f}")
+    # every ngspice run, failed tries included
+    ngspice = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {ngspice.ru_utime + ngspice.ru_stime:.0f}")
+    print(f"cpu_s = {ngspice.ru_utime + ngspice.ru_stime + clock.process_time() - begun:.0f}")
     return 0
 
 
