@@ -221,7 +221,7 @@ Findings on the logic, model and margins
      - The pump's up current differs from its down current by about 15% σ, because its sources and bias mirrors run near threshold and the up path has two more mirror steps. The offset bench gives 63.3 ps worst of 20 seeds at ss against 12 ps.
      - serious
      - The pump matches itself: its units run all the time, ``en`` only steers them into a dump node, and a slow matching loop sets the up current until the dump node draws no current.
-     - Open. A current-matched pump of this design was built and run in its own bench (its zero with mismatch reached 16.2 ps over 10 seeds at ss against 63.3 ps for the landed pump's whole path, and a full-window acquisition moved its zero 1.56 ps at ss and 2.50 ps at ff against 1 ps), but the model bench's transfer deck found no operating point with it, so it is not in this release (see the design failures). ``static_phase_error`` is listed.
+     - Open. A current-matched pump of this design was built and run in its own bench (its zero with mismatch reached 16.2 ps over 10 seeds at ss against 63.3 ps for the landed pump's whole path, and a full-window acquisition moved its zero 1.56 ps at ss and 2.50 ps at ff against 1 ps), but the model bench's transfer deck found no operating point with it, so it is not in this release (see the design failures). ``static_phase_error`` is listed. A second matched pump (``cp_matched`` with ``bias_banded``) now stands beside the loop with its own ``pump`` bench in the sign-off: its matching loop settles in 63 ns at tt, 2.76 µs at ss and 42 ns at ff, but pulses into ``vctrl`` read -1.48 ps at tt and -1.74 ps at ff after power-up, a band step -3.61 ps at tt, and the bench stops at ss in its pulse deck at ``vth_hi``. Its rows are listed, and it is not in the loop.
    * - C2
      - About 64% of a line stage's node capacitance is wire, so with 0.3 fF on every net band 0's short end at ss moves from 289 ps to 394 ps, past the 312.5 ps period.
      - serious
@@ -241,7 +241,7 @@ Findings on the logic, model and margins
      - The beta multiplier's core devices are single instances, so the pump current spreads by about 25% σ and 2g at ss reaches about 0.9 at +3σ.
      - serious
      - Repeat the core's devices so that 3σ of the pump current stays within ±25%.
-     - Open. The bias of the current-matched pump design repeated its core 16, 16, 16 and 32 times at a ratio of 1:16, and still spread the pump current by 52% (3σ over 20 seeds at tt) against 25%, because the bias and the down mirror run near threshold. It is not in this release.
+     - Open. The bias of the current-matched pump design repeated its core 16, 16, 16 and 32 times at a ratio of 1:16, and still spread the pump current by 52% (3σ over 20 seeds at tt) against 25%, because the bias and the down mirror run near threshold. The second matched pump's bias (core repeated four times at 1:8) gave 95.5% at tt in the ``pump`` bench. ``pump_current_spread`` is listed.
    * - C6
      - At ss the dump node sits 33 mV above ``vctrl`` at ``vth_lo`` and 30 mV below it at ``vth_hi``, which shifts the zero by about ±4.5 ps, while the offset bench measured at one level.
      - moderate
