@@ -60,9 +60,9 @@ The figures below come from CI-4, the whole `bash .ci/run` (`signoff run signoff
 | Narrowest coarse half window against the widest fine one | 2.106 | 2.052 | 2.160 | at least 2 (project) | lockdet | schematic |
 | Least harm sampler margin, on T with the fine window's error either way and on 2T | 9.47 ps | 14.41 ps | 7.59 ps | at least 5 ps (project) | lockdet | schematic |
 
-The logic bench (RTL around the model, parameter sets for tt, ss and ff typed in from schematic block runs) gives 0 failures in 27 cases, among them the harmonic acquisitions at 2T (6.0 GHz) and 3T (4.31 GHz, band 7 through the override), errors past the output path's delay after a band step and a relock that must not set `cal_fail`, and the repaired controller's cases for the reference returning at five phases of `clk`, tracking with the band override set, the largest and smallest lock counts and a restart written during a hold. The reset test finds 0 unknown outputs. In CI-4 the planted faults `filter_capacitor_1p` (caught by gain_typical) and `drift_no_blanking` (caught by its logic-bench cases) were caught, and `swapped_up_dn` could not be judged, because its row release_first_sign had stopped in two release cases without the fault. After the release repair, the fault applied to a copy of the tree gave 108 wrong first corrections of 108 at tt (`signoff sim signoff/deskew.toml release --corner tt` on the copy).
+The logic bench runs the RTL around the model, with parameter sets for tt, ss and ff typed in again in this release from the model stage at each corner with the 1.7 pF filter. It gives 2 failures in 27 cases (a hand run of `signoff sim signoff/deskew.toml logic` on the final commit). The two drift cases take exactly one band step per crossing, but their error peaks at 0.259 UI against 0.25 UI, because a step to the slower band presets `vpre_s`, and in the rebuilt line that level lies 0.26 UI below T in the next band. The other 25 cases pass. They include the harmonic acquisitions at 2T (6.0 GHz, on the ss set, since the rebuilt line reaches 6.0 GHz on T at tt) and 3T (band 7 through the override), late errors after a band step and a relock that must not set `cal_fail`, and the repaired controller's cases. The reset test finds 0 unknown outputs. In CI-4 the planted faults `filter_capacitor_1p` (caught by gain_typical) and `drift_no_blanking` (caught by its logic-bench cases) were caught, and `swapped_up_dn` could not be judged, because its row release_first_sign had stopped in two release cases without the fault. After the release repair, the fault applied to a copy of the tree gave 108 wrong first corrections of 108 at tt (`signoff sim signoff/deskew.toml release --corner tt` on the copy).
 
-This release rebuilt the line, so that its own capacitance dominates its wiring: band 0's short end at ss moves from 245.6 ps to 259.5 ps when every wire load doubles, where the earlier line went from 289 ps to 394 ps and lost 3.2 GHz. The filter went from 1.75 pF to 2.2 pF for the new line's gain, measured at the range bench's 3.2 GHz lock point. The model's own gain at tt came out at 0.121, inside its row but 23% below π/20, because the model takes the line's slope at its own lock point. The lock detector gained the two `harm` samplers, the receivers repeat their devices, and the controller reads `harm` once in each acquisition. No band's path carries 3T at any corner, so the lockdet bench names that case as absent.
+This release rebuilt the line, so that its own capacitance dominates its wiring: band 0's short end at ss moves from 245.6 ps to 259.5 ps when every wire load doubles, where the earlier line went from 289 ps to 394 ps and lost 3.2 GHz. The filter went from 1.75 pF to 2.2 pF for the new line's gain and then to 1.7 pF, which puts the model's gain at tt at 0.156, near π/20 (it was 0.121 with 2.2 pF). A second current-matched pump (`cp_matched` with `bias_banded`) has its own `pump` bench in the sign-off. It is not in the loop yet, and its rows are open. The lock detector gained the two `harm` samplers, the receivers repeat their devices, and the controller reads `harm` once in each acquisition. No band's path carries 3T at any corner, so the lockdet bench names that case as absent.
 
 The static phase error with mismatch is 74.7 ps at ss at the `vth_lm` end against 12 ps: the pump and bias part reaches 20.5 ps, half the line's duty split 8.6 ps, the detector's part 3.7 ps and the receivers' 0.7 ps, and a die's zero follows its pump with a transfer that flattens far from zero. A current-matched pump, whose zero with mismatch reached 16.2 ps over 10 seeds at ss in its own bench, was designed for this release and is not in it, because the model bench's transfer deck found no operating point with it (doc/failures.rst). The `vpre_s` end of the offset bench is printed too. The jitter estimate is white-dominated, since the kit's cards carry no flicker parameters.
 
