@@ -20,7 +20,7 @@ spurlessdeskew is an analog delay-locked loop that aligns a core's gated clock s
 
 ## Results
 
-The figures below come from CI-4, the whole `bash .ci/run` (`signoff run signoff/deskew.toml`) of this release on a clean clone with an empty HOME, on commit 0e0762e, except the model and loop figures at ff and the release figures at tt and ff, which come from `signoff sim signoff/deskew.toml BENCH --corner C` runs after the repairs described below. Range, loop, lockdet, release, gate, duty, offset and noise figures are from the transistor schematics in ngspice 45 with the ASAP7 models (no block is drawn, so none is from an extracted layout). Model figures are from the sampled loop model fitted to the block benches of the same corner at 0 °C, at the corner's temperature and at 105 °C, and the ramp runs the RTL in Icarus around that model. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to cycle 70, and compares the model with it cycle by cycle.
+The figures below come from CI-4, the whole `bash .ci/run` (`signoff run signoff/deskew.toml`) of this release on a clean clone with an empty HOME, on commit 0e0762e, except the loop figures at ff and the release figures at tt and ff, which come from `signoff sim signoff/deskew.toml BENCH --corner C` runs after the repairs described below, and the model bench's figures, which come from `signoff sim signoff/deskew.toml model --corner C` runs with the 1.7 pF filter. The loop bench's figures in the table were made with the 2.2 pF filter and were not rerun by hand. Range, loop, lockdet, release, gate, duty, offset and noise figures are from the transistor schematics in ngspice 45 with the ASAP7 models (no block is drawn, so none is from an extracted layout). Model figures are from the sampled loop model fitted to the block benches of the same corner at 0 °C, at the corner's temperature and at 105 °C, and the ramp runs the RTL in Icarus around that model. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to cycle 70, and compares the model with it cycle by cycle.
 
 | Figure | tt | ss | ff | Limit | Bench | Kind |
 |---|---|---|---|---|---|---|
@@ -39,9 +39,9 @@ The figures below come from CI-4, the whole `bash .ci/run` (`signoff run signoff
 | Power of the analog blocks in lock | 0.877 mW | 0.780 mW | 1.083 mW | at most 2 mW at tt | loop | schematic |
 | Model against transistors, 20 cycles after a 0.1 UI step | 13.0% | 14.5% | 10.6% | at most 20% | loop | model and schematic |
 | Model against transistors, lock transient from the arm | 8.9% | 28.4% | 33.8% |  | loop | model and schematic |
-| Lock from the sequencer's preset, worst of 2.0, 2.6 and 3.2 GHz | 22 | 22 | 25 | at most 32 (16 at tt, stretch) | model | model |
-| Loop gain g at 3.2 GHz, largest slope of the transfer | 0.121 | 0.136 | 0.135 | 0.118 to 0.196 at tt | model | model |
-| Largest 2g over bands, 2.0 to 3.2 GHz and vctrl | 0.428 | 0.507 | 0.344 | below 1 | model | model |
+| Lock from the sequencer's preset, worst of 2.0, 2.6 and 3.2 GHz | 19 | 19 | 21 | at most 32 (16 at tt, stretch) | model | model |
+| Loop gain g at 3.2 GHz, largest slope of the transfer | 0.156 | 0.176 | 0.174 | 0.118 to 0.196 at tt | model | model |
+| Largest 2g over bands, 2.0 to 3.2 GHz and vctrl | 0.553 | 0.655 | 0.444 | below 1 | model | model |
 | Closed form against model at π/20 and π/10, points | 0.0 | 0.0 | 0.0 | at most 1 | model | model |
 | Relock after a 10 µs hold, reference cycles | 0 | 0 | 0 | at most 8 at ss | model | model |
 | Peak error through the 0 to 105 °C ramp | 0.0107 UI | 0.0049 UI | 0.0154 UI | at most 0.25 UI | model | model and RTL |
