@@ -66,7 +66,7 @@ This release rebuilt the line, so that its own capacitance dominates its wiring:
 
 The static phase error with mismatch is 74.7 ps at ss at the `vth_lm` end against 12 ps: the pump and bias part reaches 20.5 ps, half the line's duty split 8.6 ps, the detector's part 3.7 ps and the receivers' 0.7 ps, and a die's zero follows its pump with a transfer that flattens far from zero. A current-matched pump, whose zero with mismatch reached 16.2 ps over 10 seeds at ss in its own bench, was designed for this release and is not in it, because the model bench's transfer deck found no operating point with it (doc/failures.rst). The `vpre_s` end of the offset bench is printed too. The jitter estimate is white-dominated, since the kit's cards carry no flicker parameters.
 
-CI-4 took 54 minutes on 8 cores and 337 CPU minutes (336 min user, 0.9 min system, under `time`), against the 160 CPU minutes and 30 minutes that the project allows, and it ended with `SIGNOFF FAIL`. The transfer deck of the model and loop benches found no operating point at ff and 0 °C in band 3 with the repeated receivers, and two release cases (one at tt, one at ff) stopped at the 2 ps largest step. The transfer deck now starts its receivers low, and a release case that stops at 2 ps runs again at 1 ps. After these repairs `signoff sim signoff/deskew.toml model --corner ff`, `loop --corner ff` and `release --corner tt` and `--corner ff` were run alone, and their figures are in the table. On the repaired commit, the model and loop benches at tt and ss and the release bench at ss were also run alone and gave CI-4's figures. The whole CI has not been run again on the repaired commit. The largest CPU items of CI-4 were the lockdet bench (1227 to 1334 CPU s a corner, with the harmonic cases), the model bench (854 to 1164 CPU s a corner), the offset bench at both window ends, the duty bench with the heavier line, and the filter fault, which reruns the model bench at tt.
+The last whole CI of this release (`bash .ci/run` on a clean clone of commit ad2f40c with an empty HOME) took 41 minutes on 8 cores and 267.7 CPU minutes (266.8 min user, 0.8 min system, under `time`), against the 160 CPU minutes and 30 minutes that the project allows, so `ci_cpu_budget` stays open. It ended with `SIGNOFF FAIL`, only because the planted fault `drift_no_blanking` ran the drift cases, which now miss on their peak without the fault. The fault now runs the step-sequence case, which passes without it and fails with it (both checked by hand), and the whole CI was not run again after that change. CI-4 took 54 minutes on 8 cores and 337 CPU minutes (336 min user, 0.9 min system, under `time`), against the 160 CPU minutes and 30 minutes that the project allows, and it ended with `SIGNOFF FAIL`. The transfer deck of the model and loop benches found no operating point at ff and 0 °C in band 3 with the repeated receivers, and two release cases (one at tt, one at ff) stopped at the 2 ps largest step. The transfer deck now starts its receivers low, and a release case that stops at 2 ps runs again at 1 ps. After these repairs `signoff sim signoff/deskew.toml model --corner ff`, `loop --corner ff` and `release --corner tt` and `--corner ff` were run alone, and their figures are in the table. On the repaired commit, the model and loop benches at tt and ss and the release bench at ss were also run alone and gave CI-4's figures. The whole CI has not been run again on the repaired commit. The largest CPU items of CI-4 were the lockdet bench (1227 to 1334 CPU s a corner, with the harmonic cases), the model bench (854 to 1164 CPU s a corner), the offset bench at both window ends, the duty bench with the heavier line, and the filter fault, which reruns the model bench at tt.
 
 ![Lock at 3.2 GHz, tt](doc/plots/lock_tt.png)
 
