@@ -41,15 +41,21 @@ BANDS = 8
 # processes, one thread each. Four workers keep a corner's model under about ten minutes.
 WORKERS = 4
 
-# The transfer costs about 20 s of CPU an error point, so the corner's own temperature gets nine
-# points, dense where the lock ripple lives, and the other temperatures five.
-MAIN_ERRORS = tuple(value * 1e-12 for value in (-40, -20, -10, -4, 0, 4, 10, 20, 40))
+# The transfer costs about 20 s of CPU an error point. The corner's own temperature gets points only
+# where the lock ripple lives and at the ends, because the charge is close to a straight line beyond
+# 4 ps. At tt the line from 4 to 40 ps missed the charge at 10 and 20 ps by under 1%, and no model
+# figure moved without those points. The other temperatures get five points.
+MAIN_ERRORS = tuple(value * 1e-12 for value in (-40, -4, 0, 4, 40))
 SIDE_ERRORS = tuple(value * 1e-12 for value in (-30, -10, 0, 10, 30))
 
 # Each band is clocked near the period that it serves, since a slow band loses edges at a fast clock.
 FASTEST = 3.2e9
 SLOWEST = 2.0e9
 GRID_SHARES = (0.0, 0.15, 0.25, 0.32, 0.36, 0.40, 0.44, 0.48, 0.52, 0.56, 0.60, 0.64, 0.68)
+
+# Steps of up to 3 ps moved band 1's tuning curve at tt by under 0.4 ps against 2 ps steps, at about
+# 40% less CPU. Steps of 4 ps moved it by up to 0.8 ps, which shifts the lock points by about 1 mV.
+TUNING_STEP = 3e-12
 
 # closed loop on transistors
 EDGE = 15e-12
@@ -147,7 +153,7 @@ def tuning(setup, bands, grid, frequency):
     for band in bands:
         ramp = delay_range.Ramp(f"tune{band}", band, frequency, float(grid[0]), float(grid[-1]),
                                 delay_range.ramp_cycles(float(grid[0]), float(grid[-1]), float(np.min(np.diff(grid)))))
-        samples = blocks.line_samples(setup, ramp, ramp.name, f"tuning of band {band}")
+        samples = blocks.line_samples(setup, ramp, ramp.name, f"tuning of band {band}", TUNING_STEP)
         rising = samples and samples["rise"]
         table.append([math.nan if (value := delay_range.delay_at(rising, level)) is None else value for level in grid])
     return {"vctrl": grid.tolist(), "delay": table, "frequency": frequency, "bands": list(bands)}
@@ -306,10 +312,6 @@ def transfer_part(setup, temp, band, errors, vctrl, part):
     return transfer.transfer_charges(here, band, FREQUENCY, list(errors), vctrl, f"transfer_b{band}_{part}")
 
 
-def split(values, parts):
-    return [values[index::parts] for index in range(parts) if values[index::parts]]
-
-
 def block_params(setup, measured, rows, band, lock_point, error, charge, monitors):
     """BlockParams at one temperature from its measurements."""
     result = transfer.summarize(error, charge)
@@ -381,15 +383,13 @@ def fit_model(setup, temps, monitors=None, longest=1 / SLOWEST):
     count = tuned_count(own["rows"])
 
     # Tune the other temperatures only in those bands, since the model keeps no more. Their runs
-    # go beside the corner's transfer, nine points in two decks.
+    # go beside the corner's transfer.
     print(f"other temperatures in bands 0 to {count - 1}, and detector-and-pump transfers")
-    chunks = split(list(MAIN_ERRORS), 2)
     calls = [(side_blocks, (setup, temp, count, band)) for temp in order[1:]]
-    calls += [(transfer_part, (setup, setup.temp, band, chunk, lock_point, part)) for part, chunk in enumerate(chunks)]
+    calls.append((transfer_part, (setup, setup.temp, band, MAIN_ERRORS, lock_point, 0)))
     results = in_parallel(calls)
     measured, points = {setup.temp: own}, {setup.temp: lock_point}
-    transfers = {setup.temp: ([error for chunk in chunks for error in chunk],
-                              [charge for values in results[len(order) - 1:] for charge in values])}
+    transfers = {setup.temp: (list(MAIN_ERRORS), results[-1])}
     for temp, (blocks_at, point, charges) in zip(order[1:], results):
         measured[temp], points[temp], transfers[temp] = blocks_at, point, (list(SIDE_ERRORS), charges)
 

@@ -282,16 +282,17 @@ def test_tuning_for_3g2_stops_one_band_past_the_first_that_reaches_the_period(mo
 def test_tuning_reads_each_band_at_the_grid_and_marks_lost_edges(monkeypatch):
     ramps = []
 
-    def samples(setup, ramp, name, title):
-        ramps.append(ramp)
+    def samples(setup, ramp, name, title, max_step):
+        ramps.append((ramp, max_step))
         if ramp.band == 1:
             return None
         return {"rise": (np.array([0.0, 0.5]), np.array([400 * PS, 300 * PS]))}
 
     monkeypatch.setattr(loop.blocks, "line_samples", samples)
     result = loop.tuning(None, [0, 1], GRID, 2.0e9)
-    assert [ramp.band for ramp in ramps] == [0, 1]
-    assert ramps[0].low == 0.0 and ramps[0].high == 0.5 and ramps[0].frequency == 2.0e9
+    assert [ramp.band for ramp, _ in ramps] == [0, 1]
+    assert ramps[0][0].low == 0.0 and ramps[0][0].high == 0.5 and ramps[0][0].frequency == 2.0e9
+    assert all(step == loop.TUNING_STEP for _, step in ramps)
     assert result["delay"][0] == pytest.approx([(400 - 200 * level) * PS for level in GRID])
     assert all(math.isnan(value) for value in result["delay"][1])
 
@@ -299,11 +300,6 @@ def test_tuning_reads_each_band_at_the_grid_and_marks_lost_edges(monkeypatch):
 def test_tuning_refuses_a_grid_that_does_not_ascend():
     with pytest.raises(MeasureError):
         loop.tuning(None, [0], [0.0, 0.2, 0.1], 3.2e9)
-
-
-def test_split_deals_the_points_in_turn_and_drops_empty_parts():
-    assert loop.split([1, 2, 3, 4, 5], 2) == [[1, 3, 5], [2, 4]]
-    assert loop.split([1], 2) == [[1]]
 
 
 def half(value):
@@ -356,3 +352,11 @@ def test_other_temperature_tunes_the_given_bands_and_reads_its_transfer_in_the_b
     assert seen["transfer"][:3] == (105.0, 1, list(loop.SIDE_ERRORS)) and seen["transfer"][4] == 0
     assert point == pytest.approx(loop.transfer_vctrl(GRID, rows[1], LEVELS, loop.PERIOD))
     assert seen["transfer"][3] == point and charges == [error * 1e3 for error in loop.SIDE_ERRORS]
+
+
+def test_corner_transfer_keeps_the_points_that_the_gain_and_outer_slope_read():
+    errors = [round(error * 1e12) for error in loop.MAIN_ERRORS]
+    assert errors == sorted(errors)
+    assert {-4, 0, 4} <= set(errors)
+    outer = [error for error in errors if abs(error) >= loop.transfer.OUTER * 1e12]
+    assert min(outer) < 0 < max(outer)
