@@ -405,3 +405,9 @@ Current spread with mismatch (C5)
 Net leakage in hold
    The whole ``vctrl`` net in hold, with this pump, the filter, eight line footers and the comparators' inputs, draws 6.31 nA at ss at ``vth_hi`` against 5 nA. It is not yet split by contributor.
 
+
+Model bench run time
+--------------------
+
+Preset deck at a 4 ps largest step
+   The preset deck stopped with "timestep too small" at the bias's ``pg`` node, 1 ns in, at tt and 25 °C, although the same deck at 105 °C ran and read the time constants within 1 ps of the 2 ps run. The preset deck keeps its 2 ps largest step.
