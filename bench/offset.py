@@ -19,36 +19,33 @@ from blocks import bits  # noqa: E402
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from mismatch import MismatchError, mismatch_settings, subckt  # noqa: E402
 from spicerun import ROOT, Setup, SimulationError, write_whole  # noqa: E402
-from transfer import charge_per_cycle, check_transfer, zero_error  # noqa: E402
+from transfer import charge_per_cycle, check_transfer  # noqa: E402
 
 FAST = 3.2e9
 BANDS = 8
 EDGE = 15e-12
-START = 0.2e-9
+QUIET = 50e-12
 LOGIC_OHMS = 1000
 
-# Arm rises in the low half of the first reference cycle. The release follows about 2.6 cycles
-# later through the synchroniser and its release cells, so the charge of cycle three is read. The
-# next cycle's charge lies within 0.15 ps of it at ss.
-ARM_PHASE = 0.6
-FIRST = 3
+# Arm rises after QUIET, 0.4 cycles ahead of the first reference edge, so that this edge samples it.
+# The release follows about 2.1 cycles after that edge through the synchroniser and its release
+# cells, so the charge of cycle two is read. The next cycle's charge lies within 0.15 ps of it at ss.
+ARM_LEAD = 0.1
+FIRST = 2
 STEP = 2e-12
 
 # The lock points lie at the two ends of the window that a search leaves.
 ENDS = ("vth_lm", "vpre_s")
 
-# The nominal transfer gives the zero and the slope. Each seed is then read at the nominal zero,
-# and at the two points of a grid on either side of the zero that the slope predicts. Cases of one
-# error share their time steps, so the grid keeps the errors of a deck few.
+# The nominal transfer gives the zero and the slope. Each seed is then read at the nominal zero and
+# again wherever its points so far place its zero, until that lies within NEAR of a point read.
 NOMINAL_ERRORS = np.array([-6, -2, 2, 6]) * 1e-12
-GRID = 4e-12
 NEAR = 1e-12
 
 # A badly matched pump flattens the transfer far from zero (a tenth of the nominal slope at 45 ps
 # at ss), so a seed's own line is trusted down to a twentieth of the nominal slope.
 SLOPE_RANGE = (0.05, 2.0)
 ROUNDS = 8
-GROUP = 10
 
 # Each part of a die takes its own draws, so that a part run alone has the draws it has in the die.
 # The feedback receiver takes the draws of the duty bench's path of the same seed.
@@ -119,8 +116,13 @@ def part_names(names, part):
 
 # deck
 
+def start_time(frequency):
+    """The first rising edge of the reference."""
+    return QUIET + ARM_LEAD / frequency
+
+
 def stop_time(frequency):
-    return START + (FIRST + 1) / frequency + EDGE
+    return start_time(frequency) + (FIRST + 1) / frequency + EDGE
 
 
 def detector_deck(text, cells, cases, frequency, band, vctrl, vdd, data, guesses="", operating_point=False):
@@ -132,18 +134,18 @@ def detector_deck(text, cells, cases, frequency, band, vctrl, vdd, data, guesses
     2 ps alone.
     """
     period = 1 / frequency
-    arm_at = START + ARM_PHASE * period
+    start = start_time(frequency)
     width = period / 2 - EDGE
     lines = [cells, guesses, "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
-             f"Vref sr 0 pulse(0 {{vdd}} {START:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})",
-             f"Varm sa 0 pwl(0 0 {arm_at:.6e} 0 {arm_at + EDGE:.6e} {{vdd}})",
+             f"Vref sr 0 pulse(0 {{vdd}} {start:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})",
+             f"Varm sa 0 pwl(0 0 {QUIET:.6e} 0 {QUIET + EDGE:.6e} {{vdd}})",
              "Vtrial st 0 0", "Vgate sg 0 {vdd}"]
     lines += [f"Vb{position} b{position} 0 {{vdd*{bit}}}" for position, bit in enumerate(bits(band))]
 
     # one feedback source for each error
     errors = sorted({error for _, error in cases})
     for number, error in enumerate(errors):
-        lines.append(f"Vfb{number} sf{number} 0 pulse(0 {{vdd}} {START + period + error:.6e} {EDGE} {EDGE} "
+        lines.append(f"Vfb{number} sf{number} 0 pulse(0 {{vdd}} {start + period + error:.6e} {EDGE} {EDGE} "
                      f"{width:.6e} {period:.6e})")
 
     # one die for each case
@@ -218,14 +220,6 @@ def sort_points(error, charge):
     return error[order], charge[order]
 
 
-def balanced_error(error, charge):
-    """The error of zero charge from points of one case in any order, the charge rising through it."""
-    error, charge = check_transfer(*sort_points(error, charge))
-    if charge[-1] <= charge[0]:
-        raise OffsetError("the charge does not rise with the error, so the pump inputs are swapped")
-    return zero_error(error, charge)
-
-
 def transfer_slope(error, charge):
     """Least-squares slope of the charge against the error, which must rise."""
     error, charge = check_transfer(*sort_points(error, charge))
@@ -235,13 +229,18 @@ def transfer_slope(error, charge):
     return slope
 
 
+def line_slope(error, charge, first, second):
+    return float((charge[second] - charge[first]) / (error[second] - error[first]))
+
+
 def seed_zero(error, charge, slope, near=NEAR, slope_range=SLOPE_RANGE):
     """The zero of one die from its points so far, as (zero, None), or (None, the next error to read).
 
-    Neighbouring points of opposite sign bracket the zero. Otherwise the line through the two points
-    nearest to it may place the zero up to `near` beyond them. A line whose slope lies outside
-    slope_range times the nominal slope is not trusted, and the nominal slope is used from the
-    nearest point instead.
+    One point steps to the zero along the nominal slope. More points place it on the secant through
+    the two points of least charge, and the zero is taken once it lies within `near` of a point read.
+    Where the secant leaves the bracket of opposite charges, or its slope lies outside slope_range
+    times the nominal slope, the line through the bracket, or else the nominal slope from the point
+    of least charge, is used instead.
     """
     if not slope > 0:
         raise OffsetError("the nominal slope must be positive")
@@ -251,26 +250,30 @@ def seed_zero(error, charge, slope, near=NEAR, slope_range=SLOPE_RANGE):
             raise MeasureError("one error needs one finite charge")
         return (float(error[0]), None) if charge[0] == 0 else (None, float(error[0] - charge[0] / slope))
     error, charge = check_transfer(*sort_points(error, charge))
-    if np.any(charge == 0) or np.any(charge[:-1] * charge[1:] < 0):
-        return balanced_error(error, charge), None
-    nearest = np.argsort(np.abs(charge))[:2]
-    (first, second) = sorted(nearest)
-    line = (charge[second] - charge[first]) / (error[second] - error[first])
-    if not slope_range[0] * slope <= line <= slope_range[1] * slope:
-        best = nearest[0]
-        return None, float(error[best] - charge[best] / slope)
-    zero = float(error[first] - charge[first] / line)
+    if np.any(charge == 0):
+        return float(error[np.argmax(charge == 0)]), None
+
+    # secant through the two points of least charge
+    nearest = np.argsort(np.abs(charge))
+    line = line_slope(error, charge, *nearest[:2])
+    trusted = slope_range[0] * slope <= line <= slope_range[1] * slope
+    zero = float(error[nearest[0]] - charge[nearest[0]] / line) if trusted else None
+
+    # bracket nearest the least charge
+    changes = np.nonzero(charge[:-1] * charge[1:] < 0)[0]
+    if changes.size:
+        low = int(min(changes, key=lambda index: min(abs(index - nearest[0]), abs(index + 1 - nearest[0]))))
+        if charge[low + 1] < charge[low]:
+            raise OffsetError("the charge falls through zero, so the pump inputs are swapped")
+        if not (trusted and error[low] < zero < error[low + 1]):
+            zero = float(error[low] - charge[low] / line_slope(error, charge, low, low + 1))
+            trusted = True
+
+    if not trusted:
+        return None, float(error[nearest[0]] - charge[nearest[0]] / slope)
     if np.min(np.abs(error - zero)) <= near:
         return zero, None
     return None, zero
-
-
-def grid_pair(estimate, origin, spacing=GRID):
-    """The grid points origin + k * spacing just below and just above an estimate."""
-    if not spacing > 0 or not np.isfinite(estimate):
-        raise OffsetError("the grid needs a positive spacing and a finite estimate")
-    below = origin + np.floor((estimate - origin) / spacing) * spacing
-    return float(below), float(below + spacing)
 
 
 def static_errors(zeros, splits):
@@ -362,55 +365,35 @@ def operating_point(setup, text, frequency, band, vctrl):
     return values
 
 
-def deck_charges(setup, name, text, cells, cases, frequency, band, vctrl, values):
-    """Charge per cycle of every case, from one deck."""
+def deck_charge(setup, name, text, cells, names, error, frequency, band, vctrl, values):
+    """Charge per cycle of one die at one error, from a deck of its own."""
     data = setup.folder / f"{name}.data"
     setup.run(name, f"detector and pump with mismatch, {frequency / 1e9:.3f} GHz, band {band}",
-              detector_deck(text, cells, cases, frequency, band, vctrl, setup.vdd, data,
-                            guess_lines(values, len(cases))))
-    columns = read_wrdata(data, [f"i(Vq_c{index})" for index in range(len(cases))])
+              detector_deck(text, cells, [(names, error)], frequency, band, vctrl, setup.vdd, data,
+                            guess_lines(values, 1)))
+    columns = read_wrdata(data, ["i(Vq_c0)"])
     period = 1 / frequency
-    return [charge_per_cycle(columns["time"], columns[f"i(Vq_c{index})"], START + FIRST * period, period, 1)
-            for index in range(len(cases))]
-
-
-def group_charges(setup, name, text, cells, cases, frequency, band, vctrl, values):
-    """Charges of a group of cases; a group whose transient fails is halved and run again.
-
-    A large deck of released detectors can fail with a timestep too small where its parts run alone.
-    """
-    try:
-        return deck_charges(setup, name, text, cells, cases, frequency, band, vctrl, values)
-    except SimulationError:
-        log = (setup.folder / f"{name}.log").read_text().lower()
-        if len(cases) == 1 or "timestep too small" not in log:
-            raise
-        print(f"  {name}: timestep too small with {len(cases)} cases, running them in two halves", flush=True)
-    half = len(cases) // 2
-    return (group_charges(setup, f"{name}a", text, cells, cases[:half], frequency, band, vctrl, values)
-            + group_charges(setup, f"{name}b", text, cells, cases[half:], frequency, band, vctrl, values))
+    start = start_time(frequency) + FIRST * period
+    return charge_per_cycle(columns["time"], columns["i(Vq_c0)"], start, period, 1)
 
 
 def charges(setup, name, text, definitions, cases, frequency, band, vctrl, values, jobs=1):
-    """Charges of every (key, names, error) case, in decks of GROUP, `jobs` decks at a time.
+    """Charges of every (key, names, error) case, one case a deck and `jobs` decks at a time.
 
-    Each deck holds the seeded copies of its own cases only.
+    Dice whose edges do not coincide share no time steps, so a deck of several dice takes every
+    die's steps and costs more than the same dice run one a deck.
     """
-    groups = [cases[start:start + GROUP] for start in range(0, len(cases), GROUP)]
-
     def run(item):
-        number, group = item
-        keys = dict.fromkeys(key for key, _, _ in group if key in definitions)
-        cells = "\n".join(definitions[key] for key in keys)
-        return group_charges(setup, f"{name}_{number}", text, cells, [(names, error) for _, names, error in group],
-                             frequency, band, vctrl, values)
+        number, (key, names, error) = item
+        return deck_charge(setup, f"{name}_{number}", text, definitions.get(key, ""), names, error, frequency,
+                           band, vctrl, values)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return [value for part in pool.map(run, enumerate(groups)) for value in part]
+        return list(pool.map(run, enumerate(cases)))
 
 
-def solve(setup, name, text, definitions, dice, points, slope, origin, where, jobs=1):
-    """Read each die on the grid around the error that seed_zero asks for until its zero is placed.
+def solve(setup, name, text, definitions, dice, points, slope, where, jobs=1):
+    """Read each die at the error that seed_zero asks for until its zero is placed.
 
     At most ROUNDS runs are made. `where` is (frequency, band, vctrl, node values) of the end.
     """
@@ -421,19 +404,15 @@ def solve(setup, name, text, definitions, dice, points, slope, origin, where, jo
             if key in zeros:
                 continue
             zero, following = seed_zero(*points[key], slope)
-            if zero is not None:
+            if zero is None:
+                wanted[key] = following
+            else:
                 zeros[key] = zero
-                continue
-            wanted[key] = [error for error in grid_pair(following, origin)
-                           if not np.any(np.isclose(points[key][0], error, rtol=0, atol=1e-15))]
-            if not wanted[key]:
-                raise OffsetError(f"{key} asks again for errors already read")
         if not wanted:
             return zeros
         if number == ROUNDS:
             break
-        cases = sorted(((key, dice[key], error) for key, errors in wanted.items() for error in errors),
-                       key=lambda case: case[2])
+        cases = [(key, dice[key], error) for key, error in wanted.items()]
         values = charges(setup, f"{name}_{number}", text, definitions, cases, *where, jobs)
         for (key, _, error), value in zip(cases, values):
             points[key][0].append(error)
@@ -452,8 +431,7 @@ def zero_errors(setup, text, frequency, band, vctrl, seeds, sigma_vt, jobs=1):
     measured = charges(setup, "nominal", text, {}, cases, *where, jobs)
     slope = transfer_slope(NOMINAL_ERRORS, measured)
     points = {"nominal": (list(NOMINAL_ERRORS), measured)}
-    nominal = solve(setup, "nominal_more", text, {}, {"nominal": NOMINAL}, points, slope, NOMINAL_ERRORS[0], where,
-                    jobs)["nominal"]
+    nominal = solve(setup, "nominal_more", text, {}, {"nominal": NOMINAL}, points, slope, where, jobs)["nominal"]
     print(f"  nominal zero at {nominal * 1e12:+.2f} ps, slope {slope * 1e3:.3f} fC/ps", flush=True)
 
     # each die, and its pump and detector alone, at the nominal zero
@@ -469,7 +447,7 @@ def zero_errors(setup, text, frequency, band, vctrl, seeds, sigma_vt, jobs=1):
              for number, part in enumerate(("pump", "detector"))}
 
     # each die's own zero
-    zeros = solve(setup, "seeds_more", text, definitions, dice, points, slope, nominal, where, jobs)
+    zeros = solve(setup, "seeds_more", text, definitions, dice, points, slope, where, jobs)
     return {"nominal": nominal, "slope": slope, "zeros": [zeros[seed] for seed in seeds], "parts": parts,
             "points": points, "definitions": definitions, "dice": dice}
 
@@ -479,7 +457,7 @@ def receiver_shifts(setup, dice, definitions, frequency):
     edges averaged, each loaded as in the duty bench. This is the receivers' share of the zero."""
     period = 1 / frequency
     width = period / 2 - EDGE
-    lines = ["Vdd vdd 0 {vdd}", f"Vs src 0 pulse(0 {{vdd}} {START:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})"]
+    lines = ["Vdd vdd 0 {vdd}", f"Vs src 0 pulse(0 {{vdd}} {QUIET:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})"]
     keys = list(dice)
     for key in keys:
         for side in ("rx_ref", "rx_fb"):
@@ -489,7 +467,7 @@ def receiver_shifts(setup, dice, definitions, frequency):
                       f"Cw_{case} out_{case} 0 {{cwire}}"]
     nodes = " ".join(f"v(in_{side}_{key}) v(out_{side}_{key})" for key in keys for side in ("rx_ref", "rx_fb"))
     data = setup.folder / "receivers.data"
-    stop = START + 3 * period
+    stop = QUIET + 3 * period
     lines += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save {nodes}", f"tran 0.2p {stop:.6e} 0 0.5p", f"wrdata {data} {nodes}", ".endc"]
     cells = "\n".join(subckt(definitions[key], dice[key][side]) for key in keys for side in ("rx_ref", "rx_fb"))

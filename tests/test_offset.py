@@ -11,9 +11,9 @@ sys.path.insert(0, str(ROOT / "bench"))
 import duty  # noqa: E402
 import offset  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from offset import (DISARMED, NOMINAL, OffsetError, balanced_error, detector_deck, end_frequency,  # noqa: E402
-                    instance, lock_band, part_names, pump_nets, seed_zero, seeded_die, static_errors,
-                    transfer_slope, worst_abs)
+from offset import (DISARMED, NOMINAL, OffsetError, detector_deck, end_frequency, instance,  # noqa: E402
+                    lock_band, part_names, pump_nets, seed_zero, seeded_die, static_errors, transfer_slope,
+                    worst_abs)
 
 SLOPE = 0.5e-15 / 1e-12
 PS = 1e-12
@@ -52,13 +52,35 @@ def test_a_far_zero_is_read_again_there():
     assert zero is None and following == pytest.approx(-9 * PS, abs=1e-3 * PS)
 
 
-def test_a_bracketed_zero_is_interpolated_in_either_order():
+def test_a_bracketed_zero_near_a_point_is_taken_in_either_order():
     charge = line(-1.5 * PS, 0.7 * SLOPE)
-    errors = [2 * PS, -4 * PS, 0.0]
+    errors = [2 * PS, -4 * PS, -1 * PS]
     zero, following = seed_zero(errors, charge(errors), SLOPE)
     assert following is None and zero == pytest.approx(-1.5 * PS, abs=1e-3 * PS)
     zero, _ = seed_zero(errors[::-1], charge(errors)[::-1], SLOPE)
     assert zero == pytest.approx(-1.5 * PS, abs=1e-3 * PS)
+
+
+def test_a_wide_bracket_is_read_again_at_its_zero():
+    charge = line(1.5 * PS, 0.7 * SLOPE)
+    errors = [-6 * PS, 8 * PS]
+    zero, following = seed_zero(errors, charge(errors), SLOPE)
+    assert zero is None and following == pytest.approx(1.5 * PS, abs=1e-3 * PS)
+
+
+def test_a_secant_that_leaves_the_bracket_gives_way_to_the_bracket():
+    errors = [-2 * PS, 0.0, 4 * PS]
+    charges = [-1 * SLOPE * PS, 0.5 * SLOPE * PS, 0.9 * SLOPE * PS]
+    zero, following = seed_zero(errors, charges, SLOPE)
+    assert following is None and zero == pytest.approx(-2 / 3 * PS, abs=1e-3 * PS)
+    zero, _ = seed_zero(errors[::-1], charges[::-1], SLOPE)
+    assert zero == pytest.approx(-2 / 3 * PS, abs=1e-3 * PS)
+
+
+def test_a_falling_bracket_means_swapped_pump_inputs():
+    errors = [-4 * PS, 0.0, 4 * PS]
+    with pytest.raises(OffsetError):
+        seed_zero(errors, -line(1 * PS)(errors), SLOPE)
 
 
 def test_an_untrusted_line_falls_back_on_the_nominal_slope():
@@ -101,32 +123,26 @@ def fake_charges(zeros, slopes):
     return charges, calls
 
 
-def test_solve_reads_the_grid_on_either_side_of_the_estimate(monkeypatch):
+def test_solve_reads_each_die_at_its_predicted_zero(monkeypatch):
     zeros = {"a": 7 * PS, "b": -12 * PS, "c": 0.4 * PS}
     slopes = {"a": 1.4 * SLOPE, "b": 0.75 * SLOPE, "c": SLOPE}
     charges, calls = fake_charges(zeros, slopes)
     monkeypatch.setattr(offset, "charges", charges)
     dice = {key: {"det_pd": key} for key in zeros}
     points = {key: ([0.0], [slopes[key] * -zeros[key]]) for key in zeros}
-    found = offset.solve(None, "test", "", {}, dice, points, SLOPE, 0.0, (3.2e9, 0, 0.3, {}))
+    found = offset.solve(None, "test", "", {}, dice, points, SLOPE, (3.2e9, 0, 0.3, {}))
     assert found == {key: pytest.approx(zeros[key], abs=1e-3 * PS) for key in zeros}
-    assert calls == [5]
-    assert sorted(points["a"][0]) == pytest.approx([0.0, 8 * PS, 12 * PS])
-    assert sorted(points["c"][0]) == pytest.approx([0.0, 4 * PS])
+    assert calls == [3, 2]
+    assert points["a"][0] == pytest.approx([0.0, 9.8 * PS, 7 * PS])
+    assert points["b"][0] == pytest.approx([0.0, -9 * PS, -12 * PS])
+    assert points["c"][0] == pytest.approx([0.0, 0.4 * PS])
 
 
 def test_solve_stops_after_its_rounds_on_a_flat_transfer(monkeypatch):
     monkeypatch.setattr(offset, "charges", lambda *args, **kwargs: [SLOPE * PS] * len(args[4]))
     with pytest.raises(OffsetError):
         offset.solve(None, "test", "", {}, {"flat": {"det_pd": "flat"}}, {"flat": ([0.0], [SLOPE * PS])}, SLOPE,
-                     0.0, (3.2e9, 0, 0.3, {}))
-
-
-def test_grid_pair_lies_on_either_side_in_both_directions():
-    assert offset.grid_pair(9.8 * PS, 0.0) == (pytest.approx(8 * PS), pytest.approx(12 * PS))
-    assert offset.grid_pair(-9 * PS, 1 * PS) == (pytest.approx(-11 * PS), pytest.approx(-7 * PS))
-    with pytest.raises(OffsetError):
-        offset.grid_pair(float("nan"), 0.0)
+                     (3.2e9, 0, 0.3, {}))
 
 
 # transfer, static error and worst
@@ -137,22 +153,6 @@ def test_transfer_slope_of_a_known_line_in_any_order():
     assert transfer_slope(errors[::-1], line(1 * PS, 2 * SLOPE)(errors[::-1])) == pytest.approx(2 * SLOPE, rel=1e-6)
     with pytest.raises(OffsetError):
         transfer_slope(errors, -line(1 * PS)(errors))
-
-
-def test_balanced_error_of_a_known_transfer_in_any_order():
-    errors = np.array([-5, 1, 7]) * PS
-    charge = SLOPE * (errors - 3 * PS)
-    assert balanced_error(errors, charge) == pytest.approx(3 * PS, abs=0.001 * PS)
-    assert balanced_error(errors[::-1], charge[::-1]) == pytest.approx(3 * PS, abs=0.001 * PS)
-    assert balanced_error(errors, SLOPE * (errors + 2 * PS)) == pytest.approx(-2 * PS, abs=0.001 * PS)
-
-
-def test_balanced_error_refuses_a_falling_or_unbracketed_transfer():
-    errors = np.array([-5, 1, 7]) * PS
-    with pytest.raises(OffsetError):
-        balanced_error(errors, -SLOPE * (errors - 3 * PS))
-    with pytest.raises(MeasureError):
-        balanced_error(errors, SLOPE * (errors + 10 * PS))
 
 
 def test_static_error_adds_half_the_split_on_the_worse_edge():
