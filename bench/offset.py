@@ -47,6 +47,14 @@ NEAR = 1e-12
 SLOPE_RANGE = (0.05, 2.0)
 ROUNDS = 8
 
+# The pump part is read by a seeded pump and bias alone, which replay the nominal die's pump inputs
+# from REPLAY_LEAD cycles before the read cycle, since those inputs rest until then. The waves are
+# kept to REPLAY_TOLERANCE of vdd, and the nominal pump's replay must match its own die to
+# REPLAY_MATCH of error at the nominal slope.
+REPLAY_LEAD = 0.1
+REPLAY_TOLERANCE = 0.002
+REPLAY_MATCH = 0.1e-12
+
 # Each part of a die takes its own draws, so that a part run alone has the draws it has in the die.
 # The feedback receiver takes the draws of the duty bench's path of the same seed.
 SEED_PARTS = {"det_pd": 10, "cp": 11, "bias": 12, "rx_ref": 13}
@@ -125,7 +133,8 @@ def stop_time(frequency):
     return start_time(frequency) + (FIRST + 1) / frequency + EDGE
 
 
-def detector_deck(text, cells, cases, frequency, band, vctrl, vdd, data, guesses="", operating_point=False):
+def detector_deck(text, cells, cases, frequency, band, vctrl, vdd, data, guesses="", operating_point=False,
+                  nodes=()):
     """Both receivers, detector, pump and bias for every (names, error) case, vctrl held by a source in each.
 
     The run starts from an
@@ -175,9 +184,9 @@ def detector_deck(text, cells, cases, frequency, band, vctrl, vdd, data, guesses
                                   "set wr_singlescale", "set wr_vecnames", "tran 1p 2p 0 1p", f"wrdata {data} all",
                                   ".endc"])
     stop = stop_time(frequency)
-    currents = " ".join(f"i(Vq_c{index})" for index in range(len(cases)))
+    vectors = " ".join([*(f"i(Vq_c{index})" for index in range(len(cases))), *nodes])
     lines += [".option method=trap rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", f"save {currents}", f"tran 1p {stop:.6e} 0 {STEP:g}", f"wrdata {data} {currents}",
+              "set wr_vecnames", f"save {vectors}", f"tran 1p {stop:.6e} 0 {STEP:g}", f"wrdata {data} {vectors}",
               ".endc"]
     return "\n".join(lines)
 
@@ -196,6 +205,16 @@ def guess_lines(values, count):
                                             for name, value in nodes.items()) for index in range(count))
 
 
+def pump_guesses(values):
+    """A .nodeset line for the pump and bias of case c0 alone."""
+    nets = {net for port, net in pump_nets("c0").items() if net.endswith("_c0") and port not in ("up", "dn")}
+    nodes = {name: value for name, value in values.items()
+             if "#" not in name and (name.split(".")[0] in ("xpump_c0", "xbias_c0") or name in nets)}
+    if not any(name.startswith("xpump_c0.") for name in nodes):
+        raise OffsetError("the operating point holds no node of the pump of case c0")
+    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes.items())
+
+
 def node_values(path):
     """Every node voltage at time zero of a wrdata file of all vectors, by lower-case name."""
     try:
@@ -208,6 +227,77 @@ def node_values(path):
         raise MeasureError(f"{path}: {len(header)} names for {len(first)} values, or no row at time zero")
     return {name.lower().removeprefix("v(").removesuffix(")"): value
             for name, value in zip(header[1:], first[1:]) if not name.lower().startswith("i(")}
+
+
+# pump replay
+
+def corners(time, wave, tolerance):
+    """The fewest samples of a wave whose straight lines stay within `tolerance` of every sample."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise MeasureError("time and wave must be equal one-dimensional arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the wave has a value that is not a number or a time that does not rise")
+    if not tolerance > 0:
+        raise OffsetError("the tolerance must be positive")
+    kept, anchor = [0], 0
+    for index in range(2, time.size):
+        span = slice(anchor + 1, index)
+        share = (time[span] - time[anchor]) / (time[index] - time[anchor])
+        if np.any(np.abs(wave[anchor] + share * (wave[index] - wave[anchor]) - wave[span]) > tolerance):
+            anchor = index - 1
+            kept.append(anchor)
+    kept.append(time.size - 1)
+    return time[kept], wave[kept]
+
+
+def replay_source(name, net, time, wave):
+    """A PWL source that plays a wave onto a net, eight points a line."""
+    pairs = [f"{moment:.6e} {level:.5f}" for moment, level in zip(time, wave)]
+    rows = [" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    return "\n".join([f"{name} {net} 0 pwl(", *(f"+ {row}" for row in rows), "+ )"])
+
+
+def replay_waves(columns, frequency, vdd):
+    """The recorded pump inputs from just before the read cycle on, moved to start at QUIET.
+
+    A replay starts from the pump's operating point, so the inputs must rest until then.
+    """
+    period = 1 / frequency
+    begin = start_time(frequency) + (FIRST - REPLAY_LEAD) * period
+    time = np.asarray(columns["time"], float)
+    waves = {}
+    for net in ("up", "dn"):
+        wave = np.asarray(columns[f"v({net}_c0)"], float)
+        before = time <= begin
+        if not np.any(before) or time[-1] < begin + period:
+            raise OffsetError(f"the recorded {net} does not cover the read cycle")
+        if np.ptp(wave[before]) > vdd / 20:
+            raise OffsetError(f"{net} moves before the read cycle, so a replay would miss it")
+        after = time > begin
+        moments = np.concatenate([[begin], time[after]]) - begin + QUIET
+        levels = np.concatenate([[np.interp(begin, time, wave)], wave[after]])
+        waves[net] = corners(np.concatenate([[0.0], moments]), np.concatenate([[levels[0]], levels]),
+                             REPLAY_TOLERANCE * vdd)
+    return waves
+
+
+def replay_deck(text, cells, names, waves, frequency, band, vctrl, vdd, data, guesses=""):
+    """One pump and bias whose inputs replay the recorded waves, vctrl held by a source."""
+    period = 1 / frequency
+    nets = pump_nets("c0")
+    lines = [cells, guesses, "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}"]
+    lines += [f"Vb{position} b{position} 0 {{vdd*{bit}}}" for position, bit in enumerate(bits(band))]
+    lines += [replay_source(f"V{net}", nets[net], *waves[net]) for net in ("up", "dn")]
+    lines += [instance(text, "bias", "Xbias_c0", nets, names["bias"]),
+              instance(text, "cp", "Xpump_c0", nets, names["cp"]),
+              f"Vq_c0 vctrl_c0 0 {vctrl:.6f}"]
+    lines += [f"Cw_{node}_c0 {node}_c0 0 {{cwire}}" for node in ("up", "dn", "nbias", "pbias")]
+    stop = QUIET + (REPLAY_LEAD + 1) * period + EDGE
+    lines += [".option method=trap rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "save i(Vq_c0)", f"tran 1p {stop:.6e} 0 {STEP:g}", f"wrdata {data} i(Vq_c0)",
+              ".endc"]
+    return "\n".join(lines)
 
 
 # measurements
@@ -392,6 +482,37 @@ def charges(setup, name, text, definitions, cases, frequency, band, vctrl, value
         return list(pool.map(run, enumerate(cases)))
 
 
+def nominal_pulses(setup, text, error, frequency, band, vctrl, values):
+    """Charge and pump inputs of the nominal die at one error."""
+    data = setup.folder / "nominal_pulses.data"
+    nodes = ("v(up_c0)", "v(dn_c0)")
+    setup.run("nominal_pulses", f"nominal detector and pump, pump inputs, {frequency / 1e9:.3f} GHz, band {band}",
+              detector_deck(text, "", [(NOMINAL, error)], frequency, band, vctrl, setup.vdd, data,
+                            guess_lines(values, 1), nodes=nodes))
+    columns = read_wrdata(data, ["i(Vq_c0)", *nodes])
+    period = 1 / frequency
+    start = start_time(frequency) + FIRST * period
+    return charge_per_cycle(columns["time"], columns["i(Vq_c0)"], start, period, 1), columns
+
+
+def replay_charges(setup, name, text, definitions, cases, waves, frequency, band, vctrl, values, jobs=1):
+    """Charges of every (key, names) pump and bias replaying the waves, one a deck."""
+    period = 1 / frequency
+
+    def run(item):
+        number, (key, names) = item
+        label = f"{name}_{number}"
+        data = setup.folder / f"{label}.data"
+        setup.run(label, f"pump and bias with mismatch, replayed inputs, {frequency / 1e9:.3f} GHz, band {band}",
+                  replay_deck(text, definitions.get(key, ""), names, waves, frequency, band, vctrl, setup.vdd, data,
+                              pump_guesses(values)))
+        columns = read_wrdata(data, ["i(Vq_c0)"])
+        return charge_per_cycle(columns["time"], columns["i(Vq_c0)"], QUIET + REPLAY_LEAD * period, period, 1)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(run, enumerate(cases)))
+
+
 def solve(setup, name, text, definitions, dice, points, slope, where, jobs=1):
     """Read each die at the error that seed_zero asks for until its zero is placed.
 
@@ -434,17 +555,27 @@ def zero_errors(setup, text, frequency, band, vctrl, seeds, sigma_vt, jobs=1):
     nominal = solve(setup, "nominal_more", text, {}, {"nominal": NOMINAL}, points, slope, where, jobs)["nominal"]
     print(f"  nominal zero at {nominal * 1e12:+.2f} ps, slope {slope * 1e3:.3f} fC/ps", flush=True)
 
-    # each die, and its pump and detector alone, at the nominal zero
+    # each die, and its detector alone, at the nominal zero
     definitions, dice = {}, {}
     for seed in seeds:
         definitions[seed], dice[seed] = seeded_die(text, seed, sigma_vt)
     cases = [(seed, dice[seed], nominal) for seed in seeds]
-    cases += [(seed, part_names(dice[seed], part), nominal) for part in ("pump", "detector") for seed in seeds]
+    cases += [(seed, part_names(dice[seed], "detector"), nominal) for seed in seeds]
     measured = charges(setup, "seeds", text, definitions, cases, *where, jobs)
     count = len(seeds)
     points = {seed: ([nominal], [value]) for seed, value in zip(seeds, measured[:count])}
-    parts = {part: [-value / slope for value in measured[count * (number + 1):count * (number + 2)]]
-             for number, part in enumerate(("pump", "detector"))}
+    detector = [-value / slope for value in measured[count:]]
+
+    # each pump and bias alone on the nominal die's pump inputs
+    own, columns = nominal_pulses(setup, text, nominal, *where)
+    waves = replay_waves(columns, frequency, setup.vdd)
+    cases = [("nominal", NOMINAL)] + [(seed, part_names(dice[seed], "pump")) for seed in seeds]
+    replayed = replay_charges(setup, "pumps", text, definitions, cases, waves, *where, jobs)
+    if abs(replayed[0] - own) > REPLAY_MATCH * slope:
+        raise OffsetError(f"the nominal pump's replay draws {replayed[0] * 1e15:+.3f} fC against "
+                          f"{own * 1e15:+.3f} fC in its own die")
+    print(f"  replayed nominal pump {replayed[0] * 1e15:+.3f} fC, own die {own * 1e15:+.3f} fC", flush=True)
+    parts = {"pump": [-value / slope for value in replayed[1:]], "detector": detector}
 
     # each die's own zero
     zeros = solve(setup, "seeds_more", text, definitions, dice, points, slope, where, jobs)

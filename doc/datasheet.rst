@@ -705,7 +705,7 @@ The run ``signoff sim signoff/deskew.toml logic`` of this release gives ``cases 
 Matching, duty cycle and jitter
 -------------------------------
 
-Mismatch is a threshold error of σ = 15 mV on every device whatever its size, drawn from 20 fixed seeds. The ``duty`` and ``offset`` benches copy each block once a seed with its own draws and run the seeds side by side, one ngspice thread a run.
+Mismatch is a threshold error of σ = 15 mV on every device whatever its size, drawn from 20 fixed seeds. The ``duty`` and ``offset`` benches copy each block once a seed with its own draws and run each seed in a deck of its own, one ngspice thread a run.
 
 The ``duty`` bench runs the path from the reference's 50 Ω source through ``rx``, the line, ``obuf``, the 100 fF spine and the feedback receiver, in the band and at the ``vctrl`` where the loop locks at 2.0 and 3.2 GHz. Every stage repeats the devices that set its edges (two pull-ups, four pull-downs, twelve footers and five keepers), so one threshold error moves an edge by a fraction of its own share.
 
@@ -742,7 +742,7 @@ These are hand runs of ``signoff sim signoff/deskew.toml duty --corner C`` (sche
 
 The ``offset`` bench builds one die per seed from both receivers, the detector, the pump and the bias, each part with its own threshold draws, and holds ``vctrl`` at a fixed level with a source. It finds the phase error at the pins at which the die puts no net charge on ``vctrl`` in a reference cycle, and adds half the line's edge split of the same seed at the same point. The receiver that feeds the feedback input carries the draws of that seed's path in the ``duty`` bench, so the line, the spine driver and the feedback receiver are one die too. Two lock points are measured in the band that 3.2 GHz uses, one at each end of the window that a band search leaves: ``vth_lm`` and ``vpre_s``. Each is run at the frequency whose period equals the nominal path delay there, held within 2.0 to 3.2 GHz. Every run starts from an operating point with the pump enabled, so its units run before the detector is released through ``pd_release``.
 
-A seed's zero is placed from the nominal transfer's slope and its own charge at the nominal zero, then read again at the grid points 4 ps apart on either side of the predicted zero. It is interpolated between two points of opposite charge, or taken from the line through its two nearest points where that lies within 1 ps of one of them. The pump with the bias, and the detector, are also run alone at the nominal zero, and the receivers' delay difference is read from a deck of the two receivers, so that every seed's error can be split into its parts. The bench prints a line for each seed with these parts.
+A seed's zero is found by secant steps. Its charge at the nominal zero gives the first step along the nominal transfer's slope, and every later step follows the line through the two points of least charge. Where that line would leave the two points that bracket the zero, the line across the bracket is used instead. The zero is taken once it lies within 1 ps of a point read, so a wide bracket is read again near its zero before it is trusted, and a seed that has not placed its zero after eight steps stops the bench. Each case runs in a deck of its own, because dice whose edges do not coincide share no time steps. The arm rises just before the first reference edge, so the release takes two cycles and the third reference cycle is read. The detector is also run alone at the nominal zero. The pump with the bias is run alone on the pump inputs that the nominal die records at its zero, replayed from a tenth of a cycle before the read cycle, because those inputs rest until then. The nominal pump's replay must match its own die to 0.1 ps at the nominal slope, or the bench stops. Replayed inputs leave out the small change that a seeded pump makes to the detector's outputs, which moved the pump parts by up to 0.17 ps at ``vth_lm`` against full dice (hand runs at ss, schematic). The receivers' delay difference is read from a deck of the two receivers, so that every seed's error can be split into its parts. The bench prints a line for each seed with these parts.
 
 .. list-table::
    :header-rows: 1

@@ -405,3 +405,9 @@ Current spread with mismatch (C5)
 Net leakage in hold
    The whole ``vctrl`` net in hold, with this pump, the filter, eight line footers and the comparators' inputs, draws 6.31 nA at ss at ``vth_hi`` against 5 nA. It is not yet split by contributor.
 
+
+Offset bench
+------------
+
+Zero read across a wide bracket
+   The bench took a die's zero from the line across any two points of opposite charge. At ss and ``vth_lm`` seed 7 was read at 9.3 and 81.3 ps, and that line put its zero at 68.4 ps, where the die still draws -0.39 fC a cycle. Its zero lies at 71.1 ps (+0.002 fC), so the static error was 2.7 ps low. Other seeds moved by up to 0.8 ps at ``vpre_s`` for the same reason. The bench now reads a seed again wherever its lines place the zero, and takes the zero only within 1 ps of a point read (hand runs of the bench at ss, schematic).

@@ -290,3 +290,85 @@ def test_receiver_delay_averages_both_edges_of_a_known_wave():
     assert offset.receiver_delay(swapped, "a", "b", 0.7) == pytest.approx(30e-12, abs=1.5e-12)
     with pytest.raises(OffsetError):
         offset.receiver_delay({"time": time, "v(a)": start, "v(b)": np.zeros_like(time)}, "a", "b", 0.7)
+
+
+# pump replay
+
+def test_corners_keep_the_vertices_of_a_known_wave():
+    time = np.linspace(0, 100e-12, 1001)
+    wave = np.interp(time, [0, 30e-12, 40e-12, 70e-12, 80e-12, 100e-12], [0, 0, 0.7, 0.7, 0, 0])
+    kept_time, kept_wave = offset.corners(time, wave, 1e-3)
+    assert kept_time == pytest.approx([0, 30e-12, 40e-12, 70e-12, 80e-12, 100e-12], abs=0.2e-12)
+    assert np.max(np.abs(np.interp(time, kept_time, kept_wave) - wave)) <= 1e-3
+    curve = 0.35 * (1 - np.cos(2 * np.pi * time / 100e-12))
+    kept_time, kept_wave = offset.corners(time, curve, 1e-3)
+    assert 10 < kept_time.size < 200
+    assert np.max(np.abs(np.interp(time, kept_time, kept_wave) - curve)) <= 1e-3
+
+
+def test_corners_refuse_a_garbled_wave():
+    with pytest.raises(MeasureError):
+        offset.corners([0.0, 1.0], [0.0], 1e-3)
+    with pytest.raises(MeasureError):
+        offset.corners([0.0, 1.0, 1.0], [0.0, 0.1, 0.2], 1e-3)
+    with pytest.raises(MeasureError):
+        offset.corners([0.0, 1.0], [0.0, float("nan")], 1e-3)
+    with pytest.raises(OffsetError):
+        offset.corners([0.0, 1.0], [0.0, 0.1], 0.0)
+
+
+def recorded(frequency, late=0.0):
+    """Pump inputs of one die: resting low, then up and dn pulses in the read cycle."""
+    period = 1 / frequency
+    begin = offset.start_time(frequency) + offset.FIRST * period
+    time = np.arange(0, offset.stop_time(frequency), 0.5e-12)
+    up = np.where((time > begin + 30e-12) & (time < begin + 60e-12), 0.7, 0.0)
+    dn = np.where((time > begin + 35e-12 + late) & (time < begin + 60e-12), 0.7, 0.0)
+    return {"time": time, "v(up_c0)": up, "v(dn_c0)": dn}, begin
+
+
+def test_replay_waves_move_the_read_cycle_to_the_start():
+    frequency = 3.0e9
+    columns, begin = recorded(frequency)
+    waves = offset.replay_waves(columns, frequency, 0.7)
+    shift = begin - offset.REPLAY_LEAD / frequency - offset.QUIET
+    for net, rise in (("up", 30e-12), ("dn", 35e-12)):
+        time, wave = waves[net]
+        assert time[0] == 0.0 and wave[0] == 0.0
+        assert np.interp(begin + rise + 1e-12 - shift, time, wave) == pytest.approx(0.7)
+        assert np.interp(begin + rise - 1e-12 - shift, time, wave) == pytest.approx(0.0)
+    late = offset.replay_waves(recorded(frequency, 5e-12)[0], frequency, 0.7)
+    assert np.interp(begin + 38e-12 - shift, *late["dn"]) == pytest.approx(0.0)
+
+
+def test_replay_waves_refuse_inputs_that_move_early_or_stop_short():
+    frequency = 3.0e9
+    columns, begin = recorded(frequency)
+    early = dict(columns, **{"v(up_c0)": np.where(columns["time"] < 0.1e-9, 0.7, columns["v(up_c0)"])})
+    with pytest.raises(OffsetError):
+        offset.replay_waves(early, frequency, 0.7)
+    short = {key: value[columns["time"] < begin + 0.5 / frequency] for key, value in columns.items()}
+    with pytest.raises(OffsetError):
+        offset.replay_waves(short, frequency, 0.7)
+    with pytest.raises(KeyError):
+        offset.replay_waves({"time": columns["time"], "v(up_c0)": columns["v(up_c0)"]}, frequency, 0.7)
+
+
+def test_replay_deck_drives_the_seeded_pump_from_both_waves():
+    text = leaf_text()
+    _, names = seeded_die(text, 2, 0.015)
+    columns, _ = recorded(3.0e9)
+    waves = offset.replay_waves(columns, 3.0e9, 0.7)
+    deck = offset.replay_deck(text, "", part_names(names, "pump"), waves, 3.0e9, 1, 0.3, 0.7, "out.data")
+    assert "Xpump_c0 up_c0 dn_c0 en b0 b1 b2 vctrl_c0 nbias_c0 pbias_c0 vdd 0 cp_s2" in deck
+    assert "Vup up_c0 0 pwl(" in deck and "Vdn dn_c0 0 pwl(" in deck and "bias_s2" in deck
+    assert "Xdet" not in deck and "Vq_c0 vctrl_c0 0 0.300000" in deck
+
+
+def test_pump_guesses_keep_the_pump_and_bias_alone():
+    values = offset.node_values(CASES / "offset_operating_point.data")
+    line = offset.pump_guesses(values)
+    assert line.startswith(".nodeset ") and "v(xpump_c0.dup)=0.325" in line
+    assert "xdet" not in line and "arm_c0" not in line and "v(up_c0)" not in line
+    with pytest.raises(OffsetError):
+        offset.pump_guesses({"xdet_c0.x1": 0.1})
