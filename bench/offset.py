@@ -27,9 +27,10 @@ EDGE = 15e-12
 QUIET = 50e-12
 LOGIC_OHMS = 1000
 
-# Arm rises after QUIET, 0.4 cycles ahead of the first reference edge, so that this edge samples it.
-# The release follows about 2.1 cycles after that edge through the synchroniser and its release
-# cells, so the charge of cycle two is read. The next cycle's charge lies within 0.15 ps of it at ss.
+# Arm rises after QUIET, a tenth of a cycle ahead of the first reference edge, and the first latch
+# takes it while that edge holds ref high. The release follows about two cycles later through the
+# synchroniser and its release cells, so the charge of cycle two is read. Charges match those of
+# a run armed a cycle later to 0.001 fC at ss. The next cycle's charge lies within 0.15 ps of it.
 ARM_LEAD = 0.1
 FIRST = 2
 STEP = 2e-12
