@@ -411,3 +411,6 @@ Offset bench
 
 Zero read across a wide bracket
    The bench took a die's zero from the line across any two points of opposite charge. At ss and ``vth_lm`` seed 7 was read at 9.3 and 81.3 ps, and that line put its zero at 68.4 ps, where the die still draws -0.39 fC a cycle. Its zero lies at 71.1 ps (+0.002 fC), so the static error was 2.7 ps low. Other seeds moved by up to 0.8 ps at ``vpre_s`` for the same reason. The bench now reads a seed again wherever its lines place the zero, and takes the zero only within 1 ps of a point read (hand runs of the bench at ss, schematic).
+
+Decks of several dice
+   Even at one error, dice with their own draws switch at slightly different times, so a deck of several dice takes every die's time steps. At ss and ``vth_lm`` four dice at the nominal zero took 18.1 CPU s in one deck and 14.1 s in four, and six cases at four errors took 41.9 s against 24.5 s. Every case now runs in a deck of its own, and the cost of the bench at ss fell from 1805 to about 920 CPU s with the secant search (hand runs, two at a time).
