@@ -19,36 +19,42 @@ from blocks import bits  # noqa: E402
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from mismatch import MismatchError, mismatch_settings, subckt  # noqa: E402
 from spicerun import ROOT, Setup, SimulationError, write_whole  # noqa: E402
-from transfer import charge_per_cycle, check_transfer, zero_error  # noqa: E402
+from transfer import charge_per_cycle, check_transfer  # noqa: E402
 
 FAST = 3.2e9
 BANDS = 8
 EDGE = 15e-12
-START = 0.2e-9
+QUIET = 50e-12
 LOGIC_OHMS = 1000
 
-# Arm rises in the low half of the first reference cycle. The release follows about 2.6 cycles
-# later through the synchroniser and its release cells, so the charge of cycle three is read. The
-# next cycle's charge lies within 0.15 ps of it at ss.
-ARM_PHASE = 0.6
-FIRST = 3
+# Arm rises after QUIET, a tenth of a cycle ahead of the first reference edge, and the first latch
+# takes it while that edge holds ref high. The release follows about two cycles later through the
+# synchroniser and its release cells, so the charge of cycle two is read. Charges match those of
+# a run armed a cycle later to 0.001 fC at ss. The next cycle's charge lies within 0.15 ps of it.
+ARM_LEAD = 0.1
+FIRST = 2
 STEP = 2e-12
 
 # The lock points lie at the two ends of the window that a search leaves.
 ENDS = ("vth_lm", "vpre_s")
 
-# The nominal transfer gives the zero and the slope. Each seed is then read at the nominal zero,
-# and at the two points of a grid on either side of the zero that the slope predicts. Cases of one
-# error share their time steps, so the grid keeps the errors of a deck few.
+# The nominal transfer gives the zero and the slope. Each seed is then read at the nominal zero and
+# again wherever its points so far place its zero, until that lies within NEAR of a point read.
 NOMINAL_ERRORS = np.array([-6, -2, 2, 6]) * 1e-12
-GRID = 4e-12
 NEAR = 1e-12
 
 # A badly matched pump flattens the transfer far from zero (a tenth of the nominal slope at 45 ps
 # at ss), so a seed's own line is trusted down to a twentieth of the nominal slope.
 SLOPE_RANGE = (0.05, 2.0)
 ROUNDS = 8
-GROUP = 10
+
+# The pump part is read by a seeded pump and bias alone, which replay the nominal die's pump inputs
+# from REPLAY_LEAD cycles before the read cycle, since those inputs rest until then. The waves are
+# kept to REPLAY_TOLERANCE of vdd, and the nominal pump's replay must match its own die to
+# REPLAY_MATCH of error at the nominal slope.
+REPLAY_LEAD = 0.1
+REPLAY_TOLERANCE = 0.002
+REPLAY_MATCH = 0.1e-12
 
 # Each part of a die takes its own draws, so that a part run alone has the draws it has in the die.
 # The feedback receiver takes the draws of the duty bench's path of the same seed.
@@ -119,11 +125,17 @@ def part_names(names, part):
 
 # deck
 
+def start_time(frequency):
+    """The first rising edge of the reference."""
+    return QUIET + ARM_LEAD / frequency
+
+
 def stop_time(frequency):
-    return START + (FIRST + 1) / frequency + EDGE
+    return start_time(frequency) + (FIRST + 1) / frequency + EDGE
 
 
-def detector_deck(text, cells, cases, frequency, band, vctrl, vdd, data, guesses="", operating_point=False):
+def detector_deck(text, cells, cases, frequency, band, vctrl, vdd, data, guesses="", operating_point=False,
+                  nodes=()):
     """Both receivers, detector, pump and bias for every (names, error) case, vctrl held by a source in each.
 
     The run starts from an
@@ -132,18 +144,18 @@ def detector_deck(text, cells, cases, frequency, band, vctrl, vdd, data, guesses
     2 ps alone.
     """
     period = 1 / frequency
-    arm_at = START + ARM_PHASE * period
+    start = start_time(frequency)
     width = period / 2 - EDGE
     lines = [cells, guesses, "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
-             f"Vref sr 0 pulse(0 {{vdd}} {START:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})",
-             f"Varm sa 0 pwl(0 0 {arm_at:.6e} 0 {arm_at + EDGE:.6e} {{vdd}})",
+             f"Vref sr 0 pulse(0 {{vdd}} {start:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})",
+             f"Varm sa 0 pwl(0 0 {QUIET:.6e} 0 {QUIET + EDGE:.6e} {{vdd}})",
              "Vtrial st 0 0", "Vgate sg 0 {vdd}"]
     lines += [f"Vb{position} b{position} 0 {{vdd*{bit}}}" for position, bit in enumerate(bits(band))]
 
     # one feedback source for each error
     errors = sorted({error for _, error in cases})
     for number, error in enumerate(errors):
-        lines.append(f"Vfb{number} sf{number} 0 pulse(0 {{vdd}} {START + period + error:.6e} {EDGE} {EDGE} "
+        lines.append(f"Vfb{number} sf{number} 0 pulse(0 {{vdd}} {start + period + error:.6e} {EDGE} {EDGE} "
                      f"{width:.6e} {period:.6e})")
 
     # one die for each case
@@ -173,9 +185,9 @@ def detector_deck(text, cells, cases, frequency, band, vctrl, vdd, data, guesses
                                   "set wr_singlescale", "set wr_vecnames", "tran 1p 2p 0 1p", f"wrdata {data} all",
                                   ".endc"])
     stop = stop_time(frequency)
-    currents = " ".join(f"i(Vq_c{index})" for index in range(len(cases)))
+    vectors = " ".join([*(f"i(Vq_c{index})" for index in range(len(cases))), *nodes])
     lines += [".option method=trap rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", f"save {currents}", f"tran 1p {stop:.6e} 0 {STEP:g}", f"wrdata {data} {currents}",
+              "set wr_vecnames", f"save {vectors}", f"tran 1p {stop:.6e} 0 {STEP:g}", f"wrdata {data} {vectors}",
               ".endc"]
     return "\n".join(lines)
 
@@ -194,6 +206,16 @@ def guess_lines(values, count):
                                             for name, value in nodes.items()) for index in range(count))
 
 
+def pump_guesses(values):
+    """A .nodeset line for the pump and bias of case c0 alone."""
+    nets = {net for port, net in pump_nets("c0").items() if net.endswith("_c0") and port not in ("up", "dn")}
+    nodes = {name: value for name, value in values.items()
+             if "#" not in name and (name.split(".")[0] in ("xpump_c0", "xbias_c0") or name in nets)}
+    if not any(name.startswith("xpump_c0.") for name in nodes):
+        raise OffsetError("the operating point holds no node of the pump of case c0")
+    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes.items())
+
+
 def node_values(path):
     """Every node voltage at time zero of a wrdata file of all vectors, by lower-case name."""
     try:
@@ -208,6 +230,77 @@ def node_values(path):
             for name, value in zip(header[1:], first[1:]) if not name.lower().startswith("i(")}
 
 
+# pump replay
+
+def corners(time, wave, tolerance):
+    """The fewest samples of a wave whose straight lines stay within `tolerance` of every sample."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise MeasureError("time and wave must be equal one-dimensional arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the wave has a value that is not a number or a time that does not rise")
+    if not tolerance > 0:
+        raise OffsetError("the tolerance must be positive")
+    kept, anchor = [0], 0
+    for index in range(2, time.size):
+        span = slice(anchor + 1, index)
+        share = (time[span] - time[anchor]) / (time[index] - time[anchor])
+        if np.any(np.abs(wave[anchor] + share * (wave[index] - wave[anchor]) - wave[span]) > tolerance):
+            anchor = index - 1
+            kept.append(anchor)
+    kept.append(time.size - 1)
+    return time[kept], wave[kept]
+
+
+def replay_source(name, net, time, wave):
+    """A PWL source that plays a wave onto a net, eight points a line."""
+    pairs = [f"{moment:.6e} {level:.5f}" for moment, level in zip(time, wave)]
+    rows = [" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    return "\n".join([f"{name} {net} 0 pwl(", *(f"+ {row}" for row in rows), "+ )"])
+
+
+def replay_waves(columns, frequency, vdd):
+    """The recorded pump inputs from just before the read cycle on, moved to start at QUIET.
+
+    A replay starts from the pump's operating point, so the inputs must rest until then.
+    """
+    period = 1 / frequency
+    begin = start_time(frequency) + (FIRST - REPLAY_LEAD) * period
+    time = np.asarray(columns["time"], float)
+    waves = {}
+    for net in ("up", "dn"):
+        wave = np.asarray(columns[f"v({net}_c0)"], float)
+        before = time <= begin
+        if not np.any(before) or time[-1] < begin + period:
+            raise OffsetError(f"the recorded {net} does not cover the read cycle")
+        if np.ptp(wave[before]) > vdd / 20:
+            raise OffsetError(f"{net} moves before the read cycle, so a replay would miss it")
+        after = time > begin
+        moments = np.concatenate([[begin], time[after]]) - begin + QUIET
+        levels = np.concatenate([[np.interp(begin, time, wave)], wave[after]])
+        waves[net] = corners(np.concatenate([[0.0], moments]), np.concatenate([[levels[0]], levels]),
+                             REPLAY_TOLERANCE * vdd)
+    return waves
+
+
+def replay_deck(text, cells, names, waves, frequency, band, vctrl, vdd, data, guesses=""):
+    """One pump and bias whose inputs replay the recorded waves, vctrl held by a source."""
+    period = 1 / frequency
+    nets = pump_nets("c0")
+    lines = [cells, guesses, "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}"]
+    lines += [f"Vb{position} b{position} 0 {{vdd*{bit}}}" for position, bit in enumerate(bits(band))]
+    lines += [replay_source(f"V{net}", nets[net], *waves[net]) for net in ("up", "dn")]
+    lines += [instance(text, "bias", "Xbias_c0", nets, names["bias"]),
+              instance(text, "cp", "Xpump_c0", nets, names["cp"]),
+              f"Vq_c0 vctrl_c0 0 {vctrl:.6f}"]
+    lines += [f"Cw_{node}_c0 {node}_c0 0 {{cwire}}" for node in ("up", "dn", "nbias", "pbias")]
+    stop = QUIET + (REPLAY_LEAD + 1) * period + EDGE
+    lines += [".option method=trap rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "save i(Vq_c0)", f"tran 1p {stop:.6e} 0 {STEP:g}", f"wrdata {data} i(Vq_c0)",
+              ".endc"]
+    return "\n".join(lines)
+
+
 # measurements
 
 def sort_points(error, charge):
@@ -216,14 +309,6 @@ def sort_points(error, charge):
         raise MeasureError("error and charge must be equal arrays")
     order = np.argsort(error)
     return error[order], charge[order]
-
-
-def balanced_error(error, charge):
-    """The error of zero charge from points of one case in any order, the charge rising through it."""
-    error, charge = check_transfer(*sort_points(error, charge))
-    if charge[-1] <= charge[0]:
-        raise OffsetError("the charge does not rise with the error, so the pump inputs are swapped")
-    return zero_error(error, charge)
 
 
 def transfer_slope(error, charge):
@@ -235,13 +320,18 @@ def transfer_slope(error, charge):
     return slope
 
 
+def line_slope(error, charge, first, second):
+    return float((charge[second] - charge[first]) / (error[second] - error[first]))
+
+
 def seed_zero(error, charge, slope, near=NEAR, slope_range=SLOPE_RANGE):
     """The zero of one die from its points so far, as (zero, None), or (None, the next error to read).
 
-    Neighbouring points of opposite sign bracket the zero. Otherwise the line through the two points
-    nearest to it may place the zero up to `near` beyond them. A line whose slope lies outside
-    slope_range times the nominal slope is not trusted, and the nominal slope is used from the
-    nearest point instead.
+    One point steps to the zero along the nominal slope. More points place it on the secant through
+    the two points of least charge, and the zero is taken once it lies within `near` of a point read.
+    Where the secant leaves the bracket of opposite charges, or its slope lies outside slope_range
+    times the nominal slope, the line through the bracket, or else the nominal slope from the point
+    of least charge, is used instead.
     """
     if not slope > 0:
         raise OffsetError("the nominal slope must be positive")
@@ -251,26 +341,30 @@ def seed_zero(error, charge, slope, near=NEAR, slope_range=SLOPE_RANGE):
             raise MeasureError("one error needs one finite charge")
         return (float(error[0]), None) if charge[0] == 0 else (None, float(error[0] - charge[0] / slope))
     error, charge = check_transfer(*sort_points(error, charge))
-    if np.any(charge == 0) or np.any(charge[:-1] * charge[1:] < 0):
-        return balanced_error(error, charge), None
-    nearest = np.argsort(np.abs(charge))[:2]
-    (first, second) = sorted(nearest)
-    line = (charge[second] - charge[first]) / (error[second] - error[first])
-    if not slope_range[0] * slope <= line <= slope_range[1] * slope:
-        best = nearest[0]
-        return None, float(error[best] - charge[best] / slope)
-    zero = float(error[first] - charge[first] / line)
+    if np.any(charge == 0):
+        return float(error[np.argmax(charge == 0)]), None
+
+    # secant through the two points of least charge
+    nearest = np.argsort(np.abs(charge))
+    line = line_slope(error, charge, *nearest[:2])
+    trusted = slope_range[0] * slope <= line <= slope_range[1] * slope
+    zero = float(error[nearest[0]] - charge[nearest[0]] / line) if trusted else None
+
+    # bracket nearest the least charge
+    changes = np.nonzero(charge[:-1] * charge[1:] < 0)[0]
+    if changes.size:
+        low = int(min(changes, key=lambda index: min(abs(index - nearest[0]), abs(index + 1 - nearest[0]))))
+        if charge[low + 1] < charge[low]:
+            raise OffsetError("the charge falls through zero, so the pump inputs are swapped")
+        if not (trusted and error[low] < zero < error[low + 1]):
+            zero = float(error[low] - charge[low] / line_slope(error, charge, low, low + 1))
+            trusted = True
+
+    if not trusted:
+        return None, float(error[nearest[0]] - charge[nearest[0]] / slope)
     if np.min(np.abs(error - zero)) <= near:
         return zero, None
     return None, zero
-
-
-def grid_pair(estimate, origin, spacing=GRID):
-    """The grid points origin + k * spacing just below and just above an estimate."""
-    if not spacing > 0 or not np.isfinite(estimate):
-        raise OffsetError("the grid needs a positive spacing and a finite estimate")
-    below = origin + np.floor((estimate - origin) / spacing) * spacing
-    return float(below), float(below + spacing)
 
 
 def static_errors(zeros, splits):
@@ -362,55 +456,66 @@ def operating_point(setup, text, frequency, band, vctrl):
     return values
 
 
-def deck_charges(setup, name, text, cells, cases, frequency, band, vctrl, values):
-    """Charge per cycle of every case, from one deck."""
+def deck_charge(setup, name, text, cells, names, error, frequency, band, vctrl, values):
+    """Charge per cycle of one die at one error, from a deck of its own."""
     data = setup.folder / f"{name}.data"
     setup.run(name, f"detector and pump with mismatch, {frequency / 1e9:.3f} GHz, band {band}",
-              detector_deck(text, cells, cases, frequency, band, vctrl, setup.vdd, data,
-                            guess_lines(values, len(cases))))
-    columns = read_wrdata(data, [f"i(Vq_c{index})" for index in range(len(cases))])
+              detector_deck(text, cells, [(names, error)], frequency, band, vctrl, setup.vdd, data,
+                            guess_lines(values, 1)))
+    columns = read_wrdata(data, ["i(Vq_c0)"])
     period = 1 / frequency
-    return [charge_per_cycle(columns["time"], columns[f"i(Vq_c{index})"], START + FIRST * period, period, 1)
-            for index in range(len(cases))]
-
-
-def group_charges(setup, name, text, cells, cases, frequency, band, vctrl, values):
-    """Charges of a group of cases; a group whose transient fails is halved and run again.
-
-    A large deck of released detectors can fail with a timestep too small where its parts run alone.
-    """
-    try:
-        return deck_charges(setup, name, text, cells, cases, frequency, band, vctrl, values)
-    except SimulationError:
-        log = (setup.folder / f"{name}.log").read_text().lower()
-        if len(cases) == 1 or "timestep too small" not in log:
-            raise
-        print(f"  {name}: timestep too small with {len(cases)} cases, running them in two halves", flush=True)
-    half = len(cases) // 2
-    return (group_charges(setup, f"{name}a", text, cells, cases[:half], frequency, band, vctrl, values)
-            + group_charges(setup, f"{name}b", text, cells, cases[half:], frequency, band, vctrl, values))
+    start = start_time(frequency) + FIRST * period
+    return charge_per_cycle(columns["time"], columns["i(Vq_c0)"], start, period, 1)
 
 
 def charges(setup, name, text, definitions, cases, frequency, band, vctrl, values, jobs=1):
-    """Charges of every (key, names, error) case, in decks of GROUP, `jobs` decks at a time.
+    """Charges of every (key, names, error) case, one case a deck and `jobs` decks at a time.
 
-    Each deck holds the seeded copies of its own cases only.
+    Dice whose edges do not coincide share no time steps, so a deck of several dice takes every
+    die's steps and costs more than the same dice run one a deck.
     """
-    groups = [cases[start:start + GROUP] for start in range(0, len(cases), GROUP)]
-
     def run(item):
-        number, group = item
-        keys = dict.fromkeys(key for key, _, _ in group if key in definitions)
-        cells = "\n".join(definitions[key] for key in keys)
-        return group_charges(setup, f"{name}_{number}", text, cells, [(names, error) for _, names, error in group],
-                             frequency, band, vctrl, values)
+        number, (key, names, error) = item
+        return deck_charge(setup, f"{name}_{number}", text, definitions.get(key, ""), names, error, frequency,
+                           band, vctrl, values)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return [value for part in pool.map(run, enumerate(groups)) for value in part]
+        return list(pool.map(run, enumerate(cases)))
 
 
-def solve(setup, name, text, definitions, dice, points, slope, origin, where, jobs=1):
-    """Read each die on the grid around the error that seed_zero asks for until its zero is placed.
+def nominal_pulses(setup, text, error, frequency, band, vctrl, values):
+    """Charge and pump inputs of the nominal die at one error."""
+    data = setup.folder / "nominal_pulses.data"
+    nodes = ("v(up_c0)", "v(dn_c0)")
+    setup.run("nominal_pulses", f"nominal detector and pump, pump inputs, {frequency / 1e9:.3f} GHz, band {band}",
+              detector_deck(text, "", [(NOMINAL, error)], frequency, band, vctrl, setup.vdd, data,
+                            guess_lines(values, 1), nodes=nodes))
+    columns = read_wrdata(data, ["i(Vq_c0)", *nodes])
+    period = 1 / frequency
+    start = start_time(frequency) + FIRST * period
+    return charge_per_cycle(columns["time"], columns["i(Vq_c0)"], start, period, 1), columns
+
+
+def replay_charges(setup, name, text, definitions, cases, waves, frequency, band, vctrl, values, jobs=1):
+    """Charges of every (key, names) pump and bias replaying the waves, one a deck."""
+    period = 1 / frequency
+
+    def run(item):
+        number, (key, names) = item
+        label = f"{name}_{number}"
+        data = setup.folder / f"{label}.data"
+        setup.run(label, f"pump and bias with mismatch, replayed inputs, {frequency / 1e9:.3f} GHz, band {band}",
+                  replay_deck(text, definitions.get(key, ""), names, waves, frequency, band, vctrl, setup.vdd, data,
+                              pump_guesses(values)))
+        columns = read_wrdata(data, ["i(Vq_c0)"])
+        return charge_per_cycle(columns["time"], columns["i(Vq_c0)"], QUIET + REPLAY_LEAD * period, period, 1)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(run, enumerate(cases)))
+
+
+def solve(setup, name, text, definitions, dice, points, slope, where, jobs=1):
+    """Read each die at the error that seed_zero asks for until its zero is placed.
 
     At most ROUNDS runs are made. `where` is (frequency, band, vctrl, node values) of the end.
     """
@@ -421,19 +526,15 @@ def solve(setup, name, text, definitions, dice, points, slope, origin, where, jo
             if key in zeros:
                 continue
             zero, following = seed_zero(*points[key], slope)
-            if zero is not None:
+            if zero is None:
+                wanted[key] = following
+            else:
                 zeros[key] = zero
-                continue
-            wanted[key] = [error for error in grid_pair(following, origin)
-                           if not np.any(np.isclose(points[key][0], error, rtol=0, atol=1e-15))]
-            if not wanted[key]:
-                raise OffsetError(f"{key} asks again for errors already read")
         if not wanted:
             return zeros
         if number == ROUNDS:
             break
-        cases = sorted(((key, dice[key], error) for key, errors in wanted.items() for error in errors),
-                       key=lambda case: case[2])
+        cases = [(key, dice[key], error) for key, error in wanted.items()]
         values = charges(setup, f"{name}_{number}", text, definitions, cases, *where, jobs)
         for (key, _, error), value in zip(cases, values):
             points[key][0].append(error)
@@ -452,24 +553,33 @@ def zero_errors(setup, text, frequency, band, vctrl, seeds, sigma_vt, jobs=1):
     measured = charges(setup, "nominal", text, {}, cases, *where, jobs)
     slope = transfer_slope(NOMINAL_ERRORS, measured)
     points = {"nominal": (list(NOMINAL_ERRORS), measured)}
-    nominal = solve(setup, "nominal_more", text, {}, {"nominal": NOMINAL}, points, slope, NOMINAL_ERRORS[0], where,
-                    jobs)["nominal"]
+    nominal = solve(setup, "nominal_more", text, {}, {"nominal": NOMINAL}, points, slope, where, jobs)["nominal"]
     print(f"  nominal zero at {nominal * 1e12:+.2f} ps, slope {slope * 1e3:.3f} fC/ps", flush=True)
 
-    # each die, and its pump and detector alone, at the nominal zero
+    # each die, and its detector alone, at the nominal zero
     definitions, dice = {}, {}
     for seed in seeds:
         definitions[seed], dice[seed] = seeded_die(text, seed, sigma_vt)
     cases = [(seed, dice[seed], nominal) for seed in seeds]
-    cases += [(seed, part_names(dice[seed], part), nominal) for part in ("pump", "detector") for seed in seeds]
+    cases += [(seed, part_names(dice[seed], "detector"), nominal) for seed in seeds]
     measured = charges(setup, "seeds", text, definitions, cases, *where, jobs)
     count = len(seeds)
     points = {seed: ([nominal], [value]) for seed, value in zip(seeds, measured[:count])}
-    parts = {part: [-value / slope for value in measured[count * (number + 1):count * (number + 2)]]
-             for number, part in enumerate(("pump", "detector"))}
+    detector = [-value / slope for value in measured[count:]]
+
+    # each pump and bias alone on the nominal die's pump inputs
+    own, columns = nominal_pulses(setup, text, nominal, *where)
+    waves = replay_waves(columns, frequency, setup.vdd)
+    cases = [("nominal", NOMINAL)] + [(seed, part_names(dice[seed], "pump")) for seed in seeds]
+    replayed = replay_charges(setup, "pumps", text, definitions, cases, waves, *where, jobs)
+    if abs(replayed[0] - own) > REPLAY_MATCH * slope:
+        raise OffsetError(f"the nominal pump's replay draws {replayed[0] * 1e15:+.3f} fC against "
+                          f"{own * 1e15:+.3f} fC in its own die")
+    print(f"  replayed nominal pump {replayed[0] * 1e15:+.3f} fC, own die {own * 1e15:+.3f} fC", flush=True)
+    parts = {"pump": [-value / slope for value in replayed[1:]], "detector": detector}
 
     # each die's own zero
-    zeros = solve(setup, "seeds_more", text, definitions, dice, points, slope, nominal, where, jobs)
+    zeros = solve(setup, "seeds_more", text, definitions, dice, points, slope, where, jobs)
     return {"nominal": nominal, "slope": slope, "zeros": [zeros[seed] for seed in seeds], "parts": parts,
             "points": points, "definitions": definitions, "dice": dice}
 
@@ -479,7 +589,7 @@ def receiver_shifts(setup, dice, definitions, frequency):
     edges averaged, each loaded as in the duty bench. This is the receivers' share of the zero."""
     period = 1 / frequency
     width = period / 2 - EDGE
-    lines = ["Vdd vdd 0 {vdd}", f"Vs src 0 pulse(0 {{vdd}} {START:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})"]
+    lines = ["Vdd vdd 0 {vdd}", f"Vs src 0 pulse(0 {{vdd}} {QUIET:.6e} {EDGE} {EDGE} {width:.6e} {period:.6e})"]
     keys = list(dice)
     for key in keys:
         for side in ("rx_ref", "rx_fb"):
@@ -489,7 +599,7 @@ def receiver_shifts(setup, dice, definitions, frequency):
                       f"Cw_{case} out_{case} 0 {{cwire}}"]
     nodes = " ".join(f"v(in_{side}_{key}) v(out_{side}_{key})" for key in keys for side in ("rx_ref", "rx_fb"))
     data = setup.folder / "receivers.data"
-    stop = START + 3 * period
+    stop = QUIET + 3 * period
     lines += [".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save {nodes}", f"tran 0.2p {stop:.6e} 0 0.5p", f"wrdata {data} {nodes}", ".endc"]
     cells = "\n".join(subckt(definitions[key], dice[key][side]) for key in keys for side in ("rx_ref", "rx_fb"))

@@ -11,9 +11,9 @@ sys.path.insert(0, str(ROOT / "bench"))
 import duty  # noqa: E402
 import offset  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from offset import (DISARMED, NOMINAL, OffsetError, balanced_error, detector_deck, end_frequency,  # noqa: E402
-                    instance, lock_band, part_names, pump_nets, seed_zero, seeded_die, static_errors,
-                    transfer_slope, worst_abs)
+from offset import (DISARMED, NOMINAL, OffsetError, detector_deck, end_frequency, instance,  # noqa: E402
+                    lock_band, part_names, pump_nets, seed_zero, seeded_die, static_errors, transfer_slope,
+                    worst_abs)
 
 SLOPE = 0.5e-15 / 1e-12
 PS = 1e-12
@@ -52,13 +52,35 @@ def test_a_far_zero_is_read_again_there():
     assert zero is None and following == pytest.approx(-9 * PS, abs=1e-3 * PS)
 
 
-def test_a_bracketed_zero_is_interpolated_in_either_order():
+def test_a_bracketed_zero_near_a_point_is_taken_in_either_order():
     charge = line(-1.5 * PS, 0.7 * SLOPE)
-    errors = [2 * PS, -4 * PS, 0.0]
+    errors = [2 * PS, -4 * PS, -1 * PS]
     zero, following = seed_zero(errors, charge(errors), SLOPE)
     assert following is None and zero == pytest.approx(-1.5 * PS, abs=1e-3 * PS)
     zero, _ = seed_zero(errors[::-1], charge(errors)[::-1], SLOPE)
     assert zero == pytest.approx(-1.5 * PS, abs=1e-3 * PS)
+
+
+def test_a_wide_bracket_is_read_again_at_its_zero():
+    charge = line(1.5 * PS, 0.7 * SLOPE)
+    errors = [-6 * PS, 8 * PS]
+    zero, following = seed_zero(errors, charge(errors), SLOPE)
+    assert zero is None and following == pytest.approx(1.5 * PS, abs=1e-3 * PS)
+
+
+def test_a_secant_that_leaves_the_bracket_gives_way_to_the_bracket():
+    errors = [-2 * PS, 0.0, 4 * PS]
+    charges = [-1 * SLOPE * PS, 0.5 * SLOPE * PS, 0.9 * SLOPE * PS]
+    zero, following = seed_zero(errors, charges, SLOPE)
+    assert following is None and zero == pytest.approx(-2 / 3 * PS, abs=1e-3 * PS)
+    zero, _ = seed_zero(errors[::-1], charges[::-1], SLOPE)
+    assert zero == pytest.approx(-2 / 3 * PS, abs=1e-3 * PS)
+
+
+def test_a_falling_bracket_means_swapped_pump_inputs():
+    errors = [-4 * PS, 0.0, 4 * PS]
+    with pytest.raises(OffsetError):
+        seed_zero(errors, -line(1 * PS)(errors), SLOPE)
 
 
 def test_an_untrusted_line_falls_back_on_the_nominal_slope():
@@ -101,32 +123,26 @@ def fake_charges(zeros, slopes):
     return charges, calls
 
 
-def test_solve_reads_the_grid_on_either_side_of_the_estimate(monkeypatch):
+def test_solve_reads_each_die_at_its_predicted_zero(monkeypatch):
     zeros = {"a": 7 * PS, "b": -12 * PS, "c": 0.4 * PS}
     slopes = {"a": 1.4 * SLOPE, "b": 0.75 * SLOPE, "c": SLOPE}
     charges, calls = fake_charges(zeros, slopes)
     monkeypatch.setattr(offset, "charges", charges)
     dice = {key: {"det_pd": key} for key in zeros}
     points = {key: ([0.0], [slopes[key] * -zeros[key]]) for key in zeros}
-    found = offset.solve(None, "test", "", {}, dice, points, SLOPE, 0.0, (3.2e9, 0, 0.3, {}))
+    found = offset.solve(None, "test", "", {}, dice, points, SLOPE, (3.2e9, 0, 0.3, {}))
     assert found == {key: pytest.approx(zeros[key], abs=1e-3 * PS) for key in zeros}
-    assert calls == [5]
-    assert sorted(points["a"][0]) == pytest.approx([0.0, 8 * PS, 12 * PS])
-    assert sorted(points["c"][0]) == pytest.approx([0.0, 4 * PS])
+    assert calls == [3, 2]
+    assert points["a"][0] == pytest.approx([0.0, 9.8 * PS, 7 * PS])
+    assert points["b"][0] == pytest.approx([0.0, -9 * PS, -12 * PS])
+    assert points["c"][0] == pytest.approx([0.0, 0.4 * PS])
 
 
 def test_solve_stops_after_its_rounds_on_a_flat_transfer(monkeypatch):
     monkeypatch.setattr(offset, "charges", lambda *args, **kwargs: [SLOPE * PS] * len(args[4]))
     with pytest.raises(OffsetError):
         offset.solve(None, "test", "", {}, {"flat": {"det_pd": "flat"}}, {"flat": ([0.0], [SLOPE * PS])}, SLOPE,
-                     0.0, (3.2e9, 0, 0.3, {}))
-
-
-def test_grid_pair_lies_on_either_side_in_both_directions():
-    assert offset.grid_pair(9.8 * PS, 0.0) == (pytest.approx(8 * PS), pytest.approx(12 * PS))
-    assert offset.grid_pair(-9 * PS, 1 * PS) == (pytest.approx(-11 * PS), pytest.approx(-7 * PS))
-    with pytest.raises(OffsetError):
-        offset.grid_pair(float("nan"), 0.0)
+                     (3.2e9, 0, 0.3, {}))
 
 
 # transfer, static error and worst
@@ -137,22 +153,6 @@ def test_transfer_slope_of_a_known_line_in_any_order():
     assert transfer_slope(errors[::-1], line(1 * PS, 2 * SLOPE)(errors[::-1])) == pytest.approx(2 * SLOPE, rel=1e-6)
     with pytest.raises(OffsetError):
         transfer_slope(errors, -line(1 * PS)(errors))
-
-
-def test_balanced_error_of_a_known_transfer_in_any_order():
-    errors = np.array([-5, 1, 7]) * PS
-    charge = SLOPE * (errors - 3 * PS)
-    assert balanced_error(errors, charge) == pytest.approx(3 * PS, abs=0.001 * PS)
-    assert balanced_error(errors[::-1], charge[::-1]) == pytest.approx(3 * PS, abs=0.001 * PS)
-    assert balanced_error(errors, SLOPE * (errors + 2 * PS)) == pytest.approx(-2 * PS, abs=0.001 * PS)
-
-
-def test_balanced_error_refuses_a_falling_or_unbracketed_transfer():
-    errors = np.array([-5, 1, 7]) * PS
-    with pytest.raises(OffsetError):
-        balanced_error(errors, -SLOPE * (errors - 3 * PS))
-    with pytest.raises(MeasureError):
-        balanced_error(errors, SLOPE * (errors + 10 * PS))
 
 
 def test_static_error_adds_half_the_split_on_the_worse_edge():
@@ -290,3 +290,85 @@ def test_receiver_delay_averages_both_edges_of_a_known_wave():
     assert offset.receiver_delay(swapped, "a", "b", 0.7) == pytest.approx(30e-12, abs=1.5e-12)
     with pytest.raises(OffsetError):
         offset.receiver_delay({"time": time, "v(a)": start, "v(b)": np.zeros_like(time)}, "a", "b", 0.7)
+
+
+# pump replay
+
+def test_corners_keep_the_vertices_of_a_known_wave():
+    time = np.linspace(0, 100e-12, 1001)
+    wave = np.interp(time, [0, 30e-12, 40e-12, 70e-12, 80e-12, 100e-12], [0, 0, 0.7, 0.7, 0, 0])
+    kept_time, kept_wave = offset.corners(time, wave, 1e-3)
+    assert kept_time == pytest.approx([0, 30e-12, 40e-12, 70e-12, 80e-12, 100e-12], abs=0.2e-12)
+    assert np.max(np.abs(np.interp(time, kept_time, kept_wave) - wave)) <= 1e-3
+    curve = 0.35 * (1 - np.cos(2 * np.pi * time / 100e-12))
+    kept_time, kept_wave = offset.corners(time, curve, 1e-3)
+    assert 10 < kept_time.size < 200
+    assert np.max(np.abs(np.interp(time, kept_time, kept_wave) - curve)) <= 1e-3
+
+
+def test_corners_refuse_a_garbled_wave():
+    with pytest.raises(MeasureError):
+        offset.corners([0.0, 1.0], [0.0], 1e-3)
+    with pytest.raises(MeasureError):
+        offset.corners([0.0, 1.0, 1.0], [0.0, 0.1, 0.2], 1e-3)
+    with pytest.raises(MeasureError):
+        offset.corners([0.0, 1.0], [0.0, float("nan")], 1e-3)
+    with pytest.raises(OffsetError):
+        offset.corners([0.0, 1.0], [0.0, 0.1], 0.0)
+
+
+def recorded(frequency, late=0.0):
+    """Pump inputs of one die: resting low, then up and dn pulses in the read cycle."""
+    period = 1 / frequency
+    begin = offset.start_time(frequency) + offset.FIRST * period
+    time = np.arange(0, offset.stop_time(frequency), 0.5e-12)
+    up = np.where((time > begin + 30e-12) & (time < begin + 60e-12), 0.7, 0.0)
+    dn = np.where((time > begin + 35e-12 + late) & (time < begin + 60e-12), 0.7, 0.0)
+    return {"time": time, "v(up_c0)": up, "v(dn_c0)": dn}, begin
+
+
+def test_replay_waves_move_the_read_cycle_to_the_start():
+    frequency = 3.0e9
+    columns, begin = recorded(frequency)
+    waves = offset.replay_waves(columns, frequency, 0.7)
+    shift = begin - offset.REPLAY_LEAD / frequency - offset.QUIET
+    for net, rise in (("up", 30e-12), ("dn", 35e-12)):
+        time, wave = waves[net]
+        assert time[0] == 0.0 and wave[0] == 0.0
+        assert np.interp(begin + rise + 1e-12 - shift, time, wave) == pytest.approx(0.7)
+        assert np.interp(begin + rise - 1e-12 - shift, time, wave) == pytest.approx(0.0)
+    late = offset.replay_waves(recorded(frequency, 5e-12)[0], frequency, 0.7)
+    assert np.interp(begin + 38e-12 - shift, *late["dn"]) == pytest.approx(0.0)
+
+
+def test_replay_waves_refuse_inputs_that_move_early_or_stop_short():
+    frequency = 3.0e9
+    columns, begin = recorded(frequency)
+    early = dict(columns, **{"v(up_c0)": np.where(columns["time"] < 0.1e-9, 0.7, columns["v(up_c0)"])})
+    with pytest.raises(OffsetError):
+        offset.replay_waves(early, frequency, 0.7)
+    short = {key: value[columns["time"] < begin + 0.5 / frequency] for key, value in columns.items()}
+    with pytest.raises(OffsetError):
+        offset.replay_waves(short, frequency, 0.7)
+    with pytest.raises(KeyError):
+        offset.replay_waves({"time": columns["time"], "v(up_c0)": columns["v(up_c0)"]}, frequency, 0.7)
+
+
+def test_replay_deck_drives_the_seeded_pump_from_both_waves():
+    text = leaf_text()
+    _, names = seeded_die(text, 2, 0.015)
+    columns, _ = recorded(3.0e9)
+    waves = offset.replay_waves(columns, 3.0e9, 0.7)
+    deck = offset.replay_deck(text, "", part_names(names, "pump"), waves, 3.0e9, 1, 0.3, 0.7, "out.data")
+    assert "Xpump_c0 up_c0 dn_c0 en b0 b1 b2 vctrl_c0 nbias_c0 pbias_c0 vdd 0 cp_s2" in deck
+    assert "Vup up_c0 0 pwl(" in deck and "Vdn dn_c0 0 pwl(" in deck and "bias_s2" in deck
+    assert "Xdet" not in deck and "Vq_c0 vctrl_c0 0 0.300000" in deck
+
+
+def test_pump_guesses_keep_the_pump_and_bias_alone():
+    values = offset.node_values(CASES / "offset_operating_point.data")
+    line = offset.pump_guesses(values)
+    assert line.startswith(".nodeset ") and "v(xpump_c0.dup)=0.325" in line
+    assert "xdet" not in line and "arm_c0" not in line and "v(up_c0)" not in line
+    with pytest.raises(OffsetError):
+        offset.pump_guesses({"xdet_c0.x1": 0.1})
