@@ -11,7 +11,7 @@ module reset_tb;
     logic       reg_we;
 
     logic [2:0] band;
-    logic       pre_s, pre_l, pump_en, arm, trial, spine_en, lock, cal_fail;
+    logic       pre_s, pre_l, pre_m, pump_en, arm, trial, spine_en, lock, cal_fail;
     logic [7:0] reg_rdata;
 
     deskew_ctrl dut (.*);
@@ -23,6 +23,7 @@ module reset_tb;
         $display("check %s band %b", phase, band);
         $display("check %s pre_s %b", phase, pre_s);
         $display("check %s pre_l %b", phase, pre_l);
+        $display("check %s pre_m %b", phase, pre_m);
         $display("check %s pump_en %b", phase, pump_en);
         $display("check %s arm %b", phase, arm);
         $display("check %s trial %b", phase, trial);

@@ -9,7 +9,8 @@ from pathlib import Path
 
 from .closed_form import lock_cycles_det, lock_cycles_set, reduction_pct
 
-LEVEL_KEYS = ("vth_hi", "vth_lo", "vth_lm", "vpre_s", "vpre_l")
+LEVEL_KEYS = ("vth_hi", "vth_lo", "vth_lm", "vpre_s", "vpre_l", "vpre_m")
+PRESET_KEYS = ("vpre_s", "vpre_l", "vpre_m")
 OFFSET_KEYS = ("hi", "lo", "lm")
 TAP_KEYS = ("tap2", "tap4")
 LOCK_LIMIT = 15e-12
@@ -176,7 +177,7 @@ class BlockParams:
             setattr(self, name, {key: _finite(f"{name}[{key}]", table[key]) for key in keys})
         if not 0 < self.levels["vth_lo"] < self.levels["vth_lm"] < self.levels["vth_hi"] < self.vdd:
             raise ModelError("levels must keep 0 < vth_lo < vth_lm < vth_hi < vdd, in volts")
-        if not all(0 < self.levels[key] < self.vdd for key in ("vpre_s", "vpre_l")):
+        if not all(0 < self.levels[key] < self.vdd for key in PRESET_KEYS):
             raise ModelError("the preset levels must lie between 0 and vdd, in volts")
         self.comparator_latency = _finite("comparator_latency", self.comparator_latency)
         if self.comparator_latency < 0:
@@ -536,7 +537,7 @@ class Loop:
             self._pairing = math.ceil((error - high) / self.period)
         return error - self._pairing * self.period
 
-    def _slot(self, length, share, pre_s, pre_l, pump_en, spine_now, kick):
+    def _slot(self, length, share, preset, pump_en, spine_now, kick):
         scalars = self._scalars
         vdd = scalars["vdd"]
         vctrl = self.vctrl
@@ -550,8 +551,8 @@ class Loop:
             vctrl += scalars["leakage"] * length / scalars["c_lf"]
 
         # preset settling
-        if pre_s or pre_l:
-            target = scalars["vpre_s"] if pre_s else scalars["vpre_l"]
+        if preset:
+            target = scalars[preset]
             vctrl = target + (vctrl - target) * math.exp(-length / scalars["preset_tau"])
         vctrl = min(vdd, max(0.0, vctrl))
         self.vctrl = vctrl
@@ -566,10 +567,15 @@ class Loop:
         else:
             self._arriving = (delay_now - self.period, present)
 
-    def step(self, band, pre_s, pre_l, pump_en, arm, trial, spine_en, temp=None, ref_present=True, phase_step=0.0):
+    def step(self, band, pre_s, pre_l, pump_en, arm, trial, spine_en, temp=None, ref_present=True, phase_step=0.0,
+             pre_m=0):
         """One reference cycle. A phase_step (s) makes the reference late from this cycle on, so the detector
         sees the edges that arrive in this cycle that much early, for this cycle only."""
         kick = _finite("phase_step", phase_step)
+        selects = [key for key, select in zip(PRESET_KEYS, (pre_s, pre_l, pre_m)) if select]
+        if len(selects) > 1:
+            raise ModelError(f"one preset at a time, not {' and '.join(selects)}")
+        preset = selects[0] if selects else None
         if temp is not None:
             self._set_temp(temp)
         self._trial_input = 1 if trial else 0
@@ -586,10 +592,10 @@ class Loop:
         # The rising pair at this cycle's ref edge is compared first, so its edge is the one reported.
         arriving = self._arriving
         if self.split_edges:
-            self._slot(self.period / 2, 0.5, pre_s, pre_l, pump_en, spine_now, kick)
-            self._slot(self.period / 2, 0.5, pre_s, pre_l, pump_en, spine_now, kick)
+            self._slot(self.period / 2, 0.5, preset, pump_en, spine_now, kick)
+            self._slot(self.period / 2, 0.5, preset, pump_en, spine_now, kick)
         else:
-            self._slot(self.period, 1.0, pre_s, pre_l, pump_en, spine_now, kick)
+            self._slot(self.period, 1.0, preset, pump_en, spine_now, kick)
         self.cycle += 1
         self._last = self._outputs(arriving[0], spine_now, arriving[1])
         return self._last
@@ -827,7 +833,8 @@ def ideal_model(period, current=1e-4, c_lf=1e-12):
         corner="ideal", temp=25.0, vdd=1.0, vctrl=[0.0, 1.0], delay=[[2 * period, 1e-18]],
         transfer_error=[-period / 2, period / 2], transfer_charge=[-current * period, current * period],
         transfer_band=0, transfer_frequency=1 / period, transfer_vctrl=0.5, i_up=[current], i_dn=[current],
-        leakage=0.0, c_lf=c_lf, levels={"vth_hi": 0.9, "vth_lo": 0.1, "vth_lm": 0.2, "vpre_s": 0.8, "vpre_l": 0.2},
+        leakage=0.0, c_lf=c_lf,
+        levels={"vth_hi": 0.9, "vth_lo": 0.1, "vth_lm": 0.2, "vpre_s": 0.8, "vpre_l": 0.2, "vpre_m": 0.5},
         comparator_offset={"hi": 0.0, "lo": 0.0, "lm": 0.0}, comparator_latency=0.0,
         fine_window=1e-12, coarse_window=2e-12, preset_tau=1e-9, static_error=0.0, output_delay=0.0)
     return CornerModel({25.0: params})

@@ -13,6 +13,7 @@ module deskew_ctrl (
     output logic [2:0] band,
     output logic       pre_s,
     output logic       pre_l,
+    output logic       pre_m,
     output logic       pump_en,
     output logic       arm,
     output logic       trial,
@@ -153,7 +154,7 @@ module deskew_ctrl (
     logic       went_faster, went_faster_d, went_slower, went_slower_d;
     logic       harm_read, harm_read_d;
     logic       fail_d;
-    logic       pre_s_d, pre_l_d;
+    logic       pre_s_d, pre_l_d, pre_m_d;
     logic       settled, beyond, quiet, counting, holding, harmonic;
 
     assign settled = !hi_s && !lo_s;
@@ -205,6 +206,7 @@ module deskew_ctrl (
         fail_d        = cal_fail;
         pre_s_d       = 1'b0;
         pre_l_d       = 1'b0;
+        pre_m_d       = 1'b0;
 
         case (state)
             WAIT: begin
@@ -275,19 +277,21 @@ module deskew_ctrl (
                 end
             end
 
-            // Step one band at a window edge, on fresh samples only
+            // Step one band at a window edge, on fresh samples only. Both steps preset the middle level,
+            // because adjacent bands overlap by about half a span, so either end level starts the new band
+            // up to 0.6 UI from T.
             TRACK: begin
                 if (may_step_faster && hi_s && band != 3'd0) begin
                     state_d       = STEP_PRESET;
                     band_d        = band - 3'd1;
-                    pre_l_d       = 1'b1;
+                    pre_m_d       = 1'b1;
                     timer_d       = 8'd0;
                     went_faster_d = 1'b1;
                     went_slower_d = 1'b0;
                 end else if (may_step_slower && lo_s && band != 3'd7) begin
                     state_d       = STEP_PRESET;
                     band_d        = band + 3'd1;
-                    pre_s_d       = 1'b1;
+                    pre_m_d       = 1'b1;
                     timer_d       = 8'd0;
                     went_faster_d = 1'b0;
                     went_slower_d = 1'b1;
@@ -298,12 +302,10 @@ module deskew_ctrl (
 
             STEP_PRESET: begin
                 timer_d = timer + 8'd1;
-                pre_s_d = pre_s;
-                pre_l_d = pre_l;
+                pre_m_d = pre_m;
                 if (timer == 8'(PRESET_CYCLES - 1)) begin
                     state_d       = TRACK;
-                    pre_s_d       = 1'b0;
-                    pre_l_d       = 1'b0;
+                    pre_m_d       = 1'b0;
                     blank_d       = 3'(TRACK_BLANK);
                     seen_inside_d = 1'b0;
                 end
@@ -357,6 +359,7 @@ module deskew_ctrl (
             fail_d       = 1'b0;
             pre_s_d      = 1'b0;
             pre_l_d      = 1'b0;
+            pre_m_d      = 1'b0;
         end
 
         // The search and acquisition presets hold pre_s for their whole length
@@ -377,6 +380,7 @@ module deskew_ctrl (
             cal_fail    <= 1'b0;
             pre_s       <= 1'b0;
             pre_l       <= 1'b0;
+            pre_m       <= 1'b0;
             pump_en     <= 1'b0;
             arm         <= 1'b0;
             trial       <= 1'b0;
@@ -394,6 +398,7 @@ module deskew_ctrl (
             cal_fail    <= fail_d;
             pre_s       <= pre_s_d;
             pre_l       <= pre_l_d;
+            pre_m       <= pre_m_d;
             pump_en     <= state_d == TRIAL || state_d == ACQUIRE || state_d == TRACK;
             arm         <= state_d == TRIAL || state_d == ACQUIRE || state_d == TRACK;
             trial       <= state_d == TRIAL_PRESET || state_d == TRIAL || state_d == ACQ_PRESET || state_d == ACQUIRE;

@@ -34,7 +34,7 @@ TABLE = {
     "pump_ua": [281, 258, 230, 205, 180, 160, 138, 118],
     "leakage_na": 1.0,
     "c_lf_pf": 1.0,
-    "levels": {"vth_hi": 0.64, "vth_lo": 0.40, "vth_lm": 0.45, "vpre_s": 0.59, "vpre_l": 0.45},
+    "levels": {"vth_hi": 0.64, "vth_lo": 0.40, "vth_lm": 0.45, "vpre_s": 0.59, "vpre_l": 0.45, "vpre_m": 0.52},
     "comparator_offset_mv": {"hi": 0.3, "lo": 0.3, "lm": 0.3},
     "comparator_latency_ns": 0.3,
     "fine_window_ps": 17.5,
@@ -55,7 +55,7 @@ def fields(**changes):
         transfer_error=[-150e-12, 0.0, 150e-12], transfer_charge=[-2 * PUMP * 150e-12, 0.0, 2 * PUMP * 150e-12],
         transfer_band=0, transfer_frequency=FREQUENCY, transfer_vctrl=0.35,
         i_up=[PUMP, PUMP / 2], i_dn=[PUMP, PUMP * 0.75], leakage=0.0, c_lf=1e-12,
-        levels={"vth_hi": 0.448, "vth_lo": 0.28, "vth_lm": 0.315, "vpre_s": 0.413, "vpre_l": 0.315},
+        levels={"vth_hi": 0.448, "vth_lo": 0.28, "vth_lm": 0.315, "vpre_s": 0.413, "vpre_l": 0.315, "vpre_m": 0.364},
         comparator_offset={"hi": 5e-3, "lo": 5e-3, "lm": 5e-3}, comparator_latency=0.5e-9,
         fine_window=17.5e-12, coarse_window=47e-12, preset_tau=0.1e-9, static_error=0.0)
     data.update(changes)
@@ -67,10 +67,10 @@ def model(**changes):
     return CornerModel({params.temp: params})
 
 
-def hold(loop, cycles=1, pump_en=0, arm=0, trial=0, spine_en=1, pre_s=0, pre_l=0):
+def hold(loop, cycles=1, pump_en=0, arm=0, trial=0, spine_en=1, pre_s=0, pre_l=0, pre_m=0):
     outputs = None
     for _ in range(cycles):
-        outputs = loop.step(loop.band, pre_s, pre_l, pump_en, arm, trial, spine_en)
+        outputs = loop.step(loop.band, pre_s, pre_l, pump_en, arm, trial, spine_en, pre_m=pre_m)
     return outputs
 
 
@@ -268,6 +268,23 @@ def test_preset_settles_with_its_time_constant():
     assert loop.vctrl == pytest.approx(target + (start - target) * math.exp(-PERIOD / 0.5e-9), rel=1e-12)
     hold(loop, 1, pre_l=1)
     assert loop.vctrl < target
+
+
+def test_middle_preset_settles_toward_vpre_m_from_either_side():
+    # vpre_m = 0.364 V lies between vpre_l (0.315 V) and vpre_s (0.413 V)
+    for start in (0.2, 0.6):
+        loop = Loop(model(preset_tau=0.5e-9), FREQUENCY, 25, 0, vctrl=start)
+        hold(loop, 1, pre_m=1)
+        assert loop.vctrl == pytest.approx(0.364 + (start - 0.364) * math.exp(-PERIOD / 0.5e-9), rel=1e-12)
+    hold(loop, 40, pre_m=1)
+    assert loop.vctrl == pytest.approx(0.364, abs=1e-6)
+
+
+@pytest.mark.parametrize("selects", [{"pre_s": 1, "pre_m": 1}, {"pre_l": 1, "pre_m": 1}, {"pre_s": 1, "pre_l": 1}])
+def test_two_presets_at_once_fail(selects):
+    loop = Loop(model(), FREQUENCY, 25, 0, vctrl=0.3)
+    with pytest.raises(ModelError, match="one preset at a time"):
+        hold(loop, 1, **selects)
 
 
 def test_no_reference_moves_nothing():
@@ -468,9 +485,10 @@ def test_lost_edges_give_no_error_and_pump_up():
     {"c_lf": 0.0},
     {"leakage": math.inf},
     {"levels": {"vth_hi": 0.448, "vth_lo": 0.28, "vth_lm": 0.315, "vpre_s": 0.413}},
-    {"levels": {"vth_hi": 0.448, "vth_lo": 0.35, "vth_lm": 0.315, "vpre_s": 0.413, "vpre_l": 0.315}},
-    {"levels": {"vth_hi": 0.75, "vth_lo": 0.28, "vth_lm": 0.315, "vpre_s": 0.413, "vpre_l": 0.315}},
-    {"levels": {"vth_hi": 0.448, "vth_lo": 0.28, "vth_lm": 0.315, "vpre_s": -0.1, "vpre_l": 0.315}},
+    {"levels": {"vth_hi": 0.448, "vth_lo": 0.35, "vth_lm": 0.315, "vpre_s": 0.413, "vpre_l": 0.315, "vpre_m": 0.364}},
+    {"levels": {"vth_hi": 0.75, "vth_lo": 0.28, "vth_lm": 0.315, "vpre_s": 0.413, "vpre_l": 0.315, "vpre_m": 0.364}},
+    {"levels": {"vth_hi": 0.448, "vth_lo": 0.28, "vth_lm": 0.315, "vpre_s": -0.1, "vpre_l": 0.315, "vpre_m": 0.364}},
+    {"levels": {"vth_hi": 0.448, "vth_lo": 0.28, "vth_lm": 0.315, "vpre_s": 0.413, "vpre_l": 0.315, "vpre_m": 0.8}},
     {"coarse_window": 10e-12},
     {"transfer_band": 2},
     {"static_error": "4 ps"},

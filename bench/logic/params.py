@@ -5,9 +5,11 @@
 # points are the worst of 20 seeds at sigma_vt 15 mV. A figure that no run gives is derived from them by the
 # rule written beside it, or marked as assumed.
 
-# Shares of vdd from the bias divider (126k, 14k, 70k, 14k, 14k, 112k from vdd to vss); the model stage at tt
-# read 448.0, 420.0, 280.0, 252.0 and 224.0 mV at 0.7 V
-LEVELS = {"vth_hi": 0.64, "vpre_s": 0.60, "vpre_l": 0.40, "vth_lm": 0.36, "vth_lo": 0.32}
+# Shares of vdd from the bias divider (126k, 14k, 42k, 28k, 14k, 14k, 112k from vdd to vss); the model stage
+# at tt read 448.0, 420.0, 280.0, 252.0 and 224.0 mV at 0.7 V before the divider gained its vpre_m tap. The
+# tap splits the 70k between vpre_s and vpre_l without changing the total, so vpre_m is typed from the ratio
+# (168k of 350k) and no run has measured it yet.
+LEVELS = {"vth_hi": 0.64, "vpre_s": 0.60, "vpre_m": 0.48, "vpre_l": 0.40, "vth_lm": 0.36, "vth_lo": 0.32}
 
 # Loop delay in ps at vpre_s (short end) and at vth_lo (long end), bands 0 to 4, model stage, tt, with the
 # 1.7 pF filter. The model tunes no band past the one whose long end passes 500 ps, so bands 5 to 7 are

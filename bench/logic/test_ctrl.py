@@ -18,7 +18,7 @@ from model.deskew_model import CornerModel, Loop  # noqa: E402
 
 STATES = ["WAIT", "TRIAL_PRESET", "TRIAL", "ACQ_PRESET", "ACQUIRE", "TRACK", "STEP_PRESET", "HOLD_STOP", "HOLD",
           "HOLD_PRESET", "FAIL"]
-OUTPUTS = ["band", "pre_s", "pre_l", "pump_en", "arm", "trial", "spine_en", "lock", "cal_fail"]
+OUTPUTS = ["band", "pre_s", "pre_l", "pre_m", "pump_en", "arm", "trial", "spine_en", "lock", "cal_fail"]
 REFERENCE_CYCLES = 8
 HOLD_CHUNK = 256
 LOCK_ERROR = 15e-12
@@ -112,7 +112,7 @@ class Harness:
         harm_seen = 0
         for _ in range(REFERENCE_CYCLES):
             result = self.loop.step(out["band"], out["pre_s"], out["pre_l"], out["pump_en"], out["arm"], out["trial"],
-                                    out["spine_en"], temp=temp, ref_present=self.ref_present)
+                                    out["spine_en"], temp=temp, ref_present=self.ref_present, pre_m=out["pre_m"])
             if first is None:
                 first = result
             if out["spine_en"] and math.isfinite(result.error):
@@ -140,7 +140,7 @@ class Harness:
             self.records.append(entry)
 
     def static_hold(self, out):
-        return (not out["pump_en"] and not out["arm"] and not out["pre_s"] and not out["pre_l"]
+        return (not out["pump_en"] and not out["arm"] and not out["pre_s"] and not out["pre_l"] and not out["pre_m"]
                 and not out["spine_en"] and out["state"] == STATES.index("HOLD") and self.force_window is None
                 and all(decision == (0, 0) for decision in self.decisions) and self.ref_present)
 
@@ -405,8 +405,8 @@ async def test_cal_fail(dut):
                      f"delay {delay * 1e12:.1f} ps, {multiple}T {multiple * harness.period * 1e12:.1f} ps")
     result.check("cal_fail_set", out["cal_fail"] == 1)
     result.check("no_lock", not any(record["lock"] for record in harness.records))
-    result.check("loop_held", out["pump_en"] == 0 and out["arm"] == 0 and out["pre_s"] == 0 and out["pre_l"] == 0,
-                 f"pump_en {out['pump_en']} arm {out['arm']}")
+    result.check("loop_held", out["pump_en"] == 0 and out["arm"] == 0 and out["pre_s"] == 0 and out["pre_l"] == 0
+                 and out["pre_m"] == 0, f"pump_en {out['pump_en']} arm {out['arm']}")
     result.check("stays_failed", all(record["cal_fail"] for record in harness.records[-200:]))
     result.save()
 
@@ -483,7 +483,7 @@ async def test_reference_absent_at_start(dut):
     out = harness.read()
     result.check("held_without_reference",
                  out["lock"] == 0 and out["pump_en"] == 0 and out["arm"] == 0 and out["spine_en"] == 0
-                 and out["pre_s"] == 0 and out["pre_l"] == 0, str(out))
+                 and out["pre_s"] == 0 and out["pre_l"] == 0 and out["pre_m"] == 0, str(out))
     harness.ref_present = True
     harness.drive(ref_ok=1)
     harness.trace_errors = True
@@ -803,12 +803,12 @@ async def test_step_sequence(dut):
     if steps:
         at, after = forced[steps[0]], forced[min(steps[0] + 1, len(forced) - 1)]
         result.check("one_band_faster", at["band"] == band - 1, f"band {band} to {at['band']}")
-        result.check("band_and_long_preset_together", at["pre_l"] == 1 and at["pre_s"] == 0,
-                     f"pre_l {at['pre_l']} pre_s {at['pre_s']} in the step cycle")
+        result.check("band_and_middle_preset_together", at["pre_m"] == 1 and at["pre_s"] == 0 and at["pre_l"] == 0,
+                     f"pre_m {at['pre_m']} pre_s {at['pre_s']} pre_l {at['pre_l']} in the step cycle")
         result.check("pump_held_and_disarmed_in_preset", at["pump_en"] == 0 and at["arm"] == 0,
                      f"pump_en {at['pump_en']} arm {at['arm']}")
-        result.check("rearmed_with_trial_low", after["pre_l"] == 0 and after["arm"] == 1 and after["pump_en"] == 1
-                     and after["trial"] == 0, f"next cycle: pre_l {after['pre_l']} arm {after['arm']} "
+        result.check("rearmed_with_trial_low", after["pre_m"] == 0 and after["arm"] == 1 and after["pump_en"] == 1
+                     and after["trial"] == 0, f"next cycle: pre_m {after['pre_m']} arm {after['arm']} "
                                               f"trial {after['trial']}")
     out = harness.read()
     shortest, longest = harness.band_range(out["band"])
@@ -969,9 +969,9 @@ async def test_late_error(dut):
     late = (params.output_delay + params.coarse_window) / 2
     result = Result(f"late_error_{kind}")
 
-    # Place T that far below the next faster band's long-delay preset, or take the frequency given
+    # Place T that far below the next faster band's step preset, or take the frequency given
     if kind == "step":
-        preset = interpolate(params.vctrl, params.delay[band - 1], params.levels["vpre_l"])
+        preset = interpolate(params.vctrl, params.delay[band - 1], params.levels["vpre_m"])
         frequency = 1 / (preset - late)
     else:
         frequency = env_float("DESKEW_FREQUENCY")

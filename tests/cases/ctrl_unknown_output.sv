@@ -13,6 +13,7 @@ module deskew_ctrl (
     output logic [2:0] band,
     output logic       pre_s,
     output logic       pre_l,
+    output logic       pre_m,
     output logic       pump_en,
     output logic       arm,
     output logic       trial,
@@ -25,7 +26,7 @@ module deskew_ctrl (
     output logic [7:0] reg_rdata
 );
 
-    assign {band, pre_s, pre_l, pump_en, arm, trial, spine_en, lock} = '0;
+    assign {band, pre_s, pre_l, pre_m, pump_en, arm, trial, spine_en, lock} = '0;
     assign reg_rdata = '0;
 
     // The planted fault: a flop with no reset that only loads itself
