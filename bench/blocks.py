@@ -11,7 +11,7 @@ from measure import MeasureError, crossings, read_wrdata
 from spicerun import set_max_step, write_whole
 
 BANDS = 8
-LEVELS = ("vth_hi", "vpre_s", "vpre_l", "vth_lm", "vth_lo")
+LEVELS = ("vth_hi", "vpre_s", "vpre_m", "vpre_l", "vth_lm", "vth_lo")
 
 # The follower in cp runs out of headroom at vth_lo, where the operating point of the disabled pump
 # fails to converge at 0 C, so the lowest leakage point is vth_lm, below which no lock point lies
@@ -25,6 +25,9 @@ PRESET_LENGTH = 4e-9
 CHARGE_CURRENT = 100e-6
 CHARGE_START = 1e-9
 CHARGE_LENGTH = 1e-9
+
+# One filter a driver and start, named v<level>_<start>
+PRESET_NODES = ("vs_low", "vs_high", "vl_low", "vl_high", "vm_low", "vm_high")
 
 # The presets settle with a time constant near 0.5 ns, so 2 ps steps read it to under 1 ps.
 PRESET_MAX_STEP = 2e-12
@@ -117,15 +120,15 @@ def pump_deck(vdd):
     lines = [
         ".option rshunt=1e11",
         "Vdd vdd 0 {vdd}",
-        "Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd 0 bias",
+        "Xbias nbias pbias vpre_s vpre_l vpre_m vth_hi vth_lo vth_lm vdd 0 bias",
         bias_nodeset(vdd),
         "Xpump up dn en b0 b1 b2 vctrl nbias pbias vdd 0 cp",
-        "Xfilter vctrl pre_s pre_l vpre_s vpre_l vdd 0 lf",
+        "Xfilter vctrl pre_s pre_l pre_m vpre_s vpre_l vpre_m vdd 0 lf",
         "Cw_nbias nbias 0 {cwire}",
         "Cw_pbias pbias 0 {cwire}",
         f"Vc vctrl 0 {0.52 * vdd:.4f}",
     ]
-    lines += [f"V{node} {node} 0 0" for node in ("up", "dn", "b0", "b1", "b2", "pre_s", "pre_l")]
+    lines += [f"V{node} {node} 0 0" for node in ("up", "dn", "b0", "b1", "b2", "pre_s", "pre_l", "pre_m")]
     lines += [f"Ven en 0 {vdd}"]
     lines += [".control", "set num_threads=1", "op"]
     lines += [f'echo "level_{level} = $&v({level})"' for level in LEVELS]
@@ -182,33 +185,35 @@ def measure_pump(setup):
 # preset settling and filter capacitance
 
 def preset_deck(vdd, levels, data):
-    """Four presets, from each window end to each preset level, and one filter charged by a known current."""
+    """Six presets, from each window end to each preset level, and one filter charged by a known current."""
     on, off = PRESET_START, PRESET_START + PRESET_LENGTH
     stop = off + 0.5e-9
     charge_on, charge_off = CHARGE_START, CHARGE_START + CHARGE_LENGTH
     lines = [
         "Vdd vdd 0 {vdd}",
-        "Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd 0 bias",
+        "Xbias nbias pbias vpre_s vpre_l vpre_m vth_hi vth_lo vth_lm vdd 0 bias",
         bias_nodeset(vdd),
         "Cw_nbias nbias 0 {cwire}",
         "Cw_pbias pbias 0 {cwire}",
         f"Vgo go 0 pwl(0 0 {on:.4e} 0 {on + EDGE:.4e} {vdd} {off:.4e} {vdd} {off + EDGE:.4e} 0)",
         "Vidle idle 0 0",
-        "Xs_low vs_low go idle vpre_s vpre_l vdd 0 lf",
-        "Xs_high vs_high go idle vpre_s vpre_l vdd 0 lf",
-        "Xl_low vl_low idle go vpre_s vpre_l vdd 0 lf",
-        "Xl_high vl_high idle go vpre_s vpre_l vdd 0 lf",
-        "Xc vc idle idle vpre_s vpre_l vdd 0 lf",
+        "Xs_low vs_low go idle idle vpre_s vpre_l vpre_m vdd 0 lf",
+        "Xs_high vs_high go idle idle vpre_s vpre_l vpre_m vdd 0 lf",
+        "Xl_low vl_low idle go idle vpre_s vpre_l vpre_m vdd 0 lf",
+        "Xl_high vl_high idle go idle vpre_s vpre_l vpre_m vdd 0 lf",
+        "Xm_low vm_low idle idle go vpre_s vpre_l vpre_m vdd 0 lf",
+        "Xm_high vm_high idle idle go vpre_s vpre_l vpre_m vdd 0 lf",
+        "Xc vc idle idle idle vpre_s vpre_l vpre_m vdd 0 lf",
         "Xcp idle idle idle idle idle idle vc nbias pbias vdd 0 cp",
         f"Ic 0 vc pwl(0 0 {charge_on - EDGE / 2:.4e} 0 {charge_on + EDGE / 2:.4e} {CHARGE_CURRENT:g} "
         f"{charge_off - EDGE / 2:.4e} {CHARGE_CURRENT:g} {charge_off + EDGE / 2:.4e} 0)",
     ]
     low, high = levels["vth_lo"], levels["vth_hi"]
-    lines.append(f".ic v(vs_low)={low:.4f} v(vl_low)={low:.4f} v(vs_high)={high:.4f} v(vl_high)={high:.4f} "
-                 f"v(vc)={low:.4f}")
+    lines.append(f".ic v(vs_low)={low:.4f} v(vl_low)={low:.4f} v(vm_low)={low:.4f} v(vs_high)={high:.4f} "
+                 f"v(vl_high)={high:.4f} v(vm_high)={high:.4f} v(vc)={low:.4f}")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop:.4e} 0 {PRESET_MAX_STEP:g}",
-              f"wrdata {data} v(vs_low) v(vs_high) v(vl_low) v(vl_high) v(vc)", ".endc"]
+              f"wrdata {data} {' '.join(f'v({node})' for node in PRESET_NODES)} v(vc)", ".endc"]
     return "\n".join(lines)
 
 
@@ -241,12 +246,13 @@ def charged_capacitance(time, wave, charge, before, after):
 def measure_preset(setup, levels):
     data = setup.folder / "preset.data"
     setup.run("preset", "Preset settling and filter capacitance", preset_deck(setup.vdd, levels, data))
-    columns = read_wrdata(data, ["v(vs_low)", "v(vs_high)", "v(vl_low)", "v(vl_high)", "v(vc)"])
+    columns = read_wrdata(data, [f"v({node})" for node in PRESET_NODES] + ["v(vc)"])
     time = columns["time"]
     stop = PRESET_START + PRESET_LENGTH
     taus = {name: settling_tau(time, columns[f"v({name})"], PRESET_START, stop)
-            for name in ("vs_low", "vs_high", "vl_low", "vl_high")}
-    final = {"vpre_s": np.interp(stop, time, columns["v(vs_low)"]), "vpre_l": np.interp(stop, time, columns["v(vl_low)"])}
+            for name in PRESET_NODES}
+    final = {f"vpre_{name[1]}": np.interp(stop, time, columns[f"v({name})"]) for name in PRESET_NODES
+             if name.endswith("_low")}
     charge = CHARGE_CURRENT * CHARGE_LENGTH
     capacitance = charged_capacitance(time, columns["v(vc)"], charge, CHARGE_START - 0.1e-9,
                                       CHARGE_START + CHARGE_LENGTH + 0.1e-9)

@@ -540,14 +540,14 @@ def loop_deck(setup, band, edges, stop, levels, data):
         f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
         f"Vref src 0 pwl({reference_pwl(edges, vdd)})",
         "Rref src ref_in 50",
-        "Xdut ref_in spine b0 b1 b2 pre_s pre_l pump_en arm trial spine_en clk_div win_hi win_lo in_fine in_coarse ref_ok harm vdd 0 deskew_analog",
+        "Xdut ref_in spine b0 b1 b2 pre_s pre_l pre_m pump_en arm trial spine_en clk_div win_hi win_lo in_fine in_coarse ref_ok harm vdd 0 deskew_analog",
         f"Cspine spine 0 {SPINE_LOAD}",
         ".ic " + " ".join(f"v(xdut.{tap})={level:.4f}" for tap, level in levels.items()),
     ]
 
     # logic outputs, from sources with real edges through a gate's output resistance
     drives = {f"b{position}": f"dc {vdd * bit}" for position, bit in enumerate(code)}
-    drives |= {"pre_s": f"pwl({logic_pwl(PRESET_ON, PRESET_OFF, vdd)})", "pre_l": "dc 0",
+    drives |= {"pre_s": f"pwl({logic_pwl(PRESET_ON, PRESET_OFF, vdd)})", "pre_l": "dc 0", "pre_m": "dc 0",
                "pump_en": f"pwl({logic_pwl(ARM_AT, None, vdd)})", "arm": f"pwl({logic_pwl(ARM_AT, None, vdd)})",
                "trial": f"dc {vdd}", "spine_en": f"dc {vdd}"}
     for node, value in drives.items():

@@ -459,12 +459,12 @@ def control_deck(vdd, band, vctrl):
     and with both pump switches on, and the capacitance on vctrl."""
     body = [
         "Vdd vdd 0 {vdd}",
-        "Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd 0 bias",
+        "Xbias nbias pbias vpre_s vpre_l vpre_m vth_hi vth_lo vth_lm vdd 0 bias",
         blocks.bias_nodeset(vdd),
         "Cw_nbias nbias 0 {cwire}",
         "Cw_pbias pbias 0 {cwire}",
         "Xpump up dn en b0 b1 b2 vctrl nbias pbias vdd 0 cp",
-        "Xfilter vctrl 0 0 vpre_s vpre_l vdd 0 lf",
+        "Xfilter vctrl 0 0 0 vpre_s vpre_l vpre_m vdd 0 lf",
         "Vs vctrl vs 0",
         f"Vc vs 0 dc {vctrl:.5f} ac 1",
         "Hp probe 0 Vs 1",

@@ -75,7 +75,7 @@ def pump_nets(case):
     """The nets of one case's pump and bias, by port name."""
     nets = {"up": f"up_{case}", "dn": f"dn_{case}", "en": "en", "vctrl": f"vctrl_{case}",
             "nbias": f"nbias_{case}", "pbias": f"pbias_{case}", "vpre_s": f"vps_{case}", "vpre_l": f"vpl_{case}",
-            "vth_hi": f"vhi_{case}", "vth_lo": f"vlo_{case}", "vth_lm": f"vlm_{case}", "vdd": "vdd", "vss": "0"}
+            "vpre_m": f"vpm_{case}", "vth_hi": f"vhi_{case}", "vth_lo": f"vlo_{case}", "vth_lm": f"vlm_{case}", "vdd": "vdd", "vss": "0"}
     return nets | {f"b{position}": f"b{position}" for position in range(3)}
 
 

@@ -133,7 +133,7 @@ def sources(vdd, band=0, en=1.0):
 
 
 def pump_lines(pump=PUMP, bias=BIAS):
-    return [f"Xbias b0 b1 b2 nbias pbias vps vpl vhi vlo vlm vdd 0 {bias}",
+    return [f"Xbias b0 b1 b2 nbias pbias vps vpl vpm vhi vlo vlm vdd 0 {bias}",
             f"Xpump up dn en vctrl nbias pbias vdd 0 {pump}"]
 
 
@@ -186,7 +186,7 @@ def slow_run(setup, name, level, state, stop, band=0, floating=False, extra_line
     vdd = setup.vdd
     body = sources(vdd, band, 0.0) + pump_lines() + ["Vup up 0 0", "Vdn dn 0 0", *extra_lines]
     if floating:
-        body += ["Xfilter vctrl 0 0 vps vpl vdd 0 lf"]
+        body += ["Xfilter vctrl 0 0 0 vps vpl vpm vdd 0 lf"]
     else:
         body += [f"Vc vctrl 0 {level:.6f}"]
     body.append(initial(state, level))
@@ -259,7 +259,7 @@ def acquisition(setup, state, low, high, currents):
     count = int(np.ceil(1.3 * FILTER * setup.cscale * (high - low) / charge))
     stop_pulses = start + count * PERIOD
     read = stop_pulses + 32 * PERIOD
-    body = sources(vdd) + pump_lines() + ["Xfilter vctrl 0 0 vps vpl vdd 0 lf", "Vdn dn 0 0"]
+    body = sources(vdd) + pump_lines() + ["Xfilter vctrl 0 0 0 vps vpl vpm vdd 0 lf", "Vdn dn 0 0"]
     body.append(f"Vup up 0 pulse(0 {vdd} {start:g} {EDGE:g} {EDGE:g} {ACQUIRE_PULSE - EDGE:g} {PERIOD:g} {count})")
     body.append(initial(state, low))
     outfile = setup.folder / "acquisition.data"
@@ -276,7 +276,7 @@ def leakage(setup, state, level):
     """Current drawn from vctrl in hold by the pump, the filter, the line's footers and the comparators."""
     vdd = setup.vdd
     body = sources(vdd, 0, 0.0) + pump_lines() + ["Vup up 0 0", "Vdn dn 0 0", f"Vc vctrl 0 {level:.6f}",
-                                                  "Xfilter vctrl 0 0 vps vpl vdd 0 lf",
+                                                  "Xfilter vctrl 0 0 0 vps vpl vpm vdd 0 lf",
                                                   "Xcomp vctrl vhi vlo vlm 0 0 win_hi win_lo vdd 0 wcomp"]
     for stage in range(LINE_STAGES):
         node_in = "0" if stage == 0 else f"line{stage}"

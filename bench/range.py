@@ -33,7 +33,7 @@ TAIL_PERIODS = 2.2
 # less CPU. A run that stops with a timestep too small is repeated at 1 ps.
 LINE_STEPS = (2e-12, 1e-12)
 
-LEVELS = ("vth_hi", "vpre_s", "vpre_l", "vth_lm", "vth_lo")
+LEVELS = ("vth_hi", "vpre_s", "vpre_m", "vpre_l", "vth_lm", "vth_lo")
 
 # ramps of vctrl, in shares of vdd
 RAMP_MARGIN = 0.03
@@ -242,7 +242,7 @@ def read_values(text, names):
 
 def levels(setup):
     """Tap voltages of the bias divider at the corner's supply (V)."""
-    body = "\n".join([f"Vdd vdd 0 {setup.vdd}", "Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd 0 bias",
+    body = "\n".join([f"Vdd vdd 0 {setup.vdd}", "Xbias nbias pbias vpre_s vpre_l vpre_m vth_hi vth_lo vth_lm vdd 0 bias",
                       ".control", "set num_threads=1", "op",
                       *[f"let {name}_v = v({name})" for name in LEVELS],
                       f"print {' '.join(f'{name}_v' for name in LEVELS)}", ".endc"])
@@ -273,7 +273,7 @@ def trip_deck(setup, cells, levels_now, cases, trips_at, largest_step=DECISION_S
     for name, (seed, comparator) in cases.items():
         trial = "trial_high" if comparator == "lm" else "trial_low"
         lines += [
-            f"Xtaps_{name} 0 0 vpre_s_{name} vpre_l_{name} vth_hi_{name} vth_lo_{name} vth_lm_{name} vdd 0 bias_taps",
+            f"Xtaps_{name} 0 0 vpre_s_{name} vpre_l_{name} vpre_m_{name} vth_hi_{name} vth_lo_{name} vth_lm_{name} vdd 0 bias_taps",
             f"Vclk_{name} clock_source_{name} 0 pulse(0 {vdd} {CLOCK_START} {EDGE} {EDGE} {period / 2 - EDGE} {period})",
             f"Rclk_{name} clock_source_{name} clock_{name} 50",
             f"Vc_{name} drive_{name} 0 dc {trips_at[name]:.6f}",
@@ -429,8 +429,8 @@ def comparator_latency(setup, taps):
             level = tap + (LATENCY_OVERDRIVE if number % 2 else -LATENCY_OVERDRIVE)
             points += [(change, points[-1][1]), (change + 20e-12, level)]
         wave = " ".join(f"{moment:.6e} {level:.6f}" for moment, level in points)
-        lines += [f"Xtaps_{comparator} 0 0 vpre_s_{comparator} vpre_l_{comparator} vth_hi_{comparator} "
-                  f"vth_lo_{comparator} vth_lm_{comparator} vdd 0 bias_taps",
+        lines += [f"Xtaps_{comparator} 0 0 vpre_s_{comparator} vpre_l_{comparator} vpre_m_{comparator} "
+                  f"vth_hi_{comparator} vth_lo_{comparator} vth_lm_{comparator} vdd 0 bias_taps",
                   f"Vc_{comparator} drive_{comparator} 0 pwl({wave})",
                   f"Rc_{comparator} drive_{comparator} vctrl_{comparator} 100",
                   f"Cc_{comparator} vctrl_{comparator} 0 1p",

@@ -3,7 +3,7 @@
 
 * supply ramp, every node at zero
 Vramp ramp 0 pwl(0 0 50p {vdd})
-Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm ramp 0 bias
+Xbias nbias pbias vpre_s vpre_l vpre_m vth_hi vth_lo vth_lm ramp 0 bias
 
 * pump disabled, as before the detector is armed
 Vlow low 0 0

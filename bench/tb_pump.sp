@@ -7,9 +7,9 @@
 * static currents, held vctrl
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
-Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vref 0 bias
+Xbias nbias pbias vpre_s vpre_l vpre_m vth_hi vth_lo vth_lm vref 0 bias
 Xpump up dn en b0 b1 b2 vctrl nbias pbias vdd 0 cp
-Xfilter vctrl pre_s pre_l vpre_s vpre_l vdd 0 lf
+Xfilter vctrl pre_s pre_l pre_m vpre_s vpre_l vpre_m vdd 0 lf
 Vc vctrl 0 {0.52*vdd}
 Vup up 0 0
 Vdn dn 0 0
@@ -19,6 +19,7 @@ Vb1 b1 0 0
 Vb2 b2 0 0
 Vps pre_s 0 0
 Vpl pre_l 0 0
+Vpm pre_m 0 0
 Cw_nbias nbias 0 {cwire}
 Cw_pbias pbias 0 {cwire}
 
@@ -31,7 +32,7 @@ Np2 out mid supply supply pmos_rvt l=20n nfin=4
 Nn2 out mid 0 0 nmos_rvt l=20n nfin=4
 .ends driver
 .subckt pulsecase upin dnin supply release
-Xbias nbias pbias vps vpl vhi vlo vlm supply 0 bias
+Xbias nbias pbias vps vpl vpm vhi vlo vlm supply 0 bias
 Cw_nbias nbias 0 {cwire}
 Cw_pbias pbias 0 {cwire}
 Xdrive_up upin up supply driver

@@ -135,7 +135,7 @@ def transfer_deck(setup, band, frequency, errors, vctrl, data):
             f"Xpet_{case} ref_{case} fb_{case} pu_{case} pd_{case} rst_pet vdd 0 pet_pd",
             f"Xnet_{case} ref_{case} fb_{case} nu_{case} nd_{case} rst_net vdd 0 net_pd",
             f"Xmerge_{case} pu_{case} pd_{case} nu_{case} nd_{case} up_{case} dn_{case} vdd 0 pd_merge",
-            f"Xbias_{case} nbias_{case} pbias_{case} vps_{case} vpl_{case} vhi_{case} vlo_{case} vlm_{case} vdd 0 bias",
+            f"Xbias_{case} nbias_{case} pbias_{case} vps_{case} vpl_{case} vpm_{case} vhi_{case} vlo_{case} vlm_{case} vdd 0 bias",
             f"Xpump_{case} up_{case} dn_{case} en b0 b1 b2 vctrl_{case} nbias_{case} pbias_{case} vdd 0 cp",
             f"Vq_{case} vctrl_{case} 0 {vctrl:.6f}",
         ]

@@ -26,6 +26,9 @@ Window and preset levels come from one resistor divider of vdd.
    * - ``vpre_s``
      - 0.60
      - preset at a band's short-delay end
+   * - ``vpre_m``
+     - 0.48
+     - preset at the middle of the window, for drift band steps
    * - ``vpre_l``
      - 0.40
      - preset at a band's long-delay end
@@ -56,9 +59,9 @@ The analog top ``deskew_analog`` has these pins.
    * - ``band0``, ``band1``, ``band2``
      - in
      - Load band, 0 fastest to 7 slowest
-   * - ``pre_s``, ``pre_l``
+   * - ``pre_s``, ``pre_l``, ``pre_m``
      - in
-     - Preset ``vctrl`` at the short-delay or long-delay level
+     - Preset ``vctrl`` at the short-delay, long-delay or middle level. At most one is high at a time
    * - ``pump_en``
      - in
      - Enables the charge pump; low holds ``vctrl``
@@ -116,7 +119,7 @@ The controller ``deskew_ctrl`` has these ports. Every input except ``rst_n`` and
    * - ``harm``
      - in
      - High when the lock detector's samplers on the line's ``tap2`` or ``tap4`` read high at the rising ``ref`` edge, which marks a lock on 2T or 3T. It is read once in each acquisition
-   * - ``band[2:0]``, ``pre_s``, ``pre_l``, ``pump_en``, ``arm``, ``trial``, ``spine_en``
+   * - ``band[2:0]``, ``pre_s``, ``pre_l``, ``pre_m``, ``pump_en``, ``arm``, ``trial``, ``spine_en``
      - out
      - The analog top's control inputs of the same names (``band[0]`` drives ``band0``)
    * - ``lock``
@@ -222,7 +225,7 @@ Lock flag
 Drift tracking
 ~~~~~~~~~~~~~~
 
-Once locked, ``trial`` is low and the comparators read ``vth_hi`` and ``vth_lo``. When ``win_hi`` is seen the controller steps to the next faster band and presets the long-delay level (``pre_l``). When ``win_lo`` is seen it steps to the next slower band and presets the short-delay level (``pre_s``). The band and the preset change on the same ``clk_div`` edge, the pump is held and the detector disarmed for the one preset cycle, and the loop then re-arms with ``trial`` low. After a step both comparators are ignored for 4 cycles, and a further step in the same direction needs one sample with both comparators inside first, or 8 fresh samples in a row outside. A step back the other way needs only the 4 cycles, so a band that turns out not to bracket T is left again at once. Band 0 never steps faster and band 7 never steps slower. Tracking works in the same way on a band set through the OVERRIDE register.
+Once locked, ``trial`` is low and the comparators read ``vth_hi`` and ``vth_lo``. When ``win_hi`` is seen the controller steps to the next faster band, and when ``win_lo`` is seen it steps to the next slower band. Both steps preset the middle level ``vpre_m`` (``pre_m``). Adjacent bands overlap by about half a span, so the delay that a step leaves behind lies near the middle of the new band. A preset at either end level would start the new band up to 0.6 UI from T. From the logic bench's typed tt, ss and ff sets at 0 and 105 °C, with T between 312.5 and 500 ps and the comparators at their worst trip points, ``vpre_m`` starts a slower step between 0.19 UI early and 0.03 UI late, and a faster step 0.16 to 0.41 UI late. Note that a faster step out of bands 3 and 4 at ss, or out of bands 5 to 7 at tt (whose figures are extended from bands 0 to 4), starts more than 0.25 UI late. The band and the preset change on the same ``clk_div`` edge, the pump is held and the detector disarmed for the one preset cycle, and the loop then re-arms with ``trial`` low. After a step both comparators are ignored for 4 cycles, and a further step in the same direction needs one sample with both comparators inside first, or 8 fresh samples in a row outside. A step back the other way needs only the 4 cycles, so a band that turns out not to bracket T is left again at once. Band 0 never steps faster and band 7 never steps slower. Tracking works in the same way on a band set through the OVERRIDE register.
 
 Clock gating
 ~~~~~~~~~~~~
@@ -678,18 +681,18 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
    * - Relock from a hold with a late error past D_out, band 4 through the override, 3.2 GHz and 0 °C (``late_error_relock``)
      - ff
      - latest error 54.0 ps against a D_out of 52 ps and a coarse window of 56 ps, ``harm`` high for 7 ``clk_div`` cycles, lock held, no ``cal_fail``, settled to 0.67 ps
-   * - Cooling from 105 to 0 °C over 20 µs across band 1's long edge, 2.700 GHz (``one_step_per_crossing``)
+   * - Cooling from 105 to 0 °C over 20 µs across band 1's long edge, 2.907 GHz (``one_step_per_crossing``)
      - ``tt_drift``
-     - one band step, peak error 0.196 UI, lock held
+     - one band step with ``pre_m``, peak error 0.156 UI, lock held
    * - The same with band 1 set through the override (``drift_with_override``)
      - ``tt_drift``
-     - one band step from band 1 to 2, peak error 0.196 UI, lock held
+     - one band step from band 1 to 2 with ``pre_m``, peak error 0.156 UI, lock held
    * - ``win_hi`` held high for 10 cycles in lock, 2.6 GHz (``step_sequence_short_edge``)
      - tt
-     - one step from band 2 to 1 with ``pre_l`` on the same edge, then back to band 2 and locked. Held high for 40 cycles it steps every 14 cycles and walks back afterwards
-   * - Band step from band 6 to 5 with a late error past D_out, 2.7975 GHz and 0 °C (``late_error_band_step``)
-     - ff
-     - latest error 53.5 ps, ``harm`` high for 1 ``clk_div`` cycle, one step, lock held, no ``cal_fail``
+     - one step from band 2 to 1 with ``pre_m`` on the same edge, then back to band 2 and locked. Held high for 40 cycles it steps every 14 cycles and walks back afterwards
+   * - Band step from band 6 to 5 with a late error past D_out, T placed that error below band 5 at ``vpre_m``, 3.492 GHz and 0 °C (``late_error_band_step``)
+     - ``ff_late``
+     - latest error 45.9 ps against an assumed D_out of 40 ps and a coarse window of 52 ps, ``harm`` high for 1 ``clk_div`` cycle, one step, lock held, no ``cal_fail``
    * - Lock point after the search, 3.2 GHz (``lock_point_margin_ff``)
      - ff
      - band 3, 74 mV above ``vth_lo`` against a margin of 29.4 mV, and 161 mV below ``vth_hi``

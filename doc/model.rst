@@ -50,7 +50,7 @@ Release and pairing
    In both modes the NET is released half a period after the PET, so the falling pair of the same cycle is the first one it compares. A later ``gate_on`` moves the whole sequence, and a release with the spine starting together with ``arm`` compares two or three cycles after the first spine edge. A falling enable takes the same latches to reach the release cells, so the pairs of the cycle in which it falls are still compared and none after it. At release the detector fixes which feedback edge it pairs with each reference edge and keeps it until it is disarmed. With ``trial`` high the pairing is right for a delay between 0 and T, and with ``trial`` low for a delay between T/2 and 3T/2. Outside these ranges the model pairs the neighbouring edge, so its corrections have the wrong sign, as on the detector.
 
 Presets
-   While ``pre_s`` or ``pre_l`` is high, vctrl settles toward ``vpre_s`` or ``vpre_l`` with the preset's time constant, exp(−T/τ) per cycle.
+   While ``pre_s``, ``pre_l`` or ``pre_m`` is high, vctrl settles toward ``vpre_s``, ``vpre_l`` or ``vpre_m`` with the preset's time constant, exp(−T/τ) per cycle. A cycle with more than one of them high raises an error, because the drivers would fight.
 
 Outputs
    ``win_hi`` is high when vctrl lies above ``vth_hi``, and ``win_lo`` when it lies below ``vth_lo``, or below ``vth_lm`` while ``trial`` is high. Each trip point is moved inward by the measured comparator offset, the direction that hurts the band search, and ``Loop(..., offset_sign=-1)`` moves it outward. ``in_fine`` and ``in_coarse`` are high when a spine edge lies within the fine or the coarse window of the nearest reference edge. Like the lock detector's window samplers, they can't tell a delay of 2T from lock, and ``harm`` is there to do that. With the reference absent, ``ref_ok`` and ``harm`` are low and nothing moves.
@@ -133,7 +133,7 @@ Every parameter is given at each measured temperature, in SI units.
      - Loop-filter capacitance and the preset's settling time constant
      - Loop-filter bench
    * - ``levels``
-     - ``vth_hi``, ``vth_lo``, ``vth_lm``, ``vpre_s``, ``vpre_l`` in volts (a typed table gives them as shares of vdd)
+     - ``vth_hi``, ``vth_lo``, ``vth_lm``, ``vpre_s``, ``vpre_l``, ``vpre_m`` in volts (a typed table gives them as shares of vdd)
      - Bias divider
    * - ``comparator_offset``, ``comparator_latency``
      - Worst trip point minus threshold over the seeds, and the delay from the ``clk_div`` edge to a valid decision

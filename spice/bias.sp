@@ -1,5 +1,5 @@
 * Pump bias and window levels
-.subckt bias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd vss
+.subckt bias nbias pbias vpre_s vpre_l vpre_m vth_hi vth_lo vth_lm vdd vss
 
 * beta multiplier
 Nbp1 pg pg vdd vdd pmos_rvt l=100n nfin=2 $ long for mirror accuracy
@@ -55,10 +55,12 @@ Ndp11 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l mat
 Ndp12 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l matched
 
 * window and preset levels from one divider of vdd
-* shares of vdd: vth_hi 0.64, vpre_s 0.60, vpre_l 0.40, vth_lm 0.36, vth_lo 0.32
+* shares of vdd: vth_hi 0.64, vpre_s 0.60, vpre_m 0.48, vpre_l 0.40, vth_lm 0.36, vth_lo 0.32
 Rd1 vdd vth_hi {rscale*126k}
 Rd2 vth_hi vpre_s {rscale*14k}
-Rd3 vpre_s vpre_l {rscale*70k}
+* Split the 70k between the presets at the window's middle, so the other taps keep their shares.
+Rd3 vpre_s vpre_m {rscale*42k}
+Rd7 vpre_m vpre_l {rscale*28k}
 Rd4 vpre_l vth_lm {rscale*14k}
 Rd6 vth_lm vth_lo {rscale*14k}
 Rd5 vth_lo vss {rscale*112k}
@@ -69,6 +71,7 @@ Ct_vth_lo vth_lo vss {cscale*50f}
 Ct_vth_lm vth_lm vss {cscale*50f}
 Ct_vpre_s vpre_s vss {cscale*1p}
 Ct_vpre_l vpre_l vss {cscale*1p}
+Ct_vpre_m vpre_m vss {cscale*1p}
 
 * wire load
 Cw_pg pg vss {cwire}

@@ -1,5 +1,5 @@
 * Deskew DLL analog top
-.subckt deskew_analog ref_in spine band0 band1 band2 pre_s pre_l pump_en arm trial spine_en clk_div
+.subckt deskew_analog ref_in spine band0 band1 band2 pre_s pre_l pre_m pump_en arm trial spine_en clk_div
 + win_hi win_lo in_fine in_coarse ref_ok harm vdd vss
 
 * receivers
@@ -16,10 +16,10 @@ Xbuf line spine_en spine gate_on vdd vss obuf
 * detector, pump and loop filter
 Xdet ref fb arm trial gate_on up dn vdd vss det_pd
 Xpump up dn pump_en band0 band1 band2 vctrl nbias pbias vdd vss cp
-Xfilter vctrl pre_s pre_l vpre_s vpre_l vdd vss lf
+Xfilter vctrl pre_s pre_l pre_m vpre_s vpre_l vpre_m vdd vss lf
 
 * bias and levels
-Xbias nbias pbias vpre_s vpre_l vth_hi vth_lo vth_lm vdd vss bias
+Xbias nbias pbias vpre_s vpre_l vpre_m vth_hi vth_lo vth_lm vdd vss bias
 
 * monitors for the logic
 Xwindow vctrl vth_hi vth_lo vth_lm trial clk_div win_hi win_lo vdd vss wcomp
@@ -39,6 +39,7 @@ Cw_nbias nbias vss {cwire}
 Cw_pbias pbias vss {cwire}
 Cw_vpre_s vpre_s vss {cwire}
 Cw_vpre_l vpre_l vss {cwire}
+Cw_vpre_m vpre_m vss {cwire}
 Cw_vth_hi vth_hi vss {cwire}
 Cw_vth_lo vth_lo vss {cwire}
 Cw_vth_lm vth_lm vss {cwire}

@@ -1,5 +1,5 @@
 * Loop filter with preset drivers
-.subckt lf vctrl pre_s pre_l vpre_s vpre_l vdd vss
+.subckt lf vctrl pre_s pre_l pre_m vpre_s vpre_l vpre_m vdd vss
 
 * 1.7 pF puts the loop gain at tt near pi/20; the model measured 0.121 with 2.2 pF
 Clf vctrl vss {cscale*1.7p}
@@ -9,6 +9,8 @@ Nisp psn pre_s vdd vdd pmos_rvt l=20n nfin=2 $ drives the enable gates
 Nisn psn pre_s vss vss nmos_rvt l=20n nfin=2 $ drives the enable gates
 Nilp pln pre_l vdd vdd pmos_rvt l=20n nfin=2 $ drives the enable gates
 Niln pln pre_l vss vss nmos_rvt l=20n nfin=2 $ drives the enable gates
+Nimp pmn pre_m vdd vdd pmos_rvt l=20n nfin=2 $ drives the enable gates
+Nimn pmn pre_m vss vss nmos_rvt l=20n nfin=2 $ drives the enable gates
 
 * Each driver is a five-transistor amplifier that runs only during its preset, with the
 * feedback taken at vctrl, so the output switches sit inside the loop. Its output is split
@@ -41,6 +43,19 @@ Nldn onl pre_l vdd vdd pmos_rvt l=20n nfin=1 $ parks the pull-down node at vdd
 Nlof al pln vss vss nmos_rvt l=20n nfin=1 $ shuts the mirror off
 Nltl tl pln vss vss nmos_rvt l=20n nfin=1 $ parks the tail so that no node floats
 
+* middle driver for band steps, n input as at the short end
+Nmt tm pre_m vss vss nmos_lvt l=20n nfin=80 $ tail switch, sets the slew current
+Nma am vpre_m tm vss nmos_slvt l=20n nfin=40 $ gm for a 0.3 ns time constant on 1 pF
+Nmb onm vctrl tm vss nmos_slvt l=20n nfin=40 $ matched to the level side
+Nmd am am vdd vdd pmos_slvt l=20n nfin=40 $ fewer fins than at the short end, so that the diode sits near the lower level
+Nmo opm am vdd vdd pmos_slvt l=20n nfin=40 $ mirror output
+Nmu vctrl pmn opm vdd pmos_lvt l=20n nfin=32 $ pull-up switch, as small as at the short end for leakage
+Nml vctrl pre_m onm vss nmos_lvt l=20n nfin=32 $ pull-down switch, as small as at the short end for leakage
+Nmup opm pmn vss vss nmos_rvt l=20n nfin=1 $ parks the pull-up node at vss
+Nmdn onm pre_m vdd vdd pmos_rvt l=20n nfin=1 $ parks the pull-down node at vdd
+Nmof am pre_m vdd vdd pmos_rvt l=20n nfin=1 $ shuts the mirror off
+Nmts tm pre_m vdd vdd pmos_rvt l=20n nfin=1 $ parks the tail so that no node floats
+
 * wire load
 Cw_psn psn vss {cwire}
 Cw_pln pln vss {cwire}
@@ -52,4 +67,9 @@ Cw_tl tl vss {cwire}
 Cw_al al vss {cwire}
 Cw_opl opl vss {cwire}
 Cw_onl onl vss {cwire}
+Cw_pmn pmn vss {cwire}
+Cw_tm tm vss {cwire}
+Cw_am am vss {cwire}
+Cw_opm opm vss {cwire}
+Cw_onm onm vss {cwire}
 .ends lf

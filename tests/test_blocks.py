@@ -16,7 +16,8 @@ VDD = 0.7
 
 
 def pump_table(leaks=(-2e-11, -1e-10, -2.5e-10)):
-    figures = {"level_vth_hi": 0.448, "level_vpre_s": 0.413, "level_vpre_l": 0.315, "level_vth_lm": 0.294,
+    figures = {"level_vth_hi": 0.448, "level_vpre_s": 0.413, "level_vpre_m": 0.336, "level_vpre_l": 0.315,
+               "level_vth_lm": 0.294,
                "level_vth_lo": 0.28, "level_mid": 0.364}
     for band in range(blocks.BANDS):
         figures[f"i_up_{band}"] = 280e-6 - 23e-6 * band
@@ -47,6 +48,7 @@ def test_pump_deck_covers_every_band_and_leakage_level():
 def test_pump_figures_keep_levels_currents_and_leakage():
     result = blocks.pump_figures(pump_table())
     assert result["levels"]["vpre_s"] == 0.413
+    assert result["levels"]["vpre_m"] == 0.336
     assert result["i_up"][1] == pytest.approx(257e-6)
     assert result["i_dn"][7] == pytest.approx(117e-6)
     assert result["leakage"] == -2.5e-10
@@ -62,9 +64,22 @@ def test_pump_figures_refuse_levels_out_of_order_and_wrong_signs():
     swapped = pump_table() | {"level_vth_lm": 0.27}
     with pytest.raises(MeasureError):
         blocks.pump_figures(swapped)
+    for middle in (0.42, 0.31):
+        with pytest.raises(MeasureError):
+            blocks.pump_figures(pump_table() | {"level_vpre_m": middle})
     negative = pump_table() | {"i_dn_3": -1e-4}
     with pytest.raises(MeasureError):
         blocks.pump_figures(negative)
+
+
+def test_preset_deck_runs_each_driver_from_both_window_ends():
+    deck = blocks.preset_deck(VDD, {"vth_lo": 0.224, "vth_hi": 0.448}, "preset.data")
+    selects = {"s": "go idle idle", "l": "idle go idle", "m": "idle idle go"}
+    for level, pins in selects.items():
+        for start, volts in (("low", 0.224), ("high", 0.448)):
+            assert f"X{level}_{start} v{level}_{start} {pins} vpre_s vpre_l vpre_m vdd 0 lf" in deck
+            assert f"v(v{level}_{start})={volts:.4f}" in deck
+    assert "Xc vc idle idle idle vpre_s vpre_l vpre_m vdd 0 lf" in deck
 
 
 def test_settling_tau_of_a_known_exponential():
