@@ -600,8 +600,8 @@ These come from hand runs of the block benches at the corner named, or from the 
      - Figure
      - Run
    * - ``cp``
-     - 287.5 µA up and 289.6 µA down in band 0, 120.2 µA and 121.1 µA in band 7, at tt, 25 °C; up against down −5.7% at ``vth_hi`` and +5.4% at ``vth_lo`` at ss, 105 °C, band 0; leakage with ``en`` low −0.49 nA at tt, −0.90 nA at ss, 105 °C
-     - model stage (``bench/blocks.py`` pump deck), ``bench/tb_pump.sp``
+     - 287.5 µA up and 289.6 µA down in band 0, 120.2 µA and 121.1 µA in band 7, at tt, 25 °C; up against down −5.7% at ``vth_hi`` and +5.4% at ``vth_lo`` at ss, 105 °C, band 0; leakage with ``en`` low and the filter's three preset drivers off −0.54 nA at tt, −0.99 nA at ss, 105 °C (−0.49 and −0.90 nA before the middle driver was added)
+     - model stage (``bench/blocks.py`` pump deck, leakage from hand runs of that deck), ``bench/tb_pump.sp``
    * - ``det_pd`` with ``cp``
      - transfer at 3.2 GHz: zero at −0.72 ps (tt, band 1), 0.55 ps (ss, band 0) and −2.51 ps (ff, band 3), from the model stage of this release; largest slope 1.30, 1.29 and 1.25 times the outer slope, measured before the pump's sources were widened
      - model stage, ``bench/transfer.py``
@@ -612,8 +612,8 @@ These come from hand runs of the block benches at the corner named, or from the 
      - worst trip point of 20 seeds within ±9.4 mV of its threshold at every corner, 3σ of 11.0 to 12.3 mV; latency at 3 mV of overdrive 97.9 ps (tt), 133.3 ps (ss), 74.6 ps (ff)
      - ``bench/range.py``
    * - ``lf``
-     - C_LF 1.763 pF (tt), 2.025 pF (ss), 1.501 pF (ff); preset settling time constant 566 ps (tt, 25 °C), 939 ps (ss, 105 °C), 362 ps (ff, 0 °C)
-     - model stage (``bench/blocks.py`` preset deck)
+     - C_LF 1.763 pF (tt), 2.025 pF (ss), 1.501 pF (ff); preset settling time constant 566 ps (tt, 25 °C), 939 ps (ss, 105 °C), 362 ps (ff, 0 °C), read before the middle driver was added; the middle driver settles from 0.2 V and 0.6 V to within 5.1 mV and 0.6 mV of 0.48·vdd 2.5 ns after its preset starts, and ends 2.5 mV below it, at tt (the short-end driver 6.3, 1.5 and 4.0 mV)
+     - model stage (``bench/blocks.py`` preset deck), ``bench/tb_lf.sp`` at tt
    * - ``lockdet``
      - fine window ±22 ps and coarse window ±56 ps at tt, ±24 and ±66 ps at ss, ±20 and ±52 ps at ff (nominal, 2 ps steps); over 20 mismatch seeds the fine half window is 19.0 to 24.9 ps at tt, 22.0 to 29.7 ps at ss and 18.0 to 22.4 ps at ff; 29 to 47 µW at the crossings
      - model stage (``bench/blocks.py`` lock-window deck), lockdet bench
@@ -666,12 +666,12 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
    * - ``gate_req`` in each of the 11 sequencer states (``gate_in_every_state``)
      - tt
      - deferred until tracking, pump and detector stopped a cycle before the gate
-   * - Hold of 10 µs and of 1 ms with −0.90 nA of leakage, 3.2 GHz and 105 °C (``hold_10us``, ``hold_1ms``)
+   * - Hold of 10 µs and of 1 ms with −0.99 nA of leakage, 3.2 GHz and 105 °C (``hold_10us``, ``hold_1ms``)
      - ss
-     - no preset and 7 presets in hold, every edge within 15 ps after 0 and 13 reference cycles
-   * - Hold of 1 ms with +0.90 nA of leakage (``hold_1ms_leaking_up``)
+     - no preset and 10 presets in hold, every edge within 15 ps after 0 and 9 reference cycles
+   * - Hold of 1 ms with +0.99 nA of leakage (``hold_1ms_leaking_up``)
      - ``ss_rising``
-     - 23 presets at the short-delay edge, every edge within 15 ps after 8 reference cycles
+     - 24 presets at the short-delay edge, every edge within 15 ps after 10 reference cycles
    * - Three releases of the gate (``gate_release``)
      - tt
      - ``spine_en``, ``arm`` and ``pump_en`` rise together with ``trial`` low
@@ -982,6 +982,7 @@ Every row that is not met, and every part that is not built, stands in ``signoff
 
 - A reference faster than band 0's trial start is acquired at 2T and reads as locked, so ``cal_fail`` is not set. Keep the reference within 2.0 to 3.2 GHz.
 - The 0 to 105 °C ramp takes no band step, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. Drift tracking is exercised in the logic bench on a stress set with an assumed temperature slope.
+- A drift step to the faster band starts up to 0.41 UI late at ``vpre_m`` out of the slow bands (bands 3 and 4 at ss, 5 to 7 at tt), from the typed sets. The logic bench takes drift steps to the slower band only.
 - The static phase error with mismatch is 63.3 ps at ss over 20 seeds, against 12 ps. The nominal design settles within 2.5 ps, but the bias mirrors and the pump's sources unbalance the up and down currents of a mismatched die.
 - With the estimated wire loads doubled, the lock detector's window search at ss reads inside again at 86 ps. The line keeps its range with doubled loads, but the benches that need a lock point at ss have not been run again with them.
 
