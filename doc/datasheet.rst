@@ -612,8 +612,8 @@ These come from hand runs of the block benches at the corner named, or from the 
      - worst trip point of 20 seeds within ±9.4 mV of its threshold at every corner, 3σ of 11.0 to 12.3 mV; latency at 3 mV of overdrive 97.9 ps (tt), 133.3 ps (ss), 74.6 ps (ff)
      - ``bench/range.py``
    * - ``lf``
-     - C_LF 1.763 pF (tt), 2.025 pF (ss), 1.501 pF (ff); preset settling time constant 566 ps (tt, 25 °C), 939 ps (ss, 105 °C), 362 ps (ff, 0 °C), read before the middle driver was added; the middle driver settles from 0.2 V and 0.6 V to within 5.1 mV and 0.6 mV of 0.48·vdd 2.5 ns after its preset starts, and ends 2.5 mV below it, at tt (the short-end driver 6.3, 1.5 and 4.0 mV)
-     - model stage (``bench/blocks.py`` preset deck), ``bench/tb_lf.sp`` at tt
+     - C_LF 1.763 pF (tt), 2.025 pF (ss), 1.501 pF (ff) before the middle driver was added. With it, the slowest preset time constant is the middle driver's from ``vth_lo``: 613 ps (tt, 25 °C), 932 ps (ss, 105 °C), 387 ps (ff, 0 °C), against 550, 922 and 350 ps for the other two drivers. At tt the middle driver settles from 0.2 V and 0.6 V to within 5.1 mV and 0.6 mV of 0.48·vdd 2.5 ns after its preset starts, and ends 2.5 mV below it (the short-end driver 6.3, 1.5 and 4.0 mV from 0.60·vdd)
+     - model stage (``bench/blocks.py`` preset deck, run by hand for the middle driver), ``bench/tb_lf.sp`` at tt
    * - ``lockdet``
      - fine window ±22 ps and coarse window ±56 ps at tt, ±24 and ±66 ps at ss, ±20 and ±52 ps at ff (nominal, 2 ps steps); over 20 mismatch seeds the fine half window is 19.0 to 24.9 ps at tt, 22.0 to 29.7 ps at ss and 18.0 to 22.4 ps at ff; 29 to 47 µW at the crossings
      - model stage (``bench/blocks.py`` lock-window deck), lockdet bench
@@ -683,16 +683,16 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
      - latest error 54.0 ps against a D_out of 52 ps and a coarse window of 56 ps, ``harm`` high for 7 ``clk_div`` cycles, lock held, no ``cal_fail``, settled to 0.67 ps
    * - Cooling from 105 to 0 °C over 20 µs across band 1's long edge, 2.907 GHz (``one_step_per_crossing``)
      - ``tt_drift``
-     - one band step with ``pre_m``, peak error 0.156 UI, lock held
+     - one band step with ``pre_m``, peak error 0.165 UI, lock held
    * - The same with band 1 set through the override (``drift_with_override``)
      - ``tt_drift``
-     - one band step from band 1 to 2 with ``pre_m``, peak error 0.156 UI, lock held
+     - one band step from band 1 to 2 with ``pre_m``, peak error 0.165 UI, lock held
    * - ``win_hi`` held high for 10 cycles in lock, 2.6 GHz (``step_sequence_short_edge``)
      - tt
      - one step from band 2 to 1 with ``pre_m`` on the same edge, then back to band 2 and locked. Held high for 40 cycles it steps every 14 cycles and walks back afterwards
    * - Band step from band 6 to 5 with a late error past D_out, T placed that error below band 5 at ``vpre_m``, 3.492 GHz and 0 °C (``late_error_band_step``)
      - ``ff_late``
-     - latest error 45.9 ps against an assumed D_out of 40 ps and a coarse window of 52 ps, ``harm`` high for 1 ``clk_div`` cycle, one step, lock held, no ``cal_fail``
+     - latest error 45.8 ps against an assumed D_out of 40 ps and a coarse window of 52 ps, ``harm`` high for 1 ``clk_div`` cycle, one step, lock held, no ``cal_fail``
    * - Lock point after the search, 3.2 GHz (``lock_point_margin_ff``)
      - ff
      - band 3, 74 mV above ``vth_lo`` against a margin of 29.4 mV, and 161 mV below ``vth_hi``

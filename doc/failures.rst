@@ -410,10 +410,10 @@ Band-step preset at the middle of the window
 ---------------------------------------------
 
 Drift steps preset at a window end
-   A drift step to the slower band preset ``vpre_s`` and one to the faster band ``vpre_l``. Because adjacent bands overlap by about half a span, the delay that a step leaves behind lies near the middle of the new band, so the slower step started 0.18 to 0.41 UI early and the faster step 0.21 to 0.62 UI late. The two drift cases peaked at 0.259 UI. Swapping the two levels mended them but sent the forced step of ``step_sequence_short_edge`` 0.47 UI early, and it ended locked in band 0 at half the period. The divider now has a tap at 0.48·vdd (``vpre_m``, 42k and 28k in place of the 70k between ``vpre_s`` and ``vpre_l``), the filter has a third preset driver for it, and every drift step presets it through ``pre_m``. The search, the acquisition and the hold keep their own presets. The logic bench then passes all 27 cases, and both drift cases peak at 0.156 UI.
+   A drift step to the slower band preset ``vpre_s`` and one to the faster band ``vpre_l``. Because adjacent bands overlap by about half a span, the delay that a step leaves behind lies near the middle of the new band, so the slower step started 0.18 to 0.41 UI early and the faster step 0.21 to 0.62 UI late. The two drift cases peaked at 0.259 UI. Swapping the two levels mended them but sent the forced step of ``step_sequence_short_edge`` 0.47 UI early, and it ended locked in band 0 at half the period. The divider now has a tap at 0.48·vdd (``vpre_m``, 42k and 28k in place of the 70k between ``vpre_s`` and ``vpre_l``), the filter has a third preset driver for it, and every drift step presets it through ``pre_m``. The search, the acquisition and the hold keep their own presets. The logic bench then passes all 27 cases, and both drift cases peak at 0.165 UI.
 
 Faster steps out of the slow bands
    From the typed sets, with T between 312.5 and 500 ps, a faster step starts 0.16 to 0.41 UI late at ``vpre_m``, and more than 0.25 UI late out of bands 3 and 4 at ss and bands 5 to 7 at tt. No logic case takes such a step, because the drift set crosses a band's long-delay edge only. A higher level does not help, since at 0.54·vdd and above the forced step of ``step_sequence_short_edge`` ends locked in band 0, and at 0.52·vdd a slower step at ff starts 0.26 UI early. One level can't hold both directions inside 0.25 UI in every band.
 
 Leakage of the third driver
-   The middle driver's input device and its two switches sit on ``vctrl``. The model stage's pump deck, run by hand, reads −0.99 nA at ss, 105 °C against −0.90 nA without the driver, and the logic bench's sets now carry the new figures. The whole-net leakage in the pump bench and the model stage's preset settling were not rerun.
+   The middle driver's input device and its two switches sit on ``vctrl``. The model stage's pump deck, run by hand, reads −0.99 nA at ss, 105 °C against −0.90 nA without the driver, and the logic bench's sets now carry the new figures. The middle driver's preset from ``vth_lo`` is also the slowest, 613 ps at tt against 550 ps, from the same stage's preset deck. The whole-net leakage in the pump bench was not rerun.

@@ -275,10 +275,10 @@ def test_typed_sets_keep_the_measured_figures():
     assert tt["short_ps"][25.0][0] == 166.3 and tt["long_ps"][105.0][4] == 605.5
     assert ss["short_ps"][105.0][:4] == [251.4, 317.5, 398.8, 475.3] and ss["long_ps"][0.0][:3] == [388.5, 529.2, 679.6]
     assert ff["short_ps"] == params.FF_SHORT and ff["long_ps"] == params.FF_LONG
-    assert ss["c_lf_pf"] == 1.967 and ff["c_lf_pf"] == 1.459 and tt["c_lf_pf"] == 1.713
+    assert ss["c_lf_pf"] == 1.969 and ff["c_lf_pf"] == 1.460 and tt["c_lf_pf"] == 1.715
     assert ss["comparator_offset_mv"]["hi"] == 8.13 and ss["leakage_na"] == -0.993 and ss["pump_ua"][7] == 124.9
     assert tt["levels"]["vpre_m"] == 0.48 and tt["levels"]["vpre_l"] < tt["levels"]["vpre_m"] < tt["levels"]["vpre_s"]
-    assert tt["transfer_slope"] == 0.964 and ff["comparator_latency_ns"] == 0.0746 and ff["preset_tau_ns"] == 0.351
+    assert tt["transfer_slope"] == 0.964 and ff["comparator_latency_ns"] == 0.0746 and ff["preset_tau_ns"] == 0.387
     for table in (tt, ss, ff):
         for temp, shorts in table["short_ps"].items():
             longs = table["long_ps"][temp]

@@ -56,30 +56,31 @@ TT_PUMP_UA = {
     25.0: [288.6, 264.7, 240.7, 216.8, 192.8, 168.8, 144.7, 120.7],
     105.0: [363.9, 333.9, 303.8, 273.7, 243.5, 213.3, 183.1, 152.8],
 }
-# The leakage figures of every set come from the model stage's pump deck run by hand with the middle preset
-# driver on vctrl (bench/run_deck.py at the corner and temperature), which draws 0.05 to 0.11 nA more than
-# without it. The other figures were read before the driver was added.
+# The leakage, preset settling and C_LF of every set come from the model stage's pump and preset decks
+# (bench/blocks.py) run by hand with the middle preset driver on vctrl, at the corner and temperature. The
+# driver adds 0.05 to 0.11 nA of leakage, and settling toward vpre_m from vth_lo is the slowest preset. The
+# other figures were read before the driver was added.
 TT_LEAKAGE_NA = {0.0: -0.519, 25.0: -0.540, 105.0: -1.059}
-TT_PRESET_TAU_NS = {0.0: 0.529, 25.0: 0.551, 105.0: 0.640}
+TT_PRESET_TAU_NS = {0.0: 0.594, 25.0: 0.613, 105.0: 0.671}
 TT_STATIC_ERROR_PS = {0.0: -1.22, 25.0: -1.27, 105.0: -3.35}
 TT_TRANSFER_SLOPE = {0.0: 0.951, 25.0: 0.964, 105.0: 0.955}
 
 # Model stage, tt: C_LF from the preset run (pF) and the lock detector's windows (half widths, ps)
-TT_C_LF_PF = 1.713
+TT_C_LF_PF = 1.715
 FINE_WINDOW_PS = 22.0
 COARSE_WINDOW_PS = 56.0
 
 # Model stage at ss, 105 C (transfer in band 0)
 SS_FIGURES = {
     "pump_ua": [297.3, 272.8, 248.2, 223.6, 199.0, 174.3, 149.6, 124.9],
-    "leakage_na": -0.993, "preset_tau_ns": 0.923, "static_error_ps": -0.66, "c_lf_pf": 1.967,
+    "leakage_na": -0.993, "preset_tau_ns": 0.932, "static_error_ps": -0.66, "c_lf_pf": 1.969,
     "transfer_slope": 1.037, "fine_window_ps": 24.0, "coarse_window_ps": 66.0,
 }
 
 # Model stage at ff, 0 C (transfer in band 3)
 FF_FIGURES = {
     "pump_ua": [321.3, 294.6, 267.9, 241.2, 214.5, 187.8, 161.0, 134.2],
-    "leakage_na": -0.827, "preset_tau_ns": 0.351, "static_error_ps": -2.83, "c_lf_pf": 1.459,
+    "leakage_na": -0.827, "preset_tau_ns": 0.387, "static_error_ps": -2.83, "c_lf_pf": 1.460,
     "transfer_slope": 0.938, "fine_window_ps": 20.0, "coarse_window_ps": 52.0,
 }
 
