@@ -20,7 +20,11 @@ from model.typed import corner_from_table  # noqa: E402
 CROSSING_BAND = 1
 CROSSING_RAMP_US = 20
 
+# A warming ramp crosses a slow band's short-delay edge, where a faster step's preset lands furthest from T
+HEATING_BAND = 6
+
 # Case name, test, parameter set, environment; DESKEW_CROSSING places the frequency at a band edge's crossing
+# on a cooling ramp, and DESKEW_HEATING at the short-delay edge's crossing on a warming ramp
 CASES = [
     ("cold_start_2.0GHz", "test_cold_start", "tt", {"DESKEW_FREQUENCY": 2.0e9}),
     ("cold_start_2.6GHz", "test_cold_start", "tt", {"DESKEW_FREQUENCY": 2.6e9}),
@@ -48,8 +52,10 @@ CASES = [
     ("one_step_per_crossing", "test_one_step_per_crossing", "tt_drift", {"DESKEW_CROSSING": 1}),
     ("drift_with_override", "test_one_step_per_crossing", "tt_drift",
      {"DESKEW_CROSSING": 1, "DESKEW_OVERRIDE_BAND": CROSSING_BAND}),
+    ("warming_step_faster", "test_one_step_per_crossing", "tt_drift",
+     {"DESKEW_HEATING": 1, "DESKEW_OVERRIDE_BAND": HEATING_BAND}),
     ("step_sequence_short_edge", "test_step_sequence", "tt", {"DESKEW_FREQUENCY": 2.6e9}),
-    ("late_error_band_step", "test_late_error", "ff_late", {"DESKEW_LATE": "step", "DESKEW_OVERRIDE_BAND": 6, "DESKEW_TEMP": 0}),
+    ("late_error_band_step", "test_late_error", "ff_late", {"DESKEW_LATE": "step", "DESKEW_OVERRIDE_BAND": 7, "DESKEW_TEMP": 0}),
     ("lock_point_margin_ff", "test_lock_margin", "ff", {"DESKEW_FREQUENCY": 3.2e9, "DESKEW_TEMP": 0}),
     ("register_access", "test_registers", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
     ("lock_counts", "test_lock_counts", "tt", {"DESKEW_FREQUENCY": 3.2e9}),
@@ -71,6 +77,22 @@ def crossing_frequency(model, band=CROSSING_BAND):
         raise ValueError(f"band {band} moves too little with temperature for a crossing: long end "
                          f"{long_cold * 1e12:.1f} ps at 0 C, margin {margin_hot * 1e12:.1f} ps at 105 C")
     return 2 / (long_cold + margin_hot)
+
+
+def heating_frequency(model, band=HEATING_BAND):
+    """A frequency whose period lies inside the band at 0 C and past its short-delay edge at 105 C.
+
+    The period is midway between the band's delay at vpre_s at 0 C, so that an acquisition on the band starts
+    below T, and its short end at 105 C at the upper comparator's worst trip point, so a ramp from 0 C to
+    105 C crosses the short-delay edge once.
+    """
+    cold, hot = model.at(0.0), model.at(105.0)
+    start_cold = interpolate(cold.vctrl, cold.delay[band], cold.levels["vpre_s"])
+    short_hot = interpolate(hot.vctrl, hot.delay[band], hot.levels["vth_hi"] - abs(hot.comparator_offset["hi"]))
+    if not start_cold < short_hot:
+        raise ValueError(f"band {band} moves too little with temperature for a crossing: "
+                         f"{start_cold * 1e12:.1f} ps at vpre_s at 0 C, short end {short_hot * 1e12:.1f} ps at 105 C")
+    return 2 / (start_cold + short_hot)
 
 
 def cpu_seconds():
@@ -134,14 +156,16 @@ def main(argv=None):
         ran += 1
 
         # Place the crossing from the set's own band edges
-        if env.get("DESKEW_CROSSING"):
+        if env.get("DESKEW_CROSSING") or env.get("DESKEW_HEATING"):
+            heating = bool(env.get("DESKEW_HEATING"))
             try:
-                crossing = crossing_frequency(model)
+                crossing = heating_frequency(model) if heating else crossing_frequency(model)
             except ValueError as error:
                 failures += 1
                 print(f"case {name} ({corner}): FAIL no_crossing ({error})")
                 continue
-            env = dict(env, DESKEW_FREQUENCY=crossing, DESKEW_TEMP_START=105, DESKEW_TEMP_END=0,
+            start, end = (0, 105) if heating else (105, 0)
+            env = dict(env, DESKEW_FREQUENCY=crossing, DESKEW_TEMP_START=start, DESKEW_TEMP_END=end,
                        DESKEW_RAMP_US=CROSSING_RAMP_US)
 
         print(f"running case {name} ({corner})", flush=True)

@@ -69,7 +69,7 @@ foreach case m_low m_high
   meas tran vfin find v(v$case) at=$&t_final
   meas tran v0 find v(v$case) at=0.9n
   meas tran lvl find v(vdd) at=$&t_final
-  let lvl = 0.48 * lvl
+  let lvl = 0.50 * lvl
   let error_check = (vchk - lvl) * 1e3
   let error_final = (vfin - lvl) * 1e3
   let settle_error = (vchk - vfin) * 1e3

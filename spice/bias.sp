@@ -55,12 +55,12 @@ Ndp11 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l mat
 Ndp12 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l matched
 
 * window and preset levels from one divider of vdd
-* shares of vdd: vth_hi 0.64, vpre_s 0.60, vpre_m 0.48, vpre_l 0.40, vth_lm 0.36, vth_lo 0.32
+* shares of vdd: vth_hi 0.64, vpre_s 0.60, vpre_m 0.50, vpre_l 0.40, vth_lm 0.36, vth_lo 0.32
 Rd1 vdd vth_hi {rscale*126k}
 Rd2 vth_hi vpre_s {rscale*14k}
-* Split the 70k between the presets at the window's middle, so the other taps keep their shares.
-Rd3 vpre_s vpre_m {rscale*42k}
-Rd7 vpre_m vpre_l {rscale*28k}
+* Split the 70k halfway between the presets, so the other taps keep their shares.
+Rd3 vpre_s vpre_m {rscale*35k}
+Rd7 vpre_m vpre_l {rscale*35k}
 Rd4 vpre_l vth_lm {rscale*14k}
 Rd6 vth_lm vth_lo {rscale*14k}
 Rd5 vth_lo vss {rscale*112k}

@@ -47,8 +47,8 @@ Nltl tl pln vss vss nmos_rvt l=20n nfin=1 $ parks the tail so that no node float
 Nmt tm pre_m vss vss nmos_lvt l=20n nfin=80 $ tail switch, sets the slew current
 Nma am vpre_m tm vss nmos_slvt l=20n nfin=40 $ gm for a 0.3 ns time constant on 1 pF
 Nmb onm vctrl tm vss nmos_slvt l=20n nfin=40 $ matched to the level side
-Nmd am am vdd vdd pmos_slvt l=20n nfin=40 $ fewer fins than at the short end, so that the diode sits near the lower level
-Nmo opm am vdd vdd pmos_slvt l=20n nfin=40 $ mirror output
+Nmd am am vdd vdd pmos_slvt l=20n nfin=56 $ fewer fins than at the short end, so that the diode sits near the lower level; 40 left it 5.6 mV low at tt
+Nmo opm am vdd vdd pmos_slvt l=20n nfin=56 $ mirror output
 Nmu vctrl pmn opm vdd pmos_lvt l=20n nfin=32 $ pull-up switch, as small as at the short end for leakage
 Nml vctrl pre_m onm vss nmos_lvt l=20n nfin=32 $ pull-down switch, as small as at the short end for leakage
 Nmup opm pmn vss vss nmos_rvt l=20n nfin=1 $ parks the pull-up node at vss

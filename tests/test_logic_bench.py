@@ -93,6 +93,39 @@ def test_crossing_frequency_needs_a_band_that_moves():
         logic.crossing_frequency(corner_from_table(table))
 
 
+def test_one_crossing_warming_through_the_short_edge():
+    drift = corner_from_table(params.tt_drift())
+    frequency = logic.heating_frequency(drift)
+    stub = harness_for(drift, frequency)
+    print("warming crossing frequency:", frequency / 1e9)
+    assert 2.0e9 <= frequency <= 3.2e9
+    assert test_ctrl.expected_crossings(stub, logic.HEATING_BAND, 0.0, 105.0) == 1
+    cold_short, cold_long = stub.band_range(logic.HEATING_BAND, 0.0)
+    hot_short, _ = stub.band_range(logic.HEATING_BAND, 105.0)
+    assert cold_short < stub.period < cold_long and stub.period < hot_short
+
+
+def test_heating_frequency_lies_between_the_preset_start_and_the_hot_short_end():
+    drift = corner_from_table(params.tt_drift())
+    cold, hot = drift.at(0.0), drift.at(105.0)
+    band = logic.HEATING_BAND
+    start = test_ctrl.interpolate(cold.vctrl, cold.delay[band], cold.levels["vpre_s"])
+    short = test_ctrl.interpolate(hot.vctrl, hot.delay[band], hot.levels["vth_hi"] - abs(hot.comparator_offset["hi"]))
+    period = 1 / logic.heating_frequency(drift)
+    assert period == pytest.approx((start + short) / 2, rel=1e-9)
+    assert start < period < short
+
+
+def test_heating_frequency_needs_a_band_that_moves(typical):
+    with pytest.raises(ValueError):
+        logic.heating_frequency(typical)
+    table = params.tt()
+    table["short_ps"] = {temp: table["short_ps"][25.0] for temp in table["short_ps"]}
+    table["long_ps"] = {temp: table["long_ps"][25.0] for temp in table["long_ps"]}
+    with pytest.raises(ValueError):
+        logic.heating_frequency(corner_from_table(table))
+
+
 def test_hold_order_passes_a_clean_hold_and_release():
     result = test_ctrl.Result("hold")
     records = [record("TRACK"), record("HOLD_STOP", pump_en=0, arm=0), record("HOLD", pump_en=0, arm=0, spine_en=0),
@@ -277,8 +310,8 @@ def test_typed_sets_keep_the_measured_figures():
     assert ff["short_ps"] == params.FF_SHORT and ff["long_ps"] == params.FF_LONG
     assert ss["c_lf_pf"] == 1.969 and ff["c_lf_pf"] == 1.460 and tt["c_lf_pf"] == 1.715
     assert ss["comparator_offset_mv"]["hi"] == 8.13 and ss["leakage_na"] == -0.993 and ss["pump_ua"][7] == 124.9
-    assert tt["levels"]["vpre_m"] == 0.48 and tt["levels"]["vpre_l"] < tt["levels"]["vpre_m"] < tt["levels"]["vpre_s"]
-    assert tt["transfer_slope"] == 0.964 and ff["comparator_latency_ns"] == 0.0746 and ff["preset_tau_ns"] == 0.387
+    assert tt["levels"]["vpre_m"] == 0.50 and tt["levels"]["vpre_l"] < tt["levels"]["vpre_m"] < tt["levels"]["vpre_s"]
+    assert tt["transfer_slope"] == 0.964 and ff["comparator_latency_ns"] == 0.0746 and ff["preset_tau_ns"] == 0.373
     for table in (tt, ss, ff):
         for temp, shorts in table["short_ps"].items():
             longs = table["long_ps"][temp]
@@ -299,7 +332,7 @@ def test_every_earlier_case_is_still_run():
     assert [name for name in EARLIER_CASES if name not in names] == []
     assert len(set(names)) == len(names)
     for name in ("cal_fail_3T_band_7", "late_error_band_step", "late_error_relock", "reference_return_phases",
-                 "drift_with_override", "lock_count_limits", "restart_in_hold"):
+                 "drift_with_override", "lock_count_limits", "restart_in_hold", "warming_step_faster"):
         assert name in names
 
 

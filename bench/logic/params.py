@@ -5,11 +5,11 @@
 # points are the worst of 20 seeds at sigma_vt 15 mV. A figure that no run gives is derived from them by the
 # rule written beside it, or marked as assumed.
 
-# Shares of vdd from the bias divider (126k, 14k, 42k, 28k, 14k, 14k, 112k from vdd to vss); the model stage
+# Shares of vdd from the bias divider (126k, 14k, 35k, 35k, 14k, 14k, 112k from vdd to vss); the model stage
 # at tt read 448.0, 420.0, 280.0, 252.0 and 224.0 mV at 0.7 V before the divider gained its vpre_m tap. The
-# tap splits the 70k between vpre_s and vpre_l without changing the total, so vpre_m is typed from the ratio
-# (168k of 350k) and no run has measured it yet.
-LEVELS = {"vth_hi": 0.64, "vpre_s": 0.60, "vpre_m": 0.48, "vpre_l": 0.40, "vth_lm": 0.36, "vth_lo": 0.32}
+# tap splits the 70k between vpre_s and vpre_l in half without changing the total, so vpre_m is typed from
+# the ratio (175k of 350k).
+LEVELS = {"vth_hi": 0.64, "vpre_s": 0.60, "vpre_m": 0.50, "vpre_l": 0.40, "vth_lm": 0.36, "vth_lo": 0.32}
 
 # Loop delay in ps at vpre_s (short end) and at vth_lo (long end), bands 0 to 4, model stage, tt, with the
 # 1.7 pF filter. The model tunes no band past the one whose long end passes 500 ps, so bands 5 to 7 are
@@ -58,10 +58,10 @@ TT_PUMP_UA = {
 }
 # The leakage, preset settling and C_LF of every set come from the model stage's pump and preset decks
 # (bench/blocks.py) run by hand with the middle preset driver on vctrl, at the corner and temperature. The
-# driver adds 0.05 to 0.11 nA of leakage, and settling toward vpre_m from vth_lo is the slowest preset. The
-# other figures were read before the driver was added.
-TT_LEAKAGE_NA = {0.0: -0.519, 25.0: -0.540, 105.0: -1.059}
-TT_PRESET_TAU_NS = {0.0: 0.594, 25.0: 0.613, 105.0: 0.671}
+# driver adds 0.05 to 0.11 nA of leakage, and its preset from vth_lo is the slowest at tt and ff. The other
+# figures were read before the driver was added.
+TT_LEAKAGE_NA = {0.0: -0.519, 25.0: -0.539, 105.0: -1.059}
+TT_PRESET_TAU_NS = {0.0: 0.571, 25.0: 0.591, 105.0: 0.652}
 TT_STATIC_ERROR_PS = {0.0: -1.22, 25.0: -1.27, 105.0: -3.35}
 TT_TRANSFER_SLOPE = {0.0: 0.951, 25.0: 0.964, 105.0: 0.955}
 
@@ -73,14 +73,14 @@ COARSE_WINDOW_PS = 56.0
 # Model stage at ss, 105 C (transfer in band 0)
 SS_FIGURES = {
     "pump_ua": [297.3, 272.8, 248.2, 223.6, 199.0, 174.3, 149.6, 124.9],
-    "leakage_na": -0.993, "preset_tau_ns": 0.932, "static_error_ps": -0.66, "c_lf_pf": 1.969,
+    "leakage_na": -0.993, "preset_tau_ns": 0.923, "static_error_ps": -0.66, "c_lf_pf": 1.969,
     "transfer_slope": 1.037, "fine_window_ps": 24.0, "coarse_window_ps": 66.0,
 }
 
 # Model stage at ff, 0 C (transfer in band 3)
 FF_FIGURES = {
     "pump_ua": [321.3, 294.6, 267.9, 241.2, 214.5, 187.8, 161.0, 134.2],
-    "leakage_na": -0.827, "preset_tau_ns": 0.387, "static_error_ps": -2.83, "c_lf_pf": 1.460,
+    "leakage_na": -0.827, "preset_tau_ns": 0.373, "static_error_ps": -2.83, "c_lf_pf": 1.460,
     "transfer_slope": 0.938, "fine_window_ps": 20.0, "coarse_window_ps": 52.0,
 }
 
