@@ -406,14 +406,17 @@ Net leakage in hold
    The whole ``vctrl`` net in hold, with this pump, the filter, eight line footers and the comparators' inputs, draws 6.31 nA at ss at ``vth_hi`` against 5 nA. It is not yet split by contributor.
 
 
-Band-step preset at the middle of the window
----------------------------------------------
+Band-step preset between the end levels
+---------------------------------------
 
 Drift steps preset at a window end
-   A drift step to the slower band preset ``vpre_s`` and one to the faster band ``vpre_l``. Because adjacent bands overlap by about half a span, the delay that a step leaves behind lies near the middle of the new band, so the slower step started 0.18 to 0.41 UI early and the faster step 0.21 to 0.62 UI late. The two drift cases peaked at 0.259 UI. Swapping the two levels mended them but sent the forced step of ``step_sequence_short_edge`` 0.47 UI early, and it ended locked in band 0 at half the period. The divider now has a tap at 0.48·vdd (``vpre_m``, 42k and 28k in place of the 70k between ``vpre_s`` and ``vpre_l``), the filter has a third preset driver for it, and every drift step presets it through ``pre_m``. The search, the acquisition and the hold keep their own presets. The logic bench then passes all 27 cases, and both drift cases peak at 0.165 UI.
+   A drift step to the slower band preset ``vpre_s`` and one to the faster band ``vpre_l``. Because adjacent bands overlap by about half a span, the delay that a step leaves behind lies near the middle of the new band, so the slower step started 0.18 to 0.41 UI early and the faster step 0.21 to 0.62 UI late. The two drift cases peaked at 0.259 UI. Swapping the two levels mended them but sent the forced step of ``step_sequence_short_edge`` 0.47 UI early, and it ended locked in band 0 at half the period. The divider now has a tap halfway between the presets (``vpre_m``, 0.50·vdd, two 35k resistors in place of the 70k), the filter has a third preset driver for it, and every drift step presets it through ``pre_m``. The search, the acquisition and the hold keep their own presets. The drift cases now peak at 0.148 UI, and the new case ``warming_step_faster`` (band 6 to 5 at 2.222 GHz) at 0.218 UI, against 0.477 UI with the end-level rule.
 
-Faster steps out of the slow bands
-   From the typed sets, with T between 312.5 and 500 ps, a faster step starts 0.16 to 0.41 UI late at ``vpre_m``, and more than 0.25 UI late out of bands 3 and 4 at ss and bands 5 to 7 at tt. No logic case takes such a step, because the drift set crosses a band's long-delay edge only. A higher level does not help, since at 0.54·vdd and above the forced step of ``step_sequence_short_edge`` ends locked in band 0, and at 0.52·vdd a slower step at ff starts 0.26 UI early. One level can't hold both directions inside 0.25 UI in every band.
+Choice of the middle level
+   The level was set from hand runs of the crossing test on the tt, ss and ff sets scaled by the drift set's slope, with every band edge that a ramp crosses between 2.0 and 3.2 GHz. At 0.48·vdd the warming steps out of bands 6 and 7 at tt peaked at 0.27 and 0.29 UI. At 0.50·vdd the worst peak was 0.237 UI and at 0.52·vdd 0.238 UI. At 0.54·vdd the cooling steps at ff reached 0.25 to 0.27 UI and the forced step of ``step_sequence_short_edge`` ended locked in band 0. With 0.50·vdd the placement of ``late_error_band_step`` (T a late error below the next faster band's preset) lies 1.3 ps below band 6's short end, where its acquisition can't start below T, so the case now steps from band 7 to 6.
 
-Leakage of the third driver
-   The middle driver's input device and its two switches sit on ``vctrl``. The model stage's pump deck, run by hand, reads −0.99 nA at ss, 105 °C against −0.90 nA without the driver, and the logic bench's sets now carry the new figures. The middle driver's preset from ``vth_lo`` is also the slowest, 613 ps at tt against 550 ps, from the same stage's preset deck. The whole-net leakage in the pump bench was not rerun.
+Two steps on a warming ramp at ff
+   On the ff set scaled by the drift slope, a warming ramp from band 7 at 3.18 GHz takes two steps for one crossing at every level tried and with the end-level rule. It has not been analysed, and no logic case covers it.
+
+Middle driver offset and leakage
+   With its mirror at 40 fins (176 at the short end) the middle driver settled 5.6 mV below 0.50·vdd at tt (``bench/tb_lf.sp``), and with 56 fins 2.0 mV below. Its input device and two switches sit on ``vctrl``. The model stage's pump deck, run by hand, reads −0.99 nA at ss, 105 °C against −0.90 nA without the driver, and its preset from ``vth_lo`` is the slowest at tt (591 ps against 550 ps). The logic bench's sets carry these figures. The whole-net leakage in the pump bench was not rerun.
