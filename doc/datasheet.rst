@@ -26,6 +26,9 @@ Window and preset levels come from one resistor divider of vdd.
    * - ``vpre_s``
      - 0.60
      - preset at a band's short-delay end
+   * - ``vpre_m``
+     - 0.50
+     - preset halfway between ``vpre_s`` and ``vpre_l``, for drift band steps
    * - ``vpre_l``
      - 0.40
      - preset at a band's long-delay end
@@ -56,9 +59,9 @@ The analog top ``deskew_analog`` has these pins.
    * - ``band0``, ``band1``, ``band2``
      - in
      - Load band, 0 fastest to 7 slowest
-   * - ``pre_s``, ``pre_l``
+   * - ``pre_s``, ``pre_l``, ``pre_m``
      - in
-     - Preset ``vctrl`` at the short-delay or long-delay level
+     - Preset ``vctrl`` at the short-delay, long-delay or middle level. At most one is high at a time
    * - ``pump_en``
      - in
      - Enables the charge pump; low holds ``vctrl``
@@ -116,7 +119,7 @@ The controller ``deskew_ctrl`` has these ports. Every input except ``rst_n`` and
    * - ``harm``
      - in
      - High when the lock detector's samplers on the line's ``tap2`` or ``tap4`` read high at the rising ``ref`` edge, which marks a lock on 2T or 3T. It is read once in each acquisition
-   * - ``band[2:0]``, ``pre_s``, ``pre_l``, ``pump_en``, ``arm``, ``trial``, ``spine_en``
+   * - ``band[2:0]``, ``pre_s``, ``pre_l``, ``pre_m``, ``pump_en``, ``arm``, ``trial``, ``spine_en``
      - out
      - The analog top's control inputs of the same names (``band[0]`` drives ``band0``)
    * - ``lock``
@@ -222,7 +225,7 @@ Lock flag
 Drift tracking
 ~~~~~~~~~~~~~~
 
-Once locked, ``trial`` is low and the comparators read ``vth_hi`` and ``vth_lo``. When ``win_hi`` is seen the controller steps to the next faster band and presets the long-delay level (``pre_l``). When ``win_lo`` is seen it steps to the next slower band and presets the short-delay level (``pre_s``). The band and the preset change on the same ``clk_div`` edge, the pump is held and the detector disarmed for the one preset cycle, and the loop then re-arms with ``trial`` low. After a step both comparators are ignored for 4 cycles, and a further step in the same direction needs one sample with both comparators inside first, or 8 fresh samples in a row outside. A step back the other way needs only the 4 cycles, so a band that turns out not to bracket T is left again at once. Band 0 never steps faster and band 7 never steps slower. Tracking works in the same way on a band set through the OVERRIDE register.
+Once locked, ``trial`` is low and the comparators read ``vth_hi`` and ``vth_lo``. When ``win_hi`` is seen the controller steps to the next faster band, and when ``win_lo`` is seen it steps to the next slower band. Both steps preset the middle level ``vpre_m`` (``pre_m``). Adjacent bands overlap by about half a span, so the delay that a step leaves behind lies near the middle of the new band. A preset at either end level would start the new band up to 0.6 UI from T. With ``vpre_m`` at 0.50·vdd, ramps over 20 µs that cross one band edge between 2.0 and 3.2 GHz peak at 0.24 UI or less in both directions, on the tt, ss and ff sets with the drift set's assumed slope of 0.2% per degree (hand runs of the logic bench's crossing test, model and RTL). The band and the preset change on the same ``clk_div`` edge, the pump is held and the detector disarmed for the one preset cycle, and the loop then re-arms with ``trial`` low. After a step both comparators are ignored for 4 cycles, and a further step in the same direction needs one sample with both comparators inside first, or 8 fresh samples in a row outside. A step back the other way needs only the 4 cycles, so a band that turns out not to bracket T is left again at once. Band 0 never steps faster and band 7 never steps slower. Tracking works in the same way on a band set through the OVERRIDE register.
 
 Clock gating
 ~~~~~~~~~~~~
@@ -597,8 +600,8 @@ These come from hand runs of the block benches at the corner named, or from the 
      - Figure
      - Run
    * - ``cp``
-     - 287.5 µA up and 289.6 µA down in band 0, 120.2 µA and 121.1 µA in band 7, at tt, 25 °C; up against down −5.7% at ``vth_hi`` and +5.4% at ``vth_lo`` at ss, 105 °C, band 0; leakage with ``en`` low −0.49 nA at tt, −0.90 nA at ss, 105 °C
-     - model stage (``bench/blocks.py`` pump deck), ``bench/tb_pump.sp``
+     - 287.5 µA up and 289.6 µA down in band 0, 120.2 µA and 121.1 µA in band 7, at tt, 25 °C; up against down −5.7% at ``vth_hi`` and +5.4% at ``vth_lo`` at ss, 105 °C, band 0; leakage with ``en`` low and the filter's three preset drivers off −0.54 nA at tt, −0.99 nA at ss, 105 °C (−0.49 and −0.90 nA before the middle driver was added)
+     - model stage (``bench/blocks.py`` pump deck, leakage from hand runs of that deck), ``bench/tb_pump.sp``
    * - ``det_pd`` with ``cp``
      - transfer at 3.2 GHz: zero at −0.72 ps (tt, band 1), 0.55 ps (ss, band 0) and −2.51 ps (ff, band 3), from the model stage of this release; largest slope 1.30, 1.29 and 1.25 times the outer slope, measured before the pump's sources were widened
      - model stage, ``bench/transfer.py``
@@ -609,8 +612,8 @@ These come from hand runs of the block benches at the corner named, or from the 
      - worst trip point of 20 seeds within ±9.4 mV of its threshold at every corner, 3σ of 11.0 to 12.3 mV; latency at 3 mV of overdrive 97.9 ps (tt), 133.3 ps (ss), 74.6 ps (ff)
      - ``bench/range.py``
    * - ``lf``
-     - C_LF 1.763 pF (tt), 2.025 pF (ss), 1.501 pF (ff); preset settling time constant 566 ps (tt, 25 °C), 939 ps (ss, 105 °C), 362 ps (ff, 0 °C)
-     - model stage (``bench/blocks.py`` preset deck)
+     - C_LF 1.763 pF (tt), 2.025 pF (ss), 1.501 pF (ff) before the middle driver was added. With it, the slowest preset time constant is 591 ps (tt, 25 °C, the middle driver from ``vth_lo``), 923 ps (ss, 105 °C, the long-end driver) and 373 ps (ff, 0 °C, the middle driver), against 550, 922 and 350 ps without it. At tt the middle driver settles from 0.2 V and 0.6 V to within 4.4 mV and 0.8 mV of 0.50·vdd 2.5 ns after its preset starts, and ends 2.0 mV below it (the short-end driver 6.3, 1.5 and 4.0 mV from 0.60·vdd)
+     - model stage (``bench/blocks.py`` preset deck, run by hand for the middle driver), ``bench/tb_lf.sp`` at tt
    * - ``lockdet``
      - fine window ±22 ps and coarse window ±56 ps at tt, ±24 and ±66 ps at ss, ±20 and ±52 ps at ff (nominal, 2 ps steps); over 20 mismatch seeds the fine half window is 19.0 to 24.9 ps at tt, 22.0 to 29.7 ps at ss and 18.0 to 22.4 ps at ff; 29 to 47 µW at the crossings
      - model stage (``bench/blocks.py`` lock-window deck), lockdet bench
@@ -663,12 +666,12 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
    * - ``gate_req`` in each of the 11 sequencer states (``gate_in_every_state``)
      - tt
      - deferred until tracking, pump and detector stopped a cycle before the gate
-   * - Hold of 10 µs and of 1 ms with −0.90 nA of leakage, 3.2 GHz and 105 °C (``hold_10us``, ``hold_1ms``)
+   * - Hold of 10 µs and of 1 ms with −0.99 nA of leakage, 3.2 GHz and 105 °C (``hold_10us``, ``hold_1ms``)
      - ss
-     - no preset and 7 presets in hold, every edge within 15 ps after 0 and 13 reference cycles
-   * - Hold of 1 ms with +0.90 nA of leakage (``hold_1ms_leaking_up``)
+     - no preset and 10 presets in hold, every edge within 15 ps after 0 and 9 reference cycles
+   * - Hold of 1 ms with +0.99 nA of leakage (``hold_1ms_leaking_up``)
      - ``ss_rising``
-     - 23 presets at the short-delay edge, every edge within 15 ps after 8 reference cycles
+     - 24 presets at the short-delay edge, every edge within 15 ps after 10 reference cycles
    * - Three releases of the gate (``gate_release``)
      - tt
      - ``spine_en``, ``arm`` and ``pump_en`` rise together with ``trial`` low
@@ -678,18 +681,21 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
    * - Relock from a hold with a late error past D_out, band 4 through the override, 3.2 GHz and 0 °C (``late_error_relock``)
      - ff
      - latest error 54.0 ps against a D_out of 52 ps and a coarse window of 56 ps, ``harm`` high for 7 ``clk_div`` cycles, lock held, no ``cal_fail``, settled to 0.67 ps
-   * - Cooling from 105 to 0 °C over 20 µs across band 1's long edge, 2.700 GHz (``one_step_per_crossing``)
+   * - Cooling from 105 to 0 °C over 20 µs across band 1's long edge, 2.907 GHz (``one_step_per_crossing``)
      - ``tt_drift``
-     - one band step, peak error 0.196 UI, lock held
+     - one band step with ``pre_m``, peak error 0.148 UI, lock held
    * - The same with band 1 set through the override (``drift_with_override``)
      - ``tt_drift``
-     - one band step from band 1 to 2, peak error 0.196 UI, lock held
+     - one band step from band 1 to 2 with ``pre_m``, peak error 0.148 UI, lock held
+   * - Warming from 0 to 105 °C over 20 µs across band 6's short edge, 2.222 GHz, band 6 set through the override (``warming_step_faster``)
+     - ``tt_drift``
+     - one band step from band 6 to 5 with ``pre_m``, peak error 0.218 UI, lock held
    * - ``win_hi`` held high for 10 cycles in lock, 2.6 GHz (``step_sequence_short_edge``)
      - tt
-     - one step from band 2 to 1 with ``pre_l`` on the same edge, then back to band 2 and locked. Held high for 40 cycles it steps every 14 cycles and walks back afterwards
-   * - Band step from band 6 to 5 with a late error past D_out, 2.7975 GHz and 0 °C (``late_error_band_step``)
-     - ff
-     - latest error 53.5 ps, ``harm`` high for 1 ``clk_div`` cycle, one step, lock held, no ``cal_fail``
+     - one step from band 2 to 1 with ``pre_m`` on the same edge, then back to band 2 and locked. Held high for 40 cycles it steps every 14 cycles and walks back afterwards
+   * - Band step from band 7 to 6 with a late error past D_out, T placed that error below band 6 at ``vpre_m``, 3.232 GHz and 0 °C (``late_error_band_step``)
+     - ``ff_late``
+     - latest error 45.9 ps against an assumed D_out of 40 ps and a coarse window of 52 ps, ``harm`` high for 1 ``clk_div`` cycle, one step, lock held, no ``cal_fail``
    * - Lock point after the search, 3.2 GHz (``lock_point_margin_ff``)
      - ff
      - band 3, 74 mV above ``vth_lo`` against a margin of 29.4 mV, and 161 mV below ``vth_hi``
@@ -700,7 +706,7 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
      - tt
      - writes of 0, 129 and 255 to N read 1, 128 and 128, and of 0 and 255 to M read 1 and 255. With N = 128 the loop locks after 131 cycles of acquisition, M = 255 drops lock on the 255th miss and M = 0 on the first
 
-The run ``signoff sim signoff/deskew.toml logic`` of this release gives ``cases = 27`` and ``failures = 0`` (model and RTL). The two late-error cases show why ``harm`` is read only in the acquisition. Their error passes D_out after a band step or a relock, so ``harm`` reads high on a good part while the error stays inside the coarse window, and a controller that read it there would drop lock and set ``cal_fail``.
+The run ``signoff sim signoff/deskew.toml logic`` of this release gives ``cases = 28`` and ``failures = 0`` (model and RTL). The two late-error cases show why ``harm`` is read only in the acquisition. Their error passes D_out after a band step or a relock, so ``harm`` reads high on a good part while the error stays inside the coarse window, and a controller that read it there would drop lock and set ``cal_fail``.
 
 Matching, duty cycle and jitter
 -------------------------------
@@ -979,6 +985,7 @@ Every row that is not met, and every part that is not built, stands in ``signoff
 
 - A reference faster than band 0's trial start is acquired at 2T and reads as locked, so ``cal_fail`` is not set. Keep the reference within 2.0 to 3.2 GHz.
 - The 0 to 105 °C ramp takes no band step, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. Drift tracking is exercised in the logic bench on a stress set with an assumed temperature slope.
+- Drift steps were checked only on sets with an assumed temperature slope. On the ff set, a warming ramp from band 7 at 3.18 GHz takes two steps for one crossing (hand run).
 - The static phase error with mismatch is 63.3 ps at ss over 20 seeds, against 12 ps. The nominal design settles within 2.5 ps, but the bias mirrors and the pump's sources unbalance the up and down currents of a mismatched die.
 - With the estimated wire loads doubled, the lock detector's window search at ss reads inside again at 86 ps. The line keeps its range with doubled loads, but the benches that need a lock point at ss have not been run again with them.
 

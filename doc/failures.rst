@@ -420,3 +420,18 @@ Zero read across a wide bracket
 
 Decks of several dice
    Even at one error, dice with their own draws switch at slightly different times, so a deck of several dice takes every die's time steps. At ss and ``vth_lm`` four dice at the nominal zero took 18.1 CPU s in one deck and 14.1 s in four, and six cases at four errors took 41.9 s against 24.5 s. Every case now runs in a deck of its own, and the cost of the bench at ss fell from 1805 to about 920 CPU s with the secant search (hand runs, two at a time).
+
+Band-step preset between the end levels
+---------------------------------------
+
+Drift steps preset at a window end
+   A drift step to the slower band preset ``vpre_s`` and one to the faster band ``vpre_l``. Because adjacent bands overlap by about half a span, the delay that a step leaves behind lies near the middle of the new band, so the slower step started 0.18 to 0.41 UI early and the faster step 0.21 to 0.62 UI late. The two drift cases peaked at 0.259 UI. Swapping the two levels mended them but sent the forced step of ``step_sequence_short_edge`` 0.47 UI early, and it ended locked in band 0 at half the period. The divider now has a tap halfway between the presets (``vpre_m``, 0.50·vdd, two 35k resistors in place of the 70k), the filter has a third preset driver for it, and every drift step presets it through ``pre_m``. The search, the acquisition and the hold keep their own presets. The drift cases now peak at 0.148 UI, and the new case ``warming_step_faster`` (band 6 to 5 at 2.222 GHz) at 0.218 UI, against 0.477 UI with the end-level rule.
+
+Choice of the middle level
+   The level was set from hand runs of the crossing test on the tt, ss and ff sets scaled by the drift set's slope, with every band edge that a ramp crosses between 2.0 and 3.2 GHz. At 0.48·vdd the warming steps out of bands 6 and 7 at tt peaked at 0.27 and 0.29 UI. At 0.50·vdd the worst peak was 0.237 UI and at 0.52·vdd 0.238 UI. At 0.54·vdd the cooling steps at ff reached 0.25 to 0.27 UI and the forced step of ``step_sequence_short_edge`` ended locked in band 0. With 0.50·vdd the placement of ``late_error_band_step`` (T a late error below the next faster band's preset) lies 1.3 ps below band 6's short end, where its acquisition can't start below T, so the case now steps from band 7 to 6.
+
+Two steps on a warming ramp at ff
+   On the ff set scaled by the drift slope, a warming ramp from band 7 at 3.18 GHz takes two steps for one crossing at every level tried and with the end-level rule. It has not been analysed, and no logic case covers it.
+
+Middle driver offset and leakage
+   With its mirror at 40 fins (176 at the short end) the middle driver settled 5.6 mV below 0.50·vdd at tt (``bench/tb_lf.sp``), and with 56 fins 2.0 mV below. Its input device and two switches sit on ``vctrl``. The model stage's pump deck, run by hand, reads −0.99 nA at ss, 105 °C against −0.90 nA without the driver, and its preset from ``vth_lo`` is the slowest at tt (591 ps against 550 ps). The logic bench's sets carry these figures. The whole-net leakage in the pump bench was not rerun.
