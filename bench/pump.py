@@ -37,8 +37,8 @@ EDGE = 15e-12
 PULSE = 30e-12
 LONG = 300e-12
 ACQUIRE_PULSE = 100e-12
-FILTER = 2.2e-12
 SETTLE_LIMIT = 0.1
+LOOSE_ABSTOL = 1e-10
 
 # The spread seeds are fixed, apart from the sign-off seed, so the figure is the same in every run.
 SPREAD_SEEDS = range(7001, 7021)
@@ -115,6 +115,18 @@ def spread_pct(currents, nominal):
     return float(3 * np.std(currents, ddof=1) / nominal * 100)
 
 
+def filter_capacitance(cells):
+    """The filter capacitor of the lf cell in farads, without its cscale factor."""
+    body = re.search(r"(?ims)^\.subckt\s+lf\b(.*?)^\.ends", cells)
+    if not body:
+        raise MeasureError("the netlist holds no lf cell")
+    found = re.findall(r"(?im)^C\w*\s+vctrl\s+(?:vss|0)\s+\{\s*cscale\s*\*\s*([0-9.eE+-]+)([pf]?)\s*\}", body.group(1))
+    if len(found) != 1:
+        raise MeasureError(f"the lf cell holds {len(found)} capacitors from vctrl to vss, not one")
+    value, unit = found[0]
+    return float(value) * {"p": 1e-12, "f": 1e-15, "": 1.0}[unit.lower()]
+
+
 def header_parameter(header, name):
     """A .param value of the corner header."""
     match = re.search(rf"(?im)^\.param\b.*?\b{name}\s*=\s*([-+0-9.eE]+)", header)
@@ -164,21 +176,33 @@ def control(outfile, stop, step, vectors, extra=()):
             f"wrdata {outfile} {' '.join(vectors)}", ".endc"]
 
 
-def run_fast(setup, name, title, body, steps=None):
-    """Run a deck of pulses, repeating it at shorter steps with node shunts after a time step too small.
+def run_fast(setup, name, title, body, steps=None, tolerance=True):
+    """Run a deck of pulses, repeating it at shorter steps with node shunts after a time step too small,
+    and last at the first step with a looser current tolerance.
 
-    The pulses at the window's top end at ss stopped on their first step without the shunts."""
+    The pulses at the window's top end at ss stopped on their first step without the shunts. With vctrl
+    above about 0.41 V at ss they stop even with every node still, because the branch currents of the
+    sources, a few picoamps of gate current, do not converge to the default 1 pA tolerance. The pulse
+    decks read microamps, so 0.1 nA is far below their figures; the leakage deck keeps the default."""
     tran = re.compile(r"(?m)^(\.tran\s+)(\S+)(\s+\S+\s+0\s+)(\S+)$")
     if len(tran.findall(body)) != 1:
         raise PumpError(f"{name}: the deck needs one transient line with a maximum step")
 
     steps = steps or [FAST_STEP, FAST_STEP / 2, FAST_STEP / 4]
+    tries = [(step, "" if step >= steps[0] else ".option rshunt=1e9") for step in steps]
+    if tolerance:
+        tries.append((steps[0], f".option abstol={LOOSE_ABSTOL:g}"))
 
-    def body_at(step):
+    for index, (step, option) in enumerate(tries):
         text = tran.sub(lambda match: f"{match.group(1)}{step:g}{match.group(3)}{step:g}", body)
-        return text if step >= steps[0] else text + "\n.option rshunt=1e9"
-
-    setup.run_stepped(name, title, body_at, steps, parents=False)
+        try:
+            return setup.run(name, title, text + ("\n" + option if option else ""), parents=False)
+        except SimulationError:
+            log = (setup.folder / f"{name}.log").read_text().lower()
+            if "timestep too small" not in log or index == len(tries) - 1:
+                raise
+            print(f"    {name} stopped at a {step * 1e12:g} ps step{' with ' + option if option else ''}, "
+                  "repeating", flush=True)
 
 
 def slow_run(setup, name, level, state, stop, band=0, floating=False, extra_lines=()):
@@ -202,35 +226,50 @@ def final_state(columns):
 
 
 def pulse_window(setup, name, level, state, band=0):
-    """Long up and down pulses for the currents, then short ones for the pulse width, vctrl held."""
+    """Up and down pulses together for the mismatch, then each alone for its current and the pulse width,
+    vctrl held.
+
+    The mismatch is read while both units leave the dump node at once, as at lock. A pulse alone swings the
+    dump node by tens of millivolts, which couples into nbias and moves both currents by a few percent."""
     vdd = setup.vdd
     start = 1e-9
     body = sources(vdd, band) + pump_lines() + [f"Vc vctrl 0 {level:.6f}"]
-    short_up, short_down, long_up, long_down = start, start + 0.5e-9, start + 1e-9, start + 2e-9
-    body += [f"Vup up 0 {pwl([(short_up, PULSE), (long_up, LONG)], vdd)}",
-             f"Vdn dn 0 {pwl([(short_down, PULSE), (long_down, LONG)], vdd)}"]
+    both = start
+    short_up, short_down, long_up, long_down = start + 1e-9, start + 1.5e-9, start + 2e-9, start + 3e-9
+    body += [f"Vup up 0 {pwl([(both, LONG), (short_up, PULSE), (long_up, LONG)], vdd)}",
+             f"Vdn dn 0 {pwl([(both, LONG), (short_down, PULSE), (long_down, LONG)], vdd)}"]
     body.append(initial(state, level))
     outfile = setup.folder / f"{name}.data"
-    body += control(outfile, start + 2.4e-9, FAST_STEP, ["i(Vc)"])
+    body += control(outfile, start + 3.4e-9, FAST_STEP, ["i(Vc)"])
     run_fast(setup, name, f"Pump currents and pulse width, {name}", "\n".join(body))
     data = read_wrdata(outfile, ["i(Vc)"])
-    time, current = data["time"], data["i(Vc)"]
+    return pulse_currents(data["time"], data["i(Vc)"], both, short_up, short_down, long_up, long_down)
+
+
+def pulse_currents(time, current, both, short_up, short_down, long_up, long_down):
+    """Mismatch, up and down currents and pulse width from the current into a held vctrl."""
     quiet = 0.3e-9
 
     def base(edge):
         return window_mean(time, current, edge - quiet, edge - 0.05e-9)
 
-    up = window_mean(time, current, long_up + LONG / 2, long_up + LONG) - base(long_up)
-    down = base(long_down) - window_mean(time, current, long_down + LONG / 2, long_down + LONG)
+    def late(edge):
+        return window_mean(time, current, edge + LONG / 2, edge + LONG)
+
+    mismatch = late(both) - base(both)
+    up = late(long_up) - base(long_up)
+    down = base(long_down) - late(long_down)
     up_charge = window_charge(time, current, short_up, short_up + 0.4e-9) - base(short_up) * 0.4e-9
     down_charge = base(short_down) * 0.4e-9 - window_charge(time, current, short_down, short_down + 0.4e-9)
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"the up current {up:g} A and the down current {down:g} A must be positive")
     width = (up_charge / up + down_charge / down) / 2
-    return {"up": up, "down": down, "width": width}
+    return {"mismatch": mismatch, "up": up, "down": down, "width": width}
 
 
 def pulse_shift(currents):
-    """Zero shift from the up and down currents that long pulses deliver to vctrl."""
-    return shift_ps(currents["up"] - currents["down"], currents["down"], currents["width"])
+    """Zero shift from the mismatch that up and down pulses together deliver to vctrl."""
+    return shift_ps(currents["mismatch"], currents["down"], currents["width"])
 
 
 def band_step(setup, state, level, first, second):
@@ -256,7 +295,7 @@ def acquisition(setup, state, low, high, currents):
     vdd = setup.vdd
     start = 0.5e-9
     charge = currents["up"] * (ACQUIRE_PULSE + currents["width"] - PULSE)
-    count = int(np.ceil(1.3 * FILTER * setup.cscale * (high - low) / charge))
+    count = int(np.ceil(1.3 * setup.filter * setup.cscale * (high - low) / charge))
     stop_pulses = start + count * PERIOD
     read = stop_pulses + 32 * PERIOD
     body = sources(vdd) + pump_lines() + ["Xfilter vctrl 0 0 vps vpl vdd 0 lf", "Vdn dn 0 0"]
@@ -284,7 +323,8 @@ def leakage(setup, state, level):
     body.append(initial(state, level))
     outfile = setup.folder / f"leak_{level * 1e3:.0f}.data"
     body += control(outfile, 20e-9, 0.1e-9, ["i(Vc)"])
-    run_fast(setup, outfile.stem, "Hold leakage of the vctrl net", "\n".join(body), [0.1e-9, 20e-12, 5e-12])
+    run_fast(setup, outfile.stem, "Hold leakage of the vctrl net", "\n".join(body), [0.1e-9, 20e-12, 5e-12],
+             tolerance=False)
     data = read_wrdata(outfile, ["i(Vc)"])
     return window_mean(data["time"], data["i(Vc)"], 10e-9, 20e-9)
 
@@ -325,6 +365,7 @@ def main():
     started = clock.process_time()
     setup = Setup(args.folder, args.corner)
     setup.cscale = header_parameter(setup.header, "cscale")
+    setup.filter = filter_capacitance(setup.cells)
     vdd = setup.vdd
     middle = MIDDLE * vdd
     levels = {name: share * vdd for name, share in LEVELS.items()}
@@ -388,7 +429,7 @@ def main():
     # currents and headroom at both window ends
     for name, level in levels.items():
         currents = pulse_window(setup, f"pulses_{name}", level, ends[name])
-        figures[f"headroom_pct_{name}"] = headroom_pct(currents["up"], currents["down"])
+        figures[f"headroom_pct_{name}"] = headroom_pct(currents["down"] + currents["mismatch"], currents["down"])
     figures["headroom_pct"] = worst(figures[f"headroom_pct_{name}"] for name in levels)
 
     # current spread with mismatch
