@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 from measure import MeasureError  # noqa: E402
-from pump import (header_parameter, headroom_pct, pwl, settle_time, shift_ps, spread_pct,  # noqa: E402
+from pump import (LONG, filter_capacitance, header_parameter, headroom_pct, pulse_currents, pwl,  # noqa: E402
+                  settle_time, shift_ps, spread_pct,
                   window_charge, window_mean, worst)
 
 
@@ -119,3 +120,51 @@ def test_pwl_pulse_widths_at_half_swing():
     half_fall = (times[3] + times[4]) / 2
     assert half_fall - half_rise == pytest.approx(30e-12)
     assert half_rise == pytest.approx(1e-9)
+
+
+def synthetic_pulses(mismatch, up, down, width, base=1e-9):
+    """Current into a held vctrl: a pulse pair, then a short up, a short down and each long pulse alone."""
+    both, short_up, short_down, long_up, long_down = 1e-9, 2e-9, 2.5e-9, 3e-9, 4e-9
+    time = np.arange(0, 4.4e-9, 1e-12)
+    current = np.full(time.size, base)
+    current[(time >= both) & (time < both + LONG)] += mismatch
+    current[(time >= short_up) & (time < short_up + width)] += up
+    current[(time >= short_down) & (time < short_down + width)] -= down
+    current[(time >= long_up) & (time < long_up + LONG)] += up
+    current[(time >= long_down) & (time < long_down + LONG)] -= down
+    return time, current, (both, short_up, short_down, long_up, long_down)
+
+
+def test_pulse_currents_known_answer_and_sign():
+    time, current, edges = synthetic_pulses(-4e-6, 200e-6, 220e-6, 50e-12)
+    found = pulse_currents(time, current, *edges)
+    assert found["mismatch"] == pytest.approx(-4e-6, rel=1e-2)
+    assert found["up"] == pytest.approx(200e-6, rel=1e-2)
+    assert found["down"] == pytest.approx(220e-6, rel=1e-2)
+    assert found["width"] == pytest.approx(50e-12, rel=2e-2)
+    time, current, edges = synthetic_pulses(4e-6, 220e-6, 200e-6, 25e-12)
+    found = pulse_currents(time, current, *edges)
+    assert found["mismatch"] == pytest.approx(4e-6, rel=1e-2)
+    assert found["up"] == pytest.approx(220e-6, rel=1e-2)
+    assert found["down"] == pytest.approx(200e-6, rel=1e-2)
+    assert found["width"] == pytest.approx(25e-12, rel=4e-2)
+
+
+def test_pulse_currents_swapped_or_garbled_fails():
+    time, current, edges = synthetic_pulses(0.0, 200e-6, 200e-6, 50e-12)
+    with pytest.raises(MeasureError):
+        pulse_currents(time, -current, *edges)
+    current[100] = np.nan
+    with pytest.raises(MeasureError):
+        pulse_currents(time, current, *edges)
+
+
+def test_filter_capacitance_from_the_netlist():
+    cells = ".subckt cp a b\nC1 vctrl vss {cscale*9p}\n.ends cp\n.subckt lf vctrl pre_s vdd vss\n" \
+            "Clf vctrl vss {cscale*1.7p}\nNsw a b c vss nmos_rvt l=20n nfin=2\n.ends lf\n"
+    assert filter_capacitance(cells) == pytest.approx(1.7e-12)
+    assert filter_capacitance(cells.replace("1.7p", "1700f")) == pytest.approx(1.7e-12)
+    with pytest.raises(MeasureError):
+        filter_capacitance(cells.replace(".subckt lf", ".subckt lg"))
+    with pytest.raises(MeasureError):
+        filter_capacitance(cells.replace("Clf vctrl", "Clf vx"))
