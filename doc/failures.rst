@@ -412,7 +412,7 @@ Readings of the second matched pump
 The figures below come from ``signoff sim signoff/deskew.toml pump --corner C`` on the schematic, and the probes from hand runs of that bench's decks.
 
 Lone wide pulses read their own disturbance
-   The -1.48 ps of the pulse reading at tt was not a mismatch of the settled pump. During a lone 300 ps up pulse the down units keep draining the dump node, whose follower sources at most its 94 µA tail against 225 µA, so the dump node fell by about 40 mV and stayed there for nanoseconds. The units' and the follower tail's drains carry that swing onto ``nbias`` through their gate-drain capacitance, and ``nbias`` fell by 1 mV, which lowered the up current by about 2.5% through the up diode's share. A lone down pulse lifted ``nbias`` the other way. Up and down pulses now run together for the mismatch, as they do at lock, so both units leave the dump node at once and it stays quiet. The power-up shift is now -0.03 ps at tt, -0.03 ps at ss and 0.04 ps at ff, and the hold shift -0.03, -0.01 and 0.04 ps. With the matching loop's inputs swapped (``tests/faults/matching_sense_swapped.patch``, hand run of the bench at ff on a patched copy) the power-up shift reads 14.35 ps. A follower that holds the dump node against a lone pulse would need a tail above the whole unit current.
+   The -1.48 ps of the pulse reading at tt was not a mismatch of the settled pump. During a lone 300 ps up pulse the down units keep draining the dump node, whose follower sources at most its 94 µA tail against 225 µA, so the dump node fell by about 40 mV and stayed there for nanoseconds. The units' and the follower tail's drains carry that swing onto ``nbias`` through their gate-drain capacitance, and ``nbias`` fell by 1 mV, which lowered the up current by about 2.5% through the up diode's share. A lone down pulse lifted ``nbias`` the other way. Up and down pulses now run together for the mismatch, as they do at lock, so both units leave the dump node at once and it stays quiet. The power-up shift is now -0.03 ps at tt, -0.03 ps at ss and 0.04 ps at ff, and the hold shift -0.03, -0.01 and 0.04 ps. With the matching loop's inputs swapped (``tests/faults/matching_sense_swapped.patch``, hand runs of the bench on a patched copy) the power-up shift reads 12.55 ps at tt and 14.35 ps at ff. A follower that holds the dump node against a lone pulse would need a tail above the whole unit current.
 
 Pulse decks at vth_hi at ss
    The stop at ``vth_hi`` at ss is not caused by the pulses. The settling deck without pulses and with ``en`` low stops in the same way at a 2 ps step, while every node voltage is still to six digits, and it runs at any ``vctrl`` up to 0.39 V. Newton iterations fail on the branch current of an ideal source (``Vc``, ``Vup``, ``Vdn`` or a band bit), which carries only a few picoamps of gate current and must converge to the default 1 pA tolerance. Removing the dummy switches, replacing the amplifier's series tail by one long device or by a 73 nA source, wire loads on the tail's inner nodes and more Newton iterations did not help, and 0.1 nA of current tolerance or an ideal 25 nA tail did. No single device was found. The pulse decks now take a last try at 0.1 nA of current tolerance, far below the microamps that they read, and the bench runs to its end at ss. The leakage deck keeps the default tolerance.
