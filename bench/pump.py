@@ -361,6 +361,8 @@ def main():
     parser.add_argument("--corner", default="tt", help="corner for a hand run (signoff sets its own)")
     parser.add_argument("--folder", help="run folder for a hand run")
     parser.add_argument("--seeds", type=int, help="fewer spread seeds, for a hand run")
+    parser.add_argument("--part", choices=("matching", "window"), required=True,
+                        help="matching: power-up, band step and hold; window: ends, leakage, acquisition and spread")
     args = parser.parse_args()
     started = clock.process_time()
     setup = Setup(args.folder, args.corner)
@@ -378,16 +380,27 @@ def main():
     start = slow_run(setup, "power_up", middle, preset, BIAS_WAIT)
     state = final_state(start)
     nominal = pulse_window(setup, "pulses_middle", middle, state)
-    shifts = [shift_ps(value, nominal["down"], nominal["width"]) for value in start["mismatch"]]
     figures["current_ua"] = nominal["down"] * 1e6
     figures["pulse_width_ps"] = nominal["width"] * 1e12
-    figures["power_up_dump_shift_ps"] = window_mean(start["time"], shifts, BIAS_WAIT - 200e-9, BIAS_WAIT)
-    figures["power_up_shift_ps"] = pulse_shift(nominal)
-    settled = settle_time(start["time"], shifts, SETTLE_LIMIT)
-    if settled is None:
-        print(f"  the shift is not under {SETTLE_LIMIT} ps by the end of the bias wait", flush=True)
-    else:
-        figures["settle_ns"] = settled * 1e9
+
+    if args.part == "matching":
+        shifts = [shift_ps(value, nominal["down"], nominal["width"]) for value in start["mismatch"]]
+        figures["power_up_dump_shift_ps"] = window_mean(start["time"], shifts, BIAS_WAIT - 200e-9, BIAS_WAIT)
+        figures["power_up_shift_ps"] = pulse_shift(nominal)
+        settled = settle_time(start["time"], shifts, SETTLE_LIMIT)
+        if settled is None:
+            print(f"  the shift is not under {SETTLE_LIMIT} ps by the end of the bias wait", flush=True)
+        else:
+            figures["settle_ns"] = settled * 1e9
+        matching(setup, state, middle, nominal, figures)
+        return finish(started)
+
+    window(setup, state, middle, levels, nominal, figures, args.seeds)
+    return finish(started)
+
+
+def matching(setup, state, middle, nominal, figures):
+    """Band step and hold after the matching loop has settled from power-up."""
 
     # band step, band 0 to the slowest band
     print("band step", flush=True)
@@ -404,6 +417,10 @@ def main():
     after_hold = pulse_window(setup, "pulses_hold", float(hold["v(vctrl)"][-1]), final_state(hold))
     figures["hold_shift_ps"] = worst([figures["hold_dump_shift_ps"], pulse_shift(after_hold)])
     figures["hold_droop_mv"] = (hold["v(vctrl)"][-1] - hold["v(vctrl)"][0]) * 1e3
+
+
+def window(setup, state, middle, levels, nominal, figures, seed_count):
+    """Window ends, leakage, acquisition, headroom and spread."""
 
     # settle at both window ends
     ends = {}
@@ -435,7 +452,7 @@ def main():
     # current spread with mismatch
     if setup.corner == "tt":
         sigma_vt, _ = mismatch_settings(setup.corner)
-        seeds = list(SPREAD_SEEDS)[:args.seeds] if args.seeds else list(SPREAD_SEEDS)
+        seeds = list(SPREAD_SEEDS)[:seed_count] if seed_count else list(SPREAD_SEEDS)
         print(f"spread over {len(seeds)} seeds, sigma_vt {sigma_vt * 1e3:g} mV", flush=True)
         text = setup.cells
         nominal_down = nominal["down"]
@@ -445,6 +462,9 @@ def main():
         figures["spread_pct"] = spread_pct(currents, nominal_down)
         figures["spread_worst_pct"] = worst((np.asarray(currents) / nominal_down - 1) * 100)
 
+
+def finish(started):
+    """Print the CPU time of the bench and its simulations."""
     ngspice = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {ngspice.ru_utime + ngspice.ru_stime:.1f}")
     print(f"python_cpu_s = {clock.process_time() - started:.1f}")
