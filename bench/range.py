@@ -52,6 +52,10 @@ DECISION_READ = 0.6e-9
 DECISION_STOP = 0.62e-9
 # A decision can fail with a timestep too small at one corner and pass with a shorter largest step.
 DECISION_STEPS = (5e-12, 3e-12, 2e-12, 1e-12)
+# A comparator copy costs more in a large deck than in a small one. A deck of 40 copies took 36 s
+# at ff, where one of 20 took 14.5 s and one of 10 about 9 s, so the cases run ten to a deck. This
+# also bounds the cost of a deck that stops at its first step.
+DECISION_GROUP = 10
 LATENCY_OVERDRIVE = 3e-3
 
 
@@ -302,19 +306,35 @@ def trip_deck(setup, cells, levels_now, cases, trips_at, largest_step=DECISION_S
     return "\n".join(lines)
 
 
+def decision_groups(cases, size=DECISION_GROUP):
+    """The cases in decks of at most size, in their own order."""
+    if size < 1:
+        raise RangeError("a deck needs room for one case or more")
+    names = list(cases)
+    return [{name: cases[name] for name in names[start:start + size]} for start in range(0, len(names), size)]
+
+
 def bisect(setup, cells, taps, cases, low, high, steps):
-    """Trip point of every case by bisection of single decisions, each run one clock edge for all cases."""
+    """Trip point of every case by bisection of single decisions, each run one clock edge for its group of cases.
+
+    Once a deck has stopped at a step, the later decks of the bisection start at the shorter one.
+    """
+    choices = list(DECISION_STEPS)
     low, high = dict(low), dict(high)
     cpu = 0.0
-    choices = list(DECISION_STEPS)
+    groups = decision_groups(cases)
     for step in range(steps):
         middle = {name: (low[name] + high[name]) / 2 for name in cases}
-        text, used, ran = setup.run_stepped("trips", "window comparator decisions",
-                                            lambda largest: trip_deck(setup, cells, taps, cases, middle, largest),
-                                            choices, parents=False)
-        cpu += used
-        choices = choices[choices.index(ran):]
-        outputs = read_values(text, [f"{kind}_{name}" for name in cases for kind in ("out", "sense_n", "sense_p")])
+        outputs = {}
+        for number, group in enumerate(groups, 1):
+            label = "trips" if len(groups) == 1 else f"trips_{number}"
+            text, used, ran = setup.run_stepped(
+                label, "window comparator decisions",
+                lambda largest, group=group: trip_deck(setup, cells, taps, group, middle, largest),
+                choices, parents=False)
+            cpu += used
+            choices = choices[choices.index(ran):]
+            outputs |= read_values(text, [f"{kind}_{name}" for name in group for kind in ("out", "sense_n", "sense_p")])
         for name, (seed, comparator) in cases.items():
             decided, sense = outputs[f"out_{name}"], outputs[f"sense_n_{name}"] - outputs[f"sense_p_{name}"]
             if not (decided < 0.2 * setup.vdd or decided > 0.8 * setup.vdd) or abs(sense) < 0.5 * setup.vdd:

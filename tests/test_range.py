@@ -298,3 +298,77 @@ def test_widening_bisect_runs_the_whole_span_for_a_trip_outside_the_half(trip_mv
     assert abs(result["lo0"] - trips["lo0"]) <= 0.625e-3 + 1e-9
     assert abs(result["lo1"] - trips["lo1"]) <= 0.625e-3 + 1e-9
     assert cpu == 3
+
+
+TAPS = {name: 0.1 * number for number, name in enumerate(bench.LEVELS, 1)}
+
+
+class DecisionSetup:
+    """Runs trip decks by reading each case's vctrl: win_hi rises above its trip point, win_lo below it.
+
+    A deck stops at every largest step listed in stops, as a run with a time step too small does.
+    """
+
+    def __init__(self, trips, stops=()):
+        self.trips, self.stops, self.vdd = trips, set(stops), 0.7
+        self.decks = []
+
+    def run_stepped(self, name, title, body_at, steps, parents=True):
+        for step in steps:
+            deck = body_at(step)
+            self.decks.append((name, step, sorted(word[3:] for word in deck.split() if word.startswith("Vc_"))))
+            if step not in self.stops:
+                return self.outputs(deck), 1.0, step
+        raise bench.SimulationError("no step ran")
+
+    def outputs(self, deck):
+        lines = []
+        for line in deck.split("\n"):
+            if line.startswith("Vc_"):
+                name, volts = line.split()[0][3:], float(line.split()[-1])
+                raised = volts > self.trips[name] if name.startswith("hi") else volts < self.trips[name]
+                level = self.vdd if raised else 0.0
+                lines += [f"out_{name} = {level}", f"sense_n_{name} = {self.vdd - level}", f"sense_p_{name} = {level}"]
+        return "\n".join(lines)
+
+
+def test_decision_groups_keep_the_order_and_refuse_no_room():
+    cases = {f"hi{seed}": (seed, "hi") for seed in range(45)}
+    groups = bench.decision_groups(cases, 20)
+    assert [len(group) for group in groups] == [20, 20, 5]
+    assert [name for group in groups for name in group] == list(cases)
+    with pytest.raises(bench.RangeError):
+        bench.decision_groups(cases, 0)
+
+
+def test_bisect_splits_the_cases_and_finds_each_trip_in_either_direction():
+    trips = {f"hi{seed}": 0.4513 - 0.0007 * seed for seed in range(11)}
+    trips |= {f"lo{seed}": 0.2188 + 0.0005 * seed for seed in range(11)}
+    cases = {name: (int(name[2:]), name[:2]) for name in trips}
+    low = {name: (0.44 if name.startswith("hi") else 0.21) for name in trips}
+    high = {name: value + 0.02 for name, value in low.items()}
+    setup = DecisionSetup(trips)
+    result, cpu = bench.bisect(setup, "", TAPS, cases, low, high, 5)
+    for name, trip in trips.items():
+        assert abs(result[name] - trip) <= 0.02 / 2 ** 6 + 1e-9
+    assert [(name, len(group)) for name, _, group in setup.decks[:3]] == [("trips_1", 10), ("trips_2", 10),
+                                                                          ("trips_3", 2)]
+    assert cpu == 15
+
+
+def test_a_stopped_step_is_skipped_by_the_later_decks_of_a_bisection():
+    trips = {f"lo{seed}": 0.22 for seed in range(25)}
+    cases = {name: (int(name[2:]), "lo") for name in trips}
+    low = {name: 0.21 for name in trips}
+    high = {name: 0.23 for name in trips}
+    setup = DecisionSetup(trips, stops=[5e-12])
+    bench.bisect(setup, "", TAPS, cases, low, high, 2)
+    assert [step for _, step, _ in setup.decks] == [5e-12] + [3e-12] * 6
+
+
+def test_bisect_refuses_a_missing_decision():
+    class Silent(DecisionSetup):
+        def outputs(self, deck):
+            return "out_hi0 = 0.7"
+    with pytest.raises(MeasureError):
+        bench.bisect(Silent({"hi0": 0.45}), "", TAPS, {"hi0": (0, "hi")}, {"hi0": 0.44}, {"hi0": 0.46}, 1)
