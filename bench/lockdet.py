@@ -56,10 +56,10 @@ LARGEST_ERROR = 0.4
 # fewer open edges than that, the spare cycles split the brackets of those edges into more parts.
 MIN_CYCLES = 4
 
-# Every device of a deck shares its time steps and costs more to load in a larger matrix, while
-# every run has a fixed start, so the seeds run two to a deck. That measured cheapest per seed,
-# about four fifths of a seed's cost in a deck of five.
-GROUP = 2
+# Every device of a deck shares its time steps, so a part in a deck with others also takes the
+# steps of their edges. The seeds run one to a deck. At tt two seeds run alone took 3,000 and 3,100
+# iterations and 9.9 s of CPU together, and 3,500 iterations and 11.4 s in one deck.
+GROUP = 1
 
 WINDOWS = ("fine", "coarse")
 SIDES = ("early", "late")
