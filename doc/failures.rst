@@ -405,3 +405,15 @@ Current spread with mismatch (C5)
 Net leakage in hold
    The whole ``vctrl`` net in hold, with this pump, the filter, eight line footers and the comparators' inputs, draws 6.31 nA at ss at ``vth_hi`` against 5 nA. It is not yet split by contributor.
 
+
+Bench run time
+--------------
+
+Comparator decisions stop at 5 ps at ff
+   The first decision deck of the range bench stops with "timestep too small" at ff with a 5 ps largest step, about 30 ps after the clock edge. With all 40 copies in one deck it spent 3,300 iterations and 86 s of CPU before it stopped. With ten copies a deck, the deck of seeds 5 to 9 stops and seeds 0 to 4 pass, so the stop follows the deck's time steps rather than one seed. The stopped deck is repeated at 3 ps as before, and it is now a small one.
+
+Upper threshold kicked at the start of a decision deck
+   Every node of a decision deck starts at zero, and while the comparators precharge, ``vth_hi`` of the upper comparator's divider rises by 11.6 mV within 20 ps at ff (a hand deck of seed 0). The cause within the comparator was not traced. The tap is still 6.9 mV high when the clock rises at 0.3 ns, so the upper trip points depend on the settling time. With the clock at 0.1 ns the upper offsets over the 20 seeds moved from -4.37 to +9.37 mV to -0.63 to +11.88 mV. The clock stays at 0.3 ns, so the figures are those of earlier releases, but the upper comparator's offsets carry this error until the deck starts its internal nodes at their precharged levels.
+
+Larger steps in the lock window decks
+   With a 3 ps largest step the nominal windows at tt narrowed by up to 0.5 ps against 2 ps (coarse -56.7 to 56.9 ps against -57.2 to 57.4 ps), one bracket step, so the window decks keep 2 ps.
