@@ -52,9 +52,9 @@ DECISION_READ = 0.6e-9
 DECISION_STOP = 0.62e-9
 # A decision can fail with a timestep too small at one corner and pass with a shorter largest step.
 DECISION_STEPS = (5e-12, 3e-12, 2e-12, 1e-12)
-# A comparator copy costs more in a large deck than in a small one. A deck of 40 copies took 36 s
-# at ff, where one of 20 took 14.5 s and one of 10 about 9 s, so the cases run ten to a deck. This
-# also bounds the cost of a deck that stops at its first step.
+# A comparator copy costs more in a large deck. At ff a deck of 40 copies took 36 s where one of 20
+# took 14.5 s, and in another pair of runs 20 copies took 17.5 s and 10 took 9.2 s. The cases run
+# ten to a deck, which also bounds the cost of a deck that stops at its first step.
 DECISION_GROUP = 10
 LATENCY_OVERDRIVE = 3e-3
 
