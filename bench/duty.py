@@ -26,16 +26,25 @@ QUIET = delay_range.QUIET
 # The lock band's delay is read at this many held vctrl levels from vth_lm to vpre_s.
 LEVELS = 5
 
-# The plates of every band and the spine gate settle in the warm-up cycles. The last edges of the
-# run are measured after the clock stops, so that each feedback edge pairs with its own reference edge.
-WARM = 3
+# The spine gate retimes its enable with two flops on the line's falling edge, so it passes the
+# line from the third cycle at the latest, and its first pulse already agrees with the later ones
+# to 0.002% of duty. The last edges of the run are measured after the clock stops, so that each
+# feedback edge pairs with its own reference edge.
+WARM = 2
 MEASURED = 2
-TAIL_PERIODS = 1.7
+
+# Search readings take rising edges only, with delays up to T plus one band step, so their runs
+# stop 0.6 periods after the last clock period and catch the last feedback rise up to 1.6 T.
+TAIL_PERIODS = 0.6
 
 # A path held at its lock point has a delay within a quarter period of T, so its last feedback
-# edge comes by 1.25 periods after the clock's last edge, and its run stops 1.2 periods after the
-# last clock period. A run that stops too early loses that edge, which the delay pairing refuses.
-LOCKED_TAIL = 1.2
+# fall comes by 0.75 periods after the last clock period, and its run stops 0.85 periods after it.
+# A run that stops too early loses the last edges, which whole_run refuses.
+LOCKED_TAIL = 0.85
+
+# A band that read below this share of T at a faster clock is too fast at T as well, because a
+# held band's delay moves by about 1 ps between 3.2 and 2.0 GHz.
+FASTER_CLOCK_MARGIN = 0.95
 
 # Steps of up to 2 ps move the line's edges by about 0.1 ps against 1 ps steps, at half the CPU time.
 MAX_STEP = 2e-12
@@ -151,7 +160,7 @@ def held_deck(setup, cells, cases, frequency, data, tail=TAIL_PERIODS):
     for case, (names, band, vctrl) in cases.items():
         code = " ".join("vdd" if bit else "0" for bit in bits(band))
         lines += path_lines(case, names, code, f"dc {vctrl:.6f}")
-    nodes = " ".join(f"v(ref_{case}) v(spine_{case}) v(fb_{case})" for case in cases)
+    nodes = " ".join(f"v(ref_{case}) v(line_{case}) v(spine_{case}) v(fb_{case})" for case in cases)
     stop = QUIET + (total + tail) * period
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {nodes}",
               f"tran 1p {stop:.6e} 0 {MAX_STEP:g} uic", f"wrdata {data} {nodes}", ".endc"]
@@ -185,23 +194,53 @@ def duty_pct(time, wave, level, period, count):
     return float(100 * np.mean(high_times(time, wave, level, period, count)) / period)
 
 
+def mean_delay(time, ref, fb, level, period, count, edge):
+    """Mean delay from ref to fb over the last `count` edges of one direction."""
+    starts, ends = crossings(time, ref, level, edge), crossings(time, fb, level, edge)
+    _, delays = delay_range.paired_delays(starts, ends, period)
+    if delays.size < count:
+        raise DutyError(f"{delays.size} paired {edge} edges, fewer than the {count} measured")
+    return float(np.mean(delays[-count:]))
+
+
 def edge_split(time, ref, fb, level, period, count):
     """Mean falling-edge delay less mean rising-edge delay from ref to fb, over the last `count` edges."""
-    means = {}
-    for edge in ("rise", "fall"):
-        starts, ends = crossings(time, ref, level, edge), crossings(time, fb, level, edge)
-        _, delays = delay_range.paired_delays(starts, ends, period)
-        if delays.size < count:
-            raise DutyError(f"{delays.size} paired {edge} edges, fewer than the {count} measured")
-        means[edge] = float(np.mean(delays[-count:]))
-    return means["fall"] - means["rise"], means["rise"]
+    rise = mean_delay(time, ref, fb, level, period, count, "rise")
+    return mean_delay(time, ref, fb, level, period, count, "fall") - rise, rise
+
+
+def whole_run(columns, case, level, cycles, edges=("rise", "fall")):
+    """Refuse a run that stopped before the last clock edge of each direction reached fb.
+
+    The line has no gate, so it shows every clock edge, and the spine and fb must each show the last
+    one after the line does. An edge that is still in flight would leave an earlier one last. The
+    line's output pulses while the supply ramps, so only its edges after ref's first are counted."""
+    time = columns["time"]
+    for edge in edges:
+        ref, line, spine, fb = (crossings(time, columns[f"v({kind}_{case})"], level, edge)
+                                for kind in ("ref", "line", "spine", "fb"))
+        if ref.size != cycles:
+            raise DutyError(f"ref of path {case} shows {ref.size} {edge} edges of {cycles}")
+        line = line[line > ref[0]]
+        if line.size != cycles:
+            raise DutyError(f"the line of path {case} shows {line.size} {edge} edges of {cycles}")
+        if spine.size == 0 or fb.size == 0 or not line[-1] < spine[-1] < fb[-1]:
+            raise DutyError(f"path {case} ends before its last {edge} edge reaches fb")
 
 
 def path_figures(columns, case, vdd, period, count=MEASURED):
+    whole_run(columns, case, vdd / 2, WARM + MEASURED)
     time = columns["time"]
     spine = columns[f"v(spine_{case})"]
     split, delay = edge_split(time, columns[f"v(ref_{case})"], columns[f"v(fb_{case})"], vdd / 2, period, count)
     return {"duty_pct": duty_pct(time, spine, vdd / 2, period, count), "split": split, "delay": delay}
+
+
+def rise_delay(columns, case, vdd, period, count=MEASURED):
+    """Mean rising-edge delay of a search reading, whose run may end before the last falls."""
+    whole_run(columns, case, vdd / 2, WARM + MEASURED, ("rise",))
+    return mean_delay(columns["time"], columns[f"v(ref_{case})"], columns[f"v(fb_{case})"], vdd / 2, period, count,
+                      "rise")
 
 
 def locked_figures(columns, case, vdd, period, count=MEASURED):
@@ -252,7 +291,7 @@ def held_runs(setup, name, title, definitions, cases, frequency, tail=TAIL_PERIO
         data = setup.folder / f"{label}.data"
         setup.run(label, title, held_deck(setup, definitions.get(case, ""), {case: spec}, frequency, data, tail))
         cpu += setup.cpu_seconds
-        columns[case] = read_wrdata(data, [f"v({kind}_{case})" for kind in ("ref", "spine", "fb")])
+        columns[case] = read_wrdata(data, [f"v({kind}_{case})" for kind in ("ref", "line", "spine", "fb")])
     return columns, cpu
 
 
@@ -263,30 +302,38 @@ def nominal_delays(setup, name, frequency, points):
     delays = []
     for case in cases:
         try:
-            delays.append(path_figures(columns[case], case, setup.vdd, 1 / frequency)["delay"])
+            delays.append(rise_delay(columns[case], case, setup.vdd, 1 / frequency))
         except (DutyError, MeasureError) as error:
             print(f"  {name}, {case}: {error}")
             delays.append(None)
     return delays, cpu
 
 
+def first_band(readings, period, start):
+    """The band to try first at a period: after every band that read below FASTER_CLOCK_MARGIN T at a
+    faster clock, and never below start."""
+    fast = [band for band, delay in readings.items() if delay < FASTER_CLOCK_MARGIN * period]
+    return max([start, *[band + 1 for band in fast]])
+
+
 def search(setup, levels, frequencies=FREQUENCIES):
     """Band and vctrl that the loop uses at each frequency, on the nominal path.
 
     The band search keeps the first band whose delay reaches T at vth_lm, and the delay rises
-    with the band, so the bands are tried in turn from band 0, or from the band of the faster
-    clock, until one reaches T. That band is then read at levels up to vpre_s, where it must lie
-    below T, and the lock point is interpolated.
+    with the band, so the bands are tried in turn from band 0, or past the bands that a faster
+    clock read well below T, until one reaches T. The band's delay falls as vctrl rises, so it is
+    read at levels upward from vth_lm until it lies below T, where vpre_s is the last level, and
+    the lock point is interpolated between that level and the one before.
     """
     for name in ("vpre_s", "vth_lm"):
         if name not in levels:
             raise DutyError(f"no level {name}")
     low, high = levels["vth_lm"], levels["vpre_s"]
-    points, cpu, first = {}, 0.0, 0
+    points, cpu, first, readings = {}, 0.0, 0, {}
     for frequency in sorted(frequencies, reverse=True):
         period = 1 / frequency
         suffix = label(frequency)
-        band = first
+        band = first_band(readings, period, first)
         while True:
             if band >= BANDS:
                 raise DutyError(f"no band reaches {period * 1e12:.1f} ps at vth_lm")
@@ -296,15 +343,24 @@ def search(setup, levels, frequencies=FREQUENCIES):
             print(f"  {frequency / 1e9:g} GHz, band {band} at vth_lm: {shown}", flush=True)
             if delay is None or delay >= period:
                 break
+            readings[band] = delay
             band += 1
         if delay is None:
             raise DutyError(f"band {band} loses edges at vth_lm and {frequency / 1e9:g} GHz")
-        volts = list(np.linspace(low, high, LEVELS))
-        delays, used = nominal_delays(setup, f"lock_{suffix}", frequency, [(band, level) for level in volts[1:]])
-        cpu += used
-        if any(value is None for value in delays):
-            raise DutyError(f"band {band} loses edges between vth_lm and vpre_s at {frequency / 1e9:g} GHz")
-        points[frequency] = (band, crossing(volts, [delay, *delays], period))
+        readings[band] = delay
+
+        # read upward to the first level below T
+        volts, delays = list(np.linspace(low, high, LEVELS)), [delay]
+        for number, level in enumerate(volts[1:], start=1):
+            (value,), used = nominal_delays(setup, f"lock_{suffix}_{number}", frequency, [(band, level)])
+            cpu += used
+            if value is None:
+                raise DutyError(f"band {band} loses edges between vth_lm and vpre_s at {frequency / 1e9:g} GHz")
+            print(f"  {frequency / 1e9:g} GHz, band {band} at {level * 1e3:.1f} mV: {value * 1e12:.1f} ps", flush=True)
+            delays.append(value)
+            if value <= period:
+                break
+        points[frequency] = (band, crossing(volts[:len(delays)], delays, period))
         first = band
     return points, cpu
 

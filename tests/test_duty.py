@@ -8,8 +8,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-from duty import (LOCKED_TAIL, QUIET, TAIL_PERIODS, DutyError, crossing, duty_pct, edge_split, held_deck,  # noqa: E402
-                  high_times, instance_child, label, locked_figures, seeded_tree, worst_duty)
+import duty  # noqa: E402
+from duty import (LOCKED_TAIL, MEASURED, QUIET, TAIL_PERIODS, WARM, DutyError, crossing, duty_pct,  # noqa: E402
+                  edge_split, first_band, held_deck, high_times, instance_child, label, locked_figures, rise_delay,
+                  search, seeded_tree, whole_run, worst_duty)
 from measure import MeasureError  # noqa: E402
 from mismatch import MismatchError  # noqa: E402
 
@@ -139,15 +141,70 @@ def test_edge_split_fails_without_feedback_edges():
         edge_split(time, ref, square(time, 350e-12, PERIOD / 2, 5), VDD / 2, PERIOD, 6)
 
 
+FIRST = QUIET + 50e-12
+
+
+def held_columns(delay, cycles=WARM + MEASURED, stop=None, case="a"):
+    """Waves of one held path: ref from FIRST, the line 10 ps before the spine, fb 5 ps after it."""
+    time = timebase(cycles + 4)
+    if stop is not None:
+        time = time[time <= stop]
+    ref = square(time, FIRST, PERIOD / 2, cycles)
+    return {"time": time, f"v(ref_{case})": ref,
+            f"v(line_{case})": square(time, FIRST + delay - 15e-12, PERIOD / 2, cycles),
+            f"v(spine_{case})": square(time, FIRST + delay - 5e-12, PERIOD / 2, cycles),
+            f"v(fb_{case})": square(time, FIRST + delay, PERIOD / 2, cycles)}
+
+
 def test_locked_figures_refuse_a_delay_far_from_the_period():
-    time = timebase(10)
-    ref = square(time, 50e-12, PERIOD / 2, 5)
-    columns = {"time": time, "v(ref_a)": ref, "v(spine_a)": square(time, 340e-12, PERIOD / 2, 5),
-               "v(fb_a)": square(time, 50e-12 + 310e-12, PERIOD / 2, 5)}
-    assert locked_figures(columns, "a", VDD, PERIOD)["delay"] == pytest.approx(310e-12, abs=0.1e-12)
-    columns["v(fb_a)"] = square(time, 50e-12 + 20e-12, PERIOD / 2, 5)
+    assert locked_figures(held_columns(310e-12), "a", VDD, PERIOD)["delay"] == pytest.approx(310e-12, abs=0.1e-12)
+    with pytest.raises(DutyError, match="far from"):
+        locked_figures(held_columns(20e-12), "a", VDD, PERIOD)
+
+
+def test_whole_run_counts_no_line_pulse_before_the_clock():
+    columns = held_columns(310e-12)
+    glitch = (columns["time"] > 70e-12) & (columns["time"] < FIRST + 20e-12)
+    whole_run(dict(columns, **{"v(line_a)": np.where(glitch, VDD, columns["v(line_a)"])}), "a", VDD / 2,
+              WARM + MEASURED)
+    late = (columns["time"] > FIRST + 20e-12) & (columns["time"] < FIRST + 60e-12)
     with pytest.raises(DutyError):
-        locked_figures(columns, "a", VDD, PERIOD)
+        whole_run(dict(columns, **{"v(line_a)": np.where(late, VDD, columns["v(line_a)"])}), "a", VDD / 2,
+                  WARM + MEASURED)
+
+
+def test_whole_run_refuses_a_run_that_ends_before_the_last_edge_reaches_fb():
+    cycles = WARM + MEASURED
+    last_rise = FIRST + (cycles - 1) * PERIOD + 310e-12
+    whole_run(held_columns(310e-12), "a", VDD / 2, cycles)
+    whole_run(held_columns(310e-12, stop=last_rise + 20e-12), "a", VDD / 2, cycles, ("rise",))
+    for stop in (last_rise - 2e-12, last_rise - 10e-12, last_rise - 200e-12):
+        with pytest.raises(DutyError):
+            whole_run(held_columns(310e-12, stop=stop), "a", VDD / 2, cycles, ("rise",))
+    with pytest.raises(DutyError):
+        whole_run(held_columns(310e-12, stop=last_rise + 20e-12), "a", VDD / 2, cycles)
+    with pytest.raises(DutyError):
+        whole_run(held_columns(310e-12), "a", VDD / 2, cycles + 1)
+
+
+def test_whole_run_refuses_an_edge_order_swapped_or_missing():
+    columns = held_columns(310e-12)
+    swapped = dict(columns, **{"v(spine_a)": columns["v(fb_a)"], "v(fb_a)": columns["v(spine_a)"]})
+    with pytest.raises(DutyError):
+        whole_run(swapped, "a", VDD / 2, WARM + MEASURED)
+    with pytest.raises(DutyError):
+        whole_run(dict(columns, **{"v(fb_a)": np.zeros_like(columns["time"])}), "a", VDD / 2, WARM + MEASURED)
+    with pytest.raises(KeyError):
+        whole_run({key: value for key, value in columns.items() if key != "v(line_a)"}, "a", VDD / 2, WARM + MEASURED)
+
+
+def test_rise_delay_of_a_search_reading():
+    cycles = WARM + MEASURED
+    stop = FIRST + (cycles - 1) * PERIOD + 340e-12 + 20e-12
+    assert rise_delay(held_columns(340e-12, stop=stop), "a", VDD, PERIOD) == pytest.approx(340e-12, abs=0.05e-12)
+    assert rise_delay(held_columns(250e-12), "a", VDD, PERIOD) == pytest.approx(250e-12, abs=0.05e-12)
+    with pytest.raises(DutyError):
+        rise_delay(held_columns(340e-12, stop=stop - 40e-12), "a", VDD, PERIOD)
 
 
 def test_worst_duty_in_both_orders():
@@ -188,10 +245,80 @@ def stop_of(deck):
 def test_held_deck_stops_its_tail_after_the_last_period():
     setup = SimpleNamespace(vdd=VDD)
     cases = {"nominal": ({"rx_in": "rx", "vcdl": "vcdl", "obuf": "obuf", "rx_fb": "rx"}, 1, 0.27)}
-    assert stop_of(held_deck(setup, "", cases, 2e9, "x.data")) == pytest.approx(QUIET + (5 + TAIL_PERIODS) * 500e-12)
+    total = WARM + MEASURED
+    deck = held_deck(setup, "", cases, 2e9, "x.data")
+    assert stop_of(deck) == pytest.approx(QUIET + (total + TAIL_PERIODS) * 500e-12)
     assert stop_of(held_deck(setup, "", cases, 2e9, "x.data", LOCKED_TAIL)) == pytest.approx(
-        QUIET + (5 + LOCKED_TAIL) * 500e-12)
-    assert LOCKED_TAIL < TAIL_PERIODS
+        QUIET + (total + LOCKED_TAIL) * 500e-12)
+    assert "v(line_nominal)" in deck.split("wrdata")[1]
+
+    # a locked fall 1.25 T late and a search rise 1.5 T late stay inside
+    assert 0.75 < LOCKED_TAIL and 0.5 < TAIL_PERIODS
+
+
+def test_first_band_skips_bands_a_faster_clock_read_well_below_t():
+    assert first_band({0: 252e-12, 1: 330e-12}, 500e-12, 1) == 2
+    assert first_band({1: 330e-12, 0: 252e-12}, 500e-12, 1) == 2
+    assert first_band({0: 252e-12, 1: 480e-12}, 500e-12, 1) == 1
+    assert first_band({}, 312.5e-12, 0) == 0
+    assert first_band({0: 252e-12}, 312.5e-12, 3) == 3
+
+
+def fake_path(table, calls):
+    """nominal_delays on a table of (band, level index) delays, recording the runs asked for."""
+    def nominal_delays(setup, name, frequency, points):
+        calls.append(name)
+        (band, level), = points
+        index = int(round((level - 0.252) / 0.042))
+        return [table[frequency][band][index]], 1.0
+    return nominal_delays
+
+
+TABLE = {3.2e9: {0: [252e-12, 220e-12, 200e-12, 190e-12, 180e-12],
+                 1: [330e-12, 291e-12, 249e-12, 220e-12, 204e-12]},
+         2.0e9: {2: [418e-12, 380e-12, 340e-12, 310e-12, 290e-12],
+                 3: [501e-12, 438e-12, 369e-12, 321e-12, 295e-12],
+                 4: [590e-12, 530e-12, 480e-12, 430e-12, 400e-12]}}
+LEVELS = {"vth_lm": 0.252, "vpre_s": 0.420}
+
+
+def test_search_reads_upward_and_matches_the_whole_curve(monkeypatch):
+    calls = []
+    monkeypatch.setattr(duty, "nominal_delays", fake_path(TABLE, calls))
+    points, cpu = search(None, LEVELS)
+    volts = np.linspace(0.252, 0.420, 5)
+    assert points[3.2e9] == (1, pytest.approx(crossing(volts, TABLE[3.2e9][1], 312.5e-12), abs=1e-12))
+    assert points[2.0e9] == (3, pytest.approx(crossing(volts, TABLE[2.0e9][3], 500e-12), abs=1e-12))
+    assert calls == ["band_3g2_0", "band_3g2_1", "lock_3g2_1", "band_2g0_2", "band_2g0_3", "lock_2g0_1"]
+    assert cpu == len(calls)
+
+
+def test_search_reads_further_levels_when_the_lock_point_lies_deeper(monkeypatch):
+    table = {3.2e9: {0: [320e-12, 318e-12, 316e-12, 300e-12, 280e-12]},
+             2.0e9: {1: [330e-12, 300e-12, 280e-12, 260e-12, 250e-12],
+                     2: [418e-12, 380e-12, 340e-12, 310e-12, 290e-12],
+                     3: [560e-12, 540e-12, 520e-12, 510e-12, 480e-12]}}
+    calls = []
+    monkeypatch.setattr(duty, "nominal_delays", fake_path(table, calls))
+    points, _ = search(None, LEVELS)
+    volts = np.linspace(0.252, 0.420, 5)
+    assert points[3.2e9][1] == pytest.approx(crossing(volts, table[3.2e9][0], 312.5e-12), abs=1e-12)
+    assert points[2.0e9][1] == pytest.approx(crossing(volts, table[2.0e9][3], 500e-12), abs=1e-12)
+    assert calls == ["band_3g2_0", "lock_3g2_1", "lock_3g2_2", "lock_3g2_3", "band_2g0_1", "band_2g0_2",
+                     "band_2g0_3", "lock_2g0_1", "lock_2g0_2", "lock_2g0_3", "lock_2g0_4"]
+
+
+def test_search_fails_when_no_level_reaches_t_or_edges_are_lost(monkeypatch):
+    table = {3.2e9: {0: [330e-12, 325e-12, 320e-12, 318e-12, 315e-12]}}
+    monkeypatch.setattr(duty, "nominal_delays", fake_path(table, []))
+    with pytest.raises(DutyError):
+        search(None, LEVELS, (3.2e9,))
+    lost = {3.2e9: {0: [330e-12, None, 300e-12, 290e-12, 280e-12]}}
+    monkeypatch.setattr(duty, "nominal_delays", fake_path(lost, []))
+    with pytest.raises(DutyError):
+        search(None, LEVELS, (3.2e9,))
+    with pytest.raises(DutyError):
+        search(None, {"vth_lm": 0.252}, (3.2e9,))
 
 
 def test_edge_split_refuses_a_run_that_ends_before_the_last_feedback_fall():
