@@ -145,6 +145,18 @@ WAVES = ("rise", "fall")
 # take the ISF and the noise of n4 (with ref) and n5 (against ref), four each.
 COPIES = {"n4": 4, "n5": 4}
 
+# The receiver and the buffer's later stages carry little of the jitter, so they take five kicks
+# through their transition in place of ten. Dropping every other one from a tt run's kicks moved the
+# estimate by under 0.1%.
+SPARSE_NODES = ("rr_mid", "ref", "ob_t1", "ob_t2_n", "spine")
+SPARSE_DENSE = 5
+
+# fb follows the spine, which passes a shift on to fb within 1% at tt, so a wave can carry a kick
+# seen at fb beside one seen at ref or the spine, and fb's shift less the spine's is the fb kick's
+# own. A shift of ref reaches the spine only within 6%. That error doubled the white part of
+# ob_t2_n, whose ISF is small where the node is held, so kicks seen at ref and at the spine never
+# share a wave.
+SEEN_ORDER = ("ref", "spine", "fb")
 SAVED = ("in", "rr_mid", "ref", "n3", "n4", "n5", "line", "ob_gate", "ob_and_n", "ob_t1", "ob_t2_n", "spine",
          "rf_mid", "fb", "vctrl")
 
@@ -234,16 +246,16 @@ def node_polarity(sign, wave):
     return wave if sign > 0 else {"rise": "fall", "fall": "rise"}[wave]
 
 
-def kick_offsets(previous, first, last, seen):
+def kick_offsets(previous, first, last, seen, dense=OFFSETS - HOLD_OFFSETS):
     """Offsets from the node's crossing: sparse from just after its previous, opposite crossing, where a
-    kick decays through the device that holds the node, and dense through its transition, up to the
+    kick decays through the device that holds the node, and `dense` through its transition, up to the
     crossing of the edge that shows it."""
     start = previous + SETTLED
     end = min(last + LATE, seen + HOLD_STEP)
     if not start < first - HOLD_STEP < first < end:
         raise MeasureError(f"no room for kicks between {start * 1e12:.1f} and {end * 1e12:.1f} ps")
     early = first - np.geomspace(first - start, HOLD_STEP, HOLD_OFFSETS)
-    return np.concatenate([early, np.linspace(first, end, OFFSETS - HOLD_OFFSETS)])
+    return np.concatenate([early, np.linspace(first, end, dense)])
 
 
 def windows(columns, vdd, cycles, reference_wave):
@@ -268,7 +280,8 @@ def windows(columns, vdd, cycles, reference_wave):
             after = seen[seen >= middle - 1e-15]
             if before.size == 0 or after.size == 0:
                 raise MeasureError(f"{node.name} has no crossing before or edge after its {polarity} edge")
-            offsets = kick_offsets(before[-1] - middle, first, last, after[0] - middle)
+            dense = SPARSE_DENSE if node.name in SPARSE_NODES else OFFSETS - HOLD_OFFSETS
+            offsets = kick_offsets(before[-1] - middle, first, last, after[0] - middle, dense)
             result[node.name, wave] = (middle, offsets)
     return result
 
@@ -278,22 +291,29 @@ def kick_wave(slot):
     return WARM + slot + slot // 3
 
 
+def lane(name):
+    """Kicks of one lane take a wave each, and the two lanes share waves."""
+    return "fb" if NODE_BY_NAME[name].seen_at == "fb" else "path"
+
+
 def schedule(spans, reference_wave, names, doubled=()):
-    """One kick per wave and edge direction, on the named nodes, and again at twice the charge on the
-    doubled ones. Returns the kicks by node, the list of (wave, edge, node, offset, charge) and the
+    """One kick per wave, edge direction and lane, on the named nodes, and again at twice the charge on
+    the doubled ones. Returns the kicks by node, the list of (wave, edge, node, offset, charge) and the
     number of cycles."""
-    plans = {wave: [] for wave in WAVES}
+    plans = {}
     for name in names:
         for wave in WAVES:
             _, offsets = spans[name, wave]
-            plans[wave] += [(name, offset, NODE_BY_NAME[name].charge) for offset in offsets]
+            plans.setdefault((wave, lane(name)), []).extend(
+                (name, offset, NODE_BY_NAME[name].charge) for offset in offsets)
     for name in doubled:
         for wave in WAVES:
             _, offsets = spans[name, wave]
-            plans[wave] += [(name, offset, 2 * NODE_BY_NAME[name].charge) for offset in offsets[::LINEARITY_STRIDE]]
+            plans.setdefault((wave, lane(name)), []).extend(
+                (name, offset, 2 * NODE_BY_NAME[name].charge) for offset in offsets[::LINEARITY_STRIDE])
     slots = max(len(plan) for plan in plans.values())
     kicks, table = {}, []
-    for wave, plan in plans.items():
+    for (wave, _), plan in plans.items():
         for slot, (name, offset, charge) in enumerate(plan):
             number = kick_wave(slot)
             middle, _ = spans[name, wave]
@@ -328,18 +348,25 @@ def edge_shifts(edges, kicked, quiet):
 
 
 def isf_table(columns, vdd, cycles, table):
-    """Gamma in s/C for each (node, wave) at its offsets, with the doubled kicks kept apart."""
+    """Gamma in s/C for each (node, wave) at its offsets, with the doubled kicks kept apart. Where a wave
+    also kicks a node seen at an earlier edge, the shift of that earlier edge is taken off."""
     time = columns["time"]
     quiet = baseline_waves(cycles, table)
     edges = {}
-    for seen in {node.seen_at for node in NODES}:
+    for seen in SEEN_ORDER:
         for wave in WAVES:
             polarity = node_polarity(NODE_BY_NAME[seen].sign, wave)
             edges[seen, wave] = wave_edges(time, columns[f"v({seen})"], vdd / 2, polarity, cycles)
+    shown = {}
+    for number, wave, name, _, _ in table:
+        shown.setdefault((number, wave), set()).add(NODE_BY_NAME[name].seen_at)
     single, double = {}, {}
     for number, wave, name, offset, charge in table:
         node = NODE_BY_NAME[name]
         shift = edge_shifts(edges[node.seen_at, wave], [number], quiet)[0]
+        place = SEEN_ORDER.index(node.seen_at)
+        if shown[number, wave] & set(SEEN_ORDER[:place]):
+            shift -= edge_shifts(edges[SEEN_ORDER[place - 1], wave], [number], quiet)[0]
         target = single if charge == node.charge else double
         target.setdefault((name, wave), []).append((offset, shift / charge))
     floor = max(float(np.std(np.diff(edges[key][quiet] - PERIOD * np.asarray(quiet), 2))) / math.sqrt(6)
@@ -704,8 +731,8 @@ def find_lock(setup, levels):
 
 # the whole estimate
 
-KICK_RUNS = ((("rr_mid", "ref", "rf_mid", "fb", "n4"), ()),
-             (("n5", "ob_and_n", "ob_t1", "ob_t2_n", "spine"), LINEARITY_NODES))
+KICK_RUNS = ((("n4", "n5", "rr_mid", "rf_mid", "fb"), LINEARITY_NODES),
+             (("ob_and_n", "ob_t1", "ob_t2_n", "spine", "ref"), ()))
 
 
 def kick_runs(setup, band, vctrl, spans):
@@ -827,7 +854,7 @@ def estimate(setup, check=False):
 
     # edge windows from a quiet run
     print("quiet run for the edge windows and bias points", flush=True)
-    probe_cycles = WARM + 3
+    probe_cycles = WARM + 2
     probe = run_path(setup, "probe", band, vctrl, probe_cycles, {})
     spans = windows(probe, setup.vdd, probe_cycles, WARM)
 
@@ -851,7 +878,7 @@ def estimate(setup, check=False):
             checked[f"check_{wave}_ratio"] = measured[wave] / predicted[wave]
 
     # device noise
-    print(f"device noise at {len(NODES) * len(WAVES) * OFFSETS} bias points", flush=True)
+    print(f"device noise at {sum(offsets.size for _, offsets in spans.values())} bias points", flush=True)
     parts = node_noise(setup, band, probe, spans)
     capacitance, pump_frequencies, pump_noise = control_noise(setup, band, vctrl)
     gain = current * line_gain / capacitance

@@ -103,6 +103,54 @@ def test_isf_from_synthetic_edge_shifts():
     assert floor < 0.01 * PS
 
 
+def test_schedule_shares_waves_between_fb_and_the_path_only():
+    offsets = np.array([-5 * PS, 0.0, 5 * PS])
+    spans = {(node.name, wave): (0.0, offsets) for node in noise.NODES for wave in noise.WAVES}
+    kicks, table, cycles = noise.schedule(spans, noise.WARM, ["rr_mid", "ref", "n4", "n5", "fb"], doubled=["n4"])
+    assert len(table) == 2 * (5 * 3 + 2)
+    seen = {}
+    for number, wave, name, *_ in table:
+        seen.setdefault((number, wave), []).append(noise.NODE_BY_NAME[name].seen_at)
+    assert all(len(edges) <= 2 and edges.count("fb") <= 1 for edges in seen.values())
+    assert all(not {"ref", "spine"} <= set(edges) for edges in seen.values())
+    assert sum("fb" in edges and len(edges) == 2 for edges in seen.values()) == 2 * 3
+    assert len({number for number, *_ in table}) == 14
+    assert cycles == noise.kick_wave(14) + 2
+    assert sum(len(pulses) for pulses in kicks.values()) == len(table)
+
+
+def test_isf_takes_the_earlier_edge_off_a_shared_wave():
+    spans = {(node.name, wave): (0.0, np.array([-5 * PS, 0.0, 5 * PS])) for node in noise.NODES
+             for wave in noise.WAVES}
+    spans |= {("ref", wave): (0.0, np.array([-5 * PS, 0.0])) for wave in noise.WAVES}
+    kicks, table, cycles = noise.schedule(spans, noise.WARM, ["ref", "n4", "fb"])
+    time = np.linspace(0, noise.stop_time(cycles), 200001)
+    base = noise.QUIET + T * np.arange(cycles) + 100 * PS
+    ref = {"rise": base.copy(), "fall": base + T / 2}
+    spine = {"rise": base + 150 * PS, "fall": base + T / 2 + 150 * PS}
+    fb = {"rise": base + 170 * PS, "fall": base + T / 2 + 170 * PS}
+
+    # Gamma of 3, 1 and 2 ps/fC on ref, n4 and fb at every offset, each shift passed on downstream
+    known = {"ref": 3e3, "n4": 1e3, "fb": 2e3}
+    shared = set()
+    for number, wave, name, offset, charge in table:
+        shift = known[name] * charge * (1 if wave == "rise" else -1)
+        for edges in {"ref": (ref, spine, fb), "n4": (spine, fb), "fb": (fb,)}[name]:
+            edges[wave][number] += shift
+        shared.add((number, wave, noise.NODE_BY_NAME[name].seen_at))
+
+    # a wave without a ref kick whose ref edge moves alone must not move n4's reading
+    lone = max(number for number, wave, seen in shared if seen == "spine")
+    assert (lone, "rise", "ref") not in shared
+    ref["rise"][lone] += 0.05 * PS
+    columns = {"time": time, "v(ref)": square(time, ref["rise"], ref["fall"]),
+               "v(spine)": square(time, spine["rise"], spine["fall"]), "v(fb)": square(time, fb["rise"], fb["fall"])}
+    isf, _, _ = noise.isf_table(columns, VDD, cycles, table)
+    for name, gamma in known.items():
+        assert isf[name, "rise"][:, 1] == pytest.approx(gamma, rel=0.02)
+        assert isf[name, "fall"][:, 1] == pytest.approx(-gamma, rel=0.02)
+
+
 def test_linearity_sees_a_shift_that_did_not_double():
     offsets = np.array([0.0, 1.0, 2.0])
     isf = {("n4", "rise"): np.column_stack([offsets, [1.0, 3.0, 2.0]])}
