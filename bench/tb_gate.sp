@@ -122,7 +122,16 @@ Cdetb13 fb13 0 1f
 set num_threads=1
 let half = vdd/2
 let floor_v = 0.1*vdd
-tran 1p 19.3n 0 1p uic
+
+* keep only the waves that are measured
+save v(ref10) v(line10) v(spine00) v(spine01) v(spine02) v(spine03) v(spine10) v(spine11) v(spine12) v(spine13)
+
+* The last crossing read is the spine rise after 45 periods at 2.86 GHz, near 17.6 ns, so the run
+* stops at 17.9 ns. A measure past the end would fail and void the run.
+tran 1p 17.9n 0 1p uic
+
+* print the transient's CPU time
+rusage time
 let start = 1.7e-09
 let min_high = 1
 let min_low = 1
