@@ -731,8 +731,12 @@ def find_lock(setup, levels):
 
 # the whole estimate
 
-KICK_RUNS = ((("n4", "n5", "rr_mid", "rf_mid", "fb"), LINEARITY_NODES),
-             (("ob_and_n", "ob_t1", "ob_t2_n", "spine", "ref"), ()))
+# Another kick's time steps move an edge in the same wave by some femtoseconds, so the feedback kicks
+# ride with the buffer's later stages and ref, and the line's nodes and ob_and_n keep their waves.
+# The line's kicks follow rr_mid's, where the run's slow settling has eased. With n4 and n5 in the
+# first waves the line's part read 2% higher at tt.
+KICK_RUNS = ((("rr_mid", "n5", "n4"), LINEARITY_NODES),
+             (("ob_t1", "ob_t2_n", "spine", "ref", "ob_and_n", "rf_mid", "fb"), ()))
 
 
 def kick_runs(setup, band, vctrl, spans):
