@@ -918,6 +918,8 @@ The whole CI run, planted faults included, must stay within 160 CPU minutes and 
 
 The decks that time edges through the line run at time steps of up to 2 ps: the line ramps of the model and loop benches and of the noise bench's band search, the closed loop, the duty paths, the release cases, the preset deck and the lock-window slide. Against 1 ps steps at tt, the tuning ramps' delays move by 0.10 to 0.14 ps at every ``vctrl`` point at half the CPU time and the lock windows' edges do not move. At ss, every one of the 108 release cases keeps the sign of its first correction. The noise bench's kick runs take steps of up to 1.5 ps, which keeps every group's jitter at tt within 1% of the 1 ps runs. At 2 ps the buffer's part fell by a sixth and the runs' timing floor doubled. The detector-and-pump transfer stays at 1 ps steps because its pulses are only a few picoseconds wide. At 2 ps its charges moved by up to 3% and the loop gain at tt fell from 0.158 to 0.155.
 
+The duty, noise and gate benches were shortened too. The duty bench reads the lock band at levels upward from ``vth_lm`` and stops at the first level below T, which gives the lock point of the whole curve, since only the two levels around T enter the interpolation. At 2.0 GHz its band search starts past every band that read below 0.95 T at 3.2 GHz. Its paths run two warm-up cycles, not three, because the spine gate passes the line from the third cycle at the latest, and every run stops soon after its last feedback edge. A run that ends before the last clock edge of either direction has reached ``fb`` is refused, so a shorter tail can't pair an edge with the wrong cycle. In the noise bench a kick seen at ``fb`` shares a wave with a kick on the buffer's later stages or on ``ref``, and fb's shift less the spine's is taken as its own. The receiver and the buffer's later stages take five kicks through their transition, not ten. The line's nodes, their doubled kicks and ``ob_and_n`` keep ten kicks and a wave of their own. The gate deck saves only the waves it measures, stops at 17.9 ns after its last crossing and prints its transient's CPU time as ngspice's "Total analysis time".
+
 Two benches do less work. The loop bench stops once the 20 compared cycles after the phase step have passed (cycle 70, not 80), since no figure reads a later cycle. Its model tunes only the bands that a search at 3.2 GHz tries, up to one band past the first that reaches the period at ``vth_lm``, since the comparison runs in one band.
 
 The table compares the ``signoff sim signoff/deskew.toml BENCH --corner C`` runs of this release with the same benches before these changes. Every figure is from the schematic, except those of the model bench, which come from the loop model fitted to its block runs. CPU time on this machine moves by up to half with the load of other jobs. For example, the release decks at ss took 292 s at 1 ps and 167 s at 2 ps when they were run side by side by hand, and 252 s in the ``signoff sim`` run at 2 ps. Compare figures, not single CPU times, between runs that did not share a machine state.
@@ -967,6 +969,44 @@ The table compares the ``signoff sim signoff/deskew.toml BENCH --corner C`` runs
      - 0 wrong of 108
 
 The tolerances held are 0.2 ps on a line delay, 0.5 ps on a loop error, one point on a percentage, 0.5 mV on a level and no change in a count. The largest move is the loop's held error at tt, 0.3 ps closer to its 15 ps limit.
+
+The duty, noise and gate changes were checked against the unchanged benches as below. The duty and gate runs are ``signoff sim signoff/deskew.toml BENCH --corner C``. The noise runs are ``bench/noise.py --corner C`` by hand (tt before the change through ``signoff sim``), with the two kick runs one after the other so that each takes one core. The gate deck printed no CPU time before, so its times are the user time of the whole ``signoff sim`` run. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - CPU before
+     - CPU now
+     - Figures before
+     - Figures now
+   * - duty, tt
+     - 383 s
+     - 225 s
+     - 45.780% to 51.928%, lock points 252.86 and 270.61 mV
+     - 45.779% to 51.928%, lock points 252.86 and 270.62 mV
+   * - duty, ss
+     - not run
+     - 272 s
+     - 45.68% to 52.11% (CI-4)
+     - 45.679% to 52.108%
+   * - noise, tt
+     - 257 s
+     - 186 s
+     - 0.4979 ps, kick ratios 1.986 to 2.118
+     - 0.4994 ps, kick ratios 1.990 to 2.049
+   * - noise, ss
+     - 263 s
+     - 209 s
+     - 0.5126 ps, kick ratios 1.991 to 2.119
+     - 0.5171 ps, kick ratios 1.990 to 2.015
+   * - gate, tt
+     - 949 s
+     - 868 s
+     - 154.37 ps high, 158.094 ps low, 0.708013 V peak
+     - unchanged, every printed value
+
+A new kick schedule moves each ISF sample by the runs' timing floor, about 25 fs, so you should expect the noise estimate to move by about 1% between schedules. The gate deck is still far above a 150 s share. It simulates eight paths of about 300 devices for 17.9 ns at steps of up to 1 ps, and only a longer step or fewer enable phases would cut it much, both of which would move its figures.
 
 The model bench at tt still takes about 950 s, in these parts: the transfers at three temperatures (about 350 s at 1 ps steps), the tuning ramps (256 s), the comparators' trip points over 20 seeds (about 200 s, from the range bench's code), the lock-window slide (50 s) and the pump and preset decks (53 s). The model bench at ss and ff measures two temperatures, not three. The planted filter fault reruns the model bench at tt, since ``gain_typical`` is a row at tt alone, and the swapped pump inputs rerun the release bench at all three corners. With the filter capacitor left at 1 pF the preset deck measures 1.013 pF, so the gain at tt rises to about 0.275 against the 0.196 limit.
 

@@ -405,3 +405,15 @@ Current spread with mismatch (C5)
 Net leakage in hold
    The whole ``vctrl`` net in hold, with this pump, the filter, eight line footers and the comparators' inputs, draws 6.31 nA at ss at ``vth_hi`` against 5 nA. It is not yet split by contributor.
 
+
+Shorter duty and noise benches
+------------------------------
+
+Line output at power-up
+   The duty bench's check that a run holds the last clock edge counted the line's edges after the first clock edge, and the first run stopped at tt: the line's output pulses while the supply ramps, and its fall, at 246 ps, came after the clock's first edge at 200 ps. The check now counts the line's edges after ``ref``'s first edge of the same direction.
+
+Receiver kicks beside buffer kicks
+   When a kick seen at ``ref`` shared a wave with a kick seen at the spine, the spine's shift less ``ref``'s was taken as the buffer kick's own. A shift of ``ref`` reaches the spine within 6% only, and the error doubled the white part of ``ob_t2_n`` (28 to 59 fs rms at tt), whose ISF is small where the node is held. Kicks seen at ``ref`` and at the spine now take separate waves, and only kicks seen at ``fb`` share a wave with them.
+
+Five kicks through every transition
+   With five kicks through each node's transition in place of ten, and a quiet wave after every four kicked ones, the doubled kicks on ``n5`` moved the falling edge 2.23 times as far as the single ones at tt, against the 1.8 to 2.2 that the noise bench allows. On the held part of that edge a doubled kick moves it more than twice as far, and that part weighed more among five kicks. The line's nodes and their doubled kicks keep ten kicks through the transition, and a quiet wave still follows every three kicked ones.
