@@ -4,6 +4,7 @@ import argparse
 import resource
 import sys
 import time as clock
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -26,21 +27,37 @@ QUIET = delay_range.QUIET
 # The lock band's delay is read at this many held vctrl levels from vth_lm to vpre_s.
 LEVELS = 5
 
-# The spine gate retimes its enable with two flops on the line's falling edge, so it passes the
-# line from the third cycle at the latest, and its first pulse already agrees with the later ones
-# to 0.002% of duty. The last edges of the run are measured after the clock stops, so that each
-# feedback edge pairs with its own reference edge.
-WARM = 2
+# The plates of every band and the spine gate settle in the warm-up cycles. The last edges of the
+# run are measured after the clock stops, so that each feedback edge pairs with its own reference edge.
+# The offset and lockdet benches run their paths with these settings.
+WARM = 3
 MEASURED = 2
-
-# Search readings take rising edges only, with delays up to T plus one band step, so their runs
-# stop 0.6 periods after the last clock period and catch the last feedback rise up to 1.6 T.
-TAIL_PERIODS = 0.6
+TAIL_PERIODS = 1.7
 
 # A path held at its lock point has a delay within a quarter period of T, so its last feedback
-# fall comes by 0.75 periods after the last clock period, and its run stops 0.85 periods after it.
-# A run that stops too early loses the last edges, which whole_run refuses.
-LOCKED_TAIL = 0.85
+# edge comes by 1.25 periods after the clock's last edge, and its run stops 1.2 periods after the
+# last clock period. A run that stops too early loses that edge, which the delay pairing refuses.
+LOCKED_TAIL = 1.2
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Warm-up cycles and the tails, in periods after the last clock period, of the search readings
+    and of the paths held at a lock point. A checked run must hold the last clock edge at fb."""
+    warm: int
+    tail: float
+    locked_tail: float
+    checked: bool
+
+
+FULL = Timing(WARM, TAIL_PERIODS, LOCKED_TAIL, False)
+
+# The duty bench's own runs are shorter. The spine gate retimes its enable with two flops on the
+# line's falling edge, so it passes the line from the third cycle at the latest, and its first pulse
+# already agrees with the later ones to 0.002% of duty. Search readings take rising edges only,
+# with delays up to T plus one band step, so they stop 0.6 periods after the last clock period and
+# catch a feedback rise up to 1.6 T late. A locked path's last fall comes by 0.75 periods after it.
+SHORT = Timing(2, 0.6, 0.85, True)
 
 # A band that read below this share of T at a faster clock is too fast at T as well, because a
 # held band's delay moves by about 1 ps between 3.2 and 2.0 GHz.
@@ -148,11 +165,11 @@ def path_lines(case, names, code, drive):
     ]
 
 
-def held_deck(setup, cells, cases, frequency, data, tail=TAIL_PERIODS):
+def held_deck(setup, cells, cases, frequency, data, tail=TAIL_PERIODS, warm=WARM):
     """Paths side by side from one clock source, each case (names, band, vctrl) with its own band and vctrl."""
     vdd = setup.vdd
     period = 1 / frequency
-    total = WARM + MEASURED
+    total = warm + MEASURED
     lines = [cells, f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})",
              f"Vclk src 0 pwl({delay_range.clock_pwl(frequency, total, vdd)})"]
 
@@ -228,24 +245,25 @@ def whole_run(columns, case, level, cycles, edges=("rise", "fall")):
             raise DutyError(f"path {case} ends before its last {edge} edge reaches fb")
 
 
-def path_figures(columns, case, vdd, period, count=MEASURED):
-    whole_run(columns, case, vdd / 2, WARM + MEASURED)
+def path_figures(columns, case, vdd, period, count=MEASURED, timing=FULL):
+    if timing.checked:
+        whole_run(columns, case, vdd / 2, timing.warm + MEASURED)
     time = columns["time"]
     spine = columns[f"v(spine_{case})"]
     split, delay = edge_split(time, columns[f"v(ref_{case})"], columns[f"v(fb_{case})"], vdd / 2, period, count)
     return {"duty_pct": duty_pct(time, spine, vdd / 2, period, count), "split": split, "delay": delay}
 
 
-def rise_delay(columns, case, vdd, period, count=MEASURED):
+def rise_delay(columns, case, vdd, period, count=MEASURED, timing=SHORT):
     """Mean rising-edge delay of a search reading, whose run may end before the last falls."""
-    whole_run(columns, case, vdd / 2, WARM + MEASURED, ("rise",))
+    whole_run(columns, case, vdd / 2, timing.warm + MEASURED, ("rise",))
     return mean_delay(columns["time"], columns[f"v(ref_{case})"], columns[f"v(fb_{case})"], vdd / 2, period, count,
                       "rise")
 
 
-def locked_figures(columns, case, vdd, period, count=MEASURED):
+def locked_figures(columns, case, vdd, period, count=MEASURED, timing=FULL):
     """Figures of a path held at its lock point, whose delay must be near one period."""
-    figures = path_figures(columns, case, vdd, period, count)
+    figures = path_figures(columns, case, vdd, period, count, timing)
     if abs(figures["delay"] - period) > period / 4:
         raise DutyError(f"path {case} has a delay of {figures['delay'] * 1e12:.1f} ps, far from "
                         f"{period * 1e12:.1f} ps, so an edge was paired with the wrong cycle")
@@ -279,7 +297,7 @@ def crossing(levels, delays, period):
 
 # runs
 
-def held_runs(setup, name, title, definitions, cases, frequency, tail=TAIL_PERIODS):
+def held_runs(setup, name, title, definitions, cases, frequency, tail=TAIL_PERIODS, warm=WARM):
     """Run every case of held_deck in a deck of its own; returns the columns of each case.
 
     Paths whose edges do not coincide share no time steps, so a deck of several paths takes
@@ -289,20 +307,24 @@ def held_runs(setup, name, title, definitions, cases, frequency, tail=TAIL_PERIO
     for case, spec in cases.items():
         label = name if len(cases) == 1 else f"{name}_{case}"
         data = setup.folder / f"{label}.data"
-        setup.run(label, title, held_deck(setup, definitions.get(case, ""), {case: spec}, frequency, data, tail))
+        setup.run(label, title, held_deck(setup, definitions.get(case, ""), {case: spec}, frequency, data, tail, warm))
         cpu += setup.cpu_seconds
         columns[case] = read_wrdata(data, [f"v({kind}_{case})" for kind in ("ref", "line", "spine", "fb")])
     return columns, cpu
 
 
-def nominal_delays(setup, name, frequency, points):
-    """Delay of the nominal path at each (band, vctrl) point; None where edges are lost or misplaced."""
+def nominal_delays(setup, name, frequency, points, timing=FULL):
+    """Rising delay of the nominal path at each (band, vctrl) point; None where edges are lost or misplaced."""
     cases = {f"p{number}": (NOMINAL, band, vctrl) for number, (band, vctrl) in enumerate(points)}
-    columns, cpu = held_runs(setup, name, f"nominal path delay, {frequency / 1e9:g} GHz", {}, cases, frequency)
+    columns, cpu = held_runs(setup, name, f"nominal path delay, {frequency / 1e9:g} GHz", {}, cases, frequency,
+                             timing.tail, timing.warm)
     delays = []
     for case in cases:
         try:
-            delays.append(rise_delay(columns[case], case, setup.vdd, 1 / frequency))
+            if timing.checked:
+                delays.append(rise_delay(columns[case], case, setup.vdd, 1 / frequency, timing=timing))
+            else:
+                delays.append(path_figures(columns[case], case, setup.vdd, 1 / frequency)["delay"])
         except (DutyError, MeasureError) as error:
             print(f"  {name}, {case}: {error}")
             delays.append(None)
@@ -316,7 +338,7 @@ def first_band(readings, period, start):
     return max([start, *[band + 1 for band in fast]])
 
 
-def search(setup, levels, frequencies=FREQUENCIES):
+def search(setup, levels, frequencies=FREQUENCIES, timing=FULL):
     """Band and vctrl that the loop uses at each frequency, on the nominal path.
 
     The band search keeps the first band whose delay reaches T at vth_lm, and the delay rises
@@ -337,7 +359,7 @@ def search(setup, levels, frequencies=FREQUENCIES):
         while True:
             if band >= BANDS:
                 raise DutyError(f"no band reaches {period * 1e12:.1f} ps at vth_lm")
-            (delay,), used = nominal_delays(setup, f"band_{suffix}_{band}", frequency, [(band, low)])
+            (delay,), used = nominal_delays(setup, f"band_{suffix}_{band}", frequency, [(band, low)], timing)
             cpu += used
             shown = "lost edges" if delay is None else f"{delay * 1e12:.1f} ps"
             print(f"  {frequency / 1e9:g} GHz, band {band} at vth_lm: {shown}", flush=True)
@@ -352,7 +374,7 @@ def search(setup, levels, frequencies=FREQUENCIES):
         # read upward to the first level below T
         volts, delays = list(np.linspace(low, high, LEVELS)), [delay]
         for number, level in enumerate(volts[1:], start=1):
-            (value,), used = nominal_delays(setup, f"lock_{suffix}_{number}", frequency, [(band, level)])
+            (value,), used = nominal_delays(setup, f"lock_{suffix}_{number}", frequency, [(band, level)], timing)
             cpu += used
             if value is None:
                 raise DutyError(f"band {band} loses edges between vth_lm and vpre_s at {frequency / 1e9:g} GHz")
@@ -365,7 +387,7 @@ def search(setup, levels, frequencies=FREQUENCIES):
     return points, cpu
 
 
-def duty_path(setup, frequency, band, vctrl, seeds, sigma_vt, text=None):
+def duty_path(setup, frequency, band, vctrl, seeds, sigma_vt, text=None, timing=FULL):
     """Figures of the nominal path and of every seed at one frequency, band and vctrl, one path a deck."""
     text = cell_text(setup) if text is None else text
     cases, definitions = {"nominal": (NOMINAL, band, vctrl)}, {}
@@ -375,9 +397,9 @@ def duty_path(setup, frequency, band, vctrl, seeds, sigma_vt, text=None):
         cases[f"s{seed}"] = (names, band, vctrl)
     columns, cpu = held_runs(setup, f"duty_{label(frequency)}",
                              f"spine duty with mismatch, {frequency / 1e9:g} GHz, band {band}",
-                             definitions, cases, frequency, LOCKED_TAIL)
+                             definitions, cases, frequency, timing.locked_tail, timing.warm)
     period = 1 / frequency
-    figures = {case: locked_figures(columns[case], case, setup.vdd, period) for case in cases}
+    figures = {case: locked_figures(columns[case], case, setup.vdd, period, timing=timing) for case in cases}
     return {"nominal": figures["nominal"], "seeds": [figures[f"s{seed}"] for seed in seeds],
             "cpu_seconds": cpu}
 
@@ -385,12 +407,12 @@ def duty_path(setup, frequency, band, vctrl, seeds, sigma_vt, text=None):
 def measure_duty(setup, seeds, sigma_vt):
     """Lock points, then the duty of every seed at each frequency."""
     levels = delay_range.levels(setup)
-    points, cpu = search(setup, levels)
+    points, cpu = search(setup, levels, timing=SHORT)
     results = {}
     for frequency in FREQUENCIES:
         band, vctrl = points[frequency]
         print(f"  {frequency / 1e9:g} GHz: band {band}, vctrl {vctrl * 1e3:.1f} mV", flush=True)
-        result = duty_path(setup, frequency, band, vctrl, seeds, sigma_vt)
+        result = duty_path(setup, frequency, band, vctrl, seeds, sigma_vt, timing=SHORT)
         cpu += result["cpu_seconds"]
         results[frequency] = {"band": band, "vctrl": vctrl, **result}
     return results, cpu

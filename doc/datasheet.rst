@@ -918,7 +918,7 @@ The whole CI run, planted faults included, must stay within 160 CPU minutes and 
 
 The decks that time edges through the line run at time steps of up to 2 ps: the line ramps of the model and loop benches and of the noise bench's band search, the closed loop, the duty paths, the release cases, the preset deck and the lock-window slide. Against 1 ps steps at tt, the tuning ramps' delays move by 0.10 to 0.14 ps at every ``vctrl`` point at half the CPU time and the lock windows' edges do not move. At ss, every one of the 108 release cases keeps the sign of its first correction. The noise bench's kick runs take steps of up to 1.5 ps, which keeps every group's jitter at tt within 1% of the 1 ps runs. At 2 ps the buffer's part fell by a sixth and the runs' timing floor doubled. The detector-and-pump transfer stays at 1 ps steps because its pulses are only a few picoseconds wide. At 2 ps its charges moved by up to 3% and the loop gain at tt fell from 0.158 to 0.155.
 
-The duty, noise and gate benches were shortened too. The duty bench reads the lock band at levels upward from ``vth_lm`` and stops at the first level below T, which gives the lock point of the whole curve, since only the two levels around T enter the interpolation. At 2.0 GHz its band search starts past every band that read below 0.95 T at 3.2 GHz. Its paths run two warm-up cycles, not three, because the spine gate passes the line from the third cycle at the latest, and every run stops soon after its last feedback edge. A run that ends before the last clock edge of either direction has reached ``fb`` is refused, so a shorter tail can't pair an edge with the wrong cycle. In the noise bench a kick seen at ``fb`` shares a wave with a kick on the buffer's later stages or on ``ref``, and fb's shift less the spine's is taken as its own. The receiver and the buffer's later stages take five kicks through their transition, not ten. The line's nodes, their doubled kicks and ``ob_and_n`` keep ten kicks and a wave of their own. The gate deck saves only the waves it measures, stops at 17.9 ns after its last crossing and prints its transient's CPU time as ngspice's "Total analysis time".
+The duty, noise and gate benches were shortened too. The duty bench reads the lock band at levels upward from ``vth_lm`` and stops at the first level below T, which gives the lock point of the whole curve, since only the two levels around T enter the interpolation. At 2.0 GHz its band search starts past every band that read below 0.95 T at 3.2 GHz. Its paths run two warm-up cycles, not three, because the spine gate passes the line from the third cycle at the latest, and every run stops soon after its last feedback edge. A run that ends before the last clock edge of either direction has reached ``fb`` is refused, so a shorter tail can't pair an edge with the wrong cycle. The offset and lockdet benches, which call the same paths and search, keep three warm-up cycles and the longer tails, so their runs are as before, and the search only skips the levels above the first one below T. In the noise bench a kick seen at ``fb`` shares a wave with a kick on the buffer's later stages or on ``ref``, and fb's shift less the spine's is taken as its own. The receiver and the buffer's later stages take five kicks through their transition, not ten. The line's nodes, their doubled kicks and ``ob_and_n`` keep ten kicks and a wave of their own. The gate deck saves only the waves it measures, stops at 17.9 ns after its last crossing and prints its transient's CPU time as ngspice's "Total analysis time".
 
 Two benches do less work. The loop bench stops once the 20 compared cycles after the phase step have passed (cycle 70, not 80), since no figure reads a later cycle. Its model tunes only the bands that a search at 3.2 GHz tries, up to one band past the first that reaches the period at ``vth_lm``, since the comparison runs in one band.
 

@@ -9,9 +9,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import duty  # noqa: E402
-from duty import (LOCKED_TAIL, MEASURED, QUIET, TAIL_PERIODS, WARM, DutyError, crossing, duty_pct,  # noqa: E402
-                  edge_split, first_band, held_deck, high_times, instance_child, label, locked_figures, rise_delay,
-                  search, seeded_tree, whole_run, worst_duty)
+from duty import (FULL, LOCKED_TAIL, MEASURED, QUIET, SHORT, TAIL_PERIODS, WARM, DutyError, crossing,  # noqa: E402
+                  duty_pct, edge_split, first_band, held_deck, high_times, instance_child, label, locked_figures,
+                  rise_delay, search, seeded_tree, whole_run, worst_duty)
 from measure import MeasureError  # noqa: E402
 from mismatch import MismatchError  # noqa: E402
 
@@ -144,7 +144,7 @@ def test_edge_split_fails_without_feedback_edges():
 FIRST = QUIET + 50e-12
 
 
-def held_columns(delay, cycles=WARM + MEASURED, stop=None, case="a"):
+def held_columns(delay, cycles=SHORT.warm + MEASURED, stop=None, case="a"):
     """Waves of one held path: ref from FIRST, the line 10 ps before the spine, fb 5 ps after it."""
     time = timebase(cycles + 4)
     if stop is not None:
@@ -157,24 +157,35 @@ def held_columns(delay, cycles=WARM + MEASURED, stop=None, case="a"):
 
 
 def test_locked_figures_refuse_a_delay_far_from_the_period():
-    assert locked_figures(held_columns(310e-12), "a", VDD, PERIOD)["delay"] == pytest.approx(310e-12, abs=0.1e-12)
-    with pytest.raises(DutyError, match="far from"):
-        locked_figures(held_columns(20e-12), "a", VDD, PERIOD)
+    for timing in (SHORT, FULL):
+        columns = held_columns(310e-12, timing.warm + MEASURED)
+        assert locked_figures(columns, "a", VDD, PERIOD, timing=timing)["delay"] == pytest.approx(310e-12, abs=0.1e-12)
+        with pytest.raises(DutyError, match="far from"):
+            locked_figures(held_columns(20e-12, timing.warm + MEASURED), "a", VDD, PERIOD, timing=timing)
+
+
+def test_short_runs_are_checked_and_full_ones_keep_the_other_benches_paths():
+    last_fall = FIRST + (SHORT.warm + MEASURED - 1) * PERIOD + PERIOD / 2 + 310e-12
+    cut = held_columns(310e-12, SHORT.warm + MEASURED, stop=last_fall - 2e-12)
+    with pytest.raises(DutyError):
+        locked_figures(cut, "a", VDD, PERIOD, timing=SHORT)
+    assert (FULL.warm, FULL.tail, FULL.locked_tail, FULL.checked) == (WARM, TAIL_PERIODS, LOCKED_TAIL, False)
+    assert SHORT.checked and SHORT.warm < FULL.warm
 
 
 def test_whole_run_counts_no_line_pulse_before_the_clock():
     columns = held_columns(310e-12)
     glitch = (columns["time"] > 70e-12) & (columns["time"] < FIRST + 20e-12)
     whole_run(dict(columns, **{"v(line_a)": np.where(glitch, VDD, columns["v(line_a)"])}), "a", VDD / 2,
-              WARM + MEASURED)
+              SHORT.warm + MEASURED)
     late = (columns["time"] > FIRST + 20e-12) & (columns["time"] < FIRST + 60e-12)
     with pytest.raises(DutyError):
         whole_run(dict(columns, **{"v(line_a)": np.where(late, VDD, columns["v(line_a)"])}), "a", VDD / 2,
-                  WARM + MEASURED)
+                  SHORT.warm + MEASURED)
 
 
 def test_whole_run_refuses_a_run_that_ends_before_the_last_edge_reaches_fb():
-    cycles = WARM + MEASURED
+    cycles = SHORT.warm + MEASURED
     last_rise = FIRST + (cycles - 1) * PERIOD + 310e-12
     whole_run(held_columns(310e-12), "a", VDD / 2, cycles)
     whole_run(held_columns(310e-12, stop=last_rise + 20e-12), "a", VDD / 2, cycles, ("rise",))
@@ -191,15 +202,15 @@ def test_whole_run_refuses_an_edge_order_swapped_or_missing():
     columns = held_columns(310e-12)
     swapped = dict(columns, **{"v(spine_a)": columns["v(fb_a)"], "v(fb_a)": columns["v(spine_a)"]})
     with pytest.raises(DutyError):
-        whole_run(swapped, "a", VDD / 2, WARM + MEASURED)
+        whole_run(swapped, "a", VDD / 2, SHORT.warm + MEASURED)
     with pytest.raises(DutyError):
-        whole_run(dict(columns, **{"v(fb_a)": np.zeros_like(columns["time"])}), "a", VDD / 2, WARM + MEASURED)
+        whole_run(dict(columns, **{"v(fb_a)": np.zeros_like(columns["time"])}), "a", VDD / 2, SHORT.warm + MEASURED)
     with pytest.raises(KeyError):
-        whole_run({key: value for key, value in columns.items() if key != "v(line_a)"}, "a", VDD / 2, WARM + MEASURED)
+        whole_run({key: value for key, value in columns.items() if key != "v(line_a)"}, "a", VDD / 2, SHORT.warm + MEASURED)
 
 
 def test_rise_delay_of_a_search_reading():
-    cycles = WARM + MEASURED
+    cycles = SHORT.warm + MEASURED
     stop = FIRST + (cycles - 1) * PERIOD + 340e-12 + 20e-12
     assert rise_delay(held_columns(340e-12, stop=stop), "a", VDD, PERIOD) == pytest.approx(340e-12, abs=0.05e-12)
     assert rise_delay(held_columns(250e-12), "a", VDD, PERIOD) == pytest.approx(250e-12, abs=0.05e-12)
@@ -245,15 +256,15 @@ def stop_of(deck):
 def test_held_deck_stops_its_tail_after_the_last_period():
     setup = SimpleNamespace(vdd=VDD)
     cases = {"nominal": ({"rx_in": "rx", "vcdl": "vcdl", "obuf": "obuf", "rx_fb": "rx"}, 1, 0.27)}
-    total = WARM + MEASURED
     deck = held_deck(setup, "", cases, 2e9, "x.data")
-    assert stop_of(deck) == pytest.approx(QUIET + (total + TAIL_PERIODS) * 500e-12)
-    assert stop_of(held_deck(setup, "", cases, 2e9, "x.data", LOCKED_TAIL)) == pytest.approx(
-        QUIET + (total + LOCKED_TAIL) * 500e-12)
+    assert stop_of(deck) == pytest.approx(QUIET + (WARM + MEASURED + TAIL_PERIODS) * 500e-12)
+    total = SHORT.warm + MEASURED
+    assert stop_of(held_deck(setup, "", cases, 2e9, "x.data", SHORT.locked_tail, SHORT.warm)) == pytest.approx(
+        QUIET + (total + SHORT.locked_tail) * 500e-12)
     assert "v(line_nominal)" in deck.split("wrdata")[1]
 
-    # a locked fall 1.25 T late and a search rise 1.5 T late stay inside
-    assert 0.75 < LOCKED_TAIL and 0.5 < TAIL_PERIODS
+    # a locked fall 1.25 T late and a search rise 1.5 T late stay inside the short runs
+    assert 0.75 < SHORT.locked_tail and 0.5 < SHORT.tail
 
 
 def test_first_band_skips_bands_a_faster_clock_read_well_below_t():
@@ -266,7 +277,7 @@ def test_first_band_skips_bands_a_faster_clock_read_well_below_t():
 
 def fake_path(table, calls):
     """nominal_delays on a table of (band, level index) delays, recording the runs asked for."""
-    def nominal_delays(setup, name, frequency, points):
+    def nominal_delays(setup, name, frequency, points, timing=None):
         calls.append(name)
         (band, level), = points
         index = int(round((level - 0.252) / 0.042))
