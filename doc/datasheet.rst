@@ -1006,7 +1006,7 @@ The duty, noise and gate changes were checked against the unchanged benches as b
      - 154.37 ps high, 158.094 ps low, 0.708013 V peak
      - unchanged, every printed value
 
-A new kick schedule moves each ISF sample by the runs' timing floor, about 25 fs, so you should expect the noise estimate to move by about 1% between schedules. The gate deck is still far above a 150 s share. It simulates eight paths of about 300 devices for 17.9 ns at steps of up to 1 ps, and only a longer step or fewer enable phases would cut it much, both of which would move its figures.
+On the final commit the duty bench at tt gave the same figures in 243 s, and the gate deck the same figures with a transient of 976 CPU s, both while the machine carried more load, so compare figures rather than single CPU times. A new kick schedule moves each ISF sample by the runs' timing floor, about 25 fs, so you should expect the noise estimate to move by about 1% between schedules. The gate deck is still far above a 150 s share. It simulates eight paths of about 300 devices for 17.9 ns at steps of up to 1 ps, and only a longer step or fewer enable phases would cut it much, both of which would move its figures.
 
 The model bench at tt still takes about 950 s, in these parts: the transfers at three temperatures (about 350 s at 1 ps steps), the tuning ramps (256 s), the comparators' trip points over 20 seeds (about 200 s, from the range bench's code), the lock-window slide (50 s) and the pump and preset decks (53 s). The model bench at ss and ff measures two temperatures, not three. The planted filter fault reruns the model bench at tt, since ``gain_typical`` is a row at tt alone, and the swapped pump inputs rerun the release bench at all three corners. With the filter capacitor left at 1 pF the preset deck measures 1.013 pF, so the gain at tt rises to about 0.275 against the 0.196 limit.
 
