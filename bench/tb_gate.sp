@@ -128,7 +128,9 @@ save v(ref10) v(line10) v(spine00) v(spine01) v(spine02) v(spine03) v(spine10) v
 
 * The last crossing read is the spine rise after 45 periods at 2.86 GHz, near 17.6 ns, so the run
 * stops at 17.9 ns. A measure past the end would fail and void the run.
-tran 1p 17.9n 0 1p uic
+* Steps of up to 2 ps read every width within 0.1 ps and the peak within 1 mV of 1 ps steps at tt,
+* for about half the CPU.
+tran 2p 17.9n 0 2p uic
 
 * print the transient's CPU time
 rusage time

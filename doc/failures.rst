@@ -473,3 +473,6 @@ Receiver kicks beside buffer kicks
 
 Five kicks through every transition
    With five kicks through each node's transition in place of ten, and a quiet wave after every four kicked ones, the doubled kicks on ``n5`` moved the falling edge 2.23 times as far as the single ones at tt, against the 1.8 to 2.2 that the noise bench allows. On the held part of that edge a doubled kick moves it more than twice as far, and that part weighed more among five kicks. The line's nodes and their doubled kicks keep ten kicks through the transition, and a quiet wave still follows every three kicked ones.
+
+Gate deck run time
+   The gate deck runs eight paths of about 300 devices in one transient, and at 1 ps largest steps it cost about 950 CPU s at tt, nearly all of it at the step cap. With 2 ps steps the narrowest high and low pulses read 154.29 and 157.99 ps against 154.37 and 158.09 ps, and the lowest peak 0.7071 V against 0.7080 V, for 499 CPU s (`signoff sim signoff/deskew.toml gate --corner tt`, schematic, on a loaded machine). The deck now runs at 2 ps. The coarser step reads a peak slightly low, which errs toward the limit.
