@@ -66,8 +66,14 @@ FIRST_EDGE = 0.1e-9
 SUPPLY_RAMP = 50e-12
 PRESET_ON = 0.2e-9
 
-# Steps of up to 2 ps moved the errors of the locked loop at tt by up to 0.3 ps against 1 ps steps.
-LOOP_STEP = 2e-12
+# Steps of up to 3 ps moved the errors of the locked loop at tt by about 0.2 ps against 2 ps steps,
+# at three quarters of the CPU time. At 4 ps the deck stopped with a time step too small, so a deck
+# that stops at 3 ps runs again at 2 ps.
+LOOP_STEPS = (3e-12, 2e-12)
+
+# The loop stage reads its transfer at 2 ps steps, which moved the charges at tt by under 1% of
+# the 1 ps figures at well under half the CPU time.
+LOOP_TRANSFER_STEP = 2e-12
 
 # The detector is armed 40 reference cycles (five clk_div cycles, 12.5 ns) after power-up, which
 # covers pbias settling at the worst corner (about 9 ns at ss). The arm follows a reference edge
@@ -153,12 +159,12 @@ def tuning(setup, bands, grid, frequency):
     return {"vctrl": grid.tolist(), "delay": table, "frequency": frequency, "bands": list(bands)}
 
 
-def measure_tuning(setup, grid, levels, count=None, rows=None, longest=1 / SLOWEST):
+def measure_tuning(setup, grid, levels, count=None, rows=None, longest=1 / SLOWEST, spare=1):
     """Tuning curves band by band, each clocked near the period that it serves.
 
-    Without a count the sweep stops one band past the first whose delay at vth_lm reaches the longest
-    period (500 ps), because a search at 2.0 GHz never tries a band after it. Bands past the sweep stay
-    unmeasured (nan).
+    Without a count the sweep stops one band (spare bands) past the first whose delay at vth_lm reaches
+    the longest period (500 ps), because a search at 2.0 GHz never tries a band after it. Bands past
+    the sweep stay unmeasured (nan).
     """
     rows = list(rows or [])
     stop = next((band for band, row in enumerate(rows) if finite_delay(grid, row, levels["vth_lm"]) >= longest),
@@ -166,7 +172,7 @@ def measure_tuning(setup, grid, levels, count=None, rows=None, longest=1 / SLOWE
     for band in range(len(rows), BANDS):
         if count is not None and band >= count:
             break
-        if count is None and stop is not None and band > stop + 1:
+        if count is None and stop is not None and band > stop + spare:
             break
         frequency = band_clock(rows, grid, levels)
         result = tuning(setup, [band], grid, frequency)
@@ -264,7 +270,7 @@ def worst_offsets(trips):
     return result
 
 
-def measure_blocks(setup, temp, longest=1 / SLOWEST, count=None):
+def measure_blocks(setup, temp, longest=1 / SLOWEST, count=None, spare=1):
     """Pump, levels, preset and tuning curves at one temperature, for searches up to the longest period,
     or of the first count bands."""
     here = blocks.at_temperature(setup, temp)
@@ -283,7 +289,7 @@ def measure_blocks(setup, temp, longest=1 / SLOWEST, count=None):
 
     print("  tuning curves")
     grid = vctrl_grid(here.vdd)
-    rows = measure_tuning(here, grid, levels, count, longest=longest)
+    rows = measure_tuning(here, grid, levels, count, longest=longest, spare=spare)
     print_tuning(rows)
     return {"temp": float(temp), "pump": pump, "preset": preset, "grid": grid, "rows": rows}
 
@@ -300,10 +306,11 @@ def tuned_count(rows):
     return sum(1 for row in rows if not all(math.isnan(value) for value in row))
 
 
-def transfer_part(setup, temp, band, errors, vctrl, part):
+def transfer_part(setup, temp, band, errors, vctrl, part, max_step=1e-12):
     """Net charge per cycle at some of the transfer's errors, in a deck of its own."""
     here = blocks.at_temperature(setup, temp)
-    return transfer.transfer_charges(here, band, FREQUENCY, list(errors), vctrl, f"transfer_b{band}_{part}")
+    return transfer.transfer_charges(here, band, FREQUENCY, list(errors), vctrl, f"transfer_b{band}_{part}",
+                                     max_step)
 
 
 def split(values, parts):
@@ -359,14 +366,15 @@ def side_blocks(setup, temp, count, band):
     return measured, point, charges
 
 
-def fit_model(setup, temps, monitors=None, longest=1 / SLOWEST):
+def fit_model(setup, temps, monitors=None, longest=1 / SLOWEST, transfer_step=1e-12, spare=1):
     """Measure the blocks at the corner's temperature and at temps, and fit the corner model.
 
     Without monitors the comparators and lock windows are measured as well. The bands are tuned up to
-    the search for the longest period.
+    the search for the longest period and spare bands past it. The corner's transfer runs at steps of
+    at most transfer_step.
     """
     order = [setup.temp] + [temp for temp in temps if temp != setup.temp]
-    calls = [(measure_blocks, (setup, setup.temp, longest))]
+    calls = [(measure_blocks, (setup, setup.temp, longest, None, spare))]
     if monitors is None:
         calls += [(measure_trips, (setup,)), (measure_windows, (setup,))]
     results = in_parallel(calls)
@@ -385,7 +393,8 @@ def fit_model(setup, temps, monitors=None, longest=1 / SLOWEST):
     print(f"other temperatures in bands 0 to {count - 1}, and detector-and-pump transfers")
     chunks = split(list(MAIN_ERRORS), 2)
     calls = [(side_blocks, (setup, temp, count, band)) for temp in order[1:]]
-    calls += [(transfer_part, (setup, setup.temp, band, chunk, lock_point, part)) for part, chunk in enumerate(chunks)]
+    calls += [(transfer_part, (setup, setup.temp, band, chunk, lock_point, part, transfer_step))
+              for part, chunk in enumerate(chunks)]
     results = in_parallel(calls)
     measured, points = {setup.temp: own}, {setup.temp: lock_point}
     transfers = {setup.temp: ([error for chunk in chunks for error in chunk],
@@ -515,6 +524,14 @@ def reference_edges():
     return edges, first
 
 
+def loop_stop(edges, first):
+    """End of the run, one period after the source edge of the last measured cycle.
+
+    A feedback edge pairs with a received reference edge only within half a period, so every edge
+    that a figure reads has crossed by then."""
+    return float(edges[first + END_CYCLE - 1] + PERIOD)
+
+
 def reference_pwl(edges, vdd):
     points = [(0.0, 0.0)]
     for rise in edges:
@@ -530,7 +547,7 @@ def logic_pwl(start, stop, vdd):
     return " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
 
 
-def loop_deck(setup, band, edges, stop, levels, data):
+def loop_deck(setup, band, edges, stop, levels, data, max_step=LOOP_STEPS[0]):
     vdd = setup.vdd
     code = bits(band)
     # The run starts from zero with the supply ramped, because the operating point of the whole
@@ -559,7 +576,7 @@ def loop_deck(setup, band, edges, stop, levels, data):
 
     saved = "v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.pbias) v(spine) i(vdd)"
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
-              f"tran 1p {stop:.6e} 0 {LOOP_STEP:g} uic", f"wrdata {data} {saved}", ".endc"]
+              f"tran 1p {stop:.6e} 0 {max_step:g} uic", f"wrdata {data} {saved}", ".endc"]
     return "\n".join(lines)
 
 
@@ -599,7 +616,7 @@ def largest_difference_pct(model_errors, errors, step):
 
 def loop_stage(setup):
     # Tune only the bands that a search at 3.2 GHz tries, because the comparison runs in one band.
-    model, _ = fit_model(setup, (), UNMEASURED_MONITORS, longest=PERIOD)
+    model, _ = fit_model(setup, (), UNMEASURED_MONITORS, longest=PERIOD, transfer_step=LOOP_TRANSFER_STEP, spare=0)
     print("comparators and lock windows are not measured in this stage, since they do not enter the comparison")
     band = band_for(model, FREQUENCY)
     if band is None:
@@ -610,10 +627,12 @@ def loop_stage(setup):
 
     # close the loop
     edges, first = reference_edges()
-    stop = edges[first + END_CYCLE] + PERIOD / 2
+    stop = loop_stop(edges, first)
     data = setup.folder / "loop.data"
     print(f"running the closed loop to {stop * 1e9:.2f} ns")
-    setup.run("loop", "closed loop at 3.2 GHz", loop_deck(setup, band, edges, stop, levels, data))
+    _, _, step = setup.run_stepped("loop", "closed loop at 3.2 GHz",
+                                   lambda size: loop_deck(setup, band, edges, stop, levels, data, size), LOOP_STEPS)
+    print(f"closed loop ran at steps of at most {step * 1e12:g} ps")
 
     # measure the loop
     columns = read_wrdata(data, ["v(xdut.ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.pbias)", "i(vdd)"])

@@ -106,7 +106,7 @@ def summarize(error, charge):
             "linearity": float(np.max(slopes) / line)}
 
 
-def transfer_deck(setup, band, frequency, errors, vctrl, data):
+def transfer_deck(setup, band, frequency, errors, vctrl, data, max_step=1e-12):
     """One detector pair, merge, pump and bias for each error, side by side."""
     period = 1 / frequency
 
@@ -155,11 +155,11 @@ def transfer_deck(setup, band, frequency, errors, vctrl, data):
     stop = START + period * (1.5 + SETTLE_CYCLES + MEASURE_CYCLES) + EDGE
     currents = " ".join(f"i(Vq_c{index})" for index in range(len(errors)))
     lines += [".option method=trap rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"save {currents}", f"tran 1p {stop:.6e} 0 1p", f"wrdata {data} {currents}", ".endc"]
+              f"save {currents}", f"tran 1p {stop:.6e} 0 {max_step:g}", f"wrdata {data} {currents}", ".endc"]
     return "\n".join(lines)
 
 
-def transfer_charges(setup, band, frequency, errors, vctrl, name=None):
+def transfer_charges(setup, band, frequency, errors, vctrl, name=None, max_step=1e-12):
     """Net charge per reference cycle into a held vctrl at each error, from one deck."""
     errors = np.asarray(errors, float)
     if errors.ndim != 1 or errors.size < 1 or np.any(np.diff(errors) <= 0):
@@ -170,7 +170,7 @@ def transfer_charges(setup, band, frequency, errors, vctrl, name=None):
     name = name or f"transfer_b{band}"
     data = setup.folder / f"{name}.data"
     setup.run(name, f"detector and pump transfer, band {band}, {frequency / 1e9:g} GHz",
-              transfer_deck(setup, band, frequency, errors, vctrl, data))
+              transfer_deck(setup, band, frequency, errors, vctrl, data, max_step))
 
     # measure after the pulses have settled, over whole cycles
     columns = read_wrdata(data, [f"i(Vq_c{index})" for index in range(len(errors))])

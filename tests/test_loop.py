@@ -3,6 +3,7 @@
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -152,6 +153,32 @@ def test_reference_steps_by_a_tenth_of_a_period_at_cycle_fifty():
     assert np.delete(spacing, step - 1) == pytest.approx(np.full(spacing.size - 1, loop.PERIOD))
 
 
+def test_run_ends_one_period_after_the_last_compared_source_edge():
+    edges, first = loop.reference_edges()
+    last = edges[first + loop.END_CYCLE - 1]
+    stop = loop.loop_stop(edges, first)
+    print(f"last compared source edge {last * 1e9:.4f} ns, stop {stop * 1e9:.4f} ns")
+    assert stop == pytest.approx(last + loop.PERIOD, abs=1e-15)
+
+    # a feedback edge almost half a period late on a reference received 30 ps after its source
+    assert last + 30 * PS + loop.PERIOD / 2 < stop < edges[first + loop.END_CYCLE] + loop.PERIOD / 2
+
+
+def test_loop_deck_runs_at_the_given_largest_step():
+    from spicerun import set_max_step
+    edges, first = loop.reference_edges()
+    stop = loop.loop_stop(edges, first)
+    levels = {"vpre_s": 0.42, "vth_hi": 0.448}
+    deck = loop.loop_deck(SimpleNamespace(vdd=0.7), 1, edges, stop, levels, "x.data", 3e-12)
+    tran = [line for line in deck.split("\n") if line.startswith("tran ")]
+    print("transient line:", tran)
+    assert tran == [f"tran 1p {stop:.6e} 0 3e-12 uic"]
+    assert "0 2e-12 uic" in set_max_step(deck, 2e-12)
+    assert loop.LOOP_STEPS[0] > loop.LOOP_STEPS[-1]
+    default = loop.loop_deck(SimpleNamespace(vdd=0.7), 1, edges, stop, levels, "x.data")
+    assert f"0 {loop.LOOP_STEPS[0]:g} uic" in default
+
+
 def test_arm_follows_the_bias_wait_and_the_preset():
     assert loop.ARM_AT > 9e-9 + loop.FIRST_EDGE
     assert loop.ARM_CYCLES % 8 == 0
@@ -278,6 +305,12 @@ def test_tuning_for_3g2_stops_one_band_past_the_first_that_reaches_the_period(mo
     assert asked == [0, 1, 2]
     assert all(math.isnan(value) for row in rows[3:] for value in row)
 
+    # without a spare band the sweep ends at band 1, the first that reaches the period
+    asked.clear()
+    rows = loop.measure_tuning(None, GRID, TAPS, longest=loop.PERIOD, spare=0)
+    assert asked == [0, 1]
+    assert all(math.isnan(value) for row in rows[2:] for value in row)
+
 
 def test_tuning_reads_each_band_at_the_grid_and_marks_lost_edges(monkeypatch):
     ramps = []
@@ -344,8 +377,8 @@ def test_other_temperature_tunes_the_given_bands_and_reads_its_transfer_in_the_b
         seen["blocks"] = (temp, count)
         return {"grid": GRID, "rows": rows, "pump": {"levels": LEVELS}}
 
-    def transfer(setup, temp, band, errors, vctrl, part):
-        seen["transfer"] = (temp, band, list(errors), vctrl, part)
+    def transfer(setup, temp, band, errors, vctrl, part, max_step=1e-12):
+        seen["transfer"] = (temp, band, list(errors), vctrl, part, max_step)
         return [error * 1e3 for error in errors]
 
     monkeypatch.setattr(loop, "measure_blocks", blocks)
@@ -353,6 +386,6 @@ def test_other_temperature_tunes_the_given_bands_and_reads_its_transfer_in_the_b
     measured, point, charges = loop.side_blocks(None, 105.0, 3, 1)
     print("calls:", seen, "lock point:", point)
     assert seen["blocks"] == (105.0, 3)
-    assert seen["transfer"][:3] == (105.0, 1, list(loop.SIDE_ERRORS)) and seen["transfer"][4] == 0
+    assert seen["transfer"][:3] == (105.0, 1, list(loop.SIDE_ERRORS)) and seen["transfer"][4:] == (0, 1e-12)
     assert point == pytest.approx(loop.transfer_vctrl(GRID, rows[1], LEVELS, loop.PERIOD))
     assert seen["transfer"][3] == point and charges == [error * 1e3 for error in loop.SIDE_ERRORS]

@@ -140,3 +140,15 @@ def test_deck_starts_every_case_bias_near_its_levels():
     for case in range(3):
         assert f"v(nbias_c{case})=0.4130" in nodesets[0] and f"v(pbias_c{case})=0.2800" in nodesets[0]
     assert "_c3" not in nodesets[0]
+
+
+def test_deck_takes_its_largest_step():
+    from types import SimpleNamespace
+
+    from transfer import transfer_deck
+    for step, text in ((None, "1e-12"), (2e-12, "2e-12")):
+        extra = {} if step is None else {"max_step": step}
+        deck = transfer_deck(SimpleNamespace(vdd=0.7), 1, 3.2e9, [-10e-12, 10e-12], 0.31, "x.data", **extra)
+        tran = [line for line in deck.split("\n") if line.startswith("tran ")]
+        print("transient line:", tran)
+        assert len(tran) == 1 and tran[0].endswith(f" 0 {text}")
