@@ -66,13 +66,13 @@ FIRST_EDGE = 0.1e-9
 SUPPLY_RAMP = 50e-12
 PRESET_ON = 0.2e-9
 
-# Steps of up to 3 ps moved the errors of the locked loop at tt by about 0.2 ps against 2 ps steps,
-# at three quarters of the CPU time. At 4 ps the deck stopped with a time step too small, so a deck
-# that stops at 3 ps runs again at 2 ps.
-LOOP_STEPS = (3e-12, 2e-12)
+# Steps of up to 2 ps moved the errors of the locked loop at tt by up to 0.3 ps against 1 ps steps.
+# At 3 ps the ripple at ff fell from 0.55 to 0.38 ps, and at 4 ps the deck stopped with a time step
+# too small.
+LOOP_STEP = 2e-12
 
-# The loop stage reads its transfer at 2 ps steps, which moved the charges at tt by under 1% of
-# the 1 ps figures at well under half the CPU time.
+# The loop stage reads its transfer at 2 ps steps. Against 1 ps at tt this moved the charges by up
+# to 3.4% and the largest slope by 2.4%, with 56% of the time points.
 LOOP_TRANSFER_STEP = 2e-12
 
 # The detector is armed 40 reference cycles (five clk_div cycles, 12.5 ns) after power-up, which
@@ -547,7 +547,7 @@ def logic_pwl(start, stop, vdd):
     return " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
 
 
-def loop_deck(setup, band, edges, stop, levels, data, max_step=LOOP_STEPS[0]):
+def loop_deck(setup, band, edges, stop, levels, data):
     vdd = setup.vdd
     code = bits(band)
     # The run starts from zero with the supply ramped, because the operating point of the whole
@@ -576,7 +576,7 @@ def loop_deck(setup, band, edges, stop, levels, data, max_step=LOOP_STEPS[0]):
 
     saved = "v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.pbias) v(spine) i(vdd)"
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
-              f"tran 1p {stop:.6e} 0 {max_step:g} uic", f"wrdata {data} {saved}", ".endc"]
+              f"tran 1p {stop:.6e} 0 {LOOP_STEP:g} uic", f"wrdata {data} {saved}", ".endc"]
     return "\n".join(lines)
 
 
@@ -630,9 +630,7 @@ def loop_stage(setup):
     stop = loop_stop(edges, first)
     data = setup.folder / "loop.data"
     print(f"running the closed loop to {stop * 1e9:.2f} ns")
-    _, _, step = setup.run_stepped("loop", "closed loop at 3.2 GHz",
-                                   lambda size: loop_deck(setup, band, edges, stop, levels, data, size), LOOP_STEPS)
-    print(f"closed loop ran at steps of at most {step * 1e12:g} ps")
+    setup.run("loop", "closed loop at 3.2 GHz", loop_deck(setup, band, edges, stop, levels, data))
 
     # measure the loop
     columns = read_wrdata(data, ["v(xdut.ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.pbias)", "i(vdd)"])

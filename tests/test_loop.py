@@ -3,7 +3,6 @@
 import math
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -162,21 +161,6 @@ def test_run_ends_one_period_after_the_last_compared_source_edge():
 
     # a feedback edge almost half a period late on a reference received 30 ps after its source
     assert last + 30 * PS + loop.PERIOD / 2 < stop < edges[first + loop.END_CYCLE] + loop.PERIOD / 2
-
-
-def test_loop_deck_runs_at_the_given_largest_step():
-    from spicerun import set_max_step
-    edges, first = loop.reference_edges()
-    stop = loop.loop_stop(edges, first)
-    levels = {"vpre_s": 0.42, "vth_hi": 0.448}
-    deck = loop.loop_deck(SimpleNamespace(vdd=0.7), 1, edges, stop, levels, "x.data", 3e-12)
-    tran = [line for line in deck.split("\n") if line.startswith("tran ")]
-    print("transient line:", tran)
-    assert tran == [f"tran 1p {stop:.6e} 0 3e-12 uic"]
-    assert "0 2e-12 uic" in set_max_step(deck, 2e-12)
-    assert loop.LOOP_STEPS[0] > loop.LOOP_STEPS[-1]
-    default = loop.loop_deck(SimpleNamespace(vdd=0.7), 1, edges, stop, levels, "x.data")
-    assert f"0 {loop.LOOP_STEPS[0]:g} uic" in default
 
 
 def test_arm_follows_the_bias_wait_and_the_preset():
