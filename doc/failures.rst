@@ -405,3 +405,8 @@ Current spread with mismatch (C5)
 Net leakage in hold
    The whole ``vctrl`` net in hold, with this pump, the filter, eight line footers and the comparators' inputs, draws 6.31 nA at ss at ``vth_hi`` against 5 nA. It is not yet split by contributor.
 
+Loop bench time step
+--------------------
+
+Closed loop at larger steps
+   To bring the loop bench nearer its CPU share, its closed loop was run at steps of up to 4 ps at tt from the bench's own corner model. It stopped at 14.4 ns with a time step too small at ``ref_in``. With gear integration at 4 ps it ran, but the ripple rose from 0.64 ps to 1.42 ps and the held error from 12.4 ps to 13.4 ps. At 3 ps with trapezoidal integration it ran at tt and ff with 70% of the time points, but the ripple at ff fell from 0.55 ps to 0.38 ps and the step agreement at tt moved from 13.99% to 14.71%. The closed loop therefore stays at 2 ps.
