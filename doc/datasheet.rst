@@ -916,9 +916,11 @@ Verification CPU time
 
 The whole CI run, planted faults included, must stay within 160 CPU minutes and 30 minutes on 8 cores, so that a 2-core machine still finishes inside CI's two hours. Every bench prints its whole CPU time, its ngspice runs included, as ``cpu_s``, and each ngspice run's CPU time is printed beside its name.
 
-The decks that time edges through the line run at time steps of up to 2 ps: the line ramps of the model and loop benches and of the noise bench's band search, the closed loop, the duty paths, the release cases, the preset deck and the lock-window slide. Against 1 ps steps at tt, the tuning ramps' delays move by 0.10 to 0.14 ps at every ``vctrl`` point at half the CPU time and the lock windows' edges do not move. At ss, every one of the 108 release cases keeps the sign of its first correction. The noise bench's kick runs take steps of up to 1.5 ps, which keeps every group's jitter at tt within 1% of the 1 ps runs. At 2 ps the buffer's part fell by a sixth and the runs' timing floor doubled. The detector-and-pump transfer stays at 1 ps steps because its pulses are only a few picoseconds wide. At 2 ps its charges moved by up to 3% and the loop gain at tt fell from 0.158 to 0.155.
+The decks that time edges through the line run at time steps of up to 2 ps: the line ramps of the model and loop benches and of the noise bench's band search, the closed loop, the duty paths, the release cases, the preset deck and the lock-window slide. Against 1 ps steps at tt, the tuning ramps' delays move by 0.10 to 0.14 ps at every ``vctrl`` point at half the CPU time and the lock windows' edges do not move. At ss, every one of the 108 release cases keeps the sign of its first correction. The noise bench's kick runs take steps of up to 1.5 ps, which keeps every group's jitter at tt within 1% of the 1 ps runs. At 2 ps the buffer's part fell by a sixth and the runs' timing floor doubled. The model bench's detector-and-pump transfer stays at 1 ps steps because its pulses are only a few picoseconds wide. At 2 ps its charges moved by up to 3% and the loop gain at tt fell from 0.158 to 0.155.
 
-Two benches do less work. The loop bench stops once the 20 compared cycles after the phase step have passed (cycle 70, not 80), since no figure reads a later cycle. Its model tunes only the bands that a search at 3.2 GHz tries, up to one band past the first that reaches the period at ``vth_lm``, since the comparison runs in one band.
+The loop bench's own transfer runs at 2 ps. Against 1 ps at tt this moved the charges of band 1 by up to 3.4% (0.11 fC of 3.2 fC at 4 ps), the largest slope from 613.4 to 598.8 µC/s and the zero from −1.27 to −1.29 ps. At ff the largest slope in band 3 went from 531.9 to 555.7 µC/s and the zero from −2.83 to −3.26 ps. The closed loop stays at 2 ps. At 3 ps its errors at tt moved by about 0.2 ps and the step agreement from 13.99% to 14.71%, and at ff the ripple fell from 0.55 ps to 0.38 ps. At 4 ps the closed loop stopped at tt with a time step too small, and with gear integration at 4 ps the ripple at tt rose from 0.64 ps to 1.42 ps. The 4 ps runs and one 3 ps run at tt were made by hand from the corner model of a tt run of the bench, and the other 3 ps runs by ``signoff sim signoff/deskew.toml loop --corner tt`` and ``--corner ff`` (schematic).
+
+Two benches do less work. The loop bench stops one period after the source edge of the last compared cycle, the 20th after the phase step, since no figure reads a later edge. Its model tunes only the bands that a search at 3.2 GHz tries, up to the first that reaches the period at ``vth_lm``, since the comparison runs in one band.
 
 The table compares the ``signoff sim signoff/deskew.toml BENCH --corner C`` runs of this release with the same benches before these changes. Every figure is from the schematic, except those of the model bench, which come from the loop model fitted to its block runs. CPU time on this machine moves by up to half with the load of other jobs. For example, the release decks at ss took 292 s at 1 ps and 167 s at 2 ps when they were run side by side by hand, and 252 s in the ``signoff sim`` run at 2 ps. Compare figures, not single CPU times, between runs that did not share a machine state.
 
@@ -971,6 +973,34 @@ The tolerances held are 0.2 ps on a line delay, 0.5 ps on a loop error, one poin
 The model bench at tt still takes about 950 s, in these parts: the transfers at three temperatures (about 350 s at 1 ps steps), the tuning ramps (256 s), the comparators' trip points over 20 seeds (about 200 s, from the range bench's code), the lock-window slide (50 s) and the pump and preset decks (53 s). The model bench at ss and ff measures two temperatures, not three. The planted filter fault reruns the model bench at tt, since ``gain_typical`` is a row at tt alone, and the swapped pump inputs rerun the release bench at all three corners. With the filter capacitor left at 1 pF the preset deck measures 1.013 pF, so the gain at tt rises to about 0.275 against the 0.196 limit.
 
 The loop bench at ss found ``pbias`` within 3 mV of its final level from 5.37 ns, well inside the 40 reference cycles (12.75 ns) before the arm. Only the corners in the table were run after these changes, and CI has not been run whole since. Scaled from these runs, the whole CI would take about 230 CPU minutes against the 160 of the budget. This is an estimate, and the offset, lock detector and range benches, which these changes do not touch, take about 70 CPU minutes of it.
+
+The loop bench's share of the CI budget is 330 CPU s a corner, and it is not met yet. The table compares ``signoff sim signoff/deskew.toml loop --corner C`` runs with the 1.7 pF filter before and after the 2 ps transfer, the spare band left untuned and the earlier stop (schematic). Each run was held to one core, with other jobs on the machine. The closed loop is the same 2 ps deck before and after, and its CPU time at tt was 467 s before and 569 s after, so compare the block parts. The transistor figures are unchanged. The step agreement moves with the model, most at ff, where the 2 ps transfer moved its zero by 0.43 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU before (blocks, closed loop)
+     - CPU now (blocks, closed loop)
+     - Figures before
+     - Figures now
+   * - tt
+     - 813.5 s (347 s, 467 s)
+     - 765.4 s (196 s, 569 s)
+     - lock 12 cycles, held 12.427 ps, mean 1.277 ps, ripple 0.639 ps, 0.8770 mW, step 13.99%, lock transient 9.03%
+     - lock 12 cycles, held 12.427 ps, mean 1.277 ps, ripple 0.639 ps, 0.8770 mW, step 13.97%, lock transient 9.08%
+   * - ff
+     - 748.3 s (321 s, 427 s)
+     - 726.2 s (231 s, 495 s)
+     - lock 14 cycles, held 14.299 ps, mean −0.233 ps, ripple 0.546 ps, 1.0832 mW, step 10.76%, lock transient 34.62%
+     - lock 14 cycles, held 14.299 ps, mean −0.233 ps, ripple 0.546 ps, 1.0832 mW, step 11.40%, lock transient 35.02%
+   * - ss
+     - 720.8 s (238 s, 483 s)
+     - 526.3 s (139 s, 387 s)
+     - lock 9 cycles, held 12.654 ps, mean 2.625 ps, ripple 0.471 ps, 0.7799 mW, step 16.06%, lock transient 31.26%
+     - lock 9 cycles, held 12.654 ps, mean 2.625 ps, ripple 0.471 ps, 0.7799 mW, step 15.91%, lock transient 31.09%
+
+The closed loop alone takes about 18,700 time points at 2 ps, and each costs 25 to 30 ms of CPU for its 1,184 devices (3.7 Newton iterations a point over the first 4 ns at tt), so it stays above the share at any step that keeps its figures. The next saving to try is an arm after 32 reference cycles in place of 40, since ``pbias`` settles by 5.37 ns at the latest (ss). It would shorten the 34.8 ns run by 2.5 ns.
 
 Limitations
 -----------
