@@ -476,3 +476,9 @@ Five kicks through every transition
 
 Gate deck run time
    The gate deck runs eight paths of about 300 devices in one transient, and at 1 ps largest steps it cost about 950 CPU s at tt, nearly all of it at the step cap. With 2 ps steps the narrowest high and low pulses read 154.29 and 157.99 ps against 154.37 and 158.09 ps, and the lowest peak 0.7071 V against 0.7080 V, for 499 CPU s (`signoff sim signoff/deskew.toml gate --corner tt`, schematic, on a loaded machine). The deck now runs at 2 ps. The coarser step reads a peak slightly low, which errs toward the limit.
+
+Loop bench time step
+--------------------
+
+Closed loop at larger steps
+   To bring the loop bench nearer its CPU share, its closed loop was run at steps of up to 4 ps at tt from the bench's own corner model. It stopped at 14.4 ns with a time step too small at ``ref_in``. With gear integration at 4 ps it ran, but the ripple rose from 0.64 ps to 1.42 ps and the held error from 12.4 ps to 13.4 ps. At 3 ps with trapezoidal integration it ran at tt and ff with 70% of the time points, but the ripple at ff fell from 0.55 ps to 0.38 ps and the step agreement at tt moved from 13.99% to 14.71%. The closed loop therefore stays at 2 ps.
