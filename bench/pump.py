@@ -284,7 +284,7 @@ def band_step(setup, state, level, first, second):
     body += pump_lines() + [initial(state, level)]
     outfile = setup.folder / "band_step.data"
     body += control(outfile, step + CLK_DIV + 0.5e-9, 5e-12, ["mismatch"])
-    setup.run("band_step", f"Pump band step {first} to {second}", "\n".join(body), parents=False)
+    run_fast(setup, "band_step", f"Pump band step {first} to {second}", "\n".join(body), [5e-12, 2.5e-12, 1.25e-12])
     data = read_wrdata(outfile, ["mismatch"])
     return window_mean(data["time"], data["mismatch"], step + CLK_DIV, step + CLK_DIV + 0.5e-9)
 

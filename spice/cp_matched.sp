@@ -113,8 +113,11 @@ Ntr1_3 pup trim tr vss nmos_lvt l=100n nfin=4 $ trim side, low density for weak 
 Ntr1_4 pup trim tr vss nmos_lvt l=100n nfin=4 $ trim side, low density for weak inversion
 Ntr2_1 vdd sd tr vss nmos_lvt l=100n nfin=4 $ reference side, the amplifier's balance level
 Ntr2_2 vdd sd tr vss nmos_lvt l=100n nfin=4 $ reference side, the amplifier's balance level
-Ntr2_3 vdd sd tr vss nmos_lvt l=100n nfin=4 $ reference side, the amplifier's balance level
-Ntr2_4 vdd sd tr vss nmos_lvt l=100n nfin=4 $ reference side, the amplifier's balance level
+Ntr2_3 vdd tref tr vss nmos_lvt l=100n nfin=4 $ reference side, a fixed share of vdd
+Ntr2_4 vdd tref tr vss nmos_lvt l=100n nfin=4 $ reference side, a fixed share of vdd
+Rtr1 vdd tref {rscale*300k}
+Rtr2 tref vss {rscale*600k}
+Ctr tref vss {cscale*200f}
 Ntt1 tr nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
 Ntt2 tr nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
 Ntt3 tr nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
@@ -381,5 +384,6 @@ Cw_sd sd vss {cwire}
 Cw_trim trim vss {cwire}
 Cw_zi zi vss {cwire}
 Cw_tr tr vss {cwire}
+Cw_tref tref vss {cwire}
 Cw_pup pup vss {cwire}
 .ends cp_matched
