@@ -449,3 +449,20 @@ Pulse decks at vth_hi at ss
 
 Filter value in the acquisition
    The acquisition sized its pulse count for 2.2 pF while the filter is 1.7 pF, so ``vctrl`` overshot the window. The count now uses the filter capacitor read from the netlist, and the acquisition shift is -1.53 ps at tt, -3.08 ps at ss and -1.43 ps at ff, still missed.
+
+Band step of the second matched pump
+------------------------------------
+
+The figures below come from ``signoff sim signoff/deskew.toml pump_match --corner C`` on the schematic, and the node voltages from a hand deck of the pump and bias held at 0.364 V with ``en`` low at tt.
+
+Reference of the trim split on the amplifier's balance level
+   The split's reference side was gated from ``sd``, the diode of the slow amplifier's load, whose tail is scaled by the band. From band 0 to band 7 ``sd`` rose by 23 mV while the stored trim stayed at 0.471 V, so the trim's share of the up diode's current fell and the up current ended low (-2.45 ps at tt, -1.18 ps at ss, -2.70 ps at ff). With all four reference devices on a fixed two thirds of vdd the shift changed sign, +1.80 ps at tt and +1.52 ps at ff. That remainder comes from the up diode's drain, which rose by 41 mV with the smaller band current while the units' drains stayed near ``vctrl``, so both the diode and ``Nmn`` moved the up current up.
+
+Longer mirror devices
+   Lengthening the units, the up diode, ``Nmn``, the split's tail and the ``nbias`` diode from 100 to 200 nm did not help. With the reference on ``sd`` the pulse reading at band 7 was -1.77 ps at tt, and with the fixed reference +2.67 ps. The band-step deck stopped with "timestep too small" on a band bit's source, and the bench took 282 CPU s against 50 s. The lengths were left at 100 nm.
+
+Half of the reference on each level
+   Two of the reference devices are now gated from ``sd`` and two from the fixed share, so the reference follows about half of the balance level and that half cancels the drain effect. The band-step shift is -0.54 ps at tt, +0.50 ps at ss and -0.69 ps at ff, and the power-up shift -0.04, +0.16 and +0.03 ps. Note that the cancellation relies on two effects of similar size, so it must be checked again whenever the units, the up diode or the amplifier's tail change.
+
+Band-step deck at its operating point
+   With the new reference the band-step deck stopped at its first point at tt ("timestep too small" at the bias's ``pg`` node). It now takes the same tries as the pulse decks, shorter steps with node shunts and last a 0.1 nA current tolerance, and it ran at the 2.5 ps step at tt and at its first try at ss.

@@ -106,7 +106,11 @@ Czp zi vdd {cscale*0.7*10p}
 Czn zi vss {cscale*0.3*10p}
 
 * Split a tail between the up diode and vdd with a weak-inversion pair, so that the
-* trim is a ratio of the band current and holds across a band step.
+* trim is a ratio of the band current. Gate half of the reference side from the
+* amplifier's balance level and half from a fixed share of vdd. The balance level
+* rises by about 23 mV from band 0 to band 7 and the up diode's drain by about 41 mV,
+* which move the up current in opposite directions, and half of the first cancels the
+* second, so the stored trim holds across a band step.
 Ntr1_1 pup trim tr vss nmos_lvt l=100n nfin=4 $ trim side, low density for weak inversion
 Ntr1_2 pup trim tr vss nmos_lvt l=100n nfin=4 $ trim side, low density for weak inversion
 Ntr1_3 pup trim tr vss nmos_lvt l=100n nfin=4 $ trim side, low density for weak inversion
@@ -115,9 +119,14 @@ Ntr2_1 vdd sd tr vss nmos_lvt l=100n nfin=4 $ reference side, the amplifier's ba
 Ntr2_2 vdd sd tr vss nmos_lvt l=100n nfin=4 $ reference side, the amplifier's balance level
 Ntr2_3 vdd tref tr vss nmos_lvt l=100n nfin=4 $ reference side, a fixed share of vdd
 Ntr2_4 vdd tref tr vss nmos_lvt l=100n nfin=4 $ reference side, a fixed share of vdd
+
+* Hold the fixed reference at two thirds of vdd, near the balance level at tt. The
+* divider draws under 1 uA and its capacitor keeps the split's kickback off it.
 Rtr1 vdd tref {rscale*300k}
 Rtr2 tref vss {rscale*600k}
 Ctr tref vss {cscale*200f}
+
+* sink the split's tail
 Ntt1 tr nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
 Ntt2 tr nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
 Ntt3 tr nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
