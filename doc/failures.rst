@@ -466,3 +466,6 @@ Half of the reference on each level
 
 Band-step deck at its operating point
    With the new reference the band-step deck stopped at its first point at tt ("timestep too small" at the bias's ``pg`` node). It now takes the same tries as the pulse decks, shorter steps with node shunts and last a 0.1 nA current tolerance, and it ran at the 2.5 ps step at tt and at its first try at ss.
+
+Acquisition with half of the reference fixed
+   The half-fixed reference doubled the acquisition shift, to -2.93 ps at tt and -3.04 ps at ff against -1.53 and -1.43 ps with the reference on ``sd`` (``signoff sim signoff/deskew.toml pump --corner C``). It has not been analysed. A likely cause is that ``sd`` also moves with the amplifier's input level, which follows ``vctrl``, so the old reference compensated part of the units' drain effect across the window and the new one compensates only half of it. The ss run of that bench stopped at signoff's 10 minute limit in its leakage deck, which had fallen back to 20 ps and 5 ps steps, so no ss figure was printed. A hand run of the bench's settling and pulse decks at ss reads a headroom of +0.59 % at ``vth_lo`` and -0.98 % at ``vth_hi``.
