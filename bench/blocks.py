@@ -113,6 +113,9 @@ def bias_nodeset(vdd, suffixes=("",)):
                                   for suffix in suffixes)
 
 
+DOWN_SWEEP_STEPS = 10
+
+
 def pump_deck(vdd):
     """Operating points of bias, pump and filter with vctrl held by a source."""
     # Shunt every node with 100 Gohm, because with the larger pump the disabled operating
@@ -137,11 +140,14 @@ def pump_deck(vdd):
               "alter Vc dc = $mid"]
 
     # up and down currents per band at mid window
+    # Each down current is the end of a sweep of dn from 0 to vdd, because at ss and 0 C the
+    # operating point of band 0 with dn high did not converge from scratch, and the sweep carries
+    # each point from the last.
     for band in range(BANDS):
         lines += [f"alter Vb{position} dc = {vdd * bit}" for position, bit in enumerate(bits(band))]
         lines += [f"alter Vup dc = {vdd}", "alter Vdn dc = 0", "op", f'echo "i_up_{band} = $&i(Vc)"',
-                  "alter Vup dc = 0", f"alter Vdn dc = {vdd}", "op", "let idn = -i(Vc)", f'echo "i_dn_{band} = $&idn"',
-                  "alter Vdn dc = 0"]
+                  "alter Vup dc = 0", f"dc Vdn 0 {vdd} {vdd / DOWN_SWEEP_STEPS:.6g}",
+                  "let idn = -i(Vc)[length(i(Vc)) - 1]", f'echo "i_dn_{band} = $&idn"']
 
     # leakage with the pump disabled, across the window
     lines += ["alter Ven dc = 0", "alter Vb0 dc = 0", f"alter Vb1 dc = {vdd}", "alter Vb2 dc = 0"]

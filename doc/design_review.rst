@@ -221,7 +221,7 @@ Findings on the logic, model and margins
      - The pump's up current differs from its down current by about 15% σ, because its sources and bias mirrors run near threshold and the up path has two more mirror steps. The offset bench gives 63.3 ps worst of 20 seeds at ss against 12 ps.
      - serious
      - The pump matches itself: its units run all the time, ``en`` only steers them into a dump node, and a slow matching loop sets the up current until the dump node draws no current.
-     - Open. A current-matched pump of this design was built and run in its own bench (its zero with mismatch reached 16.2 ps over 10 seeds at ss against 63.3 ps for the landed pump's whole path, and a full-window acquisition moved its zero 1.56 ps at ss and 2.50 ps at ff against 1 ps), but the model bench's transfer deck found no operating point with it, so it is not in this release (see the design failures). ``static_phase_error`` is listed. A second matched pump (``cp_matched`` with ``bias_banded``) now stands beside the loop with its own ``pump`` bench in the sign-off: its matching loop settles in 63 ns at tt, 2.76 µs at ss and 42 ns at ff, but pulses into ``vctrl`` read -1.48 ps at tt and -1.74 ps at ff after power-up, a band step -3.61 ps at tt, and the bench stops at ss in its pulse deck at ``vth_hi``. Its rows are listed, and it is not in the loop.
+     - Open. A current-matched pump of this design was built and run in its own bench (its zero with mismatch reached 16.2 ps over 10 seeds at ss against 63.3 ps for the landed pump's whole path, and a full-window acquisition moved its zero 1.56 ps at ss and 2.50 ps at ff against 1 ps), but the model bench's transfer deck found no operating point with it, so it is not in this release (see the design failures). ``static_phase_error`` is listed. A second matched pump (``cp_matched`` with ``bias_banded``) now stands beside the loop with its own ``pump_match`` and ``pump`` benches in the sign-off. Its matching loop settles in 94 ns at tt, 1.86 µs at ss and 72 ns at ff, and the zero moves -0.04, 0.16 and 0.04 ps after power-up, -0.03, -0.01 and 0.04 ps after a 10 µs hold and -0.54, 0.50 and -0.69 ps after a step from band 0 to band 7 at tt, ss and ff (hand runs of ``signoff sim signoff/deskew.toml pump_match --corner C``, schematic). A full-window acquisition still moves it -2.93 ps at tt and -3.04 ps at ff, and the current spread (95.5% at tt) and the net leakage are missed, so those rows are listed. The planted fault ``matching_sense_swapped`` is caught by the power-up row. The pump is not in the loop.
    * - C2
      - About 64% of a line stage's node capacitance is wire, so with 0.3 fF on every net band 0's short end at ss moves from 289 ps to 394 ps, past the 312.5 ps period.
      - serious
@@ -306,7 +306,7 @@ Findings on the logic, model and margins
      - A servo that runs only while the pump is enabled starts untrimmed in the first trial, and one fast enough to settle in a 32-cycle blanking is mistrimmed by the loop's own charge (10 to 24 ps).
      - serious
      - The units run all the time, the same units pump in every band with the band scaling their current through ``bias``, and the matching loop is slow against an acquisition.
-     - Open, with C1: the design was built and measured in its own bench (matching settled 1 µs after power-up, a band step 0.82 ps and a 10 µs hold 0.01 ps at ss) but not landed.
+     - Open, with C1. The second matched pump's units run all the time and its bias scales them by band, and its own benches meet power-up, hold and band step at every corner, but an acquisition moves its zero by about 3 ps and it is not in the loop.
    * - W2
      - Locked on T, ``tap4`` crosses T/2 at a late error of D_out (52 ps at ff), so a lock test that needs ``harm`` low at all times drops lock after a band step. Locked on 3T, ``tap4`` reads as on T.
      - serious

@@ -502,3 +502,6 @@ Band-step deck at its operating point
 
 Acquisition with half of the reference fixed
    The half-fixed reference doubled the acquisition shift, to -2.93 ps at tt and -3.04 ps at ff against -1.53 and -1.43 ps with the reference on ``sd`` (``signoff sim signoff/deskew.toml pump --corner C``). It has not been analysed. A likely cause is that ``sd`` also moves with the amplifier's input level, which follows ``vctrl``, so the old reference compensated part of the units' drain effect across the window and the new one compensates only half of it. The ss run of that bench stopped at signoff's 10 minute limit in its leakage deck, which had fallen back to 20 ps and 5 ps steps, so no ss figure was printed. A hand run of the bench's settling and pulse decks at ss reads a headroom of +0.59 % at ``vth_lo`` and -0.98 % at ``vth_hi``.
+
+Pump deck at ss and 0 °C with the middle driver
+   After the filter gained its middle preset driver, the model stage's pump deck at ss and 0 °C stopped with "Transient op failed, timestep too small" at the operating point of band 0 with ``dn`` high (singular matrix at the landed pump's switch nodes), so the whole model bench at ss gave no figure in the whole CI. A plain operating point from both pulses low, or from ``dn`` at half the supply, failed too, and more gmin or source steps did not help. Each down current is now the end of a sweep of ``dn`` from 0 to vdd in ten steps, which carries each point from the last. The sweep gave band 0's down current at ss and 0 °C (225.2 µA), and at every other corner and temperature of the model stage it gave exactly the currents and leakage of the plain operating points (hand runs of the decks of that CI).

@@ -41,7 +41,17 @@ def test_pump_deck_covers_every_band_and_leakage_level():
     deck = blocks.pump_deck(VDD)
     for name in blocks.pump_names():
         assert f'echo "{name} = ' in deck
-    assert deck.count("\nop") == 1 + 2 * blocks.BANDS + 3
+    assert deck.count("\nop") == 1 + blocks.BANDS + 3
+    assert deck.count(f"\ndc Vdn 0 {VDD} ") == blocks.BANDS
+
+
+def test_pump_deck_reads_each_down_current_at_the_sweep_end():
+    deck = blocks.pump_deck(VDD)
+    sweep = next(line for line in deck.splitlines() if line.startswith("dc Vdn"))
+    _, _, start, stop, step = sweep.split()
+    assert float(start) == 0 and float(stop) == VDD
+    assert float(step) * blocks.DOWN_SWEEP_STEPS == pytest.approx(VDD)
+    assert "let idn = -i(Vc)[length(i(Vc)) - 1]" in deck
     assert ".nodeset v(nbias)=0.4130 v(pbias)=0.2800" in deck
 
 
