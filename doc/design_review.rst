@@ -326,7 +326,7 @@ Findings on the logic, model and margins
      - The clean run took 287 CPU minutes and 45 minutes on 8 cores, so a 2-core machine would run past CI's two hours.
      - serious
      - A budget of 160 CPU minutes and 30 minutes on 8 cores for the whole CI, faults included, and every bench prints its CPU time.
-     - Open. CI-4, the whole ``bash .ci/run`` of this release, took 337 CPU minutes and 54 minutes on 8 cores. The model, loop, duty, noise and release benches were made cheaper (larger steps where the figures stay, fewer tuned bands, a shorter loop run), but the lock detector's harmonic cases, the offset bench at both window ends and the heavier line added more. Every bench prints its CPU time. Listed as ``ci_cpu_budget``.
+     - Open. CI-5, the whole ``bash .ci/run`` of this release on commit 9c54c84, took 250.1 CPU minutes and 40 minutes on 8 cores (CI-4 took 337 and 54). The model, loop, duty, noise and release benches were made cheaper (larger steps where the figures stay, fewer tuned bands, a shorter loop run), but the lock detector's harmonic cases, the offset bench at both window ends and the heavier line added more. Every bench prints its CPU time. Listed as ``ci_cpu_budget``.
 
 Findings on the controller
 --------------------------
