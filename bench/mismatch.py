@@ -11,6 +11,7 @@ from spicerun import corner_table
 # 15.0 mV lower on an nmos_rvt and a pmos_rvt (nfin=2, 1 uA at |Vds| = 50 mV, tt).
 DEVICE = re.compile(r"^N\S*$", re.I)
 PARAMETER = re.compile(r"^[a-z_]\w*=\S+$", re.I)
+MULTIPLIER = re.compile(r"^[1-9]\d*$")
 NODES = 4
 
 
@@ -46,11 +47,29 @@ def device_line(line):
         raise MismatchError(f"transistor line with a garbled parameter: {line.strip()!r}")
     if any(word.lower().startswith("delvtrand=") for word in code):
         raise MismatchError(f"transistor line already has delvtrand: {line.strip()!r}")
+    multiplier(line)
     return True
 
 
+def multiplier(line):
+    """The line's m, 1 without one; raises on an m that is not a whole number of devices."""
+    values = [word.split("=", 1)[1] for word in line.split("$")[0].split(";")[0].split()[NODES + 2:]
+              if word.lower().startswith("m=")]
+    if len(values) > 1:
+        raise MismatchError(f"transistor line with more than one m: {line.strip()!r}")
+    if not values:
+        return 1
+    if not MULTIPLIER.match(values[0]):
+        raise MismatchError(f"transistor line whose m is not a positive whole number: {line.strip()!r}")
+    return int(values[0])
+
+
 def seeded(text, seed, sigma_vt):
-    """The text with delvtrand=<draw> on every transistor line, drawn in line order from default_rng(seed)."""
+    """The text with delvtrand=<draw> on every transistor line, drawn in line order from default_rng(seed).
+
+    A line with m = n stands for n devices in parallel, whose thresholds average, so its draw has a
+    sigma of sigma_vt / sqrt(n).
+    """
     lines = text.split("\n")
     for line in lines:
         if line.lstrip().startswith("+"):
@@ -58,7 +77,8 @@ def seeded(text, seed, sigma_vt):
     devices = [number for number, line in enumerate(lines) if device_line(line)]
     if not devices:
         raise MismatchError("no transistor in the text")
-    draws = np.random.default_rng(seed).normal(0.0, sigma_vt, len(devices))
+    spreads = np.array([sigma_vt / np.sqrt(multiplier(lines[number])) for number in devices])
+    draws = np.random.default_rng(seed).normal(0.0, 1.0, len(devices)) * spreads
     for number, draw in zip(devices, draws):
         code, _, comment = lines[number].partition("$")
         lines[number] = f"{code.rstrip()} delvtrand={draw:.6e}" + (f" ${comment}" if comment else "")

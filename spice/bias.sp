@@ -21,38 +21,13 @@ Nkn vdd pbias nbias vss nmos_lvt l=20n nfin=2 $ kick only, off once pbias is bel
 * nbias diode at the down units' current density
 Nbp3 nbias pg vdd vdd pmos_rvt l=100n nfin=8 $ four times the core current, one pump unit
 Nns sn vdd vss vss nmos_rvt l=20n nfin=32 $ copy of a pump leg select
-Ndn1 nbias nbias sn vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
-Ndn2 nbias nbias sn vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
-Ndn3 nbias nbias sn vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
-Ndn4 nbias nbias sn vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
-Ndn5 nbias nbias sn vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
-Ndn6 nbias nbias sn vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
-Ndn7 nbias nbias sn vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
-Ndn8 nbias nbias sn vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
+Ndn nbias nbias sn vss nmos_rvt l=100n nfin=4 m=8 $ two down units, l matched
 
 * pbias diode, twelve devices fed by eight down devices
 Nms sm vdd vss vss nmos_rvt l=20n nfin=32 $ copy of a pump leg select
-Nmn1 pbias nbias sm vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
-Nmn2 pbias nbias sm vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
-Nmn3 pbias nbias sm vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
-Nmn4 pbias nbias sm vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
-Nmn5 pbias nbias sm vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
-Nmn6 pbias nbias sm vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
-Nmn7 pbias nbias sm vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
-Nmn8 pbias nbias sm vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, l matched
+Nmn pbias nbias sm vss nmos_rvt l=100n nfin=4 m=8 $ two down units, l matched
 Nps sp vss vdd vdd pmos_rvt l=20n nfin=48 $ trimmed so that up equals down at 0.52 vdd, within 6 percent at both window ends at ss
-Ndp1 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l matched
-Ndp2 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l matched
-Ndp3 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l matched
-Ndp4 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l matched
-Ndp5 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l matched
-Ndp6 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l matched
-Ndp7 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l matched
-Ndp8 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l matched
-Ndp9 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l matched
-Ndp10 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l matched
-Ndp11 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l matched
-Ndp12 pbias pbias sp vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, l matched
+Ndp pbias pbias sp vdd pmos_rvt l=100n nfin=4 m=12 $ three up units, l matched
 
 * window and preset levels from one divider of vdd
 * shares of vdd: vth_hi 0.64, vpre_s 0.60, vpre_m 0.50, vpre_l 0.40, vth_lm 0.36, vth_lo 0.32

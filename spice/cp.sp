@@ -54,32 +54,11 @@ Nswd vctrl gdn ddn vss nmos_slvt l=20n nfin=96 $ 30 mV at 300 uA at the window e
 
 * Hold the dump node at vctrl with a follower. While disabled both switches are steered
 * here, so the switches see a reverse gate drive and almost no drain voltage.
-Nfi1_1 fd vctrl ft vss nmos_slvt l=40n nfin=4 $ input, vctrl, repeated for matching
-Nfi1_2 fd vctrl ft vss nmos_slvt l=40n nfin=4 $ input, vctrl, repeated for matching
-Nfi1_3 fd vctrl ft vss nmos_slvt l=40n nfin=4 $ input, vctrl, repeated for matching
-Nfi1_4 fd vctrl ft vss nmos_slvt l=40n nfin=4 $ input, vctrl, repeated for matching
-Nfi2_1 vdump vdump ft vss nmos_slvt l=40n nfin=4 $ input, fed back, repeated for matching
-Nfi2_2 vdump vdump ft vss nmos_slvt l=40n nfin=4 $ input, fed back, repeated for matching
-Nfi2_3 vdump vdump ft vss nmos_slvt l=40n nfin=4 $ input, fed back, repeated for matching
-Nfi2_4 vdump vdump ft vss nmos_slvt l=40n nfin=4 $ input, fed back, repeated for matching
-Nfl1_1 fd fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nfl1_2 fd fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nfl1_3 fd fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nfl1_4 fd fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nfl2_1 vdump fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nfl2_2 vdump fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nfl2_3 vdump fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nfl2_4 vdump fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nft1 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
-Nft2 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
-Nft3 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
-Nft4 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
-Nft5 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
-Nft6 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
-Nft7 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
-Nft8 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
-Nft9 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
-Nft10 ft nbias vss vss nmos_rvt l=100n nfin=32 $ ten down units, enough for an unbalanced pulse
+Nfi1 fd vctrl ft vss nmos_slvt l=40n nfin=4 m=4 $ input, vctrl; four in parallel for matching
+Nfi2 vdump vdump ft vss nmos_slvt l=40n nfin=4 m=4 $ input, fed back; four, as the vctrl side
+Nfl1 fd fd vdd vdd pmos_lvt l=40n nfin=6 m=4 $ mirror load; four in parallel for matching
+Nfl2 vdump fd vdd vdd pmos_lvt l=40n nfin=6 m=4 $ mirror load; four in parallel for matching
+Nft ft nbias vss vss nmos_rvt l=100n nfin=32 m=10 $ tail of ten down units, enough for an unbalanced pulse
 Cdump vdump vss {cscale*1p}
 
 * Give the dump node a DC path to vctrl, because with a switch held on the operating point
@@ -110,63 +89,23 @@ Nsel3in sp3 sn3 vss vss nmos_rvt l=20n nfin=1 $ static select
 
 * up legs of 10, 2, 4 and 8 units, each unit a separate device
 Nlu0 su0 enn vdd vdd pmos_rvt l=20n nfin=320 $ leg select, 32 fins a unit, under 10 mV
-Nu0_1 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu0_2 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu0_3 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu0_4 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu0_5 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu0_6 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu0_7 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu0_8 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu0_9 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu0_10 dup pbias su0 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu0 dup pbias su0 vdd pmos_rvt l=100n nfin=48 m=10 $ 48 fins of the pbias diode, low density for a low saturation voltage; ten fixed legs
 Nlu1 su1 sp1 vdd vdd pmos_rvt l=20n nfin=64 $ leg select, 32 fins a unit, under 10 mV
-Nu1_1 dup pbias su1 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu1_2 dup pbias su1 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu1 dup pbias su1 vdd pmos_rvt l=100n nfin=48 m=2 $ 48 fins of the pbias diode, low density for a low saturation voltage; two legs, band bit 0
 Nlu2 su2 sp2 vdd vdd pmos_rvt l=20n nfin=128 $ leg select, 32 fins a unit, under 10 mV
-Nu2_1 dup pbias su2 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu2_2 dup pbias su2 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu2_3 dup pbias su2 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu2_4 dup pbias su2 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu2 dup pbias su2 vdd pmos_rvt l=100n nfin=48 m=4 $ 48 fins of the pbias diode, low density for a low saturation voltage; four legs, band bit 1
 Nlu3 su3 sp3 vdd vdd pmos_rvt l=20n nfin=256 $ leg select, 32 fins a unit, under 10 mV
-Nu3_1 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu3_2 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu3_3 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu3_4 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu3_5 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu3_6 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu3_7 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
-Nu3_8 dup pbias su3 vdd pmos_rvt l=100n nfin=48 $ 48 fins of the pbias diode, low density for a low saturation voltage
+Nu3 dup pbias su3 vdd pmos_rvt l=100n nfin=48 m=8 $ 48 fins of the pbias diode, low density for a low saturation voltage; eight legs, band bit 2
 
 * down legs, the mirror image of the up legs
 Nld0 sd0 en vss vss nmos_rvt l=20n nfin=320 $ leg select, 32 fins a unit, under 10 mV
-Nd0_1 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd0_2 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd0_3 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd0_4 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd0_5 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd0_6 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd0_7 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd0_8 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd0_9 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd0_10 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd0 ddn nbias sd0 vss nmos_rvt l=100n nfin=32 m=10 $ 32 fins of the nbias diode, low density for a low saturation voltage; ten fixed legs
 Nld1 sd1 sn1 vss vss nmos_rvt l=20n nfin=64 $ leg select, 32 fins a unit, under 10 mV
-Nd1_1 ddn nbias sd1 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd1_2 ddn nbias sd1 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd1 ddn nbias sd1 vss nmos_rvt l=100n nfin=32 m=2 $ 32 fins of the nbias diode, low density for a low saturation voltage; two legs, band bit 0
 Nld2 sd2 sn2 vss vss nmos_rvt l=20n nfin=128 $ leg select, 32 fins a unit, under 10 mV
-Nd2_1 ddn nbias sd2 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd2_2 ddn nbias sd2 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd2_3 ddn nbias sd2 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd2_4 ddn nbias sd2 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd2 ddn nbias sd2 vss nmos_rvt l=100n nfin=32 m=4 $ 32 fins of the nbias diode, low density for a low saturation voltage; four legs, band bit 1
 Nld3 sd3 sn3 vss vss nmos_rvt l=20n nfin=256 $ leg select, 32 fins a unit, under 10 mV
-Nd3_1 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd3_2 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd3_3 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd3_4 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd3_5 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd3_6 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd3_7 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
-Nd3_8 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 $ 32 fins of the nbias diode, low density for a low saturation voltage
+Nd3 ddn nbias sd3 vss nmos_rvt l=100n nfin=32 m=8 $ 32 fins of the nbias diode, low density for a low saturation voltage; eight legs, band bit 2
 
 * Hold the source gates against the switch edges coupled through their drains.
 Cdp pbias vdd {cscale*100f}

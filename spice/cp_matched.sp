@@ -54,40 +54,17 @@ Nswd vctrl gdn ddn vss nmos_slvt l=20n nfin=96 $ 30 mV at 300 uA at the window e
 
 * Hold the dump node at vctrl with a follower that drives it through Ccc. The follower
 * passes no DC, so the voltage on Ccc integrates the dump node's net current.
-Nfi1_1 fd vctrl ft vss nmos_slvt l=40n nfin=4 $ input, vctrl, repeated for matching
-Nfi1_2 fd vctrl ft vss nmos_slvt l=40n nfin=4 $ input, vctrl, repeated for matching
-Nfi1_3 fd vctrl ft vss nmos_slvt l=40n nfin=4 $ input, vctrl, repeated for matching
-Nfi1_4 fd vctrl ft vss nmos_slvt l=40n nfin=4 $ input, vctrl, repeated for matching
-Nfi2_1 fo vdump ft vss nmos_slvt l=40n nfin=4 $ input, fed back, repeated for matching
-Nfi2_2 fo vdump ft vss nmos_slvt l=40n nfin=4 $ input, fed back, repeated for matching
-Nfi2_3 fo vdump ft vss nmos_slvt l=40n nfin=4 $ input, fed back, repeated for matching
-Nfi2_4 fo vdump ft vss nmos_slvt l=40n nfin=4 $ input, fed back, repeated for matching
-Nfl1_1 fd fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nfl1_2 fd fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nfl1_3 fd fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nfl1_4 fd fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nfl2_1 fo fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nfl2_2 fo fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nfl2_3 fo fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nfl2_4 fo fd vdd vdd pmos_lvt l=40n nfin=6 $ mirror load, repeated for matching
-Nft1 ft nbias vss vss nmos_rvt l=100n nfin=16 $ ten down units, enough for an unbalanced pulse
-Nft2 ft nbias vss vss nmos_rvt l=100n nfin=16 $ ten down units, enough for an unbalanced pulse
-Nft3 ft nbias vss vss nmos_rvt l=100n nfin=16 $ ten down units, enough for an unbalanced pulse
-Nft4 ft nbias vss vss nmos_rvt l=100n nfin=16 $ ten down units, enough for an unbalanced pulse
-Nft5 ft nbias vss vss nmos_rvt l=100n nfin=16 $ ten down units, enough for an unbalanced pulse
-Nft6 ft nbias vss vss nmos_rvt l=100n nfin=16 $ ten down units, enough for an unbalanced pulse
-Nft7 ft nbias vss vss nmos_rvt l=100n nfin=16 $ ten down units, enough for an unbalanced pulse
-Nft8 ft nbias vss vss nmos_rvt l=100n nfin=16 $ ten down units, enough for an unbalanced pulse
-Nft9 ft nbias vss vss nmos_rvt l=100n nfin=16 $ ten down units, enough for an unbalanced pulse
-Nft10 ft nbias vss vss nmos_rvt l=100n nfin=16 $ ten down units, enough for an unbalanced pulse
+Nfi1 fd vctrl ft vss nmos_slvt l=40n nfin=4 m=4 $ input, vctrl; four in parallel halve the pair's offset
+Nfi2 fo vdump ft vss nmos_slvt l=40n nfin=4 m=4 $ input, fed back; four, as the vctrl side
+Nfl1 fd fd vdd vdd pmos_lvt l=40n nfin=6 m=4 $ mirror load; four in parallel for matching
+Nfl2 fo fd vdd vdd pmos_lvt l=40n nfin=6 m=4 $ mirror load; four, as the diode
+Nft ft nbias vss vss nmos_rvt l=100n nfin=16 m=10 $ tail of ten down units, enough for an unbalanced pulse
 Ccc fo vdump {cscale*10p}
 Cdump vdump vss {cscale*1p}
 
 * sense the charge on Ccc, slow amplifier with a tail of a few tens of nA
-Nsa1 sd fo st vss nmos_slvt l=100n nfin=2 $ follower output, weak inversion for gm per nA
-Nsa2 sd fo st vss nmos_slvt l=100n nfin=2 $ follower output, weak inversion for gm per nA
-Nsb1 trim vdump st vss nmos_slvt l=100n nfin=2 $ dump node, matched to the other input
-Nsb2 trim vdump st vss nmos_slvt l=100n nfin=2 $ dump node, matched to the other input
+Nsa sd fo st vss nmos_slvt l=100n nfin=2 m=2 $ follower output, weak inversion for gm per nA; two for matching
+Nsb trim vdump st vss nmos_slvt l=100n nfin=2 m=2 $ dump node, two as the other input
 Nsl1 sd sd vdd vdd pmos_rvt l=100n nfin=2 $ mirror load
 Nsl2 trim sd vdd vdd pmos_rvt l=100n nfin=2 $ mirror load
 Nst1 st nbias st1 vss nmos_rvt l=100n nfin=1 $ series stack for a tail far below one unit
@@ -111,14 +88,9 @@ Czn zi vss {cscale*0.3*10p}
 * rises by about 23 mV from band 0 to band 7 and the up diode's drain by about 41 mV,
 * which move the up current in opposite directions, and half of the first cancels the
 * second, so the stored trim holds across a band step.
-Ntr1_1 pup trim tr vss nmos_lvt l=100n nfin=4 $ trim side, low density for weak inversion
-Ntr1_2 pup trim tr vss nmos_lvt l=100n nfin=4 $ trim side, low density for weak inversion
-Ntr1_3 pup trim tr vss nmos_lvt l=100n nfin=4 $ trim side, low density for weak inversion
-Ntr1_4 pup trim tr vss nmos_lvt l=100n nfin=4 $ trim side, low density for weak inversion
-Ntr2_1 vdd sd tr vss nmos_lvt l=100n nfin=4 $ reference side, the amplifier's balance level
-Ntr2_2 vdd sd tr vss nmos_lvt l=100n nfin=4 $ reference side, the amplifier's balance level
-Ntr2_3 vdd tref tr vss nmos_lvt l=100n nfin=4 $ reference side, a fixed share of vdd
-Ntr2_4 vdd tref tr vss nmos_lvt l=100n nfin=4 $ reference side, a fixed share of vdd
+Ntr1 pup trim tr vss nmos_lvt l=100n nfin=4 m=4 $ trim side, low density for weak inversion; four for matching
+Ntr2 vdd sd tr vss nmos_lvt l=100n nfin=4 m=2 $ reference side, the amplifier's balance level; two of the four
+Ntr3 vdd tref tr vss nmos_lvt l=100n nfin=4 m=2 $ reference side, a fixed share of vdd; the other two
 
 * Hold the fixed reference at two thirds of vdd, near the balance level at tt. The
 * divider draws under 1 uA and its capacitor keeps the split's kickback off it.
@@ -127,245 +99,22 @@ Rtr2 tref vss {rscale*600k}
 Ctr tref vss {cscale*200f}
 
 * sink the split's tail
-Ntt1 tr nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Ntt2 tr nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Ntt3 tr nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Ntt4 tr nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Ntt5 tr nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Ntt6 tr nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Ntt7 tr nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Ntt8 tr nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
+Ntt tr nbias vss vss nmos_rvt l=100n nfin=4 m=8 $ two down units, scales with the band
 
 * fixed share of the up diode's current
-Nmn1 pup nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Nmn2 pup nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Nmn3 pup nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Nmn4 pup nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Nmn5 pup nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Nmn6 pup nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Nmn7 pup nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Nmn8 pup nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Nmn9 pup nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Nmn10 pup nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Nmn11 pup nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
-Nmn12 pup nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, scales with the band
+Nmn pup nbias vss vss nmos_rvt l=100n nfin=4 m=12 $ three down units, scales with the band
 
 * up diode, four units
-Ndp1 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp2 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp3 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp4 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp5 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp6 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp7 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp8 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp9 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp10 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp11 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp12 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp13 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp14 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp15 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
-Ndp16 pup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit
+Ndp pup pup vdd vdd pmos_rvt l=100n nfin=4 m=16 $ four up units of four devices
 Cnb nbias vss {cscale*100f}
 * pbias is not used here, the cap keeps the node defined
 Cpb pbias vdd {cscale*10f}
 
 * twenty-four up units, each four devices
-Nu1_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu1_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu1_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu1_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu2_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu2_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu2_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu2_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu3_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu3_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu3_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu3_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu4_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu4_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu4_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu4_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu5_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu5_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu5_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu5_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu6_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu6_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu6_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu6_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu7_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu7_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu7_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu7_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu8_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu8_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu8_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu8_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu9_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu9_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu9_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu9_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu10_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu10_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu10_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu10_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu11_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu11_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu11_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu11_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu12_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu12_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu12_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu12_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu13_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu13_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu13_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu13_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu14_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu14_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu14_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu14_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu15_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu15_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu15_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu15_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu16_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu16_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu16_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu16_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu17_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu17_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu17_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu17_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu18_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu18_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu18_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu18_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu19_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu19_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu19_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu19_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu20_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu20_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu20_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu20_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu21_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu21_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu21_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu21_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu22_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu22_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu22_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu22_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu23_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu23_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu23_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu23_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu24_1 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu24_2 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu24_3 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
-Nu24_4 dup pup vdd vdd pmos_rvt l=100n nfin=4 $ a quarter of an up unit, repeated for matching
+Nu dup pup vdd vdd pmos_rvt l=100n nfin=4 m=96 $ 24 units of four, l as the diode for mirror accuracy
 
 * twenty-four down units, each four devices
-Nd1_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd1_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd1_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd1_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd2_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd2_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd2_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd2_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd3_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd3_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd3_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd3_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd4_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd4_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd4_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd4_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd5_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd5_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd5_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd5_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd6_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd6_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd6_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd6_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd7_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd7_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd7_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd7_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd8_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd8_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd8_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd8_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd9_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd9_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd9_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd9_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd10_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd10_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd10_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd10_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd11_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd11_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd11_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd11_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd12_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd12_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd12_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd12_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd13_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd13_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd13_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd13_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd14_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd14_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd14_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd14_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd15_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd15_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd15_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd15_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd16_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd16_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd16_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd16_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd17_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd17_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd17_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd17_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd18_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd18_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd18_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd18_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd19_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd19_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd19_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd19_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd20_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd20_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd20_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd20_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd21_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd21_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd21_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd21_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd22_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd22_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd22_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd22_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd23_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd23_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd23_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd23_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd24_1 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd24_2 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd24_3 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
-Nd24_4 ddn nbias vss vss nmos_rvt l=100n nfin=4 $ a quarter of a down unit, repeated for matching
+Nd ddn nbias vss vss nmos_rvt l=100n nfin=4 m=96 $ 24 units of four, l as the diode for mirror accuracy
 
 * wire load
 Cw_nup nup vss {cwire}

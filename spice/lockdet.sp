@@ -13,34 +13,26 @@ Nrb2p rb2 rb1 vdd vdd pmos_lvt l=20n nfin=1 $ same in both branches
 Nrb2n rb2 rb1 vss vss nmos_lvt l=20n nfin=1 $ same in both branches
 Nrb3p rb3 rb2 vdd vdd pmos_lvt l=20n nfin=1 $ same in both branches
 Nrb3n rb3 rb2 vss vss nmos_lvt l=20n nfin=1 $ same in both branches
-Nrclkp_1 rclk rb3 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
-Nrclkn_1 rclk rb3 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
-Nrclkp_2 rclk rb3 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
-Nrclkn_2 rclk rb3 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
+Nrclkp rclk rb3 vdd vdd pmos_lvt l=20n nfin=1 m=2 $ two in parallel, drive two sampler clocks
+Nrclkn rclk rb3 vss vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, drive two sampler clocks
 
 * ref fine delay
 * The fine delay is held mostly by two RC stages. Each far node carries 16 fins
 * of MOS gate, well above a local net's wire load, so the fine window moves by
 * about a picosecond when the wire loads double. They follow the resistors' corner,
 * from 20 ps at ff to 26 ps at ss.
-Nrd1p_1 rd1 ref vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
-Nrd1n_1 rd1 ref vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
-Nrd1p_2 rd1 ref vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
-Nrd1n_2 rd1 ref vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
+Nrd1p rd1 ref vdd vdd pmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the mismatch of the stage
+Nrd1n rd1 ref vss vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the mismatch of the stage
 Rr1 rd1 rs1 {rscale*10k} $ sets the fine window
 Ncrs1n vss rs1 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
 Ncrs1p vdd rs1 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
-Nrd2p_1 rd2 rs1 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nrd2n_1 rd2 rs1 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nrd2p_2 rd2 rs1 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nrd2n_2 rd2 rs1 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd2p rd2 rs1 vdd vdd pmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
+Nrd2n rd2 rs1 vss vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
 Rr2 rd2 rs2 {rscale*10k} $ sets the fine window
 Ncrs2n vss rs2 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
 Ncrs2p vdd rs2 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
-Nrd3p_1 rd3 rs2 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nrd3n_1 rd3 rs2 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nrd3p_2 rd3 rs2 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nrd3n_2 rd3 rs2 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd3p rd3 rs2 vdd vdd pmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
+Nrd3n rd3 rs2 vss vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
 Nrd4p rfine rd3 vdd vdd pmos_lvt l=20n nfin=1 $ drives a sampler and the coarse delay
 Nrd4n rfine rd3 vss vss nmos_lvt l=20n nfin=1 $ drives a sampler and the coarse delay
 
@@ -48,17 +40,13 @@ Nrd4n rfine rd3 vss vss nmos_lvt l=20n nfin=1 $ drives a sampler and the coarse 
 Rr4 rfine rs4 {rscale*9k} $ sets the coarse window
 Ncrs4n vss rs4 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
 Ncrs4p vdd rs4 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
-Nrd5p_1 rd5 rs4 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nrd5n_1 rd5 rs4 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nrd5p_2 rd5 rs4 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nrd5n_2 rd5 rs4 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd5p rd5 rs4 vdd vdd pmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
+Nrd5n rd5 rs4 vss vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
 Rr5 rd5 rs5 {rscale*9k} $ sets the coarse window
 Ncrs5n vss rs5 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
 Ncrs5p vdd rs5 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
-Nrd6p_1 rcoarse rs5 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nrd6n_1 rcoarse rs5 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nrd6p_2 rcoarse rs5 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nrd6n_2 rcoarse rs5 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nrd6p rcoarse rs5 vdd vdd pmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
+Nrd6n rcoarse rs5 vss vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
 
 * fb clock branch
 Nfb1p fb1 fb vdd vdd pmos_lvt l=20n nfin=1 $ same in both branches
@@ -67,30 +55,22 @@ Nfb2p fb2 fb1 vdd vdd pmos_lvt l=20n nfin=1 $ same in both branches
 Nfb2n fb2 fb1 vss vss nmos_lvt l=20n nfin=1 $ same in both branches
 Nfb3p fb3 fb2 vdd vdd pmos_lvt l=20n nfin=1 $ same in both branches
 Nfb3n fb3 fb2 vss vss nmos_lvt l=20n nfin=1 $ same in both branches
-Nfclkp_1 fclk fb3 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
-Nfclkn_1 fclk fb3 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
-Nfclkp_2 fclk fb3 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
-Nfclkn_2 fclk fb3 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
+Nfclkp fclk fb3 vdd vdd pmos_lvt l=20n nfin=1 m=2 $ two in parallel, drive two sampler clocks
+Nfclkn fclk fb3 vss vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, drive two sampler clocks
 
 * fb fine delay
-Nfd1p_1 fd1 fb vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
-Nfd1n_1 fd1 fb vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
-Nfd1p_2 fd1 fb vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
-Nfd1n_2 fd1 fb vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the mismatch of the stage
+Nfd1p fd1 fb vdd vdd pmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the mismatch of the stage
+Nfd1n fd1 fb vss vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the mismatch of the stage
 Rf1 fd1 fs1 {rscale*10k} $ sets the fine window
 Ncfs1n vss fs1 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
 Ncfs1p vdd fs1 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
-Nfd2p_1 fd2 fs1 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nfd2n_1 fd2 fs1 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nfd2p_2 fd2 fs1 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nfd2n_2 fd2 fs1 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd2p fd2 fs1 vdd vdd pmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
+Nfd2n fd2 fs1 vss vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
 Rf2 fd2 fs2 {rscale*10k} $ sets the fine window
 Ncfs2n vss fs2 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
 Ncfs2p vdd fs2 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
-Nfd3p_1 fd3 fs2 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nfd3n_1 fd3 fs2 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nfd3p_2 fd3 fs2 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nfd3n_2 fd3 fs2 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd3p fd3 fs2 vdd vdd pmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
+Nfd3n fd3 fs2 vss vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
 Nfd4p ffine fd3 vdd vdd pmos_lvt l=20n nfin=1 $ drives a sampler and the coarse delay
 Nfd4n ffine fd3 vss vss nmos_lvt l=20n nfin=1 $ drives a sampler and the coarse delay
 
@@ -98,17 +78,13 @@ Nfd4n ffine fd3 vss vss nmos_lvt l=20n nfin=1 $ drives a sampler and the coarse 
 Rf4 ffine fs4 {rscale*9k} $ sets the coarse window
 Ncfs4n vss fs4 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
 Ncfs4p vdd fs4 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
-Nfd5p_1 fd5 fs4 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nfd5n_1 fd5 fs4 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nfd5p_2 fd5 fs4 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nfd5n_2 fd5 fs4 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd5p fd5 fs4 vdd vdd pmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
+Nfd5n fd5 fs4 vss vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
 Rf5 fd5 fs5 {rscale*9k} $ sets the coarse window
 Ncfs5n vss fs5 vss vss nmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
 Ncfs5p vdd fs5 vdd vdd pmos_lvt l=20n nfin=8 $ node capacitance well above the wire load
-Nfd6p_1 fcoarse fs5 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nfd6n_1 fcoarse fs5 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nfd6p_2 fcoarse fs5 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
-Nfd6n_2 fcoarse fs5 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, averages the threshold mismatch on the ramp
+Nfd6p fcoarse fs5 vdd vdd pmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
+Nfd6n fcoarse fs5 vss vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the threshold mismatch on the ramp
 
 * fine early sampler, delayed fb on ref
 Nsfedbp sfe_db ffine vdd vdd pmos_lvt l=20n nfin=1 $ complement of the data for the differential input
@@ -267,10 +243,8 @@ Ncoarsek1n coarse_kb in_coarse vss vss nmos_rvt l=20n nfin=1 $ keeper, minimum
 * early samplers and shift the windows. fb carries a matching dummy gate.
 Nhc1p hc1 ref vdd vdd pmos_lvt l=20n nfin=1 $ minimum, the only harmonic gate on ref
 Nhc1n hc1 ref vss vss nmos_lvt l=20n nfin=1 $ minimum, the only harmonic gate on ref
-Nhclkp_1 hclk hc1 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
-Nhclkn_1 hclk hc1 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
-Nhclkp_2 hclk hc1 vdd vdd pmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
-Nhclkn_2 hclk hc1 vss vss nmos_lvt l=20n nfin=1 $ one of two pairs, drives two sampler clocks
+Nhclkp hclk hc1 vdd vdd pmos_lvt l=20n nfin=1 m=2 $ two in parallel, drive two sampler clocks
+Nhclkn hclk hc1 vss vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, drive two sampler clocks
 Nhdp hdummy fb vdd vdd pmos_lvt l=20n nfin=1 $ dummy, matches hc1's load on ref
 Nhdn hdummy fb vss vss nmos_lvt l=20n nfin=1 $ dummy, matches hc1's load on ref
 
@@ -286,10 +260,8 @@ Nh2d2n h2_d h2_d1 vss vss nmos_lvt l=20n nfin=1 $ drives the input pair and the 
 Nh2dbp h2_db h2_d vdd vdd pmos_lvt l=20n nfin=1 $ complement of the tap
 Nh2dbn h2_db h2_d vss vss nmos_lvt l=20n nfin=1 $ complement of the tap
 Nh2t h2_x hclk vss vss nmos_lvt l=20n nfin=1 $ tail, minimum
-Nh2ip_1 h2_a h2_d h2_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
-Nh2ip_2 h2_a h2_d h2_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
-Nh2in_1 h2_b h2_db h2_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
-Nh2in_2 h2_b h2_db h2_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
+Nh2ip h2_a h2_d h2_x vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the pair's offset
+Nh2in h2_b h2_db h2_x vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the pair's offset
 Nh2xn1 h2_on h2_op h2_a vss nmos_lvt l=20n nfin=1 $ latch, minimum
 Nh2xn2 h2_op h2_on h2_b vss nmos_lvt l=20n nfin=1 $ latch, minimum
 Nh2xp1 h2_on h2_op vdd vdd pmos_lvt l=20n nfin=1 $ latch, minimum
@@ -324,10 +296,8 @@ Nh4d2n h4_d h4_d1 vss vss nmos_lvt l=20n nfin=1 $ drives the input pair and the 
 Nh4dbp h4_db h4_d vdd vdd pmos_lvt l=20n nfin=1 $ complement of the tap
 Nh4dbn h4_db h4_d vss vss nmos_lvt l=20n nfin=1 $ complement of the tap
 Nh4t h4_x hclk vss vss nmos_lvt l=20n nfin=1 $ tail, minimum
-Nh4ip_1 h4_a h4_d h4_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
-Nh4ip_2 h4_a h4_d h4_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
-Nh4in_1 h4_b h4_db h4_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
-Nh4in_2 h4_b h4_db h4_x vss nmos_lvt l=20n nfin=1 $ one of two, averages the pair's offset
+Nh4ip h4_a h4_d h4_x vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the pair's offset
+Nh4in h4_b h4_db h4_x vss nmos_lvt l=20n nfin=1 m=2 $ two in parallel, average the pair's offset
 Nh4xn1 h4_on h4_op h4_a vss nmos_lvt l=20n nfin=1 $ latch, minimum
 Nh4xn2 h4_op h4_on h4_b vss nmos_lvt l=20n nfin=1 $ latch, minimum
 Nh4xp1 h4_on h4_op vdd vdd pmos_lvt l=20n nfin=1 $ latch, minimum

@@ -1,35 +1,16 @@
 * Starved delay stage with load bands
 .subckt vcdl_stage in out vctrl b0 b1 b2 vdd vss
-* The mismatch model gives every device 15 mV of sigma_vt whatever its fin count, so only repeats
+* The mismatch model gives every device 15 mV of sigma_vt whatever its fin count, so only repeats (m)
 * average it. The repeat counts below set the duty spread, and the fins set the speed.
-Nup1 out in vdd vdd pmos_rvt l=20n nfin=8 $ unstarved rise, faster than the fall so the window moves a large share of the delay; two repeats
-Nup2 out in vdd vdd pmos_rvt l=20n nfin=8 $ second repeat of the rise
-Ndn1 out in foot vss nmos_rvt l=20n nfin=6 $ in series with the footers, which set the fall; four repeats
-Ndn2 out in foot vss nmos_rvt l=20n nfin=6 $ second repeat
-Ndn3 out in foot vss nmos_rvt l=20n nfin=6 $ third repeat
-Ndn4 out in foot vss nmos_rvt l=20n nfin=6 $ fourth repeat
+Nup out in vdd vdd pmos_rvt l=20n nfin=8 m=2 $ unstarved rise, faster than the fall so the window moves a large share of the delay; two in parallel
+Ndn out in foot vss nmos_rvt l=20n nfin=6 m=4 $ in series with the footers, which set the fall; four in parallel
 
 * footers
 * Twelve footers of three fins and five one-fin keepers in place of six and one, with the same
 * fins in all. Near the long-delay end the keeper carries most of the fall, and one 15 mV error on
 * it moved the spine's edge split by 2.0 ps at ss, so it is repeated like the footers.
-Nstarve1 foot vctrl vss vss nmos_lvt l=40n nfin=3 $ near threshold at vth_lo, so vctrl = 0 adds little delay. Long for flicker. Twelve repeats
-Nstarve2 foot vctrl vss vss nmos_lvt l=40n nfin=3 $ repeat 2 of twelve
-Nstarve3 foot vctrl vss vss nmos_lvt l=40n nfin=3 $ repeat 3 of twelve
-Nstarve4 foot vctrl vss vss nmos_lvt l=40n nfin=3 $ repeat 4 of twelve
-Nstarve5 foot vctrl vss vss nmos_lvt l=40n nfin=3 $ repeat 5 of twelve
-Nstarve6 foot vctrl vss vss nmos_lvt l=40n nfin=3 $ repeat 6 of twelve
-Nstarve7 foot vctrl vss vss nmos_lvt l=40n nfin=3 $ repeat 7 of twelve
-Nstarve8 foot vctrl vss vss nmos_lvt l=40n nfin=3 $ repeat 8 of twelve
-Nstarve9 foot vctrl vss vss nmos_lvt l=40n nfin=3 $ repeat 9 of twelve
-Nstarve10 foot vctrl vss vss nmos_lvt l=40n nfin=3 $ repeat 10 of twelve
-Nstarve11 foot vctrl vss vss nmos_lvt l=40n nfin=3 $ repeat 11 of twelve
-Nstarve12 foot vctrl vss vss nmos_lvt l=40n nfin=3 $ repeat 12 of twelve
-Nkeep1 foot vdd vss vss nmos_rvt l=40n nfin=1 $ always on, carries the fall at vctrl = 0. Five fins in all, one under the first sizing, so the band spans outgrow the band step
-Nkeep2 foot vdd vss vss nmos_rvt l=40n nfin=1 $ keeper repeat 2 of five
-Nkeep3 foot vdd vss vss nmos_rvt l=40n nfin=1 $ keeper repeat 3 of five
-Nkeep4 foot vdd vss vss nmos_rvt l=40n nfin=1 $ keeper repeat 4 of five
-Nkeep5 foot vdd vss vss nmos_rvt l=40n nfin=1 $ keeper repeat 5 of five
+Nstarve foot vctrl vss vss nmos_lvt l=40n nfin=3 m=12 $ near threshold at vth_lo, so vctrl = 0 adds little delay. Long for flicker. Twelve in parallel
+Nkeep foot vdd vss vss nmos_rvt l=40n nfin=1 m=5 $ always on, carries the fall at vctrl = 0. Five fins in all, one under the first sizing, so the band spans outgrow the band step
 
 * base load
 * The stage's own load must dwarf its wiring, which stays 0.15 fF a net whatever the stage's size.

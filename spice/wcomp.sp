@@ -3,70 +3,12 @@
 
 * upper comparator, NMOS input for the 0.45 V common mode
 Nht tail_h clk vss vss nmos_rvt l=20n nfin=2 $ evaluation current, output about 100 ps after clk at tt and 3 mV overdrive
-Nhi1p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi2p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi3p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi4p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi5p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi6p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi7p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi8p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi9p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi10p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi11p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi12p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi13p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi14p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi15p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi16p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi17p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi18p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi19p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi20p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi21p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi22p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi23p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi24p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi1n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi2n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi3n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi4n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi5n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi6n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi7n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi8n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi9n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi10n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi11n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi12n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi13n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi14n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi15n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi16n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi17n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi18n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi19n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi20n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi21n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi22n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi23n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhi24n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 $ one of 24 repeats, offset averaging
-Nhl1n oh_n oh_p xh_p vss nmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhl2n oh_n oh_p xh_p vss nmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhl3n oh_n oh_p xh_p vss nmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhl4n oh_n oh_p xh_p vss nmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhl1p oh_p oh_n xh_n vss nmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhl2p oh_p oh_n xh_n vss nmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhl3p oh_p oh_n xh_n vss nmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhl4p oh_p oh_n xh_n vss nmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhk1n oh_n oh_p vdd vdd pmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhk2n oh_n oh_p vdd vdd pmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhk3n oh_n oh_p vdd vdd pmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhk4n oh_n oh_p vdd vdd pmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhk1p oh_p oh_n vdd vdd pmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhk2p oh_p oh_n vdd vdd pmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhk3p oh_p oh_n vdd vdd pmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
-Nhk4p oh_p oh_n vdd vdd pmos_rvt l=20n nfin=1 $ one of 4 repeats, latch offset
+Nhi1p xh_p vctrl tail_h vss nmos_lvt l=20n nfin=1 m=24 $ 24 in parallel, offset averaging
+Nhi1n xh_n vth_hi tail_h vss nmos_lvt l=20n nfin=1 m=24 $ 24 in parallel, offset averaging
+Nhl1n oh_n oh_p xh_p vss nmos_rvt l=20n nfin=1 m=4 $ four in parallel, latch offset
+Nhl1p oh_p oh_n xh_n vss nmos_rvt l=20n nfin=1 m=4 $ four in parallel, latch offset
+Nhk1n oh_n oh_p vdd vdd pmos_rvt l=20n nfin=1 m=4 $ four in parallel, latch offset
+Nhk1p oh_p oh_n vdd vdd pmos_rvt l=20n nfin=1 m=4 $ four in parallel, latch offset
 Nhr_oh_n oh_n clk vdd vdd pmos_rvt l=20n nfin=1 $ resets within the low half of clk
 Nhr_oh_p oh_p clk vdd vdd pmos_rvt l=20n nfin=1 $ resets within the low half of clk
 Nhr_xh_n xh_n clk vdd vdd pmos_rvt l=20n nfin=1 $ resets within the low half of clk
@@ -117,86 +59,12 @@ Cref_l ref_l vss {cscale*20f}
 
 * lower comparator, PMOS input for the 0.22 V common mode
 Nlt tail_l clk_n vdd vdd pmos_rvt l=20n nfin=2 $ evaluation current, output about 100 ps after clk at tt and 3 mV overdrive
-Nli1p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli2p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli3p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli4p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli5p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli6p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli7p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli8p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli9p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli10p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli11p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli12p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli13p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli14p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli15p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli16p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli17p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli18p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli19p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli20p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli21p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli22p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli23p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli24p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli1n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli2n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli3n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli4n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli5n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli6n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli7n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli8n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli9n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli10n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli11n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli12n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli13n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli14n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli15n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli16n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli17n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli18n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli19n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli20n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli21n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli22n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli23n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nli24n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 $ one of 24 repeats, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
-Nll1n ol_p ol_n xl_p vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll2n ol_p ol_n xl_p vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll3n ol_p ol_n xl_p vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll4n ol_p ol_n xl_p vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll5n ol_p ol_n xl_p vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll6n ol_p ol_n xl_p vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll7n ol_p ol_n xl_p vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll8n ol_p ol_n xl_p vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll1p ol_n ol_p xl_n vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll2p ol_n ol_p xl_n vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll3p ol_n ol_p xl_n vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll4p ol_n ol_p xl_n vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll5p ol_n ol_p xl_n vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll6p ol_n ol_p xl_n vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll7p ol_n ol_p xl_n vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nll8p ol_n ol_p xl_n vdd pmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk1n ol_p ol_n vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk2n ol_p ol_n vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk3n ol_p ol_n vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk4n ol_p ol_n vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk5n ol_p ol_n vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk6n ol_p ol_n vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk7n ol_p ol_n vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk8n ol_p ol_n vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk1p ol_n ol_p vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk2p ol_n ol_p vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk3p ol_n ol_p vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk4p ol_n ol_p vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk5p ol_n ol_p vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk6p ol_n ol_p vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk7p ol_n ol_p vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
-Nlk8p ol_n ol_p vss vss nmos_rvt l=20n nfin=1 $ one of 8 repeats, latch offset
+Nli1p xl_p in_l tail_l vdd pmos_rvt l=20n nfin=1 m=24 $ 24 in parallel, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
+Nli1n xl_n ref_l tail_l vdd pmos_rvt l=20n nfin=1 m=24 $ 24 in parallel, offset averaging. Regular Vt for less overdrive, so less latch offset at the input
+Nll1n ol_p ol_n xl_p vdd pmos_rvt l=20n nfin=1 m=8 $ eight in parallel, latch offset
+Nll1p ol_n ol_p xl_n vdd pmos_rvt l=20n nfin=1 m=8 $ eight in parallel, latch offset
+Nlk1n ol_p ol_n vss vss nmos_rvt l=20n nfin=1 m=8 $ eight in parallel, latch offset
+Nlk1p ol_n ol_p vss vss nmos_rvt l=20n nfin=1 m=8 $ eight in parallel, latch offset
 Nlr_ol_n ol_n clk_n vss vss nmos_rvt l=20n nfin=1 $ resets within the low half of clk
 Nlr_ol_p ol_p clk_n vss vss nmos_rvt l=20n nfin=1 $ resets within the low half of clk
 Nlr_xl_n xl_n clk_n vss vss nmos_rvt l=20n nfin=1 $ resets within the low half of clk
