@@ -711,7 +711,7 @@ The run ``signoff sim signoff/deskew.toml logic`` of this release gives ``cases 
 Matching, duty cycle and jitter
 -------------------------------
 
-Mismatch is a threshold error of σ = 15 mV on every device whatever its size, drawn from 20 fixed seeds. The ``duty`` and ``offset`` benches copy each block once a seed with its own draws and run each seed in a deck of its own, one ngspice thread a run.
+Mismatch is a threshold error of σ = 15 mV on every device whatever its size, drawn from 20 fixed seeds. A group of repeated devices is written as one instance with ``m`` = its count, which the kit's BSIM-CMG treats as m devices in parallel, so the mismatch benches give such an instance one draw of σ/√m, the mismatch of m devices in parallel. In a 1 µA mirror of sixteen instances a side against one instance of m = 16 a side, 40 seeds gave a current spread of 23.3% and 17.4% of nominal (``tests/test_mismatch.py``, schematic), which is within the sampling error of 40 seeds, and 200 seeds gave 20.0% and 18.4%, then 19.5% and 20.4% for the next 200 (hand runs of the same deck). The ``duty`` and ``offset`` benches copy each block once a seed with its own draws and run each seed in a deck of its own, one ngspice thread a run.
 
 The ``duty`` bench runs the path from the reference's 50 Ω source through ``rx``, the line, ``obuf``, the 100 fF spine and the feedback receiver, in the band and at the ``vctrl`` where the loop locks at 2.0 and 3.2 GHz. Every stage repeats the devices that set its edges (two pull-ups, four pull-downs, twelve footers and five keepers), so one threshold error moves an edge by a fraction of its own share.
 
