@@ -38,13 +38,13 @@ PULSE = 30e-12
 LONG = 300e-12
 ACQUIRE_PULSE = 100e-12
 SETTLE_LIMIT = 0.1
-LOOSE_ABSTOL = 1e-10
 
 # The spread seeds are fixed, apart from the sign-off seed, so the figure is the same in every run.
 SPREAD_SEEDS = range(7001, 7021)
 SEED_PARTS = {BIAS: 1, PUMP: 2}
 
 SLOW_NODES = ("zi", "fo", "vdump")
+BIAS_NODES = ("xbias.pg", "xbias.na", "nbias", "pbias")
 LINE_STAGES = 8
 
 
@@ -149,10 +149,19 @@ def pump_lines(pump=PUMP, bias=BIAS):
             f"Xpump up dn en vctrl nbias pbias vdd 0 {pump}"]
 
 
-def initial(state, level):
-    """.ic line for the matching loop's slow nodes and vctrl."""
-    values = {"vctrl": level, **{f"xpump.{node}": value for node, value in state.items()}}
+def initial(state, level, others=None):
+    """.ic line for the matching loop's slow nodes and vctrl, and any other nodes given."""
+    values = {"vctrl": level, **{f"xpump.{node}": value for node, value in state.items()}, **(others or {})}
     return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items())
+
+
+def latches_reset(vdd):
+    """The window comparators' set-reset latches in their reset state.
+
+    With the clock low both latches hold, and the operating point puts each at its metastable
+    point. Left there, they resolve during the run, and the leakage deck stopped with a time step
+    too small at ss, so they start from the state that vctrl inside the window leaves."""
+    return {"xcomp.qh": 0.0, "xcomp.qh_n": vdd, "xcomp.ql": 0.0, "xcomp.ql_n": vdd}
 
 
 def pwl(pulses, vdd):
@@ -176,22 +185,18 @@ def control(outfile, stop, step, vectors, extra=()):
             f"wrdata {outfile} {' '.join(vectors)}", ".endc"]
 
 
-def run_fast(setup, name, title, body, steps=None, tolerance=True):
-    """Run a deck of pulses, repeating it at shorter steps with node shunts after a time step too small,
-    and last at the first step with a looser current tolerance.
+def run_fast(setup, name, title, body, steps=None, shunts=True):
+    """Run a deck of pulses, repeating it at shorter steps after a time step too small, with node shunts
+    unless the deck reads a leakage.
 
-    The pulses at the window's top end at ss stopped on their first step without the shunts. With vctrl
-    above about 0.41 V at ss they stop even with every node still, because the branch currents of the
-    sources, a few picoamps of gate current, do not converge to the default 1 pA tolerance. The pulse
-    decks read microamps, so 0.1 nA is far below their figures; the leakage deck keeps the default."""
+    The 1 Gohm shunts draw a few tenths of a nanoamp from each node, far below the microamps of the pulse
+    decks but not below a leakage."""
     tran = re.compile(r"(?m)^(\.tran\s+)(\S+)(\s+\S+\s+0\s+)(\S+)$")
     if len(tran.findall(body)) != 1:
         raise PumpError(f"{name}: the deck needs one transient line with a maximum step")
 
     steps = steps or [FAST_STEP, FAST_STEP / 2, FAST_STEP / 4]
-    tries = [(step, "" if step >= steps[0] else ".option rshunt=1e9") for step in steps]
-    if tolerance:
-        tries.append((steps[0], f".option abstol={LOOSE_ABSTOL:g}"))
+    tries = [(step, ".option rshunt=1e9" if shunts and step < steps[0] else "") for step in steps]
 
     for index, (step, option) in enumerate(tries):
         text = tran.sub(lambda match: f"{match.group(1)}{step:g}{match.group(3)}{step:g}", body)
@@ -215,7 +220,7 @@ def slow_run(setup, name, level, state, stop, band=0, floating=False, extra_line
         body += [f"Vc vctrl 0 {level:.6f}"]
     body.append(initial(state, level))
     outfile = setup.folder / f"{name}.data"
-    nodes = [f"v(xpump.{node})" for node in SLOW_NODES]
+    nodes = [f"v(xpump.{node})" for node in SLOW_NODES] + [f"v({node})" for node in BIAS_NODES]
     body += control(outfile, stop, SLOW_STEP, ["mismatch", "v(vctrl)", *nodes])
     setup.run(name, f"Pump matching loop, {name}", "\n".join(body), parents=False)
     return read_wrdata(outfile, ["mismatch", "v(vctrl)", *nodes])
@@ -223,6 +228,10 @@ def slow_run(setup, name, level, state, stop, band=0, floating=False, extra_line
 
 def final_state(columns):
     return {node: float(columns[f"v(xpump.{node})"][-1]) for node in SLOW_NODES}
+
+
+def bias_state(columns):
+    return {node: float(columns[f"v({node})"][-1]) for node in BIAS_NODES}
 
 
 def pulse_window(setup, name, level, state, band=0):
@@ -320,17 +329,20 @@ def leakage(setup, state, level):
     for stage in range(LINE_STAGES):
         node_in = "0" if stage == 0 else f"line{stage}"
         body.append(f"Xline{stage} {node_in} line{stage + 1} vctrl b0 b1 b2 vdd 0 vcdl_stage")
-    body.append(initial(state, level))
+    body.append(initial(state, level, latches_reset(vdd)))
     outfile = setup.folder / f"leak_{level * 1e3:.0f}.data"
     body += control(outfile, 20e-9, 0.1e-9, ["i(Vc)"])
     run_fast(setup, outfile.stem, "Hold leakage of the vctrl net", "\n".join(body), [0.1e-9, 20e-12, 5e-12],
-             tolerance=False)
+             shunts=False)
     data = read_wrdata(outfile, ["i(Vc)"])
     return window_mean(data["time"], data["i(Vc)"], 10e-9, 20e-9)
 
 
-def seed_current(setup, text, seed, sigma_vt, level, state):
-    """Down current of a seeded bias and pump, read from vctrl with dn held high."""
+def seed_current(setup, text, seed, sigma_vt, level, state, bias):
+    """Down current of a seeded bias and pump, read from vctrl with dn held high.
+
+    The operating point starts from the nominal bias levels, since from nothing it found none for
+    one seed at tt (gmin and source stepping failed)."""
     names = {}
     cells = []
     for cell, part in SEED_PARTS.items():
@@ -338,7 +350,8 @@ def seed_current(setup, text, seed, sigma_vt, level, state):
         cells.append(seeded_subckt(text, cell, seed * 10 + part, sigma_vt, names[cell]))
     vdd = setup.vdd
     body = cells + sources(vdd) + pump_lines(names[PUMP], names[BIAS])
-    body += ["Vup up 0 0", f"Vdn dn 0 {vdd}", f"Vc vctrl 0 {level:.6f}", initial(state, level)]
+    body += ["Vup up 0 0", f"Vdn dn 0 {vdd}", f"Vc vctrl 0 {level:.6f}", initial(state, level),
+             ".nodeset " + " ".join(f"v({node})={value:.6f}" for node, value in bias.items())]
     outfile = setup.folder / f"seed_{seed}.data"
     body += control(outfile, 0.6e-9, 5e-12, ["i(Vc)"])
     setup.run(f"seed_{seed}", f"Pump current, seed {seed}", "\n".join(body), parents=False)
@@ -395,7 +408,7 @@ def main():
         matching(setup, state, middle, nominal, figures)
         return finish(started)
 
-    window(setup, state, middle, levels, nominal, figures, args.seeds)
+    window(setup, state, bias_state(start), middle, levels, nominal, figures, args.seeds)
     return finish(started)
 
 
@@ -419,7 +432,7 @@ def matching(setup, state, middle, nominal, figures):
     figures["hold_droop_mv"] = (hold["v(vctrl)"][-1] - hold["v(vctrl)"][0]) * 1e3
 
 
-def window(setup, state, middle, levels, nominal, figures, seed_count):
+def window(setup, state, bias, middle, levels, nominal, figures, seed_count):
     """Window ends, leakage, acquisition, headroom and spread."""
 
     # settle at both window ends
@@ -456,7 +469,7 @@ def window(setup, state, middle, levels, nominal, figures, seed_count):
         print(f"spread over {len(seeds)} seeds, sigma_vt {sigma_vt * 1e3:g} mV", flush=True)
         text = setup.cells
         nominal_down = nominal["down"]
-        currents = [seed_current(setup, text, seed, sigma_vt, middle, state) for seed in seeds]
+        currents = [seed_current(setup, text, seed, sigma_vt, middle, state, bias) for seed in seeds]
         for seed, value in zip(seeds, currents):
             print(f"  seed {seed}: {value * 1e6:.2f} uA, {(value / nominal_down - 1) * 100:+.1f}%", flush=True)
         figures["spread_pct"] = spread_pct(currents, nominal_down)
