@@ -1,5 +1,6 @@
 """Pump bench measurements"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -8,9 +9,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 from measure import MeasureError  # noqa: E402
-from pump import (LONG, filter_capacitance, header_parameter, headroom_pct, pulse_currents, pwl,  # noqa: E402
-                  settle_time, shift_ps, spread_pct,
+from pump import (LONG, PumpError, filter_capacitance, header_parameter, headroom_pct, initial,  # noqa: E402
+                  latches_reset, pulse_currents, pwl, run_fast, settle_time, shift_ps, spread_pct,
                   window_charge, window_mean, worst)
+from spicerun import SimulationError  # noqa: E402
 
 
 def test_window_mean_of_a_known_step():
@@ -168,3 +170,52 @@ def test_filter_capacitance_from_the_netlist():
         filter_capacitance(cells.replace(".subckt lf", ".subckt lg"))
     with pytest.raises(MeasureError):
         filter_capacitance(cells.replace("Clf vctrl", "Clf vx"))
+
+
+def test_initial_line_holds_the_slow_nodes_and_the_latches():
+    line = initial({"zi": 0.5, "fo": 0.4, "vdump": 0.41}, 0.42, latches_reset(0.7))
+    assert line.startswith(".ic ")
+    words = set(line.split()[1:])
+    assert {"v(vctrl)=0.420000", "v(xpump.zi)=0.500000", "v(xpump.fo)=0.400000", "v(xpump.vdump)=0.410000",
+            "v(xcomp.qh)=0.000000", "v(xcomp.qh_n)=0.700000", "v(xcomp.ql)=0.000000",
+            "v(xcomp.ql_n)=0.700000"} == words
+
+
+class StoppingSetup:
+    """Stands in for Setup: every run stops with a time step too small, and the decks are kept."""
+
+    def __init__(self, folder, message="doAnalyses: TRAN:  Timestep too small"):
+        self.folder = folder
+        self.message = message
+        self.decks = []
+
+    def run(self, name, title, body, parents=True):
+        self.decks.append(body)
+        (self.folder / f"{name}.log").write_text(self.message)
+        raise SimulationError("ngspice failed: timestep too small")
+
+
+DECK = "Vc vctrl 0 0.4\n.tran 1e-10 2e-08 0 1e-10\n.control\nrun\n.endc"
+
+
+def test_retries_shorten_the_step_and_shunt_only_pulse_decks(tmp_path):
+    setup = StoppingSetup(tmp_path)
+    with pytest.raises(SimulationError):
+        run_fast(setup, "leak", "leakage", DECK, [1e-10, 2e-11, 5e-12], shunts=False)
+    assert [re.search(r"(?m)^\.tran (\S+) ", deck).group(1) for deck in setup.decks] == ["1e-10", "2e-11", "5e-12"]
+    assert not any("rshunt" in deck or "abstol" in deck for deck in setup.decks)
+
+    setup = StoppingSetup(tmp_path)
+    with pytest.raises(SimulationError):
+        run_fast(setup, "pulses", "pulses", DECK, [1e-10, 2e-11])
+    assert ["rshunt" in deck for deck in setup.decks] == [False, True]
+    assert not any("abstol" in deck for deck in setup.decks)
+
+
+def test_other_failures_are_not_retried_and_a_garbled_deck_fails(tmp_path):
+    setup = StoppingSetup(tmp_path, "Error: no such vector i(Vc)")
+    with pytest.raises(SimulationError):
+        run_fast(setup, "pulses", "pulses", DECK)
+    assert len(setup.decks) == 1
+    with pytest.raises(PumpError):
+        run_fast(setup, "pulses", "pulses", DECK.replace(".tran 1e-10 2e-08 0 1e-10", ".tran 1e-10 2e-08"))
