@@ -505,3 +505,17 @@ Acquisition with half of the reference fixed
 
 Pump deck at ss and 0 °C with the middle driver
    After the filter gained its middle preset driver, the model stage's pump deck at ss and 0 °C stopped with "Transient op failed, timestep too small" at the operating point of band 0 with ``dn`` high (singular matrix at the landed pump's switch nodes), so the whole model bench at ss gave no figure in the whole CI. A plain operating point from both pulses low, or from ``dn`` at half the supply, failed too, and more gmin or source steps did not help. Each down current is now the end of a sweep of ``dn`` from 0 to vdd in ten steps, which carries each point from the last. The sweep gave band 0's down current at ss and 0 °C (225.2 µA), and at every other corner and temperature of the model stage it gave exactly the currents and leakage of the plain operating points (hand runs of the decks of that CI).
+
+Repeats as multipliers
+----------------------
+
+Every group of repeated devices is now one instance with ``m`` = its count, and the mismatch benches give such an instance one draw of σ/√m. The notes below were met while the benches were run again on those netlists (``signoff sim signoff/deskew.toml BENCH --corner C``, schematic).
+
+Pulse decks at ss needed a loose current tolerance
+   With the default 1 pA current tolerance Newton failed in the matched pump's pulse decks at ss ("trouble with node vdn#branch"), and the decks passed only with 0.1 nA. The cause was the bank of 96 separate up-unit instances on ``dup`` and ``pup``: with the old netlists, merging only that bank passed whether it was written as one instance of m = 96 or as 24 instances of m = 4, 48 instances still failed, and merging every other group did not help. With the bank as one instance every pulse deck converges at the default tolerance at every corner, and the bench no longer tries a loose one.
+
+Leakage deck at ss
+   The pump bench at ss ran past its 10-minute limit in its leakage deck. The window comparators' set-reset latches started at their metastable point with the clock low, resolved near 1.6 ns, and the transient stopped with a time step too small. The retries at shorter steps then hung 1 GΩ on every node, which drew about 7.6 nA from ``vctrl`` and made the earlier reading of 7.27 nA. The deck now starts both latches reset and runs at 100 ps steps without shunts. It reads 0.354 nA at ``vth_hi`` and −0.191 nA at ``vth_lo`` at ss, and 0.355 nA at 5 ps steps. Removing one block at a time gave the filter 0.31 nA, the eight footers 0.08 nA and the comparators about 0.001 nA, while the pump pushes about 0.75 nA into ``vctrl``.
+
+Operating point of one seeded pump
+   Seed 7010 of the spread run at tt found no operating point (gmin and source stepping both failed at ``xbias.pg``). The dummy switches ``Nswdu`` and ``Nswud`` have drain and source both on ``vctrl``, and their gate-to-channel current makes the matrix singular in the first iterations. With ``igcmod`` = 0 on the two dummies alone, in a scratch copy, the point converges. The circuit was kept, and the seeded decks now start from the nominal bias levels read at the end of power-up, which leaves seeds 7001 to 7009 unchanged to 1e-7.
