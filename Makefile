@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS ?= 1
 LOOP_RUN := build/signoff/deskew.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all venv lock model logic test pytest signoff plots wireloads crossings bench-% clean
+.PHONY: all venv lock model logic flow layout-plot test pytest signoff plots wireloads crossings bench-% clean
 
 all: test
 
@@ -29,6 +29,14 @@ model: venv
 # controller around the model
 logic: venv
 	$(PYTHON) bench/logic.py
+
+# controller through the stock flow on asap7, timed at its slow and fast corners; work files in build/flow/run
+flow: venv
+	$(PYTHON) flow/run_flow.py --build build/flow/run
+
+# routed controller from the last make flow
+layout-plot:
+	$$PYTHON_EXE flow/plot_layout.py --build build/flow/run
 
 # unit tests, then every check of the sign-off configuration
 test: pytest signoff
