@@ -18,12 +18,12 @@ Vclock0 ref_src0 ref_w0 pulse(0 {vdd} 856.25p 15p 15p 160p 350p)
 Vwarm1 ref_w1 0 pulse(0 {vdd} 100p 15p 15p 585p 100n)
 Vclock1 ref_src1 ref_w1 pulse(0 {vdd} 856.25p 15p 15p 141.25p 312.5p)
 
-* Each path steps its enable up and down four line cycles apart, each pair of steps one
-* sixteenth of a cycle later in the line's phase than the pair before, and then leaves it up,
-* so that every crossing counted below exists and no measurement fails. The sixteen phases
-* follow one another on one path a frequency, which spares the start and tail of a path per phase.
-* A step reaches the gate within 2.3 cycles and the spine within 2.7 at every corner, so each step has
-* settled before the next.
+* Each path steps its enable up and then down at one phase, four line cycles apart, moves on
+* one sixteenth of a cycle for the next pair, and at the end leaves it up, so that every
+* crossing counted below exists and no measurement fails. A step reaches the gate within
+* 2.3 cycles and the spine within 2.7 at every corner, so each has settled before the next.
+* One path a frequency takes the sixteen phases in turn, which spares the start and tail of
+* a path per phase.
 
 * 2.86 GHz, enable phases 0 to 15 of 16 in turn
 Ven0 en_src0 0 pwl(0 0 1690p 0 1710p {vdd} 3090p {vdd} 3110p 0 4511.875p 0 4531.875p {vdd} 5911.875p
@@ -77,9 +77,10 @@ let floor_v = 0.1*vdd
 * keep only the waves that are measured
 save v(ref1) v(line1) v(spine0) v(spine1)
 
-* The last crossing read is the spine rise after 133 periods at 2.86 GHz, near 48.2 ns, so the run
-* stops at 48.71 ns. A measure past the end would fail and void the run.
-* Steps of up to 2 ps read every width within 0.1 ps and the peak within 1 mV of 1 ps steps at tt.
+* The last crossing read is the spine rise after 133 periods at 2.86 GHz, near 48.2 ns,
+* so the run stops at 48.71 ns. A measure past the end would fail and void the run.
+* Steps of up to 2 ps read every width within 0.15 ps and the peak within 1.1 mV of 1 ps steps
+* at tt and ss.
 tran 2p 48.71n 0 2p uic
 
 * print the transient's CPU time
