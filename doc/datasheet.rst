@@ -140,6 +140,38 @@ Loop controller
 
 ``deskew_ctrl`` (``rtl/deskew_ctrl.sv``) runs on ``clk_div``, the reference divided by 8. Its reset ``rst_n`` is asserted asynchronously and released on the second ``clk_div`` edge after it rises. ``gate_req`` and every input from the analog blocks pass a two-flop synchroniser, so the controller acts on a comparator decision three ``clk_div`` edges after the edge that sampled it. Every output comes straight from a flop.
 
+Layout of the controller
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``flow/run_flow.py`` takes ``deskew_ctrl`` through the stock OpenROAD flow for asap7 (``make flow``, or the ``flow`` bench of the sign-off). Yosys reads the SystemVerilog with its slang front end and synthesises at the slow corner. The flow repairs and times at the slow and fast corners with a 5% derate, early and late, and repairs hold with a margin of 10 ps. ``clk`` is constrained at 400 MHz, and the six synchronised inputs, ``ref_ok`` and ``rst_n`` are false paths. The bench then times the routed design with its extracted parasitics one corner at a time and reads the router's violations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Worst setup slack, slow and fast corners
+     - {SETUP} ps
+     - at least 0
+   * - Worst hold slack, slow and fast corners
+     - {HOLD} ps
+     - at least 0
+   * - Routing violations
+     - {ROUTE}
+     - 0
+   * - Cells, fill and taps aside
+     - {CELLS}
+     -
+   * - Power at 400 MHz, OpenSTA's default activity, worse corner
+     - {POWER} mW
+     - at most 2 mW
+
+These figures are from the extracted layout of the ``flow`` bench in {FLOWRUN}. The flow's own ``make lvs`` fails as installed, so LVS is not run on the controller, and the layout is not checked against the netlist. ``doc/plots/layout.png`` shows the routed controller from the final GDS of that bench (``make layout-plot``).
+
+.. image:: plots/layout.png
+   :width: 50%
+
 Start-up and band search
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1063,4 +1095,4 @@ Every row that is not met, and every part that is not built, stands in ``signoff
 - With the estimated wire loads doubled, the line at ss no longer reaches the 312.5 ps period of 3.2 GHz, and the lock detector's window search at ss reads inside again at 86 ps. Treat the wire loads of a layout as part of the line's design.
 - The detectors' reset overlap is 28 ps at ss against a 20 ps budget, and the pump's up and down currents differ by up to 5.7% at the window ends at ss, 105 °C.
 - The pump's follower runs out of headroom at ``vth_lo``, where the disabled pump has no operating point at 0 °C, so the leakage is taken from ``vth_lm`` up.
-- The controller has not been through the OpenROAD flow, and on transistors the loop still runs from bench sources in place of the RTL.
+- On transistors the loop still runs from bench sources in place of the RTL, and LVS is not run on the controller's layout.
