@@ -244,8 +244,11 @@ def fb_source(errors, period, vdd):
     return "pwl(0 0 " + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
 
 
-def window_deck(instances, vdd, period, data):
-    """One seeded copy of the cell per instance (cell, fb errors, tap skews), each with its own 50 ohm sources."""
+def window_deck(instances, vdd, period, data, definitions=None):
+    """One seeded copy of the cell per instance (cell, fb errors, tap skews), each with its own 50 ohm sources.
+
+    definitions holds the text of each cell that the shared cell file lacks.
+    """
     cycles = {len(errors) for _, errors, _ in instances} | {len(skews) for *_, taps in instances
                                                              for skews in taps.values()}
     if len(cycles) != 1:
@@ -272,8 +275,11 @@ def window_deck(instances, vdd, period, data):
         ]
         probes += [f"v(ref{number})", f"v(fb{number})", f"v(fine{number})", f"v(coarse{number})"]
         probes += [f"v({tap}{number})" for tap in TAPS] + [f"v(x{number}.{SAMPLER[tap]})" for tap in TAPS]
-    lines = ["Vdd vdd 0 {vdd}", *lines, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             f"tran 1p {stop:.5e} 0 {MAX_STEP:.0e} uic", f"wrdata {data} {' '.join(probes)}", ".endc"]
+    definitions = definitions or {}
+    texts = [definitions[cell] for cell in dict.fromkeys(cell for cell, _, _ in instances) if cell in definitions]
+    lines = [*texts, "Vdd vdd 0 {vdd}", *lines, ".control", "set num_threads=1", "set wr_singlescale",
+             "set wr_vecnames", f"save {' '.join(probes)}", f"tran 1p {stop:.5e} 0 {MAX_STEP:.0e} uic",
+             f"wrdata {data} {' '.join(probes)}", ".endc"]
     return "\n".join(lines)
 
 
@@ -380,8 +386,9 @@ def deck_groups(lengths, size):
 class WindowSearch:
     """Brackets the four window edges and the harmonic samplers' flip times of several parts at once."""
 
-    def __init__(self, setup, cells, period, name, group=GROUP):
+    def __init__(self, setup, cells, period, name, group=GROUP, definitions=None):
         self.setup, self.cells, self.period, self.name, self.group = setup, cells, period, name, group
+        self.definitions = definitions or {}
         self.edges = [{edge: Bracket(centre=sum(NOMINAL_GUESSES[edge[0]]) / 2,
                                      guesses=list(NOMINAL_GUESSES[edge[0]])) for edge in EDGES} for _ in cells]
         self.flips = [{(tap, kind): FlipBracket() for tap in TAPS for kind in TAP_KINDS} for _ in cells]
@@ -462,7 +469,7 @@ class WindowSearch:
         taps = [self.tap_plan(number, cycles) for number in numbers]
         data = self.setup.folder / f"{label}.data"
         cells = [self.cells[number] for number in numbers]
-        deck = window_deck(list(zip(cells, sources, taps)), self.setup.vdd, self.period, data)
+        deck = window_deck(list(zip(cells, sources, taps)), self.setup.vdd, self.period, data, self.definitions)
         self.setup.run(label, title, deck, parents=False)
         self.cpu += self.setup.cpu_seconds
         print(f"  {label}: {len(numbers)} parts, {cycles} cycles, {self.setup.cpu_seconds:.1f} s", flush=True)
@@ -835,10 +842,9 @@ def main():
 
         # seeded windows
         names, texts = seeded_cells(setup.cells, range(1, seeds + 1), sigma_vt)
+        # keep each seed's copy in its own decks, and the other decks free of them all
         (setup.folder / "seeded.spice").write_text("\n".join(texts) + "\n")
-        setup.cells += "\n" + "\n".join(texts) + "\n"
-        (setup.folder / "cells.spice").write_text(setup.cells)
-        search = WindowSearch(setup, names, period, "seeds")
+        search = WindowSearch(setup, names, period, "seeds", definitions=dict(zip(names, texts)))
         search.start_near(nominal, nominal_flips)
         edges = search.run()
         print(f"{seeds} seeds bracketed in {search.rounds} runs, {search.cpu:.0f} s", flush=True)

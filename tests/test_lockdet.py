@@ -209,6 +209,17 @@ def test_window_deck_holds_every_instance_and_refuses_unequal_runs():
         window_deck([(CELL, [0.0, 10 * PS], still_taps(3))], VDD, PERIOD, "out.data")
 
 
+def test_window_deck_defines_only_the_cells_it_holds_and_saves_only_its_probes():
+    definitions = {"seed1": ".subckt seed1 a\n.ends seed1", "seed2": ".subckt seed2 a\n.ends seed2"}
+    deck = window_deck([("seed2", [0.0], still_taps(1)), ("seed2", [0.0], still_taps(1)), (CELL, [0.0], still_taps(1))],
+                       VDD, PERIOD, "out.data", definitions)
+    assert deck.count(".subckt seed2") == 1
+    assert "seed1" not in deck
+    saved = deck.split("\nsave ")[1].split("\n")[0].split()
+    assert saved == deck.split("wrdata out.data ")[1].split("\n")[0].split()
+    assert "v(x2.h2_q)" in saved and len(saved) == 24
+
+
 # decisions
 
 def test_decide_is_inside_only_near_the_supply():
