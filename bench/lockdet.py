@@ -32,8 +32,9 @@ MAX_STEP = 2e-12
 PATH_STEPS = (2e-12, 1e-12)
 
 # Every node starts at zero, and an fb edge 26 ps in was seen to find the delay chains still
-# settling. The first ref edge comes 300 ps in, so fb's first edge comes 175 ps in or later.
-START = 300e-12
+# settling. The first ref edge comes 200 ps in, so fb's first edge comes 75 ps in or later. With
+# the first ref edge at 150 ps and fb 70 ps early, every output edge kept its time against 300 ps.
+START = 200e-12
 
 # A decision is read 0.95 T after its ref edge, while the output latch is transparent. A sampler
 # clocked within a fraction of a ps of its window edge can still be resolving then, and such a
@@ -43,13 +44,20 @@ START = 300e-12
 SAMPLE_AT = 0.95
 DECIDED = 0.25
 
-# Every window edge is bracketed to 0.5 ps. A nominal search starts from two guesses a window, and
-# a seed from one guess at the nominal edge, stepping 1 ps out or back from there.
+# Every window edge is bracketed to 0.5 ps. A nominal search starts from two guesses a window and
+# halves its brackets over several runs.
 RESOLUTION = 0.5e-12
 NOMINAL_SPAN = 8e-12
 NOMINAL_GUESSES = {"fine": (12e-12, 24e-12), "coarse": (40e-12, 70e-12)}
-SEED_SPAN = 1e-12
-MAX_ROUNDS = 12
+MAX_ROUNDS = 16
+
+# A seed's edges and flip times are halved within SEED_REACH of the nominal ones, which closes an
+# edge in four runs of one test each. A bound that the seed passes doubles the reach on that side.
+# SEED_REACH is eight strides, and a stride stays just under the resolution because the errors at
+# the pins differ from the planned ones by a few fs. One test an edge a run costs the fewest
+# cycles, since a run costs about as much as one cycle more on its own for its settling.
+SEED_STRIDE = 0.49e-12
+SEED_REACH = 8 * SEED_STRIDE
 LARGEST_ERROR = 0.4
 
 # A run has four cycles or more, since every cycle also moves the flip time tests. Where a part has
@@ -98,11 +106,10 @@ SAMPLER = {"tap2": "h2_q", "tap4": "h4_q"}
 # The harmonic samplers' flip times ride in the window runs: every even cycle moves each tap's
 # rising edge near the ref edge and every odd one its falling edge, so a tap runs at half the
 # clock. The test edges are as slow as a line stage's. Flip times are bracketed to 0.5 ps from
-# a nominal guess, and a seed from one step either side of the nominal flip time.
+# a nominal guess, and a seed's within reach of the nominal flip time.
 TAP_EDGE = 30e-12
 FLIP_GUESS = 5e-12
 FLIP_SPAN = 20e-12
-FLIP_SEED_SPAN = 1.5e-12
 LARGEST_SKEW = 0.3
 
 
@@ -114,6 +121,24 @@ class HarmonicError(ValueError):
     pass
 
 
+def reached(low, high, centre, reach):
+    """The part of (low, high) to split next, within reach of the centre, and the reach.
+
+    Where a bound lies within a stride of the reach's end, the end itself is tested next, and once
+    a bound lies at or past it the reach grows by half.
+    """
+    tested = 0.1 * SEED_STRIDE
+    while True:
+        start, end = max(low, centre - reach), min(high, centre + reach)
+        if end - start > SEED_STRIDE or (start == low and end == high):
+            return start, end, reach
+        if end < high and low < centre + reach - tested:
+            return start, 2 * end - start, reach
+        if start > low and high > centre - reach + tested:
+            return 2 * start - end, end, reach
+        reach *= 1.5
+
+
 @dataclass
 class Bracket:
     """One window edge in |e|: the largest |e| seen inside and the smallest seen outside."""
@@ -123,6 +148,7 @@ class Bracket:
     centre: float = 0.0
     span: float = NOMINAL_SPAN
     guesses: list = field(default_factory=list)
+    reach: float | None = None
 
     def add(self, error, is_inside):
         error = abs(error)
@@ -139,6 +165,8 @@ class Bracket:
 
     def halving(self):
         """True once the bracket is narrowed by splitting it rather than by steps."""
+        if self.reach is not None:
+            return True
         return (not self.guesses and self.outside is not None
                 and self.outside - self.inside <= 2 * self.span)
 
@@ -153,6 +181,9 @@ class Bracket:
             points, self.guesses = self.guesses, []
             return points
         outside = math.inf if self.outside is None else self.outside
+        if self.reach is not None:
+            low, high, self.reach = reached(self.inside, outside, self.centre, self.reach)
+            return list(np.linspace(low, high, count + 2)[1:-1])
         if self.halving():
             return list(np.linspace(self.inside, outside, count + 2)[1:-1])
         if self.centre - self.inside <= outside - self.centre:
@@ -171,6 +202,7 @@ class FlipBracket:
     held: float | None = None
     centre: float = FLIP_GUESS
     span: float = FLIP_SPAN
+    reach: float | None = None
 
     def add(self, skew, has_passed):
         if has_passed:
@@ -193,6 +225,11 @@ class FlipBracket:
         """count skews to try: spread over the bracket, or stepping out from its one known side."""
         if count < 1:
             return []
+        if self.reach is not None:
+            low = -math.inf if self.passed is None else self.passed
+            high = math.inf if self.held is None else self.held
+            low, high, self.reach = reached(low, high, self.centre, self.reach)
+            return list(np.linspace(low, high, count + 2)[1:-1])
         if self.passed is not None and self.held is not None:
             return list(np.linspace(self.passed, self.held, count + 2)[1:-1])
         steps = self.span * np.arange(1, count + 1)
@@ -397,14 +434,14 @@ class WindowSearch:
         self.cpu = 0.0
 
     def start_near(self, nominal, nominal_flips):
-        """Begin each edge with one test at the nominal part's edge, and each flip time around the nominal one."""
+        """Halve every edge and flip time within reach of the nominal part's, starting at the nominal one."""
         for part in self.edges:
             for edge, bracket in part.items():
-                middle = (nominal[edge].inside + nominal[edge].outside) / 2
-                bracket.centre, bracket.span, bracket.guesses = middle, SEED_SPAN, [middle]
+                bracket.centre = (nominal[edge].inside + nominal[edge].outside) / 2
+                bracket.guesses, bracket.reach = [], SEED_REACH
         for part in self.flips:
             for key, bracket in part.items():
-                bracket.centre, bracket.span = nominal_flips[key].value(), FLIP_SEED_SPAN
+                bracket.centre, bracket.reach = nominal_flips[key].value(), SEED_REACH
 
     def open(self, number):
         return not (all(bracket.done() for bracket in self.edges[number].values())

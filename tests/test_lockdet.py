@@ -1,5 +1,6 @@
 """Lock detector window bench"""
 
+import math
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -9,10 +10,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-from lockdet import (CELL, EDGE, EDGES, RESOLUTION, SAMPLE_AT, START, TAPS, Bracket, FlipBracket,  # noqa: E402
-                     HarmonicError, SearchError, WindowSearch, case_targets, coarse_ratios, cycle_results,
-                     deck_groups, decide, fb_source, fit_at, half_windows, harm_margin, last_delays, seeded_cells,
-                     summary, tap_results, tap_source, tap_state, window_deck)
+from lockdet import (CELL, EDGE, EDGES, RESOLUTION, SAMPLE_AT, SEED_REACH, START, TAPS, Bracket,  # noqa: E402
+                     FlipBracket, HarmonicError, SearchError, WindowSearch, case_targets, coarse_ratios,
+                     cycle_results, deck_groups, decide, fb_source, fit_at, half_windows, harm_margin, last_delays,
+                     reached, seeded_cells, summary, tap_results, tap_source, tap_state, window_deck)
 from measure import MeasureError  # noqa: E402
 from mismatch import MismatchError  # noqa: E402
 
@@ -351,9 +352,46 @@ def test_start_near_tests_each_seed_at_the_nominal_edge():
     flips = {key: FlipBracket(passed=12 * PS, held=12.5 * PS) for key in runner.flips[0]}
     runner.start_near(nominal, flips)
     runner.rounds = 1
-    assert runner.plan(1) == pytest.approx(np.array([-45.25, -17.25, 0, 18.25, 46.25]) * PS)
-    assert runner.tap_plan(1, 4)["tap4"] == pytest.approx(np.array([12.25 - 1.5, 12.25 - 1.5, 12.25 + 1.5,
-                                                                    12.25 + 1.5]) * PS)
+    assert runner.plan(1) == pytest.approx(np.array([-45.25, -17.25, 0, 18.25, 46.25]) * PS, abs=1e-3 * PS)
+    third = SEED_REACH / 3 / PS
+    assert runner.tap_plan(1, 4)["tap4"] == pytest.approx(np.array([12.25 - third, 12.25 - third, 12.25 + third,
+                                                                    12.25 + third]) * PS, abs=1e-3 * PS)
+
+
+def test_reached_keeps_the_bounds_within_reach_then_tests_its_end_then_grows():
+    assert reached(-math.inf, math.inf, 20 * PS, 4 * PS) == pytest.approx((16 * PS, 24 * PS, 4 * PS))
+    assert reached(21 * PS, 22 * PS, 20 * PS, 4 * PS) == pytest.approx((21 * PS, 22 * PS, 4 * PS))
+    assert reached(23.6 * PS, 60 * PS, 20 * PS, 4 * PS) == pytest.approx((23.6 * PS, 24.4 * PS, 4 * PS))
+    assert reached(-60 * PS, 16.3 * PS, 20 * PS, 4 * PS) == pytest.approx((15.7 * PS, 16.3 * PS, 4 * PS))
+    grown = 4 * PS + SEED_REACH / 2
+    assert reached(24 * PS, 60 * PS, 20 * PS, 4 * PS) == pytest.approx((24 * PS, 20 * PS + grown, grown))
+    assert reached(0.0, 15.9 * PS, 20 * PS, 4 * PS) == pytest.approx((20 * PS - grown, 15.9 * PS, grown))
+
+
+@pytest.mark.parametrize("edge,runs", [(17.3, 4), (16.0, 4), (20.9, 5), (13.4, 5), (21.5, 7), (11.0, 11)])
+def test_seed_search_halves_within_reach_of_the_nominal_edge(edge, runs):
+    bracket = Bracket(centre=17.2 * PS, reach=SEED_REACH)
+    bracket.add(46 * PS, False)
+    for run in range(1, 16):
+        for point in bracket.next_points():
+            bracket.add(point, point < edge * PS)
+        if bracket.done():
+            break
+    assert bracket.inside < edge * PS <= bracket.outside
+    assert run == runs
+
+
+@pytest.mark.parametrize("flip,runs", [(12.1, 3), (9.0, 3), (15.9, 4), (17.5, 6), (6.5, 6)])
+def test_seed_flip_search_halves_around_the_nominal_flip(flip, runs):
+    bracket = FlipBracket(centre=12 * PS, reach=SEED_REACH)
+    for run in range(1, 10):
+        for point in bracket.next_points(2):
+            bracket.add(point, point < flip * PS)
+        if bracket.done():
+            break
+    assert bracket.done()
+    assert bracket.value() == pytest.approx(flip * PS, abs=RESOLUTION / 2)
+    assert run == runs
 
 
 def tap_columns(time, skews, flips):
