@@ -44,20 +44,19 @@ START = 200e-12
 SAMPLE_AT = 0.95
 DECIDED = 0.25
 
-# Every window edge is bracketed to 0.5 ps. A nominal search starts from two guesses a window and
-# halves its brackets over several runs.
+# Every window edge and flip time is bracketed to 0.5 ps, by halving within a reach of the value
+# expected: the nominal part's own for a seed, and for the nominal part the middle of the values
+# seen over the corners. An edge within eight strides of the nominal one closes in four runs of one
+# test each. Where a bound comes within a stride of the reach's end, the end is tested, and the
+# reach grows by half once a bound lies there. A run costs about one cycle more than its tests for
+# its settling, so one test an edge a run costs the fewest cycles. The stride stays just under the
+# resolution, since the errors at the pins differ from the planned ones by a few fs.
 RESOLUTION = 0.5e-12
-NOMINAL_SPAN = 8e-12
-NOMINAL_GUESSES = {"fine": (12e-12, 24e-12), "coarse": (40e-12, 70e-12)}
+STRIDE = 0.49e-12
+NOMINAL_EDGES = {"fine": 22.5e-12, "coarse": 59.5e-12}
+NOMINAL_REACH = {"fine": 8 * STRIDE, "coarse": 16 * STRIDE}
+SEED_REACH = 8 * STRIDE
 MAX_ROUNDS = 16
-
-# A seed's edges and flip times are halved within SEED_REACH of the nominal ones, which closes an
-# edge in four runs of one test each. A bound that the seed passes doubles the reach on that side.
-# SEED_REACH is eight strides, and a stride stays just under the resolution because the errors at
-# the pins differ from the planned ones by a few fs. One test an edge a run costs the fewest
-# cycles, since a run costs about as much as one cycle more on its own for its settling.
-SEED_STRIDE = 0.49e-12
-SEED_REACH = 8 * SEED_STRIDE
 LARGEST_ERROR = 0.4
 
 # A run has four cycles or more, since every cycle also moves the flip time tests. Where a part has
@@ -105,11 +104,9 @@ SAMPLER = {"tap2": "h2_q", "tap4": "h4_q"}
 
 # The harmonic samplers' flip times ride in the window runs: every even cycle moves each tap's
 # rising edge near the ref edge and every odd one its falling edge, so a tap runs at half the
-# clock. The test edges are as slow as a line stage's. Flip times are bracketed to 0.5 ps from
-# a nominal guess, and a seed's within reach of the nominal flip time.
+# clock. The test edges are as slow as a line stage's.
 TAP_EDGE = 30e-12
-FLIP_GUESS = 5e-12
-FLIP_SPAN = 20e-12
+NOMINAL_FLIPS = {"rise": 6.5e-12, "fall": 10e-12}
 LARGEST_SKEW = 0.3
 
 
@@ -124,19 +121,31 @@ class HarmonicError(ValueError):
 def reached(low, high, centre, reach):
     """The part of (low, high) to split next, within reach of the centre, and the reach.
 
-    Where a bound lies within a stride of the reach's end, the end itself is tested next, and once
-    a bound lies at or past it the reach grows by half.
+    Where a bound comes within a stride of the reach's end, the part is widened so that the end is
+    tested next. Once a bound lies at the end, the reach doubles until it passes the bound and the
+    new end is tested, so that a far edge costs a few runs more rather than a search over the gap.
     """
-    tested = 0.1 * SEED_STRIDE
-    while True:
-        start, end = max(low, centre - reach), min(high, centre + reach)
-        if end - start > SEED_STRIDE or (start == low and end == high):
-            return start, end, reach
-        if end < high and low < centre + reach - tested:
+    tested = 0.1 * STRIDE
+    start, end = max(low, centre - reach), min(high, centre + reach)
+    if end - start > STRIDE + tested or (start == low and end == high):
+        return start, end, reach
+
+    # low bound near the end of reach above
+    if end < high:
+        if low < centre + reach - tested:
             return start, 2 * end - start, reach
-        if start > low and high > centre - reach + tested:
-            return 2 * start - end, end, reach
-        reach *= 1.5
+        while centre + reach < low + STRIDE:
+            reach *= 2
+        end = min(high, centre + reach)
+        return (low, high, reach) if end == high else (low, 2 * end - low, reach)
+
+    # high bound near the end of reach below
+    if high > centre - reach + tested:
+        return 2 * start - end, end, reach
+    while centre - reach > high - STRIDE:
+        reach *= 2
+    start = max(low, centre - reach)
+    return (low, high, reach) if start == low else (2 * start - high, high, reach)
 
 
 @dataclass
@@ -146,9 +155,7 @@ class Bracket:
     inside: float = 0.0
     outside: float | None = None
     centre: float = 0.0
-    span: float = NOMINAL_SPAN
-    guesses: list = field(default_factory=list)
-    reach: float | None = None
+    reach: float = SEED_REACH
 
     def add(self, error, is_inside):
         error = abs(error)
@@ -163,35 +170,15 @@ class Bracket:
     def done(self):
         return self.outside is not None and self.outside - self.inside <= RESOLUTION * (1 + 1e-9)
 
-    def halving(self):
-        """True once the bracket is narrowed by splitting it rather than by steps."""
-        if self.reach is not None:
-            return True
-        return (not self.guesses and self.outside is not None
-                and self.outside - self.inside <= 2 * self.span)
-
     def next_points(self, count=1):
-        """The |e| to try next: the first guesses, then a step from the bound nearer the centre, then count
-        points that split the bracket evenly.
+        """count |e| to try next, splitting the bracket evenly within reach of the centre.
 
-        The other window's tests bound this edge as well, far from it, so a wide bracket is narrowed
-        by steps that double from the bound nearer the expected edge.
+        The other window's tests bound this edge as well, far from it, so the reach keeps the
+        first tests near the expected edge.
         """
-        if self.guesses:
-            points, self.guesses = self.guesses, []
-            return points
         outside = math.inf if self.outside is None else self.outside
-        if self.reach is not None:
-            low, high, self.reach = reached(self.inside, outside, self.centre, self.reach)
-            return list(np.linspace(low, high, count + 2)[1:-1])
-        if self.halving():
-            return list(np.linspace(self.inside, outside, count + 2)[1:-1])
-        if self.centre - self.inside <= outside - self.centre:
-            point = self.inside + self.span
-        else:
-            point = outside - self.span
-        self.span *= 2
-        return [point]
+        low, high, self.reach = reached(self.inside, outside, self.centre, self.reach)
+        return list(np.linspace(low, high, count + 2)[1:-1])
 
 
 @dataclass
@@ -200,9 +187,8 @@ class FlipBracket:
 
     passed: float | None = None
     held: float | None = None
-    centre: float = FLIP_GUESS
-    span: float = FLIP_SPAN
-    reach: float | None = None
+    centre: float = 0.0
+    reach: float = SEED_REACH
 
     def add(self, skew, has_passed):
         if has_passed:
@@ -222,25 +208,13 @@ class FlipBracket:
         return (self.passed + self.held) / 2
 
     def next_points(self, count):
-        """count skews to try: spread over the bracket, or stepping out from its one known side."""
+        """count skews to try, splitting the bracket evenly within reach of the centre."""
         if count < 1:
             return []
-        if self.reach is not None:
-            low = -math.inf if self.passed is None else self.passed
-            high = math.inf if self.held is None else self.held
-            low, high, self.reach = reached(low, high, self.centre, self.reach)
-            return list(np.linspace(low, high, count + 2)[1:-1])
-        if self.passed is not None and self.held is not None:
-            return list(np.linspace(self.passed, self.held, count + 2)[1:-1])
-        steps = self.span * np.arange(1, count + 1)
-        if self.passed is None and self.held is None:
-            points = list(self.centre + self.span * np.linspace(-1, 1, count)) if count > 1 else [self.centre]
-        elif self.passed is not None:
-            points = list(self.passed + steps)
-        else:
-            points = list(self.held - steps)
-        self.span *= count + 1
-        return points
+        low = -math.inf if self.passed is None else self.passed
+        high = math.inf if self.held is None else self.held
+        low, high, self.reach = reached(low, high, self.centre, self.reach)
+        return list(np.linspace(low, high, count + 2)[1:-1])
 
 
 def tap_source(skews, period, vdd):
@@ -426,9 +400,10 @@ class WindowSearch:
     def __init__(self, setup, cells, period, name, group=GROUP, definitions=None):
         self.setup, self.cells, self.period, self.name, self.group = setup, cells, period, name, group
         self.definitions = definitions or {}
-        self.edges = [{edge: Bracket(centre=sum(NOMINAL_GUESSES[edge[0]]) / 2,
-                                     guesses=list(NOMINAL_GUESSES[edge[0]])) for edge in EDGES} for _ in cells]
-        self.flips = [{(tap, kind): FlipBracket() for tap in TAPS for kind in TAP_KINDS} for _ in cells]
+        self.edges = [{edge: Bracket(centre=NOMINAL_EDGES[edge[0]], reach=NOMINAL_REACH[edge[0]]) for edge in EDGES}
+                      for _ in cells]
+        self.flips = [{(tap, kind): FlipBracket(centre=NOMINAL_FLIPS[kind], reach=NOMINAL_REACH["fine"])
+                       for tap in TAPS for kind in TAP_KINDS} for _ in cells]
         self.skew = [0.0] * len(cells)
         self.rounds = 0
         self.cpu = 0.0
@@ -437,8 +412,7 @@ class WindowSearch:
         """Halve every edge and flip time within reach of the nominal part's, starting at the nominal one."""
         for part in self.edges:
             for edge, bracket in part.items():
-                bracket.centre = (nominal[edge].inside + nominal[edge].outside) / 2
-                bracket.guesses, bracket.reach = [], SEED_REACH
+                bracket.centre, bracket.reach = (nominal[edge].inside + nominal[edge].outside) / 2, SEED_REACH
         for part in self.flips:
             for key, bracket in part.items():
                 bracket.centre, bracket.reach = nominal_flips[key].value(), SEED_REACH
@@ -471,11 +445,10 @@ class WindowSearch:
         open_edges = [(edge, bracket) for edge, bracket in self.edges[number].items() if not bracket.done()]
         counts = {edge: 1 for edge, _ in open_edges}
 
-        # share the cycles of a short run among the brackets being split
-        halving = [edge for edge, bracket in open_edges if bracket.halving()]
+        # share the cycles of a short run among the open brackets
         for turn in range(MIN_CYCLES - len(open_edges) - len(zero)):
-            if halving:
-                counts[halving[turn % len(halving)]] += 1
+            if open_edges:
+                counts[open_edges[turn % len(open_edges)][0]] += 1
         tests = []
         for (window, side), bracket in open_edges:
             tests += [SIGN[side] * point for point in bracket.next_points(counts[window, side])]

@@ -10,10 +10,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-from lockdet import (CELL, EDGE, EDGES, RESOLUTION, SAMPLE_AT, SEED_REACH, START, TAPS, Bracket,  # noqa: E402
-                     FlipBracket, HarmonicError, SearchError, WindowSearch, case_targets, coarse_ratios,
-                     cycle_results, deck_groups, decide, fb_source, fit_at, half_windows, harm_margin, last_delays,
-                     reached, seeded_cells, summary, tap_results, tap_source, tap_state, window_deck)
+from lockdet import (CELL, EDGE, EDGES, NOMINAL_EDGES, NOMINAL_FLIPS, NOMINAL_REACH, RESOLUTION,  # noqa: E402
+                     SAMPLE_AT, SEED_REACH, START, TAPS, Bracket, FlipBracket, HarmonicError, SearchError,
+                     WindowSearch, case_targets, coarse_ratios, cycle_results, deck_groups, decide, fb_source,
+                     fit_at, half_windows, harm_margin, last_delays, reached, seeded_cells, summary, tap_results,
+                     tap_source, tap_state, window_deck)
 from measure import MeasureError  # noqa: E402
 from mismatch import MismatchError  # noqa: E402
 
@@ -39,9 +40,9 @@ def pwl_points(text):
     return np.array(numbers[2:]).reshape(-1, 2)
 
 
-def search(edge, centre, span, guesses=(), far=None):
+def search(edge, centre, reach, far=None):
     """Bracket one edge at `edge` ps from a start, as the bench does; returns the bracket and the test count."""
-    bracket = Bracket(centre=centre * PS, span=span * PS, guesses=[guess * PS for guess in guesses])
+    bracket = Bracket(centre=centre * PS, reach=reach * PS)
     if far is not None:
         bracket.add(far * PS, far < edge)
     tests = 0
@@ -112,53 +113,61 @@ def test_bracket_is_open_until_an_outside_is_seen():
     assert not Bracket(inside=17.0 * PS, outside=17.6 * PS).done()
 
 
-def test_next_points_gives_the_guesses_first_then_halves():
-    bracket = Bracket(centre=18 * PS, span=8 * PS, guesses=[12 * PS, 24 * PS])
-    assert bracket.next_points() == pytest.approx([12 * PS, 24 * PS])
-    bracket.add(12 * PS, True)
-    bracket.add(24 * PS, False)
-    assert bracket.next_points() == pytest.approx([18 * PS])
-
-
-def test_next_points_steps_out_from_an_inside_near_the_centre():
-    bracket = Bracket(centre=17 * PS, span=1 * PS)
-    bracket.add(17 * PS, True)
-    bracket.add(46 * PS, False)
+def test_next_points_start_at_the_centre_then_halve():
+    bracket = Bracket(centre=18 * PS, reach=4 * PS)
     assert bracket.next_points() == pytest.approx([18 * PS])
     bracket.add(18 * PS, True)
     assert bracket.next_points() == pytest.approx([20 * PS])
+    bracket.add(20 * PS, False)
+    assert bracket.next_points() == pytest.approx([19 * PS])
 
 
-def test_next_points_steps_back_from_an_outside_near_the_centre():
-    bracket = Bracket(centre=46 * PS, span=1 * PS)
-    bracket.add(17 * PS, True)
+def test_next_points_test_the_end_of_reach_then_double_past_it():
+    bracket = Bracket(centre=17 * PS, reach=2 * PS)
     bracket.add(46 * PS, False)
-    assert bracket.next_points() == pytest.approx([45 * PS])
-    bracket.add(45 * PS, False)
-    assert bracket.next_points() == pytest.approx([43 * PS])
+    for point in (17, 18, 18.5):
+        assert bracket.next_points() == pytest.approx([point * PS])
+        bracket.add(point * PS, True)
+    assert bracket.next_points() == pytest.approx([19 * PS])
+    bracket.add(19 * PS, True)
+    assert bracket.next_points() == pytest.approx([21 * PS])
+    assert bracket.reach == pytest.approx(4 * PS)
 
 
-@pytest.mark.parametrize("edge,most", [(16.9, 3), (17.3, 3), (19.75, 5), (14.2, 7), (23.4, 7)])
+def test_reached_keeps_the_bounds_within_reach_then_tests_its_end_then_grows():
+    assert reached(-math.inf, math.inf, 20 * PS, 4 * PS) == pytest.approx((16 * PS, 24 * PS, 4 * PS))
+    assert reached(21 * PS, 22 * PS, 20 * PS, 4 * PS) == pytest.approx((21 * PS, 22 * PS, 4 * PS))
+    assert reached(23.6 * PS, 60 * PS, 20 * PS, 4 * PS) == pytest.approx((23.6 * PS, 24.4 * PS, 4 * PS))
+    assert reached(-60 * PS, 16.3 * PS, 20 * PS, 4 * PS) == pytest.approx((15.7 * PS, 16.3 * PS, 4 * PS))
+    assert reached(24 * PS, 60 * PS, 20 * PS, 4 * PS) == pytest.approx((24 * PS, 32 * PS, 8 * PS))
+    assert reached(0.0, 16 * PS, 20 * PS, 4 * PS) == pytest.approx((8 * PS, 16 * PS, 8 * PS))
+    assert reached(24 * PS, 26 * PS, 20 * PS, 4 * PS) == pytest.approx((24 * PS, 26 * PS, 8 * PS))
+
+
+@pytest.mark.parametrize("edge,most", [(17.3, 4), (16.0, 4), (20.9, 5), (13.4, 5), (21.5, 9), (11.0, 9)])
 def test_search_from_the_nominal_edge_closes_on_the_edge(edge, most):
-    bracket, tests = search(edge, centre=17.2, span=1, guesses=[17.2], far=46)
+    bracket, tests = search(edge, centre=17.2, reach=SEED_REACH / PS, far=46)
     assert bracket.inside < edge * PS <= bracket.outside
     assert bracket.outside - bracket.inside <= RESOLUTION * 1.000001
-    assert tests <= most
+    assert tests == most
 
 
-@pytest.mark.parametrize("edge,most", [(45.7, 3), (46.1, 3), (42.3, 7), (49.8, 7)])
+@pytest.mark.parametrize("edge,most", [(45.7, 4), (46.1, 4), (42.3, 5), (49.8, 5)])
 def test_search_of_a_coarse_edge_with_a_fine_test_inside(edge, most):
-    bracket, tests = search(edge, centre=46.0, span=1, guesses=[46.0], far=17)
+    bracket, tests = search(edge, centre=46.0, reach=SEED_REACH / PS, far=17)
     assert bracket.inside < edge * PS <= bracket.outside
     assert bracket.outside - bracket.inside <= RESOLUTION * 1.000001
-    assert tests <= most
+    assert tests == most
 
 
-@pytest.mark.parametrize("edge,guesses", [(17.5, (12, 24)), (9.0, (12, 24)), (46.2, (40, 70)), (33.0, (40, 70))])
-def test_nominal_search_from_two_guesses(edge, guesses):
-    bracket, _ = search(edge, centre=sum(guesses) / 2, span=8, guesses=guesses)
+@pytest.mark.parametrize("window,edge,most", [("fine", 20.0, 4), ("fine", 25.7, 4), ("fine", 30.0, 9),
+                                              ("coarse", 52.5, 5), ("coarse", 66.7, 5), ("coarse", 40.0, 13)])
+def test_nominal_search_closes_near_and_far_edges(window, edge, most):
+    far = 59.5 if window == "fine" else 22.5
+    bracket, tests = search(edge, NOMINAL_EDGES[window] / PS, NOMINAL_REACH[window] / PS, far=far)
     assert bracket.inside < edge * PS <= bracket.outside
     assert bracket.done()
+    assert tests == most
 
 
 # fb source
@@ -338,12 +347,12 @@ def test_plans_run_early_tests_first_with_zero_error_only_in_the_first_run():
     runner = idle_search(1)
     runner.rounds = 1
     plan = runner.plan(0)
-    assert plan == pytest.approx(np.array([-70, -40, -24, -12, 0, 12, 24, 40, 70]) * PS)
+    assert plan == pytest.approx(np.array([-59.5, -22.5, 0, 22.5, 59.5]) * PS, abs=1e-3 * PS)
     runner.rounds = 2
     for bracket in runner.edges[0].values():
-        bracket.add(12 * PS, True)
-        bracket.add(24 * PS, False)
-    assert runner.plan(0) == pytest.approx(np.array([-18, -18, 18, 18]) * PS)
+        bracket.add(22.5 * PS, True)
+        bracket.add(59.5 * PS, False)
+    assert runner.plan(0) == pytest.approx(np.array([-55.58, -24.46, 24.46, 55.58]) * PS, abs=1e-3 * PS)
 
 
 def test_start_near_tests_each_seed_at_the_nominal_edge():
@@ -358,30 +367,7 @@ def test_start_near_tests_each_seed_at_the_nominal_edge():
                                                                     12.25 + third]) * PS, abs=1e-3 * PS)
 
 
-def test_reached_keeps_the_bounds_within_reach_then_tests_its_end_then_grows():
-    assert reached(-math.inf, math.inf, 20 * PS, 4 * PS) == pytest.approx((16 * PS, 24 * PS, 4 * PS))
-    assert reached(21 * PS, 22 * PS, 20 * PS, 4 * PS) == pytest.approx((21 * PS, 22 * PS, 4 * PS))
-    assert reached(23.6 * PS, 60 * PS, 20 * PS, 4 * PS) == pytest.approx((23.6 * PS, 24.4 * PS, 4 * PS))
-    assert reached(-60 * PS, 16.3 * PS, 20 * PS, 4 * PS) == pytest.approx((15.7 * PS, 16.3 * PS, 4 * PS))
-    grown = 4 * PS + SEED_REACH / 2
-    assert reached(24 * PS, 60 * PS, 20 * PS, 4 * PS) == pytest.approx((24 * PS, 20 * PS + grown, grown))
-    assert reached(0.0, 15.9 * PS, 20 * PS, 4 * PS) == pytest.approx((20 * PS - grown, 15.9 * PS, grown))
-
-
-@pytest.mark.parametrize("edge,runs", [(17.3, 4), (16.0, 4), (20.9, 5), (13.4, 5), (21.5, 7), (11.0, 11)])
-def test_seed_search_halves_within_reach_of_the_nominal_edge(edge, runs):
-    bracket = Bracket(centre=17.2 * PS, reach=SEED_REACH)
-    bracket.add(46 * PS, False)
-    for run in range(1, 16):
-        for point in bracket.next_points():
-            bracket.add(point, point < edge * PS)
-        if bracket.done():
-            break
-    assert bracket.inside < edge * PS <= bracket.outside
-    assert run == runs
-
-
-@pytest.mark.parametrize("flip,runs", [(12.1, 3), (9.0, 3), (15.9, 4), (17.5, 6), (6.5, 6)])
+@pytest.mark.parametrize("flip,runs", [(12.1, 3), (9.0, 3), (15.9, 4), (17.5, 7), (6.5, 7)])
 def test_seed_flip_search_halves_around_the_nominal_flip(flip, runs):
     bracket = FlipBracket(centre=12 * PS, reach=SEED_REACH)
     for run in range(1, 10):
@@ -566,7 +552,7 @@ def test_case_targets_take_the_fine_error_either_way_on_t_only():
 
 def test_flip_bracket_closes_on_the_flip_from_either_side():
     for flip in (-7.3, 4.2, 31.0):
-        bracket = FlipBracket()
+        bracket = FlipBracket(centre=NOMINAL_FLIPS["rise"], reach=NOMINAL_REACH["fine"])
         for _ in range(12):
             if bracket.done():
                 break
@@ -680,19 +666,11 @@ def test_harmonic_case_searches_only_up_to_the_band_given(monkeypatch):
 
 
 def test_next_points_split_a_closed_bracket_evenly():
-    bracket = Bracket(centre=20 * PS, span=1 * PS)
+    bracket = Bracket(centre=20 * PS, reach=4 * PS)
     bracket.add(20 * PS, True)
     bracket.add(21.5 * PS, False)
-    assert bracket.halving()
     assert bracket.next_points(2) == pytest.approx([20.5 * PS, 21 * PS])
     assert bracket.next_points() == pytest.approx([20.75 * PS])
-
-
-def test_next_points_step_once_while_the_bracket_is_open():
-    bracket = Bracket(centre=17 * PS, span=1 * PS)
-    bracket.add(17 * PS, True)
-    assert not bracket.halving()
-    assert bracket.next_points(3) == pytest.approx([18 * PS])
 
 
 def test_plan_gives_spare_cycles_to_a_bracket_being_split():
@@ -701,7 +679,7 @@ def test_plan_gives_spare_cycles_to_a_bracket_being_split():
     part = search.edges[0]
     for edge in EDGES:
         part[edge] = closed(20, 20.4) if edge[0] == "fine" else closed(57, 57.5)
-    part["fine", "late"] = Bracket(inside=20 * PS, outside=22 * PS, span=1 * PS)
+    part["fine", "late"] = Bracket(inside=20 * PS, outside=22 * PS, centre=21 * PS)
     plan = search.plan(0)
     assert plan == pytest.approx([20.4 * PS, 20.8 * PS, 21.2 * PS, 21.6 * PS])
 
@@ -712,7 +690,7 @@ def test_plan_puts_early_tests_first_and_shares_the_spare_cycles():
     part = search.edges[0]
     for edge in EDGES:
         part[edge] = closed(57, 57.5)
-    part["fine", "early"] = Bracket(inside=21 * PS, outside=22 * PS, span=1 * PS)
-    part["fine", "late"] = Bracket(inside=20 * PS, outside=21 * PS, span=1 * PS)
+    part["fine", "early"] = Bracket(inside=21 * PS, outside=22 * PS, centre=21 * PS)
+    part["fine", "late"] = Bracket(inside=20 * PS, outside=21 * PS, centre=21 * PS)
     plan = search.plan(0)
     assert plan == pytest.approx([-21.6667 * PS, -21.3333 * PS, 20.3333 * PS, 20.6667 * PS], abs=1e-3 * PS)
