@@ -405,11 +405,16 @@ class WindowSearch:
         self.flips = [{(tap, kind): FlipBracket(centre=NOMINAL_FLIPS[kind], reach=NOMINAL_REACH["fine"])
                        for tap in TAPS for kind in TAP_KINDS} for _ in cells]
         self.skew = [0.0] * len(cells)
+        self.skew_known = False
         self.rounds = 0
         self.cpu = 0.0
 
-    def start_near(self, nominal, nominal_flips):
-        """Halve every edge and flip time within reach of the nominal part's, starting at the nominal one."""
+    def start_near(self, nominal, nominal_flips, skew):
+        """Halve every edge and flip time within reach of the nominal part's, starting at the nominal one.
+
+        Every seed takes the nominal part's pin skew, which its window runs then need not measure.
+        """
+        self.skew, self.skew_known = [skew] * len(self.cells), True
         for part in self.edges:
             for edge, bracket in part.items():
                 bracket.centre, bracket.reach = (nominal[edge].inside + nominal[edge].outside) / 2, SEED_REACH
@@ -439,9 +444,10 @@ class WindowSearch:
     def plan(self, number):
         """Errors of one part's next run: the early tests, then the late tests, each in rising order.
 
-        The first run puts a zero error cycle between them, which gives the skew of the part's pins.
+        The first run puts a zero error cycle between them, which gives the skew of the part's pins,
+        unless that skew is known.
         """
-        zero = [0.0] if self.rounds == 1 else []
+        zero = [0.0] if self.rounds == 1 and not self.skew_known else []
         open_edges = [(edge, bracket) for edge, bracket in self.edges[number].items() if not bracket.done()]
         counts = {edge: 1 for edge, _ in open_edges}
 
@@ -507,7 +513,7 @@ class WindowSearch:
             errors, inside = cycle_results(columns["time"], *(columns[f"v({kind}{slot})"]
                                                               for kind in ("ref", "fb", "fine", "coarse")),
                                            self.setup.vdd, self.period, cycles)
-            if self.rounds == 1:
+            if self.rounds == 1 and not self.skew_known:
                 zero = len(plans[slot]) - 1 - sum(error > 0 for error in plans[slot])
                 if not (inside["fine"][zero] and inside["coarse"][zero]):
                     raise SearchError(f"part {number} is outside a window at {errors[zero] * 1e12:.2f} ps, "
@@ -854,8 +860,9 @@ def main():
         names, texts = seeded_cells(setup.cells, range(1, seeds + 1), sigma_vt)
         # keep each seed's copy in its own decks, and the other decks free of them all
         (setup.folder / "seeded.spice").write_text("\n".join(texts) + "\n")
+        nominal_skew = search.skew[0]
         search = WindowSearch(setup, names, period, "seeds", definitions=dict(zip(names, texts)))
-        search.start_near(nominal, nominal_flips)
+        search.start_near(nominal, nominal_flips, nominal_skew)
         edges = search.run()
         print(f"{seeds} seeds bracketed in {search.rounds} runs, {search.cpu:.0f} s", flush=True)
         for seed, part in zip(range(1, seeds + 1), edges):

@@ -359,9 +359,10 @@ def test_start_near_tests_each_seed_at_the_nominal_edge():
     runner = idle_search(2)
     nominal = part((17.0, 17.5), (18.0, 18.5), (45.0, 45.5), (46.0, 46.5))
     flips = {key: FlipBracket(passed=12 * PS, held=12.5 * PS) for key in runner.flips[0]}
-    runner.start_near(nominal, flips)
+    runner.start_near(nominal, flips, 0.3 * PS)
     runner.rounds = 1
-    assert runner.plan(1) == pytest.approx(np.array([-45.25, -17.25, 0, 18.25, 46.25]) * PS, abs=1e-3 * PS)
+    assert runner.plan(1) == pytest.approx(np.array([-45.25, -17.25, 18.25, 46.25]) * PS, abs=1e-3 * PS)
+    assert runner.skew == pytest.approx([0.3 * PS, 0.3 * PS])
     third = SEED_REACH / 3 / PS
     assert runner.tap_plan(1, 4)["tap4"] == pytest.approx(np.array([12.25 - third, 12.25 - third, 12.25 + third,
                                                                     12.25 + third]) * PS, abs=1e-3 * PS)
@@ -424,6 +425,21 @@ def test_read_narrows_every_edge_and_takes_the_skew_from_the_zero_cycle(tmp_path
     assert rise.held == pytest.approx(12 * PS, abs=0.05 * PS)
     assert fall.passed == pytest.approx(15 * PS, abs=0.05 * PS)
     assert fall.held == pytest.approx(25 * PS, abs=0.05 * PS)
+
+
+def test_read_keeps_a_known_skew_without_a_zero_cycle(tmp_path):
+    runner = idle_search(1)
+    runner.skew, runner.skew_known, runner.rounds = [0.3 * PS], True, 1
+    plan = [-46.5 * PS, -16.5 * PS, 17.5 * PS, 45.5 * PS]
+    time, ref, fb, fine, coarse = waves(np.array(plan) / PS, [0, VDD, 0, 0], [0, VDD, VDD, VDD])
+    data = tmp_path / "test_1.data"
+    table, header = with_taps(time, [time, ref, fb, fine, coarse], ["time", "v(ref0)", "v(fb0)", "v(fine0)",
+                                                                    "v(coarse0)"], [5.0, 25.0, 15.0, 15.0])
+    np.savetxt(data, table, header=header, comments="")
+    runner.read(data, [0], [plan], [plan])
+    assert runner.skew == [0.3 * PS]
+    assert runner.edges[0]["fine", "late"].outside == pytest.approx(17.5 * PS, abs=0.05 * PS)
+    assert runner.edges[0]["coarse", "early"].outside == pytest.approx(46.5 * PS, abs=0.05 * PS)
 
 
 def test_read_refuses_a_part_outside_at_zero_error(tmp_path):
