@@ -5,7 +5,7 @@ import math
 import resource
 import sys
 import time as clock
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -44,13 +44,12 @@ START = 200e-12
 SAMPLE_AT = 0.95
 DECIDED = 0.25
 
-# Every window edge and flip time is bracketed to 0.5 ps, by halving within a reach of the value
-# expected: the nominal part's own for a seed, and for the nominal part the middle of the values
-# seen over the corners. An edge within eight strides of the nominal one closes in four runs of one
-# test each. Where a bound comes within a stride of the reach's end, the end is tested, and the
-# reach grows by half once a bound lies there. A run costs about one cycle more than its tests for
-# its settling, so one test an edge a run costs the fewest cycles. The stride stays just under the
-# resolution, since the errors at the pins differ from the planned ones by a few fs.
+# Every window edge and flip time is bracketed to 0.5 ps by halving within a reach of the value
+# expected, which is the nominal part's for a seed and the middle of the corners' values for the
+# nominal part. A seed's edge within eight strides of the nominal one closes in four runs of one
+# test each, which costs fewer cycles than more tests a run in fewer runs. A bound at the end of
+# the reach has the end tested and then the reach doubled. The stride stays just under the
+# resolution, because the errors at the pins differ from the planned ones by a few fs.
 RESOLUTION = 0.5e-12
 STRIDE = 0.49e-12
 NOMINAL_EDGES = {"fine": 22.5e-12, "coarse": 59.5e-12}
