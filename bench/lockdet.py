@@ -5,7 +5,7 @@ import math
 import resource
 import sys
 import time as clock
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -32,8 +32,9 @@ MAX_STEP = 2e-12
 PATH_STEPS = (2e-12, 1e-12)
 
 # Every node starts at zero, and an fb edge 26 ps in was seen to find the delay chains still
-# settling. The first ref edge comes 300 ps in, so fb's first edge comes 175 ps in or later.
-START = 300e-12
+# settling. The first ref edge comes 200 ps in, so fb's first edge comes 75 ps in or later. With
+# the first ref edge at 150 ps and fb 70 ps early, every output edge kept its time against 300 ps.
+START = 200e-12
 
 # A decision is read 0.95 T after its ref edge, while the output latch is transparent. A sampler
 # clocked within a fraction of a ps of its window edge can still be resolving then, and such a
@@ -43,13 +44,18 @@ START = 300e-12
 SAMPLE_AT = 0.95
 DECIDED = 0.25
 
-# Every window edge is bracketed to 0.5 ps. A nominal search starts from two guesses a window, and
-# a seed from one guess at the nominal edge, stepping 1 ps out or back from there.
+# Every window edge and flip time is bracketed to 0.5 ps by halving within a reach of the value
+# expected, which is the nominal part's for a seed and the middle of the corners' values for the
+# nominal part. A seed's edge within eight strides of the nominal one closes in four runs of one
+# test each, which costs fewer cycles than more tests a run in fewer runs. A bound at the end of
+# the reach has the end tested and then the reach doubled. The stride stays just under the
+# resolution, because the errors at the pins differ from the planned ones by a few fs.
 RESOLUTION = 0.5e-12
-NOMINAL_SPAN = 8e-12
-NOMINAL_GUESSES = {"fine": (12e-12, 24e-12), "coarse": (40e-12, 70e-12)}
-SEED_SPAN = 1e-12
-MAX_ROUNDS = 12
+STRIDE = 0.49e-12
+NOMINAL_EDGES = {"fine": 22.5e-12, "coarse": 59.5e-12}
+NOMINAL_REACH = {"fine": 8 * STRIDE, "coarse": 16 * STRIDE}
+SEED_REACH = 8 * STRIDE
+MAX_ROUNDS = 16
 LARGEST_ERROR = 0.4
 
 # A run has four cycles or more, since every cycle also moves the flip time tests. Where a part has
@@ -97,12 +103,9 @@ SAMPLER = {"tap2": "h2_q", "tap4": "h4_q"}
 
 # The harmonic samplers' flip times ride in the window runs: every even cycle moves each tap's
 # rising edge near the ref edge and every odd one its falling edge, so a tap runs at half the
-# clock. The test edges are as slow as a line stage's. Flip times are bracketed to 0.5 ps from
-# a nominal guess, and a seed from one step either side of the nominal flip time.
+# clock. The test edges are as slow as a line stage's.
 TAP_EDGE = 30e-12
-FLIP_GUESS = 5e-12
-FLIP_SPAN = 20e-12
-FLIP_SEED_SPAN = 1.5e-12
+NOMINAL_FLIPS = {"rise": 6.5e-12, "fall": 10e-12}
 LARGEST_SKEW = 0.3
 
 
@@ -114,6 +117,36 @@ class HarmonicError(ValueError):
     pass
 
 
+def reached(low, high, centre, reach):
+    """The part of (low, high) to split next, within reach of the centre, and the reach.
+
+    Where a bound comes within a stride of the reach's end, the part is widened so that the end is
+    tested next. Once a bound lies at the end, the reach doubles until it passes the bound and the
+    new end is tested, so that a far edge costs a few runs more rather than a search over the gap.
+    """
+    tested = 0.1 * STRIDE
+    start, end = max(low, centre - reach), min(high, centre + reach)
+    if end - start > STRIDE + tested or (start == low and end == high):
+        return start, end, reach
+
+    # low bound near the end of reach above
+    if end < high:
+        if low < centre + reach - tested:
+            return start, 2 * end - start, reach
+        while centre + reach < low + STRIDE:
+            reach *= 2
+        end = min(high, centre + reach)
+        return (low, high, reach) if end == high else (low, 2 * end - low, reach)
+
+    # high bound near the end of reach below
+    if high > centre - reach + tested:
+        return 2 * start - end, end, reach
+    while centre - reach > high - STRIDE:
+        reach *= 2
+    start = max(low, centre - reach)
+    return (low, high, reach) if start == low else (2 * start - high, high, reach)
+
+
 @dataclass
 class Bracket:
     """One window edge in |e|: the largest |e| seen inside and the smallest seen outside."""
@@ -121,8 +154,7 @@ class Bracket:
     inside: float = 0.0
     outside: float | None = None
     centre: float = 0.0
-    span: float = NOMINAL_SPAN
-    guesses: list = field(default_factory=list)
+    reach: float = SEED_REACH
 
     def add(self, error, is_inside):
         error = abs(error)
@@ -137,30 +169,15 @@ class Bracket:
     def done(self):
         return self.outside is not None and self.outside - self.inside <= RESOLUTION * (1 + 1e-9)
 
-    def halving(self):
-        """True once the bracket is narrowed by splitting it rather than by steps."""
-        return (not self.guesses and self.outside is not None
-                and self.outside - self.inside <= 2 * self.span)
-
     def next_points(self, count=1):
-        """The |e| to try next: the first guesses, then a step from the bound nearer the centre, then count
-        points that split the bracket evenly.
+        """count |e| to try next, splitting the bracket evenly within reach of the centre.
 
-        The other window's tests bound this edge as well, far from it, so a wide bracket is narrowed
-        by steps that double from the bound nearer the expected edge.
+        The other window's tests bound this edge as well, far from it, so the reach keeps the
+        first tests near the expected edge.
         """
-        if self.guesses:
-            points, self.guesses = self.guesses, []
-            return points
         outside = math.inf if self.outside is None else self.outside
-        if self.halving():
-            return list(np.linspace(self.inside, outside, count + 2)[1:-1])
-        if self.centre - self.inside <= outside - self.centre:
-            point = self.inside + self.span
-        else:
-            point = outside - self.span
-        self.span *= 2
-        return [point]
+        low, high, self.reach = reached(self.inside, outside, self.centre, self.reach)
+        return list(np.linspace(low, high, count + 2)[1:-1])
 
 
 @dataclass
@@ -169,8 +186,8 @@ class FlipBracket:
 
     passed: float | None = None
     held: float | None = None
-    centre: float = FLIP_GUESS
-    span: float = FLIP_SPAN
+    centre: float = 0.0
+    reach: float = SEED_REACH
 
     def add(self, skew, has_passed):
         if has_passed:
@@ -190,20 +207,13 @@ class FlipBracket:
         return (self.passed + self.held) / 2
 
     def next_points(self, count):
-        """count skews to try: spread over the bracket, or stepping out from its one known side."""
+        """count skews to try, splitting the bracket evenly within reach of the centre."""
         if count < 1:
             return []
-        if self.passed is not None and self.held is not None:
-            return list(np.linspace(self.passed, self.held, count + 2)[1:-1])
-        steps = self.span * np.arange(1, count + 1)
-        if self.passed is None and self.held is None:
-            points = list(self.centre + self.span * np.linspace(-1, 1, count)) if count > 1 else [self.centre]
-        elif self.passed is not None:
-            points = list(self.passed + steps)
-        else:
-            points = list(self.held - steps)
-        self.span *= count + 1
-        return points
+        low = -math.inf if self.passed is None else self.passed
+        high = math.inf if self.held is None else self.held
+        low, high, self.reach = reached(low, high, self.centre, self.reach)
+        return list(np.linspace(low, high, count + 2)[1:-1])
 
 
 def tap_source(skews, period, vdd):
@@ -244,8 +254,11 @@ def fb_source(errors, period, vdd):
     return "pwl(0 0 " + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
 
 
-def window_deck(instances, vdd, period, data):
-    """One seeded copy of the cell per instance (cell, fb errors, tap skews), each with its own 50 ohm sources."""
+def window_deck(instances, vdd, period, data, definitions=None):
+    """One seeded copy of the cell per instance (cell, fb errors, tap skews), each with its own 50 ohm sources.
+
+    definitions holds the text of each cell that the shared cell file lacks.
+    """
     cycles = {len(errors) for _, errors, _ in instances} | {len(skews) for *_, taps in instances
                                                              for skews in taps.values()}
     if len(cycles) != 1:
@@ -272,8 +285,11 @@ def window_deck(instances, vdd, period, data):
         ]
         probes += [f"v(ref{number})", f"v(fb{number})", f"v(fine{number})", f"v(coarse{number})"]
         probes += [f"v({tap}{number})" for tap in TAPS] + [f"v(x{number}.{SAMPLER[tap]})" for tap in TAPS]
-    lines = ["Vdd vdd 0 {vdd}", *lines, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             f"tran 1p {stop:.5e} 0 {MAX_STEP:.0e} uic", f"wrdata {data} {' '.join(probes)}", ".endc"]
+    definitions = definitions or {}
+    texts = [definitions[cell] for cell in dict.fromkeys(cell for cell, _, _ in instances) if cell in definitions]
+    lines = [*texts, "Vdd vdd 0 {vdd}", *lines, ".control", "set num_threads=1", "set wr_singlescale",
+             "set wr_vecnames", f"save {' '.join(probes)}", f"tran 1p {stop:.5e} 0 {MAX_STEP:.0e} uic",
+             f"wrdata {data} {' '.join(probes)}", ".endc"]
     return "\n".join(lines)
 
 
@@ -380,24 +396,30 @@ def deck_groups(lengths, size):
 class WindowSearch:
     """Brackets the four window edges and the harmonic samplers' flip times of several parts at once."""
 
-    def __init__(self, setup, cells, period, name, group=GROUP):
+    def __init__(self, setup, cells, period, name, group=GROUP, definitions=None):
         self.setup, self.cells, self.period, self.name, self.group = setup, cells, period, name, group
-        self.edges = [{edge: Bracket(centre=sum(NOMINAL_GUESSES[edge[0]]) / 2,
-                                     guesses=list(NOMINAL_GUESSES[edge[0]])) for edge in EDGES} for _ in cells]
-        self.flips = [{(tap, kind): FlipBracket() for tap in TAPS for kind in TAP_KINDS} for _ in cells]
+        self.definitions = definitions or {}
+        self.edges = [{edge: Bracket(centre=NOMINAL_EDGES[edge[0]], reach=NOMINAL_REACH[edge[0]]) for edge in EDGES}
+                      for _ in cells]
+        self.flips = [{(tap, kind): FlipBracket(centre=NOMINAL_FLIPS[kind], reach=NOMINAL_REACH["fine"])
+                       for tap in TAPS for kind in TAP_KINDS} for _ in cells]
         self.skew = [0.0] * len(cells)
+        self.skew_known = False
         self.rounds = 0
         self.cpu = 0.0
 
-    def start_near(self, nominal, nominal_flips):
-        """Begin each edge with one test at the nominal part's edge, and each flip time around the nominal one."""
+    def start_near(self, nominal, nominal_flips, skew):
+        """Halve every edge and flip time within reach of the nominal part's, starting at the nominal one.
+
+        Every seed takes the nominal part's pin skew, which its window runs then need not measure.
+        """
+        self.skew, self.skew_known = [skew] * len(self.cells), True
         for part in self.edges:
             for edge, bracket in part.items():
-                middle = (nominal[edge].inside + nominal[edge].outside) / 2
-                bracket.centre, bracket.span, bracket.guesses = middle, SEED_SPAN, [middle]
+                bracket.centre, bracket.reach = (nominal[edge].inside + nominal[edge].outside) / 2, SEED_REACH
         for part in self.flips:
             for key, bracket in part.items():
-                bracket.centre, bracket.span = nominal_flips[key].value(), FLIP_SEED_SPAN
+                bracket.centre, bracket.reach = nominal_flips[key].value(), SEED_REACH
 
     def open(self, number):
         return not (all(bracket.done() for bracket in self.edges[number].values())
@@ -421,17 +443,17 @@ class WindowSearch:
     def plan(self, number):
         """Errors of one part's next run: the early tests, then the late tests, each in rising order.
 
-        The first run puts a zero error cycle between them, which gives the skew of the part's pins.
+        The first run puts a zero error cycle between them, which gives the skew of the part's pins,
+        unless that skew is known.
         """
-        zero = [0.0] if self.rounds == 1 else []
+        zero = [0.0] if self.rounds == 1 and not self.skew_known else []
         open_edges = [(edge, bracket) for edge, bracket in self.edges[number].items() if not bracket.done()]
         counts = {edge: 1 for edge, _ in open_edges}
 
-        # share the cycles of a short run among the brackets being split
-        halving = [edge for edge, bracket in open_edges if bracket.halving()]
+        # share the cycles of a short run among the open brackets
         for turn in range(MIN_CYCLES - len(open_edges) - len(zero)):
-            if halving:
-                counts[halving[turn % len(halving)]] += 1
+            if open_edges:
+                counts[open_edges[turn % len(open_edges)][0]] += 1
         tests = []
         for (window, side), bracket in open_edges:
             tests += [SIGN[side] * point for point in bracket.next_points(counts[window, side])]
@@ -462,7 +484,7 @@ class WindowSearch:
         taps = [self.tap_plan(number, cycles) for number in numbers]
         data = self.setup.folder / f"{label}.data"
         cells = [self.cells[number] for number in numbers]
-        deck = window_deck(list(zip(cells, sources, taps)), self.setup.vdd, self.period, data)
+        deck = window_deck(list(zip(cells, sources, taps)), self.setup.vdd, self.period, data, self.definitions)
         self.setup.run(label, title, deck, parents=False)
         self.cpu += self.setup.cpu_seconds
         print(f"  {label}: {len(numbers)} parts, {cycles} cycles, {self.setup.cpu_seconds:.1f} s", flush=True)
@@ -490,7 +512,7 @@ class WindowSearch:
             errors, inside = cycle_results(columns["time"], *(columns[f"v({kind}{slot})"]
                                                               for kind in ("ref", "fb", "fine", "coarse")),
                                            self.setup.vdd, self.period, cycles)
-            if self.rounds == 1:
+            if self.rounds == 1 and not self.skew_known:
                 zero = len(plans[slot]) - 1 - sum(error > 0 for error in plans[slot])
                 if not (inside["fine"][zero] and inside["coarse"][zero]):
                     raise SearchError(f"part {number} is outside a window at {errors[zero] * 1e12:.2f} ps, "
@@ -835,11 +857,11 @@ def main():
 
         # seeded windows
         names, texts = seeded_cells(setup.cells, range(1, seeds + 1), sigma_vt)
+        # keep each seed's copy in its own decks, and the other decks free of them all
         (setup.folder / "seeded.spice").write_text("\n".join(texts) + "\n")
-        setup.cells += "\n" + "\n".join(texts) + "\n"
-        (setup.folder / "cells.spice").write_text(setup.cells)
-        search = WindowSearch(setup, names, period, "seeds")
-        search.start_near(nominal, nominal_flips)
+        nominal_skew = search.skew[0]
+        search = WindowSearch(setup, names, period, "seeds", definitions=dict(zip(names, texts)))
+        search.start_near(nominal, nominal_flips, nominal_skew)
         edges = search.run()
         print(f"{seeds} seeds bracketed in {search.rounds} runs, {search.cpu:.0f} s", flush=True)
         for seed, part in zip(range(1, seeds + 1), edges):
