@@ -1,6 +1,7 @@
 """Spine duty cycle with mismatch"""
 
 import argparse
+import re
 import resource
 import sys
 import time as clock
@@ -144,6 +145,49 @@ def seeded_path(text, seed, sigma_vt):
 
 
 NOMINAL = {"rx_in": "rx", "vcdl": "vcdl", "obuf": "obuf", "rx_fb": "rx"}
+
+# Device groups for a hand run that seeds one group alone (--group), each a part of the path and a
+# pattern of device names. The spine's duty does not see the feedback receiver.
+GROUPS = {
+    "receiver": ("rx_in", r"n"),
+    "pullups": ("stage", r"nup$"),
+    "inputs": ("stage", r"ndn$"),
+    "footers": ("stage", r"nstarve$"),
+    "keepers": ("stage", r"nkeep$"),
+    "switches": ("stage", r"nsw\d$"),
+    "taps": ("vcdl", r"n"),
+    "gate": ("obuf", r"na[pn]\d$"),
+    "taper": ("obuf", r"nt\d[pn]$"),
+    "enable": ("obuf", r"n(?!a[pn]\d$|t\d[pn]$)"),
+}
+COPY = re.compile(r"^(rx_in|rx_fb|vcdl|obuf)_s\d+(_xs\d+)?$", re.I)
+DRAW = re.compile(r"\s+delvtrand=\S+", re.I)
+
+
+def only_group(definitions, group):
+    """Seeded path definitions with the draws of every device outside one group of GROUPS removed."""
+    if group not in GROUPS:
+        raise DutyError(f"no device group {group}; the groups are {', '.join(GROUPS)}")
+    part, pattern = GROUPS[group]
+    blocks, kept, name = [], 0, None
+    for line in definitions.split("\n"):
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            match = COPY.match(words[1])
+            if not match:
+                raise DutyError(f"{words[1]} is not a seeded copy of a path part")
+            name = "stage" if match.group(2) else match.group(1).lower()
+        elif words[:1] and words[0].lower() == ".ends":
+            name = None
+        elif name is not None and DRAW.search(line.split("$")[0]):
+            if name == part and re.match(pattern, words[0], re.I):
+                kept += 1
+            else:
+                line = DRAW.sub("", line, count=1)
+        blocks.append(line)
+    if not kept:
+        raise DutyError(f"group {group} matches no device of the path")
+    return "\n".join(blocks)
 
 
 # decks
@@ -387,13 +431,13 @@ def search(setup, levels, frequencies=FREQUENCIES, timing=FULL):
     return points, cpu
 
 
-def duty_path(setup, frequency, band, vctrl, seeds, sigma_vt, text=None, timing=FULL):
+def duty_path(setup, frequency, band, vctrl, seeds, sigma_vt, text=None, timing=FULL, group=None):
     """Figures of the nominal path and of every seed at one frequency, band and vctrl, one path a deck."""
     text = cell_text(setup) if text is None else text
     cases, definitions = {"nominal": (NOMINAL, band, vctrl)}, {}
     for seed in seeds:
         cells, names = seeded_path(text, seed, sigma_vt)
-        definitions[f"s{seed}"] = cells
+        definitions[f"s{seed}"] = cells if group is None else only_group(cells, group)
         cases[f"s{seed}"] = (names, band, vctrl)
     columns, cpu = held_runs(setup, f"duty_{label(frequency)}",
                              f"spine duty with mismatch, {frequency / 1e9:g} GHz, band {band}",
@@ -404,7 +448,7 @@ def duty_path(setup, frequency, band, vctrl, seeds, sigma_vt, text=None, timing=
             "cpu_seconds": cpu}
 
 
-def measure_duty(setup, seeds, sigma_vt):
+def measure_duty(setup, seeds, sigma_vt, group=None):
     """Lock points, then the duty of every seed at each frequency."""
     levels = delay_range.levels(setup)
     points, cpu = search(setup, levels, timing=SHORT)
@@ -412,7 +456,7 @@ def measure_duty(setup, seeds, sigma_vt):
     for frequency in FREQUENCIES:
         band, vctrl = points[frequency]
         print(f"  {frequency / 1e9:g} GHz: band {band}, vctrl {vctrl * 1e3:.1f} mV", flush=True)
-        result = duty_path(setup, frequency, band, vctrl, seeds, sigma_vt, timing=SHORT)
+        result = duty_path(setup, frequency, band, vctrl, seeds, sigma_vt, timing=SHORT, group=group)
         cpu += result["cpu_seconds"]
         results[frequency] = {"band": band, "vctrl": vctrl, **result}
     return results, cpu
@@ -422,15 +466,18 @@ def main():
     parser = argparse.ArgumentParser(description="Spine duty cycle over the mismatch seeds at one corner.")
     parser.add_argument("--corner", default="tt", help="corner for a hand run (signoff sets its own)")
     parser.add_argument("--folder", help="run folder for a hand run")
+    parser.add_argument("--group", choices=GROUPS, help="seed this device group alone, for a hand run")
     args = parser.parse_args()
     setup = Setup(args.folder, args.corner)
     sigma_vt, count = mismatch_settings(setup.corner)
     print(f"duty bench at {setup.corner}, {setup.vdd} V, {setup.temp} C, {count} seeds, "
           f"sigma_vt = {sigma_vt * 1e3:.1f} mV, in {setup.folder}", flush=True)
+    if args.group:
+        print(f"seeding the {args.group} group alone", flush=True)
 
     # lock points and duty per frequency
     print("band search of the nominal path", flush=True)
-    results, _ = measure_duty(setup, range(count), sigma_vt)
+    results, _ = measure_duty(setup, range(count), sigma_vt, args.group)
     for frequency, result in results.items():
         suffix = label(frequency)
         duties = [figures["duty_pct"] for figures in result["seeds"]]

@@ -70,18 +70,23 @@ Nholdn gate in latch vss nmos_rvt l=20n nfin=1 $ feedback, closed while the line
 Nholdp gate clk_n latch vdd pmos_rvt l=20n nfin=1 $ feedback, closed while the line is high
 
 * line and latched enable
-Nap1 and_n in vdd vdd pmos_rvt l=20n nfin=3 $ drives the first taper stage
-Nap2 and_n gate vdd vdd pmos_rvt l=20n nfin=3 $ drives the first taper stage
-Nan1 and_n in an1 vss nmos_rvt l=20n nfin=6 $ series pair, twice the PMOS
-Nan2 an1 gate vss vss nmos_rvt l=20n nfin=6 $ series pair, twice the PMOS
+* The line's input stage takes the receiver's fast edges, so its rise comes about 25 ps early at
+* 2.0 GHz and the line's high pulse ends 5 % of its delay short. The gate trips low to win that
+* back on the line's slow starved fall, which scales with the line's delay, and holds the spine
+* within 0.6 points of 50 % at 2.0 and 3.2 GHz.
+Nap1 and_n in vdd vdd pmos_rvt l=20n nfin=1 m=2 $ weak, so the gate trips low on the line's fall; two one-fin repeats for matching, since the trip point sits on a slow edge
+Nap2 and_n gate vdd vdd pmos_rvt l=20n nfin=3 $ off while the spine runs
+Nan1 and_n in an1 vss nmos_rvt l=20n nfin=1 m=7 $ series pair, 3.5 times the PMOS for the low trip point; seven one-fin repeats for matching
+Nan2 an1 gate vss vss nmos_rvt l=20n nfin=1 m=7 $ series pair, 3.5 times the PMOS for the low trip point; seven one-fin repeats for matching
 
 * taper to the spine
-Nt1p t1 and_n vdd vdd pmos_rvt l=20n nfin=6 $ taper about 3.5
-Nt1n t1 and_n vss vss nmos_rvt l=20n nfin=6 $ taper about 3.5
-Nt2p t2_n t1 vdd vdd pmos_rvt l=20n nfin=20 $ taper about 3.5
-Nt2n t2_n t1 vss vss nmos_rvt l=20n nfin=20 $ taper about 3.5
-Nt3p out t2_n vdd vdd pmos_rvt l=20n nfin=72 $ 100 fF spine, 26 ps 20-80 % at tt
-Nt3n out t2_n vss vss nmos_rvt l=20n nfin=72 $ 100 fF spine, 26 ps 20-80 % at tt
+* One-fin repeats, so that each stage's threshold error is averaged.
+Nt1p t1 and_n vdd vdd pmos_rvt l=20n nfin=1 m=6 $ taper about 3.5; six repeats
+Nt1n t1 and_n vss vss nmos_rvt l=20n nfin=1 m=6 $ taper about 3.5; six repeats
+Nt2p t2_n t1 vdd vdd pmos_rvt l=20n nfin=1 m=20 $ taper about 3.5; 20 repeats
+Nt2n t2_n t1 vss vss nmos_rvt l=20n nfin=1 m=20 $ taper about 3.5; 20 repeats
+Nt3p out t2_n vdd vdd pmos_rvt l=20n nfin=1 m=72 $ 100 fF spine, 26 ps 20-80 % at tt; 72 repeats
+Nt3n out t2_n vss vss nmos_rvt l=20n nfin=1 m=72 $ 100 fF spine, 26 ps 20-80 % at tt; 72 repeats
 
 Cw_clk_n clk_n vss {cwire}
 Cw_clk clk vss {cwire}

@@ -340,3 +340,62 @@ def test_edge_split_refuses_a_run_that_ends_before_the_last_feedback_fall():
     cut = time < end
     with pytest.raises((DutyError, MeasureError)):
         edge_split(time[cut], ref[cut], fb[cut], VDD / 2, PERIOD, 2)
+
+
+PATH_CELLS = """* Test path
+.subckt rx in out vdd vss
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=1 m=4
+Nn1 mid in vss vss nmos_rvt l=20n nfin=1 m=4
+.ends
+.subckt vcdl_stage in out vdd vss
+Nup out in vdd vdd pmos_rvt l=20n nfin=1 m=16
+Nstarve out in vss vss nmos_lvt l=40n nfin=1 m=36
+.ends
+.subckt vcdl in out vdd vss
+Xs1 in mid vdd vss vcdl_stage
+Xs2 mid out vdd vss vcdl_stage
+Np2a tap_n mid vdd vdd pmos_rvt l=20n nfin=1
+.ends
+.subckt obuf in out vdd vss
+Nap1 and_n in vdd vdd pmos_rvt l=20n nfin=1 m=2
+Nt1p out and_n vdd vdd pmos_rvt l=20n nfin=1 m=6
+Ns1mn en clk s1m vss nmos_rvt l=20n nfin=1
+.ends
+"""
+
+
+def seeded_devices(text):
+    """(subcircuit, device) of every line that keeps a draw."""
+    found, block = [], None
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            block = words[1]
+        elif "delvtrand=" in line:
+            found.append((block, words[0]))
+    return found
+
+
+def test_only_group_keeps_the_draws_of_one_group():
+    cells, _ = duty.seeded_path(PATH_CELLS, 2, 0.015)
+    assert len(seeded_devices(cells)) == 12
+    assert seeded_devices(duty.only_group(cells, "pullups")) == [("vcdl_s2_xs1", "Nup"), ("vcdl_s2_xs2", "Nup")]
+    assert seeded_devices(duty.only_group(cells, "footers")) == [("vcdl_s2_xs1", "Nstarve"), ("vcdl_s2_xs2", "Nstarve")]
+    assert seeded_devices(duty.only_group(cells, "receiver")) == [("rx_in_s2", "Np1"), ("rx_in_s2", "Nn1")]
+    assert seeded_devices(duty.only_group(cells, "taps")) == [("vcdl_s2", "Np2a")]
+    assert seeded_devices(duty.only_group(cells, "gate")) == [("obuf_s2", "Nap1")]
+    assert seeded_devices(duty.only_group(cells, "taper")) == [("obuf_s2", "Nt1p")]
+    assert seeded_devices(duty.only_group(cells, "enable")) == [("obuf_s2", "Ns1mn")]
+    kept = duty.only_group(cells, "gate")
+    assert [line for line in kept.split("\n") if line.startswith("Nap1")] == \
+        [line for line in cells.split("\n") if line.startswith("Nap1")]
+
+
+def test_only_group_fails_on_an_unknown_or_empty_group():
+    cells, _ = duty.seeded_path(PATH_CELLS, 2, 0.015)
+    with pytest.raises(DutyError):
+        duty.only_group(cells, "nokit")
+    with pytest.raises(DutyError):
+        duty.only_group(cells, "keepers")
+    with pytest.raises(DutyError):
+        duty.only_group(cells.replace("obuf_s2", "other_s2"), "gate")
