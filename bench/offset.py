@@ -628,8 +628,9 @@ def measure_end(setup, text, end, band, level, frequency, seeds, sigma_vt, jobs=
     where = in_folder(setup, end)
     print(f"{end}: band {band}, vctrl {level * 1e3:.1f} mV, {frequency / 1e9:.3f} GHz", flush=True)
 
-    # line's edge split of the same seeds
-    line = duty.duty_path(where, frequency, band, level, seeds, sigma_vt, duty.cell_text(where))
+    # line's edge split of the same seeds, on the duty bench's shorter runs, which read every split
+    # within 0.01 ps of the longer ones at ss
+    line = duty.duty_path(where, frequency, band, level, seeds, sigma_vt, duty.cell_text(where), duty.SHORT)
     splits = [figures["split"] for figures in line["seeds"]]
     print(f"  edge split {min(splits) * 1e12:+.2f} to {max(splits) * 1e12:+.2f} ps", flush=True)
 
