@@ -70,12 +70,13 @@ Nholdn gate in latch vss nmos_rvt l=20n nfin=1 $ feedback, closed while the line
 Nholdp gate clk_n latch vdd pmos_rvt l=20n nfin=1 $ feedback, closed while the line is high
 
 * line and latched enable
-* The line's input stage takes the receiver's fast edges, so its rise comes about 25 ps early at
-* 2.0 GHz and the line's high pulse ends 5 % of its delay short. The gate trips low to win that
-* back on the line's slow starved fall, which scales with the line's delay, and holds the spine
-* within 0.6 points of 50 % at 2.0 and 3.2 GHz.
+* The line's first stage takes the receiver's fast edges, so its rise is about 25 ps quicker than
+* that of a later stage, which waits on a slow starved fall, and the line's high pulse comes out
+* about 5 % of its delay short. The gate trips low to win that back on the line's slow fall, which
+* scales with the line's delay, and holds the spine's nominal duty within 1 point of 50 % at 2.0
+* and 3.2 GHz at every corner.
 Nap1 and_n in vdd vdd pmos_rvt l=20n nfin=1 m=2 $ weak, so the gate trips low on the line's fall; two one-fin repeats for matching, since the trip point sits on a slow edge
-Nap2 and_n gate vdd vdd pmos_rvt l=20n nfin=3 $ off while the spine runs
+Nap2 and_n gate vdd vdd pmos_rvt l=20n nfin=3 $ drives the first taper stage while the spine is gated off
 Nan1 and_n in an1 vss nmos_rvt l=20n nfin=1 m=7 $ series pair, 3.5 times the PMOS for the low trip point; seven one-fin repeats for matching
 Nan2 an1 gate vss vss nmos_rvt l=20n nfin=1 m=7 $ series pair, 3.5 times the PMOS for the low trip point; seven one-fin repeats for matching
 
