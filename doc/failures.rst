@@ -519,3 +519,6 @@ Leakage deck at ss
 
 Operating point of one seeded pump
    Seed 7010 of the spread run at tt found no operating point (gmin and source stepping both failed at ``xbias.pg``). The dummy switches ``Nswdu`` and ``Nswud`` have drain and source both on ``vctrl``, and their gate-to-channel current makes the matrix singular in the first iterations. With ``igcmod`` = 0 on the two dummies alone, in a scratch copy, the point converges. The circuit was kept, and the seeded decks now start from the nominal bias levels read at the end of power-up, which leaves seeds 7001 to 7009 unchanged to 1e-7.
+
+Spine duty with the new draws
+   With the multipliers the duty bench's seeds took new draws, and the lowest duty fell to 43.7% at tt against at least 45% (45.78% with the old draws). The nominal duty sat 2.1 to 2.7 points low at every corner, because the line's first stage rises on the receiver's fast edge while its later stages rise on slow starved falls, so the line's high pulse came out about 5% of its delay short (24 ps at 2.0 GHz, band 3, tt). The spread was about 2.2 points σ. Seeding one device group at a time (``bench/duty.py --group G``, hand runs at tt) gave the stage's eight-fin pull-up pair 1.5 points, the footers 1.0, the keepers, input devices and the driver's gate about 0.7 each, the taper 0.3 and the receiver 0.1. The stage's pull-up, input device and footers are now one-fin repeats (m = 16, 24 and 36, the same fins as before), and the driver's taper too, which leaves the line's delays as they were. The driver's gate trips low on the line's slow fall, which wins back a share that scales with the line's delay. σ is now about 1.1 points and the nominal duty 49.0% to 50.1%, and the duty bench gives 47.70% to 53.00% at tt, 48.33% to 52.69% at ss and 47.48% to 52.72% at ff (``signoff sim signoff/deskew.toml duty --corner C``, schematic). The footers are now the largest part (0.9 points at 2.0 GHz), and they can't be split further without more fins.
