@@ -29,6 +29,11 @@ WARM = 3
 HOLD = 2
 DROPPED = 2
 TAIL_PERIODS = 2.2
+# A band's ramp reads nothing above its last ramp cycle, since the short end lies 0.03 vdd below the
+# ramp's top and a cycle climbs at most 0.02 vdd, so it has no hold. Its last edges pass at the short
+# end's delay, under a period, so a shorter tail still lets the line empty.
+BAND_HOLD = 0
+BAND_TAIL_PERIODS = 1.5
 # A 2 ps largest step moves the band ends by under 0.2 ps against 1 ps and takes about a third
 # less CPU. A run that stops with a timestep too small is repeated at 1 ps.
 LINE_STEPS = (2e-12, 1e-12)
@@ -76,6 +81,8 @@ class Ramp:
     low: float
     high: float
     cycles: int
+    hold: int = HOLD
+    tail: float = TAIL_PERIODS
 
 
 def ramp_cycles(low, high, step):
@@ -86,7 +93,7 @@ def ramp_times(ramp):
     period = 1 / ramp.frequency
     start = QUIET + WARM * period
     stop = start + ramp.cycles * period
-    return start, stop, stop + HOLD * period
+    return start, stop, stop + ramp.hold * period
 
 
 def clock_pwl(frequency, cycles, vdd):
@@ -101,7 +108,7 @@ def clock_pwl(frequency, cycles, vdd):
 
 
 def stop_time(ramps):
-    return max(ramp_times(ramp)[2] + TAIL_PERIODS / ramp.frequency for ramp in ramps)
+    return max(ramp_times(ramp)[2] + ramp.tail / ramp.frequency for ramp in ramps)
 
 
 def line_deck(setup, ramps, data, largest_step=LINE_STEPS[0]):
@@ -112,7 +119,7 @@ def line_deck(setup, ramps, data, largest_step=LINE_STEPS[0]):
         name = ramp.name
         code = " ".join("vdd" if bit else "0" for bit in bits(ramp.band))
         start, stop, _ = ramp_times(ramp)
-        total = WARM + ramp.cycles + HOLD
+        total = WARM + ramp.cycles + ramp.hold
         lines += [
             f"Vclk_{name} src_{name} 0 pwl({clock_pwl(ramp.frequency, total, vdd)})",
             f"Rin_{name} src_{name} in_{name} 50",
@@ -161,7 +168,7 @@ def ramp_samples(time, ref, fb, ctl, ramp, level):
     The first warm-up edges are dropped, since the first edges run slow while the band plates charge.
     """
     period = 1 / ramp.frequency
-    total = WARM + ramp.cycles + HOLD
+    total = WARM + ramp.cycles + ramp.hold
     samples = {}
     for edge in ("rise", "fall"):
         starts = crossings(time, ref, level, edge)
@@ -603,7 +610,7 @@ def doubled_wire(header, factor=2.0):
 def band_ramp(name, band, period, at, vdd):
     low = at["long"] - RAMP_MARGIN * vdd
     high = at["short"] + RAMP_MARGIN * vdd
-    return Ramp(name, band, 1 / period, low, high, ramp_cycles(low, high, RAMP_STEP * vdd))
+    return Ramp(name, band, 1 / period, low, high, ramp_cycles(low, high, RAMP_STEP * vdd), BAND_HOLD, BAND_TAIL_PERIODS)
 
 
 def measure_range(setup, trips=None):
@@ -655,7 +662,7 @@ def measure_range(setup, trips=None):
     if samples["stall"] is None:
         raise RangeError(f"band {stall.band} loses edges at vctrl = 0 and 2.0 GHz")
     passed = samples["stall"]["rise"][1].size
-    if passed < stall.cycles + HOLD:
+    if passed < stall.cycles + stall.hold:
         raise RangeError(f"only {passed} edges passed band {stall.band} at vctrl = 0")
     figures["stall_ps"] = 1e12 * max(float(np.max(samples["stall"][edge][1])) for edge in ("rise", "fall"))
     return {**figures, "figures": figures, "short": [end["short"] for end in ends],
