@@ -31,9 +31,11 @@ DROPPED = 2
 TAIL_PERIODS = 2.2
 # A band's ramp reads nothing above its last ramp cycle, since the short end lies 0.03 vdd below the
 # ramp's top and a cycle climbs at most 0.02 vdd, so it has no hold. Its last edges pass at the short
-# end's delay, under a period, so a shorter tail still lets the line empty.
+# end's delay, under a period, so a shorter tail still lets the line empty. With two warm-up cycles
+# in place of three the band ends moved by under 0.01 ps at ff.
 BAND_HOLD = 0
 BAND_TAIL_PERIODS = 1.5
+BAND_WARM = 2
 # A 2 ps largest step moves the band ends by under 0.2 ps against 1 ps and takes about a third
 # less CPU. A run that stops with a timestep too small is repeated at 1 ps.
 LINE_STEPS = (2e-12, 1e-12)
@@ -83,6 +85,7 @@ class Ramp:
     cycles: int
     hold: int = HOLD
     tail: float = TAIL_PERIODS
+    warm: int = WARM
 
 
 def ramp_cycles(low, high, step):
@@ -91,7 +94,7 @@ def ramp_cycles(low, high, step):
 
 def ramp_times(ramp):
     period = 1 / ramp.frequency
-    start = QUIET + WARM * period
+    start = QUIET + ramp.warm * period
     stop = start + ramp.cycles * period
     return start, stop, stop + ramp.hold * period
 
@@ -119,7 +122,7 @@ def line_deck(setup, ramps, data, largest_step=LINE_STEPS[0]):
         name = ramp.name
         code = " ".join("vdd" if bit else "0" for bit in bits(ramp.band))
         start, stop, _ = ramp_times(ramp)
-        total = WARM + ramp.cycles + ramp.hold
+        total = ramp.warm + ramp.cycles + ramp.hold
         lines += [
             f"Vclk_{name} src_{name} 0 pwl({clock_pwl(ramp.frequency, total, vdd)})",
             f"Rin_{name} src_{name} in_{name} 50",
@@ -168,7 +171,7 @@ def ramp_samples(time, ref, fb, ctl, ramp, level):
     The first warm-up edges are dropped, since the first edges run slow while the band plates charge.
     """
     period = 1 / ramp.frequency
-    total = WARM + ramp.cycles + ramp.hold
+    total = ramp.warm + ramp.cycles + ramp.hold
     samples = {}
     for edge in ("rise", "fall"):
         starts = crossings(time, ref, level, edge)
@@ -321,17 +324,27 @@ def decision_groups(cases, size=DECISION_GROUP):
     return [{name: cases[name] for name in names[start:start + size]} for start in range(0, len(names), size)]
 
 
-def bisect(setup, cells, taps, cases, low, high, steps):
+def decision_key(volts):
+    """A vctrl rounded to 0.1 uV, so that the same grid point reached by another bracket matches."""
+    return round(volts * 1e7)
+
+
+def bisect(setup, cells, taps, cases, low, high, steps, known=None):
     """Trip point of every case by bisection of single decisions, each run one clock edge for its group of cases.
 
     Once a deck has stopped at a step, the later decks of the bisection start at the shorter one.
+    known maps a case to the decisions already made, by decision_key of vctrl, and takes the new ones;
+    a case is not run again at a vctrl where it has decided.
     """
     choices = list(DECISION_STEPS)
     low, high = dict(low), dict(high)
+    known = {} if known is None else known
     cpu = 0.0
-    groups = decision_groups(cases)
     for step in range(steps):
         middle = {name: (low[name] + high[name]) / 2 for name in cases}
+        pending = {name: case for name, case in cases.items()
+                   if decision_key(middle[name]) not in known.get(name, {})}
+        groups = decision_groups(pending) if pending else []
         outputs = {}
         for number, group in enumerate(groups, 1):
             label = "trips" if len(groups) == 1 else f"trips_{number}"
@@ -342,7 +355,7 @@ def bisect(setup, cells, taps, cases, low, high, steps):
             cpu += used
             choices = choices[choices.index(ran):]
             outputs |= read_values(text, [f"{kind}_{name}" for name in group for kind in ("out", "sense_n", "sense_p")])
-        for name, (seed, comparator) in cases.items():
+        for name, (seed, comparator) in pending.items():
             decided, sense = outputs[f"out_{name}"], outputs[f"sense_n_{name}"] - outputs[f"sense_p_{name}"]
             if not (decided < 0.2 * setup.vdd or decided > 0.8 * setup.vdd) or abs(sense) < 0.5 * setup.vdd:
                 raise MeasureError(f"comparator {name} gave {decided:.3f} V, no decision")
@@ -351,8 +364,10 @@ def bisect(setup, cells, taps, cases, low, high, steps):
             # than hold the latch's state from the start.
             if (sense < 0) != raised:
                 raise MeasureError(f"comparator {name} output does not follow its decision")
+            known.setdefault(name, {})[decision_key(middle[name])] = raised
+        for name, (seed, comparator) in cases.items():
             # win_hi rises above the trip point, win_lo below it
-            if (comparator == "hi") == raised:
+            if (comparator == "hi") == known[name][decision_key(middle[name])]:
                 high[name] = middle[name]
             else:
                 low[name] = middle[name]
@@ -364,18 +379,19 @@ def widening_bisect(setup, cells, taps, cases, centres, span, steps, bisector=bi
 
     Half the span in one step fewer ends on the same grid, since the whole span's second step only
     confirms that the trip lies inside the half. A case that ends in the outermost step of the half
-    is bisected again over the whole span.
+    is bisected again over the whole span, reusing the decisions of the half wherever the two meet.
     """
     narrow = span / 2
+    known = {}
     trips, cpu = bisector(setup, cells, taps, cases, {name: centres[name] - narrow for name in cases},
-                          {name: centres[name] + narrow for name in cases}, steps - 1)
+                          {name: centres[name] + narrow for name in cases}, steps - 1, known)
     reach = narrow * (1 - 0.5 ** (steps - 1)) - 1e-7
     outer = {name: case for name, case in cases.items() if abs(trips[name] - centres[name]) > reach}
     if outer:
         print(f"  {', '.join(outer)} at the edge of {narrow * 1e3:g} mV, bisected again over {span * 1e3:g} mV",
               flush=True)
         again, used = bisector(setup, cells, taps, outer, {name: centres[name] - span for name in outer},
-                               {name: centres[name] + span for name in outer}, steps)
+                               {name: centres[name] + span for name in outer}, steps, known)
         trips |= again
         cpu += used
     return trips, cpu
@@ -610,7 +626,8 @@ def doubled_wire(header, factor=2.0):
 def band_ramp(name, band, period, at, vdd):
     low = at["long"] - RAMP_MARGIN * vdd
     high = at["short"] + RAMP_MARGIN * vdd
-    return Ramp(name, band, 1 / period, low, high, ramp_cycles(low, high, RAMP_STEP * vdd), BAND_HOLD, BAND_TAIL_PERIODS)
+    return Ramp(name, band, 1 / period, low, high, ramp_cycles(low, high, RAMP_STEP * vdd),
+                BAND_HOLD, BAND_TAIL_PERIODS, BAND_WARM)
 
 
 def measure_range(setup, trips=None):

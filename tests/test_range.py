@@ -261,7 +261,7 @@ def test_line_deck_takes_its_largest_step():
 
 def ideal_bisector(true_trips, log):
     """A stand-in for bisect: comparators that trip exactly at true_trips, raised above it."""
-    def run(setup, cells, taps, cases, low, high, steps):
+    def run(setup, cells, taps, cases, low, high, steps, known=None):
         log.append((sorted(cases), steps))
         low, high = dict(low), dict(high)
         for _ in range(steps):
@@ -372,3 +372,29 @@ def test_bisect_refuses_a_missing_decision():
             return "out_hi0 = 0.7"
     with pytest.raises(MeasureError):
         bench.bisect(Silent({"hi0": 0.45}), "", TAPS, {"hi0": (0, "hi")}, {"hi0": 0.44}, {"hi0": 0.46}, 1)
+
+
+@pytest.mark.parametrize("trip_mv, outer_decks", [(9.3, 1), (12.4, 4), (-9.6, 1), (-17.0, 4)])
+def test_the_whole_span_reuses_the_decisions_of_the_half(trip_mv, outer_decks):
+    trips = {"hi0": 0.45 + trip_mv * 1e-3, "hi1": 0.4513}
+    cases = {"hi0": (0, "hi"), "hi1": (1, "hi")}
+    setup = DecisionSetup(trips)
+    result, _ = bench.widening_bisect(setup, "", TAPS, cases, {"hi0": 0.45, "hi1": 0.45}, 0.02, 5)
+    whole = DecisionSetup(trips)
+    alone, _ = bench.bisect(whole, "", TAPS, {"hi0": (0, "hi")}, {"hi0": 0.43}, {"hi0": 0.47}, 5)
+    assert result["hi0"] == pytest.approx(alone["hi0"], abs=1e-9)
+    assert abs(result["hi1"] - trips["hi1"]) <= 0.625e-3 + 1e-9
+    assert [group for _, _, group in setup.decks] == [["hi0", "hi1"]] * 4 + [["hi0"]] * outer_decks
+
+
+def test_bisect_runs_no_deck_for_a_known_decision():
+    trips = {"lo0": 0.2213, "lo1": 0.2188}
+    cases = {name: (int(name[2:]), "lo") for name in trips}
+    known = {"lo0": {bench.decision_key(0.22): False}}
+    setup = DecisionSetup(trips)
+    result, _ = bench.bisect(setup, "", TAPS, cases, {"lo0": 0.21, "lo1": 0.21}, {"lo0": 0.23, "lo1": 0.23}, 3, known)
+    assert [group for _, _, group in setup.decks] == [["lo1"], ["lo0", "lo1"], ["lo0", "lo1"]]
+    # the known decision, though false, steers lo0 below 0.22 V
+    assert result["lo0"] == pytest.approx(0.21875, abs=1e-9)
+    assert result["lo1"] == pytest.approx(0.21875, abs=1e-9)
+    assert known["lo1"][bench.decision_key(0.22)] is False
