@@ -259,6 +259,38 @@ def test_line_deck_takes_its_largest_step():
         assert len(tran) == 1 and tran[0].endswith(f" 0 {step:.3g} uic")
 
 
+def test_a_band_ramp_stops_after_its_last_ramp_cycle_and_reads_without_a_hold():
+    class Corner:
+        vdd = 0.7
+
+    at = {"short": 0.44, "long": 0.23}
+    ramp = bench.band_ramp("band0", 0, 1 / 3.2e9, at, 0.7)
+    period = 1 / 3.2e9
+    assert (ramp.hold, ramp.warm) == (0, 2) and ramp.low == pytest.approx(0.209) and ramp.high == pytest.approx(0.461)
+    deck = bench.line_deck(Corner(), [ramp], "band0.data")
+    clock = [line for line in deck.split("\n") if line.startswith("Vclk_band0")][0]
+    levels = [float(word) for word in clock[clock.index("pwl(") + 4:-1].split()[1::2]]
+    rises = sum(1 for before, after in zip(levels, levels[1:]) if after > before)
+    assert rises == ramp.warm + ramp.cycles
+    assert bench.stop_time([ramp]) == pytest.approx(bench.QUIET + (2 + ramp.cycles + 1.5) * period)
+
+    # a linear line, 200 ps at the ramp's low end falling 0.5 ps a mV, read halfway through each edge
+    start, stop, _ = bench.ramp_times(ramp)
+    total = ramp.warm + ramp.cycles
+    time = np.arange(0, bench.stop_time([ramp]), 0.5e-12)
+    ctl = np.interp(time, [start, stop], [ramp.low, ramp.high])
+    rises = bench.QUIET + np.arange(total) * period
+    ref = np.zeros_like(time)
+    fb = np.zeros_like(time)
+    for rise in rises:
+        ref[(time >= rise) & (time < rise + period / 2)] = 0.7
+        delay = 200e-12 - 0.5e-9 * (np.interp(rise + 100e-12, time, ctl) - ramp.low)
+        fb[(time >= rise + delay) & (time < rise + delay + period / 2)] = 0.7
+    samples = bench.ramp_samples(time, ref, fb, ctl, ramp, 0.35)
+    found = bench.delay_at(samples["rise"], at["short"])
+    assert found == pytest.approx(200e-12 - 0.5e-9 * (at["short"] - ramp.low), abs=1.5e-12)
+    assert bench.delay_at(samples["rise"], ramp.high + 0.001) is None
+
 def ideal_bisector(true_trips, log):
     """A stand-in for bisect: comparators that trip exactly at true_trips, raised above it."""
     def run(setup, cells, taps, cases, low, high, steps, known=None):
