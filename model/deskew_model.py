@@ -559,6 +559,7 @@ class Loop:
 
         # edges in the line, as (error, present)
         delay_now = self.line_delay(self.band, vctrl)
+        self._line_now = delay_now
         present = bool(spine_now)
         if self.split_edges:
             launched = self._launched
@@ -571,18 +572,22 @@ class Loop:
              pre_m=0):
         """One reference cycle. A phase_step (s) makes the reference late from this cycle on, so the detector
         sees the edges that arrive in this cycle that much early, for this cycle only."""
-        kick = _finite("phase_step", phase_step)
-        selects = [key for key, select in zip(PRESET_KEYS, (pre_s, pre_l, pre_m)) if select]
-        if len(selects) > 1:
-            raise ModelError(f"one preset at a time, not {' and '.join(selects)}")
-        preset = selects[0] if selects else None
+        kick = phase_step if type(phase_step) is float and math.isfinite(phase_step) \
+            else _finite("phase_step", phase_step)
+        preset = None
+        if pre_s or pre_l or pre_m:
+            selects = [key for key, select in zip(PRESET_KEYS, (pre_s, pre_l, pre_m)) if select]
+            if len(selects) > 1:
+                raise ModelError(f"one preset at a time, not {' and '.join(selects)}")
+            preset = selects[0]
         if temp is not None:
             self._set_temp(temp)
         self._trial_input = 1 if trial else 0
         if not ref_present:
             last = self._last or self._outputs(math.nan, 0)
             return replace(last, ref_ok=0, in_fine=0, in_coarse=0, harm=0)
-        self.band = self._check_band(band)
+        # A plain int in range is the usual band, so it skips the full check.
+        self.band = band if type(band) is int and 0 <= band < self.model.bands else self._check_band(band)
 
         # spine gate and detector release
         spine_now = self._spine_history.pop(0)
@@ -597,7 +602,7 @@ class Loop:
         else:
             self._slot(self.period, 1.0, preset, pump_en, spine_now, kick)
         self.cycle += 1
-        self._last = self._outputs(arriving[0], spine_now, arriving[1])
+        self._last = self._outputs(arriving[0], spine_now, arriving[1], self._line_now)
         return self._last
 
     def _release(self, enable, trial):
@@ -618,7 +623,7 @@ class Loop:
         if self._compare and not was_comparing:
             self._pairing = None
 
-    def _outputs(self, error, spine_now, present=None):
+    def _outputs(self, error, spine_now, present=None, line=None):
         scalars = self._scalars
         inward = self.offset_sign
         trip_hi = scalars["vth_hi"] - inward * abs(scalars["offset_hi"])
@@ -631,9 +636,13 @@ class Loop:
         nearest = error - self.period * round(error / self.period) if seen else error
 
         # Its tap samplers read the line ahead of the spine gate, so harm needs no spine edge
-        line = self.line_delay(self.band, self.vctrl)
-        harm = any(tap_reads_high(line, scalars["output_delay"], scalars["share_" + key], self.period)
-                   for key in TAP_KEYS)
+        if line is None:
+            line = self.line_delay(self.band, self.vctrl)
+        harm = False
+        for key in TAP_KEYS:
+            if tap_reads_high(line, scalars["output_delay"], scalars["share_" + key], self.period):
+                harm = True
+                break
         return Outputs(
             win_hi=int(self.vctrl > trip_hi), win_lo=int(self.vctrl < trip_lo),
             in_fine=int(seen and abs(nearest) < scalars["fine_window"]),
