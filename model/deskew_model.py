@@ -369,6 +369,8 @@ class _Table:
         reference = params.transfer_band
         self.up_scale = [current / params.i_up[reference] for current in params.i_up]
         self.dn_scale = [current / params.i_dn[reference] for current in params.i_dn]
+        self.i_up = list(params.i_up)
+        self.i_dn = list(params.i_dn)
 
         # scalars that the loop blends between temperatures
         self.scalars = {name: getattr(params, name) for name in (
@@ -383,9 +385,8 @@ class _Table:
 
     def charge(self, band, error, period):
         """Detector-and-pump charge per reference cycle, both edges, at the error seen by the detector."""
-        params = self.params
-        full_up = params.i_up[band] * period
-        full_dn = params.i_dn[band] * period
+        full_up = self.i_up[band] * period
+        full_dn = self.i_dn[band] * period
         if math.isnan(error):
             return full_up
         x = error - self.shift
@@ -479,6 +480,8 @@ class Loop:
     # temperature blend
 
     def _set_temp(self, temp):
+        if type(temp) is float and temp == self.temp:
+            return
         temp = _finite("temp", temp)
         if temp == self.temp:
             return
@@ -510,19 +513,24 @@ class Loop:
 
     def line_delay(self, band, vctrl):
         """Loop delay of a band at vctrl and the present temperature; nan where edges are lost."""
-        low = self._low.line(band, vctrl)
-        if self._weight == 0:
+        table = self._low
+        low = _interpolate(table.vctrl, table.delay[band], vctrl)
+        weight = self._weight
+        if weight == 0:
             return low
-        return low + self._weight * (self._high.line(band, vctrl) - low)
+        table = self._high
+        return low + weight * (_interpolate(table.vctrl, table.delay[band], vctrl) - low)
 
     def pump_charge(self, band, error):
         """Charge per reference cycle into vctrl at the error that the detector sees."""
         if self.characteristic is not None:
             return self.characteristic(error, self.period, band)
-        low = self._low.charge(band, error, self.period)
-        if self._weight == 0:
+        period = self.period
+        low = self._low.charge(band, error, period)
+        weight = self._weight
+        if weight == 0:
             return low
-        return low + self._weight * (self._high.charge(band, error, self.period) - low)
+        return low + weight * (self._high.charge(band, error, period) - low)
 
     # one reference cycle
 
