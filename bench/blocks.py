@@ -29,8 +29,10 @@ CHARGE_LENGTH = 1e-9
 # One filter a driver and start, named v<level>_<start>
 PRESET_NODES = ("vs_low", "vs_high", "vl_low", "vl_high", "vm_low", "vm_high")
 
-# The presets settle with a time constant near 0.5 ns, so 2 ps steps read it to under 1 ps.
-PRESET_MAX_STEP = 2e-12
+# The presets settle smoothly with a time constant near 0.5 ns, so steps of up to 10 ps read it to
+# under 1% with the crossing interpolated, at about a third of the CPU of 2 ps steps. At ss, 105 C a
+# 5 ps step stopped with a time step too small at the charge pulse, so a run that stops repeats at 2 ps.
+PRESET_STEPS = (10e-12, 2e-12)
 
 # The lock detector run slides fb 2 ps a cycle against ref, which halves its CPU time against
 # 1 ps and places each window edge within 1 ps.
@@ -190,7 +192,7 @@ def measure_pump(setup):
 
 # preset settling and filter capacitance
 
-def preset_deck(vdd, levels, data):
+def preset_deck(vdd, levels, data, max_step=PRESET_STEPS[-1]):
     """Six presets, from each window end to each preset level, and one filter charged by a known current."""
     on, off = PRESET_START, PRESET_START + PRESET_LENGTH
     stop = off + 0.5e-9
@@ -217,9 +219,9 @@ def preset_deck(vdd, levels, data):
     low, high = levels["vth_lo"], levels["vth_hi"]
     lines.append(f".ic v(vs_low)={low:.4f} v(vl_low)={low:.4f} v(vm_low)={low:.4f} v(vs_high)={high:.4f} "
                  f"v(vl_high)={high:.4f} v(vm_high)={high:.4f} v(vc)={low:.4f}")
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.4e} 0 {PRESET_MAX_STEP:g}",
-              f"wrdata {data} {' '.join(f'v({node})' for node in PRESET_NODES)} v(vc)", ".endc"]
+    saved = " ".join(f"v({node})" for node in PRESET_NODES) + " v(vc)"
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
+              f"tran 1p {stop:.4e} 0 {max_step:g}", f"wrdata {data} {saved}", ".endc"]
     return "\n".join(lines)
 
 
@@ -235,10 +237,18 @@ def settling_tau(time, wave, start, stop):
     if first <= 0:
         raise MeasureError("the wave starts at its final value")
     inside = (time >= start) & (time <= stop)
-    outside = np.nonzero(inside & (error > first * math.exp(-3)))[0]
+    limit = first * math.exp(-3)
+    outside = np.nonzero(inside & (error > limit))[0]
     if outside.size == 0 or time[outside[-1]] >= stop - 0.1 * (stop - start):
         raise MeasureError("the wave has not settled before the step ends")
-    return (time[outside[-1]] - start) / 3
+
+    # interpolate the crossing, since the steps can be long
+    last = outside[-1]
+    above, below = error[last], error[last + 1]
+    if below > limit:
+        raise MeasureError("the wave has no point after its settling crossing")
+    crossing = time[last] + (above - limit) / (above - below) * (time[last + 1] - time[last])
+    return (crossing - start) / 3
 
 
 def charged_capacitance(time, wave, charge, before, after):
@@ -251,7 +261,8 @@ def charged_capacitance(time, wave, charge, before, after):
 
 def measure_preset(setup, levels):
     data = setup.folder / "preset.data"
-    setup.run("preset", "Preset settling and filter capacitance", preset_deck(setup.vdd, levels, data))
+    setup.run_stepped("preset", "Preset settling and filter capacitance",
+                      lambda step: preset_deck(setup.vdd, levels, data, step), PRESET_STEPS)
     columns = read_wrdata(data, [f"v({node})" for node in PRESET_NODES] + ["v(vc)"])
     time = columns["time"]
     stop = PRESET_START + PRESET_LENGTH
@@ -282,7 +293,7 @@ def lockdet_deck(vdd, data):
         "Cf fine 0 0.5f",
         "Cc coarse 0 0.5f",
         "Ch harm 0 0.5f",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(ref) v(fb) v(fine) v(coarse)",
         f"tran 1p {stop:.4e} 0 {SLIDE_MAX_STEP:g} uic",
         f"wrdata {data} v(ref) v(fb) v(fine) v(coarse)",
         ".endc",

@@ -12,7 +12,9 @@ from measure import MeasureError, read_wrdata  # noqa: E402
 from spicerun import Setup, SimulationError  # noqa: E402
 
 EDGE = 15e-12
-START = 0.2e-9
+
+# The deck holds its operating point until the first edge, so a short quiet start is enough.
+START = 0.05e-9
 SETTLE_CYCLES = 3
 MEASURE_CYCLES = 4
 OUTER = 25e-12

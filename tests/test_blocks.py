@@ -103,6 +103,14 @@ def test_settling_tau_of_a_known_exponential():
     assert blocks.settling_tau(time, slower, start, 5e-9) == pytest.approx(2 * tau, rel=0.01)
 
 
+def test_settling_tau_interpolates_between_long_steps():
+    time = np.concatenate([np.arange(0, 1e-9, 10e-12), np.arange(1e-9, 6e-9 + 1e-15, 37e-12)])
+    start, tau = 1e-9, 0.3e-9
+    wave = np.where(time < start, 0.28, 0.413 - (0.413 - 0.28) * np.exp(-(time - start) / tau))
+    assert blocks.settling_tau(time, wave, start, 5e-9) == pytest.approx(tau, rel=0.002)
+    assert blocks.settling_tau(time, 0.7 - wave, start, 5e-9) == pytest.approx(tau, rel=0.002)
+
+
 def test_settling_tau_fails_when_the_wave_does_not_settle():
     time = np.arange(0, 6e-9, 1e-12)
     ramp = np.where(time < 1e-9, 0.0, (time - 1e-9) * 1e8)
