@@ -387,7 +387,7 @@ class _Table:
         """Detector-and-pump charge per reference cycle, both edges, at the error seen by the detector."""
         full_up = self.i_up[band] * period
         full_dn = self.i_dn[band] * period
-        if math.isnan(error):
+        if error != error:
             return full_up
         x = error - self.shift
         half = period / 2
@@ -490,6 +490,7 @@ class Loop:
         self._low, self._high, self._weight = self._tables[lower], self._tables[upper], weight
         low, high = self._low.scalars, self._high.scalars
         self._scalars = {key: value + weight * (high[key] - value) for key, value in low.items()}
+        self._shares = [self._scalars["share_" + key] for key in TAP_KEYS]
 
     def _scalar(self, name):
         return self._scalars[name]
@@ -549,12 +550,22 @@ class Loop:
         scalars = self._scalars
         vdd = scalars["vdd"]
         vctrl = self.vctrl
+        band = self.band
 
         # correction of the edge that reaches the detector now
         edge = self._arriving
         self._arriving = None
         if edge is not None and edge[1] and self._compare and pump_en:
-            vctrl += share * self.pump_charge(self.band, self._pair(edge[0] - kick)) / scalars["c_lf"]
+            error = self._pair(edge[0] - kick)
+            if self.characteristic is None:
+                period = self.period
+                charge = self._low.charge(band, error, period)
+                weight = self._weight
+                if weight != 0:
+                    charge = charge + weight * (self._high.charge(band, error, period) - charge)
+            else:
+                charge = self.characteristic(error, self.period, band)
+            vctrl += share * charge / scalars["c_lf"]
         if not pump_en:
             vctrl += scalars["leakage"] * length / scalars["c_lf"]
 
@@ -566,7 +577,12 @@ class Loop:
         self.vctrl = vctrl
 
         # edges in the line, as (error, present)
-        delay_now = self.line_delay(self.band, vctrl)
+        table = self._low
+        delay_now = _interpolate(table.vctrl, table.delay[band], vctrl)
+        weight = self._weight
+        if weight != 0:
+            table = self._high
+            delay_now = delay_now + weight * (_interpolate(table.vctrl, table.delay[band], vctrl) - delay_now)
         self._line_now = delay_now
         present = bool(spine_now)
         if self.split_edges:
@@ -647,8 +663,9 @@ class Loop:
         if line is None:
             line = self.line_delay(self.band, self.vctrl)
         harm = False
-        for key in TAP_KEYS:
-            if tap_reads_high(line, scalars["output_delay"], scalars["share_" + key], self.period):
+        output_delay, period = scalars["output_delay"], self.period
+        for share in self._shares:
+            if tap_reads_high(line, output_delay, share, period):
                 harm = True
                 break
         return Outputs(
