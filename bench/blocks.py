@@ -30,9 +30,10 @@ CHARGE_LENGTH = 1e-9
 PRESET_NODES = ("vs_low", "vs_high", "vl_low", "vl_high", "vm_low", "vm_high")
 
 # The presets settle smoothly with a time constant near 0.5 ns, so steps of up to 10 ps read it to
-# under 1% with the crossing interpolated, at about a third of the CPU of 2 ps steps. At ss, 105 C a
-# 5 ps step stopped with a time step too small at the charge pulse, so a run that stops repeats at 2 ps.
-PRESET_STEPS = (10e-12, 2e-12)
+# under 1% with the crossing interpolated, at about a third of the CPU of 2 ps steps. Near the charge
+# pulse a long step can stop with a time step too small (10 ps at ss and at ff, 105 C, 4 ps at tt, 0 C),
+# so a run that stops is repeated at the next shorter step.
+PRESET_STEPS = (10e-12, 4e-12, 2e-12)
 
 # The lock detector run slides fb 2 ps a cycle against ref, which halves its CPU time against
 # 1 ps and places each window edge within 1 ps.
