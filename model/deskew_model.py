@@ -369,6 +369,8 @@ class _Table:
         reference = params.transfer_band
         self.up_scale = [current / params.i_up[reference] for current in params.i_up]
         self.dn_scale = [current / params.i_dn[reference] for current in params.i_dn]
+        self.i_up = list(params.i_up)
+        self.i_dn = list(params.i_dn)
 
         # scalars that the loop blends between temperatures
         self.scalars = {name: getattr(params, name) for name in (
@@ -383,10 +385,9 @@ class _Table:
 
     def charge(self, band, error, period):
         """Detector-and-pump charge per reference cycle, both edges, at the error seen by the detector."""
-        params = self.params
-        full_up = params.i_up[band] * period
-        full_dn = params.i_dn[band] * period
-        if math.isnan(error):
+        full_up = self.i_up[band] * period
+        full_dn = self.i_dn[band] * period
+        if error != error:
             return full_up
         x = error - self.shift
         half = period / 2
@@ -479,6 +480,8 @@ class Loop:
     # temperature blend
 
     def _set_temp(self, temp):
+        if type(temp) is float and temp == self.temp:
+            return
         temp = _finite("temp", temp)
         if temp == self.temp:
             return
@@ -487,6 +490,7 @@ class Loop:
         self._low, self._high, self._weight = self._tables[lower], self._tables[upper], weight
         low, high = self._low.scalars, self._high.scalars
         self._scalars = {key: value + weight * (high[key] - value) for key, value in low.items()}
+        self._shares = [self._scalars["share_" + key] for key in TAP_KEYS]
 
     def _scalar(self, name):
         return self._scalars[name]
@@ -510,19 +514,24 @@ class Loop:
 
     def line_delay(self, band, vctrl):
         """Loop delay of a band at vctrl and the present temperature; nan where edges are lost."""
-        low = self._low.line(band, vctrl)
-        if self._weight == 0:
+        table = self._low
+        low = _interpolate(table.vctrl, table.delay[band], vctrl)
+        weight = self._weight
+        if weight == 0:
             return low
-        return low + self._weight * (self._high.line(band, vctrl) - low)
+        table = self._high
+        return low + weight * (_interpolate(table.vctrl, table.delay[band], vctrl) - low)
 
     def pump_charge(self, band, error):
         """Charge per reference cycle into vctrl at the error that the detector sees."""
         if self.characteristic is not None:
             return self.characteristic(error, self.period, band)
-        low = self._low.charge(band, error, self.period)
-        if self._weight == 0:
+        period = self.period
+        low = self._low.charge(band, error, period)
+        weight = self._weight
+        if weight == 0:
             return low
-        return low + self._weight * (self._high.charge(band, error, self.period) - low)
+        return low + weight * (self._high.charge(band, error, period) - low)
 
     # one reference cycle
 
@@ -541,12 +550,22 @@ class Loop:
         scalars = self._scalars
         vdd = scalars["vdd"]
         vctrl = self.vctrl
+        band = self.band
 
         # correction of the edge that reaches the detector now
         edge = self._arriving
         self._arriving = None
         if edge is not None and edge[1] and self._compare and pump_en:
-            vctrl += share * self.pump_charge(self.band, self._pair(edge[0] - kick)) / scalars["c_lf"]
+            error = self._pair(edge[0] - kick)
+            if self.characteristic is None:
+                period = self.period
+                charge = self._low.charge(band, error, period)
+                weight = self._weight
+                if weight != 0:
+                    charge = charge + weight * (self._high.charge(band, error, period) - charge)
+            else:
+                charge = self.characteristic(error, self.period, band)
+            vctrl += share * charge / scalars["c_lf"]
         if not pump_en:
             vctrl += scalars["leakage"] * length / scalars["c_lf"]
 
@@ -558,7 +577,13 @@ class Loop:
         self.vctrl = vctrl
 
         # edges in the line, as (error, present)
-        delay_now = self.line_delay(self.band, vctrl)
+        table = self._low
+        delay_now = _interpolate(table.vctrl, table.delay[band], vctrl)
+        weight = self._weight
+        if weight != 0:
+            table = self._high
+            delay_now = delay_now + weight * (_interpolate(table.vctrl, table.delay[band], vctrl) - delay_now)
+        self._line_now = delay_now
         present = bool(spine_now)
         if self.split_edges:
             launched = self._launched
@@ -571,18 +596,22 @@ class Loop:
              pre_m=0):
         """One reference cycle. A phase_step (s) makes the reference late from this cycle on, so the detector
         sees the edges that arrive in this cycle that much early, for this cycle only."""
-        kick = _finite("phase_step", phase_step)
-        selects = [key for key, select in zip(PRESET_KEYS, (pre_s, pre_l, pre_m)) if select]
-        if len(selects) > 1:
-            raise ModelError(f"one preset at a time, not {' and '.join(selects)}")
-        preset = selects[0] if selects else None
+        kick = phase_step if type(phase_step) is float and math.isfinite(phase_step) \
+            else _finite("phase_step", phase_step)
+        preset = None
+        if pre_s or pre_l or pre_m:
+            selects = [key for key, select in zip(PRESET_KEYS, (pre_s, pre_l, pre_m)) if select]
+            if len(selects) > 1:
+                raise ModelError(f"one preset at a time, not {' and '.join(selects)}")
+            preset = selects[0]
         if temp is not None:
             self._set_temp(temp)
         self._trial_input = 1 if trial else 0
         if not ref_present:
             last = self._last or self._outputs(math.nan, 0)
             return replace(last, ref_ok=0, in_fine=0, in_coarse=0, harm=0)
-        self.band = self._check_band(band)
+        # A plain int in range is the usual band, so it skips the full check.
+        self.band = band if type(band) is int and 0 <= band < self.model.bands else self._check_band(band)
 
         # spine gate and detector release
         spine_now = self._spine_history.pop(0)
@@ -597,7 +626,7 @@ class Loop:
         else:
             self._slot(self.period, 1.0, preset, pump_en, spine_now, kick)
         self.cycle += 1
-        self._last = self._outputs(arriving[0], spine_now, arriving[1])
+        self._last = self._outputs(arriving[0], spine_now, arriving[1], self._line_now)
         return self._last
 
     def _release(self, enable, trial):
@@ -618,7 +647,7 @@ class Loop:
         if self._compare and not was_comparing:
             self._pairing = None
 
-    def _outputs(self, error, spine_now, present=None):
+    def _outputs(self, error, spine_now, present=None, line=None):
         scalars = self._scalars
         inward = self.offset_sign
         trip_hi = scalars["vth_hi"] - inward * abs(scalars["offset_hi"])
@@ -631,9 +660,14 @@ class Loop:
         nearest = error - self.period * round(error / self.period) if seen else error
 
         # Its tap samplers read the line ahead of the spine gate, so harm needs no spine edge
-        line = self.line_delay(self.band, self.vctrl)
-        harm = any(tap_reads_high(line, scalars["output_delay"], scalars["share_" + key], self.period)
-                   for key in TAP_KEYS)
+        if line is None:
+            line = self.line_delay(self.band, self.vctrl)
+        harm = False
+        output_delay, period = scalars["output_delay"], self.period
+        for share in self._shares:
+            if tap_reads_high(line, output_delay, share, period):
+                harm = True
+                break
         return Outputs(
             win_hi=int(self.vctrl > trip_hi), win_lo=int(self.vctrl < trip_lo),
             in_fine=int(seen and abs(nearest) < scalars["fine_window"]),
