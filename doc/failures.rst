@@ -522,3 +522,21 @@ Operating point of one seeded pump
 
 Spine duty with the new draws
    With the multipliers the duty bench's seeds took new draws, and the lowest duty fell to 43.7% at tt against at least 45% (45.78% with the old draws). The nominal duty sat 2.1 to 2.7 points low at every corner, because the line's first stage rises on the receiver's fast edge while its later stages rise on slow starved falls, so the line's high pulse came out about 5% of its delay short (24 ps at 2.0 GHz, band 3, tt). The spread was about 2.2 points σ. Seeding one device group at a time (``bench/duty.py --group G``, hand runs at tt) gave the stage's eight-fin pull-up pair 1.5 points, the footers 1.0, the keepers, input devices and the driver's gate about 0.7 each, the taper 0.3 and the receiver 0.1. The stage's pull-up, input device and footers are now one-fin repeats (m = 16, 24 and 36, the same fins as before), and the driver's taper too, which leaves the line's delays as they were. The driver's gate trips low on the line's slow fall, which wins back a share that scales with the line's delay. σ is now about 1.1 points and the nominal duty 49.0% to 50.1%, and the duty bench gives 47.70% to 53.00% at tt, 48.33% to 52.69% at ss and 47.48% to 52.72% at ff (``signoff sim signoff/deskew.toml duty --corner C``, schematic). The footers are now the largest part (0.9 points at 2.0 GHz), and they can't be split further without more fins.
+
+Release cases at 3 and 4 ps steps
+   To bring the release bench under its CPU share its cases were run at largest steps of 3 and 4 ps. At 4 ps 34 of 108 cases stopped with "timestep too small" and ran again at 1 ps, which cost more in all (231 CPU s at tt against about 150 s), and at 3 ps 21 cases stopped (214 s). The cause is numerical ringing on the 50 Ω input nodes ("trouble with node r0"), which appears without the early stop too. Gear integration was no faster a time point, and damped trapezoidal integration still stopped some cases. The bench keeps 2 ps with a 1 ps retry and stays above its share (hand runs of ``signoff sim signoff/deskew.toml release --corner C``, schematic).
+
+Preset deck at long steps
+   The model bench's preset deck was run at steps of up to 10 ps to save CPU. It stopped with "timestep too small" near the charge pulse ("trouble with node xbias.pg") at ss at both temperatures and at ff, 105 °C, and 4 ps stopped at tt, 0 °C. The deck now tries 10, then 4, then 2 ps, and interpolates the settling crossing between time points. The preset time constant moved by 1 ps (591 to 592 ps at tt) and every other figure stayed the same.
+
+Lock windows at longer steps
+   The lockdet bench was tried at largest steps of 2.5, 3 and 4 ps. At 3 ps the nominal coarse window moved from ±57.2 to ±56.7 ps at tt, and 4 ps with a looser truncation tolerance moved the delay chain's edges by 0.62 ps and flipped one decision, so the bench keeps 2 ps. Its search now halves each window edge and flip time within a reach of the value expected and doubles the reach where an edge lies past it.
+
+Comparator decisions from an operating point
+   The range bench's decision decks start every node at zero, and were tried from a DC operating point. Gmin stepping, source stepping and the transient operating point all failed for ten seeded comparators and for three nominal ones, and ``.ic`` or ``.nodeset`` on the latch nodes made the matrix singular at the latch devices' internal nodes. The decks keep their start from zero, and the precharged start is listed as ``wcomp_trip_start_kick``.
+
+Outside delay on the register outputs
+   The flow's constraints first set an input delay on ``reg_*``, which also matched the output ``reg_rdata``, and OpenSTA warned (STA-0440). The register inputs are now named one by one.
+
+Routing at low utilisation
+   At 40% utilisation and a placement density of 0.60 the router needed a last repair pass of about 2 CPU minutes and 3.2 GB to clear one violation, and 30% and 0.50 was worse. At 50% and 0.70 the controller routes clean without that pass, and the whole flow takes about 4 CPU minutes in place of 6 (hand runs of ``flow/run_flow.py``, extracted layout).
