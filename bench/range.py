@@ -673,9 +673,7 @@ def measure_range(setup, trips=None):
     figures |= lock_point(ends, curves, at, SLOPE_SPAN * vdd)
 
     # longest delay with vctrl at zero, in the slowest band that a 2.0 GHz search can try
-    # The first delays that count are the longest, since the band plates still settle by some
-    # hundredths of a picosecond, so the stall needs no hold after its two cycles.
-    stall = Ramp("stall", len(ends) - 1, SLOW, 0.0, 0.0, 2, hold=0, warm=BAND_WARM)
+    stall = Ramp("stall", len(ends) - 1, SLOW, 0.0, 0.0, 2)
     samples, used = run_ramps(setup, [stall], "stall", "loop delay at vctrl = 0")
     cpu += used
     if samples["stall"] is None:
