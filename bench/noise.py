@@ -54,9 +54,11 @@ LINEARITY_LIMITS = (1.8, 2.2)
 LINEARITY_STRIDE = 2
 OPTIONS = ".options method=trap"
 
-# Steps of up to 1.5 ps keep every group's jitter within 1% of the 1 ps runs at tt. At 2 ps the
-# buffer's share fell by a sixth and the timing floor doubled, so the step stops here.
-MAX_STEP = 1.5e-12
+# Run at steps of up to 1 ps. At 1.5 ps the edges' timing floor at ff reached 41 fs, and a kick's
+# own time steps moved n4's rise by tens of femtoseconds whatever its charge, so the doubled kicks
+# read 1.70 times the single ones. At 1 ps the floor is 16 fs and the estimate at ff is within 0.2%
+# of a 0.75 ps run.
+MAX_STEP = 1e-12
 
 # .noise at the instants of the kicks
 NOISE_SWEEP = "dec 1 1e6 1e9"

@@ -540,3 +540,9 @@ Outside delay on the register outputs
 
 Routing at low utilisation
    At 40% utilisation and a placement density of 0.60 the router needed a last repair pass of about 2 CPU minutes and 3.2 GB to clear one violation, and 30% and 0.50 was worse. At 50% and 0.70 the controller routes clean without that pass, and the whole flow takes about 4 CPU minutes in place of 6 (hand runs of ``flow/run_flow.py``, extracted layout).
+
+Kick runs at 1.5 ps steps
+   With the re-centred spine driver the noise bench at ff stopped in its linearity check: a doubled kick on ``n4``'s rise moved the edge by 1.70 times a single one, against 1.8 to 2.2 (CI run of this release, schematic). Past the crossing a doubled kick moved the edge by the same 85 fs as a single one, and halving both kicks made the ratio 1.42, so the error did not scale with the charge. It came from the kick's own time steps. At steps of up to 1.5 ps the edges' timing floor at ff was 41 fs, against 33 fs before the driver changed. At 1 ps the floor is 16 fs, every ratio lies within 1.96 to 2.03, and the added jitter at ff is 0.456 ps against 0.455 ps at 0.75 ps (hand runs of ``bench/noise.py --corner ff``). The kick runs now take steps of up to 1 ps.
+
+Stall run of two cycles
+   The range bench's stall run was cut to its two counted cycles with no hold. With doubled wire loads at ss the line's delay in band 2 at ``vctrl`` = 0 is 734 ps, and the shortened run saw one feedback edge for four reference edges and stopped the bench (CI run of this release). The run keeps its hold and full warm-up.
