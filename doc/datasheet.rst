@@ -152,22 +152,22 @@ Layout of the controller
      - Value
      - Limit
    * - Worst setup slack, slow and fast corners
-     - {SETUP} ps
+     - 1222.4 ps
      - at least 0
    * - Worst hold slack, slow and fast corners
-     - {HOLD} ps
+     - 25.4 ps
      - at least 0
    * - Routing violations
-     - {ROUTE}
+     - 0
      - 0
    * - Cells, fill and taps aside
-     - {CELLS}
+     - 811
      -
    * - Power at 400 MHz, OpenSTA's default activity, worse corner
-     - {POWER} mW
+     - 0.096 mW
      - at most 2 mW
 
-These figures are from the extracted layout of the ``flow`` bench in {FLOWRUN}. The flow's own ``make lvs`` fails as installed, so LVS is not run on the controller, and the layout is not checked against the netlist. ``doc/plots/layout.png`` shows the routed controller from the final GDS of that bench (``make layout-plot``).
+These figures are from the extracted layout of the ``flow`` bench in CI-7 (commit f29b71c). The flow's own ``make lvs`` fails as installed, so LVS is not run on the controller, and the layout is not checked against the netlist. ``doc/plots/layout.png`` shows the routed controller from the final GDS of that bench (``make layout-plot``).
 
 .. image:: plots/layout.png
    :width: 50%
@@ -745,7 +745,7 @@ Matching, duty cycle and jitter
 
 Mismatch is a threshold error of σ = 15 mV on every device whatever its size, drawn from 20 fixed seeds. A group of repeated devices is written as one instance with ``m`` = its count, which the kit's BSIM-CMG treats as m devices in parallel, so the mismatch benches give such an instance one draw of σ/√m, the mismatch of m devices in parallel. In a 1 µA mirror of sixteen instances a side against one instance of m = 16 a side, 40 seeds gave a current spread of 23.3% and 17.4% of nominal (``tests/test_mismatch.py``, schematic), which is within the sampling error of 40 seeds, and 200 seeds gave 20.0% and 18.4%, then 19.5% and 20.4% for the next 200 (hand runs of the same deck). The ``duty`` and ``offset`` benches copy each block once a seed with its own draws and run each seed in a deck of its own, one ngspice thread a run.
 
-The ``duty`` bench runs the path from the reference's 50 Ω source through ``rx``, the line, ``obuf``, the 100 fF spine and the feedback receiver, in the band and at the ``vctrl`` where the loop locks at 2.0 and 3.2 GHz. Every stage repeats the devices that set its edges (two pull-ups, four pull-downs, twelve footers and five keepers), so one threshold error moves an edge by a fraction of its own share.
+The ``duty`` bench runs the path from the reference's 50 Ω source through ``rx``, the line, ``obuf``, the 100 fF spine and the feedback receiver, in the band and at the ``vctrl`` where the loop locks at 2.0 and 3.2 GHz. Every stage repeats the devices that set its edges as one-fin devices (sixteen pull-ups, 24 pull-downs, 36 footers and five keepers), and the spine driver's taper likewise, so one threshold error moves an edge by a fraction of its own share. The driver's gate trips low on the line's slow fall, which centres the spine's duty within 1 point of 50%. In CI-7 the duty bench gives 47.70% to 53.00% at tt, 48.33% to 52.69% at ss and 47.48% to 52.72% at ff over 20 seeds (schematic).
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each finding below has the case that fails, its severity, the fix now in the design, and the test or run that covers it. A second reading of the plan added the cases S1 to S5, the first closed loop on transistors the findings L1 to L7, and a review of the revised plan V1 to V6. A row that is not met stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed. Each finding below has the case that fails, its severity, the fix now in the design, and the test or run that covers it. A second reading of the plan added the cases S1 to S5, the first closed loop on transistors the findings L1 to L7, a review of the revised plan V1 to V6, and the reviews of the matched pump and of its revision P1 to P7 and X1 to X4. A row that is not met stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -326,7 +326,7 @@ Findings on the logic, model and margins
      - The clean run took 287 CPU minutes and 45 minutes on 8 cores, so a 2-core machine would run past CI's two hours.
      - serious
      - A budget of 160 CPU minutes and 30 minutes on 8 cores for the whole CI, faults included, and every bench prints its CPU time.
-     - Open. CI-5, the whole ``bash .ci/run`` of this release on commit 9c54c84, took 250.1 CPU minutes and 40 minutes on 8 cores (CI-4 took 337 and 54). The model, loop, duty, noise and release benches were made cheaper (larger steps where the figures stay, fewer tuned bands, a shorter loop run), but the lock detector's harmonic cases, the offset bench at both window ends and the heavier line added more. Every bench prints its CPU time. Listed as ``ci_cpu_budget``.
+     - Met. CI-7, the whole ``bash .ci/run`` on commit f29b71c with an empty HOME, took 122.3 CPU minutes and 24 min 27 s on 8 cores (CI-5 took 250.1 and 40). Each bench's CPU time at each corner is in ``doc/verification.rst``.
 
 Findings on the controller
 --------------------------
@@ -360,3 +360,73 @@ Findings on the controller
      - serious
      - A restart waits in the hold states until ``gate_req`` falls.
      - Fixed. Logic-bench case ``restart_in_hold`` fails on the earlier controller and passes in all three hold states.
+
+Findings on the matched pump, the bias and the line's split
+-----------------------------------------------------------
+
+A review read every netlist that changed with the matched pump, the rebuilt line and the harmonic check, the pump, offset and duty benches with their logs, and a clean clone's whole CI (P1 to P7). A second reading of the revised plan added X1 to X4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - P1
+     - The bias runs its beta multiplier in weak inversion and its mirrors near threshold, so the pump current spreads by 95.5% at 3σ over 20 seeds at tt, and a die at +3σ would take 2g at ss to about 1.3.
+     - serious
+     - A core with a large K or in strong inversion with many repeats, every mirror at about 0.12 V of overdrive or more, and as few mirror steps as possible, so that 3σ is within ±25% and 2g on a +3σ die stays below 1.
+     - Open. ``pump_current_spread`` is listed at 85.1% at 3σ (pump bench at tt, CI-7, schematic). No row on 2g at +3σ is built yet.
+   * - P2
+     - No bench runs the matching loop on seeded dice, so whether its trim reaches a bad die's raw ratio (about 2.3 to 1 for seed 7 on the plain pump) is not known.
+     - serious
+     - The trim covers the raw ratio of 20 seeds at ss with a third of its range to spare, and the pump bench prints each seed's trim position and the zero shift left.
+     - Open. Not built.
+   * - P3
+     - The servo reads the dump node's own charge and the filter's charge during an acquisition as mismatch, so a full-window acquisition moves the zero by about 3 ps.
+     - serious
+     - Hold the sense while a trial or an acquisition pumps, or feed forward both charges, and read the shift at its peak.
+     - Open. ``pump_acquisition_shift`` is listed at −2.93, −3.69 and −3.04 ps at tt, ss and ff (pump bench, CI-7, schematic).
+   * - P4
+     - Half the line's duty split takes 8.6 ps of the 12 ps static-error budget, and which device groups cause it is not known.
+     - serious
+     - Seed one device group at a time, and repeat the groups that dominate or run them at a larger overdrive until half the split is within 3 ps.
+     - Partly done. Seeding one group at a time (``bench/duty.py --group G``, hand runs at tt) found the stage's pull-ups, footers, keepers, input devices and the driver's gate to dominate, and the pull-ups, input devices, footers and taper are now one-fin repeats. Half the split at ss, ``vth_lm`` end, is 4.0 ps against 3 ps (offset bench, CI-7), and the duty rows are met at every corner. The footers now dominate, and the split is not yet within 3 ps.
+   * - P5
+     - The loop, offset, noise and model benches still use the plain pump, so the static-error row measures a pump that the plan has dropped.
+     - serious
+     - The matched pump and its bias take the names ``cp`` and ``bias`` in every bench and in the loop.
+     - Open. Listed as ``current_matched_pump``.
+   * - P6
+     - Every repeated device was its own instance (1,193 devices in the loop deck), and the clean run took 245.6 CPU minutes, past CI's two hours on 2 cores.
+     - serious
+     - Each repeated group is one instance with ``m`` = its count, and the mismatch benches give it one draw of σ/√m.
+     - Fixed. Every block in ``spice/`` writes its repeats as multipliers, and ``tests/test_mismatch.py`` builds one mirror both ways (sixteen seeded instances a side against one instance of m = 16) and finds the same spread over 40 seeds within sampling error, and fails a garbled ``m``. The analog top fell from 1,197 devices to 767, and CI-7 took 122.3 CPU minutes and 24 min 27 s on 8 cores.
+   * - P7
+     - The datasheet runs to over 1,000 lines of run histories and CPU tables between its characteristics.
+     - moderate
+     - The datasheet holds what a user integrates from, and run histories and CPU tables move to a verification record.
+     - Open. The CPU table of this release is in ``doc/verification.rst``, and the datasheet is not yet restructured.
+   * - X1
+     - The follower's offset moves the switch nodes' charge onto ``vctrl`` at every switch-over, which the servo answers with a DC mismatch of an estimated 1.3 to 2.6 ps σ.
+     - serious
+     - Repeat the follower's input pair and loads, keep the switch nodes small, and have the offset bench print the follower's share.
+     - Open. Not built.
+   * - X2
+     - The units' output conductance moves their ratio by about 11% across the window at ss, so a preset shifts the zero by about 5 ps until the servo follows, and the band-step case presets ``vctrl`` to a fixed level on the nominal die only.
+     - serious
+     - Hold the units' drains or let the servo follow within the preset's cycle, and preset ``vctrl`` in the band-step and hold cases as the controller does, on seeded dice too.
+     - Open. ``pump_band_step_shift`` and ``pump_hold_shift`` are met on the nominal die as now defined (CI-7, schematic), not yet as redefined.
+   * - X3
+     - The acquisition shift is read 10 ns after the last pulse, while the servo's time constant is 20 ns, and with up pulses where a real acquisition runs down pulses.
+     - moderate
+     - Read the peak shift over the servo's whole settling, from ``vpre_s`` down to ``vth_lm`` with down pulses.
+     - Open, with P3.
+   * - X4
+     - The first CPU shares summed to 160 minutes without the build, the unit tests, the logic, reset and flow benches and the faults.
+     - moderate
+     - Shares that leave about 15 minutes for the build, tests, logic, reset and flow and 20 for the faults, taken mostly from the model and lockdet benches.
+     - Met in CI-7 (122.3 CPU minutes and 24 min 27 s on 8 cores, within 160 and 30). The release and lockdet benches stay above their shares, and the gate, range, duty, noise, pump and offset benches below theirs (``doc/verification.rst``).
