@@ -32,11 +32,6 @@ BANDS = 8
 # tuning ramps at 3.2 GHz, over the levels that the band search reads
 RAMP_MARGIN = 0.03
 RAMP_STEP = 0.03
-# Nothing is read above vpre_s, which the last ramp cycle passes, since each sample is taken halfway
-# through its edge, so the ramps have no hold and a short tail, as in the range bench.
-RAMP_HOLD = 0
-RAMP_TAIL_PERIODS = 1.5
-RAMP_WARM = 2
 
 # kick runs
 QUIET = 0.1e-9
@@ -716,10 +711,13 @@ def find_lock(setup, levels):
     by vth_lm), its lock point and the line gain there, from one vctrl ramp a band."""
     vdd = setup.vdd
     low, high = levels["vth_lm"] - RAMP_MARGIN * vdd, levels["vpre_s"] + RAMP_MARGIN * vdd
+
+    # Nothing is read above vpre_s, which the last ramp cycle passes, so the ramps take the range
+    # bench's band timing: no hold and a short tail.
     for band in range(BANDS):
         ramp = delay_range.Ramp(f"band{band}", band, FREQUENCY, low, high,
-                                delay_range.ramp_cycles(low, high, RAMP_STEP * vdd), hold=RAMP_HOLD,
-                                tail=RAMP_TAIL_PERIODS, warm=RAMP_WARM)
+                                delay_range.ramp_cycles(low, high, RAMP_STEP * vdd), delay_range.BAND_HOLD,
+                                delay_range.BAND_TAIL_PERIODS, delay_range.BAND_WARM)
         samples = blocks.line_samples(setup, ramp, f"band{band}", f"loop delay of band {band} at 3.2 GHz")
         rising = samples and samples["rise"]
         start = delay_range.delay_at(rising, levels["vpre_s"])
