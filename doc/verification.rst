@@ -26,6 +26,11 @@ CI runs ``bash .ci/run`` on a clean clone with an empty HOME. It builds the Pyth
      - 24 min 27 s
      - 122.3 min
      - ``SIGNOFF OPEN``, 5 of 5 faults caught
+   * - CI-8
+     - 47267cb
+     - 28 min 25 s
+     - 139.2 min
+     - ``SIGNOFF OPEN``, 5 of 5 faults caught, the same figures as CI-7
 
 CI-6, on the commit before CI-7, took 23 min 7 s and 116.4 CPU minutes, caught 5 of 5 faults and ended ``SIGNOFF FAIL``: the noise bench at ff stopped in its kick linearity check and the range bench with doubled wires at ss in its stall run. Both are described in ``doc/failures.rst`` and were repaired before CI-7.
 

@@ -86,7 +86,7 @@ The current-matched pump (`cp_matched` with `bias_banded`) has two benches in th
 
 The static phase error with mismatch is 62.5 ps at ss at the `vth_lm` end against 12 ps, with the landed band-weighted pump. The pump and bias part reaches 28.2 ps, half the line's duty split 4.0 ps, the detector's part 3.8 ps and the receivers' 0.7 ps (offset bench, CI-7). The jitter estimate is white-dominated, since the kit's cards carry no flicker parameters.
 
-CI-7 took 24 min 27 s on 8 cores and 122.3 CPU minutes (120.6 min user and 1.6 min system, under `time`) and ended with `SIGNOFF OPEN`, every failing item on the pending list. That is within the 160 CPU minutes and 30 minutes that the project allows (CI-5 took 250.1 CPU minutes and 40 minutes). Each bench's CPU time at each corner is in `doc/verification.rst`.
+CI-7 took 24 min 27 s on 8 cores and 122.3 CPU minutes (120.6 min user and 1.6 min system, under `time`) and ended with `SIGNOFF OPEN`, every failing item on the pending list. That is within the 160 CPU minutes and 30 minutes that the project allows (CI-5 took 250.1 CPU minutes and 40 minutes). CI-8, the same check on the final commit 47267cb, whose only code change after CI-7 takes the noise bench's ramp timing from the range bench's identical constants, gave the same figures in 28 min 25 s and 139.2 CPU minutes (137.3 min user and 1.8 min system), since CPU time on this machine moves with its load. Each bench's CPU time at each corner is in `doc/verification.rst`.
 
 ![Lock at 3.2 GHz, tt](doc/plots/lock_tt.png)
 
