@@ -541,7 +541,8 @@ def band_figures(ends):
 
     The overlap of bands k and k+1 is the long end of k minus the short end of k+1, in percent of the
     wider of the two spans. The preset overlap is band k at the margin level minus band k+1 at the
-    short-end preset.
+    short-end preset. The longest delay at the margin level is the last band's, the slowest that a
+    2.0 GHz search tries, which a trial accepts only if it reaches the period there.
     """
     if len(ends) < 1:
         raise RangeError("no band ends")
@@ -561,7 +562,8 @@ def band_figures(ends):
         overlaps.append(overlap)
         percents.append(100 * overlap / span)
         presets.append(band["margin"] - following["preset"])
-    figures = {"shortest_ps": ends[0]["short"] * 1e12, "longest_ps": ends[-1]["long"] * 1e12}
+    figures = {"shortest_ps": ends[0]["short"] * 1e12, "longest_ps": ends[-1]["long"] * 1e12,
+               "margin_longest_ps": ends[-1]["margin"] * 1e12}
     if overlaps:
         figures |= {"overlap_pct": min(percents), "min_overlap_ps": min(overlaps) * 1e12,
                     "preset_overlap_ps": min(presets) * 1e12}
@@ -759,7 +761,8 @@ def main():
     print(f"band_span_mv = {figures['band_span_mv']:.1f}")
     print(f"stall_band = {result['stall_band']}")
     print(f"stall_ps = {figures['stall_ps']:.2f}")
-    for name in ("shortest_ps", "longest_ps", "overlap_pct", "preset_overlap_ps", "min_overlap_ps"):
+    for name in ("shortest_ps", "longest_ps", "margin_longest_ps", "overlap_pct", "preset_overlap_ps",
+                 "min_overlap_ps"):
         if name not in figures:
             raise RangeError(f"no {name}: a single band covers the range, so no overlap was measured")
         print(f"{name} = {figures[name]:.3f}")

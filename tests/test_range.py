@@ -28,6 +28,23 @@ def test_overlap_from_band_ends():
     assert figures["preset_overlap_ps"] == pytest.approx(min(352 - 338, 390 - 390))
     assert figures["shortest_ps"] == pytest.approx(300)
     assert figures["longest_ps"] == pytest.approx(450)
+    # the last band's delay at the margin level, not the long end's
+    assert figures["margin_longest_ps"] == pytest.approx(440)
+
+
+def test_longest_at_the_margin_is_the_last_band_whatever_the_others_reach():
+    # an earlier band with a longer margin delay does not stand in for the slowest band tried
+    ends = [band(300, 520, 515, 305), band(330, 500, 480, 338)]
+    assert bench.band_figures(ends)["margin_longest_ps"] == pytest.approx(480)
+    ends = [band(300, 480, 470, 305), band(330, 520, 515, 338)]
+    assert bench.band_figures(ends)["margin_longest_ps"] == pytest.approx(515)
+
+
+def test_a_last_band_without_a_margin_delay_fails():
+    broken = band(330, 520, 510, 338)
+    broken["margin"] = None
+    with pytest.raises(bench.RangeError):
+        bench.band_figures([band(300, 360), broken])
 
 
 def test_overlap_takes_the_wider_span_and_keeps_a_gap_negative():
