@@ -51,7 +51,7 @@ SIDE_ERRORS = tuple(value * 1e-12 for value in (-30, -10, 0, 10, 30))
 # Each band is clocked near the period that it serves, since a slow band loses edges at a fast clock.
 FASTEST = 3.2e9
 SLOWEST = 2.0e9
-GRID_SHARES = (0.0, 0.15, 0.25, 0.32, 0.36, 0.40, 0.44, 0.48, 0.52, 0.56, 0.60, 0.64, 0.68)
+GRID_SHARES = (0.0, 0.15, 0.25, 0.29, 0.33, 0.37, 0.41, 0.45, 0.49, 0.53, 0.57, 0.61, 0.65, 0.69)
 
 # Steps of up to 3 ps moved band 1's tuning curve at tt by under 0.4 ps against 2 ps steps, at about
 # 40% less CPU. Steps of 4 ps moved it by up to 0.8 ps, which shifts the lock points by about 1 mV.

@@ -20,7 +20,7 @@ BIAS = "bias_banded"
 
 # window levels as shares of vdd, from the bias divider
 MIDDLE = 0.52
-LEVELS = {"vth_lo": 0.32, "vth_hi": 0.64}
+LEVELS = {"vth_lo": 0.29, "vth_hi": 0.64}
 
 # The preset split of the matching loop's integrator puts it at 0.7 vdd at power-up.
 PRESET = 0.7

@@ -19,6 +19,10 @@ FAST = 3.2e9
 SLOW = 2.0e9
 BANDS = 8
 EDGE = 15e-12
+# A trial accepts a band only if the loop settles inside the window, and a loop that settles long by
+# its static error sits lower in vctrl, so a band must reach the slowest period plus the static
+# phase error limit at the margin level.
+SETTLED_OFFSET = 12e-12
 SPINE_LOAD = 100e-15
 SUPPLY_RAMP = 50e-12
 
@@ -527,6 +531,12 @@ def worst_levels(taps, worst):
             "middle": (taps["vth_hi"] + taps["vth_lo"]) / 2}
 
 
+def search_stops(margin):
+    """Whether a 2.0 GHz search stops at a band with this delay at the margin level (s), with the
+    settled offset to spare."""
+    return margin >= 1 / SLOW + SETTLED_OFFSET
+
+
 def next_period(ends):
     """Clock period for the next band: its long end estimated one span past the last band's long end."""
     if not ends:
@@ -636,8 +646,9 @@ def measure_range(setup, trips=None):
     """Band ends at the comparators' worst trip points, each band clocked near the period that it serves.
 
     Band 0 runs at 3.2 GHz. Each later band runs at its estimated long-end delay, held to 2.0 to
-    3.2 GHz. The search never tries a band after the first whose long end at the margin level
-    reaches 500 ps, so the bands stop there and the longest delay is that band's long end.
+    3.2 GHz. The search never tries a band after the first whose delay at the margin level reaches
+    500 ps with the settled offset to spare, so the bands stop there and the longest delay is that
+    band's long end.
     """
     trips = trips or comparator_trips(setup)
     worst = worst_trips(trips["offsets"])
@@ -663,7 +674,7 @@ def measure_range(setup, trips=None):
         slopes.append(-slope_at(rising, at["middle"], SLOPE_SPAN * vdd))
         print(f"  band {band}: {end['short'] * 1e12:.1f} to {end['long'] * 1e12:.1f} ps, "
               f"{end['margin'] * 1e12:.1f} ps at the margin, {end['preset'] * 1e12:.1f} ps at the preset", flush=True)
-        if end["margin"] >= 1 / SLOW:
+        if search_stops(end["margin"]):
             break
     figures = band_figures(ends)
 

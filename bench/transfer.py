@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import range as delay_range  # noqa: E402
 from blocks import bias_nodeset  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
 from spicerun import Setup, SimulationError  # noqa: E402
@@ -108,8 +109,15 @@ def summarize(error, charge):
             "linearity": float(np.max(slopes) / line)}
 
 
-def transfer_deck(setup, band, frequency, errors, vctrl, data, max_step=1e-12):
-    """One detector pair, merge, pump and bias for each error, side by side."""
+# Deck nodes of the bias divider's taps, by level
+TAP_NODES = {"vpre_s": "vps", "vpre_l": "vpl", "vpre_m": "vpm", "vth_hi": "vhi", "vth_lo": "vlo", "vth_lm": "vlm"}
+
+
+def transfer_deck(setup, band, frequency, errors, vctrl, data, max_step=1e-12, taps=None):
+    """One detector pair, merge, pump and bias for each error, side by side.
+
+    taps, the divider's levels in V by name, start each case's divider at its levels where given.
+    """
     period = 1 / frequency
 
     # Release each detector half a period from its own edges, so that it pairs them the right
@@ -154,6 +162,16 @@ def transfer_deck(setup, band, frequency, errors, vctrl, data, max_step=1e-12):
     lines.append(".nodeset " + " ".join(f"v({node}_c{index})=0" for index in range(len(errors))
                                         for node in ("ri", "fi", "ref", "fb")))
 
+    # Start the divider at its levels, because with vth_lo at 0.29 of vdd the operating point failed
+    # at tt, 0 C in band 1 at the first receiver's input, and converged with the taps started there
+    # or with vctrl 20 uV away.
+    if taps is not None:
+        missing = [name for name in TAP_NODES if name not in taps]
+        if missing:
+            raise MeasureError(f"no level for the taps {', '.join(missing)}")
+        lines.append(".nodeset " + " ".join(f"v({node}_c{index})={taps[name]:.5f}" for index in range(len(errors))
+                                            for name, node in TAP_NODES.items()))
+
     stop = START + period * (1.5 + SETTLE_CYCLES + MEASURE_CYCLES) + EDGE
     currents = " ".join(f"i(Vq_c{index})" for index in range(len(errors)))
     lines += [".option method=trap rshunt=1e12", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -171,8 +189,9 @@ def transfer_charges(setup, band, frequency, errors, vctrl, name=None, max_step=
         raise MeasureError("every error must lie well inside half a period")
     name = name or f"transfer_b{band}"
     data = setup.folder / f"{name}.data"
+    taps = delay_range.levels(setup)
     setup.run(name, f"detector and pump transfer, band {band}, {frequency / 1e9:g} GHz",
-              transfer_deck(setup, band, frequency, errors, vctrl, data, max_step))
+              transfer_deck(setup, band, frequency, errors, vctrl, data, max_step, taps))
 
     # measure after the pulses have settled, over whole cycles
     columns = read_wrdata(data, [f"i(Vq_c{index})" for index in range(len(errors))])

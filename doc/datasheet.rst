@@ -33,11 +33,13 @@ Window and preset levels come from one resistor divider of vdd.
      - 0.40
      - preset at a band's long-delay end
    * - ``vth_lm``
-     - 0.36
+     - 0.33
      - lock-point margin, read by the low comparator during the search
    * - ``vth_lo``
-     - 0.32
+     - 0.29
      - long-delay edge of the window
+
+The low end sits where the line's always-on footers carry most of a stage's fall, so that at ff, 105 °C, where the line is fastest there, the slowest band still reaches 512 ps at ``vth_lm`` with the low comparator's worst trip point: 500 ps with the 12 ps static phase error limit to spare for the loop's settled offset.
 
 Pins
 ----

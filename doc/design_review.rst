@@ -183,7 +183,7 @@ Findings on the revised plan
      - Two comparators can't see the lock-point margin, so a band whose lock point lies 10 mV above ``vth_lo`` is kept.
      - serious
      - A divider tap ``vth_lm`` at the margin above ``vth_lo``, which the low comparator reads while ``trial`` is high.
-     - ``wcomp`` has the ``trial`` mux, and ``bias`` the ``vth_lm`` tap at 0.36·vdd (a margin of 0.04·vdd). The trip points against ``vth_lo`` and ``vth_lm`` of one die agree within 0.5 mV over 20 seeds. Done.
+     - ``wcomp`` has the ``trial`` mux, and ``bias`` the ``vth_lm`` tap at 0.33·vdd (a margin of 0.04·vdd). The trip points against ``vth_lo`` and ``vth_lm`` of one die agree within 0.5 mV over 20 seeds. Done.
    * - V3
      - Moving to the next band after the acquisition takes until about cycle 45, against 32 in the model and 40 on transistors.
      - serious
@@ -192,7 +192,7 @@ Findings on the revised plan
    * - V4
      - At ss band 1 at ``vpre_s`` was 20 ps longer than band 0's long end, so a trial could start above T and lock at 2T.
      - serious
-     - The window was widened down to 0.32·vdd and the band step shrunk against the span, so the preset overlap is positive at every corner.
+     - The window was widened down to 0.32·vdd (0.29·vdd since F1) and the band step shrunk against the span, so the preset overlap is positive at every corner.
      - Range bench's ``preset_overlap_ps`` (project row ``preset_overlap``, at least 0) at every corner, and the logic-bench search cases at the band boundary with the ss set. Met.
    * - V5
      - Arming after the divider taps' wait would make the loop bench about 100 minutes a corner.
@@ -430,3 +430,21 @@ A review read every netlist that changed with the matched pump, the rebuilt line
      - moderate
      - Shares that leave about 15 minutes for the build, tests, logic, reset and flow and 20 for the faults, taken mostly from the model and lockdet benches.
      - Met in CI-7 (122.3 CPU minutes and 24 min 27 s on 8 cores, within 160 and 30). The release and lockdet benches stay above their shares, and the gate, range, duty, noise, pump and offset benches below theirs (``doc/verification.rst``).
+
+Findings on the operating range
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - F1
+     - At ff, 105 °C band 7 reached 484.8 ps at ``vth_lm``, so 2.0 GHz set ``cal_fail`` on some dice.
+     - serious
+     - Window's low end moved to 0.29·vdd, ``vth_lm`` to 0.33.
+     - ``range_margin_long`` and ``range_margin_long_hot``, at least 512 ps. Met (CI-9).

@@ -546,3 +546,20 @@ Kick runs at 1.5 ps steps
 
 Stall run of two cycles
    The range bench's stall run was cut to its two counted cycles with no hold. With doubled wire loads at ss the line's delay in band 2 at ``vctrl`` = 0 is 734 ps, and the shortened run saw one feedback edge for four reference edges and stopped the bench (CI run of this release). The run keeps its hold and full warm-up.
+
+Slowest band short at ff, 105 °C
+--------------------------------
+
+At 0.735 V the line is faster hot than cold near the window's low end, where the starving footers run near threshold. With the window at 0.32 to 0.64 of vdd and ``vth_lm`` at 0.36, band 7 reached 484.8 ps at ``vth_lm`` with the low comparator's worst trip point (+6.5 mV over 20 seeds) at ff, 105 °C, against 515.5 ps at ff, 0 °C (``signoff sim signoff/deskew.toml range --corner ff --at temp=105``, schematic). A 2.0 GHz search there accepts band 7 only if the loop settles above ``vth_lm``, so a die whose comparator trips a few mV high or whose loop settles a few ps long sets ``cal_fail``. No row held it: ``range_long`` reads the long end at ``vth_lo``, and the ff corner is at 0 °C. The range bench now prints ``margin_longest_ps``, the slowest band's delay at the margin level, and the rows ``range_margin_long`` (every corner) and ``range_margin_long_hot`` (ff, 105 °C) hold it to 512 ps, 500 ps with the 12 ps static phase error limit to spare for the loop's settled offset. The bench goes on past a band that reaches 500 ps there but not 512 ps, as a search on such a die does.
+
+The attempts, as band 7's delay at the margin level at ff, 105 °C (hand runs of the range bench at tt, ss and ff, each with a run at 105 °C, schematic):
+
+- unit capacitor 4.9 fF in place of 4.3 fF: 531.3 ps, but band 2 at ss, the slowest band that a 2.0 GHz search tries there, passed no edge at ``vctrl`` = 0 (its delay at ``vth_lm`` rose from 618.5 to 651.2 ps), band 4 did the same at tt, 105 °C, and the lockdet bench at ff stopped because the harmonic sampler read low at 2T where its flip times gave high;
+- a top plate of five units, so that bands 4 to 7 carry one unit more: 532.1 ps, but band 4 at tt lost edges at its long end at 2.0 GHz;
+- fixed load 3.0 fF and unit 5.0 fF: 511.9 ps;
+- fixed load 2.2 fF and unit 5.2 fF: 517.5 ps, with a preset overlap of −0.7 ps at ss;
+- fixed load 3.1 fF and unit 5.15 fF: 524.8 ps, but the least band overlap at ss fell to 16.7% and 49.1 mV, under four times the low comparator's 3σ of 14.1 mV;
+- fixed load 3.1 fF and plates of 4.2, 10.3 and 21.3 fF: 521.9 ps, but band 4 passed 3 edges of 7 at ``vctrl`` = 0 at tt, 105 °C;
+- fixed load 3.6 fF and unit 5.0 fF: 519.3 ps with every range row met, but band 0 grew faster, so 3.2 GHz moved to band 2 at tt, where the model's gain read 0.207 against at most 0.196, and the only band that carried 2T at tt was band 0 at 13.8 GHz, where the lockdet bench's harmonic sampler read low against its flip times by 13.5 ps.
+
+At 2.0 GHz a starved stage stops passing edges once the loop delay at ``vctrl`` = 0 nears 700 ps (709 ps passed and about 745 ps failed at ss), so load added for ff takes the slow corners' slowest band past that point, and load taken from the fixed part speeds up band 0. The line was therefore left as it was, and the window's low end moved instead: ``vth_lo`` from 0.32 to 0.29 of vdd and ``vth_lm`` from 0.36 to 0.33, with the lock-point margin of 0.04·vdd kept. There the always-on footer carries more of the fall, and at ff the long ends at ``vth_lo`` move by under 5 ps from 0 to 105 °C. Band 7 then reaches 521.3 ps at the margin level at ff, 105 °C, the slowest band that a 2.0 GHz search tries is band 2 at ss as before and band 3 at tt in place of band 4, and the band overlap grew at every corner (37.9% at ss, hand runs). The model stage's detector-and-pump transfer deck at tt, 0 °C then found no operating point ("timestep too small" at the first receiver's input) and converged with ``vctrl`` 20 µV away, as the deck had before; it now starts the bias divider's taps at their levels.

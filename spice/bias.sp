@@ -30,15 +30,18 @@ Nps sp vss vdd vdd pmos_rvt l=20n nfin=48 $ trimmed so that up equals down at 0.
 Ndp pbias pbias sp vdd pmos_rvt l=100n nfin=4 m=12 $ three up units, l matched
 
 * window and preset levels from one divider of vdd
-* shares of vdd: vth_hi 0.64, vpre_s 0.60, vpre_m 0.50, vpre_l 0.40, vth_lm 0.36, vth_lo 0.32
+* shares of vdd: vth_hi 0.64, vpre_s 0.60, vpre_m 0.50, vpre_l 0.40, vth_lm 0.33, vth_lo 0.29
+* The low end sits where the always-on footer carries most of the fall, so that the slowest band
+* reaches 512 ps at vth_lm at ff, 105 C, where the line is fastest near the low end of the
+* window. vth_lm stays 0.04 vdd above vth_lo, the lock-point margin.
 Rd1 vdd vth_hi {rscale*126k}
 Rd2 vth_hi vpre_s {rscale*14k}
 * Split the 70k halfway between the presets, so the other taps keep their shares.
 Rd3 vpre_s vpre_m {rscale*35k}
 Rd7 vpre_m vpre_l {rscale*35k}
-Rd4 vpre_l vth_lm {rscale*14k}
-Rd6 vth_lm vth_lo {rscale*14k}
-Rd5 vth_lo vss {rscale*112k}
+Rd4 vpre_l vth_lm {rscale*24.5k} $ 0.07 vdd
+Rd6 vth_lm vth_lo {rscale*14k} $ 0.04 vdd, the margin
+Rd5 vth_lo vss {rscale*101.5k} $ 0.29 vdd
 
 * Filter the taps against comparator and preset-driver kickback.
 Ct_vth_hi vth_hi vss {cscale*50f}

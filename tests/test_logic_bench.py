@@ -66,7 +66,7 @@ def test_band_range_of_the_typed_tt_band_one(typical):
     shortest, longest = harness_for(typical, 3.2e9).band_range(1)
     print("band 1 inside the window:", shortest / PS, longest / PS)
     # the long end is typed at vth_lo; the short end lies above vpre_s at vth_hi on the same slope
-    assert longest == pytest.approx(346.9 * PS, rel=1e-6)
+    assert longest == pytest.approx(352.2 * PS, rel=1e-6)
     assert 175 * PS < shortest < 204.4 * PS
 
 
@@ -305,8 +305,8 @@ def test_every_typed_set_has_eight_growing_bands():
 
 def test_typed_sets_keep_the_measured_figures():
     tt, ss, ff = params.tt(), params.ss(), params.ff()
-    assert tt["short_ps"][25.0][0] == 166.3 and tt["long_ps"][105.0][4] == 605.5
-    assert ss["short_ps"][105.0][:4] == [251.4, 317.5, 398.8, 475.3] and ss["long_ps"][0.0][:3] == [388.5, 529.2, 679.6]
+    assert tt["short_ps"][25.0][0] == 166.3 and tt["long_ps"][105.0][4] == 624.4
+    assert ss["short_ps"][105.0][:4] == [251.4, 317.5, 398.8, 475.3] and ss["long_ps"][0.0][:3] == [390.0, 531.9, 683.5]
     assert ff["short_ps"] == params.FF_SHORT and ff["long_ps"] == params.FF_LONG
     assert ss["c_lf_pf"] == 1.969 and ff["c_lf_pf"] == 1.460 and tt["c_lf_pf"] == 1.715
     assert ss["comparator_offset_mv"]["hi"] == 8.13 and ss["leakage_na"] == -0.993 and ss["pump_ua"][7] == 124.9
@@ -337,10 +337,11 @@ def test_every_earlier_case_is_still_run():
 
 
 def test_harmonic_frequency_puts_3T_midway_in_band_7(typical):
-    # band 7 at 25 C: 488.1 ps at vpre_s and 818.8 ps at vth_lm plus its 8.5 mV trip offset
+    # band 7 at 25 C: 488.1 ps at vpre_s and 838.45 ps at vth_lm plus its 8.5 mV trip offset, on the line
+    # through 488.1 ps at vpre_s and the extended 909.3 ps at vth_lo
     frequency = test_ctrl.harmonic_frequency(typical, 7, 3, 25.0)
     print("3T in band 7 at", frequency / 1e9, "GHz")
-    assert 3 / frequency == pytest.approx(653.46 * PS, rel=1e-3)
+    assert 3 / frequency == pytest.approx(663.28 * PS, rel=1e-3)
     assert test_ctrl.harmonic_frequency(typical, 7, 2, 25.0) == pytest.approx(frequency * 2 / 3)
 
 

@@ -40,6 +40,13 @@ def test_longest_at_the_margin_is_the_last_band_whatever_the_others_reach():
     assert bench.band_figures(ends)["margin_longest_ps"] == pytest.approx(515)
 
 
+def test_the_search_goes_on_past_a_band_that_reaches_the_period_without_the_settled_offset():
+    assert not bench.search_stops(505 * PS)
+    assert not bench.search_stops(511.5 * PS)
+    assert bench.search_stops(512.5 * PS)
+    assert bench.search_stops(600 * PS)
+
+
 def test_a_last_band_without_a_margin_delay_fails():
     broken = band(330, 520, 510, 338)
     broken["margin"] = None

@@ -142,6 +142,22 @@ def test_deck_starts_every_case_bias_near_its_levels():
     assert "_c3" not in nodesets[0]
 
 
+def test_deck_starts_the_divider_at_its_levels_and_refuses_a_missing_one():
+    from types import SimpleNamespace
+
+    from transfer import TAP_NODES, transfer_deck
+    taps = {"vth_hi": 0.448, "vpre_s": 0.42, "vpre_m": 0.35, "vpre_l": 0.28, "vth_lm": 0.231, "vth_lo": 0.203}
+    deck = transfer_deck(SimpleNamespace(vdd=0.7), 1, 3.2e9, [-10e-12, 10e-12], 0.31, "x.data", taps=taps)
+    nodesets = [line for line in deck.split("\n") if line.startswith(".nodeset")]
+    assert len(nodesets) == 3
+    assert "v(vlo_c1)=0.20300" in nodesets[2] and "v(vhi_c0)=0.44800" in nodesets[2]
+    assert "v(vlm_c0)=0.23100" in nodesets[2] and "_c2" not in nodesets[2]
+    assert nodesets[2].count("=") == 2 * len(TAP_NODES)
+    del taps["vth_lm"]
+    with pytest.raises(MeasureError):
+        transfer_deck(SimpleNamespace(vdd=0.7), 1, 3.2e9, [-10e-12, 10e-12], 0.31, "x.data", taps=taps)
+
+
 def test_deck_takes_its_largest_step():
     from types import SimpleNamespace
 

@@ -5,29 +5,29 @@
 # points are the worst of 20 seeds at sigma_vt 15 mV. A figure that no run gives is derived from them by the
 # rule written beside it, or marked as assumed.
 
-# Shares of vdd from the bias divider (126k, 14k, 35k, 35k, 14k, 14k, 112k from vdd to vss); the model stage
-# at tt read 448.0, 420.0, 280.0, 252.0 and 224.0 mV at 0.7 V before the divider gained its vpre_m tap. The
-# tap splits the 70k between vpre_s and vpre_l in half without changing the total, so vpre_m is typed from
-# the ratio (175k of 350k).
-LEVELS = {"vth_hi": 0.64, "vpre_s": 0.60, "vpre_m": 0.50, "vpre_l": 0.40, "vth_lm": 0.36, "vth_lo": 0.32}
+# Shares of vdd from the bias divider (126k, 14k, 35k, 35k, 24.5k, 14k, 101.5k from vdd to vss), typed from
+# the resistor ratios; the model stage at tt reads vth_lo at 203.0 mV at 0.7 V.
+LEVELS = {"vth_hi": 0.64, "vpre_s": 0.60, "vpre_m": 0.50, "vpre_l": 0.40, "vth_lm": 0.33, "vth_lo": 0.29}
 
 # Loop delay in ps at vpre_s (short end) and at vth_lo (long end), bands 0 to 4, model stage, tt, with the
 # 1.7 pF filter. The model tunes no band past the one whose long end passes 500 ps, so bands 5 to 7 are
-# extended by steps_beyond.
+# extended by steps_beyond. The long ends were typed again at vth_lo = 0.29 vdd from the model stage runs
+# `signoff sim signoff/deskew.toml model --corner C` made once the window's low end moved; the short ends
+# are from the earlier runs, since the line and vpre_s did not change.
 TT_SHORT = {
     0.0: [163.0, 200.7, 247.4, 292.3, 340.8],
     25.0: [166.3, 204.4, 251.8, 297.2, 346.3],
     105.0: [173.3, 211.7, 259.8, 305.8, 356.0],
 }
 TT_LONG = {
-    0.0: [262.4, 344.9, 437.8, 525.5, 619.6],
-    25.0: [264.5, 346.9, 440.0, 527.7, 621.8],
-    105.0: [261.8, 339.2, 429.0, 513.3, 605.5],
+    0.0: [264.7, 348.5, 442.4, 531.7, 626.5],
+    25.0: [268.2, 352.2, 446.8, 536.5, 631.8],
+    105.0: [269.0, 350.1, 443.0, 530.9, 624.4],
 }
 
 # Model stage at ss, 0 and 105 C: bands 0 to 3 at the short end and 0 to 2 at the long end
 SS_SHORT = {0.0: [241.9, 309.4, 390.7, 467.0], 105.0: [251.4, 317.5, 398.8, 475.3]}
-SS_LONG = {0.0: [388.5, 529.2, 679.6], 105.0: [386.6, 519.1, 664.0]}
+SS_LONG = {0.0: [390.0, 531.9, 683.5], 105.0: [393.8, 531.1, 679.5]}
 
 # Model stage at ff, 0 and 105 C, every band
 FF_SHORT = {
@@ -35,8 +35,8 @@ FF_SHORT = {
     105.0: [124.3, 146.6, 175.3, 202.4, 232.7, 260.8, 290.7, 318.7],
 }
 FF_LONG = {
-    0.0: [182.8, 231.6, 286.4, 338.9, 396.6, 449.4, 503.8, 557.7],
-    105.0: [183.4, 229.8, 282.1, 332.6, 388.3, 439.4, 491.4, 544.7],
+    0.0: [185.8, 235.4, 291.7, 345.0, 403.8, 457.9, 514.5, 568.5],
+    105.0: [189.9, 238.6, 293.6, 346.6, 404.9, 458.1, 514.0, 569.0],
 }
 
 # Worst trip point minus threshold over 20 seeds (mV) and latency at 3 mV of overdrive (ns)
