@@ -320,7 +320,7 @@ The sequencer states in STATUS are 0 bias wait, 1 trial preset, 2 trial, 3 acqui
 Results
 -------
 
-Every figure in this table comes from CI-4, the whole ``bash .ci/run`` of this release on a clean clone with an empty HOME (commit 0e0762e), except where the Run column names a ``signoff sim`` run made after it. CI-4 stopped in the model and loop benches at ff and in two release cases, and those were rerun after the repairs named under the design failures. Range, loop, lockdet, release, gate, duty, offset and noise figures are from the transistor schematics. Model figures are from the loop model fitted to the block benches of the same corner.
+Each figure names its run in the Run column. CI-9 is the whole ``bash .ci/run`` of this release on a clean clone with an empty HOME (commit f9fc9ae), and the README's table gives every figure of it; the range rows below are from CI-9. CI-4 is an earlier whole run (commit 0e0762e), and a ``signoff sim`` run named in the column was made after it; those rows have not been brought forward to CI-9. CI-4 stopped in the model and loop benches at ff and in two release cases, and those were rerun after the repairs named under the design failures. Range, loop, lockdet, release, gate, duty, offset and noise figures are from the transistor schematics. Model figures are from the loop model fitted to the block benches of the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -334,61 +334,69 @@ Every figure in this table comes from CI-4, the whole ``bash .ci/run`` of this r
      - Kind
      - Run
    * - Shortest loop delay, band 0 at its short end, 3.2 GHz
-     - 162.4 ps
-     - 245.6 ps
-     - 113.1 ps
+     - 162.0 ps
+     - 244.9 ps
+     - 112.7 ps
      - at most 312.5 ps
      - range
      - schematic
-     - CI-4
+     - CI-9
    * - Longest loop delay, slowest band used at 2.0 GHz
-     - 616.4 ps
-     - 656.6 ps
-     - 551.7 ps
+     - 534.2 ps
+     - 674.0 ps
+     - 566.4 ps
      - at least 500 ps
      - range
      - schematic
-     - CI-4
+     - CI-9
    * - Least overlap of adjacent bands
-     - 43.7%
-     - 36.2%
-     - 49.7%
+     - 44.9%
+     - 37.9%
+     - 51.1%
      - at least 10%
      - range
      - schematic
-     - CI-4
+     - CI-9
    * - Least preset overlap (band k+1 at vpre_s against band k at vth_lm)
-     - 44.9 ps
-     - 46.8 ps
-     - 34.2 ps
+     - 56.1 ps
+     - 62.4 ps
+     - 43.2 ps
      - above 0 (project)
      - range
      - schematic
-     - CI-4
+     - CI-9
+   * - Slowest band used at 2.0 GHz, at ``vth_lm`` with the low comparator's worst trip point
+     - 516.8 ps
+     - 646.9 ps
+     - 544.7 ps, and 521.3 ps at 105 °C
+     - at least 512 ps, at every corner and at ff, 105 °C (project)
+     - range
+     - schematic
+     - CI-9
    * - Line gain at the 3.2 GHz lock point
+     - 0.96 ps/mV
+     - 0.98 ps/mV
      - 0.93 ps/mV
-     - 1.00 ps/mV
-     - 1.28 ps/mV
      -
      - range
      - schematic
-     - CI-4
+     - CI-9
    * - Shortest loop delay with every wire load doubled to 0.3 fF
      -
-     - 259.5 ps
+     - 258.6 ps
      -
      - at most 297 ps (project)
      - range_wire
      - schematic
-     - CI-4
+     - CI-9
    * - Longest loop delay with every wire load doubled
      -
      -
-     - 555.3 ps
+     - 570.9 ps
      - at least 525 ps (project)
      - range_wire
      - schematic
-     - CI-4
+     - CI-9
    * - Band that 3.2 GHz uses
      - 1
      - 0
@@ -618,7 +626,7 @@ Every figure in this table comes from CI-4, the whole ``bash .ci/run`` of this r
 Tuning curves
 -------------
 
-The loop delay of each band against ``vctrl`` at each corner's own temperature is drawn in ``doc/plots/tuning_curves.png`` by ``bench/plot_tuning.py`` from the tuning sweeps of CI-4 at tt and ss and of ``signoff sim signoff/deskew.toml model --corner ff`` after it (schematic). A band that no search at a corner reaches is not swept there, so tt shows bands 0 to 4, ss bands 0 to 3 and ff every band. The shaded band is the 312.5 to 500 ps that the loop delay must cover.
+The loop delay of each band against ``vctrl`` at each corner's own temperature is drawn in ``doc/plots/tuning_curves.png`` by ``bench/plot_tuning.py`` from the model bench's tuning sweeps of CI-9 (schematic). A band that no search at a corner reaches is not swept there, so tt shows bands 0 to 5, ss bands 0 to 3 and ff every band. The shaded band is the 312.5 to 500 ps that the loop delay must cover.
 
 .. image:: plots/tuning_curves.png
 
@@ -652,7 +660,7 @@ These come from hand runs of the block benches at the corner named, or from the 
      - fine window ±22 ps and coarse window ±56 ps at tt, ±24 and ±66 ps at ss, ±20 and ±52 ps at ff (nominal, 2 ps steps); over 20 mismatch seeds the fine half window is 19.0 to 24.9 ps at tt, 22.0 to 29.7 ps at ss and 18.0 to 22.4 ps at ff; 29 to 47 µW at the crossings
      - model stage (``bench/blocks.py`` lock-window deck), lockdet bench
    * - ``vcdl`` with ``rx``, ``obuf`` and the spine
-     - K_vcdl at mid window 0.62 ps/mV (band 0) to 1.42 ps/mV (band 3) at tt; delay at ``vctrl`` = 0 and 2.0 GHz at most 722 ps (ss), below 2T; a stage's delay moves by 5.8% at ss and 6.2% at ff, band 0, ``vth_hi``, when every net's wire load doubles (single-stage deck)
+     - K_vcdl at mid window 0.62 ps/mV (band 0) to 1.42 ps/mV (band 3) at tt; delay at ``vctrl`` = 0 and 2.0 GHz in the slowest band that a search tries at most 708.9 ps (ss, band 2; 545.7 ps at tt, band 3, and 577.6 ps at ff, band 7, CI-9), below 2T; a stage's delay moves by 5.8% at ss and 6.2% at ff, band 0, ``vth_hi``, when every net's wire load doubles (single-stage deck)
      - ``bench/range.py``
 
 Logic bench results
@@ -660,7 +668,7 @@ Logic bench results
 
 ``bench/logic.py`` runs the RTL in Icarus with cocotb, closed around the sampled loop model (model, not transistors). One clock of ``clk_div`` steps the model by eight reference cycles with the controller's outputs. The comparator decisions are latched at the ``clk_div`` edge and reach the controller after the comparator latency.
 
-The parameter sets are typed in from schematic block runs. The tt line comes from an earlier hand run of the model stage at 0, 25 and 105 °C, whose line is unchanged since. The pump, leakage, C_LF and preset settling of tt (at 0, 25 and 105 °C) and ss (at 105 °C) come from the model stage of the ``signoff run`` made after the pump's sources were widened and the filter went to 1.75 pF. Their static error, transfer slope and lock windows come from the model-stage runs of this release, after the lock detector and the detector's pulse-ending devices changed. The band ends at ss and ff come from the range bench at the corner's temperature, with the temperature slope of the tt run. The ff set takes these figures from tt at 0 °C, with C_LF scaled by the corner's capacitor spread, until the model stage runs at ff. Every set carries the comparators' worst trip points over 20 seeds and their latency, from the model stage at tt and ss and from the range bench at ff. Every set also carries the output path's delay D_out (``obuf``, the spine and the feedback receiver), 69 ps at tt, 96 ps at ss and 52 ps at ff, typed in from the schematic at the corner's own temperature and used at every temperature of the set, and the shares of the line's delay at ``tap2`` and ``tap4`` (2/8 and 4/8). No bench of this release measures D_out yet, and the ``harm`` that the controller sees comes from the model's tap samplers. Two further sets are stresses, not corners: ``ss_rising`` reverses the leakage, and ``tt_drift`` gives the tt line an assumed slope of 0.1 % per °C, because the measured long ends move by less than 5 ps from 0 to 105 °C, so that no temperature ramp takes a locked loop across a band edge.
+The parameter sets are typed in from schematic block runs. The tt line comes from an earlier hand run of the model stage at 0, 25 and 105 °C, whose line is unchanged since. The pump, leakage, C_LF and preset settling of tt (at 0, 25 and 105 °C) and ss (at 105 °C) come from the model stage of the ``signoff run`` made after the pump's sources were widened and the filter went to 1.75 pF. Their static error, transfer slope and lock windows come from the model-stage runs of this release, after the lock detector and the detector's pulse-ending devices changed. The band ends at ss and ff come from the range bench at the corner's temperature, with the temperature slope of the tt run. The long band ends of every set were typed again at ``vth_lo`` = 0.29·vdd from the model-stage runs made once the window's low end moved (``signoff sim signoff/deskew.toml model --corner C``, schematic). The ff set takes these figures from tt at 0 °C, with C_LF scaled by the corner's capacitor spread, until the model stage runs at ff. Every set carries the comparators' worst trip points over 20 seeds and their latency, from the model stage at tt and ss and from the range bench at ff. Every set also carries the output path's delay D_out (``obuf``, the spine and the feedback receiver), 69 ps at tt, 96 ps at ss and 52 ps at ff, typed in from the schematic at the corner's own temperature and used at every temperature of the set, and the shares of the line's delay at ``tap2`` and ``tap4`` (2/8 and 4/8). No bench of this release measures D_out yet, and the ``harm`` that the controller sees comes from the model's tap samplers. Two further sets are stresses, not corners: ``ss_rising`` reverses the leakage, and ``tt_drift`` gives the tt line an assumed slope of 0.2 % per °C, because the measured long ends move by less than 5 ps from 0 to 105 °C, so that no temperature ramp takes a locked loop across a band edge.
 
 Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``--strict`` to exit with status 1 when any of them fails.
 
@@ -672,25 +680,25 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
      - Result
    * - Cold start at 2.0, 2.6 and 3.2 GHz (``cold_start_*``)
      - tt
-     - locked on bands 3, 2 and 1, 4038 to 4047 ``clk_div`` cycles after reset, 19 to 20 reference cycles from the acquisition preset, settled error 0.72 ps
+     - locked on bands 4, 2 and 1, 4038 to 4054 ``clk_div`` cycles after reset, 19 to 21 reference cycles from the acquisition preset, settled error 1.27 ps
    * - Reference at 1.0 GHz (``cal_fail_1.0GHz``)
      - tt
      - ``cal_fail`` set after eight trials, loop held
-   * - Reference at 6.0 GHz (``cal_fail_6.0GHz``)
+   * - Reference at 6.0 GHz, 105 °C (``cal_fail_6.0GHz``)
+     - ss
+     - every trial starts above T, ``harm`` reads high at 2T in the acquisition and ``cal_fail`` is set 4029 ``clk_div`` cycles after reset, loop held
+   * - Acquisition at 3T on band 7 through the override, 4.52 GHz (``cal_fail_3T_band_7``)
      - tt
-     - every trial starts above T, the search acquires band 1, ``harm`` reads high at 2T and ``cal_fail`` is set 4035 ``clk_div`` cycles after reset, loop held
-   * - Acquisition at 3T on band 7 through the override, 4.31 GHz (``cal_fail_3T_band_7``)
-     - tt
-     - ``cal_fail`` set from the acquisition with the delay at 695.2 ps against 3T = 696.1 ps, loop held
+     - ``cal_fail`` set from the acquisition with the delay at 662.0 ps against 3T = 663.3 ps, loop held
    * - Search trial starting below T/2, 2.0 GHz (``search_below_half_period``)
      - ff
-     - band 0 starts at 144 ps, locks on band 7
-   * - Search 3 ps inside band 0's margin at the worst trip point, 2.570 GHz (``search_band_boundary_inside``)
+     - band 0 starts at 115.3 ps, locks on band 7
+   * - Search 3 ps inside band 0's margin at the worst trip point, 2.717 GHz (``search_band_boundary_inside``)
      - ss
      - locks on band 0
-   * - Search 3 ps past band 0's margin at the worst trip point, 2.531 GHz (``search_band_boundary_beyond``)
+   * - Search 3 ps past band 0's margin at the worst trip point, 2.673 GHz (``search_band_boundary_beyond``)
      - ss
-     - band 1 starts at 381.3 ps, below T, and locks on band 1
+     - band 1 starts at 325.5 ps, below T = 374.1 ps, and locks on band 1
    * - Reference absent at start, and lost while locked (``reference_absent_at_start``, ``reference_lost_while_locked``)
      - tt
      - held without a clock, ``lock`` cleared without a clock, restart and relock after 4036 ``clk_div`` cycles
@@ -702,10 +710,10 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
      - deferred until tracking, pump and detector stopped a cycle before the gate
    * - Hold of 10 µs and of 1 ms with −0.99 nA of leakage, 3.2 GHz and 105 °C (``hold_10us``, ``hold_1ms``)
      - ss
-     - no preset and 10 presets in hold, every edge within 15 ps after 0 and 9 reference cycles
+     - no preset and 7 presets in hold, every edge within 15 ps after 0 and 9 reference cycles
    * - Hold of 1 ms with +0.99 nA of leakage (``hold_1ms_leaking_up``)
      - ``ss_rising``
-     - 24 presets at the short-delay edge, every edge within 15 ps after 10 reference cycles
+     - 23 presets at the short-delay edge, every edge within 15 ps after 11 reference cycles
    * - Three releases of the gate (``gate_release``)
      - tt
      - ``spine_en``, ``arm`` and ``pump_en`` rise together with ``trial`` low
@@ -713,17 +721,17 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
      - tt
      - the sequencer stays in hold with the spine stopped until ``gate_req`` falls, then restarts and relocks
    * - Relock from a hold with a late error past D_out, band 4 through the override, 3.2 GHz and 0 °C (``late_error_relock``)
-     - ff
-     - latest error 54.0 ps against a D_out of 52 ps and a coarse window of 56 ps, ``harm`` high for 7 ``clk_div`` cycles, lock held, no ``cal_fail``, settled to 0.67 ps
-   * - Cooling from 105 to 0 °C over 20 µs across band 1's long edge, 2.907 GHz (``one_step_per_crossing``)
+     - ``ff_late``
+     - latest error 46.0 ps against an assumed D_out of 40 ps and a coarse window of 52 ps, ``harm`` high for 7 ``clk_div`` cycles, lock held, no ``cal_fail``, settled to 0.67 ps
+   * - Cooling from 105 to 0 °C over 20 µs across band 1's long edge (``one_step_per_crossing``)
      - ``tt_drift``
-     - one band step with ``pre_m``, peak error 0.148 UI, lock held
+     - one band step with ``pre_m``, peak error 0.137 UI, lock held
    * - The same with band 1 set through the override (``drift_with_override``)
      - ``tt_drift``
-     - one band step from band 1 to 2 with ``pre_m``, peak error 0.148 UI, lock held
-   * - Warming from 0 to 105 °C over 20 µs across band 6's short edge, 2.222 GHz, band 6 set through the override (``warming_step_faster``)
+     - one band step from band 1 to 2 with ``pre_m``, peak error 0.137 UI, lock held
+   * - Warming from 0 to 105 °C over 20 µs across band 6's short edge, band 6 set through the override (``warming_step_faster``)
      - ``tt_drift``
-     - one band step from band 6 to 5 with ``pre_m``, peak error 0.218 UI, lock held
+     - one band step from band 6 to 5 with ``pre_m``, peak error 0.206 UI, lock held
    * - ``win_hi`` held high for 10 cycles in lock, 2.6 GHz (``step_sequence_short_edge``)
      - tt
      - one step from band 2 to 1 with ``pre_m`` on the same edge, then back to band 2 and locked. Held high for 40 cycles it steps every 14 cycles and walks back afterwards
@@ -732,7 +740,7 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
      - latest error 45.9 ps against an assumed D_out of 40 ps and a coarse window of 52 ps, ``harm`` high for 1 ``clk_div`` cycle, one step, lock held, no ``cal_fail``
    * - Lock point after the search, 3.2 GHz (``lock_point_margin_ff``)
      - ff
-     - band 3, 74 mV above ``vth_lo`` against a margin of 29.4 mV, and 161 mV below ``vth_hi``
+     - band 3, 51.8 mV above ``vth_lo`` against a margin of 29.4 mV, and 205.5 mV below ``vth_hi``
    * - Register access and lock counts (``register_access``, ``lock_counts``)
      - tt
      - reserved addresses (5 and 7 to 15) read 0, the bias wait lasts 4000 cycles, and lock comes after 6 fine samples and drops after 3 misses with N = 6 and M = 3
@@ -740,14 +748,14 @@ Run ``bench/logic.py --case NAME`` (repeatable) to run chosen cases, and add ``-
      - tt
      - writes of 0, 129 and 255 to N read 1, 128 and 128, and of 0 and 255 to M read 1 and 255. With N = 128 the loop locks after 131 cycles of acquisition, M = 255 drops lock on the 255th miss and M = 0 on the first
 
-The run ``signoff sim signoff/deskew.toml logic`` of this release gives ``cases = 28`` and ``failures = 0`` (model and RTL). The two late-error cases show why ``harm`` is read only in the acquisition. Their error passes D_out after a band step or a relock, so ``harm`` reads high on a good part while the error stays inside the coarse window, and a controller that read it there would drop lock and set ``cal_fail``.
+The logic bench of CI-9 gives ``cases = 28`` and ``failures = 0`` (model and RTL), and the results above are from it, except the register and lock-count rows, which are from earlier runs of the same cases. The two late-error cases show why ``harm`` is read only in the acquisition. Their error passes D_out after a band step or a relock, so ``harm`` reads high on a good part while the error stays inside the coarse window, and a controller that read it there would drop lock and set ``cal_fail``.
 
 Matching, duty cycle and jitter
 -------------------------------
 
 Mismatch is a threshold error of σ = 15 mV on every device whatever its size, drawn from 20 fixed seeds. A group of repeated devices is written as one instance with ``m`` = its count, which the kit's BSIM-CMG treats as m devices in parallel, so the mismatch benches give such an instance one draw of σ/√m, the mismatch of m devices in parallel. In a 1 µA mirror of sixteen instances a side against one instance of m = 16 a side, 40 seeds gave a current spread of 23.3% and 17.4% of nominal (``tests/test_mismatch.py``, schematic), which is within the sampling error of 40 seeds, and 200 seeds gave 20.0% and 18.4%, then 19.5% and 20.4% for the next 200 (hand runs of the same deck). The ``duty`` and ``offset`` benches copy each block once a seed with its own draws and run each seed in a deck of its own, one ngspice thread a run.
 
-The ``duty`` bench runs the path from the reference's 50 Ω source through ``rx``, the line, ``obuf``, the 100 fF spine and the feedback receiver, in the band and at the ``vctrl`` where the loop locks at 2.0 and 3.2 GHz. Every stage repeats the devices that set its edges as one-fin devices (sixteen pull-ups, 24 pull-downs, 36 footers and five keepers), and the spine driver's taper likewise, so one threshold error moves an edge by a fraction of its own share. The driver's gate trips low on the line's slow fall, which centres the spine's duty within 1 point of 50%. In CI-7 the duty bench gives 47.70% to 53.00% at tt, 48.33% to 52.69% at ss and 47.48% to 52.72% at ff over 20 seeds (schematic).
+The ``duty`` bench runs the path from the reference's 50 Ω source through ``rx``, the line, ``obuf``, the 100 fF spine and the feedback receiver, in the band and at the ``vctrl`` where the loop locks at 2.0 and 3.2 GHz. Every stage repeats the devices that set its edges as one-fin devices (sixteen pull-ups, 24 pull-downs, 36 footers and five keepers), and the spine driver's taper likewise, so one threshold error moves an edge by a fraction of its own share. The driver's gate trips low on the line's slow fall, which centres the spine's duty within 1 point of 50%. In CI-9 the duty bench gives 47.20% to 53.00% at tt, 47.45% to 52.69% at ss and 47.43% to 52.65% at ff over 20 seeds (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -791,31 +799,31 @@ A seed's zero is found by secant steps. Its charge at the nominal zero gives the
      - at ``vth_lm``
      - at ``vpre_s``
    * - Band, ``vctrl`` and frequency
-     - 0, 239.4 mV, 2.593 GHz
-     - not measured
+     - 0, 219.5 mV, 2.638 GHz
+     - 0, 399.0 mV, 3.200 GHz
    * - Nominal zero
-     - −2.73 ps
-     - not measured
+     - −3.44 ps
+     - 0.90 ps
    * - Largest zero of a die over 20 seeds (σ)
-     - 71.65 ps (22.95 ps)
-     - not measured
+     - 64.30 ps (22.07 ps)
+     - 46.04 ps (20.35 ps)
    * - Largest pump and bias part
-     - 20.50 ps
-     - not measured
+     - 26.22 ps
+     - 28.24 ps
    * - Largest detector part
-     - 3.72 ps
-     - not measured
+     - 3.68 ps
+     - 3.82 ps
    * - Largest receiver part
-     - 0.68 ps
-     - not measured
+     - 0.66 ps
+     - 0.66 ps
    * - Largest half edge split of the line
-     - 11.21 ps
-     - not measured
+     - 4.74 ps
+     - 2.00 ps
    * - Static phase error, worst seed
-     - 72.88 ps
-     - not measured
+     - 66.22 ps
+     - 46.39 ps
 
-These figures are from ``signoff sim signoff/deskew.toml offset --corner ss`` of this release with the pump of this release (schematic). That run was stopped during the ``vpre_s`` end, so the ``vpre_s`` column and the worst over both ends were not measured. At ``vth_lm`` the worst static error is 72.9 ps (seed 7) against the 12 ps limit, so the static phase error is not met. A die's zero follows its pump and bias part, which reaches 20.5 ps, while the detector's part stays under 3.8 ps and the receivers' under 0.7 ps. Seed 7's transfer falls to a tenth or a sixth of the nominal slope from 5 ps of error on (an earlier run of the bench that stopped on this seed, and a hand check at 60, 75 and 90 ps), so its zero lies at 71.7 ps while its pump part, read from the nominal slope, is 10.9 ps. The line's half edge split at ``vth_lm`` reaches 11.2 ps, so this end would miss the limit even with an ideal pump. A current-matched pump is the planned repair of the pump's part.
+These figures are from the offset bench of CI-9 at ss (schematic), with the landed band-weighted pump. The worst static error is 66.2 ps (seed 7, at ``vth_lm``) against the 12 ps limit, so the static phase error is not met. A die's zero follows its pump and bias part, which reaches 28.2 ps, while the detector's part stays under 3.9 ps and the receivers' under 0.7 ps. Seed 7's transfer falls to a fraction of the nominal slope away from zero, so its zero lies far beyond its pump part read from the nominal slope. The current-matched pump is the planned repair of the pump's part.
 
 The receiver repeats every device (four one-fin devices in each first-stage position and three in each second-stage position), since the difference between the reference and feedback receivers enters the static error directly. At ss, driving 1 fF from 50 Ω with 15 ps edges, its delay is 15.0 ps rising and 14.6 ps falling, and its input with its wire takes 0.54 fF, which leaves the input edge at 9.0 ps from 20% to 80% (hand deck, schematic).
 
@@ -947,7 +955,7 @@ No block is drawn, so every local net carries an estimated 0.15 fF of wire (``{c
 
 The 0.15 fF column takes the range, gate and duty figures from CI-2, and the model, loop, release, offset, noise and lockdet figures from the ``signoff sim`` runs of this release named under Results. ``failed`` in the 0.3 fF column means that the bench stopped at that corner, and ``no value`` that it was not run there. Every doubled-load run was made on this release's circuits.
 
-The line is the block that the wire loads move most. Each stage carries about 5.2 fF of its own fixed load and one binary-weighted plate for each band bit, so that wiring is a small share of every stage node, and a stage's delay moves by under 8% when the wire doubles. The ``range_wire`` bench runs the range bench with the header's ``cwire`` doubled, and holds band 0's short end at ss to 297 ps and the longest delay at ff to at least 525 ps. Its line runs give 275.8 ps at ss (259.0 ps at 0.15 fF) and 563.9 ps at ff. The first line, whose stage nodes carried well under 1 fF, lost band 0's short end at ss past the 312.5 ps period with doubled loads. The other benches of this table were run with that first line and have not been run again with doubled loads.
+The line is the block that the wire loads move most. Each stage carries about 5.2 fF of its own fixed load and one binary-weighted plate for each band bit, so that wiring is a small share of every stage node, and a stage's delay moves by under 8% when the wire doubles. The ``range_wire`` bench runs the range bench with the header's ``cwire`` doubled, and holds band 0's short end at ss to 297 ps and the longest delay at ff to at least 525 ps. In CI-9 it gives 258.6 ps at ss (244.9 ps at 0.15 fF) and 570.9 ps at ff (schematic). The first line, whose stage nodes carried well under 1 fF, lost band 0's short end at ss past the 312.5 ps period with doubled loads. The other benches of this table were run with that first line and have not been run again with doubled loads.
 
 At tt and ff the doubled loads cost little. The model locks in 19 and 22 cycles with a gain of 0.144 at tt, the release holds its first sign in all 108 cases at every corner, and the narrowest spine pulse falls to 146.9 ps at ss. Two blocks were mended for this table. The release gave 20 and 26 wrong first corrections at tt and ss until the PET's pulse-ending devices and the release latch's enable pull-up were widened, and the lock detector's windows widened by half until its resistor stages were loaded with MOS capacitors (see the design failures). At ss with doubled loads the lock detector's window search still reads inside again at 86 ps and stops, which is listed as ``wire_lockdet_ss``.
 

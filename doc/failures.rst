@@ -562,4 +562,4 @@ The attempts, as band 7's delay at the margin level at ff, 105 °C (hand runs of
 - fixed load 3.1 fF and plates of 4.2, 10.3 and 21.3 fF: 521.9 ps, but band 4 passed 3 edges of 7 at ``vctrl`` = 0 at tt, 105 °C;
 - fixed load 3.6 fF and unit 5.0 fF: 519.3 ps with every range row met, but band 0 grew faster, so 3.2 GHz moved to band 2 at tt, where the model's gain read 0.207 against at most 0.196, and the only band that carried 2T at tt was band 0 at 13.8 GHz, where the lockdet bench's harmonic sampler read low against its flip times by 13.5 ps.
 
-At 2.0 GHz a starved stage stops passing edges once the loop delay at ``vctrl`` = 0 nears 700 ps (709 ps passed and about 745 ps failed at ss), so load added for ff takes the slow corners' slowest band past that point, and load taken from the fixed part speeds up band 0. The line was therefore left as it was, and the window's low end moved instead: ``vth_lo`` from 0.32 to 0.29 of vdd and ``vth_lm`` from 0.36 to 0.33, with the lock-point margin of 0.04·vdd kept. There the always-on footer carries more of the fall, and at ff the long ends at ``vth_lo`` move by under 5 ps from 0 to 105 °C. Band 7 then reaches 521.3 ps at the margin level at ff, 105 °C, the slowest band that a 2.0 GHz search tries is band 2 at ss as before and band 3 at tt in place of band 4, and the band overlap grew at every corner (37.9% at ss, hand runs). The model stage's detector-and-pump transfer deck at tt, 0 °C then found no operating point ("timestep too small" at the first receiver's input) and converged with ``vctrl`` 20 µV away, as the deck had before; it now starts the bias divider's taps at their levels.
+At 2.0 GHz a starved stage stops passing edges once the loop delay at ``vctrl`` = 0 nears 700 ps (band 2 at ss passed at 709 ps, and with about 5% more load passed no edge), so load added for ff takes the slow corners' slowest band past that point, and load taken from the fixed part speeds up band 0. The line was therefore left as it was, and the window's low end moved instead: ``vth_lo`` from 0.32 to 0.29 of vdd and ``vth_lm`` from 0.36 to 0.33, with the lock-point margin of 0.04·vdd kept. There the always-on footer carries more of the fall, and at ff the long ends at ``vth_lo`` move by under 5 ps from 0 to 105 °C. Band 7 then reaches 521.3 ps at the margin level at ff, 105 °C (CI-9, the whole check on this change), the slowest band that a 2.0 GHz search tries is band 2 at ss as before and band 3 at tt in place of band 4, and the band overlap grew at every corner (37.9% at ss in CI-9). The model stage's detector-and-pump transfer deck at tt, 0 °C then found no operating point ("timestep too small" at the first receiver's input) and converged with ``vctrl`` 20 µV away, as the deck had before; it now starts the bias divider's taps at their levels.

@@ -31,13 +31,18 @@ CI runs ``bash .ci/run`` on a clean clone with an empty HOME. It builds the Pyth
      - 28 min 25 s
      - 139.2 min
      - ``SIGNOFF OPEN``, 5 of 5 faults caught, the same figures as CI-7
+   * - CI-9
+     - f9fc9ae
+     - 29 min 35 s
+     - 149.3 min
+     - ``SIGNOFF OPEN``, 44 of 48 spec items, 5 of 5 faults caught
 
 CI-6, on the commit before CI-7, took 23 min 7 s and 116.4 CPU minutes, caught 5 of 5 faults and ended ``SIGNOFF FAIL``: the noise bench at ff stopped in its kick linearity check and the range bench with doubled wires at ss in its stall run. Both are described in ``doc/failures.rst`` and were repaired before CI-7.
 
 CPU time by bench
 -----------------
 
-Each bench prints its own CPU time, which includes its ngspice runs. The figures are CPU seconds at tt / ss / ff. CPU time on this machine moves by 20% to 50% with the load of other runs, so compare large changes only.
+Each bench prints its own CPU time, which includes its ngspice runs. The figures are CPU seconds at tt / ss / ff. The gate deck's figure for CI-9 is ngspice's analysis time, which its log gives. CPU time on this machine moves by 20% to 50% with the load of other runs, so compare large changes only.
 
 .. list-table::
    :header-rows: 1
@@ -45,51 +50,67 @@ Each bench prints its own CPU time, which includes its ngspice runs. The figures
    * - Bench
      - CI-5
      - CI-7
+     - CI-9
    * - model
      - 940 / 670 / 892
      - 447 / 338 / 419
+     - 533 / 379 / 499
    * - loop
      - 634 / 583 / 670
      - 326 / 310 / 363
+     - 385 / 368 / 404
    * - lockdet
      - 657 / 634 / 682
      - 352 / 368 / 392
+     - 416 / 449 / 489
    * - gate
      - about 500 at each corner
      - 105 / 99 / 111 (transient only)
+     - 147 / 150 / 155 (ngspice analysis time)
    * - offset (ss)
      - 850
      - 448
+     - 534
    * - range
      - 264 / 215 / 392
      - 80 / 66 / 121
+     - 88 / 76 / 159, and 142 at ff, 105 °C
    * - range_wire (ss, ff)
      - 214 / 361
      - 61 / 103
+     - 63 / 149
    * - duty
      - 239 / 235 / 262
      - 104 / 94 / 101
+     - 113 / 112 / 116
    * - noise
      - 228 / 207 / 268
      - 115 / 97 / 118
+     - 139 / 104 / 145
    * - release
      - 156 / 153 / 152
      - 133 / 136 / 133
+     - 196 / 198 / 201
    * - pump_match
      - 57 / 184 / 47
      - 10 / 8 / 8
+     - 10 / 11 / 11
    * - pump
      - 128 / stopped at its 10-minute limit / 96
      - 21 / 18 / 16
+     - 31 / 27 / 41
    * - logic (no corners)
      - 66
      - 72
+     - 80
    * - flow (no corners)
      - not built
      - 223
+     - 298
    * - faults, wall time of the whole check
      - not recorded by bench
      - 454 s for five faults: release at three corners, the model bench at tt, the logic case, the matching bench at three corners and the flow
+     - 511 s for the same five faults
 
 Most of the cut came from writing every group of repeated devices as one instance with ``m``: the analog top fell from 1,197 devices to 767, the line stage from 26 to 7, the window comparators from 196 to 64 and the matched pump from 310 to 59. The benches were then shortened where no figure moved by more than its solver noise (0.1 ps, 0.1 mV, 1%, 0.001 for a gain):
 
@@ -129,3 +150,22 @@ Other causes:
 - the matched pump's power-up shift at ss is −0.01 ps against 0.16 ps, since its pulse decks now converge at the default current tolerance (CI-5 read them at 0.1 nA);
 - the matched pump's leakage at ss is 0.35 nA, measured for the first time without node shunts, and its headroom at ss −0.98%;
 - the added jitter is 0.51 / 0.53 / 0.46 ps against 0.50 / 0.52 / 0.45 ps, from the driver change and the noise bench's 1 ps steps.
+
+Figures that moved in CI-9
+--------------------------
+
+CI-9 is the first whole run after the window's low end moved from 0.32 to 0.29 of vdd and ``vth_lm`` from 0.36 to 0.33 (``doc/failures.rst``, slowest band short at ff, 105 °C). The line, the detector, the pump and the lock detector are unchanged. Each figure is CI-7 → CI-9 at tt / ss / ff (schematic, and model where the bench is ``model``):
+
+- longest loop delay, slowest band used at 2.0 GHz: 616.8 / 654.4 / 552.5 → 534.2 / 674.0 / 566.4 ps; the range bench now goes on to the first band that reaches 512 ps at the margin level, which is band 3 at tt (band 4 before), band 2 at ss and band 7 at ff;
+- least band overlap: 43.7 / 36.1 / 49.8 → 44.9 / 37.9 / 51.1%, and least preset overlap 46.8 / 47.4 / 35.7 → 56.1 / 62.4 / 43.2 ps, since every band's long end moved out;
+- the slowest band's delay at ``vth_lm`` with the worst trip point, new: 516.8 / 646.9 / 544.7 ps and 521.3 ps at ff, 105 °C (484.8 ps there with the old levels, hand run);
+- longest delay with doubled wires at ff: 557.2 → 570.9 ps;
+- line gain at the 3.2 GHz lock point: 0.90 / 0.98 / 0.85 → 0.96 / 0.98 / 0.93 ps/mV, a fit over ramp samples that now start lower;
+- the model's gain at 3.2 GHz: 0.155 / 0.176 / 0.204 → 0.165 / 0.186 / 0.181, and its largest 2g 0.553 / 0.655 / 0.442 → 0.536 / 0.653 / 0.437; the model's tuning grid moved with the levels (0.29, 0.33, 0.37, ... of vdd in place of 0.32, 0.36, 0.40, ...), which changes the slope that it interpolates at the lock point, and at ff 3.2 GHz is back in band 3;
+- model against transistors after the step: 5.7 / 5.3 / 3.7 → 4.8 / 5.6 / 5.4%, and over the lock transient 15.8 / 22.6 / 40.6 → 14.3 / 23.1 / 40.1%;
+- least lock-point distance from a threshold: 39.2 / 40.1 / 44.7 → 45.5 / 44.8 / 40.5 mV;
+- lowest spine duty: 47.70 / 48.33 / 47.48 → 47.20 / 47.45 / 47.43%, as the duty bench's 2.0 GHz lock points now lie lower;
+- static phase error at ss: 62.5 → 66.2 ps, at the ``vth_lm`` end, which is now 219.5 mV in place of 239.4 mV;
+- matched pump's acquisition shift: −2.93 / −3.69 / −3.04 → −3.12 / −3.77 / −3.10 ps, since its acquisition spans the wider window.
+
+The loop, lockdet, gate, release, noise and other pump figures are within solver noise of CI-7. CI-9 took 149.3 CPU minutes against CI-8's 139.2 for the same benches and the range bench's new run at ff, 105 °C (142 CPU s); most benches read 10% to 30% more CPU than in CI-7, as CPU time moves with the machine's load.

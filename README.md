@@ -20,52 +20,53 @@ spurlessdeskew is an analog delay-locked loop that aligns a core's gated clock s
 
 ## Results
 
-The figures below come from CI-7, the whole `bash .ci/run` (`signoff run signoff/deskew.toml`) of this release on a clean clone with an empty HOME, on commit f29b71c. Range, loop, lockdet, release, gate, duty, offset, noise and pump figures are from the transistor schematics in ngspice 45 with the ASAP7 models (no analog block is drawn, so none is from an extracted layout). Model figures are from the sampled loop model fitted to the block benches of the same corner at 0 °C, at the corner's temperature and at 105 °C, and the ramp runs the RTL in Icarus around that model. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to the 20th cycle after it, and compares the model with it cycle by cycle. The flow figures are from the controller's routed and extracted layout.
+The figures below come from CI-9, the whole `bash .ci/run` (`signoff run signoff/deskew.toml`) of this release on a clean clone with an empty HOME, on commit f9fc9ae. Range, loop, lockdet, release, gate, duty, offset, noise and pump figures are from the transistor schematics in ngspice 45 with the ASAP7 models (no analog block is drawn, so none is from an extracted layout). Model figures are from the sampled loop model fitted to the block benches of the same corner at 0 °C, at the corner's temperature and at 105 °C, and the ramp runs the RTL in Icarus around that model. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to the 20th cycle after it, and compares the model with it cycle by cycle. The flow figures are from the controller's routed and extracted layout.
 
 | Figure | tt | ss | ff | Limit | Bench | Kind |
 |---|---|---|---|---|---|---|
 | Shortest loop delay, band 0 at its short end, 3.2 GHz | 162.0 ps | 244.9 ps | 112.7 ps | at most 312.5 ps | range | schematic |
-| Longest loop delay, slowest band used at 2.0 GHz | 616.8 ps | 654.4 ps | 552.5 ps | at least 500 ps | range | schematic |
-| Least overlap of adjacent bands | 43.7% | 36.1% | 49.8% | at least 10% | range | schematic |
-| Least preset overlap (band k+1 at vpre_s against band k at vth_lm) | 46.8 ps | 47.4 ps | 35.7 ps | above 0 (project) | range | schematic |
-| Line gain at the 3.2 GHz lock point | 0.90 ps/mV | 0.98 ps/mV | 0.85 ps/mV |  | range | schematic |
+| Longest loop delay, slowest band used at 2.0 GHz | 534.2 ps | 674.0 ps | 566.4 ps | at least 500 ps | range | schematic |
+| Least overlap of adjacent bands | 44.9% | 37.9% | 51.1% | at least 10% | range | schematic |
+| Least preset overlap (band k+1 at vpre_s against band k at vth_lm) | 56.1 ps | 62.4 ps | 43.2 ps | above 0 (project) | range | schematic |
+| Slowest band used at 2.0 GHz at vth_lm, low comparator's worst trip point | 516.8 ps | 646.9 ps | 544.7 ps (521.3 ps at 105 °C) | at least 512 ps, and at ff, 105 °C (project) | range | schematic |
+| Line gain at the 3.2 GHz lock point | 0.96 ps/mV | 0.98 ps/mV | 0.93 ps/mV |  | range | schematic |
 | Shortest loop delay with every wire load doubled to 0.3 fF |  | 258.6 ps |  | at most 297 ps (project) | range_wire | schematic |
-| Longest loop delay with every wire load doubled |  |  | 557.2 ps | at least 525 ps (project) | range_wire | schematic |
+| Longest loop delay with every wire load doubled |  |  | 570.9 ps | at least 525 ps (project) | range_wire | schematic |
 | Band that 3.2 GHz uses | 1 | 0 | 3 |  | loop | schematic |
 | Lock from the preset at 3.2 GHz, reference cycles | 13 | 10 | 15 | at most 40 | loop | schematic |
 | Largest \|delay − T\| once locked, before the step | 12.9 ps | 10.8 ps | 14.6 ps | at most 15 ps | loop | schematic |
 | Settled mean of delay − T | −1.1 ps | −0.5 ps | −2.5 ps |  | loop | schematic |
 | Lock ripple, peak to peak over 20 cycles | 0.70 ps | 0.42 ps | 0.90 ps | at most 2 ps (project) | loop | schematic |
 | Power of the analog blocks in lock | 0.877 mW | 0.781 mW | 1.084 mW | at most 2 mW at tt | loop | schematic |
-| Model against transistors, 20 cycles after a 0.1 UI step | 5.7% | 5.3% | 3.7% | at most 20% | loop | model and schematic |
-| Model against transistors, lock transient from the arm | 15.8% | 22.6% | 40.6% |  | loop | model and schematic |
+| Model against transistors, 20 cycles after a 0.1 UI step | 4.8% | 5.6% | 5.4% | at most 20% | loop | model and schematic |
+| Model against transistors, lock transient from the arm | 14.3% | 23.1% | 40.1% |  | loop | model and schematic |
 | Lock from the sequencer's preset, worst of 2.0, 2.6 and 3.2 GHz | 19 | 19 | 21 | at most 32 (16 at tt, stretch) | model | model |
-| Loop gain g at 3.2 GHz, largest slope of the transfer | 0.155 | 0.176 | 0.204 | 0.118 to 0.196 at tt | model | model |
-| Largest 2g over bands, 2.0 to 3.2 GHz and vctrl | 0.553 | 0.655 | 0.442 | below 1 | model | model |
+| Loop gain g at 3.2 GHz, largest slope of the transfer | 0.165 | 0.186 | 0.181 | 0.118 to 0.196 at tt | model | model |
+| Largest 2g over bands, 2.0 to 3.2 GHz and vctrl | 0.536 | 0.653 | 0.437 | below 1 | model | model |
 | Closed form against model at π/20 and π/10, points | 0.0 | 0.0 | 0.0 | at most 1 | model | model |
 | Relock after a 10 µs hold, reference cycles | 0 | 0 | 0 | at most 8 at ss | model | model |
 | Peak error through the 0 to 105 °C ramp | 0.0108 UI | 0.0049 UI | 0.0155 UI | at most 0.25 UI | model | model and RTL |
 | Lock drops during the ramp | 0 | 0 | 0 | 0 | model | model and RTL |
 | Band steps during the ramp | 0 | 0 | 0 | at least 1 | model | model and RTL |
-| Least distance of the lock point from a threshold | 39.2 mV | 40.1 mV | 44.7 mV | at least 18 mV (project) | model | model |
+| Least distance of the lock point from a threshold | 45.5 mV | 44.8 mV | 40.5 mV | at least 18 mV (project) | model | model |
 | Wrong first corrections after release, of 108 cases | 0 | 0 | 0 | 0 | release | schematic |
 | Narrowest high spine pulse while spine_en changes | 159.8 ps | 157.3 ps | 160.3 ps | at least 125 ps | gate | schematic |
 | Narrowest low spine pulse while spine_en changes | 152.5 ps | 155.1 ps | 151.9 ps | at least 125 ps | gate | schematic |
 | Lowest spine pulse peak while spine_en changes | 0.707 V | 0.671 V | 0.743 V | at least 0.63 V | gate | schematic |
-| Lowest spine duty over 20 mismatch seeds, 2.0 and 3.2 GHz | 47.70% | 48.33% | 47.48% | at least 45% | duty | schematic |
-| Highest spine duty over 20 mismatch seeds | 53.00% | 52.69% | 52.72% | at most 55% | duty | schematic |
-| Static phase error over 20 mismatch seeds, with half the duty error |  | 62.5 ps |  | at most 12 ps at ss (6 ps stretch) | offset | schematic |
+| Lowest spine duty over 20 mismatch seeds, 2.0 and 3.2 GHz | 47.20% | 47.45% | 47.43% | at least 45% | duty | schematic |
+| Highest spine duty over 20 mismatch seeds | 53.00% | 52.69% | 52.65% | at most 55% | duty | schematic |
+| Static phase error over 20 mismatch seeds, with half the duty error |  | 66.2 ps |  | at most 12 ps at ss (6 ps stretch) | offset | schematic |
 | Added rms jitter, 1 MHz to 1.6 GHz at 3.2 GHz | 0.51 ps | 0.53 ps | 0.46 ps | at most 2.5 ps | noise | estimate from schematic |
 | Matched pump: zero shift after power-up | −0.04 ps | −0.01 ps | 0.03 ps | within ±1 ps (project) | pump_match | schematic |
 | Matched pump: zero shift after a step from band 0 to band 7 | −0.54 ps | 0.50 ps | −0.69 ps | within ±1 ps (project) | pump_match | schematic |
 | Matched pump: zero shift after a 10 µs hold | −0.03 ps | −0.01 ps | 0.04 ps | within ±1 ps (project) | pump_match | schematic |
-| Matched pump: zero shift after a full-window acquisition | −2.93 ps | −3.69 ps | −3.04 ps | within ±1 ps (project) | pump | schematic |
+| Matched pump: zero shift after a full-window acquisition | −3.12 ps | −3.77 ps | −3.10 ps | within ±1 ps (project) | pump | schematic |
 | Matched pump: up against down current at the window ends, worse end | 0.32% | −0.98% | 0.21% | within ±5% at ss (project) | pump | schematic |
 | Matched pump: current spread, 3σ over 20 seeds | 85.1% |  |  | at most 25% at tt (project) | pump | schematic |
 | Matched pump: whole vctrl net's leakage in hold, worse window end |  | 0.35 nA |  | at most 5 nA at ss (project) | pump | schematic |
 | Narrowest fine lock half window over 20 mismatch seeds, 3.2 GHz | 18.84 ps | 21.86 ps | 17.84 ps | at least 15 ps (project) | lockdet | schematic |
 | Narrowest coarse half window against the widest fine one | 2.099 | 2.016 | 2.148 | at least 2 (project) | lockdet | schematic |
-| Least harm sampler margin, on T with the fine window's error either way and on 2T | 8.75 ps | 12.53 ps | 6.95 ps | at least 5 ps (project) | lockdet | schematic |
+| Least harm sampler margin, on T with the fine window's error either way and on 2T | 8.75 ps | 12.54 ps | 6.99 ps | at least 5 ps (project) | lockdet | schematic |
 
 | Logic figure | Value | Limit | Bench | Kind |
 |---|---|---|---|---|
@@ -78,15 +79,15 @@ The figures below come from CI-7, the whole `bash .ci/run` (`signoff run signoff
 | Power of the logic at 400 MHz, OpenSTA's default activity | 0.096 mW | at most 2 mW | flow | extracted layout |
 | Analog and logic power together at tt | 0.973 mW | at most 2 mW | loop and flow | schematic and extracted layout |
 
-Every group of repeated devices is one instance with `m` = its count, and the mismatch benches give it one threshold draw of σ/√m, the mismatch of m devices in parallel. The seeded figures therefore took new draws in this release. With them the lowest spine duty fell to 43.7% at tt, so the line stage's pull-up, input device and footers and the spine driver's taper became one-fin repeats (the same fins as before), and the driver's gate now trips low on the line's slow fall, which centres the spine's duty within 1 point of 50%. That driver change moved the lock points a little, so the loop, lockdet and model figures above differ from the previous release by more than solver noise (`doc/verification.rst` lists them).
+At 0.735 V the line is faster hot than cold near the window's low end, so at ff, 105 °C the slowest band reached only 484.8 ps at `vth_lm` with the low comparator's worst trip point, and a 2.0 GHz search could set `cal_fail` on a good die. The window's low end now sits at 0.29 of vdd and `vth_lm` at 0.33 (0.32 and 0.36 before), where the line's always-on footers carry most of the fall, and band 7 reaches 521.3 ps there (the row at ff, 105 °C above). The line itself is unchanged; seven resizings of its loads were tried first and each broke another row (`doc/failures.rst`). The move widened the band overlaps, and the model and loop figures moved by a few percent, since the model's tuning grid follows the new levels (`doc/verification.rst` lists the moves).
 
-The controller goes through the stock OpenROAD flow for asap7 (`make flow`) and meets its timing with positive slack at the slow and fast corners. The flow's own `make lvs` fails as installed, so LVS is not run on the controller. All 28 logic cases pass, and the reset test finds 0 unknown outputs. In CI-7 all five planted faults were caught: `swapped_up_dn` by release_first_sign, `filter_capacitor_1p` by gain_typical, `drift_no_blanking` by its step-sequence case, `matching_sense_swapped` by the matched pump's power-up row, and `clock_period_in_ns`, a 400 MHz period written in ns in the controller's SDC, by logic_setup_slack.
+The controller goes through the stock OpenROAD flow for asap7 (`make flow`) and meets its timing with positive slack at the slow and fast corners. The flow's own `make lvs` fails as installed, so LVS is not run on the controller. All 28 logic cases pass, and the reset test finds 0 unknown outputs. In CI-9 all five planted faults were caught: `swapped_up_dn` by release_first_sign, `filter_capacitor_1p` by gain_typical, `drift_no_blanking` by its step-sequence case, `matching_sense_swapped` by the matched pump's power-up row, and `clock_period_in_ns`, a 400 MHz period written in ns in the controller's SDC, by logic_setup_slack.
 
 The current-matched pump (`cp_matched` with `bias_banded`) has two benches in the sign-off and is not in the loop yet. It meets its power-up, hold, band-step, headroom and leakage rows at every corner where they are set. The pump bench at ss now finishes in about 20 CPU s, since its leakage deck starts the comparators' latches reset and no longer hangs a 1 GΩ shunt on every node, which had read 7.3 nA where the net draws 0.35 nA. A full-window acquisition still moves the zero by about 3 ps, and the current spread is 85.1% at tt. These rows are listed.
 
-The static phase error with mismatch is 62.5 ps at ss at the `vth_lm` end against 12 ps, with the landed band-weighted pump. The pump and bias part reaches 28.2 ps, half the line's duty split 4.0 ps, the detector's part 3.8 ps and the receivers' 0.7 ps (offset bench, CI-7). The jitter estimate is white-dominated, since the kit's cards carry no flicker parameters.
+The static phase error with mismatch is 66.2 ps at ss at the `vth_lm` end against 12 ps, with the landed band-weighted pump (62.5 ps with `vth_lm` at 0.36 of vdd). The pump and bias part reaches 28.2 ps, half the line's duty split 4.7 ps, the detector's part 3.8 ps and the receivers' 0.7 ps (offset bench, CI-9). The jitter estimate is white-dominated, since the kit's cards carry no flicker parameters.
 
-CI-7 took 24 min 27 s on 8 cores and 122.3 CPU minutes (120.6 min user and 1.6 min system, under `time`) and ended with `SIGNOFF OPEN`, every failing item on the pending list. That is within the 160 CPU minutes and 30 minutes that the project allows (CI-5 took 250.1 CPU minutes and 40 minutes). CI-8, the same check on the final commit 47267cb, whose only code change after CI-7 takes the noise bench's ramp timing from the range bench's identical constants, gave the same figures in 28 min 25 s and 139.2 CPU minutes (137.3 min user and 1.8 min system), since CPU time on this machine moves with its load. Each bench's CPU time at each corner is in `doc/verification.rst`.
+CI-9 took 29 min 35 s on 8 cores and 149.3 CPU minutes (147.5 min user and 1.8 min system, under `time`) and ended with `SIGNOFF OPEN`, every failing item on the pending list. That is within the 160 CPU minutes and 30 minutes that the project allows, with 25 s of wall time to spare: the range bench's run at ff, 105 °C added about 140 CPU s, and CPU time on this machine moves with its load (CI-7 took 24 min 27 s and 122.3 CPU minutes, CI-8 28 min 25 s and 139.2 CPU minutes for the same work). Each bench's CPU time at each corner is in `doc/verification.rst`.
 
 ![Lock at 3.2 GHz, tt](doc/plots/lock_tt.png)
 
