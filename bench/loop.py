@@ -631,7 +631,7 @@ def loop_stage(setup):
     print(f"running the closed loop to {stop * 1e9:.2f} ns")
     setup.run("loop", "closed loop at 3.2 GHz", loop_deck(setup, band, edges, stop, levels, data))
 
-    # measure the loop
+    # measure the loop: delay - T is fb - ref between the receivers' outputs, the detector's inputs, not at the pins
     columns = read_wrdata(data, ["v(xdut.ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.pbias)", "i(vdd)"])
     time = columns["time"]
     half = setup.vdd / 2

@@ -413,7 +413,7 @@ Each figure names its run in the Run column. CI-9 is the whole ``bash .ci/run`` 
      - loop
      - schematic
      - CI-4 (tt, ss), signoff sim after CI-4 (ff)
-   * - Largest \|delay − T\| once locked, before the step
+   * - Largest \|fb − ref\| at the detector's inputs once locked, before the step
      - 13.1 ps
      - 12.6 ps
      - 14.2 ps
@@ -421,7 +421,7 @@ Each figure names its run in the Run column. CI-9 is the whole ``bash .ci/run`` 
      - loop
      - schematic
      - CI-4 (tt, ss), signoff sim after CI-4 (ff)
-   * - Settled mean of delay − T
+   * - Settled mean of fb − ref at the detector's inputs
      - 1.0 ps
      - 2.5 ps
      - −0.5 ps
@@ -622,6 +622,7 @@ Each figure names its run in the Run column. CI-9 is the whole ``bash .ci/run`` 
      - schematic
      - CI-4
 
+The two loop rows of fb − ref are read between the receivers' outputs, ``ref`` and ``fb``, which are the detector's inputs. At the pins the spine leads ``ref_in`` by a further few picoseconds, because the feedback receiver sees the spine's slower edge; no bench measures this part, and the static phase error figure does not include it.
 
 Tuning curves
 -------------
@@ -823,7 +824,7 @@ A seed's zero is found by secant steps. Its charge at the nominal zero gives the
      - 66.22 ps
      - 46.39 ps
 
-These figures are from the offset bench of CI-9 at ss (schematic), with the landed band-weighted pump. The worst static error is 66.2 ps (seed 7, at ``vth_lm``) against the 12 ps limit, so the static phase error is not met. A die's zero follows its pump and bias part, which reaches 28.2 ps, while the detector's part stays under 3.9 ps and the receivers' under 0.7 ps. Seed 7's transfer falls to a fraction of the nominal slope away from zero, so its zero lies far beyond its pump part read from the nominal slope. The current-matched pump is the planned repair of the pump's part.
+These figures are from the offset bench of CI-9 at ss (schematic), with the landed band-weighted pump. The worst static error is 66.2 ps (seed 7, at ``vth_lm``) against the 12 ps limit, so the static phase error is not met. A die's zero follows its pump and bias part, which reaches 28.2 ps, while the detector's part stays under 3.9 ps and the receivers' under 0.7 ps. The offset bench drives both receivers from like 50 Ω sources. At the pins the spine leads ``ref_in`` by a further few picoseconds, because the feedback receiver sees the spine's slower edge; no bench measures this part, and the static phase error figure does not include it. Seed 7's transfer falls to a fraction of the nominal slope away from zero, so its zero lies far beyond its pump part read from the nominal slope. The current-matched pump is the planned repair of the pump's part.
 
 The receiver repeats every device (four one-fin devices in each first-stage position and three in each second-stage position), since the difference between the reference and feedback receivers enters the static error directly. At ss, driving 1 fF from 50 Ω with 15 ps edges, its delay is 15.0 ps rising and 14.6 ps falling, and its input with its wire takes 0.54 fF, which leaves the input edge at 9.0 ps from 20% to 80% (hand deck, schematic).
 
@@ -1098,11 +1099,8 @@ Every row that is not met, and every part that is not built, stands in ``signoff
 - A reference faster than band 0's trial start is acquired at 2T and reads as locked, so ``cal_fail`` is not set. Keep the reference within 2.0 to 3.2 GHz.
 - The 0 to 105 °C ramp takes no band step, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. Drift tracking is exercised in the logic bench on a stress set with an assumed temperature slope.
 - Drift steps were checked only on sets with an assumed temperature slope. On the ff set, a warming ramp from band 7 at 3.18 GHz takes two steps for one crossing (hand run).
-- The static phase error with mismatch is 63.3 ps at ss over 20 seeds, against 12 ps. The nominal design settles within 2.5 ps, but the bias mirrors and the pump's sources unbalance the up and down currents of a mismatched die.
-- With the estimated wire loads doubled, the lock detector's window search at ss reads inside again at 86 ps. The line keeps its range with doubled loads, but the benches that need a lock point at ss have not been run again with them.
-
-- The static phase error with mismatch is 72.9 ps at ss at the ``vth_lm`` end of the window over 20 seeds, against 12 ps. The bias mirrors and the pump's sources unbalance the up and down currents of a mismatched die, and the line's half edge split reaches 11.2 ps at that end.
-- With the estimated wire loads doubled, the line at ss no longer reaches the 312.5 ps period of 3.2 GHz, and the lock detector's window search at ss reads inside again at 86 ps. Treat the wire loads of a layout as part of the line's design.
+- The static phase error with mismatch is 66.2 ps at ss at the ``vth_lm`` end of the window over 20 seeds, against 12 ps (offset bench, CI-9). The nominal loop's settled mean at the detector's inputs is −1.1, −0.5 and −2.5 ps at tt, ss and ff (loop bench, CI-9), but the bias mirrors and the pump's sources unbalance the up and down currents of a mismatched die, and their part reaches 28.2 ps. At the pins the spine leads ``ref_in`` by a further few picoseconds, because the feedback receiver sees the spine's slower edge; no bench measures this part, and the static phase error figure does not include it.
+- With the estimated wire loads doubled, the lock detector's window search at ss reads inside again at 86 ps. The line keeps its range with doubled loads (``range_wire``, CI-9), but the benches that need a lock point at ss have not been run again with them. Treat the wire loads of a layout as part of the line's design.
 - The detectors' reset overlap is 28 ps at ss against a 20 ps budget, and the pump's up and down currents differ by up to 5.7% at the window ends at ss, 105 °C.
 - The pump's follower runs out of headroom at ``vth_lo``, where the disabled pump has no operating point at 0 °C, so the leakage is taken from ``vth_lm`` up.
 - On transistors the loop still runs from bench sources in place of the RTL, and LVS is not run on the controller's layout.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each finding below has the case that fails, its severity, the fix now in the design, and the test or run that covers it. A second reading of the plan added the cases S1 to S5, the first closed loop on transistors the findings L1 to L7, a review of the revised plan V1 to V6, and the reviews of the matched pump and of its revision P1 to P7 and X1 to X4. A row that is not met stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed. Each finding below has the case that fails, its severity, the fix now in the design, and the test or run that covers it. A second reading of the plan added the cases S1 to S5, the first closed loop on transistors the findings L1 to L8, a review of the revised plan V1 to V6, and the reviews of the matched pump and of its revision P1 to P7 and X1 to X4, and a check of the operating range F1. A row that is not met stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -161,6 +161,11 @@ Findings on the first closed loop
      - moderate
      - ``pd_release`` releases only when ``arm`` and ``gate_on`` are both high (V1).
      - Release bench, late ``gate_on`` cases at 2.0, 2.6 and 3.2 GHz, every corner: 0 wrong of 24. Logic-bench case ``gate_release`` passes.
+   * - L8
+     - The settled error is read at the detector's inputs; at the pins the spine leads ``ref_in`` further, because the feedback receiver sees the spine's slower edge.
+     - moderate
+     - Rows named as read there.
+     - No bench measures it.
 
 Findings on the revised plan
 ----------------------------

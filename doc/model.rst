@@ -142,7 +142,7 @@ Every parameter is given at each measured temperature, in SI units.
      - Half widths of the lock detector's windows
      - Lock detector bench
    * - ``static_error``
-     - Settled mean of delay − T in lock
+     - Settled mean of fb − ref at the detector's inputs in lock
      - Loop bench, or the transfer's own zero where no loop run is made
    * - ``output_delay``
      - D_out, the delay of ``obuf``, the spine and the feedback receiver. It may be left out, and a set without it takes the typed figure of its corner (52 ps at ff, 69 ps at tt, 96 ps at ss). A set of any other corner without it fails

@@ -34,8 +34,8 @@ The figures below come from CI-9, the whole `bash .ci/run` (`signoff run signoff
 | Longest loop delay with every wire load doubled |  |  | 570.9 ps | at least 525 ps (project) | range_wire | schematic |
 | Band that 3.2 GHz uses | 1 | 0 | 3 |  | loop | schematic |
 | Lock from the preset at 3.2 GHz, reference cycles | 13 | 10 | 15 | at most 40 | loop | schematic |
-| Largest \|delay − T\| once locked, before the step | 12.9 ps | 10.8 ps | 14.6 ps | at most 15 ps | loop | schematic |
-| Settled mean of delay − T | −1.1 ps | −0.5 ps | −2.5 ps |  | loop | schematic |
+| Largest \|fb − ref\| at the detector's inputs once locked, before the step | 12.9 ps | 10.8 ps | 14.6 ps | at most 15 ps | loop | schematic |
+| Settled mean of fb − ref at the detector's inputs | −1.1 ps | −0.5 ps | −2.5 ps |  | loop | schematic |
 | Lock ripple, peak to peak over 20 cycles | 0.70 ps | 0.42 ps | 0.90 ps | at most 2 ps (project) | loop | schematic |
 | Power of the analog blocks in lock | 0.877 mW | 0.781 mW | 1.084 mW | at most 2 mW at tt | loop | schematic |
 | Model against transistors, 20 cycles after a 0.1 UI step | 4.8% | 5.6% | 5.4% | at most 20% | loop | model and schematic |
@@ -68,6 +68,8 @@ The figures below come from CI-9, the whole `bash .ci/run` (`signoff run signoff
 | Narrowest coarse half window against the widest fine one | 2.099 | 2.016 | 2.148 | at least 2 (project) | lockdet | schematic |
 | Least harm sampler margin, on T with the fine window's error either way and on 2T | 8.75 ps | 12.54 ps | 6.99 ps | at least 5 ps (project) | lockdet | schematic |
 
+The two loop rows of `fb` − `ref` are read between the receivers' outputs, which are the detector's inputs. At the pins the spine leads `ref_in` by a further few picoseconds, because the feedback receiver sees the spine's slower edge; no bench measures this part, and the static phase error figure does not include it.
+
 | Logic figure | Value | Limit | Bench | Kind |
 |---|---|---|---|---|
 | Failed cases of the logic bench | 0 of 28 | 0 | logic | model and RTL |
@@ -85,7 +87,7 @@ The controller goes through the stock OpenROAD flow for asap7 (`make flow`) and 
 
 The current-matched pump (`cp_matched` with `bias_banded`) has two benches in the sign-off and is not in the loop yet. It meets its power-up, hold, band-step, headroom and leakage rows at every corner where they are set. The pump bench at ss now finishes in about 20 CPU s, since its leakage deck starts the comparators' latches reset and no longer hangs a 1 GΩ shunt on every node, which had read 7.3 nA where the net draws 0.35 nA. A full-window acquisition still moves the zero by about 3 ps, and the current spread is 85.1% at tt. These rows are listed.
 
-The static phase error with mismatch is 66.2 ps at ss at the `vth_lm` end against 12 ps, with the landed band-weighted pump (62.5 ps with `vth_lm` at 0.36 of vdd). The pump and bias part reaches 28.2 ps, half the line's duty split 4.7 ps, the detector's part 3.8 ps and the receivers' 0.7 ps (offset bench, CI-9). The jitter estimate is white-dominated, since the kit's cards carry no flicker parameters.
+The static phase error with mismatch is 66.2 ps at ss at the `vth_lm` end against 12 ps, with the landed band-weighted pump (62.5 ps with `vth_lm` at 0.36 of vdd). The pump and bias part reaches 28.2 ps, half the line's duty split 4.7 ps, the detector's part 3.8 ps and the receivers' 0.7 ps (offset bench, CI-9). The offset bench drives both receivers from like 50 Ω sources. At the pins the spine leads `ref_in` by a further few picoseconds, because the feedback receiver sees the spine's slower edge; no bench measures this part, and the static phase error figure does not include it. The jitter estimate is white-dominated, since the kit's cards carry no flicker parameters.
 
 CI-9 took 29 min 35 s on 8 cores and 149.3 CPU minutes (147.5 min user and 1.8 min system, under `time`) and ended with `SIGNOFF OPEN`, every failing item on the pending list. That is within the 160 CPU minutes and 30 minutes that the project allows, with 25 s of wall time to spare: the range bench's run at ff, 105 °C added about 140 CPU s, and CPU time on this machine moves with its load (CI-7 took 24 min 27 s and 122.3 CPU minutes, CI-8 28 min 25 s and 139.2 CPU minutes for the same work). Each bench's CPU time at each corner is in `doc/verification.rst`.
 
