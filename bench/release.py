@@ -1,8 +1,10 @@
 """Detector release bench"""
 
 import argparse
+import copy
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -297,10 +299,23 @@ def groups(frequency, mode):
     return found
 
 
+def run_groups(setup, items, jobs=1):
+    """Signs and CPU time of every (name, table) item, in the order given, `jobs` decks at a time.
+
+    Each deck runs with its own copy of the setup, so that the CPU time read back is its own."""
+    def run(item):
+        name, table = item
+        return run_group(copy.copy(setup), name, table)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(run, items))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Sign of the detector's first correction after release.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time, one thread each")
     args = parser.parse_args()
     setup = Setup(Path(args.folder).resolve() if args.folder else None, args.corner)
     print(f"release bench at {setup.corner} in {setup.folder}", flush=True)
@@ -309,21 +324,22 @@ def main():
     counts = {(mode, kind): [0, 0] for mode in MODES for kind in ("early", "late")}
     cpu = 0.0
     try:
-        for frequency in FREQUENCIES:
-            for mode in MODES:
-                seconds = 0.0
-                for name, table, kind in groups(frequency, mode):
-                    signs, used = run_group(setup, name, table)
-                    seconds += used
-                    for case, sign in zip(table, signs):
-                        counts[mode, kind][0] += 1
-                        if sign != expected_sign(mode, case.delay, case.period):
-                            counts[mode, kind][1] += 1
-                            gate = "" if case.gate is None else f", gate_on {(case.gate - case.arm) / case.period:.2f} T after arm"
-                            print(f"  {frequency / 1e9:.1f} GHz, trial {mode}, arm {case.phase / case.period:.3f} T after a ref edge"
-                                  f"{gate}, delay {case.delay / case.period:.3f} T gave {SIGN_NAMES[sign]} first", flush=True)
-                cpu += seconds
-                print(f"{frequency / 1e9:.1f} GHz, trial {mode} done in {seconds:.0f} s of CPU", flush=True)
+        decks = [(frequency, mode, name, table, kind) for frequency in FREQUENCIES for mode in MODES
+                 for name, table, kind in groups(frequency, mode)]
+        outcomes = run_groups(setup, [(name, table) for _, _, name, table, _ in decks], args.jobs)
+        seconds = dict.fromkeys(((frequency, mode) for frequency in FREQUENCIES for mode in MODES), 0.0)
+        for (frequency, mode, _, table, kind), (signs, used) in zip(decks, outcomes, strict=True):
+            seconds[frequency, mode] += used
+            for case, sign in zip(table, signs, strict=True):
+                counts[mode, kind][0] += 1
+                if sign != expected_sign(mode, case.delay, case.period):
+                    counts[mode, kind][1] += 1
+                    gate = "" if case.gate is None else f", gate_on {(case.gate - case.arm) / case.period:.2f} T after arm"
+                    print(f"  {frequency / 1e9:.1f} GHz, trial {mode}, arm {case.phase / case.period:.3f} T after a ref edge"
+                          f"{gate}, delay {case.delay / case.period:.3f} T gave {SIGN_NAMES[sign]} first", flush=True)
+        for (frequency, mode), used in seconds.items():
+            cpu += used
+            print(f"{frequency / 1e9:.1f} GHz, trial {mode} done in {used:.0f} s of CPU", flush=True)
     except (SimulationError, MeasureError, WaveformError) as error:
         print(f"failed: {error}")
         return 1

@@ -2,8 +2,8 @@
 
 import os
 import re
-import resource
 import subprocess
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -104,19 +104,25 @@ class Setup:
         return "\n".join(lines + [body, ".end", ""])
 
     def run(self, name, title, body, parents=True):
-        """Run one deck in the bench's folder; return the log. Any ngspice failure raises."""
+        """Run one deck in the bench's folder; return the log. Any ngspice failure raises.
+
+        The run's own CPU time is read when it is reaped, so that runs made by several threads at
+        once are each charged only their own; a thread that reads cpu_seconds keeps its own copy
+        of the setup."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(self.deck(title, body, parents))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, env=self.env,
-                              capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        text = done.stdout + done.stderr
+        with tempfile.TemporaryFile() as output, tempfile.TemporaryFile() as errors:
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder, env=self.env,
+                                       stdin=subprocess.DEVNULL, stdout=output, stderr=errors)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            text = read_back(output) + read_back(errors)
         log.write_text(text)
-        self.cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        print(f"    {name}: {self.cpu_seconds:.1f} s CPU", flush=True)
-        check_log(text, done.returncode, log)
+        seconds = usage.ru_utime + usage.ru_stime
+        self.cpu_seconds = seconds
+        print(f"    {name}: {seconds:.1f} s CPU", flush=True)
+        check_log(text, process.returncode, log)
         return text
 
     def run_stepped(self, name, title, body_at, steps, parents=True):
@@ -136,6 +142,12 @@ class Setup:
             else:
                 return text, cpu + self.cpu_seconds, step
         raise SimulationError(f"{name}: no step to run at")
+
+
+def read_back(stream):
+    """The whole text written to a temporary file."""
+    stream.seek(0)
+    return stream.read().decode(errors="replace")
 
 
 def check_log(text, returncode, where="ngspice"):

@@ -203,3 +203,38 @@ def test_a_case_without_a_counted_pulse_runs_again_whole(monkeypatch, early, run
     print("runs:", calls, "signs:", signs, "cpu:", cpu)
     assert calls == runs
     assert signs == (early if early != [0] else [-1]) and cpu == len(runs)
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_groups_run_side_by_side_keep_their_order_and_own_setups(monkeypatch, jobs):
+    import threading
+    import time
+
+    seen, lock = [], threading.Lock()
+
+    def fake(setup, name, table):
+        number = int(name)
+        time.sleep(0.002 * (5 - number % 5))
+        with lock:
+            seen.append(id(setup))
+        return [number], float(number)
+
+    class Setup:
+        pass
+
+    monkeypatch.setattr(release, "run_group", fake)
+    items = [(str(number), []) for number in range(12)]
+    outcomes = release.run_groups(Setup(), items, jobs)
+    assert outcomes == [([number], float(number)) for number in range(12)]
+    assert len(seen) == 12
+
+
+def test_a_failed_group_fails_the_run(monkeypatch):
+    def fake(setup, name, table):
+        if name == "bad":
+            raise release.SimulationError("ngspice exited with 1")
+        return [1], 1.0
+
+    monkeypatch.setattr(release, "run_group", fake)
+    with pytest.raises(release.SimulationError):
+        release.run_groups(object(), [("good", []), ("bad", []), ("good", [])], 2)

@@ -60,3 +60,65 @@ def test_stepped_run_raises_on_any_other_failure_and_on_the_last_step(tmp_path):
         FakeSetup(tmp_path, {2e-12}, reason="Error: unknown subckt").run_stepped("deck", "t", lambda s: s, (2e-12, 1e-12))
     with pytest.raises(SimulationError):
         FakeSetup(tmp_path, {2e-12, 1e-12}).run_stepped("deck", "t", lambda s: s, (2e-12, 1e-12))
+
+
+FAKE_NGSPICE = """#!{python}
+import sys, time
+start = time.process_time()
+while time.process_time() - start < {burn}:
+    pass
+print("stdout line")
+print("{error}", file=sys.stderr)
+sys.exit({status})
+"""
+
+
+def fake_setup(folder, burn=0.5, error="stderr line", status=0):
+    """A setup whose ngspice is a script that uses `burn` seconds of CPU, then prints and exits."""
+    from spicerun import Setup
+    tools = folder / "tools"
+    tools.mkdir(exist_ok=True)
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE.format(python=sys.executable, burn=burn, error=error, status=status))
+    script.chmod(0o755)
+    setup = Setup(folder / "run", "tt")
+    setup.env["PATH"] = f"{tools}:{setup.env['PATH']}"
+    return setup
+
+
+def test_run_reads_its_own_cpu_time_and_keeps_stdout_before_stderr(tmp_path):
+    setup = fake_setup(tmp_path, burn=0.5)
+    text = setup.run("deck", "title", "")
+    assert 0.45 <= setup.cpu_seconds <= 0.75
+    assert text.index("stdout line") < text.index("stderr line")
+    assert (setup.folder / "deck.log").read_text() == text
+
+
+def test_runs_side_by_side_are_each_charged_only_their_own(tmp_path):
+    import copy
+    from concurrent.futures import ThreadPoolExecutor
+
+    setup = fake_setup(tmp_path, burn=0.5)
+
+    def run(number):
+        own = copy.copy(setup)
+        own.run(f"deck{number}", "title", "")
+        return own.cpu_seconds
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        seconds = list(pool.map(run, range(2)))
+    assert all(0.45 <= value <= 0.75 for value in seconds), seconds
+
+
+@pytest.mark.parametrize("error, status", [("stderr line", 1), ("Error: unknown subckt", 0)])
+def test_a_failed_or_erring_run_raises(tmp_path, error, status):
+    with pytest.raises(SimulationError):
+        fake_setup(tmp_path, burn=0.0, error=error, status=status).run("deck", "title", "")
+
+
+def test_a_missing_ngspice_raises(tmp_path):
+    from spicerun import Setup
+    setup = Setup(tmp_path / "run", "tt")
+    setup.env["PATH"] = str(tmp_path / "nothing")
+    with pytest.raises(FileNotFoundError):
+        setup.run("deck", "title", "")
