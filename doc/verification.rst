@@ -36,13 +36,25 @@ CI runs ``bash .ci/run`` on a clean clone with an empty HOME. It builds the Pyth
      - 29 min 35 s
      - 149.3 min
      - ``SIGNOFF OPEN``, 44 of 48 spec items, 5 of 5 faults caught
+   * - CI-10
+     - 844e248
+     - 32 min 18 s
+     - 155.3 min
+     - ``SIGNOFF OPEN``, 44 of 48 spec items, 5 of 5 faults caught; over the 30 minutes
+   * - CI-11
+     - 39f2b0d
+     - 23 min 38 s
+     - 151.3 min
+     - ``SIGNOFF OPEN``, 44 of 48 spec items, 5 of 5 faults caught, every spec figure equal to CI-10's
+
+CI-10 ran the benches of CI-9 (its commit changed documents and one comment). Its spec stage took 1243 s and its faults stage 656 s. The spec stage starts the benches of the specification's rows first and then the project's own rows in file order, so the lock detector bench, the longest of the project's (460 to 505 s a corner), started last, at 734 s. In the faults stage ``swapped_up_dn`` runs the release row at tt, ss and ff in turn, and took 654 s while the other faults were done by 366 s. For CI-11 the release bench runs its 108 one-case decks three at a time (``--jobs 3``), each thread with its own copy of the setup and each run charged its own CPU time when it is reaped, and the lock detector block heads the project's rows in ``signoff/deskew.toml``. The spec stage then took 1054 s, with the lock detector bench from 541 s to 1054 s, and the faults stage 323 s, set by the flow's fault (321 s); ``swapped_up_dn`` took 186 s.
 
 CI-6, on the commit before CI-7, took 23 min 7 s and 116.4 CPU minutes, caught 5 of 5 faults and ended ``SIGNOFF FAIL``: the noise bench at ff stopped in its kick linearity check and the range bench with doubled wires at ss in its stall run. Both are described in ``doc/failures.rst`` and were repaired before CI-7.
 
 CPU time by bench
 -----------------
 
-Each bench prints its own CPU time, which includes its ngspice runs. The figures are CPU seconds at tt / ss / ff. The gate deck's figure for CI-9 is ngspice's analysis time, which its log gives. CPU time on this machine moves by 20% to 50% with the load of other runs, so compare large changes only.
+Each bench prints its own CPU time, which includes its ngspice runs. The figures are CPU seconds at tt / ss / ff. The gate deck's figures for CI-9 and CI-11 are ngspice's analysis time, which its log gives. CPU time on this machine moves by 20% to 50% with the load of other runs, so compare large changes only.
 
 .. list-table::
    :header-rows: 1
@@ -51,66 +63,82 @@ Each bench prints its own CPU time, which includes its ngspice runs. The figures
      - CI-5
      - CI-7
      - CI-9
+     - CI-11
    * - model
      - 940 / 670 / 892
      - 447 / 338 / 419
      - 533 / 379 / 499
+     - 601 / 422 / 554
    * - loop
      - 634 / 583 / 670
      - 326 / 310 / 363
      - 385 / 368 / 404
+     - 437 / 399 / 461
    * - lockdet
      - 657 / 634 / 682
      - 352 / 368 / 392
      - 416 / 449 / 489
+     - 396 / 388 / 426
    * - gate
      - about 500 at each corner
      - 105 / 99 / 111 (transient only)
      - 147 / 150 / 155 (ngspice analysis time)
+     - 123 / 110 / 122 (ngspice analysis time)
    * - offset (ss)
      - 850
      - 448
      - 534
+     - 567
    * - range
      - 264 / 215 / 392
      - 80 / 66 / 121
      - 88 / 76 / 159, and 142 at ff, 105 °C
+     - 102 / 92 / 166, and 135 at ff, 105 °C
    * - range_wire (ss, ff)
      - 214 / 361
      - 61 / 103
      - 63 / 149
+     - 65 / 131
    * - duty
      - 239 / 235 / 262
      - 104 / 94 / 101
      - 113 / 112 / 116
+     - 117 / 117 / 134
    * - noise
      - 228 / 207 / 268
      - 115 / 97 / 118
      - 139 / 104 / 145
+     - 148 / 128 / 151
    * - release
      - 156 / 153 / 152
      - 133 / 136 / 133
      - 196 / 198 / 201
+     - 164 / 175 / 172, three decks at a time
    * - pump_match
      - 57 / 184 / 47
      - 10 / 8 / 8
      - 10 / 11 / 11
+     - 9 / 8 / 8
    * - pump
      - 128 / stopped at its 10-minute limit / 96
      - 21 / 18 / 16
      - 31 / 27 / 41
+     - 24 / 21 / 33
    * - logic (no corners)
      - 66
      - 72
      - 80
+     - 87
    * - flow (no corners)
      - not built
      - 223
      - 298
+     - 260
    * - faults, wall time of the whole check
      - not recorded by bench
      - 454 s for five faults: release at three corners, the model bench at tt, the logic case, the matching bench at three corners and the flow
      - 511 s for the same five faults
+     - 323 s for the same five faults, ``swapped_up_dn`` 186 s
 
 Most of the cut came from writing every group of repeated devices as one instance with ``m``: the analog top fell from 1,197 devices to 767, the line stage from 26 to 7, the window comparators from 196 to 64 and the matched pump from 310 to 59. The benches were then shortened where no figure moved by more than its solver noise (0.1 ps, 0.1 mV, 1%, 0.001 for a gain):
 
@@ -121,7 +149,7 @@ Most of the cut came from writing every group of repeated devices as one instanc
 - the offset bench reads its line splits on the duty bench's shorter runs;
 - the pump bench's leakage deck starts the comparators' latches reset.
 
-The release bench stays above its share of 100 s a corner. Its cases already stop 10 ps after their first correction, and at 3 or 4 ps steps a fifth to a third of them stop at the 50 Ω input nodes and run again at 1 ps, which costs more. The lockdet bench stays above its share of 200 s, since each seed already takes about four runs of four cycles at the 2 ps step that its windows need.
+The release bench stays above its share of 100 s a corner, and since CI-11 runs three decks at a time, which shortens its wall time but not its CPU time. Its cases already stop 10 ps after their first correction, and at 3 or 4 ps steps a fifth to a third of them stop at the 50 Ω input nodes and run again at 1 ps, which costs more. The lockdet bench stays above its share of 200 s, since each seed already takes about four runs of four cycles at the 2 ps step that its windows need.
 
 Figures that moved
 ------------------

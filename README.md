@@ -20,7 +20,7 @@ spurlessdeskew is an analog delay-locked loop that aligns a core's gated clock s
 
 ## Results
 
-The figures below come from CI-9, the whole `bash .ci/run` (`signoff run signoff/deskew.toml`) of this release on a clean clone with an empty HOME, on commit f9fc9ae. Range, loop, lockdet, release, gate, duty, offset, noise and pump figures are from the transistor schematics in ngspice 45 with the ASAP7 models (no analog block is drawn, so none is from an extracted layout). Model figures are from the sampled loop model fitted to the block benches of the same corner at 0 °C, at the corner's temperature and at 105 °C, and the ramp runs the RTL in Icarus around that model. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to the 20th cycle after it, and compares the model with it cycle by cycle. The flow figures are from the controller's routed and extracted layout.
+The figures below come from CI-9, the whole `bash .ci/run` (`signoff run signoff/deskew.toml`) of this release on a clean clone with an empty HOME, on commit f9fc9ae. CI-11, the same check on commit 39f2b0d, after changes to the documents and to the order in which the release bench runs its decks, gave every one of these figures again. Range, loop, lockdet, release, gate, duty, offset, noise and pump figures are from the transistor schematics in ngspice 45 with the ASAP7 models (no analog block is drawn, so none is from an extracted layout). Model figures are from the sampled loop model fitted to the block benches of the same corner at 0 °C, at the corner's temperature and at 105 °C, and the ramp runs the RTL in Icarus around that model. The loop bench runs the whole transistor deck at 3.2 GHz from the preset, with the logic's outputs driven from bench sources, through lock, a phase step of 0.1 UI at cycle 50, and on to the 20th cycle after it, and compares the model with it cycle by cycle. The flow figures are from the controller's routed and extracted layout.
 
 | Figure | tt | ss | ff | Limit | Bench | Kind |
 |---|---|---|---|---|---|---|
@@ -83,13 +83,13 @@ The two loop rows of `fb` − `ref` are read between the receivers' outputs, whi
 
 At 0.735 V the line is faster hot than cold near the window's low end, so at ff, 105 °C the slowest band reached only 484.8 ps at `vth_lm` with the low comparator's worst trip point, and a 2.0 GHz search could set `cal_fail` on a good die. The window's low end now sits at 0.29 of vdd and `vth_lm` at 0.33 (0.32 and 0.36 before), where the line's always-on footers carry most of the fall, and band 7 reaches 521.3 ps there (the row at ff, 105 °C above). The line itself is unchanged; seven resizings of its loads were tried first and each broke another row (`doc/failures.rst`). The move widened the band overlaps, and the model and loop figures moved by a few percent, since the model's tuning grid follows the new levels (`doc/verification.rst` lists the moves).
 
-The controller goes through the stock OpenROAD flow for asap7 (`make flow`) and meets its timing with positive slack at the slow and fast corners. The flow's own `make lvs` fails as installed, so LVS is not run on the controller. All 28 logic cases pass, and the reset test finds 0 unknown outputs. In CI-9 all five planted faults were caught: `swapped_up_dn` by release_first_sign, `filter_capacitor_1p` by gain_typical, `drift_no_blanking` by its step-sequence case, `matching_sense_swapped` by the matched pump's power-up row, and `clock_period_in_ns`, a 400 MHz period written in ns in the controller's SDC, by logic_setup_slack.
+The controller goes through the stock OpenROAD flow for asap7 (`make flow`) and meets its timing with positive slack at the slow and fast corners. The flow's own `make lvs` fails as installed, so LVS is not run on the controller. All 28 logic cases pass, and the reset test finds 0 unknown outputs. In CI-9 and CI-11 all five planted faults were caught: `swapped_up_dn` by release_first_sign, `filter_capacitor_1p` by gain_typical, `drift_no_blanking` by its step-sequence case, `matching_sense_swapped` by the matched pump's power-up row, and `clock_period_in_ns`, a 400 MHz period written in ns in the controller's SDC, by logic_setup_slack.
 
 The current-matched pump (`cp_matched` with `bias_banded`) has two benches in the sign-off and is not in the loop yet. It meets its power-up, hold, band-step, headroom and leakage rows at every corner where they are set. The pump bench at ss now finishes in about 20 CPU s, since its leakage deck starts the comparators' latches reset and no longer hangs a 1 GΩ shunt on every node, which had read 7.3 nA where the net draws 0.35 nA. A full-window acquisition still moves the zero by about 3 ps, and the current spread is 85.1% at tt. These rows are listed.
 
 The static phase error with mismatch is 66.2 ps at ss at the `vth_lm` end against 12 ps, with the landed band-weighted pump (62.5 ps with `vth_lm` at 0.36 of vdd). The pump and bias part reaches 28.2 ps, half the line's duty split 4.7 ps, the detector's part 3.8 ps and the receivers' 0.7 ps (offset bench, CI-9). The offset bench drives both receivers from like 50 Ω sources. At the pins the spine leads `ref_in` by a further few picoseconds, because the feedback receiver sees the spine's slower edge; no bench measures this part, and the static phase error figure does not include it. The jitter estimate is white-dominated, since the kit's cards carry no flicker parameters.
 
-CI-9 took 29 min 35 s on 8 cores and 149.3 CPU minutes (147.5 min user and 1.8 min system, under `time`) and ended with `SIGNOFF OPEN`, every failing item on the pending list. That is within the 160 CPU minutes and 30 minutes that the project allows, with 25 s of wall time to spare: the range bench's run at ff, 105 °C added about 140 CPU s, and CPU time on this machine moves with its load (CI-7 took 24 min 27 s and 122.3 CPU minutes, CI-8 28 min 25 s and 139.2 CPU minutes for the same work). Each bench's CPU time at each corner is in `doc/verification.rst`.
+CI-11 took 23 min 38 s on 8 cores and 151.3 CPU minutes (149.5 min user and 1.9 min system, under `time`) and ended with `SIGNOFF OPEN`, every failing item on the pending list. That is within the 160 CPU minutes and 30 minutes that the project allows. CI-10, on the commit before it, with the benches of CI-9, took 32 min 18 s and 155.3 CPU minutes, over the 30 minutes: the fault that swaps up and down waited on the release bench at three corners in turn, 108 one-case decks each, and the lock detector bench, the longest of the project's own rows, started last. The release bench now runs its decks three at a time, and the lock detector bench is the first of the project's rows. CPU time on this machine moves with its load (CI-7 took 122.3 CPU minutes and CI-9 149.3 for nearly the same work), so the 8.7 CPU minutes left at CI-11 are a thin margin. Each bench's CPU time at each corner is in `doc/verification.rst`.
 
 ![Lock at 3.2 GHz, tt](doc/plots/lock_tt.png)
 
