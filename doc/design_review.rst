@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each finding below has the case that fails, its severity, the fix now in the design, and the test or run that covers it. A second reading of the plan added the cases S1 to S5, the first closed loop on transistors the findings L1 to L8, a review of the revised plan V1 to V6, and the reviews of the matched pump and of its revision P1 to P7 and X1 to X4, and a check of the operating range F1. A row that is not met stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed. Each finding below has the case that fails, its severity, the fix now in the design, and the test or run that covers it. A second reading of the plan added the cases S1 to S5, the first closed loop on transistors the findings L1 to L8, a review of the revised plan V1 to V6, the reviews of the matched pump and of its revision P1 to P7 and X1 to X4, and a check of the operating range F1. A row that is not met stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
