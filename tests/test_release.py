@@ -210,23 +210,24 @@ def test_groups_run_side_by_side_keep_their_order_and_own_setups(monkeypatch, jo
     import threading
     import time
 
-    seen, lock = [], threading.Lock()
+    class Setup:
+        pass
+
+    shared, seen, lock = Setup(), [], threading.Lock()
 
     def fake(setup, name, table):
         number = int(name)
         time.sleep(0.002 * (5 - number % 5))
         with lock:
-            seen.append(id(setup))
+            seen.append(setup)
         return [number], float(number)
-
-    class Setup:
-        pass
 
     monkeypatch.setattr(release, "run_group", fake)
     items = [(str(number), []) for number in range(12)]
-    outcomes = release.run_groups(Setup(), items, jobs)
+    outcomes = release.run_groups(shared, items, jobs)
     assert outcomes == [([number], float(number)) for number in range(12)]
-    assert len(seen) == 12
+    assert len(seen) == 12 and all(isinstance(setup, Setup) and setup is not shared for setup in seen)
+    assert len({id(setup) for setup in seen}) == 12
 
 
 def test_a_failed_group_fails_the_run(monkeypatch):
