@@ -1099,8 +1099,8 @@ Every row that is not met, and every part that is not built, stands in ``signoff
 - A reference faster than band 0's trial start is acquired at 2T and reads as locked, so ``cal_fail`` is not set. Keep the reference within 2.0 to 3.2 GHz.
 - The 0 to 105 °C ramp takes no band step, because the line's delay moves by under 15 ps over temperature near the lock points that the search leaves. Drift tracking is exercised in the logic bench on a stress set with an assumed temperature slope.
 - Drift steps were checked only on sets with an assumed temperature slope. On the ff set, a warming ramp from band 7 at 3.18 GHz takes two steps for one crossing (hand run).
-- The static phase error with mismatch is 66.2 ps at ss at the ``vth_lm`` end of the window over 20 seeds, against 12 ps (offset bench, CI-9). The nominal loop's settled mean at the detector's inputs is −1.1, −0.5 and −2.5 ps at tt, ss and ff (loop bench, CI-9), but the bias mirrors and the pump's sources unbalance the up and down currents of a mismatched die, and their part reaches 28.2 ps. At the pins the spine leads ``ref_in`` by a further few picoseconds, because the feedback receiver sees the spine's slower edge; no bench measures this part, and the static phase error figure does not include it.
-- With the estimated wire loads doubled, the lock detector's window search at ss reads inside again at 86 ps. The line keeps its range with doubled loads (``range_wire``, CI-9), but the benches that need a lock point at ss have not been run again with them. Treat the wire loads of a layout as part of the line's design.
+- The static phase error with mismatch is 66.2 ps at ss at the ``vth_lm`` end of the window over 20 seeds, against 12 ps (offset bench, CI-9, schematic). The nominal loop's settled mean at the detector's inputs is −1.1, −0.5 and −2.5 ps at tt, ss and ff (loop bench, CI-9, schematic), but the bias mirrors and the pump's sources unbalance the up and down currents of a mismatched die, and their part reaches 28.2 ps. At the pins the spine leads ``ref_in`` by a further few picoseconds, because the feedback receiver sees the spine's slower edge; no bench measures this part, and the static phase error figure does not include it.
+- With the estimated wire loads doubled, the lock detector's window search at ss read inside again at 86 ps with the earlier line (hand run of the lockdet bench, schematic). The line keeps its range with doubled loads (``range_wire``, CI-9, schematic), but the benches that need a lock point at ss have not been run again with them. Treat the wire loads of a layout as part of the line's design.
 - The detectors' reset overlap is 28 ps at ss against a 20 ps budget, and the pump's up and down currents differ by up to 5.7% at the window ends at ss, 105 °C.
 - The pump's follower runs out of headroom at ``vth_lo``, where the disabled pump has no operating point at 0 °C, so the leakage is taken from ``vth_lm`` up.
 - On transistors the loop still runs from bench sources in place of the RTL, and LVS is not run on the controller's layout.
