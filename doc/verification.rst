@@ -46,8 +46,13 @@ CI runs ``bash .ci/run`` on a clean clone with an empty HOME. It builds the Pyth
      - 23 min 38 s
      - 151.3 min
      - ``SIGNOFF OPEN``, 44 of 48 spec items, 5 of 5 faults caught, every spec figure equal to CI-10's
+   * - CI-12
+     - 10d1b36
+     - 25 min 27 s
+     - 162.9 min
+     - ``SIGNOFF OPEN``, 44 of 48 spec items, 5 of 5 faults caught, every spec figure equal to CI-11's; over the 160 CPU minutes
 
-CI-10 ran the benches of CI-9 (its commit changed documents and one comment). Its spec stage took 1243 s and its faults stage 656 s. The spec stage starts the benches of the specification's rows first and then the project's own rows in file order, so the lock detector bench, the longest of the project's (460 to 505 s a corner), started last, at 734 s. In the faults stage ``swapped_up_dn`` runs the release row at tt, ss and ff in turn, and took 654 s while the other faults were done by 366 s. For CI-11 the release bench runs its 108 one-case decks three at a time (``--jobs 3``), each thread with its own copy of the setup and each run charged its own CPU time when it is reaped, and the lock detector block heads the project's rows in ``signoff/deskew.toml``. The spec stage then took 1054 s, with the lock detector bench from 541 s to 1054 s, and the faults stage 323 s, set by the flow's fault (321 s); ``swapped_up_dn`` took 186 s.
+CI-10 ran the benches of CI-9 (its commit changed documents and one comment). Its spec stage took 1243 s and its faults stage 656 s. The spec stage starts the benches of the specification's rows first and then the project's own rows in file order, so the lock detector bench, the longest of the project's (460 to 505 s a corner), started last, at 734 s. In the faults stage ``swapped_up_dn`` runs the release row at tt, ss and ff in turn, and took 654 s while the other faults were done by 366 s. For CI-11 the release bench runs its 108 one-case decks three at a time (``--jobs 3``), each thread with its own copy of the setup and each run charged its own CPU time when it is reaped, and the lock detector block heads the project's rows in ``signoff/deskew.toml``. The spec stage then took 1054 s, with the lock detector bench from 541 s to 1054 s, and the faults stage 323 s, set by the flow's fault (321 s); ``swapped_up_dn`` took 186 s. CI-12 ran the code of CI-11 with one unit test changed: its spec stage took 1155 s and its faults stage 338 s, and every bench read 5% to 20% more CPU than in CI-11 (the closed loop 462 / 442 / 499 s against 437 / 399 / 461 s, the model bench 624 / 434 / 603 s against 601 / 422 / 554 s), which took the whole check to 162.9 CPU minutes, over the 160 allowed.
 
 CI-6, on the commit before CI-7, took 23 min 7 s and 116.4 CPU minutes, caught 5 of 5 faults and ended ``SIGNOFF FAIL``: the noise bench at ff stopped in its kick linearity check and the range bench with doubled wires at ss in its stall run. Both are described in ``doc/failures.rst`` and were repaired before CI-7.
 

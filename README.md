@@ -89,7 +89,7 @@ The current-matched pump (`cp_matched` with `bias_banded`) has two benches in th
 
 The static phase error with mismatch is 66.2 ps at ss at the `vth_lm` end against 12 ps, with the landed band-weighted pump (62.5 ps with `vth_lm` at 0.36 of vdd). The pump and bias part reaches 28.2 ps, half the line's duty split 4.7 ps, the detector's part 3.8 ps and the receivers' 0.7 ps (offset bench, CI-9). The offset bench drives both receivers from like 50 Ω sources. At the pins the spine leads `ref_in` by a further few picoseconds, because the feedback receiver sees the spine's slower edge; no bench measures this part, and the static phase error figure does not include it. The jitter estimate is white-dominated, since the kit's cards carry no flicker parameters.
 
-CI-11 took 23 min 38 s on 8 cores and 151.3 CPU minutes (149.5 min user and 1.9 min system, under `time`) and ended with `SIGNOFF OPEN`, every failing item on the pending list. That is within the 160 CPU minutes and 30 minutes that the project allows. CI-10, on the commit before it, with the benches of CI-9, took 32 min 18 s and 155.3 CPU minutes, over the 30 minutes: the fault that swaps up and down waited on the release bench at three corners in turn, 108 one-case decks each, and the lock detector bench, the longest of the project's own rows, started last. The release bench now runs its decks three at a time, and the lock detector bench is the first of the project's rows. CPU time on this machine moves with its load (CI-7 took 122.3 CPU minutes and CI-9 149.3 for nearly the same work), so the 8.7 CPU minutes left at CI-11 are a thin margin. Each bench's CPU time at each corner is in `doc/verification.rst`.
+CI-11 took 23 min 38 s on 8 cores and 151.3 CPU minutes (149.5 min user and 1.9 min system, under `time`) and ended with `SIGNOFF OPEN`, every failing item on the pending list. That is within the 160 CPU minutes and 30 minutes that the project allows. CI-10, on the commit before it, with the benches of CI-9, took 32 min 18 s and 155.3 CPU minutes, over the 30 minutes: the fault that swaps up and down waited on the release bench at three corners in turn, 108 one-case decks each, and the lock detector bench, the longest of the project's own rows, started last. The release bench now runs its decks three at a time, and the lock detector bench is the first of the project's rows. CPU time on this machine moves with its load (CI-7 took 122.3 CPU minutes and CI-9 149.3 for nearly the same work), so the 8.7 CPU minutes left at CI-11 are a thin margin. CI-12, the same check on commit 10d1b36, whose code differs from CI-11's only in a unit test, gave every figure again and took 25 min 27 s but 162.9 CPU minutes (161.0 min user and 1.9 min system), over the 160 CPU minutes: every bench read 5% to 20% more CPU than in CI-11. The CPU limit is listed in `signoff/pending` until the benches take less work. Each bench's CPU time at each corner is in `doc/verification.rst`.
 
 ![Lock at 3.2 GHz, tt](doc/plots/lock_tt.png)
 
